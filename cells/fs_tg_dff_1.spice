@@ -1,0 +1,54 @@
+* ==============================================================================
+* fs_tg_dff_1.spice : transmission-gate master-slave D flip-flop
+* ==============================================================================
+* Positive-edge triggered: Q takes D at the rising edge of CLK.
+* Master latch (m1, m2) is transparent while CLK is low, slave latch
+* (s1, s2) while CLK is high. Each latch closes its loop through a
+* feedback inverter and a clocked transmission gate.
+* Signal path: D -> din (inverted) -> m1 -> m2 -> s1 -> s2 -> Q.
+* Clock nets: clkn = not CLK, clkp = buffered CLK.
+* Widths and lengths in um (the sky130 models set .option scale=1.0u).
+
+.subckt fs_tg_dff_1 CLK D VGND VNB VPB VPWR Q
+
+* clock inverters: CLK -> clkn -> clkp
+X1 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X2 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+X3 clkp clkn VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X4 clkp clkn VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+
+* input inverter: D -> din
+X5 din D VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X6 din D VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+
+* master input gate: din -> m1, conducts while CLK is low
+X7 din clkn m1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X8 din clkp m1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+
+* master loop: forward inverter m1 -> m2, feedback inverter m2 -> mfeed,
+* feedback gate mfeed -> m1 conducts while CLK is high
+X9 m2 m1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15
+X10 m2 m1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.75 l=0.15
+X11 mfeed m2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X12 mfeed m2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X13 mfeed clkp m1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X14 mfeed clkn m1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+
+* slave input gate: m2 -> s1, conducts while CLK is high
+X15 m2 clkp s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X16 m2 clkn s1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+
+* slave loop: forward inverter s1 -> s2, feedback inverter s2 -> sfeed,
+* feedback gate sfeed -> s1 conducts while CLK is low
+X17 s2 s1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X18 s2 s1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+X19 sfeed s2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X20 sfeed s2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+X21 sfeed clkn s1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X22 sfeed clkp s1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
+
+* output inverter: s2 -> Q
+X23 Q s2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X24 Q s2 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+
+.ends fs_tg_dff_1

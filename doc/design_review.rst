@@ -1,0 +1,101 @@
+=====================================
+flopsettle design review: result table
+=====================================
+
+1. Findings of the first review
+===============================
+
+The first review of the architecture raised fourteen findings. The table below gives each finding, its severity, the fix taken or the reason for none, and the test or run that covers it. A finding whose part of the bench is not built yet says so, and that part stands on the pending list ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 45 42
+
+   * - No.
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - Latches time ``D`` to ``Q`` from the data edge against the Liberty ``D`` to ``Q`` delay, and latch setup and hold are the 10% growth of ``D`` to ``Q``.
+     - Not built yet. The latches stand on the pending list.
+   * - R2
+     - serious
+     - The synchronizer times its first stage's output and the bare latch times its pair, each with its far value from the sweep's farthest point.
+     - Not built yet. Both cells stand on the pending list.
+   * - R3
+     - serious
+     - The operating conditions, ``default_operating_conditions``, the ``nom_`` values and every ``voltage_map`` are written for the corner and left out of the header comparison.
+     - ``tests/test_liberty.py`` (copied header equal to the kit's, corner attributes of ``ss_n40C_1v60``, garbled and missing kit headers). signoff's ``liberty`` check has run at ``tt_025C_1v80`` only, because no other corner is built yet.
+   * - R4
+     - serious
+     - MTBF drift is printed without a bound of its own.
+     - Not built yet. The drift stage stands on the pending list.
+   * - R5
+     - serious
+     - Direct resolution times of 4 tau and 8 tau, a window check per direction and an MTBF hand calculation stand beside the 0.3-decade gate.
+     - Not built yet. The metastability checks stand on the pending list.
+   * - R6
+     - serious
+     - The ``.ic`` method runs first and its tau scales every metastability window.
+     - Not built yet. The arcs jobs that exist run before tau is known and use a 1 ps maximum step and fixed windows.
+   * - R7
+     - serious
+     - The run declares its keys and exactly those are compared.
+     - Not built yet. The drift stage stands on the pending list.
+   * - R8
+     - serious
+     - The drift verdict comes from the largest excess of drift over bound.
+     - Not built yet. The drift stage and its fault stand on the pending list.
+   * - R9
+     - serious
+     - Every point carries a status, and a column that exists only for one status is declared with it (``tcq@new``). A failed measure of such a column on a point of another status is tolerated in the log.
+     - ``tests/test_engine.py``: a conditional column missing on an ``old`` point passes and on a ``new`` point fails. The setup and hold searches depend on it at every bracket end that does not capture.
+   * - R10
+     - serious
+     - The ``.ic`` method runs without ``uic``. The continuation keeps ``uic``, and the stitched test decides, with the held form measured beside it.
+     - ``tests/test_continuation.py`` for the continuation. The ``.ic`` method is not built yet.
+   * - R11
+     - serious
+     - Numbers are written into ``point.inc`` and the points file with ``echo -n`` and ``print``. On ngspice 45 ``print`` writes 18 digits only after ``set numdgt=18``, which every control script sets.
+     - ``tests/test_engine.py``, the 17-digit round trip.
+   * - R12
+     - serious
+     - No stage calls signoff.
+     - No stage of ``src/flopsettle`` starts signoff. The fault entries are not built yet.
+   * - R13
+     - moderate
+     - Every point ends with ``destroy`` of its plot and ``remcirc``. The CI sample is the two flip-flops at ``tt_025C_1v80``.
+     - ``tests/test_engine.py``, 500 sourced points with the process size within 10% of its size after 50. CI time is given in the run report.
+   * - R14
+     - moderate
+     - Arcs and Liberty run first, and one index grid (``corners.toml``) serves every corner.
+     - The arcs stage at ``tt_025C_1v80``. The run at ``ss_n40C_1v60`` is not built yet.
+
+2. Cases from the second review
+===============================
+
+The second review worked five cases through the plan without simulating. The table below gives each case in short and what became of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 50 45
+
+   * - No.
+     - Case
+     - Result
+   * - 1
+     - A flip-flop's full-period MTBF uses the master's tau, while the slave holds the undecided value through the low phase, so the MTBF past the falling edge is overstated.
+     - Not built yet. The rule (slave tau with CLK low, the exponent split at the falling edge, one direct window across that edge) is part of the pending MTBF row.
+   * - 2
+     - Near the balance point the slave amplifies the master's offset, so one data direction may resolve late only on the ``old`` side, where the plan defines no ``delta``.
+     - Not built yet. The rule (time the last output crossing on both sides and add both late windows) is part of the pending sweep and window rows.
+   * - 3
+     - Setup, hold and pin capacitance had no check tight enough to catch a swapped edge or a factor of 2.
+     - signoff's ``arcs`` check does simulate one setup and hold and the pin capacitances, only roughly. It caught a hold table with its edges swapped in the first run of this bench. The bench adds its own second-simulation check of one setup, one hold and each pin capacitance per edge.
+   * - 4
+     - Sections 3 and 7 disagree on which baseline an option variant is compared with.
+     - Not built yet. The rule (variants compared with the nominal row of the same cell and corner, baselines holding nominal rows only) is part of the pending option-variant row.
+   * - 5
+     - The 10% growth of ``D`` to ``Q`` cannot find a latch's hold time, because a trailing data edge never delays the captured edge.
+     - Not built yet. The rule (bisect the trailing edge on whether ``Q`` keeps the captured value, and fail a bracket that does not straddle) is part of the pending latch row.

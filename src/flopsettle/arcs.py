@@ -1,0 +1,328 @@
+# ==============================================================================
+# arcs.py : Liberty table jobs of the flip-flops
+# ==============================================================================
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import engine
+from .engine import Job, compose, parse_columns, render, spice_number
+
+# arcs jobs run before tau is known, at h = 1 ps
+ARC_STEP = 1e-12
+
+NS, PF = 1e-9, 1e-12
+
+# prefix segment: one clock cycle that stores the old value, then quiet
+PREFIX = {"t_clock_start": 0.1e-9, "t_clock_high": 0.2e-9, "t_clock_fall": 0.6e-9,
+          "t_clock_low": 0.7e-9, "stop": 1.0e-9}
+
+# the first data edge starts at least this long after the prefix stops
+PREFIX_LEAD = 0.3e-9
+
+# data settles this long before the clock ramp starts in a clock-to-Q point
+CTOQ_SETUP = 1.0e-9
+
+# output load of the constraint searches and pin capacitance runs
+CONSTRAINT_LOAD = 0.00343455 * PF
+
+
+def settle_time(load):
+    """Window after the clock ramp ends, long enough for the slowest output edge."""
+    return 1.0e-9 + 12e-9 * load / PF
+
+
+def stop_time(value):
+    """Round up to 10 ps and move off the step grid (engine.STOP_GUARD_S)."""
+    return math.ceil(value / 1e-11) * 1e-11 + engine.STOP_GUARD_S
+
+
+# ------------------------------------------------------------------------------
+# Common deck values
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Bench:
+    cell: object
+    corner: object
+    options: object
+    models: Path
+    netlist: str
+    subckts: dict
+    run: Path
+
+    @property
+    def vdd(self):
+        return self.corner.vdd
+
+    def instance(self):
+        nets = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
+        ports = [nets.get(port.upper(), port.lower()) for port in self.cell.ports]
+        return "xdut " + " ".join(ports) + " " + self.cell.name
+
+    def deck_values(self, **extra):
+        values = {
+            "models": str(self.models.resolve()),
+            "temp": f"{self.corner.temp:g}",
+            "options": self.options.spice(),
+            "vdd": f"{self.vdd:g}",
+            "instance": self.instance()[5:],
+            "half": f"{0.5 * self.vdd:g}",
+            "low": f"{0.2 * self.vdd:g}",
+            "high": f"{0.8 * self.vdd:g}",
+            "band": f"{0.1 * self.vdd:g}",
+            "pair_a": f"xdut.{self.cell.pair[0]}".lower(),
+            "pair_b": f"xdut.{self.cell.pair[1]}".lower(),
+            "step": spice_number(ARC_STEP),
+        }
+        values.update(extra)
+        return values
+
+    def prefix_values(self, data_old):
+        return self.deck_values(
+            data_old=f"{data_old * self.vdd:g}",
+            prefix_load=spice_number(CONSTRAINT_LOAD),
+            **{key: spice_number(value) for key, value in PREFIX.items() if key != "stop"})
+
+    def point_values(self, data_old):
+        return self.deck_values(data_old=f"{data_old * self.vdd:g}",
+                                data_new=f"{(1 - data_old) * self.vdd:g}")
+
+    def write_prefix(self, prefix_text):
+        nodes = engine.circuit_nodes(prefix_text, self.subckts)
+        return engine.prefix_writer(nodes)
+
+
+def ramp(transition):
+    """Full-swing duration of a straight ramp with this 20 to 80 percent transition."""
+    return transition / 0.6
+
+
+# ------------------------------------------------------------------------------
+# Clock-to-Q grid
+# ------------------------------------------------------------------------------
+
+def ctoq_points(grid):
+    """Both output edges over the transition and load grid."""
+    points = []
+    for edge in ("rise", "fall"):
+        for i, transition in enumerate(grid.transition):
+            for j, load in enumerate(grid.load):
+                points.append((edge, i, j, transition * NS, load * PF))
+    return points
+
+
+def ctoq_job(bench, edge, grid, data_transition=0.0531329 * NS):
+    """One session per output edge: the 7 x 7 grid of delay and transition."""
+    data_old = 0 if edge == "rise" else 1
+    points = [p for p in ctoq_points(grid) if p[0] == edge]
+    tclk, tdata1, tdata2, tstop = [], [], [], []
+    for _, _, _, transition, load in points:
+        data_edge = PREFIX_LEAD + ramp(data_transition) / 2
+        clock = data_edge + ramp(data_transition) / 2 + CTOQ_SETUP + ramp(transition) / 2
+        tdata1.append(data_edge)
+        tdata2.append(1.0)
+        tclk.append(clock)
+        tstop.append(stop_time(clock + ramp(transition) / 2 + settle_time(load)))
+
+    vectors = "\n".join([
+        compose("p_sclk", [p[3] for p in points]),
+        compose("p_sdata", [data_transition] * len(points)),
+        compose("p_cload", [p[4] for p in points]),
+        compose("p_tclk", tclk),
+        compose("p_tdata1", tdata1),
+        compose("p_tdata2", tdata2),
+        compose("p_tstop", tstop),
+    ])
+    prefix = render("ff_prefix.cir", bench.prefix_values(data_old))
+    point = render("ff_point.cir", bench.point_values(data_old))
+    new_test = f"qend gt {0.5 * bench.vdd:g}" if edge == "rise" else f"qend lt {0.5 * bench.vdd:g}"
+    control = render("ff_ctoq.cir", bench.deck_values(
+        vectors=vectors, prefix_stop=spice_number(stop_time(PREFIX["stop"])),
+        write_prefix=bench.write_prefix(prefix), indices=" ".join(map(str, range(len(points)))),
+        t_shift=spice_number(stop_time(PREFIX["stop"])), new_test=new_test, q_edge=edge))
+    name = f"{bench.cell.name}/{bench.corner.name}/ctoq_{edge}"
+    return Job(name, bench.run / f"ctoq_{edge}", control,
+               files={"prefix.cir": prefix, "point.cir": point, "cell.spice": bench.netlist},
+               keys=[str(k) for k in range(len(points))],
+               columns=parse_columns(control, "decks/ff_ctoq.cir")), points
+
+
+# ------------------------------------------------------------------------------
+# Setup and hold searches
+# ------------------------------------------------------------------------------
+
+# clock-to-Q may grow this much at the constraint, as violation_delay_degrade_pct
+DEGRADE = 1.10
+
+# bisection resolution and count limit
+RESOLUTION = 0.1e-12
+HALVINGS = 60
+
+# brackets of the offset, failing end first
+BRACKET = {"setup": (-0.5e-9, 1.0e-9), "hold": (-1.0e-9, 0.5e-9)}
+
+# shortest data pulse of a hold point between its two ramps
+HOLD_PULSE = 0.5e-9
+
+
+def constraint_cases(grid):
+    """Both data edges over the clock and data transitions."""
+    cases = []
+    for edge in ("rise", "fall"):
+        for i, clock in enumerate(grid.constraint):
+            for j, data in enumerate(grid.constraint):
+                cases.append((edge, i, j, clock * NS, data * NS))
+    return cases
+
+
+def constraint_job(bench, kind, edge, grid):
+    """One session per constraint and data edge: the 3 x 3 searches."""
+
+    # a hold edge is the data pin's trailing edge, so it captures the value it leaves
+    captured = 1 if (kind == "setup") == (edge == "rise") else 0
+    data_old = 1 - captured
+    cases = [case for case in constraint_cases(grid) if case[0] == edge]
+    low, high = BRACKET[kind]
+    tclk, tstop, tdata1, far = [], [], [], []
+    for _, _, _, clock, data in cases:
+        settle = ramp(clock) / 2 + settle_time(CONSTRAINT_LOAD)
+        if kind == "setup":
+            first_edge = PREFIX_LEAD + ramp(data) / 2
+            clock_time = first_edge + max(high, CTOQ_SETUP + ramp(clock) / 2 + ramp(data) / 2)
+            far.append(clock_time - first_edge)
+            tdata1.append(0.0)
+            end = clock_time + settle
+        else:
+            earliest = low - ramp(data) - HOLD_PULSE
+            clock_time = PREFIX_LEAD + ramp(data) / 2 - earliest
+            far.append(1.0)
+            tdata1.append(clock_time + earliest)
+            end = max(clock_time + settle, clock_time + high + ramp(data) / 2 + settle)
+        tclk.append(clock_time)
+        tstop.append(stop_time(end))
+
+    vectors = "\n".join([
+        compose("p_sclk", [case[3] for case in cases]),
+        compose("p_sdata", [case[4] for case in cases]),
+        compose("p_tclk", tclk),
+        compose("p_tstop", tstop),
+        compose("p_tdata1", tdata1),
+        compose("p_far", far),
+        compose("p_lo", [low] * len(cases)),
+        compose("p_hi", [high] * len(cases)),
+    ])
+    if kind == "setup":
+        data_times = "    let tdata1 = tclk - offset\n    let tdata2 = 1"
+    else:
+        data_times = "    let tdata1 = p_tdata1[$c]\n    let tdata2 = tclk + offset"
+    prefix = render("ff_prefix.cir", bench.prefix_values(data_old))
+    point = render("ff_point.cir", bench.point_values(data_old))
+    half = f"{0.5 * bench.vdd:g}"
+    new_test = f"qend gt {half}" if captured else f"qend lt {half}"
+    q_edge = "rise" if captured else "fall"
+    control = render("ff_constraint.cir", bench.deck_values(
+        vectors=vectors, prefix_stop=spice_number(stop_time(PREFIX["stop"])),
+        write_prefix=bench.write_prefix(prefix), cases=" ".join(map(str, range(len(cases)))),
+        t_shift=spice_number(stop_time(PREFIX["stop"])), new_test=new_test, q_edge=q_edge,
+        load=spice_number(CONSTRAINT_LOAD), limit=str(HALVINGS + 3), data_times=data_times,
+        degrade=f"{DEGRADE:g}", resolution=spice_number(RESOLUTION)))
+    name = f"{bench.cell.name}/{bench.corner.name}/{kind}_{edge}"
+    job = Job(name, bench.run / f"{kind}_{edge}", control,
+              files={"prefix.cir": prefix, "point.cir": point, "cell.spice": bench.netlist},
+              keys=None, results=[f"c{k}" for k in range(len(cases))],
+              columns=parse_columns(control, "decks/ff_constraint.cir"))
+    return job, cases
+
+
+def constraint_values(outcome, cases):
+    """The constraint of every case, after the bracket and halving checks."""
+    by_case = {}
+    for point in outcome.points:
+        case, _, label = point.key.partition("-")
+        by_case.setdefault(int(case), {})[label] = point
+    values = []
+    for number in range(len(cases)):
+        points = by_case.get(number, {})
+        where = f"{outcome.job.name} case {number}"
+        far = points.get("far")
+        if far is None or far.status != "new":
+            raise engine.JobError(f"{where}: the far point did not capture")
+        far_delay = far.values["tcq"]
+
+        def passes(point):
+            return point.status == "new" and point.values["tcq"] <= DEGRADE * far_delay
+
+        if "hi" not in points or not passes(points["hi"]):
+            raise engine.JobError(f"{where}: bracket does not straddle, its passing end fails")
+        if "lo" not in points or passes(points["lo"]):
+            raise engine.JobError(f"{where}: bracket does not straddle, its failing end passes")
+        halvings = [p for label, p in points.items() if label.isdigit()]
+        passing = [p.values["offset"] for p in halvings if passes(p)] + [points["hi"].values["offset"]]
+        failing = [p.values["offset"] for p in halvings if not passes(p)] + [points["lo"].values["offset"]]
+        best, worst = min(passing), max(failing)
+        if best - worst > 1.5 * RESOLUTION:
+            raise engine.JobError(f"{where}: search stopped {best - worst:.3g} s wide after "
+                                  f"{len(halvings)} halvings")
+        if abs(best - outcome.results[f"c{number}"]) > 1e-18:
+            raise engine.JobError(f"{where}: session result differs from its points")
+        values.append(best)
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Pin capacitance
+# ------------------------------------------------------------------------------
+
+PINCAP_TRANSITION = 0.0531329 * NS
+
+# edge start times of the pin capacitance run and the charge window after each
+PINCAP_EDGES = {"clock_store": 0.2e-9, "clock_rise": 1.5e-9, "clock_fall": 3.0e-9,
+                "data_rise": 4.5e-9, "data_fall": 6.0e-9}
+PINCAP_WINDOW = 1.0e-9
+
+
+def _pwl(points):
+    return " ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in points)
+
+
+def pincap_job(bench):
+    """One session: CLK and D, each edge, charge over swing."""
+    full = ramp(PINCAP_TRANSITION)
+    vdd = bench.vdd
+    edges = PINCAP_EDGES
+    store = edges["clock_store"]
+    clock = [(0, 0), (store, 0), (store + full, vdd), (store + 0.4e-9, vdd), (store + 0.4e-9 + full, 0),
+             (edges["clock_rise"], 0), (edges["clock_rise"] + full, vdd),
+             (edges["clock_fall"], vdd), (edges["clock_fall"] + full, 0)]
+    data = [(0, 0), (edges["data_rise"], 0), (edges["data_rise"] + full, vdd),
+            (edges["data_fall"], vdd), (edges["data_fall"] + full, 0)]
+    windows = {}
+    for name in ("clock_rise", "clock_fall", "data_rise", "data_fall"):
+        windows[f"{name}_from"] = spice_number(edges[name])
+        windows[f"{name}_to"] = spice_number(edges[name] + full + PINCAP_WINDOW)
+    stop = stop_time(edges["data_fall"] + full + PINCAP_WINDOW + 0.1e-9)
+    testbench = render("ff_pincap_tb.cir", bench.deck_values(
+        clock_wave=_pwl(clock), data_wave=_pwl(data), load=spice_number(CONSTRAINT_LOAD)))
+    control = render("ff_pincap.cir", bench.deck_values(stop=spice_number(stop), **windows))
+    name = f"{bench.cell.name}/{bench.corner.name}/pincap"
+    return Job(name, bench.run / "pincap", control,
+               files={"point.cir": testbench, "cell.spice": bench.netlist}, keys=["0"],
+               columns=parse_columns(control, "decks/ff_pincap.cir"))
+
+
+def pincap_values(outcome, vdd):
+    """Rise and fall capacitance of CLK and D in farads."""
+    values = outcome.points[0].values
+    caps = {
+        ("clock", "rise"): -values["qclkrise"] / vdd,
+        ("clock", "fall"): values["qclkfall"] / vdd,
+        ("data", "rise"): -values["qdatarise"] / vdd,
+        ("data", "fall"): values["qdatafall"] / vdd,
+    }
+    for key, cap in caps.items():
+        if not 0 < cap < 1e-12:
+            raise engine.JobError(f"{outcome.job.name}: {key[0]} {key[1]} capacitance {cap:.3g} F "
+                                  "is not a plausible pin load")
+    return caps

@@ -1,0 +1,223 @@
+# ==============================================================================
+# config.py : corner, option and cell tables
+# ==============================================================================
+
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+
+
+@dataclass(frozen=True)
+class Options:
+    name: str
+    method: str
+    reltol: float
+    abstol: float
+    vntol: float
+    maxstep_scale: float
+
+    def spice(self):
+        return (f".option method={self.method} reltol={self.reltol:g} "
+                f"abstol={self.abstol:g} vntol={self.vntol:g}")
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    netlist: str
+    verilog: str | None
+    kind: str
+    ports: tuple
+    clock: str | None
+    data: str | None
+    output: str | None
+    capture_edge: str
+    timed_delay: str
+    pair: tuple
+    hold_state: dict
+    liberty: str | None
+
+
+@dataclass(frozen=True)
+class Grid:
+    transition: tuple
+    load: tuple
+    constraint: tuple
+
+
+@dataclass
+class Setup:
+    root: Path
+    corners: dict
+    options: dict
+    cells: dict
+    grid: Grid
+    kit_library: Path
+    kit_cells: Path
+    kit_liberty: Path
+    kit_lef: Path
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def _load(path):
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise ConfigError(f"{path}: file not found") from None
+    try:
+        return tomllib.loads(text), text
+    except tomllib.TOMLDecodeError as error:
+        match = re.search(r"line (\d+)", str(error))
+        line = match.group(1) if match else "?"
+        raise ConfigError(f"{path}:{line}: {error}") from None
+
+
+def _line_of(text, header):
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.strip().replace(" ", "") == f"[{header}]":
+            return number
+    return 1
+
+
+def _kit_path(value, path, key):
+    expanded = os.path.expandvars(value)
+    if "$" in expanded:
+        raise ConfigError(f"{path}: {key} needs {value.split('/')[0]}, which is not set")
+    return Path(expanded)
+
+
+def _take(table, key, kind, where, default=...):
+    if key not in table:
+        if default is not ...:
+            return default
+        raise ConfigError(f"{where}: missing '{key}'")
+    value = table[key]
+    if kind is float and isinstance(value, int):
+        value = float(value)
+    if not isinstance(value, kind):
+        raise ConfigError(f"{where}: '{key}' must be {kind.__name__}, not {type(value).__name__}")
+    return value
+
+
+_CELL_KEYS = {"netlist", "verilog", "kind", "ports", "clock", "data", "output", "capture_edge",
+              "timed_delay", "pair", "hold_state", "liberty"}
+
+
+def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
+    root = Path(root)
+    corners_path, cells_path = root / corners_file, root / cells_file
+    data, text = _load(corners_path)
+
+    corners = {}
+    for name, table in data.get("corner", {}).items():
+        where = f"{corners_path}:{_line_of(text, 'corner.' + name)}"
+        corners[name] = Corner(name, _take(table, "process", str, where),
+                               _take(table, "temp", float, where), _take(table, "vdd", float, where))
+    if not corners:
+        raise ConfigError(f"{corners_path}: no [corner.*] tables")
+
+    options = {}
+    for name, table in data.get("options", {}).items():
+        where = f"{corners_path}:{_line_of(text, 'options.' + name)}"
+        options[name] = Options(name, _take(table, "method", str, where),
+                                _take(table, "reltol", float, where),
+                                _take(table, "abstol", float, where),
+                                _take(table, "vntol", float, where),
+                                _take(table, "maxstep_scale", float, where))
+    if "nominal" not in options:
+        raise ConfigError(f"{corners_path}: no [options.nominal]")
+
+    where = f"{corners_path}:{_line_of(text, 'grid')}"
+    grid_table = _take(data, "grid", dict, f"{corners_path}")
+    grid = Grid(*(tuple(float(v) for v in _take(grid_table, key, list, where))
+                  for key in ("transition", "load", "constraint")))
+
+    kit = {key: _kit_path(_take(data, key, str, str(corners_path)), corners_path, key)
+           for key in ("kit_library", "kit_cells", "kit_liberty", "kit_lef")}
+
+    cell_data, cell_text = _load(cells_path)
+    cells = {}
+    for name, table in cell_data.get("cell", {}).items():
+        where = f"{cells_path}:{_line_of(cell_text, 'cell.' + name)}"
+        unknown = set(table) - _CELL_KEYS
+        if unknown:
+            raise ConfigError(f"{where}: unknown key {sorted(unknown)[0]!r} in cell {name}")
+        kind = _take(table, "kind", str, where)
+        if kind not in ("ff", "latch", "sync", "bare"):
+            raise ConfigError(f"{where}: cell {name} has unknown kind {kind!r}")
+        edge = _take(table, "capture_edge", str, where)
+        if edge not in ("rise", "fall", "none"):
+            raise ConfigError(f"{where}: cell {name} has unknown capture_edge {edge!r}")
+        pair = _take(table, "pair", list, where)
+        if len(pair) != 2:
+            raise ConfigError(f"{where}: cell {name} must name two pair nodes")
+        cells[name] = Cell(
+            name, _take(table, "netlist", str, where), _take(table, "verilog", str, where, None),
+            kind, tuple(_take(table, "ports", list, where)), _take(table, "clock", str, where, None),
+            _take(table, "data", str, where, None), _take(table, "output", str, where, None),
+            edge, _take(table, "timed_delay", str, where), tuple(pair),
+            dict(_take(table, "hold_state", dict, where, {})), _take(table, "liberty", str, where, None))
+    if not cells:
+        raise ConfigError(f"{cells_path}: no [cell.*] tables")
+
+    return Setup(root, corners, options, cells, grid, **kit)
+
+
+# ------------------------------------------------------------------------------
+# Lookups
+# ------------------------------------------------------------------------------
+
+def pick(table, names, what, source):
+    unknown = [name for name in names if name not in table]
+    if unknown:
+        raise ConfigError(f"unknown {what} {unknown[0]!r}; {source} defines {', '.join(table)}")
+    return [table[name] for name in names]
+
+
+def cell_netlist(setup, cell):
+    """The subcircuit text of a cell, from the repository or the kit."""
+    if cell.netlist == "kit":
+        path = setup.kit_cells
+        try:
+            text = path.read_text()
+        except OSError:
+            raise ConfigError(f"{path}: kit cell netlist not found") from None
+        match = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s.*?^\.ends.*?$", text,
+                          re.IGNORECASE | re.MULTILINE | re.DOTALL)
+        if not match:
+            raise ConfigError(f"{path}: no subcircuit {cell.name}")
+        body = match.group(0)
+    else:
+        path = setup.root / cell.netlist
+        try:
+            body = path.read_text()
+        except OSError:
+            raise ConfigError(f"{path}: netlist of {cell.name} not found") from None
+
+    header = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+([^\n]*)$", body,
+                       re.IGNORECASE | re.MULTILINE)
+    if not header:
+        raise ConfigError(f"{path}: no subcircuit {cell.name}")
+    ports = [word for word in header.group(1).split() if "=" not in word]
+    if [p.upper() for p in ports] != [p.upper() for p in cell.ports]:
+        raise ConfigError(f"{path}: ports of {cell.name} are {ports}, cells.toml says {list(cell.ports)}")
+    return body

@@ -1,0 +1,7 @@
+/* =============================================================================
+ * no_library.lib : cell group without a library group
+ * ========================================================================== */
+
+cell ("sky130_fd_sc_hd__dfxtp_1") {
+    area : 20.019200000;
+}

@@ -1,0 +1,16 @@
+/* =============================================================================
+ * unclosed_group.lib : operating conditions group left open
+ * ========================================================================== */
+library ("sky130_fd_sc_hd__tt_025C_1v80") {
+    time_unit : "1ns";
+    capacitive_load_unit(1.0000000000, "pf");
+    operating_conditions ("tt_025C_1v80") {
+        voltage : 1.8000000000;
+        process : 1.0000000000;
+        temperature : 25.000000000;
+    nom_voltage : 1.8000000000;
+
+    cell ("sky130_fd_sc_hd__dfxtp_1") {
+        area : 20.019200000;
+    }
+}

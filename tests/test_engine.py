@@ -1,0 +1,116 @@
+# ==============================================================================
+# test_engine.py : strict reader, log check and sessions
+# ==============================================================================
+
+import re
+import subprocess
+
+import pytest
+
+from flopsettle import engine
+from flopsettle.engine import Column, JobError
+
+from conftest import CASES
+
+COLUMNS = [Column("tcq", "new"), Column("tq20", "new")]
+
+
+# ------------------------------------------------------------------------------
+# Reader
+# ------------------------------------------------------------------------------
+
+def test_reader_accepts_conditional_column_missing_on_old_point():
+    points, _ = engine.read_points(CASES / "engine/good.out", COLUMNS, keys=["0", "1", "2"])
+    assert [p.status for p in points] == ["new", "old", "new"]
+    assert points[1].values == {}
+    assert points[2].values["tcq"] == pytest.approx(1.754569e-10, rel=1e-15)
+
+
+def test_reader_fails_conditional_column_missing_on_new_point():
+    with pytest.raises(JobError, match="point 1 .new. has no tcq"):
+        engine.read_points(CASES / "engine/missing_new.out", COLUMNS, keys=["0", "1"])
+
+
+def test_reader_fails_missing_point():
+    with pytest.raises(JobError, match="missing \\['3'\\]"):
+        engine.read_points(CASES / "engine/good.out", COLUMNS, keys=["0", "1", "2", "3"])
+
+
+def test_reader_fails_extra_point():
+    with pytest.raises(JobError, match="extra \\['3'\\]"):
+        engine.read_points(CASES / "engine/extra.out", COLUMNS, keys=["0", "1", "2"])
+
+
+def test_reader_fails_garbled_value():
+    with pytest.raises(JobError, match="garbled.out:2: value of tcq does not parse"):
+        engine.read_points(CASES / "engine/garbled.out", COLUMNS, keys=["0"])
+
+
+def test_reader_fails_missing_unconditional_column():
+    columns = [Column("offset"), Column("tcq", "new")]
+    with pytest.raises(JobError, match="point 1 .old. has no offset"):
+        engine.read_points(CASES / "engine/unconditional.out", columns, keys=["0", "1"])
+
+
+def test_reader_fails_missing_file(tmp_path):
+    with pytest.raises(JobError, match="no points file"):
+        engine.read_points(tmp_path / "points.out", COLUMNS)
+
+
+# ------------------------------------------------------------------------------
+# Log check
+# ------------------------------------------------------------------------------
+
+def test_log_check_fails_ngspice_error():
+    text = (CASES / "engine/error.log").read_text()
+    bad = engine.check_log(text, "error.log", tolerated=["tcq"])
+    assert len(bad) == 2 and "Timestep too small" in bad[0]
+
+
+def test_log_check_tolerates_failed_conditional_measure_only():
+    text = (CASES / "engine/conditional.log").read_text()
+    assert engine.check_log(text, "conditional.log", tolerated=["tcq"]) == []
+    assert len(engine.check_log(text, "conditional.log", tolerated=[])) == 1
+
+
+def test_columns_line_is_required():
+    with pytest.raises(JobError, match="no '\\* columns:' line"):
+        engine.parse_columns("* title\n.control\n.endc\n", "deck")
+    with pytest.raises(JobError, match="unknown status"):
+        engine.parse_columns("* title\n* columns: tcq@late\n", "deck")
+
+
+# ------------------------------------------------------------------------------
+# Sessions
+# ------------------------------------------------------------------------------
+
+def _job(tmp_path, control, files, columns, keys):
+    text = (CASES / "engine" / control).read_text()
+    extra = {name: (CASES / "engine" / source).read_text() for name, source in files.items()}
+    return engine.Job(control, tmp_path / "run", text, extra, keys=keys, columns=columns)
+
+
+def test_seventeen_digits_survive_point_inc(tmp_path):
+    job = _job(tmp_path, "roundtrip.cir", {"roundtrip_tb.cir": "roundtrip_tb.cir"},
+               [Column("echoed")], ["0"])
+    outcome = engine.run_job(job)
+    assert outcome.points[0].values["echoed"] == pytest.approx(1.2345678901234567e-10, rel=1e-15)
+
+
+def test_ngspice_error_fails_the_job(tmp_path):
+    job = _job(tmp_path, "roundtrip.cir", {"roundtrip_tb.cir": "roundtrip_tb.cir"},
+               [Column("echoed")], ["0"])
+    job.control = job.control.replace("op\n", "op\nlet broken = nosuchvector + 1\n")
+    with pytest.raises(JobError, match="nosuchvector"):
+        engine.run_job(job)
+
+
+def test_process_size_stays_flat_over_500_points(tmp_path, tt_models):
+    job = _job(tmp_path, "memory.cir", {}, [Column("vend")], [str(k) for k in range(500)])
+    template = (CASES / "engine/memory_tb.cir").read_text()
+    job.files["memory_tb.cir"] = template.replace("%{models}", str(tt_models))
+    engine.run_job(job)
+    log = (tmp_path / "run/ngspice.log").read_text()
+    sizes = [float(m) for m in re.findall(r"Current ngspice program size\s*=\s*(\S+) MB", log)]
+    assert len(sizes) == 500
+    assert max(sizes[50:]) <= 1.10 * sizes[49], (sizes[49], max(sizes[50:]))
