@@ -1,13 +1,7 @@
 * ==============================================================================
 * fs_tg_dff_1.spice : transmission-gate master-slave D flip-flop
 * ==============================================================================
-* Positive-edge triggered: Q takes D at the rising edge of CLK.
-* Master latch (m1, m2) is transparent while CLK is low, slave latch
-* (s1, s2) while CLK is high. Each latch closes its loop through a
-* feedback inverter and a clocked transmission gate.
-* Signal path: D -> din (inverted) -> m1 -> m2 -> s1 -> s2 -> Q.
-* Clock nets: clkn = not CLK, clkp = buffered CLK.
-* Widths and lengths in um (the sky130 models set .option scale=1.0u).
+* Widths and lengths are in um, because the kit's models set scale=1.0u.
 
 .subckt fs_tg_dff_1 CLK D VGND VNB VPB VPWR Q
 

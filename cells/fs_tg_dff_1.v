@@ -1,9 +1,11 @@
 // ==============================================================================
 // fs_tg_dff_1.v : behavioural model of the flip-flop
 // ==============================================================================
-// Positive-edge triggered D flip-flop: Q takes D at the rising edge of CLK.
-// Power pins (VGND VNB VPB VPWR) of the SPICE subcircuit are left out.
+// The specify values are entries of the tt_025C_1v80 Liberty tables of run
+// run-20261219T221235Z, rounded to 10 ps: clock-to-Q at CLK 0.0531 ns and
+// 3.43 fF, setup and hold at CLK and D transitions of 0.5 ns.
 
+`timescale 1ns / 1ps
 `default_nettype none
 
 module fs_tg_dff_1 (
@@ -13,6 +15,12 @@ module fs_tg_dff_1 (
 );
 
     always @(posedge CLK) Q <= D;
+
+    specify
+        (posedge CLK => (Q +: D)) = (0.21, 0.19);
+        $setuphold(posedge CLK, posedge D, 0.08, -0.07);
+        $setuphold(posedge CLK, negedge D, 0.22, -0.17);
+    endspecify
 
 endmodule
 

@@ -35,7 +35,7 @@ def settle_time(load):
 
 def stop_time(value):
     """Round up to 10 ps and move off the step grid (engine.STOP_GUARD_S)."""
-    return math.ceil(value / 1e-11) * 1e-11 + engine.STOP_GUARD_S
+    return math.ceil(round(value / 1e-11, 6)) * 1e-11 + engine.STOP_GUARD_S
 
 
 # ------------------------------------------------------------------------------

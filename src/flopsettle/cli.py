@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import os
 import sys
 
 from . import config, engine, flow, liberty, models
@@ -33,7 +34,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        setup = config.load()
+        setup = config.load(os.environ.get("FLOPSETTLE_ROOT", config.ROOT))
         corners, cells = _selection(setup, arguments)
         for corner in corners:
             if arguments.command in ("models", "run"):

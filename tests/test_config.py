@@ -1,0 +1,85 @@
+# ==============================================================================
+# test_config.py : bad input to the command
+# ==============================================================================
+
+import shutil
+
+import pytest
+
+from flopsettle import cli, config, flow
+from flopsettle.config import ConfigError
+
+from conftest import CASES, ROOT
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A copy of the tables, and a build folder holding an earlier result."""
+    root = tmp_path / "project"
+    (root / "cells").mkdir(parents=True)
+    shutil.copy(ROOT / "corners.toml", root)
+    for name in ("cells.toml", "fs_tg_dff_1.spice", "fs_tg_dff_1.v"):
+        shutil.copy(ROOT / "cells" / name, root / "cells")
+    build = tmp_path / "build"
+    earlier = build / "lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib"
+    earlier.parent.mkdir(parents=True)
+    earlier.write_text("earlier result\n")
+    monkeypatch.setenv("FLOPSETTLE_ROOT", str(root))
+    monkeypatch.setenv("FLOPSETTLE_BUILD", str(build))
+    return root, earlier
+
+
+def _fails(argv, capsys, pattern):
+    assert cli.main(argv) == 1
+    message = capsys.readouterr().err
+    assert pattern in message, message
+    return message
+
+
+def test_garbled_cell_table_names_file_and_line(project, capsys):
+    root, earlier = project
+    shutil.copy(CASES / "config/garbled_cells.toml", root / "cells/cells.toml")
+    _fails(["liberty"], capsys, "cells/cells.toml:4:")
+    assert earlier.read_text() == "earlier result\n"
+
+
+def test_cell_without_ports_names_file_and_line(project, capsys):
+    root, earlier = project
+    shutil.copy(CASES / "config/no_ports.toml", root / "cells/cells.toml")
+    _fails(["liberty"], capsys, "cells/cells.toml:3: missing 'ports'")
+    assert earlier.read_text() == "earlier result\n"
+
+
+def test_unknown_cell_and_corner_fail(project, capsys):
+    _, earlier = project
+    _fails(["liberty", "--cell", "nokit_dff_1"], capsys, "unknown cell 'nokit_dff_1'")
+    _fails(["liberty", "--corner", "tt_099C_1v80"], capsys, "unknown corner 'tt_099C_1v80'")
+    assert earlier.read_text() == "earlier result\n"
+
+
+def test_missing_kit_fails_before_writing(project, capsys, tmp_path, monkeypatch):
+    _, earlier = project
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    _fails(["models"], capsys, "not found")
+    assert not (tmp_path / "build/models").exists()
+    assert earlier.read_text() == "earlier result\n"
+
+
+def test_netlist_ports_must_match_the_table(project):
+    root, _ = project
+    netlist = root / "cells/fs_tg_dff_1.spice"
+    netlist.write_text(netlist.read_text().replace("CLK D VGND VNB VPB VPWR Q", "D CLK VGND VNB VPB VPWR Q"))
+    setup = config.load(root)
+    with pytest.raises(ConfigError, match="ports of fs_tg_dff_1"):
+        config.cell_netlist(setup, setup.cells["fs_tg_dff_1"])
+
+
+def test_garbled_arc_record_fails(project, tmp_path):
+    root, _ = project
+    setup = config.load(root)
+    corner, cell = setup.corners["tt_025C_1v80"], setup.cells["fs_tg_dff_1"]
+    record = flow.arcs_path(setup, corner, cell)
+    record.parent.mkdir(parents=True)
+    record.write_text('{"cell": "fs_tg_dff_1",\n "run": }\n')
+    with pytest.raises(flow.StageError, match="fs_tg_dff_1.json:2: arc results"):
+        flow.stage_liberty(setup, corner, [cell])
