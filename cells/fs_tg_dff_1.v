@@ -2,7 +2,7 @@
 // fs_tg_dff_1.v : behavioural model of the flip-flop
 // ==============================================================================
 // The specify values are entries of the tt_025C_1v80 Liberty tables of run
-// run-20261219T221235Z, rounded to 10 ps: clock-to-Q at CLK 0.0531 ns and
+// run-20261219T223046Z, rounded to 10 ps: clock-to-Q at CLK 0.0531 ns and
 // 3.43 fF, setup and hold at CLK and D transitions of 0.5 ns.
 
 `timescale 1ns / 1ps

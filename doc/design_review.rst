@@ -66,11 +66,11 @@ The first review of the architecture raised fourteen findings. The table below g
    * - R13
      - moderate
      - Every point ends with ``destroy`` of its plot and ``remcirc``. The CI sample is the two flip-flops at ``tt_025C_1v80``.
-     - ``tests/test_engine.py``, 500 sourced points with the process size within 10% of its size after 50. CI time is given in the run report.
+     - ``tests/test_engine.py``, 500 sourced points with the process size within 10% of its size after 50. The arcs stage's sessions and times are in ``reports/run_tt_025C_1v80.md``.
    * - R14
      - moderate
      - Arcs and Liberty run first, and one index grid (``corners.toml``) serves every corner.
-     - The arcs stage at ``tt_025C_1v80``. The run at ``ss_n40C_1v60`` is not built yet.
+     - The arcs stage at ``tt_025C_1v80``, where signoff's between-point check passed on the kit's grid with no added point. The run at ``ss_n40C_1v60`` is not built yet.
 
 2. Cases from the second review
 ===============================
@@ -92,7 +92,7 @@ The second review worked five cases through the plan without simulating. The tab
      - Not built yet. The rule (time the last output crossing on both sides and add both late windows) is part of the pending sweep and window rows.
    * - 3
      - Setup, hold and pin capacitance had no check tight enough to catch a swapped edge or a factor of 2.
-     - signoff's ``arcs`` check does simulate one setup and hold and the pin capacitances, only roughly. It caught a hold table with its edges swapped in the first run of this bench. The bench adds its own second-simulation check of one setup, one hold and each pin capacitance per edge.
+     - Fixed. signoff's ``arcs`` check does simulate one setup and hold and the pin capacitances, only roughly, and it caught a hold table with its edges swapped in the first run of this bench. ``flopsettle check`` now simulates one setup and one hold value per data edge at CLK 0.5 ns and D 0.01 ns in an unbroken run, with a clock-to-Q growth of 8.5% to 11.5% required, and measures every pin capacitance per edge with a constant current, within 20%. ``tests/test_crosscheck.py`` holds the cases just past each limit, and CI runs the check on its sample.
    * - 4
      - Sections 3 and 7 disagree on which baseline an option variant is compared with.
      - Not built yet. The rule (variants compared with the nominal row of the same cell and corner, baselines holding nominal rows only) is part of the pending option-variant row.

@@ -16,6 +16,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
+# the tables of signoff's reference median; constraints are not judged there
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
 def errors(path, cell):
     """Relative error of every delay and slew entry against the kit's table, in percent."""
     values = {}
@@ -24,7 +28,7 @@ def errors(path, cell):
     if not rows or {"cell", "table", "own_ps", "kit_ps"} - set(rows[0]):
         raise SystemExit(f"{path}: not a signoff reference file")
     for row in rows:
-        if row["cell"] != cell:
+        if row["cell"] != cell or row["table"] not in DELAY_TABLES:
             continue
         try:
             own, kit = float(row["own_ps"]), float(row["kit_ps"])

@@ -20,6 +20,8 @@ def project(tmp_path, monkeypatch):
     shutil.copy(ROOT / "corners.toml", root)
     for name in ("cells.toml", "fs_tg_dff_1.spice", "fs_tg_dff_1.v"):
         shutil.copy(ROOT / "cells" / name, root / "cells")
+    (root / "signoff").mkdir()
+    (root / "signoff/pending").write_text("")
     build = tmp_path / "build"
     earlier = build / "lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib"
     earlier.parent.mkdir(parents=True)
@@ -83,3 +85,20 @@ def test_garbled_arc_record_fails(project, tmp_path):
     record.write_text('{"cell": "fs_tg_dff_1",\n "run": }\n')
     with pytest.raises(flow.StageError, match="fs_tg_dff_1.json:2: arc results"):
         flow.stage_liberty(setup, corner, [cell])
+
+
+def test_cell_listed_as_missing_is_left_out(project):
+    root, _ = project
+    (root / "signoff/pending").write_text(
+        "flopsettle:liberty:fs_tg_dff_1/tt_025C_1v80/present  cell_rise 7.2% off ngspice\n"
+        "flopsettle:liberty:sky130_fd_sc_hd__dfxtp_1/ss_n40C_1v60/present  another corner\n")
+    setup = config.load(root)
+    assert flow.left_out(setup, setup.corners["tt_025C_1v80"]) == {"fs_tg_dff_1"}
+
+
+def test_missing_pending_list_fails(project):
+    root, _ = project
+    (root / "signoff/pending").unlink()
+    setup = config.load(root)
+    with pytest.raises(flow.StageError, match="no pending list"):
+        flow.left_out(setup, setup.corners["tt_025C_1v80"])

@@ -103,14 +103,17 @@ def ramp(transition):
 # Clock-to-Q grid
 # ------------------------------------------------------------------------------
 
+def edge_grid(first, second, first_unit, second_unit):
+    """Both edges over two index lists, as (edge, i, j, first, second) in SI units."""
+    return [(edge, i, j, a * first_unit, b * second_unit)
+            for edge in ("rise", "fall")
+            for i, a in enumerate(first)
+            for j, b in enumerate(second)]
+
+
 def ctoq_points(grid):
     """Both output edges over the transition and load grid."""
-    points = []
-    for edge in ("rise", "fall"):
-        for i, transition in enumerate(grid.transition):
-            for j, load in enumerate(grid.load):
-                points.append((edge, i, j, transition * NS, load * PF))
-    return points
+    return edge_grid(grid.transition, grid.load, NS, PF)
 
 
 def ctoq_job(bench, edge, grid, data_transition=0.0531329 * NS):
@@ -169,12 +172,7 @@ HOLD_PULSE = 0.5e-9
 
 def constraint_cases(grid):
     """Both data edges over the clock and data transitions."""
-    cases = []
-    for edge in ("rise", "fall"):
-        for i, clock in enumerate(grid.constraint):
-            for j, data in enumerate(grid.constraint):
-                cases.append((edge, i, j, clock * NS, data * NS))
-    return cases
+    return edge_grid(grid.constraint, grid.constraint, NS, NS)
 
 
 def constraint_job(bench, kind, edge, grid):

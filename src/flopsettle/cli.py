@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from . import config, engine, flow, liberty, models
+from . import config, crosscheck, engine, flow, liberty, models
 
 DEFAULT_CORNER = "tt_025C_1v80"
 
@@ -25,7 +25,8 @@ def main(argv=None):
     for name, text in (("models", "stage 1: device model subset of each corner"),
                        ("arcs", "stage 2: Liberty table sessions"),
                        ("liberty", "stage 3: write the Liberty file"),
-                       ("run", "stages 1 to 3")):
+                       ("run", "stages 1 to 3"),
+                       ("check", "stage 7: second simulation of setup, hold and pin capacitance")):
         command = commands.add_parser(name, help=text)
         command.add_argument("--corner", action="append", help=f"corner name (default {DEFAULT_CORNER})")
         command.add_argument("--cell", action="append", help="cell name (default: the built cells)")
@@ -33,6 +34,7 @@ def main(argv=None):
         command.add_argument("--lib-line", help="the '.lib PATH SECTION' line of the device models")
     arguments = parser.parse_args(argv)
 
+    status = 0
     try:
         setup = config.load(os.environ.get("FLOPSETTLE_ROOT", config.ROOT))
         corners, cells = _selection(setup, arguments)
@@ -48,11 +50,19 @@ def main(argv=None):
             if arguments.command in ("liberty", "run"):
                 path = flow.stage_liberty(setup, corner, cells)
                 print(f"liberty {corner.name}: {path}")
+            if arguments.command == "check":
+                rows = crosscheck.run(setup, corner, cells, arguments.jobs)
+                print(crosscheck.format_rows(rows))
+                failed = [row for row in rows if not row.passed]
+                print(f"check   {corner.name}: {len(rows) - len(failed)} of {len(rows)} rows passed, "
+                      f"report {crosscheck.report_path(setup, corner)}")
+                if failed:
+                    status = 1
     except (config.ConfigError, models.ModelError, engine.JobError, flow.StageError,
-            liberty.LibertyError) as error:
+            liberty.LibertyError, crosscheck.CrossCheckError) as error:
         print(f"flopsettle: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status
 
 
 if __name__ == "__main__":

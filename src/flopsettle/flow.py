@@ -57,7 +57,7 @@ def arcs_path(setup, corner, cell):
     return build_dir(setup) / "arcs" / corner.name / f"{cell.name}.json"
 
 
-def _bench(setup, corner, cell):
+def make_bench(setup, corner, cell):
     netlist = config.cell_netlist(setup, cell)
     model_file = models_path(setup, corner)
     if not model_file.is_file():
@@ -73,7 +73,7 @@ def stage_arcs(setup, corner, cells, workers=None, run=None):
     for cell in cells:
         if cell.kind != "ff":
             raise StageError(f"cell {cell.name}: arcs of kind {cell.kind} are not built")
-        bench = _bench(setup, corner, cell)
+        bench = make_bench(setup, corner, cell)
         plan = {}
         for edge in ("rise", "fall"):
             job, points = arcs.ctoq_job(bench, edge, setup.grid)
@@ -197,8 +197,25 @@ def liberty_cell(setup, cell, record):
     return liberty.Cell(cell.name, area, pins, ff=("IQ", "IQ_N", cell.clock, cell.data))
 
 
-def stage_liberty(setup, corner, cells, leave_out=()):
+def left_out(setup, corner):
+    """Cells whose model misses an accuracy check, from their pending rows."""
+    path = setup.root / "signoff" / "pending"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise StageError(f"{path}: no pending list") from None
+    cells = set()
+    for line in lines:
+        words = line.split()
+        match = words and re.fullmatch(r"flopsettle:liberty:([^/]+)/([^/]+)/present", words[0])
+        if match and match.group(2) == corner.name:
+            cells.add(match.group(1))
+    return cells
+
+
+def stage_liberty(setup, corner, cells):
     header = liberty.read_kit_header(setup.kit_liberty)
+    leave_out = left_out(setup, corner)
     written, run = [], None
     for cell in cells:
         if cell.name in leave_out:

@@ -1,0 +1,132 @@
+# ==============================================================================
+# test_arcs.py : constraint search results and pin capacitance
+# ==============================================================================
+
+import pytest
+
+from flopsettle import arcs, engine
+from flopsettle.engine import JobError, Outcome, Point
+
+FAR = 200e-12
+CASES = [("rise", 0, 0, 1e-11, 1e-11)]
+
+
+def _outcome(points, result):
+    job = engine.Job("cell/corner/setup_rise", ".", "")
+    return Outcome(job, points, {"c0": result}, 0.0, 0.0, len(points))
+
+
+def _point(label, offset, status="new", delay=None):
+    values = {"offset": offset}
+    if status == "new":
+        values["tcq"] = delay
+    return Point(f"0-{label}", status, values)
+
+
+def _search(hi_delay=FAR, lo_status="old", halvings=(), result=None):
+    points = [_point("far", 1e-9, delay=FAR), _point("hi", 1e-9, delay=hi_delay),
+              _point("lo", -0.5e-9, status=lo_status, delay=FAR)]
+    points += [_point(str(3 + n), offset, status, delay) for n, (offset, status, delay)
+               in enumerate(halvings)]
+    return _outcome(points, result)
+
+
+# ------------------------------------------------------------------------------
+# Constraint searches
+# ------------------------------------------------------------------------------
+
+def test_constraint_is_the_least_passing_offset():
+    halvings = [(50.00e-12, "new", 1.05 * FAR), (49.95e-12, "new", 1.11 * FAR),
+                (49.99e-12, "new", 1.09 * FAR), (49.97e-12, "old", None)]
+    value, = arcs.constraint_values(_search(halvings=halvings, result=49.99e-12), CASES)
+    assert value == pytest.approx(49.99e-12, rel=1e-12)
+
+
+def test_constraint_order_of_halvings_does_not_matter():
+    halvings = [(49.97e-12, "old", None), (49.99e-12, "new", 1.09 * FAR),
+                (49.95e-12, "new", 1.11 * FAR), (50.00e-12, "new", 1.05 * FAR)]
+    value, = arcs.constraint_values(_search(halvings=halvings, result=49.99e-12), CASES)
+    assert value == pytest.approx(49.99e-12, rel=1e-12)
+
+
+def test_degradation_just_past_ten_percent_fails_the_point():
+    halvings = [(49.99e-12, "new", 1.1001 * FAR), (49.98e-12, "new", 1.0999 * FAR),
+                (49.9801e-12, "new", 1.1001 * FAR)]
+    value, = arcs.constraint_values(_search(halvings=halvings, result=49.98e-12), CASES)
+    assert value == pytest.approx(49.98e-12, rel=1e-12)
+
+
+def test_bracket_whose_passing_end_fails():
+    with pytest.raises(JobError, match="passing end fails"):
+        arcs.constraint_values(_search(hi_delay=1.2 * FAR, result=1e-9), CASES)
+
+
+def test_bracket_whose_failing_end_passes():
+    with pytest.raises(JobError, match="failing end passes"):
+        arcs.constraint_values(_search(lo_status="new", result=1e-9), CASES)
+
+
+def test_far_point_must_capture():
+    outcome = _search(result=1e-9)
+    outcome.points[0] = _point("far", 1e-9, status="unresolved")
+    with pytest.raises(JobError, match="far point did not capture"):
+        arcs.constraint_values(outcome, CASES)
+
+
+def test_search_that_stopped_wide_fails():
+    halvings = [(50e-12, "new", 1.05 * FAR), (49e-12, "old", None)]
+    with pytest.raises(JobError, match="stopped"):
+        arcs.constraint_values(_search(halvings=halvings, result=50e-12), CASES)
+
+
+def test_session_result_must_match_its_points():
+    halvings = [(50.00e-12, "new", 1.05 * FAR), (49.95e-12, "old", None)]
+    with pytest.raises(JobError, match="differs from its points"):
+        arcs.constraint_values(_search(halvings=halvings, result=49.95e-12), CASES)
+
+
+def test_missing_case_fails():
+    with pytest.raises(JobError, match="case 0"):
+        arcs.constraint_values(_outcome([], 0.0), CASES)
+
+
+# ------------------------------------------------------------------------------
+# Pin capacitance
+# ------------------------------------------------------------------------------
+
+def _charges(**values):
+    charges = {"qclkrise": -1.8e-15 * 1.3, "qclkfall": 1.8e-15 * 1.3,
+               "qdatarise": -1.8e-15 * 1.1, "qdatafall": 1.8e-15 * 1.1}
+    charges.update(values)
+    job = engine.Job("cell/corner/pincap", ".", "")
+    return Outcome(job, [Point("0", "new", charges)], {}, 0.0, 0.0, 1)
+
+
+def test_capacitance_is_charge_over_swing_with_the_source_sign():
+    caps = arcs.pincap_values(_charges(), 1.8)
+    assert caps[("clock", "rise")] == pytest.approx(1.3e-15)
+    assert caps[("data", "fall")] == pytest.approx(1.1e-15)
+
+
+def test_capacitance_of_the_wrong_sign_fails():
+    with pytest.raises(JobError, match="data rise capacitance"):
+        arcs.pincap_values(_charges(qdatarise=1.8e-15), 1.8)
+
+
+def test_capacitance_just_past_one_picofarad_fails():
+    arcs.pincap_values(_charges(qclkfall=0.999e-12 * 1.8), 1.8)
+    with pytest.raises(JobError, match="clock fall capacitance"):
+        arcs.pincap_values(_charges(qclkfall=1.001e-12 * 1.8), 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Deck values
+# ------------------------------------------------------------------------------
+
+def test_stop_time_is_off_the_grid():
+    assert arcs.stop_time(1.0e-9) == pytest.approx(1.0003e-9, rel=1e-12)
+    assert arcs.stop_time(1.0001e-9) == pytest.approx(1.0103e-9, rel=1e-12)
+
+
+def test_ramp_spans_the_full_swing():
+    assert arcs.ramp(0.06e-9) == pytest.approx(0.1e-9)

@@ -9,7 +9,7 @@ Two commands set up a fresh machine with ngspice 45, OpenSTA, Yosys, Icarus Veri
     python3 -m venv .venv && .venv/bin/pip install -e ".[test,plot]" && .venv/bin/flopsettle run
     .venv/bin/python -m pytest -q
 
-The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle run --corner NAME --cell NAME -j N` selects corners, cells and the number of sessions at once, and `flopsettle models`, `arcs` and `liberty` run one stage from the files of the stages before it.
+The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle run --corner NAME --cell NAME -j N` selects corners, cells and the number of sessions at once, and `flopsettle models`, `arcs` and `liberty` run one stage from the files of the stages before it. `flopsettle check` simulates one setup and one hold value per data edge (CLK transition 0.5 ns, D transition 0.01 ns) and every pin capacitance again by a second method, and fails when a clock-to-Q growth lies outside 8.5% to 11.5% or a capacitance is more than 20% off the written value. Its report is `build/reports/CORNER/crosscheck.tsv`.
 
 ## 2. Sign-off
 
@@ -17,7 +17,7 @@ The bench needs the machine's `signoff` command, which judges the written Libert
 
     signoff run signoff/flopsettle.toml
 
-Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which also holds every part of the design that is not built yet. `.ci/run` runs the tests, the CI sample and `signoff run`, and prints the pending list.
+Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which also holds every part of the design that is not built yet. `.ci/run` runs the tests, the CI sample, `flopsettle check` and `signoff run`, and prints the pending list.
 
 ## 3. Layout
 
