@@ -52,6 +52,8 @@ class Cell:
     pair: tuple
     hold_state: dict
     liberty: str | None
+    slave_pair: tuple = ()
+    slave_state: dict | None = None
 
 
 @dataclass(frozen=True)
@@ -119,7 +121,7 @@ def _take(table, key, kind, where, default=...):
 
 
 _CELL_KEYS = {"netlist", "verilog", "kind", "ports", "clock", "data", "output", "capture_edge",
-              "timed_delay", "pair", "hold_state", "liberty"}
+              "timed_delay", "pair", "hold_state", "liberty", "slave_pair", "slave_state"}
 
 
 def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
@@ -175,7 +177,11 @@ def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
             kind, tuple(_take(table, "ports", list, where)), _take(table, "clock", str, where, None),
             _take(table, "data", str, where, None), _take(table, "output", str, where, None),
             edge, _take(table, "timed_delay", str, where), tuple(pair),
-            dict(_take(table, "hold_state", dict, where, {})), _take(table, "liberty", str, where, None))
+            dict(_take(table, "hold_state", dict, where, {})), _take(table, "liberty", str, where, None),
+            tuple(_take(table, "slave_pair", list, where, [])),
+            _take(table, "slave_state", dict, where, None))
+        if len(cells[name].slave_pair) not in (0, 2):
+            raise ConfigError(f"{where}: cell {name} must name two slave pair nodes")
     if not cells:
         raise ConfigError(f"{cells_path}: no [cell.*] tables")
 
