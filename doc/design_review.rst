@@ -34,11 +34,11 @@ The first review of the architecture raised fourteen findings. The table below g
    * - R5
      - serious
      - Direct resolution times of 4 tau and 8 tau, a window check per direction and an MTBF hand calculation stand beside the 0.3-decade gate.
-     - Not built yet. The metastability checks stand on the pending list.
+     - ``tests/test_mtbf.py`` (MTBF against a worked calculation, T0 from two sweep points) and ``tests/test_metacheck.py`` (the window and 0.3-decade checks just inside and just past their limits). The checks do not run in CI yet, because the sweep fit misses its residual limit, and they stand on the pending list.
    * - R6
      - serious
      - The ``.ic`` method runs first and its tau scales every metastability window.
-     - Not built yet. The arcs jobs that exist run before tau is known and use a 1 ps maximum step and fixed windows.
+     - Stage 4 runs first, and the balance, sweep and window jobs take their bracket (300 ps or 20 tau), window (t_far + 25 tau) and maximum step (the larger of 1 ps and tau/50) from its tau. The run at ``ss_n40C_1v60`` that must show four decades of fit points is not built yet.
    * - R7
      - serious
      - The run declares its keys and exactly those are compared.
@@ -54,7 +54,7 @@ The first review of the architecture raised fourteen findings. The table below g
    * - R10
      - serious
      - The ``.ic`` method runs without ``uic``. The continuation keeps ``uic``, and the stitched test decides, with the held form measured beside it.
-     - ``tests/test_continuation.py`` for the continuation. The ``.ic`` method is not built yet.
+     - ``tests/test_continuation.py`` for the continuation, where both forms agree with the unbroken run within 0.01%. The ``.ic`` method runs without ``uic`` in stage 4. Its test of +10 uV against -10 uV misses the 1% limit by 7.3% on the kit flip-flop and stands on the pending list with its figures.
    * - R11
      - serious
      - Numbers are written into ``point.inc`` and the points file with ``echo -n`` and ``print``. On ngspice 45 ``print`` writes 18 digits only after ``set numdgt=18``, which every control script sets.
@@ -86,10 +86,10 @@ The second review worked five cases through the plan without simulating. The tab
      - Result
    * - 1
      - A flip-flop's full-period MTBF uses the master's tau, while the slave holds the undecided value through the low phase, so the MTBF past the falling edge is overstated.
-     - Not built yet. The rule (slave tau with CLK low, the exponent split at the falling edge, one direct window across that edge) is part of the pending MTBF row.
+     - Still open and listed. Stage 4 measures the slave tau with CLK low (47.61 ps and 44.83 ps against master values of 48.71 ps and 46.19 ps, run-20261219T230449Z), and the model splits the exponent at the falling edge for the 100 MHz condition. The direct window across that edge is not built, and the MTBF row stays on the pending list.
    * - 2
      - Near the balance point the slave amplifies the master's offset, so one data direction may resolve late only on the ``old`` side, where the plan defines no ``delta``.
-     - Not built yet. The rule (time the last output crossing on both sides and add both late windows) is part of the pending sweep and window rows.
+     - Wrong for both flip-flops at ``tt_025C_1v80``. The delay grows on the new side in both data directions, and ``Q`` never crossed back on the old side in any sweep or balance search of the stage 5 run on 2026-12-19. The fall direction grows about 10% more slowly than the rise direction, which is part of the pending sweep row. The rule stays in that row for the other cells and corners.
    * - 3
      - Setup, hold and pin capacitance had no check tight enough to catch a swapped edge or a factor of 2.
      - Fixed. signoff's ``arcs`` check does simulate one setup and hold and the pin capacitances, only roughly, and it caught a hold table with its edges swapped in the first run of this bench. ``flopsettle check`` now simulates one setup and one hold value per data edge at CLK 0.5 ns and D 0.01 ns in an unbroken run, with a clock-to-Q growth of 8.5% to 11.5% required, and measures every pin capacitance per edge with a constant current, within 20%. ``tests/test_crosscheck.py`` holds the cases just past each limit, and CI runs the check on its sample.

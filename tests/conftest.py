@@ -12,6 +12,7 @@ from flopsettle import config, models
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+PENDING = ROOT / "signoff" / "pending"
 
 
 @pytest.fixture(scope="session")
@@ -34,3 +35,29 @@ def tools_present():
         pytest.fail(f"tools missing from PATH: {missing}")
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set")
+
+
+# ------------------------------------------------------------------------------
+# Listed misses
+# ------------------------------------------------------------------------------
+
+def pending_keys():
+    try:
+        text = PENDING.read_text()
+    except OSError:
+        pytest.fail(f"{PENDING} not found")
+    keys = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and not words[0].startswith("#"):
+            keys.append(words[0])
+    return keys
+
+
+def judge(key, misses):
+    """A miss passes only while signoff/pending lists it, and a listed key must still miss."""
+    listed = key in pending_keys()
+    if misses and not listed:
+        pytest.fail(f"{key} misses its limit ({'; '.join(misses)}) and {PENDING} has no row for it")
+    if listed and not misses:
+        pytest.fail(f"{key} meets its limit, so its row must be removed from {PENDING}")

@@ -11,7 +11,7 @@ import pytest
 from flopsettle import arcs, config, engine
 from flopsettle.engine import DeckTemplate, JobError, spice_number
 
-from conftest import CASES, ROOT
+from conftest import CASES, PENDING, ROOT, judge, pending_keys
 
 CELL       = "sky130_fd_sc_hd__dfxtp_1"
 CORNER     = "tt_025C_1v80"
@@ -47,34 +47,7 @@ SAMPLE_LIMIT = 0.01
 FORMS    = ("unbroken", "uic", "held")
 COMPARED = ("uic", "held")
 OFFSETS  = ("far",) + tuple(BESIDE)
-PENDING  = ROOT / "signoff" / "pending"
 KEY_ROOT = "bench:continuation"
-
-
-# ------------------------------------------------------------------------------
-# Pending rows
-# ------------------------------------------------------------------------------
-
-def pending_keys():
-    try:
-        text = PENDING.read_text()
-    except OSError:
-        pytest.fail(f"{PENDING} not found")
-    keys = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and not words[0].startswith("#"):
-            keys.append(words[0])
-    return keys
-
-
-def judge(key, misses):
-    """A miss passes only while signoff/pending lists it, and a listed key must still miss."""
-    listed = key in pending_keys()
-    if misses and not listed:
-        pytest.fail(f"{key} misses its limit ({'; '.join(misses)}) and {PENDING} has no row for it")
-    if listed and not misses:
-        pytest.fail(f"{key} meets its limit, so its row must be removed from {PENDING}")
 
 
 # ------------------------------------------------------------------------------

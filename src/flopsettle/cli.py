@@ -6,9 +6,27 @@ import argparse
 import os
 import sys
 
-from . import config, crosscheck, engine, flow, liberty, models
+from . import (config, crosscheck, engine, fit, flow, liberty, metacheck, metatable, models,
+               mtbf, tables)
 
 DEFAULT_CORNER = "tt_025C_1v80"
+
+ERRORS = (config.ConfigError, models.ModelError, engine.JobError, flow.StageError,
+          liberty.LibertyError, crosscheck.CrossCheckError, fit.FitError, mtbf.MtbfError,
+          metacheck.CheckError, metatable.TableError, tables.TableError)
+
+STAGES = {
+    "models": "stage 1: device model subset of each corner",
+    "arcs": "stage 2: Liberty table sessions",
+    "liberty": "stage 3: write the Liberty file",
+    "resolution": "stage 4: saddle and tau by the .ic method",
+    "meta": "stage 5: balance, sweep and direct window sessions",
+    "fit": "stage 6: fit tau and T0, write the metastability table",
+    "run": "stages 1 to 3",
+    "check": "stage 7: the metastability checks and the second simulation of constraints",
+}
+# stages 4 to 6 run alone until the sweep fit meets its residual limit
+RUN = ("models", "arcs", "liberty")
 
 
 def _selection(setup, arguments):
@@ -19,47 +37,77 @@ def _selection(setup, arguments):
     return corners, cells
 
 
+def _report(corner, label, rows, table, path, name):
+    """Print one part of stage 7; returns the number of failed rows."""
+    print(table)
+    failed = [row for row in rows if not row.passed]
+    for row in failed:
+        print(f"failed: {name(row)}")
+    print(f"check   {corner.name}: {label}, {len(rows) - len(failed)} of {len(rows)} rows passed, "
+          f"report {path}")
+    return len(failed)
+
+
+def _check(setup, corner, cells, arguments):
+    """Stage 7; returns the number of failed rows."""
+    failed = 0
+    if arguments.only in (None, "meta"):
+        rows = flow.stage_meta_check(setup, corner, cells)
+        failed += _report(corner, "metastability", rows, metacheck.format_rows(rows),
+                          flow.meta_report_path(setup, corner),
+                          lambda row: f"{row.cell} {row.check} {row.figure}")
+    if arguments.only in (None, "arcs"):
+        rows = crosscheck.run(setup, corner, cells, arguments.jobs)
+        failed += _report(corner, "constraints and capacitance", rows, crosscheck.format_rows(rows),
+                          crosscheck.report_path(setup, corner),
+                          lambda row: f"{row.cell} {row.figure}")
+    return failed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="flopsettle", description="metastability and timing bench")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, text in (("models", "stage 1: device model subset of each corner"),
-                       ("arcs", "stage 2: Liberty table sessions"),
-                       ("liberty", "stage 3: write the Liberty file"),
-                       ("run", "stages 1 to 3"),
-                       ("check", "stage 7: second simulation of setup, hold and pin capacitance")):
+    for name, text in STAGES.items():
         command = commands.add_parser(name, help=text)
         command.add_argument("--corner", action="append", help=f"corner name (default {DEFAULT_CORNER})")
         command.add_argument("--cell", action="append", help="cell name (default: the built cells)")
         command.add_argument("-j", "--jobs", type=int, default=None, help="sessions at once")
-        command.add_argument("--lib-line", help="the '.lib PATH SECTION' line of the device models")
+        if name in ("models", "run"):
+            command.add_argument("--lib-line", help="the '.lib PATH SECTION' line of the device models")
+        if name == "check":
+            command.add_argument("--only", choices=("meta", "arcs"), help="one part of the checks")
     arguments = parser.parse_args(argv)
+    steps = RUN if arguments.command == "run" else (arguments.command,)
 
     status = 0
     try:
         setup = config.load(os.environ.get("FLOPSETTLE_ROOT", config.ROOT))
         corners, cells = _selection(setup, arguments)
+        run = flow.run_id()
         for corner in corners:
-            if arguments.command in ("models", "run"):
+            if "models" in steps:
                 path = flow.stage_models(setup, corner, cells, arguments.lib_line)
-                print(f"models  {corner.name}: {path}")
-            if arguments.command in ("arcs", "run"):
-                summary = flow.stage_arcs(setup, corner, cells, arguments.jobs)
+                print(f"models     {corner.name}: {path}")
+            if "arcs" in steps:
+                summary = flow.stage_arcs(setup, corner, cells, arguments.jobs, run)
                 transients = sum(job["transients"] for job in summary["jobs"])
-                print(f"arcs    {corner.name}: {len(summary['jobs'])} sessions, {transients} "
+                print(f"arcs       {corner.name}: {len(summary['jobs'])} sessions, {transients} "
                       f"transients, {summary['wall_s']:.0f} s")
-            if arguments.command in ("liberty", "run"):
+            if "liberty" in steps:
                 path = flow.stage_liberty(setup, corner, cells)
-                print(f"liberty {corner.name}: {path}")
-            if arguments.command == "check":
-                rows = crosscheck.run(setup, corner, cells, arguments.jobs)
-                print(crosscheck.format_rows(rows))
-                failed = [row for row in rows if not row.passed]
-                print(f"check   {corner.name}: {len(rows) - len(failed)} of {len(rows)} rows passed, "
-                      f"report {crosscheck.report_path(setup, corner)}")
-                if failed:
-                    status = 1
-    except (config.ConfigError, models.ModelError, engine.JobError, flow.StageError,
-            liberty.LibertyError, crosscheck.CrossCheckError) as error:
+                print(f"liberty    {corner.name}: {path}")
+            if "resolution" in steps:
+                records = flow.stage_resolution(setup, corner, cells, arguments.jobs, run)
+                print(f"resolution {corner.name}: {len(records)} cells")
+            if "meta" in steps:
+                records = flow.stage_meta(setup, corner, cells, arguments.jobs, run)
+                print(f"meta       {corner.name}: {len(records)} cells")
+            if "fit" in steps:
+                path = flow.stage_fit(setup, corner, cells)
+                print(f"fit        {corner.name}: {path}")
+            if "check" in steps and _check(setup, corner, cells, arguments):
+                status = 1
+    except ERRORS as error:
         print(f"flopsettle: {error}", file=sys.stderr)
         return 1
     return status

@@ -166,11 +166,22 @@ def circuit_nodes(deck_text, subckts):
     return nodes
 
 
-def prefix_writer(nodes, plot_var="pplot"):
-    """Control lines that write the last value of every node into prefix.ic."""
+def prefix_writer(nodes, plot_var="pplot", index="length(time)-1", offsets=None):
+    """Control lines that write one value of every node into prefix.ic.
+
+    index picks the sample (None for the scalars of an operating point), and
+    offsets maps a node to an expression added to its value.
+    """
+    offsets = offsets or {}
+    unknown = [node for node in offsets if node not in nodes]
+    if unknown:
+        raise JobError(f"offset for {unknown[0]}, which is not a node of the deck")
     lines = ['echo "* prefix state, last values of the prefix segment" > prefix.ic']
     for number, node in enumerate(nodes):
-        lines.append(f"let ic_{number} = v({node})[length(time)-1]")
+        value = f"v({node})" if index is None else f"v({node})[{index}]"
+        if node in offsets:
+            value += f" + {offsets[node]}"
+        lines.append(f"let ic_{number} = {value}")
         lines.append('echo -n ".param " >> prefix.ic')
         lines.append(f"print ic_{number} >> prefix.ic")
     for number, node in enumerate(nodes):

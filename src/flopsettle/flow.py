@@ -3,13 +3,15 @@
 # ==============================================================================
 
 import json
+import math
 import os
 import re
 import time
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import __version__, arcs, config, engine, liberty, models
+from . import (__version__, arcs, config, engine, fit, liberty, meta, metacheck, metatable,
+               models, mtbf, tables)
 
 BUILD = "build"
 
@@ -228,3 +230,221 @@ def stage_liberty(setup, corner, cells):
     generator = f"flopsettle {__version__}, {run}"
     return liberty.write_library(liberty_path(setup, corner), f"flopsettle_{corner.name}", corner,
                                  header, written, generator)
+
+
+# ------------------------------------------------------------------------------
+# Stage 4: resolution
+# ------------------------------------------------------------------------------
+
+# the sweep's clock and data transition and its load, a grid point at every corner
+SWEEP_TRANSITION_NS = 0.0531329
+SWEEP_LOAD_PF = 0.00343455
+
+
+def meta_dir(setup, corner):
+    return build_dir(setup) / "meta" / corner.name
+
+
+def _write_json(path, record):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
+
+
+def stage_resolution(setup, corner, cells, workers=None, run=None):
+    """The saddle and resolution times of every loop, by the .ic method."""
+    run = run or run_id()
+    plans = []
+    for cell in cells:
+        bench = make_bench(setup, corner, cell)
+        loops = ["master"] + (["slave"] if cell.slave_pair else [])
+        plans += [(cell, loop, meta.resolution_job(bench, loop)) for loop in loops]
+    outcomes = engine.run_jobs([job for _, _, job in plans], workers)
+
+    records = {}
+    for cell, loop, job in plans:
+        record = records.setdefault(cell.name, {"cell": cell.name, "corner": corner.name,
+                                                "run": run, "vdd": corner.vdd})
+        record[loop] = meta.resolution_values(outcomes[job.name], corner.vdd)
+    for cell in cells:
+        _write_json(meta_dir(setup, corner) / f"{cell.name}.resolution.json", records[cell.name])
+    return records
+
+
+def _resolution(setup, corner, cell):
+    path = meta_dir(setup, corner) / f"{cell.name}.resolution.json"
+    record = _read_json(path, f"resolution results of {cell.name}")
+    master = fit.fit_resolution(record.get("master", {}).get("steps"), f"{path} master")
+    slave = None
+    if cell.slave_pair:
+        slave = fit.fit_resolution(record.get("slave", {}).get("steps"), f"{path} slave")
+    return record, master, slave
+
+
+# ------------------------------------------------------------------------------
+# Stage 5: metastability
+# ------------------------------------------------------------------------------
+
+def _liberty_figures(setup, corner, cell):
+    """Far delays and setup times at the sweep's slew and load, in seconds."""
+    path = liberty_path(setup, corner)
+    library = liberty.read_library(path)
+    if cell.name not in library["cells"]:
+        raise StageError(f"{path}: no cell {cell.name}; a cell left out of the Liberty has no "
+                         "far delay for its sweep")
+    found = library["cells"][cell.name]["tables"]
+
+    def table(*key):
+        if key not in found:
+            raise StageError(f"{path}: {cell.name} has no {'/'.join(key)} table")
+        return found[key]
+
+    try:
+        t_far = {
+            "rise": tables.entry(table(cell.output, cell.clock, "rising_edge", "cell_rise"),
+                                 SWEEP_TRANSITION_NS, SWEEP_LOAD_PF) * arcs.NS,
+            "fall": tables.entry(table(cell.output, cell.clock, "rising_edge", "cell_fall"),
+                                 SWEEP_TRANSITION_NS, SWEEP_LOAD_PF) * arcs.NS}
+        setup_time = {
+            edge: tables.bilinear(table(cell.data, cell.clock, "setup_rising", f"{edge}_constraint"),
+                                  SWEEP_TRANSITION_NS, SWEEP_TRANSITION_NS) * arcs.NS
+            for edge in ("rise", "fall")}
+    except tables.TableError as error:
+        raise StageError(f"{path}: {cell.name}: {error}") from None
+    return t_far, setup_time
+
+
+def stage_meta(setup, corner, cells, workers=None, run=None):
+    """Balance, sweep and direct window of every cell, each wave in parallel."""
+    run = run or run_id()
+    conditions = [c for c in mtbf.load_conditions(setup.root / "conditions.toml") if c.direct]
+    records, benches = {}, {}
+    for cell in cells:
+        _, master, _ = _resolution(setup, corner, cell)
+        t_far, setup_time = _liberty_figures(setup, corner, cell)
+        benches[cell.name] = make_bench(setup, corner, cell)
+        records[cell.name] = {"cell": cell.name, "corner": corner.name, "run": run,
+                              "tau_ic": master.tau, "t_far": t_far, "setup": setup_time}
+
+    # balance of each direction
+    jobs = {(cell.name, d): meta.balance_job(benches[cell.name], d, records[cell.name]["setup"][d],
+                                             records[cell.name]["tau_ic"],
+                                             records[cell.name]["t_far"][d])
+            for cell in cells for d in fit.DIRECTIONS}
+    outcomes = engine.run_jobs(list(jobs.values()), workers)
+    for (name, direction), job in jobs.items():
+        result = meta.balance_values(outcomes[job.name], records[name]["tau_ic"])
+        result["bracket"] = list(result["bracket"])
+        records[name].setdefault("balance", {})[direction] = result
+
+    # sweep of each direction
+    jobs = {}
+    for cell in cells:
+        record, bench = records[cell.name], benches[cell.name]
+        floor = max(record["balance"][d]["floor"] for d in fit.DIRECTIONS)
+        deltas = meta.sweep_deltas(record["tau_ic"], floor)
+        for d in fit.DIRECTIONS:
+            jobs[(cell.name, d)] = meta.sweep_job(bench, d, record["balance"][d]["balance"], deltas,
+                                                  record["tau_ic"], record["t_far"][d])
+    outcomes = engine.run_jobs(list(jobs.values()), workers)
+
+    # the floor is the larger of the balance searches' and the sweeps' own
+    for cell in cells:
+        record = records[cell.name]
+        found = {d: meta.sweep_floor(outcomes[jobs[(cell.name, d)].name], record["tau_ic"])
+                 for d in fit.DIRECTIONS}
+        record["sweep_floor_found"] = found
+        floor = max([record["balance"][d]["floor"] for d in fit.DIRECTIONS] +
+                    [value for value in found.values() if value is not None])
+        record["sweep_floor"] = floor
+        record["sweep"] = meta.sweep_values(*(outcomes[jobs[(cell.name, d)].name]
+                                              for d in fit.DIRECTIONS),
+                                            cut=meta.SWEEP_FLOOR * floor)
+
+    # direct window of each direction, inside the sweep's range
+    jobs = {}
+    for cell in cells:
+        record, bench = records[cell.name], benches[cell.name]
+        tau = record["tau_ic"]
+        times = [mtbf.direct_resolution_time(condition, tau) for condition in conditions]
+        low = min(point["delta"] for point in record["sweep"]["rise"])
+        high = max(point["delta"] for point in record["sweep"]["rise"])
+        for d in fit.DIRECTIONS:
+            jobs[(cell.name, d)] = meta.window_job(bench, d, record["balance"][d]["balance"],
+                                                   record["t_far"][d], times, low, high, tau)
+    outcomes = engine.run_jobs(list(jobs.values()), workers)
+    for cell in cells:
+        record, direct = records[cell.name], {}
+        for d in fit.DIRECTIONS:
+            found = meta.window_values(outcomes[jobs[(cell.name, d)].name])
+            for condition, value in zip(conditions, found):
+                entry = direct.setdefault(condition.name, {"t_r": value["t_r"]})
+                entry[d] = value["delta"]
+        record["window"] = direct
+        _write_json(meta_dir(setup, corner) / f"{cell.name}.meta.json", record)
+    return records
+
+
+# ------------------------------------------------------------------------------
+# Stage 6: fit
+# ------------------------------------------------------------------------------
+
+def meta_table_path(setup, corner):
+    return metatable.table_path(build_dir(setup), corner.name)
+
+
+def stage_fit(setup, corner, cells):
+    """tau, T0 and MTBF of every cell into the metastability table."""
+    conditions = mtbf.load_conditions(setup.root / "conditions.toml")
+    rows, run = [], None
+    for cell in cells:
+        _, master, slave = _resolution(setup, corner, cell)
+        path = meta_dir(setup, corner) / f"{cell.name}.meta.json"
+        record = _read_json(path, f"metastability results of {cell.name}")
+        run = record.get("run", run)
+        try:
+            sweep = fit.fit_sweep(record["sweep"], record["t_far"], f"{path} sweep")
+            balance = {d: record["balance"][d]["balance"] for d in fit.DIRECTIONS}
+            floor = record["sweep_floor"]
+            setup_time = max(record["setup"].values())
+        except KeyError as error:
+            raise StageError(f"{path}: no {error.args[0]}") from None
+        rows.append(metatable.make_row(cell.name, master.tau, slave.tau if slave else math.nan,
+                                       sweep, balance, floor, conditions, setup_time))
+        _write_json(meta_dir(setup, corner) / f"{cell.name}.fit.json",
+                    {"cell": cell.name, "run": run, "resolution_master": master.record(),
+                     "resolution_slave": slave.record() if slave else None,
+                     "sweep": sweep.record()})
+    path = meta_table_path(setup, corner)
+    metatable.write(path, run, corner.name, rows, conditions)
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Stage 7: metastability checks
+# ------------------------------------------------------------------------------
+
+def meta_report_path(setup, corner):
+    return build_dir(setup) / "reports" / corner.name / "metacheck.tsv"
+
+
+def stage_meta_check(setup, corner, cells):
+    """Tau agreement, playback, MTBF and window checks from the written results."""
+    conditions = mtbf.load_conditions(setup.root / "conditions.toml")
+    table = metatable.read(meta_table_path(setup, corner), conditions)
+    rows = []
+    for cell in cells:
+        if cell.name not in table.rows:
+            raise StageError(f"{meta_table_path(setup, corner)}: no row for {cell.name}")
+        row = table.rows[cell.name]
+        fit_path = meta_dir(setup, corner) / f"{cell.name}.fit.json"
+        sweep = fit.from_record(_read_json(fit_path, f"fit of {cell.name}").get("sweep"),
+                                str(fit_path))
+        if not math.isclose(sweep.tau, row.tau_fit, rel_tol=1e-9):
+            raise StageError(f"{fit_path}: tau differs from the metastability table's")
+        meta_path = meta_dir(setup, corner) / f"{cell.name}.meta.json"
+        direct = _read_json(meta_path, f"metastability results of {cell.name}").get("window")
+        rows += metacheck.run_checks(cell.name, row.tau_ic, sweep, direct, conditions,
+                                     str(meta_path))
+    metacheck.write_report(meta_report_path(setup, corner), rows)
+    return rows

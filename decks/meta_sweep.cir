@@ -1,0 +1,38 @@
+* flopsettle delay sweep on one side of the balance point
+* columns: offset delay peak delta
+.control
+set num_threads=1
+set numdgt=18
+setplot const
+%{vectors}
+
+* point values
+let sclk = %{sclk}
+let sdata = %{sdata}
+let cload = %{load}
+let tclk = %{tclk}
+let tdata2 = 1
+let balance = %{balance}
+let delta = 0
+let offset = 0
+
+* prefix segment
+source prefix.cir
+tran %{step} %{prefix_stop}
+set pplot = $curplot
+%{write_prefix}
+setplot const
+destroy $pplot
+remcirc
+
+* one point per delta, largest first
+foreach k %{indices}
+  setplot const
+  let delta = p_delta[$k]
+  let offset = balance %{side_sign} delta
+  set key = "%{group}-{$k}"
+%{point}
+  print delta >> points.out
+end
+.endc
+.end

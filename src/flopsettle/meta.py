@@ -1,0 +1,482 @@
+# ==============================================================================
+# meta.py : metastability jobs
+# ==============================================================================
+
+import math
+
+from . import arcs, engine
+from .arcs import NS, PREFIX, PREFIX_LEAD, ramp, stop_time
+from .engine import Job, JobError, compose, parse_columns, render, spice_number
+
+DIRECTIONS = ("rise", "fall")
+
+# sweep conditions, as the constraint searches
+TRANSITION = 0.0531329 * NS
+LOAD       = arcs.CONSTRAINT_LOAD
+
+# maximum step, h = max(STEP_FLOOR, tau / STEPS_PER_TAU) * maxstep_scale
+STEP_FLOOR    = 1e-12
+STEPS_PER_TAU = 50
+
+# every point runs this many tau past t_far after the capture edge
+WINDOW_TAUS = 25
+
+# The prefix state still drifts after the prefix stops, and the balance point
+# moves by a few fs when the capture edge moves by 0.5 ns. Every continuation
+# job at one tau therefore places its clock at the same local time, which
+# leaves this much room for the bracket center (the Liberty setup time).
+SETUP_ROOM = 0.35e-9
+
+
+def max_step(tau, options):
+    return max(STEP_FLOOR, tau / STEPS_PER_TAU) * options.maxstep_scale
+
+
+# ------------------------------------------------------------------------------
+# Resolution from the saddle
+# ------------------------------------------------------------------------------
+
+STEP_LOW   = 10e-6
+STEP_HIGH  = 10e-3
+STEP_COUNT = 10
+
+# saddle limits as fractions of VDD
+SADDLE_BAND = (0.2, 0.8)
+
+# The 10 mV sizing runs try these windows in turn. The last one still
+# resolves a loop with tau near 3 ns.
+SIZING_WINDOWS = (1e-9, 4e-9, 16e-9)
+
+# Every step runs for the shortest listed window of at least WINDOW_MARGIN
+# times the 10 mV resolution time. From 10 mV to 10 uV the time grows by
+# tau ln 1000, about one and a half times the 10 mV time.
+WINDOW_MARGIN = 4
+WINDOW_FIRST  = 0.1e-9
+WINDOW_GROWTH = 2 ** 0.25
+
+
+def step_voltages():
+    """Differential steps from 10 mV down to 10 uV, evenly spaced in ln(dV)."""
+    high, low = math.log(STEP_HIGH), math.log(STEP_LOW)
+    values = [math.exp(high + (low - high) * k / (STEP_COUNT - 1)) for k in range(STEP_COUNT)]
+    values[0], values[-1] = STEP_HIGH, STEP_LOW
+    return values
+
+
+def resolution_steps():
+    """Every step as (dv, polarity), both polarities of each dV."""
+    return [(dv, polarity) for dv in step_voltages() for polarity in (1, -1)]
+
+
+def step_windows():
+    """Candidate step windows, each already moved off the step grid."""
+    windows, nominal = [], WINDOW_FIRST
+    while nominal < WINDOW_GROWTH * WINDOW_MARGIN * SIZING_WINDOWS[-1]:
+        windows.append(stop_time(nominal))
+        nominal *= WINDOW_GROWTH
+    return windows
+
+
+def loop_of(cell, loop):
+    """Pair nodes and hold state of the master or slave loop."""
+    if loop == "master":
+        pair, state = cell.pair, cell.hold_state
+    elif loop == "slave":
+        pair, state = cell.slave_pair, cell.slave_state
+    else:
+        raise JobError(f"unknown loop {loop!r}; use master or slave")
+    if len(pair) != 2 or not state:
+        raise JobError(f"cell {cell.name} names no {loop} pair and state")
+    unknown = [pin for pin in state if pin.upper() not in (cell.clock.upper(), cell.data.upper())]
+    if unknown:
+        raise JobError(f"cell {cell.name}: {loop} state sets {unknown[0]}, which is not CLK or D")
+    levels = {pin.upper(): level for pin, level in state.items()}
+    return [f"xdut.{node}".lower() for node in pair], levels
+
+
+def resolution_job(bench, loop="master"):
+    """One session: the saddle of a loop and its resolution time over the steps."""
+    cell, vdd = bench.cell, bench.vdd
+    (node_a, node_b), levels = loop_of(cell, loop)
+    testbench = render("ff_hold_tb.cir", bench.deck_values(
+        clock_level=f"{levels.get(cell.clock.upper(), 0) * vdd:g}",
+        data_level=f"{levels.get(cell.data.upper(), 0) * vdd:g}",
+        load=spice_number(LOAD), node_a=node_a, node_b=node_b))
+    nodes = engine.circuit_nodes(testbench, bench.subckts)
+    write_ic = engine.prefix_writer(nodes, index=None,
+                                    offsets={node_a: "const.da", node_b: "const.db"})
+
+    steps = resolution_steps()
+    windows = step_windows()
+    vectors = "\n".join([
+        compose("p_dv", [dv for dv, _ in steps]),
+        compose("p_polarity", [polarity for _, polarity in steps]),
+        compose("p_sizing", [stop_time(window) for window in SIZING_WINDOWS]),
+        compose("p_window", windows),
+    ])
+    low, high = SADDLE_BAND
+    control = render("meta_resolution.cir", bench.deck_values(
+        vectors=vectors, node_a=node_a, node_b=node_b, write_ic=write_ic,
+        low=f"{low * vdd:g}", high=f"{high * vdd:g}",
+        first_step=spice_number(STEP_FLOOR * bench.options.maxstep_scale),
+        step_floor=spice_number(STEP_FLOOR), scale=f"{bench.options.maxstep_scale:g}",
+        steps_per_tau=str(STEPS_PER_TAU), sizing_log=spice_number(math.log(0.5 * vdd / STEP_HIGH)),
+        margin=f"{WINDOW_MARGIN:g}", windows=str(len(windows)), attempts=str(len(SIZING_WINDOWS)),
+        steps=str(len(steps)), limit=str(len(SIZING_WINDOWS) + len(steps) + 1)))
+    name = f"{cell.name}/{bench.corner.name}/resolution_{loop}"
+    return Job(name, bench.run / f"meta_resolution_{loop}", control,
+               files={"hold.cir": testbench, "cell.spice": bench.netlist}, keys=None,
+               results=["saddle_a", "saddle_b"],
+               columns=parse_columns(control, "decks/meta_resolution.cir"))
+
+
+def resolution_values(outcome, vdd):
+    """Saddle voltages and the resolution time of every step."""
+    name = outcome.job.name
+    saddle = [outcome.results["saddle_a"], outcome.results["saddle_b"]]
+    low, high = SADDLE_BAND
+    if not all(low * vdd <= value <= high * vdd for value in saddle):
+        raise JobError(f"{name}: saddle at {saddle[0]:.4g} V and {saddle[1]:.4g} V is not "
+                       f"within {low:g} to {high:g} of VDD")
+
+    sizing = [point for point in outcome.points if point.key.startswith("size")]
+    if not sizing or sizing[-1].status != "new":
+        raise JobError(f"{name}: the {STEP_HIGH / 1e-3:g} mV step did not resolve within "
+                       f"{SIZING_WINDOWS[-1] / NS:g} ns")
+
+    plan = resolution_steps()
+    steps = [point for point in outcome.points if not point.key.startswith("size")]
+    values = []
+    for number, (dv, polarity) in enumerate(plan):
+        if number >= len(steps):
+            raise JobError(f"{name}: {len(steps)} of {len(plan)} steps were run")
+        point = steps[number]
+        where = f"{name}: step {number} ({dv:.3g} V, polarity {polarity:+d})"
+        if point.key != str(number):
+            raise JobError(f"{where}: found point {point.key}")
+        if point.status != "new":
+            raise JobError(f"{where}: did not resolve ({point.status})")
+        if not math.isclose(point.values["dv"], dv, rel_tol=1e-12) or point.values["polarity"] != polarity:
+            raise JobError(f"{where}: session ran {point.values['dv']:.6g} V, "
+                           f"polarity {point.values['polarity']:g}")
+        values.append({"dv": dv, "sign": polarity, "time": point.values["tres"]})
+    if len(steps) != len(plan):
+        raise JobError(f"{name}: {len(steps) - len(plan)} steps past the plan")
+    return {"saddle": saddle, "steps": values}
+
+
+# ------------------------------------------------------------------------------
+# Continuation points
+# ------------------------------------------------------------------------------
+
+def continuation(bench, direction, tau, t_far, largest_offset):
+    """Deck values and files shared by the balance, sweep and window jobs."""
+    if direction not in DIRECTIONS:
+        raise JobError(f"unknown data direction {direction!r}")
+    if not (tau > 0 and t_far > 0):
+        raise JobError(f"tau {tau!r} and t_far {t_far!r} must be positive")
+    room = SETUP_ROOM + bracket_width(tau) / 2
+    if largest_offset > room:
+        raise JobError(f"offset {largest_offset / 1e-12:.4g} ps does not fit before the clock, "
+                       f"which leaves {room / 1e-12:.4g} ps")
+    data_old = 0 if direction == "rise" else 1
+    half = f"{0.5 * bench.vdd:g}"
+    step = spice_number(max_step(tau, bench.options))
+
+    # the largest offset that fits starts its data edge PREFIX_LEAD after the prefix
+    clock = PREFIX_LEAD + room + ramp(TRANSITION) / 2
+    stop = stop_time(clock + t_far + WINDOW_TAUS * tau)
+    shift = spice_number(stop_time(PREFIX["stop"]))
+
+    prefix = render("ff_prefix.cir", bench.prefix_values(data_old))
+    point = render("ff_point.cir", bench.point_values(data_old))
+    if direction == "rise":
+        tests = {"new_test": f"qend gt {half}", "peak": "vecmax(v(q))", "crossed": f"qpeak gt {half}"}
+    else:
+        tests = {"new_test": f"qend lt {half}", "peak": "vecmin(v(q))", "crossed": f"qpeak lt {half}"}
+    fragment = render("meta_point.cir", bench.deck_values(
+        step=step, stop=spice_number(stop), t_shift=shift, q_low=f"{0.1 * bench.vdd:g}",
+        q_high=f"{0.9 * bench.vdd:g}", **tests))
+    values = bench.deck_values(
+        step=step, prefix_stop=shift, write_prefix=bench.write_prefix(prefix),
+        point=fragment.split("\n", 1)[1].rstrip("\n"), sclk=spice_number(TRANSITION),
+        sdata=spice_number(TRANSITION), load=spice_number(LOAD), tclk=spice_number(clock))
+    files = {"prefix.cir": prefix, "point.cir": point, "cell.spice": bench.netlist}
+    return values, files
+
+
+def _new_point(point, where):
+    if point.status != "new":
+        return False
+    if point.values["delay"] <= 0:
+        raise JobError(f"{where}: point {point.key} captured with no output crossing")
+    return True
+
+
+# ------------------------------------------------------------------------------
+# Balance search
+# ------------------------------------------------------------------------------
+
+# bracket width, the larger of the two
+BRACKET_MIN  = 300e-12
+BRACKET_TAUS = 20
+
+HALVING_LIMIT = 70
+FLAT_LIMIT    = 3
+
+# stop reasons as the session codes them
+REASONS = {1: "unresolved", 2: "floor", 3: "limit"}
+
+
+def bracket_width(tau):
+    return max(BRACKET_MIN, BRACKET_TAUS * tau)
+
+
+def growth_limit(tau):
+    """Least delay growth per new-side halving that still follows the law."""
+    return tau * math.log(2) / 2
+
+
+def balance_job(bench, direction, center, tau, t_far):
+    """One session per data direction: bisect the offset for the balance point."""
+    width = bracket_width(tau)
+    old_end, new_end = center - width / 2, center + width / 2
+    values, files = continuation(bench, direction, tau, t_far, new_end)
+    control = render("meta_balance.cir", {
+        **values, "old_end": spice_number(old_end), "new_end": spice_number(new_end),
+        "growth": spice_number(growth_limit(tau)), "flat_limit": str(FLAT_LIMIT),
+        "halving_limit": str(HALVING_LIMIT), "limit": str(HALVING_LIMIT + 3)})
+    name = f"{bench.cell.name}/{bench.corner.name}/balance_{direction}"
+    return Job(name, bench.run / f"meta_balance_{direction}", control, files=files, keys=None,
+               results=["balance", "floor", "reason", "halvings"],
+               columns=parse_columns(control, "decks/meta_balance.cir"))
+
+
+def balance_search(points, tau, where):
+    """Bracket, floor and stop reason of a balance search, from its points alone."""
+    if not points or points[0].key != "hi":
+        raise JobError(f"{where}: the search does not start at its new end")
+    new_end = points[0]
+    if not _new_point(new_end, where):
+        raise JobError(f"{where}: bracket does not straddle, its new end at "
+                       f"{new_end.values['offset'] / 1e-12:.4g} ps is {new_end.status}")
+    if len(points) < 2 or points[1].key != "lo":
+        raise JobError(f"{where}: no point at the old end")
+    old_end = points[1]
+    if old_end.status != "old":
+        raise JobError(f"{where}: bracket does not straddle, its old end at "
+                       f"{old_end.values['offset'] / 1e-12:.4g} ps is {old_end.status}")
+
+    lo, hi = old_end.values["offset"], new_end.values["offset"]
+    previous, good, flat = new_end.values["delay"], hi, 0
+    growth = growth_limit(tau)
+    reason, halvings = None, points[2:]
+    for number, point in enumerate(halvings, 1):
+        if reason is not None:
+            raise JobError(f"{where}: point {point.key} runs past the stop ({reason})")
+        if point.key != f"h{number}":
+            raise JobError(f"{where}: halving {number} is point {point.key}")
+        if point.values["offset"] != (lo + hi) / 2:
+            raise JobError(f"{where}: point {point.key} is not the midpoint of its bracket")
+        if point.status == "unresolved":
+            reason = "unresolved"
+            continue
+        if _new_point(point, where):
+            if point.values["delay"] - previous >= growth:
+                good, flat = point.values["offset"], 0
+            else:
+                flat += 1
+            previous, hi = point.values["delay"], point.values["offset"]
+        else:
+            lo = point.values["offset"]
+        if flat >= FLAT_LIMIT:
+            reason = "floor"
+        elif number >= HALVING_LIMIT:
+            reason = "limit"
+    if reason is None:
+        raise JobError(f"{where}: search ended after {len(halvings)} halvings with no stop reason")
+
+    balance = (lo + hi) / 2
+    return {"balance": balance, "floor": good - balance, "stop": reason,
+            "halvings": len(halvings), "bracket": (lo, hi)}
+
+
+def balance_values(outcome, tau):
+    """Balance offset, floor, stop reason and halvings, checked against the session."""
+    where = outcome.job.name
+    search = balance_search(outcome.points, tau, where)
+    results = outcome.results
+    session = {"balance": results["balance"], "floor": results["floor"],
+               "stop": REASONS.get(int(results["reason"]), f"code {results['reason']:g}"),
+               "halvings": int(results["halvings"])}
+    for key, value in session.items():
+        derived = search[key]
+        same = (math.isclose(value, derived, rel_tol=1e-12, abs_tol=1e-27)
+                if isinstance(value, float) else value == derived)
+        if not same:
+            raise JobError(f"{where}: session gives {key} {value}, its points give {derived}")
+    return search
+
+
+# ------------------------------------------------------------------------------
+# Offset sweep
+# ------------------------------------------------------------------------------
+
+SWEEP_TOP        = 100e-12
+SWEEP_TOP_TAUS   = 2
+SWEEP_FLOOR      = 10
+SWEEP_PER_DECADE = 8
+
+
+def sweep_deltas(tau, floor):
+    """Deltas from the top down to ten times the floor, evenly spaced in ln(delta)."""
+    top, bottom = max(SWEEP_TOP, SWEEP_TOP_TAUS * tau), SWEEP_FLOOR * floor
+    if not bottom > 0:
+        raise JobError(f"floor {floor!r} must be positive")
+    if bottom >= top:
+        raise JobError(f"ten times the floor ({bottom:.3g} s) is not below the sweep's "
+                       f"top ({top:.3g} s)")
+    decades = math.log10(top / bottom)
+    intervals = max(1, math.ceil(SWEEP_PER_DECADE * decades - 1e-9))
+    high, low = math.log(top), math.log(bottom)
+    deltas = [math.exp(high + (low - high) * k / intervals) for k in range(intervals + 1)]
+    deltas[0], deltas[-1] = top, bottom
+    return deltas
+
+
+def sweep_job(bench, direction, balance, deltas, tau, t_far, side="new"):
+    """One session per data direction: the timed delay at each delta from the balance point.
+
+    The old side (offset = balance - delta) times Q's last crossing back to
+    the old value, and its delay is 0 where Q never crosses.
+    """
+    if side not in ("new", "old"):
+        raise JobError(f"unknown side {side!r}; use new or old")
+    if not deltas or any(not delta > 0 for delta in deltas):
+        raise JobError("sweep deltas must be positive")
+    largest = balance + max(deltas) if side == "new" else balance - min(deltas)
+    values, files = continuation(bench, direction, tau, t_far, largest)
+    group = direction if side == "new" else f"{direction}_old"
+    control = render("meta_sweep.cir", {
+        **values, "vectors": compose("p_delta", deltas), "balance": spice_number(balance),
+        "side_sign": "+" if side == "new" else "-", "group": group,
+        "indices": " ".join(map(str, range(len(deltas))))})
+    name = f"{bench.cell.name}/{bench.corner.name}/sweep_{group}"
+    return Job(name, bench.run / f"meta_sweep_{group}", control, files=files,
+               keys=[f"{group}-{k}" for k in range(len(deltas))],
+               columns=parse_columns(control, "decks/meta_sweep.cir"))
+
+
+def sweep_floor(outcome, tau):
+    """The largest delta at which the new side stops following the law, or None.
+
+    A point that does not capture, or whose delay falls below the point
+    before it by more than half of the growth that the law gives the step deep
+    in the log region, lies at the numerical floor. Near the knee the delay may
+    dip by a picosecond or so, which is no floor. The balance search can miss
+    the floor, because its own halvings may land on offsets whose numerical
+    error happens to be small.
+    """
+    previous = None
+    for point in outcome.points:
+        delta, delay = point.values["delta"], point.values["delay"]
+        if point.status != "new" or delay <= 0:
+            return delta
+        if previous is not None and previous[1] - delay > 0.5 * tau * math.log(previous[0] / delta):
+            return delta
+        previous = (delta, delay)
+    return None
+
+
+def sweep_values(*outcomes, cut=0.0):
+    """Delta and timed delay of every sweep point at or above cut, by direction."""
+    table = {}
+    for outcome in outcomes:
+        for point in outcome.points:
+            if point.values["delta"] < cut:
+                continue
+            group = point.key.rpartition("-")[0]
+            expected = "old" if group.endswith("_old") else "new"
+            where = f"{outcome.job.name}: point {point.key} at delta {point.values['delta']:.4g} s"
+            if point.status != expected:
+                raise JobError(f"{where} is {point.status}, not {expected}")
+            if expected == "new":
+                _new_point(point, outcome.job.name)
+            table.setdefault(group, []).append(
+                {"delta": point.values["delta"], "delay": point.values["delay"]})
+    return table
+
+
+# ------------------------------------------------------------------------------
+# Direct window
+# ------------------------------------------------------------------------------
+
+WINDOW_RATIO = 1.001
+
+
+def window_job(bench, direction, balance, t_far, resolution_times, low, high, tau):
+    """One session per data direction: the delta whose delay is t_far + t_r, per t_r."""
+    if not 0 < low < high:
+        raise JobError(f"window bracket {low!r} to {high!r} must be positive and increasing")
+    if not resolution_times:
+        raise JobError("no resolution times")
+    values, files = continuation(bench, direction, tau, t_far, balance + high)
+    times = list(resolution_times)
+    vectors = "\n".join([compose("p_time", times),
+                         compose("p_target", [t_far + t_r for t_r in times])])
+    control = render("meta_window.cir", {
+        **values, "vectors": vectors, "balance": spice_number(balance),
+        "t_far": spice_number(t_far), "low": spice_number(low), "high": spice_number(high),
+        "times": str(len(times)), "ratio": f"{WINDOW_RATIO:g}",
+        "halving_limit": str(HALVING_LIMIT), "limit": str(2 + len(times) * HALVING_LIMIT + 1)})
+    name = f"{bench.cell.name}/{bench.corner.name}/window_{direction}"
+    results = ["t_far"] + [f"{label}{r}" for r in range(len(times)) for label in ("time", "delta")]
+    return Job(name, bench.run / f"meta_window_{direction}", control, files=files, keys=None,
+               results=results, columns=parse_columns(control, "decks/meta_window.cir"))
+
+
+def window_values(outcome):
+    """The delta at each resolution time, rederived from the points."""
+    where = outcome.job.name
+    points, results = outcome.points, outcome.results
+    if [point.key for point in points[:2]] != ["low", "high"]:
+        raise JobError(f"{where}: the search does not start at its bracket ends")
+    low_end, high_end = points[:2]
+    t_far = results["t_far"]
+    rest, values = points[2:], []
+    count = sum(1 for name in results if name.startswith("time"))
+    for r in range(count):
+        t_r = results[f"time{r}"]
+        target = t_far + t_r
+        label = f"{where}: t_r {t_r / 1e-12:.4g} ps"
+        if not _new_point(low_end, where) or not low_end.values["delay"] > target:
+            raise JobError(f"{label}: bracket does not straddle, delay at its low end "
+                           f"is not above t_far + t_r ({low_end.status})")
+        if not _new_point(high_end, where) or not high_end.values["delay"] < target:
+            raise JobError(f"{label}: bracket does not straddle, delay at its high end "
+                           f"is not below t_far + t_r ({high_end.status})")
+
+        lo, hi = low_end.values["delta"], high_end.values["delta"]
+        halvings = 0
+        while True:
+            if not rest or rest[0].key != f"{r}-{halvings + 1}":
+                raise JobError(f"{label}: search ended after {halvings} halvings")
+            point = rest.pop(0)
+            halvings += 1
+            if point.values["delta"] != math.sqrt(lo * hi):
+                raise JobError(f"{label}: point {point.key} is not the middle of its bracket")
+            if not _new_point(point, where):
+                raise JobError(f"{label}: point {point.key} did not capture ({point.status})")
+            if point.values["delay"] > target:
+                lo = point.values["delta"]
+            else:
+                hi = point.values["delta"]
+            if hi / lo < WINDOW_RATIO or halvings >= HALVING_LIMIT:
+                break
+        delta = math.sqrt(lo * hi)
+        if not math.isclose(delta, results[f"delta{r}"], rel_tol=1e-12):
+            raise JobError(f"{label}: session gives delta {results[f'delta{r}']}, its points {delta}")
+        values.append({"t_r": t_r, "delta": delta})
+    if rest:
+        raise JobError(f"{where}: point {rest[0].key} runs past the last search")
+    return values

@@ -11,13 +11,15 @@ Two commands set up a fresh machine with ngspice 45, OpenSTA, Yosys, Icarus Veri
 
 The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle run --corner NAME --cell NAME -j N` selects corners, cells and the number of sessions at once, and `flopsettle models`, `arcs` and `liberty` run one stage from the files of the stages before it. `flopsettle check` simulates one setup and one hold value per data edge (CLK transition 0.5 ns, D transition 0.01 ns) and every pin capacitance again by a second method, and fails when a clock-to-Q growth lies outside 8.5% to 11.5% or a capacitance is more than 20% off the written value. Its report is `build/reports/CORNER/crosscheck.tsv`.
 
+The metastability stages run alone: `flopsettle resolution` finds each loop's saddle and tau by the `.ic` method, `flopsettle meta` runs the balance, sweep and direct window sessions, and `flopsettle fit` writes `build/meta/CORNER.tsv`, which `flopsettle check --only meta` judges. They are not part of `run` or of CI yet, because the sweep fit misses its residual limit, as the pending list states.
+
 ## 2. Sign-off
 
 The bench needs the machine's `signoff` command, which judges the written Liberty against fresh ngspice runs, OpenSTA, Yosys and the kit's own tables.
 
     signoff run signoff/flopsettle.toml
 
-Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which also holds every part of the design that is not built yet. `.ci/run` runs the tests, the CI sample, `flopsettle check` and `signoff run`, and prints the pending list.
+Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which also holds every part of the design that is not built yet. `.ci/run` runs the tests, the CI sample, `flopsettle check --only arcs` and `signoff run`, and prints the pending list.
 
 ## 3. Layout
 
@@ -28,7 +30,7 @@ The repository is laid out by stage.
 | `src/flopsettle/` | the package: models, engine, arcs, liberty, flow and the command line |
 | `decks/` | SPICE deck templates and control scripts |
 | `cells/` | the own cells' netlists and Verilog models, and `cells.toml` |
-| `corners.toml` | corners, option sets and the shared Liberty grids |
+| `corners.toml`, `conditions.toml` | corners, option sets, the shared Liberty grids and the MTBF conditions |
 | `signoff/` | signoff configuration and the pending list |
 | `liberty/` | committed Liberty sample of the reference corner |
 | `reports/` | committed short reports and the error histogram |
