@@ -166,7 +166,7 @@ def circuit_nodes(deck_text, subckts):
     return nodes
 
 
-def prefix_writer(nodes, plot_var="pplot", index="length(time)-1", offsets=None):
+def prefix_writer(nodes, index="length(time)-1", offsets=None):
     """Control lines that write one value of every node into prefix.ic.
 
     index picks the sample (None for the scalars of an operating point), and
