@@ -27,6 +27,10 @@ CTOQ_SETUP = 1.0e-9
 # output load of the constraint searches and pin capacitance runs
 CONSTRAINT_LOAD = 0.00343455 * PF
 
+# data transition of the clock-to-Q and pin capacitance runs, and the
+# metastability sweep's clock and data transition, a grid point at every corner
+SWEEP_TRANSITION = 0.0531329 * NS
+
 
 def settle_time(load):
     """Window after the clock ramp ends, long enough for the slowest output edge."""
@@ -116,7 +120,7 @@ def ctoq_points(grid):
     return edge_grid(grid.transition, grid.load, NS, PF)
 
 
-def ctoq_job(bench, edge, grid, data_transition=0.0531329 * NS):
+def ctoq_job(bench, edge, grid, data_transition=SWEEP_TRANSITION):
     """One session per output edge: the 7 x 7 grid of delay and transition."""
     data_old = 0 if edge == "rise" else 1
     points = [p for p in ctoq_points(grid) if p[0] == edge]
@@ -197,7 +201,7 @@ def constraint_job(bench, kind, edge, grid):
             clock_time = PREFIX_LEAD + ramp(data) / 2 - earliest
             far.append(1.0)
             tdata1.append(clock_time + earliest)
-            end = max(clock_time + settle, clock_time + high + ramp(data) / 2 + settle)
+            end = clock_time + high + ramp(data) / 2 + settle
         tclk.append(clock_time)
         tstop.append(stop_time(end))
 
@@ -273,7 +277,7 @@ def constraint_values(outcome, cases):
 # Pin capacitance
 # ------------------------------------------------------------------------------
 
-PINCAP_TRANSITION = 0.0531329 * NS
+PINCAP_TRANSITION = SWEEP_TRANSITION
 
 # edge start times of the pin capacitance run and the charge window after each
 PINCAP_EDGES = {"clock_store": 0.2e-9, "clock_rise": 1.5e-9, "clock_fall": 3.0e-9,

@@ -28,6 +28,12 @@ def run_id():
     return datetime.now(timezone.utc).strftime("run-%Y%m%dT%H%M%SZ")
 
 
+def _write_json(path, record):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(record, indent=1) + "\n")
+    return path
+
+
 def _read_json(path, what):
     try:
         return json.loads(Path(path).read_text())
@@ -124,17 +130,14 @@ def stage_arcs(setup, corner, cells, workers=None, run=None):
         caps = arcs.pincap_values(outcomes[job.name], corner.vdd)
         record["capacitance_pf"] = {f"{pin}_{edge}": value / arcs.PF for (pin, edge), value in caps.items()}
 
-        path = arcs_path(setup, corner, cell)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(record, indent=1) + "\n")
+        _write_json(arcs_path(setup, corner, cell), record)
         for job, _ in plan.values():
             outcome = outcomes[job.name]
             summary["jobs"].append({"job": job.name, "points": len(outcome.points),
                                     "transients": outcome.transients, "wall_s": outcome.wall_s,
                                     "analysis_s": outcome.analysis_s})
 
-    summary_path = build_dir(setup) / "arcs" / corner.name / "sessions.json"
-    summary_path.write_text(json.dumps(summary, indent=1) + "\n")
+    _write_json(build_dir(setup) / "arcs" / corner.name / "sessions.json", summary)
     return summary
 
 
@@ -236,19 +239,13 @@ def stage_liberty(setup, corner, cells):
 # Stage 4: resolution
 # ------------------------------------------------------------------------------
 
-# the sweep's clock and data transition and its load, a grid point at every corner
-SWEEP_TRANSITION_NS = 0.0531329
-SWEEP_LOAD_PF = 0.00343455
+# the sweep's clock and data transition and its load in Liberty units
+SWEEP_TRANSITION_NS = arcs.SWEEP_TRANSITION / arcs.NS
+SWEEP_LOAD_PF = arcs.CONSTRAINT_LOAD / arcs.PF
 
 
 def meta_dir(setup, corner):
     return build_dir(setup) / "meta" / corner.name
-
-
-def _write_json(path, record):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(record, indent=1) + "\n")
-    return path
 
 
 def stage_resolution(setup, corner, cells, workers=None, run=None):

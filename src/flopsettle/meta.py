@@ -11,7 +11,7 @@ from .engine import Job, JobError, compose, parse_columns, render, spice_number
 DIRECTIONS = ("rise", "fall")
 
 # sweep conditions, as the constraint searches
-TRANSITION = 0.0531329 * NS
+TRANSITION = arcs.SWEEP_TRANSITION
 LOAD       = arcs.CONSTRAINT_LOAD
 
 # maximum step, h = max(STEP_FLOOR, tau / STEPS_PER_TAU) * maxstep_scale
