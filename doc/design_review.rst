@@ -54,7 +54,7 @@ The first review of the architecture raised fourteen findings. The table below g
    * - R10
      - serious
      - The ``.ic`` method runs without ``uic``. The continuation keeps ``uic``, and the stitched test decides, with the held form measured beside it.
-     - ``tests/test_continuation.py`` for the continuation, where both forms agree with the unbroken run within 0.01%. The ``.ic`` method runs without ``uic`` in stage 4. Its test of +10 uV against -10 uV misses the 1% limit by 7.3% on the kit flip-flop and stands on the pending list with its figures.
+     - ``tests/test_continuation.py`` for the continuation, where both forms agreed with the unbroken run within 0.01% in the CI run of commit 5be1bae. The ``.ic`` method runs without ``uic`` in stage 4. Its test of +10 uV against -10 uV finds the two 7.3% apart on the kit flip-flop (run-20261219T230449Z), past the 1% limit, and stands on the pending list with its figures.
    * - R11
      - serious
      - Numbers are written into ``point.inc`` and the points file with ``echo -n`` and ``print``. On ngspice 45 ``print`` writes 18 digits only after ``set numdgt=18``, which every control script sets.
