@@ -81,6 +81,16 @@ def test_columns_line_is_required():
 
 
 # ------------------------------------------------------------------------------
+# Circuit nodes
+# ------------------------------------------------------------------------------
+
+def test_circuit_nodes_include_mos_terminals():
+    subckts = engine.subckt_table((CASES / "engine/mos_cell.spice").read_text())
+    deck = (CASES / "engine/mos_tb.cir").read_text()
+    assert engine.circuit_nodes(deck, subckts) == ["vpwr", "in", "a", "q", "xbuf.mid", "vpb"]
+
+
+# ------------------------------------------------------------------------------
 # Sessions
 # ------------------------------------------------------------------------------
 
@@ -95,6 +105,19 @@ def test_seventeen_digits_survive_point_inc(tmp_path):
                [Column("echoed")], ["0"])
     outcome = engine.run_job(job)
     assert outcome.points[0].values["echoed"] == pytest.approx(1.2345678901234567e-10, rel=1e-15)
+
+
+def test_vector_of_one_value_can_be_indexed(tmp_path):
+    control = "\n".join([
+        "* one-value vector", "* columns: first", "v1 n 0 1", "r1 n 0 1k", ".control",
+        "set numdgt=18", "op",
+        engine.compose("p_only", [2.5e-12]),
+        "let first = p_only[0]",
+        'echo "point 0 new" > points.out',
+        "print first >> points.out",
+        ".endc", ".end", ""])
+    job = engine.Job("one", tmp_path / "run", control, keys=["0"], columns=[Column("first")])
+    assert engine.run_job(job).points[0].values["first"] == 2.5e-12
 
 
 def test_ngspice_error_fails_the_job(tmp_path):

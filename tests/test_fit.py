@@ -76,6 +76,31 @@ def test_resolution_fit_fails_garbled_step():
         fit.fit_resolution(case("garbled_steps.json")["steps"], str(FOLDER / "garbled_steps.json"))
 
 
+def test_resolution_fit_reports_slope_standard_error():
+    steps = planted_steps()
+    noise = np.random.default_rng(7).normal(0.0, 2 * PS, len(steps))
+    for step, offset in zip(steps, noise):
+        step["time"] += float(offset)
+    result = fit.fit_resolution(steps)
+
+    # ordinary least squares in ln dV
+    x = np.log([dv for dv, _ in result.steps])
+    y = np.array([time for _, time in result.steps])
+    slope, intercept = np.polyfit(x, y, 1)
+    scatter = np.sum((y - slope * x - intercept) ** 2) / (len(x) - 2)
+    expected = math.sqrt(scatter / np.sum((x - x.mean()) ** 2))
+
+    assert math.isfinite(result.tau_error)
+    assert result.tau_error == pytest.approx(expected, rel=1e-6)
+
+
+def test_resolution_fit_fails_zero_step():
+    steps = planted_steps()
+    steps[3]["dv"] = 0.0
+    with pytest.raises(FitError, match="resolution: step 3: dv 0 V is not positive"):
+        fit.fit_resolution(steps)
+
+
 def test_resolution_fit_fails_without_minus_step_at_smallest():
     steps = [step for step in planted_steps() if not (step["sign"] == -1 and step["dv"] < 11e-6)]
     with pytest.raises(FitError, match="no - step at the smallest dv"):

@@ -134,6 +134,16 @@ def test_corner_attributes_follow_corner(kit_header, tmp_path):
     assert lines and not any("tt_025C_1v80" in line for line in lines)
 
 
+@pytest.mark.parametrize("name, differences", [
+    ("templates_swapped.lib", ["library: statements are not in the kit order"]),
+    ("templates_renamed.lib", ['lu_table_template("vio_3_3_1"): missing from written header',
+                               'lu_table_template("vio_3_3_2"): not in kit header']),
+])
+def test_compare_header_matches_groups_by_name(name, differences):
+    kit = read_kit_header(CASES / "templates_kit.lib")
+    assert compare_header(read_kit_header(CASES / name), kit) == differences
+
+
 # ==============================================================================
 # Kit header errors
 # ==============================================================================
