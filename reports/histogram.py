@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# histogram.py : kit-table error histogram of a kit cell
+# histogram.py : kit-table error histograms and clock-to-Q gate
 # ==============================================================================
 
 import argparse
-import csv
 import json
+import math
 import statistics
 import sys
 from pathlib import Path
@@ -15,62 +15,104 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from flopsettle.reference import (CTOQ_MEDIAN_LIMIT_PCT, DELAY_TABLES, KitTableError,  # noqa: E402
+                                  cell_errors, gate, read_reference, reference_path)
 
-# the tables of signoff's reference median; constraints are not judged there
-DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+COLUMNS = 4
 
 
-def errors(path, cell):
-    """Relative error of every delay and slew entry against the kit's table, in percent."""
-    values = {}
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
-    if not rows or {"cell", "table", "own_ps", "kit_ps"} - set(rows[0]):
-        raise SystemExit(f"{path}: not a signoff reference file")
-    for row in rows:
-        if row["cell"] != cell or row["table"] not in DELAY_TABLES:
-            continue
-        try:
-            own, kit = float(row["own_ps"]), float(row["kit_ps"])
-        except ValueError:
-            raise SystemExit(f"{path}: unparsed value in row {row}") from None
-        values.setdefault(row["table"], []).append(100.0 * (own - kit) / kit)
-    if not values:
-        raise SystemExit(f"{path}: no rows of {cell}")
-    return values
+class SessionsError(Exception):
+    pass
 
+
+def run_name(path):
+    try:
+        run = json.loads(Path(path).read_text())["run"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SessionsError(f"{path}: no run name ({error})") from None
+    if not isinstance(run, str) or not run:
+        raise SessionsError(f"{path}: run name {run!r} is not a name")
+    return run
+
+
+def panel_order(tables):
+    """Delay and slew tables first, then the rest in file order."""
+    def rank(item):
+        position, key = item
+        known = DELAY_TABLES.index(key.table) if key.table in DELAY_TABLES else len(DELAY_TABLES)
+        return known, position
+    return [key for _, key in sorted(enumerate(tables), key=rank)]
+
+
+# ------------------------------------------------------------------------------
+# Figure
+# ------------------------------------------------------------------------------
+
+def draw(result, corner, run, out):
+    keys = panel_order(result.tables)
+    columns = min(COLUMNS, len(keys))
+    rows = math.ceil(len(keys) / columns)
+    figure, axes = plt.subplots(rows, columns, figsize=(3.2 * columns, 2.6 * rows + 0.8),
+                                dpi=100, squeeze=False)
+
+    for axis, key in zip(axes.flat, keys):
+        values = result.tables[key]
+        median = statistics.median(abs(value) for value in values)
+        # keep both limit lines in range; it also spares numpy a zero-width range
+        low = min(min(values), -CTOQ_MEDIAN_LIMIT_PCT) - 1.0
+        high = max(max(values), CTOQ_MEDIAN_LIMIT_PCT) + 1.0
+        axis.hist(values, bins=20, range=(low, high), color="tab:blue")
+        for limit in (-CTOQ_MEDIAN_LIMIT_PCT, CTOQ_MEDIAN_LIMIT_PCT):
+            axis.axvline(limit, color="black", linestyle="--", linewidth=0.8)
+        axis.set_title(f"{key.table} ({key.arc} {key.timing_type})\n"
+                       f"{len(values)} entries, median |error| {median:.1f}%", fontsize=8)
+        axis.set_xlabel("own minus kit, % of kit", fontsize=7)
+        axis.set_ylabel("entries", fontsize=7)
+        axis.tick_params(labelsize=7)
+    for axis in axes.flat[len(keys):]:
+        axis.set_visible(False)
+
+    figure.suptitle(f"{result.cell} at {corner}, {run}\n"
+                    f"clock-to-Q median |error| {result.ctoq_median:.1f}% "
+                    f"(limit {CTOQ_MEDIAN_LIMIT_PCT:g}%)", fontsize=9)
+    figure.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(out)
+    plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Kit-table error histograms of a kit cell "
+                                     "and the clock-to-Q median gate.")
     parser.add_argument("--corner", default="tt_025C_1v80")
     parser.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")
     parser.add_argument("--signoff", default="build/signoff/flopsettle")
     parser.add_argument("--sessions", default="build/arcs/{corner}/sessions.json")
     parser.add_argument("--out", default="reports/reference_{corner}.png")
     arguments = parser.parse_args(argv)
+    corner = arguments.corner
 
-    reference = Path(arguments.signoff) / "models" / f"reference.{arguments.corner}.csv"
-    run = json.loads(Path(arguments.sessions.format(corner=arguments.corner)).read_text())["run"]
-    tables = errors(reference, arguments.cell)
-    every = [value for table in tables.values() for value in table]
-    median = statistics.median(abs(value) for value in every)
+    try:
+        reference = read_reference(reference_path(arguments.signoff, corner))
+        result = cell_errors(reference, arguments.cell)
+        run = run_name(arguments.sessions.format(corner=corner))
+    except (KitTableError, SessionsError) as error:
+        print(f"histogram: {error}", file=sys.stderr)
+        return 2
 
-    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
-    bins = [edge - 0.5 for edge in range(int(min(every)) - 5, int(max(every)) + 7, 5)]
-    axes.hist([tables[name] for name in sorted(tables)], bins=bins, stacked=True,
-              label=sorted(tables))
-    for limit in (-25, 25):
-        axes.axvline(limit, color="black", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("own minus kit table, % of kit")
-    axes.set_ylabel("table entries")
-    axes.set_title(f"{arguments.cell} at {arguments.corner}, median |error| {median:.1f}%\n"
-                   f"{run}", fontsize=9)
-    axes.legend(fontsize=7)
-    figure.tight_layout()
-    out = Path(arguments.out.format(corner=arguments.corner))
-    figure.savefig(out)
-    print(f"{out}: {len(every)} entries, median |error| {median:.2f}%")
-    return 0
+    out = Path(arguments.out.format(corner=corner))
+    draw(result, corner, run, out)
+
+    passed = gate(result.ctoq_median)
+    print(f"{result.cell} at {corner}: clock-to-Q median |error| {result.ctoq_median:.2f}% "
+          f"of {result.ctoq_count} entries, limit {CTOQ_MEDIAN_LIMIT_PCT:g}%, "
+          f"{'pass' if passed else 'FAIL'} (all delay and slew tables "
+          f"{result.delay_median:.2f}%, {out})")
+    return 0 if passed else 1
 
 
 if __name__ == "__main__":

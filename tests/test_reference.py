@@ -1,0 +1,140 @@
+# ==============================================================================
+# test_reference.py : clock-to-Q error against the kit's tables
+# ==============================================================================
+
+import json
+import math
+import re
+import shutil
+import statistics
+import subprocess
+import sys
+
+import pytest
+
+from flopsettle import reference
+from flopsettle.reference import KitTableError, cell_errors, gate, read_reference
+
+from conftest import CASES, ROOT
+
+CELL   = "sky130_fd_sc_hd__dfxtp_1"
+OTHER  = "sky130_fd_sc_hd__dfxtp_2"
+CORNER = "tt_025C_1v80"
+FOLDER = CASES / "reference"
+SCRIPT = ROOT / "reports" / "histogram.py"
+
+
+def errors_of(case, cell=CELL):
+    return cell_errors(read_reference(FOLDER / case), cell)
+
+
+def table_medians(result):
+    return {key.table: statistics.median(abs(value) for value in values)
+            for key, values in result.tables.items()}
+
+
+# ------------------------------------------------------------------------------
+# Gate
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("median, passed", [(9.9, True), (10.0, True), (10.1, False),
+                                            (math.nan, False)])
+def test_gate_limit(median, passed):
+    assert reference.CTOQ_MEDIAN_LIMIT_PCT == 10.0
+    assert gate(median) is passed
+
+
+@pytest.mark.parametrize("case, median, passed", [("ctoq_9p9.csv", 9.9, True),
+                                                  ("ctoq_10p1.csv", 10.1, False)])
+def test_median_next_to_the_limit(case, median, passed):
+    result = errors_of(case)
+    assert result.ctoq_median == pytest.approx(median)
+    assert gate(result.ctoq_median) is passed
+
+
+def test_slews_constraints_and_other_cells_stay_out():
+    # slews and constraints at 40% and the other cell at 50% would lift 9.9% past the limit
+    result = errors_of("ctoq_9p9.csv")
+    assert result.ctoq_count == 8
+    assert result.delay_count == 16
+    assert result.delay_median == pytest.approx(32.5)
+    assert len(result.tables) == 6
+    assert errors_of("ctoq_9p9.csv", OTHER).ctoq_median == pytest.approx(50.0)
+
+
+# ------------------------------------------------------------------------------
+# Pooling of cell_rise and cell_fall
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, median", [("pooled_pass_rise_low.csv", 8.5),
+                                          ("pooled_pass_fall_low.csv", 8.5)])
+def test_pooled_median_passes_over_one_failing_table(case, median):
+    result = errors_of(case)
+    assert max(table_medians(result).values()) > reference.CTOQ_MEDIAN_LIMIT_PCT
+    assert result.ctoq_median == pytest.approx(median)
+    assert gate(result.ctoq_median)
+
+
+@pytest.mark.parametrize("case, median", [("pooled_fail_rise_low.csv", 11.5),
+                                          ("pooled_fail_fall_low.csv", 11.5)])
+def test_pooled_median_fails_over_one_passing_table(case, median):
+    result = errors_of(case)
+    assert min(table_medians(result).values()) < reference.CTOQ_MEDIAN_LIMIT_PCT
+    assert result.ctoq_median == pytest.approx(median)
+    assert not gate(result.ctoq_median)
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled input
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, line, message", [
+    ("absent.csv", None, "cannot be read"),
+    ("old_header.csv", 1, "expected the header cell,arc,timing_type,table,index,own_ps,kit_ps"),
+    ("garbled_value.csv", 3, "own_ps '27O.5' is not a number"),
+    ("missing_field.csv", 4, "6 fields, 7 expected"),
+    ("empty_field.csv", 5, "empty field own_ps"),
+    ("nonfinite.csv", 6, "kit_ps 'nan' is not finite"),
+    ("zero_kit.csv", 7, "kit_ps is zero"),
+])
+def test_bad_file_fails(case, line, message):
+    path = FOLDER / case
+    where = f"{path}:{line}: " if line else f"{path}: "
+    with pytest.raises(KitTableError, match=re.escape(where + message)):
+        errors_of(case)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("other_cell.csv", f"no row of {CELL}"),
+    ("slews_only.csv", f"{CELL} has no clock-to-Q row"),
+])
+def test_cell_without_clock_to_q_fails(case, message):
+    with pytest.raises(KitTableError, match=re.escape(f"{FOLDER / case}: {message}")):
+        errors_of(case)
+
+
+# ------------------------------------------------------------------------------
+# Histogram script
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, code, text", [("ctoq_9p9.csv", 0, "9.90%"),
+                                              ("ctoq_10p1.csv", 1, "10.10%"),
+                                              (None, 2, "cannot be read")])
+def test_histogram_script(tmp_path, case, code, text):
+    models = tmp_path / "signoff" / "models"
+    models.mkdir(parents=True)
+    if case:
+        shutil.copy(FOLDER / case, reference.reference_path(tmp_path / "signoff", CORNER))
+    sessions = tmp_path / "sessions.json"
+    sessions.write_text(json.dumps({"run": "run-20990101T000000Z", "jobs": []}))
+    out = tmp_path / "plots" / f"reference_{CORNER}.png"
+
+    finished = subprocess.run(
+        [sys.executable, str(SCRIPT), "--corner", CORNER, "--cell", CELL,
+         "--signoff", str(tmp_path / "signoff"), "--sessions", str(sessions),
+         "--out", str(tmp_path / "plots" / "reference_{corner}.png")],
+        capture_output=True, text=True, cwd=tmp_path, timeout=120)
+
+    assert finished.returncode == code, finished.stderr
+    assert text in (finished.stdout if case else finished.stderr)
+    assert out.is_file() is bool(case)
