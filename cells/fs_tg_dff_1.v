@@ -2,7 +2,7 @@
 // fs_tg_dff_1.v : behavioural model of the flip-flop
 // ==============================================================================
 // The specify values are entries of the tt_025C_1v80 Liberty tables of run
-// run-20261219T223046Z, rounded to 10 ps: clock-to-Q at CLK 0.0531 ns and
+// run-20261220T014631Z, rounded to 10 ps: clock-to-Q at CLK 0.0531 ns and
 // 3.43 fF, setup and hold at CLK and D transitions of 0.5 ns.
 
 `timescale 1ns / 1ps
@@ -17,9 +17,9 @@ module fs_tg_dff_1 (
     always @(posedge CLK) Q <= D;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.21, 0.19);
-        $setuphold(posedge CLK, posedge D, 0.08, -0.07);
-        $setuphold(posedge CLK, negedge D, 0.22, -0.17);
+        (posedge CLK => (Q +: D)) = (0.23, 0.21);
+        $setuphold(posedge CLK, posedge D, 0.09, -0.08);
+        $setuphold(posedge CLK, negedge D, 0.23, -0.18);
     endspecify
 
 endmodule

@@ -54,7 +54,7 @@ The first review of the architecture raised fourteen findings. The table below g
    * - R10
      - serious
      - The ``.ic`` method runs without ``uic``. The continuation keeps ``uic``, and the stitched test decides, with the held form measured beside it.
-     - ``tests/test_continuation.py`` for the continuation, where both forms agreed with the unbroken run within 0.01% in the CI run of commit 5be1bae. The ``.ic`` method runs without ``uic`` in stage 4. Its test of +10 uV against -10 uV finds the two 7.3% apart on the kit flip-flop (run-20261219T230449Z), past the 1% limit, and stands on the pending list with its figures.
+     - ``tests/test_continuation.py`` for the continuation, where both forms agreed with the unbroken run within 0.01% in the CI run of commit 5be1bae. The ``.ic`` method runs without ``uic`` in stage 4. Its test of +10 uV against -10 uV finds the two 6.57% apart on the kit flip-flop's extracted netlist (run-20261220T020749Z), past the 1% limit, and stands on the pending list with its figures.
    * - R11
      - serious
      - Numbers are written into ``point.inc`` and the points file with ``echo -n`` and ``print``. On ngspice 45 ``print`` writes 18 digits only after ``set numdgt=18``, which every control script sets.
@@ -86,7 +86,7 @@ The second review worked five cases through the plan without simulating. The tab
      - Result
    * - 1
      - A flip-flop's full-period MTBF uses the master's tau, while the slave holds the undecided value through the low phase, so the MTBF past the falling edge is overstated.
-     - Still open and listed. Stage 4 measures the slave tau with CLK low (47.61 ps and 44.83 ps against master values of 48.71 ps and 46.19 ps, run-20261219T230449Z), and the model splits the exponent at the falling edge for the 100 MHz condition. The direct window across that edge is not built, and the MTBF row stays on the pending list.
+     - Still open and listed. Stage 4 measures the slave tau with CLK low (53.26 ps and 67.35 ps against master values of 54.51 ps and 72.13 ps for ``fs_tg_dff_1`` and the extracted ``dfxtp_1``, run-20261220T020749Z), and the model splits the exponent at the falling edge for the 100 MHz condition. The direct window across that edge is not built, and the MTBF row stays on the pending list.
    * - 2
      - Near the balance point the slave amplifies the master's offset, so one data direction may resolve late only on the ``old`` side, where the plan defines no ``delta``.
      - Wrong for both flip-flops at ``tt_025C_1v80``. The delay grows on the new side in both data directions, and ``Q`` never crossed back on the old side in any sweep or balance search of the stage 5 run on 2026-12-19. The fall direction grows about 10% more slowly than the rise direction, which is part of the pending sweep row. The rule stays in that row for the other cells and corners.
@@ -99,3 +99,22 @@ The second review worked five cases through the plan without simulating. The tab
    * - 5
      - The 10% growth of ``D`` to ``Q`` cannot find a latch's hold time, because a trailing data edge never delays the captured edge.
      - Not built yet. The rule (bisect the trailing edge on whether ``Q`` keeps the captured value, and fail a bracket that does not straddle) is part of the pending latch row.
+
+3. Kit netlists and own-cell geometry
+=====================================
+
+The review of the revised fit measured the kit flip-flop on the kit's shipped netlist 35% from the kit's tables at nine grid points, and on the netlist that ``signoff extract`` writes from the layout 3.4%. The table below gives the change that followed and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - Fix
+     - Covered by
+   * - The kit cells were simulated on the shipped netlist, which has no diffusion geometry and no parasitic capacitance.
+     - The models stage runs ``signoff extract`` for every kit cell, and the bench and signoff (``parasitics = "c"``) simulate ``build/extracted/CELL.spice``. Pair nodes are checked against that netlist before any session starts.
+     - Run run-20261220T014631Z: signoff's ``reference`` median 5.06% against its 10% limit for extracted netlists, and the clock-to-Q median of ``cell_rise`` and ``cell_fall`` 3.28% against the 10% gate of ``reports/histogram.py``, which CI runs. ``tests/test_flow.py`` reads the extracted netlist and fails on the made-up pair node ``nonode``.
+   * - The own flip-flop's devices had no drain or source geometry, so its figures left out the junction capacitance that a drawn cell has.
+     - Every device of ``fs_tg_dff_1`` carries the end (0.26 um) or shared (0.135 um) diffusion of a typical extracted kit flip-flop, as ``cells/README.md`` lists.
+     - Run run-20261220T014631Z: clock-to-Q at the sweep conditions 232.5 ps rising and 206.2 ps falling, against 212.5 ps and 187.7 ps in run run-20261219T223046Z. The committed Liberty sample was rebuilt from that run.

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from flopsettle import config, models
+from flopsettle import config, flow, models
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -16,8 +16,11 @@ PENDING = ROOT / "signoff" / "pending"
 
 
 @pytest.fixture(scope="session")
-def setup():
-    return config.load(ROOT)
+def setup(tools_present):
+    """The bench's tables, with the kit cells extracted into the build folder."""
+    setup = config.load(ROOT)
+    flow.extract(setup, setup.cells.values())
+    return setup
 
 
 @pytest.fixture(scope="session")
@@ -30,7 +33,7 @@ def tt_models(setup, tmp_path_factory):
 
 @pytest.fixture(scope="session", autouse=True)
 def tools_present():
-    missing = [tool for tool in ("ngspice",) if shutil.which(tool) is None]
+    missing = [tool for tool in ("ngspice", "signoff") if shutil.which(tool) is None]
     if missing:
         pytest.fail(f"tools missing from PATH: {missing}")
     if not os.environ.get("PDK_ROOT"):

@@ -85,6 +85,7 @@ def main(argv=None):
         corners, cells = _selection(setup, arguments)
         run = flow.run_id()
         for corner in corners:
+            failed = {}
             if "models" in steps:
                 path = flow.stage_models(setup, corner, cells, arguments.lib_line)
                 print(f"models     {corner.name}: {path}")
@@ -93,19 +94,27 @@ def main(argv=None):
                 transients = sum(job["transients"] for job in summary["jobs"])
                 print(f"arcs       {corner.name}: {len(summary['jobs'])} sessions, {transients} "
                       f"transients, {summary['wall_s']:.0f} s")
+                failed.update(summary["failed"])
             if "liberty" in steps:
-                path = flow.stage_liberty(setup, corner, cells)
+                path, lost = flow.stage_liberty(setup, corner, cells)
                 print(f"liberty    {corner.name}: {path}")
+                failed.update(lost)
             if "resolution" in steps:
-                records = flow.stage_resolution(setup, corner, cells, arguments.jobs, run)
+                records, lost = flow.stage_resolution(setup, corner, cells, arguments.jobs, run)
                 print(f"resolution {corner.name}: {len(records)} cells")
+                failed.update(lost)
             if "meta" in steps:
-                records = flow.stage_meta(setup, corner, cells, arguments.jobs, run)
+                records, lost = flow.stage_meta(setup, corner, cells, arguments.jobs, run)
                 print(f"meta       {corner.name}: {len(records)} cells")
+                failed.update(lost)
             if "fit" in steps:
                 path = flow.stage_fit(setup, corner, cells)
                 print(f"fit        {corner.name}: {path}")
             if "check" in steps and _check(setup, corner, cells, arguments):
+                status = 1
+            for name, error in failed.items():
+                print(f"flopsettle: {corner.name}: cell {name} failed: {error.splitlines()[0]}",
+                      file=sys.stderr)
                 status = 1
     except ERRORS as error:
         print(f"flopsettle: {error}", file=sys.stderr)

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+BUILD = "build"
 
 
 class ConfigError(Exception):
@@ -71,7 +72,6 @@ class Setup:
     cells: dict
     grid: Grid
     kit_library: Path
-    kit_cells: Path
     kit_liberty: Path
     kit_lef: Path
 
@@ -120,6 +120,9 @@ def _take(table, key, kind, where, default=...):
     return value
 
 
+# a kit cell is simulated on the netlist that signoff extracts from its layout
+EXTRACTED = "extracted"
+
 _CELL_KEYS = {"netlist", "verilog", "kind", "ports", "clock", "data", "output", "capture_edge",
               "timed_delay", "pair", "hold_state", "liberty", "slave_pair", "slave_state"}
 
@@ -154,7 +157,7 @@ def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
                   for key in ("transition", "load", "constraint")))
 
     kit = {key: _kit_path(_take(data, key, str, str(corners_path)), corners_path, key)
-           for key in ("kit_library", "kit_cells", "kit_liberty", "kit_lef")}
+           for key in ("kit_library", "kit_liberty", "kit_lef")}
 
     cell_data, cell_text = _load(cells_path)
     cells = {}
@@ -199,25 +202,27 @@ def pick(table, names, what, source):
     return [table[name] for name in names]
 
 
+def build_dir(setup):
+    return Path(os.environ.get("FLOPSETTLE_BUILD", setup.root / BUILD))
+
+
+def netlist_path(setup, cell):
+    """The netlist that is simulated: the own file, or the kit cell's extracted one."""
+    if cell.netlist == EXTRACTED:
+        return build_dir(setup) / "extracted" / f"{cell.name}.spice"
+    return setup.root / cell.netlist
+
+
 def cell_netlist(setup, cell):
-    """The subcircuit text of a cell, from the repository or the kit."""
-    if cell.netlist == "kit":
-        path = setup.kit_cells
-        try:
-            text = path.read_text()
-        except OSError:
-            raise ConfigError(f"{path}: kit cell netlist not found") from None
-        match = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s.*?^\.ends.*?$", text,
-                          re.IGNORECASE | re.MULTILINE | re.DOTALL)
-        if not match:
-            raise ConfigError(f"{path}: no subcircuit {cell.name}")
-        body = match.group(0)
-    else:
-        path = setup.root / cell.netlist
-        try:
-            body = path.read_text()
-        except OSError:
-            raise ConfigError(f"{path}: netlist of {cell.name} not found") from None
+    """The subcircuit text of a cell, with its ports checked against the cell table."""
+    path = netlist_path(setup, cell)
+    try:
+        body = path.read_text()
+    except OSError:
+        if cell.netlist == EXTRACTED:
+            raise ConfigError(f"{path}: extracted netlist of {cell.name} not found; "
+                              "the models stage writes it") from None
+        raise ConfigError(f"{path}: netlist of {cell.name} not found") from None
 
     header = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s+([^\n]*)$", body,
                        re.IGNORECASE | re.MULTILINE)

@@ -353,7 +353,7 @@ def _bench(setup, corner, cell):
 
 def _run(jobs, workers):
     try:
-        return engine.run_jobs(jobs, workers)
+        return engine.run_jobs(jobs, workers, "check")
     except engine.JobError as error:
         raise CrossCheckError(f"cross-check sessions failed:\n{error}") from None
 

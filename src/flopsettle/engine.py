@@ -10,7 +10,7 @@ import signal
 import string
 import subprocess
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -64,6 +64,11 @@ def compose(name, values):
     """A control-language vector holding one value per point."""
     if not values:
         raise JobError(f"vector {name} has no values")
+
+    # ngspice takes a vector of length one for a scalar and refuses to index
+    # it, so a single value is written twice
+    if len(values) == 1:
+        values = list(values) * 2
 
     # element by element, because compose reads "1 -2" as one expression
     lines = [f"let {name} = vector({len(values)})"]
@@ -139,6 +144,16 @@ def _element_nodes(line):
     if kind == "m":
         return words[1:5], None
     return [], None
+
+
+def subckt_nodes(subckts, name):
+    """Ports and every node that an element of one subcircuit connects."""
+    ports, lines = subckts[name.lower()]
+    nodes = set(ports)
+    for line in lines:
+        if not line.startswith("."):
+            nodes.update(node.lower() for node in _element_nodes(line)[0])
+    return nodes
 
 
 def circuit_nodes(deck_text, subckts):
@@ -361,27 +376,40 @@ def run_job(job):
     text = (folder / "ngspice.log").read_text(errors="replace")
     tolerated = [column.name for column in job.columns if column.only]
     bad = check_log(text, folder / "ngspice.log", tolerated)
+    bad = bad[:10]
     if code != 0:
-        bad.insert(0, f"{job.name}: ngspice exited with {code}")
+        bad.append(f"{job.name}: ngspice exited with {code}")
     if bad:
-        raise JobError("\n".join(bad[:10]))
+        raise JobError("\n".join(bad))
     points, results = read_points(folder / "points.out", job.columns, job.keys, job.results)
     write_results(folder / "results.tsv", points, job.columns)
     times = [float(m.group(1)) for m in map(_TRAN_TIME.match, text.splitlines()) if m]
     return Outcome(job, points, results, wall, sum(times), len(times))
 
 
-def run_jobs(jobs, workers=None):
-    """Run jobs in parallel, one core each; every failure is reported."""
+def run_jobs(jobs, workers=None, stage=None, strict=True):
+    """Run jobs in parallel, one core each, and print a line as each one ends.
+
+    Strict runs raise on any failure. Otherwise the outcomes of the jobs that
+    finished come back with the error of each one that failed.
+    """
     workers = workers or os.cpu_count() or 1
-    outcomes, failures = {}, []
+    outcomes, failures = {}, {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run_job, job): job for job in jobs}
-        for future, job in futures.items():
+        for done, future in enumerate(as_completed(futures), 1):
+            job = futures[future]
             try:
-                outcomes[job.name] = future.result()
+                outcome = outcomes[job.name] = future.result()
+                state = f"{len(outcome.points):4d} points {outcome.wall_s:6.0f} s"
             except JobError as error:
-                failures.append(f"{job.name}: {error}")
-    if failures:
-        raise JobError("\n".join(failures))
-    return outcomes
+                failures[job.name] = str(error)
+                state = "failed"
+            if stage:
+                print(f"{stage:<10} {done}/{len(jobs)} {job.name}  {state}", flush=True)
+    if strict:
+        if failures:
+            raise JobError("\n".join(f"{job.name}: {failures[job.name]}"
+                                      for job in jobs if job.name in failures))
+        return outcomes
+    return outcomes, failures

@@ -4,8 +4,10 @@
 
 import json
 import math
-import os
 import re
+import shutil
+import subprocess
+import tempfile
 import time
 from datetime import datetime, timezone
 from pathlib import Path
@@ -13,7 +15,8 @@ from pathlib import Path
 from . import (__version__, arcs, config, engine, fit, liberty, meta, metacheck, metatable,
                models, mtbf, tables)
 
-BUILD = "build"
+# signoff extract takes seconds; this only stops a hung one
+EXTRACT_LIMIT_S = 600
 
 
 class StageError(Exception):
@@ -21,7 +24,7 @@ class StageError(Exception):
 
 
 def build_dir(setup):
-    return Path(os.environ.get("FLOPSETTLE_BUILD", setup.root / BUILD))
+    return config.build_dir(setup)
 
 
 def run_id():
@@ -51,10 +54,75 @@ def models_path(setup, corner):
     return build_dir(setup) / "models" / f"{corner.name}.spice"
 
 
+def extract(setup, cells):
+    """The kit cells' netlists, extracted from the kit's layout by signoff."""
+    names = [cell.name for cell in cells if cell.netlist == config.EXTRACTED]
+    if not names:
+        return []
+    target = build_dir(setup) / "extracted"
+    target.mkdir(parents=True, exist_ok=True)
+
+    # signoff writes build/extracted under its working folder, so it runs in a
+    # scratch folder and only the netlists are kept
+    command = ["signoff", "extract", str(setup.root / "signoff" / "flopsettle.toml"), *names]
+    with tempfile.TemporaryDirectory() as scratch:
+        try:
+            result = subprocess.run(command, cwd=scratch, capture_output=True, text=True,
+                                    stdin=subprocess.DEVNULL, timeout=EXTRACT_LIMIT_S)
+        except FileNotFoundError:
+            raise StageError("signoff is not on PATH; it extracts the kit cells") from None
+        except subprocess.TimeoutExpired:
+            raise StageError(f"signoff extract did not end within {EXTRACT_LIMIT_S} s") from None
+        if result.returncode != 0:
+            text = (result.stdout + result.stderr).strip().splitlines()
+            raise StageError(f"signoff extract {' '.join(names)} failed with {result.returncode}: "
+                             + " / ".join(text[-5:]))
+        written = []
+        for name in names:
+            source = Path(scratch) / "build" / "extracted" / f"{name}.spice"
+            if not source.is_file():
+                raise StageError(f"signoff extract wrote no netlist of {name}")
+            written.append(Path(shutil.copy(source, target / source.name)))
+    return written
+
+
+def check_nodes(setup, cells):
+    """Every pair node of the cell table must be a node of the simulated netlist."""
+    for cell in cells:
+        netlist = config.cell_netlist(setup, cell)
+        nodes = engine.subckt_nodes(engine.subckt_table(netlist), cell.name)
+        for node in cell.pair + cell.slave_pair:
+            if node.lower() not in nodes:
+                raise StageError(f"cell {cell.name}: pair node {node} is not a node of "
+                                 f"{config.netlist_path(setup, cell)}")
+
+
 def stage_models(setup, corner, cells, lib_line=None):
     lib_line = lib_line or f".lib {setup.kit_library} {corner.process}"
+    library, _ = models.parse_lib_line(lib_line)
+    if not Path(library).is_file():
+        raise models.ModelError(f"{library}: kit model library not found")
+    extract(setup, cells)
     netlists = [config.cell_netlist(setup, cell) for cell in cells]
     return models.build_models(lib_line, netlists, models_path(setup, corner))
+
+
+def run_cells(stage, jobs_by_cell, workers):
+    """Every job of every cell; a failed job costs only its own cell.
+
+    Returns the outcomes and the first error of each failed cell.
+    """
+    jobs = [job for jobs in jobs_by_cell.values() for job in jobs]
+
+    # searches of open length are the longest sessions, so they start first
+    jobs.sort(key=lambda job: 0 if job.keys is None else 1)
+    outcomes, failures = engine.run_jobs(jobs, workers, stage, strict=False)
+    failed = {}
+    for name, cell_jobs in jobs_by_cell.items():
+        errors = [failures[job.name] for job in cell_jobs if job.name in failures]
+        if errors:
+            failed[name] = errors[0]
+    return outcomes, failed
 
 
 # ------------------------------------------------------------------------------
@@ -75,9 +143,49 @@ def make_bench(setup, corner, cell):
                       engine.subckt_table(netlist), run)
 
 
+def error_path(setup, corner, cell):
+    return build_dir(setup) / "arcs" / corner.name / f"{cell.name}.error.json"
+
+
+def _arc_record(setup, corner, cell, plan, outcomes, run):
+    record = {"cell": cell.name, "corner": corner.name, "run": run,
+              "transition_ns": list(setup.grid.transition), "load_pf": list(setup.grid.load),
+              "constraint_ns": list(setup.grid.constraint)}
+    for edge in ("rise", "fall"):
+        job, points = plan[("ctoq", edge)]
+        outcome = outcomes[job.name]
+        delay = [[None] * len(setup.grid.load) for _ in setup.grid.transition]
+        slew = [[None] * len(setup.grid.load) for _ in setup.grid.transition]
+        for point in outcome.points:
+            _, i, j, _, _ = points[int(point.key)]
+            if point.status != "new":
+                raise StageError(f"{job.name}: point {point.key} did not capture ({point.status})")
+            delay[i][j] = point.values["tcq"] / arcs.NS
+            slew[i][j] = abs(point.values["tq80"] - point.values["tq20"]) / arcs.NS
+        record[f"cell_{edge}"] = delay
+        record[f"{edge}_transition"] = slew
+        for kind in ("setup", "hold"):
+            job, cases = plan[(kind, edge)]
+            values = arcs.constraint_values(outcomes[job.name], cases)
+            size = len(setup.grid.constraint)
+            table = [[None] * size for _ in range(size)]
+            for (_, i, j, _, _), value in zip(cases, values):
+                table[i][j] = value / arcs.NS
+            record[f"{kind}_{edge}_constraint"] = table
+    job, _ = plan[("pincap", None)]
+    caps = arcs.pincap_values(outcomes[job.name], corner.vdd)
+    record["capacitance_pf"] = {f"{pin}_{edge}": value / arcs.PF for (pin, edge), value in caps.items()}
+    return record
+
+
 def stage_arcs(setup, corner, cells, workers=None, run=None):
-    """Every Liberty table job of the cells at one corner, in parallel."""
-    plans, jobs = {}, []
+    """Every Liberty table job of the cells at one corner, in parallel.
+
+    A cell whose job failed gets an error record in place of its arc results,
+    and the summary names it with its first error.
+    """
+    check_nodes(setup, cells)
+    plans = {}
     for cell in cells:
         if cell.kind != "ff":
             raise StageError(f"cell {cell.name}: arcs of kind {cell.kind} are not built")
@@ -91,45 +199,28 @@ def stage_arcs(setup, corner, cells, workers=None, run=None):
                 plan[(kind, edge)] = (job, cases)
         plan[("pincap", None)] = (arcs.pincap_job(bench), None)
         plans[cell.name] = plan
-        jobs += [job for job, _ in plan.values()]
 
-    # longest sessions first, so the last worker is not left with one
-    jobs.sort(key=lambda job: 0 if job.keys is None else 1)
+    jobs_by_cell = {name: [job for job, _ in plan.values()] for name, plan in plans.items()}
     start = time.monotonic()
-    outcomes = engine.run_jobs(jobs, workers)
+    outcomes, failed = run_cells("arcs", jobs_by_cell, workers)
     wall = time.monotonic() - start
 
-    summary = {"run": run or run_id(), "corner": corner.name, "wall_s": wall, "jobs": []}
+    summary = {"run": run or run_id(), "corner": corner.name, "wall_s": wall, "jobs": [],
+               "failed": {}}
     for cell in cells:
         plan = plans[cell.name]
-        record = {"cell": cell.name, "corner": corner.name, "run": summary["run"],
-                  "transition_ns": list(setup.grid.transition), "load_pf": list(setup.grid.load),
-                  "constraint_ns": list(setup.grid.constraint)}
-        for edge in ("rise", "fall"):
-            job, points = plan[("ctoq", edge)]
-            outcome = outcomes[job.name]
-            delay = [[None] * len(setup.grid.load) for _ in setup.grid.transition]
-            slew = [[None] * len(setup.grid.load) for _ in setup.grid.transition]
-            for point in outcome.points:
-                _, i, j, _, _ = points[int(point.key)]
-                if point.status != "new":
-                    raise StageError(f"{job.name}: point {point.key} did not capture ({point.status})")
-                delay[i][j] = point.values["tcq"] / arcs.NS
-                slew[i][j] = abs(point.values["tq80"] - point.values["tq20"]) / arcs.NS
-            record[f"cell_{edge}"] = delay
-            record[f"{edge}_transition"] = slew
-            for kind in ("setup", "hold"):
-                job, cases = plan[(kind, edge)]
-                values = arcs.constraint_values(outcomes[job.name], cases)
-                size = len(setup.grid.constraint)
-                table = [[None] * size for _ in range(size)]
-                for (_, i, j, _, _), value in zip(cases, values):
-                    table[i][j] = value / arcs.NS
-                record[f"{kind}_{edge}_constraint"] = table
-        job, _ = plan[("pincap", None)]
-        caps = arcs.pincap_values(outcomes[job.name], corner.vdd)
-        record["capacitance_pf"] = {f"{pin}_{edge}": value / arcs.PF for (pin, edge), value in caps.items()}
-
+        arcs_path(setup, corner, cell).unlink(missing_ok=True)
+        error_path(setup, corner, cell).unlink(missing_ok=True)
+        try:
+            if cell.name in failed:
+                raise StageError(failed[cell.name])
+            record = _arc_record(setup, corner, cell, plan, outcomes, summary["run"])
+        except (StageError, engine.JobError) as error:
+            summary["failed"][cell.name] = str(error)
+            _write_json(error_path(setup, corner, cell),
+                        {"cell": cell.name, "corner": corner.name, "run": summary["run"],
+                         "error": str(error)})
+            continue
         _write_json(arcs_path(setup, corner, cell), record)
         for job, _ in plan.values():
             outcome = outcomes[job.name]
@@ -198,7 +289,7 @@ def liberty_cell(setup, cell, record):
         liberty.Pin(cell.output, "output", function="IQ",
                     timings=[liberty.Timing(cell.clock, "rising_edge", "non_unate", delays)]),
     ]
-    area = kit_area(setup, cell) if cell.netlist == "kit" else 0.0
+    area = kit_area(setup, cell) if cell.netlist == config.EXTRACTED else 0.0
     return liberty.Cell(cell.name, area, pins, ff=("IQ", "IQ_N", cell.clock, cell.data))
 
 
@@ -219,20 +310,29 @@ def left_out(setup, corner):
 
 
 def stage_liberty(setup, corner, cells):
+    """The corner's Liberty file; returns its path and the cells whose arcs failed."""
     header = liberty.read_kit_header(setup.kit_liberty)
     leave_out = left_out(setup, corner)
-    written, run = [], None
+    written, failed, run = [], {}, None
     for cell in cells:
         if cell.name in leave_out:
+            continue
+        error = error_path(setup, corner, cell)
+        if error.is_file():
+            failed[cell.name] = _read_json(error, f"arc error of {cell.name}").get("error", "?")
             continue
         path = arcs_path(setup, corner, cell)
         record = _read_json(path, f"arc results of {cell.name}")
         record["_path"] = str(path)
         run = record.get("run", run)
         written.append(liberty_cell(setup, cell, record))
+    if not written and failed:
+        raise StageError(f"no cell of {corner.name} to write; the arcs of "
+                         f"{', '.join(failed)} failed")
     generator = f"flopsettle {__version__}, {run}"
-    return liberty.write_library(liberty_path(setup, corner), f"flopsettle_{corner.name}", corner,
+    path = liberty.write_library(liberty_path(setup, corner), f"flopsettle_{corner.name}", corner,
                                  header, written, generator)
+    return path, failed
 
 
 # ------------------------------------------------------------------------------
@@ -249,23 +349,38 @@ def meta_dir(setup, corner):
 
 
 def stage_resolution(setup, corner, cells, workers=None, run=None):
-    """The saddle and resolution times of every loop, by the .ic method."""
+    """The saddle and resolution times of every loop, by the .ic method.
+
+    Returns the records of the cells whose jobs all finished and the first
+    error of each other cell.
+    """
+    check_nodes(setup, cells)
     run = run or run_id()
-    plans = []
+    plans = {}
     for cell in cells:
         bench = make_bench(setup, corner, cell)
         loops = ["master"] + (["slave"] if cell.slave_pair else [])
-        plans += [(cell, loop, meta.resolution_job(bench, loop)) for loop in loops]
-    outcomes = engine.run_jobs([job for _, _, job in plans], workers)
+        plans[cell.name] = {loop: meta.resolution_job(bench, loop) for loop in loops}
+    outcomes, failed = run_cells("resolution",
+                                 {name: list(jobs.values()) for name, jobs in plans.items()},
+                                 workers)
 
     records = {}
-    for cell, loop, job in plans:
-        record = records.setdefault(cell.name, {"cell": cell.name, "corner": corner.name,
-                                                "run": run, "vdd": corner.vdd})
-        record[loop] = meta.resolution_values(outcomes[job.name], corner.vdd)
     for cell in cells:
-        _write_json(meta_dir(setup, corner) / f"{cell.name}.resolution.json", records[cell.name])
-    return records
+        path = meta_dir(setup, corner) / f"{cell.name}.resolution.json"
+        path.unlink(missing_ok=True)
+        if cell.name in failed:
+            continue
+        record = {"cell": cell.name, "corner": corner.name, "run": run, "vdd": corner.vdd}
+        try:
+            for loop, job in plans[cell.name].items():
+                record[loop] = meta.resolution_values(outcomes[job.name], corner.vdd)
+        except engine.JobError as error:
+            failed[cell.name] = str(error)
+            continue
+        records[cell.name] = record
+        _write_json(path, record)
+    return records, failed
 
 
 def _resolution(setup, corner, cell):
@@ -312,74 +427,108 @@ def _liberty_figures(setup, corner, cell):
 
 
 def stage_meta(setup, corner, cells, workers=None, run=None):
-    """Balance, sweep and direct window of every cell, each wave in parallel."""
+    """Balance, sweep and direct window of every cell, each wave in parallel.
+
+    A cell whose job fails drops out of the later waves, and its record is
+    not written.
+    """
+    check_nodes(setup, cells)
     run = run or run_id()
     conditions = [c for c in mtbf.load_conditions(setup.root / "conditions.toml") if c.direct]
     records, benches = {}, {}
     for cell in cells:
+        (meta_dir(setup, corner) / f"{cell.name}.meta.json").unlink(missing_ok=True)
         _, master, _ = _resolution(setup, corner, cell)
         t_far, setup_time = _liberty_figures(setup, corner, cell)
         benches[cell.name] = make_bench(setup, corner, cell)
         records[cell.name] = {"cell": cell.name, "corner": corner.name, "run": run,
                               "tau_ic": master.tau, "t_far": t_far, "setup": setup_time}
+    failed = {}
+
+    def wave(stage, jobs):
+        by_cell = {}
+        for (name, direction), job in jobs.items():
+            by_cell.setdefault(name, []).append(job)
+        outcomes, lost = run_cells(stage, by_cell, workers)
+        for name, error in lost.items():
+            failed[name] = error
+            del records[name]
+        return outcomes
+
+    def read(name, reader):
+        try:
+            return reader()
+        except engine.JobError as error:
+            failed[name] = str(error)
+            records.pop(name, None)
+            return None
 
     # balance of each direction
-    jobs = {(cell.name, d): meta.balance_job(benches[cell.name], d, records[cell.name]["setup"][d],
-                                             records[cell.name]["tau_ic"],
-                                             records[cell.name]["t_far"][d])
-            for cell in cells for d in fit.DIRECTIONS}
-    outcomes = engine.run_jobs(list(jobs.values()), workers)
-    for (name, direction), job in jobs.items():
-        result = meta.balance_values(outcomes[job.name], records[name]["tau_ic"])
-        result["bracket"] = list(result["bracket"])
-        records[name].setdefault("balance", {})[direction] = result
+    jobs = {(name, d): meta.balance_job(benches[name], d, record["setup"][d], record["tau_ic"],
+                                        record["t_far"][d])
+            for name, record in records.items() for d in fit.DIRECTIONS}
+    outcomes = wave("balance", jobs)
+    for name in list(records):
+        results = read(name, lambda: {d: meta.balance_values(outcomes[jobs[(name, d)].name],
+                                                             records[name]["tau_ic"])
+                                      for d in fit.DIRECTIONS})
+        if results:
+            for result in results.values():
+                result["bracket"] = list(result["bracket"])
+            records[name]["balance"] = results
 
     # sweep of each direction
     jobs = {}
-    for cell in cells:
-        record, bench = records[cell.name], benches[cell.name]
+    for name, record in records.items():
         floor = max(record["balance"][d]["floor"] for d in fit.DIRECTIONS)
         deltas = meta.sweep_deltas(record["tau_ic"], floor)
         for d in fit.DIRECTIONS:
-            jobs[(cell.name, d)] = meta.sweep_job(bench, d, record["balance"][d]["balance"], deltas,
-                                                  record["tau_ic"], record["t_far"][d])
-    outcomes = engine.run_jobs(list(jobs.values()), workers)
+            jobs[(name, d)] = meta.sweep_job(benches[name], d, record["balance"][d]["balance"],
+                                             deltas, record["tau_ic"], record["t_far"][d])
+    outcomes = wave("sweep", jobs)
 
     # the floor is the larger of the balance searches' and the sweeps' own
-    for cell in cells:
-        record = records[cell.name]
-        found = {d: meta.sweep_floor(outcomes[jobs[(cell.name, d)].name], record["tau_ic"])
-                 for d in fit.DIRECTIONS}
+    for name in list(records):
+        record = records[name]
+        sweeps = {d: outcomes[jobs[(name, d)].name] for d in fit.DIRECTIONS}
+        found = read(name, lambda: {d: meta.sweep_floor(sweeps[d], record["tau_ic"])
+                                    for d in fit.DIRECTIONS})
+        if found is None:
+            continue
         record["sweep_floor_found"] = found
         floor = max([record["balance"][d]["floor"] for d in fit.DIRECTIONS] +
                     [value for value in found.values() if value is not None])
         record["sweep_floor"] = floor
-        record["sweep"] = meta.sweep_values(*(outcomes[jobs[(cell.name, d)].name]
-                                              for d in fit.DIRECTIONS),
-                                            cut=meta.SWEEP_FLOOR * floor)
+        sweep = read(name, lambda: meta.sweep_values(*(sweeps[d] for d in fit.DIRECTIONS),
+                                                     cut=meta.SWEEP_FLOOR * floor))
+        if sweep is not None:
+            record["sweep"] = sweep
 
     # direct window of each direction, inside the sweep's range
     jobs = {}
-    for cell in cells:
-        record, bench = records[cell.name], benches[cell.name]
+    for name, record in records.items():
         tau = record["tau_ic"]
         times = [mtbf.direct_resolution_time(condition, tau) for condition in conditions]
         low = min(point["delta"] for point in record["sweep"]["rise"])
         high = max(point["delta"] for point in record["sweep"]["rise"])
         for d in fit.DIRECTIONS:
-            jobs[(cell.name, d)] = meta.window_job(bench, d, record["balance"][d]["balance"],
-                                                   record["t_far"][d], times, low, high, tau)
-    outcomes = engine.run_jobs(list(jobs.values()), workers)
-    for cell in cells:
-        record, direct = records[cell.name], {}
+            jobs[(name, d)] = meta.window_job(benches[name], d, record["balance"][d]["balance"],
+                                              record["t_far"][d], times, low, high, tau)
+    outcomes = wave("window", jobs)
+    for name in list(records):
+        record = records[name]
+        found = read(name, lambda: {d: meta.window_values(outcomes[jobs[(name, d)].name])
+                                    for d in fit.DIRECTIONS})
+        if found is None:
+            continue
+        direct = {}
         for d in fit.DIRECTIONS:
-            found = meta.window_values(outcomes[jobs[(cell.name, d)].name])
-            for condition, value in zip(conditions, found):
+            for condition, value in zip(conditions, found[d]):
                 entry = direct.setdefault(condition.name, {"t_r": value["t_r"]})
                 entry[d] = value["delta"]
         record["window"] = direct
-        _write_json(meta_dir(setup, corner) / f"{cell.name}.meta.json", record)
-    return records
+        _write_json(meta_dir(setup, corner) / f"{name}.meta.json", record)
+    return records, failed
 
 
 # ------------------------------------------------------------------------------

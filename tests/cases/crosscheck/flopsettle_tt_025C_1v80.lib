@@ -1,7 +1,7 @@
-/* Copy of a flopsettle run output (flopsettle 0.1.0, run-20261219T221951Z), used as test input. */
+/* Copy of a flopsettle run output (flopsettle 0.1.0, run-20261220T014631Z), used as test input. */
 /*
  * flopsettle_tt_025C_1v80
- * Written by flopsettle 0.1.0, run-20261219T221951Z.
+ * Written by flopsettle 0.1.0, run-20261220T014631Z.
  * Corner tt_025C_1v80: 1.8 V, 25.0 C.
  * Timing tables and pin capacitances come from flopsettle's own ngspice
  * runs of the cells below. The library-level attributes are copied from
@@ -190,38 +190,38 @@ library ("flopsettle_tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.001330366667;
+            capacitance : 0.001330253889;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.001330456667;
+            fall_capacitance : 0.001330442778;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.001330276667;
+            rise_capacitance : 0.001330065;
         }
         pin ("D") {
-            capacitance : 0.001089541667;
+            capacitance : 0.001089466111;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.001089578889;
+            fall_capacitance : 0.001089485;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.001089504444;
+            rise_capacitance : 0.001089447222;
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.03805541992, 0.1225585938, 0.1491088867", \
-                        "0.01123046875, 0.07852172852, 0.09133911133", \
-                        "0.04620361328, 0.1086425781, 0.1176147461");
+                    values("0.04437255859, 0.1363830566, 0.1736450195", \
+                        "0.01168823242, 0.08767700195, 0.1113891602", \
+                        "0.04144287109, 0.1127624512, 0.1324462891");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.08712768555, 0.2933959961, 0.5620117187", \
-                        "0.0153503418, 0.2184143066, 0.488861084", \
-                        "0.000244140625, 0.2012939453, 0.4715576172");
+                    values("0.09967041016, 0.3111572266, 0.5941467285", \
+                        "0.02294921875, 0.2313232422, 0.5146789551", \
+                        "0.002166748047, 0.2088012695, 0.491607666");
                 }
             }
             timing () {
@@ -230,16 +230,16 @@ library ("flopsettle_tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.02432250977, -0.09692382812, -0.1053466797", \
-                        "-0.008758544922, -0.07138061523, -0.07705688477", \
-                        "-0.04949951172, -0.1091918945, -0.1137695312");
+                    values("-0.02825927734, -0.1090087891, -0.1273193359", \
+                        "-0.007659912109, -0.07925415039, -0.09591674805", \
+                        "-0.04327392578, -0.1119384766, -0.1273193359");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.04418945312, -0.2381896973, -0.471282959", \
-                        "0.02255249023, -0.1735534668, -0.4269714355", \
-                        "0.03610229492, -0.1584472656, -0.4153442383");
+                    values("-0.05133056641, -0.2510986328, -0.4955444336", \
+                        "0.01852416992, -0.1831665039, -0.4483032227", \
+                        "0.03747558594, -0.1635742187, -0.4318237305");
                 }
             }
         }
@@ -255,46 +255,46 @@ library ("flopsettle_tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.1723176, 0.1797892, 0.1971396, 0.2396036, 0.3480419, 0.6299656, 1.367677", \
-                        "0.1769793, 0.1844516, 0.2018008, 0.2442654, 0.3527033, 0.6346271, 1.372339", \
-                        "0.1876228, 0.1950956, 0.2124452, 0.2549088, 0.3633467, 0.6452704, 1.382982", \
-                        "0.208371, 0.2158435, 0.2331932, 0.2756561, 0.3840927, 0.666017, 1.403729", \
-                        "0.237308, 0.2447821, 0.2621317, 0.3045934, 0.4130286, 0.6949558, 1.43267", \
-                        "0.2709931, 0.2784675, 0.2958154, 0.3382709, 0.4467041, 0.7286362, 1.466355", \
-                        "0.2957731, 0.3032519, 0.3205955, 0.3630378, 0.4714697, 0.7534185, 1.49115");
+                    values("0.1930774, 0.2001325, 0.2171694, 0.2596035, 0.3680291, 0.6499864, 1.387723", \
+                        "0.19776, 0.2048151, 0.2218522, 0.2642868, 0.372712, 0.6546695, 1.392406", \
+                        "0.2084233, 0.2154783, 0.2325152, 0.2749492, 0.3833745, 0.6653318, 1.403069", \
+                        "0.2299912, 0.2370464, 0.2540832, 0.2965164, 0.404941, 0.6868986, 1.424636", \
+                        "0.2608531, 0.2679094, 0.2849465, 0.3273784, 0.4358019, 0.7177615, 1.455501", \
+                        "0.2975617, 0.3046178, 0.3216537, 0.3640821, 0.4725034, 0.7544667, 1.49221", \
+                        "0.3271472, 0.3342055, 0.3512389, 0.3936576, 0.5020771, 0.7840523, 1.521805");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.014811, 0.022722, 0.044168, 0.101648, 0.2542, 0.655143, 1.706315", \
-                        "0.014804, 0.02272, 0.044171, 0.101649, 0.2542, 0.655143, 1.706315", \
-                        "0.014802, 0.022717, 0.044171, 0.10165, 0.254199, 0.655143, 1.706315", \
-                        "0.014804, 0.022717, 0.044171, 0.10165, 0.2542, 0.655143, 1.706315", \
-                        "0.014809, 0.022723, 0.044176, 0.101652, 0.2542, 0.655143, 1.706316", \
-                        "0.014822, 0.02273, 0.044175, 0.101652, 0.254201, 0.655143, 1.706315", \
-                        "0.014864, 0.022764, 0.044191, 0.101655, 0.254204, 0.655143, 1.706315");
+                    values("0.019574, 0.027484, 0.049018, 0.106594, 0.259031, 0.659955, 1.711123", \
+                        "0.019575, 0.027483, 0.049019, 0.106594, 0.259032, 0.659955, 1.711123", \
+                        "0.019573, 0.027484, 0.049016, 0.106594, 0.259032, 0.659955, 1.711123", \
+                        "0.019569, 0.027485, 0.049015, 0.106593, 0.259032, 0.659955, 1.711123", \
+                        "0.019576, 0.027492, 0.049018, 0.106594, 0.259032, 0.659956, 1.711123", \
+                        "0.019585, 0.027494, 0.049021, 0.106595, 0.259033, 0.659956, 1.711123", \
+                        "0.019618, 0.027518, 0.049034, 0.106599, 0.259036, 0.659957, 1.711123");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.1555098, 0.1612331, 0.1722214, 0.1934667, 0.2416324, 0.3645844, 0.6864484", \
-                        "0.1601384, 0.1658628, 0.176851, 0.1980958, 0.2462615, 0.3692135, 0.6910774", \
-                        "0.1709609, 0.1766845, 0.1876725, 0.208917, 0.2570827, 0.3800346, 0.7018986", \
-                        "0.1911736, 0.1968972, 0.2078854, 0.2291304, 0.2772959, 0.4002479, 0.7221119", \
-                        "0.2183781, 0.2241011, 0.2350891, 0.2563338, 0.3044989, 0.427451, 0.749315", \
-                        "0.2487654, 0.2544899, 0.2654775, 0.286722, 0.3348887, 0.4578409, 0.7797049", \
-                        "0.2651216, 0.2708472, 0.2818351, 0.30308, 0.3512488, 0.4742015, 0.7960657");
+                    values("0.1747263, 0.1798866, 0.1906168, 0.212127, 0.2605891, 0.3835852, 0.705449", \
+                        "0.1793813, 0.1845422, 0.1952726, 0.2167831, 0.2652453, 0.3882413, 0.7101051", \
+                        "0.1902636, 0.1954241, 0.2061551, 0.2276654, 0.2761275, 0.3991236, 0.7209874", \
+                        "0.2115785, 0.2167376, 0.2274686, 0.2489782, 0.29744, 0.4204361, 0.7422999", \
+                        "0.2409656, 0.2461266, 0.2568572, 0.278367, 0.3268287, 0.4498247, 0.7716885", \
+                        "0.2748403, 0.2800015, 0.2907321, 0.312242, 0.3607046, 0.4837007, 0.8055646", \
+                        "0.2970365, 0.3021984, 0.3129301, 0.3344403, 0.3829043, 0.5059011, 0.827765");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.011127, 0.015201, 0.023962, 0.045475, 0.104428, 0.264877, 0.688183", \
-                        "0.011142, 0.0152, 0.02397, 0.045475, 0.10443, 0.264877, 0.688184", \
-                        "0.011146, 0.015191, 0.023971, 0.045475, 0.10443, 0.264878, 0.688184", \
-                        "0.011131, 0.015201, 0.023965, 0.045475, 0.104428, 0.264877, 0.688183", \
-                        "0.011145, 0.01519, 0.023968, 0.045471, 0.104429, 0.264878, 0.688184", \
-                        "0.011139, 0.015204, 0.023966, 0.045476, 0.104431, 0.264878, 0.688183", \
-                        "0.011141, 0.01521, 0.023966, 0.045476, 0.104432, 0.264878, 0.688183");
+                    values("0.013985, 0.017897, 0.026798, 0.048338, 0.106821, 0.266876, 0.690131", \
+                        "0.013982, 0.017899, 0.026801, 0.048336, 0.106822, 0.266875, 0.690131", \
+                        "0.013972, 0.017895, 0.026799, 0.048336, 0.106822, 0.266876, 0.690131", \
+                        "0.013983, 0.017893, 0.026795, 0.048337, 0.106822, 0.266876, 0.69013", \
+                        "0.01398, 0.017898, 0.0268, 0.048335, 0.106822, 0.266876, 0.69013", \
+                        "0.013983, 0.017899, 0.0268, 0.048335, 0.106822, 0.266876, 0.690131", \
+                        "0.013984, 0.017904, 0.026803, 0.048337, 0.106825, 0.266876, 0.690131");
                 }
             }
         }
@@ -327,38 +327,38 @@ library ("flopsettle_tt_025C_1v80") {
             voltage_name : "VPWR";
         }
         pin ("CLK") {
-            capacitance : 0.001330366111;
+            capacitance : 0.002035963611;
             clock : "true";
             direction : "input";
-            fall_capacitance : 0.001330447778;
+            fall_capacitance : 0.002035937222;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.001330284444;
+            rise_capacitance : 0.00203599;
         }
         pin ("D") {
-            capacitance : 0.001089506944;
+            capacitance : 0.001828131944;
             clock : "false";
             direction : "input";
-            fall_capacitance : 0.001089498333;
+            fall_capacitance : 0.001828172778;
             related_ground_pin : "VGND";
             related_power_pin : "VPWR";
-            rise_capacitance : 0.001089515556;
+            rise_capacitance : 0.001828091111;
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.03457641602, 0.1182556152, 0.1432495117", \
-                        "0.009033203125, 0.07577514648, 0.08804321289", \
-                        "0.04318237305, 0.105255127, 0.1142272949");
+                    values("0.0710144043, 0.1811523438, 0.2520141602", \
+                        "-0.0003967285156, 0.0973815918, 0.1526794434", \
+                        "-0.006988525391, 0.08483886719, 0.1337280273");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.08245849609, 0.2861633301, 0.5464477539", \
-                        "0.01498413086, 0.2157592773, 0.4808044434", \
-                        "0.004638671875, 0.2032165527, 0.4684448242");
+                    values("0.1131286621, 0.334777832, 0.6661071777", \
+                        "0.007293701172, 0.2239990234, 0.5509338379", \
+                        "-0.06301879883, 0.1522216797, 0.4745788574");
                 }
             }
             timing () {
@@ -367,16 +367,16 @@ library ("flopsettle_tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.02066040039, -0.08895874023, -0.09051513672", \
-                        "-0.003265380859, -0.06378173828, -0.06634521484", \
-                        "-0.04299926758, -0.1013183594, -0.1042480469");
+                    values("-0.03164672852, -0.1264038086, -0.1651306152", \
+                        "0.02429199219, -0.06442260742, -0.1019592285", \
+                        "0.0251159668, -0.06149291992, -0.09912109375");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.04052734375, -0.231048584, -0.4580993652", \
-                        "0.02410888672, -0.1687927246, -0.4158935547", \
-                        "0.03280639648, -0.1578979492, -0.4082946777");
+                    values("-0.03576660156, -0.2403869629, -0.506072998", \
+                        "0.06539916992, -0.1428833008, -0.4290771484", \
+                        "0.1279296875, -0.07879638672, -0.3680114746");
                 }
             }
         }
@@ -392,46 +392,46 @@ library ("flopsettle_tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.1680362, 0.1754569, 0.1925192, 0.2347902, 0.3432295, 0.6251535, 1.362867", \
-                        "0.1727001, 0.1801215, 0.1971839, 0.2394551, 0.3478939, 0.6298178, 1.367531", \
-                        "0.1834143, 0.1908341, 0.207897, 0.2501686, 0.3586068, 0.640531, 1.378245", \
-                        "0.2039542, 0.2113746, 0.2284371, 0.2707076, 0.3791448, 0.6610696, 1.398784", \
-                        "0.2321477, 0.2395698, 0.2566322, 0.298901, 0.4073365, 0.6892643, 1.426981", \
-                        "0.2643959, 0.2718191, 0.2888813, 0.3311447, 0.4395776, 0.7215099, 1.459231", \
-                        "0.2865177, 0.2939463, 0.3110055, 0.3532559, 0.4616871, 0.743636, 1.481369");
+                    values("0.2718017, 0.279018, 0.296148, 0.3385134, 0.4472366, 0.7294533, 1.467298", \
+                        "0.2765539, 0.28377, 0.3009, 0.3432657, 0.4519888, 0.7342056, 1.47205", \
+                        "0.2875851, 0.2948011, 0.3119313, 0.3542971, 0.4630201, 0.745237, 1.483082", \
+                        "0.3128353, 0.3200523, 0.3371826, 0.3795473, 0.4882704, 0.7704879, 1.508333", \
+                        "0.3584572, 0.3656748, 0.3828055, 0.425169, 0.5338899, 0.8161088, 1.553957", \
+                        "0.4211035, 0.4283261, 0.4454601, 0.4878198, 0.5965367, 0.878763, 1.616619", \
+                        "0.493922, 0.501157, 0.5182975, 0.5606468, 0.6693572, 0.9515998, 1.689474");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.014712, 0.022487, 0.043672, 0.101413, 0.254191, 0.655145, 1.706321", \
-                        "0.014713, 0.022491, 0.043669, 0.101411, 0.254191, 0.655145, 1.706321", \
-                        "0.014723, 0.022492, 0.043673, 0.101413, 0.254192, 0.655146, 1.706321", \
-                        "0.014721, 0.022488, 0.043674, 0.101413, 0.254191, 0.655146, 1.706321", \
-                        "0.014727, 0.022499, 0.043676, 0.101414, 0.254192, 0.655146, 1.706321", \
-                        "0.014726, 0.0225, 0.043679, 0.101414, 0.254193, 0.655145, 1.706321", \
-                        "0.014765, 0.022536, 0.043694, 0.101418, 0.254194, 0.655145, 1.706321");
+                    values("0.025546, 0.03312, 0.053801, 0.110834, 0.263331, 0.664094, 1.715195", \
+                        "0.025545, 0.033123, 0.053801, 0.110835, 0.263331, 0.664094, 1.715194", \
+                        "0.025545, 0.033124, 0.053802, 0.110835, 0.263332, 0.664094, 1.715195", \
+                        "0.02555, 0.033125, 0.053807, 0.110837, 0.263331, 0.664094, 1.715194", \
+                        "0.025556, 0.033126, 0.053808, 0.110837, 0.263332, 0.664094, 1.715196", \
+                        "0.025601, 0.033169, 0.05383, 0.110846, 0.263335, 0.664095, 1.715196", \
+                        "0.025703, 0.033258, 0.053888, 0.110865, 0.263341, 0.664096, 1.715195");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.1500891, 0.1555778, 0.1661039, 0.1871407, 0.2352669, 0.3582308, 0.6801098", \
-                        "0.1547108, 0.1601967, 0.1707239, 0.1917601, 0.2398863, 0.3628502, 0.6847293", \
-                        "0.1654846, 0.1709737, 0.1814997, 0.2025364, 0.2506626, 0.3736264, 0.6955055", \
-                        "0.1852372, 0.1907267, 0.2012524, 0.2222892, 0.2704153, 0.3933792, 0.7152583", \
-                        "0.2115285, 0.217018, 0.2275441, 0.2485813, 0.2967071, 0.419671, 0.7415502", \
-                        "0.2403681, 0.2458567, 0.2563838, 0.2774212, 0.3255481, 0.4485122, 0.7703915", \
-                        "0.2540028, 0.2594966, 0.2700228, 0.2910625, 0.339191, 0.4621557, 0.7840353");
+                    values("0.2869769, 0.2922708, 0.303364, 0.3259446, 0.3755652, 0.4988537, 0.8207308", \
+                        "0.2916825, 0.2969759, 0.3080689, 0.3306495, 0.3802702, 0.5035587, 0.8254358", \
+                        "0.3025332, 0.3078291, 0.3189216, 0.3415019, 0.3911226, 0.5144111, 0.8362883", \
+                        "0.3272892, 0.3325855, 0.3436781, 0.3662583, 0.4158789, 0.5391675, 0.8610449", \
+                        "0.3715777, 0.3768724, 0.3879662, 0.4105472, 0.4601677, 0.5834561, 0.905334", \
+                        "0.4315856, 0.4368819, 0.4479768, 0.4705585, 0.5201794, 0.6434686, 0.9653471", \
+                        "0.4991839, 0.5044834, 0.5155799, 0.5381641, 0.5877874, 0.7110767, 1.032956");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.010799, 0.014501, 0.023219, 0.045148, 0.104363, 0.264885, 0.688203", \
-                        "0.010784, 0.014501, 0.023218, 0.045144, 0.104363, 0.264886, 0.688203", \
-                        "0.010785, 0.014494, 0.023212, 0.045147, 0.104362, 0.264885, 0.688203", \
-                        "0.010787, 0.014493, 0.023211, 0.045147, 0.104361, 0.264885, 0.688203", \
-                        "0.010801, 0.014502, 0.02322, 0.045147, 0.104363, 0.264886, 0.688203", \
-                        "0.0108, 0.014503, 0.023221, 0.045148, 0.104364, 0.264885, 0.688202", \
-                        "0.01081, 0.014509, 0.023222, 0.045153, 0.104365, 0.264886, 0.688203");
+                    values("0.018249, 0.021933, 0.030715, 0.052441, 0.110255, 0.269124, 0.692103", \
+                        "0.018249, 0.021936, 0.030711, 0.052439, 0.110255, 0.269125, 0.692103", \
+                        "0.018243, 0.021934, 0.030713, 0.052441, 0.110255, 0.269124, 0.692104", \
+                        "0.018244, 0.021934, 0.030713, 0.052441, 0.110255, 0.269124, 0.692103", \
+                        "0.01825, 0.021933, 0.030717, 0.052442, 0.110255, 0.269125, 0.692103", \
+                        "0.01825, 0.02193, 0.030721, 0.052443, 0.110257, 0.269125, 0.692103", \
+                        "0.018259, 0.021949, 0.030725, 0.05245, 0.11026, 0.269125, 0.692104");
                 }
             }
         }

@@ -1,0 +1,141 @@
+# ==============================================================================
+# test_flow.py : extraction, node check and failed cells
+# ==============================================================================
+
+import json
+import re
+import shutil
+
+import pytest
+
+from flopsettle import cli, config, flow, liberty
+
+from conftest import CASES, ROOT
+
+FOLDER = CASES / "flow"
+CORNER = "tt_025C_1v80"
+GOOD   = "fs_tg_dff_1"
+BROKEN = "fs_broken_dff_1"
+
+
+def make_project(tmp_path, cells_file):
+    """A bench root with the one-point grid and the cells of one case."""
+    root = tmp_path / "project"
+    (root / "cells").mkdir(parents=True)
+    (root / "signoff").mkdir()
+    (root / "signoff/pending").write_text("")
+    shutil.copy(FOLDER / "corners.toml", root / "corners.toml")
+    shutil.copy(FOLDER / cells_file, root / "cells/cells.toml")
+    shutil.copy(ROOT / "cells" / f"{GOOD}.spice", root / "cells")
+    shutil.copy(FOLDER / f"{BROKEN}.spice", root / "cells")
+    return root
+
+
+def run_bench(monkeypatch, root, build, cells):
+    monkeypatch.setenv("FLOPSETTLE_ROOT", str(root))
+    monkeypatch.setenv("FLOPSETTLE_BUILD", str(build))
+    argv = ["run", "-j", "4"]
+    for cell in cells:
+        argv += ["--cell", cell]
+    return cli.main(argv)
+
+
+def cell_group(path, name):
+    """The text of one cell group of a written Liberty file."""
+    text = path.read_text()
+    match = re.search(rf"^ {{4}}cell \(\"{name}\"\) \{{.*?^ {{4}}\}}", text, re.MULTILINE | re.DOTALL)
+    return match and match.group(0)
+
+
+# ------------------------------------------------------------------------------
+# Kit cell extraction
+# ------------------------------------------------------------------------------
+
+def test_kit_cell_is_simulated_on_its_extraction(setup):
+    cell = setup.cells["sky130_fd_sc_hd__dfxtp_1"]
+    path = config.netlist_path(setup, cell)
+    assert path == flow.build_dir(setup) / "extracted" / f"{cell.name}.spice"
+    text = config.cell_netlist(setup, cell)
+    assert "#" not in text
+    assert re.search(r"^X\S+ .* ad=\S+ pd=\S+ as=\S+ ps=\S+", text, re.MULTILINE)
+    assert re.search(r"^C\S+ \S+ \S+ \S+$", text, re.MULTILINE)
+    flow.check_nodes(setup, [cell])
+
+
+def test_missing_extraction_fails(setup, monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOPSETTLE_BUILD", str(tmp_path))
+    cell = setup.cells["sky130_fd_sc_hd__dfxtp_1"]
+    with pytest.raises(config.ConfigError, match="extracted netlist of .* not found"):
+        config.cell_netlist(setup, cell)
+
+
+def test_extraction_without_signoff_fails(setup, monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOPSETTLE_BUILD", str(tmp_path))
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(flow.StageError, match="signoff is not on PATH"):
+        flow.extract(setup, setup.cells.values())
+
+
+# ------------------------------------------------------------------------------
+# Pair nodes
+# ------------------------------------------------------------------------------
+
+def test_missing_pair_node_fails_before_any_session(monkeypatch, tmp_path, capsys):
+    root = make_project(tmp_path, "nonode_cells.toml")
+    build = tmp_path / "build"
+    assert run_bench(monkeypatch, root, build, [GOOD]) == 1
+    message = capsys.readouterr().err
+    assert f"cell {GOOD}: pair node nonode is not a node of {root / 'cells' / GOOD}.spice" in message
+    assert not (build / "runs").exists()
+
+
+# ------------------------------------------------------------------------------
+# A failed cell
+# ------------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_failed_cell_costs_only_itself(monkeypatch, tmp_path, capsys):
+    root = make_project(tmp_path, "cells.toml")
+    both, alone = tmp_path / "both", tmp_path / "alone"
+
+    assert run_bench(monkeypatch, root, both, [GOOD, BROKEN]) == 1
+    captured = capsys.readouterr()
+    assert run_bench(monkeypatch, root, alone, [GOOD]) == 0
+
+    # the broken cell is named with its first error, and the run goes on
+    assert re.search(rf"cell {BROKEN} failed: .*unknown subckt", captured.err), captured.err
+    error = json.loads((both / f"arcs/{CORNER}/{BROKEN}.error.json").read_text())
+    assert "unknown subckt" in error["error"]
+    assert not (both / f"arcs/{CORNER}/{BROKEN}.json").exists()
+
+    # one progress line a session, counted up to the total
+    lines = [line for line in captured.out.splitlines() if re.match(r"arcs +\d+/\d+ ", line)]
+    assert len(lines) == 14
+    assert lines[-1].split()[1] == "14/14"
+    assert sum(line.endswith("failed") for line in lines) == 7
+    assert all(re.search(r"\d+ points +\d+ s$", line) for line in lines if GOOD in line)
+
+    # the good cell's results equal those of a run without the broken cell
+    record = {}
+    for build in (both, alone):
+        record[build] = json.loads((build / f"arcs/{CORNER}/{GOOD}.json").read_text())
+        del record[build]["run"]
+    assert record[both] == record[alone]
+
+    written = {build: build / f"lib/{CORNER}/flopsettle_{CORNER}.lib" for build in (both, alone)}
+    library = liberty.read_library(written[both])
+    assert list(library["cells"]) == [GOOD]
+    assert cell_group(written[both], GOOD) == cell_group(written[alone], GOOD) is not None
+
+
+def test_liberty_of_failed_cells_only_is_not_written(monkeypatch, tmp_path):
+    root = make_project(tmp_path, "cells.toml")
+    monkeypatch.setenv("FLOPSETTLE_BUILD", str(tmp_path / "build"))
+    setup = config.load(root)
+    corner, cell = setup.corners[CORNER], setup.cells[BROKEN]
+    path = flow.error_path(setup, corner, cell)
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"cell": BROKEN, "error": "unknown subckt"}))
+    with pytest.raises(flow.StageError, match=f"no cell of {CORNER} to write.*{BROKEN}"):
+        flow.stage_liberty(setup, corner, [cell])
+    assert not flow.liberty_path(setup, corner).exists()

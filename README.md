@@ -2,6 +2,13 @@
 
 flopsettle is a regression bench for the timing and metastability figures of a small set of sky130 latches and flip-flops. Every figure comes from the bench's own ngspice runs with the kit's device models. Each measurement job is one ngspice batch session that loops over its points inside the session, and Python renders the decks, reads the results strictly and writes one Liberty file per corner. The Liberty file carries the kit's header and the bench's own tables for clock-to-Q, output transition, setup, hold and pin capacitance.
 
+The kit flip-flop `sky130_fd_sc_hd__dfxtp_1` is simulated on the netlist that `signoff extract` writes from the kit's layout, with its diffusion geometry and coupling capacitances, because the kit's tables were made from the layout. The models stage writes it to `build/extracted/`. The own flip-flop `fs_tg_dff_1` has no layout, so each of its devices carries the drain and source geometry of a typical extracted kit flip-flop, as `cells/README.md` states. The table below gives the clock-to-Q of both cells at the sweep conditions (CLK transition 0.0531 ns, load 3.43 fF) from run run-20261220T014631Z, beside the values of run run-20261219T223046Z on the kit's shipped netlist and the own cell without diffusion geometry.
+
+| Cell | `cell_rise` (ps) | `cell_fall` (ps) | `cell_rise` before (ps) | `cell_fall` before (ps) |
+|---|---|---|---|---|
+| `fs_tg_dff_1` | 232.5 | 206.2 | 212.5 | 187.7 |
+| `sky130_fd_sc_hd__dfxtp_1` | 311.9 | 318.9 | 207.9 | 181.5 |
+
 ## 1. Set-up
 
 Two commands set up a fresh machine with ngspice 45, OpenSTA, Yosys, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. The first builds the package and runs the main job on its default, the built cells at `tt_025C_1v80`. The second runs the tests.
@@ -11,15 +18,27 @@ Two commands set up a fresh machine with ngspice 45, OpenSTA, Yosys, Icarus Veri
 
 The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle run --corner NAME --cell NAME -j N` selects corners, cells and the number of sessions at once, and `flopsettle models`, `arcs` and `liberty` run one stage from the files of the stages before it. `flopsettle check` simulates one setup and one hold value per data edge (CLK transition 0.5 ns, D transition 0.01 ns) and every pin capacitance again by a second method, and fails when a clock-to-Q growth lies outside 8.5% to 11.5% or a capacitance is more than 20% off the written value. Its report is `build/reports/CORNER/crosscheck.tsv`.
 
+Before any session starts, every pair node that `cells/cells.toml` names must be a node of the simulated netlist. A stage prints one line as each session ends, with the sessions done of the total, the session's name, its points and its wall time. When a job fails, the stage still writes the results of every cell whose jobs all finished, names each failed cell with its first error and exits with 1. A failed cell's arc results are replaced by `build/arcs/CORNER/CELL.error.json`, and its Liberty group is not written.
+
 The metastability stages run alone: `flopsettle resolution` finds each loop's saddle and tau by the `.ic` method, `flopsettle meta` runs the balance, sweep and direct window sessions, and `flopsettle fit` writes `build/meta/CORNER.tsv`, which `flopsettle check --only meta` judges. They are not part of `run` or of CI yet, because the sweep fit misses its residual limit, as the pending list states.
 
 ## 2. Sign-off
 
-The bench needs the machine's `signoff` command, which judges the written Liberty against fresh ngspice runs, OpenSTA, Yosys and the kit's own tables.
+The bench needs the machine's `signoff` command, which extracts the kit cells for the models stage and judges the written Liberty against fresh ngspice runs, OpenSTA, Yosys and the kit's own tables.
 
     signoff run signoff/flopsettle.toml
 
-Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which also holds every part of the design that is not built yet. `.ci/run` runs the tests, the CI sample, `flopsettle check --only arcs` and `signoff run`, and prints the pending list.
+Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which also holds every part of the design that is not built yet. `.ci/run` runs the tests, the CI sample, `flopsettle check --only arcs`, `signoff run` and the clock-to-Q gate below, and prints the pending list.
+
+signoff's configuration gives the kit flip-flop `parasitics = "c"`, so signoff simulates the same extracted netlist and judges its `reference` median at the limit for extracted netlists, 10%. The table below gives the figures of run run-20261220T014631Z at `tt_025C_1v80`. The clock-to-Q median pools the `cell_rise` and `cell_fall` entries and is computed by `reports/histogram.py` from signoff's `models/reference.tt_025C_1v80.csv`. CI fails when it exceeds 10%, because signoff's median over every delay and slew table (24.80%) hid a clock-to-Q median of 33.59% on the kit's shipped netlist in run run-20261220T014420Z. The histogram of every table is `reports/reference_tt_025C_1v80.png`.
+
+| Figure | Value | Limit |
+|---|---|---|
+| signoff `reference` median, `dfxtp_1`, 196 delay and slew entries | 5.06% | 10% |
+| clock-to-Q median, `dfxtp_1`, 98 entries | 3.28% | 10% |
+| worst `arcs` error, `fs_tg_dff_1` (`CLK` to `Q` fall, between grid points) | 1.21 ps (0.59%) | 5% or 2 ps |
+| worst `arcs` error, `dfxtp_1` (`CLK` to `Q` fall, between grid points) | 4.72 ps (1.13%) | 5% or 2 ps |
+| constraints against the kit's, median, not judged | 10.9% | none |
 
 ## 3. Layout
 

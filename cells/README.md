@@ -23,7 +23,15 @@ Every device has L = 0.15 um. The nfets are `sky130_fd_pr__nfet_01v8` with body 
 
 The clock inverters take the kit flip-flop's sizes, with the wider pfet to balance rise and fall while each clock net drives four transmission gates. The input inverter is minimum size to keep the `D` load small. The master's forward inverter takes the kit's master sizes because `m2` drives the slave and sets the regeneration speed, while the feedback inverters and gates stay at minimum width to keep clock load and write contention low. The slave's forward inverter and the output inverter match the kit's (0.65 and 1.0 um), so that output slews are comparable with `sky130_fd_sc_hd__dfxtp_1`.
 
-The cell has no layout, so its Liberty area is written as 0.
+The cell has no layout, so every device carries the drain and source geometry of a typical extracted kit flip-flop for its width. An end diffusion is 0.26 um long (`ad = 0.26 w`, `pd = 2 (w + 0.26)`), and a diffusion shared with a neighbouring device is 0.135 um long (`ad = 0.135 w`, `pd = w + 0.27`). The devices are taken as drawn in three diffusion strips per well, each a chain in which neighbours share the node between them. The table below gives the chains of the nfet row, and the pfet row holds the same chains of the matching pfets (X2 and X4, X6 to X20 in the same order, and X24).
+
+| Strip | Chain, left to right | Shared nodes | End nodes |
+|---|---|---|---|
+| clock | X1, X3 | `VGND` | `clkn`, `clkp` |
+| data path | X5, X7, X13, X11, X9, X15, X21, X19, X17 | `din`, `m1`, `mfeed`, `VGND`, `m2`, `s1`, `sfeed`, `VGND` | `VGND` of X5, `s2` |
+| output | X23 | none | `Q`, `VGND` |
+
+Every diffusion that stands in the "Shared nodes" column takes the shared geometry on both of its devices, and every other diffusion takes the end geometry. The cell has no layout, so its Liberty area is written as 0.
 
 ## 2. Verilog model
 
