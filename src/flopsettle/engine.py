@@ -393,7 +393,7 @@ def run_jobs(jobs, workers=None, stage=None, strict=True):
     Strict runs raise on any failure. Otherwise the outcomes of the jobs that
     finished come back with the error of each one that failed.
     """
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     outcomes, failures = {}, {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run_job, job): job for job in jobs}
