@@ -25,9 +25,6 @@ remcirc
 let lo = %{old_end}
 let hi = %{new_end}
 let offset = 0
-let previous = 0
-let good = hi
-let flat = 0
 let halvings = 0
 let reason = 0
 let phase = 0
@@ -52,27 +49,17 @@ while count lt %{limit}
 %{point}
 
   * bracket bookkeeping
-  * The new-side delay must grow by at least half of tau ln 2 per halving.
-  * Three new points in a row that grow less mark the numerical floor, and
-  * old points neither count toward that row nor break it.
   if phase eq 2
     if unresolved
       let reason = 1
       break
     end
     if isnew
-      if delay - previous ge %{growth}
-        let good = offset
-        let flat = 0
-      else
-        let flat = flat + 1
-      end
-      let previous = delay
       let hi = offset
     else
       let lo = offset
     end
-    if flat ge %{flat_limit}
+    if hi - lo lt %{bracket_stop}
       let reason = 2
       break
     end
@@ -90,7 +77,6 @@ while count lt %{limit}
   end
   if phase eq 0
     if isnew
-      let previous = delay
       let phase = 1
     else
       break
@@ -100,11 +86,8 @@ while count lt %{limit}
 end
 
 let balance = (lo + hi) / 2
-let deltafloor = good - balance
 echo "result balance" >> points.out
 print balance >> points.out
-echo "result floor" >> points.out
-print deltafloor >> points.out
 echo "result reason" >> points.out
 print reason >> points.out
 echo "result halvings" >> points.out

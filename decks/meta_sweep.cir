@@ -25,14 +25,23 @@ setplot const
 destroy $pplot
 remcirc
 
-* one point per delta, largest first
+* one point per delta, largest first, until a run of points misses the
+* new value
+let misses = 0
 foreach k %{indices}
   setplot const
-  let delta = p_delta[$k]
-  let offset = balance %{side_sign} delta
-  set key = "%{group}-{$k}"
+  if misses lt %{miss_limit}
+    let delta = p_delta[$k]
+    let offset = balance %{side_sign} delta
+    set key = "%{group}-{$k}"
 %{point}
-  print delta >> points.out
+    print delta >> points.out
+    if isnew
+      let misses = 0
+    else
+      let misses = misses + 1
+    end
+  end
 end
 .endc
 .end

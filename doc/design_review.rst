@@ -34,11 +34,11 @@ The first review of the architecture raised fourteen findings. The table below g
    * - R5
      - serious
      - Direct resolution times of 4 tau and 8 tau, a window check per direction and an MTBF hand calculation stand beside the 0.3-decade gate.
-     - ``tests/test_mtbf.py`` (MTBF against a worked calculation, T0 from two sweep points) and ``tests/test_metacheck.py`` (the window and 0.3-decade checks just inside and just past their limits). The checks do not run in CI yet, because the sweep fit misses its residual limit, and they stand on the pending list.
+     - ``tests/test_mtbf.py`` (MTBF against a worked calculation, T0 from two sweep points) and ``tests/test_metacheck.py`` (the window and 0.3-decade checks just inside and just past their limits). The MTBF and window checks wait for the direct windows, which are not built yet and stand on the pending list.
    * - R6
      - serious
      - The ``.ic`` method runs first and its tau scales every metastability window.
-     - Stage 4 runs first, and the balance, sweep and window jobs take their bracket (300 ps or 20 tau), window (t_far + 25 tau) and maximum step (the larger of 1 ps and tau/50) from its tau. The run at ``ss_n40C_1v60`` that must show four decades of fit points is not built yet.
+     - Stage 4 runs first, and the balance and sweep jobs take their bracket (300 ps or 20 tau), window (t_far + 25 tau) and prefix lead (300 ps or 10 tau) from its tau. Their maximum step is 0.5 ps until a sweep at ``ss_n40C_1v60`` shows tau/100 clean. The run at ``ss_n40C_1v60`` that must show four decades of fit points is not built yet.
    * - R7
      - serious
      - The run declares its keys and exactly those are compared.
@@ -89,7 +89,7 @@ The second review worked five cases through the plan without simulating. The tab
      - Still open and listed. Stage 4 measures the slave tau with CLK low (53.26 ps and 67.35 ps against master values of 54.51 ps and 72.13 ps for ``fs_tg_dff_1`` and the extracted ``dfxtp_1``, run-20261220T020749Z), and the model splits the exponent at the falling edge for the 100 MHz condition. The direct window across that edge is not built, and the MTBF row stays on the pending list.
    * - 2
      - Near the balance point the slave amplifies the master's offset, so one data direction may resolve late only on the ``old`` side, where the plan defines no ``delta``.
-     - Wrong for both flip-flops at ``tt_025C_1v80``. The delay grows on the new side in both data directions, and ``Q`` never crossed back on the old side in any sweep or balance search of the stage 5 run on 2026-12-19. The fall direction grows about 10% more slowly than the rise direction, which is part of the pending sweep row. The rule stays in that row for the other cells and corners.
+     - Holds at the longest dwells. The sweep now runs the old side of each direction at four points per decade down to the balance search's last bracket. In run run-20261220T021132Z the fall direction of ``dfxtp_1`` had one late event on the old side, at a delta of 1.64e-22 s, where ``Q`` swung 51.6% of VDD toward the new value and came back, while ``fs_tg_dff_1`` swung at most 20.2% and had none (``reports/step_tt_025C_1v80.md``). Adding the late events to the windows is part of the pending MTBF row.
    * - 3
      - Setup, hold and pin capacitance had no check tight enough to catch a swapped edge or a factor of 2.
      - Fixed. signoff's ``arcs`` check does simulate one setup and hold and the pin capacitances, only roughly, and it caught a hold table with its edges swapped in the first run of this bench. ``flopsettle check`` now simulates one setup and one hold value per data edge at CLK 0.5 ns and D 0.01 ns in an unbroken run, with a clock-to-Q growth of 8.5% to 11.5% required, and measures every pin capacitance per edge with a constant current, within 20%. ``tests/test_crosscheck.py`` holds the cases just past each limit, and CI runs the check on its sample.
@@ -118,3 +118,35 @@ The review of the revised fit measured the kit flip-flop on the kit's shipped ne
    * - The own flip-flop's devices had no drain or source geometry, so its figures left out the junction capacitance that a drawn cell has.
      - Every device of ``fs_tg_dff_1`` carries the end (0.26 um) or shared (0.135 um) diffusion of a typical extracted kit flip-flop, as ``cells/README.md`` lists.
      - Run run-20261220T014631Z: clock-to-Q at the sweep conditions 232.5 ps rising and 206.2 ps falling, against 212.5 ps and 187.7 ps in run run-20261219T223046Z. The committed Liberty sample was rebuilt from that run.
+
+4. Findings of the review of the revised fit
+============================================
+
+The revised fit was reviewed by reading, and its five findings were fixed in the method. The table below gives what became of each, and one finding of the first run of the revised method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - No.
+     - Fix
+     - Covered by
+   * - S1
+     - The region and floor are chosen from local slopes. The floor is searched only below the region's top, and a single bad point is reported and left out.
+     - ``tests/test_fit.py``: a flat knee above the region, one outlier, and two points in a row growing too slowly or too fast.
+   * - S2
+     - The bare latch is timed from the earlier kick.
+     - Not built yet. The cell stands on the pending list.
+   * - S3
+     - The metastability jobs run at a maximum step of 0.5 ps, and the floor rule also flags growth faster than 1.5 reference slopes.
+     - The region check of ``flopsettle check --only meta`` in CI. In runs run-20261220T021132Z (0.5 ps) and run-20261220T021123Z (1 ps) on the extracted ``dfxtp_1`` and ``fs_tg_dff_1`` with diffusion geometry, neither step showed the band of erratic points. Every new side reached its last bracket near 1e-22 s, every region ended where the line's residual passed 2 ps, and the 0.5 ps step cost 1.7 to 2.1 times the transient time per point (``reports/step_tt_025C_1v80.md``). The step stays at 0.5 ps as the method states.
+   * - S4
+     - Beyond the deepest fit point each window shrinks at the larger of tau_d and tau_ic.
+     - Not built yet. It is part of the pending MTBF row.
+   * - S5
+     - The region is chosen from local slopes and a line of its own, which the fit does not compute, and the log10 fault's command must name the tau agreement row.
+     - signoff's ``faults`` check with ``tests/faults/tau_log10.patch``, which rebuilds stage 6 in a copy, where ``flopsettle check --only meta`` printed ``failed: fs_tg_dff_1 tau tau_fit/tau_ic``.
+   * - F1
+     - On the extracted ``dfxtp_1`` the fall direction's local slope drifts from about 65 ps down to 16 ps per e-fold over the deepest decade and a half, so the reference slope of the first round lay in the drift, the floor fell at the region's top and no region was left. Such a round is now taken again with its lowest decade cut off, within the limit of ten rounds.
+     - ``tests/test_fit.py``, a planted sweep whose slope falls to 0.3 tau below 3e-19 s, and run run-20261220T021132Z, where the fall region of ``dfxtp_1`` spans 1.87 decades above 2.03e-15 s.
+

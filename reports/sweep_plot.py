@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# sweep_plot.py : delay against ln(delta) with the fitted law
+# sweep_plot.py : delay against ln(delta) with the fitted lines
 # ==============================================================================
 
 import argparse
@@ -18,10 +18,6 @@ PS = 1e-12
 COLOURS = {"rise": "tab:blue", "fall": "tab:red"}
 
 
-def law(delta, tau, delta_c, t_far):
-    return t_far + tau * np.log(1 + delta_c / delta)
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt_025C_1v80")
@@ -37,28 +33,31 @@ def main(argv=None):
     if not paths:
         raise SystemExit(f"{folder}: no fit records")
 
-    figure, axes = plt.subplots(1, len(paths), figsize=(4.2 * len(paths), 3.6), dpi=100,
+    figure, axes = plt.subplots(1, len(paths), figsize=(4.6 * len(paths), 3.8), dpi=90,
                                 squeeze=False)
     for axis, path in zip(axes[0], paths):
         record = json.loads(path.read_text())
-        sweep = record["sweep"]
-        tau = sweep["tau_s"]
+        swept = json.loads(path.with_name(path.name.replace(".fit.", ".meta.")).read_text())
+        lines = record["sweep"]["directions"]
         for direction in ("rise", "fall"):
-            fitted = sweep["fitted"][direction]
-            playback = sweep["playback"][direction]
-            deltas = np.array([p["delta"] for p in fitted + playback])
-            curve = np.geomspace(deltas.min(), deltas.max(), 200)
-            axis.plot(curve / PS, law(curve, tau, sweep["delta_c_s"][direction],
-                                      sweep["t_far_s"][direction]) / PS,
-                      color=COLOURS[direction], linewidth=0.8, label=f"D {direction} fit")
-            axis.plot([p["delta"] / PS for p in fitted], [p["delay"] / PS for p in fitted], "o",
-                      color=COLOURS[direction], markersize=3, label=f"D {direction} fit points")
-            axis.plot([p["delta"] / PS for p in playback], [p["delay"] / PS for p in playback], "x",
-                      color=COLOURS[direction], markersize=4, label=f"D {direction} playback")
+            line, colour = lines[direction], COLOURS[direction]
+
+            # every captured new-side point, then the region's line and points
+            captured = [p for p in swept["sweep"][direction] if p["status"] == "new"]
+            axis.plot([p["delta"] for p in captured], [p["delay"] / PS for p in captured], ".",
+                      color=colour, markersize=2, alpha=0.4)
+            curve = np.geomspace(line["bottom_s"], line["top_s"], 50)
+            axis.plot(curve, (line["intercept_s"] - line["tau_s"] * np.log(curve)) / PS,
+                      color=colour, linewidth=0.8,
+                      label=f"D {direction}, tau {line['tau_s'] / PS:.2f} ps, "
+                            f"{line['decades']:.2f} decades")
+            for name, marker in (("fitted", "o"), ("playback", "x")):
+                axis.plot([p["delta"] for p in line[name]], [p["delay"] / PS for p in line[name]],
+                          marker, color=colour, markersize=3, fillstyle="none")
         axis.set_xscale("log")
-        axis.set_xlabel("delta, ps (log scale)")
+        axis.set_xlabel("delta, s")
         axis.set_ylabel("CLK to Q, ps")
-        axis.set_title(f"{record['cell']}\ntau {tau / PS:.2f} ps, {record['run']}", fontsize=8)
+        axis.set_title(f"{record['cell']}, {record['run']}", fontsize=8)
         axis.legend(fontsize=6)
     figure.tight_layout()
     out = Path(arguments.out.format(corner=arguments.corner))

@@ -1,9 +1,10 @@
 # ==============================================================================
-# test_fit.py : resolution and sweep fits on planted points
+# test_fit.py : resolution fit, region, floor and line on planted sweeps
 # ==============================================================================
 
 import json
 import math
+import re
 
 import numpy as np
 import pytest
@@ -15,20 +16,63 @@ from conftest import CASES
 
 FOLDER = CASES / "meta_fit"
 
-TAU  = 45 * PS
-KNEE = {"rise": 20 * PS, "fall": 35 * PS}
-FAR  = {"rise": 200 * PS, "fall": 180 * PS}
+TAU   = 45 * PS
+KNEE  = {"rise": 20 * PS, "fall": 35 * PS}
+FAR   = {"rise": 200 * PS, "fall": 180 * PS}
+TOP   = 100 * PS
+COUNT = 81                      # 100 ps down to 1e-20 s, eight points per decade
+STEP  = math.log(10) / 8        # e-folds from one point to the next
+
+# the knee grows by this share of tau per e-fold from the sweep's top, which
+# the floor scan would take as too slow
+KNEE_SHARE = 0.2
 
 
-def planted_sweep(top=1e-9, count=65):
-    """Exact points of the law, eight per decade from top down over eight decades."""
-    points = {}
-    for direction in fit.DIRECTIONS:
-        deltas = top * 10 ** (-np.arange(count) / 8)
-        delays = FAR[direction] + TAU * np.log(1 + KNEE[direction] / deltas)
-        points[direction] = [{"delta": float(delta), "delay": float(delay)}
-                             for delta, delay in zip(deltas, delays)]
+def offsets(count=COUNT, per_decade=8):
+    return TOP * 10 ** (-np.arange(count) / per_decade)
+
+
+def planted_delays(direction, tau=TAU, knee=None, count=COUNT):
+    """The line t_far + tau ln(delta_c / delta), under a flat knee near the sweep's top."""
+    delta = offsets(count)
+    knee = KNEE[direction] if knee is None else knee
+    return FAR[direction] + np.maximum(tau * np.log(knee / delta),
+                                       KNEE_SHARE * tau * np.log(TOP / delta))
+
+
+def regrow(delays, factors):
+    """The delays with the growth into each place scaled by its factor."""
+    growth = np.diff(delays)
+    for place, factor in factors.items():
+        growth[place - 1] *= factor
+    return delays[0] + np.concatenate([[0.0], np.cumsum(growth)])
+
+
+def group(delays, statuses=None):
+    statuses = statuses or {}
+    points = []
+    for place, (delta, delay) in enumerate(zip(offsets(len(delays)), delays)):
+        status = statuses.get(place, "new")
+        points.append({"delta": float(delta), "delay": float(delay) if status == "new" else 0.0,
+                       "status": status, "peak": 1.8 if status == "new" else 0.1})
     return points
+
+
+def old_group(count=41):
+    return [{"delta": float(delta), "delay": 0.0, "status": "old", "peak": 0.1}
+            for delta in offsets(count, 4)]
+
+
+def planted_sweep(rise=None, fall=None):
+    """Both sides of both directions, the new side from planted_delays unless given."""
+    return {"rise": rise or group(planted_delays("rise")),
+            "fall": fall or group(planted_delays("fall")),
+            "rise_old": old_group(), "fall_old": old_group()}
+
+
+def place(delta):
+    """Place of an offset on the planted grid."""
+    return int(round(8 * math.log10(TOP / delta)))
 
 
 def planted_steps(tau=TAU, minus_shift=0.0):
@@ -108,72 +152,330 @@ def test_resolution_fit_fails_without_minus_step_at_smallest():
 
 
 # ------------------------------------------------------------------------------
-# Sweep fit
+# Line per direction
 # ------------------------------------------------------------------------------
 
-def test_sweep_fit_recovers_planted_tau():
+def test_line_against_hand_calculation():
+    # Exact lines t = t_far + tau ln(delta_c / delta), worked from two sweep points.
+    # rise, tau 45 ps, delta_c 20 ps, t_far 200 ps:
+    #   t(1e-15 s) = 200 + 45 * ln(2e4) = 200 + 45 * 9.903488  = 645.6569 ps
+    #   t(1e-18 s) = 200 + 45 * ln(2e7) = 200 + 45 * 16.811243 = 956.5059 ps
+    #   tau     = (956.5059 - 645.6569) / ln(1000) = 310.8490 / 6.907755 = 45.000 ps
+    #   delta_c = 1e-15 * exp((645.6569 - 200) / 45.000) = 1e-15 * 2.0000e4 = 20.000 ps
+    # fall, tau 41 ps, delta_c 35 ps, t_far 180 ps:
+    #   t(1e-15 s) = 180 + 41 * ln(3.5e4) = 180 + 41 * 10.463103 = 608.9872 ps
+    #   t(1e-18 s) = 180 + 41 * ln(3.5e7) = 180 + 41 * 17.370859 = 892.2052 ps
+    #   tau     = (892.2052 - 608.9872) / 6.907755 = 283.2180 / 6.907755 = 41.000 ps
+    #   delta_c = 1e-15 * exp((608.9872 - 180) / 41.000) = 35.000 ps
+    # The fitted tau is the larger, rise's 45.000 ps, and T0 = (20 + 35) / 2 = 27.500 ps.
+    rise = group(planted_delays("rise"))
+    fall = group(planted_delays("fall", tau=41 * PS))
+    assert rise[place(1e-15)]["delay"] == pytest.approx(645.6569 * PS, abs=1e-4 * PS)
+    assert rise[place(1e-18)]["delay"] == pytest.approx(956.5059 * PS, abs=1e-4 * PS)
+    assert fall[place(1e-15)]["delay"] == pytest.approx(608.9872 * PS, abs=1e-4 * PS)
+    assert fall[place(1e-18)]["delay"] == pytest.approx(892.2052 * PS, abs=1e-4 * PS)
+
+    result = fit.fit_sweep(planted_sweep(rise, fall), FAR)
+    assert result.lines["rise"].tau == pytest.approx(45.000 * PS, rel=1e-4)
+    assert result.lines["rise"].delta_c == pytest.approx(20.000 * PS, rel=1e-4)
+    assert result.lines["fall"].tau == pytest.approx(41.000 * PS, rel=1e-4)
+    assert result.lines["fall"].delta_c == pytest.approx(35.000 * PS, rel=1e-4)
+    assert (result.tau_direction, result.tau) == ("rise", pytest.approx(45.000 * PS, rel=1e-4))
+    assert result.tau_smaller == pytest.approx(41.000 * PS, rel=1e-4)
+    assert result.t0 == pytest.approx(27.500 * PS, rel=1e-4)
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau, direction", [(45, 41, "rise"), (41, 45, "fall")])
+def test_larger_slope_gives_fitted_tau(rise_tau, fall_tau, direction):
+    sweep = planted_sweep(group(planted_delays("rise", tau=rise_tau * PS)),
+                          group(planted_delays("fall", tau=fall_tau * PS)))
+    result = fit.fit_sweep(sweep, FAR)
+    assert result.tau_direction == direction
+    assert result.tau == pytest.approx(45 * PS, rel=1e-6)
+    assert result.tau_smaller == pytest.approx(41 * PS, rel=1e-6)
+    assert result.record()["tau_direction"] == direction
+
+
+def test_playback_points_never_enter_the_fit():
+    clean = fit.fit_sweep(planted_sweep(), FAR).lines["rise"]
+    top = clean.fitted[0].index
+
+    # every odd place of the region 3 ps late, within the scan's growth band
+    delays = planted_delays("rise")
+    delays[top + 1::2] += 3 * PS
+    result = fit.fit_sweep(planted_sweep(rise=group(delays)), FAR).lines["rise"]
+    assert [p.index % 2 for p in result.fitted] == [top % 2] * len(result.fitted)
+    assert result.tau == pytest.approx(TAU, rel=1e-9)
+    assert result.playback_residuals == pytest.approx([3 * PS] * len(result.playback), abs=1e-15)
+
+
+def test_line_fails_past_residual_limit():
+    # 4 ps on the second fit point: residuals of -1.33, +2.67, -1.33 ps over the
+    # first three fit points, which no shorter region avoids
+    top = fit.fit_sweep(planted_sweep(), FAR).lines["rise"].fitted[0].index
+    delays = planted_delays("rise")
+    delays[top + 2] += 4 * PS
+    with pytest.raises(FitError, match=r"rise: line residual 2\.667 ps at rise #\d+ .* past "
+                                       r"the 2 ps limit"):
+        fit.fit_sweep(planted_sweep(rise=group(delays)), FAR)
+
+
+# ------------------------------------------------------------------------------
+# Region and floor
+# ------------------------------------------------------------------------------
+
+def test_clean_sweep_runs_to_its_end():
     result = fit.fit_sweep(planted_sweep(), FAR)
-    assert result.tau == pytest.approx(TAU, rel=1e-3)
     for direction in fit.DIRECTIONS:
-        assert result.delta_c[direction] == pytest.approx(KNEE[direction], rel=1e-3)
+        line = result.lines[direction]
+        excess = planted_delays(direction) - FAR[direction]
+        top = line.fitted[0].index
+        assert (line.floor, line.ended_by, line.rounds) == (None, "sweep", 2)
+        assert line.bottom == pytest.approx(1e-20)
+        assert line.reference_slope == pytest.approx(TAU, rel=1e-9)
+        assert excess[top - 1] < 4 * TAU <= excess[top]
+        assert line.decades == pytest.approx(math.log10(line.top / 1e-20))
 
 
-def test_sweep_fit_never_sees_playback_points():
-    points = planted_sweep()
-    for direction in fit.DIRECTIONS:
-        for entry in points[direction][1::2]:
-            entry["delay"] += 50 * PS
-    result = fit.fit_sweep(points, FAR)
-    assert result.tau == pytest.approx(TAU, rel=1e-3)
-    assert [p.index for p in result.fitted["rise"]] == list(range(0, 65, 2))
-    assert [p.index for p in result.playback["fall"]] == list(range(1, 65, 2))
+def test_flat_knee_above_region():
+    # The knee grows by 2 ps per point from 100 ps down to 17.8 ps, well below
+    # half of the line's 13.0 ps per point, and the line takes over below it.
+    delta = offsets()
+    knee = place(17.78e-12)
+    delays = FAR["rise"] + 2 * PS * np.arange(COUNT)
+    delays[knee:] = delays[knee] + TAU * np.log(delta[knee] / delta[knee:])
+    assert 2 * PS / STEP < fit.SLOW_GROWTH * TAU
+
+    sweep = planted_sweep(rise=group(delays))
+    line = fit.fit_sweep(sweep, FAR).lines["rise"]
+    first = next(p for p in sweep["rise"] if p["delay"] - FAR["rise"] >= 4 * TAU)
+    assert line.top == first["delta"] < delta[knee]
+    assert (line.floor, line.outliers, line.ended_by) == (None, (), "sweep")
+    assert line.tau == pytest.approx(TAU, rel=1e-9)
+
+    # scanned from the sweep's top instead, the knee would set the floor at once
+    points = fit.read_sweep(sweep)["rise"]
+    assert fit.scan_floor(points, 0, TAU)[1].index == 1
 
 
-def test_sweep_fit_reports_residuals_and_correlation():
-    result = fit.fit_sweep(planted_sweep(), FAR)
-    assert set(result.correlation) == {"tau/delta_c_rise", "tau/delta_c_fall",
-                                       "delta_c_rise/delta_c_fall"}
-    assert all(abs(value) <= 1 for value in result.correlation.values())
-    assert [len(result.residuals[d]) for d in fit.DIRECTIONS] == [33, 33]
+def floor_sweep():
+    """The rise line with its sweep stopped by two points that kept the old value at 1e-19 s."""
+    stop = place(1e-19)
+    delays = planted_delays("rise", count=stop + 2)
+    return delays, {stop: "old", stop + 1: "old"}
 
 
-def test_sweep_fit_passes_noise_just_inside_limit():
-    data = case("noise_inside.json")
-    result = fit.fit_sweep(data["points"], data["t_far"])
-    worst, point = result.worst_residual
-    assert 1.95 * PS < abs(worst) <= fit.RESIDUAL_LIMIT
-    assert point.name() == "fall #16 (delta 10 ps)"
+@pytest.mark.parametrize("edit", ["late", "missed"])
+def test_single_outlier_is_left_out(edit):
+    delays, statuses = floor_sweep()
+    clean = fit.fit_sweep(planted_sweep(rise=group(delays, statuses)), FAR).lines["rise"]
+    outlier = place(1e-16)
+    if edit == "late":
+        delays = delays.copy()
+        delays[outlier] += 8 * PS
+    else:
+        statuses = {**statuses, outlier: "old"}
+
+    line = fit.fit_sweep(planted_sweep(rise=group(delays, statuses)), FAR).lines["rise"]
+    assert [p.index for p in line.outliers] == [outlier]
+    assert outlier not in [p.index for p in line.fitted + line.playback]
+    assert line.floor == clean.floor == pytest.approx(1e-19)
+    assert (line.top, line.bottom) == (clean.top, clean.bottom)
+    assert line.tau == pytest.approx(TAU, rel=1e-9)
 
 
-def test_sweep_fit_fails_noise_just_past_limit():
-    data = case("noise_past.json")
-    with pytest.raises(FitError, match=r"residual -?2\.02 ps at fall #16 .* past the 2 ps limit"):
-        fit.fit_sweep(data["points"], data["t_far"])
+@pytest.mark.parametrize("factor, floor", [(0.30, True), (0.45, True), (0.55, False),
+                                           (1.45, False), (1.55, True), (1.80, True)])
+def test_two_bad_points_in_a_row_set_floor(factor, floor):
+    # the two points below 1e-15 s grow by factor times the line's slope
+    first = place(1e-15) + 1
+    delays = regrow(planted_delays("rise"), {first: factor, first + 1: factor})
+    line = fit.fit_sweep(planted_sweep(rise=group(delays)), FAR).lines["rise"]
 
+    if floor:
+        assert line.floor == pytest.approx(offsets()[first])
+        assert line.ended_by == "floor"
+        assert line.bottom >= 100 * line.floor * (1 - 1e-9)
+        assert line.bottom * 10 ** -0.125 < 100 * line.floor
+    else:
+        # the step in the line ends the region there instead
+        assert (line.floor, line.ended_by) == (None, "drift")
+        assert line.bottom >= offsets()[first + 1]
+    assert line.tau == pytest.approx(TAU, rel=1e-9)
+
+
+def drift():
+    """The fall slope shrinking from 0.91 to 0.77 of tau between 1e-16 and 1e-20 s."""
+    delta = offsets()
+    middle = np.log10(np.sqrt(delta[1:] * delta[:-1]))
+    scale = np.where(middle > -16, 0.91, 0.91 - 0.14 * (-16 - middle) / 4)
+    return regrow(planted_delays("fall"), dict(enumerate(scale, 1)))
+
+
+def test_drifting_slope_ends_region():
+    result = fit.fit_sweep(planted_sweep(fall=group(drift())), FAR)
+    line = result.lines["fall"]
+    assert (line.floor, line.ended_by) == (None, "drift")
+    assert 1e-20 < line.bottom < 1e-16
+    assert line.decades == pytest.approx(math.log10(line.top / line.bottom))
+    assert result.record()["directions"]["fall"]["decades"] == line.decades
+    assert abs(line.worst_residual[0]) <= fit.RESIDUAL_LIMIT
+    assert 2 <= line.rounds <= fit.MAX_ROUNDS
+    assert 0.77 * TAU < line.tau < 0.92 * TAU
+    assert result.lines["rise"].ended_by == "sweep"
+    assert result.tau_direction == "rise"
+
+
+def test_drift_in_the_deepest_decade_is_cut_off():
+    # the slope falls to 0.3 tau over the last decade and a half, as the slave
+    # of a kit flip-flop drifts at the longest dwells
+    delta = offsets()
+    factors = {k: 0.3 for k in range(1, COUNT) if delta[k] < 3e-19}
+    delays = regrow(planted_delays("fall"), factors)
+    points = fit.read_sweep(planted_sweep(fall=group(delays)))["fall"]
+    assert fit.region_round(points, FAR["fall"], None) is None
+    line = fit.fit_sweep(planted_sweep(fall=group(delays)), FAR).lines["fall"]
+    assert line.bottom >= 3e-19 and line.decades > 4
+    assert line.tau == pytest.approx(TAU, rel=1e-6)
+    assert line.rounds >= 3
+
+
+def cycling_sweep():
+    """A fall sweep whose region choice alternates between two states.
+
+    The slope drops to 0.97 tau below 3.1e-16 s, two points at 1e-17 s grow by
+    1.48 tau, and two points at 1.78e-19 s keep the old value. With the
+    reference taken above 1e-15 s (tau) the pair at 1e-17 s passes and the
+    floor is at 1.78e-19 s, which cuts the region at 1.78e-17 s. With the
+    reference taken above that cut (0.97 tau) the pair grows 1.53 times too
+    fast, and its floor cuts the region back at 1e-15 s.
+    """
+    stop = place(1.7783e-19)
+    delta = offsets(stop + 2)
+    bump = place(1e-17)
+    factors = {k: 0.97 for k in range(1, stop + 2) if delta[k] < 3.1e-16}
+    factors.update({bump: 1.48, bump + 1: 1.48})
+    delays = regrow(planted_delays("fall", count=stop + 2), factors)
+    return group(delays, {stop: "old", stop + 1: "old"})
+
+
+def test_region_fails_after_ten_rounds():
+    points = fit.read_sweep(planted_sweep(fall=cycling_sweep()))["fall"]
+    bottoms, cut = [], None
+    for _ in range(4):
+        region = fit.region_round(points, FAR["fall"], cut)
+        bottoms.append(region.points[-1].delta)
+        cut = bottoms[-1]
+    assert bottoms == pytest.approx([1e-15, 1.7783e-17, 1e-15, 1.7783e-17], rel=1e-4)
+
+    with pytest.raises(FitError, match=f"fall: region and floor still changed in round "
+                                       f"{fit.MAX_ROUNDS}"):
+        fit.fit_sweep(planted_sweep(fall=cycling_sweep()), FAR)
+
+
+def test_region_fails_without_excess():
+    far = {"rise": FAR["rise"], "fall": 2e-9}
+    with pytest.raises(FitError, match=r"fall: no point lies 4 reference slopes \(180 ps\) "
+                                       r"above t_far"):
+        fit.fit_sweep(planted_sweep(), far)
+
+
+# ------------------------------------------------------------------------------
+# Input
+# ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, message", [
-    ("garbled_delay.json", "fall point 3: delay is not a finite number"),
-    ("missing_delay.json", "rise point 2: no delay"),
-    ("unordered.json", "rise point 2: offset falls by"),
+    ("sweep_garbled_status.json", "rise point 1: status 'late' is none of new, old, unresolved"),
+    ("sweep_missing_peak.json", "fall point 2: no peak"),
+    ("sweep_text_delta.json", "rise_old point 0: delta is not a finite number"),
+    ("sweep_missing_old_side.json", "fall_old needs at least 2 points"),
+    ("sweep_new_without_delay.json", "rise point 2: delay 0 s of a new point"),
+    ("sweep_rising_offset.json", "rise point 2: offset falls by 0.865964, the points before "
+                                  "fall by 1.33352"),
+    ("sweep_missing_far.json", "t_far: no fall"),
 ])
-def test_sweep_fit_fails_bad_points(name, message):
+def test_sweep_fails_bad_input(name, message):
     data = case(name)
-    with pytest.raises(FitError, match=f"{name}: {message}"):
-        fit.fit_sweep(data["points"], data["t_far"], str(FOLDER / name))
+    with pytest.raises(FitError, match=re.escape(f"{FOLDER / name}: {message}")):
+        fit.fit_sweep(data["sweep"], data["t_far"], str(FOLDER / name))
 
 
-def test_sweep_fit_fails_missing_far_value():
-    with pytest.raises(FitError, match="t_far: no fall"):
-        fit.fit_sweep(planted_sweep(), {"rise": FAR["rise"]})
-
-
-def test_sweep_fit_fails_sparse_sweep():
-    points = {direction: entries[::2] for direction, entries in planted_sweep().items()}
+def test_sweep_fails_sparse_new_side():
+    sweep = planted_sweep(rise=group(planted_delays("rise"))[::2])
     with pytest.raises(FitError, match="rise point 1: .* at least 8 points per decade"):
-        fit.fit_sweep(points, FAR)
+        fit.fit_sweep(sweep, FAR)
 
 
-def test_sweep_fit_leaves_old_side_alone():
-    points = planted_sweep()
-    points["rise_old"] = [{"delta": 1e-12, "delay": 0.0}]
-    assert fit.fit_sweep(points, FAR).tau == pytest.approx(TAU, rel=1e-3)
+def test_sweep_fails_old_side_from_another_top():
+    sweep = planted_sweep()
+    sweep["fall_old"] = sweep["fall_old"][1:]
+    with pytest.raises(FitError, match="fall_old starts at 5.62341e-11 s, fall at 1e-10 s"):
+        fit.fit_sweep(sweep, FAR)
+
+
+def test_sweep_fails_without_groups():
+    with pytest.raises(FitError, match="sweep: sweep points are not a table by group"):
+        fit.fit_sweep([], FAR)
+
+
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def written():
+    result = fit.fit_sweep(planted_sweep(fall=group(drift())), FAR)
+    return result, json.loads(json.dumps(result.record()))
+
+
+def test_record_round_trip(written):
+    result, record = written
+    assert fit.from_record(record) == result
+    assert record["tau_direction"] == "rise"
+    assert record["directions"]["fall"]["ended_by"] == "drift"
+    assert record["directions"]["rise"]["floor_s"] is None
+
+
+def _drop(key):
+    def edit(record):
+        del record[key]
+    return edit
+
+
+def _set(path, value):
+    def edit(record):
+        *parents, last = path
+        for name in parents:
+            record = record[name]
+        record[last] = value
+    return edit
+
+
+def _scale(path, factor):
+    def edit(record):
+        *parents, last = path
+        for name in parents:
+            record = record[name]
+        record[last] *= factor
+    return edit
+
+
+@pytest.mark.parametrize("edit, message", [
+    (_drop("tau_direction"), "fit record: no tau_direction"),
+    (_set(("directions", "rise", "tau_s"), "45e-12"), "rise: tau_s is not a finite number"),
+    (_set(("directions", "fall", "floor_s"), "none"), "fall: floor_s is not a finite number"),
+    (_set(("directions", "fall", "ended_by"), "knee"), "fall: ended_by 'knee' is none of"),
+    (_set(("directions", "rise", "rounds"), 2.5), "rise: rounds is not a whole number"),
+    (_set(("directions", "rise", "spare"), 1), "rise: unknown key 'spare'"),
+    (_set(("directions", "fall", "fitted", 3, "residual"), None),
+     "fall: fitted point 3: residual is not a finite number"),
+    (_scale(("directions", "rise", "delta_c_s"), 1.01), "rise: delta_c_s .* does not follow"),
+    (_set(("tau_direction",), "fall"), "tau_direction is fall, the larger tau is rise's"),
+    (_scale(("tau_s",), 2.3026), "fit record: tau_s .* does not follow"),
+    (_set(("directions",), {"rise": {}}), "directions: no fall"),
+])
+def test_record_fails_garbled_field(written, edit, message):
+    record = json.loads(json.dumps(written[1]))
+    edit(record)
+    with pytest.raises(FitError, match=message):
+        fit.from_record(record)

@@ -139,3 +139,18 @@ def test_liberty_of_failed_cells_only_is_not_written(monkeypatch, tmp_path):
     with pytest.raises(flow.StageError, match=f"no cell of {CORNER} to write.*{BROKEN}"):
         flow.stage_liberty(setup, corner, [cell])
     assert not flow.liberty_path(setup, corner).exists()
+
+
+# ------------------------------------------------------------------------------
+# Option sets
+# ------------------------------------------------------------------------------
+
+def test_unknown_option_set_fails_before_any_session(monkeypatch, tmp_path, capsys):
+    root = make_project(tmp_path, "cells.toml")
+    build = tmp_path / "build"
+    monkeypatch.setenv("FLOPSETTLE_ROOT", str(root))
+    monkeypatch.setenv("FLOPSETTLE_BUILD", str(build))
+    assert cli.main(["models", "--cell", GOOD]) == 0
+    assert cli.main(["resolution", "--cell", GOOD, "--options", "loose"]) == 1
+    assert "unknown option set 'loose'" in capsys.readouterr().err
+    assert not (build / "runs").exists()

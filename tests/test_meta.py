@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from flopsettle import arcs, config, engine, meta
+from flopsettle import arcs, config, engine, fit, meta
 from flopsettle.engine import JobError, Outcome, Point
 
 from conftest import CASES, judge
@@ -16,7 +16,6 @@ CORNER = "tt_025C_1v80"
 
 # planted searches
 TAU    = 46e-12
-GROWTH = meta.growth_limit(TAU)
 FAR    = 0.2e-9
 NEW    = 200e-12
 OLD    = -100e-12
@@ -72,6 +71,18 @@ def test_both_polarities_resolve_alike(master_steps):
     assert abs(grown[1] - grown[-1]) <= SYMMETRY * max(grown.values()), grown
 
 
+def test_tau_of_each_polarity_agrees(master_steps):
+    taus = {}
+    for polarity in (1, -1):
+        # fit_resolution fits the + steps, so the - steps are offered as +
+        steps = [{"dv": dv, "sign": sign * polarity, "time": time}
+                 for (dv, sign), time in master_steps.items()]
+        taus[polarity] = fit.fit_resolution(steps, f"polarity {polarity:+d}").tau
+    spread = abs(taus[1] - taus[-1]) / max(taus.values())
+    print(f"\ntau + {taus[1] / 1e-12:.3f} ps, - {taus[-1] / 1e-12:.3f} ps, {100 * spread:.2f}% apart")
+    assert spread <= SYMMETRY, taus
+
+
 def test_saddle_outside_its_band_fails():
     points = [Point("size0", "new", {"dv": 0.01, "polarity": 1.0, "tres": 2e-10})]
     outcome = _outcome(points, {"saddle_a": 1.7, "saddle_b": 0.1}, "cell/corner/resolution_master")
@@ -87,20 +98,19 @@ def test_bracket_far_from_balance_fails(bench):
     job = meta.balance_job(bench, "rise", -1.0e-9, TAU, FAR)
     outcome = engine.run_job(job)
     with pytest.raises(JobError, match="does not straddle, its new end"):
-        meta.balance_values(outcome, TAU)
+        meta.balance_values(outcome)
 
 
-def planted(steps):
-    """A balance search from (status, growth over the last new delay) pairs."""
-    lo, hi, previous = OLD, NEW, FAR
+def planted(statuses, lo=OLD, hi=NEW):
+    """A balance search from the status of each halving."""
     points = [Point("hi", "new", {"offset": hi, "delay": FAR, "peak": 1.8}),
               Point("lo", "old", {"offset": lo, "delay": 0.0, "peak": 0.0})]
-    for number, (status, growth) in enumerate(steps, 1):
+    for number, status in enumerate(statuses, 1):
         offset = (lo + hi) / 2
-        delay = previous + growth if status == "new" else 0.0
+        delay = FAR + number * 1e-12 if status == "new" else 0.0
         points.append(Point(f"h{number}", status, {"offset": offset, "delay": delay, "peak": 0.0}))
         if status == "new":
-            hi, previous = offset, delay
+            hi = offset
         elif status == "old":
             lo = offset
     return points
@@ -112,95 +122,123 @@ def offset_of(points, key):
 
 def session(points, search, **changes):
     codes = {name: code for code, name in meta.REASONS.items()}
-    results = {"balance": search["balance"], "floor": search["floor"],
-               "reason": float(codes[search["stop"]]), "halvings": float(search["halvings"])}
+    results = {"balance": search["balance"], "reason": float(codes[search["stop"]]),
+               "halvings": float(search["halvings"])}
     results.update(changes)
     return _outcome(points, results)
 
 
-@pytest.mark.parametrize("factor, good", [(1 + 1e-6, "h2"), (1 - 1e-6, "h1")])
-def test_growth_just_past_half_of_tau_ln2_follows_the_law(factor, good):
-    flat = 3 if good == "h2" else 2
-    points = planted([("new", 2 * GROWTH), ("new", factor * GROWTH)] + [("new", 0.1 * GROWTH)] * flat)
-    search = meta.balance_search(points, TAU, "planted")
-    assert search["floor"] == offset_of(points, good) - search["balance"]
-    assert (search["stop"], search["halvings"]) == ("floor", 2 + flat)
-
-
-def test_unequal_growths_in_both_orders():
-    large_first = planted([("new", 3 * GROWTH)] + [("new", 0.2 * GROWTH)] * 3)
-    search = meta.balance_search(large_first, TAU, "planted")
-    assert (search["stop"], search["halvings"]) == ("floor", 4)
-    assert search["floor"] == offset_of(large_first, "h1") - search["balance"]
-
-    small_first = planted([("new", 0.2 * GROWTH), ("new", 3 * GROWTH)] + [("new", 0.2 * GROWTH)] * 3)
-    search = meta.balance_search(small_first, TAU, "planted")
-    assert (search["stop"], search["halvings"]) == ("floor", 5)
-    assert search["floor"] == offset_of(small_first, "h2") - search["balance"]
-
-
-def test_old_points_do_not_break_a_flat_row():
-    points = planted([("new", 0.2 * GROWTH), ("old", 0), ("new", 0.2 * GROWTH), ("old", 0),
-                      ("new", 0.2 * GROWTH)])
-    search = meta.balance_search(points, TAU, "planted")
-    assert (search["stop"], search["halvings"]) == ("floor", 5)
-    assert search["floor"] == NEW - search["balance"]
+@pytest.mark.parametrize("width, stop", [(0.99e-22 * 2 ** 4, "bracket"), (1.01e-22 * 2 ** 4, None)])
+def test_bracket_just_below_its_stop_ends_the_search(width, stop):
+    points = planted(["new", "old", "new", "old"], lo=0.0, hi=width)
+    if stop:
+        search = meta.balance_search(points, "planted")
+        assert (search["stop"], search["halvings"]) == (stop, 4)
+        assert search["bracket"][1] - search["bracket"][0] < meta.BRACKET_STOP
+    else:
+        with pytest.raises(JobError, match="no stop reason"):
+            meta.balance_search(points, "planted")
 
 
 def test_unresolved_point_stops_at_its_offset():
-    points = planted([("new", 2 * GROWTH), ("old", 0), ("unresolved", 0)])
-    search = meta.balance_search(points, TAU, "planted")
+    points = planted(["new", "old", "unresolved"])
+    search = meta.balance_search(points, "planted")
     assert search["stop"] == "unresolved"
     assert search["balance"] == offset_of(points, "h3")
 
 
 def test_seventy_halvings_end_the_search():
-    points = planted([("new" if number % 2 else "old", 2 * GROWTH) for number in range(70)])
-    assert meta.balance_search(points, TAU, "planted")["stop"] == "limit"
+    # A bracket of 0.2 s closing on zero keeps its width in double precision
+    # and is still wider than the bracket stop after 70 halvings.
+    wide = {"lo": -0.1, "hi": 0.1}
+    points = planted(["new"] + ["old"] * 69, **wide)
+    search = meta.balance_search(points, "planted")
+    assert search["stop"] == "limit"
+    assert search["bracket"][1] - search["bracket"][0] > meta.BRACKET_STOP
     with pytest.raises(JobError, match="past the stop"):
-        meta.balance_search(planted([("new", 2 * GROWTH), ("old", 0)] * 36), TAU, "planted")
+        meta.balance_search(planted(["new"] + ["old"] * 70, **wide), "planted")
 
 
 def test_session_result_must_match_its_points():
-    points = planted([("new", 3 * GROWTH)] + [("new", 0.2 * GROWTH)] * 3)
-    search = meta.balance_search(points, TAU, "planted")
-    assert meta.balance_values(session(points, search), TAU)["stop"] == "floor"
-    with pytest.raises(JobError, match="session gives floor"):
-        meta.balance_values(session(points, search, floor=2 * search["floor"]), TAU)
+    points = planted(["new", "old", "unresolved"])
+    search = meta.balance_search(points, "planted")
+    assert meta.balance_values(session(points, search))["stop"] == "unresolved"
+    with pytest.raises(JobError, match="session gives balance"):
+        meta.balance_values(session(points, search, balance=2 * search["balance"]))
     with pytest.raises(JobError, match="session gives stop"):
-        meta.balance_values(session(points, search, reason=3.0), TAU)
+        meta.balance_values(session(points, search, reason=3.0))
 
 
 def test_search_without_a_stop_fails():
-    points = planted([("new", 2 * GROWTH), ("new", 0.2 * GROWTH)])
     with pytest.raises(JobError, match="no stop reason"):
-        meta.balance_search(points, TAU, "planted")
+        meta.balance_search(planted(["new", "old"]), "planted")
 
 
 # ------------------------------------------------------------------------------
 # Sweep and window
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("tau, floor, top", [(46e-12, 2e-22, 100e-12), (80e-12, 3e-20, 160e-12)])
-def test_sweep_deltas_spacing_and_ends(tau, floor, top):
-    deltas = meta.sweep_deltas(tau, floor)
-    assert deltas[0] == top and deltas[-1] == 10 * floor
+@pytest.mark.parametrize("tau, bracket, side, top, bottom", [
+    (46e-12, 2e-22, "new", 100e-12, 2e-22),
+    (80e-12, 3e-20, "new", 160e-12, 3e-20),
+    (80e-12, 3e-20, "old", 160e-12, 3e-20),
+    (46e-12, 1e-24, "new", 100e-12, 1e-22),
+])
+def test_sweep_deltas_spacing_and_ends(tau, bracket, side, top, bottom):
+    deltas = meta.sweep_deltas(tau, bracket, side)
+    per_decade = {"new": 8, "old": 4}[side]
+    assert deltas[0] == top and deltas[-1] == bottom
     steps = [math.log10(first / second) for first, second in zip(deltas, deltas[1:])]
-    assert len(deltas) == math.ceil(8 * math.log10(top / (10 * floor))) + 1
+    assert len(deltas) == math.ceil(per_decade * math.log10(top / bottom)) + 1
     assert max(steps) - min(steps) < 1e-9
-    assert 1 / 9 < steps[0] <= 1 / 8
+    assert 1 / (per_decade + 1) < steps[0] <= 1 / per_decade
 
 
-def test_sweep_with_floor_above_its_top_fails():
+def test_sweep_with_bracket_above_its_top_fails():
     with pytest.raises(JobError, match="not below"):
-        meta.sweep_deltas(46e-12, 20e-12)
+        meta.sweep_deltas(46e-12, 200e-12)
+    with pytest.raises(JobError, match="must be positive"):
+        meta.sweep_deltas(46e-12, 0.0)
 
 
-def test_sweep_point_that_did_not_capture_fails():
-    points = [Point("rise-0", "new", {"offset": 1e-10, "delay": 2e-10, "peak": 1.8, "delta": 1e-10}),
-              Point("rise-1", "old", {"offset": 1e-11, "delay": 0.0, "peak": 0.0, "delta": 1e-11})]
-    with pytest.raises(JobError, match="rise-1 .* is old, not new"):
-        meta.sweep_values(_outcome(points, {}, "cell/corner/sweep_rise"))
+def _sweep(statuses, group="rise"):
+    deltas = [1e-10 / 10 ** (k / 8) for k in range(6)]
+    points = [Point(f"{group}-{k}", status,
+                    {"offset": 0.0, "delay": 3e-10 if status == "new" else 0.0, "peak": 0.0,
+                     "delta": deltas[k]})
+              for k, status in enumerate(statuses)]
+    return _outcome(points, {}, f"cell/corner/sweep_{group}"), deltas
+
+
+def test_sweep_stops_after_two_misses_in_a_row():
+    outcome, deltas = _sweep(["new", "old", "new", "old", "unresolved"])
+    points = meta.sweep_points(outcome, deltas, "new")
+    assert [point["status"] for point in points] == ["new", "old", "new", "old", "unresolved"]
+    assert points[1]["delay"] == 0.0 and points[2]["delta"] == deltas[2]
+
+
+@pytest.mark.parametrize("statuses, message", [
+    (["new", "old", "old", "new"], "runs past 2 points"),
+    (["new", "new", "old"], "3 of 6 points with no stop"),
+])
+def test_sweep_that_breaks_its_stop_rule_fails(statuses, message):
+    outcome, deltas = _sweep(statuses)
+    with pytest.raises(JobError, match=message):
+        meta.sweep_points(outcome, deltas, "new")
+
+
+def test_old_side_runs_every_point():
+    outcome, deltas = _sweep(["old"] * 6, "rise_old")
+    assert len(meta.sweep_points(outcome, deltas, "old")) == 6
+    outcome, deltas = _sweep(["old"] * 3, "rise_old")
+    with pytest.raises(JobError, match="3 of 6 points with no stop"):
+        meta.sweep_points(outcome, deltas, "old")
+
+
+def test_sweep_point_off_its_plan_fails():
+    outcome, deltas = _sweep(["new"] * 6)
+    with pytest.raises(JobError, match="point rise-3 ran delta"):
+        meta.sweep_points(outcome, deltas[:3] + [deltas[3] * 1.001] + deltas[4:], "new")
 
 
 def test_window_bracket_must_straddle():
@@ -233,39 +271,4 @@ def test_missing_points_file_fails(tmp_path):
 def test_garbled_points_file_fails(case, message):
     with pytest.raises(JobError, match=message):
         engine.read_points(CASES / "meta" / case, balance_columns(),
-                           results=["balance", "floor", "reason", "halvings"])
-
-
-# ------------------------------------------------------------------------------
-# Sweep floor
-# ------------------------------------------------------------------------------
-
-def _sweep(delays, statuses=None):
-    statuses = statuses or ["new"] * len(delays)
-    deltas = [1e-12 / 1.5 ** k for k in range(len(delays))]
-    points = [Point(f"rise-{k}", status, {"delta": delta, "delay": delay})
-              for k, (delta, delay, status) in enumerate(zip(deltas, delays, statuses))]
-    return _outcome(points, {}, "cell/corner/sweep_rise"), deltas
-
-
-def test_sweep_following_the_law_has_no_floor():
-    outcome, _ = _sweep([200e-12, 210e-12, 229e-12, 248e-12])
-    assert meta.sweep_floor(outcome, TAU) is None
-
-
-def test_small_dip_near_the_knee_is_no_floor():
-    outcome, _ = _sweep([200e-12, 199e-12, 205e-12, 224e-12])
-    assert meta.sweep_floor(outcome, TAU) is None
-
-
-def test_drop_just_past_half_the_law_growth_is_the_floor():
-    half = 0.5 * TAU * math.log(1.5)
-    outcome, deltas = _sweep([400e-12, 400e-12 - 1.01 * half, 430e-12])
-    assert meta.sweep_floor(outcome, TAU) == deltas[1]
-    outcome, _ = _sweep([400e-12, 400e-12 - 0.99 * half, 430e-12])
-    assert meta.sweep_floor(outcome, TAU) is None
-
-
-def test_first_point_that_does_not_capture_is_the_floor():
-    outcome, deltas = _sweep([400e-12, 420e-12, 0.0, 460e-12], ["new", "new", "old", "new"])
-    assert meta.sweep_floor(outcome, TAU) == deltas[2]
+                           results=["balance", "reason", "halvings"])

@@ -71,16 +71,15 @@ def test_mtbf_at_4tau_against_worked_numbers(conditions, planted_fit):
 
 
 def test_t0_against_two_point_solution(planted_fit):
-    # Deep inside the knee (delta << delta_c) the law is t = t_far + tau * ln(delta_c / delta),
-    # off by delta / delta_c, below 1e-6 at the two smallest offsets of the sweep:
-    #   delta1 = 1.33352e-5 ps, delta2 = 1.0e-5 ps, ln(delta1 / delta2) = 0.287823
-    # Subtracting the two points gives tau and then delta_c:
+    # The planted sweep is the line t = t_far + tau * ln(delta_c / delta) below
+    # its knee, so two points fix tau and then delta_c. The two smallest offsets:
+    #   delta1 = 1.33352e-8 ps, delta2 = 1.0e-8 ps, ln(delta1 / delta2) = 0.287823
     #   tau     = (t2 - t1) / ln(delta1 / delta2)
     #   delta_c = delta1 * exp((t1 - t_far) / tau)
-    # rise: t1 = 839.938 ps, t2 = 852.890 ps, tau = 12.9520 / 0.287823 = 45.000 ps,
-    #       delta_c = 1.33352e-5 * exp(639.938 / 45.000) = 20.000 ps
-    # fall: t1 = 845.120 ps, t2 = 858.072 ps, tau = 45.000 ps,
-    #       delta_c = 1.33352e-5 * exp(665.120 / 45.000) = 35.000 ps
+    # rise: t1 = 1150.787 ps, t2 = 1163.739 ps, tau = 12.9520 / 0.287823 = 45.000 ps,
+    #       delta_c = 1.33352e-8 * exp(950.787 / 45.000) = 20.000 ps
+    # fall: t1 = 1155.969 ps, t2 = 1168.921 ps, tau = 45.000 ps,
+    #       delta_c = 1.33352e-8 * exp(975.969 / 45.000) = 35.000 ps
     # T0 = (20.000 + 35.000) / 2 = 27.500 ps
     points = planted_sweep()
     knees = []
@@ -89,7 +88,8 @@ def test_t0_against_two_point_solution(planted_fit):
         tau = (second["delay"] - first["delay"]) / math.log(first["delta"] / second["delta"])
         knees.append(first["delta"] * math.exp((first["delay"] - FAR[direction]) / tau))
     assert knees[0] == pytest.approx(20 * PS, rel=1e-4)
-    assert planted_fit.t0 == pytest.approx(mtbf.t0(*knees), rel=0.01)
+    assert knees[1] == pytest.approx(35 * PS, rel=1e-4)
+    assert planted_fit.t0 == pytest.approx(mtbf.t0(*knees), rel=1e-6)
 
 
 def test_split_exponent_against_worked_numbers():
@@ -122,11 +122,15 @@ def test_period_condition_fails_without_slave_tau(conditions, planted_fit):
 
 def table_rows(conditions, planted_fit):
     built = metatable.make_row("fs_tg_dff_1", TAU_IC, TAU_SLAVE, planted_fit,
-                               {"rise": -41.2 * PS, "fall": 37.9 * PS}, 1.6e-21,
+                               {"rise": -41.2 * PS, "fall": 37.9 * PS},
                                conditions.values(), SETUP)
-    other = MetaRow("sky130_fd_sc_hd__dfxtp_1", 52.4 * PS, 53.1 * PS, 31.0 * PS, 24.5 * PS,
-                    37.5 * PS, -55.0 * PS, 48.25 * PS, 2.2e-21, 11.66, 231.0 * PS, 214.5 * PS,
-                    70.2 * PS, {"direct_4tau": -2.9, "direct_8tau": 0.71, "clock_100MHz": 60.4})
+    other = MetaRow("sky130_fd_sc_hd__dfxtp_1", tau_ic=52.4 * PS, tau_fit=53.1 * PS,
+                    tau_rise=51.7 * PS, tau_fall=53.1 * PS, tau_direction="fall", t0=31.0 * PS,
+                    delta_c_rise=24.5 * PS, delta_c_fall=37.5 * PS, balance_rise=-55.0 * PS,
+                    balance_fall=48.25 * PS,
+                    region_rise=5.125, region_fall=4.25, floor_rise=3.2e-17, floor_fall=None,
+                    t_far_rise=231.0 * PS, t_far_fall=214.5 * PS, tau_slave=70.2 * PS,
+                    log10_mtbf={"direct_4tau": -2.9, "direct_8tau": 0.71, "clock_100MHz": 60.4})
     return [built, other]
 
 
@@ -144,10 +148,24 @@ def test_table_round_trip(tmp_path, conditions, planted_fit):
     for row in table_rows(conditions, planted_fit):
         back = table.rows[row.cell]
         for name in list(MetaRow.__dataclass_fields__)[1:]:
-            assert getattr(back, name) == pytest.approx(getattr(row, name), rel=1e-9), name
+            if isinstance(getattr(row, name), (str, type(None))):
+                assert getattr(back, name) == getattr(row, name), name
+            else:
+                assert getattr(back, name) == pytest.approx(getattr(row, name), rel=1e-9), name
     header = path.read_text().splitlines()[1].split("\t")
     assert header[1] == "tau_ic[ps]"
+    assert header[6] == "tau_direction"
     assert header[-1] == "log10_mtbf_clock_100MHz_model_only[log10(s)]"
+
+
+def test_table_row_from_fit(conditions, planted_fit):
+    row = table_rows(conditions, planted_fit)[0]
+    rise, fall = planted_fit.lines["rise"], planted_fit.lines["fall"]
+    assert (row.tau_rise, row.tau_fall) == (rise.tau, fall.tau)
+    assert row.tau_fit == max(rise.tau, fall.tau)
+    assert row.tau_direction == planted_fit.tau_direction
+    assert (row.region_rise, row.region_fall) == (rise.decades, fall.decades)
+    assert (row.floor_rise, row.floor_fall) == (None, None)
 
 
 def _drop_last_column(lines):
@@ -158,18 +176,25 @@ def _add_column(lines):
     return [lines[0], lines[1] + "\tspare[ps]"] + [line + "\t1.0" for line in lines[2:]]
 
 
-def _garble_value(lines):
-    cells = lines[3].split("\t")
-    cells[2] = "4.5e-1x"
-    return lines[:3] + ["\t".join(cells)]
+def _edit_cell(column, text, line=3):
+    def edit(lines):
+        cells = lines[line].split("\t")
+        cells[column] = text
+        return lines[:line] + ["\t".join(cells)] + lines[line + 1:]
+    return edit
 
 
 @pytest.mark.parametrize("edit, message", [
     (_drop_last_column, r":2: header differs .*missing \['log10_mtbf_clock_100MHz_model_only"),
     (_add_column, r":2: header differs .*extra \['spare\[ps\]'\]"),
-    (_garble_value, r":4: tau_fit\[ps\] does not parse: '4.5e-1x'"),
+    (_edit_cell(2, "4.5e-1x"), r":4: tau_fit\[ps\] does not parse: '4.5e-1x'"),
     (lambda lines: lines + [lines[2]], ":5: cell fs_tg_dff_1 appears twice"),
     (lambda lines: lines[1:], ":1: first line is not the table's title comment"),
+    (_edit_cell(6, "up"), ":4: tau_direction 'up' is neither rise nor fall"),
+    (_edit_cell(6, "rise"), ":4: tau_direction rise does not give the larger tau"),
+    (_edit_cell(5, "54"), r":4: tau_fit 53\.1 ps is not the larger of tau_rise and tau_fall"),
+    (_edit_cell(12, "none", 2), r":3: region_rise\[decades\] does not parse: 'none'"),
+    (_edit_cell(14, "None", 2), r":3: floor_rise\[s\] does not parse: 'None'"),
 ])
 def test_table_fails_garbled_file(tmp_path, conditions, planted_fit, edit, message):
     path = written_table(tmp_path, conditions, planted_fit)

@@ -40,11 +40,12 @@ def _selection(setup, arguments):
 def _report(corner, label, rows, table, path, name):
     """Print one part of stage 7; returns the number of failed rows."""
     print(table)
-    failed = [row for row in rows if not row.passed]
+    judged = [row for row in rows if getattr(row, "bounded", True)]
+    failed = [row for row in judged if not row.passed]
     for row in failed:
         print(f"failed: {name(row)}")
-    print(f"check   {corner.name}: {label}, {len(rows) - len(failed)} of {len(rows)} rows passed, "
-          f"report {path}")
+    print(f"check   {corner.name}: {label}, {len(judged) - len(failed)} of {len(judged)} rows "
+          f"passed, report {path}")
     return len(failed)
 
 
@@ -52,9 +53,9 @@ def _check(setup, corner, cells, arguments):
     """Stage 7; returns the number of failed rows."""
     failed = 0
     if arguments.only in (None, "meta"):
-        rows = flow.stage_meta_check(setup, corner, cells)
+        rows = flow.stage_meta_check(setup, corner, cells, arguments.options)
         failed += _report(corner, "metastability", rows, metacheck.format_rows(rows),
-                          flow.meta_report_path(setup, corner),
+                          flow.meta_report_path(setup, corner, arguments.options),
                           lambda row: f"{row.cell} {row.check} {row.figure}")
     if arguments.only in (None, "arcs"):
         rows = crosscheck.run(setup, corner, cells, arguments.jobs)
@@ -74,6 +75,9 @@ def main(argv=None):
         command.add_argument("-j", "--jobs", type=int, default=None, help="sessions at once")
         if name in ("models", "run"):
             command.add_argument("--lib-line", help="the '.lib PATH SECTION' line of the device models")
+        if name in ("resolution", "meta", "fit", "check"):
+            command.add_argument("--options", default=flow.NOMINAL,
+                                 help="option set of corners.toml for the metastability stages")
         if name == "check":
             command.add_argument("--only", choices=("meta", "arcs"), help="one part of the checks")
     arguments = parser.parse_args(argv)
@@ -100,15 +104,17 @@ def main(argv=None):
                 print(f"liberty    {corner.name}: {path}")
                 failed.update(lost)
             if "resolution" in steps:
-                records, lost = flow.stage_resolution(setup, corner, cells, arguments.jobs, run)
+                records, lost = flow.stage_resolution(setup, corner, cells, arguments.jobs, run,
+                                                      arguments.options)
                 print(f"resolution {corner.name}: {len(records)} cells")
                 failed.update(lost)
             if "meta" in steps:
-                records, lost = flow.stage_meta(setup, corner, cells, arguments.jobs, run)
+                records, lost = flow.stage_meta(setup, corner, cells, arguments.jobs, run,
+                                                arguments.options)
                 print(f"meta       {corner.name}: {len(records)} cells")
                 failed.update(lost)
             if "fit" in steps:
-                path = flow.stage_fit(setup, corner, cells)
+                path = flow.stage_fit(setup, corner, cells, arguments.options)
                 print(f"fit        {corner.name}: {path}")
             if "check" in steps and _check(setup, corner, cells, arguments):
                 status = 1

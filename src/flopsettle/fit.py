@@ -1,32 +1,44 @@
 # ==============================================================================
-# fit.py : tau and knee offsets from steps and sweep
+# fit.py : tau from resolution steps and the offset sweep
 # ==============================================================================
 
 import math
 from dataclasses import dataclass
 
 import numpy as np
-from lmfit import Minimizer, Parameters
 from lmfit.models import LinearModel
 
 PS = 1e-12
 
 DIRECTIONS = ("rise", "fall")
+OLD_SIDE   = {"rise": "rise_old", "fall": "fall_old"}
+STATUSES   = ("new", "old", "unresolved")
 
 # resolution steps
 MIN_STEPS = 3
 
 # sweep layout, largest offset first and evenly in ln delta
-POINTS_PER_DECADE = 8
-STEP_TOLERANCE    = 1e-6
-MIN_POINTS        = 6
+NEW_PER_DECADE = 8
+OLD_PER_DECADE = 4
+STEP_TOLERANCE = 1e-6
+MIN_POINTS     = 2
 
-# worst residual of a passing sweep fit
+# region and floor
+TOP_SLOPES           = 4.0      # excess over t_far at the region top, in reference slopes
+SLOW_GROWTH          = 0.5      # bad below this share of the reference slope
+FAST_GROWTH          = 1.5      # and above this one
+FLOOR_MARGIN         = 100.0    # nothing below this factor over the floor is used
+REFERENCE_SPAN       = 10.0     # the reference slope's lowest decade
+MIN_REFERENCE_SLOPES = 4
+MIN_REGION_POINTS    = 5
+MAX_ROUNDS           = 10
+
+# worst residual of a passing line
 RESIDUAL_LIMIT = 2e-12
 
-# knee grid of the start values, reaching this factor past the sweep's offsets
-KNEE_SPAN  = 100.0
-KNEE_TRIES = 400
+# deltas on one grid point, and derived values in a record
+DELTA_MATCH  = 1e-9
+RECORD_MATCH = 1e-9
 
 
 class FitError(Exception):
@@ -40,15 +52,6 @@ def _number(entry, key, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise FitError(f"{where}: {key} is not a finite number ({value!r})")
     return float(value)
-
-
-# ------------------------------------------------------------------------------
-# Law
-# ------------------------------------------------------------------------------
-
-def delay_law(delta, tau, delta_c, t_far):
-    """Timed delay at an offset delta from the balance point, any one unit of time."""
-    return t_far + tau * np.log(1 + delta_c / np.asarray(delta, dtype=float))
 
 
 # ------------------------------------------------------------------------------
@@ -140,52 +143,68 @@ def fit_resolution(steps, where="resolution"):
 @dataclass(frozen=True)
 class SweepPoint:
     direction: str
-    index: int              # place in the sweep order of its direction
+    index: int              # place in the sweep order of its group
     delta: float            # s
-    delay: float            # s
+    delay: float            # s, 0 where Q never crossed
+    status: str = "new"
+
+    @property
+    def captured(self):
+        return self.status == "new"
 
     def name(self):
         return f"{self.direction} #{self.index} (delta {self.delta / PS:.4g} ps)"
 
 
-def read_sweep(points, where="sweep"):
-    """The sweep points of both directions, checked for order and spacing.
+def _read_group(entries, group, per_decade, where):
+    if not isinstance(entries, (list, tuple)) or len(entries) < MIN_POINTS:
+        raise FitError(f"{where}: {group} needs at least {MIN_POINTS} points")
 
-    Groups other than rise and fall (the old side of the balance point) are
-    left to their own checks and not read here.
-    """
-    if not isinstance(points, dict):
-        raise FitError(f"{where}: sweep points are not a table by direction")
+    read = []
+    for index, entry in enumerate(entries):
+        place = f"{where}: {group} point {index}"
+        delta = _number(entry, "delta", place)
+        delay = _number(entry, "delay", place)
+        _number(entry, "peak", place)
+        status = entry.get("status")
+        if status not in STATUSES:
+            raise FitError(f"{place}: status {status!r} is none of {', '.join(STATUSES)}")
+        if delta <= 0:
+            raise FitError(f"{place}: delta {delta:g} s is not positive")
+        if delay < 0 or (status == "new" and delay == 0):
+            raise FitError(f"{place}: delay {delay:g} s of a {status} point")
+        read.append(SweepPoint(group, index, delta, delay, status))
 
-    sweep = {}
+    # one step ratio throughout
+    step = read[0].delta / read[1].delta
+    if not step > 1 or math.log(10) / math.log(step) < per_decade * (1 - 1e-9):
+        raise FitError(f"{where}: {group} point 1: offset falls by {step:.6g}, the sweep "
+                       f"needs at least {per_decade} points per decade, largest first")
+    for before, point in zip(read[1:], read[2:]):
+        ratio = before.delta / point.delta
+        if abs(ratio / step - 1) > STEP_TOLERANCE:
+            raise FitError(f"{where}: {group} point {point.index}: offset falls by "
+                           f"{ratio:.6g}, the points before fall by {step:.6g}")
+    return read
+
+
+def read_sweep(sweep, where="sweep"):
+    """The new side of both directions, with the old side checked for shape only."""
+    if not isinstance(sweep, dict):
+        raise FitError(f"{where}: sweep points are not a table by group")
+
+    points = {}
     for direction in DIRECTIONS:
-        entries = points.get(direction)
-        if not isinstance(entries, (list, tuple)) or len(entries) < MIN_POINTS:
-            raise FitError(f"{where}: {direction} needs at least {MIN_POINTS} points")
-        read = []
-        for index, entry in enumerate(entries):
-            place = f"{where}: {direction} point {index}"
-            delta = _number(entry, "delta", place)
-            delay = _number(entry, "delay", place)
-            if delta <= 0 or delay <= 0:
-                raise FitError(f"{place}: delta and delay must be positive")
-            read.append(SweepPoint(direction, index, delta, delay))
-
-        # one step ratio throughout, at least eight points per decade
-        step = read[0].delta / read[1].delta
-        if not step > 1 or math.log(10) / math.log(step) < POINTS_PER_DECADE * (1 - 1e-9):
-            raise FitError(f"{where}: {direction} point 1: offset falls by {step:.6g}, the sweep "
-                           f"needs at least {POINTS_PER_DECADE} points per decade, largest first")
-        for before, point in zip(read[1:], read[2:]):
-            ratio = before.delta / point.delta
-            if abs(ratio / step - 1) > STEP_TOLERANCE:
-                raise FitError(f"{where}: {direction} point {point.index}: offset falls by "
-                               f"{ratio:.6g}, the points before fall by {step:.6g}")
-        sweep[direction] = read
-    return sweep
+        points[direction] = _read_group(sweep.get(direction), direction, NEW_PER_DECADE, where)
+        old = _read_group(sweep.get(OLD_SIDE[direction]), OLD_SIDE[direction], OLD_PER_DECADE,
+                          where)
+        if not math.isclose(old[0].delta, points[direction][0].delta, rel_tol=DELTA_MATCH):
+            raise FitError(f"{where}: {OLD_SIDE[direction]} starts at {old[0].delta:.6g} s, "
+                           f"{direction} at {points[direction][0].delta:.6g} s")
+    return points
 
 
-def _far_values(t_far, where):
+def read_far(t_far, where="sweep"):
     values = {}
     for direction in DIRECTIONS:
         values[direction] = _number(t_far, direction, f"{where}: t_far")
@@ -195,153 +214,423 @@ def _far_values(t_far, where):
 
 
 # ------------------------------------------------------------------------------
+# Region and floor
+# ------------------------------------------------------------------------------
+
+def local_slope(upper, lower):
+    """Growth of the delay per e-fold of delta from upper down to lower."""
+    return (lower.delay - upper.delay) / math.log(upper.delta / lower.delta)
+
+
+def reference_slope(points, cut=None, where="sweep"):
+    """Median local slope over the lowest decade of captured points at or above cut."""
+    captured = [p for p in points
+                if p.captured and (cut is None or p.delta >= cut * (1 - DELTA_MATCH))]
+    if not captured:
+        raise FitError(f"{where}: no captured point for the reference slope")
+    lowest = captured[-1].delta
+    decade = [p for p in captured if p.delta <= REFERENCE_SPAN * lowest * (1 + DELTA_MATCH)]
+    slopes = [local_slope(upper, lower) for upper, lower in zip(decade, decade[1:])]
+    if len(slopes) < MIN_REFERENCE_SLOPES:
+        raise FitError(f"{where}: {len(slopes)} local slopes in the decade above "
+                       f"{lowest:.4g} s, the reference slope needs {MIN_REFERENCE_SLOPES}")
+    slope = float(np.median(slopes))
+    if not slope > 0:
+        raise FitError(f"{where}: reference slope {slope / PS:.4g} ps per e-fold above "
+                       f"{lowest:.4g} s is not positive")
+    return slope
+
+
+def scan_floor(points, top, slope):
+    """Single bad points and the floor below the point at place top.
+
+    A point is bad when it misses the new value or grows from the last good
+    point by less than SLOW_GROWTH or more than FAST_GROWTH reference slopes.
+    The growth after a single bad point is taken from the good point before
+    it, because its own neighbours share its error.
+    """
+    low, high = SLOW_GROWTH * slope, FAST_GROWTH * slope
+    last, pending, singles = points[top], None, []
+    for point in points[top + 1:]:
+        bad = not point.captured or not low <= local_slope(last, point) <= high
+        if not bad:
+            if pending:
+                singles.append(pending)
+                pending = None
+            last = point
+        elif pending:
+            return singles, pending
+        else:
+            pending = point
+    if pending:
+        singles.append(pending)
+    return singles, None
+
+
+def line_residual(points):
+    """Worst residual of a line in ln delta through the even places of points.
+
+    The region keeps this line of its own rather than calling fit_line, so the
+    choice of region does not follow a change in the fit.
+    """
+    chosen = points[0::2]
+    x = np.log([p.delta for p in chosen])
+    y = np.array([p.delay for p in chosen]) / PS
+    slope, intercept = np.polyfit(x, y, 1)
+    return float(np.max(np.abs(y - (slope * x + intercept)))) * PS
+
+
+@dataclass(frozen=True)
+class Region:
+    slope: float            # s per e-fold, the reference slope
+    points: tuple           # SweepPoint, in sweep order
+    floor: SweepPoint | None
+    outliers: tuple         # single bad points inside the region's span
+    ended_by: str           # floor, drift or sweep
+
+    @property
+    def key(self):
+        return (self.floor.index if self.floor else None,
+                tuple(p.index for p in self.points))
+
+
+def region_round(points, t_far, cut, where="sweep"):
+    """One choice of region and floor from the reference slope above cut."""
+    slope = reference_slope(points, cut, where)
+
+    # top: first captured point four reference slopes above t_far
+    top = next((place for place, p in enumerate(points)
+                if p.captured and p.delay - t_far >= TOP_SLOPES * slope), None)
+    if top is None:
+        raise FitError(f"{where}: no point lies {TOP_SLOPES:g} reference slopes "
+                       f"({TOP_SLOPES * slope / PS:.4g} ps) above t_far")
+
+    # floor and the margin above it
+    singles, floor = scan_floor(points, top, slope)
+    lowest = FLOOR_MARGIN * floor.delta * (1 - DELTA_MATCH) if floor else 0.0
+    left_out = {p.index for p in singles}
+    candidates = [p for p in points[top:] if p.index not in left_out and p.delta >= lowest]
+    if len(candidates) < MIN_REGION_POINTS:
+        return None
+
+    # a drifting slope ends the region where the line passes the residual limit
+    end, ended_by = len(candidates), "floor" if floor else "sweep"
+    for count in range(MIN_REGION_POINTS, len(candidates) + 1):
+        if line_residual(candidates[:count]) > RESIDUAL_LIMIT:
+            end, ended_by = max(count - 1, MIN_REGION_POINTS), "drift"
+            break
+    chosen = tuple(candidates[:end])
+    inside = tuple(p for p in singles if chosen[-1].delta <= p.delta <= chosen[0].delta)
+    return Region(slope, chosen, floor, inside, ended_by)
+
+
+def choose_region(points, t_far, where="sweep"):
+    """Region and floor, repeated from the new cut until they hold still.
+
+    Returns the region and the number of rounds it took.
+    """
+    cut, last = None, None
+    for count in range(1, MAX_ROUNDS + 1):
+        region = region_round(points, t_far, cut, where)
+
+        # A slope that drifts in the deepest decade sets the floor at the
+        # region's top and leaves no region, so the round is taken again with
+        # that decade cut off.
+        if region is None:
+            captured = [p.delta for p in points
+                        if p.captured and (cut is None or p.delta >= cut * (1 - DELTA_MATCH))]
+            cut, last = REFERENCE_SPAN * captured[-1], None
+            continue
+        if last is not None and region.key == last.key:
+            return region, count
+        last, cut = region, region.points[-1].delta
+    raise FitError(f"{where}: region and floor still changed in round {MAX_ROUNDS}"
+                   + (f" (region {last.points[0].delta:.4g} to {last.points[-1].delta:.4g} s)"
+                      if last else ", and no round left a region of "
+                      f"{MIN_REGION_POINTS} points"))
+
+
+# ------------------------------------------------------------------------------
+# Line per direction
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class LineFit:
+    direction: str
+    tau: float              # s, minus the slope against ln delta
+    tau_error: float        # s, standard error of the fit
+    intercept: float        # s, a_d, the line's delay at delta = 1 s
+    t_far: float            # s
+    top: float              # s, region
+    bottom: float           # s
+    floor: float | None     # s, none found when None
+    reference_slope: float  # s per e-fold
+    ended_by: str           # floor, drift or sweep
+    rounds: int
+    swept: tuple            # s, largest delta and deepest captured delta
+    outliers: tuple         # SweepPoint, left out
+    fitted: tuple           # SweepPoint, even places of the region
+    fit_residuals: tuple    # s, measured less fitted
+    playback: tuple         # SweepPoint, odd places, never fitted
+
+    @property
+    def delta_c(self):
+        return math.exp((self.intercept - self.t_far) / self.tau)
+
+    @property
+    def decades(self):
+        return math.log10(self.top / self.bottom)
+
+    def delay(self, delta):
+        return self.intercept - self.tau * math.log(delta)
+
+    @property
+    def playback_residuals(self):
+        return tuple(p.delay - self.delay(p.delta) for p in self.playback)
+
+    @property
+    def worst_residual(self):
+        """Largest fit residual in size and its point."""
+        return max(zip(self.fit_residuals, self.fitted), key=lambda pair: abs(pair[0]))
+
+
+def fit_line(points, where="sweep"):
+    """Delay against ln delta by least squares, in ps.
+
+    Returns tau, its standard error, the intercept and the residuals, in s.
+    """
+    x = np.log([p.delta for p in points])
+    y = np.array([p.delay for p in points]) / PS
+    model = LinearModel()
+    result = model.fit(y, model.guess(y, x=x), x=x)
+    slope, intercept = result.params["slope"], result.params["intercept"]
+    if slope.stderr is None:
+        raise FitError(f"{where}: the line leaves tau undetermined (no standard error)")
+    error = slope.stderr * PS
+    residuals = tuple(float(r) * PS for r in y - result.best_fit)
+    return -slope.value * PS, error, intercept.value * PS, residuals
+
+
+def fit_direction(points, t_far, direction, where="sweep"):
+    place = f"{where}: {direction}"
+    region, rounds = choose_region(points, t_far, place)
+    fitted, playback = region.points[0::2], region.points[1::2]
+    tau, error, intercept, residuals = fit_line(fitted, place)
+    if not tau > 0:
+        raise FitError(f"{place}: the delay does not grow as delta shrinks "
+                       f"(tau {tau / PS:.4g} ps)")
+
+    captured = [p for p in points if p.captured]
+    line = LineFit(direction, tau, error, intercept, t_far, region.points[0].delta,
+                   region.points[-1].delta, region.floor.delta if region.floor else None,
+                   region.slope, region.ended_by, rounds,
+                   (points[0].delta, captured[-1].delta), region.outliers, fitted, residuals,
+                   playback)
+    worst, point = line.worst_residual
+    if abs(worst) > RESIDUAL_LIMIT:
+        raise FitError(f"{place}: line residual {worst / PS:.4g} ps at {point.name()} is "
+                       f"past the {RESIDUAL_LIMIT / PS:g} ps limit (tau {tau / PS:.4g} ps)")
+    return line
+
+
+# ------------------------------------------------------------------------------
 # Sweep fit
 # ------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class SweepFit:
-    tau: float              # s
-    tau_error: float        # s, standard error of the fit
-    delta_c: dict           # s, by direction
-    t_far: dict             # s, by direction, held in the fit
-    fitted: dict            # SweepPoint tuples by direction, even places
-    playback: dict          # SweepPoint tuples by direction, odd places
-    residuals: dict         # s, measured less fitted, by direction
-    correlation: dict       # "a/b" -> correlation of two fitted parameters
+    lines: dict             # LineFit by direction
+
+    @property
+    def tau_direction(self):
+        """Direction of the larger tau_d, rise on a tie."""
+        return max(DIRECTIONS, key=lambda d: self.lines[d].tau)
+
+    @property
+    def tau(self):
+        return self.lines[self.tau_direction].tau
+
+    @property
+    def tau_error(self):
+        return self.lines[self.tau_direction].tau_error
+
+    @property
+    def smaller_direction(self):
+        return next(d for d in DIRECTIONS if d != self.tau_direction)
+
+    @property
+    def tau_smaller(self):
+        return self.lines[self.smaller_direction].tau
+
+    @property
+    def delta_c(self):
+        return {d: self.lines[d].delta_c for d in DIRECTIONS}
+
+    @property
+    def t_far(self):
+        return {d: self.lines[d].t_far for d in DIRECTIONS}
 
     @property
     def t0(self):
-        return 0.5 * (self.delta_c["rise"] + self.delta_c["fall"])
+        return 0.5 * (self.lines["rise"].delta_c + self.lines["fall"].delta_c)
 
     @property
     def top(self):
         """Largest offset of the sweep."""
-        return max(points[0].delta for points in list(self.fitted.values()) if points)
+        return max(self.lines[d].swept[0] for d in DIRECTIONS)
+
+    @property
+    def fitted(self):
+        return {d: self.lines[d].fitted for d in DIRECTIONS}
+
+    @property
+    def playback(self):
+        return {d: self.lines[d].playback for d in DIRECTIONS}
 
     @property
     def worst_residual(self):
-        """Largest residual in size and its point."""
-        pairs = [(residual, point) for direction in DIRECTIONS
-                 for residual, point in zip(self.residuals[direction], self.fitted[direction])]
-        return max(pairs, key=lambda pair: abs(pair[0]))
+        return max((self.lines[d].worst_residual for d in DIRECTIONS),
+                   key=lambda pair: abs(pair[0]))
 
     def delay(self, direction, delta):
-        return float(delay_law(delta / PS, self.tau / PS, self.delta_c[direction] / PS,
-                               self.t_far[direction] / PS)) * PS
+        return self.lines[direction].delay(delta)
 
     def record(self):
-        worst, point = self.worst_residual
-
-        def listing(points, residuals=None):
-            rows = [{"index": p.index, "delta": p.delta, "delay": p.delay} for p in points]
-            for row, residual in zip(rows, residuals or ()):
-                row["residual"] = residual
-            return rows
-
-        return {"tau_s": self.tau, "tau_error_s": self.tau_error, "t0_s": self.t0,
-                "delta_c_s": dict(self.delta_c), "t_far_s": dict(self.t_far),
-                "worst_residual_s": worst, "worst_point": point.name(),
-                "correlation": dict(self.correlation),
-                "fitted": {d: listing(self.fitted[d], self.residuals[d]) for d in DIRECTIONS},
-                "playback": {d: listing(self.playback[d]) for d in DIRECTIONS}}
+        return {"tau_s": self.tau, "tau_direction": self.tau_direction,
+                "tau_smaller_s": self.tau_smaller, "t0_s": self.t0,
+                "directions": {d: _line_record(self.lines[d]) for d in DIRECTIONS}}
 
 
-def _start(fitted, t_far):
-    """Start values in ps: the best knee per direction on a grid, tau by least squares."""
-    deltas = np.concatenate([fitted[d][0] for d in DIRECTIONS])
-    knees = np.geomspace(deltas.min() / KNEE_SPAN, deltas.max() * KNEE_SPAN, KNEE_TRIES)
-    taus, best = [], {}
-    for direction in DIRECTIONS:
-        delta, delay = fitted[direction]
-        excess = delay - t_far[direction]
-
-        # the law is linear in tau once the knee is fixed
-        shape = delay_law(delta[None, :], 1.0, knees[:, None], 0.0)
-        tau = (shape @ excess) / np.einsum("ij,ij->i", shape, shape)
-        error = np.sum((excess[None, :] - tau[:, None] * shape) ** 2, axis=1)
-        choice = int(np.argmin(np.where(tau > 0, error, np.inf)))
-        taus.append(tau[choice])
-        best[direction] = knees[choice]
-    return max(float(np.mean(taus)), 1e-3), best
+def fit_sweep(sweep, t_far, where="sweep"):
+    """A line per direction on its own region, from the sweep groups of stage 5."""
+    points = read_sweep(sweep, where)
+    far = read_far(t_far, where)
+    return SweepFit({d: fit_direction(points[d], far[d], d, where) for d in DIRECTIONS})
 
 
-def _residual(params, fitted):
-    values = params.valuesdict()
-    parts = []
-    for direction in DIRECTIONS:
-        delta, delay = fitted[direction]
-        model = delay_law(delta, values["tau"], values[f"delta_c_{direction}"],
-                          values[f"t_far_{direction}"])
-        parts.append(delay - model)
-    return np.concatenate(parts)
+# ------------------------------------------------------------------------------
+# Record
+# ------------------------------------------------------------------------------
+
+LINE_KEYS = ("tau_s", "tau_error_s", "intercept_s", "t_far_s", "delta_c_s", "top_s", "bottom_s",
+             "decades", "floor_s", "reference_slope_s", "ended_by", "rounds", "swept_s",
+             "outliers", "fitted", "playback")
+RECORD_KEYS = ("tau_s", "tau_direction", "tau_smaller_s", "t0_s", "directions")
+ENDINGS = ("floor", "drift", "sweep")
 
 
-def fit_sweep(points, t_far, where="sweep"):
-    """tau and both knee offsets from the even places of both directions' sweeps.
+def _point_rows(points, residuals=None):
+    rows = [{"index": p.index, "delta": p.delta, "delay": p.delay, "status": p.status}
+            for p in points]
+    for row, residual in zip(rows, residuals or ()):
+        row["residual"] = residual
+    return rows
 
-    points holds {"delta", "delay"} lists by direction in sweep order, and t_far
-    the far clock-to-Q by direction, all in seconds.
-    """
-    sweep = read_sweep(points, where)
-    t_far = _far_values(t_far, where)
-    fitted = {d: tuple(p for p in sweep[d] if p.index % 2 == 0) for d in DIRECTIONS}
-    playback = {d: tuple(p for p in sweep[d] if p.index % 2 == 1) for d in DIRECTIONS}
 
-    # fit in ps, with the far values held
-    arrays = {d: (np.array([p.delta for p in fitted[d]]) / PS,
-                  np.array([p.delay for p in fitted[d]]) / PS) for d in DIRECTIONS}
-    far = {d: t_far[d] / PS for d in DIRECTIONS}
-    tau, knees = _start(arrays, far)
-    params = Parameters()
-    params.add("tau", value=tau, min=0)
-    for direction in DIRECTIONS:
-        params.add(f"delta_c_{direction}", value=knees[direction], min=0)
-        params.add(f"t_far_{direction}", value=far[direction], vary=False)
-    result = Minimizer(_residual, params, fcn_args=(arrays,)).minimize(method="leastsq")
-    if not result.success:
-        raise FitError(f"{where}: sweep fit did not converge ({result.message})")
-    if result.covar is None:
-        raise FitError(f"{where}: sweep fit leaves tau and the knee offsets undetermined")
+def _line_record(line):
+    return {"tau_s": line.tau, "tau_error_s": line.tau_error, "intercept_s": line.intercept,
+            "t_far_s": line.t_far, "delta_c_s": line.delta_c, "top_s": line.top,
+            "bottom_s": line.bottom, "decades": line.decades, "floor_s": line.floor,
+            "reference_slope_s": line.reference_slope, "ended_by": line.ended_by,
+            "rounds": line.rounds, "swept_s": list(line.swept),
+            "outliers": _point_rows(line.outliers),
+            "fitted": _point_rows(line.fitted, line.fit_residuals),
+            "playback": _point_rows(line.playback, line.playback_residuals)}
 
-    values = result.params
-    names = ["tau"] + [f"delta_c_{d}" for d in DIRECTIONS]
-    correlation = {}
-    for position, first in enumerate(names):
-        for second in names[position + 1:]:
-            correl = values[first].correl or {}
-            correlation[f"{first}/{second}"] = float(correl.get(second, math.nan))
 
-    residuals, start = {}, 0
-    for direction in DIRECTIONS:
-        count = len(fitted[direction])
-        residuals[direction] = tuple(float(r) * PS for r in result.residual[start:start + count])
-        start += count
+def _table(value, keys, where):
+    if not isinstance(value, dict):
+        raise FitError(f"{where}: not a table")
+    missing = [key for key in keys if key not in value]
+    extra = sorted(set(value) - set(keys))
+    if missing or extra:
+        raise FitError(f"{where}: " + ", ".join([f"no {key}" for key in missing] +
+                                                [f"unknown key {key!r}" for key in extra]))
+    return value
 
-    tau_error = values["tau"].stderr * PS if values["tau"].stderr is not None else math.nan
-    fit = SweepFit(values["tau"].value * PS, tau_error,
-                   {d: values[f"delta_c_{d}"].value * PS for d in DIRECTIONS}, t_far,
-                   fitted, playback, residuals, correlation)
 
-    worst, point = fit.worst_residual
-    if abs(worst) > RESIDUAL_LIMIT:
-        raise FitError(f"{where}: sweep fit residual {worst / PS:.4g} ps at {point.name()} is "
-                       f"past the {RESIDUAL_LIMIT / PS:g} ps limit (tau {fit.tau / PS:.4g} ps)")
-    return fit
+def _matches(stored, derived, what, where):
+    if not math.isclose(stored, derived, rel_tol=RECORD_MATCH):
+        raise FitError(f"{where}: {what} {stored!r} does not follow from the record "
+                       f"({derived!r})")
+
+
+def _integer(value, what, where):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise FitError(f"{where}: {what} is not a whole number ({value!r})")
+    return value
+
+
+def _points_back(rows, direction, where, residual):
+    if not isinstance(rows, list):
+        raise FitError(f"{where}: not a list")
+    keys = ("index", "delta", "delay", "status") + (("residual",) if residual else ())
+    points, residuals = [], []
+    for number, row in enumerate(rows):
+        place = f"{where} {number}"
+        _table(row, keys, place)
+        index = _integer(row["index"], "index", place)
+        delta = _number(row, "delta", place)
+        delay = _number(row, "delay", place)
+        if row["status"] not in STATUSES:
+            raise FitError(f"{place}: status {row['status']!r} is none of {', '.join(STATUSES)}")
+        if delta <= 0:
+            raise FitError(f"{place}: delta {delta:g} s is not positive")
+        points.append(SweepPoint(direction, index, delta, delay, row["status"]))
+        if residual:
+            residuals.append(_number(row, "residual", place))
+    return tuple(points), tuple(residuals)
+
+
+def _line_back(entry, direction, where):
+    _table(entry, LINE_KEYS, where)
+    values = {key: _number(entry, key, where)
+              for key in LINE_KEYS if key.endswith("_s") and key not in ("floor_s", "swept_s")}
+    values["decades"] = _number(entry, "decades", where)
+    for key in ("tau_s", "t_far_s", "top_s", "bottom_s", "reference_slope_s"):
+        if values[key] <= 0:
+            raise FitError(f"{where}: {key} {values[key]!r} is not positive")
+    floor = None if entry["floor_s"] is None else _number(entry, "floor_s", where)
+    if entry["ended_by"] not in ENDINGS:
+        raise FitError(f"{where}: ended_by {entry['ended_by']!r} is none of {', '.join(ENDINGS)}")
+    rounds = _integer(entry["rounds"], "rounds", where)
+    swept = entry["swept_s"]
+    if not isinstance(swept, list) or len(swept) != 2:
+        raise FitError(f"{where}: swept_s is not a pair of offsets")
+    swept = tuple(_number({"swept_s": value}, "swept_s", where) for value in swept)
+    outliers, _ = _points_back(entry["outliers"], direction, f"{where}: outlier", False)
+    fitted, residuals = _points_back(entry["fitted"], direction, f"{where}: fitted point", True)
+    playback, _ = _points_back(entry["playback"], direction, f"{where}: playback point", True)
+    if not fitted or not playback:
+        raise FitError(f"{where}: no fitted or no playback points")
+    region = fitted + playback
+    if values["top_s"] != max(p.delta for p in region) or \
+            values["bottom_s"] != min(p.delta for p in region):
+        raise FitError(f"{where}: top_s and bottom_s are not the ends of the fitted and "
+                       "playback points")
+
+    line = LineFit(direction, values["tau_s"], values["tau_error_s"], values["intercept_s"],
+                   values["t_far_s"], values["top_s"], values["bottom_s"], floor,
+                   values["reference_slope_s"], entry["ended_by"], rounds, swept, outliers,
+                   fitted, residuals, playback)
+    _matches(values["delta_c_s"], line.delta_c, "delta_c_s", where)
+    _matches(values["decades"], line.decades, "decades", where)
+    return line
 
 
 def from_record(record, where="fit record"):
     """A sweep fit as stage 6 wrote it, for the checks of stage 7."""
-    try:
-        def points(listing, direction):
-            return tuple(SweepPoint(direction, int(p["index"]), float(p["delta"]), float(p["delay"]))
-                         for p in listing[direction])
+    _table(record, RECORD_KEYS, where)
+    lines = _table(record["directions"], DIRECTIONS, f"{where}: directions")
+    fit = SweepFit({d: _line_back(lines[d], d, f"{where}: {d}") for d in DIRECTIONS})
 
-        fitted = {d: points(record["fitted"], d) for d in DIRECTIONS}
-        playback = {d: points(record["playback"], d) for d in DIRECTIONS}
-        residuals = {d: tuple(float(p["residual"]) for p in record["fitted"][d]) for d in DIRECTIONS}
-        return SweepFit(float(record["tau_s"]), float(record["tau_error_s"]),
-                        {d: float(record["delta_c_s"][d]) for d in DIRECTIONS},
-                        {d: float(record["t_far_s"][d]) for d in DIRECTIONS},
-                        fitted, playback, residuals, dict(record["correlation"]))
-    except (KeyError, TypeError, ValueError) as error:
-        raise FitError(f"{where}: fit record is incomplete ({error!r})") from None
+    if record["tau_direction"] not in DIRECTIONS:
+        raise FitError(f"{where}: tau_direction {record['tau_direction']!r} is neither rise "
+                       "nor fall")
+    if record["tau_direction"] != fit.tau_direction and fit.tau != fit.tau_smaller:
+        raise FitError(f"{where}: tau_direction is {record['tau_direction']}, the larger "
+                       f"tau is {fit.tau_direction}'s")
+    _matches(_number(record, "tau_s", where), fit.tau, "tau_s", where)
+    _matches(_number(record, "tau_smaller_s", where), fit.tau_smaller, "tau_smaller_s", where)
+    _matches(_number(record, "t0_s", where), fit.t0, "t0_s", where)
+    return fit

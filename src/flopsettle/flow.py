@@ -133,13 +133,23 @@ def arcs_path(setup, corner, cell):
     return build_dir(setup) / "arcs" / corner.name / f"{cell.name}.json"
 
 
-def make_bench(setup, corner, cell):
+NOMINAL = "nominal"
+
+
+def _options_part(options):
+    return () if options == NOMINAL else (options,)
+
+
+def make_bench(setup, corner, cell, options=NOMINAL):
     netlist = config.cell_netlist(setup, cell)
     model_file = models_path(setup, corner)
     if not model_file.is_file():
         raise StageError(f"{model_file}: no model file; run the models stage first")
-    run = build_dir(setup) / "runs" / corner.name / cell.name
-    return arcs.Bench(cell, corner, setup.options["nominal"], model_file, netlist,
+    if options not in setup.options:
+        raise StageError(f"unknown option set {options!r}; corners.toml defines "
+                         f"{', '.join(setup.options)}")
+    run = build_dir(setup).joinpath("runs", corner.name, *_options_part(options), cell.name)
+    return arcs.Bench(cell, corner, setup.options[options], model_file, netlist,
                       engine.subckt_table(netlist), run)
 
 
@@ -344,11 +354,11 @@ SWEEP_TRANSITION_NS = arcs.SWEEP_TRANSITION / arcs.NS
 SWEEP_LOAD_PF = arcs.CONSTRAINT_LOAD / arcs.PF
 
 
-def meta_dir(setup, corner):
-    return build_dir(setup) / "meta" / corner.name
+def meta_dir(setup, corner, options=NOMINAL):
+    return build_dir(setup).joinpath("meta", corner.name, *_options_part(options))
 
 
-def stage_resolution(setup, corner, cells, workers=None, run=None):
+def stage_resolution(setup, corner, cells, workers=None, run=None, options=NOMINAL):
     """The saddle and resolution times of every loop, by the .ic method.
 
     Returns the records of the cells whose jobs all finished and the first
@@ -358,7 +368,7 @@ def stage_resolution(setup, corner, cells, workers=None, run=None):
     run = run or run_id()
     plans = {}
     for cell in cells:
-        bench = make_bench(setup, corner, cell)
+        bench = make_bench(setup, corner, cell, options)
         loops = ["master"] + (["slave"] if cell.slave_pair else [])
         plans[cell.name] = {loop: meta.resolution_job(bench, loop) for loop in loops}
     outcomes, failed = run_cells("resolution",
@@ -367,11 +377,12 @@ def stage_resolution(setup, corner, cells, workers=None, run=None):
 
     records = {}
     for cell in cells:
-        path = meta_dir(setup, corner) / f"{cell.name}.resolution.json"
+        path = meta_dir(setup, corner, options) / f"{cell.name}.resolution.json"
         path.unlink(missing_ok=True)
         if cell.name in failed:
             continue
-        record = {"cell": cell.name, "corner": corner.name, "run": run, "vdd": corner.vdd}
+        record = {"cell": cell.name, "corner": corner.name, "options": options, "run": run,
+                  "vdd": corner.vdd}
         try:
             for loop, job in plans[cell.name].items():
                 record[loop] = meta.resolution_values(outcomes[job.name], corner.vdd)
@@ -383,8 +394,8 @@ def stage_resolution(setup, corner, cells, workers=None, run=None):
     return records, failed
 
 
-def _resolution(setup, corner, cell):
-    path = meta_dir(setup, corner) / f"{cell.name}.resolution.json"
+def _resolution(setup, corner, cell, options=NOMINAL):
+    path = meta_dir(setup, corner, options) / f"{cell.name}.resolution.json"
     record = _read_json(path, f"resolution results of {cell.name}")
     master = fit.fit_resolution(record.get("master", {}).get("steps"), f"{path} master")
     slave = None
@@ -426,33 +437,41 @@ def _liberty_figures(setup, corner, cell):
     return t_far, setup_time
 
 
-def stage_meta(setup, corner, cells, workers=None, run=None):
-    """Balance, sweep and direct window of every cell, each wave in parallel.
+def _sessions(outcomes, jobs):
+    return [{"job": job.name, "points": len(outcomes[job.name].points),
+             "transients": outcomes[job.name].transients, "wall_s": outcomes[job.name].wall_s,
+             "analysis_s": outcomes[job.name].analysis_s} for job in jobs]
 
-    A cell whose job fails drops out of the later waves, and its record is
+
+def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
+    """Balance search, then both sides of the sweep, of every cell and direction.
+
+    A cell whose job fails drops out of the later wave, and its record is
     not written.
     """
     check_nodes(setup, cells)
     run = run or run_id()
-    conditions = [c for c in mtbf.load_conditions(setup.root / "conditions.toml") if c.direct]
     records, benches = {}, {}
     for cell in cells:
-        (meta_dir(setup, corner) / f"{cell.name}.meta.json").unlink(missing_ok=True)
-        _, master, _ = _resolution(setup, corner, cell)
+        (meta_dir(setup, corner, options) / f"{cell.name}.meta.json").unlink(missing_ok=True)
+        _, master, _ = _resolution(setup, corner, cell, options)
         t_far, setup_time = _liberty_figures(setup, corner, cell)
-        benches[cell.name] = make_bench(setup, corner, cell)
-        records[cell.name] = {"cell": cell.name, "corner": corner.name, "run": run,
-                              "tau_ic": master.tau, "t_far": t_far, "setup": setup_time}
+        benches[cell.name] = make_bench(setup, corner, cell, options)
+        records[cell.name] = {"cell": cell.name, "corner": corner.name, "options": options,
+                              "run": run, "tau_ic": master.tau, "t_far": t_far,
+                              "setup": setup_time, "sessions": []}
     failed = {}
 
     def wave(stage, jobs):
         by_cell = {}
-        for (name, direction), job in jobs.items():
+        for (name, *_), job in jobs.items():
             by_cell.setdefault(name, []).append(job)
         outcomes, lost = run_cells(stage, by_cell, workers)
         for name, error in lost.items():
             failed[name] = error
             del records[name]
+        for name in records:
+            records[name]["sessions"] += _sessions(outcomes, by_cell[name])
         return outcomes
 
     def read(name, reader):
@@ -469,65 +488,35 @@ def stage_meta(setup, corner, cells, workers=None, run=None):
             for name, record in records.items() for d in fit.DIRECTIONS}
     outcomes = wave("balance", jobs)
     for name in list(records):
-        results = read(name, lambda: {d: meta.balance_values(outcomes[jobs[(name, d)].name],
-                                                             records[name]["tau_ic"])
+        results = read(name, lambda: {d: meta.balance_values(outcomes[jobs[(name, d)].name])
                                       for d in fit.DIRECTIONS})
         if results:
             for result in results.values():
                 result["bracket"] = list(result["bracket"])
             records[name]["balance"] = results
 
-    # sweep of each direction
-    jobs = {}
+    # both sides of each direction, down to the last bracket
+    jobs, plans = {}, {}
     for name, record in records.items():
-        floor = max(record["balance"][d]["floor"] for d in fit.DIRECTIONS)
-        deltas = meta.sweep_deltas(record["tau_ic"], floor)
         for d in fit.DIRECTIONS:
-            jobs[(name, d)] = meta.sweep_job(benches[name], d, record["balance"][d]["balance"],
-                                             deltas, record["tau_ic"], record["t_far"][d])
+            balance = record["balance"][d]
+            for side in ("new", "old"):
+                deltas = meta.sweep_deltas(record["tau_ic"], balance["bracket"][1] - balance["balance"],
+                                           side)
+                plans[(name, d, side)] = deltas
+                jobs[(name, d, side)] = meta.sweep_job(benches[name], d, balance["balance"], deltas,
+                                                       record["tau_ic"], record["t_far"][d], side)
     outcomes = wave("sweep", jobs)
-
-    # the floor is the larger of the balance searches' and the sweeps' own
     for name in list(records):
-        record = records[name]
-        sweeps = {d: outcomes[jobs[(name, d)].name] for d in fit.DIRECTIONS}
-        found = read(name, lambda: {d: meta.sweep_floor(sweeps[d], record["tau_ic"])
-                                    for d in fit.DIRECTIONS})
-        if found is None:
-            continue
-        record["sweep_floor_found"] = found
-        floor = max([record["balance"][d]["floor"] for d in fit.DIRECTIONS] +
-                    [value for value in found.values() if value is not None])
-        record["sweep_floor"] = floor
-        sweep = read(name, lambda: meta.sweep_values(*(sweeps[d] for d in fit.DIRECTIONS),
-                                                     cut=meta.SWEEP_FLOOR * floor))
+        def points(name=name):
+            return {(d if side == "new" else f"{d}_old"):
+                    meta.sweep_points(outcomes[jobs[(name, d, side)].name], plans[(name, d, side)],
+                                      side)
+                    for d in fit.DIRECTIONS for side in ("new", "old")}
+        sweep = read(name, points)
         if sweep is not None:
-            record["sweep"] = sweep
-
-    # direct window of each direction, inside the sweep's range
-    jobs = {}
-    for name, record in records.items():
-        tau = record["tau_ic"]
-        times = [mtbf.direct_resolution_time(condition, tau) for condition in conditions]
-        low = min(point["delta"] for point in record["sweep"]["rise"])
-        high = max(point["delta"] for point in record["sweep"]["rise"])
-        for d in fit.DIRECTIONS:
-            jobs[(name, d)] = meta.window_job(benches[name], d, record["balance"][d]["balance"],
-                                              record["t_far"][d], times, low, high, tau)
-    outcomes = wave("window", jobs)
-    for name in list(records):
-        record = records[name]
-        found = read(name, lambda: {d: meta.window_values(outcomes[jobs[(name, d)].name])
-                                    for d in fit.DIRECTIONS})
-        if found is None:
-            continue
-        direct = {}
-        for d in fit.DIRECTIONS:
-            for condition, value in zip(conditions, found[d]):
-                entry = direct.setdefault(condition.name, {"t_r": value["t_r"]})
-                entry[d] = value["delta"]
-        record["window"] = direct
-        _write_json(meta_dir(setup, corner) / f"{name}.meta.json", record)
+            records[name]["sweep"] = sweep
+            _write_json(meta_dir(setup, corner, options) / f"{name}.meta.json", records[name])
     return records, failed
 
 
@@ -535,33 +524,36 @@ def stage_meta(setup, corner, cells, workers=None, run=None):
 # Stage 6: fit
 # ------------------------------------------------------------------------------
 
-def meta_table_path(setup, corner):
-    return metatable.table_path(build_dir(setup), corner.name)
+def meta_table_path(setup, corner, options=NOMINAL):
+    path = metatable.table_path(build_dir(setup), corner.name)
+    return path if options == NOMINAL else path.with_name(f"{corner.name}.{options}.tsv")
 
 
-def stage_fit(setup, corner, cells):
-    """tau, T0 and MTBF of every cell into the metastability table."""
+def stage_fit(setup, corner, cells, options=NOMINAL):
+    """tau and T0 of every cell into the metastability table."""
     conditions = mtbf.load_conditions(setup.root / "conditions.toml")
+    folder = meta_dir(setup, corner, options)
     rows, run = [], None
     for cell in cells:
-        _, master, slave = _resolution(setup, corner, cell)
-        path = meta_dir(setup, corner) / f"{cell.name}.meta.json"
+        (folder / f"{cell.name}.fit.json").unlink(missing_ok=True)
+        _, master, slave = _resolution(setup, corner, cell, options)
+        path = folder / f"{cell.name}.meta.json"
         record = _read_json(path, f"metastability results of {cell.name}")
         run = record.get("run", run)
         try:
             sweep = fit.fit_sweep(record["sweep"], record["t_far"], f"{path} sweep")
             balance = {d: record["balance"][d]["balance"] for d in fit.DIRECTIONS}
-            floor = record["sweep_floor"]
             setup_time = max(record["setup"].values())
         except KeyError as error:
             raise StageError(f"{path}: no {error.args[0]}") from None
         rows.append(metatable.make_row(cell.name, master.tau, slave.tau if slave else math.nan,
-                                       sweep, balance, floor, conditions, setup_time))
-        _write_json(meta_dir(setup, corner) / f"{cell.name}.fit.json",
-                    {"cell": cell.name, "run": run, "resolution_master": master.record(),
+                                       sweep, balance, conditions, setup_time))
+        _write_json(folder / f"{cell.name}.fit.json",
+                    {"cell": cell.name, "run": run, "options": options,
+                     "resolution_master": master.record(),
                      "resolution_slave": slave.record() if slave else None,
                      "sweep": sweep.record()})
-    path = meta_table_path(setup, corner)
+    path = meta_table_path(setup, corner, options)
     metatable.write(path, run, corner.name, rows, conditions)
     return path
 
@@ -570,27 +562,27 @@ def stage_fit(setup, corner, cells):
 # Stage 7: metastability checks
 # ------------------------------------------------------------------------------
 
-def meta_report_path(setup, corner):
-    return build_dir(setup) / "reports" / corner.name / "metacheck.tsv"
+def meta_report_path(setup, corner, options=NOMINAL):
+    name = "metacheck.tsv" if options == NOMINAL else f"metacheck.{options}.tsv"
+    return build_dir(setup) / "reports" / corner.name / name
 
 
-def stage_meta_check(setup, corner, cells):
-    """Tau agreement, playback, MTBF and window checks from the written results."""
+def stage_meta_check(setup, corner, cells, options=NOMINAL, checks=metacheck.FIT_CHECKS):
+    """The fit's checks (tau agreement, playback, region) from the written results."""
     conditions = mtbf.load_conditions(setup.root / "conditions.toml")
-    table = metatable.read(meta_table_path(setup, corner), conditions)
+    table = metatable.read(meta_table_path(setup, corner, options), conditions)
+    folder = meta_dir(setup, corner, options)
     rows = []
     for cell in cells:
         if cell.name not in table.rows:
-            raise StageError(f"{meta_table_path(setup, corner)}: no row for {cell.name}")
+            raise StageError(f"{meta_table_path(setup, corner, options)}: no row for {cell.name}")
         row = table.rows[cell.name]
-        fit_path = meta_dir(setup, corner) / f"{cell.name}.fit.json"
+        fit_path = folder / f"{cell.name}.fit.json"
         sweep = fit.from_record(_read_json(fit_path, f"fit of {cell.name}").get("sweep"),
                                 str(fit_path))
         if not math.isclose(sweep.tau, row.tau_fit, rel_tol=1e-9):
             raise StageError(f"{fit_path}: tau differs from the metastability table's")
-        meta_path = meta_dir(setup, corner) / f"{cell.name}.meta.json"
-        direct = _read_json(meta_path, f"metastability results of {cell.name}").get("window")
-        rows += metacheck.run_checks(cell.name, row.tau_ic, sweep, direct, conditions,
-                                     str(meta_path))
-    metacheck.write_report(meta_report_path(setup, corner), rows)
+        rows += metacheck.run_checks(cell.name, row.tau_ic, sweep, where=str(fit_path),
+                                     checks=checks)
+    metacheck.write_report(meta_report_path(setup, corner, options), rows)
     return rows

@@ -14,9 +14,18 @@ DIRECTIONS = ("rise", "fall")
 TRANSITION = arcs.SWEEP_TRANSITION
 LOAD       = arcs.CONSTRAINT_LOAD
 
-# maximum step, h = max(STEP_FLOOR, tau / STEPS_PER_TAU) * maxstep_scale
-STEP_FLOOR    = 1e-12
-STEPS_PER_TAU = 50
+# maximum step, h = STEP_FLOOR * maxstep_scale. A 1 ps step left a band of
+# erratic sweep points between 1e-18 and 1e-15 s that no reltol removed, while
+# 0.5 ps swept clean to 1e-20 s. A step of tau/100 at the slow corners waits
+# for a clean sweep at ss_n40C_1v60.
+STEP_FLOOR = 0.5e-12
+
+# the resolution runs have no data or clock edge, and take the larger of
+# STEP_FLOOR and tau/RESOLUTION_STEPS_PER_TAU
+RESOLUTION_STEPS_PER_TAU = 100
+
+# the first data edge comes at least this many tau after the prefix stops
+PREFIX_LEAD_TAUS = 10
 
 # every point runs this many tau past t_far after the capture edge
 WINDOW_TAUS = 25
@@ -29,7 +38,7 @@ SETUP_ROOM = 0.35e-9
 
 
 def max_step(tau, options):
-    return max(STEP_FLOOR, tau / STEPS_PER_TAU) * options.maxstep_scale
+    return STEP_FLOOR * options.maxstep_scale
 
 
 # ------------------------------------------------------------------------------
@@ -120,7 +129,7 @@ def resolution_job(bench, loop="master"):
         low=f"{low * vdd:g}", high=f"{high * vdd:g}",
         first_step=spice_number(STEP_FLOOR * bench.options.maxstep_scale),
         step_floor=spice_number(STEP_FLOOR), scale=f"{bench.options.maxstep_scale:g}",
-        steps_per_tau=str(STEPS_PER_TAU), sizing_log=spice_number(math.log(0.5 * vdd / STEP_HIGH)),
+        steps_per_tau=str(RESOLUTION_STEPS_PER_TAU), sizing_log=spice_number(math.log(0.5 * vdd / STEP_HIGH)),
         margin=f"{WINDOW_MARGIN:g}", windows=str(len(windows)), attempts=str(len(SIZING_WINDOWS)),
         steps=str(len(steps)), limit=str(len(SIZING_WINDOWS) + len(steps) + 1)))
     name = f"{cell.name}/{bench.corner.name}/resolution_{loop}"
@@ -183,8 +192,9 @@ def continuation(bench, direction, tau, t_far, largest_offset):
     half = f"{0.5 * bench.vdd:g}"
     step = spice_number(max_step(tau, bench.options))
 
-    # the largest offset that fits starts its data edge PREFIX_LEAD after the prefix
-    clock = PREFIX_LEAD + room + ramp(TRANSITION) / 2
+    # the largest offset that fits starts its data edge a lead after the prefix
+    lead = max(PREFIX_LEAD, PREFIX_LEAD_TAUS * tau)
+    clock = lead + room + ramp(TRANSITION) / 2
     stop = stop_time(clock + t_far + WINDOW_TAUS * tau)
     shift = spice_number(stop_time(PREFIX["stop"]))
 
@@ -221,20 +231,17 @@ def _new_point(point, where):
 BRACKET_MIN  = 300e-12
 BRACKET_TAUS = 20
 
+# the search stops at an unresolved point, a bracket below BRACKET_STOP or
+# HALVING_LIMIT halvings
+BRACKET_STOP  = 1e-22
 HALVING_LIMIT = 70
-FLAT_LIMIT    = 3
 
 # stop reasons as the session codes them
-REASONS = {1: "unresolved", 2: "floor", 3: "limit"}
+REASONS = {1: "unresolved", 2: "bracket", 3: "limit"}
 
 
 def bracket_width(tau):
     return max(BRACKET_MIN, BRACKET_TAUS * tau)
-
-
-def growth_limit(tau):
-    """Least delay growth per new-side halving that still follows the law."""
-    return tau * math.log(2) / 2
 
 
 def balance_job(bench, direction, center, tau, t_far):
@@ -244,16 +251,16 @@ def balance_job(bench, direction, center, tau, t_far):
     values, files = continuation(bench, direction, tau, t_far, new_end)
     control = render("meta_balance.cir", {
         **values, "old_end": spice_number(old_end), "new_end": spice_number(new_end),
-        "growth": spice_number(growth_limit(tau)), "flat_limit": str(FLAT_LIMIT),
-        "halving_limit": str(HALVING_LIMIT), "limit": str(HALVING_LIMIT + 3)})
+        "bracket_stop": spice_number(BRACKET_STOP), "halving_limit": str(HALVING_LIMIT),
+        "limit": str(HALVING_LIMIT + 3)})
     name = f"{bench.cell.name}/{bench.corner.name}/balance_{direction}"
     return Job(name, bench.run / f"meta_balance_{direction}", control, files=files, keys=None,
-               results=["balance", "floor", "reason", "halvings"],
+               results=["balance", "reason", "halvings"],
                columns=parse_columns(control, "decks/meta_balance.cir"))
 
 
-def balance_search(points, tau, where):
-    """Bracket, floor and stop reason of a balance search, from its points alone."""
+def balance_search(points, where):
+    """Bracket and stop reason of a balance search, from its points alone."""
     if not points or points[0].key != "hi":
         raise JobError(f"{where}: the search does not start at its new end")
     new_end = points[0]
@@ -268,8 +275,6 @@ def balance_search(points, tau, where):
                        f"{old_end.values['offset'] / 1e-12:.4g} ps is {old_end.status}")
 
     lo, hi = old_end.values["offset"], new_end.values["offset"]
-    previous, good, flat = new_end.values["delay"], hi, 0
-    growth = growth_limit(tau)
     reason, halvings = None, points[2:]
     for number, point in enumerate(halvings, 1):
         if reason is not None:
@@ -282,31 +287,25 @@ def balance_search(points, tau, where):
             reason = "unresolved"
             continue
         if _new_point(point, where):
-            if point.values["delay"] - previous >= growth:
-                good, flat = point.values["offset"], 0
-            else:
-                flat += 1
-            previous, hi = point.values["delay"], point.values["offset"]
+            hi = point.values["offset"]
         else:
             lo = point.values["offset"]
-        if flat >= FLAT_LIMIT:
-            reason = "floor"
+        if hi - lo < BRACKET_STOP:
+            reason = "bracket"
         elif number >= HALVING_LIMIT:
             reason = "limit"
     if reason is None:
         raise JobError(f"{where}: search ended after {len(halvings)} halvings with no stop reason")
-
-    balance = (lo + hi) / 2
-    return {"balance": balance, "floor": good - balance, "stop": reason,
-            "halvings": len(halvings), "bracket": (lo, hi)}
+    return {"balance": (lo + hi) / 2, "stop": reason, "halvings": len(halvings),
+            "bracket": (lo, hi)}
 
 
-def balance_values(outcome, tau):
-    """Balance offset, floor, stop reason and halvings, checked against the session."""
+def balance_values(outcome):
+    """Balance offset, stop reason and halvings, checked against the session."""
     where = outcome.job.name
-    search = balance_search(outcome.points, tau, where)
+    search = balance_search(outcome.points, where)
     results = outcome.results
-    session = {"balance": results["balance"], "floor": results["floor"],
+    session = {"balance": results["balance"],
                "stop": REASONS.get(int(results["reason"]), f"code {results['reason']:g}"),
                "halvings": int(results["halvings"])}
     for key, value in session.items():
@@ -324,20 +323,29 @@ def balance_values(outcome, tau):
 
 SWEEP_TOP        = 100e-12
 SWEEP_TOP_TAUS   = 2
-SWEEP_FLOOR      = 10
-SWEEP_PER_DECADE = 8
+SWEEP_BOTTOM     = 1e-22
+SWEEP_PER_DECADE = {"new": 8, "old": 4}
+
+# the new side stops after this many points in a row that miss the new value
+SWEEP_MISSES = 2
 
 
-def sweep_deltas(tau, floor):
-    """Deltas from the top down to ten times the floor, evenly spaced in ln(delta)."""
-    top, bottom = max(SWEEP_TOP, SWEEP_TOP_TAUS * tau), SWEEP_FLOOR * floor
-    if not bottom > 0:
-        raise JobError(f"floor {floor!r} must be positive")
+def sweep_deltas(tau, bracket, side="new"):
+    """Deltas from the top down to the last balance bracket, evenly in ln(delta).
+
+    bracket is the distance of the balance search's last new end from the
+    balance offset, and the sweep never goes below SWEEP_BOTTOM.
+    """
+    if side not in SWEEP_PER_DECADE:
+        raise JobError(f"unknown side {side!r}; use new or old")
+    top, bottom = max(SWEEP_TOP, SWEEP_TOP_TAUS * tau), max(SWEEP_BOTTOM, bracket)
+    if not bracket > 0:
+        raise JobError(f"last bracket {bracket!r} must be positive")
     if bottom >= top:
-        raise JobError(f"ten times the floor ({bottom:.3g} s) is not below the sweep's "
+        raise JobError(f"the last bracket ({bottom:.3g} s) is not below the sweep's "
                        f"top ({top:.3g} s)")
     decades = math.log10(top / bottom)
-    intervals = max(1, math.ceil(SWEEP_PER_DECADE * decades - 1e-9))
+    intervals = max(1, math.ceil(SWEEP_PER_DECADE[side] * decades - 1e-9))
     high, low = math.log(top), math.log(bottom)
     deltas = [math.exp(high + (low - high) * k / intervals) for k in range(intervals + 1)]
     deltas[0], deltas[-1] = top, bottom
@@ -345,66 +353,53 @@ def sweep_deltas(tau, floor):
 
 
 def sweep_job(bench, direction, balance, deltas, tau, t_far, side="new"):
-    """One session per data direction: the timed delay at each delta from the balance point.
+    """One session per data direction and side: the timed delay at each delta.
 
     The old side (offset = balance - delta) times Q's last crossing back to
-    the old value, and its delay is 0 where Q never crosses.
+    the old value, and its delay is 0 where Q never crosses. The new side stops
+    after SWEEP_MISSES points in a row that do not capture the new value.
     """
-    if side not in ("new", "old"):
+    if side not in SWEEP_PER_DECADE:
         raise JobError(f"unknown side {side!r}; use new or old")
     if not deltas or any(not delta > 0 for delta in deltas):
         raise JobError("sweep deltas must be positive")
     largest = balance + max(deltas) if side == "new" else balance - min(deltas)
     values, files = continuation(bench, direction, tau, t_far, largest)
     group = direction if side == "new" else f"{direction}_old"
+    misses = SWEEP_MISSES if side == "new" else len(deltas) + 1
     control = render("meta_sweep.cir", {
         **values, "vectors": compose("p_delta", deltas), "balance": spice_number(balance),
-        "side_sign": "+" if side == "new" else "-", "group": group,
+        "side_sign": "+" if side == "new" else "-", "group": group, "miss_limit": str(misses),
         "indices": " ".join(map(str, range(len(deltas))))})
     name = f"{bench.cell.name}/{bench.corner.name}/sweep_{group}"
     return Job(name, bench.run / f"meta_sweep_{group}", control, files=files,
-               keys=[f"{group}-{k}" for k in range(len(deltas))],
+               keys=[f"{group}-{k}" for k in range(len(deltas))] if side == "old" else None,
                columns=parse_columns(control, "decks/meta_sweep.cir"))
 
 
-def sweep_floor(outcome, tau):
-    """The largest delta at which the new side stops following the law, or None.
-
-    A point that does not capture, or whose delay falls below the point
-    before it by more than half of the growth that the law gives the step deep
-    in the log region, lies at the numerical floor. Near the knee the delay may
-    dip by a picosecond or so, which is no floor. The balance search can miss
-    the floor, because its own halvings may land on offsets whose numerical
-    error happens to be small.
-    """
-    previous = None
-    for point in outcome.points:
-        delta, delay = point.values["delta"], point.values["delay"]
-        if point.status != "new" or delay <= 0:
-            return delta
-        if previous is not None and previous[1] - delay > 0.5 * tau * math.log(previous[0] / delta):
-            return delta
-        previous = (delta, delay)
-    return None
-
-
-def sweep_values(*outcomes, cut=0.0):
-    """Delta and timed delay of every sweep point at or above cut, by direction."""
-    table = {}
-    for outcome in outcomes:
-        for point in outcome.points:
-            if point.values["delta"] < cut:
-                continue
-            group = point.key.rpartition("-")[0]
-            expected = "old" if group.endswith("_old") else "new"
-            where = f"{outcome.job.name}: point {point.key} at delta {point.values['delta']:.4g} s"
-            if point.status != expected:
-                raise JobError(f"{where} is {point.status}, not {expected}")
-            if expected == "new":
-                _new_point(point, outcome.job.name)
-            table.setdefault(group, []).append(
-                {"delta": point.values["delta"], "delay": point.values["delay"]})
-    return table
+def sweep_points(outcome, deltas, side="new"):
+    """Every point of one sweep session in order, checked against its plan."""
+    where = outcome.job.name
+    points = outcome.points
+    misses = 0
+    for number, point in enumerate(points):
+        label = f"{where}: point {point.key}"
+        if number >= len(deltas) or point.key.rpartition("-")[2] != str(number):
+            raise JobError(f"{label} is not number {number} of {len(deltas)} planned")
+        if side == "new" and misses >= SWEEP_MISSES:
+            raise JobError(f"{label} runs past {SWEEP_MISSES} points that missed the new value")
+        if not math.isclose(point.values["delta"], deltas[number], rel_tol=1e-12):
+            raise JobError(f"{label} ran delta {point.values['delta']:.6g} s, "
+                           f"the plan {deltas[number]:.6g} s")
+        if point.status == "new":
+            _new_point(point, where)
+            misses = 0
+        else:
+            misses += 1
+    if len(points) < len(deltas) and (side == "old" or misses < SWEEP_MISSES):
+        raise JobError(f"{where}: {len(points)} of {len(deltas)} points with no stop")
+    return [{"delta": point.values["delta"], "delay": point.values["delay"],
+             "status": point.status, "peak": point.values["peak"]} for point in points]
 
 
 # ------------------------------------------------------------------------------

@@ -11,26 +11,38 @@ from . import __version__, mtbf
 
 PS = 1e-12
 
-# name, unit and size of the unit in SI, with no size for the derived difference
+# name, unit, size of the unit in SI and kind of value
 COLUMNS = (
-    ("tau_ic",          "ps",      PS),
-    ("tau_fit",         "ps",      PS),
-    ("tau_difference",  "%",       None),
-    ("t0",              "ps",      PS),
-    ("delta_c_rise",    "ps",      PS),
-    ("delta_c_fall",    "ps",      PS),
-    ("balance_rise",    "ps",      PS),
-    ("balance_fall",    "ps",      PS),
-    ("floor",           "s",       1.0),
-    ("floor_to_top",    "decades", 1.0),
-    ("t_far_rise",      "ps",      PS),
-    ("t_far_fall",      "ps",      PS),
-    ("tau_slave",       "ps",      PS),
+    ("tau_ic",          "ps",       PS,     "number"),
+    ("tau_fit",         "ps",       PS,     "number"),
+    ("tau_difference",  "%",        None,   "difference"),
+    ("tau_rise",        "ps",       PS,     "number"),
+    ("tau_fall",        "ps",       PS,     "number"),
+    ("tau_direction",   "",         None,   "direction"),
+    ("t0",              "ps",       PS,     "number"),
+    ("delta_c_rise",    "ps",       PS,     "number"),
+    ("delta_c_fall",    "ps",       PS,     "number"),
+    ("balance_rise",    "ps",       PS,     "number"),
+    ("balance_fall",    "ps",       PS,     "number"),
+    ("region_rise",     "decades",  1.0,    "number"),
+    ("region_fall",     "decades",  1.0,    "number"),
+    ("floor_rise",      "s",        1.0,    "optional"),
+    ("floor_fall",      "s",        1.0,    "optional"),
+    ("t_far_rise",      "ps",       PS,     "number"),
+    ("t_far_fall",      "ps",       PS,     "number"),
+    ("tau_slave",       "ps",       PS,     "number"),
 )
 MTBF_UNIT = "log10(s)"
+DIRECTIONS = ("rise", "fall")
+
+# a sweep floor that was never found is written as this word
+NO_FLOOR = "none"
 
 # a written difference may stray this far, in percentage points, from the taus beside it
 DIFFERENCE_MATCH = 1e-6
+
+# tau_fit against the larger tau_d, both written to ten digits
+TAU_MATCH = 1e-9
 
 _TITLE = re.compile(r"# flopsettle (\S+) metastability table, corner (\S+), (\S+)")
 
@@ -43,14 +55,19 @@ class TableError(Exception):
 class MetaRow:
     cell: str
     tau_ic: float           # s
-    tau_fit: float          # s
+    tau_fit: float          # s, the larger tau_d
+    tau_rise: float         # s
+    tau_fall: float         # s
+    tau_direction: str      # rise or fall, the one giving tau_fit
     t0: float               # s
     delta_c_rise: float     # s
     delta_c_fall: float     # s
     balance_rise: float     # s, data-to-clock offset
     balance_fall: float     # s
-    floor: float            # s
-    floor_to_top: float     # decades
+    region_rise: float      # decades
+    region_fall: float      # decades
+    floor_rise: float | None    # s, None where the fit found no floor
+    floor_fall: float | None    # s
     t_far_rise: float       # s
     t_far_fall: float       # s
     tau_slave: float        # s
@@ -74,18 +91,21 @@ def table_path(build, corner):
 
 
 def header(conditions):
-    names = ["cell"] + [f"{name}[{unit}]" for name, unit, _ in COLUMNS]
+    names = ["cell"] + [f"{name}[{unit}]" if unit else name for name, unit, _, _ in COLUMNS]
     return names + [f"{condition.column}[{MTBF_UNIT}]" for condition in conditions]
 
 
-def make_row(cell, tau_ic, tau_slave, fit, balance, floor, conditions, setup_time):
+def make_row(cell, tau_ic, tau_slave, fit, balance, conditions, setup_time):
     """A table row from the fits of one cell, with the balance offsets by direction."""
     log10_mtbf = {condition.name: mtbf.model_log10_mtbf(condition, fit, tau_ic, tau_slave,
                                                         setup_time)
                   for condition in conditions}
-    return MetaRow(cell, tau_ic, fit.tau, fit.t0, fit.delta_c["rise"], fit.delta_c["fall"],
-                   balance["rise"], balance["fall"], floor, math.log10(fit.top / floor),
-                   fit.t_far["rise"], fit.t_far["fall"], tau_slave, log10_mtbf)
+    lines = fit.lines
+    return MetaRow(cell, tau_ic, fit.tau, lines["rise"].tau, lines["fall"].tau,
+                   fit.tau_direction, fit.t0, fit.delta_c["rise"], fit.delta_c["fall"],
+                   balance["rise"], balance["fall"], lines["rise"].decades, lines["fall"].decades, lines["rise"].floor,
+                   lines["fall"].floor, fit.t_far["rise"], fit.t_far["fall"], tau_slave,
+                   log10_mtbf)
 
 
 # ------------------------------------------------------------------------------
@@ -113,9 +133,16 @@ def write(path, run, corner, rows, conditions):
             raise TableError(f"{where}: MTBF conditions {sorted(row.log10_mtbf)} are not "
                              f"those of the table {sorted(names)}")
         cells = [row.cell]
-        for name, _, size in COLUMNS:
-            value = row.tau_difference if size is None else getattr(row, name) / size
-            cells.append(_text(value, f"{where}: {name}"))
+        for name, _, size, kind in COLUMNS:
+            value = row.tau_difference if kind == "difference" else getattr(row, name)
+            if kind == "direction":
+                if value not in DIRECTIONS:
+                    raise TableError(f"{where}: {name} {value!r} is neither rise nor fall")
+                cells.append(value)
+            elif kind == "optional" and value is None:
+                cells.append(NO_FLOOR)
+            else:
+                cells.append(_text(value / (size or 1.0), f"{where}: {name}"))
         cells += [_text(row.log10_mtbf[name], f"{where}: log10 MTBF of {name}") for name in names]
         lines.append("\t".join(cells))
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -126,6 +153,16 @@ def write(path, run, corner, rows, conditions):
 # ------------------------------------------------------------------------------
 # Reader
 # ------------------------------------------------------------------------------
+
+def _value(text, label, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise TableError(f"{where}: {label} does not parse: {text!r}") from None
+    if not math.isfinite(value):
+        raise TableError(f"{where}: {label} is {text}")
+    return value
+
 
 def read(path, conditions):
     """The strict reader: every column of the conditions and nothing else."""
@@ -160,24 +197,32 @@ def read(path, conditions):
         if cell in rows:
             raise TableError(f"{where}: cell {cell} appears twice")
 
-        values = []
-        for name, text in zip(expected[1:], cells[1:]):
-            try:
-                value = float(text)
-            except ValueError:
-                raise TableError(f"{where}: {name} does not parse: {text!r}") from None
-            if not math.isfinite(value):
-                raise TableError(f"{where}: {name} is {text}")
-            values.append(value)
+        fixed = {}
+        for (name, _, size, kind), label, text in zip(COLUMNS, expected[1:], cells[1:]):
+            if kind == "direction":
+                if text not in DIRECTIONS:
+                    raise TableError(f"{where}: {label} {text!r} is neither rise nor fall")
+                fixed[name] = text
+            elif kind == "optional" and text == NO_FLOOR:
+                fixed[name] = None
+            else:
+                fixed[name] = _value(text, label, where) * (size or 1.0)
+        log10_mtbf = {condition.name: _value(text, label, where)
+                      for condition, label, text in zip(conditions, expected[len(COLUMNS) + 1:],
+                                                        cells[len(COLUMNS) + 1:])}
 
-        fixed = dict(zip([name for name, _, _ in COLUMNS], values))
-        read_values = {name: fixed[name] * size for name, _, size in COLUMNS if size is not None}
-        log10_mtbf = {condition.name: value
-                      for condition, value in zip(conditions, values[len(COLUMNS):])}
-        row = MetaRow(cell, log10_mtbf=log10_mtbf, **read_values)
-        if abs(row.tau_difference - fixed["tau_difference"]) > DIFFERENCE_MATCH:
-            raise TableError(f"{where}: tau_difference {fixed['tau_difference']:.6g} % does not "
+        difference = fixed.pop("tau_difference")
+        row = MetaRow(cell, log10_mtbf=log10_mtbf, **fixed)
+        if abs(row.tau_difference - difference) > DIFFERENCE_MATCH:
+            raise TableError(f"{where}: tau_difference {difference:.6g} % does not "
                              f"follow from tau_ic and tau_fit ({row.tau_difference:.6g} %)")
+        larger = max(row.tau_rise, row.tau_fall)
+        if not math.isclose(row.tau_fit, larger, rel_tol=TAU_MATCH):
+            raise TableError(f"{where}: tau_fit {row.tau_fit / PS:.6g} ps is not the larger "
+                             f"of tau_rise and tau_fall ({larger / PS:.6g} ps)")
+        if getattr(row, f"tau_{row.tau_direction}") != larger:
+            raise TableError(f"{where}: tau_direction {row.tau_direction} does not give "
+                             "the larger tau")
         rows[cell] = row
 
     if not rows:

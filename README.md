@@ -20,7 +20,24 @@ The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle
 
 Before any session starts, every pair node that `cells/cells.toml` names must be a node of the simulated netlist. A stage prints one line as each session ends, with the sessions done of the total, the session's name, its points and its wall time. When a job fails, the stage still writes the results of every cell whose jobs all finished, names each failed cell with its first error and exits with 1. A failed cell's arc results are replaced by `build/arcs/CORNER/CELL.error.json`, and its Liberty group is not written.
 
-The metastability stages run alone: `flopsettle resolution` finds each loop's saddle and tau by the `.ic` method, `flopsettle meta` runs the balance, sweep and direct window sessions, and `flopsettle fit` writes `build/meta/CORNER.tsv`, which `flopsettle check --only meta` judges. They are not part of `run` or of CI yet, because the sweep fit misses its residual limit, as the pending list states.
+The metastability stages follow the Liberty. `flopsettle resolution` finds each loop's saddle and tau_ic by the `.ic` method, `flopsettle meta` runs one balance search and both sides of the offset sweep per data direction, `flopsettle fit` writes `build/meta/CORNER.tsv`, and `flopsettle check --only meta` judges the fit. `--options NAME` runs these stages under another option set of `corners.toml`, with results beside the nominal ones. The balance search bisects a bracket of 300 ps or 20 tau_ic and stops at an unresolved point, a bracket below 1e-22 s or 70 halvings. The sweep runs from 100 ps or 2 tau_ic down to the last bracket, at eight points per decade on the new side, which stops after two points in a row that miss the new value, and at four on the old side. Every metastability transient runs at a maximum step of 0.5 ps. Stage 6 chooses each direction's fit region from local slopes, fits a line `t_d = a_d - tau_d ln(delta)` to its even points and plays back its odd points, and takes the larger tau_d as the fitted tau.
+
+The table below gives the fit of run run-20261220T021132Z at `tt_025C_1v80` with the checks that CI applies: the fitted tau within 5% of tau_ic, the playback error within 5% or 2 ps, and a region of at least four decades for the direction that gives the fitted tau. The MTBF and the direct windows are not built yet, as the pending list states.
+
+| Figure | `fs_tg_dff_1` | `sky130_fd_sc_hd__dfxtp_1` |
+|---|---|---|
+| tau_ic, master (ps) | 54.51 | 72.14 |
+| tau_ic, slave (ps) | 53.26 | 67.36 |
+| tau_rise (ps) | 53.20 | 70.13 |
+| tau_fall (ps) | 49.07 | 63.33 |
+| fitted tau against tau_ic | -2.41% | -2.78% |
+| tau_fall against tau_ic | -9.98% | -12.2% |
+| region of the rise direction (decades) | 5.58 | 4.09 |
+| region of the fall direction (decades) | 3.59 | 1.87 |
+| worst playback error (ps) | 1.38 | 1.43 |
+| T0 (ps) | 8.91 | 7.50 |
+
+`reports/step_tt_025C_1v80.md` compares these sweeps with the same sweeps at a 1 ps step, and `reports/sweep_tt_025C_1v80.png`, drawn by `reports/sweep_plot.py`, shows every captured point with the fitted lines.
 
 ## 2. Sign-off
 
@@ -28,7 +45,9 @@ The bench needs the machine's `signoff` command, which extracts the kit cells fo
 
     signoff run signoff/flopsettle.toml
 
-Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which also holds every part of the design that is not built yet. `.ci/run` runs the tests, the CI sample, `flopsettle check --only arcs`, `signoff run` and the clock-to-Q gate below, and prints the pending list.
+Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which also holds every part of the design that is not built yet. `.ci/run` runs the tests, the CI sample, `flopsettle check --only arcs`, the metastability stages with `flopsettle check --only meta`, `signoff run` and the clock-to-Q gate below, and prints the pending list.
+
+signoff also plants the fault of `tests/faults/tau_log10.patch` in a copy of the project, which fits each line against log10 of the offset, reruns the fit stage there and requires `flopsettle check --only meta` to fail the tau agreement row of `fs_tg_dff_1`.
 
 signoff's configuration gives the kit flip-flop `parasitics = "c"`, so signoff simulates the same extracted netlist and judges its `reference` median at the limit for extracted netlists, 10%. The table below gives the figures of run run-20261220T014631Z at `tt_025C_1v80`. The clock-to-Q median pools the `cell_rise` and `cell_fall` entries and is computed by `reports/histogram.py` from signoff's `models/reference.tt_025C_1v80.csv`. CI fails when it exceeds 10%, because signoff's median over every delay and slew table (24.80%) hid a clock-to-Q median of 33.59% on the kit's shipped netlist in run run-20261220T014420Z. The histogram of every table is `reports/reference_tt_025C_1v80.png`.
 
