@@ -39,21 +39,21 @@ def test_constraint_is_the_least_passing_offset():
     halvings = [(50.00e-12, "new", 1.05 * FAR), (49.95e-12, "new", 1.11 * FAR),
                 (49.99e-12, "new", 1.09 * FAR), (49.97e-12, "old", None)]
     value, = arcs.constraint_values(_search(halvings=halvings, result=49.99e-12), CASES)
-    assert value == pytest.approx(49.99e-12, rel=1e-12)
+    assert value == pytest.approx(49.99e-12, rel=1e-12, abs=0)
 
 
 def test_constraint_order_of_halvings_does_not_matter():
     halvings = [(49.97e-12, "old", None), (49.99e-12, "new", 1.09 * FAR),
                 (49.95e-12, "new", 1.11 * FAR), (50.00e-12, "new", 1.05 * FAR)]
     value, = arcs.constraint_values(_search(halvings=halvings, result=49.99e-12), CASES)
-    assert value == pytest.approx(49.99e-12, rel=1e-12)
+    assert value == pytest.approx(49.99e-12, rel=1e-12, abs=0)
 
 
 def test_degradation_just_past_ten_percent_fails_the_point():
     halvings = [(49.99e-12, "new", 1.1001 * FAR), (49.98e-12, "new", 1.0999 * FAR),
                 (49.9801e-12, "new", 1.1001 * FAR)]
     value, = arcs.constraint_values(_search(halvings=halvings, result=49.98e-12), CASES)
-    assert value == pytest.approx(49.98e-12, rel=1e-12)
+    assert value == pytest.approx(49.98e-12, rel=1e-12, abs=0)
 
 
 def test_bracket_whose_passing_end_fails():
@@ -104,8 +104,8 @@ def _charges(**values):
 
 def test_capacitance_is_charge_over_swing_with_the_source_sign():
     caps = arcs.pincap_values(_charges(), 1.8)
-    assert caps[("clock", "rise")] == pytest.approx(1.3e-15)
-    assert caps[("data", "fall")] == pytest.approx(1.1e-15)
+    assert caps[("clock", "rise")] == pytest.approx(1.3e-15, rel=1e-6, abs=0)
+    assert caps[("data", "fall")] == pytest.approx(1.1e-15, rel=1e-6, abs=0)
 
 
 def test_capacitance_of_the_wrong_sign_fails():
@@ -124,9 +124,9 @@ def test_capacitance_just_past_one_picofarad_fails():
 # ------------------------------------------------------------------------------
 
 def test_stop_time_is_off_the_grid():
-    assert arcs.stop_time(1.0e-9) == pytest.approx(1.0003e-9, rel=1e-12)
-    assert arcs.stop_time(1.0001e-9) == pytest.approx(1.0103e-9, rel=1e-12)
+    assert arcs.stop_time(1.0e-9) == pytest.approx(1.0003e-9, rel=1e-12, abs=0)
+    assert arcs.stop_time(1.0001e-9) == pytest.approx(1.0103e-9, rel=1e-12, abs=0)
 
 
 def test_ramp_spans_the_full_swing():
-    assert arcs.ramp(0.06e-9) == pytest.approx(0.1e-9)
+    assert arcs.ramp(0.06e-9) == pytest.approx(0.1e-9, rel=1e-6, abs=0)

@@ -23,7 +23,7 @@ def test_reader_accepts_conditional_column_missing_on_old_point():
     points, _ = engine.read_points(CASES / "engine/good.out", COLUMNS, keys=["0", "1", "2"])
     assert [p.status for p in points] == ["new", "old", "new"]
     assert points[1].values == {}
-    assert points[2].values["tcq"] == pytest.approx(1.754569e-10, rel=1e-15)
+    assert points[2].values["tcq"] == pytest.approx(1.754569e-10, rel=1e-15, abs=0)
 
 
 def test_reader_fails_conditional_column_missing_on_new_point():
@@ -104,7 +104,7 @@ def test_seventeen_digits_survive_point_inc(tmp_path):
     job = _job(tmp_path, "roundtrip.cir", {"roundtrip_tb.cir": "roundtrip_tb.cir"},
                [Column("echoed")], ["0"])
     outcome = engine.run_job(job)
-    assert outcome.points[0].values["echoed"] == pytest.approx(1.2345678901234567e-10, rel=1e-15)
+    assert outcome.points[0].values["echoed"] == pytest.approx(1.2345678901234567e-10, rel=1e-15, abs=0)
 
 
 def test_vector_of_one_value_can_be_indexed(tmp_path):

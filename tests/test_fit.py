@@ -95,16 +95,16 @@ def case(name):
 
 def test_resolution_fit_recovers_planted_tau():
     result = fit.fit_resolution(planted_steps())
-    assert result.tau == pytest.approx(TAU, rel=1e-6)
+    assert result.tau == pytest.approx(TAU, rel=1e-6, abs=0)
     assert max(abs(r) for r in result.residuals) < 1e-3 * PS
 
 
 def test_resolution_fit_reports_pair_at_smallest_step():
     result = fit.fit_resolution(planted_steps(minus_shift=3 * PS))
     dv, plus, minus = result.pair
-    assert dv == pytest.approx(10e-6)
-    assert minus - plus == pytest.approx(3 * PS)
-    assert result.pair_spread == pytest.approx(3 / 501.5, rel=1e-6)
+    assert dv == pytest.approx(10e-6, rel=1e-6, abs=0)
+    assert minus - plus == pytest.approx(3 * PS, rel=1e-6, abs=0)
+    assert result.pair_spread == pytest.approx(3 / 501.5, rel=1e-6, abs=0)
 
 
 def test_resolution_fit_ignores_minus_steps():
@@ -112,7 +112,7 @@ def test_resolution_fit_ignores_minus_steps():
     for step in steps:
         if step["sign"] == -1:
             step["time"] *= 2
-    assert fit.fit_resolution(steps).tau == pytest.approx(TAU, rel=1e-6)
+    assert fit.fit_resolution(steps).tau == pytest.approx(TAU, rel=1e-6, abs=0)
 
 
 def test_resolution_fit_fails_garbled_step():
@@ -135,7 +135,7 @@ def test_resolution_fit_reports_slope_standard_error():
     expected = math.sqrt(scatter / np.sum((x - x.mean()) ** 2))
 
     assert math.isfinite(result.tau_error)
-    assert result.tau_error == pytest.approx(expected, rel=1e-6)
+    assert result.tau_error == pytest.approx(expected, rel=1e-6, abs=0)
 
 
 def test_resolution_fit_fails_zero_step():
@@ -176,13 +176,13 @@ def test_line_against_hand_calculation():
     assert fall[place(1e-18)]["delay"] == pytest.approx(892.2052 * PS, abs=1e-4 * PS)
 
     result = fit.fit_sweep(planted_sweep(rise, fall), FAR)
-    assert result.lines["rise"].tau == pytest.approx(45.000 * PS, rel=1e-4)
-    assert result.lines["rise"].delta_c == pytest.approx(20.000 * PS, rel=1e-4)
-    assert result.lines["fall"].tau == pytest.approx(41.000 * PS, rel=1e-4)
-    assert result.lines["fall"].delta_c == pytest.approx(35.000 * PS, rel=1e-4)
-    assert (result.tau_direction, result.tau) == ("rise", pytest.approx(45.000 * PS, rel=1e-4))
-    assert result.tau_smaller == pytest.approx(41.000 * PS, rel=1e-4)
-    assert result.t0 == pytest.approx(27.500 * PS, rel=1e-4)
+    assert result.lines["rise"].tau == pytest.approx(45.000 * PS, rel=1e-4, abs=0)
+    assert result.lines["rise"].delta_c == pytest.approx(20.000 * PS, rel=1e-4, abs=0)
+    assert result.lines["fall"].tau == pytest.approx(41.000 * PS, rel=1e-4, abs=0)
+    assert result.lines["fall"].delta_c == pytest.approx(35.000 * PS, rel=1e-4, abs=0)
+    assert (result.tau_direction, result.tau) == ("rise", pytest.approx(45.000 * PS, rel=1e-4, abs=0))
+    assert result.tau_smaller == pytest.approx(41.000 * PS, rel=1e-4, abs=0)
+    assert result.t0 == pytest.approx(27.500 * PS, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("rise_tau, fall_tau, direction", [(45, 41, "rise"), (41, 45, "fall")])
@@ -191,8 +191,8 @@ def test_larger_slope_gives_fitted_tau(rise_tau, fall_tau, direction):
                           group(planted_delays("fall", tau=fall_tau * PS)))
     result = fit.fit_sweep(sweep, FAR)
     assert result.tau_direction == direction
-    assert result.tau == pytest.approx(45 * PS, rel=1e-6)
-    assert result.tau_smaller == pytest.approx(41 * PS, rel=1e-6)
+    assert result.tau == pytest.approx(45 * PS, rel=1e-6, abs=0)
+    assert result.tau_smaller == pytest.approx(41 * PS, rel=1e-6, abs=0)
     assert result.record()["tau_direction"] == direction
 
 
@@ -205,7 +205,7 @@ def test_playback_points_never_enter_the_fit():
     delays[top + 1::2] += 3 * PS
     result = fit.fit_sweep(planted_sweep(rise=group(delays)), FAR).lines["rise"]
     assert [p.index % 2 for p in result.fitted] == [top % 2] * len(result.fitted)
-    assert result.tau == pytest.approx(TAU, rel=1e-9)
+    assert result.tau == pytest.approx(TAU, rel=1e-9, abs=0)
     assert result.playback_residuals == pytest.approx([3 * PS] * len(result.playback), abs=1e-15)
 
 
@@ -231,10 +231,10 @@ def test_clean_sweep_runs_to_its_end():
         excess = planted_delays(direction) - FAR[direction]
         top = line.fitted[0].index
         assert (line.floor, line.ended_by, line.rounds) == (None, "sweep", 2)
-        assert line.bottom == pytest.approx(1e-20)
-        assert line.reference_slope == pytest.approx(TAU, rel=1e-9)
+        assert line.bottom == pytest.approx(1e-20, rel=1e-6, abs=0)
+        assert line.reference_slope == pytest.approx(TAU, rel=1e-9, abs=0)
         assert excess[top - 1] < 4 * TAU <= excess[top]
-        assert line.decades == pytest.approx(math.log10(line.top / 1e-20))
+        assert line.decades == pytest.approx(math.log10(line.top / 1e-20), rel=1e-6, abs=0)
 
 
 def test_flat_knee_above_region():
@@ -251,7 +251,7 @@ def test_flat_knee_above_region():
     first = next(p for p in sweep["rise"] if p["delay"] - FAR["rise"] >= 4 * TAU)
     assert line.top == first["delta"] < delta[knee]
     assert (line.floor, line.outliers, line.ended_by) == (None, (), "sweep")
-    assert line.tau == pytest.approx(TAU, rel=1e-9)
+    assert line.tau == pytest.approx(TAU, rel=1e-9, abs=0)
 
     # scanned from the sweep's top instead, the knee would set the floor at once
     points = fit.read_sweep(sweep)["rise"]
@@ -279,9 +279,9 @@ def test_single_outlier_is_left_out(edit):
     line = fit.fit_sweep(planted_sweep(rise=group(delays, statuses)), FAR).lines["rise"]
     assert [p.index for p in line.outliers] == [outlier]
     assert outlier not in [p.index for p in line.fitted + line.playback]
-    assert line.floor == clean.floor == pytest.approx(1e-19)
+    assert line.floor == clean.floor == pytest.approx(1e-19, rel=1e-6, abs=0)
     assert (line.top, line.bottom) == (clean.top, clean.bottom)
-    assert line.tau == pytest.approx(TAU, rel=1e-9)
+    assert line.tau == pytest.approx(TAU, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("factor, floor", [(0.30, True), (0.45, True), (0.55, False),
@@ -293,7 +293,7 @@ def test_two_bad_points_in_a_row_set_floor(factor, floor):
     line = fit.fit_sweep(planted_sweep(rise=group(delays)), FAR).lines["rise"]
 
     if floor:
-        assert line.floor == pytest.approx(offsets()[first])
+        assert line.floor == pytest.approx(offsets()[first], rel=1e-6, abs=0)
         assert line.ended_by == "floor"
         assert line.bottom >= 100 * line.floor * (1 - 1e-9)
         assert line.bottom * 10 ** -0.125 < 100 * line.floor
@@ -301,7 +301,7 @@ def test_two_bad_points_in_a_row_set_floor(factor, floor):
         # the step in the line ends the region there instead
         assert (line.floor, line.ended_by) == (None, "drift")
         assert line.bottom >= offsets()[first + 1]
-    assert line.tau == pytest.approx(TAU, rel=1e-9)
+    assert line.tau == pytest.approx(TAU, rel=1e-9, abs=0)
 
 
 def drift():
@@ -317,7 +317,7 @@ def test_drifting_slope_ends_region():
     line = result.lines["fall"]
     assert (line.floor, line.ended_by) == (None, "drift")
     assert 1e-20 < line.bottom < 1e-16
-    assert line.decades == pytest.approx(math.log10(line.top / line.bottom))
+    assert line.decades == pytest.approx(math.log10(line.top / line.bottom), rel=1e-6, abs=0)
     assert result.record()["directions"]["fall"]["decades"] == line.decades
     assert abs(line.worst_residual[0]) <= fit.RESIDUAL_LIMIT
     assert 2 <= line.rounds <= fit.MAX_ROUNDS
@@ -336,7 +336,7 @@ def test_drift_in_the_deepest_decade_is_cut_off():
     assert fit.region_round(points, FAR["fall"], None) is None
     line = fit.fit_sweep(planted_sweep(fall=group(delays)), FAR).lines["fall"]
     assert line.bottom >= 3e-19 and line.decades > 4
-    assert line.tau == pytest.approx(TAU, rel=1e-6)
+    assert line.tau == pytest.approx(TAU, rel=1e-6, abs=0)
     assert line.rounds >= 3
 
 
@@ -366,7 +366,7 @@ def test_region_fails_after_ten_rounds():
         region = fit.region_round(points, FAR["fall"], cut)
         bottoms.append(region.points[-1].delta)
         cut = bottoms[-1]
-    assert bottoms == pytest.approx([1e-15, 1.7783e-17, 1e-15, 1.7783e-17], rel=1e-4)
+    assert bottoms == pytest.approx([1e-15, 1.7783e-17, 1e-15, 1.7783e-17], rel=1e-4, abs=0)
 
     with pytest.raises(FitError, match=f"fall: region and floor still changed in round "
                                        f"{fit.MAX_ROUNDS}"):

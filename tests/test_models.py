@@ -24,7 +24,7 @@ def test_subset_gives_the_full_library_clock_to_q(tmp_path, setup, tt_models):
     full = _ctoq(tmp_path / "full", setup, f".lib {setup.kit_library} tt")
     subset = _ctoq(tmp_path / "subset", setup, f".include {tt_models}")
     assert 1e-10 < full < 1e-9
-    assert subset == pytest.approx(full, rel=1e-6)
+    assert subset == pytest.approx(full, rel=1e-6, abs=0)
 
 
 def test_subset_holds_only_the_devices_used(tt_models):

@@ -48,7 +48,7 @@ def test_gate_limit(median, passed):
                                                   ("ctoq_10p1.csv", 10.1, False)])
 def test_median_next_to_the_limit(case, median, passed):
     result = errors_of(case)
-    assert result.ctoq_median == pytest.approx(median)
+    assert result.ctoq_median == pytest.approx(median, rel=1e-6, abs=0)
     assert gate(result.ctoq_median) is passed
 
 
@@ -57,9 +57,9 @@ def test_slews_constraints_and_other_cells_stay_out():
     result = errors_of("ctoq_9p9.csv")
     assert result.ctoq_count == 8
     assert result.delay_count == 16
-    assert result.delay_median == pytest.approx(32.5)
+    assert result.delay_median == pytest.approx(32.5, rel=1e-6, abs=0)
     assert len(result.tables) == 6
-    assert errors_of("ctoq_9p9.csv", OTHER).ctoq_median == pytest.approx(50.0)
+    assert errors_of("ctoq_9p9.csv", OTHER).ctoq_median == pytest.approx(50.0, rel=1e-6, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -71,7 +71,7 @@ def test_slews_constraints_and_other_cells_stay_out():
 def test_pooled_median_passes_over_one_failing_table(case, median):
     result = errors_of(case)
     assert max(table_medians(result).values()) > reference.CTOQ_MEDIAN_LIMIT_PCT
-    assert result.ctoq_median == pytest.approx(median)
+    assert result.ctoq_median == pytest.approx(median, rel=1e-6, abs=0)
     assert gate(result.ctoq_median)
 
 
@@ -80,7 +80,7 @@ def test_pooled_median_passes_over_one_failing_table(case, median):
 def test_pooled_median_fails_over_one_passing_table(case, median):
     result = errors_of(case)
     assert min(table_medians(result).values()) < reference.CTOQ_MEDIAN_LIMIT_PCT
-    assert result.ctoq_median == pytest.approx(median)
+    assert result.ctoq_median == pytest.approx(median, rel=1e-6, abs=0)
     assert not gate(result.ctoq_median)
 
 

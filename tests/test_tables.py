@@ -15,24 +15,24 @@ TABLE = Table([0.01, 0.5, 1.5], [0.01, 0.5, 1.5],
 
 
 def test_on_grid_points():
-    assert bilinear(TABLE, 0.5, 1.5) == pytest.approx(0.95)
-    assert bilinear(TABLE, 0.01, 0.01) == pytest.approx(0.10)
+    assert bilinear(TABLE, 0.5, 1.5) == pytest.approx(0.95, rel=1e-6, abs=0)
+    assert bilinear(TABLE, 0.01, 0.01) == pytest.approx(0.10, rel=1e-6, abs=0)
 
 
 def test_off_grid_in_the_first_axis():
     # halfway from 0.01 to 0.5 at index_2 = 0.5: (0.30 + 0.45) / 2
-    assert bilinear(TABLE, 0.255, 0.5) == pytest.approx(0.375)
+    assert bilinear(TABLE, 0.255, 0.5) == pytest.approx(0.375, rel=1e-6, abs=0)
 
 
 def test_off_grid_in_the_second_axis():
     # a quarter from 0.5 to 1.5 at index_1 = 1.5: 0.80 + 0.25 * (1.60 - 0.80)
-    assert bilinear(TABLE, 1.5, 0.75) == pytest.approx(1.00)
+    assert bilinear(TABLE, 1.5, 0.75) == pytest.approx(1.00, rel=1e-6, abs=0)
 
 
 def test_off_grid_in_both_axes_in_the_last_interval():
     # u = 0.5 between 0.5 and 1.5, v = 0.25 between 0.5 and 1.5:
     # 0.375 * 0.45 + 0.375 * 0.80 + 0.125 * 0.95 + 0.125 * 1.60 = 0.78750
-    assert bilinear(TABLE, 1.0, 0.75) == pytest.approx(0.7875)
+    assert bilinear(TABLE, 1.0, 0.75) == pytest.approx(0.7875, rel=1e-6, abs=0)
 
 
 def test_outside_the_grid_fails():
