@@ -36,7 +36,7 @@ let highnew = 0
 let lo = low
 let hi = high
 let target = 0
-let found = 0 * vector(%{times})
+let found = 0 * vector(%{slots})
 let r = 0
 let halvings = 0
 let phase = 0

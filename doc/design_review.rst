@@ -30,11 +30,11 @@ The first review of the architecture raised fourteen findings. The table below g
    * - R4
      - serious
      - MTBF drift is printed without a bound of its own.
-     - Not built yet. The drift stage stands on the pending list.
+     - ``flopsettle drift`` prints the log10 MTBF drift of every condition beside the bounded figures, and ``tests/test_drift.py`` shows that a drift of ten decades alone does not fail the verdict.
    * - R5
      - serious
-     - Direct resolution times of 4 tau and 8 tau, a window check per direction and an MTBF hand calculation stand beside the 0.3-decade gate.
-     - ``tests/test_mtbf.py`` (MTBF against a worked calculation, T0 from two sweep points) and ``tests/test_metacheck.py`` (the window and 0.3-decade checks just inside and just past their limits). The MTBF and window checks wait for the direct windows, which are not built yet and stand on the pending list.
+     - Direct resolution times of 5 tau and 8 tau, a window check per direction and an MTBF hand calculation stand beside the 0.3-decade gate.
+     - ``tests/test_mtbf.py`` (MTBF against a worked calculation, T0 from two sweep points) and ``tests/test_metacheck.py`` (the window and 0.3-decade checks just inside and just past their limits). CI runs both checks on its sample. In run run-20261220T030140Z the windows read from the sweep gave the direct MTBF within 0.001 decades at 5 and 8 tau, and the lines' windows lay within 4.3% of the direct ones.
    * - R6
      - serious
      - The ``.ic`` method runs first and its tau scales every metastability window.
@@ -42,11 +42,11 @@ The first review of the architecture raised fourteen findings. The table below g
    * - R7
      - serious
      - The run declares its keys and exactly those are compared.
-     - Not built yet. The drift stage stands on the pending list.
+     - ``flopsettle drift`` compares the cells, corners and option sets of its command line, fails on a declared key without a baseline row and lists the other baseline rows as not compared (``tests/test_drift.py``). CI runs it on its sample against ``baselines/tt_025C_1v80.tsv``.
    * - R8
      - serious
      - The drift verdict comes from the largest excess of drift over bound.
-     - Not built yet. The drift stage and its fault stand on the pending list.
+     - ``tests/test_drift.py`` runs the planted sets 0, +2.9%, -3.2% and +3.2%, -2.9%, 0 and names the worst row of each. signoff plants ``tests/faults/drift_min.patch``, which takes the smallest excess, and requires that test to fail.
    * - R9
      - serious
      - Every point carries a status, and a column that exists only for one status is declared with it (``tcq@new``). A failed measure of such a column on a point of another status is tolerated in the log.
@@ -86,10 +86,10 @@ The second review worked five cases through the plan without simulating. The tab
      - Result
    * - 1
      - A flip-flop's full-period MTBF uses the master's tau, while the slave holds the undecided value through the low phase, so the MTBF past the falling edge is overstated.
-     - Still open and listed. Stage 4 measures the slave tau with CLK low (53.26 ps and 67.35 ps against master values of 54.51 ps and 72.13 ps for ``fs_tg_dff_1`` and the extracted ``dfxtp_1``, run-20261220T020749Z), and the model splits the exponent at the falling edge for the 100 MHz condition. The direct window across that edge is not built, and the MTBF row stays on the pending list.
+     - Built, and the model is conservative. Past the falling edge the windows shrink at the slave's tau_ic, and a direct window at 7 tau with the clock falling 3 tau after the larger far delay checks it. The slave's decision changes at an offset 2.9e-15 to 1.7e-14 s above the master's balance point (run run-20261220T030140Z), so that window's search is centred there. In the same run the direct window was 1.5 to 2.5 times narrower than the model's, so the MTBF from the windows came out 0.252 decades low on ``dfxtp_1``, inside the limit, and 0.389 decades low on ``fs_tg_dff_1``, past it. The figures of ``fs_tg_dff_1`` across the falling edge are left out of the metastability table and listed with that error.
    * - 2
      - Near the balance point the slave amplifies the master's offset, so one data direction may resolve late only on the ``old`` side, where the plan defines no ``delta``.
-     - Holds at the longest dwells. The sweep now runs the old side of each direction at four points per decade down to the balance search's last bracket. In run run-20261220T021132Z the fall direction of ``dfxtp_1`` had one late event on the old side, at a delta of 1.64e-22 s, where ``Q`` swung 51.6% of VDD toward the new value and came back, while ``fs_tg_dff_1`` swung at most 20.2% and had none (``reports/step_tt_025C_1v80.md``). Adding the late events to the windows is part of the pending MTBF row.
+     - Holds at the longest dwells. The sweep now runs the old side of each direction at four points per decade down to the balance search's last bracket. In run run-20261220T021132Z the fall direction of ``dfxtp_1`` had one late event on the old side, at a delta of 1.64e-22 s, where ``Q`` swung 51.6% of VDD toward the new value and came back, while ``fs_tg_dff_1`` swung at most 20.2% and had none (``reports/step_tt_025C_1v80.md``). The old side's late events enter each window, and ``tests/test_mtbf.py`` holds a case with them.
    * - 3
      - Setup, hold and pin capacitance had no check tight enough to catch a swapped edge or a factor of 2.
      - Fixed. signoff's ``arcs`` check does simulate one setup and hold and the pin capacitances, only roughly, and it caught a hold table with its edges swapped in the first run of this bench. ``flopsettle check`` now simulates one setup and one hold value per data edge at CLK 0.5 ns and D 0.01 ns in an unbroken run, with a clock-to-Q growth of 8.5% to 11.5% required, and measures every pin capacitance per edge with a constant current, within 20%. ``tests/test_crosscheck.py`` holds the cases just past each limit, and CI runs the check on its sample.
@@ -142,7 +142,7 @@ The revised fit was reviewed by reading, and its five findings were fixed in the
      - The region check of ``flopsettle check --only meta`` in CI. In runs run-20261220T021132Z (0.5 ps) and run-20261220T021123Z (1 ps) on the extracted ``dfxtp_1`` and ``fs_tg_dff_1`` with diffusion geometry, neither step showed the band of erratic points. Every new side reached its last bracket near 1e-22 s, every region ended where the line's residual passed 2 ps, and the 0.5 ps step cost 1.7 to 2.1 times the transient time per point (``reports/step_tt_025C_1v80.md``). The step stays at 0.5 ps as the method states.
    * - S4
      - Beyond the deepest fit point each window shrinks at the larger of tau_d and tau_ic.
-     - Not built yet. It is part of the pending MTBF row.
+     - ``tests/test_mtbf.py``, with tau_d above and below tau_ic, and the table's extension columns. The 100 MHz condition of ``dfxtp_1`` is extended at tau_ic and then the slave's tau in run run-20261220T030140Z.
    * - S5
      - The region is chosen from local slopes and a line of its own, which the fit does not compute, and the log10 fault's command must name the tau agreement row.
      - signoff's ``faults`` check with ``tests/faults/tau_log10.patch``, which rebuilds stage 6 in a copy, where ``flopsettle check --only meta`` printed ``failed: fs_tg_dff_1 tau tau_fit/tau_ic``.

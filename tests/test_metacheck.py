@@ -14,11 +14,13 @@ from flopsettle.metacheck import CheckError
 
 from test_fit import FAR as FIT_FAR, planted_sweep
 
-CELL   = "fs_tg_dff_1"
-TAU    = 45 * PS
-TAU_IC = 45.3 * PS
-KNEE   = {"rise": 20 * PS, "fall": 35 * PS}
-FAR    = {"rise": 200 * PS, "fall": 180 * PS}
+CELL      = "fs_tg_dff_1"
+TAU       = 45 * PS
+TAU_IC    = 45.3 * PS
+TAU_SLAVE = 60 * PS
+KNEE      = {"rise": 20 * PS, "fall": 35 * PS}
+FAR       = {"rise": 200 * PS, "fall": 180 * PS}
+DIRECT    = ("direct_5tau", "direct_8tau", "falling_edge_7tau")
 
 # playback offsets by sweep place
 PLACES = {1: 15 * PS, 3: 1e-16}
@@ -54,21 +56,40 @@ def conditions():
 
 
 def direct_records(conditions, scale=None):
-    """Direct deltas equal to the fitted windows, times a factor per (condition, direction)."""
+    """Direct deltas equal to the line's windows, times a factor per (condition, direction).
+
+    The planted sweep lies on the same line, so its windows equal these deltas.
+    """
     scale = scale or {}
+    lines = make_fit().lines
     records = {}
     for condition in conditions:
         if not condition.direct:
             continue
-        t_r = mtbf.direct_resolution_time(condition, TAU_IC)
-        records[condition.name] = {"t_r": t_r, **{
-            d: mtbf.window(KNEE[d], t_r, TAU) * scale.get((condition.name, d), 1.0)
-            for d in ("rise", "fall")}}
+        timing = mtbf.condition_timing(condition, TAU_IC, FAR)
+        records[condition.name] = {"t_r": timing.t_r, "clock_high": timing.clock_high, **{
+            d: mtbf.line_window(lines[d], timing.t_r, timing.clock_high, TAU_SLAVE)
+            * scale.get((condition.name, d), 1.0) for d in ("rise", "fall")}}
     return records
+
+
+def run_direct(check, conditions, records, fit=None, **extra):
+    fit = fit or make_fit()
+    if check == "mtbf":
+        return metacheck.check_mtbf(CELL, fit, TAU_IC, records, conditions, planted_sweep(),
+                                    TAU_SLAVE, **extra)
+    if check == "window":
+        return metacheck.check_window(CELL, fit, TAU_IC, records, conditions, TAU_SLAVE, **extra)
+    return metacheck.check_floor(CELL, fit, TAU_IC, records, conditions, **extra)
 
 
 def verdicts(rows):
     return {row.figure: row.passed for row in rows}
+
+
+def near(value, rel=1e-6):
+    """pytest.approx without its absolute tolerance of 1e-12, which is a whole picosecond."""
+    return pytest.approx(value, rel=rel, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -81,7 +102,7 @@ def test_tau_limit(ratio, passed):
     fit = make_fit(taus={"rise": ratio * TAU_IC, "fall": 0.9 * ratio * TAU_IC})
     row = metacheck.check_tau(CELL, TAU_IC, fit)[0]
     assert (row.figure, row.worst, row.passed) == ("tau_fit/tau_ic", "tau_rise", passed)
-    assert row.error == pytest.approx(abs(ratio - 1), rel=1e-9)
+    assert row.error == near(abs(ratio - 1), rel=1e-9)
 
 
 @pytest.mark.parametrize("rise, fall, worst, passed", [
@@ -94,7 +115,7 @@ def test_tau_takes_larger_direction(rise, fall, worst, passed):
     fit = make_fit(taus={"rise": rise * TAU_IC, "fall": fall * TAU_IC})
     row = metacheck.check_tau(CELL, TAU_IC, fit)[0]
     assert (row.worst, row.passed) == (worst, passed)
-    assert row.error == pytest.approx(abs(max(rise, fall) - 1), rel=1e-9)
+    assert row.error == near(abs(max(rise, fall) - 1), rel=1e-9)
 
 
 @pytest.mark.parametrize("rise, fall, smaller", [(1.0, 0.9, "tau_fall"), (0.9, 1.0, "tau_rise")])
@@ -102,7 +123,7 @@ def test_smaller_tau_is_published(tmp_path, rise, fall, smaller):
     fit = make_fit(taus={"rise": rise * TAU_IC, "fall": fall * TAU_IC})
     row = metacheck.check_tau(CELL, TAU_IC, fit)[1]
     assert (row.figure, row.worst, row.bounded) == ("tau_smaller/tau_ic", smaller, False)
-    assert row.error == pytest.approx(-0.1, rel=1e-9)
+    assert row.error == near(-0.1, rel=1e-9)
     assert "-10 %" in row.value
     report = metacheck.write_report(tmp_path / "meta_check.tsv", [row]).read_text()
     assert report.splitlines()[1].endswith("\treport")
@@ -141,7 +162,7 @@ def test_playback_share_limit(share, passed, sign):
     errors = {("rise", 3): share_error("rise", 3, share, sign)}
     [row] = metacheck.check_playback(CELL, make_fit(errors))
     assert (row.worst, row.passed) == ("rise #3 (delta 0.0001 ps)", passed)
-    assert row.error / row.bound == pytest.approx(share / metacheck.PLAYBACK_SHARE, rel=1e-9)
+    assert row.error / row.bound == near(share / metacheck.PLAYBACK_SHARE, rel=1e-9)
     assert row.bound > metacheck.PLAYBACK_FLOOR
 
 
@@ -153,8 +174,8 @@ def test_playback_floor_limit(error, passed, sign):
     far = {"rise": 10 * PS, "fall": 8 * PS}
     [row] = metacheck.check_playback(CELL, make_fit({("rise", 1): sign * error}, far))
     assert (row.worst, row.passed) == ("rise #1 (delta 15 ps)", passed)
-    assert row.bound == pytest.approx(2 * PS)
-    assert row.error == pytest.approx(error)
+    assert row.bound == near(2 * PS)
+    assert row.error == near(error)
 
 
 @pytest.mark.parametrize("rise, fall, worst", [
@@ -203,7 +224,7 @@ def test_region_of_fitted_direction(larger, own, other, passed):
     fit = make_fit(taus={larger: TAU, smaller: 0.9 * TAU}, decades={larger: own, smaller: other})
     [row] = metacheck.check_region(CELL, fit)
     assert (row.figure, row.passed) == (f"region/{larger}", passed)
-    assert row.error == pytest.approx(own)
+    assert row.error == near(own)
     assert row.value.startswith(f"{own:.3f} decades")
 
 
@@ -220,66 +241,210 @@ def test_region_fails_garbled_line():
 
 
 # ------------------------------------------------------------------------------
-# Check 4: MTBF against the direct window
+# Direct records
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("decades, passed", [(0.299, True), (0.301, False),
-                                             (-0.299, True), (-0.301, False)])
-def test_mtbf_limit(conditions, decades, passed):
+def test_direct_records_follow_the_conditions(conditions):
+    # falling edge: t_r = 7 * 45 = 315 ps, clock high 200 + 3 * 45 = 335 ps
+    record = direct_records(conditions)["falling_edge_7tau"]
+    assert record["t_r"] == near(315 * PS, rel=1e-12)
+    assert record["clock_high"] == near(335 * PS, rel=1e-12)
+    # rise: 20 ps * exp(-135 / 45 - 180 / 60) = 0.049575 ps
+    assert record["rise"] == near(0.049575 * PS, rel=1e-4)
+
+
+def _drop(name, key):
+    def edit(records):
+        del records[name][key]
+    return edit
+
+
+def _set(name, key, value):
+    def edit(records):
+        records[name][key] = value
+    return edit
+
+
+@pytest.mark.parametrize("check", ["mtbf", "window", "floor"])
+@pytest.mark.parametrize("edit, message", [
+    (lambda records: records.pop("direct_8tau"), "direct window direct_8tau: no record"),
+    (_set("direct_5tau", "fall", "3.1e-12"), r"direct_5tau: fall delta is not a finite number"),
+    (_drop("direct_8tau", "rise"), r"direct_8tau: rise delta is not a finite number \(None\)"),
+    (_set("direct_8tau", "rise", -1e-15), r"direct_8tau: rise delta -1e-15 is not positive"),
+    (_set("direct_5tau", "t_r", math.nan), r"direct_5tau: t_r is not a finite number"),
+    (_drop("falling_edge_7tau", "clock_high"), "falling_edge_7tau: no clock_high"),
+    (_set("falling_edge_7tau", "clock_high", "335 ps"), "clock_high is not a finite number"),
+])
+def test_direct_checks_fail_garbled_record(conditions, check, edit, message):
+    records = direct_records(conditions)
+    edit(records)
+    with pytest.raises(CheckError, match=message):
+        run_direct(check, conditions, records)
+
+
+@pytest.mark.parametrize("check", ["mtbf", "window", "floor"])
+@pytest.mark.parametrize("edit, message", [
+    # 4 * 45.3 ps instead of 5 * 45 ps
+    (_set("direct_5tau", "t_r", 4 * TAU_IC), "direct_5tau: measured at t_r 181.2 ps, the "
+                                             "condition asks for 225 ps"),
+    (_set("direct_8tau", "t_r", 360 * PS + 1e-14), "direct_8tau: measured at t_r 360.01 ps"),
+    (_set("falling_edge_7tau", "clock_high", None), "falling_edge_7tau: measured with the "
+                                                    "clock high throughout, the condition asks "
+                                                    "for 335 ps"),
+    (_set("falling_edge_7tau", "clock_high", 336 * PS), "measured with the clock 336 ps, the "
+                                                        "condition asks for 335 ps"),
+    (_set("direct_8tau", "clock_high", 1e-9), "direct_8tau: measured with the clock 1000 ps, the "
+                                              "condition asks for high throughout"),
+])
+def test_direct_checks_fail_stale_record(conditions, check, edit, message):
+    records = direct_records(conditions)
+    edit(records)
+    with pytest.raises(CheckError, match=message):
+        run_direct(check, conditions, records)
+
+
+@pytest.mark.parametrize("check", ["mtbf", "window", "floor"])
+def test_direct_checks_fail_without_records(conditions, check):
+    with pytest.raises(CheckError, match="no direct window records"):
+        run_direct(check, conditions, None)
+
+
+# ------------------------------------------------------------------------------
+# Check 4: MTBF from the windows against the direct deltas
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("decades, passed", [(0.29, True), (0.31, False),
+                                             (-0.29, True), (-0.31, False)])
+@pytest.mark.parametrize("condition", ["direct_8tau", "falling_edge_7tau"])
+def test_mtbf_limit(conditions, condition, decades, passed):
     # both deltas scaled by 10^-decades move the direct log10 MTBF up by decades
     factor = 10 ** -decades
-    scale = {("direct_8tau", d): factor for d in ("rise", "fall")}
-    rows = metacheck.check_mtbf(CELL, make_fit(), TAU_IC, direct_records(conditions, scale),
-                                conditions)
-    assert verdicts(rows) == {"log10_mtbf/direct_4tau": True, "log10_mtbf/direct_8tau": passed}
-    assert rows[1].error == pytest.approx(abs(decades), abs=1e-3)
+    scale = {(condition, d): factor for d in ("rise", "fall")}
+    rows = run_direct("mtbf", conditions, direct_records(conditions, scale))
+    expected = {f"log10_mtbf/{name}": True for name in DIRECT}
+    expected[f"log10_mtbf/{condition}"] = passed
+    assert verdicts(rows) == expected
+    row = rows[DIRECT.index(condition)]
+    assert row.error == pytest.approx(abs(decades), abs=1e-6)
 
 
-def test_mtbf_fails_missing_condition(conditions):
-    records = direct_records(conditions)
-    del records["direct_8tau"]
-    with pytest.raises(CheckError, match="direct window direct_8tau: no record"):
-        metacheck.check_mtbf(CELL, make_fit(), TAU_IC, records, conditions)
+def test_mtbf_counts_late_events(conditions):
+    # A late event at 2 ns on the rise old side at 1e-15 s lies past every target,
+    # so it adds 1e-15 s to W_rise. At 8 tau the direct deltas sum to
+    # (20 + 35) ps * exp(-8) = 18.4506e-15 s, the windows to 19.4506e-15 s, and
+    # the windows' log10 MTBF lies log10(19.4506 / 18.4506) = 0.0229 decades below.
+    sweep = planted_sweep()
+    sweep["rise_old"][20]["delay"] = 2e-9
+    rows = metacheck.check_mtbf(CELL, make_fit(), TAU_IC, direct_records(conditions), conditions,
+                                sweep, TAU_SLAVE)
+    assert rows[1].error == pytest.approx(0.0229, abs=2e-4)
+    assert "windows -0.9879, direct -0.9650" in rows[1].value
 
 
-def test_mtbf_fails_stale_resolution_time(conditions):
-    records = direct_records(conditions)
-    records["direct_4tau"]["t_r"] = 4 * TAU_IC
-    with pytest.raises(CheckError, match="direct_4tau: measured at 181.2 ps, .* asks for 180 ps"):
-        metacheck.check_mtbf(CELL, make_fit(), TAU_IC, records, conditions)
+def test_mtbf_fails_without_sweep(conditions):
+    with pytest.raises(CheckError, match="no sweep points to read the windows from"):
+        metacheck.check_mtbf(CELL, make_fit(), TAU_IC, direct_records(conditions), conditions,
+                             None, TAU_SLAVE)
+
+
+def test_mtbf_fails_without_slave_tau(conditions):
+    with pytest.raises(CheckError, match="condition falling_edge_7tau: rise window .* needs the "
+                                         "slave's tau_ic, not None"):
+        metacheck.check_mtbf(CELL, make_fit(), TAU_IC, direct_records(conditions), conditions,
+                             planted_sweep())
 
 
 # ------------------------------------------------------------------------------
-# Check 5: fitted window against the direct delta
+# Check 5: line's window against the direct delta
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("error, passed", [(0.0999, True), (0.1001, False),
-                                           (-0.0999, True), (-0.1001, False)])
-@pytest.mark.parametrize("condition, direction", [("direct_4tau", "fall"),
-                                                  ("direct_8tau", "rise")])
-def test_window_limit(conditions, condition, direction, error, passed):
-    # a direct delta of fitted / (1 + error) is off by error of itself
-    scale = {(condition, direction): 1 / (1 + error)}
+@pytest.mark.parametrize("rise, fall, worst, passed", [
+    (0.099, 0.05, "rise", True),
+    (0.05, 0.099, "fall", True),
+    (-0.099, 0.05, "rise", True),
+    (0.05, -0.099, "fall", True),
+    (0.101, 0.099, "rise", False),
+    (0.099, 0.101, "fall", False),
+    (-0.101, -0.099, "rise", False),
+    (-0.099, -0.101, "fall", False),
+])
+@pytest.mark.parametrize("condition", ["direct_5tau", "direct_8tau"])
+def test_window_limit(conditions, condition, rise, fall, worst, passed):
+    # a direct delta of line / (1 + error) is off by error of itself
+    scale = {(condition, "rise"): 1 / (1 + rise), (condition, "fall"): 1 / (1 + fall)}
+    rows = run_direct("window", conditions, direct_records(conditions, scale))
+    steady = [name for name in DIRECT if name != "falling_edge_7tau"]
+    expected = {f"window/{name}": True for name in steady}
+    expected[f"window/{condition}"] = passed
+    assert verdicts(rows) == expected
+    row = rows[steady.index(condition)]
+    assert row.worst == worst
+    assert row.error == near(max(abs(rise), abs(fall)), rel=1e-9)
+
+
+def test_window_leaves_falling_edge_to_the_mtbf_check(conditions):
+    # a direct delta ten times off across the falling edge is no window row
+    scale = {("falling_edge_7tau", "rise"): 0.1, ("falling_edge_7tau", "fall"): 0.1}
     rows = metacheck.check_window(CELL, make_fit(), TAU_IC, direct_records(conditions, scale),
                                   conditions)
-    expected = {f"window/{c}/{d}": True for c in ("direct_4tau", "direct_8tau")
-                for d in ("rise", "fall")}
-    expected[f"window/{condition}/{direction}"] = passed
-    assert verdicts(rows) == expected
+    assert [row.figure for row in rows] == ["window/direct_5tau", "window/direct_8tau"]
+    assert all(row.passed for row in rows)
 
 
-def test_window_fails_garbled_delta(conditions):
+# ------------------------------------------------------------------------------
+# Check 6: direct deltas above the floor
+# ------------------------------------------------------------------------------
+
+def floored_fit(floors=None, deepest=None):
+    """make_fit with a floor or a deepest captured delta set per direction."""
+    lines = dict(make_fit().lines)
+    for direction, floor in (floors or {}).items():
+        lines[direction] = dataclasses.replace(lines[direction], floor=floor)
+    for direction, delta in (deepest or {}).items():
+        line = lines[direction]
+        lines[direction] = dataclasses.replace(line, swept=(line.swept[0], delta))
+    return SweepFit(lines)
+
+
+@pytest.mark.parametrize("rise, fall, worst, passed", [
+    (101, 150, "rise", True),
+    (150, 101, "fall", True),
+    (99, 101, "rise", False),
+    (101, 99, "fall", False),
+])
+def test_floor_limit(conditions, rise, fall, worst, passed):
+    # the floor of each direction set to its direct delta at 8 tau over the ratio
     records = direct_records(conditions)
-    records["direct_4tau"]["fall"] = "3.1e-12"
-    with pytest.raises(CheckError, match="direct window direct_4tau: fall delta is not a finite"):
-        metacheck.check_window(CELL, make_fit(), TAU_IC, records, conditions)
+    floors = {"rise": records["direct_8tau"]["rise"] / rise,
+              "fall": records["direct_8tau"]["fall"] / fall}
+    rows = run_direct("floor", conditions, records, floored_fit(floors))
+    assert verdicts(rows) == {"floor/direct_5tau": True, "floor/direct_8tau": passed,
+                              "floor/falling_edge_7tau": True}
+    row = rows[1]
+    assert (row.worst, row.bound) == (worst, 100)
+    assert row.error == near(min(rise, fall), rel=1e-9)
+    assert "(no floor)" not in row.value
 
 
-def test_window_fails_missing_delta(conditions):
+@pytest.mark.parametrize("ratio, passed", [(99, False), (101, True)])
+def test_floor_without_floor_takes_deepest_captured_delta(conditions, ratio, passed):
     records = direct_records(conditions)
-    del records["direct_8tau"]["rise"]
-    with pytest.raises(CheckError, match="direct window direct_8tau: rise delta is not a finite"):
-        metacheck.check_window(CELL, make_fit(), TAU_IC, records, conditions)
+    fit = floored_fit(deepest={"fall": records["direct_8tau"]["fall"] / ratio})
+    row = run_direct("floor", conditions, records, fit)[1]
+    assert (row.worst, row.passed) == ("fall", passed)
+    assert row.error == near(ratio, rel=1e-9)
+    assert f"{ratio:.4g} times the deepest captured delta" in row.value
+    assert row.value.endswith("(no floor)")
+
+
+def test_floor_fails_garbled_floor(conditions):
+    with pytest.raises(CheckError, match="rise floor: floor is not a finite number"):
+        run_direct("floor", conditions, direct_records(conditions),
+                   floored_fit({"rise": math.nan}))
+    with pytest.raises(CheckError, match="fall floor: deepest captured delta -1e-20 is not "
+                                         "positive"):
+        run_direct("floor", conditions, direct_records(conditions),
+                   floored_fit(deepest={"fall": -1e-20}))
 
 
 # ------------------------------------------------------------------------------
@@ -296,7 +461,8 @@ def test_fit_checks_run_alone():
 
 @pytest.mark.parametrize("checks, message", [
     ((), r"checks \(\) are not a selection"),
-    (("tau", "drift"), "checks .* are not a selection of tau, playback, region, mtbf, window"),
+    (("tau", "drift"), "checks .* are not a selection of tau, playback, region, mtbf, window, "
+                       "floor"),
     ("tau", "checks 'tau' are not a selection"),
 ])
 def test_selection_fails_unknown_check(checks, message):
@@ -304,9 +470,15 @@ def test_selection_fails_unknown_check(checks, message):
         metacheck.run_checks(CELL, TAU_IC, make_fit(), checks=checks)
 
 
-def test_mtbf_selection_fails_without_conditions():
+@pytest.mark.parametrize("check", ["mtbf", "window", "floor"])
+def test_direct_selection_fails_without_conditions(check):
     with pytest.raises(CheckError, match="no MTBF conditions"):
-        metacheck.run_checks(CELL, TAU_IC, make_fit(), checks=("mtbf",))
+        metacheck.run_checks(CELL, TAU_IC, make_fit(), checks=(check,))
+
+
+def test_default_selection():
+    assert metacheck.CHECKS == ("tau", "playback", "region", "mtbf", "window", "floor")
+    assert metacheck.FIT_CHECKS == ("tau", "playback", "region")
 
 
 def test_fit_checks_on_written_record():
@@ -318,9 +490,10 @@ def test_fit_checks_on_written_record():
 
 
 def test_all_checks_pass_on_planted_law(conditions, tmp_path):
-    rows = metacheck.run_checks(CELL, TAU_IC, make_fit(), direct_records(conditions), conditions)
-    assert [row.check for row in rows] == (["tau"] * 2 + ["playback", "region"] + ["mtbf"] * 2 +
-                                           ["window"] * 4)
+    rows = metacheck.run_checks(CELL, TAU_IC, make_fit(), direct_records(conditions), conditions,
+                                sweep=planted_sweep(), tau_slave=TAU_SLAVE)
+    assert [row.check for row in rows] == (["tau"] * 2 + ["playback", "region"] + ["mtbf"] * 3 +
+                                           ["window"] * 2 + ["floor"] * 3)
     assert all(row.passed for row in rows), metacheck.format_rows(rows)
     lines = metacheck.write_report(tmp_path / "meta_check.tsv", rows).read_text().splitlines()
     assert len(lines) == 1 + len(rows) and lines[0].startswith("cell\tcheck\tfigure")

@@ -89,9 +89,10 @@ class Bench:
             prefix_load=spice_number(CONSTRAINT_LOAD),
             **{key: spice_number(value) for key, value in PREFIX.items() if key != "stop"})
 
-    def point_values(self, data_old):
+    def point_values(self, data_old, clock_fall=""):
+        """Point testbench values; clock_fall holds pwl pairs of a falling clock edge."""
         return self.deck_values(data_old=f"{data_old * self.vdd:g}",
-                                data_new=f"{(1 - data_old) * self.vdd:g}")
+                                data_new=f"{(1 - data_old) * self.vdd:g}", clock_fall=clock_fall)
 
     def write_prefix(self, prefix_text):
         nodes = engine.circuit_nodes(prefix_text, self.subckts)

@@ -6,14 +6,14 @@ import argparse
 import os
 import sys
 
-from . import (config, crosscheck, engine, fit, flow, liberty, metacheck, metatable, models,
-               mtbf, tables)
+from . import (config, crosscheck, drift, engine, fit, flow, liberty, metacheck, metatable,
+               models, mtbf, tables)
 
 DEFAULT_CORNER = "tt_025C_1v80"
 
 ERRORS = (config.ConfigError, models.ModelError, engine.JobError, flow.StageError,
           liberty.LibertyError, crosscheck.CrossCheckError, fit.FitError, mtbf.MtbfError,
-          metacheck.CheckError, metatable.TableError, tables.TableError)
+          metacheck.CheckError, metatable.TableError, tables.TableError, drift.DriftError)
 
 STAGES = {
     "models": "stage 1: device model subset of each corner",
@@ -24,6 +24,8 @@ STAGES = {
     "fit": "stage 6: fit tau and T0, write the metastability table",
     "run": "stages 1 to 3",
     "check": "stage 7: the metastability checks and the second simulation of constraints",
+    "baseline": "write baselines/CORNER.tsv from the nominal run",
+    "drift": "stage 8: compare the run with the committed baselines",
 }
 # stages 4 to 6 run alone until the sweep fit meets its residual limit
 RUN = ("models", "arcs", "liberty")
@@ -78,6 +80,10 @@ def main(argv=None):
         if name in ("resolution", "meta", "fit", "check"):
             command.add_argument("--options", default=flow.NOMINAL,
                                  help="option set of corners.toml for the metastability stages")
+        if name == "drift":
+            command.add_argument("--options", action="append",
+                                 help="option set to compare with the nominal baseline "
+                                      "(default nominal; repeat for more)")
         if name == "check":
             command.add_argument("--only", choices=("meta", "arcs"), help="one part of the checks")
     arguments = parser.parse_args(argv)
@@ -118,14 +124,44 @@ def main(argv=None):
                 print(f"fit        {corner.name}: {path}")
             if "check" in steps and _check(setup, corner, cells, arguments):
                 status = 1
+            if "baseline" in steps:
+                path = _baseline(setup, corner, cells)
+                print(f"baseline   {corner.name}: {path}")
             for name, error in failed.items():
                 print(f"flopsettle: {corner.name}: cell {name} failed: {error.splitlines()[0]}",
                       file=sys.stderr)
                 status = 1
+        if "drift" in steps and not _drift(setup, corners, cells, arguments.options):
+            status = 1
     except ERRORS as error:
         print(f"flopsettle: {error}", file=sys.stderr)
         return 1
     return status
+
+
+def _figures(setup, corner, cells, options):
+    conditions = mtbf.load_conditions(setup.root / "conditions.toml")
+    keys = [drift.Key(cell.name, corner.name, options) for cell in cells]
+    return drift.run_figures(keys, flow.meta_table_path(setup, corner, options),
+                             flow.liberty_path(setup, corner), setup.cells, conditions)
+
+
+def _baseline(setup, corner, cells):
+    run, rows = _figures(setup, corner, cells, flow.NOMINAL)
+    return drift.write_baseline(setup.root / "baselines" / f"{corner.name}.tsv", run, rows)
+
+
+def _drift(setup, corners, cells, option_sets):
+    """Stage 8; true when no drift passes its bound."""
+    bounds = drift.read_bounds(setup.root / "baselines" / "bounds.toml")
+    baselines = drift.read_baselines(setup.root / "baselines")
+    rows = []
+    for corner in corners:
+        for options in option_sets or [flow.NOMINAL]:
+            rows += _figures(setup, corner, cells, options)[1]
+    result = drift.compare(rows, baselines, bounds)
+    print(drift.format_report(result))
+    return result.passed
 
 
 if __name__ == "__main__":

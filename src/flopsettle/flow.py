@@ -2,6 +2,7 @@
 # flow.py : the stages of one run
 # ==============================================================================
 
+import dataclasses
 import json
 import math
 import re
@@ -319,6 +320,22 @@ def left_out(setup, corner):
     return cells
 
 
+def left_out_meta(setup, corner):
+    """Conditions whose MTBF is left out of the table, by cell, from their pending rows."""
+    path = setup.root / "signoff" / "pending"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise StageError(f"{path}: no pending list") from None
+    left = {}
+    for line in lines:
+        words = line.split()
+        match = words and re.fullmatch(r"bench:meta:([^/]+)/([^/]+)/([^/]+)", words[0])
+        if match and match.group(2) == corner.name:
+            left.setdefault(match.group(1), set()).add(match.group(3))
+    return left
+
+
 def stage_liberty(setup, corner, cells):
     """The corner's Liberty file; returns its path and the cells whose arcs failed."""
     header = liberty.read_kit_header(setup.kit_liberty)
@@ -451,6 +468,7 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
     """
     check_nodes(setup, cells)
     run = run or run_id()
+    conditions = [c for c in mtbf.load_conditions(setup.root / "conditions.toml") if c.direct]
     records, benches = {}, {}
     for cell in cells:
         (meta_dir(setup, corner, options) / f"{cell.name}.meta.json").unlink(missing_ok=True)
@@ -516,8 +534,87 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
         sweep = read(name, points)
         if sweep is not None:
             records[name]["sweep"] = sweep
-            _write_json(meta_dir(setup, corner, options) / f"{name}.meta.json", records[name])
+
+    # direct windows: the conditions with the clock high share one session per
+    # direction, and a condition whose clock falls first finds the offset at
+    # which the slave's decision changes
+    timings = {}
+    for name, record in records.items():
+        timings[name] = {condition.name: mtbf.condition_timing(condition, record["tau_ic"],
+                                                               record["t_far"])
+                         for condition in conditions}
+    jobs = {}
+    for name, record in records.items():
+        steady = [c for c in conditions if timings[name][c.name].clock_high is None]
+        for d in fit.DIRECTIONS:
+            low, high = _window_bracket(record["sweep"][d])
+            if steady:
+                jobs[(name, d, None)] = meta.window_job(
+                    benches[name], d, record["balance"][d]["balance"], record["t_far"][d],
+                    [timings[name][c.name].t_r for c in steady], low, high, record["tau_ic"])
+            for condition in conditions:
+                clock_high = timings[name][condition.name].clock_high
+                if clock_high is not None:
+                    jobs[(name, d, condition.name)] = meta.balance_job(
+                        benches[name], d, record["setup"][d], record["tau_ic"], record["t_far"][d],
+                        clock_high, condition.name)
+    outcomes = wave("window", jobs)
+    edges = {}
+    for name in list(records):
+        record = records[name]
+        steady = [c for c in conditions if timings[name][c.name].clock_high is None]
+
+        def direct(name=name, steady=steady, record=record):
+            found = {}
+            for d in fit.DIRECTIONS:
+                if steady:
+                    values = meta.window_values(outcomes[jobs[(name, d, None)].name])
+                    for condition, value in zip(steady, values):
+                        entry = found.setdefault(condition.name, {
+                            "t_r": value["t_r"], "clock_high": None})
+                        entry[d] = value["delta"]
+                for condition in conditions:
+                    if timings[name][condition.name].clock_high is not None:
+                        search = meta.balance_values(outcomes[jobs[(name, d, condition.name)].name])
+                        edges[(name, d, condition.name)] = search["balance"]
+            return found
+        found = read(name, direct)
+        if found is not None:
+            record["window"] = found
+
+    jobs = {}
+    for (name, d, label), balance in edges.items():
+        if name not in records:
+            continue
+        record, timing = records[name], timings[name][label]
+        low, high = _window_bracket(record["sweep"][d])
+        jobs[(name, d, label)] = meta.window_job(
+            benches[name], d, balance, record["t_far"][d], [timing.t_r], low, high,
+            record["tau_ic"], timing.clock_high, label)
+    outcomes = wave("edge", jobs) if jobs else {}
+    for name in list(records):
+        record = records[name]
+
+        def edge(name=name, record=record):
+            for (cell, d, label), job in jobs.items():
+                if cell != name:
+                    continue
+                [value] = meta.window_values(outcomes[job.name])
+                timing = timings[name][label]
+                entry = record["window"].setdefault(label, {"t_r": value["t_r"],
+                                                            "clock_high": timing.clock_high})
+                entry[d] = value["delta"]
+                entry[f"balance_{d}"] = edges[(name, d, label)]
+            return True
+        if read(name, edge):
+            _write_json(meta_dir(setup, corner, options) / f"{name}.meta.json", record)
     return records, failed
+
+
+def _window_bracket(points):
+    """Deepest and largest captured new-side offsets of a sweep direction."""
+    captured = [point["delta"] for point in points if point["status"] == "new"]
+    return min(captured), max(captured)
 
 
 # ------------------------------------------------------------------------------
@@ -533,6 +630,7 @@ def stage_fit(setup, corner, cells, options=NOMINAL):
     """tau and T0 of every cell into the metastability table."""
     conditions = mtbf.load_conditions(setup.root / "conditions.toml")
     folder = meta_dir(setup, corner, options)
+    left = left_out_meta(setup, corner)
     rows, run = [], None
     for cell in cells:
         (folder / f"{cell.name}.fit.json").unlink(missing_ok=True)
@@ -547,7 +645,8 @@ def stage_fit(setup, corner, cells, options=NOMINAL):
         except KeyError as error:
             raise StageError(f"{path}: no {error.args[0]}") from None
         rows.append(metatable.make_row(cell.name, master.tau, slave.tau if slave else math.nan,
-                                       sweep, balance, conditions, setup_time))
+                                       sweep, balance, conditions, setup_time, record["sweep"],
+                                       str(path), left.get(cell.name, ())))
         _write_json(folder / f"{cell.name}.fit.json",
                     {"cell": cell.name, "run": run, "options": options,
                      "resolution_master": master.record(),
@@ -567,11 +666,12 @@ def meta_report_path(setup, corner, options=NOMINAL):
     return build_dir(setup) / "reports" / corner.name / name
 
 
-def stage_meta_check(setup, corner, cells, options=NOMINAL, checks=metacheck.FIT_CHECKS):
-    """The fit's checks (tau agreement, playback, region) from the written results."""
+def stage_meta_check(setup, corner, cells, options=NOMINAL, checks=metacheck.CHECKS):
+    """Tau agreement, playback, region, MTBF, window and floor checks of the written results."""
     conditions = mtbf.load_conditions(setup.root / "conditions.toml")
     table = metatable.read(meta_table_path(setup, corner, options), conditions)
     folder = meta_dir(setup, corner, options)
+    left = left_out_meta(setup, corner)
     rows = []
     for cell in cells:
         if cell.name not in table.rows:
@@ -582,7 +682,36 @@ def stage_meta_check(setup, corner, cells, options=NOMINAL, checks=metacheck.FIT
                                 str(fit_path))
         if not math.isclose(sweep.tau, row.tau_fit, rel_tol=1e-9):
             raise StageError(f"{fit_path}: tau differs from the metastability table's")
-        rows += metacheck.run_checks(cell.name, row.tau_ic, sweep, where=str(fit_path),
-                                     checks=checks)
+        meta_path = folder / f"{cell.name}.meta.json"
+        record = _read_json(meta_path, f"metastability results of {cell.name}")
+        checked = metacheck.run_checks(cell.name, row.tau_ic, sweep, direct=record.get("window"),
+                                       conditions=conditions, where=str(meta_path), checks=checks,
+                                       sweep=record.get("sweep"), tau_slave=row.tau_slave)
+        rows += _listed(checked, left.get(cell.name, set()), row)
     metacheck.write_report(meta_report_path(setup, corner, options), rows)
     return rows
+
+
+def _listed(rows, conditions, table_row):
+    """Rows of conditions whose MTBF is left out and listed, still judged.
+
+    A listed condition that meets its limit fails, so that its row comes off
+    the pending list. Its figures must be left out of the table.
+    """
+    marked = []
+    for row in rows:
+        name = row.figure.rpartition("/")[2]
+        if name not in conditions:
+            marked.append(row)
+            continue
+        if table_row.mtbf.get(name) is not None:
+            raise StageError(f"{row.cell}: {name} is on the pending list but its MTBF stands "
+                             "in the metastability table")
+        if row.check != "mtbf":
+            marked.append(row)
+            continue
+        if row.passed:
+            raise StageError(f"{row.cell}: {row.figure} meets its limit ({row.value}), so its "
+                             "row must come off the pending list")
+        marked.append(dataclasses.replace(row, bounded=False, listed=True))
+    return marked

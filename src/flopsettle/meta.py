@@ -178,8 +178,12 @@ def resolution_values(outcome, vdd):
 # Continuation points
 # ------------------------------------------------------------------------------
 
-def continuation(bench, direction, tau, t_far, largest_offset):
-    """Deck values and files shared by the balance, sweep and window jobs."""
+def continuation(bench, direction, tau, t_far, largest_offset, clock_high=None):
+    """Deck values and files shared by the balance, sweep and window jobs.
+
+    clock_high, where given, is the time from the capture edge to the clock's
+    falling edge, both at 50%. Otherwise the clock stays high.
+    """
     if direction not in DIRECTIONS:
         raise JobError(f"unknown data direction {direction!r}")
     if not (tau > 0 and t_far > 0):
@@ -198,8 +202,15 @@ def continuation(bench, direction, tau, t_far, largest_offset):
     stop = stop_time(clock + t_far + WINDOW_TAUS * tau)
     shift = spice_number(stop_time(PREFIX["stop"]))
 
+    clock_fall = ""
+    if clock_high is not None:
+        if not clock_high > ramp(TRANSITION):
+            raise JobError(f"clock high time {clock_high!r} s is not longer than the clock ramp")
+        fall = clock + clock_high
+        clock_fall = (f" {spice_number(fall - ramp(TRANSITION) / 2)} {bench.vdd:g}"
+                      f" {spice_number(fall + ramp(TRANSITION) / 2)} 0")
     prefix = render("ff_prefix.cir", bench.prefix_values(data_old))
-    point = render("ff_point.cir", bench.point_values(data_old))
+    point = render("ff_point.cir", bench.point_values(data_old, clock_fall))
     if direction == "rise":
         tests = {"new_test": f"qend gt {half}", "peak": "vecmax(v(q))", "crossed": f"qpeak gt {half}"}
     else:
@@ -244,17 +255,22 @@ def bracket_width(tau):
     return max(BRACKET_MIN, BRACKET_TAUS * tau)
 
 
-def balance_job(bench, direction, center, tau, t_far):
-    """One session per data direction: bisect the offset for the balance point."""
+def balance_job(bench, direction, center, tau, t_far, clock_high=None, label=None):
+    """One session per data direction: bisect the offset for the balance point.
+
+    With clock_high the clock falls that long after the capture edge, and the
+    search finds the offset at which the slave's decision changes.
+    """
     width = bracket_width(tau)
     old_end, new_end = center - width / 2, center + width / 2
-    values, files = continuation(bench, direction, tau, t_far, new_end)
+    values, files = continuation(bench, direction, tau, t_far, new_end, clock_high)
     control = render("meta_balance.cir", {
         **values, "old_end": spice_number(old_end), "new_end": spice_number(new_end),
         "bracket_stop": spice_number(BRACKET_STOP), "halving_limit": str(HALVING_LIMIT),
         "limit": str(HALVING_LIMIT + 3)})
-    name = f"{bench.cell.name}/{bench.corner.name}/balance_{direction}"
-    return Job(name, bench.run / f"meta_balance_{direction}", control, files=files, keys=None,
+    group = f"balance_{direction}" + (f"_{label}" if label else "")
+    name = f"{bench.cell.name}/{bench.corner.name}/{group}"
+    return Job(name, bench.run / f"meta_{group}", control, files=files, keys=None,
                results=["balance", "reason", "halvings"],
                columns=parse_columns(control, "decks/meta_balance.cir"))
 
@@ -409,13 +425,18 @@ def sweep_points(outcome, deltas, side="new"):
 WINDOW_RATIO = 1.001
 
 
-def window_job(bench, direction, balance, t_far, resolution_times, low, high, tau):
-    """One session per data direction: the delta whose delay is t_far + t_r, per t_r."""
+def window_job(bench, direction, balance, t_far, resolution_times, low, high, tau,
+               clock_high=None, label=None):
+    """One session per data direction: the delta whose delay is t_far + t_r, per t_r.
+
+    With clock_high the clock falls that long after the capture edge, so the
+    slave holds what the master left undecided.
+    """
     if not 0 < low < high:
         raise JobError(f"window bracket {low!r} to {high!r} must be positive and increasing")
     if not resolution_times:
         raise JobError("no resolution times")
-    values, files = continuation(bench, direction, tau, t_far, balance + high)
+    values, files = continuation(bench, direction, tau, t_far, balance + high, clock_high)
     times = list(resolution_times)
     vectors = "\n".join([compose("p_time", times),
                          compose("p_target", [t_far + t_r for t_r in times])])
@@ -423,10 +444,13 @@ def window_job(bench, direction, balance, t_far, resolution_times, low, high, ta
         **values, "vectors": vectors, "balance": spice_number(balance),
         "t_far": spice_number(t_far), "low": spice_number(low), "high": spice_number(high),
         "times": str(len(times)), "ratio": f"{WINDOW_RATIO:g}",
+        # ngspice takes a vector of length one for a scalar, so found keeps two slots
+        "slots": str(max(2, len(times))),
         "halving_limit": str(HALVING_LIMIT), "limit": str(2 + len(times) * HALVING_LIMIT + 1)})
-    name = f"{bench.cell.name}/{bench.corner.name}/window_{direction}"
-    results = ["t_far"] + [f"{label}{r}" for r in range(len(times)) for label in ("time", "delta")]
-    return Job(name, bench.run / f"meta_window_{direction}", control, files=files, keys=None,
+    group = f"window_{direction}" + (f"_{label}" if label else "")
+    name = f"{bench.cell.name}/{bench.corner.name}/{group}"
+    results = ["t_far"] + [f"{kind}{r}" for r in range(len(times)) for kind in ("time", "delta")]
+    return Job(name, bench.run / f"meta_{group}", control, files=files, keys=None,
                results=results, columns=parse_columns(control, "decks/meta_window.cir"))
 
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# metacheck.py : checks of tau, playback, region, MTBF and windows
+# metacheck.py : checks of tau, playback, region, MTBF, windows and floor
 # ==============================================================================
 
 import math
@@ -17,14 +17,15 @@ TAU_LIMIT       = 0.05      # |tau_fit - tau_ic| / tau_ic
 PLAYBACK_SHARE  = 0.05      # of the simulated delay
 PLAYBACK_FLOOR  = 2e-12     # s, when larger than the share
 REGION_DECADES  = 4.0       # least span of the fitted tau's region
-DECADE_LIMIT    = 0.3       # log10 MTBF, model against direct window
-WINDOW_LIMIT    = 0.10      # |fitted - direct| / direct
+DECADE_LIMIT    = 0.3       # log10 MTBF, windows against direct deltas
+WINDOW_LIMIT    = 0.10      # |line - direct| / direct
+FLOOR_FACTOR    = 100.0     # least direct delta over the floor
 
-CHECKS     = ("tau", "playback", "region", "mtbf", "window")
+CHECKS     = ("tau", "playback", "region", "mtbf", "window", "floor")
 FIT_CHECKS = ("tau", "playback", "region")
 
-# a direct record made at another resolution time than the condition's is stale
-RESOLUTION_MATCH = 1e-15
+# a direct record made at another resolution time or clock than the condition's is stale
+TIMING_MATCH = 1e-15        # s
 
 
 class CheckError(Exception):
@@ -43,6 +44,7 @@ class Row:
     passed: bool
     worst: str = ""     # item a check took as its worst
     bounded: bool = True
+    listed: bool = False    # a miss whose figure is left out and on the pending list
 
 
 def _finite(value, what, where, positive=True):
@@ -157,71 +159,178 @@ def check_region(cell, fit, where="check"):
 # Direct windows
 # ------------------------------------------------------------------------------
 
-def _direct(direct, condition, tau_ic, where):
-    """Resolution time and the direct delta of both directions of one condition.
+@dataclass(frozen=True)
+class Direct:
+    condition: mtbf.Condition
+    t_r: float              # s
+    clock_high: float | None
+    deltas: dict            # s, new-side offset by direction
 
-    A direct record is {"t_r": s, "rise": s, "fall": s} under the condition's name.
+
+def _far(fit, where):
+    return {d: _finite(getattr(_line(fit, d, where), "t_far", None), f"{d} t_far", where)
+            for d in DIRECTIONS}
+
+
+def _same_time(measured, expected):
+    if measured is None or expected is None:
+        return measured is None and expected is None
+    return abs(measured - expected) <= TIMING_MATCH
+
+
+def _time_text(value):
+    return "high throughout" if value is None else f"{value / PS:.6g} ps"
+
+
+def _direct(direct, condition, tau_ic, fit, where):
+    """The direct record of one condition, checked against the condition's own timing.
+
+    A record is {"t_r": s, "clock_high": s or None, "rise": s, "fall": s}
+    under the condition's name.
     """
     place = f"{where}: direct window {condition.name}"
-    record = direct.get(condition.name) if isinstance(direct, dict) else None
+    if not isinstance(direct, dict):
+        raise CheckError(f"{where}: no direct window records")
+    record = direct.get(condition.name)
     if not isinstance(record, dict):
         raise CheckError(f"{place}: no record")
     t_r = _finite(record.get("t_r"), "t_r", place)
-    expected = mtbf.direct_resolution_time(condition, tau_ic)
-    if abs(t_r - expected) > RESOLUTION_MATCH:
-        raise CheckError(f"{place}: measured at {t_r / PS:.6g} ps, the condition asks for "
-                         f"{expected / PS:.6g} ps")
+    if "clock_high" not in record:
+        raise CheckError(f"{place}: no clock_high")
+    clock_high = record["clock_high"]
+    if clock_high is not None:
+        clock_high = _finite(clock_high, "clock_high", place)
     deltas = {d: _finite(record.get(d), f"{d} delta", place) for d in DIRECTIONS}
-    return t_r, deltas
+
+    # stale against the condition
+    try:
+        timing = mtbf.condition_timing(condition, tau_ic, _far(fit, where), where=place)
+    except mtbf.MtbfError as error:
+        raise CheckError(str(error)) from None
+    if not _same_time(t_r, timing.t_r):
+        raise CheckError(f"{place}: measured at t_r {t_r / PS:.6g} ps, the condition asks for "
+                         f"{timing.t_r / PS:.6g} ps")
+    if not _same_time(clock_high, timing.clock_high):
+        raise CheckError(f"{place}: measured with the clock {_time_text(clock_high)}, the "
+                         f"condition asks for {_time_text(timing.clock_high)}")
+    return Direct(condition, t_r, clock_high, deltas)
 
 
-def _direct_conditions(conditions, where):
+def _direct_records(direct, conditions, tau_ic, fit, where):
     if conditions is None:
         raise CheckError(f"{where}: no MTBF conditions")
     chosen = [condition for condition in conditions if condition.direct]
     if not chosen:
         raise CheckError(f"{where}: no direct condition to check")
-    return chosen
+    return [_direct(direct, condition, tau_ic, fit, where) for condition in chosen]
 
 
 # ------------------------------------------------------------------------------
-# Check 4: MTBF against the direct window
+# Check 4: MTBF from the windows against the direct deltas
 # ------------------------------------------------------------------------------
 
-def check_mtbf(cell, fit, tau_ic, direct, conditions, where="check"):
-    """One row per direct condition, model log10 MTBF against the direct window's."""
+def check_mtbf(cell, fit, tau_ic, direct, conditions, sweep, tau_slave=None, where="check"):
+    """One row per direct condition, log10 MTBF from the windows against the direct one.
+
+    sweep holds the sweep groups of stage 5, which the windows are read from.
+    """
     tau_ic = _finite(tau_ic, "tau_ic", where)
+    records = _direct_records(direct, conditions, tau_ic, fit, where)
+    if sweep is None:
+        raise CheckError(f"{where}: no sweep points to read the windows from")
+    try:
+        sides = mtbf.read_sides(sweep, f"{where}: sweep")
+    except mtbf.MtbfError as error:
+        raise CheckError(str(error)) from None
+
     rows = []
-    for condition in _direct_conditions(conditions, where):
-        t_r, deltas = _direct(direct, condition, tau_ic, where)
-        model = mtbf.model_log10_mtbf(condition, fit, tau_ic)
-        window = mtbf.direct_window(deltas["rise"], deltas["fall"])
-        measured = mtbf.log10_mtbf_direct(window, condition.clock_hz, condition.data_hz)
-        error = abs(model - measured)
-        value = f"model {model:.4g}, direct {measured:.4g} log10 s at {t_r / PS:.6g} ps"
+    for record in records:
+        condition = record.condition
+        try:
+            result = mtbf.evaluate(condition, sides, fit, tau_ic, tau_slave, where=where)
+        except mtbf.MtbfError as error:
+            raise CheckError(str(error)) from None
+        measured = mtbf.log10_mtbf_direct(record.deltas["rise"], record.deltas["fall"],
+                                          condition.clock_hz, condition.data_hz)
+        difference = result.log10_mtbf - measured
+        error = abs(difference)
+        value = (f"windows {result.log10_mtbf:.4f}, direct {measured:.4f} log10 s, "
+                 f"{difference:+.3f} decades at {record.t_r / PS:.6g} ps")
         rows.append(Row(cell, "mtbf", f"log10_mtbf/{condition.name}", value,
                         f"{DECADE_LIMIT:g} decades", error, DECADE_LIMIT, error <= DECADE_LIMIT))
     return rows
 
 
 # ------------------------------------------------------------------------------
-# Check 5: fitted window against the direct delta
+# Check 5: line's window against the direct delta
 # ------------------------------------------------------------------------------
 
-def check_window(cell, fit, tau_ic, direct, conditions, where="check"):
-    """One row per direct condition and direction."""
+def check_window(cell, fit, tau_ic, direct, conditions, tau_slave=None, where="check"):
+    """One row per direct condition with the clock high, for the direction furthest
+    from its direct delta.
+
+    The line is the master's, so a condition whose clock falls inside its
+    resolution time is judged by its MTBF alone.
+    """
     tau_ic = _finite(tau_ic, "tau_ic", where)
     rows = []
-    for condition in _direct_conditions(conditions, where):
-        t_r, deltas = _direct(direct, condition, tau_ic, where)
+    for record in _direct_records(direct, conditions, tau_ic, fit, where):
+        if record.clock_high is not None:
+            continue
+        errors, parts = {}, []
         for direction in DIRECTIONS:
-            fitted = mtbf.window(fit.delta_c[direction], t_r, fit.tau)
-            error = abs(fitted - deltas[direction]) / deltas[direction]
-            value = (f"fitted {fitted / PS:.4g} ps, direct {deltas[direction] / PS:.4g} ps, "
-                     f"{100 * error:.3g} %")
-            rows.append(Row(cell, "window", f"window/{condition.name}/{direction}", value,
-                            f"{100 * WINDOW_LIMIT:g} %", error, WINDOW_LIMIT,
-                            error <= WINDOW_LIMIT))
+            try:
+                line = mtbf.line_window(_line(fit, direction, where), record.t_r,
+                                        record.clock_high, tau_slave,
+                                        f"{where}: {record.condition.name}")
+            except mtbf.MtbfError as error:
+                raise CheckError(str(error)) from None
+            measured = record.deltas[direction]
+            errors[direction] = (line - measured) / measured
+            parts.append(f"{direction} line {line:.4g} s, direct {measured:.4g} s, "
+                         f"{100 * errors[direction]:+.3g} %")
+        worst = max(DIRECTIONS, key=lambda d: abs(errors[d]))
+        error = abs(errors[worst])
+        rows.append(Row(cell, "window", f"window/{record.condition.name}", "; ".join(parts),
+                        f"{100 * WINDOW_LIMIT:g} %", error, WINDOW_LIMIT,
+                        error <= WINDOW_LIMIT, worst))
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Check 6: direct deltas above the floor
+# ------------------------------------------------------------------------------
+
+def check_floor(cell, fit, tau_ic, direct, conditions, where="check"):
+    """One row per direct condition for the direction closest to its floor.
+
+    Where the fit found no floor, the deepest captured delta of the sweep
+    stands in for it, and the row says so.
+    """
+    tau_ic = _finite(tau_ic, "tau_ic", where)
+    references = {}
+    for direction in DIRECTIONS:
+        line = _line(fit, direction, where)
+        place = f"{where}: {direction} floor"
+        floor = getattr(line, "floor", None)
+        if floor is not None:
+            references[direction] = (_finite(floor, "floor", place), "floor", "")
+            continue
+        swept = getattr(line, "swept", None)
+        if not isinstance(swept, (list, tuple)) or len(swept) != 2:
+            raise CheckError(f"{place}: no floor and no deepest captured delta")
+        references[direction] = (_finite(swept[1], "deepest captured delta", place),
+                                 "deepest captured delta", " (no floor)")
+
+    rows = []
+    for record in _direct_records(direct, conditions, tau_ic, fit, where):
+        ratios = {d: record.deltas[d] / references[d][0] for d in DIRECTIONS}
+        parts = [f"{d} {record.deltas[d]:.4g} s, {ratios[d]:.4g} times the {references[d][1]} "
+                 f"{references[d][0]:.3g} s{references[d][2]}" for d in DIRECTIONS]
+        worst = min(DIRECTIONS, key=lambda d: ratios[d])
+        rows.append(Row(cell, "floor", f"floor/{record.condition.name}", "; ".join(parts),
+                        f"at least {FLOOR_FACTOR:g} times", ratios[worst], FLOOR_FACTOR,
+                        ratios[worst] >= FLOOR_FACTOR, worst))
     return rows
 
 
@@ -229,10 +338,14 @@ def check_window(cell, fit, tau_ic, direct, conditions, where="check"):
 # All checks and report
 # ------------------------------------------------------------------------------
 
-def run_checks(cell, tau_ic, fit, direct=None, conditions=None, where="check", checks=CHECKS):
+def run_checks(cell, tau_ic, fit, direct=None, conditions=None, where="check", checks=CHECKS,
+               sweep=None, tau_slave=None):
     """Rows of the chosen checks, in the order of CHECKS.
 
-    direct and conditions are needed by the mtbf and window checks only.
+    direct holds the direct window records by condition name, and with the
+    conditions it is needed by the mtbf, window and floor checks. sweep, the
+    sweep groups of stage 5, is needed by the mtbf check, and tau_slave by a
+    direct condition whose clock falls inside its resolution time.
     """
     chosen = tuple(checks) if isinstance(checks, (list, tuple)) else ()
     unknown = [name for name in chosen if name not in CHECKS]
@@ -242,8 +355,11 @@ def run_checks(cell, tau_ic, fit, direct=None, conditions=None, where="check", c
     runs = {"tau": lambda: check_tau(cell, tau_ic, fit, where),
             "playback": lambda: check_playback(cell, fit, where),
             "region": lambda: check_region(cell, fit, where),
-            "mtbf": lambda: check_mtbf(cell, fit, tau_ic, direct, conditions, where),
-            "window": lambda: check_window(cell, fit, tau_ic, direct, conditions, where)}
+            "mtbf": lambda: check_mtbf(cell, fit, tau_ic, direct, conditions, sweep, tau_slave,
+                                       where),
+            "window": lambda: check_window(cell, fit, tau_ic, direct, conditions, tau_slave,
+                                           where),
+            "floor": lambda: check_floor(cell, fit, tau_ic, direct, conditions, where)}
     rows = []
     for name in CHECKS:
         if name in chosen:
@@ -255,7 +371,8 @@ HEADER = ("cell", "check", "figure", "value", "limit", "worst", "result")
 
 
 def _cells(row, failed="fail"):
-    result = "report" if not row.bounded else "pass" if row.passed else failed
+    result = ("listed" if row.listed else "report") if not row.bounded \
+        else "pass" if row.passed else failed
     return (row.cell, row.check, row.figure, row.value, row.limit, row.worst or "-", result)
 
 

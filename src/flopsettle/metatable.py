@@ -35,8 +35,20 @@ COLUMNS = (
 MTBF_UNIT = "log10(s)"
 DIRECTIONS = ("rise", "fall")
 
+# per condition: name pattern, unit and kind of value
+CONDITION_COLUMNS = (
+    ("log10_mtbf_{}",           MTBF_UNIT,  "mtbf"),
+    ("log10_mtbf_datasheet_{}", MTBF_UNIT,  "datasheet"),
+    ("extension_rise_{}",       "",         "extension"),
+    ("extension_fall_{}",       "",         "extension"),
+)
+
 # a sweep floor that was never found is written as this word
 NO_FLOOR = "none"
+
+# every column of a condition whose figures are left out of the table, because
+# the cell's model misses there and the pending list names it
+LEFT_OUT = "left_out"
 
 # a written difference may stray this far, in percentage points, from the taus beside it
 DIFFERENCE_MATCH = 1e-6
@@ -49,6 +61,14 @@ _TITLE = re.compile(r"# flopsettle (\S+) metastability table, corner (\S+), (\S+
 
 class TableError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class MtbfFigures:
+    log10_mtbf: float       # log10 s, from the windows
+    log10_datasheet: float  # log10 s, exp(t_r / tau) / (T0 f_clk f_data)
+    extension_rise: str     # one of mtbf.EXTENSIONS
+    extension_fall: str
 
 
 @dataclass(frozen=True)
@@ -71,7 +91,7 @@ class MetaRow:
     t_far_rise: float       # s
     t_far_fall: float       # s
     tau_slave: float        # s
-    log10_mtbf: dict        # condition name -> log10 s
+    mtbf: dict              # condition name -> MtbfFigures, None where left out
 
     @property
     def tau_difference(self):
@@ -90,22 +110,43 @@ def table_path(build, corner):
     return Path(build) / "meta" / f"{corner}.tsv"
 
 
+def _label(name, unit):
+    return f"{name}[{unit}]" if unit else name
+
+
 def header(conditions):
-    names = ["cell"] + [f"{name}[{unit}]" if unit else name for name, unit, _, _ in COLUMNS]
-    return names + [f"{condition.column}[{MTBF_UNIT}]" for condition in conditions]
+    names = ["cell"] + [_label(name, unit) for name, unit, _, _ in COLUMNS]
+    for condition in conditions:
+        key = condition.name + condition.suffix
+        names += [_label(pattern.format(key), unit) for pattern, unit, _ in CONDITION_COLUMNS]
+    return names
 
 
-def make_row(cell, tau_ic, tau_slave, fit, balance, conditions, setup_time):
-    """A table row from the fits of one cell, with the balance offsets by direction."""
-    log10_mtbf = {condition.name: mtbf.model_log10_mtbf(condition, fit, tau_ic, tau_slave,
-                                                        setup_time)
-                  for condition in conditions}
+def make_row(cell, tau_ic, tau_slave, fit, balance, conditions, setup_time, sweep,
+             where="metastability table", left_out=()):
+    """A table row of one cell.
+
+    fit is the cell's fit.SweepFit, sweep the sweep groups that it was fitted
+    from, and balance the balance offsets by direction. tau_ic and tau_slave
+    are the master's and the slave's.
+    """
+    sides = mtbf.read_sides(sweep, f"{where}: {cell} sweep")
+    figures = {}
+    for condition in conditions:
+        if condition.name in left_out:
+            figures[condition.name] = None
+            continue
+        result = mtbf.evaluate(condition, sides, fit, tau_ic, tau_slave, setup_time,
+                               f"{where}: {cell}")
+        figures[condition.name] = MtbfFigures(result.log10_mtbf, result.log10_datasheet,
+                                              result.windows["rise"].extension,
+                                              result.windows["fall"].extension)
     lines = fit.lines
     return MetaRow(cell, tau_ic, fit.tau, lines["rise"].tau, lines["fall"].tau,
                    fit.tau_direction, fit.t0, fit.delta_c["rise"], fit.delta_c["fall"],
-                   balance["rise"], balance["fall"], lines["rise"].decades, lines["fall"].decades, lines["rise"].floor,
-                   lines["fall"].floor, fit.t_far["rise"], fit.t_far["fall"], tau_slave,
-                   log10_mtbf)
+                   balance["rise"], balance["fall"], lines["rise"].decades,
+                   lines["fall"].decades, lines["rise"].floor, lines["fall"].floor,
+                   fit.t_far["rise"], fit.t_far["fall"], tau_slave, figures)
 
 
 # ------------------------------------------------------------------------------
@@ -129,8 +170,8 @@ def write(path, run, corner, rows, conditions):
         if row.cell in seen:
             raise TableError(f"{where} appears twice")
         seen.add(row.cell)
-        if sorted(row.log10_mtbf) != sorted(names):
-            raise TableError(f"{where}: MTBF conditions {sorted(row.log10_mtbf)} are not "
+        if sorted(row.mtbf) != sorted(names):
+            raise TableError(f"{where}: MTBF conditions {sorted(row.mtbf)} are not "
                              f"those of the table {sorted(names)}")
         cells = [row.cell]
         for name, _, size, kind in COLUMNS:
@@ -143,7 +184,19 @@ def write(path, run, corner, rows, conditions):
                 cells.append(NO_FLOOR)
             else:
                 cells.append(_text(value / (size or 1.0), f"{where}: {name}"))
-        cells += [_text(row.log10_mtbf[name], f"{where}: log10 MTBF of {name}") for name in names]
+        for name in names:
+            figures = row.mtbf[name]
+            if figures is None:
+                cells += [LEFT_OUT] * len(CONDITION_COLUMNS)
+                continue
+            cells += [_text(figures.log10_mtbf, f"{where}: log10 MTBF of {name}"),
+                      _text(figures.log10_datasheet, f"{where}: datasheet log10 MTBF of {name}")]
+            for direction in DIRECTIONS:
+                word = getattr(figures, f"extension_{direction}")
+                if word not in mtbf.EXTENSIONS:
+                    raise TableError(f"{where}: {direction} extension of {name} {word!r} is "
+                                     f"none of {', '.join(mtbf.EXTENSIONS)}")
+                cells.append(word)
         lines.append("\t".join(cells))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -207,12 +260,29 @@ def read(path, conditions):
                 fixed[name] = None
             else:
                 fixed[name] = _value(text, label, where) * (size or 1.0)
-        log10_mtbf = {condition.name: _value(text, label, where)
-                      for condition, label, text in zip(conditions, expected[len(COLUMNS) + 1:],
-                                                        cells[len(COLUMNS) + 1:])}
+        figures, width = {}, len(CONDITION_COLUMNS)
+        rest = list(zip(expected[len(COLUMNS) + 1:], cells[len(COLUMNS) + 1:]))
+        for start, condition in zip(range(0, len(rest), width), conditions):
+            texts = [text for _, text in rest[start:start + width]]
+            if LEFT_OUT in texts:
+                if texts != [LEFT_OUT] * width:
+                    raise TableError(f"{where}: condition {condition.name} is left out in "
+                                     "some of its columns only")
+                figures[condition.name] = None
+                continue
+            values = []
+            for (_, _, kind), (label, text) in zip(CONDITION_COLUMNS, rest[start:start + width]):
+                if kind == "extension":
+                    if text not in mtbf.EXTENSIONS:
+                        raise TableError(f"{where}: {label} {text!r} is none of "
+                                         f"{', '.join(mtbf.EXTENSIONS)}")
+                    values.append(text)
+                else:
+                    values.append(_value(text, label, where))
+            figures[condition.name] = MtbfFigures(*values)
 
         difference = fixed.pop("tau_difference")
-        row = MetaRow(cell, log10_mtbf=log10_mtbf, **fixed)
+        row = MetaRow(cell, mtbf=figures, **fixed)
         if abs(row.tau_difference - difference) > DIFFERENCE_MATCH:
             raise TableError(f"{where}: tau_difference {difference:.6g} % does not "
                              f"follow from tau_ic and tau_fit ({row.tau_difference:.6g} %)")

@@ -3,22 +3,36 @@
 # ==============================================================================
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import fit
 from .config import ROOT
+from .fit import DIRECTIONS, OLD_SIDE, SweepPoint
 
 PS = 1e-12
 
 CONDITIONS = ROOT / "conditions.toml"
 
-# direct resolution times use tau_ic on this grid
+# resolution times of whole tau use tau_ic on this grid
 TAU_GRID = 1e-12
+
+# which tau extended a window past the sweep or the clock's falling edge
+EXTENSIONS = ("swept", "tau_d", "tau_ic", "slave", "tau_d+slave", "tau_ic+slave")
 
 
 class MtbfError(Exception):
     pass
+
+
+def _finite(value, what, where, positive=True):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MtbfError(f"{where}: {what} is not a finite number ({value!r})")
+    if positive and value <= 0:
+        raise MtbfError(f"{where}: {what} {value!r} is not positive")
+    return float(value)
 
 
 # ------------------------------------------------------------------------------
@@ -32,6 +46,7 @@ class Condition:
     data_hz: float
     direct: bool
     resolution_tau: float | None    # resolution time in whole tau
+    master_tau: float | None        # clock high this many tau past the far delay
     period: bool                    # resolution time from one clock period
     duty: float | None
     line: int
@@ -41,27 +56,35 @@ class Condition:
         return not self.direct
 
     @property
+    def suffix(self):
+        return "_model_only" if self.model_only else ""
+
+    @property
     def column(self):
-        return f"log10_mtbf_{self.name}" + ("_model_only" if self.model_only else "")
+        return f"log10_mtbf_{self.name}{self.suffix}"
 
 
-_KEYS = {"clock_hz", "data_hz", "resolution_tau", "resolution", "duty", "direct"}
+_KEYS = {"clock_hz", "data_hz", "resolution_tau", "master_tau", "resolution", "duty", "direct"}
+
+_HEADER = re.compile(r'\s*\[\s*condition\s*\.\s*("?)([^"\]]+)\1\s*\]\s*(#.*)?')
+_KEY    = re.compile(r'\s*([A-Za-z0-9_-]+)\s*=')
 
 
-def _header_line(text, name):
+def _lines(text):
+    """Line of each table header and of each key in it, keys outside a table under None."""
+    headers, keys, table = {}, {}, None
     for number, line in enumerate(text.splitlines(), 1):
-        words = line.split("#", 1)[0].strip()
-        if words.replace(" ", "") in (f"[condition.{name}]", f'[condition."{name}"]'):
-            return number
-    return 0
-
-
-def _positive(table, key, where):
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-            or value <= 0:
-        raise MtbfError(f"{where}: {key} must be a positive number, not {value!r}")
-    return float(value)
+        header = _HEADER.fullmatch(line)
+        if header:
+            table = header.group(2).strip()
+            headers.setdefault(table, number)
+        elif line.lstrip().startswith("["):
+            table = ""
+        else:
+            key = _KEY.match(line)
+            if key:
+                keys.setdefault((table, key.group(1)), number)
+    return headers, keys
 
 
 def load_conditions(path=CONDITIONS):
@@ -75,124 +98,354 @@ def load_conditions(path=CONDITIONS):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise MtbfError(f"{path}: {error}") from None
+    headers, keys = _lines(text)
 
     extra = sorted(set(data) - {"condition"})
     if extra:
-        raise MtbfError(f"{path}: unknown table or key {extra[0]!r}")
+        line = keys.get((None, extra[0]), 1)
+        raise MtbfError(f"{path}:{line}: unknown table or key {extra[0]!r}")
     tables = data.get("condition")
     if not isinstance(tables, dict) or not tables:
-        raise MtbfError(f"{path}: no [condition.*] tables")
+        raise MtbfError(f"{path}:1: no [condition.*] tables")
 
     conditions = []
     for name, table in tables.items():
-        line = _header_line(text, name)
-        where = f"{path}:{line}: condition {name}" if line else f"{path}: condition {name}"
+        header = headers.get(name, 1)
+        where = f"{path}:{header}: condition {name}"
         if not isinstance(table, dict):
             raise MtbfError(f"{where}: not a table")
+
+        def place(key):
+            return f"{path}:{keys.get((name, key), header)}: condition {name}"
+
+        def number(key, upper=None):
+            if key not in table:
+                raise MtbfError(f"{where}: no {key}")
+            value = table[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise MtbfError(f"{place(key)}: {key} must be a positive number, not {value!r}")
+            if upper is not None and value >= upper:
+                raise MtbfError(f"{place(key)}: {key} {value:g} is not below {upper:g}")
+            return float(value)
+
         unknown = sorted(set(table) - _KEYS)
         if unknown:
-            raise MtbfError(f"{where}: unknown key {unknown[0]!r}")
-        direct = table.get("direct")
+            raise MtbfError(f"{place(unknown[0])}: unknown key {unknown[0]!r}")
+        if "direct" not in table:
+            raise MtbfError(f"{where}: no direct")
+        direct = table["direct"]
         if not isinstance(direct, bool):
-            raise MtbfError(f"{where}: direct must be true or false")
-        clock = _positive(table, "clock_hz", where)
-        data_rate = _positive(table, "data_hz", where)
+            raise MtbfError(f"{place('direct')}: direct must be true or false, not {direct!r}")
+        clock = number("clock_hz")
+        data_rate = number("data_hz")
 
         # exactly one way to set the resolution time
         if ("resolution_tau" in table) == ("resolution" in table):
             raise MtbfError(f"{where}: give either resolution_tau or resolution = \"period\"")
-        resolution_tau, period, duty = None, False, None
+        resolution_tau, master_tau, period, duty = None, None, False, None
         if "resolution_tau" in table:
-            resolution_tau = _positive(table, "resolution_tau", where)
+            resolution_tau = number("resolution_tau")
             if "duty" in table:
-                raise MtbfError(f"{where}: duty belongs to resolution = \"period\" only")
+                raise MtbfError(f"{place('duty')}: duty belongs to resolution = \"period\" only")
+            if "master_tau" in table:
+                master_tau = number("master_tau", resolution_tau)
         else:
             if table["resolution"] != "period":
-                raise MtbfError(f"{where}: resolution {table['resolution']!r} is not \"period\"")
+                raise MtbfError(f"{place('resolution')}: resolution {table['resolution']!r} is "
+                                "not \"period\"")
             if direct:
-                raise MtbfError(f"{where}: a period condition is reported from the model only, "
-                                "set direct = false")
-            duty = _positive(table, "duty", where)
-            if duty >= 1:
-                raise MtbfError(f"{where}: duty {duty:g} is not below 1")
+                raise MtbfError(f"{place('direct')}: a period condition is reported from the "
+                                "model only, set direct = false")
+            if "master_tau" in table:
+                raise MtbfError(f"{place('master_tau')}: master_tau belongs to resolution_tau "
+                                "only, a period condition takes its falling edge from duty")
+            duty = number("duty", 1.0)
             period = True
-        conditions.append(Condition(name, clock, data_rate, direct, resolution_tau, period, duty,
-                                    line))
+        conditions.append(Condition(name, clock, data_rate, direct, resolution_tau, master_tau,
+                                    period, duty, header))
     return conditions
 
 
 # ------------------------------------------------------------------------------
-# Windows and the model
+# Timing of a condition
 # ------------------------------------------------------------------------------
 
-def window(delta_c, t_r, tau):
-    """Offset window of one direction still unresolved after t_r."""
-    return delta_c / math.expm1(t_r / tau)
+@dataclass(frozen=True)
+class Timing:
+    t_r: float                  # s, resolution time
+    clock_high: float | None    # s, capture edge to falling edge, None while high throughout
 
+
+def tau_step(tau_ic, where="resolution time"):
+    """tau_ic on the 1 ps grid, the unit of resolution_tau and master_tau."""
+    step = round(_finite(tau_ic, "tau_ic", where) / TAU_GRID) * TAU_GRID
+    if step <= 0:
+        raise MtbfError(f"{where}: tau_ic {tau_ic!r} rounds to zero on the "
+                        f"{TAU_GRID / PS:g} ps grid")
+    return step
+
+
+def far_delay(t_far, where="far delay"):
+    """The larger t_far of the two directions, which sets a condition's timing."""
+    return max(_finite(t_far.get(d) if isinstance(t_far, dict) else None, f"t_far of {d}",
+                       where) for d in DIRECTIONS)
+
+
+def condition_timing(condition, tau_ic, t_far, setup_time=None, where=None):
+    """Resolution time and clock high time of one condition for one cell.
+
+    t_far holds the far delay of each direction, and setup_time is needed by a
+    period condition only.
+    """
+    where = where or f"condition {condition.name}"
+    far = far_delay(t_far, where)
+    if condition.period:
+        if setup_time is None:
+            raise MtbfError(f"{where}: a period condition needs the setup time")
+        setup_time = _finite(setup_time, "setup time", where, positive=False)
+        period = 1 / condition.clock_hz
+        t_r = period - far - setup_time
+        if t_r <= 0:
+            raise MtbfError(f"{where}: the period leaves no time to resolve ({t_r / PS:.4g} ps)")
+        return Timing(t_r, condition.duty * period)
+
+    step = tau_step(tau_ic, where)
+    clock_high = None if condition.master_tau is None else far + condition.master_tau * step
+    return Timing(condition.resolution_tau * step, clock_high)
+
+
+def split_time(clock_high, t_far, t_r, tau_slave, where):
+    """Part of t_r before the clock's falling edge, None when the edge comes after t_r."""
+    if clock_high is None:
+        return None
+    t_split = clock_high - t_far
+    if t_split <= 0:
+        raise MtbfError(f"{where}: the clock falls {t_split / PS:.4g} ps after t_far, the "
+                        "master has no time of its own")
+    if t_split >= t_r:
+        return None
+    if tau_slave is None or isinstance(tau_slave, bool) or not isinstance(tau_slave, (int, float)) \
+            or not tau_slave > 0 or not math.isfinite(tau_slave):
+        raise MtbfError(f"{where}: the window passes the clock's falling edge and needs the "
+                        f"slave's tau_ic, not {tau_slave!r}")
+    return t_split
+
+
+# ------------------------------------------------------------------------------
+# Sweep sides
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Sides:
+    new: tuple              # SweepPoint, largest delta first
+    old: tuple
+
+
+def read_sides(sweep, where="sweep"):
+    """Both sides of both directions from the sweep groups of stage 5."""
+    try:
+        new = fit.read_sweep(sweep, where)
+    except fit.FitError as error:
+        raise MtbfError(str(error)) from None
+
+    # read_sweep has already checked the old groups' numbers and statuses
+    sides = {}
+    for direction in DIRECTIONS:
+        group = OLD_SIDE[direction]
+        old = tuple(SweepPoint(group, index, float(entry["delta"]), float(entry["delay"]),
+                               entry["status"])
+                    for index, entry in enumerate(sweep[group]))
+        sides[direction] = Sides(tuple(new[direction]), old)
+    return sides
+
+
+# ------------------------------------------------------------------------------
+# Windows
+# ------------------------------------------------------------------------------
+
+def crossing(points, target):
+    """ln delta at which the delay first reaches target, scanning from the largest delta.
+
+    Interpolates ln delta linearly in the delay between the two neighbouring
+    points that straddle target. None when no pair straddles it.
+    """
+    for upper, lower in zip(points, points[1:]):
+        if upper.delay < target <= lower.delay:
+            share = (target - upper.delay) / (lower.delay - upper.delay)
+            return math.log(upper.delta) + share * math.log(lower.delta / upper.delta)
+    return None
+
+
+def new_side(points, target, tau_extend, where="window"):
+    """ln of the new side's window and whether it was read from the sweep.
+
+    Past the deepest captured point the window shrinks at tau_extend.
+    """
+    captured = [p for p in points if p.captured]
+    if not captured:
+        raise MtbfError(f"{where}: no captured point on the new side")
+    if captured[0].delay >= target:
+        raise MtbfError(f"{where}: the delay at the sweep's top ({captured[0].delay / PS:.4g} ps) "
+                        f"already reaches the target {target / PS:.4g} ps")
+    value = crossing(captured, target)
+    if value is not None:
+        return value, True
+    deepest = captured[-1]
+    return math.log(deepest.delta) - (target - deepest.delay) / tau_extend, False
+
+
+def old_side(points, target):
+    """ln of the old side's window from its late events, -inf when none reaches target.
+
+    A first late event already past target is taken at its own delta, because
+    the points above it have no delay to interpolate against.
+    """
+    events = [p for p in points if p.status == "old" and p.delay > 0]
+    if not events:
+        return -math.inf
+    if events[0].delay >= target:
+        return math.log(events[0].delta)
+    value = crossing(events, target)
+    return -math.inf if value is None else value
+
+
+def _log_sum(first, second):
+    high, low = max(first, second), min(first, second)
+    if low == -math.inf:
+        return high
+    return high + math.log1p(math.exp(low - high))
+
+
+@dataclass(frozen=True)
+class Window:
+    direction: str
+    t_r: float              # s
+    target: float           # s, delay at which the sides are read
+    new: float              # s, new side at target
+    old: float              # s, old side at target, 0 without a late event past it
+    log_width: float        # ln of W_d(t_r) in s
+    extended_by: str        # swept, tau_d or tau_ic
+    t_split: float | None   # s, part of t_r before the clock's falling edge
+    tau_slave: float | None
+
+    @property
+    def width(self):
+        return math.exp(self.log_width)
+
+    @property
+    def extension(self):
+        if self.t_split is None:
+            return self.extended_by
+        return "slave" if self.extended_by == "swept" else f"{self.extended_by}+slave"
+
+
+def direction_window(sides, t_far, tau_d, tau_ic, t_r, clock_high=None, tau_slave=None,
+                     direction="", where="window"):
+    """W_d(t_r) of one direction from both sides of its sweep.
+
+    tau_ic is the master loop's. clock_high is the time from the capture edge
+    to the falling edge, and past it the window shrinks at tau_slave.
+    """
+    place = f"{where}: {direction} window at {t_r / PS:.6g} ps" if direction else where
+    t_far = _finite(t_far, "t_far", place)
+    tau_d = _finite(tau_d, "tau_d", place)
+    tau_ic = _finite(tau_ic, "tau_ic", place)
+    t_r = _finite(t_r, "t_r", place)
+    t_split = split_time(clock_high, t_far, t_r, tau_slave, place)
+
+    tau_extend, extender = (tau_d, "tau_d") if tau_d >= tau_ic else (tau_ic, "tau_ic")
+    target = t_far + (t_r if t_split is None else t_split)
+    log_new, swept = new_side(sides.new, target, tau_extend, place)
+    log_old = old_side(sides.old, target)
+
+    log_width = _log_sum(log_new, log_old)
+    if t_split is not None:
+        log_width -= (t_r - t_split) / tau_slave
+    return Window(direction, t_r, target, math.exp(log_new), math.exp(log_old), log_width,
+                  "swept" if swept else extender, t_split,
+                  None if t_split is None else float(tau_slave))
+
+
+def line_window(line, t_r, clock_high=None, tau_slave=None, where="window"):
+    """w_d(t_r) = delta_c,d exp(-t_r / tau_d), past the falling edge at tau_slave."""
+    place = f"{where}: {line.direction} line at {t_r / PS:.6g} ps"
+    tau_d = _finite(line.tau, "tau_d", place)
+    t_r = _finite(t_r, "t_r", place)
+    t_split = split_time(clock_high, _finite(line.t_far, "t_far", place), t_r, tau_slave, place)
+    if t_split is None:
+        exponent = t_r / tau_d
+    else:
+        exponent = t_split / tau_d + (t_r - t_split) / tau_slave
+    return _finite(line.delta_c, "delta_c", place) * math.exp(-exponent)
+
+
+# ------------------------------------------------------------------------------
+# MTBF
+# ------------------------------------------------------------------------------
 
 def t0(delta_c_rise, delta_c_fall):
     return 0.5 * (delta_c_rise + delta_c_fall)
 
 
-def log10_mtbf(exponent, t0_value, clock_hz, data_hz):
+def log10_mtbf(log_rise, log_fall, clock_hz, data_hz):
+    """log10 of 2 / (f_clk f_data (W_rise + W_fall)), the windows given as ln in s."""
+    return (math.log10(2) - math.log10(clock_hz * data_hz)
+            - _log_sum(log_rise, log_fall) / math.log(10))
+
+
+def log10_mtbf_direct(delta_rise, delta_fall, clock_hz, data_hz):
+    """The same formula on the two directions' direct deltas."""
+    return log10_mtbf(math.log(delta_rise), math.log(delta_fall), clock_hz, data_hz)
+
+
+def datasheet_exponent(t_r, tau, t_split=None, tau_slave=None):
+    """t_r / tau, with the part after the falling edge at tau_slave."""
+    if t_split is None or t_split >= t_r:
+        return t_r / tau
+    return t_split / tau + (t_r - t_split) / tau_slave
+
+
+def log10_datasheet(exponent, t0_value, clock_hz, data_hz):
     """log10 of exp(exponent) / (T0 f_clk f_data), without forming the exponential."""
     return exponent / math.log(10) - math.log10(t0_value * clock_hz * data_hz)
 
 
-def mtbf(t_r, tau, t0_value, clock_hz, data_hz):
-    return math.exp(t_r / tau) / (t0_value * clock_hz * data_hz)
+@dataclass(frozen=True)
+class ConditionMtbf:
+    condition: Condition
+    timing: Timing
+    windows: dict           # Window by direction
+    log10_mtbf: float       # log10 s, from the windows
+    log10_datasheet: float  # log10 s, exp(t_r / tau) / (T0 f_clk f_data)
+
+    @property
+    def extension(self):
+        return {d: self.windows[d].extension for d in DIRECTIONS}
 
 
-def direct_window(delta_rise, delta_fall):
-    return 0.5 * (delta_rise + delta_fall)
+def evaluate(condition, sides, sweep_fit, tau_ic, tau_slave=None, setup_time=None,
+             where="mtbf"):
+    """Windows and MTBF of one condition for one cell.
 
-
-def log10_mtbf_direct(window_direct, clock_hz, data_hz):
-    return -math.log10(window_direct * clock_hz * data_hz)
-
-
-def split_exponent(t_r, period, duty, tau_master, tau_slave):
-    """Exponent of the MTBF when the slave holds the undecided value after the falling edge.
-
-    The master resolves while the clock is high, for t_high = duty * period
-    after the capture edge. Past the falling edge the slave loop, with its own
-    tau, carries on from where the master left off.
+    sides comes from read_sides and sweep_fit is a fit.SweepFit. tau_ic and
+    tau_slave are the master's and the slave's. tau_slave is needed where a
+    window passes the clock's falling edge, and setup_time by a period
+    condition.
     """
-    t_high = duty * period
-    if t_r <= t_high:
-        return t_r / tau_master
-    return t_high / tau_master + (t_r - t_high) / tau_slave
+    place = f"{where}: condition {condition.name}"
+    lines = sweep_fit.lines
+    far = {d: lines[d].t_far for d in DIRECTIONS}
+    timing = condition_timing(condition, tau_ic, far, setup_time, place)
+    windows = {d: direction_window(sides[d], far[d], lines[d].tau, tau_ic, timing.t_r,
+                                   timing.clock_high, tau_slave, d, place)
+               for d in DIRECTIONS}
 
+    # datasheet form, split at the larger far delay
+    t_split = split_time(timing.clock_high, far_delay(far, place), timing.t_r, tau_slave, place)
+    exponent = datasheet_exponent(timing.t_r, sweep_fit.tau, t_split, tau_slave)
+    datasheet = log10_datasheet(exponent, sweep_fit.t0, condition.clock_hz, condition.data_hz)
 
-def direct_resolution_time(condition, tau_ic):
-    """Whole tau of the condition, with tau_ic on the 1 ps grid."""
-    if condition.resolution_tau is None:
-        raise MtbfError(f"condition {condition.name} has no resolution_tau")
-    return condition.resolution_tau * round(tau_ic / TAU_GRID) * TAU_GRID
-
-
-def period_resolution_time(condition, t_far_rise, t_far_fall, setup_time):
-    """One clock period less the cell's far clock-to-Q and its setup time."""
-    t_r = 1 / condition.clock_hz - 0.5 * (t_far_rise + t_far_fall) - setup_time
-    if t_r <= 0:
-        raise MtbfError(f"condition {condition.name}: the period leaves no time to resolve "
-                        f"({t_r / PS:.4g} ps)")
-    return t_r
-
-
-def model_log10_mtbf(condition, fit, tau_ic, tau_slave=None, setup_time=None):
-    """log10 MTBF in seconds of one condition from the sweep fit.
-
-    fit carries tau, t0 and t_far (a fit.SweepFit). tau_slave and setup_time
-    are needed for a period condition only.
-    """
-    if condition.period:
-        if tau_slave is None or setup_time is None:
-            raise MtbfError(f"condition {condition.name} needs tau_slave and the setup time")
-        if not tau_slave > 0:
-            raise MtbfError(f"condition {condition.name}: tau_slave {tau_slave!r} is not positive")
-        t_r = period_resolution_time(condition, fit.t_far["rise"], fit.t_far["fall"], setup_time)
-        exponent = split_exponent(t_r, 1 / condition.clock_hz, condition.duty, fit.tau, tau_slave)
-    else:
-        exponent = direct_resolution_time(condition, tau_ic) / fit.tau
-    return log10_mtbf(exponent, fit.t0, condition.clock_hz, condition.data_hz)
+    value = log10_mtbf(windows["rise"].log_width, windows["fall"].log_width, condition.clock_hz,
+                       condition.data_hz)
+    return ConditionMtbf(condition, timing, windows, value, datasheet)

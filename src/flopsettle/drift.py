@@ -1,0 +1,588 @@
+# ==============================================================================
+# drift.py : baselines, bounds and the drift gate
+# ==============================================================================
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import __version__, arcs, fit, liberty, metatable, tables
+
+LEFT_OUT = metatable.LEFT_OUT
+
+PS = 1e-12
+
+NOMINAL = "nominal"
+
+# sweep slew and load, grid points of the Liberty at every corner
+SWEEP_TRANSITION_NS = arcs.SWEEP_TRANSITION / arcs.NS
+SWEEP_LOAD_PF       = arcs.CONSTRAINT_LOAD / arcs.PF
+
+# figure, Liberty arc (None where the metastability table gives it) and table
+FIGURES = (
+    ("tau_ic",       None,      None),
+    ("tau_fit",      None,      None),
+    ("t0",           None,      None),
+    ("clock_q_rise", "delay",   "cell_rise"),
+    ("clock_q_fall", "delay",   "cell_fall"),
+    ("setup_rise",   "setup",   "rise_constraint"),
+    ("setup_fall",   "setup",   "fall_constraint"),
+    ("hold_rise",    "hold",    "rise_constraint"),
+    ("hold_fall",    "hold",    "fall_constraint"),
+)
+NAMES = tuple(name for name, _, _ in FIGURES)
+
+TIMING_TYPES = {
+    "rise": {"delay": "rising_edge", "setup": "setup_rising", "hold": "hold_rising"},
+    "fall": {"delay": "rising_edge", "setup": "setup_falling", "hold": "hold_falling"},
+}
+
+MTBF_UNIT = "log10(s)"
+KEY_COLUMNS = ("cell", "options")
+FIXED_COLUMNS = KEY_COLUMNS + tuple(f"{name}[ps]" for name in NAMES)
+_MTBF_COLUMN = re.compile(r"log10_mtbf_(\S+)\[log10\(s\)\]")
+_TITLE = re.compile(r"# flopsettle (\S+) (baseline|figures), corner (\S+), (\S+)")
+
+BOUND_KEYS = {"percent", "floor_ps", "source", "reason"}
+
+
+class DriftError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Figures of a run
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Key:
+    cell: str
+    corner: str
+    options: str
+
+    def __str__(self):
+        return f"{self.cell} {self.corner} {self.options}"
+
+
+@dataclass(frozen=True)
+class Figures:
+    key: Key
+    tau_ic: float           # s
+    tau_fit: float          # s
+    t0: float               # s
+    clock_q_rise: float     # s, cell_rise at the sweep's slew and load
+    clock_q_fall: float     # s
+    setup_rise: float       # s, at the sweep's clock and data slew
+    setup_fall: float       # s
+    hold_rise: float        # s
+    hold_fall: float        # s
+    log10_mtbf: dict        # condition name -> log10 s
+
+    def value(self, name):
+        return getattr(self, name)
+
+
+def _log10_mtbf(row):
+    """log10 MTBF by condition name of a metastability table row."""
+    return {name: figures.log10_mtbf for name, figures in row.mtbf.items()
+            if figures is not None}
+
+
+def _liberty_values(library, path, cell):
+    found = library["cells"][cell.name]["tables"]
+    kinds = TIMING_TYPES.get(cell.capture_edge)
+    if kinds is None:
+        raise DriftError(f"{path}: {cell.name} has capture edge {cell.capture_edge!r}, "
+                         "neither rise nor fall")
+    values = {}
+    for name, group, table_name in FIGURES:
+        if group is None:
+            continue
+        pin = cell.output if group == "delay" else cell.data
+        key = (pin, cell.clock, kinds[group], table_name)
+        if key not in found:
+            raise DriftError(f"{path}: {cell.name} has no {'/'.join(key)} table")
+        try:
+            if group == "delay":
+                value = tables.entry(found[key], SWEEP_TRANSITION_NS, SWEEP_LOAD_PF)
+            else:
+                value = tables.bilinear(found[key], SWEEP_TRANSITION_NS, SWEEP_TRANSITION_NS)
+        except tables.TableError as error:
+            raise DriftError(f"{path}: {cell.name} {'/'.join(key)}: {error}") from None
+        values[name] = value * arcs.NS
+    return values
+
+
+def run_figures(keys, table_path, liberty_path, cells, conditions):
+    """Figures of the declared keys of one corner and option set.
+
+    keys share one corner and option set, table_path is that option set's
+    metastability table and liberty_path the corner's Liberty file. cells
+    maps cell names to the cell table's entries. Returns the table's run and
+    the figures in the order of keys.
+    """
+    keys = list(keys)
+    if not keys:
+        raise DriftError(f"{table_path}: no keys declared")
+    if len({(key.corner, key.options) for key in keys}) != 1:
+        raise DriftError(f"{table_path}: keys of more than one corner or option set "
+                         f"({', '.join(sorted({f'{k.corner} {k.options}' for k in keys}))})")
+    if len(set(keys)) != len(keys):
+        raise DriftError(f"{table_path}: a key is declared twice")
+
+    try:
+        table = metatable.read(table_path, conditions)
+    except metatable.TableError as error:
+        raise DriftError(str(error)) from None
+    try:
+        library = liberty.read_library(liberty_path)
+    except liberty.LibertyError as error:
+        raise DriftError(str(error)) from None
+    if library["attributes"].get("time_unit") != "1ns":
+        raise DriftError(f"{liberty_path}: time_unit is "
+                         f"{library['attributes'].get('time_unit')!r}, not 1ns")
+    if keys[0].corner != table.corner:
+        raise DriftError(f"{table_path}: table of corner {table.corner}, keys of "
+                         f"{keys[0].corner}")
+
+    rows = []
+    for key in keys:
+        if key.cell not in cells:
+            raise DriftError(f"{key}: cell {key.cell} is not in the cell table")
+        if key.cell not in table.rows:
+            raise DriftError(f"{table_path}: no row for cell {key.cell}")
+        if key.cell not in library["cells"]:
+            raise DriftError(f"{liberty_path}: no cell {key.cell}")
+        row = table.rows[key.cell]
+        values = _liberty_values(library, liberty_path, cells[key.cell])
+        figures = Figures(key, row.tau_ic, row.tau_fit, row.t0, log10_mtbf=_log10_mtbf(row),
+                          **values)
+        for name in NAMES:
+            if not math.isfinite(figures.value(name)):
+                raise DriftError(f"{key}: {name} is {figures.value(name)}")
+        rows.append(figures)
+    return table.run, rows
+
+
+# ------------------------------------------------------------------------------
+# Figure files
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Baseline:
+    path: Path
+    run: str
+    corner: str
+    rows: dict              # cell -> Figures, nominal rows only
+
+
+def _text(value, where):
+    if not math.isfinite(value):
+        raise DriftError(f"{where} is {value}")
+    return f"{value:.10g}"
+
+
+def _write(path, run, rows, kind):
+    path = Path(path)
+    rows = list(rows)
+    if not rows:
+        raise DriftError(f"{path}: no rows to write")
+    corners = sorted({row.key.corner for row in rows})
+    if len(corners) != 1:
+        raise DriftError(f"{path}: rows of more than one corner ({', '.join(corners)})")
+    corner = corners[0]
+    if not re.fullmatch(r"\S+", str(run)):
+        raise DriftError(f"{path}: run name {run!r} is empty or holds a space")
+    # a condition left out of a cell's table row is written as LEFT_OUT
+    conditions = []
+    for row in rows:
+        conditions += [name for name in row.log10_mtbf if name not in conditions]
+
+    header = list(FIXED_COLUMNS) + [f"log10_mtbf_{name}[{MTBF_UNIT}]" for name in conditions]
+    lines = [f"# flopsettle {__version__} {kind}, corner {corner}, {run}", "\t".join(header)]
+    seen = set()
+    for row in rows:
+        where = f"{path}: {row.key}"
+        if kind == "baseline" and row.key.options != NOMINAL:
+            raise DriftError(f"{where}: a baseline holds nominal rows only")
+        if row.key in seen:
+            raise DriftError(f"{where} appears twice")
+        seen.add(row.key)
+        cells = [row.key.cell, row.key.options]
+        cells += [_text(row.value(name) / PS, f"{where}: {name}") for name in NAMES]
+        cells += [_text(row.log10_mtbf[name], f"{where}: log10 MTBF of {name}")
+                  if name in row.log10_mtbf else LEFT_OUT for name in conditions]
+        lines.append("\t".join(cells))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_baseline(path, run, rows):
+    """baselines/CORNER.tsv from the nominal figures of one corner."""
+    path = Path(path)
+    rows = list(rows)
+    corner = rows[0].key.corner if rows else None
+    if corner is not None and path.name != f"{corner}.tsv":
+        raise DriftError(f"{path}: the baseline of {corner} must be named {corner}.tsv")
+    return _write(path, run, rows, "baseline")
+
+
+def write_figures(path, run, rows):
+    """A run's figures of one corner, under any option set."""
+    return _write(path, run, rows, "figures")
+
+
+def _number(text, label, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DriftError(f"{where}: {label} does not parse: {text!r}") from None
+    if not math.isfinite(value):
+        raise DriftError(f"{where}: {label} is {text}")
+    return value
+
+
+def _read(path, kind):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise DriftError(f"{path}: no {kind} file") from None
+
+    # title and header
+    title = _TITLE.fullmatch(lines[0]) if lines else None
+    if not title or title.group(2) != kind:
+        raise DriftError(f"{path}:1: first line is not the {kind} title comment")
+    run, corner = title.group(4), title.group(3)
+    header = lines[1].split("\t") if len(lines) > 1 else []
+    if tuple(header[:len(FIXED_COLUMNS)]) != FIXED_COLUMNS:
+        missing = [name for name in FIXED_COLUMNS if name not in header]
+        raise DriftError(f"{path}:2: header does not start with the figure columns "
+                         f"(missing {missing[:3]}, got {header[:len(FIXED_COLUMNS)]})")
+    conditions = []
+    for label in header[len(FIXED_COLUMNS):]:
+        match = _MTBF_COLUMN.fullmatch(label)
+        if not match:
+            raise DriftError(f"{path}:2: unknown column {label!r}")
+        if match.group(1) in conditions:
+            raise DriftError(f"{path}:2: column {label!r} appears twice")
+        conditions.append(match.group(1))
+
+    # rows
+    rows = {}
+    for number, line in enumerate(lines[2:], 3):
+        where = f"{path}:{number}"
+        if not line.strip():
+            continue
+        cells = line.split("\t")
+        if len(cells) != len(header):
+            raise DriftError(f"{where}: {len(cells)} columns, the header has {len(header)}")
+        cell, options = (text.strip() for text in cells[:2])
+        if not cell or not options:
+            raise DriftError(f"{where}: no cell name or option set")
+        if kind == "baseline" and options != NOMINAL:
+            raise DriftError(f"{where}: option set {options}; a baseline holds nominal rows only")
+        key = Key(cell, corner, options)
+        if key in rows:
+            raise DriftError(f"{where}: {cell} {options} appears twice")
+        values = {name: _number(text, label, where) * PS
+                  for name, label, text in zip(NAMES, header[2:], cells[2:])}
+        mtbf = {name: _number(text, label, where)
+                for name, label, text in zip(conditions, header[len(FIXED_COLUMNS):],
+                                             cells[len(FIXED_COLUMNS):]) if text != LEFT_OUT}
+        rows[key] = Figures(key, log10_mtbf=mtbf, **values)
+
+    if not rows:
+        raise DriftError(f"{path}: no rows")
+    return run, corner, rows
+
+
+def read_baseline(path):
+    """The strict reader of baselines/CORNER.tsv."""
+    path = Path(path)
+    run, corner, rows = _read(path, "baseline")
+    if path.name != f"{corner}.tsv":
+        raise DriftError(f"{path}:1: baseline of corner {corner} in a file not named "
+                         f"{corner}.tsv")
+    return Baseline(path, run, corner, {key.cell: row for key, row in rows.items()})
+
+
+def read_baselines(folder):
+    """Every baseline under folder, one per corner."""
+    paths = sorted(Path(folder).glob("*.tsv"))
+    if not paths:
+        raise DriftError(f"{folder}: no baseline files")
+    return [read_baseline(path) for path in paths]
+
+
+def read_figures(path):
+    """A figures file; returns its run and its rows in file order."""
+    run, _, rows = _read(path, "figures")
+    return run, list(rows.values())
+
+
+# ------------------------------------------------------------------------------
+# Bounds
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Bound:
+    figure: str
+    relative: float         # share of the baseline value
+    floor: float | None     # s, when the bound has an absolute part
+    source: str
+    reason: str
+
+    def limit(self, baseline):
+        """The relative bound at a baseline value."""
+        if self.floor is None:
+            return self.relative
+        return max(self.relative, self.floor / abs(baseline))
+
+
+def _header_line(text, name):
+    for number, line in enumerate(text.splitlines(), 1):
+        if line.split("#", 1)[0].strip().replace(" ", "") == f"[{name}]":
+            return number
+    return None
+
+
+def _bound_number(table, key, where):
+    value = table[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DriftError(f"{where}: {key} is not a number ({value!r})")
+    if value <= 0:
+        raise DriftError(f"{where}: {key} {value!r} is not positive")
+    return float(value)
+
+
+def read_bounds(path):
+    """baselines/bounds.toml: one table per figure, each with its reason."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError:
+        raise DriftError(f"{path}: no bounds file") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DriftError(f"{path}: {error}") from None
+
+    unknown = [name for name in data if name not in NAMES]
+    if unknown:
+        line = _header_line(text, unknown[0])
+        raise DriftError(f"{path}:{line or 1}: {unknown[0]!r} is not a bounded figure "
+                         f"({', '.join(NAMES)})")
+    bounds = {}
+    for name in NAMES:
+        if name not in data:
+            raise DriftError(f"{path}: no bound for {name}")
+        table = data[name]
+        where = f"{path}:{_header_line(text, name) or 1}: [{name}]"
+        if not isinstance(table, dict):
+            raise DriftError(f"{where} is not a table")
+        extra = sorted(set(table) - BOUND_KEYS)
+        if extra:
+            raise DriftError(f"{where}: unknown key {extra[0]!r}")
+        for key in ("percent", "source", "reason"):
+            if key not in table:
+                raise DriftError(f"{where}: no {key}")
+        for key in ("source", "reason"):
+            if not isinstance(table[key], str) or not table[key].strip():
+                raise DriftError(f"{where}: {key} is empty or not text")
+        relative = _bound_number(table, "percent", where) / 100
+        floor = _bound_number(table, "floor_ps", where) * PS if "floor_ps" in table else None
+        bounds[name] = Bound(name, relative, floor, table["source"].strip(),
+                             " ".join(table["reason"].split()))
+    return bounds
+
+
+# ------------------------------------------------------------------------------
+# Drift
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Drift:
+    key: Key
+    figure: str
+    baseline: float         # s
+    new: float              # s
+    drift: float            # change over the baseline's magnitude
+    bound: float            # relative
+
+    @property
+    def excess(self):
+        return abs(self.drift) - self.bound
+
+    @property
+    def flagged(self):
+        return self.excess > 0
+
+
+@dataclass(frozen=True)
+class MtbfDrift:
+    key: Key
+    condition: str
+    baseline: float | None  # log10 s, None where the baseline lacks the condition
+    new: float | None       # log10 s, None where the run lacks it
+
+    @property
+    def decades(self):
+        if self.baseline is None or self.new is None:
+            return None
+        return self.new - self.baseline
+
+
+@dataclass(frozen=True)
+class DriftResult:
+    drifts: tuple           # Drift, every compared row and figure
+    mtbf: tuple             # MtbfDrift, printed without a bound
+    not_compared: tuple     # (Key, baseline path) of rows outside the run
+    worst: Drift
+    passed: bool
+
+    @property
+    def flagged(self):
+        return tuple(drift for drift in self.drifts if drift.flagged)
+
+
+def _baselines_by_corner(baselines):
+    if isinstance(baselines, Baseline):
+        baselines = [baselines]
+    found = {}
+    for baseline in baselines:
+        if baseline.corner in found:
+            raise DriftError(f"{baseline.path}: a second baseline of {baseline.corner} "
+                             f"beside {found[baseline.corner].path}")
+        found[baseline.corner] = baseline
+    return found
+
+
+def compare(rows, baselines, bounds):
+    """Drift of exactly the declared rows against the nominal baseline rows.
+
+    Every row, nominal or a variant, is compared with the baseline's nominal
+    row of its cell and corner. The verdict comes from the largest excess of
+    drift over bound among all rows and figures.
+    """
+    rows = list(rows)
+    if not rows:
+        raise DriftError("no declared rows to compare")
+    keys = [row.key for row in rows]
+    if len(set(keys)) != len(keys):
+        twice = next(key for key in keys if keys.count(key) > 1)
+        raise DriftError(f"{twice} is declared twice")
+    missing = [name for name in NAMES if name not in bounds]
+    if missing:
+        raise DriftError(f"no bound for {', '.join(missing)}")
+    by_corner = _baselines_by_corner(baselines)
+
+    drifts, mtbf, used = [], [], set()
+    for row in rows:
+        key = row.key
+        baseline = by_corner.get(key.corner)
+        if baseline is None:
+            raise DriftError(f"{key}: no baseline of corner {key.corner}")
+        reference = baseline.rows.get(key.cell)
+        if reference is None:
+            raise DriftError(f"{key}: {baseline.path} has no row for {key.cell}")
+        used.add((key.corner, key.cell))
+
+        # bounded figures
+        for name in NAMES:
+            old, new = reference.value(name), row.value(name)
+            if old == 0:
+                raise DriftError(f"{key}: baseline {name} in {baseline.path} is zero, so its "
+                                 "relative drift is undefined")
+            drifts.append(Drift(key, name, old, new, (new - old) / abs(old),
+                                bounds[name].limit(old)))
+
+        # MTBF, printed only
+        conditions = list(row.log10_mtbf) + [name for name in reference.log10_mtbf
+                                             if name not in row.log10_mtbf]
+        mtbf += [MtbfDrift(key, name, reference.log10_mtbf.get(name), row.log10_mtbf.get(name))
+                 for name in conditions]
+
+    not_compared = tuple((reference.key, baseline.path)
+                         for corner, baseline in sorted(by_corner.items())
+                         for cell, reference in baseline.rows.items()
+                         if (corner, cell) not in used)
+    worst = max(drifts, key=lambda drift: drift.excess)
+    return DriftResult(tuple(drifts), tuple(mtbf), not_compared, worst, worst.excess <= 0)
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def _table(header, body):
+    widths = [max(len(line[i]) for line in [header] + body) for i in range(len(header))]
+    return ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip()
+            for line in [header] + body]
+
+
+def _percent(value):
+    return f"{100 * value:+.3f}"
+
+
+def describe(drift):
+    return (f"{drift.key} {drift.figure}: {drift.baseline / PS:.6g} ps to {drift.new / PS:.6g} "
+            f"ps, drift {_percent(drift.drift)}% against {100 * drift.bound:.3f}%")
+
+
+def format_report(result):
+    """The drift report, ending with the verdict line."""
+    lines = []
+    body = [[drift.key.cell, drift.key.corner, drift.key.options, drift.figure,
+             f"{drift.baseline / PS:.6g}", f"{drift.new / PS:.6g}", _percent(drift.drift),
+             f"{100 * drift.bound:.3f}", _percent(drift.excess),
+             "FLAGGED" if drift.flagged else ""] for drift in result.drifts]
+    lines += _table(["cell", "corner", "options", "figure", "baseline[ps]", "new[ps]",
+                     "drift[%]", "bound[%]", "excess[%]", ""], body)
+
+    # MTBF without a bound
+    lines += ["", "log10 MTBF drift, printed without a bound:"]
+    body = [[item.key.cell, item.key.corner, item.key.options, item.condition,
+             "none" if item.baseline is None else f"{item.baseline:.4f}",
+             "none" if item.new is None else f"{item.new:.4f}",
+             "none" if item.decades is None else f"{item.decades:+.4f}"]
+            for item in result.mtbf]
+    lines += _table(["cell", "corner", "options", "condition", "baseline[log10(s)]",
+                     "new[log10(s)]", "drift[decades]"], body)
+
+    lines += ["", f"baseline rows outside the run, not compared: {len(result.not_compared)}"]
+    lines += [f"  {key} ({path})" for key, path in result.not_compared]
+
+    flagged = result.flagged
+    lines += ["", f"flagged: {len(flagged)}"]
+    lines += [f"  {describe(drift)}" for drift in flagged]
+    lines += [f"worst: {describe(result.worst)}, excess {_percent(result.worst.excess)}%"]
+
+    verdict = "PASS" if result.passed else "FAIL"
+    lines += [f"drift {verdict}: {len(flagged)} of {len(result.drifts)} figures past their "
+              f"bound, worst {result.worst.key} {result.worst.figure}"]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# T0 sensitivity to tau
+# ------------------------------------------------------------------------------
+
+def delta_c_sensitivity(line):
+    """d ln(delta_c) / d ln(tau) of a fit line held at the middle of its region.
+
+    The line passes through t_mid at the region's middle in ln delta, so
+    ln delta_c = (t_mid - t_far) / tau + ln delta_mid.
+    """
+    middle = math.sqrt(line.top * line.bottom)
+    return -(line.delay(middle) - line.t_far) / line.tau
+
+
+def t0_sensitivity(sweep):
+    """d ln(T0) / d ln(tau) of a sweep fit, both lines' tau changed alike."""
+    lines = [sweep.lines[direction] for direction in fit.DIRECTIONS]
+    total = sum(line.delta_c for line in lines)
+    return sum(line.delta_c * delta_c_sensitivity(line) for line in lines) / total

@@ -22,7 +22,7 @@ Before any session starts, every pair node that `cells/cells.toml` names must be
 
 The metastability stages follow the Liberty. `flopsettle resolution` finds each loop's saddle and tau_ic by the `.ic` method, `flopsettle meta` runs one balance search and both sides of the offset sweep per data direction, `flopsettle fit` writes `build/meta/CORNER.tsv`, and `flopsettle check --only meta` judges the fit. `--options NAME` runs these stages under another option set of `corners.toml`, with results beside the nominal ones. The balance search bisects a bracket of 300 ps or 20 tau_ic and stops at an unresolved point, a bracket below 1e-22 s or 70 halvings. The sweep runs from 100 ps or 2 tau_ic down to the last bracket, at eight points per decade on the new side, which stops after two points in a row that miss the new value, and at four on the old side. Every metastability transient runs at a maximum step of 0.5 ps. Stage 6 chooses each direction's fit region from local slopes, fits a line `t_d = a_d - tau_d ln(delta)` to its even points and plays back its odd points, and takes the larger tau_d as the fitted tau.
 
-The table below gives the fit of run run-20261220T021132Z at `tt_025C_1v80` with the checks that CI applies: the fitted tau within 5% of tau_ic, the playback error within 5% or 2 ps, and a region of at least four decades for the direction that gives the fitted tau. The MTBF and the direct windows are not built yet, as the pending list states.
+The table below gives the fit of run run-20261220T021132Z at `tt_025C_1v80` with the checks that CI applies: the fitted tau within 5% of tau_ic, the playback error within 5% or 2 ps, and a region of at least four decades for the direction that gives the fitted tau. Run run-20261220T030140Z of the same cells gave the same fit to the digits shown.
 
 | Figure | `fs_tg_dff_1` | `sky130_fd_sc_hd__dfxtp_1` |
 |---|---|---|
@@ -36,6 +36,19 @@ The table below gives the fit of run run-20261220T021132Z at `tt_025C_1v80` with
 | region of the fall direction (decades) | 3.59 | 1.87 |
 | worst playback error (ps) | 1.38 | 1.43 |
 | T0 (ps) | 8.91 | 7.50 |
+
+Each direction's window at a resolution time is read from both sides of the sweep by interpolation in ln(delta). Beyond the deepest swept point it shrinks at the larger of tau_d and tau_ic, and past the clock's falling edge at the slave's tau_ic. The MTBF is `2 / (f_clk f_data (W_rise + W_fall))`, with the datasheet form `exp(t_r / tau) / (T0 f_clk f_data)` beside it in the table. Stage 5 also finds, for each direction, the offset whose delay is t_far + t_r by bisection in ln(delta) (the direct window), at 5 and 8 tau_ic with the clock high, and at 7 tau_ic with the clock falling 3 tau_ic after the larger far delay. That last search is centred on the offset at which the slave's decision changes, which its own balance search finds with the same clock. The conditions have a 100 MHz clock and 10 MHz data, and `clock_100MHz` (one period less the far delay and the setup time) is reported from the model alone. `flopsettle check --only meta` fails when log10 MTBF from the windows and from the direct windows differ by more than 0.3 decades, when a line's window differs from the direct one by more than 10% (conditions with the clock high), or when a direct window lies less than a hundred times above the floor or, where none was found, the deepest captured offset.
+
+The table below gives log10 MTBF in seconds of run run-20261220T030140Z, with the tau that extended each window.
+
+| Condition | `fs_tg_dff_1` windows | direct | extended by | `dfxtp_1` windows | direct | extended by |
+|---|---|---|---|---|---|---|
+| `direct_5tau` | -1.552 | -1.552 | swept | -1.505 | -1.505 | swept |
+| `direct_8tau` | -0.117 | -0.117 | swept | -0.107 | -0.107 | swept |
+| `falling_edge_7tau` | left out (-0.723) | -0.334 | slave | -0.626 | -0.374 | slave |
+| `clock_100MHz`, model only | left out | none | tau_ic and slave | 56.41 | none | tau_ic and slave |
+
+On `fs_tg_dff_1` the window past the falling edge is 2.3 to 2.5 times narrower than the slave's tau_ic predicts from the master's window at the edge, so the model misses the 0.3-decade limit by 0.089 decades. Its figures across the falling edge are left out of the table and stand on the pending list with the measured error. The line's windows lie within 1.4% (`fs_tg_dff_1`) and 4.3% (`dfxtp_1`) of the direct ones with the clock high.
 
 `reports/step_tt_025C_1v80.md` compares these sweeps with the same sweeps at a 1 ps step, and `reports/sweep_tt_025C_1v80.png`, drawn by `reports/sweep_plot.py`, shows every captured point with the fitted lines.
 
