@@ -134,6 +134,26 @@ def test_baseline_round_trip(baseline, tmp_path):
     assert again.rows == baseline.rows
 
 
+def test_left_out_mtbf_round_trip(baseline, bounds, tmp_path):
+    rows = list(baseline.rows.values())
+    first = rows[0]
+    kept = dict(first.log10_mtbf)
+    dropped = next(iter(kept))
+    del kept[dropped]
+    rows[0] = replace(first, log10_mtbf=kept)
+    path = drift.write_baseline(tmp_path / f"{CORNER}.tsv", "run-test", rows)
+    assert drift.LEFT_OUT in path.read_text().splitlines()[2].split("\t")
+    again = drift.read_baseline(path)
+    back = {row.key: row for row in again.rows.values()}
+    assert dropped not in back[first.key].log10_mtbf
+    assert back[rows[1].key].log10_mtbf == rows[1].log10_mtbf
+
+    # the left-out condition is printed without a value and decides nothing
+    result = drift.compare([first], again, bounds)
+    missing = [item for item in result.mtbf if item.condition == dropped]
+    assert result.passed and missing and missing[0].baseline is None
+
+
 def test_baseline_refuses_a_variant_row(baseline, tmp_path):
     rows = list(baseline.rows.values())
     rows.append(replace(rows[0], key=key(TT_DFF, "gear")))

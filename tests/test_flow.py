@@ -5,10 +5,11 @@
 import json
 import re
 import shutil
+from types import SimpleNamespace
 
 import pytest
 
-from flopsettle import cli, config, flow, liberty
+from flopsettle import cli, config, flow, liberty, metacheck
 
 from conftest import CASES, ROOT
 
@@ -154,3 +155,38 @@ def test_unknown_option_set_fails_before_any_session(monkeypatch, tmp_path, caps
     assert cli.main(["resolution", "--cell", GOOD, "--options", "loose"]) == 1
     assert "unknown option set 'loose'" in capsys.readouterr().err
     assert not (build / "runs").exists()
+
+
+# ------------------------------------------------------------------------------
+# Metastability figures left out
+# ------------------------------------------------------------------------------
+
+def _row(figure, passed, check="mtbf"):
+    return metacheck.Row(GOOD, check, figure, "windows -0.72, direct -0.33", "0.3 decades",
+                         0.39, 0.3, passed)
+
+
+def test_left_out_conditions_follow_their_corner(monkeypatch, tmp_path):
+    root = make_project(tmp_path, "cells.toml")
+    (root / "signoff/pending").write_text(
+        f"bench:meta:{GOOD}/{CORNER}/falling_edge_7tau  0.389 decades past 0.3\n"
+        f"bench:meta:{GOOD}/{CORNER}/clock_100MHz  left out with it\n"
+        f"bench:meta:{GOOD}/ss_n40C_1v60/direct_8tau  another corner\n"
+        f"bench:cell:{BROKEN}  not built yet\n")
+    setup = config.load(root)
+    assert flow.left_out_meta(setup, setup.corners[CORNER]) == {
+        GOOD: {"falling_edge_7tau", "clock_100MHz"}}
+
+
+def test_listed_miss_is_reported_and_a_listed_pass_fails():
+    table_row = SimpleNamespace(mtbf={"falling_edge_7tau": None, "direct_8tau": object()})
+    listed = {"falling_edge_7tau"}
+    rows = flow._listed([_row("log10_mtbf/falling_edge_7tau", False),
+                         _row("log10_mtbf/direct_8tau", True)], listed, table_row)
+    assert [(row.listed, row.bounded) for row in rows] == [(True, False), (False, True)]
+    assert "\tlisted" in "\t".join(metacheck._cells(rows[0]))
+
+    with pytest.raises(flow.StageError, match="meets its limit .* off the pending list"):
+        flow._listed([_row("log10_mtbf/falling_edge_7tau", True)], listed, table_row)
+    with pytest.raises(flow.StageError, match="stands in the metastability table"):
+        flow._listed([_row("log10_mtbf/direct_8tau", False)], {"direct_8tau"}, table_row)

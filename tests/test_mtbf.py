@@ -486,3 +486,25 @@ def test_table_fails_garbled_file(tmp_path, conditions, planted_fit, edit, messa
     path.write_text("\n".join(edit(path.read_text().splitlines())) + "\n")
     with pytest.raises(TableError, match=re.escape(str(path)) + message):
         metatable.read(path, list(conditions.values()))
+
+
+def test_left_out_condition_round_trip(tmp_path, conditions, planted_fit):
+    row = metatable.make_row("fs_tg_dff_1", TAU_IC, TAU_SLAVE, planted_fit,
+                             {"rise": -41.2 * PS, "fall": 37.9 * PS}, conditions.values(), SETUP,
+                             planted_sweep(), left_out={"falling_edge_7tau"})
+    assert row.mtbf["falling_edge_7tau"] is None and row.mtbf["direct_8tau"] is not None
+    path = metatable.table_path(tmp_path, "tt_025C_1v80")
+    metatable.write(path, "run-test", "tt_025C_1v80", [row], list(conditions.values()))
+    back = metatable.read(path, list(conditions.values())).rows["fs_tg_dff_1"]
+    assert back.mtbf["falling_edge_7tau"] is None
+    assert back.mtbf["direct_8tau"].log10_mtbf == near(row.mtbf["direct_8tau"].log10_mtbf,
+                                                       rel=1e-9)
+
+    # a condition left out in some of its columns only does not parse
+    lines = path.read_text().splitlines()
+    cells = lines[2].split("\t")
+    first = cells.index(metatable.LEFT_OUT)
+    cells[first] = "-0.5"
+    path.write_text("\n".join(lines[:2] + ["\t".join(cells)]) + "\n")
+    with pytest.raises(TableError, match="falling_edge_7tau is left out in some of its columns"):
+        metatable.read(path, list(conditions.values()))

@@ -304,17 +304,20 @@ def liberty_cell(setup, cell, record):
     return liberty.Cell(cell.name, area, pins, ff=("IQ", "IQ_N", cell.clock, cell.data))
 
 
-def left_out(setup, corner):
-    """Cells whose model misses an accuracy check, from their pending rows."""
+def _pending_keys(setup):
     path = setup.root / "signoff" / "pending"
     try:
         lines = path.read_text().splitlines()
     except OSError:
         raise StageError(f"{path}: no pending list") from None
+    return [line.split()[0] for line in lines if line.strip()]
+
+
+def left_out(setup, corner):
+    """Cells whose model misses an accuracy check, from their pending rows."""
     cells = set()
-    for line in lines:
-        words = line.split()
-        match = words and re.fullmatch(r"flopsettle:liberty:([^/]+)/([^/]+)/present", words[0])
+    for key in _pending_keys(setup):
+        match = re.fullmatch(r"flopsettle:liberty:([^/]+)/([^/]+)/present", key)
         if match and match.group(2) == corner.name:
             cells.add(match.group(1))
     return cells
@@ -322,15 +325,9 @@ def left_out(setup, corner):
 
 def left_out_meta(setup, corner):
     """Conditions whose MTBF is left out of the table, by cell, from their pending rows."""
-    path = setup.root / "signoff" / "pending"
-    try:
-        lines = path.read_text().splitlines()
-    except OSError:
-        raise StageError(f"{path}: no pending list") from None
     left = {}
-    for line in lines:
-        words = line.split()
-        match = words and re.fullmatch(r"bench:meta:([^/]+)/([^/]+)/([^/]+)", words[0])
+    for key in _pending_keys(setup):
+        match = re.fullmatch(r"bench:meta:([^/]+)/([^/]+)/([^/]+)", key)
         if match and match.group(2) == corner.name:
             left.setdefault(match.group(1), set()).add(match.group(3))
     return left
