@@ -95,7 +95,7 @@ The second review worked five cases through the plan without simulating. The tab
      - Fixed. signoff's ``arcs`` check does simulate one setup and hold and the pin capacitances, only roughly, and it caught a hold table with its edges swapped in the first run of this bench. ``flopsettle check`` now simulates one setup and one hold value per data edge at CLK 0.5 ns and D 0.01 ns in an unbroken run, with a clock-to-Q growth of 8.5% to 11.5% required, and measures every pin capacitance per edge with a constant current, within 20%. ``tests/test_crosscheck.py`` holds the cases just past each limit, and CI runs the check on its sample.
    * - 4
      - Sections 3 and 7 disagree on which baseline an option variant is compared with.
-     - Not built yet. The rule (variants compared with the nominal row of the same cell and corner, baselines holding nominal rows only) is part of the pending option-variant row.
+     - Built. Baselines hold nominal rows only, and ``flopsettle drift`` compares every variant key with the nominal row of the same cell and corner (``tests/test_drift.py`` flags a ``gear`` row 3.2% off nominal). At ``tt_027C_1v80`` the five variants moved tau by at most 0.08% and T0 by at most 0.27% from nominal on both cells (``reports/variants_tt_027C_1v80.md``).
    * - 5
      - The 10% growth of ``D`` to ``Q`` cannot find a latch's hold time, because a trailing data edge never delays the captured edge.
      - Not built yet. The rule (bisect the trailing edge on whether ``Q`` keeps the captured value, and fail a bracket that does not straddle) is part of the pending latch row.
@@ -139,7 +139,7 @@ The revised fit was reviewed by reading, and its five findings were fixed in the
      - Not built yet. The cell stands on the pending list.
    * - S3
      - The metastability jobs run at a maximum step of 0.5 ps, and the floor rule also flags growth faster than 1.5 reference slopes.
-     - The region check of ``flopsettle check --only meta`` in CI. In runs run-20261220T021132Z (0.5 ps) and run-20261220T021123Z (1 ps) on the extracted ``dfxtp_1`` and ``fs_tg_dff_1`` with diffusion geometry, neither step showed the band of erratic points. Every new side reached its last bracket near 1e-22 s, every region ended where the line's residual passed 2 ps, and the 0.5 ps step cost 1.7 to 2.1 times the transient time per point (``reports/step_tt_025C_1v80.md``). The step stays at 0.5 ps as the method states.
+     - The region check of ``flopsettle check --only meta`` in CI. In runs run-20261220T021132Z (0.5 ps) and run-20261220T021123Z (1 ps) on the extracted ``dfxtp_1`` and ``fs_tg_dff_1`` with diffusion geometry, neither step showed the band of erratic points. Every new side reached its last bracket near 1e-22 s, every region ended where the line's residual passed 2 ps, and the 0.5 ps step cost 1.5 to 2.1 times the transient time per new-side point (``reports/step_tt_025C_1v80.md``). The step stays at 0.5 ps as the method states.
    * - S4
      - Beyond the deepest fit point each window shrinks at the larger of tau_d and tau_ic.
      - ``tests/test_mtbf.py``, with tau_d above and below tau_ic, and the table's extension columns. The 100 MHz condition of ``dfxtp_1`` is extended at tau_ic and then the slave's tau in run run-20261220T030140Z.

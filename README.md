@@ -50,6 +50,10 @@ The table below gives log10 MTBF in seconds of run run-20261220T030140Z, with th
 
 On `fs_tg_dff_1` the window past the falling edge is 2.3 to 2.5 times narrower than the slave's tau_ic predicts from the master's window at the edge, so the model misses the 0.3-decade limit by 0.089 decades. Its figures across the falling edge are left out of the table and stand on the pending list with the measured error. The line's windows lie within 1.4% (`fs_tg_dff_1`) and 4.3% (`dfxtp_1`) of the direct ones with the clock high.
 
+`flopsettle baseline` writes `baselines/CORNER.tsv` from the nominal run of a corner, with the run named in its first line: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`, and signoff plants two faults for it, a comparison that takes the smallest excess as the worst and a master-latch nfet of `fs_tg_dff_1` at twice its length.
+
+At `tt_027C_1v80`, outside CI, the metastability stages also run under the five option variants of `corners.toml`, and `reports/variants_tt_027C_1v80.md`, written by `reports/variant_report.py`, gives tau by both methods and T0 under each with its drift from the nominal baseline. No variant moved tau by more than 0.08% or T0 by more than 0.27%.
+
 `reports/step_tt_025C_1v80.md` compares these sweeps with the same sweeps at a 1 ps step, and `reports/sweep_tt_025C_1v80.png`, drawn by `reports/sweep_plot.py`, shows every captured point with the fitted lines.
 
 ## 2. Sign-off
@@ -60,7 +64,7 @@ The bench needs the machine's `signoff` command, which extracts the kit cells fo
 
 Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which also holds every part of the design that is not built yet. `.ci/run` runs the tests, the CI sample, `flopsettle check --only arcs`, the metastability stages with `flopsettle check --only meta`, `signoff run` and the clock-to-Q gate below, and prints the pending list.
 
-signoff also plants the fault of `tests/faults/tau_log10.patch` in a copy of the project, which fits each line against log10 of the offset, reruns the fit stage there and requires `flopsettle check --only meta` to fail the tau agreement row of `fs_tg_dff_1`.
+signoff plants three faults in copies of the project: `tests/faults/tau_log10.patch` fits each line against log10 of the offset and requires `flopsettle check --only meta` to fail the tau agreement row of `fs_tg_dff_1`, `tests/faults/drift_min.patch` takes the smallest excess as the worst drift and requires the planted drift test to fail, and `tests/faults/master_length.patch` draws one master-latch nfet of `fs_tg_dff_1` at twice its length, reruns stages 1, 4, 5 and 6 for that cell and requires `flopsettle drift` to flag its tau.
 
 signoff's configuration gives the kit flip-flop `parasitics = "c"`, so signoff simulates the same extracted netlist and judges its `reference` median at the limit for extracted netlists, 10%. The table below gives the figures of run run-20261220T014631Z at `tt_025C_1v80`. The clock-to-Q median pools the `cell_rise` and `cell_fall` entries and is computed by `reports/histogram.py` from signoff's `models/reference.tt_025C_1v80.csv`. CI fails when it exceeds 10%, because signoff's median over every delay and slew table (24.80%) hid a clock-to-Q median of 33.59% on the kit's shipped netlist in run run-20261220T014420Z. The histogram of every table is `reports/reference_tt_025C_1v80.png`.
 
@@ -83,6 +87,7 @@ The repository is laid out by stage.
 | `cells/` | the own cells' netlists and Verilog models, and `cells.toml` |
 | `corners.toml`, `conditions.toml` | corners, option sets, the shared Liberty grids and the MTBF conditions |
 | `signoff/` | signoff configuration and the pending list |
+| `baselines/` | committed baselines of the nominal runs and the drift bounds |
 | `liberty/` | committed Liberty sample of the reference corner |
 | `reports/` | committed short reports and the error histogram |
 | `doc/` | the design review table |

@@ -36,3 +36,10 @@ Every diffusion that stands in the "Shared nodes" column takes the shared geomet
 ## 2. Verilog model
 
 `fs_tg_dff_1.v` is a behavioural model without supply pins. Its `specify` block holds entries of the reference corner's Liberty tables, which signoff requires to lie within the tables' range.
+
+## 3. fs_sync2_1
+
+`fs_sync2_1` is a two-flop synchronizer, two `fs_tg_dff_1` in series with the pin order of the flip-flop. The first stage drives the internal net `q1`, and the second stage drives `Q`. Its netlist holds only the two instances, so the bench places `fs_tg_dff_1.spice` beside it. `tests/test_sync.py` shifts a high `D` through both stages in ngspice, with `Q` rising only after the second clock edge.
+
+Its Liberty cell will hold two `ff` groups, `IQ1` from `D` and `IQ2` from `IQ1`, with `Q` equal to `IQ2`. A small library of this form in `tests/cases/sync/` is read by OpenSTA 3.1.0 and by Yosys 0.69 (`read_liberty -lib`) without a warning in `tests/test_sync.py`. The cell is not in `cells.toml` or the written Liberty yet, and its Verilog model has no `specify` block because no tables exist for it.
+
