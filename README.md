@@ -50,7 +50,7 @@ The table below gives log10 MTBF in seconds of run run-20261220T030140Z, with th
 
 On `fs_tg_dff_1` the window past the falling edge is 2.3 to 2.5 times narrower than the slave's tau_ic predicts from the master's window at the edge, so the model misses the 0.3-decade limit by 0.089 decades. Its figures across the falling edge are left out of the table and stand on the pending list with the measured error. The line's windows lie within 1.4% (`fs_tg_dff_1`) and 4.3% (`dfxtp_1`) of the direct ones with the clock high.
 
-`flopsettle baseline` writes `baselines/CORNER.tsv` from the nominal run of a corner, with the run named in its first line: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`, and signoff plants two faults for it, a comparison that takes the smallest excess as the worst and a master-latch nfet of `fs_tg_dff_1` at twice its length.
+`flopsettle baseline` writes `baselines/CORNER.tsv` from the nominal run of a corner, with the run named in its first line: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
 
 At `tt_027C_1v80`, outside CI, the metastability stages also run under the five option variants of `corners.toml`, and `reports/variants_tt_027C_1v80.md`, written by `reports/variant_report.py`, gives tau by both methods and T0 under each with its drift from the nominal baseline. No variant moved tau by more than 0.08% or T0 by more than 0.27%.
 
