@@ -458,9 +458,10 @@ def _sessions(outcomes, jobs):
 
 
 def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
-    """Balance search, then both sides of the sweep, of every cell and direction.
+    """Balance search, both sides of the sweep and the direct windows of every cell
+    and direction.
 
-    A cell whose job fails drops out of the later wave, and its record is
+    A cell whose job fails drops out of the later waves, and its record is
     not written.
     """
     check_nodes(setup, cells)
@@ -486,7 +487,7 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
             failed[name] = error
             del records[name]
         for name in records:
-            records[name]["sessions"] += _sessions(outcomes, by_cell[name])
+            records[name]["sessions"] += _sessions(outcomes, by_cell.get(name, []))
         return outcomes
 
     def read(name, reader):
