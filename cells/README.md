@@ -43,3 +43,46 @@ Every diffusion that stands in the "Shared nodes" column takes the shared geomet
 
 Its Liberty cell will hold two `ff` groups, `IQ1` from `D` and `IQ2` from `IQ1`, with `Q` equal to `IQ2`. A small library of this form in `tests/cases/sync/` is read by OpenSTA 3.1.0 and by Yosys 0.69 (`read_liberty -lib`) without a warning in `tests/test_sync.py`. The cell is not in `cells.toml` or the written Liberty yet, and its Verilog model has no `specify` block because no tables exist for it.
 
+## 4. fs_jam_latch_1
+
+`fs_jam_latch_1` is a clocked jam latch that is transparent while `CLK` is high and captures on the falling edge of `CLK`. A cross-coupled inverter pair holds the state on the nodes `la` and `lb`, which are the pair that goes metastable. While `CLK` is high, two series nfet stacks force the pair from `D` and from its complement `dn`. The stack on `la` is gated by `D`, so `la` takes the inverse of `D` and the output inverter drives `Q` from `la` with `Q` equal to `D`. While `CLK` is low both stacks are off and the pair holds. The pin order is that of the bench's other cells rather than the kit latch's `D GATE` order, as given in the table below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| `CLK` | input | clock, transparent while high |
+| `D` | input | data |
+| `VGND` | supply | ground |
+| `VNB` | supply | nfet body |
+| `VPB` | supply | pfet body |
+| `VPWR` | supply | power |
+| `Q` | output | data out, equal to `D` while `CLK` is high |
+
+Every device has L = 0.15 um, with the flavours and bodies of `fs_tg_dff_1`. Each stack has its `CLK` nfet at the pair node and its data nfet at `VGND`, so that `D` toggling while `CLK` is low reaches only the stack nodes `sa` and `sb` and not the pair. Note that `la` also carries the gates of the output inverter, so the two pair nodes differ by that load. The table below gives the widths in um.
+
+| Group | Stage | Devices | nfet W | pfet W |
+|---|---|---|---|---|
+| input | inverter `D` to `dn` | X1, X2 | 0.42 | 0.42 |
+| write stacks | `la` to `VGND` through `sa`, gated by `CLK` and `D` | X3, X4 | 0.84 | none |
+| write stacks | `lb` to `VGND` through `sb`, gated by `CLK` and `dn` | X5, X6 | 0.84 | none |
+| pair | inverter `lb` to `la` | X7, X8 | 0.64 | 0.84 |
+| pair | inverter `la` to `lb` | X9, X10 | 0.64 | 0.84 |
+| output | inverter `la` to `Q` | X11, X12 | 0.65 | 1.0 |
+
+A write is ratioed, because the stack must pull the high pair node below the trip point of the opposite inverter while that node's pfet is still fully on. The widths were chosen from ngspice sizing runs of this contention and of variants that each changed one group, which are not part of the bench and are not committed. The stacks at 0.84 um shorten the rising delay against narrower stacks without loading `D` much further, the pair nfets at 0.64 um set the pair's regeneration at the slow corner, and the pair pfets at 0.84 um balance the two delays while leaving the write a wide margin. On a falling `D`, the node `la` rises only through its pfet, so the pair pfets set the falling delay. The input inverter is minimum size to keep the `D` load small, and the output inverter matches that of `fs_tg_dff_1`.
+
+The table below gives the delays from `D` to `Q` at half supply that the testbench `tests/cases/jam/logic.cir` measured on 2026-12-20, with 50 ps `D` edges and a load of 3.43455 fF on `Q`.
+
+| Corner | `D` rise to `Q` rise (ps) | `D` fall to `Q` fall (ps) |
+|---|---|---|
+| `tt_025C_1v80` | 121.4 | 236.2 |
+| `ss_n40C_1v60` | 186.7 | 393.5 |
+
+Every device carries the diffusion geometry of `fs_tg_dff_1`. The devices are taken as drawn in one nfet strip and two pfet strips, each a chain in which neighbours share the node between them, as the table below gives.
+
+| Strip | Chain, left to right | Shared nodes | End nodes |
+|---|---|---|---|
+| nfet | X1, X4, X3, X7, X9, X5, X6, X11 | `VGND`, `sa`, `la`, `VGND`, `lb`, `sb`, `VGND` | `dn` of X1, `Q` of X11 |
+| pfet pair | X8, X10 | `VPWR` | `la`, `lb` |
+| pfet input and output | X2, X12 | `VPWR` | `dn`, `Q` |
+
+`fs_jam_latch_1.v` is a behavioural latch model without supply pins. It has no `specify` block, because no Liberty tables exist for the cell, and the cell is not in `cells.toml` or the written Liberty yet. `tests/test_jam.py` runs the netlist in ngspice at `tt_025C_1v80` and at `ss_n40C_1v60`, where `Q` must follow both values of `D` while `CLK` is high and hold both while `CLK` is low and `D` toggles. It bounds the delays at 0.5 ns at `tt_025C_1v80` and 1.0 ns at `ss_n40C_1v60`.
