@@ -54,7 +54,7 @@ The first review of the architecture raised fourteen findings. The table below g
    * - R10
      - serious
      - The ``.ic`` method runs without ``uic``. The continuation keeps ``uic``, and the stitched test decides, with the held form measured beside it.
-     - ``tests/test_continuation.py`` for the continuation, where both forms agreed with the unbroken run within 0.01% in the CI run of commit 5be1bae. The ``.ic`` method runs without ``uic`` in stage 4. Its test of +10 uV against -10 uV finds the two 6.57% apart on the kit flip-flop's extracted netlist (run-20261220T020749Z), past the 1% limit, and stands on the pending list with its figures.
+     - ``tests/test_continuation.py`` for the continuation, where both forms agreed with the unbroken run within 0.01% in the CI run of commit 5be1bae. The ``.ic`` method runs without ``uic`` in stage 4. Its test of +10 uV against -10 uV finds the two 6.79% apart on the kit flip-flop's extracted netlist (run-20261220T021058Z), past the 1% limit, and stands on the pending list with its figures.
    * - R11
      - serious
      - Numbers are written into ``point.inc`` and the points file with ``echo -n`` and ``print``. On ngspice 45 ``print`` writes 18 digits only after ``set numdgt=18``, which every control script sets.
@@ -122,7 +122,7 @@ The review of the revised fit measured the kit flip-flop on the kit's shipped ne
 4. Findings of the review of the revised fit
 ============================================
 
-The revised fit was reviewed by reading, and its five findings were fixed in the method. The table below gives what became of each, and one finding of the first run of the revised method.
+The design's review of the revised fit raised five findings, S1 to S5, which the method now fixes. The table below gives what became of each, and one finding of the first run of the revised method.
 
 .. list-table::
    :header-rows: 1
