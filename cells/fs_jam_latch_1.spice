@@ -24,8 +24,8 @@ X8  la lb VPWR VPB     sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 ad=0.2184  pd=
 X9  lb la VGND VNB     sky130_fd_pr__nfet_01v8      w=0.64 l=0.15 ad=0.0864  pd=0.91 as=0.0864  ps=0.91
 X10 lb la VPWR VPB     sky130_fd_pr__pfet_01v8_hvt  w=0.84 l=0.15 ad=0.2184  pd=2.2  as=0.1134  ps=1.11
 
-* output inverter: la -> Q
-X11 Q la VGND VNB      sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 ad=0.169   pd=1.82 as=0.08775 ps=0.92
-X12 Q la VPWR VPB      sky130_fd_pr__pfet_01v8_hvt  w=1    l=0.15 ad=0.26    pd=2.52 as=0.135   ps=1.27
+* output inverter: la -> Q, its threshold skewed below the pair's saddle
+X11 Q la VGND VNB      sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.26    pd=2.52 as=0.135   ps=1.27
+X12 Q la VPWR VPB      sky130_fd_pr__pfet_01v8_hvt  w=0.42 l=0.15 ad=0.1092  pd=1.36 as=0.0567  ps=0.69
 
 .ends fs_jam_latch_1

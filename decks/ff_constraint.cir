@@ -69,7 +69,7 @@ foreach c %{cases}
 
     * status from the output and the pair at the end of the window
     let last = length(time) - 1
-    let qend = v(q)[last]
+    let qend = v(%{timed})[last]
     let pairgap = abs(v(%{pair_a})[last] - v(%{pair_b})[last])
     let isnew = %{new_test}
     set status = old
@@ -84,7 +84,7 @@ foreach c %{cases}
     print offset >> points.out
     let const.pass = 0
     if isnew
-      meas tran tcq trig v(clk) val=%{half} rise=1 targ v(q) val=%{half} %{q_edge}=last
+      meas tran tcq trig v(clk) val=%{half} rise=1 targ v(%{timed}) val=%{half} %{q_edge}=last
       print tcq >> points.out
       if phase eq 0
         let const.tcqfar = tcq

@@ -24,21 +24,21 @@
   rusage trantime
   let time = time + %{t_shift}
 
-  * status from the output and the master pair at the end of the window
-  * Q still between 10 and 90 percent also counts as unresolved, because a
-  * master that resolves late leaves Q mid-swing at the window end.
+  * status from the timed node and the master pair at the end of the window
+  * The timed node still between 10 and 90 percent also counts as unresolved,
+  * because a master that resolves late leaves it mid-swing at the window end.
   let last = length(time) - 1
-  let qend = v(q)[last]
+  let qend = v(%{timed})[last]
   let pairgap = abs(v(%{pair_a})[last] - v(%{pair_b})[last])
   let const.isnew = %{new_test}
   let const.unresolved = pairgap lt %{band} or (qend gt %{q_low} and qend lt %{q_high})
 
-  * Q's excursion toward the new value, and its last crossing on either side
-  * (delay stays 0 when Q never crosses)
+  * the timed node's excursion toward the new value, and its last crossing on
+  * either side (delay stays 0 when it never crosses)
   let qpeak = %{peak}
   let const.peak = qpeak
   if %{crossed}
-    meas tran tlast trig v(clk) val=%{half} rise=1 targ v(q) val=%{half} cross=last
+    meas tran tlast trig %{trigger} targ v(%{timed}) val=%{half} cross=last
     let const.delay = tlast
   end
   setplot const

@@ -58,15 +58,16 @@ while count lt %{limit}
     let delta = sqrt(lo * hi)
     set key = "{$&r}-{$&halvings}"
   end
-  let offset = balance + delta
+  let offset = balance %{side_sign} delta
 %{point}
   print delta >> points.out
+  let sideok = %{side_ok}
 
   * bracket bookkeeping
-  * A time whose ends do not straddle its target, or a halving that does
-  * not capture, ends the search.
+  * A time whose ends do not straddle its target, or a halving that ends
+  * on the other side, ends the search.
   if phase eq 2
-    if isnew eq 0
+    if sideok eq 0
       break
     end
     if delay gt target
@@ -90,7 +91,7 @@ while count lt %{limit}
     end
   end
   if phase eq 1
-    let highnew = isnew
+    let highnew = sideok
     let highdelay = delay
     let target = p_target[0]
     if lownew eq 0 or highnew eq 0 or lowdelay le target or highdelay ge target
@@ -99,7 +100,7 @@ while count lt %{limit}
     let phase = 2
   end
   if phase eq 0
-    let lownew = isnew
+    let lownew = sideok
     let lowdelay = delay
     let phase = 1
   end

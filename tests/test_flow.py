@@ -179,14 +179,31 @@ def test_left_out_conditions_follow_their_corner(monkeypatch, tmp_path):
 
 
 def test_listed_miss_is_reported_and_a_listed_pass_fails():
-    table_row = SimpleNamespace(mtbf={"falling_edge_7tau": None, "direct_8tau": object()})
+    table_row = SimpleNamespace(cell=GOOD, mtbf={"falling_edge_7tau": None,
+                                                 "direct_8tau": object()})
     listed = {"falling_edge_7tau"}
     rows = flow._listed([_row("log10_mtbf/falling_edge_7tau", False),
                          _row("log10_mtbf/direct_8tau", True)], listed, table_row)
     assert [(row.listed, row.bounded) for row in rows] == [(True, False), (False, True)]
     assert "\tlisted" in "\t".join(metacheck._cells(rows[0]))
 
-    with pytest.raises(flow.StageError, match="meets its limit .* off the pending list"):
+    with pytest.raises(flow.StageError, match="meets every limit .* off the pending list"):
         flow._listed([_row("log10_mtbf/falling_edge_7tau", True)], listed, table_row)
     with pytest.raises(flow.StageError, match="stands in the metastability table"):
         flow._listed([_row("log10_mtbf/direct_8tau", False)], {"direct_8tau"}, table_row)
+
+
+def test_failing_window_of_a_listed_condition_is_listed():
+    table_row = SimpleNamespace(cell=GOOD, mtbf={"direct_8tau": None, "clock_100MHz": None})
+    listed = {"direct_8tau", "clock_100MHz"}
+    rows = flow._listed([_row("log10_mtbf/direct_8tau", True),
+                         _row("window/direct_8tau", False, "window"),
+                         _row("floor/direct_8tau", True, "floor")], listed, table_row)
+    assert [(row.check, row.passed, row.listed) for row in rows] == [
+        ("mtbf", True, False), ("window", False, True), ("floor", True, False)]
+
+    # every check of a listed condition passing takes it off the list, in either order
+    for order in ([_row("window/direct_8tau", True, "window"), _row("log10_mtbf/direct_8tau", True)],
+                  [_row("log10_mtbf/direct_8tau", True), _row("window/direct_8tau", True, "window")]):
+        with pytest.raises(flow.StageError, match="direct_8tau meets every limit"):
+            flow._listed(order, listed, table_row)

@@ -398,7 +398,7 @@ def test_table_round_trip(tmp_path, conditions, planted_fit):
     assert (table.run, table.corner) == ("run-test", "tt_025C_1v80")
     for row in table_rows(conditions, planted_fit):
         back = table.rows[row.cell]
-        for name in list(MetaRow.__dataclass_fields__)[1:-1]:
+        for name in list(MetaRow.__dataclass_fields__)[1:-2]:
             if isinstance(getattr(row, name), (str, type(None))):
                 assert getattr(back, name) == getattr(row, name), name
             else:

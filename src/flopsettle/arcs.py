@@ -61,7 +61,12 @@ class Bench:
         return self.corner.vdd
 
     def instance(self):
+        """The cell's instance line; the testbench names its clock, data and output
+        nets clk, d and q whatever the cell calls the pins."""
         nets = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
+        for port, net in ((self.cell.clock, "clk"), (self.cell.data, "d"), (self.cell.output, "q")):
+            if port:
+                nets[port.upper()] = net
         ports = [nets.get(port.upper(), port.lower()) for port in self.cell.ports]
         return "xdut " + " ".join(ports) + " " + self.cell.name
 
@@ -97,6 +102,11 @@ class Bench:
     def write_prefix(self, prefix_text):
         nodes = engine.circuit_nodes(prefix_text, self.subckts)
         return engine.prefix_writer(nodes)
+
+
+def store_prefix(bench, data_old):
+    """The prefix deck that stores data_old, and its stop time."""
+    return render("ff_prefix.cir", bench.prefix_values(data_old)), stop_time(PREFIX["stop"])
 
 
 def ramp(transition):
@@ -143,13 +153,13 @@ def ctoq_job(bench, edge, grid, data_transition=SWEEP_TRANSITION):
         compose("p_tdata2", tdata2),
         compose("p_tstop", tstop),
     ])
-    prefix = render("ff_prefix.cir", bench.prefix_values(data_old))
+    prefix, prefix_stop = store_prefix(bench, data_old)
     point = render("ff_point.cir", bench.point_values(data_old))
     new_test = f"qend gt {0.5 * bench.vdd:g}" if edge == "rise" else f"qend lt {0.5 * bench.vdd:g}"
     control = render("ff_ctoq.cir", bench.deck_values(
-        vectors=vectors, prefix_stop=spice_number(stop_time(PREFIX["stop"])),
+        vectors=vectors, prefix_stop=spice_number(prefix_stop),
         write_prefix=bench.write_prefix(prefix), indices=" ".join(map(str, range(len(points)))),
-        t_shift=spice_number(stop_time(PREFIX["stop"])), new_test=new_test, q_edge=edge))
+        t_shift=spice_number(prefix_stop), new_test=new_test, q_edge=edge))
     name = f"{bench.cell.name}/{bench.corner.name}/ctoq_{edge}"
     return Job(name, bench.run / f"ctoq_{edge}", control,
                files={"prefix.cir": prefix, "point.cir": point, "cell.spice": bench.netlist},
@@ -180,8 +190,12 @@ def constraint_cases(grid):
     return edge_grid(grid.constraint, grid.constraint, NS, NS)
 
 
-def constraint_job(bench, kind, edge, grid):
-    """One session per constraint and data edge: the 3 x 3 searches."""
+def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix):
+    """One session per constraint and data edge: the 3 x 3 searches.
+
+    timed is the node whose clock-to-output delay the search watches, and
+    prefix(bench, data_old) gives the prefix deck and its stop time.
+    """
 
     # a hold edge is the data pin's trailing edge, so it captures the value it leaves
     captured = 1 if (kind == "setup") == (edge == "rise") else 0
@@ -220,20 +234,20 @@ def constraint_job(bench, kind, edge, grid):
         data_times = "    let tdata1 = tclk - offset\n    let tdata2 = 1"
     else:
         data_times = "    let tdata1 = p_tdata1[$c]\n    let tdata2 = tclk + offset"
-    prefix = render("ff_prefix.cir", bench.prefix_values(data_old))
+    prefix_text, prefix_stop = prefix(bench, data_old)
     point = render("ff_point.cir", bench.point_values(data_old))
     half = f"{0.5 * bench.vdd:g}"
     new_test = f"qend gt {half}" if captured else f"qend lt {half}"
     q_edge = "rise" if captured else "fall"
     control = render("ff_constraint.cir", bench.deck_values(
-        vectors=vectors, prefix_stop=spice_number(stop_time(PREFIX["stop"])),
-        write_prefix=bench.write_prefix(prefix), cases=" ".join(map(str, range(len(cases)))),
-        t_shift=spice_number(stop_time(PREFIX["stop"])), new_test=new_test, q_edge=q_edge,
+        vectors=vectors, prefix_stop=spice_number(prefix_stop),
+        write_prefix=bench.write_prefix(prefix_text), cases=" ".join(map(str, range(len(cases)))),
+        t_shift=spice_number(prefix_stop), new_test=new_test, q_edge=q_edge,
         load=spice_number(CONSTRAINT_LOAD), limit=str(HALVINGS + 3), data_times=data_times,
-        degrade=f"{DEGRADE:g}", resolution=spice_number(RESOLUTION)))
+        degrade=f"{DEGRADE:g}", resolution=spice_number(RESOLUTION), timed=timed))
     name = f"{bench.cell.name}/{bench.corner.name}/{kind}_{edge}"
     job = Job(name, bench.run / f"{kind}_{edge}", control,
-              files={"prefix.cir": prefix, "point.cir": point, "cell.spice": bench.netlist},
+              files={"prefix.cir": prefix_text, "point.cir": point, "cell.spice": bench.netlist},
               keys=None, results=[f"c{k}" for k in range(len(cases))],
               columns=parse_columns(control, "decks/ff_constraint.cir"))
     return job, cases
@@ -285,20 +299,35 @@ PINCAP_EDGES = {"clock_store": 0.2e-9, "clock_rise": 1.5e-9, "clock_fall": 3.0e-
                 "data_rise": 4.5e-9, "data_fall": 6.0e-9}
 PINCAP_WINDOW = 1.0e-9
 
+# every further stage adds a store pulse this much later and moves the
+# measured edges by as much
+PINCAP_STORE_PERIOD = 1.0e-9
+
 
 def _pwl(points):
     return " ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in points)
 
 
-def pincap_job(bench):
-    """One session: CLK and D, each edge, charge over swing."""
+def pincap_job(bench, stages=1):
+    """One session: CLK and D, each edge, charge over swing.
+
+    A cell of several stages in series gets one store pulse per stage, so
+    that every stage holds D = 0 before the first measured edge.
+    """
+    if not isinstance(stages, int) or stages < 1:
+        raise engine.JobError(f"{bench.cell.name}: pin capacitance needs one stage or more, "
+                              f"not {stages!r}")
     full = ramp(PINCAP_TRANSITION)
     vdd = bench.vdd
-    edges = PINCAP_EDGES
-    store = edges["clock_store"]
-    clock = [(0, 0), (store, 0), (store + full, vdd), (store + 0.4e-9, vdd), (store + 0.4e-9 + full, 0),
-             (edges["clock_rise"], 0), (edges["clock_rise"] + full, vdd),
-             (edges["clock_fall"], vdd), (edges["clock_fall"] + full, 0)]
+    shift = (stages - 1) * PINCAP_STORE_PERIOD
+    edges = {name: start if name == "clock_store" else start + shift
+             for name, start in PINCAP_EDGES.items()}
+    clock = [(0, 0)]
+    for stage in range(stages):
+        store = edges["clock_store"] + stage * PINCAP_STORE_PERIOD
+        clock += [(store, 0), (store + full, vdd), (store + 0.4e-9, vdd), (store + 0.4e-9 + full, 0)]
+    clock += [(edges["clock_rise"], 0), (edges["clock_rise"] + full, vdd),
+              (edges["clock_fall"], vdd), (edges["clock_fall"] + full, 0)]
     data = [(0, 0), (edges["data_rise"], 0), (edges["data_rise"] + full, vdd),
             (edges["data_fall"], vdd), (edges["data_fall"] + full, 0)]
     windows = {}
@@ -317,7 +346,13 @@ def pincap_job(bench):
 
 def pincap_values(outcome, vdd):
     """Rise and fall capacitance of CLK and D in farads."""
+    if len(outcome.points) != 1:
+        raise engine.JobError(f"{outcome.job.name}: {len(outcome.points)} points, not one")
     values = outcome.points[0].values
+    missing = [name for name in ("qclkrise", "qclkfall", "qdatarise", "qdatafall")
+               if name not in values]
+    if missing:
+        raise engine.JobError(f"{outcome.job.name}: no {missing[0]}")
     caps = {
         ("clock", "rise"): -values["qclkrise"] / vdd,
         ("clock", "fall"): values["qclkfall"] / vdd,

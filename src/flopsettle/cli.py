@@ -34,7 +34,12 @@ RUN = ("models", "arcs", "liberty")
 def _selection(setup, arguments):
     corners = config.pick(setup.corners, arguments.corner or [DEFAULT_CORNER], "corner",
                           "corners.toml")
-    names = arguments.cell or [name for name, cell in setup.cells.items() if cell.kind == "ff"]
+    if arguments.cell:
+        names = arguments.cell
+    elif getattr(arguments, "all", False):
+        names = list(setup.cells)
+    else:
+        names = list(setup.sample)
     cells = config.pick(setup.cells, names, "cell", "cells/cells.toml")
     return corners, cells
 
@@ -73,7 +78,8 @@ def main(argv=None):
     for name, text in STAGES.items():
         command = commands.add_parser(name, help=text)
         command.add_argument("--corner", action="append", help=f"corner name (default {DEFAULT_CORNER})")
-        command.add_argument("--cell", action="append", help="cell name (default: the built cells)")
+        command.add_argument("--cell", action="append", help="cell name (default: CI's sample)")
+        command.add_argument("--all", action="store_true", help="every cell of cells/cells.toml")
         command.add_argument("-j", "--jobs", type=int, default=None, help="sessions at once")
         if name in ("models", "run"):
             command.add_argument("--lib-line", help="the '.lib PATH SECTION' line of the device models")

@@ -55,6 +55,7 @@ class Cell:
     liberty: str | None
     slave_pair: tuple = ()
     slave_state: dict | None = None
+    includes: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -74,6 +75,7 @@ class Setup:
     kit_library: Path
     kit_liberty: Path
     kit_lef: Path
+    sample: tuple = ()
 
 
 # ------------------------------------------------------------------------------
@@ -124,7 +126,8 @@ def _take(table, key, kind, where, default=...):
 EXTRACTED = "extracted"
 
 _CELL_KEYS = {"netlist", "verilog", "kind", "ports", "clock", "data", "output", "capture_edge",
-              "timed_delay", "pair", "hold_state", "liberty", "slave_pair", "slave_state"}
+              "timed_delay", "pair", "hold_state", "liberty", "slave_pair", "slave_state",
+              "includes"}
 
 
 def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
@@ -182,13 +185,20 @@ def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
             edge, _take(table, "timed_delay", str, where), tuple(pair),
             dict(_take(table, "hold_state", dict, where, {})), _take(table, "liberty", str, where, None),
             tuple(_take(table, "slave_pair", list, where, [])),
-            _take(table, "slave_state", dict, where, None))
+            _take(table, "slave_state", dict, where, None),
+            tuple(_take(table, "includes", list, where, [])))
         if len(cells[name].slave_pair) not in (0, 2):
             raise ConfigError(f"{where}: cell {name} must name two slave pair nodes")
     if not cells:
         raise ConfigError(f"{cells_path}: no [cell.*] tables")
 
-    return Setup(root, corners, options, cells, grid, **kit)
+    # the cells of CI's fixed sample, which the stages run unless told otherwise
+    sample = _take(cell_data, "sample", list, str(cells_path))
+    unknown = [name for name in sample if name not in cells]
+    if unknown:
+        raise ConfigError(f"{cells_path}: sample names {unknown[0]!r}, which is not a cell")
+
+    return Setup(root, corners, options, cells, grid, **kit, sample=tuple(sample))
 
 
 # ------------------------------------------------------------------------------
@@ -214,7 +224,17 @@ def netlist_path(setup, cell):
 
 
 def cell_netlist(setup, cell):
-    """The subcircuit text of a cell, with its ports checked against the cell table."""
+    """The subcircuit text of a cell, with its ports checked against the cell table.
+
+    The netlists that the cell table lists under includes, the subcircuits of
+    its instances, are placed ahead of it.
+    """
+    included = []
+    for name in cell.includes:
+        try:
+            included.append((setup.root / name).read_text())
+        except OSError:
+            raise ConfigError(f"{setup.root / name}: netlist included by {cell.name} not found") from None
     path = netlist_path(setup, cell)
     try:
         body = path.read_text()
@@ -231,4 +251,4 @@ def cell_netlist(setup, cell):
     ports = [word for word in header.group(1).split() if "=" not in word]
     if [p.upper() for p in ports] != [p.upper() for p in cell.ports]:
         raise ConfigError(f"{path}: ports of {cell.name} are {ports}, cells.toml says {list(cell.ports)}")
-    return body
+    return "\n".join(included + [body])

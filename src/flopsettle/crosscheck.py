@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass
 
-from . import arcs, config, engine, flow, liberty
+from . import arcs, config, engine, flow, liberty, sync
 from .arcs import NS, PF
 from .engine import Job, compose, parse_columns, render, spice_number
 
@@ -160,16 +160,49 @@ def read_figures(path, cells):
 # gap between the data and clock ramps of the far point
 FAR_GAP = 1.5e-9
 
-# start of the first data ramp, where the stored Q is sampled
-STORED_AT = arcs.PREFIX["stop"] + arcs.PREFIX_LEAD
+
+@dataclass(frozen=True)
+class StoreCycle:
+    testbench: str
+    control: str
+    pulses: dict        # store pulse edges, s
+    stop: float         # end of the store cycle, s
+    timed: str          # node whose clock-to-output delay is judged
+    held: tuple         # columns that must keep the stored value
+    stages: int
 
 
-def constraint_layout():
+# The synchronizer's Q holds a known value only after a second store pulse, so
+# it takes the two clock cycles of sync.PREFIX with D held, and the first
+# stage's output is timed as in its Liberty tables.
+CYCLES = {
+    "ff":   StoreCycle("xcheck_constraint_tb.cir", "xcheck_constraint.cir",
+                       {key: value for key, value in arcs.PREFIX.items() if key != "stop"},
+                       arcs.PREFIX["stop"], "q", ("qstart",), 1),
+    "sync": StoreCycle("xcheck_sync_constraint_tb.cir", "xcheck_sync_constraint.cir",
+                       {key: value for key, value in sync.PREFIX.items()
+                        if key.startswith(("t_first_", "t_second_"))},
+                       sync.PREFIX["stop"], sync.FIRST_OUTPUT, ("qstart", "outstart", "outend"), 2),
+}
+
+
+def store_cycle(cell):
+    if cell.kind not in CYCLES:
+        raise CrossCheckError(f"cell {cell.name} is of kind {cell.kind}, which has no cross-check")
+    return CYCLES[cell.kind]
+
+
+def stored_at(cell):
+    """Start of the first data ramp, where the stored values are sampled."""
+    return store_cycle(cell).stop + arcs.PREFIX_LEAD
+
+
+def constraint_layout(cell):
     """Far offset, first data edge and capture clock edge, 50 percent points."""
     clock_ramp = arcs.ramp(CHECK_CLOCK * NS)
     data_ramp = arcs.ramp(CHECK_DATA * NS)
     far = FAR_GAP + clock_ramp / 2 + data_ramp / 2
-    lead = STORED_AT + data_ramp / 2
+    lead = stored_at(cell) + data_ramp / 2
     return far, lead, lead + far
 
 
@@ -179,9 +212,12 @@ def constraint_job(bench, kind, edge, offsets, label="xcheck"):
     # a hold edge is the trailing edge of D, so it leaves the captured value behind
     captured = 1 if (kind == "setup") == (edge == "rise") else 0
     data_old = 1 - captured
+    cycle = store_cycle(bench.cell)
+    if cycle.timed not in engine.circuit_nodes(bench.instance(), bench.subckts):
+        raise CrossCheckError(f"cell {bench.cell.name}: {cycle.timed} is not a node of its netlist")
     clock_ramp = arcs.ramp(CHECK_CLOCK * NS)
     data_ramp = arcs.ramp(CHECK_DATA * NS)
-    far, lead, clock = constraint_layout()
+    far, lead, clock = constraint_layout(bench.cell)
     window = arcs.settle_time(arcs.CONSTRAINT_LOAD)
     settle = clock_ramp / 2 + window
 
@@ -201,8 +237,8 @@ def constraint_job(bench, kind, edge, offsets, label="xcheck"):
             end = max(clock + settle, clock + offset + data_ramp / 2 + window)
         tstop.append(arcs.stop_time(end))
 
-    store = {key: spice_number(value) for key, value in arcs.PREFIX.items() if key != "stop"}
-    testbench = render("xcheck_constraint_tb.cir", bench.deck_values(
+    store = {key: spice_number(value) for key, value in cycle.pulses.items()}
+    testbench = render(cycle.testbench, bench.deck_values(
         data_old=f"{data_old * bench.vdd:g}", data_new=f"{captured * bench.vdd:g}",
         data_ramp=spice_number(data_ramp), clock_start=spice_number(clock - clock_ramp / 2),
         clock_end=spice_number(clock + clock_ramp / 2), load=spice_number(arcs.CONSTRAINT_LOAD),
@@ -211,16 +247,25 @@ def constraint_job(bench, kind, edge, offsets, label="xcheck"):
     vectors = "\n".join([compose("p_offset", offsets), compose("p_tdata1", tdata1),
                          compose("p_tdata2", tdata2), compose("p_tstop", tstop)])
     half = f"{0.5 * bench.vdd:g}"
-    control = render("xcheck_constraint.cir", bench.deck_values(
+    control = render(cycle.control, bench.deck_values(
         vectors=vectors, points=" ".join(map(str, range(len(offsets)))),
-        t_stored=spice_number(STORED_AT), new_test=f"qend {'gt' if captured else 'lt'} {half}",
-        q_edge="rise" if captured else "fall"))
+        t_stored=spice_number(stored_at(bench.cell)), timed=cycle.timed,
+        new_test=f"qend {'gt' if captured else 'lt'} {half}", q_edge="rise" if captured else "fall"))
 
+    columns = parse_columns(control, f"decks/{cycle.control}")
+    missing = set(cycle.held) - {column.name for column in columns}
+    if missing:
+        raise CrossCheckError(f"decks/{cycle.control}: no {', '.join(sorted(missing))} column")
     name = f"{bench.cell.name}/{bench.corner.name}/{label}_{kind}_{edge}"
     return Job(name, bench.run / f"{label}_{kind}_{edge}", control,
                files={"point.cir": testbench, "cell.spice": bench.netlist},
-               keys=[str(k) for k in range(len(offsets))],
-               columns=parse_columns(control, "decks/xcheck_constraint.cir"))
+               keys=[str(k) for k in range(len(offsets))], columns=columns)
+
+
+# columns that must keep the stored value, and what a wrong one means
+HELD = {"qstart":   "the store cycle left the timed output",
+        "outstart": "the store cycle left Q",
+        "outend":   "Q ended"}
 
 
 def degradations(outcome, kind, edge, vdd):
@@ -228,14 +273,22 @@ def degradations(outcome, kind, edge, vdd):
     job = outcome.job
     log = job.folder / "ngspice.log"
     captured = 1 if (kind == "setup") == (edge == "rise") else 0
+    held = [column.name for column in job.columns if column.name in HELD]
+    if "qstart" not in held:
+        raise CrossCheckError(f"{job.name}: the job has no qstart column")
+    if not outcome.points:
+        raise CrossCheckError(f"{job.name}: no points ({log})")
     for point in outcome.points:
-        stored = point.values["qstart"]
-        if (stored > 0.5 * vdd) == bool(captured):
-            raise CrossCheckError(f"{job.name}: point {point.key}: the store cycle left Q at "
-                                  f"{stored:.3g} V, the value under capture ({log})")
+        for name in held:
+            if name not in point.values:
+                raise CrossCheckError(f"{job.name}: point {point.key} has no {name} ({log})")
+            value = point.values[name]
+            if (value > 0.5 * vdd) == bool(captured):
+                raise CrossCheckError(f"{job.name}: point {point.key}: {HELD[name]} at "
+                                      f"{value:.3g} V, the value under capture ({log})")
 
     far = outcome.points[0]
-    if far.status != "new" or not far.values["tcq"] > 0:
+    if far.status != "new" or not far.values.get("tcq", math.nan) > 0:
         raise CrossCheckError(f"{job.name}: the far point did not capture ({far.status}) ({log})")
     reference = far.values["tcq"]
 
@@ -244,10 +297,11 @@ def degradations(outcome, kind, edge, vdd):
         if point.status != "new":
             results.append((point.values["offset"], math.nan, False))
             continue
-        if not point.values["tcq"] > 0:
+        delay = point.values.get("tcq", math.nan)
+        if not delay > 0:
             raise CrossCheckError(f"{job.name}: point {point.key}: clock-to-Q "
-                                  f"{point.values['tcq']:.3g} s is not after the clock ({log})")
-        results.append((point.values["offset"], 100 * (point.values["tcq"] / reference - 1), True))
+                                  f"{delay:.3g} s is not after the clock ({log})")
+        results.append((point.values["offset"], 100 * (delay / reference - 1), True))
     return results
 
 
@@ -266,6 +320,9 @@ RELEASE_SPAN  = 1e-12
 DATA_RAISE = 1.0e-9
 DATA_RAMP  = arcs.PREFIX["t_clock_high"] - arcs.PREFIX["t_clock_start"]
 
+# every further stage adds a store pulse and moves the release by as much
+STORE_PERIOD = arcs.PINCAP_STORE_PERIOD
+
 # largest capacitance a run can measure before its stop time
 CAP_RANGE = 10e-15
 
@@ -278,15 +335,26 @@ def _wave(points):
     return "pwl(" + " ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in points) + ")"
 
 
+def release_time(cell):
+    """Release of the pin, after one store pulse a stage."""
+    return RELEASE + (store_cycle(cell).stages - 1) * STORE_PERIOD
+
+
 def pincap_job(bench, label="xcheck"):
     """One session: each pin and edge charged by a constant current."""
     vdd = bench.vdd
     prefix = arcs.PREFIX
+    stages = store_cycle(bench.cell).stages
+    shift = (stages - 1) * STORE_PERIOD
+    release = release_time(bench.cell)
     low = [(0, 0)]
-    store = [(0, 0), (prefix["t_clock_start"], 0), (prefix["t_clock_high"], vdd),
-             (prefix["t_clock_fall"], vdd), (prefix["t_clock_low"], 0)]
-    clock_high = store[:3]
-    data_high = [(0, 0), (DATA_RAISE, 0), (DATA_RAISE + DATA_RAMP, vdd)]
+    store = [(0, 0)]
+    for stage in range(stages):
+        start = stage * STORE_PERIOD
+        store += [(prefix["t_clock_start"] + start, 0), (prefix["t_clock_high"] + start, vdd),
+                  (prefix["t_clock_fall"] + start, vdd), (prefix["t_clock_low"] + start, 0)]
+    clock_high = store[:-2]
+    data_high = [(0, 0), (DATA_RAISE + shift, 0), (DATA_RAISE + shift + DATA_RAMP, vdd)]
     clock, data = bench.cell.clock.lower(), bench.cell.data.lower()
 
     # pin, edge, its drive before the release, the other pin and its wave
@@ -305,14 +373,14 @@ def pincap_job(bench, label="xcheck"):
             current_from, current_to, progress = pin, "0", f"vpwr {pin}"
         files[f"{run}.cir"] = render("xcheck_pincap_tb.cir", bench.deck_values(
             pin=pin, other=other, other_wave=_wave(other_wave), drive_wave=_wave(drive),
-            release=spice_number(RELEASE), release_end=spice_number(RELEASE + RELEASE_SPAN),
-            current_start=spice_number(RELEASE - CURRENT_RISE), current=spice_number(PIN_CURRENT),
+            release=spice_number(release), release_end=spice_number(release + RELEASE_SPAN),
+            current_start=spice_number(release - CURRENT_RISE), current=spice_number(PIN_CURRENT),
             current_from=current_from, current_to=current_to, progress=progress,
             load=spice_number(arcs.CONSTRAINT_LOAD)))
 
-    stop = arcs.stop_time(RELEASE + CAP_RANGE * vdd / PIN_CURRENT)
+    stop = arcs.stop_time(release + CAP_RANGE * vdd / PIN_CURRENT)
     control = render("xcheck_pincap.cir", bench.deck_values(
-        runs=" ".join(RUNS), release=spice_number(RELEASE), stop=spice_number(stop)))
+        runs=" ".join(RUNS), release=spice_number(release), stop=spice_number(stop)))
     name = f"{bench.cell.name}/{bench.corner.name}/{label}_pincap"
     return Job(name, bench.run / f"{label}_pincap", control, files=files, keys=list(RUNS),
                columns=parse_columns(control, "decks/xcheck_pincap.cir"))
@@ -323,13 +391,14 @@ def capacitances(outcome, cell, vdd):
     job = outcome.job
     log = job.folder / "ngspice.log"
     pins = {"clock": cell.clock, "data": cell.data}
+    release = release_time(cell)
     values = {}
     for point in outcome.points:
         low, high, end = point.values["tlow"], point.values["thigh"], point.values["vend"]
         if end < vdd:
             raise CrossCheckError(f"{job.name}: run {point.key} stopped {end:.3g} V short of the "
                                   f"rail, the pin load is above {CAP_RANGE / PF:g} pF ({log})")
-        if not RELEASE < low < high:
+        if not release < low < high:
             raise CrossCheckError(f"{job.name}: run {point.key} crossed out of order ({log})")
         which, edge = point.key.split("_")
         values[(pins[which], edge)] = PIN_CURRENT * (high - low) / (0.6 * vdd)
@@ -359,12 +428,13 @@ def _run(jobs, workers):
 
 
 def run(setup, corner, cells, workers=None):
-    """Cross-check every flip-flop of the corner's Liberty file and write the report."""
+    """Cross-check every flip-flop and synchronizer of the corner's Liberty file and
+    write the report."""
     report = report_path(setup, corner)
     report.unlink(missing_ok=True)
-    checked = [cell for cell in cells if cell.kind == "ff"]
+    checked = [cell for cell in cells if cell.kind in CYCLES]
     if not checked:
-        raise CrossCheckError("no flip-flop cell to cross-check")
+        raise CrossCheckError("no flip-flop or synchronizer cell to cross-check")
     figures = read_figures(flow.liberty_path(setup, corner), checked)
 
     plans, jobs = {}, []

@@ -11,6 +11,7 @@ from pathlib import Path
 from . import __version__, arcs, fit, liberty, metatable, tables
 
 LEFT_OUT = metatable.LEFT_OUT
+NOT_APPLICABLE = metatable.NOT_APPLICABLE
 
 PS = 1e-12
 
@@ -33,6 +34,7 @@ FIGURES = (
     ("hold_fall",    "hold",    "fall_constraint"),
 )
 NAMES = tuple(name for name, _, _ in FIGURES)
+LIBERTY_NAMES = tuple(name for name, group, _ in FIGURES if group is not None)
 
 TIMING_TYPES = {
     "rise": {"delay": "rising_edge", "setup": "setup_rising", "hold": "hold_rising"},
@@ -79,6 +81,7 @@ class Figures:
     hold_rise: float        # s
     hold_fall: float        # s
     log10_mtbf: dict        # condition name -> log10 s
+    not_applicable: frozenset = frozenset()     # conditions that need a slave loop
 
     def value(self, name):
         return getattr(self, name)
@@ -90,7 +93,13 @@ def _log10_mtbf(row):
             if figures is not None}
 
 
+# a Liberty figure of a cell without a Liberty view is written as this word
+NO_VIEW = "none"
+
+
 def _liberty_values(library, path, cell):
+    if cell.liberty is None:
+        return {name: None for name, group, _ in FIGURES if group is not None}
     found = library["cells"][cell.name]["tables"]
     kinds = TIMING_TYPES.get(cell.capture_edge)
     if kinds is None:
@@ -153,15 +162,18 @@ def run_figures(keys, table_path, liberty_path, cells, conditions):
             raise DriftError(f"{key}: cell {key.cell} is not in the cell table")
         if key.cell not in table.rows:
             raise DriftError(f"{table_path}: no row for cell {key.cell}")
-        if key.cell not in library["cells"]:
+        if cells[key.cell].liberty is not None and key.cell not in library["cells"]:
             raise DriftError(f"{liberty_path}: no cell {key.cell}")
         row = table.rows[key.cell]
         values = _liberty_values(library, liberty_path, cells[key.cell])
         figures = Figures(key, row.tau_ic, row.tau_fit, row.t0, log10_mtbf=_log10_mtbf(row),
-                          **values)
+                          not_applicable=row.not_applicable, **values)
         for name in NAMES:
-            if not math.isfinite(figures.value(name)):
-                raise DriftError(f"{key}: {name} is {figures.value(name)}")
+            value = figures.value(name)
+            if value is None and cells[key.cell].liberty is None and name in LIBERTY_NAMES:
+                continue
+            if value is None or not math.isfinite(value):
+                raise DriftError(f"{key}: {name} is {value}")
         rows.append(figures)
     return table.run, rows
 
@@ -195,10 +207,12 @@ def _write(path, run, rows, kind):
     corner = corners[0]
     if not re.fullmatch(r"\S+", str(run)):
         raise DriftError(f"{path}: run name {run!r} is empty or holds a space")
-    # a condition left out of a cell's table row is written as LEFT_OUT
+    # a condition left out of a cell's table row is written as LEFT_OUT, and one
+    # that the cell has no loop for as NOT_APPLICABLE
     conditions = []
     for row in rows:
-        conditions += [name for name in row.log10_mtbf if name not in conditions]
+        conditions += [name for name in list(row.log10_mtbf) + sorted(row.not_applicable)
+                       if name not in conditions]
 
     header = list(FIXED_COLUMNS) + [f"log10_mtbf_{name}[{MTBF_UNIT}]" for name in conditions]
     lines = [f"# flopsettle {__version__} {kind}, corner {corner}, {run}", "\t".join(header)]
@@ -211,9 +225,12 @@ def _write(path, run, rows, kind):
             raise DriftError(f"{where} appears twice")
         seen.add(row.key)
         cells = [row.key.cell, row.key.options]
-        cells += [_text(row.value(name) / PS, f"{where}: {name}") for name in NAMES]
+        cells += [NO_VIEW if row.value(name) is None and name in LIBERTY_NAMES
+                  else _text(row.value(name) / PS, f"{where}: {name}") for name in NAMES]
         cells += [_text(row.log10_mtbf[name], f"{where}: log10 MTBF of {name}")
-                  if name in row.log10_mtbf else LEFT_OUT for name in conditions]
+                  if name in row.log10_mtbf
+                  else NOT_APPLICABLE if name in row.not_applicable else LEFT_OUT
+                  for name in conditions]
         lines.append("\t".join(cells))
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
@@ -288,12 +305,14 @@ def _read(path, kind):
         key = Key(cell, corner, options)
         if key in rows:
             raise DriftError(f"{where}: {cell} {options} appears twice")
-        values = {name: _number(text, label, where) * PS
+        values = {name: None if text == NO_VIEW and name in LIBERTY_NAMES
+                  else _number(text, label, where) * PS
                   for name, label, text in zip(NAMES, header[2:], cells[2:])}
-        mtbf = {name: _number(text, label, where)
-                for name, label, text in zip(conditions, header[len(FIXED_COLUMNS):],
-                                             cells[len(FIXED_COLUMNS):]) if text != LEFT_OUT}
-        rows[key] = Figures(key, log10_mtbf=mtbf, **values)
+        tail = list(zip(conditions, header[len(FIXED_COLUMNS):], cells[len(FIXED_COLUMNS):]))
+        mtbf = {name: _number(text, label, where) for name, label, text in tail
+                if text not in (LEFT_OUT, NOT_APPLICABLE)}
+        not_applicable = frozenset(name for name, _, text in tail if text == NOT_APPLICABLE)
+        rows[key] = Figures(key, log10_mtbf=mtbf, not_applicable=not_applicable, **values)
 
     if not rows:
         raise DriftError(f"{path}: no rows")
@@ -494,6 +513,11 @@ def compare(rows, baselines, bounds):
         # bounded figures
         for name in NAMES:
             old, new = reference.value(name), row.value(name)
+            if old is None and new is None:
+                continue
+            if old is None or new is None:
+                raise DriftError(f"{key}: {name} has a value in only one of the run and "
+                                 f"{baseline.path}")
             if old == 0:
                 raise DriftError(f"{key}: baseline {name} in {baseline.path} is zero, so its "
                                  "relative drift is undefined")
@@ -501,8 +525,9 @@ def compare(rows, baselines, bounds):
                                 bounds[name].limit(old)))
 
         # MTBF, printed only
-        conditions = list(row.log10_mtbf) + [name for name in reference.log10_mtbf
-                                             if name not in row.log10_mtbf]
+        conditions = [name for name in list(row.log10_mtbf) + [
+                          name for name in reference.log10_mtbf if name not in row.log10_mtbf]
+                      if name not in row.not_applicable | reference.not_applicable]
         mtbf += [MtbfDrift(key, name, reference.log10_mtbf.get(name), row.log10_mtbf.get(name))
                  for name in conditions]
 

@@ -188,19 +188,57 @@ def _read_group(entries, group, per_decade, where):
     return read
 
 
-def read_sweep(sweep, where="sweep"):
-    """The new side of both directions, with the old side checked for shape only."""
+def read_sides(sweep, where="sweep"):
+    """Both sides of both directions, as (new, old) by direction."""
     if not isinstance(sweep, dict):
         raise FitError(f"{where}: sweep points are not a table by group")
 
-    points = {}
+    sides = {}
     for direction in DIRECTIONS:
-        points[direction] = _read_group(sweep.get(direction), direction, NEW_PER_DECADE, where)
+        new = _read_group(sweep.get(direction), direction, NEW_PER_DECADE, where)
         old = _read_group(sweep.get(OLD_SIDE[direction]), OLD_SIDE[direction], OLD_PER_DECADE,
                           where)
-        if not math.isclose(old[0].delta, points[direction][0].delta, rel_tol=DELTA_MATCH):
+        if not math.isclose(old[0].delta, new[0].delta, rel_tol=DELTA_MATCH):
             raise FitError(f"{where}: {OLD_SIDE[direction]} starts at {old[0].delta:.6g} s, "
-                           f"{direction} at {points[direction][0].delta:.6g} s")
+                           f"{direction} at {new[0].delta:.6g} s")
+        sides[direction] = (new, old)
+    return sides
+
+
+def late_events(old):
+    """Old-side points as fit points, where a point with a late return counts as captured."""
+    return [SweepPoint(p.direction, p.index, p.delta, p.delay,
+                       "new" if p.status == "old" and p.delay > 0 else "old") for p in old]
+
+
+def late_side(new, old, where="sweep"):
+    """The side whose late events a direction's line is fitted to.
+
+    A latch whose output already stands past 50% toward the new value while
+    its pair dwells at the saddle crosses only once on the new side, so the
+    new side is flat and its late events are the old side's returns. The old
+    side is taken when its returns give a reference slope and the new side
+    grows by less than TOP_SLOPES of it from its first captured point to its
+    latest one.
+    """
+    returns = late_events(old)
+    if sum(p.captured for p in returns) < MIN_REGION_POINTS:
+        return "new"
+    try:
+        slope = reference_slope(returns, where=where)
+    except FitError:
+        return "new"
+    captured = [p.delay for p in new if p.captured]
+    growth = max(captured) - captured[0] if captured else 0.0
+    return "old" if growth < TOP_SLOPES * slope else "new"
+
+
+def read_sweep(sweep, where="sweep"):
+    """The fitted side of both directions, with the other side checked for shape only."""
+    points = {}
+    for direction, (new, old) in read_sides(sweep, where).items():
+        side = late_side(new, old, f"{where}: {OLD_SIDE[direction]}")
+        points[direction] = new if side == "new" else late_events(old)
     return points
 
 
@@ -372,6 +410,7 @@ class LineFit:
     fitted: tuple           # SweepPoint, even places of the region
     fit_residuals: tuple    # s, measured less fitted
     playback: tuple         # SweepPoint, odd places, never fitted
+    side: str = "new"       # the sweep side whose late events the line follows
 
     @property
     def delta_c(self):
@@ -411,8 +450,8 @@ def fit_line(points, where="sweep"):
     return -slope.value * PS, error, intercept.value * PS, residuals
 
 
-def fit_direction(points, t_far, direction, where="sweep"):
-    place = f"{where}: {direction}"
+def fit_direction(points, t_far, direction, where="sweep", side="new"):
+    place = f"{where}: {direction}" + ("" if side == "new" else " old side")
     region, rounds = choose_region(points, t_far, place)
     fitted, playback = region.points[0::2], region.points[1::2]
     tau, error, intercept, residuals = fit_line(fitted, place)
@@ -425,7 +464,7 @@ def fit_direction(points, t_far, direction, where="sweep"):
                    region.points[-1].delta, region.floor.delta if region.floor else None,
                    region.slope, region.ended_by, rounds,
                    (points[0].delta, captured[-1].delta), region.outliers, fitted, residuals,
-                   playback)
+                   playback, side)
     worst, point = line.worst_residual
     if abs(worst) > RESIDUAL_LIMIT:
         raise FitError(f"{place}: line residual {worst / PS:.4g} ps at {point.name()} is "
@@ -503,9 +542,13 @@ class SweepFit:
 
 def fit_sweep(sweep, t_far, where="sweep"):
     """A line per direction on its own region, from the sweep groups of stage 5."""
-    points = read_sweep(sweep, where)
     far = read_far(t_far, where)
-    return SweepFit({d: fit_direction(points[d], far[d], d, where) for d in DIRECTIONS})
+    lines = {}
+    for d, (new, old) in read_sides(sweep, where).items():
+        side = late_side(new, old, f"{where}: {OLD_SIDE[d]}")
+        points = new if side == "new" else late_events(old)
+        lines[d] = fit_direction(points, far[d], d, where, side)
+    return SweepFit(lines)
 
 
 # ------------------------------------------------------------------------------
@@ -514,7 +557,7 @@ def fit_sweep(sweep, t_far, where="sweep"):
 
 LINE_KEYS = ("tau_s", "tau_error_s", "intercept_s", "t_far_s", "delta_c_s", "top_s", "bottom_s",
              "decades", "floor_s", "reference_slope_s", "ended_by", "rounds", "swept_s",
-             "outliers", "fitted", "playback")
+             "outliers", "fitted", "playback", "side")
 RECORD_KEYS = ("tau_s", "tau_direction", "tau_smaller_s", "t0_s", "directions")
 ENDINGS = ("floor", "drift", "sweep")
 
@@ -535,7 +578,7 @@ def _line_record(line):
             "rounds": line.rounds, "swept_s": list(line.swept),
             "outliers": _point_rows(line.outliers),
             "fitted": _point_rows(line.fitted, line.fit_residuals),
-            "playback": _point_rows(line.playback, line.playback_residuals)}
+            "playback": _point_rows(line.playback, line.playback_residuals), "side": line.side}
 
 
 def _table(value, keys, where):
@@ -594,6 +637,8 @@ def _line_back(entry, direction, where):
     if entry["ended_by"] not in ENDINGS:
         raise FitError(f"{where}: ended_by {entry['ended_by']!r} is none of {', '.join(ENDINGS)}")
     rounds = _integer(entry["rounds"], "rounds", where)
+    if entry["side"] not in ("new", "old"):
+        raise FitError(f"{where}: side {entry['side']!r} is neither new nor old")
     swept = entry["swept_s"]
     if not isinstance(swept, list) or len(swept) != 2:
         raise FitError(f"{where}: swept_s is not a pair of offsets")
@@ -612,7 +657,7 @@ def _line_back(entry, direction, where):
     line = LineFit(direction, values["tau_s"], values["tau_error_s"], values["intercept_s"],
                    values["t_far_s"], values["top_s"], values["bottom_s"], floor,
                    values["reference_slope_s"], entry["ended_by"], rounds, swept, outliers,
-                   fitted, residuals, playback)
+                   fitted, residuals, playback, entry["side"])
     _matches(values["delta_c_s"], line.delta_c, "delta_c_s", where)
     _matches(values["decades"], line.decades, "decades", where)
     return line

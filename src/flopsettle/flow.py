@@ -91,7 +91,10 @@ def check_nodes(setup, cells):
     """Every pair node of the cell table must be a node of the simulated netlist."""
     for cell in cells:
         netlist = config.cell_netlist(setup, cell)
-        nodes = engine.subckt_nodes(engine.subckt_table(netlist), cell.name)
+        subckts = engine.subckt_table(netlist)
+        instance = f"xdut {' '.join(cell.ports)} {cell.name}"
+        nodes = {node.removeprefix("xdut.") for node in engine.circuit_nodes(instance, subckts)}
+        nodes |= engine.subckt_nodes(subckts, cell.name)
         for node in cell.pair + cell.slave_pair:
             if node.lower() not in nodes:
                 raise StageError(f"cell {cell.name}: pair node {node} is not a node of "
@@ -105,6 +108,13 @@ def stage_models(setup, corner, cells, lib_line=None):
         raise models.ModelError(f"{library}: kit model library not found")
     extract(setup, cells)
     netlists = [config.cell_netlist(setup, cell) for cell in cells]
+
+    # an own cell built from others is simulated, by signoff too, as one file
+    folder = build_dir(setup) / "netlists"
+    for cell, text in zip(cells, netlists):
+        if cell.includes:
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / f"{cell.name}.spice").write_text(text)
     return models.build_models(lib_line, netlists, models_path(setup, corner))
 
 
@@ -189,6 +199,15 @@ def _arc_record(setup, corner, cell, plan, outcomes, run):
     return record
 
 
+def _arc_module(cell):
+    """The arcs and Liberty group of a cell kind other than the flip-flop."""
+    from . import latch, sync
+    modules = {"latch": latch, "sync": sync}
+    if cell.kind not in modules:
+        raise StageError(f"cell {cell.name}: no arcs for kind {cell.kind}")
+    return modules[cell.kind]
+
+
 def stage_arcs(setup, corner, cells, workers=None, run=None):
     """Every Liberty table job of the cells at one corner, in parallel.
 
@@ -196,11 +215,14 @@ def stage_arcs(setup, corner, cells, workers=None, run=None):
     and the summary names it with its first error.
     """
     check_nodes(setup, cells)
-    plans = {}
+    plans, benches = {}, {}
     for cell in cells:
+        if cell.liberty is None:
+            raise StageError(f"cell {cell.name} has no Liberty view, so it has no arcs")
+        bench = benches[cell.name] = make_bench(setup, corner, cell)
         if cell.kind != "ff":
-            raise StageError(f"cell {cell.name}: arcs of kind {cell.kind} are not built")
-        bench = make_bench(setup, corner, cell)
+            plans[cell.name] = _arc_module(cell).arc_plan(bench, setup.grid)
+            continue
         plan = {}
         for edge in ("rise", "fall"):
             job, points = arcs.ctoq_job(bench, edge, setup.grid)
@@ -211,7 +233,7 @@ def stage_arcs(setup, corner, cells, workers=None, run=None):
         plan[("pincap", None)] = (arcs.pincap_job(bench), None)
         plans[cell.name] = plan
 
-    jobs_by_cell = {name: [job for job, _ in plan.values()] for name, plan in plans.items()}
+    jobs_by_cell = {name: [entry[0] for entry in plan.values()] for name, plan in plans.items()}
     start = time.monotonic()
     outcomes, failed = run_cells("arcs", jobs_by_cell, workers)
     wall = time.monotonic() - start
@@ -225,7 +247,11 @@ def stage_arcs(setup, corner, cells, workers=None, run=None):
         try:
             if cell.name in failed:
                 raise StageError(failed[cell.name])
-            record = _arc_record(setup, corner, cell, plan, outcomes, summary["run"])
+            if cell.kind == "ff":
+                record = _arc_record(setup, corner, cell, plan, outcomes, summary["run"])
+            else:
+                record = _arc_module(cell).arc_record(benches[cell.name], setup.grid, plan,
+                                                      outcomes, summary["run"])
         except (StageError, engine.JobError) as error:
             summary["failed"][cell.name] = str(error)
             _write_json(error_path(setup, corner, cell),
@@ -233,7 +259,7 @@ def stage_arcs(setup, corner, cells, workers=None, run=None):
                          "error": str(error)})
             continue
         _write_json(arcs_path(setup, corner, cell), record)
-        for job, _ in plan.values():
+        for job, *_ in plan.values():
             outcome = outcomes[job.name]
             summary["jobs"].append({"job": job.name, "points": len(outcome.points),
                                     "transients": outcome.transients, "wall_s": outcome.wall_s,
@@ -275,6 +301,9 @@ def _table(record, name, rows, columns):
 
 
 def liberty_cell(setup, cell, record):
+    if cell.kind != "ff":
+        area = kit_area(setup, cell) if cell.netlist == config.EXTRACTED else 0.0
+        return _arc_module(cell).liberty_cell(cell, record, area, record["_path"])
     transition, load = record["transition_ns"], record["load_pf"]
     constraint = record["constraint_ns"]
     delays = {name: _table(record, name, transition, load)
@@ -339,7 +368,7 @@ def stage_liberty(setup, corner, cells):
     leave_out = left_out(setup, corner)
     written, failed, run = [], {}, None
     for cell in cells:
-        if cell.name in leave_out:
+        if cell.name in leave_out or cell.liberty is None:
             continue
         error = error_path(setup, corner, cell)
         if error.is_file():
@@ -384,7 +413,11 @@ def stage_resolution(setup, corner, cells, workers=None, run=None, options=NOMIN
     for cell in cells:
         bench = make_bench(setup, corner, cell, options)
         loops = ["master"] + (["slave"] if cell.slave_pair else [])
-        plans[cell.name] = {loop: meta.resolution_job(bench, loop) for loop in loops}
+        if cell.kind == "bare":
+            from . import bare
+            plans[cell.name] = {"master": bare.resolution_job(bench)}
+        else:
+            plans[cell.name] = {loop: meta.resolution_job(bench, loop) for loop in loops}
     outcomes, failed = run_cells("resolution",
                                  {name: list(jobs.values()) for name, jobs in plans.items()},
                                  workers)
@@ -436,14 +469,18 @@ def _liberty_figures(setup, corner, cell):
             raise StageError(f"{path}: {cell.name} has no {'/'.join(key)} table")
         return found[key]
 
+    # a latch is timed from D, a flip-flop from its clock; the synchronizer's
+    # timed node has no Liberty arc, and its far delay is measured by stage 5
+    arc = (cell.data, "combinational") if cell.kind == "latch" else (cell.clock, "rising_edge")
+    check = "setup_falling" if cell.capture_edge == "fall" else "setup_rising"
     try:
-        t_far = {
-            "rise": tables.entry(table(cell.output, cell.clock, "rising_edge", "cell_rise"),
-                                 SWEEP_TRANSITION_NS, SWEEP_LOAD_PF) * arcs.NS,
-            "fall": tables.entry(table(cell.output, cell.clock, "rising_edge", "cell_fall"),
-                                 SWEEP_TRANSITION_NS, SWEEP_LOAD_PF) * arcs.NS}
+        t_far = None
+        if cell.kind != "sync":
+            t_far = {edge: tables.entry(table(cell.output, *arc, f"cell_{edge}"),
+                                        SWEEP_TRANSITION_NS, SWEEP_LOAD_PF) * arcs.NS
+                     for edge in ("rise", "fall")}
         setup_time = {
-            edge: tables.bilinear(table(cell.data, cell.clock, "setup_rising", f"{edge}_constraint"),
+            edge: tables.bilinear(table(cell.data, cell.clock, check, f"{edge}_constraint"),
                                   SWEEP_TRANSITION_NS, SWEEP_TRANSITION_NS) * arcs.NS
             for edge in ("rise", "fall")}
     except tables.TableError as error:
@@ -466,13 +503,19 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
     """
     check_nodes(setup, cells)
     run = run or run_id()
-    conditions = [c for c in mtbf.load_conditions(setup.root / "conditions.toml") if c.direct]
-    records, benches = {}, {}
+    direct_conditions = [c for c in mtbf.load_conditions(setup.root / "conditions.toml")
+                         if c.direct]
+    records, benches, cell_conditions = {}, {}, {}
     for cell in cells:
         (meta_dir(setup, corner, options) / f"{cell.name}.meta.json").unlink(missing_ok=True)
         _, master, _ = _resolution(setup, corner, cell, options)
-        t_far, setup_time = _liberty_figures(setup, corner, cell)
+        # the bare latch has no Liberty view, and its bracket is centred on equal kicks
+        if cell.kind == "bare":
+            t_far, setup_time = None, None
+        else:
+            t_far, setup_time = _liberty_figures(setup, corner, cell)
         benches[cell.name] = make_bench(setup, corner, cell, options)
+        cell_conditions[cell.name] = mtbf.applicable(direct_conditions, bool(cell.slave_pair))
         records[cell.name] = {"cell": cell.name, "corner": corner.name, "options": options,
                               "run": run, "tau_ic": master.tau, "t_far": t_far,
                               "setup": setup_time, "sessions": []}
@@ -498,14 +541,29 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
             records.pop(name, None)
             return None
 
+    # far delay of a timed node without a Liberty arc, with the data far
+    # before the capture edge
+    jobs = {(name, d): _jobs(benches[name]).far_job(benches[name], d, record["tau_ic"])
+            for name, record in records.items() if record["t_far"] is None
+            for d in fit.DIRECTIONS}
+    if jobs:
+        outcomes = wave("far", jobs)
+        for name in list(records):
+            if records[name]["t_far"] is None:
+                far = read(name, lambda name=name: {
+                    d: _jobs(benches[name]).far_value(outcomes[jobs[(name, d)].name])
+                    for d in fit.DIRECTIONS})
+                if far is not None:
+                    records[name]["t_far"] = far
+
     # balance of each direction
-    jobs = {(name, d): meta.balance_job(benches[name], d, record["setup"][d], record["tau_ic"],
-                                        record["t_far"][d])
+    jobs = {(name, d): _balance_job(benches[name], d, record)
             for name, record in records.items() for d in fit.DIRECTIONS}
     outcomes = wave("balance", jobs)
     for name in list(records):
-        results = read(name, lambda: {d: meta.balance_values(outcomes[jobs[(name, d)].name])
-                                      for d in fit.DIRECTIONS})
+        results = read(name, lambda: {
+            d: _jobs(benches[name]).balance_values(outcomes[jobs[(name, d)].name])
+            for d in fit.DIRECTIONS})
         if results:
             for result in results.values():
                 result["bracket"] = list(result["bracket"])
@@ -520,18 +578,22 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
                 deltas = meta.sweep_deltas(record["tau_ic"], balance["bracket"][1] - balance["balance"],
                                            side)
                 plans[(name, d, side)] = deltas
-                jobs[(name, d, side)] = meta.sweep_job(benches[name], d, balance["balance"], deltas,
+                jobs[(name, d, side)] = _jobs(benches[name]).sweep_job(
+                                                       benches[name], d, balance["balance"], deltas,
                                                        record["tau_ic"], record["t_far"][d], side)
     outcomes = wave("sweep", jobs)
     for name in list(records):
         def points(name=name):
             return {(d if side == "new" else f"{d}_old"):
-                    meta.sweep_points(outcomes[jobs[(name, d, side)].name], plans[(name, d, side)],
+                    _jobs(benches[name]).sweep_points(outcomes[jobs[(name, d, side)].name],
+                                                      plans[(name, d, side)],
                                       side)
                     for d in fit.DIRECTIONS for side in ("new", "old")}
         sweep = read(name, points)
-        if sweep is not None:
+        sides = read(name, lambda sweep=sweep: _late_sides(sweep)) if sweep is not None else None
+        if sides is not None:
             records[name]["sweep"] = sweep
+            records[name]["side"] = sides
 
     # direct windows: the conditions with the clock high share one session per
     # direction, and a condition whose clock falls first finds the offset at
@@ -540,16 +602,19 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
     for name, record in records.items():
         timings[name] = {condition.name: mtbf.condition_timing(condition, record["tau_ic"],
                                                                record["t_far"])
-                         for condition in conditions}
+                         for condition in cell_conditions[name]}
     jobs = {}
     for name, record in records.items():
+        conditions = cell_conditions[name]
         steady = [c for c in conditions if timings[name][c.name].clock_high is None]
         for d in fit.DIRECTIONS:
-            low, high = _window_bracket(record["sweep"][d])
+            side = record["side"][d]
+            low, high = _window_bracket(record["sweep"], d, side)
             if steady:
-                jobs[(name, d, None)] = meta.window_job(
+                jobs[(name, d, None)] = _window_job(
                     benches[name], d, record["balance"][d]["balance"], record["t_far"][d],
-                    [timings[name][c.name].t_r for c in steady], low, high, record["tau_ic"])
+                    [timings[name][c.name].t_r for c in steady], low, high, record["tau_ic"],
+                    side)
             for condition in conditions:
                 clock_high = timings[name][condition.name].clock_high
                 if clock_high is not None:
@@ -560,13 +625,15 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
     edges = {}
     for name in list(records):
         record = records[name]
+        conditions = cell_conditions[name]
         steady = [c for c in conditions if timings[name][c.name].clock_high is None]
 
-        def direct(name=name, steady=steady, record=record):
+        def direct(name=name, steady=steady, record=record, conditions=conditions):
             found = {}
             for d in fit.DIRECTIONS:
                 if steady:
-                    values = meta.window_values(outcomes[jobs[(name, d, None)].name])
+                    values = _jobs(benches[name]).window_values(
+                        outcomes[jobs[(name, d, None)].name], record["side"][d])
                     for condition, value in zip(steady, values):
                         entry = found.setdefault(condition.name, {
                             "t_r": value["t_r"], "clock_high": None})
@@ -585,10 +652,11 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
         if name not in records:
             continue
         record, timing = records[name], timings[name][label]
-        low, high = _window_bracket(record["sweep"][d])
+        side = record["side"][d]
+        low, high = _window_bracket(record["sweep"], d, side)
         jobs[(name, d, label)] = meta.window_job(
             benches[name], d, balance, record["t_far"][d], [timing.t_r], low, high,
-            record["tau_ic"], timing.clock_high, label)
+            record["tau_ic"], timing.clock_high, label, side)
     outcomes = wave("edge", jobs) if jobs else {}
     for name in list(records):
         record = records[name]
@@ -597,7 +665,7 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
             for (cell, d, label), job in jobs.items():
                 if cell != name:
                     continue
-                [value] = meta.window_values(outcomes[job.name])
+                [value] = meta.window_values(outcomes[job.name], record["side"][d])
                 timing = timings[name][label]
                 entry = record["window"].setdefault(label, {"t_r": value["t_r"],
                                                             "clock_high": timing.clock_high})
@@ -609,10 +677,53 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
     return records, failed
 
 
-def _window_bracket(points):
-    """Deepest and largest captured new-side offsets of a sweep direction."""
-    captured = [point["delta"] for point in points if point["status"] == "new"]
-    return min(captured), max(captured)
+def _jobs(bench):
+    """The module whose jobs measure the cell: the bare latch's fixture, or meta."""
+    if bench.cell.kind == "bare":
+        from . import bare
+        return bare
+    return meta
+
+
+def _balance_job(bench, direction, record):
+    if bench.cell.kind == "bare":
+        return _jobs(bench).balance_job(bench, direction, record["tau_ic"],
+                                        record["t_far"][direction])
+    return meta.balance_job(bench, direction, record["setup"][direction], record["tau_ic"],
+                            record["t_far"][direction])
+
+
+def _window_job(bench, direction, balance, t_far, times, low, high, tau, side):
+    if bench.cell.kind == "bare":
+        if side != "new":
+            raise engine.JobError(f"{bench.cell.name}: the fixture's window runs on the new "
+                                  f"side only, the {direction} direction's returns are on the old")
+        return _jobs(bench).window_job(bench, direction, balance, t_far, times, low, high, tau)
+    return meta.window_job(bench, direction, balance, t_far, times, low, high, tau, side=side)
+
+
+def _late_sides(sweep):
+    """The side of each direction whose late events the fit follows."""
+    try:
+        sides = fit.read_sides(sweep, "sweep")
+        return {d: fit.late_side(new, old) for d, (new, old) in sides.items()}
+    except fit.FitError as error:
+        raise engine.JobError(str(error)) from None
+
+
+def _window_bracket(sweep, direction, side="new"):
+    """Deepest and largest offsets of a direction's fitted side.
+
+    On the new side both are captured points, and on the old side the deepest
+    is the deepest return and the largest the sweep's top.
+    """
+    if side == "new":
+        captured = [point["delta"] for point in sweep[direction] if point["status"] == "new"]
+        return min(captured), max(captured)
+    points = sweep[f"{direction}_old"]
+    returns = [point["delta"] for point in points
+               if point["status"] == "old" and point["delay"] > 0]
+    return min(returns), max(point["delta"] for point in points)
 
 
 # ------------------------------------------------------------------------------
@@ -629,20 +740,22 @@ def stage_fit(setup, corner, cells, options=NOMINAL):
     conditions = mtbf.load_conditions(setup.root / "conditions.toml")
     folder = meta_dir(setup, corner, options)
     left = left_out_meta(setup, corner)
-    rows, run = [], None
+    rows, runs = [], []
     for cell in cells:
         (folder / f"{cell.name}.fit.json").unlink(missing_ok=True)
         _, master, slave = _resolution(setup, corner, cell, options)
         path = folder / f"{cell.name}.meta.json"
         record = _read_json(path, f"metastability results of {cell.name}")
-        run = record.get("run", run)
+        run = record.get("run")
+        if run and run not in runs:
+            runs.append(run)
         try:
             sweep = fit.fit_sweep(record["sweep"], record["t_far"], f"{path} sweep")
             balance = {d: record["balance"][d]["balance"] for d in fit.DIRECTIONS}
-            setup_time = max(record["setup"].values())
+            setup_time = max(record["setup"].values()) if record["setup"] else None
         except KeyError as error:
             raise StageError(f"{path}: no {error.args[0]}") from None
-        rows.append(metatable.make_row(cell.name, master.tau, slave.tau if slave else math.nan,
+        rows.append(metatable.make_row(cell.name, master.tau, slave.tau if slave else None,
                                        sweep, balance, conditions, setup_time, record["sweep"],
                                        str(path), left.get(cell.name, ())))
         _write_json(folder / f"{cell.name}.fit.json",
@@ -650,8 +763,9 @@ def stage_fit(setup, corner, cells, options=NOMINAL):
                      "resolution_master": master.record(),
                      "resolution_slave": slave.record() if slave else None,
                      "sweep": sweep.record()})
+    # a table built from several stage 5 runs names each of them
     path = meta_table_path(setup, corner, options)
-    metatable.write(path, run, corner.name, rows, conditions)
+    metatable.write(path, ",".join(runs) or None, corner.name, rows, conditions)
     return path
 
 
@@ -683,7 +797,8 @@ def stage_meta_check(setup, corner, cells, options=NOMINAL, checks=metacheck.CHE
         meta_path = folder / f"{cell.name}.meta.json"
         record = _read_json(meta_path, f"metastability results of {cell.name}")
         checked = metacheck.run_checks(cell.name, row.tau_ic, sweep, direct=record.get("window"),
-                                       conditions=conditions, where=str(meta_path), checks=checks,
+                                       conditions=mtbf.applicable(conditions, bool(cell.slave_pair)),
+                                       where=str(meta_path), checks=checks,
                                        sweep=record.get("sweep"), tau_slave=row.tau_slave)
         rows += _listed(checked, left.get(cell.name, set()), row)
     metacheck.write_report(meta_report_path(setup, corner, options), rows)
@@ -691,25 +806,31 @@ def stage_meta_check(setup, corner, cells, options=NOMINAL, checks=metacheck.CHE
 
 
 def _listed(rows, conditions, table_row):
-    """Rows of conditions whose MTBF is left out and listed, still judged.
+    """Rows of conditions whose figures are left out and listed, still judged.
 
-    A listed condition that meets its limit fails, so that its row comes off
-    the pending list. Its figures must be left out of the table.
+    Every failing row of a listed condition is marked listed, whichever check
+    it is. A listed condition whose rows all meet their limits fails, so that
+    it comes off the pending list, and a model-only condition has no rows of
+    its own. Its figures must be left out of the table.
     """
-    marked = []
+    for name in conditions:
+        if table_row.mtbf.get(name) is not None:
+            raise StageError(f"{table_row.cell}: {name} is on the pending list but its MTBF "
+                             "stands in the metastability table")
+    marked, judged = [], {}
     for row in rows:
         name = row.figure.rpartition("/")[2]
         if name not in conditions:
             marked.append(row)
             continue
-        if table_row.mtbf.get(name) is not None:
-            raise StageError(f"{row.cell}: {name} is on the pending list but its MTBF stands "
-                             "in the metastability table")
-        if row.check != "mtbf":
-            marked.append(row)
-            continue
+        judged.setdefault(name, []).append(row)
         if row.passed:
-            raise StageError(f"{row.cell}: {row.figure} meets its limit ({row.value}), so its "
-                             "row must come off the pending list")
-        marked.append(dataclasses.replace(row, bounded=False, listed=True))
+            marked.append(row)
+        else:
+            marked.append(dataclasses.replace(row, bounded=False, listed=True))
+    for name, judged_rows in judged.items():
+        if all(row.passed for row in judged_rows):
+            figures = ", ".join(f"{row.check} {row.value}" for row in judged_rows)
+            raise StageError(f"{judged_rows[0].cell}: {name} meets every limit ({figures}), so "
+                             "its row must come off the pending list")
     return marked

@@ -96,7 +96,7 @@ class Cell:
     name: str
     area: float
     pins: list[Pin]
-    ff: tuple[str, str, str, str] | None = None        # IQ, IQ_N, clocked_on, next_state
+    ff: tuple | list[tuple] | None = None              # IQ, IQ_N, clocked_on, next_state, or a list of them
     latch: tuple[str, str, str, str] | None = None     # IQ, IQ_N, enable, data_in
     pg_pins: bool = True
 
@@ -612,13 +612,32 @@ def _pin_lines(cell: Cell, pin: Pin, templates: dict) -> list[str]:
     return lines
 
 
+def _ff_groups(cell: Cell) -> list[tuple]:
+    """The ff groups of a cell in the order written, one tuple or a list of them."""
+    if cell.ff is None:
+        return []
+    groups = [cell.ff] if isinstance(cell.ff, tuple) else cell.ff
+    if not isinstance(groups, list) or not groups:
+        raise ValueError(f"cell {cell.name}: ff must be a tuple or a list of tuples, "
+                         f"not {cell.ff!r}")
+    names = []
+    for group in groups:
+        if not isinstance(group, tuple) or len(group) != 4 or not all(
+                isinstance(word, str) and word for word in group):
+            raise ValueError(f"cell {cell.name}: ff group {group!r} is not four names")
+        names += group[:2]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise ValueError(f"cell {cell.name}: ff state {repeated[0]} is declared twice")
+    return groups
+
+
 def _cell_lines(cell: Cell, templates: dict) -> list[str]:
     if cell.ff is not None and cell.latch is not None:
         raise ValueError(f"cell {cell.name} has both ff and latch")
     lines = [f'cell ("{cell.name}") {{', f"    area : {_number(cell.area)};"]
 
-    if cell.ff is not None:
-        state, inverse, clocked_on, next_state = cell.ff
+    for state, inverse, clocked_on, next_state in _ff_groups(cell):
         lines += [f'    ff ("{state}","{inverse}") {{',
                   f'        clocked_on : "{clocked_on}";',
                   f'        next_state : "{next_state}";',
@@ -797,7 +816,8 @@ def read_library(path) -> dict:
 
     The result holds "name", "attributes" (simple, library level), "complex"
     (name to a list of argument tuples), "groups" ((name, first argument) to
-    its simple attributes) and "cells". Each cell holds "area", "ff", "latch",
+    its simple attributes) and "cells". Each cell holds "area", "ff", "latch"
+    (a tuple, or a list of tuples where the cell holds several such groups),
     "pins" (name to direction, capacitances, clock and function), "tables"
     keyed by (pin, related_pin, timing_type, table name) and "repeated", the
     keys of arcs that appear more than once.
@@ -834,7 +854,15 @@ def read_library(path) -> dict:
             elif child.kind == "group" and child.name in ("ff", "latch"):
                 attributes = {item.name: item.value for item in child.children if item.kind == "simple"}
                 first, second = ("clocked_on", "next_state") if child.name == "ff" else ("enable", "data_in")
-                cell[child.name] = tuple(child.args[:2]) + (attributes.get(first), attributes.get(second))
+                group = tuple(child.args[:2]) + (attributes.get(first), attributes.get(second))
+
+                # several ff groups read back as a list, as the writer takes them
+                if cell[child.name] is None:
+                    cell[child.name] = group
+                elif isinstance(cell[child.name], list):
+                    cell[child.name].append(group)
+                else:
+                    cell[child.name] = [cell[child.name], group]
             elif child.kind == "group" and child.name == "pin" and child.args:
                 cell["pins"][child.args[0]] = _read_pin(child, templates, cell["tables"], cell["repeated"], path)
         result["cells"][name] = cell

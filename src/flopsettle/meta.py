@@ -178,14 +178,46 @@ def resolution_values(outcome, vdd):
 # Continuation points
 # ------------------------------------------------------------------------------
 
+# prefix and point testbenches by the cell's capture edge
+TESTBENCHES = {"rise": ("ff_prefix.cir", "ff_point.cir"),
+               "fall": ("meta_latch_prefix.cir", "meta_latch_point.cir")}
+
+
+def timed_delay(cell, half):
+    """The trigger and the timed node of the cell table's timed delay.
+
+    A delay from the clock starts at the capture edge and one from the data
+    pin at the data edge. A timed node that is not the output pin is a node
+    inside the cell, such as a synchronizer's first stage output.
+    """
+    start, _, end = cell.timed_delay.partition("-")
+    if start.upper() == (cell.clock or "").upper():
+        trigger = f"v(clk) val={half} {cell.capture_edge}=1"
+    elif start.upper() == (cell.data or "").upper():
+        trigger = f"v(d) val={half} cross=1"
+    else:
+        raise JobError(f"cell {cell.name}: timed delay {cell.timed_delay!r} starts at neither "
+                       "the clock nor the data pin")
+    if not end:
+        raise JobError(f"cell {cell.name}: timed delay {cell.timed_delay!r} names no end")
+    node = "q" if end.upper() == (cell.output or "").upper() else f"xdut.{end}".lower()
+    return trigger, node
+
+
 def continuation(bench, direction, tau, t_far, largest_offset, clock_high=None):
     """Deck values and files shared by the balance, sweep and window jobs.
 
     clock_high, where given, is the time from the capture edge to the clock's
-    falling edge, both at 50%. Otherwise the clock stays high.
+    falling edge, both at 50%. Otherwise the clock stays high. A latch closes
+    on its capture edge and stays closed.
     """
     if direction not in DIRECTIONS:
         raise JobError(f"unknown data direction {direction!r}")
+    if bench.cell.capture_edge not in TESTBENCHES:
+        raise JobError(f"cell {bench.cell.name}: no continuation for capture edge "
+                       f"{bench.cell.capture_edge!r}")
+    if clock_high is not None and bench.cell.capture_edge != "rise":
+        raise JobError(f"cell {bench.cell.name}: a clock high time needs a rising capture edge")
     if not (tau > 0 and t_far > 0):
         raise JobError(f"tau {tau!r} and t_far {t_far!r} must be positive")
     room = SETUP_ROOM + bracket_width(tau) / 2
@@ -209,15 +241,19 @@ def continuation(bench, direction, tau, t_far, largest_offset, clock_high=None):
         fall = clock + clock_high
         clock_fall = (f" {spice_number(fall - ramp(TRANSITION) / 2)} {bench.vdd:g}"
                       f" {spice_number(fall + ramp(TRANSITION) / 2)} 0")
-    prefix = render("ff_prefix.cir", bench.prefix_values(data_old))
-    point = render("ff_point.cir", bench.point_values(data_old, clock_fall))
+    prefix_deck, point_deck = TESTBENCHES[bench.cell.capture_edge]
+    prefix = render(prefix_deck, bench.prefix_values(data_old))
+    point = render(point_deck, bench.point_values(data_old, clock_fall))
+    trigger, node = timed_delay(bench.cell, half)
     if direction == "rise":
-        tests = {"new_test": f"qend gt {half}", "peak": "vecmax(v(q))", "crossed": f"qpeak gt {half}"}
+        tests = {"new_test": f"qend gt {half}", "peak": f"vecmax(v({node}))",
+                 "crossed": f"qpeak gt {half}"}
     else:
-        tests = {"new_test": f"qend lt {half}", "peak": "vecmin(v(q))", "crossed": f"qpeak lt {half}"}
+        tests = {"new_test": f"qend lt {half}", "peak": f"vecmin(v({node}))",
+                 "crossed": f"qpeak lt {half}"}
     fragment = render("meta_point.cir", bench.deck_values(
         step=step, stop=spice_number(stop), t_shift=shift, q_low=f"{0.1 * bench.vdd:g}",
-        q_high=f"{0.9 * bench.vdd:g}", **tests))
+        q_high=f"{0.9 * bench.vdd:g}", trigger=trigger, timed=node, **tests))
     values = bench.deck_values(
         step=step, prefix_stop=shift, write_prefix=bench.write_prefix(prefix),
         point=fragment.split("\n", 1)[1].rstrip("\n"), sclk=spice_number(TRANSITION),
@@ -419,6 +455,44 @@ def sweep_points(outcome, deltas, side="new"):
 
 
 # ------------------------------------------------------------------------------
+# Far delay of a timed node without a Liberty arc
+# ------------------------------------------------------------------------------
+
+# window past the capture edge of the far point, before its delay is known
+FAR_WINDOW = 1e-9
+
+
+def far_offset(tau):
+    """The largest offset that fits before the clock, far from any balance point."""
+    return SETUP_ROOM + bracket_width(tau) / 2
+
+
+def far_job(bench, direction, tau):
+    """One session of one point: the timed delay with the data far before the edge."""
+    offset = far_offset(tau)
+    values, files = continuation(bench, direction, tau, FAR_WINDOW, offset)
+    group = f"far_{direction}"
+    control = render("meta_sweep.cir", {
+        **values, "vectors": compose("p_delta", [offset]), "balance": "0",
+        "side_sign": "+", "group": group, "miss_limit": "1", "indices": "0"})
+    name = f"{bench.cell.name}/{bench.corner.name}/{group}"
+    return Job(name, bench.run / f"meta_{group}", control, files=files, keys=[f"{group}-0"],
+               columns=parse_columns(control, "decks/meta_sweep.cir"))
+
+
+def far_value(outcome):
+    """The far delay in seconds; the point must capture the new value."""
+    where = outcome.job.name
+    if len(outcome.points) != 1:
+        raise JobError(f"{where}: {len(outcome.points)} points, the far job runs one")
+    point = outcome.points[0]
+    if point.status != "new":
+        raise JobError(f"{where}: the far point did not capture the new value ({point.status})")
+    _new_point(point, where)
+    return point.values["delay"]
+
+
+# ------------------------------------------------------------------------------
 # Direct window
 # ------------------------------------------------------------------------------
 
@@ -426,17 +500,21 @@ WINDOW_RATIO = 1.001
 
 
 def window_job(bench, direction, balance, t_far, resolution_times, low, high, tau,
-               clock_high=None, label=None):
+               clock_high=None, label=None, side="new"):
     """One session per data direction: the delta whose delay is t_far + t_r, per t_r.
 
     With clock_high the clock falls that long after the capture edge, so the
-    slave holds what the master left undecided.
+    slave holds what the master left undecided. On the old side the search
+    runs over the returns to the old value.
     """
+    if side not in SWEEP_PER_DECADE:
+        raise JobError(f"unknown side {side!r}; use new or old")
     if not 0 < low < high:
         raise JobError(f"window bracket {low!r} to {high!r} must be positive and increasing")
     if not resolution_times:
         raise JobError("no resolution times")
-    values, files = continuation(bench, direction, tau, t_far, balance + high, clock_high)
+    largest = balance + high if side == "new" else balance - low
+    values, files = continuation(bench, direction, tau, t_far, largest, clock_high)
     times = list(resolution_times)
     vectors = "\n".join([compose("p_time", times),
                          compose("p_target", [t_far + t_r for t_r in times])])
@@ -444,6 +522,7 @@ def window_job(bench, direction, balance, t_far, resolution_times, low, high, ta
         **values, "vectors": vectors, "balance": spice_number(balance),
         "t_far": spice_number(t_far), "low": spice_number(low), "high": spice_number(high),
         "times": str(len(times)), "ratio": f"{WINDOW_RATIO:g}",
+        "side_sign": "+" if side == "new" else "-", "side_ok": "isnew" if side == "new" else "isold",
         # ngspice takes a vector of length one for a scalar, so found keeps two slots
         "slots": str(max(2, len(times))),
         "halving_limit": str(HALVING_LIMIT), "limit": str(2 + len(times) * HALVING_LIMIT + 1)})
@@ -454,7 +533,13 @@ def window_job(bench, direction, balance, t_far, resolution_times, low, high, ta
                results=results, columns=parse_columns(control, "decks/meta_window.cir"))
 
 
-def window_values(outcome):
+def _side_point(point, where, side):
+    if side == "new":
+        return _new_point(point, where)
+    return point.status == "old"
+
+
+def window_values(outcome, side="new"):
     """The delta at each resolution time, rederived from the points."""
     where = outcome.job.name
     points, results = outcome.points, outcome.results
@@ -468,10 +553,10 @@ def window_values(outcome):
         t_r = results[f"time{r}"]
         target = t_far + t_r
         label = f"{where}: t_r {t_r / 1e-12:.4g} ps"
-        if not _new_point(low_end, where) or not low_end.values["delay"] > target:
+        if not _side_point(low_end, where, side) or not low_end.values["delay"] > target:
             raise JobError(f"{label}: bracket does not straddle, delay at its low end "
                            f"is not above t_far + t_r ({low_end.status})")
-        if not _new_point(high_end, where) or not high_end.values["delay"] < target:
+        if not _side_point(high_end, where, side) or not high_end.values["delay"] < target:
             raise JobError(f"{label}: bracket does not straddle, delay at its high end "
                            f"is not below t_far + t_r ({high_end.status})")
 
@@ -484,8 +569,8 @@ def window_values(outcome):
             halvings += 1
             if point.values["delta"] != math.sqrt(lo * hi):
                 raise JobError(f"{label}: point {point.key} is not the middle of its bracket")
-            if not _new_point(point, where):
-                raise JobError(f"{label}: point {point.key} did not capture ({point.status})")
+            if not _side_point(point, where, side):
+                raise JobError(f"{label}: point {point.key} ended on the other side ({point.status})")
             if point.values["delay"] > target:
                 lo = point.values["delta"]
             else:

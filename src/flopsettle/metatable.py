@@ -30,7 +30,7 @@ COLUMNS = (
     ("floor_fall",      "s",        1.0,    "optional"),
     ("t_far_rise",      "ps",       PS,     "number"),
     ("t_far_fall",      "ps",       PS,     "number"),
-    ("tau_slave",       "ps",       PS,     "number"),
+    ("tau_slave",       "ps",       PS,     "optional"),
 )
 MTBF_UNIT = "log10(s)"
 DIRECTIONS = ("rise", "fall")
@@ -43,12 +43,17 @@ CONDITION_COLUMNS = (
     ("extension_fall_{}",       "",         "extension"),
 )
 
-# a sweep floor that was never found is written as this word
+# a sweep floor that was never found, or the slave tau of a cell with one
+# loop, is written as this word
 NO_FLOOR = "none"
 
 # every column of a condition whose figures are left out of the table, because
 # the cell's model misses there and the pending list names it
 LEFT_OUT = "left_out"
+
+# every column of a condition whose clock falls during the resolution time, on
+# a cell with no slave loop to hold the value
+NOT_APPLICABLE = "not_applicable"
 
 # a written difference may stray this far, in percentage points, from the taus beside it
 DIFFERENCE_MATCH = 1e-6
@@ -90,8 +95,9 @@ class MetaRow:
     floor_fall: float | None    # s
     t_far_rise: float       # s
     t_far_fall: float       # s
-    tau_slave: float        # s
-    mtbf: dict              # condition name -> MtbfFigures, None where left out
+    tau_slave: float | None     # s, None for a cell with one loop
+    mtbf: dict              # condition name -> MtbfFigures, None where left out or not applicable
+    not_applicable: frozenset = frozenset()
 
     @property
     def tau_difference(self):
@@ -131,8 +137,12 @@ def make_row(cell, tau_ic, tau_slave, fit, balance, conditions, setup_time, swee
     are the master's and the slave's.
     """
     sides = mtbf.read_sides(sweep, f"{where}: {cell} sweep")
-    figures = {}
+    figures, not_applicable = {}, set()
     for condition in conditions:
+        if tau_slave is None and condition.needs_slave:
+            figures[condition.name] = None
+            not_applicable.add(condition.name)
+            continue
         if condition.name in left_out:
             figures[condition.name] = None
             continue
@@ -146,7 +156,8 @@ def make_row(cell, tau_ic, tau_slave, fit, balance, conditions, setup_time, swee
                    fit.tau_direction, fit.t0, fit.delta_c["rise"], fit.delta_c["fall"],
                    balance["rise"], balance["fall"], lines["rise"].decades,
                    lines["fall"].decades, lines["rise"].floor, lines["fall"].floor,
-                   fit.t_far["rise"], fit.t_far["fall"], tau_slave, figures)
+                   fit.t_far["rise"], fit.t_far["fall"], tau_slave, figures,
+                   frozenset(not_applicable))
 
 
 # ------------------------------------------------------------------------------
@@ -186,6 +197,11 @@ def write(path, run, corner, rows, conditions):
                 cells.append(_text(value / (size or 1.0), f"{where}: {name}"))
         for name in names:
             figures = row.mtbf[name]
+            if name in row.not_applicable:
+                if figures is not None:
+                    raise TableError(f"{where}: condition {name} is not applicable but has figures")
+                cells += [NOT_APPLICABLE] * len(CONDITION_COLUMNS)
+                continue
             if figures is None:
                 cells += [LEFT_OUT] * len(CONDITION_COLUMNS)
                 continue
@@ -260,14 +276,22 @@ def read(path, conditions):
                 fixed[name] = None
             else:
                 fixed[name] = _value(text, label, where) * (size or 1.0)
-        figures, width = {}, len(CONDITION_COLUMNS)
+        figures, width, not_applicable = {}, len(CONDITION_COLUMNS), set()
         rest = list(zip(expected[len(COLUMNS) + 1:], cells[len(COLUMNS) + 1:]))
         for start, condition in zip(range(0, len(rest), width), conditions):
             texts = [text for _, text in rest[start:start + width]]
-            if LEFT_OUT in texts:
-                if texts != [LEFT_OUT] * width:
-                    raise TableError(f"{where}: condition {condition.name} is left out in "
+            for word, state in ((LEFT_OUT, "left out"), (NOT_APPLICABLE, "not applicable")):
+                if word in texts and texts != [word] * width:
+                    raise TableError(f"{where}: condition {condition.name} is {state} in "
                                      "some of its columns only")
+            if texts[0] == NOT_APPLICABLE:
+                if fixed["tau_slave"] is not None or not condition.needs_slave:
+                    raise TableError(f"{where}: condition {condition.name} is not applicable "
+                                     "only on a cell with one loop and a falling clock edge")
+                figures[condition.name] = None
+                not_applicable.add(condition.name)
+                continue
+            if texts[0] == LEFT_OUT:
                 figures[condition.name] = None
                 continue
             values = []
@@ -282,7 +306,7 @@ def read(path, conditions):
             figures[condition.name] = MtbfFigures(*values)
 
         difference = fixed.pop("tau_difference")
-        row = MetaRow(cell, mtbf=figures, **fixed)
+        row = MetaRow(cell, mtbf=figures, not_applicable=frozenset(not_applicable), **fixed)
         if abs(row.tau_difference - difference) > DIFFERENCE_MATCH:
             raise TableError(f"{where}: tau_difference {difference:.6g} % does not "
                              f"follow from tau_ic and tau_fit ({row.tau_difference:.6g} %)")

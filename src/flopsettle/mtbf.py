@@ -63,6 +63,16 @@ class Condition:
     def column(self):
         return f"log10_mtbf_{self.name}{self.suffix}"
 
+    @property
+    def needs_slave(self):
+        """The clock falls during the resolution time, so a slave loop holds its end."""
+        return self.master_tau is not None or self.period
+
+
+def applicable(conditions, has_slave):
+    """The conditions of a cell; one without a slave loop has no falling-edge part."""
+    return [condition for condition in conditions if has_slave or not condition.needs_slave]
+
 
 _KEYS = {"clock_hz", "data_hz", "resolution_tau", "master_tau", "resolution", "duty", "direct"}
 
@@ -245,19 +255,10 @@ class Sides:
 def read_sides(sweep, where="sweep"):
     """Both sides of both directions from the sweep groups of stage 5."""
     try:
-        new = fit.read_sweep(sweep, where)
+        both = fit.read_sides(sweep, where)
     except fit.FitError as error:
         raise MtbfError(str(error)) from None
-
-    # read_sweep has already checked the old groups' numbers and statuses
-    sides = {}
-    for direction in DIRECTIONS:
-        group = OLD_SIDE[direction]
-        old = tuple(SweepPoint(group, index, float(entry["delta"]), float(entry["delay"]),
-                               entry["status"])
-                    for index, entry in enumerate(sweep[group]))
-        sides[direction] = Sides(tuple(new[direction]), old)
-    return sides
+    return {direction: Sides(tuple(new), tuple(old)) for direction, (new, old) in both.items()}
 
 
 # ------------------------------------------------------------------------------
@@ -341,12 +342,16 @@ class Window:
 
 
 def direction_window(sides, t_far, tau_d, tau_ic, t_r, clock_high=None, tau_slave=None,
-                     direction="", where="window"):
+                     direction="", where="window", side="new"):
     """W_d(t_r) of one direction from both sides of its sweep.
 
     tau_ic is the master loop's. clock_high is the time from the capture edge
-    to the falling edge, and past it the window shrinks at tau_slave.
+    to the falling edge, and past it the window shrinks at tau_slave. side
+    names the side whose late events the line follows, and that side's window
+    is the one extended past its deepest point.
     """
+    if side not in ("new", "old"):
+        raise MtbfError(f"{where}: side {side!r} is neither new nor old")
     place = f"{where}: {direction} window at {t_r / PS:.6g} ps" if direction else where
     t_far = _finite(t_far, "t_far", place)
     tau_d = _finite(tau_d, "tau_d", place)
@@ -356,8 +361,15 @@ def direction_window(sides, t_far, tau_d, tau_ic, t_r, clock_high=None, tau_slav
 
     tau_extend, extender = (tau_d, "tau_d") if tau_d >= tau_ic else (tau_ic, "tau_ic")
     target = t_far + (t_r if t_split is None else t_split)
-    log_new, swept = new_side(sides.new, target, tau_extend, place)
-    log_old = old_side(sides.old, target)
+    if side == "new":
+        log_new, swept = new_side(sides.new, target, tau_extend, place)
+        log_old = old_side(sides.old, target)
+    else:
+        log_old, swept = new_side(fit.late_events(sides.old), target, tau_extend,
+                                  f"{place}, old side")
+        captured = [p for p in sides.new if p.captured]
+        log_new = crossing(captured, target) if captured else None
+        log_new = -math.inf if log_new is None else log_new
 
     log_width = _log_sum(log_new, log_old)
     if t_split is not None:
@@ -438,7 +450,7 @@ def evaluate(condition, sides, sweep_fit, tau_ic, tau_slave=None, setup_time=Non
     far = {d: lines[d].t_far for d in DIRECTIONS}
     timing = condition_timing(condition, tau_ic, far, setup_time, place)
     windows = {d: direction_window(sides[d], far[d], lines[d].tau, tau_ic, timing.t_r,
-                                   timing.clock_high, tau_slave, d, place)
+                                   timing.clock_high, tau_slave, d, place, lines[d].side)
                for d in DIRECTIONS}
 
     # datasheet form, split at the larger far delay

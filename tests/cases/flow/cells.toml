@@ -2,6 +2,8 @@
 # cells.toml : a good flip-flop and one whose netlist ngspice refuses
 # ==============================================================================
 
+sample = ["fs_tg_dff_1", "fs_broken_dff_1"]
+
 [cell.fs_tg_dff_1]
 netlist      = "cells/fs_tg_dff_1.spice"
 kind         = "ff"

@@ -2,6 +2,8 @@
 # cells.toml : a pair node that the netlist does not hold
 # ==============================================================================
 
+sample = ["fs_tg_dff_1"]
+
 [cell.fs_tg_dff_1]
 netlist      = "cells/fs_tg_dff_1.spice"
 kind         = "ff"

@@ -1,0 +1,87 @@
+* flopsettle bare latch balance search of one kick direction
+* columns: offset delay peak tka tkb
+.control
+set num_threads=1
+set numdgt=18
+setplot const
+
+* kick times
+let tearly = %{tearly}
+let tka = 0
+let tkb = 0
+
+* search state
+let lo = %{old_end}
+let hi = %{new_end}
+let offset = 0
+let halvings = 0
+let reason = 0
+let phase = 0
+let count = 0
+
+* both bracket ends, then halvings of the offset
+while count lt %{limit}
+  setplot const
+  if phase eq 0
+    let offset = hi
+    set key = "hi"
+  end
+  if phase eq 1
+    let offset = lo
+    set key = "lo"
+  end
+  if phase eq 2
+    let halvings = halvings + 1
+    let offset = (lo + hi) / 2
+    set key = "h{$&halvings}"
+  end
+%{point}
+
+  * bracket bookkeeping
+  if phase eq 2
+    if unresolved
+      let reason = 1
+      break
+    end
+    if isnew
+      let hi = offset
+    else
+      let lo = offset
+    end
+    if hi - lo lt %{bracket_stop}
+      let reason = 2
+      break
+    end
+    if halvings ge %{halving_limit}
+      let reason = 3
+      break
+    end
+  end
+  if phase eq 1
+    if isold
+      let phase = 2
+    else
+      break
+    end
+  end
+  if phase eq 0
+    if isnew
+      let phase = 1
+    else
+      break
+    end
+  end
+  let count = count + 1
+end
+
+let balance = (lo + hi) / 2
+echo "result early" >> points.out
+print tearly >> points.out
+echo "result balance" >> points.out
+print balance >> points.out
+echo "result reason" >> points.out
+print reason >> points.out
+echo "result halvings" >> points.out
+print halvings >> points.out
+.endc
+.end

@@ -1,0 +1,21 @@
+* flopsettle latch point
+.include %{models}
+.include cell.spice
+.include point.inc
+.include prefix.ic
+.temp %{temp}
+%{options}
+
+* supplies
+vvpwr vpwr 0 %{vdd}
+vvgnd vgnd 0 0
+
+* ramps in local time, full swing over transition/0.6 (20 to 80 percent)
+.param ramp_enable = {sclk/0.6}
+.param ramp_data = {sdata/0.6}
+vclk clk 0 pwl(%{enable_wave})
+vd d 0 pwl(0 %{data_old} {tdata-ramp_data/2} %{data_old} {tdata+ramp_data/2} %{data_new})
+cload q 0 {cload}
+
+xdut %{instance}
+.end

@@ -1,0 +1,448 @@
+# ==============================================================================
+# test_cellset.py : latch, synchronizer and one-loop cells in the stages
+# ==============================================================================
+
+import dataclasses
+import json
+import math
+import shutil
+
+import pytest
+
+from flopsettle import config, engine, flow, meta, metatable, mtbf
+from flopsettle.config import ConfigError
+from flopsettle.engine import JobError, Outcome, Point
+from flopsettle.fit import PS
+from flopsettle.metatable import TableError
+
+from conftest import ROOT
+from test_fit import planted_sweep
+from test_mtbf import TAU_IC, SETUP, planted_fit  # noqa: F401  (fixture)
+
+
+@pytest.fixture(scope="module")
+def conditions():
+    return list(mtbf.load_conditions())
+
+
+def cell(**changes):
+    base = config.load(ROOT).cells["fs_tg_dff_1"]
+    return dataclasses.replace(base, **changes)
+
+
+# ------------------------------------------------------------------------------
+# Cell table
+# ------------------------------------------------------------------------------
+
+def test_sample_is_the_ci_cells():
+    setup = config.load(ROOT)
+    assert setup.sample == ("fs_tg_dff_1", "sky130_fd_sc_hd__dfxtp_1")
+
+
+def _project(tmp_path, text):
+    (tmp_path / "cells").mkdir()
+    shutil.copy(ROOT / "corners.toml", tmp_path)
+    shutil.copy(ROOT / "cells" / "fs_tg_dff_1.spice", tmp_path / "cells")
+    shutil.copy(ROOT / "cells" / "fs_sync2_1.spice", tmp_path / "cells")
+    source = (ROOT / "cells" / "cells.toml").read_text()
+    (tmp_path / "cells" / "cells.toml").write_text(text(source))
+    return tmp_path
+
+
+def test_sample_naming_an_unknown_cell_fails(tmp_path):
+    root = _project(tmp_path, lambda text: text.replace('"sky130_fd_sc_hd__dfxtp_1"]',
+                                                        '"fs_none_1"]', 1))
+    with pytest.raises(ConfigError, match="sample names 'fs_none_1'"):
+        config.load(root)
+
+
+def test_missing_sample_fails(tmp_path):
+    root = _project(tmp_path, lambda text: text.replace("sample = [", "# sample = [", 1))
+    with pytest.raises(ConfigError, match="missing 'sample'"):
+        config.load(root)
+
+
+def test_included_netlist_comes_first(tmp_path):
+    setup = config.load(_project(tmp_path, lambda text: text))
+    body = config.cell_netlist(setup, setup.cells["fs_sync2_1"])
+    assert body.index(".subckt fs_tg_dff_1") < body.index(".subckt fs_sync2_1")
+
+
+def test_missing_included_netlist_fails(tmp_path):
+    root = _project(tmp_path, lambda text: text)
+    (root / "cells" / "fs_tg_dff_1.spice").unlink()
+    setup = config.load(root)
+    with pytest.raises(ConfigError, match="included by fs_sync2_1 not found"):
+        config.cell_netlist(setup, setup.cells["fs_sync2_1"])
+
+
+def test_pair_nodes_inside_an_instance(tmp_path):
+    setup = config.load(_project(tmp_path, lambda text: text))
+    sync = setup.cells["fs_sync2_1"]
+    flow.check_nodes(setup, [sync])
+    with pytest.raises(flow.StageError, match="pair node x1.m9"):
+        flow.check_nodes(setup, [dataclasses.replace(sync, pair=("x1.m1", "x1.m9"))])
+    with pytest.raises(flow.StageError, match="pair node x3.m1"):
+        flow.check_nodes(setup, [dataclasses.replace(sync, pair=("x3.m1", "x1.m2"))])
+
+
+# ------------------------------------------------------------------------------
+# Timed delay
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("changes, trigger, node", [
+    ({}, "v(clk) val=0.9 rise=1", "q"),
+    ({"timed_delay": "CLK-q1"}, "v(clk) val=0.9 rise=1", "xdut.q1"),
+    ({"timed_delay": "D-Q", "capture_edge": "fall"}, "v(d) val=0.9 cross=1", "q"),
+    ({"timed_delay": "GATE-Q", "clock": "GATE", "capture_edge": "fall"},
+     "v(clk) val=0.9 fall=1", "q"),
+])
+def test_timed_delay(changes, trigger, node):
+    assert meta.timed_delay(cell(**changes), "0.9") == (trigger, node)
+
+
+@pytest.mark.parametrize("timed, message", [
+    ("Q-CLK", "starts at neither"),
+    ("CLK", "names no end"),
+    ("", "starts at neither"),
+])
+def test_timed_delay_garbled_fails(timed, message):
+    with pytest.raises(JobError, match=message):
+        meta.timed_delay(cell(timed_delay=timed), "0.9")
+
+
+# ------------------------------------------------------------------------------
+# Far delay
+# ------------------------------------------------------------------------------
+
+def _far(points):
+    return Outcome(engine.Job("fs_sync2_1/tt_025C_1v80/far_rise", ".", ""), points, {}, 0.0, 0.0,
+                   len(points))
+
+
+def test_far_value_of_a_captured_point():
+    point = Point("far_rise-0", "new", {"offset": 9e-10, "delay": 2.31e-10, "peak": 1.8,
+                                        "delta": 9e-10})
+    assert meta.far_value(_far([point])) == 2.31e-10
+
+
+@pytest.mark.parametrize("points, message", [
+    ([], "0 points"),
+    ([Point("far_rise-0", "old", {"offset": 9e-10, "delay": 0.0, "peak": 0.1, "delta": 9e-10})],
+     "did not capture"),
+    ([Point("far_rise-0", "new", {"offset": 9e-10, "delay": 0.0, "peak": 1.8, "delta": 9e-10})],
+     "no output crossing"),
+    ([Point("far_rise-0", "new", {"offset": 9e-10, "delay": 2e-10, "peak": 1.8, "delta": 9e-10})] * 2,
+     "2 points"),
+])
+def test_far_value_without_one_captured_point_fails(points, message):
+    with pytest.raises(JobError, match=message):
+        meta.far_value(_far(points))
+
+
+# ------------------------------------------------------------------------------
+# Conditions of a cell with one loop
+# ------------------------------------------------------------------------------
+
+def test_one_loop_keeps_the_steady_conditions(conditions):
+    names = [condition.name for condition in mtbf.applicable(conditions, has_slave=False)]
+    assert names == ["direct_5tau", "direct_8tau"]
+    assert mtbf.applicable(conditions, has_slave=True) == conditions
+
+
+def _one_loop_row(conditions, planted_fit):
+    return metatable.make_row("fs_jam_latch_1", TAU_IC, None, planted_fit,
+                              {"rise": -41.2 * PS, "fall": 37.9 * PS}, conditions, SETUP,
+                              planted_sweep())
+
+
+def test_one_loop_row_round_trip(tmp_path, conditions, planted_fit):
+    row = _one_loop_row(conditions, planted_fit)
+    assert row.not_applicable == {"falling_edge_7tau", "clock_100MHz"}
+    path = metatable.write(tmp_path / "t.tsv", "run-test", "tt_025C_1v80", [row], conditions)
+    back = metatable.read(path, conditions).rows["fs_jam_latch_1"]
+    assert back.tau_slave is None
+    assert back.not_applicable == row.not_applicable
+    assert back.mtbf["falling_edge_7tau"] is None
+    assert back.mtbf["direct_8tau"].log10_mtbf == pytest.approx(row.mtbf["direct_8tau"].log10_mtbf,
+                                                                abs=1e-8)
+
+
+def _rewrite(path, change):
+    lines = path.read_text().splitlines()
+    lines[2] = change(lines[2])
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_not_applicable_in_some_columns_only_fails(tmp_path, conditions, planted_fit):
+    row = _one_loop_row(conditions, planted_fit)
+    path = metatable.write(tmp_path / "t.tsv", "run-test", "tt_025C_1v80", [row], conditions)
+    _rewrite(path, lambda line: line.replace("not_applicable", "swept", 1))
+    with pytest.raises(TableError, match="falling_edge_7tau is not applicable in some"):
+        metatable.read(path, conditions)
+
+
+def test_not_applicable_on_a_steady_condition_fails(tmp_path, conditions, planted_fit):
+    row = _one_loop_row(conditions, planted_fit)
+    path = metatable.write(tmp_path / "t.tsv", "run-test", "tt_025C_1v80", [row], conditions)
+    header = path.read_text().splitlines()[1].split("\t")
+    start = header.index("log10_mtbf_direct_5tau[log10(s)]")
+    _rewrite(path, lambda line: "\t".join(
+        word if not start <= number < start + 4 else "not_applicable"
+        for number, word in enumerate(line.split("\t"))))
+    with pytest.raises(TableError, match="direct_5tau is not applicable only"):
+        metatable.read(path, conditions)
+
+
+def test_not_applicable_with_a_slave_fails(tmp_path, conditions, planted_fit):
+    row = _one_loop_row(conditions, planted_fit)
+    path = metatable.write(tmp_path / "t.tsv", "run-test", "tt_025C_1v80", [row], conditions)
+    header = path.read_text().splitlines()[1].split("\t")
+    slave = header.index("tau_slave[ps]")
+    _rewrite(path, lambda line: "\t".join(
+        "60" if number == slave else word for number, word in enumerate(line.split("\t"))))
+    with pytest.raises(TableError, match="falling_edge_7tau is not applicable only"):
+        metatable.read(path, conditions)
+
+
+def test_figures_on_a_not_applicable_condition_fail(tmp_path, conditions, planted_fit):
+    row = _one_loop_row(conditions, planted_fit)
+    mtbf_figures = dict(row.mtbf, clock_100MHz=row.mtbf["direct_8tau"])
+    wrong = dataclasses.replace(row, mtbf=mtbf_figures)
+    with pytest.raises(TableError, match="clock_100MHz is not applicable but has figures"):
+        metatable.write(tmp_path / "t.tsv", "run-test", "tt_025C_1v80", [wrong], conditions)
+
+
+# ------------------------------------------------------------------------------
+# Drift of a cell without a Liberty view
+# ------------------------------------------------------------------------------
+
+from flopsettle import drift  # noqa: E402
+
+DRIFT_CASES = ROOT / "tests" / "cases" / "drift"
+
+
+@pytest.fixture(scope="module")
+def drift_rows():
+    baseline = drift.read_baseline(DRIFT_CASES / "baselines" / "tt_025C_1v80.tsv")
+    bounds = drift.read_bounds(ROOT / "baselines" / "bounds.toml")
+    first = next(iter(baseline.rows.values()))
+    bare = dataclasses.replace(first, key=drift.Key("fs_bare_latch", "tt_025C_1v80", "nominal"),
+                               **{name: None for name in drift.LIBERTY_NAMES})
+    return bare, bounds
+
+
+def test_no_view_round_trip_and_compare(tmp_path, drift_rows):
+    bare, bounds = drift_rows
+    path = drift.write_baseline(tmp_path / "tt_025C_1v80.tsv", "run-test", [bare])
+    assert path.read_text().splitlines()[2].split("\t")[5:11] == ["none"] * 6
+    again = drift.read_baseline(path)
+    assert again.rows["fs_bare_latch"] == bare
+    result = drift.compare([bare], again, bounds)
+    assert result.passed
+    assert {item.figure for item in result.drifts} == {"tau_ic", "tau_fit", "t0"}
+
+
+def test_no_view_on_one_side_only_fails(tmp_path, drift_rows):
+    bare, bounds = drift_rows
+    path = drift.write_baseline(tmp_path / "tt_025C_1v80.tsv", "run-test", [bare])
+    with_view = dataclasses.replace(bare, clock_q_rise=230 * PS)
+    with pytest.raises(drift.DriftError, match="clock_q_rise has a value in only one"):
+        drift.compare([with_view], drift.read_baseline(path), bounds)
+    path = drift.write_baseline(tmp_path / "tt_025C_1v80.tsv", "run-test", [with_view])
+    with pytest.raises(drift.DriftError, match="clock_q_rise has a value in only one"):
+        drift.compare([bare], drift.read_baseline(path), bounds)
+
+
+# ------------------------------------------------------------------------------
+# Side of a direction's late events
+# ------------------------------------------------------------------------------
+
+from flopsettle import fit  # noqa: E402
+from test_fit import FAR, TAU, group, offsets, old_group, planted_delays  # noqa: E402
+
+
+def returns_group(start, slope=TAU, count=41, far=FAR["rise"]):
+    """An old side whose points from place start return late, on a line of slope."""
+    points = old_group(count)
+    for place in range(start, count):
+        delta = points[place]["delta"]
+        points[place].update(delay=float(far + slope * math.log(offsets(count, 4)[start] / delta)
+                                          + 100 * PS), peak=1.0)
+    return points
+
+
+def flat_group(level=FAR["rise"] + 20 * PS):
+    """A new side that crosses once while transparent and stays flat."""
+    return [dict(point, delay=level) for point in group(planted_delays("rise"))]
+
+
+def sides(new, old):
+    both = fit.read_sides({"rise": new, "rise_old": old, "fall": group(planted_delays("fall")),
+                           "fall_old": old_group()})
+    return both["rise"]
+
+
+def test_ordinary_sweep_is_fitted_on_its_new_side():
+    new, old = sides(group(planted_delays("rise")), old_group())
+    assert fit.late_side(new, old) == "new"
+
+
+def test_flat_new_side_with_returns_is_fitted_on_its_old_side():
+    new, old = sides(flat_group(), returns_group(10))
+    assert fit.late_side(new, old) == "old"
+    events = fit.late_events(old)
+    assert [p.captured for p in events[9:11]] == [False, True]
+
+
+def test_returns_just_short_of_a_region_stay_on_the_new_side():
+    # 41 points, so returns from place 36 on are five and from 37 on four
+    new, old = sides(flat_group(), returns_group(36))
+    assert fit.late_side(new, old) == "old"
+    new, old = sides(flat_group(), returns_group(37))
+    assert fit.late_side(new, old) == "new"
+
+
+@pytest.mark.parametrize("growth_slopes, side", [(3.9, "old"), (4.1, "new")])
+def test_new_side_growth_against_four_return_slopes(growth_slopes, side):
+    # the new side grows by growth_slopes times the returns' slope from its first point
+    new_points = flat_group()
+    new_points[-1]["delay"] += growth_slopes * TAU
+    new, old = sides(new_points, returns_group(10))
+    assert fit.late_side(new, old) == side
+
+
+def test_new_side_growing_with_returns_on_both_sides_stays_new():
+    # a flip-flop whose deepest returns move to the old side keeps its new side
+    new, old = sides(group(planted_delays("rise")), returns_group(30))
+    assert fit.late_side(new, old) == "new"
+
+
+def test_returns_without_a_positive_slope_stay_on_the_new_side():
+    new, old = sides(flat_group(), returns_group(10, slope=-TAU / 10))
+    assert fit.late_side(new, old) == "new"
+
+
+def test_old_side_fit_follows_its_returns():
+    sweep = {"rise": flat_group(), "rise_old": returns_group(10),
+             "fall": group(planted_delays("fall")), "fall_old": old_group()}
+    result = fit.fit_sweep(sweep, FAR)
+    assert result.lines["rise"].side == "old"
+    assert result.lines["fall"].side == "new"
+    assert result.lines["rise"].tau == pytest.approx(TAU, rel=1e-6)
+    again = fit.from_record(json.loads(json.dumps(result.record())))
+    assert again.lines["rise"].side == "old"
+
+
+def test_fit_record_with_a_garbled_side_fails():
+    sweep = {"rise": flat_group(), "rise_old": returns_group(10),
+             "fall": group(planted_delays("fall")), "fall_old": old_group()}
+    record = json.loads(json.dumps(fit.fit_sweep(sweep, FAR).record()))
+    record["directions"]["rise"]["side"] = "both"
+    with pytest.raises(fit.FitError, match="side 'both' is neither new nor old"):
+        fit.from_record(record)
+    del record["directions"]["rise"]["side"]
+    with pytest.raises(fit.FitError, match="no side"):
+        fit.from_record(record)
+
+
+# ------------------------------------------------------------------------------
+# Direct window on the old side
+# ------------------------------------------------------------------------------
+
+def _window(points, results):
+    return Outcome(engine.Job("fs_jam_latch_1/tt_025C_1v80/window_rise", ".", ""), points,
+                   results, 0.0, 0.0, len(points))
+
+
+def window_point(key, delta, delay, status="old"):
+    return Point(key, status, {"offset": -delta, "delay": delay, "peak": 1.0, "delta": delta})
+
+
+def old_window(statuses=("old", "old", "old")):
+    low, high = 1e-20, 1e-10
+    middle = math.sqrt(low * high)
+    points = [window_point("low", low, 500e-12, statuses[0]),
+              window_point("high", high, 0.0, statuses[1]),
+              window_point("0-1", middle, 350e-12, statuses[2])]
+    return points, {"t_far": 100e-12, "time0": 200e-12, "delta0": 0.0}
+
+
+def test_old_side_window_reads_returns():
+    # returns on the line 100 ps + 45 ps ln(1e-10 s / delta), none above 1e-10 s;
+    # the search for t_far + 200 ps must end at 1e-10 exp(-200 / 45) s
+    def delay(delta):
+        return 0.0 if delta >= 1e-10 else 100e-12 + 45e-12 * math.log(1e-10 / delta)
+
+    low, high, target = 1e-20, 1e-9, 300e-12
+    points = [window_point("low", low, delay(low)), window_point("high", high, delay(high))]
+    lo, hi = low, high
+    for halving in range(1, meta.HALVING_LIMIT + 1):
+        middle = math.sqrt(lo * hi)
+        points.append(window_point(f"0-{halving}", middle, delay(middle)))
+        if delay(middle) > target:
+            lo = middle
+        else:
+            hi = middle
+        if hi / lo < meta.WINDOW_RATIO:
+            break
+    results = {"t_far": 100e-12, "time0": 200e-12, "delta0": math.sqrt(lo * hi)}
+    [value] = meta.window_values(_window(points, results), "old")
+    assert value["delta"] == pytest.approx(1e-10 * math.exp(-200 / 45), rel=1e-3)
+
+
+@pytest.mark.parametrize("statuses, message", [
+    (("new", "old", "old"), "bracket does not straddle"),
+    (("old", "unresolved", "old"), "bracket does not straddle"),
+    (("old", "old", "new"), "ended on the other side"),
+])
+def test_old_side_window_on_the_wrong_side_fails(statuses, message):
+    points, results = old_window(statuses)
+    with pytest.raises(JobError, match=message):
+        meta.window_values(_window(points, results), "old")
+
+
+def test_new_side_reader_refuses_old_points():
+    points, results = old_window()
+    with pytest.raises(JobError, match="bracket does not straddle"):
+        meta.window_values(_window(points, results))
+
+
+def test_old_side_window_against_hand_calculation():
+    # returns from place 10 (delta 3.162e-13 s) on the line
+    # t = 200 ps + 100 ps + 45 ps ln(3.162e-13 s / delta); the window at t_r = 360 ps
+    # (target 560 ps) is 3.162e-13 s * exp(-260 / 45) = 9.80e-16 s
+    new, old = sides(flat_group(), returns_group(10))
+    window = mtbf.direction_window(mtbf.Sides(tuple(new), tuple(old)), FAR["rise"], TAU, TAU,
+                                   360 * PS, direction="rise", side="old")
+    start = offsets(41, 4)[10]
+    assert window.width == pytest.approx(start * math.exp(-260 / 45), rel=2e-3)
+    assert window.new == 0.0 and window.extension == "swept"
+
+    # past the deepest return the old side is the one extended, at tau_d
+    deep = mtbf.direction_window(mtbf.Sides(tuple(new), tuple(old)), FAR["rise"], TAU, TAU,
+                                 2000 * PS, direction="rise", side="old")
+    assert deep.extension == "tau_d"
+    assert deep.width == pytest.approx(start * math.exp(-1900 / 45), rel=2e-3)
+
+
+def test_window_of_an_unknown_side_fails():
+    new, old = sides(flat_group(), returns_group(10))
+    with pytest.raises(mtbf.MtbfError, match="side 'both' is neither"):
+        mtbf.direction_window(mtbf.Sides(tuple(new), tuple(old)), FAR["rise"], TAU, TAU,
+                              360 * PS, side="both")
+
+
+def test_not_applicable_mtbf_round_trip(tmp_path, drift_rows):
+    bare, bounds = drift_rows
+    kept = {name: value for name, value in bare.log10_mtbf.items()
+            if name in ("direct_5tau", "direct_8tau")}
+    latch = dataclasses.replace(bare, log10_mtbf=kept,
+                                not_applicable=frozenset({"falling_edge_7tau", "clock_100MHz"}))
+    path = drift.write_baseline(tmp_path / "tt_025C_1v80.tsv", "run-test", [latch])
+    words = path.read_text().splitlines()[2].split("\t")
+    assert words.count("not_applicable") == 2 and "left_out" not in words
+    again = drift.read_baseline(path).rows["fs_bare_latch"]
+    assert again == latch
+    result = drift.compare([latch], drift.read_baseline(path), bounds)
+    assert {item.condition for item in result.mtbf} == {"direct_5tau", "direct_8tau"}
