@@ -422,52 +422,27 @@ def arc_record(bench, grid, plan, outcomes, run):
 DELAY_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def _number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool)
-
-
-def _index(record, name, where):
-    values = record.get(name)
-    if not isinstance(values, list) or not values or not all(_number(v) for v in values):
-        raise liberty.LibertyError(where, None, f"index {name} is missing or not a list of numbers")
-    return list(values)
-
-
-def _table(record, name, rows, columns, where):
-    values = record.get(name)
-    if not isinstance(values, list) or len(values) != len(rows) or any(
-            not isinstance(row, list) or len(row) != len(columns) or
-            not all(_number(v) for v in row) for row in values):
-        raise liberty.LibertyError(where, None,
-                                   f"table {name} is missing or not {len(rows)} x {len(columns)}")
-    return liberty.Table(list(rows), list(columns), [list(row) for row in values])
-
-
 def liberty_cell(cell, record, area, where):
     """The latch's Liberty cell from its arc record; where names the record in errors."""
     if record.get("cell") != cell.name:
         raise liberty.LibertyError(where, None, f"record is of cell {record.get('cell')!r}, "
                                                 f"not {cell.name}")
-    transition = _index(record, "transition_ns", where)
-    load = _index(record, "load_pf", where)
-    constraint = _index(record, "constraint_ns", where)
+    transition = liberty.record_axis(record, "transition_ns", where)
+    load = liberty.record_axis(record, "load_pf", where)
+    constraint = liberty.record_axis(record, "constraint_ns", where)
 
-    delays = {}
-    for arc in ("enable", "data"):
-        delays[arc] = {
-            "cell_rise":       _table(record, f"{arc}_cell_rise", transition, load, where),
-            "cell_fall":       _table(record, f"{arc}_cell_fall", transition, load, where),
-            "rise_transition": _table(record, f"{arc}_rise_transition", transition, load, where),
-            "fall_transition": _table(record, f"{arc}_fall_transition", transition, load, where)}
-    checks = {kind: {f"{edge}_constraint": _table(record, f"{kind}_{edge}_constraint", constraint,
-                                                  constraint, where)
+    delays = {arc: {name: liberty.record_table(record, f"{arc}_{name}", transition, load, where)
+                    for name in DELAY_NAMES}
+              for arc in ("enable", "data")}
+    checks = {kind: {f"{edge}_constraint": liberty.record_table(
+                         record, f"{kind}_{edge}_constraint", constraint, constraint, where)
                      for edge in EDGES}
               for kind in ("setup", "hold")}
     caps = record.get("capacitance_pf")
     if not isinstance(caps, dict):
         raise liberty.LibertyError(where, None, "no capacitance_pf")
     for key in ("clock_rise", "clock_fall", "data_rise", "data_fall"):
-        if not _number(caps.get(key)) or not caps[key] > 0:
+        if not liberty.finite_number(caps.get(key)) or not caps[key] > 0:
             raise liberty.LibertyError(where, None, f"capacitance {key} is missing or not positive")
 
     pins = [

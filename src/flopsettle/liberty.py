@@ -101,6 +101,33 @@ class Cell:
     pg_pins: bool = True
 
 
+# ------------------------------------------------------------------------------
+# Tables of an arc record
+# ------------------------------------------------------------------------------
+
+def finite_number(value) -> bool:
+    return type(value) in (int, float) and math.isfinite(value)
+
+
+def record_axis(record: dict, name: str, where) -> list[float]:
+    """An index list of an arc record: finite numbers, rising."""
+    values = record.get(name)
+    if (not isinstance(values, list) or not values or not all(map(finite_number, values))
+            or any(b <= a for a, b in zip(values, values[1:]))):
+        raise LibertyError(where, None, f"{name} is not a rising list of numbers")
+    return list(values)
+
+
+def record_table(record: dict, name: str, rows: list, columns: list, where) -> Table:
+    """A rows x columns table of an arc record, one row per index_1 entry."""
+    values = record.get(name)
+    if not isinstance(values, list) or len(values) != len(rows) or any(
+            not isinstance(row, list) or len(row) != len(columns) or not all(map(finite_number, row))
+            for row in values):
+        raise LibertyError(where, None, f"table {name} is missing or not {len(rows)} x {len(columns)}")
+    return Table(list(rows), list(columns), [list(row) for row in values])
+
+
 # ==============================================================================
 # Tokenizer
 # ==============================================================================

@@ -203,47 +203,25 @@ def arc_record(bench, grid, plan, outcomes, run):
 # Liberty cell
 # ------------------------------------------------------------------------------
 
-def _number(value):
-    return type(value) in (int, float) and math.isfinite(value)
-
-
-def _axis(record, name, where):
-    values = record.get(name)
-    if (not isinstance(values, list) or not values or not all(map(_number, values))
-            or any(b <= a for a, b in zip(values, values[1:]))):
-        raise liberty.LibertyError(where, None, f"{name} is not a rising list of numbers")
-    return values
-
-
-def _table(record, name, rows, columns, where):
-    values = record.get(name)
-    if not isinstance(values, list) or len(values) != len(rows) or any(
-            not isinstance(row, list) or len(row) != len(columns) or not all(map(_number, row))
-            for row in values):
-        raise liberty.LibertyError(where, None,
-                                   f"table {name} is missing or not {len(rows)} x {len(columns)}")
-    return liberty.Table(list(rows), list(columns), values)
-
-
 def liberty_cell(cell, record, area, where):
     """The synchronizer's Liberty cell: two ff groups in series, Q on the second."""
     if record.get("cell") != cell.name:
         raise liberty.LibertyError(where, None, f"record is of cell {record.get('cell')!r}, "
                                                 f"not {cell.name}")
-    transition = _axis(record, "transition_ns", where)
-    load = _axis(record, "load_pf", where)
-    constraint = _axis(record, "constraint_ns", where)
-    delays = {name: _table(record, name, transition, load, where)
+    transition = liberty.record_axis(record, "transition_ns", where)
+    load = liberty.record_axis(record, "load_pf", where)
+    constraint = liberty.record_axis(record, "constraint_ns", where)
+    delays = {name: liberty.record_table(record, name, transition, load, where)
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     checks = {}
     for kind in CONSTRAINTS:
-        checks[kind] = {f"{edge}_constraint": _table(record, f"{kind}_{edge}_constraint",
+        checks[kind] = {f"{edge}_constraint": liberty.record_table(record, f"{kind}_{edge}_constraint",
                                                      constraint, constraint, where)
                         for edge in EDGES}
 
     caps = record.get("capacitance_pf")
     names = [f"{pin}_{edge}" for pin in ("clock", "data") for edge in EDGES]
-    if not isinstance(caps, dict) or not all(_number(caps.get(key)) and caps[key] > 0
+    if not isinstance(caps, dict) or not all(liberty.finite_number(caps.get(key)) and caps[key] > 0
                                              for key in names):
         raise liberty.LibertyError(where, None, "capacitance_pf needs a positive "
                                                 f"{', '.join(names)}")
