@@ -419,20 +419,12 @@ def arc_record(bench, grid, plan, outcomes, run):
 # Liberty cell
 # ------------------------------------------------------------------------------
 
-DELAY_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
-
 def liberty_cell(cell, record, area, where):
     """The latch's Liberty cell from its arc record; where names the record in errors."""
-    if record.get("cell") != cell.name:
-        raise liberty.LibertyError(where, None, f"record is of cell {record.get('cell')!r}, "
-                                                f"not {cell.name}")
-    transition = liberty.record_axis(record, "transition_ns", where)
-    load = liberty.record_axis(record, "load_pf", where)
-    constraint = liberty.record_axis(record, "constraint_ns", where)
+    transition, load, constraint = liberty.record_axes(record, cell.name, where)
 
     delays = {arc: {name: liberty.record_table(record, f"{arc}_{name}", transition, load, where)
-                    for name in DELAY_NAMES}
+                    for name in liberty.DELAY_TABLES}
               for arc in ("enable", "data")}
     checks = {kind: {f"{edge}_constraint": liberty.record_table(
                          record, f"{kind}_{edge}_constraint", constraint, constraint, where)

@@ -118,6 +118,14 @@ def record_axis(record: dict, name: str, where) -> list[float]:
     return list(values)
 
 
+def record_axes(record: dict, cell: str, where) -> tuple[list[float], list[float], list[float]]:
+    """Transition, load and constraint index lists of one cell's arc record."""
+    if record.get("cell") != cell:
+        raise LibertyError(where, None, f"record is of cell {record.get('cell')!r}, not {cell}")
+    return tuple(record_axis(record, name, where)
+                 for name in ("transition_ns", "load_pf", "constraint_ns"))
+
+
 def record_table(record: dict, name: str, rows: list, columns: list, where) -> Table:
     """A rows x columns table of an arc record, one row per index_1 entry."""
     values = record.get(name)

@@ -205,14 +205,9 @@ def arc_record(bench, grid, plan, outcomes, run):
 
 def liberty_cell(cell, record, area, where):
     """The synchronizer's Liberty cell: two ff groups in series, Q on the second."""
-    if record.get("cell") != cell.name:
-        raise liberty.LibertyError(where, None, f"record is of cell {record.get('cell')!r}, "
-                                                f"not {cell.name}")
-    transition = liberty.record_axis(record, "transition_ns", where)
-    load = liberty.record_axis(record, "load_pf", where)
-    constraint = liberty.record_axis(record, "constraint_ns", where)
+    transition, load, constraint = liberty.record_axes(record, cell.name, where)
     delays = {name: liberty.record_table(record, name, transition, load, where)
-              for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+              for name in liberty.DELAY_TABLES}
     checks = {}
     for kind in CONSTRAINTS:
         checks[kind] = {f"{edge}_constraint": liberty.record_table(record, f"{kind}_{edge}_constraint",
