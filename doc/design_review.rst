@@ -17,12 +17,12 @@ The first review of the architecture raised fourteen findings. The table below g
      - Covered by
    * - R1
      - serious
-     - Latches time ``D`` to ``Q`` from the data edge against the Liberty ``D`` to ``Q`` delay, and latch setup and hold are the 10% growth of ``D`` to ``Q``.
-     - Not built yet. The latches stand on the pending list.
+     - Latches time ``D`` to ``Q`` from the data edge against the Liberty ``D`` to ``Q`` delay (``combinational``, ``positive_unate``), the enable arc is ``rising_edge``, and latch setup is the 10% growth of ``D`` to ``Q`` (``setup_falling``).
+     - Run run-20261220T120710Z at ``tt_025C_1v80``: fitted tau against tau_ic +3.79% on ``fs_jam_latch_1`` and -1.32% on ``dlxtp_1``, regions of 7.08 and 6.07 decades, worst playback 1.77 ps and 1.55 ps. In each latch one direction's delay stops growing once ``Q`` has crossed 50% on its way to its level at the saddle, so that direction's line misses the window and floor checks at 8 tau. Those figures are left out of the table and listed with their errors. ``tests/test_latch.py`` holds the arc readers' cases.
    * - R2
      - serious
-     - The synchronizer times its first stage's output and the bare latch times its pair, each with its far value from the sweep's farthest point.
-     - Not built yet. Both cells stand on the pending list.
+     - The synchronizer times its first stage's output ``q1``, with its far value measured at the sweep's slew and load with the data 0.895 ns before the edge. The bare latch times its pair from the earlier kick, with the single-kick resolution time as far value (S2).
+     - Fitted tau against tau_ic -2.41% on ``fs_sync2_1`` (run run-20261220T115924Z) and +0.06% on ``fs_bare_latch`` (run run-20261220T105836Z). ``tests/test_cellset.py`` and ``tests/test_bare.py`` hold the far value's readers.
    * - R3
      - serious
      - The operating conditions, ``default_operating_conditions``, the ``nom_`` values and every ``voltage_map`` are written for the corner and left out of the header comparison.
@@ -98,7 +98,7 @@ The second review worked five cases through the plan without simulating. The tab
      - Built. Baselines hold nominal rows only, and ``flopsettle drift`` compares every variant key with the nominal row of the same cell and corner (``tests/test_drift.py`` flags a ``gear`` row 3.2% off nominal). At ``tt_027C_1v80`` the five variants moved tau by at most 0.08% and T0 by at most 0.27% from nominal on both cells (``reports/variants_tt_027C_1v80.md``).
    * - 5
      - The 10% growth of ``D`` to ``Q`` cannot find a latch's hold time, because a trailing data edge never delays the captured edge.
-     - Not built yet. The rule (bisect the trailing edge on whether ``Q`` keeps the captured value, and fail a bracket that does not straddle) is part of the pending latch row.
+     - Built. Latch hold settles ``D`` long before the close and bisects its trailing edge to 0.1 ps on whether ``Q`` keeps the captured value with an excursion toward the new value of at most 10% of VDD, and a bracket that does not straddle fails its job. ``tests/test_latch.py`` holds an excursion just inside and just past the limit and both ends of a bracket that does not straddle. At CLK and D transitions of 0.5 ns the hold times are -0.477 ns and -0.524 ns on ``fs_jam_latch_1`` and -0.147 ns and -0.008 ns on ``dlxtp_1`` (run run-20261220T114740Z), and signoff's ``arcs`` check passed both cells with ``signoff/cellset.toml``.
 
 3. Kit netlists and own-cell geometry
 =====================================
@@ -122,7 +122,7 @@ The review of the revised fit measured the kit flip-flop on the kit's shipped ne
 4. Findings of the review of the revised fit
 ============================================
 
-The design's review of the revised fit raised five findings, S1 to S5, which the method now fixes. The table below gives what became of each, and one finding of the first run of the revised method.
+The design's review of the revised fit raised five findings, S1 to S5, which the method now fixes. The table below gives what became of each, and three findings of the runs of the revised method.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +135,8 @@ The design's review of the revised fit raised five findings, S1 to S5, which the
      - The region and floor are chosen from local slopes. The floor is searched only below the region's top, and a single bad point is reported and left out.
      - ``tests/test_fit.py``: a flat knee above the region, one outlier, and two points in a row growing too slowly or too fast.
    * - S2
-     - The bare latch is timed from the earlier kick.
-     - Not built yet. The cell stands on the pending list.
+     - The bare latch is timed from the earlier kick, and its far value is the resolution time after a single kick with the second kick 20 tau later.
+     - Run run-20261220T105836Z at ``tt_025C_1v80``: far values of 153.5 ps and 154.3 ps, regions of 9.38 and 9.75 decades, and every check of the cell passed.
    * - S3
      - The metastability jobs run at a maximum step of 0.5 ps, and the floor rule also flags growth faster than 1.5 reference slopes.
      - The region check of ``flopsettle check --only meta`` in CI. In runs run-20261220T021132Z (0.5 ps) and run-20261220T021123Z (1 ps) on the extracted ``dfxtp_1`` and ``fs_tg_dff_1`` with diffusion geometry, neither step showed the band of erratic points. Every new side reached its last bracket near 1e-22 s, every region ended where the line's residual passed 2 ps, and the 0.5 ps step cost 1.5 to 2.1 times the transient time per new-side point (``reports/step_tt_025C_1v80.md``). The step stays at 0.5 ps as the method states.
@@ -147,6 +147,11 @@ The design's review of the revised fit raised five findings, S1 to S5, which the
      - The region is chosen from local slopes and a line of its own, which the fit does not compute, and the log10 fault's command must name the tau agreement row.
      - signoff's ``faults`` check with ``tests/faults/tau_log10.patch``, which rebuilds stage 6 in a copy, where ``flopsettle check --only meta`` printed ``failed: fs_tg_dff_1 tau tau_fit/tau_ic``.
    * - F1
-     - On the extracted ``dfxtp_1`` the fall direction's local slope drifts from about 65 ps down to 16 ps per e-fold over the deepest decade and a half, so the reference slope of the first round lay in the drift, the floor fell at the region's top and no region was left. Such a round is now taken again with its lowest decade cut off, within the limit of ten rounds.
-     - ``tests/test_fit.py``, a planted sweep whose slope falls to 0.3 tau below 3e-19 s, and run run-20261220T021132Z, where the fall region of ``dfxtp_1`` spans 1.87 decades above 2.03e-15 s.
-
+     - On the extracted ``dfxtp_1`` the fall direction's local slope drifts from about 65 ps down to 16 ps per e-fold over the deepest decade and a half, so the reference slope of the first round lay in the drift, the floor fell at the region's top and no region was left. Such a round is now taken again with its lowest decade cut off, within the limit of ten rounds. A round whose lowest decade does not grow at all is taken again the same way, because on ``dlxtp_1`` at ``tt_027C_1v80`` the rise direction's delay stood still from about 1e-17 s down (run run-20261220T123900Z).
+     - ``tests/test_fit.py``, a planted sweep whose slope falls to 0.3 tau below 3e-19 s, and run run-20261220T021132Z, where the fall region of ``dfxtp_1`` spans 1.87 decades above 2.03e-15 s. ``tests/test_cellset.py`` holds planted lines that stop growing at 7.5e-18 s and 7.5e-19 s, and one that is flat from its top, which must fail.
+   * - F2
+     - A latch whose output already stands past 50% toward the new value while its pair dwells crosses only once on the new side, so that side is flat and its late events are the old side's returns. Such a direction is fitted on its returns. The old side is taken when its returns give a reference slope and the new side grows by less than four of them.
+     - ``tests/test_cellset.py``, with returns just short of a region, a new side grown by 3.9 and 4.1 return slopes, and the old-side window against a hand calculation. The rule was needed by the first output stage of ``fs_jam_latch_1``, whose rise direction's new side stood flat at 149.4 ps in ngspice sessions outside the bench. With the skewed output stage no direction of the six cells is fitted on its old side.
+   * - F3
+     - With an output inverter whose threshold lay within 2 mV of the pair's saddle, ``fs_jam_latch_1``'s ``Q`` sat 28 mV below half supply while the pair dwelt and relaxed toward that level with a time constant of about 530 ps. In ngspice sessions outside the bench the delay from ``D`` grew by 34.1 ps per e-fold while the pair separated at 36.1 ps, and the slope lay 5.5% below tau_ic. The cell's output inverter is now skewed so that ``Q`` sits at 57 mV at the saddle. The direction whose ``Q`` falls toward that level still stops growing at 601 ps, and ``dlxtp_1``'s rise direction at 918 ps, because the kit cell's output is built alike.
+     - Run run-20261220T120710Z. Both latches' figures at 8 tau are left out and listed with their errors.

@@ -446,3 +446,34 @@ def test_not_applicable_mtbf_round_trip(tmp_path, drift_rows):
     assert again == latch
     result = drift.compare([latch], drift.read_baseline(path), bounds)
     assert {item.condition for item in result.mtbf} == {"direct_5tau", "direct_8tau"}
+
+
+# ------------------------------------------------------------------------------
+# A new side that stops growing
+# ------------------------------------------------------------------------------
+
+def stalled_group(stall_place):
+    """The planted rise line, with every point from stall_place on at that point's delay."""
+    delays = planted_delays("rise")
+    delays[stall_place:] = delays[stall_place]
+    return group(delays)
+
+
+@pytest.mark.parametrize("stall_place", [49, 57])
+def test_flat_deepest_decades_are_cut_until_a_region_holds(stall_place):
+    # 8 points a decade from 100 ps: place 49 is about 7.5e-18 s and place 57
+    # about 7.5e-19 s; the region must end above the stall and follow the line
+    sweep = {"rise": stalled_group(stall_place), "rise_old": old_group(),
+             "fall": group(planted_delays("fall")), "fall_old": old_group()}
+    line = fit.fit_sweep(sweep, FAR).lines["rise"]
+    stall = offsets()[stall_place]
+    assert line.bottom > stall
+    assert line.floor is not None and line.floor <= offsets()[stall_place - 1] * 1.0001
+    assert line.tau == pytest.approx(TAU, rel=1e-6)
+
+
+def test_new_side_flat_from_its_top_fails():
+    sweep = {"rise": flat_group(), "rise_old": old_group(),
+             "fall": group(planted_delays("fall")), "fall_old": old_group()}
+    with pytest.raises(fit.FitError, match="rise"):
+        fit.fit_sweep(sweep, FAR)

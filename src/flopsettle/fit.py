@@ -260,6 +260,10 @@ def local_slope(upper, lower):
     return (lower.delay - upper.delay) / math.log(upper.delta / lower.delta)
 
 
+class FlatDecade(FitError):
+    """The lowest decade of captured points does not grow."""
+
+
 def reference_slope(points, cut=None, where="sweep"):
     """Median local slope over the lowest decade of captured points at or above cut."""
     captured = [p for p in points
@@ -274,8 +278,8 @@ def reference_slope(points, cut=None, where="sweep"):
                        f"{lowest:.4g} s, the reference slope needs {MIN_REFERENCE_SLOPES}")
     slope = float(np.median(slopes))
     if not slope > 0:
-        raise FitError(f"{where}: reference slope {slope / PS:.4g} ps per e-fold above "
-                       f"{lowest:.4g} s is not positive")
+        raise FlatDecade(f"{where}: reference slope {slope / PS:.4g} ps per e-fold above "
+                         f"{lowest:.4g} s is not positive")
     return slope
 
 
@@ -369,11 +373,14 @@ def choose_region(points, t_far, where="sweep"):
     """
     cut, last = None, None
     for count in range(1, MAX_ROUNDS + 1):
-        region = region_round(points, t_far, cut, where)
-
         # A slope that drifts in the deepest decade sets the floor at the
-        # region's top and leaves no region, so the round is taken again with
-        # that decade cut off.
+        # region's top and leaves no region, and a latch output that has
+        # crossed 50% before its pair decides leaves the deepest decade flat.
+        # Either round is taken again with that decade cut off.
+        try:
+            region = region_round(points, t_far, cut, where)
+        except FlatDecade:
+            region = None
         if region is None:
             captured = [p.delta for p in points
                         if p.captured and (cut is None or p.delta >= cut * (1 - DELTA_MATCH))]

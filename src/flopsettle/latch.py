@@ -55,7 +55,7 @@ def _enable_wave(bench, shape):
     return ENABLE_WAVES[shape] % {"vdd": f"{bench.vdd:g}"}
 
 
-def _prefix(bench, data_old, stays_open):
+def prefix_deck(bench, data_old, stays_open):
     """Prefix deck: the enable writes data_old, then closes unless the points need it open."""
     times = {key: spice_number(value) for key, value in PREFIX.items()}
     vdd = f"{bench.vdd:g}"
@@ -131,7 +131,7 @@ def delay_job(bench, arc, edge, grid):
             columns[name].append(value)
 
     vectors = "\n".join(compose(name, values) for name, values in columns.items())
-    prefix = _prefix(bench, data_old, stays_open=arc == "data")
+    prefix = prefix_deck(bench, data_old, stays_open=arc == "data")
     point = _point(bench, data_old, 1 - data_old, "opening" if arc == "enable" else "open")
     control = render("latch_delay.cir", _values(bench,
         vectors=vectors, prefix_stop=spice_number(stop_time(PREFIX["stop"])),
@@ -224,7 +224,7 @@ def constraint_job(bench, kind, edge, grid):
         columns["p_far"] = far
 
     vectors = "\n".join(compose(name, values) for name, values in columns.items())
-    prefix = _prefix(bench, data_old, stays_open=True)
+    prefix = prefix_deck(bench, data_old, stays_open=True)
     point = _point(bench, data_old, data_new, "closing")
     values = _values(bench,
         vectors=vectors, prefix_stop=spice_number(stop_time(PREFIX["stop"])),

@@ -4,7 +4,7 @@
 
 import math
 
-from . import arcs, engine
+from . import arcs, engine, latch
 from .arcs import NS, PREFIX, PREFIX_LEAD, ramp, stop_time
 from .engine import Job, JobError, compose, parse_columns, render, spice_number
 
@@ -178,9 +178,8 @@ def resolution_values(outcome, vdd):
 # Continuation points
 # ------------------------------------------------------------------------------
 
-# prefix and point testbenches by the cell's capture edge
-TESTBENCHES = {"rise": ("ff_prefix.cir", "ff_point.cir"),
-               "fall": ("meta_latch_prefix.cir", "meta_latch_point.cir")}
+# point testbench by the cell's capture edge
+POINTS = {"rise": "ff_point.cir", "fall": "meta_latch_point.cir"}
 
 
 def timed_delay(cell, half):
@@ -213,7 +212,7 @@ def continuation(bench, direction, tau, t_far, largest_offset, clock_high=None):
     """
     if direction not in DIRECTIONS:
         raise JobError(f"unknown data direction {direction!r}")
-    if bench.cell.capture_edge not in TESTBENCHES:
+    if bench.cell.capture_edge not in POINTS:
         raise JobError(f"cell {bench.cell.name}: no continuation for capture edge "
                        f"{bench.cell.capture_edge!r}")
     if clock_high is not None and bench.cell.capture_edge != "rise":
@@ -241,9 +240,12 @@ def continuation(bench, direction, tau, t_far, largest_offset, clock_high=None):
         fall = clock + clock_high
         clock_fall = (f" {spice_number(fall - ramp(TRANSITION) / 2)} {bench.vdd:g}"
                       f" {spice_number(fall + ramp(TRANSITION) / 2)} 0")
-    prefix_deck, point_deck = TESTBENCHES[bench.cell.capture_edge]
-    prefix = render(prefix_deck, bench.prefix_values(data_old))
-    point = render(point_deck, bench.point_values(data_old, clock_fall))
+    # a latch's prefix leaves it open, passing the old value
+    if bench.cell.capture_edge == "rise":
+        prefix = render("ff_prefix.cir", bench.prefix_values(data_old))
+    else:
+        prefix = latch.prefix_deck(bench, data_old, stays_open=True)
+    point = render(POINTS[bench.cell.capture_edge], bench.point_values(data_old, clock_fall))
     trigger, node = timed_delay(bench.cell, half)
     if direction == "rise":
         tests = {"new_test": f"qend gt {half}", "peak": f"vecmax(v({node}))",

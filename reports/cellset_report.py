@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# cellset_report.py : metastability table and checks of the cell set
+# ==============================================================================
+
+import argparse
+import csv
+import json
+import sys
+from pathlib import Path
+
+from flopsettle import config, fit, flow, metatable, mtbf
+
+PS = 1e-12
+
+
+def _checks(path):
+    """The check rows of stage 7 by cell."""
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle, delimiter="\t"))
+    except OSError:
+        raise SystemExit(f"{path}: no metastability check report; run flopsettle check") from None
+    if not rows or "result" not in rows[0]:
+        raise SystemExit(f"{path}: not a metastability check report")
+    by_cell = {}
+    for row in rows:
+        by_cell.setdefault(row["cell"], []).append(row)
+    return by_cell
+
+
+def _runs(text):
+    runs = text.split(",")
+    return f"run {runs[0]}" if len(runs) == 1 else "runs " + ", ".join(runs)
+
+
+def _mtbf(row, name):
+    if name in row.not_applicable:
+        return "not applicable"
+    figures = row.mtbf[name]
+    return "left out" if figures is None else f"{figures.log10_mtbf:.3f}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Metastability table and checks of the cell set.")
+    parser.add_argument("--corner", default="tt_025C_1v80")
+    parser.add_argument("--out", default="reports/cellset_{corner}.md")
+    arguments = parser.parse_args(argv)
+
+    setup = config.load()
+    corner = setup.corners[arguments.corner]
+    conditions = mtbf.load_conditions(setup.root / "conditions.toml")
+    table = metatable.read(flow.meta_table_path(setup, corner), conditions)
+    checks = _checks(flow.meta_report_path(setup, corner))
+    cells = [name for name in setup.cells if name in table.rows]
+    sides = {}
+    for name in cells:
+        record = json.loads((flow.meta_dir(setup, corner) / f"{name}.fit.json").read_text())
+        lines = fit.from_record(record["sweep"]).lines
+        sides[name] = {d: lines[d].side for d in fit.DIRECTIONS}
+
+    lines = [
+        f"# Metastability of the cell set at {corner.name}", "",
+        f"This report is written by `reports/cellset_report.py` from the metastability table of "
+        f"{_runs(table.run)} and the checks of `flopsettle check --only meta` on it. tau_ic is "
+        "measured from the saddle by the `.ic` method and the fitted tau is the larger slope of "
+        "the two data directions' lines in ln(delta). A direction whose output stands past 50% "
+        "toward the new value while its pair dwells is fitted on the old side's late returns.", "",
+        "## 1. tau and T0", "",
+        "The table below gives tau by both methods, the fit of each direction and T0.", "",
+        "| Cell | tau_ic (ps) | slave tau_ic (ps) | fitted tau (ps) | against tau_ic | tau_rise (ps) "
+        "| tau_fall (ps) | sides (rise, fall) | regions (decades) | T0 (ps) | t_far rise, fall (ps) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for name in cells:
+        row = table.rows[name]
+        slave = "none" if row.tau_slave is None else f"{row.tau_slave / PS:.2f}"
+        lines.append(
+            f"| `{name}` | {row.tau_ic / PS:.2f} | {slave} | {row.tau_fit / PS:.2f} "
+            f"| {row.tau_difference:+.2f}% | {row.tau_rise / PS:.2f} | {row.tau_fall / PS:.2f} "
+            f"| {sides[name]['rise']}, {sides[name]['fall']} "
+            f"| {row.region_rise:.2f}, {row.region_fall:.2f} | {row.t0 / PS:.2f} "
+            f"| {row.t_far_rise / PS:.1f}, {row.t_far_fall / PS:.1f} |")
+
+    missing = [name for name in setup.cells if name not in table.rows]
+    if missing:
+        lines += ["", "The table holds no row for " + ", ".join(f"`{name}`" for name in missing)
+                  + ", whose rows on `signoff/pending` give the reason."]
+
+    lines += ["", "## 2. MTBF", "",
+              "The table below gives log10 MTBF in seconds from the windows, for a 100 MHz clock "
+              "and 10 MHz data. A cell with one loop has no slave to hold its value past a "
+              "falling clock edge, so the conditions that need one do not apply to it.", "",
+              "| Cell | " + " | ".join(f"`{c.name}`" + (" (model only)" if c.model_only else "")
+                                      for c in conditions) + " |",
+              "|---|" + "---|" * len(conditions)]
+    for name in cells:
+        row = table.rows[name]
+        lines.append(f"| `{name}` | " + " | ".join(_mtbf(row, c.name) for c in conditions) + " |")
+
+    lines += ["", "## 3. Checks", "",
+              "The table below gives each cell's checks: the fitted tau within 5% of tau_ic, the "
+              "playback within 5% or 2 ps, a region of four decades, the MTBF from the windows "
+              "within 0.3 decades of the direct windows, the line's windows within 10% of the "
+              "direct ones and every direct window a hundred times above the floor. A listed row "
+              "misses and stands on the pending list with its figures left out of the table.", "",
+              "| Cell | Passed | Failed | Listed | Failed or listed rows |", "|---|---|---|---|---|"]
+    for name in cells:
+        rows = checks.get(name, [])
+        if not rows:
+            raise SystemExit(f"no check rows for {name}")
+        counts = {word: sum(row["result"] == word for row in rows)
+                  for word in ("pass", "fail", "listed")}
+        named = "; ".join(f"{row['figure']}: {row['value']}" for row in rows
+                          if row["result"] in ("fail", "listed")) or "none"
+        lines.append(f"| `{name}` | {counts['pass']} | {counts['fail']} | {counts['listed']} "
+                     f"| {named} |")
+
+    out = Path(arguments.out.format(corner=corner.name))
+    out.write_text("\n".join(lines) + "\n")
+    print(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,6 +1,6 @@
 # flopsettle
 
-flopsettle is a regression bench for the timing and metastability figures of a small set of sky130 latches and flip-flops. Every figure comes from the bench's own ngspice runs with the kit's device models. Each measurement job is one ngspice batch session that loops over its points inside the session, and Python renders the decks, reads the results strictly and writes one Liberty file per corner. The Liberty file carries the kit's header and the bench's own tables for clock-to-Q, output transition, setup, hold and pin capacitance.
+flopsettle is a regression bench for the timing and metastability figures of a small set of sky130 latches and flip-flops. Every figure comes from the bench's own ngspice runs with the kit's device models. Each measurement job is one ngspice batch session that loops over its points inside the session, and Python renders the decks, reads the results strictly and writes one Liberty file per corner. The Liberty file carries the kit's header and the bench's own tables for clock-to-Q, output transition, setup, hold and pin capacitance. A latch's tables are its enable-to-`Q` arc (`rising_edge`), its `D`-to-`Q` arc (`combinational`, `positive_unate`), `setup_falling` and `hold_falling`.
 
 The kit flip-flop `sky130_fd_sc_hd__dfxtp_1` is simulated on the netlist that `signoff extract` writes from the kit's layout, with its diffusion geometry and coupling capacitances, because the kit's tables were made from the layout. The models stage writes it to `build/extracted/`. The own flip-flop `fs_tg_dff_1` has no layout, so each of its devices carries the drain and source geometry of a typical extracted kit flip-flop, as `cells/README.md` states. The table below gives the clock-to-Q of both cells at the sweep conditions (CLK transition 0.0531 ns, load 3.43 fF) from run run-20261220T014631Z, beside the values of run run-20261219T223046Z on the kit's shipped netlist and the own cell without diffusion geometry.
 
@@ -11,12 +11,12 @@ The kit flip-flop `sky130_fd_sc_hd__dfxtp_1` is simulated on the netlist that `s
 
 ## 1. Set-up
 
-Two commands set up a fresh machine with ngspice 45, OpenSTA, Yosys, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. The first builds the package and runs the main job on its default, the built cells at `tt_025C_1v80`. The second runs the tests.
+Two commands set up a fresh machine with ngspice 45, OpenSTA, Yosys, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. The first builds the package and runs the main job on its default, CI's sample (`fs_tg_dff_1` and `sky130_fd_sc_hd__dfxtp_1`, the `sample` list of `cells/cells.toml`) at `tt_025C_1v80`. The second runs the tests.
 
     python3 -m venv .venv && .venv/bin/pip install -e ".[test,plot]" && .venv/bin/flopsettle run
     .venv/bin/python -m pytest -q
 
-The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle run --corner NAME --cell NAME -j N` selects corners, cells and the number of sessions at once, and `flopsettle models`, `arcs` and `liberty` run one stage from the files of the stages before it. `flopsettle check` simulates one setup and one hold value per data edge (CLK transition 0.5 ns, D transition 0.01 ns) and every pin capacitance again by a second method, and fails when a clock-to-Q growth lies outside 8.5% to 11.5% or a capacitance is more than 20% off the written value. Its report is `build/reports/CORNER/crosscheck.tsv`.
+The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle run --corner NAME --cell NAME -j N` selects corners, cells and the number of sessions at once, `--all` takes every cell of `cells/cells.toml`, and `flopsettle models`, `arcs` and `liberty` run one stage from the files of the stages before it. `flopsettle check` simulates one setup and one hold value per data edge (CLK transition 0.5 ns, D transition 0.01 ns) and every pin capacitance again by a second method, and fails when a clock-to-Q growth lies outside 8.5% to 11.5% or a capacitance is more than 20% off the written value. Its report is `build/reports/CORNER/crosscheck.tsv`.
 
 Before any session starts, every pair node that `cells/cells.toml` names must be a node of the simulated netlist. A stage prints one line as each session ends, with the sessions done of the total, the session's name, its points and its wall time. When a job fails, the stage still writes the results of every cell whose jobs all finished, names each failed cell with its first error and exits with 1. A failed cell's arc results are replaced by `build/arcs/CORNER/CELL.error.json`, and its Liberty group is not written.
 
@@ -52,9 +52,22 @@ On `fs_tg_dff_1` the window past the falling edge is 2.3 to 2.5 times narrower t
 
 `flopsettle baseline` writes `baselines/CORNER.tsv` from the nominal run of a corner, with the run named in its first line: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
 
-At `tt_027C_1v80`, outside CI, the metastability stages also run under the five option variants of `corners.toml`, and `reports/variants_tt_027C_1v80.md`, written by `reports/variant_report.py`, gives tau by both methods and T0 under each with its drift from the nominal baseline. No variant moved tau by more than 0.08% or T0 by more than 0.27%.
+At `tt_027C_1v80`, outside CI, the metastability stages of the two flip-flops also run under the five option variants of `corners.toml`, and `reports/variants_tt_027C_1v80.md`, written by `reports/variant_report.py`, gives tau by both methods and T0 under each with its drift from the nominal baseline. No variant moved tau by more than 0.08% or T0 by more than 0.27%.
 
 `reports/step_tt_025C_1v80.md` compares these sweeps with the same sweeps at a 1 ps step, and `reports/sweep_tt_025C_1v80.png`, drawn by `reports/sweep_plot.py`, shows every captured point with the fitted lines.
+
+The cells outside CI's sample run with `--all`: the jam latch `fs_jam_latch_1`, the kit latch `sky130_fd_sc_hd__dlxtp_1` on its extracted netlist, the synchronizer `fs_sync2_1` and the bare latch `fs_bare_latch`, whose metastability a kick fixture measures and which has no Liberty view. A latch is timed from its `D` edge to `Q` against the Liberty `D`-to-`Q` delay, the synchronizer at its first stage's output `q1` against that node's own far delay, and the bare latch from the earlier kick to its pair's decision against the resolution time after a single kick. A cell with one loop has no slave to hold its value past a falling clock edge, so `falling_edge_7tau` and `clock_100MHz` are written as `not_applicable` for it. `reports/cellset_tt_025C_1v80.md`, written by `reports/cellset_report.py`, gives the metastability table of all six cells at `tt_025C_1v80` with tau by both methods and every check. The table below gives its tau figures.
+
+| Cell | tau_ic (ps) | fitted tau (ps) | against tau_ic | T0 (ps) | Figures left out and listed |
+|---|---|---|---|---|---|
+| `fs_tg_dff_1` | 54.51 | 53.20 | -2.41% | 8.91 | `falling_edge_7tau`, `clock_100MHz` |
+| `sky130_fd_sc_hd__dfxtp_1` | 72.14 | 70.13 | -2.78% | 7.50 | none |
+| `fs_jam_latch_1` | 35.52 | 36.87 | +3.79% | 13.37 | `direct_8tau` |
+| `sky130_fd_sc_hd__dlxtp_1` | 61.74 | 60.93 | -1.32% | 18.50 | `direct_8tau` |
+| `fs_sync2_1` | 54.51 | 53.20 | -2.41% | 9.56 | `falling_edge_7tau`, `clock_100MHz` |
+| `fs_bare_latch` | 33.36 | 33.37 | +0.06% | 33.51 | none |
+
+`reports/cellset_tt_027C_1v80.md` gives the same table at `tt_027C_1v80` from run run-20261220T123900Z, where tau by both methods lay 0.9% to 1.2% below its value at `tt_025C_1v80`, the bare latch's fit failed because its fall region alternated between two choices for ten rounds, and `dlxtp_1`'s window at 5 tau lay 97.5 times above its rise floor against 100. Both stand on the pending list. The stage 5 runs behind the `tt_025C_1v80` table are run-20261220T121418Z (the two flip-flops), run-20261220T120710Z (the latches), run-20261220T115924Z (the synchronizer) and run-20261220T105836Z (the bare latch). In each latch one data direction's `Q` crosses 50% on its way to its level at the saddle, so its delay stops growing at long dwells (601 ps on `fs_jam_latch_1`'s fall direction, 918 ps on `dlxtp_1`'s rise direction) and that direction's line misses the window and floor checks at 8 tau. The synchronizer's clock-period MTBF rests on the slave part of the model that misses across the falling edge on `fs_tg_dff_1`, and on the synchronizer by 0.694 decades.
 
 ## 2. Sign-off
 
@@ -75,6 +88,12 @@ signoff's configuration gives the kit flip-flop `parasitics = "c"`, so signoff s
 | worst `arcs` error, `fs_tg_dff_1` (`CLK` to `Q` fall, between grid points) | 1.21 ps (0.59%) | 5% or 2 ps |
 | worst `arcs` error, `dfxtp_1` (`CLK` to `Q` fall, between grid points) | 4.72 ps (1.13%) | 5% or 2 ps |
 | constraints against the kit's, median, not judged | 10.9% | none |
+
+The whole cell set's Liberty, built outside CI with `flopsettle run --all`, is judged by a second configuration, `signoff/cellset.toml`, which CI does not run. Its build folder is given as `-D build=FOLDER`.
+
+    signoff run signoff/cellset.toml -D build=build
+
+On the Liberty of runs run-20261220T114003Z (the flip-flops and the synchronizer) and run-20261220T114740Z (the latches) at `tt_025C_1v80` it gave `SIGNOFF PASS`, with `liberty` 22 of 22, `logic` 8 of 8 and `arcs` 82 of 82 items passed. The `reference` median over both kit cells was 5.65% (532 entries), and `dlxtp_1` on its extracted netlist was furthest at 6.08%, against the 10% limit. signoff did not simulate the synchronizer's setup and hold, and `flopsettle check --only arcs` passed them at its first stage's output with growths of 9.78% to 9.98% (limit 8.5% to 11.5%). The pending list names the gap.
 
 ## 3. Layout
 
