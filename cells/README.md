@@ -124,7 +124,7 @@ In the rise direction both sources step up, so each kick pushes its node up and 
 
 tau_ic is measured by the `.ic` method of the other cells on `decks/bare_hold_tb.cir`, with the switch open and the kick sources still, so the pair carries the fixture load of its kick runs. A 0.42 um switch held the pair too weakly in ngspice runs outside the bench, since a differential left under it decayed with about 170 ps. At 1.0 um it decays with about 14 ps, and tau_ic at `tt_025C_1v80` is 33.4 ps against 30.2 ps with the 0.42 um switch, because of the wider switch's load. The release leaves a small differential on the pair although the switch is drawn alike on both sides, so the balance offsets lie near zero but not on it, and the first halving at zero offset does not meet an exact tie.
 
-The table below gives the figures of run run-bare-20261220T104937Z at `tt_025C_1v80`, made by a script outside the stages that calls `bare.py` and `fit.fit_sweep`. tau_ic is 33.36 ps, the fitted tau is 33.37 ps (+0.06% against tau_ic) and T0 is 33.51 ps. Neither region found a floor. They end at 2.4e-22 s (rise) and 1.3e-22 s (fall), close to the sweep's last point at 1e-22 s.
+The table below gives the figures of the bench's run run-20261220T105836Z at `tt_025C_1v80` (`flopsettle resolution`, `meta` and `fit` for the cell). tau_ic is 33.36 ps, the fitted tau is 33.37 ps (+0.06% against tau_ic) and T0 is 33.51 ps. Neither region found a floor. They end at 2.4e-22 s (rise) and 1.3e-22 s (fall), close to the sweep's last point at 1e-22 s.
 
 | Figure | rise | fall |
 |---|---|---|
@@ -133,5 +133,7 @@ The table below gives the figures of run run-bare-20261220T104937Z at `tt_025C_1
 | tau_d (ps) | 33.32 | 33.37 |
 | region (decades) | 9.38 | 9.75 |
 | worst playback error (ps) | 1.17 | 2.72 |
+
+At `tt_027C_1v80` (run run-20261220T123900Z) the fall direction's region alternated between two choices from round to round, so its fit failed after ten rounds, and the cell stands on the pending list there.
 
 `tests/test_bare.py` runs the fixture in ngspice at `tt_025C_1v80`. A kick on `A` under the switch must leave no decision, so that a kick on `B` after the release sets `B` high, and with the second kick 20 tau later (tau taken as 30 ps) the earlier kick must decide the pair at either sign of the offset in both directions.
