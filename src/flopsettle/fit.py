@@ -233,13 +233,18 @@ def late_side(new, old, where="sweep"):
     return "old" if growth < TOP_SLOPES * slope else "new"
 
 
-def read_sweep(sweep, where="sweep"):
-    """The fitted side of both directions, with the other side checked for shape only."""
-    points = {}
+def fitted_sides(sweep, where="sweep"):
+    """The side and fit points of both directions, by direction."""
+    sides = {}
     for direction, (new, old) in read_sides(sweep, where).items():
         side = late_side(new, old, f"{where}: {OLD_SIDE[direction]}")
-        points[direction] = new if side == "new" else late_events(old)
-    return points
+        sides[direction] = (side, new if side == "new" else late_events(old))
+    return sides
+
+
+def read_sweep(sweep, where="sweep"):
+    """The fit points of both directions, with the other side checked for shape only."""
+    return {direction: points for direction, (_, points) in fitted_sides(sweep, where).items()}
 
 
 def read_far(t_far, where="sweep"):
@@ -550,12 +555,8 @@ class SweepFit:
 def fit_sweep(sweep, t_far, where="sweep"):
     """A line per direction on its own region, from the sweep groups of stage 5."""
     far = read_far(t_far, where)
-    lines = {}
-    for d, (new, old) in read_sides(sweep, where).items():
-        side = late_side(new, old, f"{where}: {OLD_SIDE[d]}")
-        points = new if side == "new" else late_events(old)
-        lines[d] = fit_direction(points, far[d], d, where, side)
-    return SweepFit(lines)
+    return SweepFit({d: fit_direction(points, far[d], d, where, side)
+                     for d, (side, points) in fitted_sides(sweep, where).items()})
 
 
 # ------------------------------------------------------------------------------

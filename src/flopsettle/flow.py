@@ -705,8 +705,7 @@ def _window_job(bench, direction, balance, t_far, times, low, high, tau, side):
 def _late_sides(sweep):
     """The side of each direction whose late events the fit follows."""
     try:
-        sides = fit.read_sides(sweep, "sweep")
-        return {d: fit.late_side(new, old) for d, (new, old) in sides.items()}
+        return {d: side for d, (side, _) in fit.fitted_sides(sweep).items()}
     except fit.FitError as error:
         raise engine.JobError(str(error)) from None
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import fit
 from .config import ROOT
-from .fit import DIRECTIONS, OLD_SIDE, SweepPoint
+from .fit import DIRECTIONS
 
 PS = 1e-12
 
