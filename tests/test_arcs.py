@@ -24,9 +24,10 @@ def _point(label, offset, status="new", delay=None):
 
 
 def _search(hi_delay=FAR, lo_status="old", halvings=(), result=None):
-    points = [_point("far", 1e-9, delay=FAR), _point("hi", 1e-9, delay=hi_delay),
-              _point("lo", -0.5e-9, status=lo_status, delay=FAR)]
-    points += [_point(str(3 + n), offset, status, delay) for n, (offset, status, delay)
+    """A far point, the bracket's passing and failing ends, then the search points."""
+    points = [_point("far", 1e-9, delay=FAR), _point("0", 1e-9, delay=hi_delay),
+              _point("1", -0.5e-9, status=lo_status, delay=FAR)]
+    points += [_point(str(2 + n), offset, status, delay) for n, (offset, status, delay)
                in enumerate(halvings)]
     return _outcome(points, result)
 
@@ -42,7 +43,7 @@ def test_constraint_is_the_least_passing_offset():
     assert value == pytest.approx(49.99e-12, rel=1e-12, abs=0)
 
 
-def test_constraint_order_of_halvings_does_not_matter():
+def test_constraint_order_of_points_does_not_matter():
     halvings = [(49.97e-12, "old", None), (49.99e-12, "new", 1.09 * FAR),
                 (49.95e-12, "new", 1.11 * FAR), (50.00e-12, "new", 1.05 * FAR)]
     value, = arcs.constraint_values(_search(halvings=halvings, result=49.99e-12), CASES)
@@ -52,8 +53,19 @@ def test_constraint_order_of_halvings_does_not_matter():
 def test_degradation_just_past_ten_percent_fails_the_point():
     halvings = [(49.99e-12, "new", 1.1001 * FAR), (49.98e-12, "new", 1.0999 * FAR),
                 (49.9801e-12, "new", 1.1001 * FAR)]
-    value, = arcs.constraint_values(_search(halvings=halvings, result=49.98e-12), CASES)
-    assert value == pytest.approx(49.98e-12, rel=1e-12, abs=0)
+    with pytest.raises(JobError, match="failing offset .* lies above the passing offset"):
+        arcs.constraint_values(_search(halvings=halvings, result=49.98e-12), CASES)
+    halvings = [(49.99e-12, "new", 1.0999 * FAR), (49.98e-12, "new", 1.1001 * FAR)]
+    value, = arcs.constraint_values(_search(halvings=halvings, result=49.99e-12), CASES)
+    assert value == pytest.approx(49.99e-12, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_failing_offset_above_a_passing_one_fails(order):
+    halvings = [(60e-12, "old", None), (50e-12, "new", 1.05 * FAR),
+                (49.95e-12, "old", None)][::order]
+    with pytest.raises(JobError, match="failing offset 6e-11 s lies above the passing offset 5e-11"):
+        arcs.constraint_values(_search(halvings=halvings, result=50e-12), CASES)
 
 
 def test_bracket_whose_passing_end_fails():
@@ -79,6 +91,15 @@ def test_search_that_stopped_wide_fails():
         arcs.constraint_values(_search(halvings=halvings, result=50e-12), CASES)
 
 
+def test_search_just_inside_its_resolution_passes():
+    halvings = [(50e-12, "new", 1.05 * FAR), (49.851e-12, "old", None)]
+    value, = arcs.constraint_values(_search(halvings=halvings, result=50e-12), CASES)
+    assert value == pytest.approx(50e-12, rel=1e-12, abs=0)
+    halvings = [(50e-12, "new", 1.05 * FAR), (49.849e-12, "old", None)]
+    with pytest.raises(JobError, match="stopped"):
+        arcs.constraint_values(_search(halvings=halvings, result=50e-12), CASES)
+
+
 def test_session_result_must_match_its_points():
     halvings = [(50.00e-12, "new", 1.05 * FAR), (49.95e-12, "old", None)]
     with pytest.raises(JobError, match="differs from its points"):
@@ -88,6 +109,56 @@ def test_session_result_must_match_its_points():
 def test_missing_case_fails():
     with pytest.raises(JobError, match="case 0"):
         arcs.constraint_values(_outcome([], 0.0), CASES)
+
+
+@pytest.mark.parametrize("key", ["0-lo", "x-3", "0", "0-far-2"])
+def test_garbled_point_key_fails(key):
+    outcome = _search(halvings=[(50e-12, "new", 1.05 * FAR), (49.95e-12, "old", None)],
+                      result=50e-12)
+    outcome.points[-1] = Point(key, "old", {"offset": 49.95e-12})
+    with pytest.raises(JobError, match="is not CASE-far or CASE-COUNT"):
+        arcs.constraint_values(outcome, CASES)
+
+
+def test_point_written_twice_fails():
+    outcome = _search(halvings=[(50e-12, "new", 1.05 * FAR), (49.95e-12, "old", None)],
+                      result=50e-12)
+    outcome.points.append(_point("3", 49.97e-12, status="old"))
+    with pytest.raises(JobError, match="0-3 appears twice"):
+        arcs.constraint_values(outcome, CASES)
+
+
+# ------------------------------------------------------------------------------
+# Seeds
+# ------------------------------------------------------------------------------
+
+GRID_CASES = [("rise", i, j, 0.0, 0.0) for i in range(3) for j in range(3)]
+
+
+def test_seeds_of_a_three_by_three_grid():
+    assert arcs.seed_terms(GRID_CASES) == [
+        [],
+        [(0, 1.0)],
+        [(1, 1.0)],
+        [(0, 1.0)],
+        [(3, 1.0), (1, 1.0), (0, -1.0)],
+        [(4, 1.0), (2, 1.0), (1, -1.0)],
+        [(3, 1.0)],
+        [(6, 1.0), (4, 1.0), (3, -1.0)],
+        [(7, 1.0), (5, 1.0), (4, -1.0)],
+    ]
+
+
+def test_seeds_use_only_cases_solved_before():
+    reverse = GRID_CASES[::-1]
+    for number, terms in enumerate(arcs.seed_terms(reverse)):
+        assert all(case < number for case, _ in terms)
+    assert arcs.seed_terms(reverse)[0] == []
+
+
+def test_repeated_grid_point_fails():
+    with pytest.raises(JobError, match="repeat a grid point"):
+        arcs.seed_terms(GRID_CASES + GRID_CASES[:1])
 
 
 # ------------------------------------------------------------------------------

@@ -166,7 +166,7 @@ def ctoq_point(key, tcq, status="new", slew=20e-12):
 
 
 def search_points(case=0, far=200e-12):
-    rows = [("far", 1e-9, "new", far), ("hi", 1e-9, "new", far), ("lo", -0.5e-9, "old", None),
+    rows = [("far", 1e-9, "new", far), ("1", 1e-9, "new", far), ("2", -0.5e-9, "old", None),
             ("3", 50.00e-12, "new", 1.05 * far), ("4", 49.95e-12, "old", None)]
     points = []
     for label, offset, status, delay in rows:

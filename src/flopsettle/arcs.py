@@ -174,12 +174,15 @@ def ctoq_job(bench, edge, grid, data_transition=SWEEP_TRANSITION):
 # clock-to-Q may grow this much at the constraint, as violation_delay_degrade_pct
 DEGRADE = 1.10
 
-# bisection resolution and count limit
+# search resolution, and the count limit of one case's points
 RESOLUTION = 0.1e-12
 HALVINGS = 60
 
 # brackets of the offset, failing end first
 BRACKET = {"setup": (-0.5e-9, 1.0e-9), "hold": (-1.0e-9, 0.5e-9)}
+
+# width of a seeded bracket, doubled each time it is widened
+SEED_WIDTH = 20e-12
 
 # shortest data pulse of a hold point between its two ramps
 HOLD_PULSE = 0.5e-9
@@ -188,6 +191,66 @@ HOLD_PULSE = 0.5e-9
 def constraint_cases(grid):
     """Both data edges over the clock and data transitions."""
     return edge_grid(grid.constraint, grid.constraint, NS, NS)
+
+
+def seed_terms(cases):
+    """How each case's bracket is seeded from the cases solved before it.
+
+    Returns one list of (case number, weight) pairs a case, empty for a case
+    that searches its whole bracket. A case inside the grid takes its row
+    neighbour plus its column neighbour's step along the row, and a case on
+    the first row or column takes its one neighbour.
+    """
+    number = {(case[1], case[2]): k for k, case in enumerate(cases)}
+    if len(number) != len(cases):
+        raise engine.JobError("constraint cases repeat a grid point")
+    terms, solved = [], set()
+    for k, (_, i, j, _, _) in enumerate(cases):
+
+        def known(*points):
+            return all(point in number and number[point] in solved for point in points)
+
+        if known((i, j - 1), (i - 1, j), (i - 1, j - 1)):
+            found = [(number[(i, j - 1)], 1.0), (number[(i - 1, j)], 1.0),
+                     (number[(i - 1, j - 1)], -1.0)]
+        elif known((i, j - 1)):
+            found = [(number[(i, j - 1)], 1.0)]
+        elif known((i - 1, j)):
+            found = [(number[(i - 1, j)], 1.0)]
+        else:
+            found = []
+        terms.append(found)
+        solved.add(k)
+    return terms
+
+
+def seed_vectors(cases):
+    """Control-language vectors of the seed terms: a flag, three indices, three weights."""
+    terms = seed_terms(cases)
+    if any(len(found) > 3 for found in terms):
+        raise engine.JobError("a seed has more than three terms")
+    padded = [found + [(0, 0.0)] * (3 - len(found)) for found in terms]
+    lines = [compose("p_seeded", [1 if found else 0 for found in terms])]
+    for slot, letter in enumerate("abc"):
+        lines.append(compose(f"p_i{letter}", [row[slot][0] for row in padded]))
+        lines.append(compose(f"p_k{letter}", [row[slot][1] for row in padded]))
+    return "\n".join(lines)
+
+
+def search_block(cases, case_values, point):
+    """The seeded secant search over every case, around one point fragment."""
+    return render("constraint_search.cir", {
+        "count": str(max(len(cases), 2)), "cases": " ".join(map(str, range(len(cases)))),
+        "case_values": case_values, "width": spice_number(SEED_WIDTH),
+        "limit": str(HALVINGS + 3), "resolution": spice_number(RESOLUTION), "point": point})
+
+
+CASE_VALUES = """\
+  let sclk = p_sclk[$c]
+  let sdata = p_sdata[$c]
+  let cload = %s
+  let tclk = p_tclk[$c]
+  let tstop = p_tstop[$c]"""
 
 
 def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix):
@@ -229,6 +292,7 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix):
         compose("p_far", far),
         compose("p_lo", [low] * len(cases)),
         compose("p_hi", [high] * len(cases)),
+        seed_vectors(cases),
     ])
     if kind == "setup":
         data_times = "    let tdata1 = tclk - offset\n    let tdata2 = 1"
@@ -239,12 +303,13 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix):
     half = f"{0.5 * bench.vdd:g}"
     new_test = f"qend gt {half}" if captured else f"qend lt {half}"
     q_edge = "rise" if captured else "fall"
+    fragment = render("ff_constraint_point.cir", bench.deck_values(
+        data_times=data_times, t_shift=spice_number(prefix_stop), new_test=new_test,
+        q_edge=q_edge, degrade=f"{DEGRADE:g}", timed=timed))
+    search = search_block(cases, CASE_VALUES % spice_number(CONSTRAINT_LOAD), fragment)
     control = render("ff_constraint.cir", bench.deck_values(
         vectors=vectors, prefix_stop=spice_number(prefix_stop),
-        write_prefix=bench.write_prefix(prefix_text), cases=" ".join(map(str, range(len(cases)))),
-        t_shift=spice_number(prefix_stop), new_test=new_test, q_edge=q_edge,
-        load=spice_number(CONSTRAINT_LOAD), limit=str(HALVINGS + 3), data_times=data_times,
-        degrade=f"{DEGRADE:g}", resolution=spice_number(RESOLUTION), timed=timed))
+        write_prefix=bench.write_prefix(prefix_text), search=search))
     name = f"{bench.cell.name}/{bench.corner.name}/{kind}_{edge}"
     job = Job(name, bench.run / f"{kind}_{edge}", control,
               files={"prefix.cir": prefix_text, "point.cir": point, "cell.spice": bench.netlist},
@@ -254,11 +319,20 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix):
 
 
 def constraint_values(outcome, cases):
-    """The constraint of every case, after the bracket and halving checks."""
+    """The constraint of every case: the least passing offset of its search.
+
+    Every failing point must lie below every passing one, and the two
+    closest must be within the search's resolution.
+    """
     by_case = {}
     for point in outcome.points:
         case, _, label = point.key.partition("-")
-        by_case.setdefault(int(case), {})[label] = point
+        if not case.isdigit() or not (label == "far" or label.isdigit()):
+            raise engine.JobError(f"{outcome.job.name}: point key {point.key!r} is not "
+                                  "CASE-far or CASE-COUNT")
+        if label in by_case.setdefault(int(case), {}):
+            raise engine.JobError(f"{outcome.job.name}: point {point.key} appears twice")
+        by_case[int(case)][label] = point
     values = []
     for number in range(len(cases)):
         points = by_case.get(number, {})
@@ -271,17 +345,20 @@ def constraint_values(outcome, cases):
         def passes(point):
             return point.status == "new" and point.values["tcq"] <= DEGRADE * far_delay
 
-        if "hi" not in points or not passes(points["hi"]):
+        search = [point for label, point in points.items() if label != "far"]
+        passing = [point.values["offset"] for point in search if passes(point)]
+        failing = [point.values["offset"] for point in search if not passes(point)]
+        if not passing:
             raise engine.JobError(f"{where}: bracket does not straddle, its passing end fails")
-        if "lo" not in points or passes(points["lo"]):
+        if not failing:
             raise engine.JobError(f"{where}: bracket does not straddle, its failing end passes")
-        halvings = [p for label, p in points.items() if label.isdigit()]
-        passing = [p.values["offset"] for p in halvings if passes(p)] + [points["hi"].values["offset"]]
-        failing = [p.values["offset"] for p in halvings if not passes(p)] + [points["lo"].values["offset"]]
         best, worst = min(passing), max(failing)
+        if worst >= best:
+            raise engine.JobError(f"{where}: a failing offset {worst:.6g} s lies above the "
+                                  f"passing offset {best:.6g} s")
         if best - worst > 1.5 * RESOLUTION:
             raise engine.JobError(f"{where}: search stopped {best - worst:.3g} s wide after "
-                                  f"{len(halvings)} halvings")
+                                  f"{len(search)} points")
         if abs(best - outcome.results[f"c{number}"]) > 1e-18:
             raise engine.JobError(f"{where}: session result differs from its points")
         values.append(best)
