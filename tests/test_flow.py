@@ -207,3 +207,35 @@ def test_failing_window_of_a_listed_condition_is_listed():
                   [_row("log10_mtbf/direct_8tau", True), _row("window/direct_8tau", True, "window")]):
         with pytest.raises(flow.StageError, match="direct_8tau meets every limit"):
             flow._listed(order, listed, table_row)
+
+
+# ------------------------------------------------------------------------------
+# Session order
+# ------------------------------------------------------------------------------
+
+def _ordered(monkeypatch, jobs_by_cell):
+    started = []
+
+    def record(jobs, workers, stage, strict):
+        started.extend(job.name for job in jobs)
+        return {}, {}
+
+    monkeypatch.setattr(flow.engine, "run_jobs", record)
+    flow.run_cells("arcs", jobs_by_cell, 2)
+    return started
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_sessions_start_longest_first(monkeypatch, order):
+    from flopsettle.engine import Job
+    jobs = [Job("a/ctoq", ".", "", keys=["0"], cost=3.0), Job("a/setup", ".", "", cost=9.0),
+            Job("b/pincap", ".", "", keys=["0"], cost=0.5), Job("b/hold", ".", "", cost=9.5)]
+    started = _ordered(monkeypatch, {"a": jobs[:2][::order], "b": jobs[2:][::order]})
+    assert started == ["b/hold", "a/setup", "a/ctoq", "b/pincap"]
+
+
+def test_sessions_without_an_estimate_start_searches_first(monkeypatch):
+    from flopsettle.engine import Job
+    jobs = [Job("a/fixed", ".", "", keys=["0"]), Job("a/search", ".", ""),
+            Job("a/costed", ".", "", keys=["0"], cost=1e-9)]
+    assert _ordered(monkeypatch, {"a": jobs}) == ["a/costed", "a/search", "a/fixed"]

@@ -164,7 +164,7 @@ def ctoq_job(bench, edge, grid, data_transition=SWEEP_TRANSITION):
     return Job(name, bench.run / f"ctoq_{edge}", control,
                files={"prefix.cir": prefix, "point.cir": point, "cell.spice": bench.netlist},
                keys=[str(k) for k in range(len(points))],
-               columns=parse_columns(control, "decks/ff_ctoq.cir")), points
+               columns=parse_columns(control, "decks/ff_ctoq.cir"), cost=sum(tstop)), points
 
 
 # ------------------------------------------------------------------------------
@@ -183,6 +183,9 @@ BRACKET = {"setup": (-0.5e-9, 1.0e-9), "hold": (-1.0e-9, 0.5e-9)}
 
 # width of a seeded bracket, doubled each time it is widened
 SEED_WIDTH = 20e-12
+
+# points of one case, far point included, for the session's cost estimate
+SEARCH_POINTS = 11
 
 # shortest data pulse of a hold point between its two ramps
 HOLD_PULSE = 0.5e-9
@@ -314,7 +317,8 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix):
     job = Job(name, bench.run / f"{kind}_{edge}", control,
               files={"prefix.cir": prefix_text, "point.cir": point, "cell.spice": bench.netlist},
               keys=None, results=[f"c{k}" for k in range(len(cases))],
-              columns=parse_columns(control, "decks/ff_constraint.cir"))
+              columns=parse_columns(control, "decks/ff_constraint.cir"),
+              cost=SEARCH_POINTS * sum(tstop))
     return job, cases
 
 
@@ -418,7 +422,7 @@ def pincap_job(bench, stages=1):
     name = f"{bench.cell.name}/{bench.corner.name}/pincap"
     return Job(name, bench.run / "pincap", control,
                files={"point.cir": testbench, "cell.spice": bench.netlist}, keys=["0"],
-               columns=parse_columns(control, "decks/ff_pincap.cir"))
+               columns=parse_columns(control, "decks/ff_pincap.cir"), cost=stop)
 
 
 def pincap_values(outcome, vdd):

@@ -269,7 +269,8 @@ def sweep_job(bench, direction, balance, deltas, tau, t_far, side="new"):
     name = f"{bench.cell.name}/{bench.corner.name}/sweep_{group}"
     return Job(name, bench.run / f"meta_sweep_{group}", control, files=files,
                keys=[f"{group}-{k}" for k in range(len(deltas))] if side == "old" else None,
-               results=["early"], columns=parse_columns(control, "decks/bare_sweep.cir"))
+               results=["early"], columns=parse_columns(control, "decks/bare_sweep.cir"),
+               cost=len(deltas))
 
 
 def sweep_points(outcome, deltas, side="new"):

@@ -224,6 +224,7 @@ class Job:
     keys: list | None = None        # expected point keys in order, or None
     results: list = field(default_factory=list)   # names of 'result' lines
     columns: list = field(default_factory=list)
+    cost: float = 0.0               # expected transients times simulated seconds, or 0
 
 
 @dataclass

@@ -125,8 +125,9 @@ def run_cells(stage, jobs_by_cell, workers):
     """
     jobs = [job for jobs in jobs_by_cell.values() for job in jobs]
 
-    # searches of open length are the longest sessions, so they start first
-    jobs.sort(key=lambda job: 0 if job.keys is None else 1)
+    # longest first by the jobs' own estimates, then searches of open length,
+    # so that no long session starts last and holds the stage's tail
+    jobs.sort(key=lambda job: (-job.cost, 0 if job.keys is None else 1))
     outcomes, failures = engine.run_jobs(jobs, workers, stage, strict=False)
     failed = {}
     for name, cell_jobs in jobs_by_cell.items():

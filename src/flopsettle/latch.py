@@ -2,6 +2,8 @@
 # latch.py : Liberty table jobs of the latches
 # ==============================================================================
 
+import math
+
 from . import arcs, engine, liberty
 from .arcs import (ARC_STEP, CONSTRAINT_LOAD, CTOQ_SETUP, DEGRADE, HALVINGS, NS, PF, PREFIX,
                    PREFIX_LEAD, RESOLUTION, SWEEP_TRANSITION, ramp, stop_time)
@@ -78,10 +80,11 @@ def _level_test(bench, high):
     return f"qend gt {half}" if high else f"qend lt {half}"
 
 
-def _job(bench, group, control, deck, prefix, point, keys, results=()):
+def _job(bench, group, control, deck, prefix, point, keys, results=(), cost=0.0):
     return Job(f"{bench.cell.name}/{bench.corner.name}/{group}", bench.run / group, control,
                files={"prefix.cir": prefix, "point.cir": point, "cell.spice": bench.netlist},
-               keys=keys, results=list(results), columns=parse_columns(control, f"decks/{deck}"))
+               keys=keys, results=list(results), columns=parse_columns(control, f"decks/{deck}"),
+               cost=cost)
 
 
 def _value(point, name, where):
@@ -140,6 +143,7 @@ def delay_job(bench, arc, edge, grid):
         trigger="clk" if arc == "enable" else "d", trigger_edge="rise" if arc == "enable" else edge,
         q_edge=edge))
     job = _job(bench, f"{arc}_{edge}", control, "latch_delay.cir", prefix, point,
+               cost=sum(columns["p_tstop"]),
                keys=[str(number) for number in range(len(points))])
     return job, points
 
@@ -239,8 +243,12 @@ def constraint_job(bench, kind, edge, grid):
                       excursion_limit=spice_number(EXCURSION_LIMIT * bench.vdd))
     deck = f"latch_{kind}.cir"
     control = render(deck, values)
+    # a bisection takes the far point, both ends and its halvings
+    halvings = [3 + math.ceil(math.log2((high - low) / RESOLUTION))
+                for low, high in zip(columns["p_lo"], columns["p_hi"])]
     job = _job(bench, f"{kind}_{edge}", control, deck, prefix, point, keys=None,
-               results=[f"c{number}" for number in range(len(cases))])
+               results=[f"c{number}" for number in range(len(cases))],
+               cost=sum(count * stop for count, stop in zip(halvings, columns["p_tstop"])))
     return job, cases
 
 

@@ -428,7 +428,7 @@ def sweep_job(bench, direction, balance, deltas, tau, t_far, side="new"):
     name = f"{bench.cell.name}/{bench.corner.name}/sweep_{group}"
     return Job(name, bench.run / f"meta_sweep_{group}", control, files=files,
                keys=[f"{group}-{k}" for k in range(len(deltas))] if side == "old" else None,
-               columns=parse_columns(control, "decks/meta_sweep.cir"))
+               columns=parse_columns(control, "decks/meta_sweep.cir"), cost=len(deltas))
 
 
 def sweep_points(outcome, deltas, side="new"):

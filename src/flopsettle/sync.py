@@ -112,7 +112,7 @@ def ctoq_job(bench, edge, grid):
     return Job(name, bench.run / f"ctoq_{edge}", control,
                files={"prefix.cir": prefix, "point.cir": point, "cell.spice": bench.netlist},
                keys=[str(k) for k in range(len(points))],
-               columns=parse_columns(control, "decks/ff_ctoq.cir")), points
+               columns=parse_columns(control, "decks/ff_ctoq.cir"), cost=sum(tstop)), points
 
 
 def ctoq_values(outcome, points, grid):

@@ -14,7 +14,7 @@ The kit flip-flop `sky130_fd_sc_hd__dfxtp_1` is simulated on the netlist that `s
 Two commands set up a fresh machine with ngspice 45, OpenSTA, Yosys, Icarus Verilog and the sky130A kit under `$PDK_ROOT`. The first builds the package and runs the main job on its default, CI's sample (`fs_tg_dff_1` and `sky130_fd_sc_hd__dfxtp_1`, the `sample` list of `cells/cells.toml`) at `tt_025C_1v80`. The second runs the tests.
 
     python3 -m venv .venv && .venv/bin/pip install -e ".[test,plot]" && .venv/bin/flopsettle run
-    .venv/bin/python -m pytest -q
+    .venv/bin/python -m pytest -q -n auto
 
 The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle run --corner NAME --cell NAME -j N` selects corners, cells and the number of sessions at once, `--all` takes every cell of `cells/cells.toml`, and `flopsettle models`, `arcs` and `liberty` run one stage from the files of the stages before it. `flopsettle check` simulates one setup and one hold value per data edge (CLK transition 0.5 ns, D transition 0.01 ns) and every pin capacitance again by a second method, and fails when a clock-to-Q growth lies outside 8.5% to 11.5% or a capacitance is more than 20% off the written value. Its report is `build/reports/CORNER/crosscheck.tsv`.
 
