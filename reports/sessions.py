@@ -1,68 +1,101 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# sessions.py : session and time report of an arcs run
+# sessions.py : session times and parallel efficiency of arcs runs
 # ==============================================================================
 
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
+
+
+def load(text, corner):
+    """One run given as BUILD or BUILD:CORES, with its sessions file."""
+    folder, _, cores = text.partition(":")
+    path = Path(folder) / "arcs" / corner / "sessions.json"
+    try:
+        summary = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise SystemExit(f"{path}: cannot be read ({error})")
+    if not summary.get("jobs"):
+        raise SystemExit(f"{path}: no sessions")
+    if cores:
+        summary["sessions_at_once"] = int(cores)
+    if not summary.get("sessions_at_once"):
+        raise SystemExit(f"{path}: sessions at once not recorded; give it as {folder}:CORES")
+    summary["_path"] = path.as_posix()
+    return summary
+
+
+def totals(summary):
+    jobs = summary["jobs"]
+    session_wall = sum(job["wall_s"] for job in jobs)
+    return {
+        "sessions": len(jobs),
+        "points": sum(job["points"] for job in jobs),
+        "transients": sum(job["transients"] for job in jobs),
+        "stage": summary["wall_s"],
+        "session_wall": session_wall,
+        "analysis": sum(job["analysis_s"] for job in jobs),
+        "longest": max(job["wall_s"] for job in jobs),
+        "efficiency": session_wall / (summary["wall_s"] * summary["sessions_at_once"]),
+    }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt_025C_1v80")
-    parser.add_argument("--build", default="build")
+    parser.add_argument("--run", action="append", required=True,
+                        help="build folder of an arcs run, as BUILD or BUILD:CORES")
     parser.add_argument("--out", default="reports/run_{corner}.md")
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
     arguments = parser.parse_args(argv)
+    runs = [load(text, arguments.corner) for text in arguments.run]
+    figures = [totals(summary) for summary in runs]
 
-    path = Path(arguments.build) / "arcs" / arguments.corner / "sessions.json"
-    summary = json.loads(path.read_text())
-    jobs = summary["jobs"]
-    if not jobs:
-        raise SystemExit(f"{path}: no sessions")
-    points = sum(job["points"] for job in jobs)
-    transients = sum(job["transients"] for job in jobs)
-    session_wall = sum(job["wall_s"] for job in jobs)
-    analysis = sum(job["analysis_s"] for job in jobs)
-
+    names = ", ".join(summary["run"] for summary in runs)
     lines = [
-        f"# Arcs run {summary['run']} at {arguments.corner}",
+        f"# Arcs runs at {arguments.corner}",
         "",
-        f"This report is written by `reports/sessions.py` from `{path.as_posix()}` of run "
-        f"{summary['run']}, which ran {len(jobs)} ngspice sessions on {arguments.workers} cores "
-        "for the arcs stage of the CI sample.",
+        f"This report is written by `reports/sessions.py` from the sessions files of runs {names}, "
+        "each the arcs stage of the CI sample.",
         "",
         "## 1. Totals",
         "",
-        "The table below compares the stage's wall time with the time the sessions spent and the "
-        "transient analysis time that ngspice reported.",
+        "The table below compares each run's stage wall time with the time its sessions spent. "
+        "The parallel efficiency is the summed session wall time over the stage wall time times "
+        "the sessions run at once.",
         "",
-        "| Figure | Value |",
-        "|---|---|",
-        f"| sessions | {len(jobs)} |",
-        f"| points | {points} |",
-        f"| transient analyses | {transients} |",
-        f"| stage wall time | {summary['wall_s']:.0f} s |",
-        f"| summed session wall time | {session_wall:.0f} s |",
-        f"| summed ngspice transient analysis time | {analysis:.0f} s |",
-        f"| analysis share of session time | {100 * analysis / session_wall:.0f}% |",
-        "",
-        "## 2. Sessions",
-        "",
-        "Each session is one job of one cell at the corner.",
-        "",
-        "| Session | Points | Transients | Wall (s) | Analysis (s) |",
-        "|---|---|---|---|---|",
+        "| Figure | " + " | ".join(summary["run"] for summary in runs) + " |",
+        "|---|" + "---|" * len(runs),
+        "| sessions at once | " + " | ".join(str(s["sessions_at_once"]) for s in runs) + " |",
     ]
-    for job in jobs:
-        lines.append(f"| `{job['job']}` | {job['points']} | {job['transients']} | "
-                     f"{job['wall_s']:.0f} | {job['analysis_s']:.0f} |")
+    rows = (("sessions", "sessions", "{:d}"), ("points", "points", "{:d}"),
+            ("transient analyses", "transients", "{:d}"), ("stage wall time", "stage", "{:.0f} s"),
+            ("summed session wall time", "session_wall", "{:.0f} s"),
+            ("longest session", "longest", "{:.0f} s"),
+            ("summed ngspice transient analysis time", "analysis", "{:.0f} s"),
+            ("parallel efficiency", "efficiency", "{:.0%}"))
+    for label, key, form in rows:
+        lines.append(f"| {label} | " + " | ".join(form.format(f[key]) for f in figures) + " |")
+
+    for number, summary in enumerate(runs, 2):
+        lines += [
+            "",
+            f"## {number}. Sessions of {summary['run']}",
+            "",
+            f"The table below lists the sessions of run {summary['run']} in the order they ended, "
+            f"from `{summary['_path']}`.",
+            "",
+            "| Session | Points | Transients | Wall (s) | Analysis (s) |",
+            "|---|---|---|---|---|",
+        ]
+        for job in summary["jobs"]:
+            lines.append(f"| `{job['job']}` | {job['points']} | {job['transients']} | "
+                         f"{job['wall_s']:.0f} | {job['analysis_s']:.0f} |")
     out = Path(arguments.out.format(corner=arguments.corner))
     out.write_text("\n".join(lines) + "\n")
-    print(f"{out}: {len(jobs)} sessions, {points} points, {summary['wall_s']:.0f} s wall")
+    efficiencies = [f"{s['run']} {f['efficiency']:.0%}" for s, f in zip(runs, figures)]
+    print(f"{out}: {', '.join(efficiencies)}")
     return 0
 
 

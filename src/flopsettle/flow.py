@@ -5,6 +5,7 @@
 import dataclasses
 import json
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -235,12 +236,13 @@ def stage_arcs(setup, corner, cells, workers=None, run=None):
         plans[cell.name] = plan
 
     jobs_by_cell = {name: [entry[0] for entry in plan.values()] for name, plan in plans.items()}
+    workers = workers or len(os.sched_getaffinity(0)) or 1
     start = time.monotonic()
     outcomes, failed = run_cells("arcs", jobs_by_cell, workers)
     wall = time.monotonic() - start
 
-    summary = {"run": run or run_id(), "corner": corner.name, "wall_s": wall, "jobs": [],
-               "failed": {}}
+    summary = {"run": run or run_id(), "corner": corner.name, "wall_s": wall,
+               "sessions_at_once": workers, "jobs": [], "failed": {}}
     for cell in cells:
         plan = plans[cell.name]
         arcs_path(setup, corner, cell).unlink(missing_ok=True)
