@@ -25,6 +25,7 @@ foreach i %{indices}
   let tdata1 = p_tdata1[$i]
   let tdata2 = p_tdata2[$i]
   let tstop = p_tstop[$i]
+  let tstep = p_tstep[$i]
   echo "* point $i" > point.inc
   echo -n ".param " >> point.inc
   print sclk >> point.inc
@@ -39,7 +40,7 @@ foreach i %{indices}
   echo -n ".param " >> point.inc
   print tdata2 >> point.inc
   source point.cir
-  tran %{step} $&tstop uic
+  tran $&tstep $&tstop uic
   set tplot = $curplot
   rusage trantime
   let time = time + %{t_shift}

@@ -1,11 +1,17 @@
 # ==============================================================================
-# test_arcs.py : constraint search results and pin capacitance
+# test_arcs.py : constraint searches, pin capacitance and clock-to-Q steps
 # ==============================================================================
+
+import math
+import re
+from types import SimpleNamespace
 
 import pytest
 
-from flopsettle import arcs, engine
+from flopsettle import arcs, config, engine, sync
 from flopsettle.engine import JobError, Outcome, Point
+
+from conftest import ROOT
 
 FAR = 200e-12
 CASES = [("rise", 0, 0, 1e-11, 1e-11)]
@@ -130,3 +136,60 @@ def test_stop_time_is_off_the_grid():
 
 def test_ramp_spans_the_full_swing():
     assert arcs.ramp(0.06e-9) == pytest.approx(0.1e-9, rel=1e-6, abs=0)
+
+
+# ------------------------------------------------------------------------------
+# Clock-to-Q step
+# ------------------------------------------------------------------------------
+
+GRID = SimpleNamespace(transition=(0.01, 1.5), load=(0.0005, 0.162058), constraint=(0.01,))
+
+
+@pytest.fixture
+def bench(tmp_path):
+    setup = config.load(ROOT)
+    cell = setup.cells["fs_tg_dff_1"]
+    netlist = config.cell_netlist(setup, cell)
+    return arcs.Bench(cell, setup.corners["tt_025C_1v80"], setup.options["nominal"],
+                      tmp_path / "models.spice", netlist, engine.subckt_table(netlist),
+                      tmp_path / "run")
+
+
+def steps_of(control):
+    return re.findall(r"^let p_tstep\[\d+\] = (\S+)$", control, re.MULTILINE)
+
+
+def test_clock_to_q_points_default_to_one_picosecond(bench):
+    job, points = arcs.ctoq_job(bench, "rise", GRID)
+    assert steps_of(job.control) == [engine.spice_number(1e-12)] * len(points)
+    assert "  tran $&tstep $&tstop uic" in job.control.splitlines()
+
+
+def test_synchronizer_points_default_to_one_picosecond():
+    assert sync.CTOQ_STEP(1.5e-9, 0.162058e-12) == 1e-12
+    assert sync.CTOQ_STEP(0.01e-9, 0.0005e-12) == 1e-12
+
+
+def test_step_rule_reaches_every_point(bench):
+    rule = arcs.StepRule(0.02, 1e-12, 10e-12)
+    job, points = arcs.ctoq_job(bench, "fall", GRID, step=rule)
+    assert [float(text) for text in steps_of(job.control)] == [
+        1e-12, 1e-12, 10e-12, 10e-12]
+
+
+@pytest.mark.parametrize("transition, step", [(49.9e-12, 1e-12), (50.1e-12, 1.002e-12),
+                                              (499.9e-12, 9.998e-12), (500.1e-12, 10e-12)])
+def test_step_rule_clamps_at_both_ends(transition, step):
+    value = arcs.StepRule(0.02, 1e-12, 10e-12)(transition, 0.0)
+    assert value == pytest.approx(step, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-12, math.nan, math.inf, "1p", None])
+def test_step_rule_that_gives_no_positive_step_fails(bench, value):
+    with pytest.raises(JobError, match=r"at point \(0, 0\)"):
+        arcs.ctoq_job(bench, "rise", GRID, step=lambda transition, load: value)
+
+
+def test_step_rule_names():
+    assert arcs.StepRule.fixed(0.25e-12).name == "0.25 ps"
+    assert arcs.StepRule(0.05, 1e-12, 10e-12).name == "clamp(0.05 x transition, 1 ps, 10 ps)"

@@ -12,7 +12,7 @@ from .engine import Job, compose, parse_columns, render, spice_number
 # arcs jobs run before tau is known, at h = 1 ps
 ARC_STEP = 1e-12
 
-NS, PF = 1e-9, 1e-12
+NS, PF, PS = 1e-9, 1e-12, 1e-12
 
 # prefix segment: one clock cycle that stores the old value, then quiet
 PREFIX = {"t_clock_start": 0.1e-9, "t_clock_high": 0.2e-9, "t_clock_fall": 0.6e-9,
@@ -131,8 +131,49 @@ def ctoq_points(grid):
     return edge_grid(grid.transition, grid.load, NS, PF)
 
 
-def ctoq_job(bench, edge, grid, data_transition=SWEEP_TRANSITION):
-    """One session per output edge: the 7 x 7 grid of delay and transition."""
+@dataclass(frozen=True)
+class StepRule:
+    """Maximum step of a clock-to-Q point, scale x clock transition within [floor, ceiling]."""
+    scale: float
+    floor: float
+    ceiling: float
+
+    @classmethod
+    def fixed(cls, step):
+        return cls(0.0, step, step)
+
+    def __call__(self, transition, load):
+        return min(max(self.scale * transition, self.floor), self.ceiling)
+
+    @property
+    def name(self):
+        if self.scale == 0 and self.floor == self.ceiling:
+            return f"{self.floor / PS:g} ps"
+        return (f"clamp({self.scale:g} x transition, {self.floor / PS:g} ps, "
+                f"{self.ceiling / PS:g} ps)")
+
+
+# maximum step of the clock-to-Q points
+CTOQ_STEP = StepRule.fixed(ARC_STEP)
+
+
+def point_steps(step, points):
+    """The step rule at every point, as a vector of positive steps."""
+    steps = []
+    for _, i, j, transition, load in points:
+        value = step(transition, load)
+        if not (isinstance(value, float) and math.isfinite(value) and value > 0):
+            raise engine.JobError(f"step rule {step!r} gives {value!r} at point ({i}, {j})")
+        steps.append(value)
+    return steps
+
+
+def ctoq_job(bench, edge, grid, data_transition=SWEEP_TRANSITION, step=CTOQ_STEP):
+    """One session per output edge: the 7 x 7 grid of delay and transition.
+
+    step(transition, load) gives each point's maximum step in seconds. The
+    prefix segment keeps ARC_STEP.
+    """
     data_old = 0 if edge == "rise" else 1
     points = [p for p in ctoq_points(grid) if p[0] == edge]
     tclk, tdata1, tdata2, tstop = [], [], [], []
@@ -152,6 +193,7 @@ def ctoq_job(bench, edge, grid, data_transition=SWEEP_TRANSITION):
         compose("p_tdata1", tdata1),
         compose("p_tdata2", tdata2),
         compose("p_tstop", tstop),
+        compose("p_tstep", point_steps(step, points)),
     ])
     prefix, prefix_stop = store_prefix(bench, data_old)
     point = render("ff_point.cir", bench.point_values(data_old))

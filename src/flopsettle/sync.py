@@ -31,6 +31,9 @@ PREFIX = {"t_first_start":  0.1e-9, "t_first_high":  0.2e-9,
 # placed far past every stop time
 STEADY_DATA_EDGES = (1.0, 2.0)
 
+# maximum step of the clock-to-Q points
+CTOQ_STEP = arcs.StepRule.fixed(arcs.ARC_STEP)
+
 
 # ------------------------------------------------------------------------------
 # Prefix and nodes
@@ -73,11 +76,12 @@ def check_nodes(bench):
 # Clock-to-Q grid
 # ------------------------------------------------------------------------------
 
-def ctoq_job(bench, edge, grid):
+def ctoq_job(bench, edge, grid, step=CTOQ_STEP):
     """One session per output edge: the 7 x 7 grid of delay and transition.
 
     The prefix leaves the first stage at the new value and Q at the old one,
     and each point's clock edge moves the new value to Q with D steady.
+    step(transition, load) gives each point's maximum step.
     """
     data_old = 0 if edge == "rise" else 1
     data_new = 1 - data_old
@@ -96,6 +100,7 @@ def ctoq_job(bench, edge, grid):
         compose("p_tdata1", [STEADY_DATA_EDGES[0]] * len(points)),
         compose("p_tdata2", [STEADY_DATA_EDGES[1]] * len(points)),
         compose("p_tstop", tstop),
+        compose("p_tstep", arcs.point_steps(step, points)),
     ])
     prefix, prefix_stop = prefix_segment(bench, data_old, data_new)
     level = f"{data_new * bench.vdd:g}"
