@@ -159,9 +159,9 @@ def steps_of(control):
     return re.findall(r"^let p_tstep\[\d+\] = (\S+)$", control, re.MULTILINE)
 
 
-def test_clock_to_q_points_default_to_one_picosecond(bench):
+def test_clock_to_q_points_default_to_two_picoseconds(bench):
     job, points = arcs.ctoq_job(bench, "rise", GRID)
-    assert steps_of(job.control) == [engine.spice_number(1e-12)] * len(points)
+    assert steps_of(job.control) == [engine.spice_number(2e-12)] * len(points)
     assert "  tran $&tstep $&tstop uic" in job.control.splitlines()
 
 

@@ -9,7 +9,7 @@ from pathlib import Path
 from . import engine
 from .engine import Job, compose, parse_columns, render, spice_number
 
-# arcs jobs run before tau is known, at h = 1 ps
+# arcs jobs run before tau is known, at h = 1 ps outside the clock-to-Q points
 ARC_STEP = 1e-12
 
 NS, PF, PS = 1e-9, 1e-12, 1e-12
@@ -153,8 +153,8 @@ class StepRule:
                 f"{self.ceiling / PS:g} ps)")
 
 
-# maximum step of the clock-to-Q points
-CTOQ_STEP = StepRule.fixed(ARC_STEP)
+# cheapest within 0.2 ps of 0.25 ps ("Clock-to-Q step at tt_025C_1v80 and ff_n40C_1v95", section 4)
+CTOQ_STEP = StepRule.fixed(2e-12)
 
 
 def point_steps(step, points):
