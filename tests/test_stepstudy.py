@@ -302,10 +302,63 @@ def test_worst_move_of_one_table():
     assert (worst.table, worst.row, worst.column) == ("cell_fall", 2, 2)
 
 
-@pytest.mark.parametrize("names", [("setup_rise_constraint",), ()])
+@pytest.mark.parametrize("names", [("setup_time",), ()])
 def test_worst_move_of_an_unknown_table_fails(names):
-    with pytest.raises(StudyError, match="no delay or slew table"):
+    with pytest.raises(StudyError, match="no delay, slew or constraint table"):
         stepstudy.worst_move(tables(), tables(), CELLS, SHAPE, names=names)
+
+
+# ------------------------------------------------------------------------------
+# Constraints of two searches
+# ------------------------------------------------------------------------------
+
+CONSTRAINT_BASE = {"setup_rise_constraint": 0.05, "setup_fall_constraint": 0.11,
+                   "hold_rise_constraint": -0.033, "hold_fall_constraint": -0.063}
+
+
+def constraints(moves=None):
+    """Constraint tables of both cells in ns, 3 x 3, with moves in ps."""
+    result = {cell: {name: [[base + 0.01 * i - 0.002 * j for j in range(3)] for i in range(3)]
+                     for name, base in CONSTRAINT_BASE.items()} for cell in CELLS}
+    for (cell, name, i, j), move_ps in (moves or {}).items():
+        result[cell][name][i][j] += move_ps * 1e-3
+    return result
+
+
+@pytest.mark.parametrize("move_ps, kept", [(0.0999, True), (-0.0999, True), (0.1001, False),
+                                           (-0.1001, False)])
+def test_constraint_limit_of_a_tenth_of_a_picosecond(move_ps, kept):
+    moves = {(CELLS[1], "hold_fall_constraint", 2, 1): move_ps}
+    worst, passed = stepstudy.constraints_kept(constraints(), constraints(moves), CELLS, (3, 3))
+    assert passed is kept
+    assert (worst.cell, worst.table, worst.row, worst.column) == (
+        CELLS[1], "hold_fall_constraint", 2, 1)
+    assert worst.move_ps == pytest.approx(abs(move_ps), rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_constraint_worst_is_the_larger_in_either_order(order):
+    first, second = constraints(), constraints({(CELLS[0], "setup_rise_constraint", 0, 0): 0.02,
+                                                (CELLS[1], "hold_rise_constraint", 1, 2): -0.07})
+    before, after = (first, second)[::order]
+    worst, passed = stepstudy.constraints_kept(before, after, CELLS, (3, 3))
+    assert (worst.cell, worst.table) == (CELLS[1], "hold_rise_constraint")
+    assert worst.move_ps == pytest.approx(0.07, rel=1e-6, abs=0) and passed
+
+
+@pytest.mark.parametrize("value", [None, "0.05", math.nan])
+def test_garbled_constraint_fails(value):
+    after = constraints()
+    after[CELLS[0]]["setup_fall_constraint"][1][1] = value
+    with pytest.raises(StudyError, match="setup_fall_constraint.1..1. is .*, not a number"):
+        stepstudy.constraints_kept(constraints(), after, CELLS, (3, 3))
+
+
+def test_missing_constraint_table_fails():
+    after = constraints()
+    del after[CELLS[1]]["hold_rise_constraint"]
+    with pytest.raises(StudyError, match="has no hold_rise_constraint"):
+        stepstudy.constraints_kept(constraints(), after, CELLS, (3, 3))
 
 
 # ------------------------------------------------------------------------------

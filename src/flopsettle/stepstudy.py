@@ -13,6 +13,10 @@ from . import arcs, engine, flow, sync
 EDGES  = ("rise", "fall")
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
+# constraint tables, which may be negative, and the limit of a changed search
+CONSTRAINTS = tuple(f"{kind}_{edge}_constraint" for kind in ("setup", "hold") for edge in EDGES)
+CONSTRAINT_LIMIT_PS = 0.1
+
 # no table entry may move further than this from the reference
 LIMIT_PS = 0.2
 
@@ -148,8 +152,9 @@ def _number(value):
             and math.isfinite(value))
 
 
-def check_tables(tables, cells, shape, where):
-    """Every delay and slew table of every cell: rows x columns of positive numbers."""
+def check_tables(tables, cells, shape, where, names=TABLES):
+    """The named tables of every cell: rows x columns of numbers, positive
+    unless they are constraints."""
     rows, columns = shape
     if not isinstance(tables, dict):
         raise StudyError(f"{where}: no tables")
@@ -157,27 +162,30 @@ def check_tables(tables, cells, shape, where):
         own = tables.get(cell)
         if not isinstance(own, dict):
             raise StudyError(f"{where}: no tables of {cell}")
-        for name in TABLES:
+        for name in names:
             table = own.get(name)
             if table is None:
                 raise StudyError(f"{where}: {cell} has no {name}")
             if (not isinstance(table, list) or len(table) != rows
                     or any(not isinstance(row, list) or len(row) != columns for row in table)):
                 raise StudyError(f"{where}: {cell} {name} is not {rows} x {columns}")
+            signed = name in CONSTRAINTS
             for i, row in enumerate(table):
                 for j, value in enumerate(row):
-                    if not (_number(value) and value > 0):
+                    if not (_number(value) and (signed or value > 0)):
+                        kind = "a number" if signed else "a positive number"
                         raise StudyError(f"{where}: {cell} {name}[{i}][{j}] is {value!r}, "
-                                         "not a positive number")
+                                         f"not {kind}")
 
 
 def worst_move(reference, candidate, cells, shape, where="candidate", names=TABLES):
     """The entry that moved furthest from the reference, over the named tables of every cell."""
-    unknown = [name for name in names if name not in TABLES]
+    unknown = [name for name in names if name not in TABLES + CONSTRAINTS]
     if unknown or not names:
-        raise StudyError(f"{where}: no delay or slew table {unknown[0] if unknown else ''}")
-    check_tables(reference, cells, shape, "reference")
-    check_tables(candidate, cells, shape, where)
+        raise StudyError(f"{where}: no delay, slew or constraint table "
+                         f"{unknown[0] if unknown else ''}")
+    check_tables(reference, cells, shape, "reference", names)
+    check_tables(candidate, cells, shape, where, names)
     worst = None
     for cell in cells:
         for name in names:
@@ -190,6 +198,13 @@ def worst_move(reference, candidate, cells, shape, where="candidate", names=TABL
     if worst is None:
         raise StudyError(f"{where}: no entries to compare")
     return worst
+
+
+def constraints_kept(before, after, cells, shape, limit_ps=CONSTRAINT_LIMIT_PS):
+    """The constraint entry that moved furthest between two searches, and whether
+    it stayed within the limit."""
+    worst = worst_move(before, after, cells, shape, "after", CONSTRAINTS)
+    return worst, worst.move_ps <= limit_ps
 
 
 @dataclass
