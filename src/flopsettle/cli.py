@@ -6,14 +6,15 @@ import argparse
 import os
 import sys
 
-from . import (config, crosscheck, drift, engine, fit, flow, liberty, metacheck, metatable,
-               models, mtbf, tables)
+from . import (config, crosscheck, drift, engine, fit, flow, inputs, liberty, metacheck,
+               metatable, models, mtbf, tables)
 
 DEFAULT_CORNER = "tt_025C_1v80"
 
 ERRORS = (config.ConfigError, models.ModelError, engine.JobError, flow.StageError,
           liberty.LibertyError, crosscheck.CrossCheckError, fit.FitError, mtbf.MtbfError,
-          metacheck.CheckError, metatable.TableError, tables.TableError, drift.DriftError)
+          metacheck.CheckError, metatable.TableError, tables.TableError, drift.DriftError,
+          inputs.InputError)
 
 STAGES = {
     "models": "stage 1: device model subset of each corner",
@@ -90,6 +91,9 @@ def main(argv=None):
             command.add_argument("--options", action="append",
                                  help="option set to compare with the nominal baseline "
                                       "(default nominal; repeat for more)")
+            command.add_argument("--figure", action="append",
+                                 help="figure to compare (default every figure; repeat for "
+                                      "more)")
         if name == "check":
             command.add_argument("--only", choices=("meta", "arcs"), help="one part of the checks")
     arguments = parser.parse_args(argv)
@@ -137,7 +141,8 @@ def main(argv=None):
                 print(f"flopsettle: {corner.name}: cell {name} failed: {error.splitlines()[0]}",
                       file=sys.stderr)
                 status = 1
-        if "drift" in steps and not _drift(setup, corners, cells, arguments.options):
+        if "drift" in steps and not _drift(setup, corners, cells, arguments.options,
+                                           arguments.figure):
             status = 1
     except ERRORS as error:
         print(f"flopsettle: {error}", file=sys.stderr)
@@ -145,27 +150,25 @@ def main(argv=None):
     return status
 
 
-def _figures(setup, corner, cells, options):
-    conditions = mtbf.load_conditions(setup.root / "conditions.toml")
-    keys = [drift.Key(cell.name, corner.name, options) for cell in cells]
-    return drift.run_figures(keys, flow.meta_table_path(setup, corner, options),
-                             flow.liberty_path(setup, corner), setup.cells, conditions)
-
-
 def _baseline(setup, corner, cells):
-    run, rows = _figures(setup, corner, cells, flow.NOMINAL)
+    run, rows = flow.drift_figures(setup, corner, cells, flow.NOMINAL, drift.NAMES)
+    failed = [f"{row.key} {name}, {reason}" for row in rows for name, reason in row.failed.items()]
+    if failed:
+        raise drift.DriftError(f"a baseline is written from fresh figures only, and "
+                               f"{len(failed)} failed on their source: {failed[0]}")
     return drift.write_baseline(setup.root / "baselines" / f"{corner.name}.tsv", run, rows)
 
 
-def _drift(setup, corners, cells, option_sets):
-    """Stage 8; true when no drift passes its bound."""
+def _drift(setup, corners, cells, option_sets, figures):
+    """Stage 8; true when no drift passes its bound and no compared figure failed."""
+    figures = drift.pick(figures or drift.NAMES)
     bounds = drift.read_bounds(setup.root / "baselines" / "bounds.toml")
     baselines = drift.read_baselines(setup.root / "baselines")
     rows = []
     for corner in corners:
         for options in option_sets or [flow.NOMINAL]:
-            rows += _figures(setup, corner, cells, options)[1]
-    result = drift.compare(rows, baselines, bounds)
+            rows += flow.drift_figures(setup, corner, cells, options, figures)[1]
+    result = drift.compare(rows, baselines, bounds, figures)
     print(drift.format_report(result))
     return result.passed
 

@@ -5,7 +5,7 @@
 import math
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import __version__, arcs, fit, liberty, metatable, tables
@@ -35,6 +35,14 @@ FIGURES = (
 )
 NAMES = tuple(name for name, _, _ in FIGURES)
 LIBERTY_NAMES = tuple(name for name, group, _ in FIGURES if group is not None)
+TABLE_NAMES = ("tau_fit", "t0")
+
+# record that a run's figure is read from
+SOURCES = {"tau_ic": "resolution", **{name: "table" for name in TABLE_NAMES},
+           **{name: "liberty" for name in LIBERTY_NAMES}}
+
+# MTBF columns are left out with the table's figures under this name
+MTBF_NAME = "log10_mtbf"
 
 TIMING_TYPES = {
     "rise": {"delay": "rising_edge", "setup": "setup_rising", "hold": "hold_rising"},
@@ -82,12 +90,24 @@ class Figures:
     hold_fall: float        # s
     log10_mtbf: dict        # condition name -> log10 s
     not_applicable: frozenset = frozenset()     # conditions that need a slave loop
+    failed: dict = field(default_factory=dict)  # figure -> why its source cannot be compared
 
     def value(self, name):
         return getattr(self, name)
 
 
-def _log10_mtbf(row):
+def pick(names):
+    """The named figures in the order of NAMES."""
+    names = list(names)
+    unknown = [name for name in names if name not in NAMES]
+    if unknown:
+        raise DriftError(f"unknown figure {unknown[0]!r}; the figures are {', '.join(NAMES)}")
+    if not names:
+        raise DriftError("no figure to compare")
+    return tuple(name for name in NAMES if name in names)
+
+
+def log10_mtbf(row):
     """log10 MTBF by condition name of a metastability table row."""
     return {name: figures.log10_mtbf for name, figures in row.mtbf.items()
             if figures is not None}
@@ -97,7 +117,7 @@ def _log10_mtbf(row):
 NO_VIEW = "none"
 
 
-def _liberty_values(library, path, cell):
+def liberty_values(library, path, cell):
     if cell.liberty is None:
         return {name: None for name, group, _ in FIGURES if group is not None}
     found = library["cells"][cell.name]["tables"]
@@ -124,6 +144,18 @@ def _liberty_values(library, path, cell):
     return values
 
 
+def read_liberty(path):
+    """A Liberty file whose figures drift reads, in nanoseconds."""
+    try:
+        library = liberty.read_library(path)
+    except liberty.LibertyError as error:
+        raise DriftError(str(error)) from None
+    if library["attributes"].get("time_unit") != "1ns":
+        raise DriftError(f"{path}: time_unit is "
+                         f"{library['attributes'].get('time_unit')!r}, not 1ns")
+    return library
+
+
 def run_figures(keys, table_path, liberty_path, cells, conditions):
     """Figures of the declared keys of one corner and option set.
 
@@ -145,13 +177,7 @@ def run_figures(keys, table_path, liberty_path, cells, conditions):
         table = metatable.read(table_path, conditions)
     except metatable.TableError as error:
         raise DriftError(str(error)) from None
-    try:
-        library = liberty.read_library(liberty_path)
-    except liberty.LibertyError as error:
-        raise DriftError(str(error)) from None
-    if library["attributes"].get("time_unit") != "1ns":
-        raise DriftError(f"{liberty_path}: time_unit is "
-                         f"{library['attributes'].get('time_unit')!r}, not 1ns")
+    library = read_liberty(liberty_path)
     if keys[0].corner != table.corner:
         raise DriftError(f"{table_path}: table of corner {table.corner}, keys of "
                          f"{keys[0].corner}")
@@ -165,8 +191,8 @@ def run_figures(keys, table_path, liberty_path, cells, conditions):
         if cells[key.cell].liberty is not None and key.cell not in library["cells"]:
             raise DriftError(f"{liberty_path}: no cell {key.cell}")
         row = table.rows[key.cell]
-        values = _liberty_values(library, liberty_path, cells[key.cell])
-        figures = Figures(key, row.tau_ic, row.tau_fit, row.t0, log10_mtbf=_log10_mtbf(row),
+        values = liberty_values(library, liberty_path, cells[key.cell])
+        figures = Figures(key, row.tau_ic, row.tau_fit, row.t0, log10_mtbf=log10_mtbf(row),
                           not_applicable=row.not_applicable, **values)
         for name in NAMES:
             value = figures.value(name)
@@ -456,12 +482,22 @@ class MtbfDrift:
 
 
 @dataclass(frozen=True)
+class Failure:
+    key: Key
+    figure: str
+    reason: str
+
+
+@dataclass(frozen=True)
 class DriftResult:
     drifts: tuple           # Drift, every compared row and figure
     mtbf: tuple             # MtbfDrift, printed without a bound
     not_compared: tuple     # (Key, baseline path) of rows outside the run
-    worst: Drift
+    worst: Drift | None     # None when every compared figure failed on its source
     passed: bool
+    failed: tuple = ()          # Failure, figures whose source cannot be compared
+    left_out: tuple = ()        # figure names outside the comparison
+    mtbf_failed: tuple = ()     # Key of rows whose table figures failed
 
     @property
     def flagged(self):
@@ -480,13 +516,16 @@ def _baselines_by_corner(baselines):
     return found
 
 
-def compare(rows, baselines, bounds):
-    """Drift of exactly the declared rows against the nominal baseline rows.
+def compare(rows, baselines, bounds, figures=NAMES):
+    """Drift of exactly the declared rows and figures against the nominal baseline rows.
 
     Every row, nominal or a variant, is compared with the baseline's nominal
     row of its cell and corner. The verdict comes from the largest excess of
-    drift over bound among all rows and figures.
+    drift over bound among all rows and figures, and a figure that a row
+    marks as failed on its source fails the verdict. The MTBF is compared
+    with the table's figures.
     """
+    figures = pick(figures)
     rows = list(rows)
     if not rows:
         raise DriftError("no declared rows to compare")
@@ -499,7 +538,8 @@ def compare(rows, baselines, bounds):
         raise DriftError(f"no bound for {', '.join(missing)}")
     by_corner = _baselines_by_corner(baselines)
 
-    drifts, mtbf, used = [], [], set()
+    table = [name for name in TABLE_NAMES if name in figures]
+    drifts, failed, mtbf, mtbf_failed, used = [], [], [], [], set()
     for row in rows:
         key = row.key
         baseline = by_corner.get(key.corner)
@@ -511,7 +551,10 @@ def compare(rows, baselines, bounds):
         used.add((key.corner, key.cell))
 
         # bounded figures
-        for name in NAMES:
+        for name in figures:
+            if name in row.failed:
+                failed.append(Failure(key, name, row.failed[name]))
+                continue
             old, new = reference.value(name), row.value(name)
             if old is None and new is None:
                 continue
@@ -525,6 +568,11 @@ def compare(rows, baselines, bounds):
                                 bounds[name].limit(old)))
 
         # MTBF, printed only
+        if not table:
+            continue
+        if any(name in row.failed for name in table):
+            mtbf_failed.append(key)
+            continue
         conditions = [name for name in list(row.log10_mtbf) + [
                           name for name in reference.log10_mtbf if name not in row.log10_mtbf]
                       if name not in row.not_applicable | reference.not_applicable]
@@ -535,8 +583,16 @@ def compare(rows, baselines, bounds):
                          for corner, baseline in sorted(by_corner.items())
                          for cell, reference in baseline.rows.items()
                          if (corner, cell) not in used)
-    worst = max(drifts, key=lambda drift: drift.excess)
-    return DriftResult(tuple(drifts), tuple(mtbf), not_compared, worst, worst.excess <= 0)
+    if not drifts and not failed:
+        raise DriftError(f"nothing to compare: no declared row has a value of "
+                         f"{', '.join(figures)}")
+    worst = max(drifts, key=lambda drift: drift.excess) if drifts else None
+    passed = not failed and worst.excess <= 0
+    left_out = tuple(name for name in NAMES if name not in figures)
+    if not table:
+        left_out += (MTBF_NAME,)
+    return DriftResult(tuple(drifts), tuple(mtbf), not_compared, worst, passed, tuple(failed),
+                       left_out, tuple(mtbf_failed))
 
 
 # ------------------------------------------------------------------------------
@@ -569,14 +625,24 @@ def format_report(result):
                      "drift[%]", "bound[%]", "excess[%]", ""], body)
 
     # MTBF without a bound
-    lines += ["", "log10 MTBF drift, printed without a bound:"]
-    body = [[item.key.cell, item.key.corner, item.key.options, item.condition,
-             "none" if item.baseline is None else f"{item.baseline:.4f}",
-             "none" if item.new is None else f"{item.new:.4f}",
-             "none" if item.decades is None else f"{item.decades:+.4f}"]
-            for item in result.mtbf]
-    lines += _table(["cell", "corner", "options", "condition", "baseline[log10(s)]",
-                     "new[log10(s)]", "drift[decades]"], body)
+    if MTBF_NAME not in result.left_out:
+        lines += ["", "log10 MTBF drift, printed without a bound:"]
+        body = [[item.key.cell, item.key.corner, item.key.options, item.condition,
+                 "none" if item.baseline is None else f"{item.baseline:.4f}",
+                 "none" if item.new is None else f"{item.new:.4f}",
+                 "none" if item.decades is None else f"{item.decades:+.4f}"]
+                for item in result.mtbf]
+        lines += _table(["cell", "corner", "options", "condition", "baseline[log10(s)]",
+                         "new[log10(s)]", "drift[decades]"], body)
+        lines += [f"  {key}: not compared, its metastability table figures failed"
+                  for key in result.mtbf_failed]
+
+    if result.left_out:
+        lines += ["", f"figures left out of the comparison: {', '.join(result.left_out)}"]
+    if result.failed:
+        lines += ["", f"figures failed on their source: {len(result.failed)}"]
+        lines += [f"  {item.key} {item.figure} not compared, {item.reason}"
+                  for item in result.failed]
 
     lines += ["", f"baseline rows outside the run, not compared: {len(result.not_compared)}"]
     lines += [f"  {key} ({path})" for key, path in result.not_compared]
@@ -584,11 +650,17 @@ def format_report(result):
     flagged = result.flagged
     lines += ["", f"flagged: {len(flagged)}"]
     lines += [f"  {describe(drift)}" for drift in flagged]
-    lines += [f"worst: {describe(result.worst)}, excess {_percent(result.worst.excess)}%"]
+    worst = result.worst
+    if worst is None:
+        lines += ["worst: none, every compared figure failed on its source"]
+    else:
+        lines += [f"worst: {describe(worst)}, excess {_percent(worst.excess)}%"]
 
     verdict = "PASS" if result.passed else "FAIL"
+    failed = f", {len(result.failed)} failed on their source" if result.failed else ""
+    named = f", worst {worst.key} {worst.figure}" if worst else ""
     lines += [f"drift {verdict}: {len(flagged)} of {len(result.drifts)} figures past their "
-              f"bound, worst {result.worst.key} {result.worst.figure}"]
+              f"bound{failed}{named}"]
     return "\n".join(lines)
 
 

@@ -13,8 +13,8 @@ import time
 from datetime import datetime, timezone
 from pathlib import Path
 
-from . import (__version__, arcs, config, engine, fit, liberty, meta, metacheck, metatable,
-               models, mtbf, tables)
+from . import (__version__, arcs, config, drift, engine, fit, inputs, liberty, meta, metacheck,
+               metatable, models, mtbf, tables)
 
 # signoff extract takes seconds; this only stops a hung one
 EXTRACT_LIMIT_S = 600
@@ -215,11 +215,12 @@ def stage_arcs(setup, corner, cells, workers=None, run=None):
     and the summary names it with its first error.
     """
     check_nodes(setup, cells)
-    plans, benches = {}, {}
+    plans, benches, identities = {}, {}, {}
     for cell in cells:
         if cell.liberty is None:
             raise StageError(f"cell {cell.name} has no Liberty view, so it has no arcs")
         bench = benches[cell.name] = make_bench(setup, corner, cell)
+        identities[cell.name] = inputs.identity(bench)
         if cell.kind != "ff":
             plans[cell.name] = _arc_module(cell).arc_plan(bench, setup.grid)
             continue
@@ -258,6 +259,7 @@ def stage_arcs(setup, corner, cells, workers=None, run=None):
                         {"cell": cell.name, "corner": corner.name, "run": summary["run"],
                          "error": str(error)})
             continue
+        record["inputs"] = identities[cell.name]
         _write_json(arcs_path(setup, corner, cell), record)
         for job, *_ in plan.values():
             outcome = outcomes[job.name]
@@ -366,7 +368,7 @@ def stage_liberty(setup, corner, cells):
     """The corner's Liberty file; returns its path and the cells whose arcs failed."""
     header = liberty.read_kit_header(setup.kit_liberty)
     leave_out = left_out(setup, corner)
-    written, failed, run = [], {}, None
+    written, failed, run, identities = [], {}, None, {}
     for cell in cells:
         if cell.name in leave_out or cell.liberty is None:
             continue
@@ -379,13 +381,40 @@ def stage_liberty(setup, corner, cells):
         record["_path"] = str(path)
         run = record.get("run", run)
         written.append(liberty_cell(setup, cell, record))
+        identities[cell.name] = record.get("inputs")
     if not written and failed:
         raise StageError(f"no cell of {corner.name} to write; the arcs of "
                          f"{', '.join(failed)} failed")
     generator = f"flopsettle {__version__}, {run}"
     path = liberty.write_library(liberty_path(setup, corner), f"flopsettle_{corner.name}", corner,
                                  header, written, generator)
+    write_liberty_inputs(liberty_inputs_path(setup, corner), path, identities)
     return path, failed
+
+
+def liberty_inputs_path(setup, corner):
+    path = liberty_path(setup, corner)
+    return path.with_name(f"{path.stem}.inputs.json")
+
+
+def write_liberty_inputs(path, library, identities):
+    """The inputs of each cell group, tied to the Liberty file by its digest."""
+    return _write_json(path, {"liberty": inputs.digest(Path(library).read_bytes()),
+                              "cells": identities})
+
+
+def read_liberty_inputs(setup, corner):
+    """The recorded inputs by cell, or None when the file is missing or does not match."""
+    path = liberty_inputs_path(setup, corner)
+    library = liberty_path(setup, corner)
+    if not path.is_file() or not library.is_file():
+        return None
+    record = _read_json(path, "inputs of the Liberty file")
+    if not isinstance(record, dict) or not isinstance(record.get("cells"), dict):
+        raise StageError(f"{path}: no table of cells")
+    if record.get("liberty") != inputs.digest(library.read_bytes()):
+        return None
+    return record["cells"]
 
 
 # ------------------------------------------------------------------------------
@@ -409,9 +438,10 @@ def stage_resolution(setup, corner, cells, workers=None, run=None, options=NOMIN
     """
     check_nodes(setup, cells)
     run = run or run_id()
-    plans = {}
+    plans, identities = {}, {}
     for cell in cells:
         bench = make_bench(setup, corner, cell, options)
+        identities[cell.name] = inputs.identity(bench)
         loops = ["master"] + (["slave"] if cell.slave_pair else [])
         if cell.kind == "bare":
             from . import bare
@@ -429,7 +459,7 @@ def stage_resolution(setup, corner, cells, workers=None, run=None, options=NOMIN
         if cell.name in failed:
             continue
         record = {"cell": cell.name, "corner": corner.name, "options": options, "run": run,
-                  "vdd": corner.vdd}
+                  "vdd": corner.vdd, "inputs": identities[cell.name]}
         try:
             for loop, job in plans[cell.name].items():
                 record[loop] = meta.resolution_values(outcomes[job.name], corner.vdd)
@@ -514,11 +544,13 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
             t_far, setup_time = None, None
         else:
             t_far, setup_time = _liberty_figures(setup, corner, cell)
-        benches[cell.name] = make_bench(setup, corner, cell, options)
+        bench = benches[cell.name] = make_bench(setup, corner, cell, options)
         cell_conditions[cell.name] = mtbf.applicable(direct_conditions, bool(cell.slave_pair))
         records[cell.name] = {"cell": cell.name, "corner": corner.name, "options": options,
                               "run": run, "tau_ic": master.tau, "t_far": t_far,
-                              "setup": setup_time, "sessions": []}
+                              "setup": setup_time, "inputs": inputs.identity(bench),
+                              "liberty_inputs": _liberty_identity(setup, corner, cell),
+                              "sessions": []}
     failed = {}
 
     def wave(stage, jobs):
@@ -677,6 +709,17 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
     return records, failed
 
 
+def _reads_liberty(cell):
+    return cell.kind != "bare"
+
+
+def _liberty_identity(setup, corner, cell):
+    """Inputs of the Liberty group whose figures stage 5 reads, None where unknown."""
+    if not _reads_liberty(cell):
+        return None
+    return (read_liberty_inputs(setup, corner) or {}).get(cell.name)
+
+
 def _jobs(bench):
     """The module whose jobs measure the cell: the bare latch's fixture, or meta."""
     if bench.cell.kind == "bare":
@@ -742,7 +785,7 @@ def stage_fit(setup, corner, cells, options=NOMINAL):
     rows, runs = [], []
     for cell in cells:
         (folder / f"{cell.name}.fit.json").unlink(missing_ok=True)
-        _, master, slave = _resolution(setup, corner, cell, options)
+        resolution, master, slave = _resolution(setup, corner, cell, options)
         path = folder / f"{cell.name}.meta.json"
         record = _read_json(path, f"metastability results of {cell.name}")
         run = record.get("run")
@@ -757,8 +800,10 @@ def stage_fit(setup, corner, cells, options=NOMINAL):
         rows.append(metatable.make_row(cell.name, master.tau, slave.tau if slave else None,
                                        sweep, balance, conditions, setup_time, record["sweep"],
                                        str(path), left.get(cell.name, ())))
+        identity = {"resolution": resolution.get("inputs"), "meta": record.get("inputs"),
+                    "liberty": record.get("liberty_inputs")}
         _write_json(folder / f"{cell.name}.fit.json",
-                    {"cell": cell.name, "run": run, "options": options,
+                    {"cell": cell.name, "run": run, "options": options, "inputs": identity,
                      "resolution_master": master.record(),
                      "resolution_slave": slave.record() if slave else None,
                      "sweep": sweep.record()})
@@ -833,3 +878,169 @@ def _listed(rows, conditions, table_row):
             raise StageError(f"{judged_rows[0].cell}: {name} meets every limit ({figures}), so "
                              "its row must come off the pending list")
     return marked
+
+
+# ------------------------------------------------------------------------------
+# Stage 8: figures of the drift stage
+# ------------------------------------------------------------------------------
+
+def _record(path, what):
+    """A stage's record, or None where the stage has not written it."""
+    if not Path(path).is_file():
+        return None
+    record = _read_json(path, what)
+    if not isinstance(record, dict):
+        raise StageError(f"{path}: {what} is not a table")
+    return record
+
+
+def _fit_failure(record, path, cell, current, nominal):
+    """Why a fit record's figures are not those of the inputs now, or None."""
+    recorded = record.get("inputs")
+    if recorded is None:
+        return f"no identity: the fit record {path} carries no identity of its inputs"
+    if not isinstance(recorded, dict):
+        return f"garbled identity: the fit record {path}, its inputs are not a table"
+    parts = [("resolution", current, "stage 4"), ("meta", current, "stage 5")]
+    if _reads_liberty(cell):
+        parts.append(("liberty", nominal, "Liberty"))
+    for name, identity, label in parts:
+        failure = inputs.failure(recorded.get(name), identity,
+                                 f"the {label} part of the fit record {path}")
+        if failure:
+            return failure
+    return None
+
+
+def _liberty_failure(setup, corner, cell, nominal):
+    path = liberty_inputs_path(setup, corner)
+    library = liberty_path(setup, corner)
+    if not library.is_file():
+        return f"missing: no Liberty file {library}"
+    where = f"the Liberty group of {cell.name} in {library}"
+    record = _record(path, "inputs of the Liberty file")
+    if record is None:
+        return f"no identity: {where} carries no identity of its inputs ({path} is missing)"
+    cells = read_liberty_inputs(setup, corner)
+    if cells is None:
+        return f"stale: {library} changed after {path} recorded its inputs"
+    return inputs.failure(cells.get(cell.name), nominal, where)
+
+
+def drift_figures(setup, corner, cells, options, names):
+    """Figures of the drift stage, each read from the record of the stage that made it.
+
+    names are the compared figures, and the sources of the others are not
+    read. tau_ic comes from the stage 4 record, tau_fit, T0 and the MTBF
+    from the metastability table and the Liberty figures from the Liberty
+    file. A compared figure whose record is missing, carries no identity of
+    its inputs or was made from inputs other than those of now has no value,
+    and its row names the reason. Returns the run of the table, or of the
+    stage 4 records where the table is not read, and the rows.
+    """
+    names = drift.pick(names)
+    sources = {drift.SOURCES[name] for name in names}
+    conditions = mtbf.load_conditions(setup.root / "conditions.toml")
+    folder = meta_dir(setup, corner, options)
+    table_path = meta_table_path(setup, corner, options)
+    table = library = None
+    runs, rows = [], []
+    for cell in cells:
+        key = drift.Key(cell.name, corner.name, options)
+        current = inputs.identity(make_bench(setup, corner, cell, options))
+        nominal = current if options == NOMINAL else inputs.identity(
+            make_bench(setup, corner, cell, NOMINAL))
+        values = dict.fromkeys(drift.NAMES)
+        failed, log10_mtbf, not_applicable = {}, {}, frozenset()
+
+        # stage 4
+        tau_ic = resolution_failure = None
+        if sources & {"resolution", "table"}:
+            path = folder / f"{cell.name}.resolution.json"
+            record = _record(path, f"resolution results of {cell.name}")
+            if record is None:
+                resolution_failure = f"missing: no stage 4 record {path}"
+            else:
+                resolution_failure = inputs.failure(record.get("inputs"), current,
+                                                    f"the stage 4 record {path}")
+            if resolution_failure is None:
+                master = record.get("master")
+                tau_ic = fit.fit_resolution(master.get("steps") if isinstance(master, dict)
+                                            else None, f"{path} master").tau
+                if record.get("run") not in runs:
+                    runs.append(record.get("run"))
+        if "resolution" in sources:
+            values["tau_ic"] = tau_ic
+            if resolution_failure:
+                failed["tau_ic"] = resolution_failure
+
+        # stage 6 and the metastability table
+        if "table" in sources:
+            fit_path = folder / f"{cell.name}.fit.json"
+            record = _record(fit_path, f"fit of {cell.name}")
+            if table is None and table_path.is_file():
+                table = metatable.read(table_path, conditions)
+                if table.corner != corner.name:
+                    raise StageError(f"{table_path}: table of corner {table.corner}, not "
+                                     f"{corner.name}")
+            row = table.rows.get(cell.name) if table else None
+            if record is None:
+                failure = f"missing: no stage 6 fit record {fit_path}"
+            elif table is None:
+                failure = f"missing: no metastability table {table_path}"
+            elif row is None:
+                failure = f"missing: no row for {cell.name} in {table_path}"
+            else:
+                failure = _fit_failure(record, fit_path, cell, current, nominal)
+            if failure is None and resolution_failure:
+                failure = f"{resolution_failure}, so the table's tau_ic cannot be checked"
+            if failure is None and not math.isclose(row.tau_ic, tau_ic,
+                                                    rel_tol=metatable.TAU_MATCH):
+                failure = (f"mismatch: tau_ic of {table_path}, {row.tau_ic / drift.PS:.10g} ps, "
+                           f"differs from that of the stage 4 record, "
+                           f"{tau_ic / drift.PS:.10g} ps")
+            if failure is None:
+                sweep = fit.from_record(record.get("sweep"), str(fit_path))
+                if not math.isclose(sweep.tau, row.tau_fit, rel_tol=metatable.TAU_MATCH):
+                    failure = (f"mismatch: tau_fit of {table_path}, {row.tau_fit / drift.PS:.10g} "
+                               f"ps, differs from that of {fit_path}, "
+                               f"{sweep.tau / drift.PS:.10g} ps")
+            for name in drift.TABLE_NAMES:
+                if name not in names:
+                    continue
+                if failure:
+                    failed[name] = failure
+                else:
+                    values[name] = getattr(row, name)
+            if failure is None:
+                log10_mtbf = drift.log10_mtbf(row)
+                not_applicable = row.not_applicable
+
+        # Liberty file
+        if "liberty" in sources and cell.liberty is not None:
+            failure = _liberty_failure(setup, corner, cell, nominal)
+            if failure is None:
+                if library is None:
+                    library = drift.read_liberty(liberty_path(setup, corner))
+                if cell.name not in library["cells"]:
+                    failure = f"missing: no cell {cell.name} in {liberty_path(setup, corner)}"
+            for name in drift.LIBERTY_NAMES:
+                if name in names and failure:
+                    failed[name] = failure
+            if failure is None:
+                found = drift.liberty_values(library, liberty_path(setup, corner), cell)
+                values.update({name: found[name] for name in drift.LIBERTY_NAMES
+                               if name in names})
+
+        # compared values
+        for name in names:
+            value = values[name]
+            if name in failed or (value is None and cell.liberty is None
+                                  and name in drift.LIBERTY_NAMES):
+                continue
+            if value is None or not math.isfinite(value):
+                raise drift.DriftError(f"{key}: {name} is {value}")
+        rows.append(drift.Figures(key, log10_mtbf=log10_mtbf, not_applicable=not_applicable,
+                                  failed=failed, **values))
+    run = table.run if table else ",".join(str(run) for run in runs) or None
+    return run, rows
