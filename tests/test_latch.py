@@ -48,8 +48,9 @@ def _setup_point(label, offset, status="new", delay=FAR):
 
 
 def _setup_search(hi_delay=FAR, lo_status="old", halvings=(), result=None, far="new"):
-    points = [_setup_point("far", 1.5e-9, status=far), _setup_point("hi", 0.5e-9, delay=hi_delay),
-              _setup_point("lo", -0.5e-9, status=lo_status)]
+    """A far point, the bracket's passing and failing ends, then the search points."""
+    points = [_setup_point("far", 1.5e-9, status=far), _setup_point("1", 0.5e-9, delay=hi_delay),
+              _setup_point("2", -0.5e-9, status=lo_status)]
     points += [_setup_point(str(3 + n), offset, status, delay)
                for n, (offset, status, delay) in enumerate(halvings)]
     return _outcome("setup_rise", points, {"c0": result})
@@ -134,23 +135,32 @@ def test_setup_missing_case_fails():
         latch.setup_values(_outcome("setup_rise", [], {"c0": 0.0}), CASES_ONE)
 
 
-def test_setup_missing_bracket_end_fails():
+def test_setup_missing_failing_end_fails():
     outcome = _setup_search(result=0.5e-9)
     del outcome.points[2]
-    with pytest.raises(JobError, match="no point at the bracket's lo end"):
+    with pytest.raises(JobError, match="bracket does not straddle, its failing end passes"):
         latch.setup_values(outcome, CASES_ONE)
 
 
-def test_setup_garbled_key_fails():
+@pytest.mark.parametrize("key, text", [("x-1", "is not CASE-far or CASE-COUNT"),
+                                       ("1-1", "is not one of the job's 1 cases")])
+def test_setup_garbled_key_fails(key, text):
     outcome = _setup_search(result=0.5e-9)
-    outcome.points[1] = Point("x-hi", "new", {"offset": 0.5e-9, "tdq": FAR})
-    with pytest.raises(JobError, match="not one of the job's cases"):
+    outcome.points[1] = Point(key, "new", {"offset": 0.5e-9, "tdq": FAR})
+    with pytest.raises(JobError, match=text):
+        latch.setup_values(outcome, CASES_ONE)
+
+
+def test_setup_point_without_its_delay_fails():
+    outcome = _setup_search(halvings=[(50e-12, "new", 1.05 * FAR)], result=50e-12)
+    del outcome.points[-1].values["tdq"]
+    with pytest.raises(JobError, match="captured but has no tdq"):
         latch.setup_values(outcome, CASES_ONE)
 
 
 def test_setup_interleaved_offsets_fail():
     halvings = [(40e-12, "new", FAR), (45e-12, "old", None)]
-    with pytest.raises(JobError, match="lies at or above a passing offset"):
+    with pytest.raises(JobError, match="failing offset .* lies above the passing offset"):
         latch.setup_values(_setup_search(halvings=halvings, result=40e-12), CASES_ONE)
 
 
@@ -287,8 +297,8 @@ def made_outcomes(plan):
         if group in ("enable", "data"):
             points = [_delay_point(0, edge=edge)]
         elif group == "setup":
-            points = [_setup_point("far", 1.5e-9), _setup_point("hi", 0.5e-9),
-                      _setup_point("lo", -0.5e-9, status="old"), _setup_point("3", 40e-12),
+            points = [_setup_point("far", 1.5e-9), _setup_point("1", 0.5e-9),
+                      _setup_point("2", -0.5e-9, status="old"), _setup_point("3", 40e-12),
                       _setup_point("4", 39.95e-12, status="old")]
         elif group == "hold":
             points = [_hold_point("hi", 0.5e-9), _hold_point("lo", -0.5e-9, "new", 1.8),

@@ -364,11 +364,12 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix):
     return job, cases
 
 
-def constraint_values(outcome, cases):
+def constraint_values(outcome, cases, delay="tcq"):
     """The constraint of every case: the least passing offset of its search.
 
-    Every failing point must lie below every passing one, and the two
-    closest must be within the search's resolution.
+    delay names the timed delay's column. Every failing point must lie below
+    every passing one, and the two closest must be within the search's
+    resolution.
     """
     by_case = {}
     for point in outcome.points:
@@ -376,6 +377,9 @@ def constraint_values(outcome, cases):
         if not case.isdigit() or not (label == "far" or label.isdigit()):
             raise engine.JobError(f"{outcome.job.name}: point key {point.key!r} is not "
                                   "CASE-far or CASE-COUNT")
+        if int(case) >= len(cases):
+            raise engine.JobError(f"{outcome.job.name}: point {point.key} is not one of the "
+                                  f"job's {len(cases)} cases")
         if label in by_case.setdefault(int(case), {}):
             raise engine.JobError(f"{outcome.job.name}: point {point.key} appears twice")
         by_case[int(case)][label] = point
@@ -386,10 +390,14 @@ def constraint_values(outcome, cases):
         far = points.get("far")
         if far is None or far.status != "new":
             raise engine.JobError(f"{where}: the far point did not capture")
-        far_delay = far.values["tcq"]
+        if delay not in far.values:
+            raise engine.JobError(f"{where}: the far point has no {delay}")
+        far_delay = far.values[delay]
 
         def passes(point):
-            return point.status == "new" and point.values["tcq"] <= DEGRADE * far_delay
+            if point.status == "new" and delay not in point.values:
+                raise engine.JobError(f"{where}: point {point.key} captured but has no {delay}")
+            return point.status == "new" and point.values[delay] <= DEGRADE * far_delay
 
         search = [point for label, point in points.items() if label != "far"]
         passing = [point.values["offset"] for point in search if passes(point)]

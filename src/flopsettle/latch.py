@@ -235,20 +235,28 @@ def constraint_job(bench, kind, edge, grid):
         write_prefix=bench.write_prefix(prefix), cases=" ".join(map(str, range(len(cases)))),
         load=spice_number(CONSTRAINT_LOAD), resolution=spice_number(RESOLUTION),
         new_test=_level_test(bench, data_new))
+    deck = f"latch_{kind}.cir"
     if kind == "setup":
-        values.update(q_edge=edge, degrade=f"{DEGRADE:g}", limit=str(HALVINGS + 3))
+        # the growth of D to Q has a value on both sides, so setup takes the
+        # seeded secant search; hold passes or fails and keeps its bisection
+        fragment = render("latch_setup_point.cir", {**values, "q_edge": edge,
+                                                    "degrade": f"{DEGRADE:g}"})
+        values["vectors"] += "\n" + arcs.seed_vectors(cases)
+        values["search"] = arcs.search_block(
+            cases, arcs.CASE_VALUES % spice_number(CONSTRAINT_LOAD), fragment)
+        cost = arcs.SEARCH_POINTS * sum(columns["p_tstop"])
     else:
         excursion = "vecmax(v(q)) - v(q)[0]" if data_new else "v(q)[0] - vecmin(v(q))"
         values.update(excursion=excursion, limit=str(HALVINGS + 2),
                       excursion_limit=spice_number(EXCURSION_LIMIT * bench.vdd))
-    deck = f"latch_{kind}.cir"
+
+        # a bisection takes both ends and its halvings
+        cost = sum((2 + math.ceil(math.log2((high - low) / RESOLUTION))) * stop
+                   for low, high, stop in zip(columns["p_lo"], columns["p_hi"],
+                                              columns["p_tstop"]))
     control = render(deck, values)
-    # a bisection takes the far point, both ends and its halvings
-    halvings = [3 + math.ceil(math.log2((high - low) / RESOLUTION))
-                for low, high in zip(columns["p_lo"], columns["p_hi"])]
     job = _job(bench, f"{kind}_{edge}", control, deck, prefix, point, keys=None,
-               results=[f"c{number}" for number in range(len(cases))],
-               cost=sum(count * stop for count, stop in zip(halvings, columns["p_tstop"])))
+               results=[f"c{number}" for number in range(len(cases))], cost=cost)
     return job, cases
 
 
@@ -295,21 +303,7 @@ def _search(outcome, number, points, passes):
 def setup_values(outcome, cases):
     """Setup time of every case: the least offset at which the D-to-Q delay stays
     within DEGRADE of the far point's."""
-    by_case = _cases(outcome, len(cases))
-    values = []
-    for number in range(len(cases)):
-        points = by_case.get(number, {})
-        where = f"{outcome.job.name} case {number}"
-        far = points.get("far")
-        if far is None or far.status != "new":
-            raise JobError(f"{where}: the far point did not capture")
-        far_delay = _value(far, "tdq", where)
-
-        def passes(point, far_delay=far_delay, where=where):
-            return point.status == "new" and _value(point, "tdq", where) <= DEGRADE * far_delay
-
-        values.append(_search(outcome, number, points, passes))
-    return values
+    return arcs.constraint_values(outcome, cases, delay="tdq")
 
 
 def hold_values(outcome, cases, vdd):
