@@ -560,3 +560,30 @@ def test_t0_sensitivity_weights_each_line_by_its_delta_c():
     # delta_c = 1e-15 * exp(7) = 1.0966e-12 s and 1e-15 * exp(5) = 1.4841e-13 s
     # (-7 * 1.0966 - 5 * 0.14841) / (1.0966 + 0.14841) = -6.7616
     assert drift.t0_sensitivity(sweep) == pytest.approx(-6.7616, abs=1e-4)
+
+
+# ------------------------------------------------------------------------------
+# Baseline of a partial run
+# ------------------------------------------------------------------------------
+
+def test_baseline_of_some_cells_keeps_the_other_rows(baseline, monkeypatch, tmp_path):
+    from types import SimpleNamespace
+    from flopsettle import cli, flow
+
+    cells = list(baseline.rows)
+    assert len(cells) >= 2
+    (tmp_path / "baselines").mkdir()
+    drift.write_baseline(tmp_path / "baselines" / f"{CORNER}.tsv", "run-A,run-B",
+                         baseline.rows.values())
+    fresh = replace(baseline.rows[cells[0]], tau_ic=2 * baseline.rows[cells[0]].tau_ic)
+    monkeypatch.setattr(flow, "drift_figures", lambda *args: ("run-C", [fresh]))
+    setup = SimpleNamespace(root=tmp_path)
+    path = cli._baseline(setup, SimpleNamespace(name=CORNER), [SimpleNamespace(name=cells[0])])
+
+    written = drift.read_baseline(path)
+    assert written.run == "run-C,run-A,run-B"
+    assert list(written.rows) == cells
+    assert written.rows[cells[0]].tau_ic == pytest.approx(fresh.tau_ic, rel=1e-9, abs=0)
+    for cell in cells[1:]:
+        assert written.rows[cell].tau_ic == pytest.approx(baseline.rows[cell].tau_ic,
+                                                          rel=1e-9, abs=0)

@@ -151,12 +151,20 @@ def main(argv=None):
 
 
 def _baseline(setup, corner, cells):
+    """The run's rows in the corner's baseline; rows of other cells are kept, and
+    the first line names the run before the runs it already named."""
     run, rows = flow.drift_figures(setup, corner, cells, flow.NOMINAL, drift.NAMES)
     failed = [f"{row.key} {name}, {reason}" for row in rows for name, reason in row.failed.items()]
     if failed:
         raise drift.DriftError(f"a baseline is written from fresh figures only, and "
                                f"{len(failed)} failed on their source: {failed[0]}")
-    return drift.write_baseline(setup.root / "baselines" / f"{corner.name}.tsv", run, rows)
+    path = setup.root / "baselines" / f"{corner.name}.tsv"
+    if path.is_file():
+        old = drift.read_baseline(path)
+        names = {row.key.cell for row in rows}
+        rows += [row for cell, row in old.rows.items() if cell not in names]
+        run = ",".join(dict.fromkeys(run.split(",") + old.run.split(",")))
+    return drift.write_baseline(path, run, rows)
 
 
 def _drift(setup, corners, cells, option_sets, figures):
