@@ -1,6 +1,6 @@
 /*
  * flopsettle_tt_025C_1v80
- * Written by flopsettle 0.1.0, run-20261220T014631Z.
+ * Written by flopsettle 0.1.0, run-20261220T172859Z.
  * Corner tt_025C_1v80: 1.8 V, 25.0 C.
  * Timing tables and pin capacitances come from flopsettle's own ngspice
  * runs of the cells below. The library-level attributes are copied from
@@ -211,16 +211,16 @@ library ("flopsettle_tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.04437255859, 0.1363830566, 0.1736450195", \
-                        "0.01168823242, 0.08767700195, 0.1113891602", \
-                        "0.04144287109, 0.1127624512, 0.1324462891");
+                    values("0.04430623391, 0.1363480419, 0.173584035", \
+                        "0.01160911094, 0.0876265341, 0.1113663816", \
+                        "0.04145911094, 0.1127480948, 0.1324238712");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.09967041016, 0.3111572266, 0.5941467285", \
-                        "0.02294921875, 0.2313232422, 0.5146789551", \
-                        "0.002166748047, 0.2088012695, 0.491607666");
+                    values("0.09963063516, 0.3110927747, 0.5941636088", \
+                        "0.02292405114, 0.2313102546, 0.5146797864", \
+                        "0.002080708361, 0.2087463341, 0.4916103786");
                 }
             }
             timing () {
@@ -229,16 +229,16 @@ library ("flopsettle_tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.02825927734, -0.1090087891, -0.1273193359", \
-                        "-0.007659912109, -0.07925415039, -0.09591674805", \
-                        "-0.04327392578, -0.1119384766, -0.1273193359");
+                    values("-0.02833809866, -0.1090622836, -0.1273034544", \
+                        "-0.007744624015, -0.07926992346, -0.09594554105", \
+                        "-0.04330440447, -0.1119146332, -0.1273156631");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.05133056641, -0.2510986328, -0.4955444336", \
-                        "0.01852416992, -0.1831665039, -0.4483032227", \
-                        "0.03747558594, -0.1635742187, -0.4318237305");
+                    values("-0.0513386715, -0.2511873647, -0.4955484326", \
+                        "0.01852821061, -0.1831603533, -0.4483071145", \
+                        "0.03745701437, -0.1635912716, -0.4318280618");
                 }
             }
         }
@@ -254,46 +254,46 @@ library ("flopsettle_tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.1930774, 0.2001325, 0.2171694, 0.2596035, 0.3680291, 0.6499864, 1.387723", \
-                        "0.19776, 0.2048151, 0.2218522, 0.2642868, 0.372712, 0.6546695, 1.392406", \
-                        "0.2084233, 0.2154783, 0.2325152, 0.2749492, 0.3833745, 0.6653318, 1.403069", \
-                        "0.2299912, 0.2370464, 0.2540832, 0.2965164, 0.404941, 0.6868986, 1.424636", \
-                        "0.2608531, 0.2679094, 0.2849465, 0.3273784, 0.4358019, 0.7177615, 1.455501", \
-                        "0.2975617, 0.3046178, 0.3216537, 0.3640821, 0.4725034, 0.7544667, 1.49221", \
-                        "0.3271472, 0.3342055, 0.3512389, 0.3936576, 0.5020771, 0.7840523, 1.521805");
+                    values("0.1930704, 0.2001274, 0.2171573, 0.25959, 0.3680147, 0.6499713, 1.387708", \
+                        "0.1977693, 0.2048251, 0.2218564, 0.2642875, 0.3727126, 0.6546693, 1.392406", \
+                        "0.2084418, 0.2154937, 0.2325286, 0.274959, 0.3833826, 0.6653396, 1.403077", \
+                        "0.2300114, 0.2370608, 0.254098, 0.2965282, 0.4049505, 0.6869077, 1.424645", \
+                        "0.2608742, 0.267927, 0.2849616, 0.327391, 0.4358118, 0.7177708, 1.45551", \
+                        "0.2975807, 0.3046318, 0.3216674, 0.3640928, 0.4725119, 0.7544749, 1.492218", \
+                        "0.3271628, 0.3342225, 0.3512499, 0.3936675, 0.5020852, 0.7840597, 1.521812");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.019574, 0.027484, 0.049018, 0.106594, 0.259031, 0.659955, 1.711123", \
-                        "0.019575, 0.027483, 0.049019, 0.106594, 0.259032, 0.659955, 1.711123", \
-                        "0.019573, 0.027484, 0.049016, 0.106594, 0.259032, 0.659955, 1.711123", \
-                        "0.019569, 0.027485, 0.049015, 0.106593, 0.259032, 0.659955, 1.711123", \
-                        "0.019576, 0.027492, 0.049018, 0.106594, 0.259032, 0.659956, 1.711123", \
-                        "0.019585, 0.027494, 0.049021, 0.106595, 0.259033, 0.659956, 1.711123", \
-                        "0.019618, 0.027518, 0.049034, 0.106599, 0.259036, 0.659957, 1.711123");
+                    values("0.019619, 0.027499, 0.049034, 0.106598, 0.259034, 0.659957, 1.711123", \
+                        "0.019602, 0.027505, 0.049033, 0.106595, 0.259034, 0.659956, 1.711123", \
+                        "0.019609, 0.027519, 0.049033, 0.106597, 0.259032, 0.659955, 1.711123", \
+                        "0.019621, 0.027525, 0.049032, 0.106599, 0.259031, 0.659956, 1.711124", \
+                        "0.019651, 0.027533, 0.049028, 0.106602, 0.259033, 0.659956, 1.711123", \
+                        "0.019642, 0.027537, 0.049035, 0.106602, 0.259035, 0.659957, 1.711123", \
+                        "0.01969, 0.027547, 0.049046, 0.106606, 0.259038, 0.659957, 1.711123");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.1747263, 0.1798866, 0.1906168, 0.212127, 0.2605891, 0.3835852, 0.705449", \
-                        "0.1793813, 0.1845422, 0.1952726, 0.2167831, 0.2652453, 0.3882413, 0.7101051", \
-                        "0.1902636, 0.1954241, 0.2061551, 0.2276654, 0.2761275, 0.3991236, 0.7209874", \
-                        "0.2115785, 0.2167376, 0.2274686, 0.2489782, 0.29744, 0.4204361, 0.7422999", \
-                        "0.2409656, 0.2461266, 0.2568572, 0.278367, 0.3268287, 0.4498247, 0.7716885", \
-                        "0.2748403, 0.2800015, 0.2907321, 0.312242, 0.3607046, 0.4837007, 0.8055646", \
-                        "0.2970365, 0.3021984, 0.3129301, 0.3344403, 0.3829043, 0.5059011, 0.827765");
+                    values("0.1747139, 0.1798766, 0.1906061, 0.2121199, 0.2605811, 0.3835762, 0.7054398", \
+                        "0.1793832, 0.1845481, 0.1952763, 0.2167903, 0.2652515, 0.3882464, 0.7101101", \
+                        "0.1902736, 0.1954403, 0.2061672, 0.227681, 0.2761423, 0.3991372, 0.7210008", \
+                        "0.2115907, 0.2167542, 0.2274837, 0.2489958, 0.2974568, 0.4204521, 0.7423156", \
+                        "0.2409759, 0.246142, 0.2568699, 0.2783827, 0.3268434, 0.4498385, 0.7717021", \
+                        "0.2748567, 0.2800141, 0.290748, 0.3122572, 0.3607184, 0.4837144, 0.8055779", \
+                        "0.2970514, 0.3022081, 0.3129429, 0.3344526, 0.3829155, 0.505912, 0.8277756");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.013985, 0.017897, 0.026798, 0.048338, 0.106821, 0.266876, 0.690131", \
-                        "0.013982, 0.017899, 0.026801, 0.048336, 0.106822, 0.266875, 0.690131", \
-                        "0.013972, 0.017895, 0.026799, 0.048336, 0.106822, 0.266876, 0.690131", \
-                        "0.013983, 0.017893, 0.026795, 0.048337, 0.106822, 0.266876, 0.69013", \
-                        "0.01398, 0.017898, 0.0268, 0.048335, 0.106822, 0.266876, 0.69013", \
-                        "0.013983, 0.017899, 0.0268, 0.048335, 0.106822, 0.266876, 0.690131", \
-                        "0.013984, 0.017904, 0.026803, 0.048337, 0.106825, 0.266876, 0.690131");
+                    values("0.013985, 0.017964, 0.026828, 0.048365, 0.10683, 0.266879, 0.690132", \
+                        "0.014006, 0.017966, 0.02682, 0.048364, 0.10683, 0.266878, 0.690131", \
+                        "0.014027, 0.017963, 0.026828, 0.048361, 0.106831, 0.266877, 0.690131", \
+                        "0.014066, 0.017936, 0.02684, 0.04835, 0.106829, 0.266877, 0.690132", \
+                        "0.014033, 0.017941, 0.026838, 0.048354, 0.10683, 0.266876, 0.690132", \
+                        "0.014073, 0.017914, 0.026839, 0.04835, 0.106828, 0.266878, 0.690131", \
+                        "0.014075, 0.017929, 0.026839, 0.048354, 0.10683, 0.266879, 0.690132");
                 }
             }
         }
@@ -348,16 +348,16 @@ library ("flopsettle_tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.0710144043, 0.1811523438, 0.2520141602", \
-                        "-0.0003967285156, 0.0973815918, 0.1526794434", \
-                        "-0.006988525391, 0.08483886719, 0.1337280273");
+                    values("0.07097504698, 0.1811198698, 0.251941235", \
+                        "-0.0004517599623, 0.09730765752, 0.152609018", \
+                        "-0.007056085656, 0.08484545451, 0.1336871915");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.1131286621, 0.334777832, 0.6661071777", \
-                        "0.007293701172, 0.2239990234, 0.5509338379", \
-                        "-0.06301879883, 0.1522216797, 0.4745788574");
+                    values("0.1130561411, 0.3347121717, 0.6661019004", \
+                        "0.007292546825, 0.2239588919, 0.5509390454", \
+                        "-0.06307903448, 0.1521880588, 0.4746138214");
                 }
             }
             timing () {
@@ -366,16 +366,16 @@ library ("flopsettle_tt_025C_1v80") {
                 rise_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.03164672852, -0.1264038086, -0.1651306152", \
-                        "0.02429199219, -0.06442260742, -0.1019592285", \
-                        "0.0251159668, -0.06149291992, -0.09912109375");
+                    values("-0.03163905931, -0.1264568754, -0.1650889873", \
+                        "0.024291482, -0.06450698492, -0.1020437404", \
+                        "0.02503227736, -0.06151191893, -0.09915022551");
                 }
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("-0.03576660156, -0.2403869629, -0.506072998", \
-                        "0.06539916992, -0.1428833008, -0.4290771484", \
-                        "0.1279296875, -0.07879638672, -0.3680114746");
+                    values("-0.03572821432, -0.2403954677, -0.5061561694", \
+                        "0.06540495561, -0.1428455355, -0.4291010597", \
+                        "0.1279294575, -0.07879222076, -0.368017545");
                 }
             }
         }
@@ -391,46 +391,46 @@ library ("flopsettle_tt_025C_1v80") {
                 cell_rise ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.2718017, 0.279018, 0.296148, 0.3385134, 0.4472366, 0.7294533, 1.467298", \
-                        "0.2765539, 0.28377, 0.3009, 0.3432657, 0.4519888, 0.7342056, 1.47205", \
-                        "0.2875851, 0.2948011, 0.3119313, 0.3542971, 0.4630201, 0.745237, 1.483082", \
-                        "0.3128353, 0.3200523, 0.3371826, 0.3795473, 0.4882704, 0.7704879, 1.508333", \
-                        "0.3584572, 0.3656748, 0.3828055, 0.425169, 0.5338899, 0.8161088, 1.553957", \
-                        "0.4211035, 0.4283261, 0.4454601, 0.4878198, 0.5965367, 0.878763, 1.616619", \
-                        "0.493922, 0.501157, 0.5182975, 0.5606468, 0.6693572, 0.9515998, 1.689474");
+                    values("0.2717874, 0.2790034, 0.2961333, 0.3384958, 0.4472168, 0.7294332, 1.467278", \
+                        "0.2765545, 0.283771, 0.3009005, 0.3432632, 0.4519844, 0.7342006, 1.472045", \
+                        "0.287592, 0.2948089, 0.3119384, 0.3543013, 0.4630223, 0.7452386, 1.483083", \
+                        "0.3128429, 0.3200619, 0.3371889, 0.379553, 0.4882746, 0.7704913, 1.508337", \
+                        "0.358468, 0.3656863, 0.3828159, 0.4251773, 0.533896, 0.8161144, 1.553962", \
+                        "0.4211142, 0.428337, 0.4454707, 0.4878275, 0.5965429, 0.8787684, 1.616624", \
+                        "0.4939319, 0.5011666, 0.5183075, 0.5606534, 0.6693625, 0.9516046, 1.689479");
                 }
                 rise_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.025546, 0.03312, 0.053801, 0.110834, 0.263331, 0.664094, 1.715195", \
-                        "0.025545, 0.033123, 0.053801, 0.110835, 0.263331, 0.664094, 1.715194", \
-                        "0.025545, 0.033124, 0.053802, 0.110835, 0.263332, 0.664094, 1.715195", \
-                        "0.02555, 0.033125, 0.053807, 0.110837, 0.263331, 0.664094, 1.715194", \
-                        "0.025556, 0.033126, 0.053808, 0.110837, 0.263332, 0.664094, 1.715196", \
-                        "0.025601, 0.033169, 0.05383, 0.110846, 0.263335, 0.664095, 1.715196", \
-                        "0.025703, 0.033258, 0.053888, 0.110865, 0.263341, 0.664096, 1.715195");
+                    values("0.025571, 0.033154, 0.05382, 0.110839, 0.263333, 0.664094, 1.715195", \
+                        "0.025575, 0.033154, 0.053818, 0.11084, 0.263332, 0.664094, 1.715195", \
+                        "0.025577, 0.033155, 0.053818, 0.110841, 0.263332, 0.664095, 1.715196", \
+                        "0.025606, 0.033164, 0.053811, 0.110842, 0.263334, 0.664095, 1.715196", \
+                        "0.025588, 0.033161, 0.05382, 0.110843, 0.263332, 0.664094, 1.715195", \
+                        "0.025626, 0.0332, 0.053848, 0.110853, 0.263336, 0.664096, 1.715196", \
+                        "0.02575, 0.033277, 0.053908, 0.110865, 0.263344, 0.664097, 1.715196");
                 }
                 cell_fall ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.2869769, 0.2922708, 0.303364, 0.3259446, 0.3755652, 0.4988537, 0.8207308", \
-                        "0.2916825, 0.2969759, 0.3080689, 0.3306495, 0.3802702, 0.5035587, 0.8254358", \
-                        "0.3025332, 0.3078291, 0.3189216, 0.3415019, 0.3911226, 0.5144111, 0.8362883", \
-                        "0.3272892, 0.3325855, 0.3436781, 0.3662583, 0.4158789, 0.5391675, 0.8610449", \
-                        "0.3715777, 0.3768724, 0.3879662, 0.4105472, 0.4601677, 0.5834561, 0.905334", \
-                        "0.4315856, 0.4368819, 0.4479768, 0.4705585, 0.5201794, 0.6434686, 0.9653471", \
-                        "0.4991839, 0.5044834, 0.5155799, 0.5381641, 0.5877874, 0.7110767, 1.032956");
+                    values("0.2869564, 0.29225, 0.3033495, 0.3259291, 0.3755493, 0.4988373, 0.820714", \
+                        "0.2916745, 0.2969702, 0.3080685, 0.3306491, 0.380269, 0.5035572, 0.825434", \
+                        "0.3025315, 0.3078298, 0.3189258, 0.3415078, 0.3911277, 0.5144158, 0.8362927", \
+                        "0.3272956, 0.3325887, 0.3436842, 0.3662666, 0.4158873, 0.5391747, 0.8610519", \
+                        "0.3715804, 0.3768783, 0.3879756, 0.4105574, 0.4601771, 0.5834652, 0.9053427", \
+                        "0.4315883, 0.4368911, 0.4479844, 0.4705687, 0.5201892, 0.6434774, 0.9653556", \
+                        "0.4991916, 0.5044868, 0.5155865, 0.538173, 0.5877964, 0.7110845, 1.032964");
                 }
                 fall_transition ("del_1_7_7") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
                     index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.018249, 0.021933, 0.030715, 0.052441, 0.110255, 0.269124, 0.692103", \
-                        "0.018249, 0.021936, 0.030711, 0.052439, 0.110255, 0.269125, 0.692103", \
-                        "0.018243, 0.021934, 0.030713, 0.052441, 0.110255, 0.269124, 0.692104", \
-                        "0.018244, 0.021934, 0.030713, 0.052441, 0.110255, 0.269124, 0.692103", \
-                        "0.01825, 0.021933, 0.030717, 0.052442, 0.110255, 0.269125, 0.692103", \
-                        "0.01825, 0.02193, 0.030721, 0.052443, 0.110257, 0.269125, 0.692103", \
-                        "0.018259, 0.021949, 0.030725, 0.05245, 0.11026, 0.269125, 0.692104");
+                    values("0.01827, 0.02199, 0.030747, 0.052462, 0.11026, 0.269128, 0.692104", \
+                        "0.018268, 0.021994, 0.030749, 0.052459, 0.110262, 0.269127, 0.692105", \
+                        "0.018285, 0.021994, 0.030747, 0.052456, 0.110264, 0.269127, 0.692104", \
+                        "0.01831, 0.021958, 0.030757, 0.052467, 0.110261, 0.269127, 0.692105", \
+                        "0.018281, 0.021995, 0.030749, 0.052457, 0.110264, 0.269127, 0.692104", \
+                        "0.01831, 0.021984, 0.030742, 0.052455, 0.110265, 0.269127, 0.692104", \
+                        "0.018324, 0.021977, 0.030768, 0.052474, 0.110265, 0.269128, 0.692105");
                 }
             }
         }
