@@ -632,8 +632,9 @@ def format_report(result):
                  "none" if item.new is None else f"{item.new:.4f}",
                  "none" if item.decades is None else f"{item.decades:+.4f}"]
                 for item in result.mtbf]
-        lines += _table(["cell", "corner", "options", "condition", "baseline[log10(s)]",
-                         "new[log10(s)]", "drift[decades]"], body)
+        if body or not result.mtbf_failed:
+            lines += _table(["cell", "corner", "options", "condition", "baseline[log10(s)]",
+                             "new[log10(s)]", "drift[decades]"], body)
         lines += [f"  {key}: not compared, its metastability table figures failed"
                   for key in result.mtbf_failed]
 
