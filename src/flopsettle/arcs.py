@@ -131,18 +131,24 @@ def ctoq_points(grid):
     return edge_grid(grid.transition, grid.load, NS, PF)
 
 
+def ctoq_times(transition, load, data_transition=SWEEP_TRANSITION):
+    """Data edge, clock edge and stop time of one clock-to-Q point, in local time."""
+    data_edge = PREFIX_LEAD + ramp(data_transition) / 2
+    clock = data_edge + ramp(data_transition) / 2 + CTOQ_SETUP + ramp(transition) / 2
+    return data_edge, clock, stop_time(clock + ramp(transition) / 2 + settle_time(load))
+
+
 def ctoq_job(bench, edge, grid, data_transition=SWEEP_TRANSITION):
     """One session per output edge: the 7 x 7 grid of delay and transition."""
     data_old = 0 if edge == "rise" else 1
     points = [p for p in ctoq_points(grid) if p[0] == edge]
     tclk, tdata1, tdata2, tstop = [], [], [], []
     for _, _, _, transition, load in points:
-        data_edge = PREFIX_LEAD + ramp(data_transition) / 2
-        clock = data_edge + ramp(data_transition) / 2 + CTOQ_SETUP + ramp(transition) / 2
+        data_edge, clock, stop = ctoq_times(transition, load, data_transition)
         tdata1.append(data_edge)
         tdata2.append(1.0)
         tclk.append(clock)
-        tstop.append(stop_time(clock + ramp(transition) / 2 + settle_time(load)))
+        tstop.append(stop)
 
     vectors = "\n".join([
         compose("p_sclk", [p[3] for p in points]),
