@@ -96,9 +96,14 @@ def write_report(path, record):
         "The per-point processes run one standalone deck each, one after the other. "
         f"Every deck includes the full kit library (`.lib {record['library']} {record['section']}`) "
         "and the cell netlist, and simulates the prefix cycle and the point from time zero in one "
-        "`tran`. Both forms run at a maximum step of "
+        "`tran`. It carries the point's load through the prefix cycle, where the session's prefix "
+        f"has {arcs.CONSTRAINT_LOAD / 1e-15:g} fF. Both forms run at a maximum step of "
         f"{arcs.ARC_STEP * 1e12:g} ps with `OMP_NUM_THREADS=1` and `set num_threads=1`, and "
-        "measure the clock-to-Q at 50% of the clock's rising edge to 50% of `Q`'s last rising edge.",
+        "measure the clock-to-Q from 50% of the clock's rising edge to 50% of "
+        "`Q`'s last rising edge.",
+        "",
+        "Wall time runs from the start of an ngspice process to its exit. The session's includes "
+        "the prefix segment, and the processes' is the sum over their runs.",
         "",
         "## 2. Timing",
         "",
