@@ -137,3 +137,20 @@ def test_process_size_stays_flat_over_500_points(tmp_path, tt_models):
     sizes = [float(m) for m in re.findall(r"Current ngspice program size\s*=\s*(\S+) MB", log)]
     assert len(sizes) == 500
     assert max(sizes[50:]) <= 1.10 * sizes[49], (sizes[49], max(sizes[50:]))
+
+
+# ------------------------------------------------------------------------------
+# Analysis times
+# ------------------------------------------------------------------------------
+
+def test_analysis_times_are_read_from_every_line():
+    text = "x\nTransient analysis time = 0.740195\ny\nTransient analysis time = 1.25\n"
+    assert engine.analysis_times(text, "log") == [0.740195, 1.25]
+
+
+@pytest.mark.parametrize("line", ["Transient analysis time = ", "Transient analysis time = fast",
+                                  "Transient analysis time", "Transient analysis time = nan",
+                                  "Transient analysis time = -0.1"])
+def test_garbled_analysis_time_fails(line):
+    with pytest.raises(engine.JobError, match="log:2: analysis time"):
+        engine.analysis_times(f"x\n{line}\n", "log")

@@ -243,7 +243,7 @@ _ERROR_LINE = re.compile(
     re.IGNORECASE)
 _MEAS_FAIL = re.compile(r"^\s*(?:error:\s*)?meas(?:ure)?\s+(?:tran\s+)?(\S+)", re.IGNORECASE)
 _MEAS_FAILED = re.compile(r"meas\s+\S+\s+(\S+)\s.*failed!", re.IGNORECASE)
-_TRAN_TIME = re.compile(r"^Transient analysis time\s*=\s*(\S+)")
+_TRAN_TIME = re.compile(r"^Transient analysis time\b")
 
 
 def check_log(text, where, tolerated=()):
@@ -384,8 +384,26 @@ def run_job(job):
         raise JobError("\n".join(bad))
     points, results = read_points(folder / "points.out", job.columns, job.keys, job.results)
     write_results(folder / "results.tsv", points, job.columns)
-    times = [float(m.group(1)) for m in map(_TRAN_TIME.match, text.splitlines()) if m]
+    times = analysis_times(text, folder / "ngspice.log")
     return Outcome(job, points, results, wall, sum(times), len(times))
+
+
+def analysis_times(text, where):
+    """Every transient analysis time that rusage printed, in seconds."""
+    times = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not _TRAN_TIME.match(line):
+            continue
+        value = line.partition("=")[2].strip()
+        try:
+            seconds = float(value)
+        except ValueError:
+            raise JobError(f"{where}:{number}: analysis time does not parse: {line.strip()!r}") \
+                from None
+        if not (math.isfinite(seconds) and seconds >= 0):
+            raise JobError(f"{where}:{number}: analysis time {value} is not a time")
+        times.append(seconds)
+    return times
 
 
 def run_jobs(jobs, workers=None, stage=None, strict=True):
