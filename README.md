@@ -2,7 +2,7 @@
 
 flopsettle is a regression bench for the timing and metastability figures of a small set of sky130 latches and flip-flops. Every figure comes from the bench's own ngspice runs with the kit's device models. Each measurement job is one ngspice batch session that loops over its points inside the session, and Python renders the decks, reads the results strictly and writes one Liberty file per corner. The Liberty file carries the kit's header and the bench's own tables for clock-to-Q, output transition, setup, hold and pin capacitance. A latch's tables are its enable-to-`Q` arc (`rising_edge`), its `D`-to-`Q` arc (`combinational`, `positive_unate`), `setup_falling` and `hold_falling`.
 
-The kit flip-flop `sky130_fd_sc_hd__dfxtp_1` is simulated on the netlist that `signoff extract` writes from the kit's layout, with its diffusion geometry and coupling capacitances, because the kit's tables were made from the layout. The models stage writes it to `build/extracted/`. The own flip-flop `fs_tg_dff_1` has no layout, so each of its devices carries the drain and source geometry of a typical extracted kit flip-flop, as `cells/README.md` states. The table below gives the clock-to-Q of both cells at the sweep conditions (CLK transition 0.0531 ns, load 3.43 fF) from run run-20261220T014631Z, beside the values of run run-20261219T223046Z on the kit's shipped netlist and the own cell without diffusion geometry.
+The kit flip-flop `sky130_fd_sc_hd__dfxtp_1` is simulated on the netlist that `signoff extract` writes from the kit's layout, with its diffusion geometry and coupling capacitances, because the kit's tables were made from the layout. The models stage writes it to `build/extracted/`. The own flip-flop `fs_tg_dff_1` has no layout, so each of its devices carries the drain and source geometry of a typical extracted kit flip-flop, as `cells/README.md` states. The table below gives the clock-to-Q of both cells at the sweep conditions (CLK transition 0.0531 ns, load 3.43 fF) from run run-20261220T172859Z, beside the values of run run-20261219T223046Z on the kit's shipped netlist and the own cell without diffusion geometry.
 
 | Cell | `cell_rise` (ps) | `cell_fall` (ps) | `cell_rise` before (ps) | `cell_fall` before (ps) |
 |---|---|---|---|---|
@@ -17,6 +17,8 @@ Two commands set up a fresh machine with ngspice 45, OpenSTA, Yosys, Icarus Veri
     .venv/bin/python -m pytest -q -n auto
 
 The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle run --corner NAME --cell NAME -j N` selects corners, cells and the number of sessions at once, `--all` takes every cell of `cells/cells.toml`, and `flopsettle models`, `arcs` and `liberty` run one stage from the files of the stages before it. `flopsettle check` simulates one setup and one hold value per data edge (CLK transition 0.5 ns, D transition 0.01 ns) and every pin capacitance again by a second method, and fails when a clock-to-Q growth lies outside 8.5% to 11.5% or a capacitance is more than 20% off the written value. Its report is `build/reports/CORNER/crosscheck.tsv`.
+
+A setup or hold time is the offset at which the timed delay has grown by 10% over its far value, resolved to 0.1 ps. The first grid point of a session searches its whole bracket. Every later point starts from a 20 ps bracket centred on the offsets solved before it (its row neighbour plus its column neighbour's step along the row, or its one neighbour on the first row and column), which is doubled while it does not straddle. Once the failing end carries a delay, regula falsi on the delay's excess over the limit takes the place of halving, with the retained end's excess scaled down when it is kept twice (Anderson and Björck). A failing point that does not capture has no excess, so the step after it halves. A latch's hold only passes or fails, so it keeps its bisection. The clock-to-Q points of the flip-flops run at a maximum step of 2 ps, the cheapest step that kept every delay and slew entry within 0.2 ps of a 0.25 ps reference at `tt_025C_1v80` and `ff_n40C_1v95` (`reports/arcs_step_tt_025C_1v80_ff_n40C_1v95.md`, written by `reports/arcs_step_report.py`). Every other arcs transient, the synchronizer's clock-to-Q among them, runs at 1 ps.
 
 Before any session starts, every pair node that `cells/cells.toml` names must be a node of the simulated netlist. A stage prints one line as each session ends, with the sessions done of the total, the session's name, its points and its wall time. When a job fails, the stage still writes the results of every cell whose jobs all finished, names each failed cell with its first error and exits with 1. A failed cell's arc results are replaced by `build/arcs/CORNER/CELL.error.json`, and its Liberty group is not written.
 
@@ -50,7 +52,7 @@ The table below gives log10 MTBF in seconds of run run-20261220T030140Z, with th
 
 On `fs_tg_dff_1` the window past the falling edge is 2.3 to 2.5 times narrower than the slave's tau_ic predicts from the master's window at the edge, so the model misses the 0.3-decade limit by 0.089 decades. Its figures across the falling edge are left out of the table and stand on the pending list with the measured error. The line's windows lie within 1.4% (`fs_tg_dff_1`) and 4.3% (`dfxtp_1`) of the direct ones with the clock high.
 
-`flopsettle baseline` writes `baselines/CORNER.tsv` from the nominal run of a corner, with the run named in its first line: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
+`flopsettle baseline` writes the rows of its cells into `baselines/CORNER.tsv` from the nominal run of a corner, keeps the rows of every other cell, and names the run in the first line before the runs already named there: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. The flip-flops' rows of `baselines/tt_025C_1v80.tsv` come from runs run-20261220T172859Z (Liberty) and run-20261220T173317Z (metastability), and the other rows from the runs named after them. `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. Stages 2, 4 and 5 stamp their records with SHA-256 digests of the model file, netlist, option set and corner that they simulated, and stage 6 and the Liberty carry them on. tau_ic is read from the stage 4 record, tau_fit, T0 and the MTBF from the metastability table and the Liberty figures from the Liberty file, and a figure whose record carries no digests or other ones than the inputs as they are now fails the comparison. `--figure NAME` (repeated) compares only the named figures and lists every other one as left out. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
 
 At `tt_027C_1v80`, outside CI, the metastability stages of the two flip-flops also run under the five option variants of `corners.toml`, and `reports/variants_tt_027C_1v80.md`, written by `reports/variant_report.py`, gives tau by both methods and T0 under each with its drift from the nominal baseline. No variant moved tau by more than 0.08% or T0 by more than 0.27%.
 
@@ -75,9 +77,9 @@ The bench needs the machine's `signoff` command, which extracts the kit cells fo
 
     signoff run signoff/flopsettle.toml
 
-Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which also holds every part of the design that is not built yet. `.ci/run` runs the tests, the CI sample, `flopsettle check --only arcs`, the metastability stages with `flopsettle check --only meta`, `signoff run` and the clock-to-Q gate below, and prints the pending list.
+Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which also holds every part of the design that is not built yet. `.ci/run` runs the tests, the CI sample, `flopsettle check --only arcs`, the metastability stages with `flopsettle check --only meta`, `signoff run` and the clock-to-Q gate below, prints the wall time of every step as it ends and all of them at the close, and prints the pending list.
 
-signoff plants three faults in copies of the project: `tests/faults/tau_log10.patch` fits each line against log10 of the offset and requires `flopsettle check --only meta` to fail the tau agreement row of `fs_tg_dff_1`, `tests/faults/drift_min.patch` takes the smallest excess as the worst drift and requires the planted drift test to fail, and `tests/faults/master_length.patch` draws one master-latch nfet of `fs_tg_dff_1` at twice its length, reruns stages 1, 4, 5 and 6 for that cell and requires `flopsettle drift` to flag its tau.
+signoff plants three faults in copies of the project: `tests/faults/tau_log10.patch` fits each line against log10 of the offset and requires `flopsettle check --only meta` to fail the tau agreement row of `fs_tg_dff_1`, `tests/faults/drift_min.patch` takes the smallest excess as the worst drift and requires the planted drift test to fail, and `tests/faults/master_length.patch` draws one master-latch nfet of `fs_tg_dff_1` at twice its length, reruns stages 1 and 4 for that cell and requires `flopsettle drift --figure tau_ic` to flag its tau_ic. The other figures of that cell were not remade, so they are left out of that comparison by name.
 
 signoff's configuration gives the kit flip-flop `parasitics = "c"`, so signoff simulates the same extracted netlist and judges its `reference` median at the limit for extracted netlists, 10%. The table below gives the figures of run run-20261220T014631Z at `tt_025C_1v80`. The clock-to-Q median pools the `cell_rise` and `cell_fall` entries and is computed by `reports/histogram.py` from signoff's `models/reference.tt_025C_1v80.csv`. CI fails when it exceeds 10%, because signoff's median over every delay and slew table (24.80%) hid a clock-to-Q median of 33.59% on the kit's shipped netlist in run run-20261220T014420Z. The histogram of every table is `reports/reference_tt_025C_1v80.png`.
 
