@@ -185,6 +185,14 @@ def test_stale_liberty_group_fails_the_liberty_figures(build):
                                   "was made from another netlist")
 
 
+def test_stage_5_takes_the_inputs_of_the_liberty_group_it_reads(build):
+    setup, corner = build.setup, build.corner
+    assert flow._liberty_identity(setup, corner, build.cell) == build.identity
+    assert flow._liberty_identity(setup, corner, setup.cells[BARE]) is None
+    build.library.write_text(build.library.read_text() + "\n")
+    assert flow._liberty_identity(setup, corner, build.cell) is None
+
+
 def test_liberty_file_changed_after_its_inputs_fails(build):
     build.library.write_text(build.library.read_text() + "\n")
     found = failures(judged(build))
