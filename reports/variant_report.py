@@ -8,7 +8,7 @@ import json
 import sys
 from pathlib import Path
 
-from flopsettle import config, drift, fit, flow, mtbf
+from flopsettle import config, drift, fit, flow
 
 PS = 1e-12
 SETS = ("nominal", "reltol_loose", "reltol_tight", "gear", "maxstep_half", "maxstep_double")
@@ -23,16 +23,17 @@ def main(argv=None):
 
     setup = config.load()
     corner = setup.corners[arguments.corner]
-    conditions = mtbf.load_conditions(setup.root / "conditions.toml")
     bounds = drift.read_bounds(setup.root / "baselines" / "bounds.toml")
     baselines = drift.read_baselines(setup.root / "baselines")
 
     rows, runs = [], {}
     for options in SETS:
-        keys = [drift.Key(cell, corner.name, options) for cell in arguments.cells]
-        run, figures = drift.run_figures(keys, flow.meta_table_path(setup, corner, options),
-                                         flow.liberty_path(setup, corner), setup.cells,
-                                         conditions)
+        cells = config.pick(setup.cells, arguments.cells, "cell", "cells/cells.toml")
+        run, figures = flow.drift_figures(setup, corner, cells, options, drift.NAMES)
+        failed = [f"{row.key} {name}, {reason}" for row in figures
+                  for name, reason in row.failed.items()]
+        if failed:
+            raise SystemExit(f"{len(failed)} figures cannot be compared: {failed[0]}")
         runs[options] = run
         result = drift.compare(figures, baselines, bounds)
         for row in figures:
