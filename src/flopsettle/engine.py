@@ -243,7 +243,8 @@ _ERROR_LINE = re.compile(
     re.IGNORECASE)
 _MEAS_FAIL = re.compile(r"^\s*(?:error:\s*)?meas(?:ure)?\s+(?:tran\s+)?(\S+)", re.IGNORECASE)
 _MEAS_FAILED = re.compile(r"meas\s+\S+\s+(\S+)\s.*failed!", re.IGNORECASE)
-_TRAN_TIME = re.compile(r"^Transient analysis time\b")
+_TRAN_TIME = re.compile(r"transient analysis time", re.IGNORECASE)
+_TRAN_VALUE = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$")
 
 
 def check_log(text, where, tolerated=()):
@@ -392,10 +393,11 @@ def analysis_times(text, where):
     """Every transient analysis time that rusage printed, in seconds."""
     times = []
     for number, line in enumerate(text.splitlines(), 1):
-        if not _TRAN_TIME.match(line):
+        if not _TRAN_TIME.search(line):
             continue
-        value = line.partition("=")[2].strip()
+        match = _TRAN_VALUE.match(line)
         try:
+            value = match.group(1) if match else ""
             seconds = float(value)
         except ValueError:
             raise JobError(f"{where}:{number}: analysis time does not parse: {line.strip()!r}") \

@@ -25,9 +25,6 @@ class PerformanceError(Exception):
 # Log readers
 # ------------------------------------------------------------------------------
 
-_TIME_LINE = re.compile(r"^Transient analysis time\s*=\s*(\S+)\s*$")
-
-
 def _finite(text, what, where):
     try:
         value = float(text)
@@ -40,18 +37,13 @@ def _finite(text, what, where):
 
 def analysis_times(text, count, where):
     """The 'Transient analysis time' values of a log, which must hold exactly count."""
-    times = []
-    for number, line in enumerate(text.splitlines(), 1):
-        if "transient analysis time" not in line.lower():
-            continue
-        match = _TIME_LINE.match(line.strip())
-        if not match:
-            raise PerformanceError(f"{where}:{number}: analysis time line not understood: "
-                                   f"{line.strip()!r}")
-        value = _finite(match.group(1), "analysis time", f"{where}:{number}")
+    try:
+        times = engine.analysis_times(text, where)
+    except engine.JobError as error:
+        raise PerformanceError(str(error)) from None
+    for number, value in enumerate(times, 1):
         if value <= 0:
-            raise PerformanceError(f"{where}:{number}: analysis time {value} s is not positive")
-        times.append(value)
+            raise PerformanceError(f"{where}: analysis time {number} is {value} s, not positive")
     if len(times) != count:
         raise PerformanceError(f"{where}: {len(times)} analysis time lines, expected {count}")
     return times
