@@ -23,7 +23,7 @@ def load(text, corner):
         summary["sessions_at_once"] = int(cores)
     if not summary.get("sessions_at_once"):
         raise SystemExit(f"{path}: sessions at once not recorded; give it as {folder}:CORES")
-    summary["_path"] = path.as_posix()
+    summary["_path"] = f"build/arcs/{corner}/sessions.json"
     return summary
 
 

@@ -51,7 +51,7 @@ def result(name, moves=None, analysis=(40.0, 40.0), **extra):
 
 
 def made(name, move_ps, analysis):
-    """A result built by hand, with the same worst move at both corners."""
+    """A result made without records, with the same worst move at both corners."""
     move = Move(move_ps, CELLS[0], "cell_rise", 0, 0, 0.25, 0.25)
     return Result(name, {c: move for c in CORNERS}, {}, {c: "run-20261221T000000Z" for c in CORNERS},
                   {c: 1.0 for c in CORNERS}, dict(zip(CORNERS, analysis)))

@@ -81,14 +81,14 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` 
 
 signoff plants three faults in copies of the project: `tests/faults/tau_log10.patch` fits each line against log10 of the offset and requires `flopsettle check --only meta` to fail the tau agreement row of `fs_tg_dff_1`, `tests/faults/drift_min.patch` takes the smallest excess as the worst drift and requires the planted drift test to fail, and `tests/faults/master_length.patch` draws one master-latch nfet of `fs_tg_dff_1` at twice its length, reruns stages 1 and 4 for that cell and requires `flopsettle drift --figure tau_ic` to flag its tau_ic. The other figures of that cell were not remade, so they are left out of that comparison by name.
 
-signoff's configuration gives the kit flip-flop `parasitics = "c"`, so signoff simulates the same extracted netlist and judges its `reference` median at the limit for extracted netlists, 10%. The table below gives the figures of run run-20261220T014631Z at `tt_025C_1v80`. The clock-to-Q median pools the `cell_rise` and `cell_fall` entries and is computed by `reports/histogram.py` from signoff's `models/reference.tt_025C_1v80.csv`. CI fails when it exceeds 10%, because signoff's median over every delay and slew table (24.80%) hid a clock-to-Q median of 33.59% on the kit's shipped netlist in run run-20261220T014420Z. The histogram of every table is `reports/reference_tt_025C_1v80.png`.
+signoff's configuration gives the kit flip-flop `parasitics = "c"`, so signoff simulates the same extracted netlist and judges its `reference` median at the limit for extracted netlists, 10%. The table below gives the figures of run run-20261220T183621Z at `tt_025C_1v80`, the first CI run of bf87324. The clock-to-Q median pools the `cell_rise` and `cell_fall` entries and is computed by `reports/histogram.py` from signoff's `models/reference.tt_025C_1v80.csv`. CI fails when it exceeds 10%, because signoff's median over every delay and slew table (24.80%) hid a clock-to-Q median of 33.59% on the kit's shipped netlist in run run-20261220T014420Z. The histogram of every table is `reports/reference_tt_025C_1v80.png`.
 
 | Figure | Value | Limit |
 |---|---|---|
-| signoff `reference` median, `dfxtp_1`, 196 delay and slew entries | 5.06% | 10% |
+| signoff `reference` median, `dfxtp_1`, 196 delay and slew entries | 5.20% | 10% |
 | clock-to-Q median, `dfxtp_1`, 98 entries | 3.28% | 10% |
-| worst `arcs` error, `fs_tg_dff_1` (`CLK` to `Q` fall, between grid points) | 1.21 ps (0.59%) | 5% or 2 ps |
-| worst `arcs` error, `dfxtp_1` (`CLK` to `Q` fall, between grid points) | 4.72 ps (1.13%) | 5% or 2 ps |
+| worst `arcs` error, `fs_tg_dff_1` (`CLK` to `Q` fall, between grid points) | 1.20 ps (0.59%) | 5% or 2 ps |
+| worst `arcs` error, `dfxtp_1` (`CLK` to `Q` fall, between grid points) | 4.71 ps (1.14%) | 5% or 2 ps |
 | constraints against the kit's, median, not judged | 10.9% | none |
 
 The whole cell set's Liberty, built outside CI with `flopsettle run --all`, is judged by a second configuration, `signoff/cellset.toml`, which CI does not run. Its build folder is given as `-D build=FOLDER`.
@@ -97,7 +97,44 @@ The whole cell set's Liberty, built outside CI with `flopsettle run --all`, is j
 
 On the Liberty of runs run-20261220T114003Z (the flip-flops and the synchronizer) and run-20261220T114740Z (the latches) at `tt_025C_1v80` it gave `SIGNOFF PASS`, with `liberty` 22 of 22, `logic` 8 of 8 and `arcs` 82 of 82 items passed. The `reference` median over both kit cells was 5.65% (532 entries), and `dlxtp_1` on its extracted netlist was furthest at 6.08%, against the 10% limit. signoff did not simulate the synchronizer's setup and hold, and `flopsettle check --only arcs` passed them at its first stage's output with growths of 9.78% to 9.98% (limit 8.5% to 11.5%). The pending list names the gap.
 
-## 3. Layout
+## 3. Performance
+
+CI's budget is 60 minutes on a machine with two cores, and the project holds it to 40. The table below gives the wall time of every step of `.ci/run` in two runs on clean clones of bf87324 with an empty `HOME`, each pinned to two cores of this machine and run at the same time, beside a run of the previous landing (781ec70) pinned the same way. Both runs of bf87324 ended with `SIGNOFF PASS`. The previous landing's `.ci/run` printed no step times, so its figures are the gaps between the times at which its log lines appeared.
+
+| Step | Run 1, cores 0 and 1 (s) | Run 2, cores 2 and 3 (s) | 781ec70, cores 6 and 7 (s) |
+|---|---|---|---|
+| environment | 27 | 26 | 27 |
+| tests | 167 | 164 | 255 |
+| models | 3 | 3 | 3 |
+| arcs | 373 | 366 | 750 |
+| liberty | 2 | 2 | 0 |
+| check arcs | 17 | 16 | 16 |
+| resolution | 26 | 26 | 23 |
+| meta | 813 | 802 | 789 |
+| fit | 2 | 2 | 1 |
+| check meta | 1 | 2 | 2 |
+| drift | 2 | 2 | 1 |
+| signoff | 33 | 33 | 466 |
+| clock-to-Q median | 2 | 2 | 4 |
+| total | 1468 (24.5 min) | 1446 (24.1 min) | 2337 (39.0 min) |
+
+The arcs stage and the fault builds account for the saving. The metastability stages, about 13.5 minutes, are now more than half of CI, and the hand-off jobs will add to them.
+
+The arcs stage of the CI sample ran 920 transients in run run-20261220T172859Z, against 1422 with bisection in run run-20261220T164933Z. The setup and hold searches took 722 of them against 1224, and their constraints lay within 0.089 ps of the bisection's (`reports/constraint_search_tt_025C_1v80.md`, written by `reports/constraint_report.py`). A stage starts its sessions longest first by each job's own estimate of its transients and simulated time, so on many cores the stage ends with its longest session. The table below gives the stage's parallel efficiency, the summed session wall time over the stage wall time times the sessions run at once (`reports/run_tt_025C_1v80.md`, written by `reports/sessions.py`).
+
+| Figure | run-20261220T183621Z | run-20261220T180042Z |
+|---|---|---|
+| sessions at once | 2 (first CI run of bf87324) | 8 (machine otherwise idle) |
+| stage wall time | 371 s | 128 s |
+| summed session wall time | 729 s | 902 s |
+| longest session | 98 s | 128 s |
+| parallel efficiency | 98% | 88% |
+
+On eight cores the stage ends with its longest session, a hold search of `dfxtp_1`, so a constraint job split per grid row would shorten it there. On two cores the split would only add first cases that search their whole bracket, and it is not made.
+
+Each job is one ngspice session that loops over its points. `reports/session_bench.py` times that form against one ngspice process per point that loads the full kit library and simulates from time zero, the way the open characterisers run, on the first 40 points of the rise clock-to-Q grid of `fs_tg_dff_1` at a 1 ps step. In run run-20261220T173227Z (five alternating rounds on one core) the processes took 232.6 s and the session 21.9 s at the median, a ratio of 10.5 against the aim of at least 10, with rounds between 9.0 and 11.8. An earlier run of three rounds, run-20261220T165235Z, gave 9.6, so the aim is met only narrowly. The session's wall time was 1.43 times its transient analysis time (0.55 s against 0.38 s per point), past the aim of 1.2, and the pending list holds that figure. The two forms gave the same clock-to-Q within 0.23 ps (`reports/session_bench_tt_025C_1v80.md`).
+
+## 4. Layout
 
 The repository is laid out by stage.
 
