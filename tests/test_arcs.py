@@ -126,6 +126,18 @@ def test_garbled_point_key_fails(key):
         arcs.constraint_values(outcome, CASES)
 
 
+@pytest.mark.parametrize("case, known", [(len(CASES) - 1, True), (len(CASES), False)])
+def test_point_case_number_must_be_below_the_case_count(case, known):
+    outcome = _search(halvings=[(50e-12, "new", 1.05 * FAR), (49.95e-12, "old", None)],
+                      result=50e-12)
+    outcome.points.append(Point(f"{case}-4", "old", {"offset": 49.97e-12}))
+    if known:
+        assert arcs.constraint_values(outcome, CASES) == [50e-12]
+    else:
+        with pytest.raises(JobError, match=f"point {case}-4 is not one of the job's 1 cases"):
+            arcs.constraint_values(outcome, CASES)
+
+
 def test_point_written_twice_fails():
     outcome = _search(halvings=[(50e-12, "new", 1.05 * FAR), (49.95e-12, "old", None)],
                       result=50e-12)

@@ -212,6 +212,15 @@ def test_hold_search_that_stopped_wide_fails():
         latch.hold_values(_hold_search(halvings=halvings, result=-60e-12), CASES_ONE, VDD)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("failing, text", [(-40e-12, "-4e-11"), (-45e-12, "-4.5e-11")])
+def test_hold_failing_offset_at_or_above_a_passing_one_fails(order, failing, text):
+    halvings = [(failing, "new", 1.8), (-45e-12, "old", 0.001)][::order]
+    with pytest.raises(JobError, match=f"failing offset {text} s lies at or above a passing "
+                                       "offset -4.5e-11 s"):
+        latch.hold_values(_hold_search(halvings=halvings, result=-45e-12), CASES_ONE, VDD)
+
+
 def test_hold_point_without_its_excursion_fails():
     outcome = _hold_search(halvings=[(-60e-12, "old", 0.001)], result=-60e-12)
     del outcome.points[2].values["excursion"]

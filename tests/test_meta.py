@@ -249,6 +249,17 @@ def test_window_bracket_must_straddle():
         meta.window_values(_outcome(points, results, "cell/corner/window_rise"))
 
 
+def test_window_low_end_exactly_at_t_far_plus_t_r_fails():
+    t_far, t_r, low_delay = 2e-10, 1e-10, 3e-10
+    assert t_far + t_r == low_delay
+    points = [Point("low", "new", {"offset": 0.0, "delay": low_delay, "peak": 1.8,
+                                   "delta": 1e-20}),
+              Point("high", "new", {"offset": 0.0, "delay": 2e-10, "peak": 1.8, "delta": 1e-10})]
+    results = {"t_far": t_far, "time0": t_r, "delta0": 0.0}
+    with pytest.raises(JobError, match="low end is not above"):
+        meta.window_values(_outcome(points, results, "cell/corner/window_rise"))
+
+
 # ------------------------------------------------------------------------------
 # Points file
 # ------------------------------------------------------------------------------

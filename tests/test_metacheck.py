@@ -105,6 +105,17 @@ def test_tau_limit(ratio, passed):
     assert row.error == near(abs(ratio - 1), rel=1e-9)
 
 
+@pytest.mark.parametrize("tau", [78.75 * PS, 71.25 * PS])
+def test_tau_exactly_at_the_limit_passes(tau):
+    # 75 ps and 5 % either side of it give a ratio of exactly 0.05 in double precision
+    tau_ic = 75 * PS
+    assert abs((tau - tau_ic) / tau_ic) == metacheck.TAU_LIMIT
+    fit = make_fit(taus={"rise": tau, "fall": 0.9 * tau})
+    row = metacheck.check_tau(CELL, tau_ic, fit)[0]
+    assert (row.figure, row.worst, row.passed) == ("tau_fit/tau_ic", "tau_rise", True)
+    assert row.error == row.bound == metacheck.TAU_LIMIT
+
+
 @pytest.mark.parametrize("rise, fall, worst, passed", [
     (1.051, 0.98, "tau_rise", False),
     (0.98, 1.051, "tau_fall", False),
@@ -176,6 +187,42 @@ def test_playback_floor_limit(error, passed, sign):
     assert (row.worst, row.passed) == ("rise #1 (delta 15 ps)", passed)
     assert row.bound == near(2 * PS)
     assert row.error == near(error)
+
+
+def with_playback_delay(fit, direction, place, delay):
+    """fit with the playback point at a sweep place given the delay."""
+    line = fit.lines[direction]
+    playback = tuple(dataclasses.replace(point, delay=delay) if point.index == place else point
+                     for point in line.playback)
+    return SweepFit({**fit.lines, direction: dataclasses.replace(line, playback=playback)})
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_playback_error_exactly_at_the_share_limit_passes(sign):
+    # with t_far at 215 ps the line's delay at rise #3 divided by 0.95 (late) or
+    # by 1.05 (early) lies exactly 5 % of itself off the line in double precision
+    fit = make_fit(far={"rise": 215 * PS, "fall": FAR["fall"]})
+    model = fit.lines["rise"].delay(PLACES[3])
+    delay = model / (1 - sign * metacheck.PLAYBACK_SHARE)
+    assert abs(delay - model) == metacheck.playback_bound(delay) > metacheck.PLAYBACK_FLOOR
+    [row] = metacheck.check_playback(CELL, with_playback_delay(fit, "rise", 3, delay))
+    assert (row.worst, row.passed) == ("rise #3 (delta 0.0001 ps)", True)
+    assert row.error == row.bound
+
+
+@pytest.mark.parametrize("sign, far", [(1, 1 * PS), (-1, 2 * PS)])
+def test_playback_error_exactly_at_the_floor_passes(sign, far):
+    # a difference of two delays is exactly 2 ps only below about 4 ps, so the rise
+    # line is a fast one: tau 2 ps, 1.58 ps at rise #1 for the late error and
+    # 2.58 ps for the early one
+    fit = make_fit(far={"rise": far, "fall": 8 * PS}, taus={"rise": 2 * PS})
+    model = fit.lines["rise"].delay(PLACES[1])
+    delay = model + sign * metacheck.PLAYBACK_FLOOR
+    assert metacheck.PLAYBACK_SHARE * delay < metacheck.PLAYBACK_FLOOR
+    assert abs(delay - model) == metacheck.playback_bound(delay) == metacheck.PLAYBACK_FLOOR
+    [row] = metacheck.check_playback(CELL, with_playback_delay(fit, "rise", 1, delay))
+    assert (row.worst, row.passed) == ("rise #1 (delta 15 ps)", True)
+    assert row.error == row.bound
 
 
 @pytest.mark.parametrize("rise, fall, worst", [
