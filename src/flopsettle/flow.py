@@ -15,7 +15,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import (__version__, arcs, config, drift, engine, fit, inputs, liberty, meta, metacheck,
-               metatable, models, mtbf, tables)
+               metatable, models, mtbf, pairs, tables)
 
 # signoff extract takes seconds; this only stops a hung one
 EXTRACT_LIMIT_S = 600
@@ -89,7 +89,8 @@ def extract(setup, cells):
 
 
 def check_nodes(setup, cells):
-    """Every pair node of the cell table must be a node of the simulated netlist."""
+    """Every pair node of the cell table must be a node of the simulated netlist,
+    and every pair and slave pair one of its storage loops."""
     for cell in cells:
         netlist = config.cell_netlist(setup, cell)
         subckts = engine.subckt_table(netlist)
@@ -100,6 +101,14 @@ def check_nodes(setup, cells):
             if node.lower() not in nodes:
                 raise StageError(f"cell {cell.name}: pair node {node} is not a node of "
                                  f"{config.netlist_path(setup, cell)}")
+        where = config.netlist_path(setup, cell)
+        try:
+            loops = pairs.find_loops(netlist, cell.name, where)
+            for what, pair in (("pair", cell.pair), ("slave pair", cell.slave_pair)):
+                if pair:
+                    pairs.check_pair(loops, pair, where, what)
+        except pairs.PairError as error:
+            raise StageError(f"cell {cell.name}: {error}") from None
 
 
 def stage_models(setup, corner, cells, lib_line=None):
