@@ -228,14 +228,14 @@ def drift_rows():
     bounds = drift.read_bounds(ROOT / "baselines" / "bounds.toml")
     first = next(iter(baseline.rows.values()))
     bare = dataclasses.replace(first, key=drift.Key("fs_bare_latch", "tt_025C_1v80", "nominal"),
-                               **{name: None for name in drift.LIBERTY_NAMES})
+                               liberty_run=None, **{name: None for name in drift.LIBERTY_NAMES})
     return bare, bounds
 
 
 def test_no_view_round_trip_and_compare(tmp_path, drift_rows):
     bare, bounds = drift_rows
-    path = drift.write_baseline(tmp_path / "tt_025C_1v80.tsv", "run-test", [bare])
-    assert path.read_text().splitlines()[2].split("\t")[5:11] == ["none"] * 6
+    path = drift.write_baseline(tmp_path / "tt_025C_1v80.tsv", [bare])
+    assert path.read_text().splitlines()[2].split("\t")[7:13] == ["none"] * 6
     again = drift.read_baseline(path)
     assert again.rows["fs_bare_latch"] == bare
     result = drift.compare([bare], again, bounds)
@@ -245,11 +245,11 @@ def test_no_view_round_trip_and_compare(tmp_path, drift_rows):
 
 def test_no_view_on_one_side_only_fails(tmp_path, drift_rows):
     bare, bounds = drift_rows
-    path = drift.write_baseline(tmp_path / "tt_025C_1v80.tsv", "run-test", [bare])
-    with_view = dataclasses.replace(bare, clock_q_rise=230 * PS)
+    path = drift.write_baseline(tmp_path / "tt_025C_1v80.tsv", [bare])
+    with_view = dataclasses.replace(bare, clock_q_rise=230 * PS, liberty_run="run-test")
     with pytest.raises(drift.DriftError, match="clock_q_rise has a value in only one"):
         drift.compare([with_view], drift.read_baseline(path), bounds)
-    path = drift.write_baseline(tmp_path / "tt_025C_1v80.tsv", "run-test", [with_view])
+    path = drift.write_baseline(tmp_path / "tt_025C_1v80.tsv", [with_view])
     with pytest.raises(drift.DriftError, match="clock_q_rise has a value in only one"):
         drift.compare([bare], drift.read_baseline(path), bounds)
 
@@ -439,7 +439,7 @@ def test_not_applicable_mtbf_round_trip(tmp_path, drift_rows):
             if name in ("direct_5tau", "direct_8tau")}
     latch = dataclasses.replace(bare, log10_mtbf=kept,
                                 not_applicable=frozenset({"falling_edge_7tau", "clock_100MHz"}))
-    path = drift.write_baseline(tmp_path / "tt_025C_1v80.tsv", "run-test", [latch])
+    path = drift.write_baseline(tmp_path / "tt_025C_1v80.tsv", [latch])
     words = path.read_text().splitlines()[2].split("\t")
     assert words.count("not_applicable") == 2 and "left_out" not in words
     again = drift.read_baseline(path).rows["fs_bare_latch"]

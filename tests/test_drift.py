@@ -32,8 +32,7 @@ def baseline():
 
 
 def run_rows(name):
-    _, rows = drift.read_figures(FOLDER / f"{name}.tsv")
-    return rows
+    return drift.read_figures(FOLDER / f"{name}.tsv")
 
 
 def judged(name, baseline, bounds):
@@ -115,10 +114,11 @@ def test_floor_sets_the_bound_of_a_small_figure(bounds):
 # ------------------------------------------------------------------------------
 
 def test_baseline_reads_the_case(baseline):
-    assert baseline.run == "drift-cases" and baseline.corner == CORNER
+    assert baseline.corner == CORNER
     assert list(baseline.rows) == [TT_DFF, SYNC, KIT_DFF, "fs_jam_latch_1"]
     row = baseline.rows[TT_DFF]
     assert row.key == key(TT_DFF)
+    assert row.runs() == ("drift-cases", "drift-cases")
     assert row.tau_ic == pytest.approx(50 * PS, rel=1e-9, abs=0)
     assert row.hold_fall == pytest.approx(-60 * PS, rel=1e-9, abs=0)
     assert list(row.log10_mtbf) == ["direct_5tau", "direct_8tau", "clock_100MHz"]
@@ -126,12 +126,37 @@ def test_baseline_reads_the_case(baseline):
 
 def test_baseline_round_trip(baseline, tmp_path):
     rows = list(baseline.rows.values())
-    path = drift.write_baseline(tmp_path / f"{CORNER}.tsv", "run-20261220T021132Z", rows)
+    rows[1] = replace(rows[1], liberty_run="run-20261220T172859Z",
+                      meta_run="run-20261220T173317Z")
+    path = drift.write_baseline(tmp_path / f"{CORNER}.tsv", rows)
     again = drift.read_baseline(path)
-    assert again.run == "run-20261220T021132Z"
-    assert path.read_text().splitlines()[0] == (f"# flopsettle 0.1.0 baseline, corner {CORNER}, "
-                                                "run-20261220T021132Z")
-    assert again.rows == baseline.rows
+    assert path.read_text().splitlines()[0] == f"# flopsettle 0.1.0 baseline, corner {CORNER}"
+    assert list(again.rows.values()) == rows
+    assert again.rows[SYNC].runs() == ("run-20261220T172859Z", "run-20261220T173317Z")
+
+
+def test_baseline_of_one_row_round_trip(baseline, bounds, tmp_path):
+    only = baseline.rows[KIT_DFF]
+    path = drift.write_baseline(tmp_path / f"{CORNER}.tsv", [only])
+    assert len(path.read_text().splitlines()) == 3
+    again = drift.read_baseline(path)
+    assert again.rows == {KIT_DFF: only}
+    result = drift.compare([only], again, bounds)
+    assert result.passed and len(result.drifts) == len(drift.NAMES)
+    assert result.not_compared == ()
+
+    # a figures file of one row as well
+    path = drift.write_figures(tmp_path / "one.tsv", [only])
+    assert drift.read_figures(path) == [only]
+
+
+def test_baseline_without_rows_fails(baseline, tmp_path):
+    path = drift.write_baseline(tmp_path / f"{CORNER}.tsv", [baseline.rows[TT_DFF]])
+    path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
+    with pytest.raises(DriftError, match=re.escape(f"{path}: no rows")):
+        drift.read_baseline(path)
+    with pytest.raises(DriftError, match="no rows to write"):
+        drift.write_baseline(tmp_path / f"{CORNER}.tsv", [])
 
 
 def test_left_out_mtbf_round_trip(baseline, bounds, tmp_path):
@@ -141,7 +166,7 @@ def test_left_out_mtbf_round_trip(baseline, bounds, tmp_path):
     dropped = next(iter(kept))
     del kept[dropped]
     rows[0] = replace(first, log10_mtbf=kept)
-    path = drift.write_baseline(tmp_path / f"{CORNER}.tsv", "run-test", rows)
+    path = drift.write_baseline(tmp_path / f"{CORNER}.tsv", rows)
     assert drift.LEFT_OUT in path.read_text().splitlines()[2].split("\t")
     again = drift.read_baseline(path)
     back = {row.key: row for row in again.rows.values()}
@@ -158,18 +183,18 @@ def test_baseline_refuses_a_variant_row(baseline, tmp_path):
     rows = list(baseline.rows.values())
     rows.append(replace(rows[0], key=key(TT_DFF, "gear")))
     with pytest.raises(DriftError, match="gear: a baseline holds nominal rows only"):
-        drift.write_baseline(tmp_path / f"{CORNER}.tsv", "run-x", rows)
+        drift.write_baseline(tmp_path / f"{CORNER}.tsv", rows)
     assert not (tmp_path / f"{CORNER}.tsv").exists()
 
 
 def test_baseline_refuses_a_file_named_for_another_corner(baseline, tmp_path):
     with pytest.raises(DriftError, match="must be named tt_025C_1v80.tsv"):
-        drift.write_baseline(tmp_path / "ss_n40C_1v60.tsv", "run-x", baseline.rows.values())
+        drift.write_baseline(tmp_path / "ss_n40C_1v60.tsv", baseline.rows.values())
 
 
 @pytest.mark.parametrize("folder, message", [
     ("garbled_value", r":4: tau_ic\[ps\] does not parse: '55ps'"),
-    ("short_row", r":5: 13 columns, the header has 14"),
+    ("short_row", r":5: 15 columns, the header has 16"),
     ("missing_column", r":2: header does not start with the figure columns "
                        r"\(missing \['hold_fall\[ps\]'\]"),
     ("extra_column", r":2: unknown column 'tau_slave\[ps\]'"),
@@ -182,6 +207,37 @@ def test_baseline_fails_bad_file(folder, message):
     path = FOLDER / folder / f"{CORNER}.tsv"
     with pytest.raises(DriftError, match=re.escape(str(path)) + message):
         drift.read_baseline(path)
+
+
+@pytest.mark.parametrize("column, text, message", [
+    (2, "none", r":3: Liberty run None is missing, empty or holds a space"),
+    (3, "none", r":3: metastability run None is missing, empty or holds a space"),
+    (3, "", r":3: metastability run '' is missing, empty or holds a space"),
+])
+def test_baseline_row_without_its_runs_fails(baseline, tmp_path, column, text, message):
+    path = drift.write_baseline(tmp_path / f"{CORNER}.tsv", baseline.rows.values())
+    lines = path.read_text().splitlines()
+    cells = lines[2].split("\t")
+    cells[column] = text
+    lines[2] = "\t".join(cells)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DriftError, match=re.escape(str(path)) + message):
+        drift.read_baseline(path)
+
+
+def test_runs_follow_the_liberty_view(baseline, tmp_path):
+    # a row without Liberty figures names no Liberty run, and one with them must
+    row = baseline.rows[TT_DFF]
+    bare = replace(row, **dict.fromkeys(drift.LIBERTY_NAMES), liberty_run=None)
+    path = drift.write_baseline(tmp_path / f"{CORNER}.tsv", [bare])
+    assert path.read_text().splitlines()[2].split("\t")[2] == "none"
+    assert drift.read_baseline(path).rows[TT_DFF] == bare
+    with pytest.raises(DriftError, match="a Liberty run \\(drift-cases\\) but no Liberty figures"):
+        drift.write_baseline(tmp_path / f"{CORNER}.tsv", [replace(bare, liberty_run="drift-cases")])
+    with pytest.raises(DriftError, match="Liberty run None is missing"):
+        drift.write_baseline(tmp_path / f"{CORNER}.tsv", [replace(row, liberty_run=None)])
+    with pytest.raises(DriftError, match="metastability run 'run a' is missing, empty or holds"):
+        drift.write_baseline(tmp_path / f"{CORNER}.tsv", [replace(row, meta_run="run a")])
 
 
 def test_baseline_fails_file_named_for_another_corner():
@@ -388,142 +444,6 @@ def test_mtbf_condition_missing_on_one_side_is_printed(baseline, bounds):
 
 
 # ------------------------------------------------------------------------------
-# Figures of a run
-# ------------------------------------------------------------------------------
-
-# figures of run run-20261220T021132Z at tt_025C_1v80, in ps and decades
-RUN_ROWS = {
-    TT_DFF: dict(tau_ic=54.51202272, tau_fit=53.20065566, tau_rise=53.20065566,
-                 tau_fall=49.07170863, t0=8.911994142, delta_c_rise=2.91599591,
-                 delta_c_fall=14.90799237, balance_rise=41.69874625, balance_fall=89.6148221,
-                 region_rise=5.584417559, region_fall=3.592067513, floor_rise=None,
-                 floor_fall=None, t_far_rise=232.5152, t_far_fall=206.1551,
-                 tau_slave=53.2594819),
-    KIT_DFF: dict(tau_ic=72.1353122, tau_fit=70.13067976, tau_rise=70.13067976,
-                  tau_fall=63.33159468, t0=7.499496651, delta_c_rise=5.319552341,
-                  delta_c_fall=9.679440962, balance_rise=43.77608702, balance_fall=101.561762,
-                  region_rise=4.094417052, region_fall=1.86629089, floor_rise=None,
-                  floor_fall=6.870892919e-22 / PS, t_far_rise=311.9313, t_far_fall=318.9216,
-                  tau_slave=67.3554158),
-}
-DECADES = ("region_rise", "region_fall")
-
-
-@pytest.fixture(scope="module")
-def conditions():
-    return mtbf.load_conditions(ROOT / "conditions.toml")
-
-
-@pytest.fixture(scope="module")
-def cells():
-    return config.load(ROOT).cells
-
-
-def write_table(path, conditions, cells=(TT_DFF, KIT_DFF)):
-    """A metastability table of the run's figures; a third cell takes fs_tg_dff_1's."""
-    rows = []
-    for number, name in enumerate(cells):
-        figures = RUN_ROWS.get(name, RUN_ROWS[TT_DFF])
-        values = {field: value if field in DECADES or value is None else value * PS
-                  for field, value in figures.items()}
-        mtbf_figures = {condition.name: metatable.MtbfFigures(number + 0.5 * place, -1.0,
-                                                              "swept", "swept")
-                        for place, condition in enumerate(conditions)}
-        rows.append(metatable.MetaRow(name, tau_direction="rise", mtbf=mtbf_figures, **values))
-    return metatable.write(path, "run-20261220T021132Z", CORNER, rows, conditions)
-
-
-def test_run_figures_from_table_and_liberty(conditions, cells, tmp_path):
-    table = write_table(tmp_path / f"{CORNER}.tsv", conditions)
-    keys = [key(TT_DFF), key(KIT_DFF)]
-    run, rows = drift.run_figures(keys, table, FOLDER / f"flopsettle_{CORNER}.lib", cells,
-                                  conditions)
-    assert run == "run-20261220T021132Z"
-    assert [row.key for row in rows] == keys
-    own, kit = rows
-
-    # metastability table
-    assert own.tau_ic == pytest.approx(54.51202272 * PS, rel=1e-9, abs=0)
-    assert own.tau_fit == pytest.approx(53.20065566 * PS, rel=1e-9, abs=0)
-    assert own.t0 == pytest.approx(8.911994142 * PS, rel=1e-9, abs=0)
-    assert own.log10_mtbf == {condition.name: 0.5 * place
-                              for place, condition in enumerate(conditions)}
-
-    # Liberty grid points at 0.0531329 ns and 0.00343455 pF
-    assert own.clock_q_rise == pytest.approx(232.5152 * PS, rel=1e-9, abs=0)
-    assert own.clock_q_fall == pytest.approx(206.1551 * PS, rel=1e-9, abs=0)
-    assert kit.clock_q_rise == pytest.approx(311.9313 * PS, rel=1e-9, abs=0)
-    assert kit.clock_q_fall == pytest.approx(318.9216 * PS, rel=1e-9, abs=0)
-
-    # setup_rise of fs_tg_dff_1 between grid points, from its four lowest corners
-    # (44.37255859, 136.3830566, 11.68823242, 87.67700195 ps):
-    #   u = v = (0.0531329 - 0.01) / (0.5 - 0.01) = 0.0880263
-    #   0.831696 * 44.37256 + 0.0802777 * (136.38306 + 11.68823) + 0.0077486 * 87.67700
-    #   = 49.4707 ps
-    assert own.setup_rise == pytest.approx(49.4707 * PS, rel=0, abs=1e-4 * PS)
-
-    # the other constraints as read by the same lookup
-    assert own.hold_rise == pytest.approx(-33.4831 * PS, rel=0, abs=1e-4 * PS)
-    assert kit.setup_fall == pytest.approx(123.2851 * PS, rel=0, abs=1e-4 * PS)
-    assert kit.hold_fall == pytest.approx(-44.9017 * PS, rel=0, abs=1e-4 * PS)
-
-
-def test_run_figures_fail_cell_missing_from_liberty(conditions, cells, tmp_path):
-    table = write_table(tmp_path / f"{CORNER}.tsv", conditions, (TT_DFF, SYNC))
-    liberty = FOLDER / f"flopsettle_{CORNER}.lib"
-    with_sync = dict(cells, **{SYNC: replace(cells[TT_DFF], name=SYNC)})
-    with pytest.raises(DriftError, match=re.escape(f"{liberty}: no cell {SYNC}")):
-        drift.run_figures([key(TT_DFF), key(SYNC)], table, liberty, with_sync, conditions)
-
-
-def test_run_figures_fail_cell_missing_from_table(conditions, cells, tmp_path):
-    table = write_table(tmp_path / f"{CORNER}.tsv", conditions, (TT_DFF,))
-    with pytest.raises(DriftError, match=re.escape(f"{table}: no row for cell {KIT_DFF}")):
-        drift.run_figures([key(TT_DFF), key(KIT_DFF)], table,
-                          FOLDER / f"flopsettle_{CORNER}.lib", cells, conditions)
-
-
-def test_run_figures_fail_missing_inputs(conditions, cells, tmp_path):
-    table = write_table(tmp_path / f"{CORNER}.tsv", conditions)
-    with pytest.raises(DriftError, match="no metastability table"):
-        drift.run_figures([key(TT_DFF)], tmp_path / "none.tsv",
-                          FOLDER / f"flopsettle_{CORNER}.lib", cells, conditions)
-    with pytest.raises(DriftError, match="none.lib"):
-        drift.run_figures([key(TT_DFF)], table, tmp_path / "none.lib", cells, conditions)
-
-
-def test_run_figures_fail_garbled_liberty(conditions, cells, tmp_path):
-    table = write_table(tmp_path / f"{CORNER}.tsv", conditions)
-    with pytest.raises(DriftError, match=re.escape(str(FOLDER / "garbled.lib"))):
-        drift.run_figures([key(TT_DFF)], table, FOLDER / "garbled.lib", cells, conditions)
-
-
-def test_run_figures_fail_liberty_in_other_units(conditions, cells, tmp_path):
-    table = write_table(tmp_path / f"{CORNER}.tsv", conditions)
-    text = (FOLDER / f"flopsettle_{CORNER}.lib").read_text()
-    liberty = tmp_path / "picoseconds.lib"
-    liberty.write_text(text.replace('time_unit : "1ns";', 'time_unit : "1ps";'))
-    with pytest.raises(DriftError, match="time_unit is '1ps', not 1ns"):
-        drift.run_figures([key(TT_DFF)], table, liberty, cells, conditions)
-
-
-def test_run_figures_fail_missing_table(conditions, cells, tmp_path):
-    table = write_table(tmp_path / f"{CORNER}.tsv", conditions)
-    renamed = dict(cells, **{TT_DFF: replace(cells[TT_DFF], data="DE")})
-    with pytest.raises(DriftError, match="fs_tg_dff_1 has no DE/CLK/setup_rising/"
-                                         "rise_constraint table"):
-        drift.run_figures([key(TT_DFF)], table, FOLDER / f"flopsettle_{CORNER}.lib", renamed,
-                          conditions)
-
-
-def test_run_figures_fail_keys_of_two_option_sets(conditions, cells, tmp_path):
-    table = write_table(tmp_path / f"{CORNER}.tsv", conditions)
-    with pytest.raises(DriftError, match="keys of more than one corner or option set"):
-        drift.run_figures([key(TT_DFF), key(KIT_DFF, "gear")], table,
-                          FOLDER / f"flopsettle_{CORNER}.lib", cells, conditions)
-
-
-# ------------------------------------------------------------------------------
 # T0 sensitivity
 # ------------------------------------------------------------------------------
 
@@ -566,24 +486,48 @@ def test_t0_sensitivity_weights_each_line_by_its_delta_c():
 # Baseline of a partial run
 # ------------------------------------------------------------------------------
 
-def test_baseline_of_some_cells_keeps_the_other_rows(baseline, monkeypatch, tmp_path):
+@pytest.mark.parametrize("place", [0, 2])
+def test_baseline_of_some_cells_keeps_the_others_runs(baseline, monkeypatch, tmp_path, place):
     from types import SimpleNamespace
     from flopsettle import cli, flow
 
     cells = list(baseline.rows)
-    assert len(cells) >= 2
+    assert len(cells) >= 3
+    runs = {cell: (f"run-L{number}", f"run-M{number}") for number, cell in enumerate(cells)}
+    kept = [replace(row, liberty_run=runs[cell][0], meta_run=runs[cell][1])
+            for cell, row in baseline.rows.items()]
     (tmp_path / "baselines").mkdir()
-    drift.write_baseline(tmp_path / "baselines" / f"{CORNER}.tsv", "run-A,run-B",
-                         baseline.rows.values())
-    fresh = replace(baseline.rows[cells[0]], tau_ic=2 * baseline.rows[cells[0]].tau_ic)
-    monkeypatch.setattr(flow, "drift_figures", lambda *args: ("run-C", [fresh]))
+    drift.write_baseline(tmp_path / "baselines" / f"{CORNER}.tsv", kept)
+    remade = cells[place]
+    fresh = replace(baseline.rows[remade], tau_ic=2 * baseline.rows[remade].tau_ic,
+                    liberty_run="run-C", meta_run="run-D")
+    monkeypatch.setattr(flow, "drift_figures", lambda *args: ("run-D", [fresh]))
     setup = SimpleNamespace(root=tmp_path)
-    path = cli._baseline(setup, SimpleNamespace(name=CORNER), [SimpleNamespace(name=cells[0])])
+    path = cli._baseline(setup, SimpleNamespace(name=CORNER), [SimpleNamespace(name=remade)])
 
     written = drift.read_baseline(path)
-    assert written.run == "run-C,run-A,run-B"
     assert list(written.rows) == cells
-    assert written.rows[cells[0]].tau_ic == pytest.approx(fresh.tau_ic, rel=1e-9, abs=0)
-    for cell in cells[1:]:
-        assert written.rows[cell].tau_ic == pytest.approx(baseline.rows[cell].tau_ic,
-                                                          rel=1e-9, abs=0)
+    assert written.rows[remade].runs() == ("run-C", "run-D")
+    assert written.rows[remade].tau_ic == pytest.approx(fresh.tau_ic, rel=1e-9, abs=0)
+    for cell in cells:
+        if cell != remade:
+            assert written.rows[cell].runs() == runs[cell]
+            assert written.rows[cell].tau_ic == pytest.approx(baseline.rows[cell].tau_ic,
+                                                              rel=1e-9, abs=0)
+    assert "run-" not in path.read_text().splitlines()[0]
+
+
+def test_baseline_of_a_new_cell_adds_its_row_last(baseline, monkeypatch, tmp_path):
+    from types import SimpleNamespace
+    from flopsettle import cli, flow
+
+    (tmp_path / "baselines").mkdir()
+    drift.write_baseline(tmp_path / "baselines" / f"{CORNER}.tsv",
+                         [baseline.rows[TT_DFF], baseline.rows[SYNC]])
+    fresh = replace(baseline.rows[KIT_DFF], liberty_run="run-C", meta_run="run-D")
+    monkeypatch.setattr(flow, "drift_figures", lambda *args: ("run-D", [fresh]))
+    path = cli._baseline(SimpleNamespace(root=tmp_path), SimpleNamespace(name=CORNER),
+                         [SimpleNamespace(name=KIT_DFF)])
+    written = drift.read_baseline(path)
+    assert list(written.rows) == [TT_DFF, SYNC, KIT_DFF]
+    assert written.rows[KIT_DFF].runs() == ("run-C", "run-D")

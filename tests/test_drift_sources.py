@@ -15,18 +15,58 @@ from flopsettle import cli, config, drift, fit, flow, inputs, metatable, mtbf
 from flopsettle.drift import PS, DriftError
 
 from conftest import CASES, ROOT
-from test_drift import RUN_ROWS, write_table
 
 FOLDER = CASES / "drift"
 CORNER = "tt_025C_1v80"
 TT_DFF = "fs_tg_dff_1"
+KIT_DFF = "sky130_fd_sc_hd__dfxtp_1"
 BARE = "fs_bare_latch"
+
+# ------------------------------------------------------------------------------
+# Figures of a metastability table
+# ------------------------------------------------------------------------------
+
+# figures of run run-20261220T021132Z at tt_025C_1v80, in ps and decades
+RUN_ROWS = {
+    TT_DFF: dict(tau_ic=54.51202272, tau_fit=53.20065566, tau_rise=53.20065566,
+                 tau_fall=49.07170863, t0=8.911994142, delta_c_rise=2.91599591,
+                 delta_c_fall=14.90799237, balance_rise=41.69874625, balance_fall=89.6148221,
+                 region_rise=5.584417559, region_fall=3.592067513, floor_rise=None,
+                 floor_fall=None, t_far_rise=232.5152, t_far_fall=206.1551,
+                 tau_slave=53.2594819),
+    KIT_DFF: dict(tau_ic=72.1353122, tau_fit=70.13067976, tau_rise=70.13067976,
+                  tau_fall=63.33159468, t0=7.499496651, delta_c_rise=5.319552341,
+                  delta_c_fall=9.679440962, balance_rise=43.77608702, balance_fall=101.561762,
+                  region_rise=4.094417052, region_fall=1.86629089, floor_rise=None,
+                  floor_fall=6.870892919e-22 / PS, t_far_rise=311.9313, t_far_fall=318.9216,
+                  tau_slave=67.3554158),
+}
+DECADES = ("region_rise", "region_fall")
+
+
+def write_table(path, conditions, cells=(TT_DFF, KIT_DFF)):
+    """A metastability table of the run's figures; a third cell takes fs_tg_dff_1's."""
+    rows = []
+    for number, name in enumerate(cells):
+        figures = RUN_ROWS.get(name, RUN_ROWS[TT_DFF])
+        values = {field: value if field in DECADES or value is None else value * PS
+                  for field, value in figures.items()}
+        mtbf_figures = {condition.name: metatable.MtbfFigures(number + 0.5 * place, -1.0,
+                                                              "swept", "swept")
+                        for place, condition in enumerate(conditions)}
+        rows.append(metatable.MetaRow(name, tau_direction="rise", mtbf=mtbf_figures, **values))
+    return metatable.write(path, "run-20261220T021132Z", CORNER, rows, conditions)
+
 
 # tau_ic of fs_tg_dff_1 in the committed baseline, and its slave's
 TAU_IC = RUN_ROWS[TT_DFF]["tau_ic"] * PS
 TAU_SLAVE = RUN_ROWS[TT_DFF]["tau_slave"] * PS
 
 OTHER = "0" * 64
+
+# run of the arcs records behind the planted Liberty file, and of the planted fit record
+ARCS_RUN = "run-20261220T172859Z"
+META_RUN = "run-20261220T021132Z"
 
 
 def steps(tau):
@@ -72,7 +112,7 @@ def build(tmp_path, monkeypatch):
     library.parent.mkdir(parents=True)
     shutil.copy(FOLDER / f"flopsettle_{CORNER}.lib", library)
     sidecar = flow.write_liberty_inputs(flow.liberty_inputs_path(setup, corner), library,
-                                        {TT_DFF: identity})
+                                        {TT_DFF: identity}, {TT_DFF: ARCS_RUN})
     return SimpleNamespace(setup=setup, corner=corner, cell=cell, identity=identity,
                            models=models, resolution=resolution, fit=fit_path, table=table,
                            library=library, sidecar=sidecar)
@@ -178,7 +218,7 @@ def test_stale_stage_5_part_fails_the_table_figures(build):
 
 def test_stale_liberty_group_fails_the_liberty_figures(build):
     flow.write_liberty_inputs(build.sidecar, build.library,
-                              {TT_DFF: dict(build.identity, netlist=OTHER)})
+                              {TT_DFF: dict(build.identity, netlist=OTHER)}, {TT_DFF: ARCS_RUN})
     found = failures(judged(build))
     assert sorted(found) == sorted(drift.LIBERTY_NAMES)
     assert found["hold_fall"] == (f"stale: the Liberty group of {TT_DFF} in {build.library} "
@@ -344,7 +384,7 @@ def test_figure_option_compares_only_tau_ic(build, capsys):
 def test_every_figure_fails_where_only_stage_4_was_remade(build, capsys):
     edit(build.fit, lambda record: record["inputs"]["meta"].update(netlist=OTHER))
     flow.write_liberty_inputs(build.sidecar, build.library,
-                              {TT_DFF: dict(build.identity, netlist=OTHER)})
+                              {TT_DFF: dict(build.identity, netlist=OTHER)}, {TT_DFF: ARCS_RUN})
     status, out, _ = drift_command(capsys)
     assert status == 1
     assert out.splitlines()[-1].startswith(
@@ -392,3 +432,121 @@ def test_baseline_refuses_a_failed_figure(build, monkeypatch):
                                          r"failed on their source: fs_tg_dff_1 tt_025C_1v80 "
                                          r"nominal tau_ic, no identity"):
         cli._baseline(build.setup, build.corner, [build.cell])
+
+
+# ------------------------------------------------------------------------------
+# Figures from the table and the Liberty file
+# ------------------------------------------------------------------------------
+
+def figures_of(build, names=drift.NAMES):
+    run, rows = flow.drift_figures(build.setup, build.corner, [build.cell], flow.NOMINAL, names)
+    assert len(rows) == 1
+    return run, rows[0]
+
+
+def test_figures_from_table_and_liberty(build):
+    run, row = figures_of(build)
+    assert run == "run-20261220T021132Z" and not row.failed
+    assert row.key == drift.Key(TT_DFF, CORNER, flow.NOMINAL)
+    assert row.runs() == (ARCS_RUN, META_RUN)
+
+    # metastability table and the stage 4 record
+    assert row.tau_ic == pytest.approx(54.51202272 * PS, rel=1e-9, abs=0)
+    assert row.tau_fit == pytest.approx(53.20065566 * PS, rel=1e-9, abs=0)
+    assert row.t0 == pytest.approx(8.911994142 * PS, rel=1e-9, abs=0)
+    conditions = mtbf.load_conditions(ROOT / "conditions.toml")
+    assert row.log10_mtbf == {condition.name: 0.5 * place
+                              for place, condition in enumerate(conditions)}
+
+    # Liberty grid points at 0.0531329 ns and 0.00343455 pF
+    assert row.clock_q_rise == pytest.approx(232.5152 * PS, rel=1e-9, abs=0)
+    assert row.clock_q_fall == pytest.approx(206.1551 * PS, rel=1e-9, abs=0)
+
+    # setup_rise between grid points, from its four lowest corners
+    # (44.37255859, 136.3830566, 11.68823242, 87.67700195 ps):
+    #   u = v = (0.0531329 - 0.01) / (0.5 - 0.01) = 0.0880263
+    #   0.831696 * 44.37256 + 0.0802777 * (136.38306 + 11.68823) + 0.0077486 * 87.67700
+    #   = 49.4707 ps
+    assert row.setup_rise == pytest.approx(49.4707 * PS, rel=0, abs=1e-4 * PS)
+    assert row.hold_rise == pytest.approx(-33.4831 * PS, rel=0, abs=1e-4 * PS)
+
+
+def test_kit_cell_figures_from_the_same_liberty(build):
+    cell = build.setup.cells[KIT_DFF]
+    flow.extract(build.setup, [cell])
+    identity = inputs.identity(flow.make_bench(build.setup, build.corner, cell))
+    flow.write_liberty_inputs(build.sidecar, build.library, {TT_DFF: build.identity,
+                              KIT_DFF: identity}, {TT_DFF: ARCS_RUN, KIT_DFF: "run-kit"})
+    _, rows = flow.drift_figures(build.setup, build.corner, [cell], flow.NOMINAL,
+                                 drift.LIBERTY_NAMES)
+    kit, = rows
+    assert not kit.failed and kit.runs() == ("run-kit", None)
+    assert kit.clock_q_rise == pytest.approx(311.9313 * PS, rel=1e-9, abs=0)
+    assert kit.clock_q_fall == pytest.approx(318.9216 * PS, rel=1e-9, abs=0)
+    assert kit.setup_fall == pytest.approx(123.2851 * PS, rel=0, abs=1e-4 * PS)
+    assert kit.hold_fall == pytest.approx(-44.9017 * PS, rel=0, abs=1e-4 * PS)
+
+
+def test_only_tau_ic_names_the_stage_4_run(build):
+    _, row = figures_of(build, ["tau_ic"])
+    assert row.runs() == (None, "run-test")
+
+
+def test_report_prints_the_runs_of_each_compared_row(build):
+    lines = drift.format_report(judged(build)).splitlines()
+    start = lines.index("runs of the compared rows:")
+    assert lines[start + 1].split() == ["cell", "corner", "options", "baseline", "Liberty",
+                                        "baseline", "meta", "new", "Liberty", "new", "meta"]
+    assert lines[start + 2].split() == [TT_DFF, CORNER, "nominal", "run-20261220T172859Z",
+                                        "run-20261220T173317Z", ARCS_RUN, META_RUN]
+
+
+def test_liberty_inputs_without_the_cells_run_fail(build):
+    flow.write_liberty_inputs(build.sidecar, build.library, {TT_DFF: build.identity}, {})
+    found = failures(judged(build))
+    assert sorted(found) == sorted(drift.LIBERTY_NAMES)
+    assert found["setup_fall"] == (f"no run: {build.sidecar} names no arcs run of the Liberty "
+                                   f"group of {TT_DFF} in {build.library}")
+    edit(build.sidecar, lambda record: record.pop("runs"))
+    with pytest.raises(flow.StageError, match=re.escape(f"{build.sidecar}: no table of runs")):
+        judged(build)
+
+
+def test_cell_missing_from_the_liberty_fails_its_figures(build):
+    build.library.write_text(build.library.read_text().replace(f'cell ("{TT_DFF}")',
+                                                               'cell ("fs_other_1")'))
+    flow.write_liberty_inputs(build.sidecar, build.library, {TT_DFF: build.identity},
+                              {TT_DFF: ARCS_RUN})
+    found = failures(judged(build))
+    assert sorted(found) == sorted(drift.LIBERTY_NAMES)
+    assert found["clock_q_rise"] == f"missing: no cell {TT_DFF} in {build.library}"
+
+
+def test_cell_missing_from_the_table_fails_its_figures(build):
+    conditions = mtbf.load_conditions(ROOT / "conditions.toml")
+    write_table(build.table, conditions, (KIT_DFF,))
+    found = failures(judged(build))
+    assert sorted(found) == ["t0", "tau_fit"]
+    assert found["t0"] == f"missing: no row for {TT_DFF} in {build.table}"
+
+
+def test_table_of_another_corner_fails(build):
+    build.table.write_text(build.table.read_text().replace(f"corner {CORNER}",
+                                                           "corner ss_n40C_1v60", 1))
+    with pytest.raises(flow.StageError, match=f"table of corner ss_n40C_1v60, not {CORNER}"):
+        judged(build)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: "library (garbled) {\n  cell (x) {\n", "group 'cell(\"x\")' is not closed"),
+    (lambda text: text.replace('time_unit : "1ns";', 'time_unit : "1ps";'),
+     "time_unit is '1ps', not 1ns"),
+    (lambda text: text.replace(f"related_pin : \"CLK\";", "related_pin : \"CK\";"),
+     f"{TT_DFF} has no Q/CLK/rising_edge/cell_rise table"),
+])
+def test_garbled_liberty_fails(build, change, message):
+    build.library.write_text(change(build.library.read_text()))
+    flow.write_liberty_inputs(build.sidecar, build.library, {TT_DFF: build.identity},
+                              {TT_DFF: ARCS_RUN})
+    with pytest.raises(DriftError, match=re.escape(str(build.library)) + ".*" + re.escape(message)):
+        judged(build)

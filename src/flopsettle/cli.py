@@ -151,20 +151,19 @@ def main(argv=None):
 
 
 def _baseline(setup, corner, cells):
-    """The run's rows in the corner's baseline; rows of other cells are kept, and
-    the first line names the run before the runs it already named."""
-    run, rows = flow.drift_figures(setup, corner, cells, flow.NOMINAL, drift.NAMES)
+    """The run's rows in the corner's baseline, each naming its Liberty and metastability
+    runs; rows of other cells are kept with the runs that they name."""
+    _, rows = flow.drift_figures(setup, corner, cells, flow.NOMINAL, drift.NAMES)
     failed = [f"{row.key} {name}, {reason}" for row in rows for name, reason in row.failed.items()]
     if failed:
         raise drift.DriftError(f"a baseline is written from fresh figures only, and "
                                f"{len(failed)} failed on their source: {failed[0]}")
     path = setup.root / "baselines" / f"{corner.name}.tsv"
     if path.is_file():
-        old = drift.read_baseline(path)
-        names = {row.key.cell for row in rows}
-        rows += [row for cell, row in old.rows.items() if cell not in names]
-        run = ",".join(dict.fromkeys(run.split(",") + old.run.split(",")))
-    return drift.write_baseline(path, run, rows)
+        fresh = {row.key.cell: row for row in rows}
+        kept = drift.read_baseline(path).rows
+        rows = [fresh.pop(cell, row) for cell, row in kept.items()] + list(fresh.values())
+    return drift.write_baseline(path, rows)
 
 
 def _drift(setup, corners, cells, option_sets, figures):

@@ -51,9 +51,10 @@ TIMING_TYPES = {
 
 MTBF_UNIT = "log10(s)"
 KEY_COLUMNS = ("cell", "options")
-FIXED_COLUMNS = KEY_COLUMNS + tuple(f"{name}[ps]" for name in NAMES)
+RUN_COLUMNS = ("liberty_run", "meta_run")
+FIXED_COLUMNS = KEY_COLUMNS + RUN_COLUMNS + tuple(f"{name}[ps]" for name in NAMES)
 _MTBF_COLUMN = re.compile(r"log10_mtbf_(\S+)\[log10\(s\)\]")
-_TITLE = re.compile(r"# flopsettle (\S+) (baseline|figures), corner (\S+), (\S+)")
+_TITLE = re.compile(r"# flopsettle (\S+) (baseline|figures), corner (\S+)")
 
 BOUND_KEYS = {"percent", "floor_ps", "source", "reason"}
 
@@ -91,9 +92,14 @@ class Figures:
     log10_mtbf: dict        # condition name -> log10 s
     not_applicable: frozenset = frozenset()     # conditions that need a slave loop
     failed: dict = field(default_factory=dict)  # figure -> why its source cannot be compared
+    liberty_run: str | None = None  # arcs run of the Liberty group, None where not read
+    meta_run: str | None = None     # stage 5 run, or stage 4 where only tau_ic is read
 
     def value(self, name):
         return getattr(self, name)
+
+    def runs(self):
+        return (self.liberty_run, self.meta_run)
 
 
 def pick(names):
@@ -156,54 +162,6 @@ def read_liberty(path):
     return library
 
 
-def run_figures(keys, table_path, liberty_path, cells, conditions):
-    """Figures of the declared keys of one corner and option set.
-
-    keys share one corner and option set, table_path is that option set's
-    metastability table and liberty_path the corner's Liberty file. cells
-    maps cell names to the cell table's entries. Returns the table's run and
-    the figures in the order of keys.
-    """
-    keys = list(keys)
-    if not keys:
-        raise DriftError(f"{table_path}: no keys declared")
-    if len({(key.corner, key.options) for key in keys}) != 1:
-        raise DriftError(f"{table_path}: keys of more than one corner or option set "
-                         f"({', '.join(sorted({f'{k.corner} {k.options}' for k in keys}))})")
-    if len(set(keys)) != len(keys):
-        raise DriftError(f"{table_path}: a key is declared twice")
-
-    try:
-        table = metatable.read(table_path, conditions)
-    except metatable.TableError as error:
-        raise DriftError(str(error)) from None
-    library = read_liberty(liberty_path)
-    if keys[0].corner != table.corner:
-        raise DriftError(f"{table_path}: table of corner {table.corner}, keys of "
-                         f"{keys[0].corner}")
-
-    rows = []
-    for key in keys:
-        if key.cell not in cells:
-            raise DriftError(f"{key}: cell {key.cell} is not in the cell table")
-        if key.cell not in table.rows:
-            raise DriftError(f"{table_path}: no row for cell {key.cell}")
-        if cells[key.cell].liberty is not None and key.cell not in library["cells"]:
-            raise DriftError(f"{liberty_path}: no cell {key.cell}")
-        row = table.rows[key.cell]
-        values = liberty_values(library, liberty_path, cells[key.cell])
-        figures = Figures(key, row.tau_ic, row.tau_fit, row.t0, log10_mtbf=log10_mtbf(row),
-                          not_applicable=row.not_applicable, **values)
-        for name in NAMES:
-            value = figures.value(name)
-            if value is None and cells[key.cell].liberty is None and name in LIBERTY_NAMES:
-                continue
-            if value is None or not math.isfinite(value):
-                raise DriftError(f"{key}: {name} is {value}")
-        rows.append(figures)
-    return table.run, rows
-
-
 # ------------------------------------------------------------------------------
 # Figure files
 # ------------------------------------------------------------------------------
@@ -211,9 +169,8 @@ def run_figures(keys, table_path, liberty_path, cells, conditions):
 @dataclass(frozen=True)
 class Baseline:
     path: Path
-    run: str
     corner: str
-    rows: dict              # cell -> Figures, nominal rows only
+    rows: dict              # cell -> Figures, nominal rows only, each naming its runs
 
 
 def _text(value, where):
@@ -222,7 +179,27 @@ def _text(value, where):
     return f"{value:.10g}"
 
 
-def _write(path, run, rows, kind):
+def _has_view(row):
+    return any(row.value(name) is not None for name in LIBERTY_NAMES)
+
+
+def _run_texts(row, where):
+    """The run columns of a row; a row without Liberty figures has no Liberty run."""
+    texts = []
+    for label, run, needed in (("Liberty run", row.liberty_run, _has_view(row)),
+                               ("metastability run", row.meta_run, True)):
+        if not needed:
+            if run is not None:
+                raise DriftError(f"{where}: a {label} ({run}) but no Liberty figures")
+            texts.append(NO_VIEW)
+        elif not isinstance(run, str) or not re.fullmatch(r"\S+", run) or run == NO_VIEW:
+            raise DriftError(f"{where}: {label} {run!r} is missing, empty or holds a space")
+        else:
+            texts.append(run)
+    return texts
+
+
+def _write(path, rows, kind):
     path = Path(path)
     rows = list(rows)
     if not rows:
@@ -231,8 +208,6 @@ def _write(path, run, rows, kind):
     if len(corners) != 1:
         raise DriftError(f"{path}: rows of more than one corner ({', '.join(corners)})")
     corner = corners[0]
-    if not re.fullmatch(r"\S+", str(run)):
-        raise DriftError(f"{path}: run name {run!r} is empty or holds a space")
     # a condition left out of a cell's table row is written as LEFT_OUT, and one
     # that the cell has no loop for as NOT_APPLICABLE
     conditions = []
@@ -241,7 +216,7 @@ def _write(path, run, rows, kind):
                        if name not in conditions]
 
     header = list(FIXED_COLUMNS) + [f"log10_mtbf_{name}[{MTBF_UNIT}]" for name in conditions]
-    lines = [f"# flopsettle {__version__} {kind}, corner {corner}, {run}", "\t".join(header)]
+    lines = [f"# flopsettle {__version__} {kind}, corner {corner}", "\t".join(header)]
     seen = set()
     for row in rows:
         where = f"{path}: {row.key}"
@@ -250,7 +225,7 @@ def _write(path, run, rows, kind):
         if row.key in seen:
             raise DriftError(f"{where} appears twice")
         seen.add(row.key)
-        cells = [row.key.cell, row.key.options]
+        cells = [row.key.cell, row.key.options] + _run_texts(row, where)
         cells += [NO_VIEW if row.value(name) is None and name in LIBERTY_NAMES
                   else _text(row.value(name) / PS, f"{where}: {name}") for name in NAMES]
         cells += [_text(row.log10_mtbf[name], f"{where}: log10 MTBF of {name}")
@@ -263,19 +238,19 @@ def _write(path, run, rows, kind):
     return path
 
 
-def write_baseline(path, run, rows):
-    """baselines/CORNER.tsv from the nominal figures of one corner."""
+def write_baseline(path, rows):
+    """baselines/CORNER.tsv from the nominal figures of one corner, each row with its runs."""
     path = Path(path)
     rows = list(rows)
     corner = rows[0].key.corner if rows else None
     if corner is not None and path.name != f"{corner}.tsv":
         raise DriftError(f"{path}: the baseline of {corner} must be named {corner}.tsv")
-    return _write(path, run, rows, "baseline")
+    return _write(path, rows, "baseline")
 
 
-def write_figures(path, run, rows):
-    """A run's figures of one corner, under any option set."""
-    return _write(path, run, rows, "figures")
+def write_figures(path, rows):
+    """Figures of one corner, under any option set, each row with its runs."""
+    return _write(path, rows, "figures")
 
 
 def _number(text, label, where):
@@ -299,7 +274,7 @@ def _read(path, kind):
     title = _TITLE.fullmatch(lines[0]) if lines else None
     if not title or title.group(2) != kind:
         raise DriftError(f"{path}:1: first line is not the {kind} title comment")
-    run, corner = title.group(4), title.group(3)
+    corner = title.group(3)
     header = lines[1].split("\t") if len(lines) > 1 else []
     if tuple(header[:len(FIXED_COLUMNS)]) != FIXED_COLUMNS:
         missing = [name for name in FIXED_COLUMNS if name not in header]
@@ -331,28 +306,34 @@ def _read(path, kind):
         key = Key(cell, corner, options)
         if key in rows:
             raise DriftError(f"{where}: {cell} {options} appears twice")
+        first = len(KEY_COLUMNS) + len(RUN_COLUMNS)
         values = {name: None if text == NO_VIEW and name in LIBERTY_NAMES
                   else _number(text, label, where) * PS
-                  for name, label, text in zip(NAMES, header[2:], cells[2:])}
+                  for name, label, text in zip(NAMES, header[first:], cells[first:])}
+        runs = [None if text.strip() == NO_VIEW else text.strip()
+                for text in cells[len(KEY_COLUMNS):first]]
         tail = list(zip(conditions, header[len(FIXED_COLUMNS):], cells[len(FIXED_COLUMNS):]))
         mtbf = {name: _number(text, label, where) for name, label, text in tail
                 if text not in (LEFT_OUT, NOT_APPLICABLE)}
         not_applicable = frozenset(name for name, _, text in tail if text == NOT_APPLICABLE)
-        rows[key] = Figures(key, log10_mtbf=mtbf, not_applicable=not_applicable, **values)
+        row = Figures(key, log10_mtbf=mtbf, not_applicable=not_applicable,
+                      liberty_run=runs[0], meta_run=runs[1], **values)
+        _run_texts(row, where)
+        rows[key] = row
 
     if not rows:
         raise DriftError(f"{path}: no rows")
-    return run, corner, rows
+    return corner, rows
 
 
 def read_baseline(path):
     """The strict reader of baselines/CORNER.tsv."""
     path = Path(path)
-    run, corner, rows = _read(path, "baseline")
+    corner, rows = _read(path, "baseline")
     if path.name != f"{corner}.tsv":
         raise DriftError(f"{path}:1: baseline of corner {corner} in a file not named "
                          f"{corner}.tsv")
-    return Baseline(path, run, corner, {key.cell: row for key, row in rows.items()})
+    return Baseline(path, corner, {key.cell: row for key, row in rows.items()})
 
 
 def read_baselines(folder):
@@ -364,9 +345,9 @@ def read_baselines(folder):
 
 
 def read_figures(path):
-    """A figures file; returns its run and its rows in file order."""
-    run, _, rows = _read(path, "figures")
-    return run, list(rows.values())
+    """A figures file; returns its rows in file order."""
+    _, rows = _read(path, "figures")
+    return list(rows.values())
 
 
 # ------------------------------------------------------------------------------
@@ -498,6 +479,7 @@ class DriftResult:
     failed: tuple = ()          # Failure, figures whose source cannot be compared
     left_out: tuple = ()        # figure names outside the comparison
     mtbf_failed: tuple = ()     # Key of rows whose table figures failed
+    runs: tuple = ()            # (Key, baseline row's runs, new row's runs) of each row
 
     @property
     def flagged(self):
@@ -539,7 +521,7 @@ def compare(rows, baselines, bounds, figures=NAMES):
     by_corner = _baselines_by_corner(baselines)
 
     table = [name for name in TABLE_NAMES if name in figures]
-    drifts, failed, mtbf, mtbf_failed, used = [], [], [], [], set()
+    drifts, failed, mtbf, mtbf_failed, runs, used = [], [], [], [], [], set()
     for row in rows:
         key = row.key
         baseline = by_corner.get(key.corner)
@@ -549,6 +531,7 @@ def compare(rows, baselines, bounds, figures=NAMES):
         if reference is None:
             raise DriftError(f"{key}: {baseline.path} has no row for {key.cell}")
         used.add((key.corner, key.cell))
+        runs.append((key, reference.runs(), row.runs()))
 
         # bounded figures
         for name in figures:
@@ -592,7 +575,7 @@ def compare(rows, baselines, bounds, figures=NAMES):
     if not table:
         left_out += (MTBF_NAME,)
     return DriftResult(tuple(drifts), tuple(mtbf), not_compared, worst, passed, tuple(failed),
-                       left_out, tuple(mtbf_failed))
+                       left_out, tuple(mtbf_failed), tuple(runs))
 
 
 # ------------------------------------------------------------------------------
@@ -623,6 +606,14 @@ def format_report(result):
              "FLAGGED" if drift.flagged else ""] for drift in result.drifts]
     lines += _table(["cell", "corner", "options", "figure", "baseline[ps]", "new[ps]",
                      "drift[%]", "bound[%]", "excess[%]", ""], body)
+
+    # runs behind both sides of every compared row; none where no record was read
+    lines += ["", "runs of the compared rows:"]
+    body = [[key.cell, key.corner, key.options,
+             *(NO_VIEW if run is None else run for run in old + new)]
+            for key, old, new in result.runs]
+    lines += _table(["cell", "corner", "options", "baseline Liberty", "baseline meta",
+                     "new Liberty", "new meta"], body)
 
     # MTBF without a bound
     if MTBF_NAME not in result.left_out:

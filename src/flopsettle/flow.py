@@ -380,7 +380,7 @@ def stage_liberty(setup, corner, cells):
     """The corner's Liberty file; returns its path and the cells whose arcs failed."""
     header = liberty.read_kit_header(setup.kit_liberty)
     leave_out = left_out(setup, corner)
-    written, failed, run, identities = [], {}, None, {}
+    written, failed, run, identities, runs = [], {}, None, {}, {}
     for cell in cells:
         if cell.name in leave_out or cell.liberty is None:
             continue
@@ -394,13 +394,14 @@ def stage_liberty(setup, corner, cells):
         run = record.get("run", run)
         written.append(liberty_cell(setup, cell, record))
         identities[cell.name] = record.get("inputs")
+        runs[cell.name] = record.get("run")
     if not written and failed:
         raise StageError(f"no cell of {corner.name} to write; the arcs of "
                          f"{', '.join(failed)} failed")
     generator = f"flopsettle {__version__}, {run}"
     path = liberty.write_library(liberty_path(setup, corner), f"flopsettle_{corner.name}", corner,
                                  header, written, generator)
-    write_liberty_inputs(liberty_inputs_path(setup, corner), path, identities)
+    write_liberty_inputs(liberty_inputs_path(setup, corner), path, identities, runs)
     return path, failed
 
 
@@ -409,24 +410,25 @@ def liberty_inputs_path(setup, corner):
     return path.with_name(f"{path.stem}.inputs.json")
 
 
-def write_liberty_inputs(path, library, identities):
-    """The inputs of each cell group, tied to the Liberty file by its digest."""
+def write_liberty_inputs(path, library, identities, runs):
+    """The inputs and arcs run of each cell group, tied to the Liberty file by its digest."""
     return _write_json(path, {"liberty": inputs.digest(Path(library).read_bytes()),
-                              "cells": identities})
+                              "cells": identities, "runs": runs})
 
 
-def read_liberty_inputs(setup, corner):
-    """The recorded inputs by cell, or None when the file is missing or does not match."""
+def read_liberty_inputs(setup, corner, part="cells"):
+    """The recorded inputs (part cells) or arcs runs (part runs) by cell, or None when
+    the file is missing or does not match."""
     path = liberty_inputs_path(setup, corner)
     library = liberty_path(setup, corner)
     if not path.is_file() or not library.is_file():
         return None
     record = _read_json(path, "inputs of the Liberty file")
-    if not isinstance(record, dict) or not isinstance(record.get("cells"), dict):
-        raise StageError(f"{path}: no table of cells")
+    if not isinstance(record, dict) or not isinstance(record.get(part), dict):
+        raise StageError(f"{path}: no table of {part}")
     if record.get("liberty") != inputs.digest(library.read_bytes()):
         return None
-    return record["cells"]
+    return record[part]
 
 
 # ------------------------------------------------------------------------------
@@ -936,7 +938,11 @@ def _liberty_failure(setup, corner, cell, nominal):
     cells = read_liberty_inputs(setup, corner)
     if cells is None:
         return f"stale: {library} changed after {path} recorded its inputs"
-    return inputs.failure(cells.get(cell.name), nominal, where)
+    failure = inputs.failure(cells.get(cell.name), nominal, where)
+    if failure is None and not isinstance(read_liberty_inputs(setup, corner, "runs")
+                                          .get(cell.name), str):
+        failure = f"no run: {path} names no arcs run of {where}"
+    return failure
 
 
 def drift_figures(setup, corner, cells, options, names):
@@ -964,6 +970,7 @@ def drift_figures(setup, corner, cells, options, names):
             make_bench(setup, corner, cell, NOMINAL))
         values = dict.fromkeys(drift.NAMES)
         failed, log10_mtbf, not_applicable = {}, {}, frozenset()
+        liberty_run = meta_run = None
 
         # stage 4
         tau_ic = resolution_failure = None
@@ -979,8 +986,9 @@ def drift_figures(setup, corner, cells, options, names):
                 master = record.get("master")
                 tau_ic = fit.fit_resolution(master.get("steps") if isinstance(master, dict)
                                             else None, f"{path} master").tau
-                if record.get("run") not in runs:
-                    runs.append(record.get("run"))
+                meta_run = record.get("run")
+                if meta_run not in runs:
+                    runs.append(meta_run)
         if "resolution" in sources:
             values["tau_ic"] = tau_ic
             if resolution_failure:
@@ -1027,6 +1035,7 @@ def drift_figures(setup, corner, cells, options, names):
             if failure is None:
                 log10_mtbf = drift.log10_mtbf(row)
                 not_applicable = row.not_applicable
+                meta_run = record.get("run")
 
         # Liberty file
         if "liberty" in sources and cell.liberty is not None:
@@ -1043,6 +1052,7 @@ def drift_figures(setup, corner, cells, options, names):
                 found = drift.liberty_values(library, liberty_path(setup, corner), cell)
                 values.update({name: found[name] for name in drift.LIBERTY_NAMES
                                if name in names})
+                liberty_run = read_liberty_inputs(setup, corner, "runs").get(cell.name)
 
         # compared values
         for name in names:
@@ -1053,6 +1063,7 @@ def drift_figures(setup, corner, cells, options, names):
             if value is None or not math.isfinite(value):
                 raise drift.DriftError(f"{key}: {name} is {value}")
         rows.append(drift.Figures(key, log10_mtbf=log10_mtbf, not_applicable=not_applicable,
-                                  failed=failed, **values))
+                                  failed=failed, liberty_run=liberty_run, meta_run=meta_run,
+                                  **values))
     run = table.run if table else ",".join(str(run) for run in runs) or None
     return run, rows

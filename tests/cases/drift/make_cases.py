@@ -2,7 +2,7 @@
 # ==============================================================================
 # make_cases.py : generator of the drift case files
 # ==============================================================================
-# Writes the baseline and the figures files whose run is named drift-cases.
+# Writes the baseline and the figures files whose rows name the run drift-cases.
 # The other files of this folder are not generated.
 
 import math
@@ -40,12 +40,13 @@ def row(cell, options="nominal", tau_change=0.0):
     values[0] *= 1 + tau_change
     values[1] *= 1 + tau_change
     values = [float(f"{v / PS:.10g}") * PS for v in values]
-    return Figures(Key(cell, CORNER, options), *values, log10_mtbf=mtbf(values[0], values[1], values[2]))
+    return Figures(Key(cell, CORNER, options), *values, log10_mtbf=mtbf(values[0], values[1], values[2]),
+                   liberty_run=RUN, meta_run=RUN)
 
-drift.write_baseline(CASES / "baselines" / f"{CORNER}.tsv", RUN, [row(c) for c in BASE])
+drift.write_baseline(CASES / "baselines" / f"{CORNER}.tsv", [row(c) for c in BASE])
 
 def figures(name, rows):
-    drift.write_figures(CASES / f"{name}.tsv", RUN, rows)
+    drift.write_figures(CASES / f"{name}.tsv", rows)
 
 for label, change in (("plus_2p9", 0.029), ("minus_2p9", -0.029), ("plus_3p1", 0.031), ("minus_3p1", -0.031)):
     figures(f"tau_{label}", [row("fs_tg_dff_1", tau_change=change)])
@@ -59,7 +60,8 @@ for label, hold in (("inside_minus", -10.99), ("past_minus", -11.01), ("inside_p
     figures(f"floor_{label}", [replace(row("fs_sync2_1"), hold_rise=hold * PS)])
 
 figures("no_baseline_row", [row("fs_tg_dff_1"), Figures(Key("sky130_fd_sc_hd__dlxtp_1", CORNER, "nominal"),
-        *[v * PS for v in (60, 58, 8, 250, 260, 60, 70, -20, -22)], log10_mtbf=mtbf(60 * PS, 58 * PS, 8 * PS))])
+        *[v * PS for v in (60, 58, 8, 250, 260, 60, 70, -20, -22)], log10_mtbf=mtbf(60 * PS, 58 * PS, 8 * PS),
+        liberty_run=RUN, meta_run=RUN)])
 figures("variant_gear", [row("fs_tg_dff_1"), row("fs_tg_dff_1", "gear", 0.032)])
 base = row("fs_tg_dff_1")
 figures("mtbf_only", [replace(base, log10_mtbf={name: value - 10 for name, value in base.log10_mtbf.items()})])
