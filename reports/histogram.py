@@ -92,7 +92,8 @@ def main(argv=None):
     parser.add_argument("--cell", default="sky130_fd_sc_hd__dfxtp_1")
     parser.add_argument("--signoff", default="build/signoff/flopsettle")
     parser.add_argument("--sessions", default="build/arcs/{corner}/sessions.json")
-    parser.add_argument("--out", default="reports/reference_{corner}.png")
+    parser.add_argument("--out", default="build/reports/{corner}/reference.png",
+                        help="PNG path; the committed one is reports/reference_{corner}.png")
     arguments = parser.parse_args(argv)
     corner = arguments.corner
 

@@ -138,3 +138,20 @@ def test_histogram_script(tmp_path, case, code, text):
     assert finished.returncode == code, finished.stderr
     assert text in (finished.stdout if case else finished.stderr)
     assert out.is_file() is bool(case)
+
+
+def test_histogram_script_writes_under_build_by_default(tmp_path):
+    models = tmp_path / "signoff" / "models"
+    models.mkdir(parents=True)
+    shutil.copy(FOLDER / "ctoq_9p9.csv", reference.reference_path(tmp_path / "signoff", CORNER))
+    sessions = tmp_path / "sessions.json"
+    sessions.write_text(json.dumps({"run": "run-20990101T000000Z", "jobs": []}))
+
+    finished = subprocess.run(
+        [sys.executable, str(SCRIPT), "--corner", CORNER, "--cell", CELL,
+         "--signoff", str(tmp_path / "signoff"), "--sessions", str(sessions)],
+        capture_output=True, text=True, cwd=tmp_path, timeout=120)
+
+    assert finished.returncode == 0, finished.stderr
+    assert (tmp_path / "build" / "reports" / CORNER / "reference.png").is_file()
+    assert not (tmp_path / "reports").exists()
