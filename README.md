@@ -20,7 +20,7 @@ The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle
 
 A setup or hold time is the offset at which the timed delay has grown by 10% over its far value, resolved to 0.1 ps. The first grid point of a session searches its whole bracket. Every later point starts from a 20 ps bracket centred on the offsets solved before it (its row neighbour plus its column neighbour's step along the row, or its one neighbour on the first row and column), which is doubled while it does not straddle. Once the failing end carries a delay, regula falsi on the delay's excess over the limit takes the place of halving, with the retained end's excess scaled down when it is kept twice (Anderson and Björck). A failing point that does not capture has no excess, so the step after it halves. A latch's hold only passes or fails, so it keeps its bisection. The clock-to-Q points of the flip-flops run at a maximum step of 2 ps, the cheapest step that kept every delay and slew entry within 0.2 ps of a 0.25 ps reference at `tt_025C_1v80` and `ff_n40C_1v95` (`reports/arcs_step_tt_025C_1v80_ff_n40C_1v95.md`, written by `reports/arcs_step_report.py`). Every other arcs transient, the synchronizer's clock-to-Q among them, runs at 1 ps.
 
-Before any session starts, every pair node that `cells/cells.toml` names must be a node of the simulated netlist. A stage prints one line as each session ends, with the sessions done of the total, the session's name, its points and its wall time. When a job fails, the stage still writes the results of every cell whose jobs all finished, names each failed cell with its first error and exits with 1. A failed cell's arc results are replaced by `build/arcs/CORNER/CELL.error.json`, and its Liberty group is not written.
+Before any session starts, every pair node that `cells/cells.toml` names must be a node of the simulated netlist, and each `pair` and `slave_pair` must be a storage loop of it: each node gates an nfet and a pfet of the channel-connected stage that drives the other node, which holds for an inverter, a clocked inverter and an inverter followed by a transmission gate. A pair that is no loop, such as a master node with a slave node, fails its cell with both names and the loops that the netlist holds. A stage prints one line as each session ends, with the sessions done of the total, the session's name, its points and its wall time. When a job fails, the stage still writes the results of every cell whose jobs all finished, names each failed cell with its first error and exits with 1. A failed cell's arc results are replaced by `build/arcs/CORNER/CELL.error.json`, and its Liberty group is not written.
 
 The metastability stages follow the Liberty. `flopsettle resolution` finds each loop's saddle and tau_ic by the `.ic` method, `flopsettle meta` runs one balance search and both sides of the offset sweep per data direction, `flopsettle fit` writes `build/meta/CORNER.tsv`, and `flopsettle check --only meta` judges the fit. `--options NAME` runs these stages under another option set of `corners.toml`, with results beside the nominal ones. The balance search bisects a bracket of 300 ps or 20 tau_ic and stops at an unresolved point, a bracket below 1e-22 s or 70 halvings. The sweep runs from 100 ps or 2 tau_ic down to the last bracket, at eight points per decade on the new side, which stops after two points in a row that miss the new value, and at four on the old side. Every metastability transient runs at a maximum step of 0.5 ps. Stage 6 chooses each direction's fit region from local slopes, fits a line `t_d = a_d - tau_d ln(delta)` to its even points and plays back its odd points, and takes the larger tau_d as the fitted tau.
 
@@ -52,7 +52,7 @@ The table below gives log10 MTBF in seconds of run run-20261220T030140Z, with th
 
 On `fs_tg_dff_1` the window past the falling edge is 2.3 to 2.5 times narrower than the slave's tau_ic predicts from the master's window at the edge, so the model misses the 0.3-decade limit by 0.089 decades. Its figures across the falling edge are left out of the table and stand on the pending list with the measured error. The line's windows lie within 1.4% (`fs_tg_dff_1`) and 4.3% (`dfxtp_1`) of the direct ones with the clock high.
 
-`flopsettle baseline` writes the rows of its cells into `baselines/CORNER.tsv` from the nominal run of a corner, keeps the rows of every other cell, and names the run in the first line before the runs already named there: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. The flip-flops' rows of `baselines/tt_025C_1v80.tsv` come from runs run-20261220T172859Z (Liberty) and run-20261220T173317Z (metastability), and the other rows from the runs named after them. `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. Stages 2, 4 and 5 stamp their records with SHA-256 digests of the model file, netlist, option set and corner that they simulated, and stage 6 and the Liberty carry them on. tau_ic is read from the stage 4 record, tau_fit, T0 and the MTBF from the metastability table and the Liberty figures from the Liberty file, and a figure whose record carries no digests or other ones than the inputs as they are now fails the comparison. `--figure NAME` (repeated) compares only the named figures and lists every other one as left out. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
+`flopsettle baseline` writes the rows of its cells into `baselines/CORNER.tsv` from the nominal run of a corner and keeps the rows of every other cell unchanged: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. Each row names the two runs that made it, the arcs run of its Liberty group (`liberty_run`, `none` for a cell without a Liberty view) and the stage 5 run of its metastability figures (`meta_run`). The flip-flops' rows of `baselines/tt_025C_1v80.tsv` come from runs run-20261220T172859Z (Liberty) and run-20261220T173317Z (metastability). `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints the runs behind both sides of every compared row, every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. Stages 2, 4 and 5 stamp their records with SHA-256 digests of the model file, netlist, option set and corner that they simulated, and stage 6 and the Liberty carry them on. tau_ic is read from the stage 4 record, tau_fit, T0 and the MTBF from the metastability table and the Liberty figures from the Liberty file, and a figure whose record carries no digests or other ones than the inputs as they are now fails the comparison. `--figure NAME` (repeated) compares only the named figures and lists every other one as left out. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
 
 At `tt_027C_1v80`, outside CI, the metastability stages of the two flip-flops also run under the five option variants of `corners.toml`, and `reports/variants_tt_027C_1v80.md`, written by `reports/variant_report.py`, gives tau by both methods and T0 under each with its drift from the nominal baseline. No variant moved tau by more than 0.08% or T0 by more than 0.27%.
 
@@ -81,7 +81,7 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` 
 
 signoff plants three faults in copies of the project: `tests/faults/tau_log10.patch` fits each line against log10 of the offset and requires `flopsettle check --only meta` to fail the tau agreement row of `fs_tg_dff_1`, `tests/faults/drift_min.patch` takes the smallest excess as the worst drift and requires the planted drift test to fail, and `tests/faults/master_length.patch` draws one master-latch nfet of `fs_tg_dff_1` at twice its length, reruns stages 1 and 4 for that cell and requires `flopsettle drift --figure tau_ic` to flag its tau_ic. The other figures of that cell were not remade, so they are left out of that comparison by name.
 
-signoff's configuration gives the kit flip-flop `parasitics = "c"`, so signoff simulates the same extracted netlist and judges its `reference` median at the limit for extracted netlists, 10%. The table below gives the figures of run run-20261220T183621Z at `tt_025C_1v80`, the first CI run of bf87324. The clock-to-Q median pools the `cell_rise` and `cell_fall` entries and is computed by `reports/histogram.py` from signoff's `models/reference.tt_025C_1v80.csv`. CI fails when it exceeds 10%, because signoff's median over every delay and slew table (24.80%) hid a clock-to-Q median of 33.59% on the kit's shipped netlist in run run-20261220T014420Z. The histogram of every table is `reports/reference_tt_025C_1v80.png`.
+signoff's configuration gives the kit flip-flop `parasitics = "c"`, so signoff simulates the same extracted netlist and judges its `reference` median at the limit for extracted netlists, 10%. The table below gives the figures of run run-20261220T183621Z at `tt_025C_1v80`, the first CI run of bf87324. The clock-to-Q median pools the `cell_rise` and `cell_fall` entries and is computed by `reports/histogram.py` from signoff's `models/reference.tt_025C_1v80.csv`. CI fails when it exceeds 10%, because signoff's median over every delay and slew table (24.80%) hid a clock-to-Q median of 33.59% on the kit's shipped netlist in run run-20261220T014420Z. The histogram of every table is `reports/reference_tt_025C_1v80.png`. The script writes under `build/reports/CORNER/` unless `--out` names another path.
 
 | Figure | Value | Limit |
 |---|---|---|
