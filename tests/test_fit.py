@@ -359,18 +359,186 @@ def cycling_sweep():
     return group(delays, {stop: "old", stop + 1: "old"})
 
 
-def test_region_fails_after_ten_rounds():
-    points = fit.read_sweep(planted_sweep(fall=cycling_sweep()))["fall"]
-    bottoms, cut = [], None
-    for _ in range(4):
-        region = fit.region_round(points, FAR["fall"], cut)
-        bottoms.append(region.points[-1].delta)
-        cut = bottoms[-1]
-    assert bottoms == pytest.approx([1e-15, 1.7783e-17, 1e-15, 1.7783e-17], rel=1e-4, abs=0)
+def three_round_sweep():
+    """A fall sweep whose region choice runs through three states.
 
+    Below 1e-15 s the slope is 0.97 tau, except 0.985 tau from 1.33e-16 to
+    1.78e-17 s. Two points at 1e-17 s grow by 1.466 tau, two at 1e-18 s by
+    1.49 tau, and two at 1.78e-19 s keep the old value. A reference of 0.97
+    tau takes the pair at 1e-17 s for the floor and ends the region at 1e-15
+    s, one of 0.985 tau passes it and stops at the pair at 1e-18 s, ending at
+    1e-16 s, and one of tau passes both and ends at 1.78e-17 s. The decade
+    above 1e-15 s grows at tau, the one above 1.78e-17 s at 0.985 tau and the
+    one above 1e-16 s at 0.97 tau, so the rounds run 0.97, 1, 0.985 and 0.97
+    tau again.
+    """
+    stop = place(1.7783e-19)
+    factors = {k: 0.97 for k in range(place(1e-15) + 1, stop + 2)}
+    factors.update({k: 0.985 for k in range(place(1.3335e-16), place(1.7783e-17) + 1)})
+    first, second = place(1e-17), place(1e-18)
+    factors.update({first: 1.466, first + 1: 1.466, second: 1.49, second + 1: 1.49})
+    delays = regrow(planted_delays("fall", count=stop + 2), factors)
+    return group(delays, {stop: "old", stop + 1: "old"})
+
+
+# With the far delay 8 ps later the top lies at 5.62e-13 s for a reference
+# of 0.985 tau or less and at 4.22e-13 s for tau, so the regions differ at
+# both ends.
+LATE_FAR = FAR["fall"] + 8 * PS
+
+
+def visited(monkeypatch):
+    """The regions that the rounds of choose_region leave, in round order."""
+    regions, region_round = [], fit.region_round
+
+    def spy(points, t_far, cut, where="sweep"):
+        regions.append(region_round(points, t_far, cut, where))
+        return regions[-1]
+
+    monkeypatch.setattr(fit, "region_round", spy)
+    return regions
+
+
+def span(region):
+    return region.points[0].index, region.points[-1].index
+
+
+@pytest.mark.parametrize("sweep, slopes, spans, rounds", [
+    (cycling_sweep, [0.97, 1.0, 0.97], [(18, 40), (19, 54), (18, 40)], 3),
+    (three_round_sweep, [0.97, 1.0, 0.985, 0.97], [(18, 40), (19, 54), (18, 48), (18, 40)], 4),
+])
+def test_region_cycle_takes_the_common_points(monkeypatch, sweep, slopes, spans, rounds):
+    points = fit.read_sweep(planted_sweep(fall=sweep()))["fall"]
+    regions = visited(monkeypatch)
+    region, count = fit.choose_region(points, LATE_FAR, "fall")
+
+    # the rounds visit the planted states and stop at the first repeat
+    assert [span(r) for r in regions] == spans
+    assert [r.slope for r in regions] == pytest.approx([s * TAU for s in slopes], rel=1e-9, abs=0)
+    assert count == rounds == len(regions)
+    assert [r.ended_by for r in regions] == ["floor"] * rounds
+
+    # the points common to the cycle, narrower than every region of it
+    cycle = regions[:-1]
+    common = set.intersection(*({p.index for p in r.points} for r in cycle))
+    assert [p.index for p in region.points] == sorted(common) == list(range(19, 41))
+    assert all(len(region.points) < len(r.points) for r in cycle)
+    assert region.floor.delta == pytest.approx(1e-17, rel=1e-6, abs=0)
+    assert region.slope == pytest.approx(TAU, rel=1e-9, abs=0)
+    assert (region.outliers, region.ended_by) == ((), "cycle")
+    assert fit.line_residual(region.points) <= fit.RESIDUAL_LIMIT
+
+
+def test_region_cycle_in_the_line_and_its_record():
+    result = fit.fit_sweep(planted_sweep(fall=three_round_sweep()),
+                           {"rise": FAR["rise"], "fall": LATE_FAR})
+    line = result.lines["fall"]
+    assert (line.ended_by, line.rounds) == ("cycle", 4)
+    assert (line.top, line.bottom) == pytest.approx((offsets()[19], 1e-15), rel=1e-6, abs=0)
+    assert line.floor == pytest.approx(1e-17, rel=1e-6, abs=0)
+    assert line.tau == pytest.approx(TAU, rel=1e-9, abs=0)
+    assert abs(line.worst_residual[0]) <= fit.RESIDUAL_LIMIT
+    assert fit.from_record(json.loads(json.dumps(result.record()))) == result
+
+
+def planted(top, bottom, floor=None, slope=1.0, outliers=()):
+    """A region by places, its reference slope in tau."""
+    return dict(top=top, bottom=bottom, floor=floor, slope=slope, outliers=outliers)
+
+
+def stub_rounds(monkeypatch, rounds, delays=None):
+    """region_round replaced by one that leaves the planted regions in turn.
+
+    A round of None leaves no region, and a bare (top, bottom) is a region
+    without floor or outliers. Returns the fall points and the cuts the
+    rounds were given.
+    """
+    points = fit.read_sweep(planted_sweep(fall=group(
+        planted_delays("fall") if delays is None else delays)))["fall"]
+    cuts = []
+
+    def stub(points, t_far, cut, where="sweep"):
+        cuts.append(cut)
+        chosen = rounds[len(cuts) - 1]
+        if chosen is None:
+            return None
+        if isinstance(chosen, tuple):
+            chosen = planted(*chosen)
+        outliers = set(chosen["outliers"])
+        return fit.Region(chosen["slope"] * TAU,
+                          tuple(p for p in points[chosen["top"]:chosen["bottom"] + 1]
+                                if p.index not in outliers),
+                          None if chosen["floor"] is None else points[chosen["floor"]],
+                          tuple(points[k] for k in sorted(outliers)), "floor")
+
+    monkeypatch.setattr(fit, "region_round", stub)
+    return points, cuts
+
+
+def test_region_cycle_of_one_past_an_empty_round(monkeypatch):
+    points, cuts = stub_rounds(monkeypatch, [(18, 60), None, (18, 60)])
+    region, count = fit.choose_region(points, FAR["fall"], "fall")
+    assert (span(region), region.ended_by, count) == ((18, 60), "floor", 3)
+    assert cuts[1] == pytest.approx(offsets()[60], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_region_cycle_keeps_the_shallowest_floor_and_the_largest_slope(monkeypatch, order):
+    # the first region's outlier at place 30 lies inside the common points,
+    # the second's at place 45 below them
+    cycle = [planted(18, 40, floor=56, slope=0.97, outliers=(30,)),
+             planted(19, 54, floor=70, slope=1.0, outliers=(45,))][::order]
+    points, _ = stub_rounds(monkeypatch, cycle + cycle[:1])
+    region, count = fit.choose_region(points, FAR["fall"], "fall")
+    assert count == 3
+    assert [p.index for p in region.points] == [k for k in range(19, 41) if k != 30]
+    assert [p.index for p in region.outliers] == [30]
+    assert (region.floor.index, region.slope, region.ended_by) == (56, TAU, "cycle")
+
+
+@pytest.mark.parametrize("spans", [[(18, 40), (37, 60), (18, 40)],
+                                   [(37, 60), (18, 40), (37, 60)]])
+def test_region_cycle_fails_with_too_few_common_points(monkeypatch, spans):
+    points, _ = stub_rounds(monkeypatch, spans)
+    named = ", ".join(f"{offsets()[top]:.4g} to {offsets()[bottom]:.4g} s"
+                      for top, bottom in spans[:2])
+    with pytest.raises(FitError, match=re.escape(
+            f"fall: the region cycles through rounds 1 to 2 ({named}), and its 4 common points "
+            f"are fewer than the 5 of a region")):
+        fit.choose_region(points, FAR["fall"], "fall")
+
+
+def test_region_cycle_fails_past_the_residual_limit(monkeypatch):
+    # 4 ps on the middle of the five fit points that the regions share leaves
+    # 4 - 4 / 5 = 3.2 ps
+    delays = planted_delays("fall")
+    delays[22] += 4 * PS
+    spans = [(14, 26), (18, 34), (10, 30), (14, 26)]
+    points, _ = stub_rounds(monkeypatch, spans, delays)
+    with pytest.raises(FitError, match=re.escape(
+            "fall: the region cycles through rounds 1 to 3 (1.778e-12 to 5.623e-14 s, "
+            "5.623e-13 to 5.623e-15 s, 5.623e-12 to 1.778e-14 s), and the line through its 9 "
+            "common points leaves 3.2 ps, past the 2 ps limit")):
+        fit.choose_region(points, FAR["fall"], "fall")
+
+
+def test_region_fails_after_ten_rounds(monkeypatch):
+    # every round leaves a region one point deeper than the last
+    spans = [(18, 40 + k) for k in range(fit.MAX_ROUNDS + 1)]
+    points, cuts = stub_rounds(monkeypatch, spans)
+    with pytest.raises(FitError, match=re.escape(
+            f"fall: region and floor still changed in round {fit.MAX_ROUNDS} (region "
+            f"5.623e-13 to {offsets()[49]:.4g} s)")):
+        fit.choose_region(points, FAR["fall"], "fall")
+    assert len(cuts) == fit.MAX_ROUNDS
+
+
+def test_region_fails_after_ten_empty_rounds(monkeypatch):
+    points, cuts = stub_rounds(monkeypatch, [None] * fit.MAX_ROUNDS)
     with pytest.raises(FitError, match=f"fall: region and floor still changed in round "
-                                       f"{fit.MAX_ROUNDS}"):
-        fit.fit_sweep(planted_sweep(fall=cycling_sweep()), FAR)
+                                       f"{fit.MAX_ROUNDS}, and no round left a region of 5"):
+        fit.choose_region(points, FAR["fall"], "fall")
+    assert len(cuts) == fit.MAX_ROUNDS
 
 
 def test_region_fails_without_excess():

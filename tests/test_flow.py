@@ -9,9 +9,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from flopsettle import cli, config, flow, liberty, metacheck
+from flopsettle import cli, config, fit, flow, liberty, metacheck, metatable, mtbf
+from flopsettle.fit import PS
 
 from conftest import CASES, ROOT
+from test_fit import FAR, group, planted_delays, planted_steps, planted_sweep
 
 FOLDER = CASES / "flow"
 CORNER = "tt_025C_1v80"
@@ -143,6 +145,150 @@ def test_liberty_of_failed_cells_only_is_not_written(monkeypatch, tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# A failed fit
+# ------------------------------------------------------------------------------
+
+# one condition for every cell and one for the cell with a slave loop
+FIT_CONDITIONS = """\
+[condition.direct_5tau]
+clock_hz       = 100e6
+data_hz        = 10e6
+resolution_tau = 5
+direct         = true
+
+[condition.falling_edge_7tau]
+clock_hz       = 100e6
+data_hz        = 10e6
+resolution_tau = 7
+master_tau     = 3
+direct         = true
+"""
+
+
+def fit_project(monkeypatch, tmp_path):
+    root = make_project(tmp_path, "cells.toml")
+    (root / "conditions.toml").write_text(FIT_CONDITIONS)
+    monkeypatch.setenv("FLOPSETTLE_ROOT", str(root))
+    monkeypatch.setenv("FLOPSETTLE_BUILD", str(tmp_path / "build"))
+    setup = config.load(root)
+    return setup, setup.corners[CORNER]
+
+
+def residual_sweep():
+    """The planted sweep with 4 ps on the rise line's second fit point."""
+    top = fit.fit_sweep(planted_sweep(), FAR).lines["rise"].fitted[0].index
+    delays = planted_delays("rise")
+    delays[top + 2] += 4 * PS
+    return planted_sweep(rise=group(delays))
+
+
+def write_records(setup, corner, cell, sweep):
+    """Stage 4 and 5 records of a cell on the planted sweep."""
+    folder = flow.meta_dir(setup, corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    resolution = {"cell": cell.name, "run": "run-test", "master": {"steps": planted_steps()}}
+    if cell.slave_pair:
+        resolution["slave"] = {"steps": planted_steps(tau=60 * PS)}
+    (folder / f"{cell.name}.resolution.json").write_text(json.dumps(resolution))
+    record = {"cell": cell.name, "run": f"run-{cell.name}", "sweep": sweep, "t_far": FAR,
+              "balance": {d: {"balance": 50 * PS} for d in fit.DIRECTIONS},
+              "setup": {d: 80 * PS for d in fit.DIRECTIONS}}
+    (folder / f"{cell.name}.meta.json").write_text(json.dumps(record))
+
+
+# the broken cell's first error, by the way its records are spoiled
+FIRST_ERROR = {
+    "fit": r"rise: line residual 2\.667 ps at rise #\d+ .* past the 2 ps limit",
+    "record": rf"no metastability results of {BROKEN}; run the stage before it",
+}
+
+
+def spoil(setup, corner, cell, how):
+    """Records of a cell whose fit fails, or without its stage 5 record."""
+    write_records(setup, corner, cell, residual_sweep() if how == "fit" else planted_sweep())
+    if how == "record":
+        (flow.meta_dir(setup, corner) / f"{cell.name}.meta.json").unlink()
+
+
+def stale(setup, corner, names):
+    """Fit records and a table left by an earlier run."""
+    for name in names:
+        (flow.meta_dir(setup, corner) / f"{name}.fit.json").write_text("{}\n")
+    path = flow.meta_table_path(setup, corner)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("# an earlier table\n")
+    return path
+
+
+@pytest.mark.parametrize("how", sorted(FIRST_ERROR))
+@pytest.mark.parametrize("order", [1, -1])
+def test_failed_fit_costs_only_its_cell(monkeypatch, tmp_path, how, order):
+    setup, corner = fit_project(monkeypatch, tmp_path)
+    conditions = mtbf.load_conditions(setup.root / "conditions.toml")
+    good, broken = setup.cells[GOOD], setup.cells[BROKEN]
+    folder = flow.meta_dir(setup, corner)
+
+    # the good cell alone
+    write_records(setup, corner, good, planted_sweep())
+    path, failed = flow.stage_fit(setup, corner, [good])
+    alone = metatable.read(path, conditions).rows[GOOD]
+    assert failed == {}
+
+    # with the broken cell before or after it
+    spoil(setup, corner, broken, how)
+    stale(setup, corner, [GOOD, BROKEN])
+    path, failed = flow.stage_fit(setup, corner, [good, broken][::order])
+    assert list(failed) == [BROKEN]
+    assert re.search(FIRST_ERROR[how], failed[BROKEN]), failed[BROKEN]
+    table = metatable.read(path, conditions)
+    assert table.rows == {GOOD: alone}
+    assert table.run == f"run-{GOOD}"
+    assert json.loads((folder / f"{GOOD}.fit.json").read_text())["cell"] == GOOD
+    assert not (folder / f"{BROKEN}.fit.json").exists()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_command_names_the_failed_cell(monkeypatch, tmp_path, capsys, order):
+    setup, corner = fit_project(monkeypatch, tmp_path)
+    write_records(setup, corner, setup.cells[GOOD], planted_sweep())
+    spoil(setup, corner, setup.cells[BROKEN], "fit")
+    argv = ["fit"]
+    for name in [GOOD, BROKEN][::order]:
+        argv += ["--cell", name]
+    assert cli.main(argv) == 1
+
+    captured = capsys.readouterr()
+    path = flow.meta_table_path(setup, corner)
+    assert f"fit        {CORNER}: {path}" in captured.out
+    errors = captured.err.splitlines()
+    assert len(errors) == 1
+    meta = flow.meta_dir(setup, corner) / f"{BROKEN}.meta.json"
+    assert re.fullmatch(re.escape(f"flopsettle: {CORNER}: cell {BROKEN} failed: {meta} sweep: ")
+                        + FIRST_ERROR["fit"] + r" \(tau 45 ps\)", errors[0]), errors[0]
+    assert list(metatable.read(path, mtbf.load_conditions(setup.root / "conditions.toml"))
+                .rows) == [GOOD]
+
+
+def test_fit_of_failed_cells_only_writes_no_table(monkeypatch, tmp_path, capsys):
+    setup, corner = fit_project(monkeypatch, tmp_path)
+    cells = [setup.cells[BROKEN], setup.cells[GOOD]]
+    spoil(setup, corner, cells[0], "fit")
+    write_records(setup, corner, cells[1], planted_sweep())
+    (flow.meta_dir(setup, corner) / f"{GOOD}.meta.json").write_text("[]\n")
+    path = stale(setup, corner, [GOOD, BROKEN])
+    with pytest.raises(flow.StageError, match=f"no cell of {CORNER} to write in the "
+                                              f"metastability table; the fits of {BROKEN}, "
+                                              f"{GOOD} failed\ncell {BROKEN}: .* line residual"):
+        flow.stage_fit(setup, corner, cells)
+    assert not path.exists()
+    assert not list(flow.meta_dir(setup, corner).glob("*.fit.json"))
+
+    assert cli.main(["fit", "--cell", BROKEN, "--cell", GOOD]) == 1
+    assert re.search(rf"cell {GOOD}: \S+{GOOD}.meta.json: metastability results of {GOOD} "
+                     "are not a table", capsys.readouterr().err)
+
+
+# ------------------------------------------------------------------------------
 # Option sets
 # ------------------------------------------------------------------------------
 
@@ -239,3 +385,20 @@ def test_sessions_without_an_estimate_start_searches_first(monkeypatch):
     jobs = [Job("a/fixed", ".", "", keys=["0"]), Job("a/search", ".", ""),
             Job("a/costed", ".", "", keys=["0"], cost=1e-9)]
     assert _ordered(monkeypatch, {"a": jobs}) == ["a/costed", "a/search", "a/fixed"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_check_of_a_failed_fit_fails_its_cell_and_checks_the_other(monkeypatch, tmp_path, order):
+    setup, corner = fit_project(monkeypatch, tmp_path)
+    good, broken = setup.cells[GOOD], setup.cells[BROKEN]
+    write_records(setup, corner, good, planted_sweep())
+    spoil(setup, corner, broken, "fit")
+    flow.stage_fit(setup, corner, [good, broken])
+
+    rows = flow.stage_meta_check(setup, corner, [good, broken][::order],
+                                 checks=metacheck.FIT_CHECKS)
+    missing = [row for row in rows if row.cell == BROKEN]
+    assert [(row.check, row.figure, row.passed) for row in missing] == [("fit", "table/row", False)]
+    assert missing[0].value == f"no row in {flow.meta_table_path(setup, corner)}"
+    checked = [row for row in rows if row.cell == GOOD]
+    assert [row.check for row in checked] == ["tau", "tau", "playback", "region"]

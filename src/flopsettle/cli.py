@@ -130,8 +130,9 @@ def main(argv=None):
                 print(f"meta       {corner.name}: {len(records)} cells")
                 failed.update(lost)
             if "fit" in steps:
-                path = flow.stage_fit(setup, corner, cells, arguments.options)
+                path, lost = flow.stage_fit(setup, corner, cells, arguments.options)
                 print(f"fit        {corner.name}: {path}")
+                failed.update(lost)
             if "check" in steps and _check(setup, corner, cells, arguments):
                 status = 1
             if "baseline" in steps:

@@ -333,7 +333,7 @@ class Region:
     points: tuple           # SweepPoint, in sweep order
     floor: SweepPoint | None
     outliers: tuple         # single bad points inside the region's span
-    ended_by: str           # floor, drift or sweep
+    ended_by: str           # floor, drift, sweep or cycle
 
     @property
     def key(self):
@@ -371,12 +371,54 @@ def region_round(points, t_far, cut, where="sweep"):
     return Region(slope, chosen, floor, inside, ended_by)
 
 
+def _span(region):
+    return f"{region.points[0].delta:.4g} to {region.points[-1].delta:.4g} s"
+
+
+def cycle_region(cycle, count, where="sweep"):
+    """The points common to every region of a cycle, judged once more.
+
+    cycle holds (round, region) from the round that round count repeats,
+    and rounds that left no region are not in it. The floor is the shallowest
+    of the cycle's floors, so the common points keep the floor margin of
+    every round. The reference slope is the largest of the cycle's, because
+    its round sets the deepest top, which is the top of the common points.
+    """
+    regions = [region for _, region in cycle]
+    if len(regions) == 1:
+        region = regions[0]
+    else:
+        shared = set.intersection(*({p.index for p in member.points} for member in regions))
+        chosen = tuple(p for p in regions[0].points if p.index in shared)
+        floors = [member.floor for member in regions if member.floor is not None]
+        floor = max(floors, key=lambda p: p.delta) if floors else None
+        inside = {p.index: p for member in regions for p in member.outliers
+                  if chosen and chosen[-1].delta <= p.delta <= chosen[0].delta}
+        region = Region(max(member.slope for member in regions), chosen, floor,
+                        tuple(inside[index] for index in sorted(inside)), "cycle")
+
+    # judged as a round's region is
+    named = (f"{where}: the region cycles through rounds {cycle[0][0]} to {count - 1} "
+             f"({', '.join(map(_span, regions))})")
+    if len(region.points) < MIN_REGION_POINTS:
+        raise FitError(f"{named}, and its {len(region.points)} common points are fewer than "
+                       f"the {MIN_REGION_POINTS} of a region")
+    residual = line_residual(region.points)
+    if residual > RESIDUAL_LIMIT:
+        raise FitError(f"{named}, and the line through its {len(region.points)} common points "
+                       f"leaves {residual / PS:.4g} ps, past the {RESIDUAL_LIMIT / PS:g} ps limit")
+    return region
+
+
 def choose_region(points, t_far, where="sweep"):
     """Region and floor, repeated from the new cut until they hold still.
 
-    Returns the region and the number of rounds it took.
+    A round that repeats the last round's region ends the search. One that
+    repeats an earlier round's region has entered a cycle, because each
+    round follows from the region before it, and the region is then that of
+    cycle_region. Returns the region and the number of rounds it took.
     """
-    cut, last = None, None
+    cut, last, kept = None, None, []
     for count in range(1, MAX_ROUNDS + 1):
         # A slope that drifts in the deepest decade sets the floor at the
         # region's top and leaves no region, and a latch output that has
@@ -393,11 +435,14 @@ def choose_region(points, t_far, where="sweep"):
             continue
         if last is not None and region.key == last.key:
             return region, count
+        keys = [earlier.key for _, earlier in kept]
+        if region.key in keys:
+            return cycle_region(kept[keys.index(region.key):], count, where), count
+        kept.append((count, region))
         last, cut = region, region.points[-1].delta
     raise FitError(f"{where}: region and floor still changed in round {MAX_ROUNDS}"
-                   + (f" (region {last.points[0].delta:.4g} to {last.points[-1].delta:.4g} s)"
-                      if last else ", and no round left a region of "
-                      f"{MIN_REGION_POINTS} points"))
+                   + (f" (region {_span(kept[-1][1])})" if kept else ", and no round left a "
+                      f"region of {MIN_REGION_POINTS} points"))
 
 
 # ------------------------------------------------------------------------------
@@ -415,7 +460,7 @@ class LineFit:
     bottom: float           # s
     floor: float | None     # s, none found when None
     reference_slope: float  # s per e-fold
-    ended_by: str           # floor, drift or sweep
+    ended_by: str           # floor, drift, sweep or cycle
     rounds: int
     swept: tuple            # s, largest delta and deepest captured delta
     outliers: tuple         # SweepPoint, left out
@@ -567,7 +612,7 @@ LINE_KEYS = ("tau_s", "tau_error_s", "intercept_s", "t_far_s", "delta_c_s", "top
              "decades", "floor_s", "reference_slope_s", "ended_by", "rounds", "swept_s",
              "outliers", "fitted", "playback", "side")
 RECORD_KEYS = ("tau_s", "tau_direction", "tau_smaller_s", "t0_s", "directions")
-ENDINGS = ("floor", "drift", "sweep")
+ENDINGS = ("floor", "drift", "sweep", "cycle")
 
 
 def _point_rows(points, residuals=None):

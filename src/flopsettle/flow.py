@@ -792,28 +792,40 @@ def meta_table_path(setup, corner, options=NOMINAL):
 
 
 def stage_fit(setup, corner, cells, options=NOMINAL):
-    """tau and T0 of every cell into the metastability table."""
+    """tau and T0 of every cell into the metastability table.
+
+    A cell whose records do not read or whose fit fails has no row and no fit
+    record. Returns the table's path and the first error of each failed cell.
+    """
     conditions = mtbf.load_conditions(setup.root / "conditions.toml")
     folder = meta_dir(setup, corner, options)
     left = left_out_meta(setup, corner)
-    rows, runs = [], []
+    rows, runs, failed = [], [], {}
     for cell in cells:
         (folder / f"{cell.name}.fit.json").unlink(missing_ok=True)
-        resolution, master, slave = _resolution(setup, corner, cell, options)
         path = folder / f"{cell.name}.meta.json"
-        record = _read_json(path, f"metastability results of {cell.name}")
+        try:
+            resolution, master, slave = _resolution(setup, corner, cell, options)
+            record = _read_json(path, f"metastability results of {cell.name}")
+            if not isinstance(record, dict):
+                raise StageError(f"{path}: metastability results of {cell.name} are not a table")
+            try:
+                sweep = fit.fit_sweep(record["sweep"], record["t_far"], f"{path} sweep")
+                balance = {d: record["balance"][d]["balance"] for d in fit.DIRECTIONS}
+                setup_time = max(record["setup"].values()) if record["setup"] else None
+            except KeyError as error:
+                raise StageError(f"{path}: no {error.args[0]}") from None
+            row = metatable.make_row(cell.name, master.tau, slave.tau if slave else None, sweep,
+                                     balance, conditions, setup_time, record["sweep"], str(path),
+                                     left.get(cell.name, ()))
+        except (StageError, fit.FitError, mtbf.MtbfError) as error:
+            failed[cell.name] = str(error)
+            continue
+
+        rows.append(row)
         run = record.get("run")
         if run and run not in runs:
             runs.append(run)
-        try:
-            sweep = fit.fit_sweep(record["sweep"], record["t_far"], f"{path} sweep")
-            balance = {d: record["balance"][d]["balance"] for d in fit.DIRECTIONS}
-            setup_time = max(record["setup"].values()) if record["setup"] else None
-        except KeyError as error:
-            raise StageError(f"{path}: no {error.args[0]}") from None
-        rows.append(metatable.make_row(cell.name, master.tau, slave.tau if slave else None,
-                                       sweep, balance, conditions, setup_time, record["sweep"],
-                                       str(path), left.get(cell.name, ())))
         identity = {"resolution": resolution.get("inputs"), "meta": record.get("inputs"),
                     "liberty": record.get("liberty_inputs")}
         _write_json(folder / f"{cell.name}.fit.json",
@@ -821,10 +833,20 @@ def stage_fit(setup, corner, cells, options=NOMINAL):
                      "resolution_master": master.record(),
                      "resolution_slave": slave.record() if slave else None,
                      "sweep": sweep.record()})
-    # a table built from several stage 5 runs names each of them
+
+    # A table of an earlier run would still give rows to the failed cells, so
+    # it is removed when no cell is left to write.
     path = meta_table_path(setup, corner, options)
+    if not rows and failed:
+        path.unlink(missing_ok=True)
+        raise StageError("\n".join([f"no cell of {corner.name} to write in the metastability "
+                                     f"table; the fits of {', '.join(failed)} failed"]
+                                    + [f"cell {name}: {error.splitlines()[0]}"
+                                       for name, error in failed.items()]))
+
+    # a table built from several stage 5 runs names each of them
     metatable.write(path, ",".join(runs) or None, corner.name, rows, conditions)
-    return path
+    return path, failed
 
 
 # ------------------------------------------------------------------------------
@@ -844,8 +866,12 @@ def stage_meta_check(setup, corner, cells, options=NOMINAL, checks=metacheck.CHE
     left = left_out_meta(setup, corner)
     rows = []
     for cell in cells:
+        # a cell whose fit failed in stage 6 fails here too, and the others are still checked
         if cell.name not in table.rows:
-            raise StageError(f"{meta_table_path(setup, corner, options)}: no row for {cell.name}")
+            rows.append(metacheck.Row(cell.name, "fit", "table/row",
+                                      f"no row in {meta_table_path(setup, corner, options)}",
+                                      "a row", math.inf, 0.0, False))
+            continue
         row = table.rows[cell.name]
         fit_path = folder / f"{cell.name}.fit.json"
         sweep = fit.from_record(_read_json(fit_path, f"fit of {cell.name}").get("sweep"),
