@@ -246,7 +246,8 @@ def test_no_view_round_trip_and_compare(tmp_path, drift_rows):
 def test_no_view_on_one_side_only_fails(tmp_path, drift_rows):
     bare, bounds = drift_rows
     path = drift.write_baseline(tmp_path / "tt_025C_1v80.tsv", [bare])
-    with_view = dataclasses.replace(bare, clock_q_rise=230 * PS, liberty_run="run-test")
+    with_view = dataclasses.replace(bare, liberty_run="run-test",
+                                    **{name: 230 * PS for name in drift.LIBERTY_NAMES})
     with pytest.raises(drift.DriftError, match="clock_q_rise has a value in only one"):
         drift.compare([with_view], drift.read_baseline(path), bounds)
     path = drift.write_baseline(tmp_path / "tt_025C_1v80.tsv", [with_view])

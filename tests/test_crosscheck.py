@@ -47,6 +47,19 @@ def test_judge_degradation_band(growth, passed):
     assert crosscheck.judge(SETUP_RISE, 0.009, growth) is passed
 
 
+@pytest.mark.parametrize("growth, passed", [
+    (8.5, True),
+    (11.5, True),
+    (math.nextafter(8.5, -math.inf), False),
+    (math.nextafter(11.5, math.inf), False),
+])
+def test_judge_degradation_band_edges(growth, passed):
+    # 10 % and 1.5 points either side are exactly 8.5 % and 11.5 % in double precision
+    low, high = crosscheck.bounds(SETUP_RISE, 0.009)
+    assert (low, high) == (8.5, 11.5)
+    assert crosscheck.judge(SETUP_RISE, 0.009, growth) is passed
+
+
 def test_judge_fails_wrong_capture():
     assert not crosscheck.judge(SETUP_RISE, 0.009, 10.0, captured=False)
     assert not crosscheck.judge(SETUP_RISE, 0.009, math.nan)

@@ -240,6 +240,60 @@ def test_runs_follow_the_liberty_view(baseline, tmp_path):
         drift.write_baseline(tmp_path / f"{CORNER}.tsv", [replace(row, meta_run="run a")])
 
 
+def edited_baseline(baseline, tmp_path, texts):
+    """A written baseline of fs_tg_dff_1 with columns of its row set by header label."""
+    path = drift.write_baseline(tmp_path / f"{CORNER}.tsv", [baseline.rows[TT_DFF]])
+    lines = path.read_text().splitlines()
+    header, cells = lines[1].split("\t"), lines[2].split("\t")
+    for label, text in texts.items():
+        cells[header.index(label)] = text
+    lines[2] = "\t".join(cells)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def view_message(name):
+    return (f"{name}[ps] is none, but {TT_DFF} has a Liberty view, so every Liberty figure of "
+            "its row must be a number")
+
+
+@pytest.mark.parametrize("name", drift.LIBERTY_NAMES)
+def test_liberty_run_with_a_none_figure_fails(baseline, tmp_path, name):
+    path = edited_baseline(baseline, tmp_path, {f"{name}[ps]": "none"})
+    assert path.read_text().splitlines()[2].split("\t")[2] == "drift-cases"
+    with pytest.raises(DriftError, match=re.escape(f"{path}:3: {view_message(name)}")):
+        drift.read_baseline(path)
+
+
+@pytest.mark.parametrize("run", ["drift-cases", "none"])
+@pytest.mark.parametrize("numbers", [5, 1])
+def test_liberty_figures_partly_none_fail(baseline, tmp_path, run, numbers):
+    # the first numbers Liberty columns keep their values, the others read none
+    missing = drift.LIBERTY_NAMES[numbers:]
+    texts = {f"{name}[ps]": "none" for name in missing}
+    path = edited_baseline(baseline, tmp_path, {"liberty_run": run, **texts})
+    with pytest.raises(DriftError, match=re.escape(f"{path}:3: {view_message(missing[0])}")):
+        drift.read_baseline(path)
+
+
+def test_bare_latch_row_reads(baseline, tmp_path):
+    texts = {f"{name}[ps]": "none" for name in drift.LIBERTY_NAMES}
+    path = edited_baseline(baseline, tmp_path, {"liberty_run": "none", **texts})
+    row = drift.read_baseline(path).rows[TT_DFF]
+    assert row == replace(baseline.rows[TT_DFF], **dict.fromkeys(drift.LIBERTY_NAMES),
+                          liberty_run=None)
+
+
+@pytest.mark.parametrize("run", ["drift-cases", None])
+def test_writer_refuses_liberty_figures_partly_none(baseline, tmp_path, run):
+    row = replace(baseline.rows[TT_DFF], setup_fall=None, liberty_run=run)
+    path = tmp_path / f"{CORNER}.tsv"
+    with pytest.raises(DriftError, match=re.escape(f"{path}: {row.key}: "
+                                                   f"{view_message('setup_fall')}")):
+        drift.write_baseline(path, [row])
+    assert not path.exists()
+
+
 def test_baseline_fails_file_named_for_another_corner():
     path = FOLDER / "misnamed" / "ss_n40C_1v60.tsv"
     with pytest.raises(DriftError, match=re.escape(str(path)) + ":1: baseline of corner "

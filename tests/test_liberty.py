@@ -108,6 +108,34 @@ def test_compare_header_reports_changed_attribute(kit_header, tmp_path):
     assert differences[0].startswith("slew_upper_threshold_pct_rise")
 
 
+def change_in_group(path, opening, old, new):
+    """Replace old by new once inside the group that opens with the given text."""
+    text = path.read_text()
+    start = text.index(f"{opening} {{")
+    end = text.index("}", start)
+    body = text[start:end]
+    assert body.count(old) == 1
+    path.write_text(text[:start] + body.replace(old, new) + text[end:])
+
+
+@pytest.mark.parametrize("opening, old, new, difference", [
+    ('lu_table_template ("del_1_7_7")', 'variable_2 : "total_output_net_capacitance";',
+     'variable_2 : "input_net_transition";',
+     "lu_table_template(\"del_1_7_7\") / variable_2: written 'input_net_transition', "
+     "kit 'total_output_net_capacitance'"),
+    ('lu_table_template ("vio_3_3_1")', 'index_2("1, 2, 3");', "",
+     'lu_table_template("vio_3_3_1") / index_2: missing from written header'),
+], ids=["changed", "missing"])
+def test_compare_header_labels_statement_inside_group(kit_header, tmp_path, opening, old, new,
+                                                      difference):
+    # a kit group that the comparison covers
+    group = difference.split(" / ")[0]
+    assert group in [statement.label() for statement in kit_header.copied()]
+    path = write_sample(tmp_path, kit_header)
+    change_in_group(path, opening, old, new)
+    assert compare_header(read_kit_header(path), kit_header) == [difference]
+
+
 def test_corner_attributes_follow_corner(kit_header, tmp_path):
     path = write_sample(tmp_path, kit_header, SS_CORNER)
     library = read_library(path)

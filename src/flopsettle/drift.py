@@ -179,14 +179,19 @@ def _text(value, where):
     return f"{value:.10g}"
 
 
-def _has_view(row):
-    return any(row.value(name) is not None for name in LIBERTY_NAMES)
+def _has_view(row, where):
+    """True where a row holds Liberty figures, which are all numbers or all none."""
+    missing = [name for name in LIBERTY_NAMES if row.value(name) is None]
+    if 0 < len(missing) < len(LIBERTY_NAMES):
+        raise DriftError(f"{where}: {missing[0]}[ps] is {NO_VIEW}, but {row.key.cell} has a "
+                         f"Liberty view, so every Liberty figure of its row must be a number")
+    return not missing
 
 
 def _run_texts(row, where):
     """The run columns of a row; a row without Liberty figures has no Liberty run."""
     texts = []
-    for label, run, needed in (("Liberty run", row.liberty_run, _has_view(row)),
+    for label, run, needed in (("Liberty run", row.liberty_run, _has_view(row, where)),
                                ("metastability run", row.meta_run, True)):
         if not needed:
             if run is not None:
