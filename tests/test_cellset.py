@@ -146,7 +146,7 @@ def test_far_value_without_one_captured_point_fails(points, message):
 
 def test_one_loop_keeps_the_steady_conditions(conditions):
     names = [condition.name for condition in mtbf.applicable(conditions, has_slave=False)]
-    assert names == ["direct_5tau", "direct_8tau"]
+    assert names == ["direct_5tau", "direct_8tau", "direct_12tau"]
     assert mtbf.applicable(conditions, has_slave=True) == conditions
 
 
@@ -158,7 +158,7 @@ def _one_loop_row(conditions, planted_fit):
 
 def test_one_loop_row_round_trip(tmp_path, conditions, planted_fit):
     row = _one_loop_row(conditions, planted_fit)
-    assert row.not_applicable == {"falling_edge_7tau", "clock_100MHz"}
+    assert row.not_applicable == {"falling_edge_7tau", "falling_edge_12tau", "clock_100MHz"}
     path = metatable.write(tmp_path / "t.tsv", "run-test", "tt_025C_1v80", [row], conditions)
     back = metatable.read(path, conditions).rows["fs_jam_latch_1"]
     assert back.tau_slave is None

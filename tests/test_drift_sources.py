@@ -151,8 +151,8 @@ def test_fresh_records_pass_every_figure(build):
     assert [item.figure for item in result.drifts] == list(drift.NAMES)
     tau = next(item for item in result.drifts if item.figure == "tau_ic")
     assert tau.new == pytest.approx(TAU_IC, rel=1e-9, abs=0)
-    assert [item.condition for item in result.mtbf] == ["direct_5tau", "direct_8tau",
-                                                       "falling_edge_7tau", "clock_100MHz"]
+    conditions = mtbf.load_conditions(ROOT / "conditions.toml")
+    assert [item.condition for item in result.mtbf] == [c.name for c in conditions]
 
 
 def test_identity_follows_each_input(build):

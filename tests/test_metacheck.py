@@ -20,7 +20,10 @@ TAU_IC    = 45.3 * PS
 TAU_SLAVE = 60 * PS
 KNEE      = {"rise": 20 * PS, "fall": 35 * PS}
 FAR       = {"rise": 200 * PS, "fall": 180 * PS}
-DIRECT    = ("direct_5tau", "direct_8tau", "falling_edge_7tau")
+DIRECT    = ("direct_5tau", "direct_8tau", "direct_12tau", "falling_edge_7tau",
+             "falling_edge_12tau")
+STEADY    = ("direct_5tau", "direct_8tau", "direct_12tau")
+SHALLOW   = ("direct_5tau", "direct_8tau", "falling_edge_7tau")
 
 # playback offsets by sweep place
 PLACES = {1: 15 * PS, 3: 1e-16}
@@ -81,6 +84,11 @@ def run_direct(check, conditions, records, fit=None, **extra):
     if check == "window":
         return metacheck.check_window(CELL, fit, TAU_IC, records, conditions, TAU_SLAVE, **extra)
     return metacheck.check_floor(CELL, fit, TAU_IC, records, conditions, **extra)
+
+
+def shallow(conditions):
+    """The conditions whose resolution time is at most 8 tau."""
+    return [condition for condition in conditions if condition.name in SHALLOW]
 
 
 def verdicts(rows):
@@ -420,7 +428,7 @@ def test_window_limit(conditions, condition, rise, fall, worst, passed):
     # a direct delta of line / (1 + error) is off by error of itself
     scale = {(condition, "rise"): 1 / (1 + rise), (condition, "fall"): 1 / (1 + fall)}
     rows = run_direct("window", conditions, direct_records(conditions, scale))
-    steady = [name for name in DIRECT if name != "falling_edge_7tau"]
+    steady = list(STEADY)
     expected = {f"window/{name}": True for name in steady}
     expected[f"window/{condition}"] = passed
     assert verdicts(rows) == expected
@@ -434,7 +442,7 @@ def test_window_leaves_falling_edge_to_the_mtbf_check(conditions):
     scale = {("falling_edge_7tau", "rise"): 0.1, ("falling_edge_7tau", "fall"): 0.1}
     rows = metacheck.check_window(CELL, make_fit(), TAU_IC, direct_records(conditions, scale),
                                   conditions)
-    assert [row.figure for row in rows] == ["window/direct_5tau", "window/direct_8tau"]
+    assert [row.figure for row in rows] == [f"window/{name}" for name in STEADY]
     assert all(row.passed for row in rows)
 
 
@@ -460,21 +468,43 @@ def floored_fit(floors=None, deepest=None):
     (101, 99, "fall", False),
 ])
 def test_floor_limit(conditions, rise, fall, worst, passed):
-    # the floor of each direction set to its direct delta at 8 tau over the ratio
+    # the floor of each direction set to its direct delta at 8 tau over the ratio,
+    # judged on the conditions up to 8 tau, which that floor leaves above it
+    conditions = shallow(conditions)
     records = direct_records(conditions)
     floors = {"rise": records["direct_8tau"]["rise"] / rise,
               "fall": records["direct_8tau"]["fall"] / fall}
     rows = run_direct("floor", conditions, records, floored_fit(floors))
-    assert verdicts(rows) == {"floor/direct_5tau": True, "floor/direct_8tau": passed,
-                              "floor/falling_edge_7tau": True}
+    expected = {f"floor/{name}": True for name in SHALLOW}
+    expected["floor/direct_8tau"] = passed
+    assert verdicts(rows) == expected
     row = rows[1]
     assert (row.worst, row.bound) == (worst, 100)
     assert row.error == near(min(rise, fall), rel=1e-9)
     assert "(no floor)" not in row.value
 
 
+@pytest.mark.parametrize("rise, fall, worst, passed", [
+    (100.25, 150, "rise", True),
+    (150, 100.25, "fall", True),
+    (99.75, 101, "rise", False),
+    (101, 99.75, "fall", False),
+])
+def test_floor_limit_a_quarter_from_the_factor(conditions, rise, fall, worst, passed):
+    # ratios a quarter from the factor, so moving it by half a unit turns a verdict
+    conditions = shallow(conditions)
+    records = direct_records(conditions)
+    floors = {"rise": records["direct_8tau"]["rise"] / rise,
+              "fall": records["direct_8tau"]["fall"] / fall}
+    rows = run_direct("floor", conditions, records, floored_fit(floors))
+    [row] = [row for row in rows if row.figure == "floor/direct_8tau"]
+    assert (row.worst, row.passed) == (worst, passed)
+    assert row.error == near(min(rise, fall), rel=1e-9)
+
+
 @pytest.mark.parametrize("ratio, passed", [(99, False), (101, True)])
 def test_floor_without_floor_takes_deepest_captured_delta(conditions, ratio, passed):
+    conditions = shallow(conditions)
     records = direct_records(conditions)
     fit = floored_fit(deepest={"fall": records["direct_8tau"]["fall"] / ratio})
     row = run_direct("floor", conditions, records, fit)[1]
@@ -537,10 +567,12 @@ def test_fit_checks_on_written_record():
 
 
 def test_all_checks_pass_on_planted_law(conditions, tmp_path):
-    rows = metacheck.run_checks(CELL, TAU_IC, make_fit(), direct_records(conditions), conditions,
+    # seven decades deep, so the windows at 12 tau lie far above the deepest point
+    deep = make_fit(decades={"rise": 7.0, "fall": 7.0})
+    rows = metacheck.run_checks(CELL, TAU_IC, deep, direct_records(conditions), conditions,
                                 sweep=planted_sweep(), tau_slave=TAU_SLAVE)
-    assert [row.check for row in rows] == (["tau"] * 2 + ["playback", "region"] + ["mtbf"] * 3 +
-                                           ["window"] * 2 + ["floor"] * 3)
+    assert [row.check for row in rows] == (["tau"] * 2 + ["playback", "region"] + ["mtbf"] * len(DIRECT) +
+                                           ["window"] * len(STEADY) + ["floor"] * len(DIRECT))
     assert all(row.passed for row in rows), metacheck.format_rows(rows)
     lines = metacheck.write_report(tmp_path / "meta_check.tsv", rows).read_text().splitlines()
     assert len(lines) == 1 + len(rows) and lines[0].startswith("cell\tcheck\tfigure")

@@ -69,10 +69,14 @@ def near(value, rel=1e-6):
 # ------------------------------------------------------------------------------
 
 def test_conditions_of_the_repository(conditions):
-    assert list(conditions) == ["direct_5tau", "direct_8tau", "falling_edge_7tau", "clock_100MHz"]
-    assert [conditions[name].resolution_tau for name in list(conditions)[:3]] == [5, 8, 7]
+    assert list(conditions) == ["direct_5tau", "direct_8tau", "direct_12tau", "falling_edge_7tau",
+                                "falling_edge_12tau", "clock_100MHz"]
+    assert [conditions[name].resolution_tau for name in list(conditions)[:5]] == [5, 8, 12, 7, 12]
     edge = conditions["falling_edge_7tau"]
     assert (edge.master_tau, edge.direct) == (3, True)
+    later = conditions["falling_edge_12tau"]
+    assert (later.master_tau, later.direct) == (8, True)
+    assert conditions["direct_12tau"].master_tau is None and conditions["direct_12tau"].direct
     period = conditions["clock_100MHz"]
     assert period.period and period.duty == 0.5 and period.model_only
     assert period.column == "log10_mtbf_clock_100MHz_model_only"

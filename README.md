@@ -22,7 +22,7 @@ A setup or hold time is the offset at which the timed delay has grown by 10% ove
 
 Before any session starts, every pair node that `cells/cells.toml` names must be a node of the simulated netlist, and each `pair` and `slave_pair` must be a storage loop of it: each node gates an nfet and a pfet of the channel-connected stage that drives the other node, which holds for an inverter, a clocked inverter and an inverter followed by a transmission gate. A pair that is no loop, such as a master node with a slave node, fails its cell with both names and the loops that the netlist holds. A stage prints one line as each session ends, with the sessions done of the total, the session's name, its points and its wall time. When a job fails, the stage still writes the results of every cell whose jobs all finished, names each failed cell with its first error and exits with 1. A failed cell's arc results are replaced by `build/arcs/CORNER/CELL.error.json`, and its Liberty group is not written.
 
-The metastability stages follow the Liberty. `flopsettle resolution` finds each loop's saddle and tau_ic by the `.ic` method, `flopsettle meta` runs one balance search and both sides of the offset sweep per data direction, `flopsettle fit` writes `build/meta/CORNER.tsv`, and `flopsettle check --only meta` judges the fit. `--options NAME` runs these stages under another option set of `corners.toml`, with results beside the nominal ones. The balance search bisects a bracket of 300 ps or 20 tau_ic and stops at an unresolved point, a bracket below 1e-22 s or 70 halvings. The sweep runs from 100 ps or 2 tau_ic down to the last bracket, at eight points per decade on the new side, which stops after two points in a row that miss the new value, and at four on the old side. Every metastability transient runs at a maximum step of 0.5 ps. Stage 6 chooses each direction's fit region from local slopes, fits a line `t_d = a_d - tau_d ln(delta)` to its even points and plays back its odd points, and takes the larger tau_d as the fitted tau.
+The metastability stages follow the Liberty. `flopsettle resolution` finds each loop's saddle and tau_ic by the `.ic` method, `flopsettle meta` runs one balance search and both sides of the offset sweep per data direction, `flopsettle fit` writes `build/meta/CORNER.tsv`, and `flopsettle check --only meta` judges the fit. `--options NAME` runs these stages under another option set of `corners.toml`, with results beside the nominal ones. The balance search bisects a bracket of 300 ps or 20 tau_ic and stops at an unresolved point, a bracket below 1e-22 s or 70 halvings. The sweep runs from 100 ps or 2 tau_ic down to the last bracket, at eight points per decade on the new side, which stops after two points in a row that miss the new value, and at four on the old side. Every metastability transient runs at a maximum step of 0.5 ps. Stage 6 chooses each direction's fit region from local slopes, fits a line `t_d = a_d - tau_d ln(delta)` to its even points and plays back its odd points, and takes the larger tau_d as the fitted tau. The region and floor are chosen again from each round's cut until a round repeats the last one. A round that repeats an earlier round has entered a cycle, and the region is then the points common to every region of the cycle, judged once more by the 2 ps residual limit. A cell whose fit fails has no row in the table, which holds every other cell, and `flopsettle fit` names it and exits with 1.
 
 The table below gives tau_ic of stage 4 in run run-20261220T021058Z and the fit of run run-20261220T021132Z at `tt_025C_1v80`, with the checks that CI applies: the fitted tau within 5% of tau_ic, the playback error within 5% or 2 ps, and a region of at least four decades for the direction that gives the fitted tau. Run run-20261220T030140Z of the same cells gave the same fit to the digits shown.
 
@@ -39,7 +39,7 @@ The table below gives tau_ic of stage 4 in run run-20261220T021058Z and the fit 
 | worst playback error (ps) | 1.38 | 1.43 |
 | T0 (ps) | 8.91 | 7.50 |
 
-Each direction's window at a resolution time is read from both sides of the sweep by interpolation in ln(delta). Beyond the deepest swept point it shrinks at the larger of tau_d and tau_ic, and past the clock's falling edge at the slave's tau_ic. The MTBF is `2 / (f_clk f_data (W_rise + W_fall))`, with the datasheet form `exp(t_r / tau) / (T0 f_clk f_data)` beside it in the table. Stage 5 also finds, for each direction, the offset whose delay is t_far + t_r by bisection in ln(delta) (the direct window), at 5 and 8 tau_ic with the clock high, and at 7 tau_ic with the clock falling 3 tau_ic after the larger far delay. That last search is centred on the offset at which the slave's decision changes, which its own balance search finds with the same clock. The conditions have a 100 MHz clock and 10 MHz data, and `clock_100MHz` (one period less the far delay and the setup time) is reported from the model alone. `flopsettle check --only meta` fails when log10 MTBF from the windows and from the direct windows differ by more than 0.3 decades, when a line's window differs from the direct one by more than 10% (conditions with the clock high), or when a direct window lies less than a hundred times above the floor or, where none was found, the deepest captured offset.
+Each direction's window at a resolution time is read from both sides of the sweep by interpolation in ln(delta). Beyond the deepest swept point it shrinks at the larger of tau_d and tau_ic, and past the clock's falling edge at the slave's tau_ic. The MTBF is `2 / (f_clk f_data (W_rise + W_fall))`, with the datasheet form `exp(t_r / tau) / (T0 f_clk f_data)` beside it in the table. Stage 5 also finds, for each direction, the offset whose delay is t_far + t_r by bisection in ln(delta) (the direct window), at 5, 8 and 12 tau_ic with the clock high, at 7 tau_ic with the clock falling 3 tau_ic after the larger far delay (`falling_edge_7tau`) and at 12 tau_ic with the clock falling 8 tau_ic after it (`falling_edge_12tau`). The searches across the falling edge are centred on the offset at which the slave's decision changes, which its own balance search finds with the same clock. The conditions have a 100 MHz clock and 10 MHz data, and `clock_100MHz` (one period less the far delay and the setup time) is reported from the model alone. `flopsettle check --only meta` fails when log10 MTBF from the windows and from the direct windows differ by more than 0.3 decades, when a line's window differs from the direct one by more than 10% (conditions with the clock high), or when a direct window lies less than a hundred times above the floor or, where none was found, the deepest captured offset.
 
 The table below gives log10 MTBF in seconds of run run-20261220T030140Z, with the tau that extended each window.
 
