@@ -2,6 +2,7 @@
 # test_flow.py : extraction, node check and failed cells
 # ==============================================================================
 
+import inspect
 import json
 import re
 import shutil
@@ -402,3 +403,140 @@ def test_check_of_a_failed_fit_fails_its_cell_and_checks_the_other(monkeypatch, 
     assert missing[0].value == f"no row in {flow.meta_table_path(setup, corner)}"
     checked = [row for row in rows if row.cell == GOOD]
     assert [row.check for row in checked] == ["tau", "tau", "playback", "region"]
+
+
+# ------------------------------------------------------------------------------
+# Stage 5: searches past the falling edge
+# ------------------------------------------------------------------------------
+
+# a planted cell whose slave loop is 1.5 times slower than its master
+SLOW_SLAVE = 1.5 * 45 * PS
+STRADDLE   = ("bracket does not straddle, delay at its low end is not above t_far + t_r "
+              "(unresolved)")
+
+
+class FakeSessions:
+    """Stage 5's jobs and readers with canned results, one failure planted by key.
+
+    fail holds (kind, direction, label): a "session" failure is the engine's,
+    and a "reader" failure raises while the results are read.
+    """
+
+    def __init__(self, monkeypatch, fail=None):
+        self.fail, self.jobs = fail, {}
+        monkeypatch.setattr(flow, "check_nodes", lambda setup, cells: None)
+        monkeypatch.setattr(flow, "make_bench", lambda setup, corner, cell, options:
+                            SimpleNamespace(cell=cell))
+        monkeypatch.setattr(flow.inputs, "identity", lambda bench: {})
+        monkeypatch.setattr(flow, "_liberty_identity", lambda setup, corner, cell: None)
+        monkeypatch.setattr(flow, "_liberty_figures", lambda setup, corner, cell:
+                            (FAR, {d: 80 * PS for d in fit.DIRECTIONS}))
+        monkeypatch.setattr(flow, "_late_sides", lambda sweep: {d: "new" for d in fit.DIRECTIONS})
+        monkeypatch.setattr(flow, "_window_bracket", lambda sweep, d, side="new": (1e-20, 1e-10))
+        meta = flow.meta
+        monkeypatch.setattr(meta, "balance_job", self.job("balance"))
+        monkeypatch.setattr(meta, "sweep_job", self.job("sweep"))
+        monkeypatch.setattr(meta, "window_job", self.job("window"))
+        monkeypatch.setattr(meta, "balance_values", self.balance_values)
+        monkeypatch.setattr(meta, "sweep_points", lambda outcome, deltas, side="new": [])
+        monkeypatch.setattr(meta, "window_values", self.window_values)
+        monkeypatch.setattr(flow.engine, "run_jobs", self.run_jobs)
+
+    def job(self, kind):
+        signature = inspect.signature(getattr(flow.meta, f"{kind}_job"))
+
+        def make(*args, **kwargs):
+            bound = signature.bind(*args, **kwargs)
+            bound.apply_defaults()
+            given = bound.arguments
+            name = f"{given['bench'].cell.name}/{kind}_{given['direction']}_{len(self.jobs)}"
+            job = SimpleNamespace(name=name, cost=0, keys=None, kind=kind,
+                                  direction=given["direction"], label=given.get("label"),
+                                  times=given.get("resolution_times"),
+                                  tau_slave=given.get("tau_slave"))
+            self.jobs[name] = job
+            return job
+        return make
+
+    def planted(self, kind, job):
+        return self.fail == (kind, job.kind, job.direction, job.label)
+
+    def run_jobs(self, jobs, workers=None, stage=None, strict=True):
+        outcomes, failures = {}, {}
+        for job in jobs:
+            if self.planted("session", job):
+                failures[job.name] = "ngspice stopped: planted session failure"
+            else:
+                outcomes[job.name] = SimpleNamespace(job=job, points=[], transients=1,
+                                                     wall_s=0.0, analysis_s=0.0)
+        return outcomes, failures
+
+    def balance_values(self, outcome):
+        if self.planted("reader", outcome.job):
+            raise flow.engine.JobError(f"{outcome.job.name}: search ended after 0 halvings")
+        return {"balance": 50 * PS, "bracket": (40 * PS, 60 * PS)}
+
+    def window_values(self, outcome, side="new"):
+        if self.planted("reader", outcome.job):
+            raise flow.engine.JobError(f"{outcome.job.name}: t_r 315 ps: {STRADDLE}")
+        return [{"t_r": t_r, "delta": 1e-15} for t_r in outcome.job.times]
+
+
+def slow_slave_project(monkeypatch, tmp_path):
+    setup, corner = fit_project(monkeypatch, tmp_path)
+    cell = setup.cells[GOOD]
+    write_records(setup, corner, cell, planted_sweep())
+    path = flow.meta_dir(setup, corner) / f"{GOOD}.resolution.json"
+    record = json.loads(path.read_text())
+    record["slave"] = {"steps": planted_steps(tau=SLOW_SLAVE)}
+    path.write_text(json.dumps(record))
+    return setup, corner, cell
+
+
+def test_searches_past_the_edge_are_sized_by_the_slower_slave(monkeypatch, tmp_path):
+    setup, corner, cell = slow_slave_project(monkeypatch, tmp_path)
+    sessions = FakeSessions(monkeypatch)
+    records, failed, lost = flow.stage_meta(setup, corner, [cell])
+    assert (failed, lost) == ({}, {})
+    sized = {(job.kind, job.label): job.tau_slave for job in sessions.jobs.values()}
+    master = records[GOOD]["tau_ic"]
+    assert records[GOOD]["tau_slave"] == pytest.approx(1.5 * master, rel=1e-9)
+    assert sized[("balance", "falling_edge_7tau")] == records[GOOD]["tau_slave"]
+    assert sized[("window", "falling_edge_7tau")] == records[GOOD]["tau_slave"]
+    # the clock-high jobs know no slave
+    assert sized[("balance", None)] is None and sized[("window", None)] is None
+
+
+@pytest.mark.parametrize("fail, conditions", [
+    (("reader", "window", "rise", "falling_edge_7tau"), ["falling_edge_7tau"]),
+    (("session", "window", "fall", "falling_edge_7tau"), ["falling_edge_7tau"]),
+    (("reader", "balance", "fall", "falling_edge_7tau"), ["falling_edge_7tau"]),
+    (("session", "balance", "rise", "falling_edge_7tau"), ["falling_edge_7tau"]),
+    # the conditions with the clock high share one session per direction
+    (("reader", "window", "fall", None), ["direct_5tau"]),
+])
+def test_failed_search_costs_only_its_conditions(monkeypatch, tmp_path, fail, conditions):
+    setup, corner, cell = slow_slave_project(monkeypatch, tmp_path)
+    FakeSessions(monkeypatch, fail)
+    records, failed, lost = flow.stage_meta(setup, corner, [cell])
+    assert failed == {}
+    assert sorted(lost[GOOD]) == conditions
+    written = json.loads((flow.meta_dir(setup, corner) / f"{GOOD}.meta.json").read_text())
+    for name, entry in written["window"].items():
+        if name in conditions:
+            assert set(entry) == {"t_r", "clock_high", "error"}
+            assert entry["error"] == lost[GOOD][name]
+        else:
+            assert entry["rise"] == entry["fall"] == 1e-15
+    assert set(written["window"]) == {"direct_5tau", "falling_edge_7tau"}
+    # the cell's balance and sweep stand
+    assert set(written["balance"]) == set(fit.DIRECTIONS) and "sweep" in written
+
+
+def test_failed_sweep_still_costs_its_cell(monkeypatch, tmp_path):
+    setup, corner, cell = slow_slave_project(monkeypatch, tmp_path)
+    FakeSessions(monkeypatch, ("session", "sweep", "rise", None))
+    records, failed, lost = flow.stage_meta(setup, corner, [cell])
+    assert records == {} and lost == {}
+    assert failed[GOOD] == "ngspice stopped: planted session failure"
+    assert not (flow.meta_dir(setup, corner) / f"{GOOD}.meta.json").exists()

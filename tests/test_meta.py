@@ -261,6 +261,54 @@ def test_window_low_end_exactly_at_t_far_plus_t_r_fails():
 
 
 # ------------------------------------------------------------------------------
+# Length of the points past a falling edge
+# ------------------------------------------------------------------------------
+
+CLOCK_HIGH = FAR + 3 * TAU
+
+
+def point_stop(job):
+    """The stop time of the job's point transient."""
+    [line] = [line for line in job.control.splitlines()
+              if line.strip().startswith("tran") and line.strip().endswith("uic")]
+    return float(line.split()[2])
+
+
+def edge_jobs(bench, tau_slave):
+    return [meta.balance_job(bench, "rise", 0.0, TAU, FAR, CLOCK_HIGH, "edge", tau_slave),
+            meta.window_job(bench, "rise", 0.0, FAR, [7 * TAU], 1e-20, 1e-10, TAU, CLOCK_HIGH,
+                            "edge", "new", tau_slave)]
+
+
+def test_slave_slower_than_its_master_sizes_the_points_past_the_edge(bench):
+    # a planted slave loop 1.5 times slower than its master: every point runs
+    # WINDOW_TAUS of the slave's tau past t_far, 25 times 0.5 TAU longer
+    for fast, slow in zip(edge_jobs(bench, None), edge_jobs(bench, 1.5 * TAU)):
+        assert point_stop(slow) - point_stop(fast) == pytest.approx(
+            meta.WINDOW_TAUS * 0.5 * TAU, abs=1e-11)
+        # the clock's place and the step follow the master's tau alone
+        assert fast.control.replace(f"{point_stop(fast):.17g}", "") == \
+            slow.control.replace(f"{point_stop(slow):.17g}", "")
+
+
+def test_slave_faster_than_its_master_keeps_the_masters_length(bench):
+    for master, slave in zip(edge_jobs(bench, None), edge_jobs(bench, 0.8 * TAU)):
+        assert point_stop(slave) == point_stop(master)
+
+
+def test_slave_tau_with_the_clock_high_fails(bench):
+    with pytest.raises(JobError, match="this clock stays high"):
+        meta.window_job(bench, "rise", 0.0, FAR, [7 * TAU], 1e-20, 1e-10, TAU,
+                        tau_slave=1.5 * TAU)
+
+
+@pytest.mark.parametrize("tau_slave", [0.0, -TAU])
+def test_slave_tau_not_above_zero_fails(bench, tau_slave):
+    with pytest.raises(JobError, match="slave tau"):
+        meta.balance_job(bench, "rise", 0.0, TAU, FAR, CLOCK_HIGH, "edge", tau_slave)
+
+
+# ------------------------------------------------------------------------------
 # Points file
 # ------------------------------------------------------------------------------
 

@@ -364,6 +364,51 @@ def test_direct_checks_fail_without_records(conditions, check):
         run_direct(check, conditions, None)
 
 
+def failed_search(records, name, error="bracket does not straddle, delay at its low end is "
+                  "not above t_far + t_r (unresolved)\nsecond line"):
+    """A condition whose direct search failed keeps its timing and its error."""
+    records[name] = {"t_r": records[name]["t_r"], "clock_high": records[name]["clock_high"],
+                     "error": error}
+    return records
+
+
+@pytest.mark.parametrize("name", ["falling_edge_7tau", "direct_8tau"])
+def test_failed_search_fails_only_its_conditions_rows(conditions, name):
+    # the planted line's floor holds the windows at up to 8 tau
+    conditions = shallow(conditions)
+    records = failed_search(direct_records(conditions), name)
+    rows = metacheck.run_checks(CELL, TAU_IC, make_fit(), records, conditions,
+                                sweep=planted_sweep(), tau_slave=TAU_SLAVE)
+    failed = {row.figure: row for row in rows if not row.passed}
+    # the window check judges conditions with the clock high only
+    expected = {f"log10_mtbf/{name}", f"floor/{name}"}
+    if name == "direct_8tau":
+        expected.add(f"window/{name}")
+    assert set(failed) == expected
+    for row in failed.values():
+        assert row.value == ("no direct window: bracket does not straddle, delay at its low "
+                             "end is not above t_far + t_r (unresolved)")
+    # every other condition is still judged, and passes
+    assert {row.figure for row in rows if row.passed} == {
+        f"{check}/{other}" for check in ("log10_mtbf", "floor") for other in SHALLOW
+        if other != name} | {f"window/{other}" for other in STEADY if other in SHALLOW
+                             and other != name} | {"tau_fit/tau_ic", "tau_smaller/tau_ic",
+                                                   "playback/worst", "region/rise"}
+
+
+@pytest.mark.parametrize("check", ["mtbf", "window", "floor"])
+@pytest.mark.parametrize("edit, message", [
+    (_set("direct_8tau", "error", ""), "the error of a failed search is ''"),
+    (_set("direct_8tau", "error", 3), "the error of a failed search is 3"),
+    (_set("direct_8tau", "rise", 1e-15), "a failed search holds a window"),
+])
+def test_garbled_failed_search_fails(conditions, check, edit, message):
+    records = failed_search(direct_records(conditions), "direct_8tau")
+    edit(records)
+    with pytest.raises(CheckError, match=message):
+        run_direct(check, conditions, records)
+
+
 # ------------------------------------------------------------------------------
 # Check 4: MTBF from the windows against the direct deltas
 # ------------------------------------------------------------------------------

@@ -125,10 +125,15 @@ def main(argv=None):
                 print(f"resolution {corner.name}: {len(records)} cells")
                 failed.update(lost)
             if "meta" in steps:
-                records, lost = flow.stage_meta(setup, corner, cells, arguments.jobs, run,
-                                                arguments.options)
+                records, lost, conditions = flow.stage_meta(setup, corner, cells, arguments.jobs,
+                                                            run, arguments.options)
                 print(f"meta       {corner.name}: {len(records)} cells")
                 failed.update(lost)
+                # a failed direct search costs its condition's rows, which stage 7 fails
+                for name, errors in conditions.items():
+                    for condition, error in errors.items():
+                        print(f"meta       {corner.name}: cell {name} condition {condition} "
+                              f"has no direct window: {error.splitlines()[0]}")
             if "fit" in steps:
                 path, lost = flow.stage_fit(setup, corner, cells, arguments.options)
                 print(f"fit        {corner.name}: {path}")

@@ -533,17 +533,21 @@ def _liberty_figures(setup, corner, cell):
 
 
 def _sessions(outcomes, jobs):
+    """Counts of the sessions that ended; a failed session has no outcome."""
     return [{"job": job.name, "points": len(outcomes[job.name].points),
              "transients": outcomes[job.name].transients, "wall_s": outcomes[job.name].wall_s,
-             "analysis_s": outcomes[job.name].analysis_s} for job in jobs]
+             "analysis_s": outcomes[job.name].analysis_s} for job in jobs
+            if job.name in outcomes]
 
 
 def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
     """Balance search, both sides of the sweep and the direct windows of every cell
     and direction.
 
-    A cell whose job fails drops out of the later waves, and its record is
-    not written.
+    A cell whose balance or sweep job fails drops out of the later waves, and
+    its record is not written. A direct window search that fails costs only
+    the conditions that it searched: each keeps its error in the record's
+    window entry, and stage 7 fails its rows.
     """
     check_nodes(setup, cells)
     run = run or run_id()
@@ -552,7 +556,7 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
     records, benches, cell_conditions = {}, {}, {}
     for cell in cells:
         (meta_dir(setup, corner, options) / f"{cell.name}.meta.json").unlink(missing_ok=True)
-        _, master, _ = _resolution(setup, corner, cell, options)
+        _, master, slave = _resolution(setup, corner, cell, options)
         # the bare latch has no Liberty view, and its bracket is centred on equal kicks
         if cell.kind == "bare":
             t_far, setup_time = None, None
@@ -561,20 +565,32 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
         bench = benches[cell.name] = make_bench(setup, corner, cell, options)
         cell_conditions[cell.name] = mtbf.applicable(direct_conditions, bool(cell.slave_pair))
         records[cell.name] = {"cell": cell.name, "corner": corner.name, "options": options,
-                              "run": run, "tau_ic": master.tau, "t_far": t_far,
+                              "run": run, "tau_ic": master.tau,
+                              "tau_slave": slave.tau if slave else None, "t_far": t_far,
                               "setup": setup_time, "inputs": inputs.identity(bench),
                               "liberty_inputs": _liberty_identity(setup, corner, cell),
                               "sessions": []}
-    failed = {}
+    failed, lost_conditions = {}, {}
 
-    def wave(stage, jobs):
-        by_cell = {}
-        for (name, *_), job in jobs.items():
-            by_cell.setdefault(name, []).append(job)
-        outcomes, lost = run_cells(stage, by_cell, workers)
-        for name, error in lost.items():
-            failed[name] = error
-            del records[name]
+    def lose(name, conditions, error):
+        for condition in conditions:
+            lost_conditions.setdefault(name, {}).setdefault(condition, error)
+
+    def wave(stage, jobs, searched=None):
+        """Outcomes of the jobs; a failed job costs its cell, or with searched,
+        which gives the conditions of a job's key, only those conditions."""
+        groups, by_cell = {}, {}
+        for key, job in jobs.items():
+            owned = tuple(searched(key)) if searched else ()
+            groups.setdefault((key[0], owned), []).append(job)
+            by_cell.setdefault(key[0], []).append(job)
+        outcomes, lost = run_cells(stage, groups, workers)
+        for (name, owned), error in lost.items():
+            if owned:
+                lose(name, owned, error)
+            elif name in records:
+                failed[name] = error
+                del records[name]
         for name in records:
             records[name]["sessions"] += _sessions(outcomes, by_cell.get(name, []))
         return outcomes
@@ -643,84 +659,89 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
 
     # direct windows: the conditions with the clock high share one session per
     # direction, and a condition whose clock falls first finds the offset at
-    # which the slave's decision changes
-    timings = {}
+    # which the slave's decision changes; each session past a falling edge is
+    # sized by the larger of the two loops' tau
+    timings, steady = {}, {}
     for name, record in records.items():
         timings[name] = {condition.name: mtbf.condition_timing(condition, record["tau_ic"],
                                                                record["t_far"])
                          for condition in cell_conditions[name]}
+        steady[name] = [c.name for c in cell_conditions[name]
+                        if timings[name][c.name].clock_high is None]
     jobs = {}
     for name, record in records.items():
-        conditions = cell_conditions[name]
-        steady = [c for c in conditions if timings[name][c.name].clock_high is None]
         for d in fit.DIRECTIONS:
             side = record["side"][d]
             low, high = _window_bracket(record["sweep"], d, side)
-            if steady:
+            if steady[name]:
                 jobs[(name, d, None)] = _window_job(
                     benches[name], d, record["balance"][d]["balance"], record["t_far"][d],
-                    [timings[name][c.name].t_r for c in steady], low, high, record["tau_ic"],
+                    [timings[name][c].t_r for c in steady[name]], low, high, record["tau_ic"],
                     side)
-            for condition in conditions:
+            for condition in cell_conditions[name]:
                 clock_high = timings[name][condition.name].clock_high
                 if clock_high is not None:
                     jobs[(name, d, condition.name)] = meta.balance_job(
                         benches[name], d, record["setup"][d], record["tau_ic"], record["t_far"][d],
-                        clock_high, condition.name)
-    outcomes = wave("window", jobs)
-    edges = {}
-    for name in list(records):
-        record = records[name]
-        conditions = cell_conditions[name]
-        steady = [c for c in conditions if timings[name][c.name].clock_high is None]
+                        clock_high, condition.name, record["tau_slave"])
 
-        def direct(name=name, steady=steady, record=record, conditions=conditions):
-            found = {}
-            for d in fit.DIRECTIONS:
-                if steady:
-                    values = _jobs(benches[name]).window_values(
-                        outcomes[jobs[(name, d, None)].name], record["side"][d])
-                    for condition, value in zip(steady, values):
-                        entry = found.setdefault(condition.name, {
+    def searched(key):
+        name, _, label = key
+        return steady[name] if label is None else [label]
+
+    outcomes = wave("window", jobs, searched)
+    edges = {}
+    for name, record in records.items():
+        record["window"] = {}
+        for (cell, d, label), job in jobs.items():
+            if cell != name or job.name not in outcomes:
+                continue
+            try:
+                if label is None:
+                    values = _jobs(benches[name]).window_values(outcomes[job.name],
+                                                                record["side"][d])
+                    for condition, value in zip(steady[name], values):
+                        entry = record["window"].setdefault(condition, {
                             "t_r": value["t_r"], "clock_high": None})
                         entry[d] = value["delta"]
-                for condition in conditions:
-                    if timings[name][condition.name].clock_high is not None:
-                        search = meta.balance_values(outcomes[jobs[(name, d, condition.name)].name])
-                        edges[(name, d, condition.name)] = search["balance"]
-            return found
-        found = read(name, direct)
-        if found is not None:
-            record["window"] = found
+                else:
+                    edges[(name, d, label)] = meta.balance_values(outcomes[job.name])["balance"]
+            except engine.JobError as error:
+                lose(name, steady[name] if label is None else [label], str(error))
 
     jobs = {}
     for (name, d, label), balance in edges.items():
-        if name not in records:
+        if label in lost_conditions.get(name, {}):
             continue
         record, timing = records[name], timings[name][label]
         side = record["side"][d]
         low, high = _window_bracket(record["sweep"], d, side)
         jobs[(name, d, label)] = meta.window_job(
             benches[name], d, balance, record["t_far"][d], [timing.t_r], low, high,
-            record["tau_ic"], timing.clock_high, label, side)
-    outcomes = wave("edge", jobs) if jobs else {}
-    for name in list(records):
-        record = records[name]
+            record["tau_ic"], timing.clock_high, label, side, record["tau_slave"])
+    outcomes = wave("edge", jobs, lambda key: [key[2]]) if jobs else {}
+    for (name, d, label), job in jobs.items():
+        if job.name not in outcomes or label in lost_conditions.get(name, {}):
+            continue
+        record, timing = records[name], timings[name][label]
+        try:
+            [value] = meta.window_values(outcomes[job.name], record["side"][d])
+        except engine.JobError as error:
+            lose(name, [label], str(error))
+            continue
+        entry = record["window"].setdefault(label, {"t_r": value["t_r"],
+                                                    "clock_high": timing.clock_high})
+        entry[d] = value["delta"]
+        entry[f"balance_{d}"] = edges[(name, d, label)]
 
-        def edge(name=name, record=record):
-            for (cell, d, label), job in jobs.items():
-                if cell != name:
-                    continue
-                [value] = meta.window_values(outcomes[job.name], record["side"][d])
-                timing = timings[name][label]
-                entry = record["window"].setdefault(label, {"t_r": value["t_r"],
-                                                            "clock_high": timing.clock_high})
-                entry[d] = value["delta"]
-                entry[f"balance_{d}"] = edges[(name, d, label)]
-            return True
-        if read(name, edge):
-            _write_json(meta_dir(setup, corner, options) / f"{name}.meta.json", record)
-    return records, failed
+    # a failed condition keeps its timing and its first error, and no window
+    for name, record in records.items():
+        for label, error in lost_conditions.get(name, {}).items():
+            timing = timings[name][label]
+            record["window"][label] = {"t_r": timing.t_r, "clock_high": timing.clock_high,
+                                       "error": error}
+        _write_json(meta_dir(setup, corner, options) / f"{name}.meta.json", record)
+    return records, failed, lost_conditions
 
 
 def _reads_liberty(cell):

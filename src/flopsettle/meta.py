@@ -27,7 +27,8 @@ RESOLUTION_STEPS_PER_TAU = 100
 # the first data edge comes at least this many tau after the prefix stops
 PREFIX_LEAD_TAUS = 10
 
-# every point runs this many tau past t_far after the capture edge
+# every point runs this many tau past t_far after the capture edge; past a
+# falling edge the tau is the larger of the master's and the slave's
 WINDOW_TAUS = 25
 
 # The prefix state still drifts after the prefix stops, and the balance point
@@ -203,12 +204,16 @@ def timed_delay(cell, half):
     return trigger, node
 
 
-def continuation(bench, direction, tau, t_far, largest_offset, clock_high=None):
+def continuation(bench, direction, tau, t_far, largest_offset, clock_high=None,
+                 tau_slave=None):
     """Deck values and files shared by the balance, sweep and window jobs.
 
     clock_high, where given, is the time from the capture edge to the clock's
     falling edge, both at 50%. Otherwise the clock stays high. A latch closes
-    on its capture edge and stays closed.
+    on its capture edge and stays closed. Past a falling edge the slave loop
+    resolves what the master left, so the transient runs WINDOW_TAUS of the
+    larger of tau and tau_slave past t_far. The clock's place and the step
+    follow tau alone, as in every other job of the cell.
     """
     if direction not in DIRECTIONS:
         raise JobError(f"unknown data direction {direction!r}")
@@ -219,6 +224,13 @@ def continuation(bench, direction, tau, t_far, largest_offset, clock_high=None):
         raise JobError(f"cell {bench.cell.name}: a clock high time needs a rising capture edge")
     if not (tau > 0 and t_far > 0):
         raise JobError(f"tau {tau!r} and t_far {t_far!r} must be positive")
+    if tau_slave is not None:
+        if clock_high is None:
+            raise JobError(f"cell {bench.cell.name}: the slave's tau sizes a job past a falling "
+                           "edge, and this clock stays high")
+        if not tau_slave > 0:
+            raise JobError(f"slave tau {tau_slave!r} must be positive")
+    length = max(tau, tau_slave or 0)
     room = SETUP_ROOM + bracket_width(tau) / 2
     if largest_offset > room:
         raise JobError(f"offset {largest_offset / 1e-12:.4g} ps does not fit before the clock, "
@@ -230,7 +242,7 @@ def continuation(bench, direction, tau, t_far, largest_offset, clock_high=None):
     # the largest offset that fits starts its data edge a lead after the prefix
     lead = max(PREFIX_LEAD, PREFIX_LEAD_TAUS * tau)
     clock = lead + room + ramp(TRANSITION) / 2
-    stop = stop_time(clock + t_far + WINDOW_TAUS * tau)
+    stop = stop_time(clock + t_far + WINDOW_TAUS * length)
     shift = spice_number(stop_time(PREFIX["stop"]))
 
     clock_fall = ""
@@ -293,15 +305,17 @@ def bracket_width(tau):
     return max(BRACKET_MIN, BRACKET_TAUS * tau)
 
 
-def balance_job(bench, direction, center, tau, t_far, clock_high=None, label=None):
+def balance_job(bench, direction, center, tau, t_far, clock_high=None, label=None,
+                tau_slave=None):
     """One session per data direction: bisect the offset for the balance point.
 
     With clock_high the clock falls that long after the capture edge, and the
-    search finds the offset at which the slave's decision changes.
+    search finds the offset at which the slave's decision changes, with each
+    point's length sized by the larger of tau and tau_slave.
     """
     width = bracket_width(tau)
     old_end, new_end = center - width / 2, center + width / 2
-    values, files = continuation(bench, direction, tau, t_far, new_end, clock_high)
+    values, files = continuation(bench, direction, tau, t_far, new_end, clock_high, tau_slave)
     control = render("meta_balance.cir", {
         **values, "old_end": spice_number(old_end), "new_end": spice_number(new_end),
         "bracket_stop": spice_number(BRACKET_STOP), "halving_limit": str(HALVING_LIMIT),
@@ -502,12 +516,13 @@ WINDOW_RATIO = 1.001
 
 
 def window_job(bench, direction, balance, t_far, resolution_times, low, high, tau,
-               clock_high=None, label=None, side="new"):
+               clock_high=None, label=None, side="new", tau_slave=None):
     """One session per data direction: the delta whose delay is t_far + t_r, per t_r.
 
     With clock_high the clock falls that long after the capture edge, so the
-    slave holds what the master left undecided. On the old side the search
-    runs over the returns to the old value.
+    slave holds what the master left undecided, and each point's length is
+    sized by the larger of tau and tau_slave. On the old side the search runs
+    over the returns to the old value.
     """
     if side not in SWEEP_PER_DECADE:
         raise JobError(f"unknown side {side!r}; use new or old")
@@ -516,7 +531,7 @@ def window_job(bench, direction, balance, t_far, resolution_times, low, high, ta
     if not resolution_times:
         raise JobError("no resolution times")
     largest = balance + high if side == "new" else balance - low
-    values, files = continuation(bench, direction, tau, t_far, largest, clock_high)
+    values, files = continuation(bench, direction, tau, t_far, largest, clock_high, tau_slave)
     times = list(resolution_times)
     vectors = "\n".join([compose("p_time", times),
                          compose("p_target", [t_far + t_r for t_r in times])])

@@ -164,7 +164,14 @@ class Direct:
     condition: mtbf.Condition
     t_r: float              # s
     clock_high: float | None
-    deltas: dict            # s, new-side offset by direction
+    deltas: dict | None     # s, new-side offset by direction, None where the search failed
+    error: str | None = None    # first error of a failed search
+
+
+def _no_window(cell, record, check, figure, limit, error, bound):
+    """The failed row of a condition whose direct search failed, with its error."""
+    return Row(cell, check, f"{figure}/{record.condition.name}",
+               f"no direct window: {record.error.splitlines()[0]}", limit, error, bound, False)
 
 
 def _far(fit, where):
@@ -200,7 +207,15 @@ def _direct(direct, condition, tau_ic, fit, where):
     clock_high = record["clock_high"]
     if clock_high is not None:
         clock_high = _finite(clock_high, "clock_high", place)
-    deltas = {d: _finite(record.get(d), f"{d} delta", place) for d in DIRECTIONS}
+    error = record.get("error")
+    if error is not None:
+        if not isinstance(error, str) or not error.strip():
+            raise CheckError(f"{place}: the error of a failed search is {error!r}")
+        if any(d in record for d in DIRECTIONS):
+            raise CheckError(f"{place}: a failed search holds a window")
+        deltas = None
+    else:
+        deltas = {d: _finite(record.get(d), f"{d} delta", place) for d in DIRECTIONS}
 
     # stale against the condition
     try:
@@ -213,7 +228,7 @@ def _direct(direct, condition, tau_ic, fit, where):
     if not _same_time(clock_high, timing.clock_high):
         raise CheckError(f"{place}: measured with the clock {_time_text(clock_high)}, the "
                          f"condition asks for {_time_text(timing.clock_high)}")
-    return Direct(condition, t_r, clock_high, deltas)
+    return Direct(condition, t_r, clock_high, deltas, error)
 
 
 def _direct_records(direct, conditions, tau_ic, fit, where):
@@ -246,6 +261,10 @@ def check_mtbf(cell, fit, tau_ic, direct, conditions, sweep, tau_slave=None, whe
     rows = []
     for record in records:
         condition = record.condition
+        if record.error is not None:
+            rows.append(_no_window(cell, record, "mtbf", "log10_mtbf", f"{DECADE_LIMIT:g} decades",
+                                   math.inf, DECADE_LIMIT))
+            continue
         try:
             result = mtbf.evaluate(condition, sides, fit, tau_ic, tau_slave, where=where)
         except mtbf.MtbfError as error:
@@ -276,6 +295,10 @@ def check_window(cell, fit, tau_ic, direct, conditions, tau_slave=None, where="c
     rows = []
     for record in _direct_records(direct, conditions, tau_ic, fit, where):
         if record.clock_high is not None:
+            continue
+        if record.error is not None:
+            rows.append(_no_window(cell, record, "window", "window", f"{100 * WINDOW_LIMIT:g} %",
+                                   math.inf, WINDOW_LIMIT))
             continue
         errors, parts = {}, []
         for direction in DIRECTIONS:
@@ -324,6 +347,10 @@ def check_floor(cell, fit, tau_ic, direct, conditions, where="check"):
 
     rows = []
     for record in _direct_records(direct, conditions, tau_ic, fit, where):
+        if record.error is not None:
+            rows.append(_no_window(cell, record, "floor", "floor",
+                                   f"at least {FLOOR_FACTOR:g} times", 0.0, FLOOR_FACTOR))
+            continue
         ratios = {d: record.deltas[d] / references[d][0] for d in DIRECTIONS}
         parts = [f"{d} {record.deltas[d]:.4g} s, {ratios[d]:.4g} times the {references[d][1]} "
                  f"{references[d][0]:.3g} s{references[d][2]}" for d in DIRECTIONS]

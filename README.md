@@ -39,7 +39,7 @@ The table below gives tau_ic of stage 4 in run run-20261220T021058Z and the fit 
 | worst playback error (ps) | 1.38 | 1.43 |
 | T0 (ps) | 8.91 | 7.50 |
 
-Each direction's window at a resolution time is read from both sides of the sweep by interpolation in ln(delta). Beyond the deepest swept point it shrinks at the larger of tau_d and tau_ic, and past the clock's falling edge at the slave's tau_ic. The MTBF is `2 / (f_clk f_data (W_rise + W_fall))`, with the datasheet form `exp(t_r / tau) / (T0 f_clk f_data)` beside it in the table. Stage 5 also finds, for each direction, the offset whose delay is t_far + t_r by bisection in ln(delta) (the direct window), at 5, 8 and 12 tau_ic with the clock high, at 7 tau_ic with the clock falling 3 tau_ic after the larger far delay (`falling_edge_7tau`) and at 12 tau_ic with the clock falling 8 tau_ic after it (`falling_edge_12tau`). The searches across the falling edge are centred on the offset at which the slave's decision changes, which its own balance search finds with the same clock. The conditions have a 100 MHz clock and 10 MHz data, and `clock_100MHz` (one period less the far delay and the setup time) is reported from the model alone. `flopsettle check --only meta` fails when log10 MTBF from the windows and from the direct windows differ by more than 0.3 decades, when a line's window differs from the direct one by more than 10% (conditions with the clock high), or when a direct window lies less than a hundred times above the floor or, where none was found, the deepest captured offset.
+Each direction's window at a resolution time is read from both sides of the sweep by interpolation in ln(delta). Beyond the deepest swept point it shrinks at the larger of tau_d and tau_ic, and past the clock's falling edge at the slave's tau_ic. The MTBF is `2 / (f_clk f_data (W_rise + W_fall))`, with the datasheet form `exp(t_r / tau) / (T0 f_clk f_data)` beside it in the table. Stage 5 also finds, for each direction, the offset whose delay is t_far + t_r by bisection in ln(delta) (the direct window), at 5, 8 and 12 tau_ic with the clock high, at 7 tau_ic with the clock falling 3 tau_ic after the larger far delay (`falling_edge_7tau`) and at 12 tau_ic with the clock falling 8 tau_ic after it (`falling_edge_12tau`). The searches across the falling edge are centred on the offset at which the slave's decision changes, which its own balance search finds with the same clock, and each of their points runs 25 times the larger of the master's and the slave's tau_ic past the far delay, because the slave resolves what the master left. A direct search that fails costs only the conditions that it searched: the record keeps each one's timing and first error, `flopsettle meta` prints them, and stage 7 fails their rows, while the cell's other figures stand. A failed balance or sweep session still costs its cell. The conditions have a 100 MHz clock and 10 MHz data, and `clock_100MHz` (one period less the far delay and the setup time) is reported from the model alone. `flopsettle check --only meta` fails when log10 MTBF from the windows and from the direct windows differ by more than 0.3 decades, when a line's window differs from the direct one by more than 10% (conditions with the clock high), or when a direct window lies less than a hundred times above the floor or, where none was found, the deepest captured offset.
 
 The table below gives log10 MTBF in seconds of run run-20261220T030140Z, with the tau that extended each window.
 
