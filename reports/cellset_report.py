@@ -82,6 +82,27 @@ def main(argv=None):
             f"| {row.region_rise:.2f}, {row.region_fall:.2f} | {row.t0 / PS:.2f} "
             f"| {row.t_far_rise / PS:.1f}, {row.t_far_fall / PS:.1f} |")
 
+    # the hand-off of the cells with a slave loop
+    slaves = [name for name in cells if table.rows[name].tau_slave is not None]
+    if slaves:
+        lines += ["", "The table below gives the hand-off to the slave of each cell with a slave "
+                  "loop: the falling-edge sweep's slope past the edge in each direction "
+                  "(tau'_d, checked against the slave's tau_ic within 5%), the span of its "
+                  "region (at least two decades for the larger tau'_d) and the hand-off factor "
+                  "H_d, the falling-edge line's window at the edge over the clock-high line's.",
+                  "", "| Cell | slave tau_ic (ps) | tau'_rise (ps) | tau'_fall (ps) "
+                  "| against slave tau_ic | regions past the edge (decades) | H_rise | H_fall |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for name in slaves:
+            row = table.rows[name]
+            larger = max(row.tau_edge_rise, row.tau_edge_fall)
+            lines.append(
+                f"| `{name}` | {row.tau_slave / PS:.2f} | {row.tau_edge_rise / PS:.2f} "
+                f"| {row.tau_edge_fall / PS:.2f} "
+                f"| {100 * (larger - row.tau_slave) / row.tau_slave:+.2f}% "
+                f"| {row.region_edge_rise:.2f}, {row.region_edge_fall:.2f} "
+                f"| {row.handoff_rise:.3f} | {row.handoff_fall:.3f} |")
+
     missing = [name for name in setup.cells if name not in table.rows]
     if missing:
         lines += ["", "The table holds no row for " + ", ".join(f"`{name}`" for name in missing)
@@ -100,7 +121,9 @@ def main(argv=None):
 
     lines += ["", "## 3. Checks", "",
               "The table below gives each cell's checks: the fitted tau within 5% of tau_ic, the "
-              "playback within 5% or 2 ps, a region of four decades, the MTBF from the windows "
+              "playback within 5% or 2 ps, a region of four decades, the same three on the "
+              "falling-edge lines against the slave's tau_ic with a region of two decades, the "
+              "MTBF from the windows "
               "within 0.3 decades of the direct windows, the line's windows within 10% of the "
               "direct ones and every direct window a hundred times above the floor. A listed row "
               "misses and stands on the pending list with its figures left out of the table.", "",

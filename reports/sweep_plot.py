@@ -33,17 +33,25 @@ def main(argv=None):
     if not paths:
         raise SystemExit(f"{folder}: no fit records")
 
-    figure, axes = plt.subplots(1, len(paths), figsize=(4.6 * len(paths), 3.8), dpi=90,
-                                squeeze=False)
-    for axis, path in zip(axes[0], paths):
+    # one panel per cell, and beside it the falling-edge sweep of a cell with a slave loop
+    panels = []
+    for path in paths:
         record = json.loads(path.read_text())
         swept = json.loads(path.with_name(path.name.replace(".fit.", ".meta.")).read_text())
-        lines = record["sweep"]["directions"]
+        panels.append((record, swept["sweep"], record["sweep"]["directions"], "clock high"))
+        if record.get("edge"):
+            edge = record["edge"]
+            panels.append((record, swept["edge"]["sweep"], edge["directions"],
+                           f"clock falling at {edge['clock_high_s'] / PS:.1f} ps"))
+
+    figure, axes = plt.subplots(1, len(panels), figsize=(4.6 * len(panels), 3.8), dpi=90,
+                                squeeze=False)
+    for axis, (record, sweep, lines, clock) in zip(axes[0], panels):
         for direction in ("rise", "fall"):
             line, colour = lines[direction], COLOURS[direction]
 
             # every captured new-side point, then the region's line and points
-            captured = [p for p in swept["sweep"][direction] if p["status"] == "new"]
+            captured = [p for p in sweep[direction] if p["status"] == "new"]
             axis.plot([p["delta"] for p in captured], [p["delay"] / PS for p in captured], ".",
                       color=colour, markersize=2, alpha=0.4)
             curve = np.geomspace(line["bottom_s"], line["top_s"], 50)
@@ -57,12 +65,12 @@ def main(argv=None):
         axis.set_xscale("log")
         axis.set_xlabel("delta, s")
         axis.set_ylabel("CLK to Q, ps")
-        axis.set_title(f"{record['cell']}, {record['run']}", fontsize=8)
+        axis.set_title(f"{record['cell']}, {clock}, {record['run']}", fontsize=7)
         axis.legend(fontsize=6)
     figure.tight_layout()
     out = Path(arguments.out.format(corner=arguments.corner))
     figure.savefig(out)
-    print(f"{out}: {len(paths)} cells")
+    print(f"{out}: {len(paths)} cells, {len(panels)} panels")
     return 0
 
 

@@ -33,15 +33,21 @@ RUN_ROWS = {
                  delta_c_fall=14.90799237, balance_rise=41.69874625, balance_fall=89.6148221,
                  region_rise=5.584417559, region_fall=3.592067513, floor_rise=None,
                  floor_fall=None, t_far_rise=232.5152, t_far_fall=206.1551,
-                 tau_slave=53.2594819),
+                 tau_slave=53.2594819, tau_edge_rise=53.9, tau_edge_fall=52.8,
+                 handoff_rise=0.41, handoff_fall=0.43, region_edge_rise=3.1,
+                 region_edge_fall=2.9),
     KIT_DFF: dict(tau_ic=72.1353122, tau_fit=70.13067976, tau_rise=70.13067976,
                   tau_fall=63.33159468, t0=7.499496651, delta_c_rise=5.319552341,
                   delta_c_fall=9.679440962, balance_rise=43.77608702, balance_fall=101.561762,
                   region_rise=4.094417052, region_fall=1.86629089, floor_rise=None,
                   floor_fall=6.870892919e-22 / PS, t_far_rise=311.9313, t_far_fall=318.9216,
-                  tau_slave=67.3554158),
+                  tau_slave=67.3554158, tau_edge_rise=68.2, tau_edge_fall=66.9,
+                  handoff_rise=0.52, handoff_fall=0.48, region_edge_rise=2.6,
+                  region_edge_fall=2.4),
 }
-DECADES = ("region_rise", "region_fall")
+# figures without a unit of ps
+DECADES = ("region_rise", "region_fall", "handoff_rise", "handoff_fall", "region_edge_rise",
+           "region_edge_fall")
 
 
 def write_table(path, conditions, cells=(TT_DFF, KIT_DFF)):

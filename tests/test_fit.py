@@ -70,6 +70,34 @@ def planted_sweep(rise=None, fall=None):
             "rise_old": old_group(), "fall_old": old_group()}
 
 
+# planted hand-off: the clock falls 3 tau after the larger far delay, and past
+# the edge the slave grows at TAU_EDGE from a window HANDOFF times the
+# master's line window at the edge
+CLOCK_HIGH = max(FAR.values()) + 3 * TAU
+TAU_EDGE   = 60 * PS
+HANDOFF    = {"rise": 0.4, "fall": 0.45}
+
+
+def edge_knee(direction, tau_edge=TAU_EDGE):
+    """w'_d(t_e), from which the falling-edge window shrinks at tau'."""
+    t_e = CLOCK_HIGH - FAR[direction]
+    return HANDOFF[direction] * KNEE[direction] * math.exp(-t_e / TAU)
+
+
+def planted_edge_delays(direction, tau_edge=TAU_EDGE):
+    """The master's law up to the edge, held there, then the slave's line past it."""
+    delta = offsets()
+    return np.maximum(np.minimum(planted_delays(direction), CLOCK_HIGH),
+                      CLOCK_HIGH + tau_edge * np.log(edge_knee(direction) / delta))
+
+
+def planted_edge_sweep(rise=None, fall=None, tau_edge=TAU_EDGE):
+    """Both sides of the falling-edge sweep, the new side from planted_edge_delays."""
+    return {"rise": rise or group(planted_edge_delays("rise", tau_edge)),
+            "fall": fall or group(planted_edge_delays("fall", tau_edge)),
+            "rise_old": old_group(), "fall_old": old_group()}
+
+
 def place(delta):
     """Place of an offset on the planted grid."""
     return int(round(8 * math.log10(TOP / delta)))
@@ -647,3 +675,61 @@ def test_record_fails_garbled_field(written, edit, message):
     edit(record)
     with pytest.raises(FitError, match=message):
         fit.from_record(record)
+
+
+# ------------------------------------------------------------------------------
+# Falling-edge sweep
+# ------------------------------------------------------------------------------
+
+def test_falling_edge_line_recovers_the_planted_slave():
+    lines = fit.fit_edge(planted_edge_sweep(), FAR, CLOCK_HIGH, TAU_EDGE)
+    for direction in fit.DIRECTIONS:
+        line = lines[direction]
+        assert line.tau == pytest.approx(TAU_EDGE, rel=1e-9)
+        # a' = t_far + t_e + tau' ln w'(t_e), and the line keeps its own far delay
+        assert line.intercept == pytest.approx(
+            CLOCK_HIGH + TAU_EDGE * math.log(edge_knee(direction)), rel=1e-9)
+        assert line.t_far == FAR[direction]
+        # the region starts past t_far + t_e + 4 slave tau and runs to the sweep's end
+        assert line.delay(line.top) > CLOCK_HIGH + fit.EDGE_SLAVE_TAUS * TAU_EDGE
+        assert line.bottom == pytest.approx(1e-20, rel=1e-9)
+
+
+@pytest.mark.parametrize("slower", ["rise", "fall"])
+def test_falling_edge_lines_per_direction(slower):
+    sweep = planted_edge_sweep(**{slower: group(planted_edge_delays(slower, 1.1 * TAU_EDGE))})
+    lines = fit.fit_edge(sweep, FAR, CLOCK_HIGH, TAU_EDGE)
+    taus = {d: lines[d].tau for d in fit.DIRECTIONS}
+    assert taus[slower] == pytest.approx(1.1 * TAU_EDGE, rel=1e-9)
+    assert taus[next(d for d in fit.DIRECTIONS if d != slower)] == pytest.approx(TAU_EDGE,
+                                                                               rel=1e-9)
+
+
+def test_falling_edge_sweep_without_points_past_the_slave_margin_fails():
+    # the slave's growth stops 3 slave tau past the edge, short of the 4 of the rule
+    delays = np.minimum(planted_edge_delays("rise"), CLOCK_HIGH + 3 * TAU_EDGE)
+    with pytest.raises(FitError, match=r"rise: no captured point lies past t_far \+ t_e \+ 4 "
+                                       r"slave tau \(575 ps\)"):
+        fit.fit_edge(planted_edge_sweep(rise=group(delays)), FAR, CLOCK_HIGH, TAU_EDGE)
+
+
+@pytest.mark.parametrize("clock_high, tau_slave, message", [
+    (FAR["rise"], TAU_EDGE, "rise: the clock falls 0 ps after t_far"),
+    (CLOCK_HIGH, 0.0, "slave tau_ic 0.0 is not positive"),
+    (math.nan, TAU_EDGE, "clock_high is not a finite number"),
+    (CLOCK_HIGH, None, "tau_slave is not a finite number"),
+])
+def test_falling_edge_fit_fails_bad_input(clock_high, tau_slave, message):
+    with pytest.raises(FitError, match=message):
+        fit.fit_edge(planted_edge_sweep(), FAR, clock_high, tau_slave)
+
+
+def test_falling_edge_record_round_trip():
+    lines = fit.fit_edge(planted_edge_sweep(), FAR, CLOCK_HIGH, TAU_EDGE)
+    record = json.loads(json.dumps(fit.edge_record(lines, CLOCK_HIGH, TAU_EDGE)))
+    back, clock_high, tau_slave = fit.edge_from_record(record)
+    assert (clock_high, tau_slave) == (CLOCK_HIGH, TAU_EDGE)
+    assert {d: back[d].tau for d in fit.DIRECTIONS} == {d: lines[d].tau for d in fit.DIRECTIONS}
+    del record["tau_slave_s"]
+    with pytest.raises(FitError, match="no tau_slave_s"):
+        fit.edge_from_record(record)

@@ -14,7 +14,8 @@ from flopsettle import cli, config, fit, flow, liberty, metacheck, metatable, mt
 from flopsettle.fit import PS
 
 from conftest import CASES, ROOT
-from test_fit import FAR, group, planted_delays, planted_steps, planted_sweep
+from test_fit import (CLOCK_HIGH, FAR, TAU_EDGE, group, planted_delays, planted_edge_sweep,
+                      planted_steps, planted_sweep)
 
 FOLDER = CASES / "flow"
 CORNER = "tt_025C_1v80"
@@ -188,12 +189,13 @@ def write_records(setup, corner, cell, sweep):
     folder = flow.meta_dir(setup, corner)
     folder.mkdir(parents=True, exist_ok=True)
     resolution = {"cell": cell.name, "run": "run-test", "master": {"steps": planted_steps()}}
-    if cell.slave_pair:
-        resolution["slave"] = {"steps": planted_steps(tau=60 * PS)}
-    (folder / f"{cell.name}.resolution.json").write_text(json.dumps(resolution))
     record = {"cell": cell.name, "run": f"run-{cell.name}", "sweep": sweep, "t_far": FAR,
               "balance": {d: {"balance": 50 * PS} for d in fit.DIRECTIONS},
               "setup": {d: 80 * PS for d in fit.DIRECTIONS}}
+    if cell.slave_pair:
+        resolution["slave"] = {"steps": planted_steps(tau=TAU_EDGE)}
+        record["edge"] = {"clock_high": CLOCK_HIGH, "sweep": planted_edge_sweep()}
+    (folder / f"{cell.name}.resolution.json").write_text(json.dumps(resolution))
     (folder / f"{cell.name}.meta.json").write_text(json.dumps(record))
 
 
@@ -356,6 +358,80 @@ def test_failing_window_of_a_listed_condition_is_listed():
             flow._listed(order, listed, table_row)
 
 
+def test_listed_hand_off_covers_the_conditions_past_the_edge():
+    conditions = mtbf.load_conditions(ROOT / "conditions.toml")
+    table_row = SimpleNamespace(cell=GOOD, mtbf={"direct_8tau": object(),
+                                                 "falling_edge_7tau": None,
+                                                 "falling_edge_12tau": None,
+                                                 "clock_100MHz": None})
+    rows = flow._listed([_row("tau_edge/tau_slave", False, "handoff"),
+                         _row("region_edge/fall", True, "handoff"),
+                         _row("log10_mtbf/falling_edge_7tau", True),
+                         _row("window/falling_edge_12tau", False, "window"),
+                         _row("window/direct_8tau", False, "window")],
+                        {"handoff"}, table_row, conditions)
+    assert [(row.figure, row.passed, row.listed) for row in rows] == [
+        ("tau_edge/tau_slave", False, True), ("region_edge/fall", True, False),
+        ("log10_mtbf/falling_edge_7tau", True, False),
+        ("window/falling_edge_12tau", False, True), ("window/direct_8tau", False, False)]
+
+    # a listed hand-off whose own rows all pass comes off the list, though a
+    # condition past the edge still misses
+    with pytest.raises(flow.StageError, match="handoff meets every limit"):
+        flow._listed([_row("tau_edge/tau_slave", True, "handoff"),
+                      _row("window/falling_edge_12tau", False, "window")],
+                     {"handoff"}, table_row, conditions)
+    # and its conditions' figures must be left out of the table
+    shown = SimpleNamespace(cell=GOOD, mtbf=dict(table_row.mtbf, falling_edge_7tau=object()))
+    with pytest.raises(flow.StageError, match="falling_edge_7tau is on the pending list but its "
+                                              "MTBF stands"):
+        flow._listed([_row("tau_edge/tau_slave", False, "handoff")], {"handoff"}, shown,
+                     conditions)
+
+
+def test_failed_hand_off_fit_costs_only_the_figures_past_the_edge(monkeypatch, tmp_path, capsys):
+    setup, corner = fit_project(monkeypatch, tmp_path)
+    good = setup.cells[GOOD]
+    write_records(setup, corner, good, planted_sweep())
+    # the slave's growth stops 3 slave tau past the edge on the rise side
+    path = flow.meta_dir(setup, corner) / f"{GOOD}.meta.json"
+    record = json.loads(path.read_text())
+    for point in record["edge"]["sweep"]["rise"]:
+        point["delay"] = min(point["delay"], CLOCK_HIGH + 3 * TAU_EDGE)
+    # direct windows on the clock-high line, and any past the edge, which go unjudged
+    lines = fit.fit_sweep(planted_sweep(), FAR).lines
+    record["window"] = {}
+    for condition in mtbf.load_conditions(setup.root / "conditions.toml"):
+        timing = mtbf.condition_timing(condition, 45 * PS, FAR)
+        record["window"][condition.name] = {
+            "t_r": timing.t_r, "clock_high": timing.clock_high,
+            **{d: (1e-15 if timing.clock_high else mtbf.line_window(lines[d], timing.t_r))
+               for d in fit.DIRECTIONS}}
+    path.write_text(json.dumps(record))
+
+    table, failed = flow.stage_fit(setup, corner, [good])
+    assert failed == {}
+    assert "has no hand-off to the slave" in capsys.readouterr().out
+    conditions = mtbf.load_conditions(setup.root / "conditions.toml")
+    row = metatable.read(table, conditions).rows[GOOD]
+    assert row.mtbf["falling_edge_7tau"] is None and row.mtbf["direct_5tau"] is not None
+    assert row.handoff_rise is None and row.tau_slave == pytest.approx(TAU_EDGE, rel=1e-6)
+
+    rows = flow.stage_meta_check(setup, corner, [good])
+    failed_rows = {row.figure: row.value for row in rows if not row.passed}
+    assert failed_rows["handoff/fit"].startswith("no falling-edge line: ")
+    assert "no captured point lies past t_far + t_e + 4 slave tau" in failed_rows["handoff/fit"]
+    assert failed_rows["log10_mtbf/falling_edge_7tau"].startswith("no hand-off to the slave: ")
+    assert set(failed_rows) == {"handoff/fit", "log10_mtbf/falling_edge_7tau",
+                                "window/falling_edge_7tau", "floor/falling_edge_7tau"}
+
+    # listed, the hand-off's rows and those of the conditions past the edge are listed misses
+    (setup.root / "signoff/pending").write_text(f"bench:meta:{GOOD}/{CORNER}/handoff  planted\n")
+    flow.stage_fit(setup, corner, [good])
+    rows = flow.stage_meta_check(setup, corner, [good])
+    assert all(row.listed for row in rows if not row.passed)
+
+
 # ------------------------------------------------------------------------------
 # Session order
 # ------------------------------------------------------------------------------
@@ -402,7 +478,8 @@ def test_check_of_a_failed_fit_fails_its_cell_and_checks_the_other(monkeypatch, 
     assert [(row.check, row.figure, row.passed) for row in missing] == [("fit", "table/row", False)]
     assert missing[0].value == f"no row in {flow.meta_table_path(setup, corner)}"
     checked = [row for row in rows if row.cell == GOOD]
-    assert [row.check for row in checked] == ["tau", "tau", "playback", "region"]
+    assert [row.check for row in checked] == ["tau", "tau", "playback", "region"] + ["handoff"] * 4
+    assert all(row.passed for row in checked), metacheck.format_rows(checked)
 
 
 # ------------------------------------------------------------------------------
@@ -476,14 +553,31 @@ class FakeSessions:
             raise flow.engine.JobError(f"{outcome.job.name}: search ended after 0 halvings")
         return {"balance": 50 * PS, "bracket": (40 * PS, 60 * PS)}
 
-    def window_values(self, outcome, side="new"):
+    def window_values(self, outcome, side="new", partial=False):
         if self.planted("reader", outcome.job):
-            raise flow.engine.JobError(f"{outcome.job.name}: t_r 315 ps: {STRADDLE}")
+            error = f"{outcome.job.name}: t_r 315 ps: {STRADDLE}"
+            if not partial:
+                raise flow.engine.JobError(error)
+            return [{"t_r": t_r, "error": error} for t_r in outcome.job.times]
         return [{"t_r": t_r, "delta": 1e-15} for t_r in outcome.job.times]
 
 
+LATER_EDGE = """
+[condition.falling_edge_12tau]
+clock_hz       = 100e6
+data_hz        = 10e6
+resolution_tau = 12
+master_tau     = 8
+direct         = true
+"""
+
+
 def slow_slave_project(monkeypatch, tmp_path):
+    """The planted slow slave, with a condition that shares the hand-off's clock and one
+    whose clock falls later."""
     setup, corner = fit_project(monkeypatch, tmp_path)
+    path = setup.root / "conditions.toml"
+    path.write_text(path.read_text() + LATER_EDGE)
     cell = setup.cells[GOOD]
     write_records(setup, corner, cell, planted_sweep())
     path = flow.meta_dir(setup, corner) / f"{GOOD}.resolution.json"
@@ -499,19 +593,24 @@ def test_searches_past_the_edge_are_sized_by_the_slower_slave(monkeypatch, tmp_p
     records, failed, lost = flow.stage_meta(setup, corner, [cell])
     assert (failed, lost) == ({}, {})
     sized = {(job.kind, job.label): job.tau_slave for job in sessions.jobs.values()}
-    master = records[GOOD]["tau_ic"]
-    assert records[GOOD]["tau_slave"] == pytest.approx(1.5 * master, rel=1e-9)
-    assert sized[("balance", "falling_edge_7tau")] == records[GOOD]["tau_slave"]
-    assert sized[("window", "falling_edge_7tau")] == records[GOOD]["tau_slave"]
-    # the clock-high jobs know no slave
-    assert sized[("balance", None)] is None and sized[("window", None)] is None
+    master, slave = records[GOOD]["tau_ic"], records[GOOD]["tau_slave"]
+    assert slave == pytest.approx(1.5 * master, rel=1e-9)
+    # the hand-off's balance and sweep, and each window past a falling edge; the
+    # edge of falling_edge_7tau is the hand-off's, so its balance is shared
+    assert sized == {("balance", None): None, ("sweep", None): None, ("window", None): None,
+                     ("balance", "handoff"): slave, ("sweep", "handoff"): slave,
+                     ("balance", "falling_edge_12tau"): slave,
+                     ("window", "falling_edge_7tau"): slave,
+                     ("window", "falling_edge_12tau"): slave}
+    assert records[GOOD]["edge"]["clock_high"] == pytest.approx(CLOCK_HIGH, rel=1e-12)
 
 
 @pytest.mark.parametrize("fail, conditions", [
     (("reader", "window", "rise", "falling_edge_7tau"), ["falling_edge_7tau"]),
     (("session", "window", "fall", "falling_edge_7tau"), ["falling_edge_7tau"]),
-    (("reader", "balance", "fall", "falling_edge_7tau"), ["falling_edge_7tau"]),
-    (("session", "balance", "rise", "falling_edge_7tau"), ["falling_edge_7tau"]),
+    (("reader", "window", "fall", "falling_edge_12tau"), ["falling_edge_12tau"]),
+    (("reader", "balance", "fall", "falling_edge_12tau"), ["falling_edge_12tau"]),
+    (("session", "balance", "rise", "falling_edge_12tau"), ["falling_edge_12tau"]),
     # the conditions with the clock high share one session per direction
     (("reader", "window", "fall", None), ["direct_5tau"]),
 ])
@@ -528,15 +627,22 @@ def test_failed_search_costs_only_its_conditions(monkeypatch, tmp_path, fail, co
             assert entry["error"] == lost[GOOD][name]
         else:
             assert entry["rise"] == entry["fall"] == 1e-15
-    assert set(written["window"]) == {"direct_5tau", "falling_edge_7tau"}
+    assert set(written["window"]) == {"direct_5tau", "falling_edge_7tau", "falling_edge_12tau"}
     # the cell's balance and sweep stand
     assert set(written["balance"]) == set(fit.DIRECTIONS) and "sweep" in written
 
 
-def test_failed_sweep_still_costs_its_cell(monkeypatch, tmp_path):
+@pytest.mark.parametrize("fail, error", [
+    (("session", "sweep", "rise", None), "ngspice stopped: planted session failure"),
+    # the hand-off's balance and sweep carry every figure past the falling edge
+    (("session", "balance", "fall", "handoff"), "ngspice stopped: planted session failure"),
+    (("reader", "balance", "rise", "handoff"), "search ended after 0 halvings"),
+    (("session", "sweep", "fall", "handoff"), "ngspice stopped: planted session failure"),
+])
+def test_failed_sweep_or_hand_off_still_costs_its_cell(monkeypatch, tmp_path, fail, error):
     setup, corner, cell = slow_slave_project(monkeypatch, tmp_path)
-    FakeSessions(monkeypatch, ("session", "sweep", "rise", None))
+    FakeSessions(monkeypatch, fail)
     records, failed, lost = flow.stage_meta(setup, corner, [cell])
     assert records == {} and lost == {}
-    assert failed[GOOD] == "ngspice stopped: planted session failure"
+    assert failed[GOOD].endswith(error)
     assert not (flow.meta_dir(setup, corner) / f"{GOOD}.meta.json").exists()

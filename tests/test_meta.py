@@ -260,6 +260,47 @@ def test_window_low_end_exactly_at_t_far_plus_t_r_fails():
         meta.window_values(_outcome(points, results, "cell/corner/window_rise"))
 
 
+def two_searches(second_low_delay_ok):
+    """A session of two times, 100 ps and 150 ps past t_far = 200 ps, whose first search
+    ends in one halving; the second's bracket straddles when second_low_delay_ok."""
+    low_delay = 400e-12 if second_low_delay_ok else 320e-12
+    points = [Point("low", "new", {"offset": 0.0, "delay": low_delay, "peak": 1.8,
+                                   "delta": 1e-20}),
+              Point("high", "new", {"offset": 0.0, "delay": 2e-10, "peak": 1.8, "delta": 1e-10}),
+              Point("0-1", "new", {"offset": 0.0, "delay": 2.5e-10, "peak": 1.8,
+                                   "delta": math.sqrt(1e-20 * 1e-10)})]
+    # the halving's 250 ps lies below the 300 ps target, so the search ends between
+    # 1e-20 s and the halving's delta
+    results = {"t_far": 2e-10, "time0": 1e-10,
+               "delta0": math.sqrt(1e-20 * math.sqrt(1e-20 * 1e-10)),
+               "time1": 1.5e-10, "delta1": 0.0}
+    return points, results
+
+
+def test_window_search_that_fails_costs_its_time_and_the_later_ones(monkeypatch):
+    # one halving ends the first search, by a ratio limit of 1e10 for the planted bracket
+    monkeypatch.setattr(meta, "WINDOW_RATIO", 1e10)
+    points, results = two_searches(False)
+    outcome = _outcome(points, results, "cell/corner/window_rise")
+    values = meta.window_values(outcome, partial=True)
+    assert values[0] == {"t_r": 1e-10, "delta": results["delta0"]}
+    assert values[1]["t_r"] == 1.5e-10
+    assert "t_r 150 ps: bracket does not straddle, delay at its low end" in values[1]["error"]
+    with pytest.raises(JobError, match="t_r 150 ps: bracket does not straddle"):
+        meta.window_values(outcome)
+
+
+def test_window_search_that_fails_first_leaves_every_time_unsearched():
+    points, results = two_searches(True)
+    points[0] = Point("low", "new", {"offset": 0.0, "delay": 2.5e-10, "peak": 1.8,
+                                     "delta": 1e-20})
+    values = meta.window_values(_outcome(points[:2], results, "cell/corner/window_rise"),
+                                partial=True)
+    assert "t_r 100 ps: bracket does not straddle" in values[0]["error"]
+    assert values[1] == {"t_r": 1.5e-10, "error": "cell/corner/window_rise: not searched, the "
+                         "session ended at the search of t_r 100 ps"}
+
+
 # ------------------------------------------------------------------------------
 # Length of the points past a falling edge
 # ------------------------------------------------------------------------------

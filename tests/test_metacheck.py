@@ -12,7 +12,7 @@ from flopsettle import fit, metacheck, mtbf
 from flopsettle.fit import PS, LineFit, SweepFit, SweepPoint
 from flopsettle.metacheck import CheckError
 
-from test_fit import FAR as FIT_FAR, planted_sweep
+from test_fit import CLOCK_HIGH, FAR as FIT_FAR, planted_edge_sweep, planted_sweep
 
 CELL      = "fs_tg_dff_1"
 TAU       = 45 * PS
@@ -27,6 +27,16 @@ SHALLOW   = ("direct_5tau", "direct_8tau", "falling_edge_7tau")
 
 # playback offsets by sweep place
 PLACES = {1: 15 * PS, 3: 1e-16}
+
+
+def make_handoff(tau_slave=TAU_SLAVE, sweep=None):
+    """The hand-off of the planted falling-edge sweep, with tau' = 60 ps."""
+    sweep = sweep or planted_edge_sweep()
+    lines = fit.fit_edge(sweep, FIT_FAR, CLOCK_HIGH, TAU_SLAVE)
+    return mtbf.make_handoff(lines, CLOCK_HIGH, tau_slave, sweep)
+
+
+HANDOFF = make_handoff()
 
 
 def law(direction, delta, far=FAR, tau=TAU):
@@ -71,7 +81,7 @@ def direct_records(conditions, scale=None):
             continue
         timing = mtbf.condition_timing(condition, TAU_IC, FAR)
         records[condition.name] = {"t_r": timing.t_r, "clock_high": timing.clock_high, **{
-            d: mtbf.line_window(lines[d], timing.t_r, timing.clock_high, TAU_SLAVE)
+            d: mtbf.line_window(lines[d], timing.t_r, timing.clock_high, HANDOFF, TAU_IC)
             * scale.get((condition.name, d), 1.0) for d in ("rise", "fall")}}
     return records
 
@@ -80,10 +90,10 @@ def run_direct(check, conditions, records, fit=None, **extra):
     fit = fit or make_fit()
     if check == "mtbf":
         return metacheck.check_mtbf(CELL, fit, TAU_IC, records, conditions, planted_sweep(),
-                                    TAU_SLAVE, **extra)
+                                    HANDOFF, **extra)
     if check == "window":
-        return metacheck.check_window(CELL, fit, TAU_IC, records, conditions, TAU_SLAVE, **extra)
-    return metacheck.check_floor(CELL, fit, TAU_IC, records, conditions, **extra)
+        return metacheck.check_window(CELL, fit, TAU_IC, records, conditions, HANDOFF, **extra)
+    return metacheck.check_floor(CELL, fit, TAU_IC, records, conditions, HANDOFF, **extra)
 
 
 def shallow(conditions):
@@ -304,8 +314,8 @@ def test_direct_records_follow_the_conditions(conditions):
     record = direct_records(conditions)["falling_edge_7tau"]
     assert record["t_r"] == near(315 * PS, rel=1e-12)
     assert record["clock_high"] == near(335 * PS, rel=1e-12)
-    # rise: 20 ps * exp(-135 / 45 - 180 / 60) = 0.049575 ps
-    assert record["rise"] == near(0.049575 * PS, rel=1e-4)
+    # rise, on the planted hand-off: 0.4 * 20 ps * exp(-135 / 45 - 180 / 60) = 0.0198300 ps
+    assert record["rise"] == near(0.0198300 * PS, rel=1e-4)
 
 
 def _drop(name, key):
@@ -378,22 +388,18 @@ def test_failed_search_fails_only_its_conditions_rows(conditions, name):
     conditions = shallow(conditions)
     records = failed_search(direct_records(conditions), name)
     rows = metacheck.run_checks(CELL, TAU_IC, make_fit(), records, conditions,
-                                sweep=planted_sweep(), tau_slave=TAU_SLAVE)
+                                sweep=planted_sweep(), handoff=HANDOFF)
     failed = {row.figure: row for row in rows if not row.passed}
-    # the window check judges conditions with the clock high only
-    expected = {f"log10_mtbf/{name}", f"floor/{name}"}
-    if name == "direct_8tau":
-        expected.add(f"window/{name}")
-    assert set(failed) == expected
+    assert set(failed) == {f"log10_mtbf/{name}", f"window/{name}", f"floor/{name}"}
     for row in failed.values():
         assert row.value == ("no direct window: bracket does not straddle, delay at its low "
                              "end is not above t_far + t_r (unresolved)")
     # every other condition is still judged, and passes
     assert {row.figure for row in rows if row.passed} == {
-        f"{check}/{other}" for check in ("log10_mtbf", "floor") for other in SHALLOW
-        if other != name} | {f"window/{other}" for other in STEADY if other in SHALLOW
-                             and other != name} | {"tau_fit/tau_ic", "tau_smaller/tau_ic",
-                                                   "playback/worst", "region/rise"}
+        f"{check}/{other}" for check in ("log10_mtbf", "window", "floor") for other in SHALLOW
+        if other != name} | {"tau_fit/tau_ic", "tau_smaller/tau_ic", "playback/worst",
+                             "region/rise", "tau_edge/tau_slave", "tau_edge_smaller/tau_slave",
+                             "playback_edge/worst", "region_edge/rise"}
 
 
 @pytest.mark.parametrize("check", ["mtbf", "window", "floor"])
@@ -410,12 +416,61 @@ def test_garbled_failed_search_fails(conditions, check, edit, message):
 
 
 # ------------------------------------------------------------------------------
-# Check 4: MTBF from the windows against the direct deltas
+# Check 4: hand-off to the slave
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("share, passed", [(1.049, True), (1.051, False), (0.951, True),
+                                           (0.949, False)])
+def test_handoff_tau_against_the_slave(share, passed):
+    # the planted tau' is 60 ps, so a slave tau_ic of 60 / share puts it share off
+    rows = metacheck.check_handoff(CELL, make_handoff(tau_slave=TAU_SLAVE / share))
+    [row] = [row for row in rows if row.figure == "tau_edge/tau_slave"]
+    assert row.passed == passed
+    assert row.error == pytest.approx(abs(share - 1), rel=1e-6)
+    assert row.value.startswith("slave tau_ic ")
+
+
+@pytest.mark.parametrize("larger", ["rise", "fall"])
+@pytest.mark.parametrize("own, other, passed", [(1.99, 2.5, False), (2.01, 1.5, True)])
+def test_handoff_region_of_the_larger_tau(larger, own, other, passed):
+    lines = dict(HANDOFF.lines)
+    smaller = next(d for d in fit.DIRECTIONS if d != larger)
+    for direction, decades, tau in ((larger, own, 61 * PS), (smaller, other, 59 * PS)):
+        line = lines[direction]
+        lines[direction] = dataclasses.replace(line, tau=tau, bottom=line.top * 10 ** -decades)
+    rows = metacheck.check_handoff(CELL, dataclasses.replace(HANDOFF, lines=lines))
+    [row] = [row for row in rows if row.figure.startswith("region_edge/")]
+    assert (row.figure, row.passed, row.bound) == (f"region_edge/{larger}", passed, 2.0)
+    assert row.error == pytest.approx(own, rel=1e-9)
+
+
+def test_handoff_playback_is_checked():
+    line = HANDOFF.lines["fall"]
+    point = line.playback[0]
+    # 35 ps added to a point on the line at 604.6 ps is past 5% of the 639.6 ps measured
+    moved = dataclasses.replace(point, delay=point.delay + 35 * PS)
+    lines = dict(HANDOFF.lines, fall=dataclasses.replace(line, playback=(moved,) + line.playback[1:]))
+    rows = metacheck.check_handoff(CELL, dataclasses.replace(HANDOFF, lines=lines))
+    [row] = [row for row in rows if row.figure == "playback_edge/worst"]
+    assert not row.passed and row.check == "handoff"
+
+
+def test_cell_with_one_loop_has_no_handoff_rows():
+    assert metacheck.check_handoff(CELL, None) == []
+
+
+def test_handoff_fails_garbled_lines():
+    with pytest.raises(CheckError, match="hand-off: no falling-edge lines"):
+        metacheck.check_handoff(CELL, dataclasses.replace(HANDOFF, lines=None))
+
+
+# ------------------------------------------------------------------------------
+# Check 5: MTBF from the windows against the direct deltas
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("decades, passed", [(0.29, True), (0.31, False),
                                              (-0.29, True), (-0.31, False)])
-@pytest.mark.parametrize("condition", ["direct_8tau", "falling_edge_7tau"])
+@pytest.mark.parametrize("condition", ["direct_8tau", "falling_edge_7tau", "falling_edge_12tau"])
 def test_mtbf_limit(conditions, condition, decades, passed):
     # both deltas scaled by 10^-decades move the direct log10 MTBF up by decades
     factor = 10 ** -decades
@@ -436,7 +491,7 @@ def test_mtbf_counts_late_events(conditions):
     sweep = planted_sweep()
     sweep["rise_old"][20]["delay"] = 2e-9
     rows = metacheck.check_mtbf(CELL, make_fit(), TAU_IC, direct_records(conditions), conditions,
-                                sweep, TAU_SLAVE)
+                                sweep, HANDOFF)
     assert rows[1].error == pytest.approx(0.0229, abs=2e-4)
     assert "windows -0.9879, direct -0.9650" in rows[1].value
 
@@ -444,18 +499,18 @@ def test_mtbf_counts_late_events(conditions):
 def test_mtbf_fails_without_sweep(conditions):
     with pytest.raises(CheckError, match="no sweep points to read the windows from"):
         metacheck.check_mtbf(CELL, make_fit(), TAU_IC, direct_records(conditions), conditions,
-                             None, TAU_SLAVE)
+                             None, HANDOFF)
 
 
-def test_mtbf_fails_without_slave_tau(conditions):
+def test_mtbf_fails_without_hand_off(conditions):
     with pytest.raises(CheckError, match="condition falling_edge_7tau: rise window .* needs the "
-                                         "slave's tau_ic, not None"):
+                                         "hand-off to the slave"):
         metacheck.check_mtbf(CELL, make_fit(), TAU_IC, direct_records(conditions), conditions,
                              planted_sweep())
 
 
 # ------------------------------------------------------------------------------
-# Check 5: line's window against the direct delta
+# Check 6: line's window against the direct delta
 # ------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("rise, fall, worst, passed", [
@@ -468,31 +523,40 @@ def test_mtbf_fails_without_slave_tau(conditions):
     (-0.101, -0.099, "rise", False),
     (-0.099, -0.101, "fall", False),
 ])
-@pytest.mark.parametrize("condition", ["direct_5tau", "direct_8tau"])
+@pytest.mark.parametrize("condition", ["direct_5tau", "direct_8tau", "falling_edge_7tau",
+                                       "falling_edge_12tau"])
 def test_window_limit(conditions, condition, rise, fall, worst, passed):
-    # a direct delta of line / (1 + error) is off by error of itself
+    # a direct delta of line / (1 + error) is off by error of itself; past the
+    # falling edge the line is the hand-off model's
     scale = {(condition, "rise"): 1 / (1 + rise), (condition, "fall"): 1 / (1 + fall)}
     rows = run_direct("window", conditions, direct_records(conditions, scale))
-    steady = list(STEADY)
-    expected = {f"window/{name}": True for name in steady}
+    expected = {f"window/{name}": True for name in DIRECT}
     expected[f"window/{condition}"] = passed
     assert verdicts(rows) == expected
-    row = rows[steady.index(condition)]
+    row = rows[list(DIRECT).index(condition)]
     assert row.worst == worst
     assert row.error == near(max(abs(rise), abs(fall)), rel=1e-9)
 
 
-def test_window_leaves_falling_edge_to_the_mtbf_check(conditions):
-    # a direct delta ten times off across the falling edge is no window row
-    scale = {("falling_edge_7tau", "rise"): 0.1, ("falling_edge_7tau", "fall"): 0.1}
-    rows = metacheck.check_window(CELL, make_fit(), TAU_IC, direct_records(conditions, scale),
-                                  conditions)
-    assert [row.figure for row in rows] == [f"window/{name}" for name in STEADY]
-    assert all(row.passed for row in rows)
+def test_window_past_the_edge_against_the_masters_model_fails(conditions):
+    # the first model, the master's window at the edge carried at the slave's
+    # tau, lies 1 / 0.4 times above the planted hand-off at rise
+    records = direct_records(conditions)
+    lines = make_fit().lines
+    timing = mtbf.condition_timing(conditions[3], TAU_IC, FAR)
+    assert conditions[3].name == "falling_edge_7tau"
+    t_split = timing.clock_high - FAR["rise"]
+    first = lines["rise"].delta_c * math.exp(-t_split / TAU - (timing.t_r - t_split) / TAU_SLAVE)
+    assert first / records["falling_edge_7tau"]["rise"] == near(1 / 0.4, rel=1e-6)
+    records["falling_edge_7tau"]["rise"] = first
+    rows = run_direct("window", conditions, records)
+    [row] = [row for row in rows if row.figure == "window/falling_edge_7tau"]
+    assert not row.passed and row.worst == "rise"
+    assert row.error == near(0.6, rel=1e-6)
 
 
 # ------------------------------------------------------------------------------
-# Check 6: direct deltas above the floor
+# Check 7: direct deltas above the floor
 # ------------------------------------------------------------------------------
 
 def floored_fit(floors=None, deepest=None):
@@ -583,8 +647,8 @@ def test_fit_checks_run_alone():
 
 @pytest.mark.parametrize("checks, message", [
     ((), r"checks \(\) are not a selection"),
-    (("tau", "drift"), "checks .* are not a selection of tau, playback, region, mtbf, window, "
-                       "floor"),
+    (("tau", "drift"), "checks .* are not a selection of tau, playback, region, handoff, mtbf, "
+                       "window, floor"),
     ("tau", "checks 'tau' are not a selection"),
 ])
 def test_selection_fails_unknown_check(checks, message):
@@ -599,8 +663,9 @@ def test_direct_selection_fails_without_conditions(check):
 
 
 def test_default_selection():
-    assert metacheck.CHECKS == ("tau", "playback", "region", "mtbf", "window", "floor")
-    assert metacheck.FIT_CHECKS == ("tau", "playback", "region")
+    assert metacheck.CHECKS == ("tau", "playback", "region", "handoff", "mtbf", "window",
+                                "floor")
+    assert metacheck.FIT_CHECKS == ("tau", "playback", "region", "handoff")
 
 
 def test_fit_checks_on_written_record():
@@ -615,9 +680,10 @@ def test_all_checks_pass_on_planted_law(conditions, tmp_path):
     # seven decades deep, so the windows at 12 tau lie far above the deepest point
     deep = make_fit(decades={"rise": 7.0, "fall": 7.0})
     rows = metacheck.run_checks(CELL, TAU_IC, deep, direct_records(conditions), conditions,
-                                sweep=planted_sweep(), tau_slave=TAU_SLAVE)
-    assert [row.check for row in rows] == (["tau"] * 2 + ["playback", "region"] + ["mtbf"] * len(DIRECT) +
-                                           ["window"] * len(STEADY) + ["floor"] * len(DIRECT))
+                                sweep=planted_sweep(), handoff=HANDOFF)
+    assert [row.check for row in rows] == (["tau"] * 2 + ["playback", "region"] + ["handoff"] * 4
+                                           + ["mtbf"] * len(DIRECT) + ["window"] * len(DIRECT)
+                                           + ["floor"] * len(DIRECT))
     assert all(row.passed for row in rows), metacheck.format_rows(rows)
     lines = metacheck.write_report(tmp_path / "meta_check.tsv", rows).read_text().splitlines()
     assert len(lines) == 1 + len(rows) and lines[0].startswith("cell\tcheck\tfigure")

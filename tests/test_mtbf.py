@@ -14,7 +14,8 @@ from flopsettle.metatable import MetaRow, MtbfFigures, TableError
 from flopsettle.mtbf import MtbfError, Sides
 
 from conftest import CASES
-from test_fit import FAR, group, old_group, planted_delays, planted_sweep
+from test_fit import (CLOCK_HIGH, FAR, HANDOFF, TAU_EDGE, edge_knee, group, old_group,
+                      planted_delays, planted_edge_sweep, planted_sweep)
 
 FOLDER = CASES / "mtbf"
 FIT_FOLDER = CASES / "meta_fit"
@@ -37,6 +38,21 @@ def planted_fit():
 @pytest.fixture(scope="module")
 def planted_sides():
     return mtbf.read_sides(planted_sweep())
+
+
+def make_handoff(tau_slave=TAU_SLAVE):
+    """The hand-off of the planted falling-edge sweep: the clock falls at 335 ps, t_e is
+    135 ps (rise) and 155 ps (fall), and past it the slave grows at 60 ps from a window
+    HANDOFF times the master's."""
+    assert TAU_EDGE == TAU_SLAVE
+    sweep = planted_edge_sweep()
+    lines = fit.fit_edge(sweep, FAR, CLOCK_HIGH, TAU_SLAVE)
+    return mtbf.make_handoff(lines, CLOCK_HIGH, tau_slave, sweep)
+
+
+@pytest.fixture(scope="module")
+def planted_handoff():
+    return make_handoff()
 
 
 def points(deltas_ps, delays_ps, status="new"):
@@ -223,25 +239,69 @@ def test_extension_by_tau_ic_when_tau_d_is_smaller():
     assert window.width == near(1.1346e-21, rel=1e-4)
 
 
-def test_slave_split_past_falling_edge():
-    # clock high 335 ps, so t_split = 335 - 200 = 135 ps of t_r = 315 ps
-    # W(135 ps) = 20 ps * exp(-3) = 0.99574 ps from the sweep
-    # W(315 ps) = 0.99574 ps * exp(-(315 - 135) / 60) = 0.049575 ps
+def test_window_at_the_hand_off_edge_is_read_from_its_sweep(planted_handoff):
+    # clock high 335 ps, so the edge comes t_e = 335 - 200 = 135 ps after t_far, as
+    # in the hand-off sweep, and t_r = 315 ps is read from that sweep at 515 ps:
+    # w'(t_e) = 0.4 * 20 ps * exp(-135 / 45) = 0.398297 ps
+    # W(315 ps) = 0.398297 ps * exp(-(315 - 135) / 60) = 0.0198300 ps,
+    # 0.4 times the 0.049575 ps of the master's window carried at the slave's tau
     window = mtbf.direction_window(Sides(line_points(), NO_OLD), 200 * PS, 45 * PS, 40 * PS,
-                                   315 * PS, clock_high=335 * PS, tau_slave=TAU_SLAVE)
+                                   315 * PS, 335 * PS, planted_handoff, "rise")
     assert window.t_split == near(135 * PS)
-    assert window.new == near(0.995741 * PS, rel=1e-5)
-    assert window.width == near(0.049575 * PS, rel=1e-4)
-    assert window.extension == "slave"
+    assert window.target == near(515 * PS)
+    assert window.width == near(0.0198300 * PS, rel=1e-5)
+    assert window.extension == "edge_swept"
 
 
-def test_slave_split_after_extension():
-    # clock high 1200 ps: t_split 1000 ps lies past the sweep, so the master part is
-    # extended at tau_ic 50 ps to 7.6743e-21 s, then * exp(-500 / 60) = 1.8447e-24 s
-    window = mtbf.direction_window(Sides(line_points(), NO_OLD), 200 * PS, 45 * PS, 50 * PS,
-                                   1500 * PS, clock_high=1200 * PS, tau_slave=TAU_SLAVE)
-    assert window.extension == "tau_ic+slave"
-    assert window.width == near(1.8447e-24, rel=1e-4)
+def test_window_past_a_later_edge_against_hand_calculation(planted_handoff):
+    # falling_edge_12tau: clock high 200 + 8 * 45 = 560 ps, t_f = 360 ps, t_r = 540 ps
+    # W = w'(t_e) exp(-(t_f - t_e) / tau_ic) exp(-(t_r - t_f) / tau')
+    #   = 0.398297 ps * exp(-225 / 45) * exp(-180 / 60) = 8 ps * exp(-11) = 1.33614e-4 ps
+    window = mtbf.direction_window(Sides(line_points(), NO_OLD), 200 * PS, 45 * PS, 45 * PS,
+                                   540 * PS, 560 * PS, planted_handoff, "rise")
+    assert window.width == near(1.33614e-4 * PS, rel=1e-5)
+    assert window.extension == "handoff"
+    # the line's window is the same model
+    line = planted_handoff.lines["rise"]
+    assert mtbf.line_window(dataclasses.replace(line, tau=45 * PS), 540 * PS, 560 * PS,
+                            planted_handoff, 45 * PS) == near(1.33614e-4 * PS, rel=1e-5)
+
+
+def test_hand_off_factor_of_the_planted_sweep(planted_handoff, planted_fit):
+    for direction in fit.DIRECTIONS:
+        assert planted_handoff.factor(direction, planted_fit.lines[direction]) == near(
+            HANDOFF[direction], rel=1e-6)
+    assert planted_handoff.tau_edge == near(TAU_EDGE, rel=1e-9)
+
+
+def test_window_at_the_edge_extended_past_the_edge_sweep():
+    # the deepest edge point, 1e-20 s, lies at 335 + 60 ln(0.398297 ps / 1e-20 s)
+    # = 1385.007 ps; t_r = 1500 ps reads 1700 ps, so the window shrinks from there at
+    # the slave's tau_ic of 70 ps, larger than tau' = 60 ps:
+    # 1e-20 s * exp(-(1700 - 1385.007) / 70) = 1e-20 s * exp(-4.49989) = 1.11101e-22 s
+    handoff = make_handoff(tau_slave=70 * PS)
+    window = mtbf.direction_window(Sides(line_points(), NO_OLD), 200 * PS, 45 * PS, 45 * PS,
+                                   1500 * PS, 335 * PS, handoff, "rise")
+    assert window.extension == "edge_tau_slave"
+    assert window.width == near(1.11101e-22, rel=1e-4)
+
+
+def test_falling_edge_without_hand_off_fails():
+    with pytest.raises(MtbfError, match="passes the clock's falling edge and needs the "
+                                        "hand-off to the slave"):
+        mtbf.direction_window(Sides(line_points(), NO_OLD), 200 * PS, 45 * PS, 40 * PS,
+                              315 * PS, 335 * PS, None, "rise")
+
+
+@pytest.mark.parametrize("clock_high, passed", [(335 * PS - 2e-15, False), (335 * PS, True)])
+def test_edge_before_the_hand_off_sweep_fails(planted_handoff, clock_high, passed):
+    args = (Sides(line_points(), NO_OLD), 200 * PS, 45 * PS, 40 * PS, 315 * PS, clock_high,
+            planted_handoff, "rise")
+    if passed:
+        assert mtbf.direction_window(*args).extension == "edge_swept"
+    else:
+        with pytest.raises(MtbfError, match="before the hand-off sweep's edge at 135 ps"):
+            mtbf.direction_window(*args)
 
 
 def test_falling_edge_after_resolution_time_leaves_window_alone():
@@ -252,27 +312,24 @@ def test_falling_edge_after_resolution_time_leaves_window_alone():
 
 
 @pytest.mark.parametrize("clock_high", [200 * PS, 150 * PS])
-def test_falling_edge_at_or_before_far_delay_fails(clock_high):
+def test_falling_edge_at_or_before_far_delay_fails(clock_high, planted_handoff):
     sides = Sides(line_points(), NO_OLD)
     with pytest.raises(MtbfError, match="the clock falls .* after t_far, the master has no time"):
-        mtbf.direction_window(sides, 200 * PS, 45 * PS, 40 * PS, 315 * PS, clock_high, TAU_SLAVE)
+        mtbf.direction_window(sides, 200 * PS, 45 * PS, 40 * PS, 315 * PS, clock_high,
+                              planted_handoff, "rise")
 
 
-def test_falling_edge_without_slave_tau_fails():
-    sides = Sides(line_points(), NO_OLD)
-    with pytest.raises(MtbfError, match="needs the slave's tau_ic, not nan"):
-        mtbf.direction_window(sides, 200 * PS, 45 * PS, 40 * PS, 315 * PS, 335 * PS, math.nan)
-
-
-def test_line_window(planted_fit):
+def test_line_window(planted_fit, planted_handoff):
     rise = planted_fit.lines["rise"]
     # 20 ps * exp(-360 / 45) = 6.7093e-3 ps
     assert mtbf.line_window(rise, 360 * PS) == near(6.7093e-15, rel=1e-4)
-    # split at 135 ps: 20 ps * exp(-3 - 180 / 60) = 0.049575 ps
-    assert mtbf.line_window(rise, 315 * PS, 335 * PS, TAU_SLAVE) == near(
-        0.049575 * PS, rel=1e-4)
+    # at the hand-off edge: 0.398297 ps * exp(-(315 - 135) / 60) = 0.0198300 ps
+    assert mtbf.line_window(rise, 315 * PS, 335 * PS, planted_handoff) == near(
+        0.0198300 * PS, rel=1e-5)
     with pytest.raises(MtbfError, match="the clock falls 0 ps after t_far"):
-        mtbf.line_window(rise, 315 * PS, 200 * PS, TAU_SLAVE)
+        mtbf.line_window(rise, 315 * PS, 200 * PS, planted_handoff)
+    with pytest.raises(MtbfError, match="tau_ic is not a finite number"):
+        mtbf.line_window(rise, 540 * PS, 560 * PS, planted_handoff)
 
 
 # ------------------------------------------------------------------------------
@@ -350,18 +407,24 @@ def test_datasheet_exponent_split_at_falling_edge():
         4000 / 45)
 
 
-def test_period_condition(conditions, planted_fit, planted_sides):
+def test_period_condition(conditions, planted_fit, planted_sides, planted_handoff):
+    # datasheet form, with tau' = 60 ps past the edge:
     # log10 MTBF = 189.000 / ln 10 - log10(27500) = 82.0822 - 4.4393 = 77.6429
     # the master's tau over the whole 9740 ps would give 89.55, 11.9 decades more
     result = mtbf.evaluate(conditions["clock_100MHz"], planted_sides, planted_fit, TAU_IC,
-                           TAU_SLAVE, SETUP)
+                           planted_handoff, SETUP)
     assert result.log10_datasheet == pytest.approx(77.6429, abs=0.005)
-    assert result.extension == {"rise": "tau_ic+slave", "fall": "tau_ic+slave"}
+    assert result.extension == {"rise": "handoff", "fall": "handoff"}
+    # rise window, carried at tau_ic = 45.3 ps between the edges:
+    # 0.398297 ps * exp(-(4800 - 135) / 45.3) * exp(-(9740 - 4800) / 60)
+    # = 0.398297 ps * exp(-102.9801 - 82.3333) = 0.398297 ps * exp(-185.3135)
+    assert result.windows["rise"].log_width == pytest.approx(
+        math.log(0.398297 * PS) - 185.3135, abs=1e-4)
 
 
-def test_period_condition_fails_without_slave_tau(conditions, planted_fit, planted_sides):
+def test_period_condition_fails_without_hand_off(conditions, planted_fit, planted_sides):
     with pytest.raises(MtbfError, match="condition clock_100MHz: rise window .* needs the "
-                                        "slave's tau_ic"):
+                                        "hand-off to the slave"):
         mtbf.evaluate(conditions["clock_100MHz"], planted_sides, planted_fit, TAU_IC,
                       setup_time=SETUP)
 
@@ -373,19 +436,22 @@ def test_period_condition_fails_without_slave_tau(conditions, planted_fit, plant
 def other_row(conditions):
     figures = {name: MtbfFigures(-2.9 + place, -3.1 + place, "swept", "tau_ic")
                for place, name in enumerate(conditions)}
-    figures["clock_100MHz"] = MtbfFigures(60.4, 60.9, "tau_ic+slave", "tau_d+slave")
+    figures["clock_100MHz"] = MtbfFigures(60.4, 60.9, "handoff", "handoff")
     return MetaRow("sky130_fd_sc_hd__dfxtp_1", tau_ic=52.4 * PS, tau_fit=53.1 * PS,
                    tau_rise=51.7 * PS, tau_fall=53.1 * PS, tau_direction="fall", t0=31.0 * PS,
                    delta_c_rise=24.5 * PS, delta_c_fall=37.5 * PS, balance_rise=-55.0 * PS,
                    balance_fall=48.25 * PS, region_rise=5.125, region_fall=4.25,
                    floor_rise=3.2e-17, floor_fall=None, t_far_rise=231.0 * PS,
-                   t_far_fall=214.5 * PS, tau_slave=70.2 * PS, mtbf=figures)
+                   t_far_fall=214.5 * PS, tau_slave=70.2 * PS, mtbf=figures,
+                   tau_edge_rise=69.1 * PS, tau_edge_fall=71.4 * PS, handoff_rise=0.42,
+                   handoff_fall=0.375, region_edge_rise=2.75, region_edge_fall=3.125)
 
 
 def table_rows(conditions, planted_fit):
     built = metatable.make_row("fs_tg_dff_1", TAU_IC, TAU_SLAVE, planted_fit,
                                {"rise": -41.2 * PS, "fall": 37.9 * PS},
-                               conditions.values(), SETUP, planted_sweep())
+                               conditions.values(), SETUP, planted_sweep(),
+                               handoff=make_handoff())
     return [built, other_row(conditions)]
 
 
@@ -402,7 +468,8 @@ def test_table_round_trip(tmp_path, conditions, planted_fit):
     assert (table.run, table.corner) == ("run-test", "tt_025C_1v80")
     for row in table_rows(conditions, planted_fit):
         back = table.rows[row.cell]
-        for name in list(MetaRow.__dataclass_fields__)[1:-2]:
+        for name in [name for name in MetaRow.__dataclass_fields__
+                     if name not in ("cell", "mtbf", "not_applicable")]:
             if isinstance(getattr(row, name), (str, type(None))):
                 assert getattr(back, name) == getattr(row, name), name
             else:
@@ -416,7 +483,10 @@ def test_table_round_trip(tmp_path, conditions, planted_fit):
     header = path.read_text().splitlines()[1].split("\t")
     assert header[1] == "tau_ic[ps]"
     assert header[6] == "tau_direction"
-    assert header[19:23] == ["log10_mtbf_direct_5tau[log10(s)]",
+    assert header[19:25] == ["tau_edge_rise[ps]", "tau_edge_fall[ps]", "handoff_rise",
+                             "handoff_fall", "region_edge_rise[decades]",
+                             "region_edge_fall[decades]"]
+    assert header[25:29] == ["log10_mtbf_direct_5tau[log10(s)]",
                              "log10_mtbf_datasheet_direct_5tau[log10(s)]",
                              "extension_rise_direct_5tau", "extension_fall_direct_5tau"]
     assert header[-1] == "extension_fall_clock_100MHz_model_only"
@@ -431,7 +501,13 @@ def test_table_row_from_fit(conditions, planted_fit):
     assert (row.region_rise, row.region_fall) == (rise.decades, fall.decades)
     assert (row.floor_rise, row.floor_fall) == (None, None)
     edge = row.mtbf["falling_edge_7tau"]
-    assert (edge.extension_rise, edge.extension_fall) == ("slave", "slave")
+    assert (edge.extension_rise, edge.extension_fall) == ("edge_swept", "edge_swept")
+    later = row.mtbf["falling_edge_12tau"]
+    assert (later.extension_rise, later.extension_fall) == ("handoff", "handoff")
+    assert (row.handoff_rise, row.handoff_fall) == (near(0.4), near(0.45))
+    assert (row.tau_edge_rise, row.tau_edge_fall) == (near(TAU_EDGE), near(TAU_EDGE))
+    # the falling-edge region runs from 4 slave tau past the edge to 1e-20 s
+    assert 5.0 < row.region_edge_rise < 6.5 and 5.0 < row.region_edge_fall < 6.5
     assert row.mtbf["direct_8tau"].log10_mtbf == pytest.approx(math.log10(0.108398), abs=0.004)
 
 
@@ -442,7 +518,7 @@ def test_table_row_fails_garbled_sweep(conditions, planted_fit):
                                         "finite number"):
         metatable.make_row("fs_tg_dff_1", TAU_IC, TAU_SLAVE, planted_fit,
                            {"rise": -41.2 * PS, "fall": 37.9 * PS}, conditions.values(), SETUP,
-                           sweep)
+                           sweep, handoff=make_handoff())
 
 
 def test_table_write_fails_unknown_extension(tmp_path, conditions):
@@ -480,9 +556,12 @@ def _edit_cell(column, text, line=3):
     (_edit_cell(5, "54"), r":4: tau_fit 53\.1 ps is not the larger of tau_rise and tau_fall"),
     (_edit_cell(12, "none", 2), r":3: region_rise\[decades\] does not parse: 'none'"),
     (_edit_cell(14, "None", 2), r":3: floor_rise\[s\] does not parse: 'None'"),
-    (_edit_cell(20, "", 2), r":3: log10_mtbf_datasheet_direct_5tau\[log10\(s\)\] does not "
+    (_edit_cell(26, "", 2), r":3: log10_mtbf_datasheet_direct_5tau\[log10\(s\)\] does not "
                             r"parse: ''"),
-    (_edit_cell(21, "tau", 2), ":3: extension_rise_direct_5tau 'tau' is none of swept"),
+    (_edit_cell(27, "tau", 2), ":3: extension_rise_direct_5tau 'tau' is none of swept"),
+    (_edit_cell(21, "none", 2), r":3: handoff_rise is none, but the hand-off columns are none "
+                                "only all together"),
+    (_edit_cell(18, "none", 2), r":3: a cell with one loop has hand-off figures"),
     (_edit_cell(-1, "1.5", 3), ":4: extension_fall_clock_100MHz_model_only '1.5' is none of"),
 ])
 def test_table_fails_garbled_file(tmp_path, conditions, planted_fit, edit, message):
@@ -495,7 +574,8 @@ def test_table_fails_garbled_file(tmp_path, conditions, planted_fit, edit, messa
 def test_left_out_condition_round_trip(tmp_path, conditions, planted_fit):
     row = metatable.make_row("fs_tg_dff_1", TAU_IC, TAU_SLAVE, planted_fit,
                              {"rise": -41.2 * PS, "fall": 37.9 * PS}, conditions.values(), SETUP,
-                             planted_sweep(), left_out={"falling_edge_7tau"})
+                             planted_sweep(), left_out={"falling_edge_7tau"},
+                             handoff=make_handoff())
     assert row.mtbf["falling_edge_7tau"] is None and row.mtbf["direct_8tau"] is not None
     path = metatable.table_path(tmp_path, "tt_025C_1v80")
     metatable.write(path, "run-test", "tt_025C_1v80", [row], list(conditions.values()))
@@ -512,3 +592,40 @@ def test_left_out_condition_round_trip(tmp_path, conditions, planted_fit):
     path.write_text("\n".join(lines[:2] + ["\t".join(cells)]) + "\n")
     with pytest.raises(TableError, match="falling_edge_7tau is left out in some of its columns"):
         metatable.read(path, list(conditions.values()))
+
+
+@pytest.mark.parametrize("how", ["failed", "listed"])
+def test_hand_off_failed_or_listed_leaves_out_the_figures_past_the_edge(tmp_path, conditions,
+                                                                        planted_fit, how):
+    handoff, left_out = ((mtbf.FailedHandoff("planted"), ()) if how == "failed"
+                         else (make_handoff(), {mtbf.HANDOFF}))
+    row = metatable.make_row("fs_tg_dff_1", TAU_IC, TAU_SLAVE, planted_fit,
+                             {"rise": -41.2 * PS, "fall": 37.9 * PS}, conditions.values(), SETUP,
+                             planted_sweep(), left_out=left_out, handoff=handoff)
+    past = {name for name, condition in conditions.items() if condition.needs_slave}
+    assert past == {"falling_edge_7tau", "falling_edge_12tau", "clock_100MHz"}
+    assert {name for name, figures in row.mtbf.items() if figures is None} == past
+    assert row.handoff_rise is None and row.tau_slave == TAU_SLAVE
+    path = metatable.table_path(tmp_path, "tt_025C_1v80")
+    metatable.write(path, "run-test", "tt_025C_1v80", [row], list(conditions.values()))
+    back = metatable.read(path, list(conditions.values())).rows["fs_tg_dff_1"]
+    assert back.mtbf["clock_100MHz"] is None and back.tau_edge_fall is None
+
+    # a figure past the edge beside hand-off columns of none does not parse
+    shown = dataclasses.replace(row, mtbf=dict(row.mtbf, clock_100MHz=MtbfFigures(
+        56.4, 56.0, "handoff", "handoff")))
+    metatable.write(path, "run-test", "tt_025C_1v80", [shown], list(conditions.values()))
+    with pytest.raises(TableError, match="clock_100MHz has figures, but the cell's hand-off "
+                                         "columns are none"):
+        metatable.read(path, list(conditions.values()))
+
+
+def test_cell_with_a_slave_needs_its_hand_off(conditions, planted_fit):
+    with pytest.raises(TableError, match="has a slave tau_ic and no hand-off"):
+        metatable.make_row("fs_tg_dff_1", TAU_IC, TAU_SLAVE, planted_fit,
+                           {"rise": -41.2 * PS, "fall": 37.9 * PS}, conditions.values(), SETUP,
+                           planted_sweep())
+    with pytest.raises(TableError, match="has a hand-off and no slave tau_ic"):
+        metatable.make_row("fs_tg_dff_1", TAU_IC, None, planted_fit,
+                           {"rise": -41.2 * PS, "fall": 37.9 * PS}, conditions.values(), SETUP,
+                           planted_sweep(), handoff=make_handoff())

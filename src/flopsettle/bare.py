@@ -309,7 +309,7 @@ def window_job(bench, direction, balance, t_far, resolution_times, low, high, ta
                results=results, columns=parse_columns(control, "decks/bare_window.cir"))
 
 
-def window_values(outcome, side="new"):
+def window_values(outcome, side="new", partial=False):
     """The delta at each resolution time, with the kick times checked."""
     check_kicks(outcome)
-    return meta.window_values(outcome, side)
+    return meta.window_values(outcome, side, partial)

@@ -2,6 +2,7 @@
 # fit.py : tau from resolution steps and the offset sweep
 # ==============================================================================
 
+import dataclasses
 import math
 from dataclasses import dataclass
 
@@ -602,6 +603,66 @@ def fit_sweep(sweep, t_far, where="sweep"):
     far = read_far(t_far, where)
     return SweepFit({d: fit_direction(points, far[d], d, where, side)
                      for d, (side, points) in fitted_sides(sweep, where).items()})
+
+
+# ------------------------------------------------------------------------------
+# Falling-edge sweep (the hand-off to the slave)
+# ------------------------------------------------------------------------------
+
+# the fitted points lie this many slave tau_ic past the falling edge
+EDGE_SLAVE_TAUS = 4
+
+
+def fit_edge(sweep, t_far, clock_high, tau_slave, where="falling-edge sweep"):
+    """The line t_d = a'_d - tau'_d ln(delta) of each direction past the falling edge.
+
+    clock_high is the time from the capture edge to the falling edge, and
+    the edge comes t_e,d = clock_high - t_far,d after the direction's far
+    delay. The points whose delay exceeds t_far,d + t_e,d + EDGE_SLAVE_TAUS
+    tau_slave are fitted by the region and floor rules of the clock-high
+    sweep, with the region's top four reference slopes past the edge. Each
+    line keeps the direction's own far delay.
+    """
+    far = read_far(t_far, where)
+    clock_high = _number({"clock_high": clock_high}, "clock_high", where)
+    tau_slave = _number({"tau_slave": tau_slave}, "tau_slave", where)
+    if not tau_slave > 0:
+        raise FitError(f"{where}: slave tau_ic {tau_slave!r} is not positive")
+    lines = {}
+    for direction, (side, points) in fitted_sides(sweep, where).items():
+        edge = clock_high - far[direction]
+        if not edge > 0:
+            raise FitError(f"{where}: {direction}: the clock falls {edge / PS:.4g} ps after "
+                           "t_far, before the master has any time of its own")
+        threshold = far[direction] + edge + EDGE_SLAVE_TAUS * tau_slave
+        first = next((place for place, p in enumerate(points)
+                      if p.captured and p.delay > threshold), None)
+        if first is None:
+            raise FitError(f"{where}: {direction}: no captured point lies past t_far + t_e + "
+                           f"{EDGE_SLAVE_TAUS} slave tau ({threshold / PS:.6g} ps)")
+        line = fit_direction(points[first:], far[direction] + edge, direction, where, side)
+        lines[direction] = dataclasses.replace(line, t_far=far[direction])
+    return lines
+
+
+def edge_record(lines, clock_high, tau_slave):
+    return {"clock_high_s": clock_high, "tau_slave_s": tau_slave,
+            "directions": {d: _line_record(lines[d]) for d in DIRECTIONS}}
+
+
+EDGE_KEYS = ("clock_high_s", "tau_slave_s", "directions")
+
+
+def edge_from_record(record, where="falling-edge fit record"):
+    """The falling-edge lines, the clock high time and the slave tau as stage 6 wrote them."""
+    _table(record, EDGE_KEYS, where)
+    clock_high = _number(record, "clock_high_s", where)
+    tau_slave = _number(record, "tau_slave_s", where)
+    if not (clock_high > 0 and tau_slave > 0):
+        raise FitError(f"{where}: clock_high_s and tau_slave_s must be positive")
+    lines = _table(record["directions"], DIRECTIONS, f"{where}: directions")
+    return ({d: _line_back(lines[d], d, f"{where}: {d}") for d in DIRECTIONS}, clock_high,
+            tau_slave)
 
 
 # ------------------------------------------------------------------------------

@@ -540,6 +540,10 @@ def _sessions(outcomes, jobs):
             if job.name in outcomes]
 
 
+# label of the hand-off's balance search and sweep
+HANDOFF = "handoff"
+
+
 def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
     """Balance search, both sides of the sweep and the direct windows of every cell
     and direction.
@@ -660,16 +664,36 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
     # direct windows: the conditions with the clock high share one session per
     # direction, and a condition whose clock falls first finds the offset at
     # which the slave's decision changes; each session past a falling edge is
-    # sized by the larger of the two loops' tau
-    timings, steady = {}, {}
+    # sized by the larger of the two loops' tau. A cell with a slave loop
+    # also finds that offset for the hand-off sweep's clock, which a condition
+    # with the same clock shares.
+    timings, steady, edge_of = {}, {}, {}
     for name, record in records.items():
         timings[name] = {condition.name: mtbf.condition_timing(condition, record["tau_ic"],
                                                                record["t_far"])
                          for condition in cell_conditions[name]}
         steady[name] = [c.name for c in cell_conditions[name]
                         if timings[name][c.name].clock_high is None]
+        edge_of[name] = {}
+        if benches[name].cell.slave_pair:
+            record["edge"] = {"clock_high": mtbf.handoff_clock(record["tau_ic"], record["t_far"])}
+        for condition in cell_conditions[name]:
+            clock_high = timings[name][condition.name].clock_high
+            if clock_high is None:
+                continue
+            shared = "edge" in record and abs(clock_high - record["edge"]["clock_high"]) \
+                <= mtbf.EDGE_MATCH
+            edge_of[name][condition.name] = HANDOFF if shared else condition.name
+
+    def edge_clock(name, label):
+        if label == HANDOFF:
+            return records[name]["edge"]["clock_high"]
+        return timings[name][label].clock_high
+
     jobs = {}
     for name, record in records.items():
+        labels = ([HANDOFF] if "edge" in record else []) + sorted(
+            set(edge_of[name].values()) - {HANDOFF})
         for d in fit.DIRECTIONS:
             side = record["side"][d]
             low, high = _window_bracket(record["sweep"], d, side)
@@ -678,52 +702,99 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
                     benches[name], d, record["balance"][d]["balance"], record["t_far"][d],
                     [timings[name][c].t_r for c in steady[name]], low, high, record["tau_ic"],
                     side)
-            for condition in cell_conditions[name]:
-                clock_high = timings[name][condition.name].clock_high
-                if clock_high is not None:
-                    jobs[(name, d, condition.name)] = meta.balance_job(
-                        benches[name], d, record["setup"][d], record["tau_ic"], record["t_far"][d],
-                        clock_high, condition.name, record["tau_slave"])
+            for label in labels:
+                jobs[(name, d, label)] = meta.balance_job(
+                    benches[name], d, record["setup"][d], record["tau_ic"], record["t_far"][d],
+                    edge_clock(name, label), label, record["tau_slave"])
 
+    # a failed hand-off search costs its cell, because every figure past the
+    # falling edge rests on it
     def searched(key):
         name, _, label = key
+        if label == HANDOFF:
+            return []
         return steady[name] if label is None else [label]
 
     outcomes = wave("window", jobs, searched)
     edges = {}
-    for name, record in records.items():
+    for name in list(records):
+        record = records[name]
         record["window"] = {}
         for (cell, d, label), job in jobs.items():
             if cell != name or job.name not in outcomes:
                 continue
             try:
                 if label is None:
+                    # each time of the shared session stands or fails on its own
                     values = _jobs(benches[name]).window_values(outcomes[job.name],
-                                                                record["side"][d])
+                                                                record["side"][d], partial=True)
                     for condition, value in zip(steady[name], values):
+                        if "error" in value:
+                            lose(name, [condition], value["error"])
+                            continue
                         entry = record["window"].setdefault(condition, {
                             "t_r": value["t_r"], "clock_high": None})
                         entry[d] = value["delta"]
                 else:
-                    edges[(name, d, label)] = meta.balance_values(outcomes[job.name])["balance"]
+                    result = meta.balance_values(outcomes[job.name])
+                    edges[(name, d, label)] = result["balance"]
+                    if label == HANDOFF:
+                        result["bracket"] = list(result["bracket"])
+                        record["edge"].setdefault("balance", {})[d] = result
             except engine.JobError as error:
+                if label == HANDOFF:
+                    read(name, lambda error=error: _raise(error))
+                    break
                 lose(name, steady[name] if label is None else [label], str(error))
 
-    jobs = {}
-    for (name, d, label), balance in edges.items():
+    # the hand-off sweep of both sides per direction, centred on the slave's
+    # balance, with the direct windows past the falling edge
+    jobs, plans = {}, {}
+    for name, record in records.items():
+        if "edge" in record:
+            for d in fit.DIRECTIONS:
+                balance = record["edge"]["balance"][d]
+                for side in ("new", "old"):
+                    deltas = meta.sweep_deltas(record["tau_ic"],
+                                               balance["bracket"][1] - balance["balance"], side)
+                    plans[(name, d, side)] = deltas
+                    jobs[(name, d, HANDOFF, side)] = meta.sweep_job(
+                        benches[name], d, balance["balance"], deltas, record["tau_ic"],
+                        record["t_far"][d], side, record["edge"]["clock_high"], HANDOFF,
+                        record["tau_slave"])
+        for condition, label in edge_of[name].items():
+            if condition in lost_conditions.get(name, {}) or (name, "rise", label) not in edges \
+                    or (name, "fall", label) not in edges:
+                continue
+            timing = timings[name][condition]
+            for d in fit.DIRECTIONS:
+                side = record["side"][d]
+                low, high = _window_bracket(record["sweep"], d, side)
+                jobs[(name, d, condition)] = meta.window_job(
+                    benches[name], d, edges[(name, d, label)], record["t_far"][d], [timing.t_r],
+                    low, high, record["tau_ic"], timing.clock_high, condition, side,
+                    record["tau_slave"])
+
+    def searched_edge(key):
+        return [] if len(key) == 4 else [key[2]]
+
+    outcomes = wave("edge", jobs, searched_edge) if jobs else {}
+    for key, job in jobs.items():
+        name, d, label = key[:3]
+        if name not in records or job.name not in outcomes:
+            continue
+        record = records[name]
+        if len(key) == 4:
+            side = key[3]
+            points = read(name, lambda: meta.sweep_points(outcomes[job.name],
+                                                          plans[(name, d, side)], side))
+            if points is not None:
+                group = d if side == "new" else f"{d}_old"
+                record["edge"].setdefault("sweep", {})[group] = points
+            continue
         if label in lost_conditions.get(name, {}):
             continue
-        record, timing = records[name], timings[name][label]
-        side = record["side"][d]
-        low, high = _window_bracket(record["sweep"], d, side)
-        jobs[(name, d, label)] = meta.window_job(
-            benches[name], d, balance, record["t_far"][d], [timing.t_r], low, high,
-            record["tau_ic"], timing.clock_high, label, side, record["tau_slave"])
-    outcomes = wave("edge", jobs, lambda key: [key[2]]) if jobs else {}
-    for (name, d, label), job in jobs.items():
-        if job.name not in outcomes or label in lost_conditions.get(name, {}):
-            continue
-        record, timing = records[name], timings[name][label]
+        timing = timings[name][label]
         try:
             [value] = meta.window_values(outcomes[job.name], record["side"][d])
         except engine.JobError as error:
@@ -732,7 +803,7 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
         entry = record["window"].setdefault(label, {"t_r": value["t_r"],
                                                     "clock_high": timing.clock_high})
         entry[d] = value["delta"]
-        entry[f"balance_{d}"] = edges[(name, d, label)]
+        entry[f"balance_{d}"] = edges[(name, d, edge_of[name][label])]
 
     # a failed condition keeps its timing and its first error, and no window
     for name, record in records.items():
@@ -742,6 +813,10 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
                                        "error": error}
         _write_json(meta_dir(setup, corner, options) / f"{name}.meta.json", record)
     return records, failed, lost_conditions
+
+
+def _raise(error):
+    raise error
 
 
 def _reads_liberty(cell):
@@ -821,7 +896,7 @@ def stage_fit(setup, corner, cells, options=NOMINAL):
     conditions = mtbf.load_conditions(setup.root / "conditions.toml")
     folder = meta_dir(setup, corner, options)
     left = left_out_meta(setup, corner)
-    rows, runs, failed = [], [], {}
+    rows, runs, failed, failed_parts = [], [], {}, {}
     for cell in cells:
         (folder / f"{cell.name}.fit.json").unlink(missing_ok=True)
         path = folder / f"{cell.name}.meta.json"
@@ -836,10 +911,13 @@ def stage_fit(setup, corner, cells, options=NOMINAL):
                 setup_time = max(record["setup"].values()) if record["setup"] else None
             except KeyError as error:
                 raise StageError(f"{path}: no {error.args[0]}") from None
+            handoff, edge = _handoff_fit(record, slave, path)
+            if isinstance(handoff, mtbf.FailedHandoff):
+                failed_parts[cell.name] = handoff.error
             row = metatable.make_row(cell.name, master.tau, slave.tau if slave else None, sweep,
                                      balance, conditions, setup_time, record["sweep"], str(path),
-                                     left.get(cell.name, ()))
-        except (StageError, fit.FitError, mtbf.MtbfError) as error:
+                                     left.get(cell.name, ()), handoff)
+        except (StageError, fit.FitError, mtbf.MtbfError, metatable.TableError) as error:
             failed[cell.name] = str(error)
             continue
 
@@ -853,7 +931,7 @@ def stage_fit(setup, corner, cells, options=NOMINAL):
                     {"cell": cell.name, "run": run, "options": options, "inputs": identity,
                      "resolution_master": master.record(),
                      "resolution_slave": slave.record() if slave else None,
-                     "sweep": sweep.record()})
+                     "sweep": sweep.record(), "edge": edge})
 
     # A table of an earlier run would still give rows to the failed cells, so
     # it is removed when no cell is left to write.
@@ -867,7 +945,45 @@ def stage_fit(setup, corner, cells, options=NOMINAL):
 
     # a table built from several stage 5 runs names each of them
     metatable.write(path, ",".join(runs) or None, corner.name, rows, conditions)
+    for name, error in failed_parts.items():
+        print(f"fit        {corner.name}: cell {name} has no hand-off to the slave, so its "
+              f"figures past the falling edge are left out: {error.splitlines()[0]}")
     return path, failed
+
+
+def _handoff_fit(record, slave, path):
+    """The hand-off of a cell with a slave loop from its falling-edge sweep, with its
+    fit record; None and None for a cell with one loop."""
+    if slave is None:
+        if "edge" in record:
+            raise StageError(f"{path}: a cell with one loop has a falling-edge sweep")
+        return None, None
+    edge = record.get("edge")
+    if not isinstance(edge, dict) or not all(key in edge for key in ("clock_high", "sweep")):
+        raise StageError(f"{path}: no falling-edge sweep of the hand-off to the slave")
+    where = f"{path} falling-edge sweep"
+    # a falling-edge fit that fails costs the figures past the edge, not the cell
+    try:
+        lines = fit.fit_edge(edge["sweep"], record["t_far"], edge["clock_high"], slave.tau,
+                             where)
+    except fit.FitError as error:
+        return mtbf.FailedHandoff(str(error)), {"error": str(error)}
+    handoff = mtbf.make_handoff(lines, edge["clock_high"], slave.tau, edge["sweep"], where)
+    return handoff, fit.edge_record(lines, edge["clock_high"], slave.tau)
+
+
+def _handoff_back(record, meta_record, fit_path):
+    """The hand-off from the fit record of stage 6 and the sweep of stage 5."""
+    entry = record.get("edge")
+    if entry is None:
+        return None
+    if isinstance(entry, dict) and list(entry) == ["error"]:
+        if not isinstance(entry["error"], str) or not entry["error"].strip():
+            raise StageError(f"{fit_path}: the falling-edge fit's error is {entry['error']!r}")
+        return mtbf.FailedHandoff(entry["error"])
+    lines, clock_high, tau_slave = fit.edge_from_record(entry, f"{fit_path} edge")
+    sweep = (meta_record.get("edge") or {}).get("sweep")
+    return mtbf.make_handoff(lines, clock_high, tau_slave, sweep, f"{fit_path} edge")
 
 
 # ------------------------------------------------------------------------------
@@ -895,40 +1011,50 @@ def stage_meta_check(setup, corner, cells, options=NOMINAL, checks=metacheck.CHE
             continue
         row = table.rows[cell.name]
         fit_path = folder / f"{cell.name}.fit.json"
-        sweep = fit.from_record(_read_json(fit_path, f"fit of {cell.name}").get("sweep"),
-                                str(fit_path))
+        fit_record = _read_json(fit_path, f"fit of {cell.name}")
+        sweep = fit.from_record(fit_record.get("sweep"), str(fit_path))
         if not math.isclose(sweep.tau, row.tau_fit, rel_tol=1e-9):
             raise StageError(f"{fit_path}: tau differs from the metastability table's")
         meta_path = folder / f"{cell.name}.meta.json"
         record = _read_json(meta_path, f"metastability results of {cell.name}")
+        handoff = _handoff_back(fit_record, record, fit_path)
+        if (handoff is None) != (not cell.slave_pair):
+            raise StageError(f"{fit_path}: the hand-off to the slave is there exactly when the "
+                             f"cell has a slave loop, and {cell.name} breaks that")
         checked = metacheck.run_checks(cell.name, row.tau_ic, sweep, direct=record.get("window"),
                                        conditions=mtbf.applicable(conditions, bool(cell.slave_pair)),
                                        where=str(meta_path), checks=checks,
-                                       sweep=record.get("sweep"), tau_slave=row.tau_slave)
-        rows += _listed(checked, left.get(cell.name, set()), row)
+                                       sweep=record.get("sweep"), handoff=handoff)
+        rows += _listed(checked, left.get(cell.name, set()), row, conditions)
     metacheck.write_report(meta_report_path(setup, corner, options), rows)
     return rows
 
 
-def _listed(rows, conditions, table_row):
+def _listed(rows, listed, table_row, conditions=()):
     """Rows of conditions whose figures are left out and listed, still judged.
 
     Every failing row of a listed condition is marked listed, whichever check
     it is. A listed condition whose rows all meet their limits fails, so that
     it comes off the pending list, and a model-only condition has no rows of
-    its own. Its figures must be left out of the table.
+    its own. Its figures must be left out of the table. A listed hand-off
+    marks its own failing rows and those of every condition past the falling
+    edge, whose figures rest on it, and only its own rows must miss.
     """
-    for name in conditions:
+    covered = set()
+    if mtbf.HANDOFF in listed:
+        covered = {c.name for c in conditions if c.needs_slave}
+    for name in (set(listed) | covered) - {mtbf.HANDOFF}:
         if table_row.mtbf.get(name) is not None:
             raise StageError(f"{table_row.cell}: {name} is on the pending list but its MTBF "
                              "stands in the metastability table")
     marked, judged = [], {}
     for row in rows:
-        name = row.figure.rpartition("/")[2]
-        if name not in conditions:
+        name = mtbf.HANDOFF if row.check == "handoff" else row.figure.rpartition("/")[2]
+        if name not in listed and name not in covered:
             marked.append(row)
             continue
-        judged.setdefault(name, []).append(row)
+        if name in listed:
+            judged.setdefault(name, []).append(row)
         if row.passed:
             marked.append(row)
         else:

@@ -420,27 +420,32 @@ def sweep_deltas(tau, bracket, side="new"):
     return deltas
 
 
-def sweep_job(bench, direction, balance, deltas, tau, t_far, side="new"):
+def sweep_job(bench, direction, balance, deltas, tau, t_far, side="new", clock_high=None,
+              label=None, tau_slave=None):
     """One session per data direction and side: the timed delay at each delta.
 
     The old side (offset = balance - delta) times Q's last crossing back to
     the old value, and its delay is 0 where Q never crosses. The new side stops
     after SWEEP_MISSES points in a row that do not capture the new value.
+    With clock_high the clock falls that long after the capture edge, as in
+    the falling-edge sweep of the hand-off, whose points are sized by the
+    larger of tau and tau_slave.
     """
     if side not in SWEEP_PER_DECADE:
         raise JobError(f"unknown side {side!r}; use new or old")
     if not deltas or any(not delta > 0 for delta in deltas):
         raise JobError("sweep deltas must be positive")
     largest = balance + max(deltas) if side == "new" else balance - min(deltas)
-    values, files = continuation(bench, direction, tau, t_far, largest)
+    values, files = continuation(bench, direction, tau, t_far, largest, clock_high, tau_slave)
     group = direction if side == "new" else f"{direction}_old"
     misses = SWEEP_MISSES if side == "new" else len(deltas) + 1
     control = render("meta_sweep.cir", {
         **values, "vectors": compose("p_delta", deltas), "balance": spice_number(balance),
         "side_sign": "+" if side == "new" else "-", "group": group, "miss_limit": str(misses),
         "indices": " ".join(map(str, range(len(deltas))))})
-    name = f"{bench.cell.name}/{bench.corner.name}/sweep_{group}"
-    return Job(name, bench.run / f"meta_sweep_{group}", control, files=files,
+    folder = f"sweep_{group}" + (f"_{label}" if label else "")
+    name = f"{bench.cell.name}/{bench.corner.name}/{folder}"
+    return Job(name, bench.run / f"meta_{folder}", control, files=files,
                keys=[f"{group}-{k}" for k in range(len(deltas))] if side == "old" else None,
                columns=parse_columns(control, "decks/meta_sweep.cir"), cost=len(deltas))
 
@@ -556,8 +561,14 @@ def _side_point(point, where, side):
     return point.status == "old"
 
 
-def window_values(outcome, side="new"):
-    """The delta at each resolution time, rederived from the points."""
+def window_values(outcome, side="new", partial=False):
+    """The delta at each resolution time, rederived from the points.
+
+    The session searches its resolution times in order and ends at the first
+    search that fails. With partial, that time and every later one get
+    {"t_r": s, "error": text} in place of a delta, and the earlier ones
+    keep theirs; otherwise the first failure raises.
+    """
     where = outcome.job.name
     points, results = outcome.points, outcome.results
     if [point.key for point in points[:2]] != ["low", "high"]:
@@ -568,36 +579,52 @@ def window_values(outcome, side="new"):
     count = sum(1 for name in results if name.startswith("time"))
     for r in range(count):
         t_r = results[f"time{r}"]
-        target = t_far + t_r
-        label = f"{where}: t_r {t_r / 1e-12:.4g} ps"
-        if not _side_point(low_end, where, side) or not low_end.values["delay"] > target:
-            raise JobError(f"{label}: bracket does not straddle, delay at its low end "
-                           f"is not above t_far + t_r ({low_end.status})")
-        if not _side_point(high_end, where, side) or not high_end.values["delay"] < target:
-            raise JobError(f"{label}: bracket does not straddle, delay at its high end "
-                           f"is not below t_far + t_r ({high_end.status})")
-
-        lo, hi = low_end.values["delta"], high_end.values["delta"]
-        halvings = 0
-        while True:
-            if not rest or rest[0].key != f"{r}-{halvings + 1}":
-                raise JobError(f"{label}: search ended after {halvings} halvings")
-            point = rest.pop(0)
-            halvings += 1
-            if point.values["delta"] != math.sqrt(lo * hi):
-                raise JobError(f"{label}: point {point.key} is not the middle of its bracket")
-            if not _side_point(point, where, side):
-                raise JobError(f"{label}: point {point.key} ended on the other side ({point.status})")
-            if point.values["delay"] > target:
-                lo = point.values["delta"]
-            else:
-                hi = point.values["delta"]
-            if hi / lo < WINDOW_RATIO or halvings >= HALVING_LIMIT:
-                break
-        delta = math.sqrt(lo * hi)
-        if not math.isclose(delta, results[f"delta{r}"], rel_tol=1e-12):
-            raise JobError(f"{label}: session gives delta {results[f'delta{r}']}, its points {delta}")
+        try:
+            delta, rest = _window_search(r, t_r, t_far, low_end, high_end, rest, results,
+                                         where, side)
+        except JobError as error:
+            if not partial:
+                raise
+            values.append({"t_r": t_r, "error": str(error)})
+            values += [{"t_r": results[f"time{later}"],
+                        "error": f"{where}: not searched, the session ended at the search of "
+                                 f"t_r {t_r / 1e-12:.4g} ps"} for later in range(r + 1, count)]
+            return values
         values.append({"t_r": t_r, "delta": delta})
     if rest:
         raise JobError(f"{where}: point {rest[0].key} runs past the last search")
     return values
+
+
+def _window_search(r, t_r, t_far, low_end, high_end, rest, results, where, side):
+    """The delta of search r and the points after it."""
+    target = t_far + t_r
+    label = f"{where}: t_r {t_r / 1e-12:.4g} ps"
+    if not _side_point(low_end, where, side) or not low_end.values["delay"] > target:
+        raise JobError(f"{label}: bracket does not straddle, delay at its low end "
+                       f"is not above t_far + t_r ({low_end.status})")
+    if not _side_point(high_end, where, side) or not high_end.values["delay"] < target:
+        raise JobError(f"{label}: bracket does not straddle, delay at its high end "
+                       f"is not below t_far + t_r ({high_end.status})")
+
+    lo, hi = low_end.values["delta"], high_end.values["delta"]
+    halvings = 0
+    while True:
+        if not rest or rest[0].key != f"{r}-{halvings + 1}":
+            raise JobError(f"{label}: search ended after {halvings} halvings")
+        point, rest = rest[0], rest[1:]
+        halvings += 1
+        if point.values["delta"] != math.sqrt(lo * hi):
+            raise JobError(f"{label}: point {point.key} is not the middle of its bracket")
+        if not _side_point(point, where, side):
+            raise JobError(f"{label}: point {point.key} ended on the other side ({point.status})")
+        if point.values["delay"] > target:
+            lo = point.values["delta"]
+        else:
+            hi = point.values["delta"]
+        if hi / lo < WINDOW_RATIO or halvings >= HALVING_LIMIT:
+            break
+    delta = math.sqrt(lo * hi)
+    if not math.isclose(delta, results[f"delta{r}"], rel_tol=1e-12):
+        raise JobError(f"{label}: session gives delta {results[f'delta{r}']}, its points {delta}")
+    return delta, rest

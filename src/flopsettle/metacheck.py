@@ -2,10 +2,12 @@
 # metacheck.py : checks of tau, playback, region, MTBF, windows and floor
 # ==============================================================================
 
+import dataclasses
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import fit as fit_module
 from . import mtbf
 from .fit import DIRECTIONS, PS
 
@@ -20,9 +22,10 @@ REGION_DECADES  = 4.0       # least span of the fitted tau's region
 DECADE_LIMIT    = 0.3       # log10 MTBF, windows against direct deltas
 WINDOW_LIMIT    = 0.10      # |line - direct| / direct
 FLOOR_FACTOR    = 100.0     # least direct delta over the floor
+EDGE_DECADES    = 2.0       # least span of the larger tau'_d's region past the falling edge
 
-CHECKS     = ("tau", "playback", "region", "mtbf", "window", "floor")
-FIT_CHECKS = ("tau", "playback", "region")
+CHECKS     = ("tau", "playback", "region", "handoff", "mtbf", "window", "floor")
+FIT_CHECKS = ("tau", "playback", "region", "handoff")
 
 # a direct record made at another resolution time or clock than the condition's is stale
 TIMING_MATCH = 1e-15        # s
@@ -136,7 +139,7 @@ def check_playback(cell, fit, where="check"):
 # Check 3: fit region
 # ------------------------------------------------------------------------------
 
-def check_region(cell, fit, where="check"):
+def check_region(cell, fit, where="check", least=REGION_DECADES):
     """Span of the region of the direction that gives the fitted tau."""
     taus = _taus(fit, where)
     direction = max(DIRECTIONS, key=lambda d: taus[d])
@@ -151,8 +154,41 @@ def check_region(cell, fit, where="check"):
     floor = "no floor" if floor is None else f"floor {_finite(floor, 'floor', place):.3g} s"
     value = (f"{decades:.3f} decades, {top:.3g} to {bottom:.3g} s, {floor}, "
              f"ended by {getattr(line, 'ended_by', '?')}")
-    return [Row(cell, "region", f"region/{direction}", value, f"at least {REGION_DECADES:g} "
-                "decades", decades, REGION_DECADES, decades >= REGION_DECADES, direction)]
+    return [Row(cell, "region", f"region/{direction}", value, f"at least {least:g} decades",
+                decades, least, decades >= least, direction)]
+
+
+# ------------------------------------------------------------------------------
+# Check 4: hand-off to the slave
+# ------------------------------------------------------------------------------
+
+def check_handoff(cell, handoff, where="check"):
+    """The falling-edge lines of a cell with a slave loop, as the clock-high ones are
+    checked: the larger tau'_d against the slave's tau_ic within 5%, the playback
+    within 5% or 2 ps, and the larger tau'_d's region over two decades. A cell
+    with one loop has no rows."""
+    if handoff is None:
+        return []
+    if isinstance(handoff, mtbf.FailedHandoff):
+        return [Row(cell, "handoff", "handoff/fit", f"no falling-edge line: "
+                    f"{handoff.error.splitlines()[0]}", "a fit", math.inf, 0.0, False)]
+    place = f"{where}: hand-off"
+    lines = getattr(handoff, "lines", None)
+    if not isinstance(lines, dict):
+        raise CheckError(f"{place}: no falling-edge lines")
+    edge = fit_module.SweepFit(lines)
+    rows = (check_tau(cell, getattr(handoff, "tau_slave", None), edge, place)
+            + check_playback(cell, edge, place)
+            + check_region(cell, edge, place, EDGE_DECADES))
+    names = {"tau_fit/tau_ic": "tau_edge/tau_slave", "tau_smaller/tau_ic": "tau_edge_smaller/tau_slave",
+             "playback/worst": "playback_edge/worst"}
+    renamed = []
+    for row in rows:
+        figure = names.get(row.figure, row.figure.replace("region/", "region_edge/"))
+        value = row.value.replace("tau_ic ", "slave tau_ic ").replace("tau_rise", "tau'_rise") \
+            .replace("tau_fall", "tau'_fall")
+        renamed.append(dataclasses.replace(row, check="handoff", figure=figure, value=value))
+    return renamed
 
 
 # ------------------------------------------------------------------------------
@@ -168,10 +204,22 @@ class Direct:
     error: str | None = None    # first error of a failed search
 
 
-def _no_window(cell, record, check, figure, limit, error, bound):
-    """The failed row of a condition whose direct search failed, with its error."""
-    return Row(cell, check, f"{figure}/{record.condition.name}",
-               f"no direct window: {record.error.splitlines()[0]}", limit, error, bound, False)
+def _no_window(cell, record, check, figure, limit, error, bound, handoff=None):
+    """The failed row of a condition whose direct search failed, or whose window passes
+    a falling edge of a cell whose hand-off fit failed, with the first error."""
+    if record.error is not None:
+        value = f"no direct window: {record.error.splitlines()[0]}"
+    else:
+        value = f"no hand-off to the slave: {handoff.error.splitlines()[0]}"
+    return Row(cell, check, f"{figure}/{record.condition.name}", value, limit, error, bound,
+               False)
+
+
+def _unjudged(record, handoff):
+    """The direct search failed, or the window passes a falling edge of a cell whose
+    hand-off fit failed."""
+    return record.error is not None or (record.clock_high is not None
+                                        and isinstance(handoff, mtbf.FailedHandoff))
 
 
 def _far(fit, where):
@@ -241,10 +289,10 @@ def _direct_records(direct, conditions, tau_ic, fit, where):
 
 
 # ------------------------------------------------------------------------------
-# Check 4: MTBF from the windows against the direct deltas
+# Check 5: MTBF from the windows against the direct deltas
 # ------------------------------------------------------------------------------
 
-def check_mtbf(cell, fit, tau_ic, direct, conditions, sweep, tau_slave=None, where="check"):
+def check_mtbf(cell, fit, tau_ic, direct, conditions, sweep, handoff=None, where="check"):
     """One row per direct condition, log10 MTBF from the windows against the direct one.
 
     sweep holds the sweep groups of stage 5, which the windows are read from.
@@ -261,12 +309,12 @@ def check_mtbf(cell, fit, tau_ic, direct, conditions, sweep, tau_slave=None, whe
     rows = []
     for record in records:
         condition = record.condition
-        if record.error is not None:
+        if _unjudged(record, handoff):
             rows.append(_no_window(cell, record, "mtbf", "log10_mtbf", f"{DECADE_LIMIT:g} decades",
-                                   math.inf, DECADE_LIMIT))
+                                   math.inf, DECADE_LIMIT, handoff))
             continue
         try:
-            result = mtbf.evaluate(condition, sides, fit, tau_ic, tau_slave, where=where)
+            result = mtbf.evaluate(condition, sides, fit, tau_ic, handoff, where=where)
         except mtbf.MtbfError as error:
             raise CheckError(str(error)) from None
         measured = mtbf.log10_mtbf_direct(record.deltas["rise"], record.deltas["fall"],
@@ -281,30 +329,26 @@ def check_mtbf(cell, fit, tau_ic, direct, conditions, sweep, tau_slave=None, whe
 
 
 # ------------------------------------------------------------------------------
-# Check 5: line's window against the direct delta
+# Check 6: line's window against the direct delta
 # ------------------------------------------------------------------------------
 
-def check_window(cell, fit, tau_ic, direct, conditions, tau_slave=None, where="check"):
-    """One row per direct condition with the clock high, for the direction furthest
-    from its direct delta.
+def check_window(cell, fit, tau_ic, direct, conditions, handoff=None, where="check"):
+    """One row per direct condition, for the direction furthest from its direct delta.
 
-    The line is the master's, so a condition whose clock falls inside its
-    resolution time is judged by its MTBF alone.
+    Past the clock's falling edge the line's window is the hand-off model's.
     """
     tau_ic = _finite(tau_ic, "tau_ic", where)
     rows = []
     for record in _direct_records(direct, conditions, tau_ic, fit, where):
-        if record.clock_high is not None:
-            continue
-        if record.error is not None:
+        if _unjudged(record, handoff):
             rows.append(_no_window(cell, record, "window", "window", f"{100 * WINDOW_LIMIT:g} %",
-                                   math.inf, WINDOW_LIMIT))
+                                   math.inf, WINDOW_LIMIT, handoff))
             continue
         errors, parts = {}, []
         for direction in DIRECTIONS:
             try:
                 line = mtbf.line_window(_line(fit, direction, where), record.t_r,
-                                        record.clock_high, tau_slave,
+                                        record.clock_high, handoff, tau_ic,
                                         f"{where}: {record.condition.name}")
             except mtbf.MtbfError as error:
                 raise CheckError(str(error)) from None
@@ -321,16 +365,12 @@ def check_window(cell, fit, tau_ic, direct, conditions, tau_slave=None, where="c
 
 
 # ------------------------------------------------------------------------------
-# Check 6: direct deltas above the floor
+# Check 7: direct deltas above the floor
 # ------------------------------------------------------------------------------
 
-def check_floor(cell, fit, tau_ic, direct, conditions, where="check"):
-    """One row per direct condition for the direction closest to its floor.
-
-    Where the fit found no floor, the deepest captured delta of the sweep
-    stands in for it, and the row says so.
-    """
-    tau_ic = _finite(tau_ic, "tau_ic", where)
+def _floors(fit, where):
+    """The floor of each direction's line, or its deepest captured delta where none was
+    found, with the words that name it."""
     references = {}
     for direction in DIRECTIONS:
         line = _line(fit, direction, where)
@@ -344,13 +384,36 @@ def check_floor(cell, fit, tau_ic, direct, conditions, where="check"):
             raise CheckError(f"{place}: no floor and no deepest captured delta")
         references[direction] = (_finite(swept[1], "deepest captured delta", place),
                                  "deepest captured delta", " (no floor)")
+    return references
+
+
+def check_floor(cell, fit, tau_ic, direct, conditions, handoff=None, where="check"):
+    """One row per direct condition for the direction closest to its floor.
+
+    Where the fit found no floor, the deepest captured delta of the sweep
+    stands in for it, and the row says so. A window past the clock's falling
+    edge is held against the floor of the falling-edge sweep.
+    """
+    tau_ic = _finite(tau_ic, "tau_ic", where)
+    clock_high = _floors(fit, where)
+    edge = None
+    if isinstance(handoff, mtbf.Handoff):
+        edge = _floors(fit_module.SweepFit(handoff.lines), f"{where}: falling-edge")
 
     rows = []
     for record in _direct_records(direct, conditions, tau_ic, fit, where):
-        if record.error is not None:
+        if _unjudged(record, handoff):
             rows.append(_no_window(cell, record, "floor", "floor",
-                                   f"at least {FLOOR_FACTOR:g} times", 0.0, FLOOR_FACTOR))
+                                   f"at least {FLOOR_FACTOR:g} times", 0.0, FLOOR_FACTOR,
+                                   handoff))
             continue
+        references = clock_high
+        if record.clock_high is not None:
+            if edge is None:
+                raise CheckError(f"{where}: direct window {record.condition.name} passes the "
+                                 "clock's falling edge, and the cell has no falling-edge sweep")
+            references = {d: (value, f"falling-edge {label}", note)
+                          for d, (value, label, note) in edge.items()}
         ratios = {d: record.deltas[d] / references[d][0] for d in DIRECTIONS}
         parts = [f"{d} {record.deltas[d]:.4g} s, {ratios[d]:.4g} times the {references[d][1]} "
                  f"{references[d][0]:.3g} s{references[d][2]}" for d in DIRECTIONS]
@@ -366,13 +429,15 @@ def check_floor(cell, fit, tau_ic, direct, conditions, where="check"):
 # ------------------------------------------------------------------------------
 
 def run_checks(cell, tau_ic, fit, direct=None, conditions=None, where="check", checks=CHECKS,
-               sweep=None, tau_slave=None):
+               sweep=None, handoff=None):
     """Rows of the chosen checks, in the order of CHECKS.
 
     direct holds the direct window records by condition name, and with the
     conditions it is needed by the mtbf, window and floor checks. sweep, the
-    sweep groups of stage 5, is needed by the mtbf check, and tau_slave by a
-    direct condition whose clock falls inside its resolution time.
+    sweep groups of stage 5, is needed by the mtbf check. handoff, an
+    mtbf.Handoff, is the falling-edge sweep of a cell with a slave loop, which
+    the handoff check judges and every direct condition whose clock falls
+    inside its resolution time needs.
     """
     chosen = tuple(checks) if isinstance(checks, (list, tuple)) else ()
     unknown = [name for name in chosen if name not in CHECKS]
@@ -382,11 +447,13 @@ def run_checks(cell, tau_ic, fit, direct=None, conditions=None, where="check", c
     runs = {"tau": lambda: check_tau(cell, tau_ic, fit, where),
             "playback": lambda: check_playback(cell, fit, where),
             "region": lambda: check_region(cell, fit, where),
-            "mtbf": lambda: check_mtbf(cell, fit, tau_ic, direct, conditions, sweep, tau_slave,
+            "handoff": lambda: check_handoff(cell, handoff, where),
+            "mtbf": lambda: check_mtbf(cell, fit, tau_ic, direct, conditions, sweep, handoff,
                                        where),
-            "window": lambda: check_window(cell, fit, tau_ic, direct, conditions, tau_slave,
+            "window": lambda: check_window(cell, fit, tau_ic, direct, conditions, handoff,
                                            where),
-            "floor": lambda: check_floor(cell, fit, tau_ic, direct, conditions, where)}
+            "floor": lambda: check_floor(cell, fit, tau_ic, direct, conditions, handoff,
+                                         where)}
     rows = []
     for name in CHECKS:
         if name in chosen:

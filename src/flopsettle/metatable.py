@@ -31,7 +31,16 @@ COLUMNS = (
     ("t_far_rise",      "ps",       PS,     "number"),
     ("t_far_fall",      "ps",       PS,     "number"),
     ("tau_slave",       "ps",       PS,     "optional"),
+    ("tau_edge_rise",   "ps",       PS,     "optional"),
+    ("tau_edge_fall",   "ps",       PS,     "optional"),
+    ("handoff_rise",    "",         1.0,    "optional"),
+    ("handoff_fall",    "",         1.0,    "optional"),
+    ("region_edge_rise", "decades", 1.0,    "optional"),
+    ("region_edge_fall", "decades", 1.0,    "optional"),
 )
+# the hand-off columns, none exactly where the cell has no slave loop
+EDGE_COLUMNS = ("tau_edge_rise", "tau_edge_fall", "handoff_rise", "handoff_fall",
+                "region_edge_rise", "region_edge_fall")
 MTBF_UNIT = "log10(s)"
 DIRECTIONS = ("rise", "fall")
 
@@ -43,8 +52,8 @@ CONDITION_COLUMNS = (
     ("extension_fall_{}",       "",         "extension"),
 )
 
-# a sweep floor that was never found, or the slave tau of a cell with one
-# loop, is written as this word
+# a sweep floor that was never found, or the slave tau and hand-off of a cell
+# with one loop, is written as this word
 NO_FLOOR = "none"
 
 # every column of a condition whose figures are left out of the table, because
@@ -98,6 +107,12 @@ class MetaRow:
     tau_slave: float | None     # s, None for a cell with one loop
     mtbf: dict              # condition name -> MtbfFigures, None where left out or not applicable
     not_applicable: frozenset = frozenset()
+    tau_edge_rise: float | None = None      # s, tau'_d past the falling edge
+    tau_edge_fall: float | None = None
+    handoff_rise: float | None = None       # H_d
+    handoff_fall: float | None = None
+    region_edge_rise: float | None = None   # decades, the falling-edge line's region
+    region_edge_fall: float | None = None
 
     @property
     def tau_difference(self):
@@ -129,13 +144,23 @@ def header(conditions):
 
 
 def make_row(cell, tau_ic, tau_slave, fit, balance, conditions, setup_time, sweep,
-             where="metastability table", left_out=()):
+             where="metastability table", left_out=(), handoff=None):
     """A table row of one cell.
 
     fit is the cell's fit.SweepFit, sweep the sweep groups that it was fitted
     from, and balance the balance offsets by direction. tau_ic and tau_slave
-    are the master's and the slave's.
+    are the master's and the slave's, and handoff, an mtbf.Handoff, is the
+    falling-edge sweep of a cell with a slave loop.
     """
+    if tau_slave is None and handoff is not None:
+        raise TableError(f"{where}: {cell} has a hand-off and no slave tau_ic")
+    if tau_slave is not None and handoff is None:
+        raise TableError(f"{where}: {cell} has a slave tau_ic and no hand-off")
+    # a hand-off that failed or stands on the pending list leaves out every
+    # figure past the falling edge
+    if isinstance(handoff, mtbf.FailedHandoff) or mtbf.HANDOFF in left_out:
+        left_out = set(left_out) | {c.name for c in conditions if c.needs_slave}
+        handoff = None
     sides = mtbf.read_sides(sweep, f"{where}: {cell} sweep")
     figures, not_applicable = {}, set()
     for condition in conditions:
@@ -146,18 +171,24 @@ def make_row(cell, tau_ic, tau_slave, fit, balance, conditions, setup_time, swee
         if condition.name in left_out:
             figures[condition.name] = None
             continue
-        result = mtbf.evaluate(condition, sides, fit, tau_ic, tau_slave, setup_time,
+        result = mtbf.evaluate(condition, sides, fit, tau_ic, handoff, setup_time,
                                f"{where}: {cell}")
         figures[condition.name] = MtbfFigures(result.log10_mtbf, result.log10_datasheet,
                                               result.windows["rise"].extension,
                                               result.windows["fall"].extension)
     lines = fit.lines
+    edge = {}
+    if handoff is not None:  # neither failed nor listed
+        for d in DIRECTIONS:
+            edge[f"tau_edge_{d}"] = handoff.lines[d].tau
+            edge[f"handoff_{d}"] = handoff.factor(d, lines[d])
+            edge[f"region_edge_{d}"] = handoff.lines[d].decades
     return MetaRow(cell, tau_ic, fit.tau, lines["rise"].tau, lines["fall"].tau,
                    fit.tau_direction, fit.t0, fit.delta_c["rise"], fit.delta_c["fall"],
                    balance["rise"], balance["fall"], lines["rise"].decades,
                    lines["fall"].decades, lines["rise"].floor, lines["fall"].floor,
                    fit.t_far["rise"], fit.t_far["fall"], tau_slave, figures,
-                   frozenset(not_applicable))
+                   frozenset(not_applicable), **edge)
 
 
 # ------------------------------------------------------------------------------
@@ -305,6 +336,18 @@ def read(path, conditions):
                     values.append(_value(text, label, where))
             figures[condition.name] = MtbfFigures(*values)
 
+        missing = [name for name in EDGE_COLUMNS if fixed[name] is None]
+        if 0 < len(missing) < len(EDGE_COLUMNS):
+            raise TableError(f"{where}: {missing[0]} is {NO_FLOOR}, but the hand-off columns "
+                             "are none only all together")
+        if not missing and fixed["tau_slave"] is None:
+            raise TableError(f"{where}: a cell with one loop has hand-off figures")
+        # a cell with a slave loop and no hand-off figures has none past the edge
+        if missing and fixed["tau_slave"] is not None:
+            shown = [c.name for c in conditions if c.needs_slave and figures[c.name] is not None]
+            if shown:
+                raise TableError(f"{where}: {shown[0]} has figures, but the cell's hand-off "
+                                 f"columns are {NO_FLOOR}")
         difference = fixed.pop("tau_difference")
         row = MetaRow(cell, mtbf=figures, not_applicable=frozenset(not_applicable), **fixed)
         if abs(row.tau_difference - difference) > DIFFERENCE_MATCH:

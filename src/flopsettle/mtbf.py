@@ -19,8 +19,15 @@ CONDITIONS = ROOT / "conditions.toml"
 # resolution times of whole tau use tau_ic on this grid
 TAU_GRID = 1e-12
 
-# which tau extended a window past the sweep or the clock's falling edge
-EXTENSIONS = ("swept", "tau_d", "tau_ic", "slave", "tau_d+slave", "tau_ic+slave")
+# how a window was read: from the clock-high sweep (swept) or extended past its
+# deepest point at tau_d or tau_ic; past the falling edge of the hand-off
+# sweep from that sweep (edge_swept) or extended past its deepest point at
+# tau'_d or the slave's tau_ic; past a later edge by the hand-off model
+EXTENSIONS = ("swept", "tau_d", "tau_ic", "edge_swept", "edge_tau_d", "edge_tau_slave",
+              "handoff")
+
+# an edge this close to the hand-off sweep's is the same edge
+EDGE_MATCH = 1e-15          # s
 
 
 class MtbfError(Exception):
@@ -225,7 +232,16 @@ def condition_timing(condition, tau_ic, t_far, setup_time=None, where=None):
     return Timing(condition.resolution_tau * step, clock_high)
 
 
-def split_time(clock_high, t_far, t_r, tau_slave, where):
+# the hand-off sweep's clock falls this many tau_ic after the larger far delay
+HANDOFF_TAUS = 3
+
+
+def handoff_clock(tau_ic, t_far, where="hand-off"):
+    """Time from the capture edge to the falling edge of the hand-off sweep."""
+    return far_delay(t_far, where) + HANDOFF_TAUS * tau_step(tau_ic, where)
+
+
+def split_time(clock_high, t_far, t_r, where):
     """Part of t_r before the clock's falling edge, None when the edge comes after t_r."""
     if clock_high is None:
         return None
@@ -235,11 +251,87 @@ def split_time(clock_high, t_far, t_r, tau_slave, where):
                         "master has no time of its own")
     if t_split >= t_r:
         return None
-    if tau_slave is None or isinstance(tau_slave, bool) or not isinstance(tau_slave, (int, float)) \
-            or not tau_slave > 0 or not math.isfinite(tau_slave):
-        raise MtbfError(f"{where}: the window passes the clock's falling edge and needs the "
-                        f"slave's tau_ic, not {tau_slave!r}")
     return t_split
+
+
+# ------------------------------------------------------------------------------
+# Hand-off to the slave
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Handoff:
+    """The falling-edge sweep of a cell with a slave loop and its lines.
+
+    clock_high is the sweep's time from the capture edge to the falling edge,
+    3 tau_ic after the larger far delay. lines holds the falling-edge line of
+    each direction (fit.LineFit, with a'_d as intercept, tau'_d as tau and the
+    direction's own far delay), sides the sweep's points (Sides by direction)
+    and tau_slave the slave loop's tau_ic.
+    """
+    clock_high: float       # s
+    tau_slave: float        # s
+    lines: dict
+    sides: dict
+
+    def t_e(self, direction):
+        """Time from the direction's far delay to the sweep's falling edge."""
+        return self.clock_high - self.lines[direction].t_far
+
+    def log_edge_window(self, direction, t_r):
+        """ln of w'_d(t_r), the falling-edge line's window."""
+        line = self.lines[direction]
+        return (line.intercept - line.t_far - t_r) / line.tau
+
+    def factor(self, direction, line):
+        """H_d = w'_d(t_e) / w_d(t_e), against the clock-high line of the direction."""
+        t_e = self.t_e(direction)
+        log_clock_high = math.log(line.delta_c) - t_e / line.tau
+        return math.exp(self.log_edge_window(direction, t_e) - log_clock_high)
+
+    @property
+    def tau_edge(self):
+        """The larger tau'_d."""
+        return max(self.lines[d].tau for d in DIRECTIONS)
+
+    @property
+    def tau_direction(self):
+        return max(DIRECTIONS, key=lambda d: self.lines[d].tau)
+
+
+@dataclass(frozen=True)
+class FailedHandoff:
+    """A cell with a slave loop whose falling-edge fit failed, with the first error."""
+    error: str
+
+
+# the pending rows' name of a cell's hand-off, whose listing leaves out every
+# figure past the falling edge
+HANDOFF = "handoff"
+
+
+def make_handoff(lines, clock_high, tau_slave, sweep, where="hand-off"):
+    """A Handoff from the falling-edge lines of stage 6 and the sweep groups of stage 5."""
+    clock_high = _finite(clock_high, "clock high time of the falling-edge sweep", where)
+    tau_slave = _finite(tau_slave, "slave tau_ic", where)
+    if not isinstance(lines, dict) or sorted(lines) != sorted(DIRECTIONS):
+        raise MtbfError(f"{where}: no falling-edge line of each direction")
+    return Handoff(clock_high, tau_slave, dict(lines), read_sides(sweep, f"{where}: sweep"))
+
+
+def _past_edge(handoff, direction, t_f, where):
+    """t_e of the hand-off sweep, checked against an edge t_f after the far delay."""
+    if handoff is None or isinstance(handoff, FailedHandoff):
+        raise MtbfError(f"{where}: the window passes the clock's falling edge and needs the "
+                        "hand-off to the slave, which this cell has not measured")
+    if direction not in DIRECTIONS:
+        raise MtbfError(f"{where}: a window past the falling edge needs its direction, "
+                        f"not {direction!r}")
+    t_e = handoff.t_e(direction)
+    if t_f < t_e - EDGE_MATCH:
+        raise MtbfError(f"{where}: the clock falls {t_f / PS:.6g} ps after t_far, before the "
+                        f"hand-off sweep's edge at {t_e / PS:.6g} ps, which the model does not "
+                        "reach back to")
+    return t_e
 
 
 # ------------------------------------------------------------------------------
@@ -326,41 +418,17 @@ class Window:
     new: float              # s, new side at target
     old: float              # s, old side at target, 0 without a late event past it
     log_width: float        # ln of W_d(t_r) in s
-    extended_by: str        # swept, tau_d or tau_ic
+    extension: str          # one of EXTENSIONS
     t_split: float | None   # s, part of t_r before the clock's falling edge
-    tau_slave: float | None
 
     @property
     def width(self):
         return math.exp(self.log_width)
 
-    @property
-    def extension(self):
-        if self.t_split is None:
-            return self.extended_by
-        return "slave" if self.extended_by == "swept" else f"{self.extended_by}+slave"
 
-
-def direction_window(sides, t_far, tau_d, tau_ic, t_r, clock_high=None, tau_slave=None,
-                     direction="", where="window", side="new"):
-    """W_d(t_r) of one direction from both sides of its sweep.
-
-    tau_ic is the master loop's. clock_high is the time from the capture edge
-    to the falling edge, and past it the window shrinks at tau_slave. side
-    names the side whose late events the line follows, and that side's window
-    is the one extended past its deepest point.
-    """
-    if side not in ("new", "old"):
-        raise MtbfError(f"{where}: side {side!r} is neither new nor old")
-    place = f"{where}: {direction} window at {t_r / PS:.6g} ps" if direction else where
-    t_far = _finite(t_far, "t_far", place)
-    tau_d = _finite(tau_d, "tau_d", place)
-    tau_ic = _finite(tau_ic, "tau_ic", place)
-    t_r = _finite(t_r, "t_r", place)
-    t_split = split_time(clock_high, t_far, t_r, tau_slave, place)
-
-    tau_extend, extender = (tau_d, "tau_d") if tau_d >= tau_ic else (tau_ic, "tau_ic")
-    target = t_far + (t_r if t_split is None else t_split)
+def _read_sides(sides, target, tau_extend, side, place):
+    """ln of the new and old side's windows at target, and whether the fitted side was
+    read from its points rather than extended past its deepest one."""
     if side == "new":
         log_new, swept = new_side(sides.new, target, tau_extend, place)
         log_old = old_side(sides.old, target)
@@ -370,26 +438,68 @@ def direction_window(sides, t_far, tau_d, tau_ic, t_r, clock_high=None, tau_slav
         captured = [p for p in sides.new if p.captured]
         log_new = crossing(captured, target) if captured else None
         log_new = -math.inf if log_new is None else log_new
-
-    log_width = _log_sum(log_new, log_old)
-    if t_split is not None:
-        log_width -= (t_r - t_split) / tau_slave
-    return Window(direction, t_r, target, math.exp(log_new), math.exp(log_old), log_width,
-                  "swept" if swept else extender, t_split,
-                  None if t_split is None else float(tau_slave))
+    return log_new, log_old, swept
 
 
-def line_window(line, t_r, clock_high=None, tau_slave=None, where="window"):
-    """w_d(t_r) = delta_c,d exp(-t_r / tau_d), past the falling edge at tau_slave."""
+def direction_window(sides, t_far, tau_d, tau_ic, t_r, clock_high=None, handoff=None,
+                     direction="", where="window", side="new"):
+    """W_d(t_r) of one direction from both sides of its sweep.
+
+    tau_ic is the master loop's. clock_high is the time from the capture edge
+    to the falling edge. An edge at the hand-off sweep's t_e reads the window
+    from both sides of that sweep, extended past its deepest point at the
+    larger of tau'_d and the slave's tau_ic. A later edge at t_f carries the
+    falling-edge line's window at t_e at tau_ic to t_f and at tau'_d from
+    there. side names the side whose late events the line follows.
+    """
+    if side not in ("new", "old"):
+        raise MtbfError(f"{where}: side {side!r} is neither new nor old")
+    place = f"{where}: {direction} window at {t_r / PS:.6g} ps" if direction else where
+    t_far = _finite(t_far, "t_far", place)
+    tau_d = _finite(tau_d, "tau_d", place)
+    tau_ic = _finite(tau_ic, "tau_ic", place)
+    t_r = _finite(t_r, "t_r", place)
+    t_split = split_time(clock_high, t_far, t_r, place)
+    target = t_far + t_r
+
+    if t_split is None:
+        tau_extend, extender = (tau_d, "tau_d") if tau_d >= tau_ic else (tau_ic, "tau_ic")
+        log_new, log_old, swept = _read_sides(sides, target, tau_extend, side, place)
+        return Window(direction, t_r, target, math.exp(log_new), math.exp(log_old),
+                      _log_sum(log_new, log_old), "swept" if swept else extender, None)
+
+    t_e = _past_edge(handoff, direction, t_split, place)
+    line = handoff.lines[direction]
+    if abs(t_split - t_e) <= EDGE_MATCH:
+        tau_extend, extender = ((line.tau, "edge_tau_d") if line.tau >= handoff.tau_slave
+                                else (handoff.tau_slave, "edge_tau_slave"))
+        log_new, log_old, swept = _read_sides(handoff.sides[direction], target, tau_extend,
+                                              line.side, f"{place}, falling-edge sweep")
+        return Window(direction, t_r, target, math.exp(log_new), math.exp(log_old),
+                      _log_sum(log_new, log_old), "edge_swept" if swept else extender, t_split)
+
+    log_width = (handoff.log_edge_window(direction, t_e) - (t_split - t_e) / tau_ic
+                 - (t_r - t_split) / line.tau)
+    return Window(direction, t_r, target, math.exp(log_width), 0.0, log_width, "handoff",
+                  t_split)
+
+
+def line_window(line, t_r, clock_high=None, handoff=None, tau_ic=None, where="window"):
+    """w_d(t_r) = delta_c,d exp(-t_r / tau_d); past the falling edge the falling-edge
+    line's window at t_e, carried at tau_ic to the edge and at tau'_d past it."""
     place = f"{where}: {line.direction} line at {t_r / PS:.6g} ps"
     tau_d = _finite(line.tau, "tau_d", place)
     t_r = _finite(t_r, "t_r", place)
-    t_split = split_time(clock_high, _finite(line.t_far, "t_far", place), t_r, tau_slave, place)
+    t_split = split_time(clock_high, _finite(line.t_far, "t_far", place), t_r, place)
     if t_split is None:
-        exponent = t_r / tau_d
-    else:
-        exponent = t_split / tau_d + (t_r - t_split) / tau_slave
-    return _finite(line.delta_c, "delta_c", place) * math.exp(-exponent)
+        return _finite(line.delta_c, "delta_c", place) * math.exp(-t_r / tau_d)
+    t_e = _past_edge(handoff, line.direction, t_split, place)
+    edge = handoff.lines[line.direction]
+    if abs(t_split - t_e) <= EDGE_MATCH:
+        return math.exp(handoff.log_edge_window(line.direction, t_r))
+    tau_ic = _finite(tau_ic, "tau_ic", place)
+    return math.exp(handoff.log_edge_window(line.direction, t_e) - (t_split - t_e) / tau_ic
+                    - (t_r - t_split) / edge.tau)
 
 
 # ------------------------------------------------------------------------------
@@ -411,11 +521,11 @@ def log10_mtbf_direct(delta_rise, delta_fall, clock_hz, data_hz):
     return log10_mtbf(math.log(delta_rise), math.log(delta_fall), clock_hz, data_hz)
 
 
-def datasheet_exponent(t_r, tau, t_split=None, tau_slave=None):
-    """t_r / tau, with the part after the falling edge at tau_slave."""
+def datasheet_exponent(t_r, tau, t_split=None, tau_edge=None):
+    """t_r / tau, with the part after the falling edge at the larger tau'_d."""
     if t_split is None or t_split >= t_r:
         return t_r / tau
-    return t_split / tau + (t_r - t_split) / tau_slave
+    return t_split / tau + (t_r - t_split) / tau_edge
 
 
 def log10_datasheet(exponent, t0_value, clock_hz, data_hz):
@@ -436,26 +546,26 @@ class ConditionMtbf:
         return {d: self.windows[d].extension for d in DIRECTIONS}
 
 
-def evaluate(condition, sides, sweep_fit, tau_ic, tau_slave=None, setup_time=None,
+def evaluate(condition, sides, sweep_fit, tau_ic, handoff=None, setup_time=None,
              where="mtbf"):
     """Windows and MTBF of one condition for one cell.
 
-    sides comes from read_sides and sweep_fit is a fit.SweepFit. tau_ic and
-    tau_slave are the master's and the slave's. tau_slave is needed where a
-    window passes the clock's falling edge, and setup_time by a period
-    condition.
+    sides comes from read_sides and sweep_fit is a fit.SweepFit. tau_ic is
+    the master's. handoff, a Handoff, is needed where a window passes the
+    clock's falling edge, and setup_time by a period condition.
     """
     place = f"{where}: condition {condition.name}"
     lines = sweep_fit.lines
     far = {d: lines[d].t_far for d in DIRECTIONS}
     timing = condition_timing(condition, tau_ic, far, setup_time, place)
     windows = {d: direction_window(sides[d], far[d], lines[d].tau, tau_ic, timing.t_r,
-                                   timing.clock_high, tau_slave, d, place, lines[d].side)
+                                   timing.clock_high, handoff, d, place, lines[d].side)
                for d in DIRECTIONS}
 
-    # datasheet form, split at the larger far delay
-    t_split = split_time(timing.clock_high, far_delay(far, place), timing.t_r, tau_slave, place)
-    exponent = datasheet_exponent(timing.t_r, sweep_fit.tau, t_split, tau_slave)
+    # datasheet form, split at the larger far delay, with the larger tau'_d past the edge
+    t_split = split_time(timing.clock_high, far_delay(far, place), timing.t_r, place)
+    exponent = datasheet_exponent(timing.t_r, sweep_fit.tau, t_split,
+                                  None if t_split is None else handoff.tau_edge)
     datasheet = log10_datasheet(exponent, sweep_fit.t0, condition.clock_hz, condition.data_hz)
 
     value = log10_mtbf(windows["rise"].log_width, windows["fall"].log_width, condition.clock_hz,

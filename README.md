@@ -39,18 +39,20 @@ The table below gives tau_ic of stage 4 in run run-20261220T021058Z and the fit 
 | worst playback error (ps) | 1.38 | 1.43 |
 | T0 (ps) | 8.91 | 7.50 |
 
-Each direction's window at a resolution time is read from both sides of the sweep by interpolation in ln(delta). Beyond the deepest swept point it shrinks at the larger of tau_d and tau_ic, and past the clock's falling edge at the slave's tau_ic. The MTBF is `2 / (f_clk f_data (W_rise + W_fall))`, with the datasheet form `exp(t_r / tau) / (T0 f_clk f_data)` beside it in the table. Stage 5 also finds, for each direction, the offset whose delay is t_far + t_r by bisection in ln(delta) (the direct window), at 5, 8 and 12 tau_ic with the clock high, at 7 tau_ic with the clock falling 3 tau_ic after the larger far delay (`falling_edge_7tau`) and at 12 tau_ic with the clock falling 8 tau_ic after it (`falling_edge_12tau`). The searches across the falling edge are centred on the offset at which the slave's decision changes, which its own balance search finds with the same clock, and each of their points runs 25 times the larger of the master's and the slave's tau_ic past the far delay, because the slave resolves what the master left. A direct search that fails costs only the conditions that it searched: the record keeps each one's timing and first error, `flopsettle meta` prints them, and stage 7 fails their rows, while the cell's other figures stand. A failed balance or sweep session still costs its cell. The conditions have a 100 MHz clock and 10 MHz data, and `clock_100MHz` (one period less the far delay and the setup time) is reported from the model alone. `flopsettle check --only meta` fails when log10 MTBF from the windows and from the direct windows differ by more than 0.3 decades, when a line's window differs from the direct one by more than 10% (conditions with the clock high), or when a direct window lies less than a hundred times above the floor or, where none was found, the deepest captured offset.
+Each direction's window at a resolution time is read from both sides of the sweep by interpolation in ln(delta). Beyond the deepest swept point it shrinks at the larger of tau_d and tau_ic. For a cell with a slave loop, stage 5 also measures the hand-off to the slave: the slave's balance search with the clock falling 3 tau_ic after the larger far delay, and a falling-edge sweep of both sides per direction centred on that offset. Stage 6 fits each direction's points whose delay exceeds t_far + t_e + 4 slave tau_ic, where t_e is the time from the direction's far delay to the edge, with a line `t_d = a'_d - tau'_d ln(delta)` by the region and floor rules of the clock-high sweep, and the hand-off factor `H_d` is the falling-edge line's window at t_e over the clock-high line's. A window past an edge at t_e is read from both sides of the falling-edge sweep, and beyond its deepest point it shrinks at the larger of tau'_d and the slave's tau_ic. Past a later edge at t_f the falling-edge line's window at t_e is carried at tau_ic to t_f and at tau'_d from there. The metastability table holds tau'_d, H_d and the span of the falling-edge region of each direction, and the datasheet form takes the larger tau'_d past the edge without the hand-off factor. The hand-off's balance search and sweep carry every figure past the falling edge, so when one of them fails its cell fails, and a cell whose falling-edge fit fails has no row. The MTBF is `2 / (f_clk f_data (W_rise + W_fall))`, with the datasheet form `exp(t_r / tau) / (T0 f_clk f_data)` beside it in the table. Stage 5 also finds, for each direction, the offset whose delay is t_far + t_r by bisection in ln(delta) (the direct window), at 5, 8 and 12 tau_ic with the clock high, at 7 tau_ic with the clock falling 3 tau_ic after the larger far delay (`falling_edge_7tau`) and at 12 tau_ic with the clock falling 8 tau_ic after it (`falling_edge_12tau`). The searches across the falling edge are centred on the offset at which the slave's decision changes, which its own balance search finds with the same clock, and each of their points runs 25 times the larger of the master's and the slave's tau_ic past the far delay, because the slave resolves what the master left. A direct search that fails costs only the conditions that it searched: the record keeps each one's timing and first error, `flopsettle meta` prints them, and stage 7 fails their rows, while the cell's other figures stand. A failed balance or sweep session still costs its cell. The conditions have a 100 MHz clock and 10 MHz data, and `clock_100MHz` (one period less the far delay and the setup time) is reported from the model alone. `flopsettle check --only meta` fails when log10 MTBF from the windows and from the direct windows differ by more than 0.3 decades, when a line's window differs from the direct one by more than 10% (at every direct condition, past a falling edge the hand-off model's), or when a direct window lies less than a hundred times above the floor or, where none was found, the deepest captured offset (past a falling edge those of the falling-edge sweep). It also fails when the larger tau'_d lies more than 5% from the slave's tau_ic, when a falling-edge playback point misses by more than 5% or 2 ps, or when the larger tau'_d's region spans less than two decades.
 
-The table below gives log10 MTBF in seconds of run run-20261220T030140Z, with the tau that extended each window.
+The table below gives log10 MTBF in seconds of CI's sample in stage 5 run run-20261220T231519Z (the Liberty of arcs run run-20261220T230836Z), from the windows and from the direct windows, with how the windows were read.
 
-| Condition | `fs_tg_dff_1` windows | direct | extended by | `dfxtp_1` windows | direct | extended by |
+| Condition | `fs_tg_dff_1` windows | direct | read | `dfxtp_1` windows | direct | read |
 |---|---|---|---|---|---|---|
 | `direct_5tau` | -1.552 | -1.552 | swept | -1.505 | -1.505 | swept |
 | `direct_8tau` | -0.117 | -0.117 | swept | -0.107 | -0.107 | swept |
-| `falling_edge_7tau` | left out (-0.723) | -0.334 | slave | -0.626 | -0.374 | slave |
-| `clock_100MHz`, model only | left out | none | tau_ic and slave | 56.41 | none | tau_ic and slave |
+| `direct_12tau` | 1.771 | 1.771 | swept | left out (1.729) | 1.729 | swept |
+| `falling_edge_7tau` | left out | none | no hand-off | left out (-0.374) | -0.374 | falling-edge sweep |
+| `falling_edge_12tau` | left out | none | no hand-off | left out (1.793) | 1.772 | hand-off model |
+| `clock_100MHz`, model only | left out | none | no hand-off | left out | none | hand-off model |
 
-On `fs_tg_dff_1` the window past the falling edge is 2.3 to 2.5 times narrower than the slave's tau_ic predicts from the master's window at the edge, so the model misses the 0.3-decade limit by 0.089 decades. Its figures across the falling edge are left out of the table and stand on the pending list with the measured error. The line's windows lie within 1.4% (`fs_tg_dff_1`) and 4.3% (`dfxtp_1`) of the direct ones with the clock high.
+On `dfxtp_1` the hand-off model gives the MTBF across the falling edge within 0.000 decades (`falling_edge_7tau`) and 0.021 decades (`falling_edge_12tau`) of the direct windows, where the first model, the master's window at the edge carried at the slave's tau_ic, was 0.25 decades off at `falling_edge_7tau` (run run-20261220T030140Z). Its hand-off factors are 0.788 (fall) and 0.973 (rise). Its slopes past the edge, 62.18 ps (fall) and 61.82 ps (rise), lie 7.7% and 8.2% below the slave's tau_ic of 67.36 ps, past the 5% limit, and at `falling_edge_12tau` the direction windows of the model lie 28% below and 36.5% above the direct ones, though their sum agrees. On `fs_tg_dff_1` the rise direction's falling-edge line leaves 2.05 ps at its region's top, past the 2 ps limit, because the local slope still falls from 64.7 to 44.7 ps per e-fold over the first five points past t_far + t_e + 4 slave tau_ic, so no hand-off is fitted. Both cells' figures past the falling edge are left out of the table and stand on the pending list with these errors. `dfxtp_1`'s fall line misses at 12 tau (14.5% narrower than the direct window, because its slope drifts past its 1.86-decade region) and stands there too. The line's windows lie within 1.4% (`fs_tg_dff_1`) and 4.5% (`dfxtp_1`) of the direct ones at 5 and 8 tau, and within 2.0% on `fs_tg_dff_1` at 12 tau.
 
 `flopsettle baseline` writes the rows of its cells into `baselines/CORNER.tsv` from the nominal run of a corner and keeps the rows of every other cell unchanged: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. Each row names the two runs that made it, the arcs run of its Liberty group (`liberty_run`, `none` for a cell without a Liberty view) and the stage 5 run of its metastability figures (`meta_run`). The flip-flops' rows of `baselines/tt_025C_1v80.tsv` come from runs run-20261220T172859Z (Liberty) and run-20261220T173317Z (metastability). `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints the runs behind both sides of every compared row, every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. Stages 2, 4 and 5 stamp their records with SHA-256 digests of the model file, netlist, option set and corner that they simulated, and stage 6 and the Liberty carry them on. tau_ic is read from the stage 4 record, tau_fit, T0 and the MTBF from the metastability table and the Liberty figures from the Liberty file, and a figure whose record carries no digests or other ones than the inputs as they are now fails the comparison. `--figure NAME` (repeated) compares only the named figures and lists every other one as left out. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
 
