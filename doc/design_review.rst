@@ -159,7 +159,7 @@ The design's review of the revised fit raised five findings, S1 to S5, which the
 5. Findings of the review of the hand-off model and the CI budget
 =================================================================
 
-The fourth review raised five findings, H1 to H5. H1 and H2 concern CI's budget and were built first. H3 to H5 concern the hand-off to the slave and the latches' late events, which are not built yet and stand on the pending list with the rest of Sections 5.3 to 5.7 of the revised design. The table below gives what became of H1 and H2.
+The fourth review raised five findings, H1 to H5. H1 and H2 concern CI's budget and were built first. H3 and H4 concern the hand-off to the slave, which is built. H5 concerns the latches' late events on the old side, which are not built yet and stand on the pending list with the rest of Section 5.7 of the revised design. The table below gives what became of H1 to H4, and of the slave loops slower than their masters that a run after the review found.
 
 .. list-table::
    :header-rows: 1
@@ -174,3 +174,13 @@ The fourth review raised five findings, H1 to H5. H1 and H2 concern CI's budget 
    * - H2
      - Each grid point's setup or hold bracket is seeded from its solved neighbours and widened while it does not straddle, and regula falsi with the Anderson and Björck scaling takes over once both ends carry a delay. A latch's hold keeps its bisection. The clock-to-Q points of the flip-flops run at a 2 ps maximum step, the cheapest step that the study at two corners accepted.
      - ``reports/constraint_search_tt_025C_1v80.md``: runs run-20261220T164933Z (bisection) and run-20261220T172859Z, largest difference of a constraint 0.089 ps against the limit of 0.1 ps, 722 search transients against 1224. ``reports/arcs_step_tt_025C_1v80_ff_n40C_1v95.md``: runs run-20261220T170425Z and run-20261220T171002Z against a 0.25 ps reference, worst move at 2 ps 0.113 ps (limit 0.2 ps), at 5 ps 0.690 ps. ``tests/test_search.py`` runs the search on table-driven curves with a flat stretch, a step and a stretch that does not capture, and on brackets that never pass or never fail. ``tests/test_stepstudy.py`` holds moves just inside and just past both limits.
+   * - H3
+     - The falling-edge line of each direction is fitted on the points whose delay exceeds t_far + t_e + 4 slave tau_ic, by the region and floor rules of the clock-high sweep, and the region of the larger tau'_d must span two decades. Its span stands in the metastability table and the report.
+     - ``tests/test_metacheck.py``, regions of 1.99 and 2.01 decades for either direction's larger tau'_d. In stage 5 run run-20261220T231519Z the region of ``dfxtp_1``'s fall line spanned 2.36 decades, and its rise line 0.87 decades, ended where its slope drifts. On ``fs_tg_dff_1`` the rise line could not be fitted: past the margin its slope still fell from 64.7 to 44.7 ps per e-fold over five points, and the line through the region's first points left 2.05 ps, past the 2 ps limit. That cell's figures past the falling edge are left out and listed.
+   * - H4
+     - Past a falling edge at t_f the window is the falling-edge line's window at t_e, carried at tau_ic from t_e to t_f and at tau'_d from there, and at t_f = t_e it is read from the falling-edge sweep. The direct window ``falling_edge_12tau`` has its edge 8 tau_ic after the larger far delay.
+     - ``tests/test_mtbf.py``, the window past a later edge against a hand calculation (8 ps exp(-11)) and the hand-off factor of a planted sweep. On ``dfxtp_1`` (run run-20261220T231519Z) log10 MTBF from the windows lay 0.000 decades from the direct windows at ``falling_edge_7tau`` and 0.021 decades at ``falling_edge_12tau``, where the first model was 0.25 decades off at ``falling_edge_7tau``. Its slopes past the edge lay 7.7% and 8.2% below the slave's tau_ic, past the 5% limit, and its direction windows at ``falling_edge_12tau`` lay 28% below and 36.5% above the direct ones, so its figures past the edge are left out and listed.
+   * - Slower slave
+     - Every search and sweep past a falling edge runs its points 25 times the larger of the master's and the slave's tau_ic past the far delay, and a direct search that fails costs only the conditions that it searched, which stage 7 fails with the search's first error.
+     - ``tests/test_meta.py`` and ``tests/test_flow.py``, a planted slave loop 1.5 times slower than its master, with failures planted in each search and session. ``tests/cases/meta/fs_slow_slave_dff_1.spice``, ``fs_tg_dff_1`` with 3.1 fF on each slave node (slave tau_ic 87.8 ps against 58.4 ps, 1.50 times, which ``tests/test_meta.py`` measures again), run through stages 1 to 7 as a row of a cell table outside the repository: the stage as it was before the change failed the cell on ``window_rise_falling_edge_7tau`` with "bracket does not straddle, delay at its low end is not above t_far + t_r (unresolved)", and after it every search ended (stage 5 run run-20261220T224053Z).
+

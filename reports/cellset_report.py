@@ -53,6 +53,7 @@ def main(argv=None):
     table = metatable.read(flow.meta_table_path(setup, corner), conditions)
     checks = _checks(flow.meta_report_path(setup, corner))
     cells = [name for name in setup.cells if name in table.rows]
+    build = str(flow.build_dir(setup))
     sides = {}
     for name in cells:
         record = json.loads((flow.meta_dir(setup, corner) / f"{name}.fit.json").read_text())
@@ -82,26 +83,43 @@ def main(argv=None):
             f"| {row.region_rise:.2f}, {row.region_fall:.2f} | {row.t0 / PS:.2f} "
             f"| {row.t_far_rise / PS:.1f}, {row.t_far_fall / PS:.1f} |")
 
-    # the hand-off of the cells with a slave loop
+    # the hand-off of the cells with a slave loop, from the fit records, since
+    # the table leaves out a hand-off that misses
     slaves = [name for name in cells if table.rows[name].tau_slave is not None]
     if slaves:
         lines += ["", "The table below gives the hand-off to the slave of each cell with a slave "
-                  "loop: the falling-edge sweep's slope past the edge in each direction "
-                  "(tau'_d, checked against the slave's tau_ic within 5%), the span of its "
-                  "region (at least two decades for the larger tau'_d) and the hand-off factor "
-                  "H_d, the falling-edge line's window at the edge over the clock-high line's.",
-                  "", "| Cell | slave tau_ic (ps) | tau'_rise (ps) | tau'_fall (ps) "
-                  "| against slave tau_ic | regions past the edge (decades) | H_rise | H_fall |",
-                  "|---|---|---|---|---|---|---|---|"]
+                  "loop, from stage 6's fit records: the falling-edge sweep's slope past the "
+                  "edge in each direction (tau'_d, the larger checked against the slave's tau_ic "
+                  "within 5%), the span of each direction's region (at least two decades for the "
+                  "larger tau'_d) and the hand-off factor H_d, the falling-edge line's window at "
+                  "the edge over the clock-high line's. The table holds them only where the "
+                  "hand-off meets its checks; otherwise it stands on the pending list and every "
+                  "figure past the falling edge is left out.", "",
+                  "| Cell | slave tau_ic (ps) | tau'_rise (ps) | tau'_fall (ps) "
+                  "| against slave tau_ic | regions past the edge (decades) | H_rise | H_fall "
+                  "| in the table |", "|---|---|---|---|---|---|---|---|---|"]
         for name in slaves:
             row = table.rows[name]
-            larger = max(row.tau_edge_rise, row.tau_edge_fall)
+            folder = flow.meta_dir(setup, corner)
+            record = json.loads((folder / f"{name}.fit.json").read_text())
+            edge = record.get("edge") or {}
+            if "error" in edge:
+                lines.append(f"| `{name}` | {row.tau_slave / PS:.2f} | no line | no line | | | "
+                             f"| | no: {edge['error'].split(': ', 2)[-1]} |")
+                continue
+            sweep = json.loads((folder / f"{name}.meta.json").read_text())["edge"]["sweep"]
+            edge_lines, clock_high, tau_slave = fit.edge_from_record(edge)
+            handoff = mtbf.make_handoff(edge_lines, clock_high, tau_slave, sweep)
+            clock = fit.from_record(record["sweep"]).lines
+            factor = {d: handoff.factor(d, clock[d]) for d in fit.DIRECTIONS}
+            larger = handoff.tau_edge
             lines.append(
-                f"| `{name}` | {row.tau_slave / PS:.2f} | {row.tau_edge_rise / PS:.2f} "
-                f"| {row.tau_edge_fall / PS:.2f} "
+                f"| `{name}` | {row.tau_slave / PS:.2f} | {edge_lines['rise'].tau / PS:.2f} "
+                f"| {edge_lines['fall'].tau / PS:.2f} "
                 f"| {100 * (larger - row.tau_slave) / row.tau_slave:+.2f}% "
-                f"| {row.region_edge_rise:.2f}, {row.region_edge_fall:.2f} "
-                f"| {row.handoff_rise:.3f} | {row.handoff_fall:.3f} |")
+                f"| {edge_lines['rise'].decades:.2f}, {edge_lines['fall'].decades:.2f} "
+                f"| {factor['rise']:.3f} | {factor['fall']:.3f} "
+                f"| {'yes' if row.handoff_rise is not None else 'no, listed'} |")
 
     missing = [name for name in setup.cells if name not in table.rows]
     if missing:
@@ -134,8 +152,9 @@ def main(argv=None):
             raise SystemExit(f"no check rows for {name}")
         counts = {word: sum(row["result"] == word for row in rows)
                   for word in ("pass", "fail", "listed")}
+        # paths of the run's build folder are given from the project's root
         named = "; ".join(f"{row['figure']}: {row['value']}" for row in rows
-                          if row["result"] in ("fail", "listed")) or "none"
+                          if row["result"] in ("fail", "listed")).replace(build, "build") or "none"
         lines.append(f"| `{name}` | {counts['pass']} | {counts['fail']} | {counts['listed']} "
                      f"| {named} |")
 

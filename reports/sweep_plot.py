@@ -39,8 +39,12 @@ def main(argv=None):
         record = json.loads(path.read_text())
         swept = json.loads(path.with_name(path.name.replace(".fit.", ".meta.")).read_text())
         panels.append((record, swept["sweep"], record["sweep"]["directions"], "clock high"))
-        if record.get("edge"):
-            edge = record["edge"]
+        edge = record.get("edge")
+        if edge and "error" in edge:
+            # the points of a falling-edge sweep whose fit failed, without lines
+            panels.append((record, swept["edge"]["sweep"], None,
+                           f"clock falling at {swept['edge']['clock_high'] / PS:.1f} ps, no line"))
+        elif edge:
             panels.append((record, swept["edge"]["sweep"], edge["directions"],
                            f"clock falling at {edge['clock_high_s'] / PS:.1f} ps"))
 
@@ -48,12 +52,16 @@ def main(argv=None):
                                 squeeze=False)
     for axis, (record, sweep, lines, clock) in zip(axes[0], panels):
         for direction in ("rise", "fall"):
-            line, colour = lines[direction], COLOURS[direction]
+            colour = COLOURS[direction]
 
             # every captured new-side point, then the region's line and points
             captured = [p for p in sweep[direction] if p["status"] == "new"]
             axis.plot([p["delta"] for p in captured], [p["delay"] / PS for p in captured], ".",
-                      color=colour, markersize=2, alpha=0.4)
+                      color=colour, markersize=2, alpha=0.4,
+                      label=None if lines else f"D {direction}")
+            if lines is None:
+                continue
+            line = lines[direction]
             curve = np.geomspace(line["bottom_s"], line["top_s"], 50)
             axis.plot(curve, (line["intercept_s"] - line["tau_s"] * np.log(curve)) / PS,
                       color=colour, linewidth=0.8,

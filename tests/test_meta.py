@@ -332,6 +332,31 @@ def test_slave_slower_than_its_master_sizes_the_points_past_the_edge(bench):
             slow.control.replace(f"{point_stop(slow):.17g}", "")
 
 
+@pytest.fixture(scope="module")
+def slow_slave(setup, tt_models, tmp_path_factory):
+    """The bench of the planted cell whose slave loop is 1.5 times slower than its master."""
+    import dataclasses
+    root = tmp_path_factory.mktemp("slow_slave")
+    (root / "cells").mkdir()
+    (root / "cells" / "fs_slow_slave_dff_1.spice").write_text(
+        (CASES / "meta" / "fs_slow_slave_dff_1.spice").read_text())
+    cell = dataclasses.replace(setup.cells["fs_tg_dff_1"], name="fs_slow_slave_dff_1",
+                               netlist="cells/fs_slow_slave_dff_1.spice")
+    netlist = config.cell_netlist(dataclasses.replace(setup, root=root), cell)
+    return arcs.Bench(cell, setup.corners[CORNER], setup.options["nominal"], tt_models, netlist,
+                      engine.subckt_table(netlist), root / "runs")
+
+
+def test_planted_slave_is_one_and_a_half_times_slower(slow_slave):
+    taus = {}
+    for loop in ("master", "slave"):
+        outcome = engine.run_job(meta.resolution_job(slow_slave, loop))
+        values = meta.resolution_values(outcome, slow_slave.vdd)
+        taus[loop] = fit.fit_resolution(values["steps"], loop).tau
+    # 87.8 ps against 58.4 ps when the case was made
+    assert taus["slave"] / taus["master"] == pytest.approx(1.5, abs=0.05)
+
+
 def test_slave_faster_than_its_master_keeps_the_masters_length(bench):
     for master, slave in zip(edge_jobs(bench, None), edge_jobs(bench, 0.8 * TAU)):
         assert point_stop(slave) == point_stop(master)

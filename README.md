@@ -54,24 +54,26 @@ The table below gives log10 MTBF in seconds of CI's sample in stage 5 run run-20
 
 On `dfxtp_1` the hand-off model gives the MTBF across the falling edge within 0.000 decades (`falling_edge_7tau`) and 0.021 decades (`falling_edge_12tau`) of the direct windows, where the first model, the master's window at the edge carried at the slave's tau_ic, was 0.25 decades off at `falling_edge_7tau` (run run-20261220T030140Z). Its hand-off factors are 0.788 (fall) and 0.973 (rise). Its slopes past the edge, 62.18 ps (fall) and 61.82 ps (rise), lie 7.7% and 8.2% below the slave's tau_ic of 67.36 ps, past the 5% limit, and at `falling_edge_12tau` the direction windows of the model lie 28% below and 36.5% above the direct ones, though their sum agrees. On `fs_tg_dff_1` the rise direction's falling-edge line leaves 2.05 ps at its region's top, past the 2 ps limit, because the local slope still falls from 64.7 to 44.7 ps per e-fold over the first five points past t_far + t_e + 4 slave tau_ic, so no hand-off is fitted. Both cells' figures past the falling edge are left out of the table and stand on the pending list with these errors. `dfxtp_1`'s fall line misses at 12 tau (14.5% narrower than the direct window, because its slope drifts past its 1.86-decade region) and stands there too. The line's windows lie within 1.4% (`fs_tg_dff_1`) and 4.5% (`dfxtp_1`) of the direct ones at 5 and 8 tau, and within 2.0% on `fs_tg_dff_1` at 12 tau.
 
-`flopsettle baseline` writes the rows of its cells into `baselines/CORNER.tsv` from the nominal run of a corner and keeps the rows of every other cell unchanged: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. Each row names the two runs that made it, the arcs run of its Liberty group (`liberty_run`, `none` for a cell without a Liberty view) and the stage 5 run of its metastability figures (`meta_run`). The flip-flops' rows of `baselines/tt_025C_1v80.tsv` come from runs run-20261220T172859Z (Liberty) and run-20261220T173317Z (metastability). `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints the runs behind both sides of every compared row, every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. Stages 2, 4 and 5 stamp their records with SHA-256 digests of the model file, netlist, option set and corner that they simulated, and stage 6 and the Liberty carry them on. tau_ic is read from the stage 4 record, tau_fit, T0 and the MTBF from the metastability table and the Liberty figures from the Liberty file, and a figure whose record carries no digests or other ones than the inputs as they are now fails the comparison. `--figure NAME` (repeated) compares only the named figures and lists every other one as left out. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
+`flopsettle baseline` writes the rows of its cells into `baselines/CORNER.tsv` from the nominal run of a corner and keeps the rows of every other cell unchanged: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. Each row names the two runs that made it, the arcs run of its Liberty group (`liberty_run`, `none` for a cell without a Liberty view) and the stage 5 run of its metastability figures (`meta_run`). The rows of `baselines/tt_025C_1v80.tsv` and `baselines/tt_027C_1v80.tsv` come from arcs run run-20261220T222957Z and stage 5 run run-20261220T231709Z of each corner, and the bare latch's from stage 5 runs run-20261220T224646Z and run-20261220T224612Z. `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints the runs behind both sides of every compared row, every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. Stages 2, 4 and 5 stamp their records with SHA-256 digests of the model file, netlist, option set and corner that they simulated, and stage 6 and the Liberty carry them on. tau_ic is read from the stage 4 record, tau_fit, T0 and the MTBF from the metastability table and the Liberty figures from the Liberty file, and a figure whose record carries no digests or other ones than the inputs as they are now fails the comparison. `--figure NAME` (repeated) compares only the named figures and lists every other one as left out. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
 
 At `tt_027C_1v80`, outside CI, the metastability stages of the two flip-flops also run under the five option variants of `corners.toml`, and `reports/variants_tt_027C_1v80.md`, written by `reports/variant_report.py`, gives tau by both methods and T0 under each with its drift from the nominal baseline. No variant moved tau by more than 0.08% or T0 by more than 0.27%.
 
 `reports/step_tt_025C_1v80.md` compares these sweeps with the same sweeps at a 1 ps step, and `reports/sweep_tt_025C_1v80.png`, drawn by `reports/sweep_plot.py`, shows every captured point with the fitted lines.
 
-The cells outside CI's sample run with `--all`: the jam latch `fs_jam_latch_1`, the kit latch `sky130_fd_sc_hd__dlxtp_1` on its extracted netlist, the synchronizer `fs_sync2_1` and the bare latch `fs_bare_latch`, whose metastability a kick fixture measures and which has no Liberty view. A latch is timed from its `D` edge to `Q` against the Liberty `D`-to-`Q` delay, the synchronizer at its first stage's output `q1` against that node's own far delay, and the bare latch from the earlier kick to its pair's decision against the resolution time after a single kick. A cell with one loop has no slave to hold its value past a falling clock edge, so `falling_edge_7tau` and `clock_100MHz` are written as `not_applicable` for it. `reports/cellset_tt_025C_1v80.md`, written by `reports/cellset_report.py`, gives the metastability table of all six cells at `tt_025C_1v80` with tau by both methods and every check. The table below gives its tau figures.
+The cells outside CI's sample run with `--all`: the jam latch `fs_jam_latch_1`, the kit latch `sky130_fd_sc_hd__dlxtp_1` on its extracted netlist, the synchronizer `fs_sync2_1` and the bare latch `fs_bare_latch`, whose metastability a kick fixture measures and which has no Liberty view. A latch is timed from its `D` edge to `Q` against the Liberty `D`-to-`Q` delay, the synchronizer at its first stage's output `q1` against that node's own far delay, and the bare latch from the earlier kick to its pair's decision against the resolution time after a single kick. A cell with one loop has no slave to hold its value past a falling clock edge, so `falling_edge_7tau`, `falling_edge_12tau` and `clock_100MHz` are written as `not_applicable` for it. `reports/cellset_tt_025C_1v80.md`, written by `reports/cellset_report.py`, gives the metastability table of all six cells at `tt_025C_1v80` with tau by both methods, the hand-off of each cell with a slave loop and every check. The table below gives its tau figures, from the Liberty of arcs run run-20261220T222957Z and stage 5 run run-20261220T231709Z (the bare latch run-20261220T224646Z).
 
 | Cell | tau_ic (ps) | fitted tau (ps) | against tau_ic | T0 (ps) | Figures left out and listed |
 |---|---|---|---|---|---|
-| `fs_tg_dff_1` | 54.51 | 53.20 | -2.41% | 8.91 | `falling_edge_7tau`, `clock_100MHz` |
-| `sky130_fd_sc_hd__dfxtp_1` | 72.14 | 70.13 | -2.78% | 7.50 | none |
-| `fs_jam_latch_1` | 35.52 | 36.87 | +3.79% | 13.37 | `direct_8tau` |
-| `sky130_fd_sc_hd__dlxtp_1` | 61.74 | 60.93 | -1.32% | 18.50 | `direct_8tau` |
-| `fs_sync2_1` | 54.51 | 53.20 | -2.41% | 9.56 | `falling_edge_7tau`, `clock_100MHz` |
+| `fs_tg_dff_1` | 54.51 | 53.20 | -2.41% | 8.86 | the hand-off, with every figure past the falling edge |
+| `sky130_fd_sc_hd__dfxtp_1` | 72.14 | 70.13 | -2.78% | 7.51 | `direct_12tau`; the hand-off, with every figure past the falling edge |
+| `fs_jam_latch_1` | 35.52 | 36.86 | +3.77% | 13.13 | `direct_8tau`, `direct_12tau` |
+| `sky130_fd_sc_hd__dlxtp_1` | 61.74 | 60.94 | -1.30% | 18.49 | `direct_8tau`, `direct_12tau` |
+| `fs_sync2_1` | 54.51 | 53.20 | -2.41% | 9.56 | the hand-off, with every figure past the falling edge |
 | `fs_bare_latch` | 33.36 | 33.37 | +0.06% | 33.51 | none |
 
-`reports/cellset_tt_027C_1v80.md` gives the same table at `tt_027C_1v80` from run run-20261220T123900Z, where tau by both methods lay 0.9% to 1.2% below its value at `tt_025C_1v80`, the bare latch's fit failed because its fall region alternated between two choices for ten rounds, and `dlxtp_1`'s window at 5 tau lay 97.5 times above its rise floor against 100. Both stand on the pending list. The stage 5 runs behind the `tt_025C_1v80` table are run-20261220T121418Z (the two flip-flops), run-20261220T120710Z (the latches), run-20261220T115924Z (the synchronizer) and run-20261220T105836Z (the bare latch). In each latch one data direction's `Q` crosses 50% on its way to its level at the saddle, so its delay stops growing at long dwells (601 ps on `fs_jam_latch_1`'s fall direction, 918 ps on `dlxtp_1`'s rise direction) and that direction's line misses the window and floor checks at 8 tau. The synchronizer's clock-period MTBF rests on the slave part of the model that misses across the falling edge on `fs_tg_dff_1`, and on the synchronizer by 0.694 decades.
+With the hand-off model, log10 MTBF from the windows lay within 0.3 decades of the direct windows at both conditions across the falling edge wherever a hand-off was fitted, which is every cell with a slave loop at both corners but `fs_tg_dff_1` at `tt_025C_1v80`: 0.000 to 0.001 decades at `falling_edge_7tau`, and 0.013 to 0.277 decades at `falling_edge_12tau` (largest on the synchronizer). The first model had missed by 0.389 decades on `fs_tg_dff_1` and 0.694 on the synchronizer at `falling_edge_7tau`. The hand-off's own checks miss on every such cell, though. Its larger slope past the edge lies 7.7% (`dfxtp_1`) and 12% (synchronizer) below the slave's tau_ic at both corners, against 5%, and 7.3% above it on `fs_tg_dff_1` at `tt_027C_1v80`. On `fs_tg_dff_1` the rise slope still falls past the 4-tau margin, so its line leaves 2.05 ps at `tt_025C_1v80` and spans only 0.62 decades at `tt_027C_1v80`. The direction windows at `falling_edge_12tau` lie up to 133% from the direct ones, though their sum agrees. Each cell's hand-off therefore stands on the pending list with its measured errors, and every figure past its falling edge is left out of the table. `reports/sweep_tt_025C_1v80.png` draws each flip-flop's falling-edge sweep beside its clock-high one.
+
+The latches' late events on the old side (flopsettle architecture, Section 5.7) are not built. In each latch one data direction's `Q` crosses 50% on its way to its level at the saddle, so its new-side delay stops growing at long dwells (601 ps on `fs_jam_latch_1`'s fall direction, 918 ps on `dlxtp_1`'s rise direction). That direction's line misses the window and floor checks at 8 tau, and the new side never reaches the delay of the 12 tau window, so `direct_12tau` has no direct window. A direct search that fails keeps the other resolution times of its session. `reports/cellset_tt_027C_1v80.md` gives the same tables at `tt_027C_1v80` from arcs run run-20261220T222957Z and stage 5 run run-20261220T231709Z of that corner (the bare latch run-20261220T224612Z). There tau by both methods lay 0.9% to 1.2% below its value at `tt_025C_1v80`, and the bare latch's fall region now settles by the cycle rule. The synchronizer's clock-high window session of the fall direction stopped when ngspice found its timestep too small at 1.34 ns, which costs its `direct_5tau`, `direct_8tau` and `direct_12tau` there. All of these stand on the pending list.
 
 ## 2. Sign-off
 
