@@ -503,8 +503,11 @@ def test_report_prints_the_runs_of_each_compared_row(build):
     start = lines.index("runs of the compared rows:")
     assert lines[start + 1].split() == ["cell", "corner", "options", "baseline", "Liberty",
                                         "baseline", "meta", "new", "Liberty", "new", "meta"]
-    assert lines[start + 2].split() == [TT_DFF, CORNER, "nominal", "run-20261220T172859Z",
-                                        "run-20261220T173317Z", ARCS_RUN, META_RUN]
+    # the baseline side names the runs of the committed row
+    baseline = drift.read_baseline(ROOT / "baselines" / f"{CORNER}.tsv").rows[TT_DFF]
+    assert lines[start + 2].split() == [TT_DFF, CORNER, "nominal", *baseline.runs(), ARCS_RUN,
+                                        META_RUN]
+    assert all(run.startswith("run-2026") for run in baseline.runs())
 
 
 def test_liberty_inputs_without_the_cells_run_fail(build):
