@@ -180,6 +180,9 @@ The fourth review raised five findings, H1 to H5. H1 and H2 concern CI's budget 
    * - H4
      - Past a falling edge at t_f the window is the falling-edge line's window at t_e, carried at tau_ic from t_e to t_f and at tau'_d from there, and at t_f = t_e it is read from the falling-edge sweep. The direct window ``falling_edge_12tau`` has its edge 8 tau_ic after the larger far delay.
      - ``tests/test_mtbf.py``, the window past a later edge against a hand calculation (8 ps exp(-11)) and the hand-off factor of a planted sweep. On ``dfxtp_1`` (run run-20261220T231519Z) log10 MTBF from the windows lay 0.000 decades from the direct windows at ``falling_edge_7tau`` and 0.021 decades at ``falling_edge_12tau``, where the first model was 0.25 decades off at ``falling_edge_7tau``. Its slopes past the edge lay 7.7% and 8.2% below the slave's tau_ic, past the 5% limit, and its direction windows at ``falling_edge_12tau`` lay 28% below and 36.5% above the direct ones, so its figures past the edge are left out and listed.
+   * - H5
+     - Not built. Each window is to be held against the shallower floor of either side over its range, with the old side's region, floor and line below the offset at which the new side stops growing (Section 5.7). Until then the latches' rows at 8 and 12 tau stand on the pending list with their measured errors, and the test with a flat new side and a band on the old side comes with the part it guards.
+     - the pending rows ``bench:meta:old_side`` and the latches' ``direct_8tau`` and ``direct_12tau`` rows of both corners
    * - Slower slave
      - Every search and sweep past a falling edge runs its points 25 times the larger of the master's and the slave's tau_ic past the far delay, and a direct search that fails costs only the conditions that it searched, which stage 7 fails with the search's first error.
      - ``tests/test_meta.py`` and ``tests/test_flow.py``, a planted slave loop 1.5 times slower than its master, with failures planted in each search and session. ``tests/cases/meta/fs_slow_slave_dff_1.spice``, ``fs_tg_dff_1`` with 3.1 fF on each slave node (slave tau_ic 87.8 ps against 58.4 ps, 1.50 times, which ``tests/test_meta.py`` measures again), run through stages 1 to 7 as a row of a cell table outside the repository: the stage as it was before the change failed the cell on ``window_rise_falling_edge_7tau`` with "bracket does not straddle, delay at its low end is not above t_far + t_r (unresolved)", and after it every search ended (stage 5 run run-20261220T224053Z).

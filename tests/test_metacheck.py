@@ -431,7 +431,8 @@ def test_handoff_tau_against_the_slave(share, passed):
 
 
 @pytest.mark.parametrize("larger", ["rise", "fall"])
-@pytest.mark.parametrize("own, other, passed", [(1.99, 2.5, False), (2.01, 1.5, True)])
+@pytest.mark.parametrize("own, other, passed", [(1.9, 2.5, False), (1.99, 2.5, False),
+                                              (2.01, 1.5, True)])
 def test_handoff_region_of_the_larger_tau(larger, own, other, passed):
     lines = dict(HANDOFF.lines)
     smaller = next(d for d in fit.DIRECTIONS if d != larger)

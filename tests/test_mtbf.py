@@ -253,18 +253,24 @@ def test_window_at_the_hand_off_edge_is_read_from_its_sweep(planted_handoff):
     assert window.extension == "edge_swept"
 
 
-def test_window_past_a_later_edge_against_hand_calculation(planted_handoff):
-    # falling_edge_12tau: clock high 200 + 8 * 45 = 560 ps, t_f = 360 ps, t_r = 540 ps
+def test_window_past_a_later_edge_against_hand_calculation(planted_handoff, planted_fit):
+    # falling_edge_12tau: clock high 200 + 8 * 45 = 560 ps, t_f = 360 ps, t_r = 540 ps,
+    # with the direction's own slope tau_d = 40 ps and the master's tau_ic = 45 ps
     # W = w'(t_e) exp(-(t_f - t_e) / tau_ic) exp(-(t_r - t_f) / tau')
     #   = 0.398297 ps * exp(-225 / 45) * exp(-180 / 60) = 8 ps * exp(-11) = 1.33614e-4 ps
-    window = mtbf.direction_window(Sides(line_points(), NO_OLD), 200 * PS, 45 * PS, 45 * PS,
+    # carried at tau_d in place of tau_ic it would be exp(-225 / 40 + 225 / 45) = 0.535
+    # times that, and at tau' in place of tau_ic exp(-225 / 60 + 225 / 45) = 3.49 times
+    window = mtbf.direction_window(Sides(line_points(), NO_OLD), 200 * PS, 40 * PS, 45 * PS,
                                    540 * PS, 560 * PS, planted_handoff, "rise")
     assert window.width == near(1.33614e-4 * PS, rel=1e-5)
     assert window.extension == "handoff"
-    # the line's window is the same model
-    line = planted_handoff.lines["rise"]
-    assert mtbf.line_window(dataclasses.replace(line, tau=45 * PS), 540 * PS, 560 * PS,
-                            planted_handoff, 45 * PS) == near(1.33614e-4 * PS, rel=1e-5)
+    # the line's window is the same model, with the clock-high line's slope of 45 ps
+    # standing apart from the 40 ps tau_ic given here:
+    # 0.398297 ps * exp(-225 / 40) * exp(-3) = 8 ps * exp(-11.625) = 7.15185e-5 ps
+    rise = planted_fit.lines["rise"]
+    assert rise.tau == near(45 * PS, rel=1e-9)
+    assert mtbf.line_window(rise, 540 * PS, 560 * PS, planted_handoff, 40 * PS) == near(
+        7.15185e-5 * PS, rel=1e-5)
 
 
 def test_hand_off_factor_of_the_planted_sweep(planted_handoff, planted_fit):
