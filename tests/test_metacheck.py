@@ -571,6 +571,16 @@ def floored_fit(floors=None, deepest=None):
     return SweepFit(lines)
 
 
+def floor_rows(conditions, rise, fall):
+    """Floor rows with each direction's floor its direct delta at 8 tau over the ratio,
+    judged on the conditions up to 8 tau, which that floor leaves above it."""
+    conditions = shallow(conditions)
+    records = direct_records(conditions)
+    floors = {"rise": records["direct_8tau"]["rise"] / rise,
+              "fall": records["direct_8tau"]["fall"] / fall}
+    return run_direct("floor", conditions, records, floored_fit(floors))
+
+
 @pytest.mark.parametrize("rise, fall, worst, passed", [
     (101, 150, "rise", True),
     (150, 101, "fall", True),
@@ -578,13 +588,7 @@ def floored_fit(floors=None, deepest=None):
     (101, 99, "fall", False),
 ])
 def test_floor_limit(conditions, rise, fall, worst, passed):
-    # the floor of each direction set to its direct delta at 8 tau over the ratio,
-    # judged on the conditions up to 8 tau, which that floor leaves above it
-    conditions = shallow(conditions)
-    records = direct_records(conditions)
-    floors = {"rise": records["direct_8tau"]["rise"] / rise,
-              "fall": records["direct_8tau"]["fall"] / fall}
-    rows = run_direct("floor", conditions, records, floored_fit(floors))
+    rows = floor_rows(conditions, rise, fall)
     expected = {f"floor/{name}": True for name in SHALLOW}
     expected["floor/direct_8tau"] = passed
     assert verdicts(rows) == expected
@@ -602,12 +606,8 @@ def test_floor_limit(conditions, rise, fall, worst, passed):
 ])
 def test_floor_limit_a_quarter_from_the_factor(conditions, rise, fall, worst, passed):
     # ratios a quarter from the factor, so moving it by half a unit turns a verdict
-    conditions = shallow(conditions)
-    records = direct_records(conditions)
-    floors = {"rise": records["direct_8tau"]["rise"] / rise,
-              "fall": records["direct_8tau"]["fall"] / fall}
-    rows = run_direct("floor", conditions, records, floored_fit(floors))
-    [row] = [row for row in rows if row.figure == "floor/direct_8tau"]
+    [row] = [row for row in floor_rows(conditions, rise, fall)
+             if row.figure == "floor/direct_8tau"]
     assert (row.worst, row.passed) == (worst, passed)
     assert row.error == near(min(rise, fall), rel=1e-9)
 

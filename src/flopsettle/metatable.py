@@ -38,7 +38,8 @@ COLUMNS = (
     ("region_edge_rise", "decades", 1.0,    "optional"),
     ("region_edge_fall", "decades", 1.0,    "optional"),
 )
-# the hand-off columns, none exactly where the cell has no slave loop
+# the hand-off columns, none all together where the cell has no slave loop or
+# its hand-off failed or stands on the pending list
 EDGE_COLUMNS = ("tau_edge_rise", "tau_edge_fall", "handoff_rise", "handoff_fall",
                 "region_edge_rise", "region_edge_fall")
 MTBF_UNIT = "log10(s)"
