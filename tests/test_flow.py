@@ -646,3 +646,36 @@ def test_failed_sweep_or_hand_off_still_costs_its_cell(monkeypatch, tmp_path, fa
     assert records == {} and lost == {}
     assert failed[GOOD].endswith(error)
     assert not (flow.meta_dir(setup, corner) / f"{GOOD}.meta.json").exists()
+
+
+# ------------------------------------------------------------------------------
+# Cell selection of the arcs stage
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("argv, arcs_cells, status", [
+    # --all takes every cell with a Liberty view and names the one without
+    (["arcs", "--all"], ["fs_tg_dff_1", "sky130_fd_sc_hd__dfxtp_1", "fs_jam_latch_1",
+                         "sky130_fd_sc_hd__dlxtp_1", "fs_sync2_1"], 0),
+    # a cell named without a Liberty view reaches the stage, which fails it
+    (["arcs", "--cell", "fs_bare_latch"], ["fs_bare_latch"], 1),
+])
+def test_arcs_of_all_cells_leave_out_the_cell_without_a_liberty_view(monkeypatch, capsys, argv,
+                                                                      arcs_cells, status):
+    given = []
+
+    def stage(setup, corner, cells, workers=None, run=None):
+        given.extend(cell.name for cell in cells)
+        missing = [cell.name for cell in cells if cell.liberty is None]
+        if missing:
+            raise flow.StageError(f"cell {missing[0]} has no Liberty view, so it has no arcs")
+        return {"jobs": [], "wall_s": 0.0, "failed": {}}
+
+    monkeypatch.setenv("FLOPSETTLE_ROOT", str(ROOT))
+    monkeypatch.setattr(flow, "stage_arcs", stage)
+    assert cli.main(argv) == status
+    assert given == arcs_cells
+    out = capsys.readouterr()
+    if status == 0:
+        assert "fs_bare_latch has no Liberty view, so it has no arcs" in out.out
+    else:
+        assert "fs_bare_latch has no Liberty view" in out.err

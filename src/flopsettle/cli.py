@@ -110,7 +110,16 @@ def main(argv=None):
                 path = flow.stage_models(setup, corner, cells, arguments.lib_line)
                 print(f"models     {corner.name}: {path}")
             if "arcs" in steps:
-                summary = flow.stage_arcs(setup, corner, cells, arguments.jobs, run)
+                # --all takes the cells with a Liberty view, and a cell named
+                # without one fails in the stage
+                arc_cells = cells
+                if getattr(arguments, "all", False) and not arguments.cell:
+                    arc_cells = [cell for cell in cells if cell.liberty is not None]
+                    for cell in cells:
+                        if cell.liberty is None:
+                            print(f"arcs       {corner.name}: {cell.name} has no Liberty view, "
+                                  "so it has no arcs")
+                summary = flow.stage_arcs(setup, corner, arc_cells, arguments.jobs, run)
                 transients = sum(job["transients"] for job in summary["jobs"])
                 print(f"arcs       {corner.name}: {len(summary['jobs'])} sessions, {transients} "
                       f"transients, {summary['wall_s']:.0f} s")
