@@ -99,7 +99,7 @@ The whole cell set's Liberty, built outside CI with `flopsettle run --all`, is j
 
     signoff run signoff/cellset.toml -D build=build
 
-On the Liberty of runs run-20261220T114003Z (the flip-flops and the synchronizer) and run-20261220T114740Z (the latches) at `tt_025C_1v80` it gave `SIGNOFF PASS`, with `liberty` 22 of 22, `logic` 8 of 8 and `arcs` 82 of 82 items passed. The `reference` median over both kit cells was 5.65% (532 entries), and `dlxtp_1` on its extracted netlist was furthest at 6.08%, against the 10% limit. signoff did not simulate the synchronizer's setup and hold, and `flopsettle check --only arcs` passed them at its first stage's output with growths of 9.78% to 9.98% (limit 8.5% to 11.5%). The pending list names the gap.
+On the Liberty of arcs run run-20261220T222957Z of the five cells at `tt_025C_1v80` it gave `SIGNOFF PASS`, as it had on runs run-20261220T114003Z and run-20261220T114740Z, with `liberty` 22 of 22, `logic` 8 of 8 and `arcs` 82 of 82 items passed. The `reference` median over both kit cells was 5.65% (532 entries), and `dlxtp_1` on its extracted netlist was furthest at 6.08%, against the 10% limit. signoff did not simulate the synchronizer's setup and hold, and `flopsettle check --only arcs` passed them at its first stage's output with growths of 9.78% to 9.98% (limit 8.5% to 11.5%). The pending list names the gap.
 
 ## 3. Performance
 
