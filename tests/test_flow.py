@@ -118,6 +118,8 @@ def test_failed_cell_costs_only_itself(monkeypatch, tmp_path, capsys):
     assert len(lines) == 14
     assert lines[-1].split()[1] == "14/14"
     assert sum(line.endswith("failed") for line in lines) == 7
+    # the summary counts the sessions that ended, the failed cell's among all
+    assert re.search(r"arcs +tt_025C_1v80: 7 of 14 sessions ended", captured.out), captured.out
     assert all(re.search(r"\d+ points +\d+ s$", line) for line in lines if GOOD in line)
 
     # the good cell's results equal those of a run without the broken cell
@@ -668,7 +670,7 @@ def test_arcs_of_all_cells_leave_out_the_cell_without_a_liberty_view(monkeypatch
         missing = [cell.name for cell in cells if cell.liberty is None]
         if missing:
             raise flow.StageError(f"cell {missing[0]} has no Liberty view, so it has no arcs")
-        return {"jobs": [], "wall_s": 0.0, "failed": {}}
+        return {"jobs": [], "sessions": 0, "wall_s": 0.0, "failed": {}}
 
     monkeypatch.setenv("FLOPSETTLE_ROOT", str(ROOT))
     monkeypatch.setattr(flow, "stage_arcs", stage)
@@ -679,3 +681,68 @@ def test_arcs_of_all_cells_leave_out_the_cell_without_a_liberty_view(monkeypatch
         assert "fs_bare_latch has no Liberty view, so it has no arcs" in out.out
     else:
         assert "fs_bare_latch has no Liberty view" in out.err
+
+
+# ------------------------------------------------------------------------------
+# The Liberty of a run that names some cells
+# ------------------------------------------------------------------------------
+
+OTHER = "fs_other_dff_1"
+
+
+def two_cell_project(tmp_path):
+    """The good flip-flop twice, the second under another name."""
+    root = make_project(tmp_path, "cells.toml")
+    text = (root / "cells/cells.toml").read_text()
+    good = text[text.index(f"[cell.{GOOD}]"):text.index(f"[cell.{BROKEN}]")]
+    (root / "cells/cells.toml").write_text(
+        text.replace(f'sample = ["{GOOD}", "{BROKEN}"]', f'sample = ["{GOOD}", "{OTHER}"]')
+        + "\n" + good.replace(GOOD, OTHER))
+    netlist = (root / f"cells/{GOOD}.spice").read_text()
+    (root / f"cells/{OTHER}.spice").write_text(netlist.replace(GOOD, OTHER))
+    return root
+
+
+@pytest.mark.ngspice
+def test_run_of_one_cell_keeps_the_other_cells_groups(monkeypatch, tmp_path, capsys):
+    root = two_cell_project(tmp_path)
+    build = tmp_path / "build"
+    assert run_bench(monkeypatch, root, build, [GOOD, OTHER]) == 0
+    path = build / f"lib/{CORNER}/flopsettle_{CORNER}.lib"
+    before = cell_group(path, OTHER)
+    assert before is not None
+    out = capsys.readouterr().out
+    assert re.search(r"arcs +tt_025C_1v80: 14 of 14 sessions ended, \d+ transients", out), out
+    assert re.search(r"^run +run-\d{8}T\d{6}Z$", out, re.MULTILINE)
+
+    # the Liberty stage of one cell keeps the other's group as it was
+    setup = config.load(root)
+    corner = setup.corners[CORNER]
+    flow.stage_liberty(setup, corner, [setup.cells[GOOD]])
+    assert list(liberty.read_library(path)["cells"]) == [GOOD, OTHER]
+    assert cell_group(path, OTHER) == before
+    assert f"kept the group of {OTHER} from run-" in capsys.readouterr().out
+
+    # a group whose netlist changed since its arcs ran is left out, with the reason
+    netlist = root / f"cells/{OTHER}.spice"
+    netlist.write_text(netlist.read_text() + "* an edit\n")
+    flow.stage_liberty(setup, corner, [setup.cells[GOOD]])
+    assert list(liberty.read_library(path)["cells"]) == [GOOD]
+    assert re.search(rf"the group of {OTHER} is left out: stale: the arcs record .* was made "
+                     "from another netlist", capsys.readouterr().out)
+
+
+def test_liberty_of_failed_cells_names_each_first_error(monkeypatch, tmp_path):
+    root = make_project(tmp_path, "cells.toml")
+    monkeypatch.setenv("FLOPSETTLE_BUILD", str(tmp_path / "build"))
+    setup = config.load(root)
+    corner = setup.corners[CORNER]
+    for cell, error in ((GOOD, "first of the good\nsecond"), (BROKEN, "unknown subckt")):
+        path = flow.error_path(setup, corner, setup.cells[cell])
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"cell": cell, "error": error}))
+    with pytest.raises(flow.StageError) as raised:
+        flow.stage_liberty(setup, corner, [setup.cells[GOOD], setup.cells[BROKEN]])
+    assert str(raised.value).splitlines() == [
+        f"no cell of {CORNER} to write; the arcs of {GOOD}, {BROKEN} failed",
+        f"cell {GOOD}: first of the good", f"cell {BROKEN}: unknown subckt"]

@@ -6,7 +6,7 @@ import dataclasses
 
 import pytest
 
-from flopsettle import config, flow, pairs
+from flopsettle import cli, config, flow, pairs
 from flopsettle.pairs import PairError
 
 from conftest import CASES, ROOT
@@ -209,3 +209,25 @@ def test_instance_of_itself_fails():
         "Xb Q P VGND VNB VPB VPWR fs_pairs_inv", "Xb Q P VGND VNB VPB VPWR fs_pairs_latch")
     with pytest.raises(PairError, match="instance xa.Xb of fs_pairs_latch inside fs_pairs_latch"):
         pairs.find_loops(text, "fs_pairs_two")
+
+
+# ------------------------------------------------------------------------------
+# The pairs command
+# ------------------------------------------------------------------------------
+
+def test_pairs_command_lists_each_loop(monkeypatch, capsys):
+    monkeypatch.setenv("FLOPSETTLE_ROOT", str(ROOT))
+    assert cli.main(["pairs", "fs_tg_dff_1", "fs_sync2_1"]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "pairs      fs_tg_dff_1: m1 m2", "pairs      fs_tg_dff_1: s1 s2",
+        "pairs      fs_sync2_1: x1.m1 x1.m2", "pairs      fs_sync2_1: x1.s1 x1.s2",
+        "pairs      fs_sync2_1: x2.m1 x2.m2", "pairs      fs_sync2_1: x2.s1 x2.s2"]
+
+
+def test_pairs_command_fails_without_a_loop_or_a_cell(monkeypatch, capsys):
+    monkeypatch.setenv("FLOPSETTLE_ROOT", str(ROOT))
+    assert cli.main(["pairs", "nokit_dff_1"]) == 1
+    assert "unknown cell 'nokit_dff_1'" in capsys.readouterr().err
+    monkeypatch.setattr(pairs, "cell_loops", lambda setup, cell: [])
+    assert cli.main(["pairs", "fs_jam_latch_1"]) == 1
+    assert "fs_jam_latch_1: no storage loop in" in capsys.readouterr().out

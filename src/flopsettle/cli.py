@@ -7,14 +7,14 @@ import os
 import sys
 
 from . import (config, crosscheck, drift, engine, fit, flow, inputs, liberty, metacheck,
-               metatable, models, mtbf, tables)
+               metatable, models, mtbf, pairs, tables)
 
 DEFAULT_CORNER = "tt_025C_1v80"
 
 ERRORS = (config.ConfigError, models.ModelError, engine.JobError, flow.StageError,
           liberty.LibertyError, crosscheck.CrossCheckError, fit.FitError, mtbf.MtbfError,
           metacheck.CheckError, metatable.TableError, tables.TableError, drift.DriftError,
-          inputs.InputError)
+          inputs.InputError, pairs.PairError)
 
 STAGES = {
     "models": "stage 1: device model subset of each corner",
@@ -96,7 +96,12 @@ def main(argv=None):
                                       "more)")
         if name == "check":
             command.add_argument("--only", choices=("meta", "arcs"), help="one part of the checks")
+    command = commands.add_parser("pairs", help="the storage loops of each named cell's "
+                                  "simulated netlist, to choose its pair and slave_pair")
+    command.add_argument("names", nargs="+", metavar="CELL", help="cell of cells/cells.toml")
     arguments = parser.parse_args(argv)
+    if arguments.command == "pairs":
+        return _pairs(arguments.names)
     steps = RUN if arguments.command == "run" else (arguments.command,)
 
     status = 0
@@ -121,8 +126,9 @@ def main(argv=None):
                                   "so it has no arcs")
                 summary = flow.stage_arcs(setup, corner, arc_cells, arguments.jobs, run)
                 transients = sum(job["transients"] for job in summary["jobs"])
-                print(f"arcs       {corner.name}: {len(summary['jobs'])} sessions, {transients} "
-                      f"transients, {summary['wall_s']:.0f} s")
+                print(f"arcs       {corner.name}: {len(summary['jobs'])} of "
+                      f"{summary['sessions']} sessions ended, {transients} transients, "
+                      f"{summary['wall_s']:.0f} s")
                 failed.update(summary["failed"])
             if "liberty" in steps:
                 path, lost = flow.stage_liberty(setup, corner, cells)
@@ -159,10 +165,33 @@ def main(argv=None):
         if "drift" in steps and not _drift(setup, corners, cells, arguments.options,
                                            arguments.figure):
             status = 1
+        # the name under which the stages' records and the README's figures stand
+        if set(steps) & {"arcs", "resolution", "meta"}:
+            print(f"run        {run}")
     except ERRORS as error:
         print(f"flopsettle: {error}", file=sys.stderr)
         return 1
     return status
+
+
+def _pairs(names):
+    """Every storage loop of each cell's simulated netlist; 1 where a cell has none."""
+    try:
+        setup = config.load(os.environ.get("FLOPSETTLE_ROOT", config.ROOT))
+        cells = config.pick(setup.cells, names, "cell", "cells/cells.toml")
+        status = 0
+        for cell in cells:
+            loops = pairs.cell_loops(setup, cell)
+            if not loops:
+                print(f"pairs      {cell.name}: no storage loop in "
+                      f"{config.netlist_path(setup, cell)}")
+                status = 1
+            for first, second in loops:
+                print(f"pairs      {cell.name}: {first} {second}")
+        return status
+    except ERRORS as error:
+        print(f"flopsettle: {error}", file=sys.stderr)
+        return 1
 
 
 def _baseline(setup, corner, cells):

@@ -273,11 +273,11 @@ def stage_arcs(setup, corner, cells, workers=None, run=None):
             continue
         record["inputs"] = identities[cell.name]
         _write_json(arcs_path(setup, corner, cell), record)
-        for job, *_ in plan.values():
-            outcome = outcomes[job.name]
-            summary["jobs"].append({"job": job.name, "points": len(outcome.points),
-                                    "transients": outcome.transients, "wall_s": outcome.wall_s,
-                                    "analysis_s": outcome.analysis_s})
+
+    # every session that ended, a failed cell's too, of all that the stage ran
+    summary["sessions"] = sum(len(plan) for plan in plans.values())
+    summary["jobs"] = _sessions(outcomes, [job for plan in plans.values()
+                                           for job, *_ in plan.values()])
 
     _write_json(build_dir(setup) / "arcs" / corner.name / "sessions.json", summary)
     return summary
@@ -376,11 +376,32 @@ def left_out_meta(setup, corner):
     return left
 
 
+def _kept_record(setup, corner, cell):
+    """The finished arcs record of a cell that this run does not name, or None with the
+    reason that its group is not kept."""
+    path = arcs_path(setup, corner, cell)
+    if not path.is_file() or error_path(setup, corner, cell).is_file():
+        return None, None
+    record = _read_json(path, f"arc results of {cell.name}")
+    try:
+        current = inputs.identity(make_bench(setup, corner, cell))
+    except (StageError, config.ConfigError) as error:
+        return None, str(error)
+    reason = inputs.failure(record.get("inputs"), current, f"the arcs record {path}")
+    return (None, reason) if reason else (record, None)
+
+
 def stage_liberty(setup, corner, cells):
-    """The corner's Liberty file; returns its path and the cells whose arcs failed."""
+    """The corner's Liberty file; returns its path and the cells whose arcs failed.
+
+    The cells of the run are written from their arcs records, and every other
+    cell of the table keeps its group where its arcs record is finished and
+    made from the inputs as they are now.
+    """
     header = liberty.read_kit_header(setup.kit_liberty)
     leave_out = left_out(setup, corner)
-    written, failed, run, identities, runs = [], {}, None, {}, {}
+    groups, failed, run, identities, runs = {}, {}, None, {}, {}
+    named = {cell.name for cell in cells}
     for cell in cells:
         if cell.name in leave_out or cell.liberty is None:
             continue
@@ -392,12 +413,30 @@ def stage_liberty(setup, corner, cells):
         record = _read_json(path, f"arc results of {cell.name}")
         record["_path"] = str(path)
         run = record.get("run", run)
-        written.append(liberty_cell(setup, cell, record))
+        groups[cell.name] = liberty_cell(setup, cell, record)
         identities[cell.name] = record.get("inputs")
         runs[cell.name] = record.get("run")
-    if not written and failed:
-        raise StageError(f"no cell of {corner.name} to write; the arcs of "
-                         f"{', '.join(failed)} failed")
+    if not groups and failed:
+        raise StageError("\n".join([f"no cell of {corner.name} to write; the arcs of "
+                                     f"{', '.join(failed)} failed"]
+                                    + [f"cell {name}: {error.splitlines()[0]}"
+                                       for name, error in failed.items()]))
+
+    # the groups of the cells that this run does not name
+    for cell in setup.cells.values():
+        if cell.name in named or cell.name in leave_out or cell.liberty is None:
+            continue
+        record, reason = _kept_record(setup, corner, cell)
+        if reason:
+            print(f"liberty    {corner.name}: the group of {cell.name} is left out: {reason}")
+        if record is None:
+            continue
+        record["_path"] = str(arcs_path(setup, corner, cell))
+        groups[cell.name] = liberty_cell(setup, cell, record)
+        identities[cell.name] = record["inputs"]
+        runs[cell.name] = record.get("run")
+        print(f"liberty    {corner.name}: kept the group of {cell.name} from {runs[cell.name]}")
+    written = [groups[name] for name in setup.cells if name in groups]
     generator = f"flopsettle {__version__}, {run}"
     path = liberty.write_library(liberty_path(setup, corner), f"flopsettle_{corner.name}", corner,
                                  header, written, generator)
