@@ -18,7 +18,7 @@ The machine must hold ngspice 45, OpenSTA as `sta`, Yosys, Icarus Verilog, `sign
 
 The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle run --corner NAME --cell NAME -j N` selects corners, cells and the number of sessions at once (by default one per core that the process may use), `--all` takes every cell of `cells/cells.toml` (the arcs stage every cell with a Liberty view, and it names the others), and `flopsettle models`, `arcs` and `liberty` run one stage from the files of the stages before it. The Liberty stage writes the named cells from their arcs records and keeps the group of every other cell whose arcs record is finished and was made from the inputs as they are now, and it names each group that it keeps or leaves out. The arcs stage ends with the sessions that ended of all that it ran, and a command that runs stage 2, 4 or 5 ends with the run name under which their records stand. `flopsettle check` simulates one setup and one hold value per data edge (CLK transition 0.5 ns, D transition 0.01 ns) and every pin capacitance again by a second method, and fails when a clock-to-Q growth lies outside 8.5% to 11.5% or a capacitance is more than 20% off the written value. Its report is `build/reports/CORNER/crosscheck.tsv`.
 
-A kit cell joins the bench as a row of `cells/cells.toml` with `netlist = "extracted"`, its ports in the kit's order, its clock, data and output pins, its capture edge and timed delay, and a `liberty` kind. `flopsettle models --cell NAME` has signoff extract its layout, and `flopsettle pairs NAME` then lists every storage loop of that netlist (two nodes, each gating an nfet and a pfet of the stage that drives the other), from which the row's `pair` and `slave_pair` are chosen; every stage checks them against the same list before its sessions start.
+A kit cell joins the bench as a row of `cells/cells.toml` with `netlist = "extracted"`, its ports in the kit's order, its clock, data and output pins, its capture edge and timed delay, and a `liberty` kind. `flopsettle models --cell NAME` has signoff extract its layout, and `flopsettle pairs NAME` then lists every storage loop of that netlist (two nodes, each gating an nfet and a pfet of the stage that drives the other), from which the row's `pair` and `slave_pair` are chosen; stages 2, 4 and 5 check them against the same list before their sessions start.
 
 A setup or hold time is the offset at which the timed delay has grown by 10% over its far value, resolved to 0.1 ps. The first grid point of a session searches its whole bracket. Every later point starts from a 20 ps bracket centred on the offsets solved before it (its row neighbour plus its column neighbour's step along the row, or its one neighbour on the first row and column), which is doubled while it does not straddle. Once the failing end carries a delay, regula falsi on the delay's excess over the limit takes the place of halving, with the retained end's excess scaled down when it is kept twice (Anderson and Björck). A failing point that does not capture has no excess, so the step after it halves. A latch's hold only passes or fails, so it keeps its bisection. The clock-to-Q points of the flip-flops run at a maximum step of 2 ps, the cheapest step that kept every delay and slew entry within 0.2 ps of a 0.25 ps reference at `tt_025C_1v80` and `ff_n40C_1v95` (`reports/arcs_step_tt_025C_1v80_ff_n40C_1v95.md`, written by `reports/arcs_step_report.py`). Every other arcs transient, the synchronizer's clock-to-Q among them, runs at 1 ps.
 
