@@ -105,26 +105,26 @@ On the Liberty of arcs run run-20261220T222957Z of the five cells at `tt_025C_1v
 
 ## 3. Performance
 
-CI's budget is 60 minutes on a machine with two cores, and the project holds it to 40. The table below gives the wall time of every step of `.ci/run` in two runs on clean clones of bf87324 with an empty `HOME`, each pinned to two cores of this machine and run at the same time, beside a run of the previous landing (781ec70) pinned the same way. Both runs of bf87324 ended with `SIGNOFF PASS`. The previous landing's `.ci/run` printed no step times, so its figures are the gaps between the times at which its log lines appeared.
+CI's budget is 60 minutes on a machine with two cores, and the project holds it to 40. The table below gives the wall time of every step of `.ci/run` on a clean clone of add312c with an empty `HOME`, pinned to cores 0 and 1, the first CI run with the hand-off jobs and the 12 tau windows, beside run 1 of bf87324 pinned the same way. For the first five minutes of the add312c run the machine's other six cores ran the cell set's metastability stages, and later the test suite and a signoff run took some of them for a few minutes at a time. Both runs ended with `SIGNOFF PASS`.
 
-| Step | Run 1, cores 0 and 1 (s) | Run 2, cores 2 and 3 (s) | 781ec70, cores 6 and 7 (s) |
-|---|---|---|---|
-| environment | 27 | 26 | 27 |
-| tests | 167 | 164 | 255 |
-| models | 3 | 3 | 3 |
-| arcs | 373 | 366 | 750 |
-| liberty | 2 | 2 | 0 |
-| check arcs | 17 | 16 | 16 |
-| resolution | 26 | 26 | 23 |
-| meta | 813 | 802 | 789 |
-| fit | 2 | 2 | 1 |
-| check meta | 1 | 2 | 2 |
-| drift | 2 | 2 | 1 |
-| signoff | 33 | 33 | 466 |
-| clock-to-Q median | 2 | 2 | 4 |
-| total | 1468 (24.5 min) | 1446 (24.1 min) | 2337 (39.0 min) |
+| Step | add312c, cores 0 and 1 (s) | bf87324, cores 0 and 1 (s) |
+|---|---|---|
+| environment | 26 | 27 |
+| tests | 182 | 167 |
+| models | 4 | 3 |
+| arcs | 380 | 373 |
+| liberty | 2 | 2 |
+| check arcs | 17 | 17 |
+| resolution | 26 | 26 |
+| meta | 1404 | 813 |
+| fit | 2 | 2 |
+| check meta | 2 | 1 |
+| drift | 2 | 2 |
+| signoff | 33 | 33 |
+| clock-to-Q median | 3 | 2 |
+| total | 2083 (34.7 min) | 1468 (24.5 min) |
 
-The arcs stage and the fault builds account for the saving. The metastability stages, about 13.5 minutes, are now more than half of CI, and the hand-off jobs will add to them.
+The hand-off jobs of both sample cells (the slave's balance search and four falling-edge sweep sessions per cell) and the searches at 12 tau and at `falling_edge_12tau` added 591 s to the metastability stage, which is now two thirds of CI. The design budgets the hand-off jobs in CI for `fs_tg_dff_1` only; they run for both cells while CI stays under 40 minutes, and no further cell joins the sample.
 
 The arcs stage of the CI sample ran 920 transients in run run-20261220T172859Z, against 1422 with bisection in run run-20261220T164933Z. The setup and hold searches took 722 of them against 1224, and their constraints lay within 0.089 ps of the bisection's (`reports/constraint_search_tt_025C_1v80.md`, written by `reports/constraint_report.py`). A stage starts its sessions longest first by each job's own estimate of its transients and simulated time, so on many cores the stage ends with its longest session. The table below gives the stage's parallel efficiency, the summed session wall time over the stage wall time times the sessions run at once (`reports/run_tt_025C_1v80.md`, written by `reports/sessions.py`).
 
