@@ -50,8 +50,8 @@ The table below gives log10 MTBF in seconds of CI's sample in stage 5 run run-20
 | `direct_5tau` | -1.552 | -1.552 | swept | -1.505 | -1.505 | swept |
 | `direct_8tau` | -0.117 | -0.117 | swept | -0.107 | -0.107 | swept |
 | `direct_12tau` | 1.771 | 1.771 | swept | left out (1.729) | 1.729 | swept |
-| `falling_edge_7tau` | left out | none | no hand-off | left out (-0.374) | -0.374 | falling-edge sweep |
-| `falling_edge_12tau` | left out | none | no hand-off | left out (1.793) | 1.772 | hand-off model |
+| `falling_edge_7tau` | left out | -0.334 | no hand-off | left out (-0.374) | -0.374 | falling-edge sweep |
+| `falling_edge_12tau` | left out | 2.071 | no hand-off | left out (1.793) | 1.772 | hand-off model |
 | `clock_100MHz`, model only | left out | none | no hand-off | left out | none | hand-off model |
 
 On `dfxtp_1` the hand-off model gives the MTBF across the falling edge within 0.000 decades (`falling_edge_7tau`) and 0.021 decades (`falling_edge_12tau`) of the direct windows, where the first model, the master's window at the edge carried at the slave's tau_ic, was 0.25 decades off at `falling_edge_7tau` (run run-20261220T030140Z). Its hand-off factors are 0.788 (fall) and 0.973 (rise). Its slopes past the edge, 62.18 ps (fall) and 61.82 ps (rise), lie 7.7% and 8.2% below the slave's tau_ic of 67.36 ps, past the 5% limit, and at `falling_edge_12tau` the direction windows of the model lie 28% below and 36.5% above the direct ones, though their sum agrees. On `fs_tg_dff_1` the rise direction's falling-edge line leaves 2.05 ps at its region's top, past the 2 ps limit, because the local slope still falls from 64.7 to 44.7 ps per e-fold over the first five points past t_far + t_e + 4 slave tau_ic, so no hand-off is fitted. Both cells' figures past the falling edge are left out of the table and stand on the pending list with these errors. `dfxtp_1`'s fall line misses at 12 tau (14.5% narrower than the direct window, because its slope drifts past its 1.86-decade region) and stands there too. The line's windows lie within 1.4% (`fs_tg_dff_1`) and 4.5% (`dfxtp_1`) of the direct ones at 5 and 8 tau, and within 2.0% on `fs_tg_dff_1` at 12 tau.
