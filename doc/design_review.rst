@@ -170,7 +170,7 @@ The fourth review raised five findings, H1 to H5. H1 and H2 concern CI's budget 
      - Covered by
    * - H1
      - CI is first brought under 30 minutes without the hand-off jobs. The ``master_length`` fault build reruns stages 1 and 4 only and is judged on tau_ic alone (``flopsettle drift --figure tau_ic``). Every stage record carries digests of the inputs it was simulated from, and the drift stage fails a compared figure whose record was made from other inputs, so the table and Liberty that the build did not remake are never compared as new. ``.ci/run`` prints the wall time of every step, and the tests run on every core.
-     - Two ``.ci/run`` runs of bf87324 on clean clones with an empty ``HOME``, each pinned to two cores: 1468 s and 1446 s with ``SIGNOFF PASS``, against 2337 s for 781ec70 pinned the same way. The arcs stage took 373 s and 366 s against 750 s, and signoff with its three fault builds 33 s against 466 s (README, Section 3). In a scratch copy of the project with ``tests/faults/master_length.patch``, the two rebuilt stages took 33 s (stage 4 run run-20261220T173021Z) and the drift of tau_ic was +9.862%. ``tests/test_drift_sources.py`` holds stale, missing and garbled records and tau_ic just inside and just past its bound. The CI runs with the hand-off jobs come with them.
+     - Two ``.ci/run`` runs of bf87324 on clean clones with an empty ``HOME``, each pinned to two cores: 1468 s and 1446 s with ``SIGNOFF PASS``, against 2337 s for 781ec70 pinned the same way. The arcs stage took 373 s and 366 s against 750 s, and signoff with its three fault builds 33 s against 466 s (README, Section 3). In a scratch copy of the project with ``tests/faults/master_length.patch``, the two rebuilt stages took 33 s (stage 4 run run-20261220T173021Z) and the drift of tau_ic was +9.862%. ``tests/test_drift_sources.py`` holds stale, missing and garbled records and tau_ic just inside and just past its bound. With the hand-off jobs of both sample cells and the 12 tau windows, ``.ci/run`` on a clean clone of add312c with an empty ``HOME``, pinned to two cores, took 2083 s (34.7 min) with ``SIGNOFF PASS``, of which the metastability stage took 1404 s (README, Section 3).
    * - H2
      - Each grid point's setup or hold bracket is seeded from its solved neighbours and widened while it does not straddle, and regula falsi with the Anderson and Björck scaling takes over once both ends carry a delay. A latch's hold keeps its bisection. The clock-to-Q points of the flip-flops run at a 2 ps maximum step, the cheapest step that the study at two corners accepted.
      - ``reports/constraint_search_tt_025C_1v80.md``: runs run-20261220T164933Z (bisection) and run-20261220T172859Z, largest difference of a constraint 0.089 ps against the limit of 0.1 ps, 722 search transients against 1224. ``reports/arcs_step_tt_025C_1v80_ff_n40C_1v95.md``: runs run-20261220T170425Z and run-20261220T171002Z against a 0.25 ps reference, worst move at 2 ps 0.113 ps (limit 0.2 ps), at 5 ps 0.690 ps. ``tests/test_search.py`` runs the search on table-driven curves with a flat stretch, a step and a stretch that does not capture, and on brackets that never pass or never fail. ``tests/test_stepstudy.py`` holds moves just inside and just past both limits.
