@@ -44,10 +44,25 @@ foreach i %{indices}
   set tplot = $curplot
   rusage trantime
   let time = time + %{t_shift}
-
-  * status from the output and the pair at the end of the window
   let last = length(time) - 1
   let qend = v(q)[last]
+
+  * a point whose Q has not passed 80 percent of its swing runs once more, with
+  * twice its window after the clock edge
+  let settled = %{settled_test}
+  if settled eq 0
+    setplot const
+    let tstop = tclk + 2 * (tstop - tclk)
+    destroy $tplot
+    tran $&tstep $&tstop uic
+    set tplot = $curplot
+    rusage trantime
+    let time = time + %{t_shift}
+    let last = length(time) - 1
+    let qend = v(q)[last]
+  end
+
+  * status from the output and the pair at the end of the window
   let pairgap = abs(v(%{pair_a})[last] - v(%{pair_b})[last])
   let isnew = %{new_test}
   set status = old

@@ -276,3 +276,54 @@ def test_step_rule_that_gives_no_positive_step_fails(bench, value):
 def test_step_rule_names():
     assert arcs.StepRule.fixed(0.25e-12).name == "0.25 ps"
     assert arcs.StepRule(0.05, 1e-12, 10e-12).name == "clamp(0.05 x transition, 1 ps, 10 ps)"
+
+
+# ------------------------------------------------------------------------------
+# A clock-to-Q point that has not settled
+# ------------------------------------------------------------------------------
+
+# the largest load of the grid, where Q settles last
+LOADED = SimpleNamespace(transition=(0.01,), load=(0.162058,), constraint=(0.01,))
+
+
+@pytest.fixture
+def loaded_bench(setup, tt_models, tmp_path):
+    cell = setup.cells["fs_tg_dff_1"]
+    netlist = config.cell_netlist(setup, cell)
+    return arcs.Bench(cell, setup.corners["tt_025C_1v80"], setup.options["nominal"], tt_models,
+                      netlist, engine.subckt_table(netlist), tmp_path / "run")
+
+
+def loaded_point(bench, monkeypatch, window=None):
+    """The point's tcq, tq20 and tq80 after the clock, with the window after the clock
+    edge set to window where given."""
+    if window is not None:
+        ramp = arcs.ramp(0.01 * arcs.NS)
+        monkeypatch.setattr(arcs, "settle_time", lambda load: window - ramp / 2)
+    job, _ = arcs.ctoq_job(bench, "rise", LOADED)
+    outcome = engine.run_job(job)
+    [point] = outcome.points
+    # the measured times run from the prefix's start, the clock from the point's
+    clock = float(re.search(r"^let p_tclk\[0\] = (\S+)$", job.control, re.MULTILINE).group(1))
+    shift = float(re.search(r"^  let time = time \+ (\S+)$", job.control, re.MULTILINE).group(1))
+    return ({name: point.values[name] - (clock + shift if name != "tcq" else 0.0)
+             for name in ("tcq", "tq20", "tq80")}, outcome.transients)
+
+
+@pytest.mark.ngspice
+def test_point_that_has_not_settled_runs_once_more_with_twice_its_window(loaded_bench,
+                                                                         monkeypatch):
+    full, transients = loaded_point(loaded_bench, monkeypatch)
+    assert transients == 1       # the point; the prefix prints no analysis time
+    # a window of 0.7 times the time to 80% ends short of it, and twice that passes it
+    short, transients = loaded_point(loaded_bench, monkeypatch, 0.7 * full["tq80"])
+    assert transients == 2       # the point and its second run
+    for name in ("tcq", "tq20", "tq80"):
+        assert short[name] == pytest.approx(full[name], abs=0.05e-12), name
+
+
+@pytest.mark.ngspice
+def test_point_that_twice_its_window_does_not_settle_fails(loaded_bench, monkeypatch):
+    full, _ = loaded_point(loaded_bench, monkeypatch)
+    with pytest.raises(JobError, match="point 0 .*has no tq80"):
+        loaded_point(loaded_bench, monkeypatch, 0.4 * full["tq80"])

@@ -175,6 +175,14 @@ def ctoq_times(transition, load, data_transition=SWEEP_TRANSITION):
     return data_edge, clock, stop_time(clock + ramp(transition) / 2 + settle_time(load))
 
 
+def ctoq_tests(vdd, edge):
+    """The clock-to-Q deck's tests of Q's end value: past half its swing (captured) and
+    past the 80% point that tq80 and tq20 measure (settled)."""
+    if edge == "rise":
+        return f"qend gt {0.5 * vdd:g}", f"qend gt {0.8 * vdd:g}"
+    return f"qend lt {0.5 * vdd:g}", f"qend lt {0.2 * vdd:g}"
+
+
 def ctoq_job(bench, edge, grid, data_transition=SWEEP_TRANSITION, step=CTOQ_STEP):
     """One session per output edge: the 7 x 7 grid of delay and transition.
 
@@ -203,11 +211,12 @@ def ctoq_job(bench, edge, grid, data_transition=SWEEP_TRANSITION, step=CTOQ_STEP
     ])
     prefix, prefix_stop = store_prefix(bench, data_old)
     point = render("ff_point.cir", bench.point_values(data_old))
-    new_test = f"qend gt {0.5 * bench.vdd:g}" if edge == "rise" else f"qend lt {0.5 * bench.vdd:g}"
+    new_test, settled = ctoq_tests(bench.vdd, edge)
     control = render("ff_ctoq.cir", bench.deck_values(
         vectors=vectors, prefix_stop=spice_number(prefix_stop),
         write_prefix=bench.write_prefix(prefix), indices=" ".join(map(str, range(len(points)))),
-        t_shift=spice_number(prefix_stop), new_test=new_test, q_edge=edge))
+        t_shift=spice_number(prefix_stop), new_test=new_test, settled_test=settled,
+        q_edge=edge))
     name = f"{bench.cell.name}/{bench.corner.name}/ctoq_{edge}"
     return Job(name, bench.run / f"ctoq_{edge}", control,
                files={"prefix.cir": prefix, "point.cir": point, "cell.spice": bench.netlist},

@@ -105,13 +105,12 @@ def ctoq_job(bench, edge, grid, step=CTOQ_STEP):
     prefix, prefix_stop = prefix_segment(bench, data_old, data_new)
     level = f"{data_new * bench.vdd:g}"
     point = render("ff_point.cir", bench.deck_values(data_old=level, data_new=level, clock_fall=""))
-    half = f"{0.5 * bench.vdd:g}"
-    new_test = f"qend gt {half}" if edge == "rise" else f"qend lt {half}"
+    new_test, settled = arcs.ctoq_tests(bench.vdd, edge)
     pair_a, pair_b = second_pair(bench.cell)
     control = render("ff_ctoq.cir", bench.deck_values(
         vectors=vectors, prefix_stop=spice_number(prefix_stop),
         write_prefix=bench.write_prefix(prefix), indices=" ".join(map(str, range(len(points)))),
-        t_shift=spice_number(prefix_stop), new_test=new_test, q_edge=edge,
+        t_shift=spice_number(prefix_stop), new_test=new_test, settled_test=settled, q_edge=edge,
         pair_a=pair_a, pair_b=pair_b))
     name = f"{bench.cell.name}/{bench.corner.name}/ctoq_{edge}"
     return Job(name, bench.run / f"ctoq_{edge}", control,
