@@ -101,15 +101,15 @@ def main(argv=None):
         for name in slaves:
             row = table.rows[name]
             folder = flow.meta_dir(setup, corner)
-            record = json.loads((folder / f"{name}.fit.json").read_text())
-            edge = record.get("edge") or {}
-            if "error" in edge:
+            path = folder / f"{name}.fit.json"
+            record = json.loads(path.read_text())
+            handoff = flow.read_handoff(
+                record, json.loads((folder / f"{name}.meta.json").read_text()), path)
+            if isinstance(handoff, mtbf.FailedHandoff):
                 lines.append(f"| `{name}` | {row.tau_slave / PS:.2f} | no line | no line | | | "
-                             f"| | no: {edge['error'].split(': ', 2)[-1]} |")
+                             f"| | no: {handoff.error.split(': ', 2)[-1]} |")
                 continue
-            sweep = json.loads((folder / f"{name}.meta.json").read_text())["edge"]["sweep"]
-            edge_lines, clock_high, tau_slave = fit.edge_from_record(edge)
-            handoff = mtbf.make_handoff(edge_lines, clock_high, tau_slave, sweep)
+            edge_lines = handoff.lines
             clock = fit.from_record(record["sweep"]).lines
             factor = {d: handoff.factor(d, clock[d]) for d in fit.DIRECTIONS}
             larger = handoff.tau_edge

@@ -579,10 +579,6 @@ def _sessions(outcomes, jobs):
             if job.name in outcomes]
 
 
-# label of the hand-off's balance search and sweep
-HANDOFF = "handoff"
-
-
 def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
     """Balance search, both sides of the sweep and the direct windows of every cell
     and direction.
@@ -638,12 +634,15 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
             records[name]["sessions"] += _sessions(outcomes, by_cell.get(name, []))
         return outcomes
 
+    def drop(name, error):
+        failed[name] = error
+        records.pop(name, None)
+
     def read(name, reader):
         try:
             return reader()
         except engine.JobError as error:
-            failed[name] = str(error)
-            records.pop(name, None)
+            drop(name, str(error))
             return None
 
     # far delay of a timed node without a Liberty arc, with the data far
@@ -722,17 +721,17 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
                 continue
             shared = "edge" in record and abs(clock_high - record["edge"]["clock_high"]) \
                 <= mtbf.EDGE_MATCH
-            edge_of[name][condition.name] = HANDOFF if shared else condition.name
+            edge_of[name][condition.name] = mtbf.HANDOFF if shared else condition.name
 
     def edge_clock(name, label):
-        if label == HANDOFF:
+        if label == mtbf.HANDOFF:
             return records[name]["edge"]["clock_high"]
         return timings[name][label].clock_high
 
     jobs = {}
     for name, record in records.items():
-        labels = ([HANDOFF] if "edge" in record else []) + sorted(
-            set(edge_of[name].values()) - {HANDOFF})
+        labels = ([mtbf.HANDOFF] if "edge" in record else []) + sorted(
+            set(edge_of[name].values()) - {mtbf.HANDOFF})
         for d in fit.DIRECTIONS:
             side = record["side"][d]
             low, high = _window_bracket(record["sweep"], d, side)
@@ -750,7 +749,7 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
     # falling edge rests on it
     def searched(key):
         name, _, label = key
-        if label == HANDOFF:
+        if label == mtbf.HANDOFF:
             return []
         return steady[name] if label is None else [label]
 
@@ -777,12 +776,12 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
                 else:
                     result = meta.balance_values(outcomes[job.name])
                     edges[(name, d, label)] = result["balance"]
-                    if label == HANDOFF:
+                    if label == mtbf.HANDOFF:
                         result["bracket"] = list(result["bracket"])
                         record["edge"].setdefault("balance", {})[d] = result
             except engine.JobError as error:
-                if label == HANDOFF:
-                    read(name, lambda error=error: _raise(error))
+                if label == mtbf.HANDOFF:
+                    drop(name, str(error))
                     break
                 lose(name, steady[name] if label is None else [label], str(error))
 
@@ -797,9 +796,9 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
                     deltas = meta.sweep_deltas(record["tau_ic"],
                                                balance["bracket"][1] - balance["balance"], side)
                     plans[(name, d, side)] = deltas
-                    jobs[(name, d, HANDOFF, side)] = meta.sweep_job(
+                    jobs[(name, d, mtbf.HANDOFF, side)] = meta.sweep_job(
                         benches[name], d, balance["balance"], deltas, record["tau_ic"],
-                        record["t_far"][d], side, record["edge"]["clock_high"], HANDOFF,
+                        record["t_far"][d], side, record["edge"]["clock_high"], mtbf.HANDOFF,
                         record["tau_slave"])
         for condition, label in edge_of[name].items():
             if condition in lost_conditions.get(name, {}) or (name, "rise", label) not in edges \
@@ -852,10 +851,6 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
                                        "error": error}
         _write_json(meta_dir(setup, corner, options) / f"{name}.meta.json", record)
     return records, failed, lost_conditions
-
-
-def _raise(error):
-    raise error
 
 
 def _reads_liberty(cell):
@@ -1011,8 +1006,9 @@ def _handoff_fit(record, slave, path):
     return handoff, fit.edge_record(lines, edge["clock_high"], slave.tau)
 
 
-def _handoff_back(record, meta_record, fit_path):
-    """The hand-off from the fit record of stage 6 and the sweep of stage 5."""
+def read_handoff(record, meta_record, fit_path):
+    """The hand-off from the fit record of stage 6 and the sweep of stage 5: None for a
+    cell with one loop, an mtbf.FailedHandoff where the falling-edge fit failed."""
     entry = record.get("edge")
     if entry is None:
         return None
@@ -1056,7 +1052,7 @@ def stage_meta_check(setup, corner, cells, options=NOMINAL, checks=metacheck.CHE
             raise StageError(f"{fit_path}: tau differs from the metastability table's")
         meta_path = folder / f"{cell.name}.meta.json"
         record = _read_json(meta_path, f"metastability results of {cell.name}")
-        handoff = _handoff_back(fit_record, record, fit_path)
+        handoff = read_handoff(fit_record, record, fit_path)
         if (handoff is None) != (not cell.slave_pair):
             raise StageError(f"{fit_path}: the hand-off to the slave is there exactly when the "
                              f"cell has a slave loop, and {cell.name} breaks that")

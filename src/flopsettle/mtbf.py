@@ -293,10 +293,6 @@ class Handoff:
         """The larger tau'_d."""
         return max(self.lines[d].tau for d in DIRECTIONS)
 
-    @property
-    def tau_direction(self):
-        return max(DIRECTIONS, key=lambda d: self.lines[d].tau)
-
 
 @dataclass(frozen=True)
 class FailedHandoff:
@@ -304,8 +300,9 @@ class FailedHandoff:
     error: str
 
 
-# the pending rows' name of a cell's hand-off, whose listing leaves out every
-# figure past the falling edge
+# the name of a cell's hand-off: the label of its balance search and sweep in
+# stage 5, and of its pending rows, whose listing leaves out every figure past
+# the falling edge
 HANDOFF = "handoff"
 
 
