@@ -150,8 +150,8 @@ The design's review of the revised fit raised five findings, S1 to S5, which the
      - On the extracted ``dfxtp_1`` the fall direction's local slope drifts from about 65 ps down to 16 ps per e-fold over the deepest decade and a half, so the reference slope of the first round lay in the drift, the floor fell at the region's top and no region was left. Such a round is now taken again with its lowest decade cut off, within the limit of ten rounds. A round whose lowest decade does not grow at all is taken again the same way, because on ``dlxtp_1`` at ``tt_027C_1v80`` the rise direction's delay stood still from about 1e-17 s down (run run-20261220T123900Z).
      - ``tests/test_fit.py``, a planted sweep whose slope falls to 0.3 tau below 3e-19 s, and run run-20261220T021132Z, where the fall region of ``dfxtp_1`` spans 1.87 decades above 2.03e-15 s. ``tests/test_cellset.py`` holds planted lines that stop growing at 7.5e-18 s and 7.5e-19 s, and one that is flat from its top, which must fail.
    * - F2
-     - A latch whose output already stands past 50% toward the new value while its pair dwells crosses only once on the new side, so that side is flat and its late events are the old side's returns. Such a direction is fitted on its returns. The old side is taken when its returns give a reference slope and the new side grows by less than four of them.
-     - ``tests/test_cellset.py``, with returns just short of a region, a new side grown by 3.9 and 4.1 return slopes, and the old-side window against a hand calculation. The rule was needed by the first output stage of ``fs_jam_latch_1``, whose rise direction's new side stood flat at 149.4 ps in ngspice sessions outside the bench. With the skewed output stage no direction of the six cells is fitted on its old side.
+     - A latch whose output already stands past 50% toward the new value while its pair dwells crosses only once on the new side, so that side is flat and its late events are the old side's returns. Such a direction is fitted on its returns. The first rule took the old side when the new side grew by less than four return slopes in all. It was replaced by the stop of Section 5.7 (finding H5): the new side stops where its local slope stays under half the returns' reference slope down to its deepest point, over at least two decades, with at least five returns below.
+     - ``tests/test_cellset.py``, with five and four returns below the stop, flat stretches growing by 0.49 and 0.51 of the returns' slope in either sense, stretches of 2 and 1.875 decades, a miss inside the stretch, and the old-side window against a hand calculation. The rule was needed by the first output stage of ``fs_jam_latch_1``, whose rise direction's new side stood flat at 149.4 ps in ngspice sessions outside the bench. With the skewed output stage no direction of the six cells is fitted on its old side.
    * - F3
      - With an output inverter whose threshold lay within 2 mV of the pair's saddle, ``fs_jam_latch_1``'s ``Q`` sat 28 mV below half supply while the pair dwelt and relaxed toward that level with a time constant of about 530 ps. In ngspice sessions outside the bench the delay from ``D`` grew by 34.1 ps per e-fold while the pair separated at 36.1 ps, and the slope lay 5.5% below tau_ic. The cell's output inverter is now skewed so that ``Q`` sits at 57 mV at the saddle. The direction whose ``Q`` falls toward that level still stops growing at 601 ps, and ``dlxtp_1``'s rise direction at 918 ps, because the kit cell's output is built alike.
      - Run run-20261220T120710Z. Both latches' figures at 8 tau are left out and listed with their errors.
@@ -159,7 +159,7 @@ The design's review of the revised fit raised five findings, S1 to S5, which the
 5. Findings of the review of the hand-off model and the CI budget
 =================================================================
 
-The fourth review raised five findings, H1 to H5. H1 and H2 concern CI's budget and were built first. H3 and H4 concern the hand-off to the slave, which is built. H5 concerns the latches' late events on the old side, which are not built yet and stand on the pending list with the rest of Section 5.7 of the revised design. The table below gives what became of H1 to H4, and of the slave loops slower than their masters that a run after the review found.
+The fourth review raised five findings, H1 to H5. H1 and H2 concern CI's budget and were built first. H3 and H4 concern the hand-off to the slave, and H5 the latches' late events on the old side; all are built. The table below gives what became of them, and of the slave loops slower than their masters that a run after the review found.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +181,8 @@ The fourth review raised five findings, H1 to H5. H1 and H2 concern CI's budget 
      - Past a falling edge at t_f the window is the falling-edge line's window at t_e, carried at tau_ic from t_e to t_f and at tau'_d from there, and at t_f = t_e it is read from the falling-edge sweep. The direct window ``falling_edge_12tau`` has its edge 8 tau_ic after the larger far delay.
      - ``tests/test_mtbf.py``, the window past a later edge against a hand calculation (8 ps exp(-11)) and the hand-off factor of a planted sweep. On ``dfxtp_1`` (run run-20261220T231519Z) log10 MTBF from the windows lay 0.000 decades from the direct windows at ``falling_edge_7tau`` and 0.021 decades at ``falling_edge_12tau``, where the first model was 0.25 decades off at ``falling_edge_7tau``. Its slopes past the edge lay 7.7% and 8.2% below the slave's tau_ic, past the 5% limit, and its direction windows at ``falling_edge_12tau`` lay 28% below and 36.5% above the direct ones, so its figures past the edge are left out and listed.
    * - H5
-     - Not built. Each window is to be held against the shallower floor of either side over its range, with the old side's region, floor and line below the offset at which the new side stops growing (Section 5.7). Until then the latches' rows at 8 and 12 tau stand on the pending list with their measured errors, and the test with a flat new side and a band on the old side comes with the part it guards.
-     - the pending rows ``bench:meta:old_side`` and the latches' ``direct_8tau`` and ``direct_12tau`` rows of both corners
+     - Where a direction's new side stops growing (finding F2's rule), its region, floor and line are taken on the old side's returns below the stop, with the region's top four reference slopes above the new side's flat level, because a return cannot come before the output's own crossing; the new side keeps its own line above the stop, and a window that line puts above the stop is that line's. Each direct window bisects every side that holds a late event at its resolution time in the sweep and adds them. Each window is held against the shallower floor found on either side, and fails where no side observes the offset a hundred times below it. In CI's sample ``dfxtp_1``'s hand-off is not run, as Section 10 budgets.
+     - ``tests/test_metacheck.py``, a flat new side beside returns with a band two points long at 3.16e-18 s, and windows 10, 99 and 101 times above it, and a window that no side observes; ``tests/test_cellset.py``, the region's top above the flat level and the line window above and below the stop against hand calculations; ``tests/test_flow.py``, a condition's window that adds both sides, and a failed old-side search that costs its condition. At ``tt_025C_1v80`` (stage 5 run run-20261221T032620Z) log10 MTBF from the sweep's windows agreed with the direct windows within 0.011 decades at 5, 8 and 12 tau on both latches, and ``direct_12tau`` had a direct window for the first time. The review's premise that the returns grow at the loop's rate held only deep down: their local slope fell from 1.8 tau_ic at their first points to 1.04 tau_ic five decades below on ``fs_jam_latch_1`` (1.6 to 1.04 on ``dlxtp_1``), so the old-side lines, 15.0% and 8.9% above tau_ic on regions of 2.25 and 2.22 decades, miss the tau and region gates, and both latches stay outside CI and listed.
    * - Slower slave
      - Every search and sweep past a falling edge runs its points 25 times the larger of the master's and the slave's tau_ic past the far delay, and a direct search that fails costs only the conditions that it searched, which stage 7 fails with the search's first error.
      - ``tests/test_meta.py`` and ``tests/test_flow.py``, a planted slave loop 1.5 times slower than its master, with failures planted in each search and session. ``tests/cases/meta/fs_slow_slave_dff_1.spice``, ``fs_tg_dff_1`` with 3.1 fF on each slave node (slave tau_ic 87.8 ps against 58.4 ps, 1.50 times, which ``tests/test_meta.py`` measures again), run through stages 1 to 7 as a row of a cell table outside the repository: the stage as it was before the change failed the cell on ``window_rise_falling_edge_7tau`` with "bracket does not straddle, delay at its low end is not above t_far + t_r (unresolved)", and after it every search ended (stage 5 run run-20261220T224053Z).

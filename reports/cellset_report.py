@@ -58,15 +58,19 @@ def main(argv=None):
     for name in cells:
         record = json.loads((flow.meta_dir(setup, corner) / f"{name}.fit.json").read_text())
         lines = fit.from_record(record["sweep"]).lines
-        sides[name] = {d: lines[d].side for d in fit.DIRECTIONS}
+        sides[name] = {d: lines[d].side if lines[d].stop is None
+                       else f"old below {lines[d].stop:.3g} s" for d in fit.DIRECTIONS}
 
     lines = [
         f"# Metastability of the cell set at {corner.name}", "",
         f"This report is written by `reports/cellset_report.py` from the metastability table of "
         f"{_runs(table.run)} and the checks of `flopsettle check --only meta` on it. tau_ic is "
         "measured from the saddle by the `.ic` method and the fitted tau is the larger slope of "
-        "the two data directions' lines in ln(delta). A direction whose output stands past 50% "
-        "toward the new value while its pair dwells is fitted on the old side's late returns.", "",
+        "the two data directions' lines in ln(delta). A direction whose new side stops growing, "
+        "because its output crosses 50% while it relaxes toward its saddle level, is fitted on "
+        "the old side's late returns below the offset at which it stops, which the sides column "
+        "gives. Each direct window adds the sides that hold a late event at its resolution time.",
+        "",
         "## 1. tau and T0", "",
         "The table below gives tau by both methods, the fit of each direction and T0.", "",
         "| Cell | tau_ic (ps) | slave tau_ic (ps) | fitted tau (ps) | against tau_ic | tau_rise (ps) "

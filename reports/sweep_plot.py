@@ -40,6 +40,9 @@ def main(argv=None):
         swept = json.loads(path.with_name(path.name.replace(".fit.", ".meta.")).read_text())
         panels.append((record, swept["sweep"], record["sweep"]["directions"], "clock high"))
         edge = record.get("edge")
+        if edge and "error" in edge and "sweep" not in swept.get("edge", {}):
+            # a hand-off that was not run has no falling-edge sweep to draw
+            continue
         if edge and "error" in edge:
             # the points of a falling-edge sweep whose fit failed, without lines
             panels.append((record, swept["edge"]["sweep"], None,

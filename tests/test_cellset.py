@@ -5,6 +5,8 @@
 import dataclasses
 import json
 import math
+
+import numpy as np
 import shutil
 
 import pytest
@@ -59,6 +61,37 @@ def test_sample_naming_an_unknown_cell_fails(tmp_path):
 def test_missing_sample_fails(tmp_path):
     root = _project(tmp_path, lambda text: text.replace("sample = [", "# sample = [", 1))
     with pytest.raises(ConfigError, match="missing 'sample'"):
+        config.load(root)
+
+
+def test_hand_off_sample_is_the_own_flip_flop():
+    assert config.load(ROOT).handoff_sample == ("fs_tg_dff_1",)
+
+
+@pytest.mark.parametrize("names, message", [
+    # a cell of the table outside the sample, and a sample cell with one loop
+    ('["fs_sync2_1"]', "handoff_sample names 'fs_sync2_1', which is not a cell of the sample"),
+    ('["fs_none_1"]', "handoff_sample names 'fs_none_1'"),
+])
+def test_hand_off_sample_outside_the_sample_fails(tmp_path, names, message):
+    root = _project(tmp_path, lambda text: text.replace('handoff_sample = ["fs_tg_dff_1"]',
+                                                        f"handoff_sample = {names}", 1))
+    with pytest.raises(ConfigError, match=message):
+        config.load(root)
+
+
+def test_hand_off_sample_of_a_cell_with_one_loop_fails(tmp_path):
+    root = _project(tmp_path, lambda text: text.replace(
+        'sample = ["fs_tg_dff_1", "sky130_fd_sc_hd__dfxtp_1"]\nhandoff_sample = ["fs_tg_dff_1"]',
+        'sample = ["fs_tg_dff_1", "fs_jam_latch_1"]\nhandoff_sample = ["fs_jam_latch_1"]', 1))
+    with pytest.raises(ConfigError, match="'fs_jam_latch_1', which is not a cell of the sample "
+                                          "with a slave loop"):
+        config.load(root)
+
+
+def test_missing_hand_off_sample_fails(tmp_path):
+    root = _project(tmp_path, lambda text: text.replace("handoff_sample = [", "# x = [", 1))
+    with pytest.raises(ConfigError, match="missing 'handoff_sample'"):
         config.load(root)
 
 
@@ -304,13 +337,59 @@ def test_returns_just_short_of_a_region_stay_on_the_new_side():
     assert fit.late_side(new, old) == "new"
 
 
-@pytest.mark.parametrize("growth_slopes, side", [(3.9, "old"), (4.1, "new")])
-def test_new_side_growth_against_four_return_slopes(growth_slopes, side):
-    # the new side grows by growth_slopes times the returns' slope from its first point
-    new_points = flat_group()
-    new_points[-1]["delay"] += growth_slopes * TAU
-    new, old = sides(new_points, returns_group(10))
+def stopping_group(place, share=0.0, knee=None):
+    """A new side on the planted line down to place, below which it grows by share
+    of TAU per e-fold."""
+    delays = planted_delays("rise", knee=knee)
+    steps = np.arange(len(delays) - place) * math.log(10) / 8
+    delays[place:] = delays[place] + share * TAU * steps
+    return group(delays)
+
+
+@pytest.mark.parametrize("share, side", [(0.49, "old"), (0.51, "new")])
+def test_flat_stretch_against_half_the_returns_slope(share, side):
+    # the returns grow at TAU, so the stretch stops the new side below half of it
+    new, old = sides(stopping_group(40, share), returns_group(10))
     assert fit.late_side(new, old) == side
+    new, old = sides(stopping_group(40, -share), returns_group(10))
+    assert fit.late_side(new, old) == side
+
+
+@pytest.mark.parametrize("place, side", [(64, "old"), (65, "new")])
+def test_flat_stretch_of_two_decades(place, side):
+    # 81 points at eight per decade: from place 64 the stretch spans 2 decades,
+    # from 65 1.875
+    new, old = sides(stopping_group(place), returns_group(10))
+    assert fit.late_side(new, old) == side
+    if side == "old":
+        assert fit.stop_offset(new, old) == pytest.approx(offsets()[place], rel=1e-12)
+
+
+def test_flat_stretch_with_a_miss_does_not_stop_the_new_side():
+    points = stopping_group(40)
+    points[60].update(status="old", delay=0.0, peak=0.1)
+    new, old = sides(points, returns_group(10))
+    assert fit.late_side(new, old) == "new"
+
+
+@pytest.mark.parametrize("start, side", [(36, "old"), (37, "new")])
+def test_returns_below_the_stop(start, side):
+    # the new side stops at place 8 of 81 (1e-11 s, place 4 of the old side);
+    # five returns from place 36 of 41 lie below it, four from place 37
+    new, old = sides(stopping_group(8), returns_group(start))
+    assert fit.late_side(new, old) == side
+
+
+def test_stopped_side_fits_the_returns_below_the_stop():
+    sweep = {"rise": stopping_group(40), "rise_old": returns_group(10),
+             "fall": group(planted_delays("fall")), "fall_old": old_group()}
+    sides_of = fit.fitted_sides(sweep)
+    assert sides_of["rise"].side == "old" and sides_of["fall"].side == "new"
+    stop = offsets()[40]
+    assert sides_of["rise"].stop == pytest.approx(stop, rel=1e-12)
+    assert all(p.delta <= stop * (1 + 1e-9) for p in sides_of["rise"].points)
+    other, points = sides_of["rise"].other
+    assert other == "new" and min(p.delta for p in points) == pytest.approx(stop, rel=1e-12)
 
 
 def test_new_side_growing_with_returns_on_both_sides_stays_new():
@@ -322,6 +401,54 @@ def test_new_side_growing_with_returns_on_both_sides_stays_new():
 def test_returns_without_a_positive_slope_stay_on_the_new_side():
     new, old = sides(flat_group(), returns_group(10, slope=-TAU / 10))
     assert fit.late_side(new, old) == "new"
+
+
+def test_old_side_region_starts_four_slopes_above_the_flat_level():
+    # the new side stops at place 40 (1e-15 s) at 200 + 45 ln(20 / 1e-3) ps =
+    # 645.7 ps; returns from old place 24 (1e-16 s) start at that level plus
+    # 100 ps and grow at TAU, so the first return four slopes (180 ps) above
+    # the flat level lies 80 ps further on, 80 / 45 e-folds below 1e-16 s
+    new = stopping_group(40)
+    flat = new[-1]["delay"]
+    assert flat == pytest.approx(FAR["rise"] + TAU * math.log(20 * PS / 1e-15), rel=1e-12)
+    sweep = {"rise": new, "rise_old": returns_group(24, far=flat),
+             "fall": group(planted_delays("fall")), "fall_old": old_group()}
+    sides_of = fit.fitted_sides(sweep)
+    assert sides_of["rise"].old_far(FAR["rise"]) == flat
+    assert sides_of["fall"].old_far(FAR["fall"]) == FAR["fall"]
+    line = fit.fit_sweep(sweep, FAR).lines["rise"]
+    deltas = offsets(41, 4)
+    first = next(d for d in deltas if d <= 1e-16 * math.exp(-80 / 45) * (1 + 1e-9))
+    assert line.top == pytest.approx(first, rel=1e-12)
+    assert line.t_far == FAR["rise"]
+
+
+def test_stopped_direction_keeps_the_new_side_line_above_the_stop():
+    sweep = {"rise": stopping_group(40), "rise_old": returns_group(10),
+             "fall": group(planted_delays("fall")), "fall_old": old_group()}
+    line = fit.fit_sweep(sweep, FAR).lines["rise"]
+    assert line.side == "old" and line.upper.side == "new"
+    assert line.upper.tau == pytest.approx(TAU, rel=1e-6)
+    assert line.upper.bottom >= line.stop
+    again = fit.from_record(json.loads(json.dumps(fit.fit_sweep(sweep, FAR).record())))
+    assert again.lines["rise"].upper == line.upper
+    record = json.loads(json.dumps(fit.fit_sweep(sweep, FAR).record()))
+    record["directions"]["rise"]["upper"] = None
+    with pytest.raises(fit.FitError, match="holds a region above its stop .* and no line there"):
+        fit.from_record(record)
+
+
+@pytest.mark.parametrize("t_r, side", [(445, "new"), (446, "old")])
+def test_line_window_above_and_below_the_stop(t_r, side):
+    # new side: 20 ps exp(-t_r / 45 ps), at or above the stop of 1e-15 s up to
+    # t_r = 45 ln(2e4) = 445.66 ps; old side: returns from 3.162e-13 s, 100 ps
+    # past t_far, so 3.162e-13 s exp(100 / 45) exp(-t_r / 45 ps)
+    sweep = {"rise": stopping_group(40), "rise_old": returns_group(10),
+             "fall": group(planted_delays("fall")), "fall_old": old_group()}
+    line = fit.fit_sweep(sweep, FAR).lines["rise"]
+    expected = {"new": 20 * PS * math.exp(-t_r / 45),
+                "old": offsets(41, 4)[10] * math.exp((100 - t_r) / 45)}
+    assert mtbf.line_window(line, t_r * PS) == pytest.approx(expected[side], rel=1e-5)
 
 
 def test_old_side_fit_follows_its_returns():

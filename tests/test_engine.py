@@ -154,3 +154,18 @@ def test_analysis_times_are_read_from_every_line():
 def test_garbled_analysis_time_fails(line):
     with pytest.raises(engine.JobError, match="log:2: analysis time"):
         engine.analysis_times(f"x\n{line}\n", "log")
+
+
+def test_jobs_that_share_a_name_fail_before_any_session(tmp_path, monkeypatch):
+    # the old and new side of one direction once shared a run folder, and the
+    # second session's clean-up crashed the stage
+    started = []
+    monkeypatch.setattr(engine, "run_job", lambda job: started.append(job.name))
+    jobs = [engine.Job("a/window_rise", tmp_path / "a", ""),
+            engine.Job("a/window_rise", tmp_path / "b", "")]
+    with pytest.raises(JobError, match="two jobs share the name a/window_rise"):
+        engine.run_jobs(jobs, 2, strict=False)
+    jobs[1] = engine.Job("a/window_rise_old", tmp_path / "a", "")
+    with pytest.raises(JobError, match="or the folder"):
+        engine.run_jobs(jobs, 2, strict=False)
+    assert started == []

@@ -81,6 +81,19 @@ def test_extraction_without_signoff_fails(setup, monkeypatch, tmp_path):
         flow.extract(setup, setup.cells.values())
 
 
+def test_model_subset_does_not_follow_the_named_cells(setup, monkeypatch, tmp_path):
+    # the jam latch alone uses two of the three devices, and a run of it after
+    # the kit latch's once wrote a subset of its own that left the kit
+    # latch's records stale
+    corner = setup.corners["tt_025C_1v80"]
+    written = []
+    for name in ("fs_jam_latch_1", "sky130_fd_sc_hd__dlxtp_1"):
+        monkeypatch.setenv("FLOPSETTLE_BUILD", str(tmp_path / name))
+        written.append(flow.stage_models(setup, corner, [setup.cells[name]]).read_bytes())
+    assert written[0] == written[1]
+    assert b"sky130_fd_pr__special_nfet_01v8" in written[0]
+
+
 # ------------------------------------------------------------------------------
 # Pair nodes
 # ------------------------------------------------------------------------------
@@ -250,6 +263,26 @@ def test_failed_fit_costs_only_its_cell(monkeypatch, tmp_path, how, order):
     assert table.run == f"run-{GOOD}"
     assert json.loads((folder / f"{GOOD}.fit.json").read_text())["cell"] == GOOD
     assert not (folder / f"{BROKEN}.fit.json").exists()
+
+
+def test_fit_of_one_cell_keeps_the_rows_of_the_others(monkeypatch, tmp_path):
+    # a fit of the kit latch alone once rewrote the table with its row alone
+    setup, corner = fit_project(monkeypatch, tmp_path)
+    conditions = mtbf.load_conditions(setup.root / "conditions.toml")
+    good, other = setup.cells[GOOD], setup.cells[BROKEN]
+    for cell in (good, other):
+        write_records(setup, corner, cell, planted_sweep())
+    path, _ = flow.stage_fit(setup, corner, [good, other])
+    both = metatable.read(path, conditions).rows
+    for cell in (other, good):
+        path, _ = flow.stage_fit(setup, corner, [cell])
+        table = metatable.read(path, conditions)
+        assert table.rows == both and list(table.rows) == list(both)
+        assert sorted(table.run.split(",")) == sorted([f"run-{GOOD}", f"run-{BROKEN}"])
+    # a row whose fit record is gone is not kept
+    (flow.meta_dir(setup, corner) / f"{BROKEN}.fit.json").unlink()
+    path, _ = flow.stage_fit(setup, corner, [good])
+    assert list(metatable.read(path, conditions).rows) == [GOOD]
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -512,6 +545,8 @@ class FakeSessions:
                             (FAR, {d: 80 * PS for d in fit.DIRECTIONS}))
         monkeypatch.setattr(flow, "_late_sides", lambda sweep: {d: "new" for d in fit.DIRECTIONS})
         monkeypatch.setattr(flow, "_window_bracket", lambda sweep, d, side="new": (1e-20, 1e-10))
+        monkeypatch.setattr(flow, "_held", lambda sweep, d, fitted, t_far, times:
+                            [("new", [condition for condition, _ in times])])
         meta = flow.meta
         monkeypatch.setattr(meta, "balance_job", self.job("balance"))
         monkeypatch.setattr(meta, "sweep_job", self.job("sweep"))
@@ -632,6 +667,73 @@ def test_failed_search_costs_only_its_conditions(monkeypatch, tmp_path, fail, co
     assert set(written["window"]) == {"direct_5tau", "falling_edge_7tau", "falling_edge_12tau"}
     # the cell's balance and sweep stand
     assert set(written["balance"]) == set(fit.DIRECTIONS) and "sweep" in written
+
+
+def test_direct_window_adds_the_sides_that_hold_a_late_event(monkeypatch, tmp_path):
+    setup, corner, cell = slow_slave_project(monkeypatch, tmp_path)
+    sessions = FakeSessions(monkeypatch)
+    # the fall direction's returns hold a late event at direct_5tau and at
+    # both falling-edge conditions, and the rise direction's at none
+    monkeypatch.setattr(flow, "_held", lambda sweep, d, fitted, t_far, times: [
+        (side, [c for c, _ in times]) for side in (("new", "old") if d == "fall" else ("new",))])
+    records, failed, lost = flow.stage_meta(setup, corner, [cell])
+    assert (failed, lost) == ({}, {})
+    for name, entry in records[GOOD]["window"].items():
+        assert (entry["rise"], entry["rise_new"]) == (1e-15, 1e-15) and "rise_old" not in entry
+        assert (entry["fall_new"], entry["fall_old"], entry["fall"]) == (1e-15, 1e-15, 2e-15)
+    labels = sorted(((job.direction, job.label) for job in sessions.jobs.values()
+                     if job.kind == "window"), key=lambda pair: (pair[0], pair[1] or ""))
+    assert labels == [("fall", None), ("fall", "falling_edge_12tau"),
+                      ("fall", "falling_edge_12tau_old"), ("fall", "falling_edge_7tau"),
+                      ("fall", "falling_edge_7tau_old"), ("fall", "old"),
+                      ("rise", None), ("rise", "falling_edge_12tau"),
+                      ("rise", "falling_edge_7tau")]
+
+
+def test_hand_off_outside_the_hand_off_sample_is_not_run(monkeypatch, tmp_path):
+    # CI's sample runs the hand-off of its hand-off sample only, and the
+    # other cell's conditions past the falling edge say so
+    setup, corner, cell = slow_slave_project(monkeypatch, tmp_path)
+    sessions = FakeSessions(monkeypatch)
+    records, failed, lost = flow.stage_meta(setup, corner, [cell], handoff=set())
+    assert failed == {}
+    reason = flow.HANDOFF_NOT_RUN.format(cells="no cell")
+    assert records[GOOD]["edge"] == {"not_run": reason}
+    assert lost[GOOD] == {"falling_edge_7tau": reason, "falling_edge_12tau": reason}
+    assert {(job.kind, job.label) for job in sessions.jobs.values()} == {
+        ("balance", None), ("sweep", None), ("window", None)}
+    assert records[GOOD]["window"]["direct_5tau"]["rise"] == 1e-15
+
+    # stage 6 leaves out the figures past the edge with that reason
+    handoff, edge = flow._handoff_fit(records[GOOD], SimpleNamespace(tau=1.0), "record")
+    assert isinstance(handoff, mtbf.FailedHandoff) and handoff.error == reason
+    assert edge == {"error": reason}
+
+
+@pytest.mark.parametrize("argv, handoff", [
+    (["meta"], {"fs_tg_dff_1"}),
+    (["meta", "--cell", "fs_tg_dff_1"], None),
+    (["meta", "--all"], None),
+])
+def test_meta_command_runs_the_hand_off_sample_of_ci(monkeypatch, tmp_path, argv, handoff):
+    setup, _ = fit_project(monkeypatch, tmp_path)
+    given = []
+    monkeypatch.setattr(flow, "stage_meta", lambda *args: given.append(args[6]) or ({}, {}, {}))
+    assert cli.main(argv) == 0
+    assert given == [handoff]
+
+
+@pytest.mark.parametrize("label, conditions", [
+    ("old", ["direct_5tau"]), ("falling_edge_7tau_old", ["falling_edge_7tau"])])
+def test_failed_old_side_search_costs_its_conditions(monkeypatch, tmp_path, label, conditions):
+    setup, corner, cell = slow_slave_project(monkeypatch, tmp_path)
+    FakeSessions(monkeypatch, ("session", "window", "fall", label))
+    monkeypatch.setattr(flow, "_held", lambda sweep, d, fitted, t_far, times: [
+        (side, [c for c, _ in times]) for side in ("new", "old")])
+    records, failed, lost = flow.stage_meta(setup, corner, [cell])
+    assert failed == {} and sorted(lost[GOOD]) == conditions
+    for name in conditions:
+        assert set(records[GOOD]["window"][name]) == {"t_r", "clock_high", "error"}
 
 
 @pytest.mark.parametrize("fail, error", [

@@ -9,7 +9,7 @@ import math
 import pytest
 
 from flopsettle import fit, metacheck, mtbf
-from flopsettle.fit import PS, LineFit, SweepFit, SweepPoint
+from flopsettle.fit import PS, LineFit, SideSpan, SweepFit, SweepPoint
 from flopsettle.metacheck import CheckError
 
 from test_fit import CLOCK_HIGH, FAR as FIT_FAR, planted_edge_sweep, planted_sweep
@@ -51,9 +51,11 @@ def make_line(direction, tau=TAU, far=FAR, errors=None, decades=5.0):
                      for index, delta in PLACES.items())
     top = 1e-12
     fitted = (SweepPoint(direction, 0, top, law(direction, top, far, tau)),)
+    deepest = top * 10 ** -decades
     return LineFit(direction, tau, 0.0, far[direction] + tau * math.log(KNEE[direction]),
-                   far[direction], top, top * 10 ** -decades, None, tau, "sweep", 2,
-                   (100 * PS, top * 10 ** -decades), (), fitted, (0.0,), playback)
+                   far[direction], top, deepest, None, tau, "sweep", 2,
+                   (100 * PS, deepest), (), fitted, (0.0,), playback, "new", None,
+                   (SideSpan("new", 100 * PS, deepest, None),))
 
 
 def make_fit(errors=None, far=FAR, taus=None, decades=None):
@@ -561,13 +563,15 @@ def test_window_past_the_edge_against_the_masters_model_fails(conditions):
 # ------------------------------------------------------------------------------
 
 def floored_fit(floors=None, deepest=None):
-    """make_fit with a floor or a deepest captured delta set per direction."""
+    """make_fit with a floor or a deepest growing delta set on each direction's new side."""
     lines = dict(make_fit().lines)
     for direction, floor in (floors or {}).items():
-        lines[direction] = dataclasses.replace(lines[direction], floor=floor)
+        lines[direction] = dataclasses.replace(
+            lines[direction], floor=floor, spans=(SideSpan("new", 100 * PS, floor, floor),))
     for direction, delta in (deepest or {}).items():
         line = lines[direction]
-        lines[direction] = dataclasses.replace(line, swept=(line.swept[0], delta))
+        lines[direction] = dataclasses.replace(line, swept=(line.swept[0], delta),
+                                               spans=(SideSpan("new", 100 * PS, delta, None),))
     return SweepFit(lines)
 
 
@@ -595,7 +599,7 @@ def test_floor_limit(conditions, rise, fall, worst, passed):
     row = rows[1]
     assert (row.worst, row.bound) == (worst, 100)
     assert row.error == near(min(rise, fall), rel=1e-9)
-    assert "(no floor)" not in row.value
+    assert "no floor" not in row.value
 
 
 @pytest.mark.parametrize("rise, fall, worst, passed", [
@@ -620,15 +624,71 @@ def test_floor_without_floor_takes_deepest_captured_delta(conditions, ratio, pas
     row = run_direct("floor", conditions, records, fit)[1]
     assert (row.worst, row.passed) == ("fall", passed)
     assert row.error == near(ratio, rel=1e-9)
-    assert f"{ratio:.4g} times the deepest captured delta" in row.value
-    assert row.value.endswith("(no floor)")
+    assert f"{ratio:.4g} times the new side's deepest growing delta" in row.value
+    assert "(no floor on either side)" in row.value
+    # the deepest growing delta is the span's bottom, so a window less than a
+    # hundred times above it is one that no side observes
+    assert ("no side observes" in row.value) == (not passed)
+
+
+def band_on_the_old_side(band_place=30):
+    """A rise direction whose new side grows on its line from the sweep's top, stops
+    growing at 1e-13 s and stays flat down to 1e-20 s, and whose returns from
+    3.16e-14 s grow at TAU with two points in a row that miss from old place
+    band_place (3.16e-18 s at 30): the band lies at the same offsets on both
+    sides, and only the old side can show it."""
+    from test_cellset import returns_group, stopping_group
+    new = stopping_group(24, knee=100 * PS)
+    # a return comes after the output's own crossing at the flat level
+    old = returns_group(14, far=new[-1]["delay"])
+    for place in (band_place, band_place + 1):
+        old[place].update(delay=0.0, peak=0.1)
+    sweep = {"rise": new, "rise_old": old,
+             "fall": planted_sweep()["fall"], "fall_old": planted_sweep()["fall_old"]}
+    return fit.fit_sweep(sweep, FIT_FAR), old[band_place]["delta"]
+
+
+@pytest.mark.parametrize("ratio, passed", [(10, False), (99, False), (101, True)])
+def test_flat_new_side_and_a_band_on_the_old_side(conditions, ratio, passed):
+    # the floor is a property of delta: the window is held against the old
+    # side's floor, not against the flat new side's deepest point at 1e-20 s,
+    # which would pass every window down to 1e-18 s
+    sweep_fit, band = band_on_the_old_side()
+    rise = sweep_fit.lines["rise"]
+    assert rise.side == "old" and rise.floor == pytest.approx(band, rel=1e-9)
+    assert [span.side for span in rise.spans] == ["old", "new"]
+    assert rise.spans[1].floor is None and rise.spans[1].bottom == pytest.approx(1e-13, rel=1e-9)
+    conditions = shallow(conditions)
+    records = direct_records(conditions)
+    records["direct_8tau"]["rise"] = ratio * band
+    [row] = [row for row in metacheck.check_floor(CELL, sweep_fit, TAU_IC, records, conditions,
+                                                   HANDOFF)
+             if row.figure == "floor/direct_8tau"]
+    assert (row.worst, row.passed) == ("rise", passed)
+    assert row.error == near(ratio, rel=1e-9)
+    assert "times the old side's floor" in row.value
+
+
+def test_window_that_no_side_observes_fails(conditions):
+    # a window a hundred times above the gap between the returns' first point
+    # (3.16e-14 s) and the new side's stop (1e-13 s)
+    sweep_fit, _ = band_on_the_old_side()
+    conditions = shallow(conditions)
+    records = direct_records(conditions)
+    records["direct_8tau"]["rise"] = 5e-12
+    [row] = [row for row in metacheck.check_floor(CELL, sweep_fit, TAU_IC, records, conditions,
+                                                   HANDOFF)
+             if row.figure == "floor/direct_8tau"]
+    assert not row.passed and row.worst == "rise"
+    assert "no side observes 5e-14 s" in row.value
+    assert row.error > 100
 
 
 def test_floor_fails_garbled_floor(conditions):
-    with pytest.raises(CheckError, match="rise floor: floor is not a finite number"):
+    with pytest.raises(CheckError, match="rise floor: new side: floor is not a finite number"):
         run_direct("floor", conditions, direct_records(conditions),
                    floored_fit({"rise": math.nan}))
-    with pytest.raises(CheckError, match="fall floor: deepest captured delta -1e-20 is not "
+    with pytest.raises(CheckError, match="fall floor: new side: bottom -1e-20 is not "
                                          "positive"):
         run_direct("floor", conditions, direct_records(conditions),
                    floored_fit(deepest={"fall": -1e-20}))

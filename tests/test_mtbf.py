@@ -209,6 +209,34 @@ def test_late_events_enter_the_window():
     assert (without.old, without.width) == (0.0, near(3.162278 * PS, rel=1e-6))
 
 
+# NEW's deepest point lies at 480 ps and OLD's latest return at 450 ps
+@pytest.mark.parametrize("fitted, target, held", [
+    ("new", 449.9, ["new", "old"]),
+    ("new", 450.0, ["new"]),
+    ("old", 479.9, ["new", "old"]),
+    ("old", 480.0, ["old"]),
+])
+def test_sides_that_hold_a_late_event(fitted, target, held):
+    # the fitted side holds one at every target, because its line carries
+    # the window past its deepest point
+    assert mtbf.holding_sides(Sides(NEW, OLD), target * PS, fitted) == held
+
+
+def test_sides_that_hold_a_late_event_fail_an_unknown_side():
+    with pytest.raises(MtbfError, match="fitted side 'both' is neither new nor old"):
+        mtbf.holding_sides(Sides(NEW, OLD), 300 * PS, "both")
+
+
+def test_old_side_fit_takes_a_first_return_past_target_at_its_delta():
+    # returns from 3 ps at 300 ps: a target of 250 ps reads the old side at
+    # 3 ps, and the flat new side (delays 200 to 240 ps) holds nothing past it
+    flat = points([100, 30, 5, 2, 0.1], [200, 220, 230, 240, 240])
+    window = mtbf.direction_window(Sides(flat, OLD), 200 * PS, 45 * PS, 40 * PS, 50 * PS,
+                                   side="old")
+    assert (window.new, window.old) == (0.0, near(3 * PS, rel=1e-12))
+    assert window.extension == "swept"
+
+
 # ------------------------------------------------------------------------------
 # Extension past the sweep and the falling edge
 # ------------------------------------------------------------------------------

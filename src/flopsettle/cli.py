@@ -140,8 +140,12 @@ def main(argv=None):
                 print(f"resolution {corner.name}: {len(records)} cells")
                 failed.update(lost)
             if "meta" in steps:
+                # CI's sample runs the hand-off of its hand-off sample only
+                handoff = None
+                if not arguments.cell and not getattr(arguments, "all", False):
+                    handoff = set(setup.handoff_sample)
                 records, lost, conditions = flow.stage_meta(setup, corner, cells, arguments.jobs,
-                                                            run, arguments.options)
+                                                            run, arguments.options, handoff)
                 print(f"meta       {corner.name}: {len(records)} cells")
                 failed.update(lost)
                 # a failed direct search costs its condition's rows, which stage 7 fails

@@ -76,6 +76,7 @@ class Setup:
     kit_liberty: Path
     kit_lef: Path
     sample: tuple = ()
+    handoff_sample: tuple = ()
 
 
 # ------------------------------------------------------------------------------
@@ -198,7 +199,17 @@ def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
     if unknown:
         raise ConfigError(f"{cells_path}: sample names {unknown[0]!r}, which is not a cell")
 
-    return Setup(root, corners, options, cells, grid, **kit, sample=tuple(sample))
+    # the cells of the sample whose hand-off jobs CI runs (flopsettle
+    # architecture, Section 10); the others' figures past the falling edge
+    # come from the full run
+    handoff = _take(cell_data, "handoff_sample", list, str(cells_path))
+    outside = [name for name in handoff if name not in sample or not cells[name].slave_pair]
+    if outside:
+        raise ConfigError(f"{cells_path}: handoff_sample names {outside[0]!r}, which is not a "
+                          "cell of the sample with a slave loop")
+
+    return Setup(root, corners, options, cells, grid, **kit, sample=tuple(sample),
+                 handoff_sample=tuple(handoff))
 
 
 # ------------------------------------------------------------------------------

@@ -415,6 +415,13 @@ def run_jobs(jobs, workers=None, stage=None, strict=True):
     finished come back with the error of each one that failed.
     """
     workers = workers or len(os.sched_getaffinity(0)) or 1
+    # a job's name is its run folder, which two sessions at once would share
+    names, folders = set(), set()
+    for job in jobs:
+        if job.name in names or Path(job.folder) in folders:
+            raise JobError(f"two jobs share the name {job.name} or the folder {job.folder}")
+        names.add(job.name)
+        folders.add(Path(job.folder))
     outcomes, failures = {}, {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {pool.submit(run_job, job): job for job in jobs}

@@ -212,40 +212,104 @@ def late_events(old):
                        "new" if p.status == "old" and p.delay > 0 else "old") for p in old]
 
 
-def late_side(new, old, where="sweep"):
-    """The side whose late events a direction's line is fitted to.
+# the new side's flat stretch
+FLAT_DECADES = 2.0      # a stop needs a flat stretch this long, down to the deepest point
 
-    A latch whose output already stands past 50% toward the new value while
-    its pair dwells at the saddle crosses only once on the new side, so the
-    new side is flat and its late events are the old side's returns. The old
-    side is taken when its returns give a reference slope and the new side
-    grows by less than TOP_SLOPES of it from its first captured point to its
-    latest one.
+
+def stop_offset(new, old, where="sweep"):
+    """Offset below which a direction's new side stops growing, or None.
+
+    A latch whose output already stands past 50% toward the new value at its
+    loop's saddle crosses 50% while it relaxes toward that level, before the
+    loop decides, so below some offset its new-side delay stays flat and its
+    late events are the old side's returns. The new side stops at S when
+    every captured point from S down to the deepest one grows by less than
+    SLOW_GROWTH of the returns' reference slope per e-fold in size, that
+    stretch spans at least FLAT_DECADES and misses the new value nowhere,
+    and at least MIN_REGION_POINTS returns lie at or below S. S is the
+    deepest point that still grows. A band of the step grid is not flat,
+    because its points miss the new value or grow too fast or too slowly
+    in turn, so it never stops the new side.
     """
     returns = late_events(old)
     if sum(p.captured for p in returns) < MIN_REGION_POINTS:
-        return "new"
+        return None
     try:
         slope = reference_slope(returns, where=where)
     except FitError:
-        return "new"
-    captured = [p.delay for p in new if p.captured]
-    growth = max(captured) - captured[0] if captured else 0.0
-    return "old" if growth < TOP_SLOPES * slope else "new"
+        return None
+    captured = [p for p in new if p.captured]
+    if len(captured) < 2:
+        return None
+    start = len(captured) - 1
+    while start > 0 and abs(local_slope(captured[start - 1], captured[start])) \
+            < SLOW_GROWTH * slope:
+        start -= 1
+    stop, deepest = captured[start], captured[-1]
+    if math.log10(stop.delta / deepest.delta) < FLAT_DECADES * (1 - DELTA_MATCH):
+        return None
+    if any(not p.captured for p in new if deepest.delta <= p.delta <= stop.delta):
+        return None
+    below = [p for p in returns if p.captured and p.delta <= stop.delta * (1 + DELTA_MATCH)]
+    return stop.delta if len(below) >= MIN_REGION_POINTS else None
+
+
+def late_side(new, old, where="sweep"):
+    """The side whose late events a direction's line is fitted to: old where
+    the new side stops growing, new elsewhere."""
+    return "new" if stop_offset(new, old, where) is None else "old"
+
+
+@dataclass(frozen=True)
+class Sides:
+    """Both sides of one direction and the choice of the fitted one."""
+    new: tuple              # SweepPoint, the new side's group
+    old: tuple              # SweepPoint, the old side's group
+    stop: float | None      # s, offset below which the new side stops growing
+
+    @property
+    def side(self):
+        return "new" if self.stop is None else "old"
+
+    @property
+    def points(self):
+        """The fit points: the new side's, or the returns at and below the stop."""
+        if self.stop is None:
+            return list(self.new)
+        return [p for p in late_events(self.old) if p.delta <= self.stop * (1 + DELTA_MATCH)]
+
+    def old_far(self, t_far):
+        """The delay above which the old side's region is chosen.
+
+        Where the new side stops, a return cannot come before the output's own
+        crossing on its way toward the saddle level, the new side's flat
+        level, which bends the first returns as t_far bends the new side near
+        its knee. The region's top on the old side therefore lies its
+        reference slopes above that level, taken at the new side's deepest
+        captured point.
+        """
+        if self.stop is None:
+            return t_far
+        return max(t_far, next(p.delay for p in reversed(self.new) if p.captured))
+
+    @property
+    def other(self):
+        """The other side's growing points: the returns, or the new side above the stop."""
+        if self.stop is None:
+            return "old", late_events(self.old)
+        return "new", [p for p in self.new if p.delta >= self.stop * (1 - DELTA_MATCH)]
 
 
 def fitted_sides(sweep, where="sweep"):
-    """The side and fit points of both directions, by direction."""
-    sides = {}
-    for direction, (new, old) in read_sides(sweep, where).items():
-        side = late_side(new, old, f"{where}: {OLD_SIDE[direction]}")
-        sides[direction] = (side, new if side == "new" else late_events(old))
-    return sides
+    """Both sides of both directions with the stop of each new side, by direction."""
+    return {direction: Sides(tuple(new), tuple(old),
+                             stop_offset(new, old, f"{where}: {OLD_SIDE[direction]}"))
+            for direction, (new, old) in read_sides(sweep, where).items()}
 
 
 def read_sweep(sweep, where="sweep"):
     """The fit points of both directions, with the other side checked for shape only."""
-    return {direction: points for direction, (_, points) in fitted_sides(sweep, where).items()}
+    return {direction: sides.points for direction, sides in fitted_sides(sweep, where).items()}
 
 
 def read_far(t_far, where="sweep"):
@@ -469,6 +533,9 @@ class LineFit:
     fit_residuals: tuple    # s, measured less fitted
     playback: tuple         # SweepPoint, odd places, never fitted
     side: str = "new"       # the sweep side whose late events the line follows
+    stop: float | None = None   # s, offset below which the new side stops growing
+    spans: tuple = ()       # SideSpan of the fitted side and of the other where it grows
+    upper: "LineFit | None" = None  # the new side's line above the stop
 
     @property
     def delta_c(self):
@@ -508,21 +575,68 @@ def fit_line(points, where="sweep"):
     return -slope.value * PS, error, intercept.value * PS, residuals
 
 
-def fit_direction(points, t_far, direction, where="sweep", side="new"):
+@dataclass(frozen=True)
+class SideSpan:
+    """The offsets over which one side's late events grow, where a band of the
+    step grid would show, and the floor found there."""
+    side: str
+    top: float              # s, largest growing point
+    bottom: float           # s, the floor, or the deepest growing point where none was found
+    floor: float | None     # s
+
+    def observes(self, delta):
+        return self.bottom * (1 - DELTA_MATCH) <= delta <= self.top * (1 + DELTA_MATCH)
+
+
+def side_span(points, t_far, side, region=None, where="sweep"):
+    """A side's span from its region choice, None where it leaves no region."""
+    if region is None:
+        try:
+            region, _ = choose_region(points, t_far, where)
+        except FitError:
+            return None
+    captured = [p for p in points if p.captured]
+    floor = region.floor.delta if region.floor else None
+    return SideSpan(side, captured[0].delta, floor or captured[-1].delta, floor)
+
+
+def fit_direction(points, t_far, direction, where="sweep", side="new", stop=None, other=None,
+                  old_far=None):
+    """The line of one direction on its fitted side's points.
+
+    other gives the other side's name and growing points, whose span and
+    floor the line keeps beside its own, because the floor is a property of
+    the offset and not of a side. old_far is the delay above which the old
+    side's region is chosen, t_far where not given.
+    """
+    old_far = t_far if old_far is None else old_far
     place = f"{where}: {direction}" + ("" if side == "new" else " old side")
-    region, rounds = choose_region(points, t_far, place)
+    region, rounds = choose_region(points, old_far if side == "old" else t_far, place)
     fitted, playback = region.points[0::2], region.points[1::2]
     tau, error, intercept, residuals = fit_line(fitted, place)
     if not tau > 0:
         raise FitError(f"{place}: the delay does not grow as delta shrinks "
                        f"(tau {tau / PS:.4g} ps)")
 
+    spans = [side_span(points, t_far, side, region)]
+    if other is not None:
+        other_side, other_points = other
+        span = side_span(other_points, old_far if other_side == "old" else t_far, other_side,
+                         where=f"{where}: {direction} {other_side} side")
+        if span is not None:
+            spans.append(span)
+    # where the new side stops and holds a region above the stop, the windows
+    # above the stop follow its own line
+    upper = None
+    if side == "old" and len(spans) == 2:
+        upper = fit_direction(other[1], t_far, direction, f"{where} above the stop")
+
     captured = [p for p in points if p.captured]
     line = LineFit(direction, tau, error, intercept, t_far, region.points[0].delta,
                    region.points[-1].delta, region.floor.delta if region.floor else None,
                    region.slope, region.ended_by, rounds,
                    (points[0].delta, captured[-1].delta), region.outliers, fitted, residuals,
-                   playback, side)
+                   playback, side, stop, tuple(spans), upper)
     worst, point = line.worst_residual
     if abs(worst) > RESIDUAL_LIMIT:
         raise FitError(f"{place}: line residual {worst / PS:.4g} ps at {point.name()} is "
@@ -601,8 +715,9 @@ class SweepFit:
 def fit_sweep(sweep, t_far, where="sweep"):
     """A line per direction on its own region, from the sweep groups of stage 5."""
     far = read_far(t_far, where)
-    return SweepFit({d: fit_direction(points, far[d], d, where, side)
-                     for d, (side, points) in fitted_sides(sweep, where).items()})
+    return SweepFit({d: fit_direction(sides.points, far[d], d, where, sides.side, sides.stop,
+                                      sides.other, sides.old_far(far[d]))
+                     for d, sides in fitted_sides(sweep, where).items()})
 
 
 # ------------------------------------------------------------------------------
@@ -629,18 +744,28 @@ def fit_edge(sweep, t_far, clock_high, tau_slave, where="falling-edge sweep"):
     if not tau_slave > 0:
         raise FitError(f"{where}: slave tau_ic {tau_slave!r} is not positive")
     lines = {}
-    for direction, (side, points) in fitted_sides(sweep, where).items():
+    for direction, sides in fitted_sides(sweep, where).items():
         edge = clock_high - far[direction]
         if not edge > 0:
             raise FitError(f"{where}: {direction}: the clock falls {edge / PS:.4g} ps after "
                            "t_far, before the master has any time of its own")
         threshold = far[direction] + edge + EDGE_SLAVE_TAUS * tau_slave
-        first = next((place for place, p in enumerate(points)
-                      if p.captured and p.delay > threshold), None)
-        if first is None:
+
+        def past(points):
+            first = next((place for place, p in enumerate(points)
+                          if p.captured and p.delay > threshold), None)
+            return None if first is None else points[first:]
+
+        points = past(sides.points)
+        if points is None:
             raise FitError(f"{where}: {direction}: no captured point lies past t_far + t_e + "
                            f"{EDGE_SLAVE_TAUS} slave tau ({threshold / PS:.6g} ps)")
-        line = fit_direction(points[first:], far[direction] + edge, direction, where, side)
+        other_side, other_points = sides.other
+        other_points = past(other_points)
+        line = fit_direction(points, far[direction] + edge, direction, where, sides.side,
+                             sides.stop, None if other_points is None
+                             else (other_side, other_points),
+                             sides.old_far(far[direction] + edge))
         lines[direction] = dataclasses.replace(line, t_far=far[direction])
     return lines
 
@@ -671,7 +796,8 @@ def edge_from_record(record, where="falling-edge fit record"):
 
 LINE_KEYS = ("tau_s", "tau_error_s", "intercept_s", "t_far_s", "delta_c_s", "top_s", "bottom_s",
              "decades", "floor_s", "reference_slope_s", "ended_by", "rounds", "swept_s",
-             "outliers", "fitted", "playback", "side")
+             "outliers", "fitted", "playback", "side", "stop_s", "spans", "upper")
+SPAN_KEYS = ("side", "top_s", "bottom_s", "floor_s")
 RECORD_KEYS = ("tau_s", "tau_direction", "tau_smaller_s", "t0_s", "directions")
 ENDINGS = ("floor", "drift", "sweep", "cycle")
 
@@ -692,7 +818,11 @@ def _line_record(line):
             "rounds": line.rounds, "swept_s": list(line.swept),
             "outliers": _point_rows(line.outliers),
             "fitted": _point_rows(line.fitted, line.fit_residuals),
-            "playback": _point_rows(line.playback, line.playback_residuals), "side": line.side}
+            "playback": _point_rows(line.playback, line.playback_residuals), "side": line.side,
+            "stop_s": line.stop,
+            "spans": [{"side": span.side, "top_s": span.top, "bottom_s": span.bottom,
+                       "floor_s": span.floor} for span in line.spans],
+            "upper": None if line.upper is None else _line_record(line.upper)}
 
 
 def _table(value, keys, where):
@@ -739,10 +869,35 @@ def _points_back(rows, direction, where, residual):
     return tuple(points), tuple(residuals)
 
 
+def _spans_back(rows, side, where):
+    """The spans of a line record: the fitted side's first, the other's at most once."""
+    if not isinstance(rows, list) or not 1 <= len(rows) <= 2:
+        raise FitError(f"{where}: spans is not a list of one or two sides")
+    spans = []
+    for number, row in enumerate(rows):
+        place = f"{where}: span {number}"
+        _table(row, SPAN_KEYS, place)
+        if row["side"] not in ("new", "old"):
+            raise FitError(f"{place}: side {row['side']!r} is neither new nor old")
+        top = _number(row, "top_s", place)
+        bottom = _number(row, "bottom_s", place)
+        floor = None if row["floor_s"] is None else _number(row, "floor_s", place)
+        if not 0 < bottom <= top:
+            raise FitError(f"{place}: bottom_s {bottom!r} and top_s {top!r} are not a span")
+        if floor is not None and floor != bottom:
+            raise FitError(f"{place}: floor_s {floor!r} is not the span's bottom {bottom!r}")
+        spans.append(SideSpan(row["side"], top, bottom, floor))
+    if spans[0].side != side or len({span.side for span in spans}) != len(spans):
+        raise FitError(f"{where}: the spans are not the fitted {side} side's followed by the "
+                       "other's")
+    return tuple(spans)
+
+
 def _line_back(entry, direction, where):
     _table(entry, LINE_KEYS, where)
     values = {key: _number(entry, key, where)
-              for key in LINE_KEYS if key.endswith("_s") and key not in ("floor_s", "swept_s")}
+              for key in LINE_KEYS if key.endswith("_s")
+              and key not in ("floor_s", "swept_s", "stop_s")}
     values["decades"] = _number(entry, "decades", where)
     for key in ("tau_s", "t_far_s", "top_s", "bottom_s", "reference_slope_s"):
         if values[key] <= 0:
@@ -768,10 +923,25 @@ def _line_back(entry, direction, where):
         raise FitError(f"{where}: top_s and bottom_s are not the ends of the fitted and "
                        "playback points")
 
+    stop = None if entry["stop_s"] is None else _number(entry, "stop_s", where)
+    if (stop is None) != (entry["side"] == "new"):
+        raise FitError(f"{where}: a line on the {entry['side']} side with stop_s {stop!r}; "
+                       "the old side is fitted where, and only where, the new side stops")
+    spans = _spans_back(entry["spans"], entry["side"], where)
+    upper = None
+    if entry["upper"] is not None:
+        upper = _line_back(entry["upper"], direction, f"{where}: above the stop")
+        if stop is None or upper.side != "new" or upper.bottom < stop * (1 - DELTA_MATCH):
+            raise FitError(f"{where}: the line above the stop is not a new-side line above "
+                           f"stop_s {stop!r}")
+    elif stop is not None and len(spans) == 2 and spans[1].side == "new":
+        raise FitError(f"{where}: the new side holds a region above its stop at {stop!r} s "
+                       "and no line there")
+
     line = LineFit(direction, values["tau_s"], values["tau_error_s"], values["intercept_s"],
                    values["t_far_s"], values["top_s"], values["bottom_s"], floor,
                    values["reference_slope_s"], entry["ended_by"], rounds, swept, outliers,
-                   fitted, residuals, playback, entry["side"])
+                   fitted, residuals, playback, entry["side"], stop, spans, upper)
     _matches(values["delta_c_s"], line.delta_c, "delta_c_s", where)
     _matches(values["decades"], line.decades, "decades", where)
     return line

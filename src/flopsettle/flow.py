@@ -112,12 +112,22 @@ def check_nodes(setup, cells):
 
 
 def stage_models(setup, corner, cells, lib_line=None):
+    """The corner's model subset, for the devices of every cell of the table.
+
+    The subset does not follow the cells that a run names, because every
+    record carries the model file's digest: a run of one cell that wrote a
+    subset of its own devices would leave every other cell's records stale.
+    cells are the cells of the run, and those built from others are written
+    as one file.
+    """
     lib_line = lib_line or f".lib {setup.kit_library} {corner.process}"
     library, _ = models.parse_lib_line(lib_line)
     if not Path(library).is_file():
         raise models.ModelError(f"{library}: kit model library not found")
-    extract(setup, cells)
+    every = list(setup.cells.values())
+    extract(setup, every)
     netlists = [config.cell_netlist(setup, cell) for cell in cells]
+    devices = [config.cell_netlist(setup, cell) for cell in every]
 
     # an own cell built from others is simulated, by signoff too, as one file
     folder = build_dir(setup) / "netlists"
@@ -125,7 +135,7 @@ def stage_models(setup, corner, cells, lib_line=None):
         if cell.includes:
             folder.mkdir(parents=True, exist_ok=True)
             (folder / f"{cell.name}.spice").write_text(text)
-    return models.build_models(lib_line, netlists, models_path(setup, corner))
+    return models.build_models(lib_line, devices, models_path(setup, corner))
 
 
 def run_cells(stage, jobs_by_cell, workers):
@@ -579,9 +589,18 @@ def _sessions(outcomes, jobs):
             if job.name in outcomes]
 
 
-def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
+HANDOFF_NOT_RUN = ("not run in CI's sample, whose hand-off jobs run for {cells} only "
+                   "(flopsettle architecture, Section 10); the full run measures it")
+
+
+def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL, handoff=None):
     """Balance search, both sides of the sweep and the direct windows of every cell
     and direction.
+
+    handoff names the cells with a slave loop whose hand-off jobs run, every
+    one where None. Another such cell's record says that its hand-off was
+    not run, and its conditions past the falling edge keep that reason in
+    place of a window.
 
     A cell whose balance or sweep job fails drops out of the later waves, and
     its record is not written. A direct window search that fails costs only
@@ -700,11 +719,11 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
             records[name]["side"] = sides
 
     # direct windows: the conditions with the clock high share one session per
-    # direction, and a condition whose clock falls first finds the offset at
-    # which the slave's decision changes; each session past a falling edge is
-    # sized by the larger of the two loops' tau. A cell with a slave loop
-    # also finds that offset for the hand-off sweep's clock, which a condition
-    # with the same clock shares.
+    # direction and side, and a condition whose clock falls first finds the
+    # offset at which the slave's decision changes; each session past a
+    # falling edge is sized by the larger of the two loops' tau. A cell with
+    # a slave loop also finds that offset for the hand-off sweep's clock,
+    # which a condition with the same clock shares.
     timings, steady, edge_of = {}, {}, {}
     for name, record in records.items():
         timings[name] = {condition.name: mtbf.condition_timing(condition, record["tau_ic"],
@@ -713,11 +732,17 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
         steady[name] = [c.name for c in cell_conditions[name]
                         if timings[name][c.name].clock_high is None]
         edge_of[name] = {}
-        if benches[name].cell.slave_pair:
+        skipped = handoff is not None and name not in handoff
+        if benches[name].cell.slave_pair and not skipped:
             record["edge"] = {"clock_high": mtbf.handoff_clock(record["tau_ic"], record["t_far"])}
+        elif benches[name].cell.slave_pair:
+            reason = HANDOFF_NOT_RUN.format(cells=", ".join(sorted(handoff)) or "no cell")
+            record["edge"] = {"not_run": reason}
+            lose(name, [c.name for c in cell_conditions[name]
+                        if timings[name][c.name].clock_high is not None], reason)
         for condition in cell_conditions[name]:
             clock_high = timings[name][condition.name].clock_high
-            if clock_high is None:
+            if clock_high is None or skipped:
                 continue
             shared = "edge" in record and abs(clock_high - record["edge"]["clock_high"]) \
                 <= mtbf.EDGE_MATCH
@@ -728,18 +753,27 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
             return records[name]["edge"]["clock_high"]
         return timings[name][label].clock_high
 
-    jobs = {}
+    # each side that holds a late event at a condition's resolution time, as
+    # the sweep shows, is searched in a session of its own, and the
+    # condition's window adds the sides (flopsettle architecture, Section 5.7)
+    jobs, held = {}, {}
     for name, record in records.items():
-        labels = ([mtbf.HANDOFF] if "edge" in record else []) + sorted(
+        labels = ([mtbf.HANDOFF] if "clock_high" in record.get("edge", {}) else []) + sorted(
             set(edge_of[name].values()) - {mtbf.HANDOFF})
         for d in fit.DIRECTIONS:
-            side = record["side"][d]
-            low, high = _window_bracket(record["sweep"], d, side)
-            if steady[name]:
-                jobs[(name, d, None)] = _window_job(
-                    benches[name], d, record["balance"][d]["balance"], record["t_far"][d],
-                    [timings[name][c].t_r for c in steady[name]], low, high, record["tau_ic"],
-                    side)
+            times = [(c, timings[name][c].t_r) for c in steady[name]]
+            for side, conditions in _held(record["sweep"], d, record["side"][d],
+                                          record["t_far"][d], times):
+                for condition in conditions:
+                    held.setdefault((name, condition, d), []).append(side)
+                low, high = _window_bracket(record["sweep"], d, side)
+                try:
+                    jobs[(name, d, None, side)] = _window_job(
+                        benches[name], d, record["balance"][d]["balance"], record["t_far"][d],
+                        [timings[name][c].t_r for c in conditions], low, high,
+                        record["tau_ic"], side)
+                except engine.JobError as error:
+                    lose(name, conditions, str(error))
             for label in labels:
                 jobs[(name, d, label)] = meta.balance_job(
                     benches[name], d, record["setup"][d], record["tau_ic"], record["t_far"][d],
@@ -748,31 +782,37 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
     # a failed hand-off search costs its cell, because every figure past the
     # falling edge rests on it
     def searched(key):
-        name, _, label = key
-        if label == mtbf.HANDOFF:
-            return []
-        return steady[name] if label is None else [label]
+        name, d, label = key[:3]
+        if len(key) == 4:
+            return [c for c in steady[name] if key[3] in held.get((name, c, d), ())]
+        return [] if label == mtbf.HANDOFF else [label]
+
+    def add_window(name, condition, d, side, value, clock_high=None):
+        """One side's delta into the condition's window of direction d."""
+        entry = records[name]["window"].setdefault(condition, {"t_r": value["t_r"],
+                                                               "clock_high": clock_high})
+        entry[f"{d}_{side}"] = value["delta"]
+        entry[d] = entry.get(d, 0.0) + value["delta"]
 
     outcomes = wave("window", jobs, searched)
     edges = {}
     for name in list(records):
         record = records[name]
         record["window"] = {}
-        for (cell, d, label), job in jobs.items():
-            if cell != name or job.name not in outcomes:
+        for key, job in jobs.items():
+            if key[0] != name or job.name not in outcomes:
                 continue
+            d, label = key[1], key[2]
             try:
-                if label is None:
+                if len(key) == 4:
                     # each time of the shared session stands or fails on its own
-                    values = _jobs(benches[name]).window_values(outcomes[job.name],
-                                                                record["side"][d], partial=True)
-                    for condition, value in zip(steady[name], values):
+                    values = _jobs(benches[name]).window_values(outcomes[job.name], key[3],
+                                                                partial=True)
+                    for condition, value in zip(searched(key), values):
                         if "error" in value:
                             lose(name, [condition], value["error"])
-                            continue
-                        entry = record["window"].setdefault(condition, {
-                            "t_r": value["t_r"], "clock_high": None})
-                        entry[d] = value["delta"]
+                        else:
+                            add_window(name, condition, d, key[3], value)
                 else:
                     result = meta.balance_values(outcomes[job.name])
                     edges[(name, d, label)] = result["balance"]
@@ -783,65 +823,77 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL):
                 if label == mtbf.HANDOFF:
                     drop(name, str(error))
                     break
-                lose(name, steady[name] if label is None else [label], str(error))
+                lose(name, searched(key), str(error))
 
     # the hand-off sweep of both sides per direction, centred on the slave's
-    # balance, with the direct windows past the falling edge
+    # balance
     jobs, plans = {}, {}
     for name, record in records.items():
-        if "edge" in record:
+        if "clock_high" in record.get("edge", {}):
             for d in fit.DIRECTIONS:
                 balance = record["edge"]["balance"][d]
                 for side in ("new", "old"):
                     deltas = meta.sweep_deltas(record["tau_ic"],
                                                balance["bracket"][1] - balance["balance"], side)
                     plans[(name, d, side)] = deltas
-                    jobs[(name, d, mtbf.HANDOFF, side)] = meta.sweep_job(
+                    jobs[(name, d, side)] = meta.sweep_job(
                         benches[name], d, balance["balance"], deltas, record["tau_ic"],
                         record["t_far"][d], side, record["edge"]["clock_high"], mtbf.HANDOFF,
                         record["tau_slave"])
+    outcomes = wave("edge", jobs) if jobs else {}
+    for (name, d, side), job in jobs.items():
+        if name not in records:
+            continue
+        points = read(name, lambda: meta.sweep_points(outcomes[job.name],
+                                                      plans[(name, d, side)], side))
+        if points is not None:
+            group = d if side == "new" else f"{d}_old"
+            records[name]["edge"].setdefault("sweep", {})[group] = points
+
+    # the direct windows past the falling edge, on each side that holds a late
+    # event at the condition's resolution time in the hand-off sweep, the one
+    # sweep past a falling edge; a condition with a later edge is read there too
+    jobs = {}
+    for name, record in records.items():
         for condition, label in edge_of[name].items():
             if condition in lost_conditions.get(name, {}) or (name, "rise", label) not in edges \
                     or (name, "fall", label) not in edges:
                 continue
             timing = timings[name][condition]
+            edge_sweep = record.get("edge", {}).get("sweep", {})
+            try:
+                edge_sides = _late_sides(edge_sweep)
+            except engine.JobError as error:
+                lose(name, [condition], f"{name} hand-off sweep: {error}")
+                continue
             for d in fit.DIRECTIONS:
-                side = record["side"][d]
-                low, high = _window_bracket(record["sweep"], d, side)
-                jobs[(name, d, condition)] = meta.window_job(
-                    benches[name], d, edges[(name, d, label)], record["t_far"][d], [timing.t_r],
-                    low, high, record["tau_ic"], timing.clock_high, condition, side,
-                    record["tau_slave"])
+                for side, _ in _held(edge_sweep, d, edge_sides[d], record["t_far"][d],
+                                     [(condition, timing.t_r)]):
+                    held.setdefault((name, condition, d), []).append(side)
+                    # the new side's bracket is the clock-high sweep's, and
+                    # the old side's reaches the hand-off sweep's deepest return
+                    low, high = _window_bracket(record["sweep"] if side == "new" else edge_sweep,
+                                                d, side)
+                    jobs[(name, d, condition, side)] = meta.window_job(
+                        benches[name], d, edges[(name, d, label)], record["t_far"][d],
+                        [timing.t_r], low, high, record["tau_ic"], timing.clock_high,
+                        condition if side == "new" else f"{condition}_old", side,
+                        record["tau_slave"])
 
-    def searched_edge(key):
-        return [] if len(key) == 4 else [key[2]]
-
-    outcomes = wave("edge", jobs, searched_edge) if jobs else {}
-    for key, job in jobs.items():
-        name, d, label = key[:3]
-        if name not in records or job.name not in outcomes:
+    outcomes = wave("edge window", jobs, lambda key: [key[2]]) if jobs else {}
+    for (name, d, condition, side), job in jobs.items():
+        if name not in records or job.name not in outcomes \
+                or condition in lost_conditions.get(name, {}):
             continue
-        record = records[name]
-        if len(key) == 4:
-            side = key[3]
-            points = read(name, lambda: meta.sweep_points(outcomes[job.name],
-                                                          plans[(name, d, side)], side))
-            if points is not None:
-                group = d if side == "new" else f"{d}_old"
-                record["edge"].setdefault("sweep", {})[group] = points
-            continue
-        if label in lost_conditions.get(name, {}):
-            continue
-        timing = timings[name][label]
+        timing = timings[name][condition]
         try:
-            [value] = meta.window_values(outcomes[job.name], record["side"][d])
+            [value] = meta.window_values(outcomes[job.name], side)
         except engine.JobError as error:
-            lose(name, [label], str(error))
+            lose(name, [condition], str(error))
             continue
-        entry = record["window"].setdefault(label, {"t_r": value["t_r"],
-                                                    "clock_high": timing.clock_high})
-        entry[d] = value["delta"]
-        entry[f"balance_{d}"] = edges[(name, d, edge_of[name][label])]
+        add_window(name, condition, d, side, value, timing.clock_high)
+        records[name]["window"][condition][f"balance_{d}"] = \
+            edges[(name, d, edge_of[name][condition])]
 
     # a failed condition keeps its timing and its first error, and no window
     for name, record in records.items():
@@ -886,15 +938,30 @@ def _window_job(bench, direction, balance, t_far, times, low, high, tau, side):
             raise engine.JobError(f"{bench.cell.name}: the fixture's window runs on the new "
                                   f"side only, the {direction} direction's returns are on the old")
         return _jobs(bench).window_job(bench, direction, balance, t_far, times, low, high, tau)
-    return meta.window_job(bench, direction, balance, t_far, times, low, high, tau, side=side)
+    return meta.window_job(bench, direction, balance, t_far, times, low, high, tau,
+                           label=None if side == "new" else "old", side=side)
 
 
 def _late_sides(sweep):
     """The side of each direction whose late events the fit follows."""
     try:
-        return {d: side for d, (side, _) in fit.fitted_sides(sweep).items()}
+        return {d: sides.side for d, sides in fit.fitted_sides(sweep).items()}
     except fit.FitError as error:
         raise engine.JobError(str(error)) from None
+
+
+def _held(sweep, direction, fitted, t_far, times):
+    """(side, conditions) of each side of a direction that holds a late event past
+    t_far + t_r for one of times, given as (condition, t_r), in that order."""
+    try:
+        sides = mtbf.read_sides(sweep)[direction]
+        by_side = {}
+        for condition, t_r in times:
+            for side in mtbf.holding_sides(sides, t_far + t_r, fitted):
+                by_side.setdefault(side, []).append(condition)
+    except mtbf.MtbfError as error:
+        raise engine.JobError(str(error)) from None
+    return [(side, by_side[side]) for side in ("new", "old") if side in by_side]
 
 
 def _window_bracket(sweep, direction, side="new"):
@@ -967,9 +1034,28 @@ def stage_fit(setup, corner, cells, options=NOMINAL):
                      "resolution_slave": slave.record() if slave else None,
                      "sweep": sweep.record(), "edge": edge})
 
+    # the rows of the cells that this run does not name stay, where their fit
+    # records stand
+    path = meta_table_path(setup, corner, options)
+    named = {cell.name for cell in cells}
+    if path.is_file():
+        try:
+            earlier = metatable.read(path, conditions)
+        except metatable.TableError as error:
+            print(f"fit        {corner.name}: the rows of the cells not named are not kept, "
+                  f"because the table does not read: {error}")
+        else:
+            kept = [row for name, row in earlier.rows.items()
+                    if name not in named and (folder / f"{name}.fit.json").is_file()]
+            rows += kept
+            for run in (earlier.run or "").split(","):
+                if kept and run and run not in runs:
+                    runs.append(run)
+            order = list(setup.cells)
+            rows.sort(key=lambda row: order.index(row.cell) if row.cell in order else len(order))
+
     # A table of an earlier run would still give rows to the failed cells, so
     # it is removed when no cell is left to write.
-    path = meta_table_path(setup, corner, options)
     if not rows and failed:
         path.unlink(missing_ok=True)
         raise StageError("\n".join([f"no cell of {corner.name} to write in the metastability "
@@ -993,6 +1079,8 @@ def _handoff_fit(record, slave, path):
             raise StageError(f"{path}: a cell with one loop has a falling-edge sweep")
         return None, None
     edge = record.get("edge")
+    if isinstance(edge, dict) and list(edge) == ["not_run"] and isinstance(edge["not_run"], str):
+        return mtbf.FailedHandoff(edge["not_run"]), {"error": edge["not_run"]}
     if not isinstance(edge, dict) or not all(key in edge for key in ("clock_high", "sweep")):
         raise StageError(f"{path}: no falling-edge sweep of the hand-off to the slave")
     where = f"{path} falling-edge sweep"

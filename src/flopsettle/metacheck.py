@@ -368,37 +368,63 @@ def check_window(cell, fit, tau_ic, direct, conditions, handoff=None, where="che
 # Check 7: direct deltas above the floor
 # ------------------------------------------------------------------------------
 
-def _floors(fit, where):
-    """The floor of each direction's line, or its deepest captured delta where none was
-    found, with the words that name it."""
-    references = {}
+def _spans(fit, where):
+    """The side spans of each direction's line, checked for shape."""
+    spans = {}
     for direction in DIRECTIONS:
         line = _line(fit, direction, where)
-        place = f"{where}: {direction} floor"
-        floor = getattr(line, "floor", None)
-        if floor is not None:
-            references[direction] = (_finite(floor, "floor", place), "floor", "")
-            continue
-        swept = getattr(line, "swept", None)
-        if not isinstance(swept, (list, tuple)) or len(swept) != 2:
-            raise CheckError(f"{place}: no floor and no deepest captured delta")
-        references[direction] = (_finite(swept[1], "deepest captured delta", place),
-                                 "deepest captured delta", " (no floor)")
-    return references
+        given = getattr(line, "spans", None)
+        if not isinstance(given, (list, tuple)) or not given:
+            raise CheckError(f"{where}: {direction} floor: the line holds no side spans")
+        for span in given:
+            place = f"{where}: {direction} floor: {getattr(span, 'side', '?')} side"
+            if span.floor is not None:
+                _finite(span.floor, "floor", place)
+            top = _finite(getattr(span, "top", None), "top", place)
+            bottom = _finite(getattr(span, "bottom", None), "bottom", place)
+            if bottom > top:
+                raise CheckError(f"{place}: bottom {bottom:.4g} s lies above top {top:.4g} s")
+        spans[direction] = tuple(given)
+    return spans
+
+
+def floor_reference(spans, window):
+    """The offset that a direct window is held against, its words, and whether a side
+    observes the offset a hundred times below the window.
+
+    The floor is a property of delta and not of a side: a flat side cannot
+    show a band, because every point there already grows by about zero.
+    The window is held against the shallower floor found on either side,
+    and where neither found one, against the deepest offset that a side
+    observes. A side observes the offsets over which its late events grow,
+    and the check needs one that observes window / FLOOR_FACTOR, where a
+    band would first matter (flopsettle architecture, Section 5.7).
+    """
+    reach = window / FLOOR_FACTOR
+    observers = [span for span in spans if span.observes(reach)]
+    floors = [span for span in spans if span.floor is not None]
+    if floors:
+        chosen = max(floors, key=lambda span: span.floor)
+        return chosen.floor, f"the {chosen.side} side's floor {chosen.floor:.3g} s", \
+            bool(observers)
+    chosen = min(observers or spans, key=lambda span: span.bottom)
+    return (chosen.bottom, f"the {chosen.side} side's deepest growing delta "
+            f"{chosen.bottom:.3g} s (no floor on either side)", bool(observers))
 
 
 def check_floor(cell, fit, tau_ic, direct, conditions, handoff=None, where="check"):
     """One row per direct condition for the direction closest to its floor.
 
-    Where the fit found no floor, the deepest captured delta of the sweep
-    stands in for it, and the row says so. A window past the clock's falling
-    edge is held against the floor of the falling-edge sweep.
+    Each direction's window is held against floor_reference of its line's
+    side spans, and a window that no side observes fails whatever its ratio.
+    A window past the clock's falling edge is held against the spans of the
+    falling-edge lines.
     """
     tau_ic = _finite(tau_ic, "tau_ic", where)
-    clock_high = _floors(fit, where)
+    clock_high = _spans(fit, where)
     edge = None
     if isinstance(handoff, mtbf.Handoff):
-        edge = _floors(fit_module.SweepFit(handoff.lines), f"{where}: falling-edge")
+        edge = _spans(fit_module.SweepFit(handoff.lines), f"{where}: falling-edge")
 
     rows = []
     for record in _direct_records(direct, conditions, tau_ic, fit, where):
@@ -407,20 +433,26 @@ def check_floor(cell, fit, tau_ic, direct, conditions, handoff=None, where="chec
                                    f"at least {FLOOR_FACTOR:g} times", 0.0, FLOOR_FACTOR,
                                    handoff))
             continue
-        references = clock_high
+        spans, label = clock_high, ""
         if record.clock_high is not None:
             if edge is None:
                 raise CheckError(f"{where}: direct window {record.condition.name} passes the "
                                  "clock's falling edge, and the cell has no falling-edge sweep")
-            references = {d: (value, f"falling-edge {label}", note)
-                          for d, (value, label, note) in edge.items()}
-        ratios = {d: record.deltas[d] / references[d][0] for d in DIRECTIONS}
-        parts = [f"{d} {record.deltas[d]:.4g} s, {ratios[d]:.4g} times the {references[d][1]} "
-                 f"{references[d][0]:.3g} s{references[d][2]}" for d in DIRECTIONS]
-        worst = min(DIRECTIONS, key=lambda d: ratios[d])
+            spans, label = edge, "falling-edge sweep: "
+        ratios, observed, parts = {}, {}, []
+        for d in DIRECTIONS:
+            window = record.deltas[d]
+            value, words, observed[d] = floor_reference(spans[d], window)
+            ratios[d] = window / value
+            parts.append(f"{d} {window:.4g} s, {ratios[d]:.4g} times {label}{words}"
+                         + ("" if observed[d] else
+                            f", and no side observes {window / FLOOR_FACTOR:.3g} s"))
+        unseen = [d for d in DIRECTIONS if not observed[d]]
+        worst = unseen[0] if unseen else min(DIRECTIONS, key=lambda d: ratios[d])
+        passed = not unseen and ratios[worst] >= FLOOR_FACTOR
         rows.append(Row(cell, "floor", f"floor/{record.condition.name}", "; ".join(parts),
                         f"at least {FLOOR_FACTOR:g} times", ratios[worst], FLOOR_FACTOR,
-                        ratios[worst] >= FLOOR_FACTOR, worst))
+                        passed, worst))
     return rows
 
 

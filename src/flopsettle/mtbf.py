@@ -400,6 +400,23 @@ def old_side(points, target):
     return -math.inf if value is None else value
 
 
+def holding_sides(sides, target, fitted):
+    """The sides of one direction that hold a late event past target, as the sweep shows.
+
+    The fitted side always holds one, because its line carries the window
+    past its deepest point. The other side holds one where one of its
+    growing points, a captured point on the new side or a return on the
+    old, lies past target.
+    """
+    if fitted not in ("new", "old"):
+        raise MtbfError(f"fitted side {fitted!r} is neither new nor old")
+    held = []
+    for side, points in (("new", sides.new), ("old", fit.late_events(sides.old))):
+        if side == fitted or any(p.captured and p.delay > target for p in points):
+            held.append(side)
+    return held
+
+
 def _log_sum(first, second):
     high, low = max(first, second), min(first, second)
     if low == -math.inf:
@@ -430,8 +447,14 @@ def _read_sides(sides, target, tau_extend, side, place):
         log_new, swept = new_side(sides.new, target, tau_extend, place)
         log_old = old_side(sides.old, target)
     else:
-        log_old, swept = new_side(fit.late_events(sides.old), target, tau_extend,
-                                  f"{place}, old side")
+        # a first return already past target is taken at its own delta, as
+        # old_side takes it
+        events = fit.late_events(sides.old)
+        returns = [p for p in events if p.captured]
+        if returns and returns[0].delay >= target:
+            log_old, swept = math.log(returns[0].delta), True
+        else:
+            log_old, swept = new_side(events, target, tau_extend, f"{place}, old side")
         captured = [p for p in sides.new if p.captured]
         log_new = crossing(captured, target) if captured else None
         log_new = -math.inf if log_new is None else log_new
@@ -483,12 +506,22 @@ def direction_window(sides, t_far, tau_d, tau_ic, t_r, clock_high=None, handoff=
 
 def line_window(line, t_r, clock_high=None, handoff=None, tau_ic=None, where="window"):
     """w_d(t_r) = delta_c,d exp(-t_r / tau_d); past the falling edge the falling-edge
-    line's window at t_e, carried at tau_ic to the edge and at tau'_d past it."""
+    line's window at t_e, carried at tau_ic to the edge and at tau'_d past it.
+
+    Where the direction's new side stops growing, a window that the new side's
+    own line puts at or above the stop is that line's, and a deeper one the
+    old side's line's.
+    """
     place = f"{where}: {line.direction} line at {t_r / PS:.6g} ps"
     tau_d = _finite(line.tau, "tau_d", place)
     t_r = _finite(t_r, "t_r", place)
     t_split = split_time(clock_high, _finite(line.t_far, "t_far", place), t_r, place)
     if t_split is None:
+        upper = getattr(line, "upper", None)
+        if upper is not None:
+            above = line_window(upper, t_r, where=where)
+            if above >= _finite(line.stop, "stop", place):
+                return above
         return _finite(line.delta_c, "delta_c", place) * math.exp(-t_r / tau_d)
     t_e = _past_edge(handoff, line.direction, t_split, place)
     edge = handoff.lines[line.direction]

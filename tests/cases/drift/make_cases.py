@@ -3,7 +3,13 @@
 # make_cases.py : generator of the drift case files
 # ==============================================================================
 # Writes the baseline and the figures files whose rows name the run drift-cases.
-# The other files of this folder are not generated.
+# The other files of this folder are not generated. fs_tg_dff_1.fit.json and
+# sky130_fd_sc_hd__dfxtp_1.fit.json are stage 6's fit records of run
+# run-20261220T021132Z, to which each line's stop_s, spans and upper, keys
+# added to the record after that run, were added from the record's own side,
+# swept_s and floor_s: no stop on the new side, so no line above one, and the
+# new side's span alone, because the old side's span needs the sweep's points,
+# which the record does not hold.
 
 import math
 from dataclasses import replace

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 sample = ["fs_tg_dff_1", "fs_broken_dff_1"]
+handoff_sample = ["fs_tg_dff_1"]
 
 [cell.fs_tg_dff_1]
 netlist      = "cells/fs_tg_dff_1.spice"

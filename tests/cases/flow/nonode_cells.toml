@@ -3,6 +3,7 @@
 # ==============================================================================
 
 sample = ["fs_tg_dff_1"]
+handoff_sample = []
 
 [cell.fs_tg_dff_1]
 netlist      = "cells/fs_tg_dff_1.spice"

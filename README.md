@@ -75,7 +75,7 @@ The cells outside CI's sample run with `--all`: the jam latch `fs_jam_latch_1`, 
 
 With the hand-off model, log10 MTBF from the windows lay within 0.3 decades of the direct windows at both conditions across the falling edge wherever a hand-off was fitted, which is every cell with a slave loop at both corners but `fs_tg_dff_1` at `tt_025C_1v80`: 0.000 to 0.001 decades at `falling_edge_7tau`, and 0.013 to 0.277 decades at `falling_edge_12tau` (largest on the synchronizer). The first model had missed by 0.389 decades on `fs_tg_dff_1` and 0.694 on the synchronizer at `falling_edge_7tau`. The hand-off's own checks miss on every such cell, though. Its larger slope past the edge lies 7.7% (`dfxtp_1`) and 12% (synchronizer) below the slave's tau_ic at both corners, against 5%, and 7.3% above it on `fs_tg_dff_1` at `tt_027C_1v80`. On `fs_tg_dff_1` the rise slope still falls past the 4-tau margin, so its line leaves 2.05 ps at `tt_025C_1v80` and spans only 0.62 decades at `tt_027C_1v80`. The direction windows at `falling_edge_12tau` lie up to 133% from the direct ones, though their sum agrees. Each cell's hand-off therefore stands on the pending list with its measured errors, and every figure past its falling edge is left out of the table. `reports/sweep_tt_025C_1v80.png` draws each flip-flop's falling-edge sweep beside its clock-high one.
 
-The latches' late events on the old side (flopsettle architecture, Section 5.7) are not built. In each latch one data direction's `Q` crosses 50% on its way to its level at the saddle, so its new-side delay stops growing at long dwells (601 ps on `fs_jam_latch_1`'s fall direction, 918 ps on `dlxtp_1`'s rise direction). That direction's line misses the window and floor checks at 8 tau, and the new side never reaches the delay of the 12 tau window, so `direct_12tau` has no direct window. A direct search that fails keeps the other resolution times of its session. `reports/cellset_tt_027C_1v80.md` gives the same tables at `tt_027C_1v80` from arcs run run-20261220T222957Z and stage 5 run run-20261220T231709Z of that corner (the bare latch run-20261220T224612Z). There tau by both methods lay 0.9% to 1.2% below its value at `tt_025C_1v80`, and the bare latch's fall region now settles by the cycle rule. The synchronizer's clock-high window session of the fall direction stopped when ngspice found its timestep too small at 1.34 ns, which costs its `direct_5tau`, `direct_8tau` and `direct_12tau` there. All of these stand on the pending list.
+In each latch one data direction's `Q` crosses 50% on its way to its level at the saddle, so its new-side delay stops growing at long dwells (601 ps on `fs_jam_latch_1`'s fall direction, 918 ps on `dlxtp_1`'s rise direction), and its late events are the old side's returns (flopsettle architecture, Section 5.7). Stage 6 finds the offset at which a direction's new side stops growing: its local slope stays under half the returns' reference slope from there down to its deepest point, over at least two decades, with at least five returns below. That direction's line is then fitted on the returns below the stop, with the region's top four reference slopes above the new side's flat level, and the new side keeps its own line for the windows above the stop. Every direct window bisects each side that holds a late event at its resolution time in the sweep and adds them, and each is held against the shallower floor found on either side. At `tt_025C_1v80` (stage 5 run run-20261221T032620Z) log10 MTBF from the sweep's windows agreed with these direct windows within 0.011 decades at 5, 8 and 12 tau on both latches. The returns' local slope, though, falls from 1.6 to 1.8 tau_ic at their first points to 1.04 tau_ic five decades deeper, so the old-side lines lie 15.0% (`fs_jam_latch_1`) and 8.9% (`dlxtp_1`) above tau_ic on regions of 2.25 and 2.22 decades. Both latches therefore miss the tau and region gates there, and stay outside CI with their misses on the pending list. A direct search that fails keeps the other resolution times of its session. `reports/cellset_tt_027C_1v80.md` gives the same tables at `tt_027C_1v80` from arcs run run-20261220T222957Z and stage 5 run run-20261220T231709Z of that corner (the bare latch run-20261220T224612Z). There tau by both methods lay 0.9% to 1.2% below its value at `tt_025C_1v80`, and the bare latch's fall region now settles by the cycle rule. The synchronizer's clock-high window session of the fall direction stopped when ngspice found its timestep too small at 1.34 ns, which costs its `direct_5tau`, `direct_8tau` and `direct_12tau` there. All of these stand on the pending list.
 
 ## 2. Sign-off
 
