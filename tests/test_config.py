@@ -96,6 +96,19 @@ def test_cell_listed_as_missing_is_left_out(project):
     assert flow.left_out(setup, setup.corners["tt_025C_1v80"]) == {"fs_tg_dff_1"}
 
 
+def test_cell_listed_for_every_configuration_is_left_out(project):
+    # a row with * for the name covers the cell-set and the kit-shift
+    # configurations of the corner alike; a row of another check does not
+    root, _ = project
+    (root / "signoff/pending").write_text(
+        "*:liberty:sky130_fd_sc_hd__inv_1/ff_100C_1v95/present  between points 5.6% off\n"
+        "kit_shift_ff_100C_1v95:liberty:sky130_fd_sc_hd__buf_1/ff_100C_1v95/present  one\n"
+        "*:arcs:sky130_fd_sc_hd__dfxtp_1/ff_100C_1v95/present  not a liberty row\n")
+    setup = config.load(root)
+    assert flow.left_out(setup, setup.corners["ff_100C_1v95"]) == {"sky130_fd_sc_hd__inv_1",
+                                                                    "sky130_fd_sc_hd__buf_1"}
+
+
 def test_missing_pending_list_fails(project):
     root, _ = project
     (root / "signoff/pending").unlink()

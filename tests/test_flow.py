@@ -759,7 +759,8 @@ def test_failed_sweep_or_hand_off_still_costs_its_cell(monkeypatch, tmp_path, fa
 @pytest.mark.parametrize("argv, arcs_cells, status", [
     # --all takes every cell with a Liberty view and names the one without
     (["arcs", "--all"], ["fs_tg_dff_1", "sky130_fd_sc_hd__dfxtp_1", "fs_jam_latch_1",
-                         "sky130_fd_sc_hd__dlxtp_1", "fs_sync2_1"], 0),
+                         "sky130_fd_sc_hd__dlxtp_1", "fs_sync2_1", "sky130_fd_sc_hd__inv_1",
+                         "sky130_fd_sc_hd__buf_1"], 0),
     # a cell named without a Liberty view reaches the stage, which fails it
     (["arcs", "--cell", "fs_bare_latch"], ["fs_bare_latch"], 1),
 ])

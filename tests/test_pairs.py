@@ -107,6 +107,9 @@ def test_table_cells_hold_exactly_their_loops(setup):
         "fs_sync2_1": [("x1.m1", "x1.m2"), ("x1.s1", "x1.s2"), ("x2.m1", "x2.m2"), ("x2.s1", "x2.s2")],
         "fs_bare_latch": [("A", "B")],
         KIT_FF: [("a_466_413", "a_634_159"), ("a_891_413", "a_1059_315")],
+        # the combinational cells hold no loop
+        "sky130_fd_sc_hd__inv_1": [],
+        "sky130_fd_sc_hd__buf_1": [],
     }
     assert set(expected) == set(setup.cells)
     for name, loops in expected.items():

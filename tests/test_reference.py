@@ -155,3 +155,52 @@ def test_histogram_script_writes_under_build_by_default(tmp_path):
     assert finished.returncode == 0, finished.stderr
     assert (tmp_path / "build" / "reports" / CORNER / "reference.png").is_file()
     assert not (tmp_path / "reports").exists()
+
+
+# ------------------------------------------------------------------------------
+# Shift of the kit's tables
+# ------------------------------------------------------------------------------
+
+def test_shift_against_hand_calculation():
+    # delays +10, +20 and -5%: signed median +10%, median |error| 10%;
+    # slews +30 and -40%: signed median -5%, median |error| 35%
+    result = reference.shift(read_reference(FOLDER / "shift_inverter.csv"),
+                             "sky130_fd_sc_hd__inv_1")
+    assert (result.delay_signed, result.delay_median) == (pytest.approx(10), pytest.approx(10))
+    assert (result.slew_signed, result.slew_median) == (pytest.approx(-5), pytest.approx(35))
+    assert result.count == 5
+
+
+def test_shift_of_a_cell_without_slews_fails():
+    with pytest.raises(KitTableError, match="sky130_fd_sc_hd__buf_1 has no slew row"):
+        reference.shift(read_reference(FOLDER / "shift_inverter.csv"), "sky130_fd_sc_hd__buf_1")
+    with pytest.raises(KitTableError, match="nokit_inv_1 has no delay row"):
+        reference.shift(read_reference(FOLDER / "shift_inverter.csv"), "nokit_inv_1")
+
+
+def test_shift_per_table_against_hand_calculation():
+    # cell_rise +10 and +20%: signed median +15%; cell_fall -5%
+    result = reference.table_shift(read_reference(FOLDER / "shift_inverter.csv"),
+                                   "sky130_fd_sc_hd__inv_1")
+    assert list(result) == ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+    assert result["cell_rise"] == (pytest.approx(15), pytest.approx(15))
+    assert result["cell_fall"] == (pytest.approx(-5), pytest.approx(5))
+    assert result["fall_transition"] == (pytest.approx(-40), pytest.approx(40))
+    with pytest.raises(KitTableError, match="nokit_inv_1 has no delay or slew row"):
+        reference.table_shift(read_reference(FOLDER / "shift_inverter.csv"), "nokit_inv_1")
+
+
+def test_kit_shift_script(tmp_path):
+    # the script reads signoff's folder of each corner's kit-shift run
+    folder = tmp_path / "kit_shift_tt_025C_1v80" / "models"
+    folder.mkdir(parents=True)
+    shutil.copy(FOLDER / "shift_inverter.csv", folder / "reference.tt_025C_1v80.csv")
+    script = ROOT / "reports" / "kit_shift.py"
+    result = subprocess.run([sys.executable, str(script), "--signoff", str(tmp_path),
+                             "--corner", "tt_025C_1v80"], capture_output=True, text=True)
+    # the buffer has no slew row in the case, so the script fails on it
+    assert result.returncode == 1
+    assert "sky130_fd_sc_hd__buf_1 has no slew row" in result.stderr
+    missing = subprocess.run([sys.executable, str(script), "--signoff", str(tmp_path / "none"),
+                              "--corner", "tt_025C_1v80"], capture_output=True, text=True)
+    assert missing.returncode == 1 and "cannot be read" in missing.stderr

@@ -81,8 +81,9 @@ class Bench:
             "low": f"{0.2 * self.vdd:g}",
             "high": f"{0.8 * self.vdd:g}",
             "band": f"{0.1 * self.vdd:g}",
-            "pair_a": f"xdut.{self.cell.pair[0]}".lower(),
-            "pair_b": f"xdut.{self.cell.pair[1]}".lower(),
+            # a combinational cell has no storage pair
+            "pair_a": f"xdut.{self.cell.pair[0]}".lower() if self.cell.pair else "",
+            "pair_b": f"xdut.{self.cell.pair[1]}".lower() if self.cell.pair else "",
             "step": spice_number(ARC_STEP),
         }
         values.update(extra)

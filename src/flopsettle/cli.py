@@ -108,6 +108,17 @@ def main(argv=None):
     try:
         setup = config.load(os.environ.get("FLOPSETTLE_ROOT", config.ROOT))
         corners, cells = _selection(setup, arguments)
+        # a combinational cell has arcs only: --all leaves it out of every later
+        # stage, and a named one is refused there
+        if not set(steps) & {"models", "arcs", "liberty"}:
+            combinational = [cell.name for cell in cells if cell.kind == "comb"]
+            if combinational and arguments.cell:
+                raise flow.StageError(f"cell {combinational[0]} is combinational and has no "
+                                      f"{arguments.command} stage")
+            for name in combinational:
+                print(f"{arguments.command:<10} {name} is combinational, so it has no "
+                      f"{arguments.command} stage")
+            cells = [cell for cell in cells if cell.kind != "comb"]
         run = flow.run_id()
         for corner in corners:
             failed = {}

@@ -56,6 +56,7 @@ class Cell:
     slave_pair: tuple = ()
     slave_state: dict | None = None
     includes: tuple = ()
+    function: str | None = None     # a combinational cell's output function in Liberty's words
 
 
 @dataclass(frozen=True)
@@ -128,7 +129,11 @@ EXTRACTED = "extracted"
 
 _CELL_KEYS = {"netlist", "verilog", "kind", "ports", "clock", "data", "output", "capture_edge",
               "timed_delay", "pair", "hold_state", "liberty", "slave_pair", "slave_state",
-              "includes"}
+              "includes", "function"}
+
+# a combinational cell has no storage loop, and its output follows this
+# function of its one input
+COMB_FUNCTIONS = {"!A": "negative_unate", "A": "positive_unate"}
 
 
 def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
@@ -171,14 +176,29 @@ def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
         if unknown:
             raise ConfigError(f"{where}: unknown key {sorted(unknown)[0]!r} in cell {name}")
         kind = _take(table, "kind", str, where)
-        if kind not in ("ff", "latch", "sync", "bare"):
+        if kind not in ("ff", "latch", "sync", "bare", "comb"):
             raise ConfigError(f"{where}: cell {name} has unknown kind {kind!r}")
         edge = _take(table, "capture_edge", str, where)
         if edge not in ("rise", "fall", "none"):
             raise ConfigError(f"{where}: cell {name} has unknown capture_edge {edge!r}")
-        pair = _take(table, "pair", list, where)
-        if len(pair) != 2:
-            raise ConfigError(f"{where}: cell {name} must name two pair nodes")
+        function = _take(table, "function", str, where, None)
+        if kind == "comb":
+            # one input, one output and no loop: no clock, pair or capture edge
+            if function not in COMB_FUNCTIONS:
+                raise ConfigError(f"{where}: combinational cell {name} needs a function, one of "
+                                  f"{', '.join(COMB_FUNCTIONS)}, not {function!r}")
+            if edge != "none" or "pair" in table or "clock" in table:
+                raise ConfigError(f"{where}: combinational cell {name} has no clock, pair or "
+                                  "capture edge")
+            for key in ("data", "output"):
+                _take(table, key, str, where)
+            pair = []
+        elif function is not None:
+            raise ConfigError(f"{where}: cell {name} of kind {kind} has no function")
+        else:
+            pair = _take(table, "pair", list, where)
+            if len(pair) != 2:
+                raise ConfigError(f"{where}: cell {name} must name two pair nodes")
         cells[name] = Cell(
             name, _take(table, "netlist", str, where), _take(table, "verilog", str, where, None),
             kind, tuple(_take(table, "ports", list, where)), _take(table, "clock", str, where, None),
@@ -187,7 +207,7 @@ def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
             dict(_take(table, "hold_state", dict, where, {})), _take(table, "liberty", str, where, None),
             tuple(_take(table, "slave_pair", list, where, [])),
             _take(table, "slave_state", dict, where, None),
-            tuple(_take(table, "includes", list, where, [])))
+            tuple(_take(table, "includes", list, where, [])), function)
         if len(cells[name].slave_pair) not in (0, 2):
             raise ConfigError(f"{where}: cell {name} must name two slave pair nodes")
     if not cells:

@@ -222,8 +222,8 @@ def _arc_record(setup, corner, cell, plan, outcomes, run):
 
 def _arc_module(cell):
     """The arcs and Liberty group of a cell kind other than the flip-flop."""
-    from . import latch, sync
-    modules = {"latch": latch, "sync": sync}
+    from . import comb, latch, sync
+    modules = {"latch": latch, "sync": sync, "comb": comb}
     if cell.kind not in modules:
         raise StageError(f"cell {cell.name}: no arcs for kind {cell.kind}")
     return modules[cell.kind]
@@ -370,7 +370,8 @@ def left_out(setup, corner):
     """Cells whose model misses an accuracy check, from their pending rows."""
     cells = set()
     for key in _pending_keys(setup):
-        match = re.fullmatch(r"flopsettle:liberty:([^/]+)/([^/]+)/present", key)
+        # the row of any signoff configuration, or of all of them with *
+        match = re.fullmatch(r"[^:\s]+:liberty:([^/]+)/([^/]+)/present", key)
         if match and match.group(2) == corner.name:
             cells.add(match.group(1))
     return cells

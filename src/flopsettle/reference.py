@@ -156,3 +156,52 @@ def cell_errors(reference, cell):
 def gate(median_pct):
     """Pass at a clock-to-Q median of at most the limit. A nan median fails."""
     return math.isfinite(median_pct) and median_pct <= CTOQ_MEDIAN_LIMIT_PCT
+
+
+# ------------------------------------------------------------------------------
+# Shift of the kit's tables
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Shift:
+    """Signed and absolute median errors of one cell's delays and slews, own against kit."""
+    cell: str
+    delay_signed: float     # percent, cell_rise and cell_fall pooled
+    delay_median: float     # percent, |error|
+    slew_signed: float      # percent, rise_transition and fall_transition pooled
+    slew_median: float
+    count: int              # delay and slew entries
+
+
+def shift(reference, cell):
+    """The median signed and absolute errors of a cell's delay and slew tables.
+
+    A positive signed median means the bench's ngspice runs are slower than
+    the kit's tables. A cell with no delay or no slew row fails.
+    """
+    delay, slew = [], []
+    for entry in reference.entries:
+        if entry.cell != cell:
+            continue
+        if entry.key.table in CTOQ_TABLES:
+            delay.append(entry.error_pct)
+        elif entry.key.table in DELAY_TABLES:
+            slew.append(entry.error_pct)
+    for name, values in (("delay", delay), ("slew", slew)):
+        if not values:
+            raise KitTableError(f"{reference.path}: {cell} has no {name} row")
+    return Shift(cell, statistics.median(delay), _median(delay), statistics.median(slew),
+                 _median(slew), len(delay) + len(slew))
+
+
+def table_shift(reference, cell):
+    """(signed median, median |error|) in percent of each delay and slew table of a cell,
+    in the order of DELAY_TABLES; a cell with none of them fails."""
+    tables = {}
+    for entry in reference.entries:
+        if entry.cell == cell and entry.key.table in DELAY_TABLES:
+            tables.setdefault(entry.key.table, []).append(entry.error_pct)
+    if not tables:
+        raise KitTableError(f"{reference.path}: {cell} has no delay or slew row")
+    return {name: (statistics.median(tables[name]), _median(tables[name]))
+            for name in DELAY_TABLES if name in tables}
