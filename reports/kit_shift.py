@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# kit_shift.py : the kit's combinational cells against the kit's tables, by corner
+# kit_shift.py : kit combinational cells against the kit's tables
 # ==============================================================================
-# Reads signoff's models/reference.CORNER.csv of each kit_shift_CORNER.toml run
-# and writes the table of reports/kit_shift.md; the text around it is the
-# report's own and names the runs.
 
 import argparse
 import statistics
@@ -59,7 +56,8 @@ def per_table(signoff, corners):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Tables of the kit-shift report from signoff's "
+                                                 "reference files, one folder per corner.")
     parser.add_argument("--signoff", required=True,
                         help="folder holding signoff's kit_shift_CORNER output folders")
     parser.add_argument("--corner", action="append", help="corner (default: the six kit corners)")

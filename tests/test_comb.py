@@ -2,8 +2,6 @@
 # test_comb.py : the kit's combinational cells in the arcs and Liberty stages
 # ==============================================================================
 
-import dataclasses
-import math
 import shutil
 
 import pytest

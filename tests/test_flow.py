@@ -723,6 +723,29 @@ def test_meta_command_runs_the_hand_off_sample_of_ci(monkeypatch, tmp_path, argv
     assert given == [handoff]
 
 
+def test_whole_matrix_runs_every_corner_and_a_failed_corner_costs_itself(monkeypatch, capsys):
+    # the Liberty stage of one corner fails; the others still run, in order
+    monkeypatch.setenv("FLOPSETTLE_ROOT", str(ROOT))
+    setup = config.load(ROOT)
+    seen = []
+
+    def stage(setup, corner, cells):
+        seen.append(corner.name)
+        if corner.name == "ss_n40C_1v60":
+            raise flow.StageError("planted failure of one corner")
+        return f"{corner.name}.lib", {}
+
+    monkeypatch.setattr(flow, "stage_liberty", stage)
+    assert cli.main(["liberty", "--corner", "all"]) == 1
+    assert seen == list(setup.corners)
+    out, err = capsys.readouterr()
+    assert f"corner     1/{len(seen)} tt_025C_1v80" in out
+    assert f"corner     {len(seen)}/{len(seen)} {seen[-1]}" in out
+    assert "flopsettle: ss_n40C_1v60: planted failure of one corner" in err
+    assert cli.main(["liberty", "--corner", "all", "--corner", "tt_025C_1v80"]) == 1
+    assert "--corner all names every corner, and takes no other" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("label, conditions", [
     ("old", ["direct_5tau"]), ("falling_edge_7tau_old", ["falling_edge_7tau"])])
 def test_failed_old_side_search_costs_its_conditions(monkeypatch, tmp_path, label, conditions):

@@ -33,8 +33,13 @@ RUN = ("models", "arcs", "liberty")
 
 
 def _selection(setup, arguments):
-    corners = config.pick(setup.corners, arguments.corner or [DEFAULT_CORNER], "corner",
-                          "corners.toml")
+    # --corner all runs the whole matrix, one corner after another
+    names = arguments.corner or [DEFAULT_CORNER]
+    if "all" in names:
+        if len(names) > 1:
+            raise config.ConfigError("--corner all names every corner, and takes no other")
+        names = list(setup.corners)
+    corners = config.pick(setup.corners, names, "corner", "corners.toml")
     if arguments.cell:
         names = arguments.cell
     elif getattr(arguments, "all", False):
@@ -78,7 +83,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name, text in STAGES.items():
         command = commands.add_parser(name, help=text)
-        command.add_argument("--corner", action="append", help=f"corner name (default {DEFAULT_CORNER})")
+        command.add_argument("--corner", action="append",
+                             help=f"corner name, or all for every corner (default {DEFAULT_CORNER})")
         command.add_argument("--cell", action="append", help="cell name (default: CI's sample)")
         command.add_argument("--all", action="store_true", help="every cell of cells/cells.toml")
         command.add_argument("-j", "--jobs", type=int, default=None, help="sessions at once")
@@ -120,59 +126,68 @@ def main(argv=None):
                       f"{arguments.command} stage")
             cells = [cell for cell in cells if cell.kind != "comb"]
         run = flow.run_id()
-        for corner in corners:
+        for number, corner in enumerate(corners, 1):
             failed = {}
-            if "models" in steps:
-                path = flow.stage_models(setup, corner, cells, arguments.lib_line)
-                print(f"models     {corner.name}: {path}")
-            if "arcs" in steps:
-                # --all takes the cells with a Liberty view, and a cell named
-                # without one fails in the stage
-                arc_cells = cells
-                if getattr(arguments, "all", False) and not arguments.cell:
-                    arc_cells = [cell for cell in cells if cell.liberty is not None]
-                    for cell in cells:
-                        if cell.liberty is None:
-                            print(f"arcs       {corner.name}: {cell.name} has no Liberty view, "
-                                  "so it has no arcs")
-                summary = flow.stage_arcs(setup, corner, arc_cells, arguments.jobs, run)
-                transients = sum(job["transients"] for job in summary["jobs"])
-                print(f"arcs       {corner.name}: {len(summary['jobs'])} of "
-                      f"{summary['sessions']} sessions ended, {transients} transients, "
-                      f"{summary['wall_s']:.0f} s")
-                failed.update(summary["failed"])
-            if "liberty" in steps:
-                path, lost = flow.stage_liberty(setup, corner, cells)
-                print(f"liberty    {corner.name}: {path}")
-                failed.update(lost)
-            if "resolution" in steps:
-                records, lost = flow.stage_resolution(setup, corner, cells, arguments.jobs, run,
-                                                      arguments.options)
-                print(f"resolution {corner.name}: {len(records)} cells")
-                failed.update(lost)
-            if "meta" in steps:
-                # CI's sample runs the hand-off of its hand-off sample only
-                handoff = None
-                if not arguments.cell and not getattr(arguments, "all", False):
-                    handoff = set(setup.handoff_sample)
-                records, lost, conditions = flow.stage_meta(setup, corner, cells, arguments.jobs,
-                                                            run, arguments.options, handoff)
-                print(f"meta       {corner.name}: {len(records)} cells")
-                failed.update(lost)
-                # a failed direct search costs its condition's rows, which stage 7 fails
-                for name, errors in conditions.items():
-                    for condition, error in errors.items():
-                        print(f"meta       {corner.name}: cell {name} condition {condition} "
-                              f"has no direct window: {error.splitlines()[0]}")
-            if "fit" in steps:
-                path, lost = flow.stage_fit(setup, corner, cells, arguments.options)
-                print(f"fit        {corner.name}: {path}")
-                failed.update(lost)
-            if "check" in steps and _check(setup, corner, cells, arguments):
+            if len(corners) > 1:
+                print(f"corner     {number}/{len(corners)} {corner.name}", flush=True)
+            # a corner whose stage fails costs only itself when several run
+            try:
+                if "models" in steps:
+                    path = flow.stage_models(setup, corner, cells, arguments.lib_line)
+                    print(f"models     {corner.name}: {path}")
+                if "arcs" in steps:
+                    # --all takes the cells with a Liberty view, and a cell named
+                    # without one fails in the stage
+                    arc_cells = cells
+                    if getattr(arguments, "all", False) and not arguments.cell:
+                        arc_cells = [cell for cell in cells if cell.liberty is not None]
+                        for cell in cells:
+                            if cell.liberty is None:
+                                print(f"arcs       {corner.name}: {cell.name} has no Liberty view, "
+                                      "so it has no arcs")
+                    summary = flow.stage_arcs(setup, corner, arc_cells, arguments.jobs, run)
+                    transients = sum(job["transients"] for job in summary["jobs"])
+                    print(f"arcs       {corner.name}: {len(summary['jobs'])} of "
+                          f"{summary['sessions']} sessions ended, {transients} transients, "
+                          f"{summary['wall_s']:.0f} s")
+                    failed.update(summary["failed"])
+                if "liberty" in steps:
+                    path, lost = flow.stage_liberty(setup, corner, cells)
+                    print(f"liberty    {corner.name}: {path}")
+                    failed.update(lost)
+                if "resolution" in steps:
+                    records, lost = flow.stage_resolution(setup, corner, cells, arguments.jobs, run,
+                                                          arguments.options)
+                    print(f"resolution {corner.name}: {len(records)} cells")
+                    failed.update(lost)
+                if "meta" in steps:
+                    # CI's sample runs the hand-off of its hand-off sample only
+                    handoff = None
+                    if not arguments.cell and not getattr(arguments, "all", False):
+                        handoff = set(setup.handoff_sample)
+                    records, lost, conditions = flow.stage_meta(setup, corner, cells, arguments.jobs,
+                                                                run, arguments.options, handoff)
+                    print(f"meta       {corner.name}: {len(records)} cells")
+                    failed.update(lost)
+                    # a failed direct search costs its condition's rows, which stage 7 fails
+                    for name, errors in conditions.items():
+                        for condition, error in errors.items():
+                            print(f"meta       {corner.name}: cell {name} condition {condition} "
+                                  f"has no direct window: {error.splitlines()[0]}")
+                if "fit" in steps:
+                    path, lost = flow.stage_fit(setup, corner, cells, arguments.options)
+                    print(f"fit        {corner.name}: {path}")
+                    failed.update(lost)
+                if "check" in steps and _check(setup, corner, cells, arguments):
+                    status = 1
+                if "baseline" in steps:
+                    path = _baseline(setup, corner, cells)
+                    print(f"baseline   {corner.name}: {path}")
+            except ERRORS as error:
+                if len(corners) == 1:
+                    raise
+                print(f"flopsettle: {corner.name}: {error}", file=sys.stderr)
                 status = 1
-            if "baseline" in steps:
-                path = _baseline(setup, corner, cells)
-                print(f"baseline   {corner.name}: {path}")
             for name, error in failed.items():
                 print(f"flopsettle: {corner.name}: cell {name} failed: {error.splitlines()[0]}",
                       file=sys.stderr)

@@ -1,12 +1,8 @@
 # ==============================================================================
 # comb.py : Liberty table jobs of the combinational kit cells
 # ==============================================================================
-# An inverter and a buffer of the kit are characterised by the same method as
-# the flip-flops' clock-to-Q grid, so that their tables, set against the kit's
-# own at each corner, tell a shift of the kit's tables from a fault of the
-# bench.
 
-from . import arcs, config, engine, liberty
+from . import arcs, config, liberty
 from .arcs import CONSTRAINT_LOAD, NS, PF, PREFIX_LEAD, ramp, settle_time, stop_time
 from .engine import Job, JobError, compose, parse_columns, render, spice_number
 from .latch import MAX_STEP
