@@ -2,7 +2,9 @@
 * constraint_search.cir : seeded secant search of setup and hold offsets
 * ------------------------------------------------------------------------------
 * A seeded case centres its bracket on the cases solved before it and widens
-* it while it does not straddle. Regula falsi on the delay's excess over the
+* it while it does not straddle. The passing end may climb past the bracket to
+* p_top, the far offset of a setup search, because a slow corner's setup can
+* lie beyond the bracket while the far point still captures. Regula falsi on the delay's excess over the
 * limit takes over once the failing end carries a delay, and a failing point
 * without one sends the next step back to halving.
 *
@@ -15,6 +17,7 @@ foreach c %{cases}
 %{case_values}
   let lowest = p_lo[$c]
   let highest = p_hi[$c]
+  let top = p_top[$c]
   let width = %{width}
   let lo = lowest
   let hi = highest
@@ -149,13 +152,13 @@ foreach c %{cases}
         let failseen = 1
         let timedlo = timed
         let xlo = excess
-        if hi ge highest
+        if hi ge top
           break
         end
         let lo = hi
         let hi = hi + width
-        if hi gt highest
-          let hi = highest
+        if hi gt top
+          let hi = top
         end
         let width = 2 * width
       end

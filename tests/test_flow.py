@@ -94,6 +94,19 @@ def test_model_subset_does_not_follow_the_named_cells(setup, monkeypatch, tmp_pa
     assert b"sky130_fd_pr__special_nfet_01v8" in written[0]
 
 
+def test_corner_of_an_unknown_process_fails_before_any_session(monkeypatch, tmp_path, capsys):
+    # a corner whose process the kit's model library has no section for
+    root = make_project(tmp_path, "cells.toml")
+    text = (root / "corners.toml").read_text().replace('process = "tt"', 'process = "nokit"')
+    (root / "corners.toml").write_text(text)
+    build = tmp_path / "build"
+    monkeypatch.setenv("FLOPSETTLE_ROOT", str(root))
+    monkeypatch.setenv("FLOPSETTLE_BUILD", str(build))
+    assert cli.main(["run", "--cell", GOOD]) == 1
+    assert "no .lib section 'nokit'" in capsys.readouterr().err
+    assert not (build / "runs").exists() and not (build / "arcs").exists()
+
+
 # ------------------------------------------------------------------------------
 # Pair nodes
 # ------------------------------------------------------------------------------

@@ -157,6 +157,49 @@ def test_histogram_script_writes_under_build_by_default(tmp_path):
     assert not (tmp_path / "reports").exists()
 
 
+@pytest.mark.parametrize("cases, code", [
+    # the second corner just past the limit, in both orders, and both within it
+    (("ctoq_9p9.csv", "ctoq_10p1.csv"), 1),
+    (("ctoq_10p1.csv", "ctoq_9p9.csv"), 1),
+    (("ctoq_9p9.csv", "ctoq_9p9.csv"), 0),
+])
+def test_histogram_script_gates_every_corner(tmp_path, cases, code):
+    corners = ("tt_025C_1v80", "ff_100C_1v95")
+    for corner, case in zip(corners, cases):
+        folder = tmp_path / f"signoff_{corner}" / "models"
+        folder.mkdir(parents=True)
+        shutil.copy(FOLDER / case, reference.reference_path(folder.parent, corner))
+        (tmp_path / f"sessions_{corner}.json").write_text(json.dumps({"run": f"run-{corner}"}))
+
+    finished = subprocess.run(
+        [sys.executable, str(SCRIPT), "--corner", corners[0], "--corner", corners[1],
+         "--cell", CELL, "--signoff", str(tmp_path / "signoff_{corner}"),
+         "--sessions", str(tmp_path / "sessions_{corner}.json"),
+         "--out", str(tmp_path / "reference_{corner}.png")],
+        capture_output=True, text=True, cwd=tmp_path, timeout=120)
+
+    assert finished.returncode == code, finished.stderr
+    verdicts = {corner: "FAIL" if case == "ctoq_10p1.csv" else "pass"
+                for corner, case in zip(corners, cases)}
+    for corner, verdict in verdicts.items():
+        assert re.search(rf"at {corner}: clock-to-Q median .* {verdict} ", finished.stdout)
+    assert (tmp_path / "reference_corners.png").is_file()
+
+
+def test_histogram_script_fails_a_corner_that_does_not_read(tmp_path):
+    folder = tmp_path / "signoff_tt_025C_1v80" / "models"
+    folder.mkdir(parents=True)
+    shutil.copy(FOLDER / "ctoq_9p9.csv", reference.reference_path(folder.parent, CORNER))
+    (tmp_path / "sessions.json").write_text(json.dumps({"run": "run-x"}))
+    finished = subprocess.run(
+        [sys.executable, str(SCRIPT), "--corner", CORNER, "--corner", "ff_100C_1v95",
+         "--signoff", str(tmp_path / "signoff_{corner}"), "--sessions",
+         str(tmp_path / "sessions.json"), "--out", str(tmp_path / "x_{corner}.png")],
+        capture_output=True, text=True, cwd=tmp_path, timeout=120)
+    assert finished.returncode == 2 and "ff_100C_1v95.csv: cannot be read" in finished.stderr
+    assert not (tmp_path / "x_corners.png").exists()
+
+
 # ------------------------------------------------------------------------------
 # Shift of the kit's tables
 # ------------------------------------------------------------------------------

@@ -64,8 +64,9 @@ def crossing(rows, shift):
     return high
 
 
-def run(tmp_path, rows, shifts):
-    """One session over a case a shift, each on the rows moved by its shift."""
+def run(tmp_path, rows, shifts, top=CEILING):
+    """One session over a case a shift, each on the rows moved by its shift; the passing
+    end may climb to top."""
     cases = [("rise", number // 2, number % 2, 0.0, 0.0) for number in range(len(shifts))]
     vectors = "\n".join([
         compose("tx", [row[0] for row in rows]),
@@ -75,6 +76,7 @@ def run(tmp_path, rows, shifts):
         compose("p_far", [FAR_OFFSET] * len(cases)),
         compose("p_lo", [FLOOR] * len(cases)),
         compose("p_hi", [CEILING] * len(cases)),
+        compose("p_top", [top] * len(cases)),
         arcs.seed_vectors(cases),
     ])
     point = engine.DeckTemplate((CASES / "search" / "table_point.cir").read_text()).substitute(
@@ -157,6 +159,20 @@ def test_bracket_that_never_passes(tmp_path):
             (3.5e-9, FAR_DELAY, 1)]
     with pytest.raises(JobError, match="passing end fails"):
         run(tmp_path, rows, [0.0])
+
+
+@pytest.mark.parametrize("top, passed", [(FAR_OFFSET, True), (1.0100e-9, False)])
+def test_setup_beyond_the_bracket_is_found_up_to_the_far_offset(tmp_path, top, passed):
+    # the curve passes from 1.0101 ns on, past the bracket's 1 ns: a slow
+    # corner's setup at a 1.5 ns clock transition lay there (ss_n40C_1v60)
+    rows = [(-2e-9, 260 * PS, 1), (1.01e-9, 260 * PS, 1), (1.0101e-9, FAR_DELAY, 1),
+            (3.5e-9, FAR_DELAY, 1)]
+    if not passed:
+        with pytest.raises(JobError, match="passing end fails"):
+            run(tmp_path, rows, [0.0], top)
+        return
+    _, [value] = run(tmp_path, rows, [0.0], top)
+    assert 1.0100e-9 < value <= 1.0101e-9 + arcs.RESOLUTION
 
 
 def test_far_point_that_does_not_capture(tmp_path):

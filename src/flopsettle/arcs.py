@@ -353,6 +353,9 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix):
         compose("p_far", far),
         compose("p_lo", [low] * len(cases)),
         compose("p_hi", [high] * len(cases)),
+        # a setup's passing end may climb to the far offset, which captures;
+        # a hold's stays within the window
+        compose("p_top", far if kind == "setup" else [high] * len(cases)),
         seed_vectors(cases),
     ])
     if kind == "setup":

@@ -226,6 +226,8 @@ def constraint_job(bench, kind, edge, grid):
             columns[name].append(value)
     if far:
         columns["p_far"] = far
+        # the passing end may climb to the far offset, which captures
+        columns["p_top"] = far
 
     vectors = "\n".join(compose(name, values) for name, values in columns.items())
     prefix = prefix_deck(bench, data_old, stays_open=True)
