@@ -247,3 +247,33 @@ def test_kit_shift_script(tmp_path):
     missing = subprocess.run([sys.executable, str(script), "--signoff", str(tmp_path / "none"),
                               "--corner", "tt_025C_1v80"], capture_output=True, text=True)
     assert missing.returncode == 1 and "cannot be read" in missing.stderr
+
+
+# ------------------------------------------------------------------------------
+# Corner verdicts
+# ------------------------------------------------------------------------------
+
+CORNERS_SCRIPT = ROOT / "reports" / "corners.py"
+
+
+def corners(*folders):
+    return subprocess.run([sys.executable, str(CORNERS_SCRIPT),
+                           *(str(CASES / "corners" / name) for name in folders)],
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_corner_verdicts_count_the_items_that_passed():
+    finished = corners("good")
+    assert finished.returncode == 0, finished.stderr
+    assert ("| `corner_x` | OPEN | open, 1 of 2 | pass, 1 of 1 | pass, 2 of 2 | pass, 1 of 1 "
+            "| 9.61% |") in finished.stdout
+
+
+@pytest.mark.parametrize("folder, message", [
+    ("garbled_verdict", "verdict 'MAYBE' is none of"),
+    ("no_arcs", "no 'arcs' in the report"),
+    ("missing", "no signoff report"),
+])
+def test_corner_verdicts_fail_a_missing_or_garbled_report(folder, message):
+    finished = corners("good", folder)
+    assert finished.returncode == 1 and message in finished.stderr
