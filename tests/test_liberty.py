@@ -98,6 +98,18 @@ def test_copied_header_matches_kit(kit_header, tmp_path):
     assert compare_header(read_kit_header(path), kit_header) == []
 
 
+def test_committed_slow_corner_sample_matches_the_kit_header(kit_header):
+    # the sample of CI's two cells at ss_n40C_1v60, from arcs run
+    # run-20261221T042445Z; its own attributes are the corner's
+    path = Path(__file__).parents[1] / "liberty" / "flopsettle_ss_n40C_1v60.lib"
+    assert compare_header(read_kit_header(path), kit_header) == []
+    library = read_library(path)
+    assert library["attributes"]["default_operating_conditions"] == "ss_n40C_1v60"
+    assert float(library["attributes"]["nom_voltage"]) == 1.6
+    assert float(library["attributes"]["nom_temperature"]) == -40.0
+    assert set(library["cells"]) == {"fs_tg_dff_1", "sky130_fd_sc_hd__dfxtp_1"}
+
+
 def test_compare_header_reports_changed_attribute(kit_header, tmp_path):
     path = write_sample(tmp_path, kit_header)
     text = path.read_text().replace("slew_upper_threshold_pct_rise :  80.00000000;",

@@ -15,7 +15,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import (__version__, arcs, config, drift, engine, fit, inputs, liberty, meta, metacheck,
-               metatable, models, mtbf, pairs, tables)
+               metatable, models, mtbf, pairs, tables, verilog)
 
 # signoff extract takes seconds; this only stops a hung one
 EXTRACT_LIMIT_S = 600
@@ -452,7 +452,32 @@ def stage_liberty(setup, corner, cells):
     path = liberty.write_library(liberty_path(setup, corner), f"flopsettle_{corner.name}", corner,
                                  header, written, generator)
     write_liberty_inputs(liberty_inputs_path(setup, corner), path, identities, runs)
+    write_verilog_views(setup, corner, path, [setup.cells[name] for name in groups], runs)
     return path, failed
+
+
+def verilog_view_path(setup, corner, cell):
+    return build_dir(setup) / "verilog" / corner.name / f"{cell.name}.v"
+
+
+def write_verilog_views(setup, corner, library_path, cells, runs):
+    """Each own cell's Verilog model with its specify values from the corner's Liberty,
+    because a slow corner's tables start above the committed model's tt values."""
+    library = liberty.read_library(library_path)
+    for cell in cells:
+        if not cell.verilog:
+            continue
+        source = setup.root / cell.verilog
+        try:
+            text = verilog.corner_view(source.read_text(), cell.name, library, corner.name,
+                                       runs.get(cell.name), str(source))
+        except OSError as error:
+            raise StageError(f"{source}: cannot be read ({error.strerror})") from None
+        except verilog.VerilogError as error:
+            raise StageError(str(error)) from None
+        target = verilog_view_path(setup, corner, cell)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(text)
 
 
 def liberty_inputs_path(setup, corner):

@@ -1,0 +1,125 @@
+# ==============================================================================
+# test_verilog.py : corner views of the own cells' Verilog models
+# ==============================================================================
+
+import json
+import re
+
+import pytest
+
+from flopsettle import config, latch, liberty, tables, verilog
+from flopsettle.verilog import VerilogError
+
+from conftest import CASES, ROOT
+
+TT_SAMPLE = ROOT / "liberty" / "flopsettle_tt_025C_1v80.lib"
+SS_SAMPLE = ROOT / "liberty" / "flopsettle_ss_n40C_1v60.lib"
+FLIP_FLOP = "fs_tg_dff_1"
+
+
+def view(library_path, cell=FLIP_FLOP, text=None):
+    library = liberty.read_library(library_path)
+    text = text or (ROOT / "cells" / f"{cell}.v").read_text()
+    return verilog.corner_view(text, cell, library, "a_corner", "run-test"), library
+
+
+def specify(text):
+    return [line.strip() for line in text.splitlines() if "=>" in line or "$setuphold" in line]
+
+
+def entry(library, cell, key, point):
+    value = tables.entry(library["cells"][cell]["tables"][key], *point)
+    return f"{round(value / 0.01) * 0.01:.2f}"
+
+
+def test_flip_flop_view_takes_the_corner_entries():
+    # hand-read entries of the slow-corner sample at the stated points
+    text, library = view(SS_SAMPLE)
+    tabled = library["cells"][FLIP_FLOP]["tables"]
+    assert ("Q", "CLK", "rising_edge", "cell_rise") in tabled
+    rise = entry(library, FLIP_FLOP, ("Q", "CLK", "rising_edge", "cell_rise"),
+                 verilog.DELAY_POINT)
+    fall = entry(library, FLIP_FLOP, ("Q", "CLK", "rising_edge", "cell_fall"),
+                 verilog.DELAY_POINT)
+    setup = entry(library, FLIP_FLOP, ("D", "CLK", "setup_rising", "fall_constraint"),
+                  verilog.CONSTRAINT_POINT)
+    hold = entry(library, FLIP_FLOP, ("D", "CLK", "hold_rising", "fall_constraint"),
+                 verilog.CONSTRAINT_POINT)
+    assert specify(text)[0] == f"(posedge CLK => (Q +: D)) = ({rise}, {fall});"
+    assert specify(text)[2] == f"$setuphold(posedge CLK, negedge D, {setup}, {hold});"
+    # the rise and fall are not swapped, and both lie above the tt model's
+    assert float(rise) > float(fall) > 0.23
+    assert "Liberty of arcs run run-test" in text
+
+
+def test_flip_flop_view_at_tt_keeps_the_committed_values():
+    # the committed model's values came from an earlier tt run of the same cell
+    text, _ = view(TT_SAMPLE)
+    assert specify(text) == specify((ROOT / "cells" / f"{FLIP_FLOP}.v").read_text())
+
+
+def test_view_keeps_every_other_line():
+    committed = (ROOT / "cells" / f"{FLIP_FLOP}.v").read_text().splitlines()
+    text, _ = view(SS_SAMPLE)
+    kept = [line for line in text.splitlines() if line not in committed]
+    assert len(kept) == 3 + 3   # three specify lines and three comment lines
+
+
+def test_latch_view_maps_the_data_arc_and_the_closing_edge(tmp_path):
+    setup = config.load(ROOT)
+    record = json.loads((CASES / "latch" / "fs_jam_latch_1.json").read_text())
+    cell = latch.liberty_cell(setup.cells["fs_jam_latch_1"], record, 0.0, "record")
+    header = liberty.read_kit_header(setup.kit_liberty)
+    path = liberty.write_library(tmp_path / "latch.lib", "x", setup.corners["tt_025C_1v80"],
+                                 header, [cell], "flopsettle test")
+    text, library = view(path, "fs_jam_latch_1")
+    lines = specify(text)
+    data = [entry(library, "fs_jam_latch_1", ("Q", "D", "combinational", name),
+                  verilog.DELAY_POINT) for name in ("cell_rise", "cell_fall")]
+    assert lines[1] == f"(D => Q) = ({data[0]}, {data[1]});"
+    setup_fall = entry(library, "fs_jam_latch_1", ("D", "CLK", "setup_falling",
+                                                   "rise_constraint"), verilog.CONSTRAINT_POINT)
+    assert lines[2].startswith(f"$setuphold(negedge CLK, posedge D, {setup_fall}, ")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("(posedge CLK => (Q +: D)) = (0.23, 0.21);",
+                               "(posedge CLK => (Q +: D)) = 0.23;"), "does not parse"),
+    (lambda text: text.replace("posedge D, 0.09", "edge D, 0.09"), "does not parse"),
+    (lambda text: re.sub(r"(?s)specify.*endspecify", "", text), "no specify value"),
+    (lambda text: text.replace("// =", "//=", 1), "does not start with its banner"),
+    (lambda text: text.replace("(posedge CLK => (Q +: D))", "(posedge CLK => (QN +: D))"),
+     "no QN CLK rising_edge cell_rise table"),
+])
+def test_garbled_model_fails(change, message):
+    text = change((ROOT / "cells" / f"{FLIP_FLOP}.v").read_text())
+    with pytest.raises(VerilogError, match=message):
+        view(SS_SAMPLE, text=text)
+
+
+def test_view_of_a_cell_that_the_liberty_lacks_fails():
+    with pytest.raises(VerilogError, match="the Liberty has no cell nokit_dff_1"):
+        verilog.corner_view("", "nokit_dff_1", liberty.read_library(SS_SAMPLE), "c", "r")
+
+
+def test_liberty_stage_writes_the_views_of_the_own_cells(monkeypatch, tmp_path):
+    from flopsettle import flow
+    monkeypatch.setenv("FLOPSETTLE_BUILD", str(tmp_path))
+    setup = config.load(ROOT)
+    corner = setup.corners["ss_n40C_1v60"]
+    cells = [setup.cells[FLIP_FLOP], setup.cells["sky130_fd_sc_hd__dfxtp_1"]]
+    flow.write_verilog_views(setup, corner, SS_SAMPLE, cells, {FLIP_FLOP: "run-test"})
+    written = flow.verilog_view_path(setup, corner, cells[0])
+    assert specify(written.read_text()) == specify(view(SS_SAMPLE)[0])
+    # the kit cell has no model of the project's own
+    assert not flow.verilog_view_path(setup, corner, cells[1]).exists()
+
+
+def test_liberty_stage_fails_a_missing_model(monkeypatch, tmp_path):
+    import dataclasses
+    from flopsettle import flow
+    monkeypatch.setenv("FLOPSETTLE_BUILD", str(tmp_path))
+    setup = config.load(ROOT)
+    cell = dataclasses.replace(setup.cells[FLIP_FLOP], verilog="cells/nokit_dff_1.v")
+    with pytest.raises(flow.StageError, match="nokit_dff_1.v: cannot be read"):
+        flow.write_verilog_views(setup, setup.corners["ss_n40C_1v60"], SS_SAMPLE, [cell], {})
