@@ -125,7 +125,9 @@ def main(argv=None):
                 f"| {factor['rise']:.3f} | {factor['fall']:.3f} "
                 f"| {'yes' if row.handoff_rise is not None else 'no, listed'} |")
 
-    missing = [name for name in setup.cells if name not in table.rows]
+    # a combinational cell has no metastability row to miss
+    missing = [name for name, cell in setup.cells.items()
+               if name not in table.rows and cell.kind != "comb"]
     if missing:
         lines += ["", "The table holds no row for " + ", ".join(f"`{name}`" for name in missing)
                   + ", whose rows on `signoff/pending` give the reason."]

@@ -62,20 +62,20 @@ At `tt_027C_1v80`, outside CI, the metastability stages of the two flip-flops al
 
 `reports/step_tt_025C_1v80.md` compares these sweeps with the same sweeps at a 1 ps step, and `reports/sweep_tt_025C_1v80.png`, drawn by `reports/sweep_plot.py`, shows every captured point with the fitted lines.
 
-The cells outside CI's sample run with `--all`: the jam latch `fs_jam_latch_1`, the kit latch `sky130_fd_sc_hd__dlxtp_1` on its extracted netlist, the synchronizer `fs_sync2_1` and the bare latch `fs_bare_latch`, whose metastability a kick fixture measures and which has no Liberty view. A latch is timed from its `D` edge to `Q` against the Liberty `D`-to-`Q` delay, the synchronizer at its first stage's output `q1` against that node's own far delay, and the bare latch from the earlier kick to its pair's decision against the resolution time after a single kick. A cell with one loop has no slave to hold its value past a falling clock edge, so `falling_edge_7tau`, `falling_edge_12tau` and `clock_100MHz` are written as `not_applicable` for it. `reports/cellset_tt_025C_1v80.md`, written by `reports/cellset_report.py`, gives the metastability table of all six cells at `tt_025C_1v80` with tau by both methods, the hand-off of each cell with a slave loop and every check. The table below gives its tau figures, from the Liberty of arcs run run-20261220T222957Z and stage 5 run run-20261220T231709Z (the bare latch run-20261220T224646Z).
+The cells outside CI's sample run with `--all`: the jam latch `fs_jam_latch_1`, the kit latch `sky130_fd_sc_hd__dlxtp_1` on its extracted netlist, the synchronizer `fs_sync2_1` and the bare latch `fs_bare_latch`, whose metastability a kick fixture measures and which has no Liberty view. A latch is timed from its `D` edge to `Q` against the Liberty `D`-to-`Q` delay, the synchronizer at its first stage's output `q1` against that node's own far delay, and the bare latch from the earlier kick to its pair's decision against the resolution time after a single kick. A cell with one loop has no slave to hold its value past a falling clock edge, so `falling_edge_7tau`, `falling_edge_12tau` and `clock_100MHz` are written as `not_applicable` for it. `reports/cellset_tt_025C_1v80.md`, written by `reports/cellset_report.py`, gives the metastability table of all six cells at `tt_025C_1v80` with tau by both methods, the hand-off of each cell with a slave loop and every check. The table below gives its tau figures, from the Liberty of arcs run run-20261221T043039Z and stage 5 run run-20261221T044006Z, both with `--all`.
 
 | Cell | tau_ic (ps) | fitted tau (ps) | against tau_ic | T0 (ps) | Figures left out and listed |
 |---|---|---|---|---|---|
 | `fs_tg_dff_1` | 54.51 | 53.20 | -2.41% | 8.86 | the hand-off, with every figure past the falling edge |
 | `sky130_fd_sc_hd__dfxtp_1` | 72.14 | 70.13 | -2.78% | 7.51 | `direct_12tau`; the hand-off, with every figure past the falling edge |
-| `fs_jam_latch_1` | 35.52 | 36.86 | +3.77% | 13.13 | `direct_8tau`, `direct_12tau` |
-| `sky130_fd_sc_hd__dlxtp_1` | 61.74 | 60.94 | -1.30% | 18.49 | `direct_8tau`, `direct_12tau` |
+| `fs_jam_latch_1` | 35.52 | 40.85 | +14.99% | 7.55 | `direct_8tau`, `direct_12tau`; its fit misses the tau and region gates |
+| `sky130_fd_sc_hd__dlxtp_1` | 61.74 | 67.24 | +8.91% | 4.97 | `direct_5tau`, `direct_8tau`, `direct_12tau`; its fit misses the tau and region gates |
 | `fs_sync2_1` | 54.51 | 53.20 | -2.41% | 9.56 | the hand-off, with every figure past the falling edge |
 | `fs_bare_latch` | 33.36 | 33.37 | +0.06% | 33.51 | none |
 
-With the hand-off model, log10 MTBF from the windows lay within 0.3 decades of the direct windows at both conditions across the falling edge wherever a hand-off was fitted, which is every cell with a slave loop at both corners but `fs_tg_dff_1` at `tt_025C_1v80`: 0.000 to 0.001 decades at `falling_edge_7tau`, and 0.013 to 0.277 decades at `falling_edge_12tau` (largest on the synchronizer). The first model had missed by 0.389 decades on `fs_tg_dff_1` and 0.694 on the synchronizer at `falling_edge_7tau`. The hand-off's own checks miss on every such cell, though. Its larger slope past the edge lies 7.7% (`dfxtp_1`) and 12% (synchronizer) below the slave's tau_ic at both corners, against 5%, and 7.3% above it on `fs_tg_dff_1` at `tt_027C_1v80`. On `fs_tg_dff_1` the rise slope still falls past the 4-tau margin, so its line leaves 2.05 ps at `tt_025C_1v80` and spans only 0.62 decades at `tt_027C_1v80`. The direction windows at `falling_edge_12tau` lie up to 133% from the direct ones, though their sum agrees. Each cell's hand-off therefore stands on the pending list with its measured errors, and every figure past its falling edge is left out of the table. `reports/sweep_tt_025C_1v80.png` draws each flip-flop's falling-edge sweep beside its clock-high one.
+With the hand-off model, log10 MTBF from the windows lay within 0.3 decades of the direct windows at both conditions across the falling edge wherever a hand-off was fitted. In stage 5 run run-20261221T044006Z that is the synchronizer alone, at 0.000 decades at `falling_edge_7tau` and 0.209 decades at `falling_edge_12tau`, where the first model had missed by 0.694 decades at `falling_edge_7tau`. The hand-off's own checks miss on every cell with a slave loop. On `fs_tg_dff_1` the rise slope past the 4-tau margin still falls, so its line leaves 2.05 ps. On `dfxtp_1` the rise direction's new side past the edge stops growing at 7.1e-20 s, and its five returns below lie under four reference slopes above that flat level, so no line is fitted. The synchronizer's rise direction stops as well, and its old-side line, 17.6% above the slave's tau_ic on 0.98 decades, misses, as does its fall line at 12.3% below. Each cell's hand-off therefore stands on the pending list with its measured errors, and every figure past its falling edge is left out of the table. In CI's sample only `fs_tg_dff_1`'s hand-off runs. `reports/sweep_tt_025C_1v80.png` draws each flip-flop's falling-edge sweep beside its clock-high one.
 
-In each latch one data direction's `Q` crosses 50% on its way to its level at the saddle, so its new-side delay stops growing at long dwells (601 ps on `fs_jam_latch_1`'s fall direction, 918 ps on `dlxtp_1`'s rise direction), and its late events are the old side's returns (flopsettle architecture, Section 5.7). Stage 6 finds the offset at which a direction's new side stops growing: its local slope stays under half the returns' reference slope from there down to its deepest point, over at least two decades, with at least five returns below. That direction's line is then fitted on the returns below the stop, with the region's top four reference slopes above the new side's flat level, and the new side keeps its own line for the windows above the stop. Every direct window bisects each side that holds a late event at its resolution time in the sweep and adds them, and each is held against the shallower floor found on either side. At `tt_025C_1v80` (stage 5 run run-20261221T032620Z) log10 MTBF from the sweep's windows agreed with these direct windows within 0.011 decades at 5, 8 and 12 tau on both latches. The returns' local slope, though, falls from 1.6 to 1.8 tau_ic at their first points to 1.04 tau_ic five decades deeper, so the old-side lines lie 15.0% (`fs_jam_latch_1`) and 8.9% (`dlxtp_1`) above tau_ic on regions of 2.25 and 2.22 decades. Both latches therefore miss the tau and region gates there, and stay outside CI with their misses on the pending list. A direct search that fails keeps the other resolution times of its session. `reports/cellset_tt_027C_1v80.md` gives the same tables at `tt_027C_1v80` from arcs run run-20261220T222957Z and stage 5 run run-20261220T231709Z of that corner (the bare latch run-20261220T224612Z). There tau by both methods lay 0.9% to 1.2% below its value at `tt_025C_1v80`, and the bare latch's fall region now settles by the cycle rule. The synchronizer's clock-high window session of the fall direction stopped when ngspice found its timestep too small at 1.34 ns, which costs its `direct_5tau`, `direct_8tau` and `direct_12tau` there. All of these stand on the pending list.
+In each latch one data direction's `Q` crosses 50% on its way to its level at the saddle, so its new-side delay stops growing at long dwells (601 ps on `fs_jam_latch_1`'s fall direction, 918 ps on `dlxtp_1`'s rise direction), and its late events are the old side's returns (flopsettle architecture, Section 5.7). Stage 6 finds the offset at which a direction's new side stops growing: its local slope stays under half the returns' reference slope from there down to its deepest point, over at least two decades, with at least five returns below. That direction's line is then fitted on the returns below the stop, with the region's top four reference slopes above the new side's flat level, and the new side keeps its own line for the windows above the stop. Every direct window bisects each side that holds a late event at its resolution time in the sweep and adds them, and each is held against the shallower floor found on either side. At `tt_025C_1v80` (stage 5 run run-20261221T032620Z) log10 MTBF from the sweep's windows agreed with these direct windows within 0.011 decades at 5, 8 and 12 tau on both latches. The returns' local slope, though, falls from 1.6 to 1.8 tau_ic at their first points to 1.04 tau_ic five decades deeper, so the old-side lines lie 15.0% (`fs_jam_latch_1`) and 8.9% (`dlxtp_1`) above tau_ic on regions of 2.25 and 2.22 decades. Both latches therefore miss the tau and region gates there, and stay outside CI with their misses on the pending list. A direct search that fails keeps the other resolution times of its session. `reports/cellset_tt_027C_1v80.md` gives the same tables at `tt_027C_1v80` from arcs run run-20261220T222957Z and stage 5 run run-20261220T231709Z of that corner (the bare latch run-20261220T224612Z), made before the stop of a new side, the direct windows of both sides and the per-offset floor were built, and not made again; the latches alone were run again there (stage 5 runs run-20261221T034134Z and run-20261221T034316Z), and their pending rows give those figures. There tau by both methods lay 0.9% to 1.2% below its value at `tt_025C_1v80`, and the bare latch's fall region now settles by the cycle rule. The synchronizer's clock-high window session of the fall direction stopped when ngspice found its timestep too small at 1.34 ns, which costs its `direct_5tau`, `direct_8tau` and `direct_12tau` there. All of these stand on the pending list.
 
 ## 2. Sign-off
 
