@@ -40,10 +40,24 @@ foreach i %{indices}
   tran %{step} $&tstop 0 %{max_step} uic
   set tplot = $curplot
   rusage trantime
-
-  * status from the output and the pair at the end of the window
   let last = length(time) - 1
   let qend = v(q)[last]
+
+  * a point whose Q has not passed 80 percent of its swing runs once more, with
+  * twice its window after the timed input starts to move
+  let settled = %{settled_test}
+  if settled eq 0
+    setplot const
+    let tstop = tquiet + 2 * (tstop - tquiet)
+    destroy $tplot
+    tran %{step} $&tstop 0 %{max_step} uic
+    set tplot = $curplot
+    rusage trantime
+    let last = length(time) - 1
+    let qend = v(q)[last]
+  end
+
+  * status from the output and the pair at the end of the window
   let pairgap = abs(v(%{pair_a})[last] - v(%{pair_b})[last])
   let isnew = %{new_test}
   set status = old

@@ -475,3 +475,52 @@ def test_jam_latch_delays(bench_setup, tmp_path):
     for edge in latch.EDGES:
         assert 0 < delays[("enable", edge)] < 1e-9, delays
         assert 0 < delays[("data", edge)] < 1e-9, delays
+
+
+# ==============================================================================
+# A delay point that has not settled
+# ==============================================================================
+
+LOADED = Grid((0.01,), (0.162058,), (0.01,))
+
+
+def loaded_delay(setup, models, folder, monkeypatch, settle=None):
+    """tdelay and tq80 of the data arc's rise at the largest load, with the window after
+    the data ramp set to settle where given, and the session's transients."""
+    if settle is not None:
+        monkeypatch.setattr(latch, "settle_time", lambda load: settle)
+    cell = setup.cells[CELL]
+    netlist = config.cell_netlist(setup, cell)
+    bench = arcs.Bench(cell, setup.corners[CORNER], setup.options["nominal"], models, netlist,
+                       engine.subckt_table(netlist), folder)
+    job, points = latch.delay_job(bench, "data", "rise", LOADED)
+    outcome = engine.run_job(job)
+    [[delay]], [[slew]] = latch.delay_tables(outcome, points, bench.vdd, 1, 1)
+    [point] = outcome.points
+    return {"tdelay": delay, "slew": slew, "tq80": point.values["tq80"]}, outcome.transients
+
+
+@pytest.mark.ngspice
+def test_delay_point_that_has_not_settled_runs_once_more(setup, tt_models, tmp_path,
+                                                         monkeypatch):
+    # the data ramp ends 0.3 ns and 8 ps after the start; a window of 0.6 of the rest
+    # of the way to 80% ends short of it, and twice the window from 0.3 ns passes it
+    full, transients = loaded_delay(setup, tt_models, tmp_path / "a", monkeypatch)
+    assert transients == 1       # the point; the prefix prints no analysis time
+    end = arcs.PREFIX_LEAD + arcs.ramp(0.01 * arcs.NS)
+    settle = 0.6 * (full["tq80"] - end)
+    short, transients = loaded_delay(setup, tt_models, tmp_path / "b", monkeypatch, settle)
+    assert transients == 2       # and the point's second run
+    for name in ("tdelay", "slew", "tq80"):
+        assert short[name] == pytest.approx(full[name], abs=0.05e-12), name
+
+
+@pytest.mark.ngspice
+def test_delay_point_that_twice_its_window_does_not_settle_fails(setup, tt_models, tmp_path,
+                                                                 monkeypatch):
+    full, _ = loaded_delay(setup, tt_models, tmp_path / "a", monkeypatch)
+    end = arcs.PREFIX_LEAD + arcs.ramp(0.01 * arcs.NS)
+    # Q is still short of half its swing, so the point is old
+    with pytest.raises(JobError, match="point 0 (has no tq80|did not take the new value)"):
+        loaded_delay(setup, tt_models, tmp_path / "b", monkeypatch,
+                     0.2 * (full["tq80"] - end))

@@ -139,7 +139,8 @@ def delay_job(bench, arc, edge, grid):
     control = render("latch_delay.cir", _values(bench,
         vectors=vectors, prefix_stop=spice_number(stop_time(PREFIX["stop"])),
         write_prefix=bench.write_prefix(prefix), indices=" ".join(map(str, range(len(points)))),
-        new_test=_level_test(bench, data_old == 0), quiet="max" if edge == "rise" else "min",
+        new_test=_level_test(bench, data_old == 0),
+        settled_test=arcs.ctoq_tests(bench.vdd, edge)[1], quiet="max" if edge == "rise" else "min",
         trigger="clk" if arc == "enable" else "d", trigger_edge="rise" if arc == "enable" else edge,
         q_edge=edge))
     job = _job(bench, f"{arc}_{edge}", control, "latch_delay.cir", prefix, point,
