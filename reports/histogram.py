@@ -48,6 +48,20 @@ def panel_order(tables):
 # Figure
 # ------------------------------------------------------------------------------
 
+def panel(axis, values, title, colour="tab:blue"):
+    """A histogram of signed errors with both limit lines."""
+    # keep both limit lines in range; it also spares numpy a zero-width range
+    low = min(min(values), -CTOQ_MEDIAN_LIMIT_PCT) - 1.0
+    high = max(max(values), CTOQ_MEDIAN_LIMIT_PCT) + 1.0
+    axis.hist(values, bins=20, range=(low, high), color=colour)
+    for limit in (-CTOQ_MEDIAN_LIMIT_PCT, CTOQ_MEDIAN_LIMIT_PCT):
+        axis.axvline(limit, color="black", linestyle="--", linewidth=0.8)
+    axis.set_title(title, fontsize=8)
+    axis.set_xlabel("own minus kit, % of kit", fontsize=7)
+    axis.set_ylabel("entries", fontsize=7)
+    axis.tick_params(labelsize=7)
+
+
 def draw(result, corner, run, out):
     keys = panel_order(result.tables)
     columns = min(COLUMNS, len(keys))
@@ -58,17 +72,8 @@ def draw(result, corner, run, out):
     for axis, key in zip(axes.flat, keys):
         values = result.tables[key]
         median = statistics.median(abs(value) for value in values)
-        # keep both limit lines in range; it also spares numpy a zero-width range
-        low = min(min(values), -CTOQ_MEDIAN_LIMIT_PCT) - 1.0
-        high = max(max(values), CTOQ_MEDIAN_LIMIT_PCT) + 1.0
-        axis.hist(values, bins=20, range=(low, high), color="tab:blue")
-        for limit in (-CTOQ_MEDIAN_LIMIT_PCT, CTOQ_MEDIAN_LIMIT_PCT):
-            axis.axvline(limit, color="black", linestyle="--", linewidth=0.8)
-        axis.set_title(f"{key.table} ({key.arc} {key.timing_type})\n"
-                       f"{len(values)} entries, median |error| {median:.1f}%", fontsize=8)
-        axis.set_xlabel("own minus kit, % of kit", fontsize=7)
-        axis.set_ylabel("entries", fontsize=7)
-        axis.tick_params(labelsize=7)
+        panel(axis, values, f"{key.table} ({key.arc} {key.timing_type})\n"
+                            f"{len(values)} entries, median |error| {median:.1f}%")
     for axis in axes.flat[len(keys):]:
         axis.set_visible(False)
 
@@ -90,17 +95,9 @@ def draw_corners(results, out):
     for axis, (corner, run, result) in zip(axes.flat, results):
         values = [value for key, table in result.tables.items() if is_ctoq(key)
                   for value in table]
-        low = min(min(values), -CTOQ_MEDIAN_LIMIT_PCT) - 1.0
-        high = max(max(values), CTOQ_MEDIAN_LIMIT_PCT) + 1.0
-        axis.hist(values, bins=20, range=(low, high),
-                  color="tab:blue" if gate(result.ctoq_median) else "tab:red")
-        for limit in (-CTOQ_MEDIAN_LIMIT_PCT, CTOQ_MEDIAN_LIMIT_PCT):
-            axis.axvline(limit, color="black", linestyle="--", linewidth=0.8)
-        axis.set_title(f"{corner}, {run}\n{result.ctoq_count} entries, median |error| "
-                       f"{result.ctoq_median:.1f}%", fontsize=8)
-        axis.set_xlabel("own minus kit, % of kit", fontsize=7)
-        axis.set_ylabel("entries", fontsize=7)
-        axis.tick_params(labelsize=7)
+        panel(axis, values, f"{corner}, {run}\n{result.ctoq_count} entries, median |error| "
+                            f"{result.ctoq_median:.1f}%",
+              "tab:blue" if gate(result.ctoq_median) else "tab:red")
     for axis in axes.flat[len(results):]:
         axis.set_visible(False)
     figure.suptitle(f"{results[0][2].cell}: clock-to-Q against the kit's tables by corner "

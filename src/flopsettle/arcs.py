@@ -176,6 +176,37 @@ def ctoq_times(transition, load, data_transition=SWEEP_TRANSITION):
     return data_edge, clock, stop_time(clock + ramp(transition) / 2 + settle_time(load))
 
 
+def grid_tables(outcome, points, rows, columns, check=None):
+    """Delay and 20 to 80 percent transition of every point of a delay grid, in seconds.
+
+    points gives (edge, i, j, ...) by point key, and check(point, edge), where
+    given, fails a point before its values are read.
+    """
+    name = outcome.job.name
+    delay = [[None] * columns for _ in range(rows)]
+    slew = [[None] * columns for _ in range(rows)]
+    for point in outcome.points:
+        try:
+            edge, i, j, _, _ = points[int(point.key)]
+        except (ValueError, IndexError):
+            raise engine.JobError(f"{name}: point {point.key} is not one of the job's "
+                                  "points") from None
+        if delay[i][j] is not None:
+            raise engine.JobError(f"{name}: point {point.key} appears twice")
+        if check:
+            check(point, edge)
+        missing = [key for key in ("tdelay", "tq20", "tq80") if key not in point.values]
+        if missing:
+            raise engine.JobError(f"{name}: point {point.key} has no {missing[0]}")
+        delay[i][j] = point.values["tdelay"]
+        slew[i][j] = abs(point.values["tq80"] - point.values["tq20"])
+    for i in range(rows):
+        for j in range(columns):
+            if delay[i][j] is None:
+                raise engine.JobError(f"{name}: no point at row {i}, column {j}")
+    return delay, slew
+
+
 def ctoq_tests(vdd, edge):
     """The clock-to-Q deck's tests of Q's end value: past half its swing (captured) and
     past the 80% point that tq80 and tq20 measure (settled)."""
@@ -454,7 +485,7 @@ PINCAP_WINDOW = 1.0e-9
 PINCAP_STORE_PERIOD = 1.0e-9
 
 
-def _pwl(points):
+def pwl(points):
     return " ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in points)
 
 
@@ -486,7 +517,7 @@ def pincap_job(bench, stages=1):
         windows[f"{name}_to"] = spice_number(edges[name] + full + PINCAP_WINDOW)
     stop = stop_time(edges["data_fall"] + full + PINCAP_WINDOW + 0.1e-9)
     testbench = render("ff_pincap_tb.cir", bench.deck_values(
-        clock_wave=_pwl(clock), data_wave=_pwl(data), load=spice_number(CONSTRAINT_LOAD)))
+        clock_wave=pwl(clock), data_wave=pwl(data), load=spice_number(CONSTRAINT_LOAD)))
     control = render("ff_pincap.cir", bench.deck_values(stop=spice_number(stop), **windows))
     name = f"{bench.cell.name}/{bench.corner.name}/pincap"
     return Job(name, bench.run / "pincap", control,

@@ -75,34 +75,12 @@ def delay_job(bench, edge, grid):
 
 def delay_tables(outcome, points, rows, columns):
     """Delay and 20 to 80 percent transition of every point, in seconds."""
-    name = outcome.job.name
-    delay = [[None] * columns for _ in range(rows)]
-    slew = [[None] * columns for _ in range(rows)]
-    for point in outcome.points:
-        try:
-            _, i, j, _, _ = points[int(point.key)]
-        except (ValueError, IndexError):
-            raise JobError(f"{name}: point {point.key} is not one of the job's points") from None
-        if delay[i][j] is not None:
-            raise JobError(f"{name}: point {point.key} appears twice")
+    def check(point, edge):
         if point.status != "new":
-            raise JobError(f"{name}: point {point.key}: the output did not switch "
+            raise JobError(f"{outcome.job.name}: point {point.key}: the output did not switch "
                            f"({point.status})")
-        values = point.values
-        missing = [key for key in ("tdelay", "tq20", "tq80") if key not in values]
-        if missing:
-            raise JobError(f"{name}: point {point.key} has no {missing[0]}")
-        delay[i][j] = values["tdelay"]
-        slew[i][j] = abs(values["tq80"] - values["tq20"])
-    for i in range(rows):
-        for j in range(columns):
-            if delay[i][j] is None:
-                raise JobError(f"{name}: no point at row {i}, column {j}")
-    return delay, slew
 
-
-def _pwl(points):
-    return " ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in points)
+    return arcs.grid_tables(outcome, points, rows, columns, check)
 
 
 def pincap_job(bench):
@@ -116,7 +94,7 @@ def pincap_job(bench):
         windows[f"{name}_from"] = spice_number(start)
         windows[f"{name}_to"] = spice_number(start + full + arcs.PINCAP_WINDOW)
     stop = stop_time(fall + full + arcs.PINCAP_WINDOW + 0.1e-9)
-    testbench = render("comb_pincap_tb.cir", _values(bench, data_wave=_pwl(wave),
+    testbench = render("comb_pincap_tb.cir", _values(bench, data_wave=arcs.pwl(wave),
                                                      load=spice_number(CONSTRAINT_LOAD)))
     control = render("comb_pincap.cir", _values(bench, stop=spice_number(stop), **windows))
     return Job(f"{bench.cell.name}/{bench.corner.name}/pincap", bench.run / "pincap", control,

@@ -152,17 +152,9 @@ def delay_job(bench, arc, edge, grid):
 def delay_tables(outcome, points, vdd, rows, columns):
     """Delay and 20 to 80 percent transition of every point, in seconds."""
     name = outcome.job.name
-    delay = [[None] * columns for _ in range(rows)]
-    slew = [[None] * columns for _ in range(rows)]
-    for point in outcome.points:
-        try:
-            edge, i, j, _, _ = points[int(point.key)]
-        except (ValueError, IndexError):
-            raise JobError(f"{name}: point {point.key} is not one of the job's points") from None
-        if delay[i][j] is not None:
-            raise JobError(f"{name}: point {point.key} appears twice")
 
-        # Q must hold the old value until the timed input moves
+    # Q must hold the old value until the timed input moves
+    def check(point, edge):
         quiet = _value(point, "qquiet", name)
         moved = quiet if edge == "rise" else vdd - quiet
         if moved > EXCURSION_LIMIT * vdd:
@@ -170,13 +162,8 @@ def delay_tables(outcome, points, vdd, rows, columns):
                            "before the timed input")
         if point.status != "new":
             raise JobError(f"{name}: point {point.key} did not take the new value ({point.status})")
-        delay[i][j] = _value(point, "tdelay", name)
-        slew[i][j] = abs(_value(point, "tq80", name) - _value(point, "tq20", name))
-    for i in range(rows):
-        for j in range(columns):
-            if delay[i][j] is None:
-                raise JobError(f"{name}: no point at row {i}, column {j}")
-    return delay, slew
+
+    return arcs.grid_tables(outcome, points, rows, columns, check)
 
 
 # ------------------------------------------------------------------------------
@@ -335,10 +322,6 @@ PINCAP_EDGES = {"clock_store": 0.2e-9, "clock_rise": 1.5e-9, "clock_fall": 3.0e-
                 "data_open": 4.3e-9, "data_rise": 5.0e-9, "data_fall": 6.5e-9}
 
 
-def _pwl(points):
-    return " ".join(f"{spice_number(t)} {spice_number(v)}" for t, v in points)
-
-
 def pincap_job(bench):
     """One session: enable and D, each edge, charge over swing."""
     full = ramp(arcs.PINCAP_TRANSITION)
@@ -358,7 +341,7 @@ def pincap_job(bench):
         windows[f"{name}_to"] = spice_number(edges[name] + full + arcs.PINCAP_WINDOW)
     stop = stop_time(edges["data_fall"] + full + arcs.PINCAP_WINDOW + 0.1e-9)
     testbench = render("latch_pincap_tb.cir", _values(bench,
-        clock_wave=_pwl(clock), data_wave=_pwl(data), load=spice_number(CONSTRAINT_LOAD)))
+        clock_wave=arcs.pwl(clock), data_wave=arcs.pwl(data), load=spice_number(CONSTRAINT_LOAD)))
     control = render("latch_pincap.cir", _values(bench, stop=spice_number(stop), **windows))
     return Job(f"{bench.cell.name}/{bench.corner.name}/pincap", bench.run / "pincap", control,
                files={"point.cir": testbench, "cell.spice": bench.netlist}, keys=["0"],
