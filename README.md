@@ -101,9 +101,9 @@ The whole cell set's Liberty, built outside CI with `flopsettle run --all`, is j
 
     signoff run signoff/cellset.toml -D build=build
 
-On the Liberty of arcs run run-20261220T222957Z of the five cells at `tt_025C_1v80` it gave `SIGNOFF PASS`, as it had on runs run-20261220T114003Z and run-20261220T114740Z, with `liberty` 22 of 22, `logic` 8 of 8 and `arcs` 82 of 82 items passed. The `reference` median over both kit cells was 5.65% (532 entries), and `dlxtp_1` on its extracted netlist was furthest at 6.08%, against the 10% limit. signoff did not simulate the synchronizer's setup and hold, and `flopsettle check --only arcs` passed them at its first stage's output with growths of 9.78% to 9.98% (limit 8.5% to 11.5%). The pending list names the gap.
+On the Liberty of arcs run run-20261221T043039Z of the seven cells with a view at `tt_025C_1v80` it gave `SIGNOFF PASS`, with `liberty` 28 of 28, `logic` 10 of 10 and `arcs` 100 of 100 items passed. The `reference` median over the four kit cells was 6.64% (896 entries), and `buf_1` was furthest at 10%, against the 10% limit. signoff did not simulate the synchronizer's setup and hold, and `flopsettle check --only arcs` passed them at its first stage's output on this Liberty with growths of 9.92% to 10.00% (limit 8.5% to 11.5%). The pending list names the gap.
 
-`signoff/corner_CORNER.toml` judges the same cells, listed in `signoff/cellset_cells.toml`, at another corner against the kit's tables of that corner, again outside CI. At `tt_027C_1v80`, where the kit ships no tables, the Liberty of arcs run run-20261220T222957Z gave `SIGNOFF PASS`, with `reference` median 5.61% of 532 entries against the tables that signoff takes for that corner (`dlxtp_1` furthest at 6.04%), so that corner's row is gone from the pending list. At `tt_100C_1v80` the Liberty of arcs run run-20261221T003117Z gave `SIGNOFF PASS`, with `reference` median 4.42% of 588 entries (`dlxtp_1` furthest at 4.47%) and `arcs` 82 of 82, and `dfxtp_1`'s clock-to-Q median lay 2.72% from the kit's tables. At `ff_100C_1v95` (arcs run run-20261221T003116Z) `liberty`, `logic` and `arcs` passed, but the `reference` median was 16.98% and `dfxtp_1`'s clock-to-Q median 13.57%, past the 10% limits. Both kit cells lie slower than the kit's tables alike, by 12% to 21% in delay and 41% to 43% in rise transition, as the design review found at `ff_n40C_1v95`. Whether the kit's tables at that corner are shifted from its device models, or the bench is at fault, is not yet measured, and the corner stands on the pending list with these errors. At `ss_100C_1v60` the rise clock-to-Q point at the largest load first ended before `Q` passed 80% of its swing (arcs run run-20261221T003116Z), which the second run of such a point now mends. With it (arcs run run-20261221T010143Z) `logic` and `arcs` passed (82 of 82), but the `reference` median was 11.02% and `dfxtp_1`'s clock-to-Q median 12.43%, with both kit cells faster than the kit's tables alike (delay -9% to -17%), the mirror of `ff_100C_1v95`. The `liberty` check failed too, because the own cells' Verilog specify delays of 0.16 to 0.23 ns lay below that corner's tables. The Liberty stage now writes each own cell's model for its corner (`build/verilog/CORNER/CELL.v`), with the specify values taken from that corner's Liberty entries at the points that the committed tt model names, and the cell set's configurations read those views.
+`signoff/corner_CORNER.toml` judges the same cells, listed in `signoff/cellset_cells.toml`, at another corner, again outside CI, with each own cell's Verilog model written for that corner by the Liberty stage. `flopsettle run --corner all --all` builds the Liberty of every corner in turn. `reports/corners.md` gives each corner's verdict and counts, written by `reports/corners.py` from signoff's reports. At `tt_027C_1v80` (arcs run run-20261221T050256Z) the seven cells gave `SIGNOFF PASS` with a `reference` median of 6.61% of 896 entries. At the ss and ff corners the kit's tables are off its device models for every cell kind measured (`reports/kit_shift.md`), so their configurations set `unlike_kit` and `reference` is not compared there. With that, `ss_n40C_1v60` (arcs runs run-20261221T050315Z and run-20261221T052452Z), `ss_100C_1v60` (run-20261221T042142Z) and `ff_n40C_1v95` (run-20261221T051916Z) gave `SIGNOFF PASS`, and `ff_100C_1v95` (run-20261221T041320Z) gave `SIGNOFF OPEN`, because the inverter misses the between-point check there and is left out and listed. The clock-to-Q gate of `dfxtp_1` is not run where the kit's tables are shifted. Its figures against them, 13.57% at `ff_100C_1v95` and 12.43% at `ss_100C_1v60` (arcs runs run-20261221T003116Z and run-20261221T010143Z), stand on the pending list. The slow-corner sample of CI's two cells, `liberty/flopsettle_ss_n40C_1v60.lib` (arcs run run-20261221T042445Z), gave `SIGNOFF PASS` on `signoff/sample_ss_n40C_1v60.toml`, and a test compares its header with the kit's.
 
 The kit's inverter and buffer (`sky130_fd_sc_hd__inv_1` and `buf_1`, kind `comb` in `cells/cells.toml`) are characterised by the same method, on their extracted netlists, to tell a shift of the kit's tables from a fault of the bench. They have arcs, pin capacitance and a Liberty group, and no metastability stage. `signoff/kit_shift_CORNER.toml` holds them against the kit's tables at each of the six corners at which the kit ships tables. Those configurations set no `unlike_kit`, because they measure the shift. On arcs run run-20261221T035316Z the pooled `reference` median lay at 9.60% and 7.22% at `tt_025C_1v80` and `tt_100C_1v80`, and at 12.40% to 21.60% at the four ss and ff corners, where every table of both cells is off in the same senses as the flip-flop's. The kit's tables there are therefore off its device models for every cell kind measured, and `signoff/corner_ff_100C_1v95.toml` and `signoff/corner_ss_100C_1v60.toml` judge the cell set with `unlike_kit` and those figures as the reason. The report `reports/kit_shift.md` gives every median by cell, corner and table.
 
