@@ -46,7 +46,12 @@ def row(folder):
     for check in CHECKS:
         status, passed, total = counts[check]
         cells.append(status if total == 0 else f"{status}, {passed} of {total}")
-    cells.append(", ".join(f"{value:.2f}%" for value in medians.values()) or "not compared")
+    # the delays' and slews' median is judged, the constraints' only reported
+    judged = [f"{value:.2f}%" for key, value in medians.items()
+              if not key.endswith("_constraints_pct")]
+    shown = [f"constraints {value:.2f}%, not judged" for key, value in medians.items()
+             if key.endswith("_constraints_pct")]
+    cells.append("; ".join(judged + shown) or "not compared")
     return "| " + " | ".join(cells) + " |"
 
 
@@ -54,7 +59,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Table of the corners' signoff verdicts.")
     parser.add_argument("folders", nargs="+", help="signoff output folders, one per run")
     arguments = parser.parse_args(argv)
-    lines = ["| Configuration | Verdict | " + " | ".join(CHECKS) + " | reference median |",
+    lines = ["| Configuration | Verdict | " + " | ".join(CHECKS) + " | kit median error |",
              "|---|---|" + "---|" * len(CHECKS) + "---|"]
     try:
         lines += [row(folder) for folder in arguments.folders]

@@ -266,7 +266,7 @@ def test_corner_verdicts_count_the_items_that_passed():
     finished = corners("good")
     assert finished.returncode == 0, finished.stderr
     assert ("| `corner_x` | OPEN | open, 1 of 2 | pass, 1 of 1 | pass, 2 of 2 | pass, 1 of 1 "
-            "| 9.61% |") in finished.stdout
+            "| 9.61%; constraints 12.50%, not judged |") in finished.stdout
 
 
 @pytest.mark.parametrize("folder, message", [

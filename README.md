@@ -103,7 +103,7 @@ The whole cell set's Liberty, built outside CI with `flopsettle run --all`, is j
 
 On the Liberty of arcs run run-20261221T043039Z of the seven cells with a view at `tt_025C_1v80` it gave `SIGNOFF PASS`, with `liberty` 28 of 28, `logic` 10 of 10 and `arcs` 100 of 100 items passed. The `reference` median over the four kit cells was 6.64% (896 entries), and `buf_1` was furthest at 10%, against the 10% limit. signoff did not simulate the synchronizer's setup and hold, and `flopsettle check --only arcs` passed them at its first stage's output on this Liberty with growths of 9.92% to 10.00% (limit 8.5% to 11.5%). The pending list names the gap.
 
-`signoff/corner_CORNER.toml` judges the same cells, listed in `signoff/cellset_cells.toml`, at another corner, again outside CI, with each own cell's Verilog model written for that corner by the Liberty stage. `flopsettle run --corner all --all` builds the Liberty of every corner in turn. `reports/corners.md` gives each corner's verdict and counts, written by `reports/corners.py` from signoff's reports. At `tt_027C_1v80` (arcs run run-20261221T050256Z) the seven cells gave `SIGNOFF PASS` with a `reference` median of 6.61% of 896 entries. At the ss and ff corners the kit's tables are off its device models for every cell kind measured (`reports/kit_shift.md`), so their configurations set `unlike_kit` and `reference` is not compared there. With that, `ss_n40C_1v60` (arcs runs run-20261221T050315Z and run-20261221T052452Z), `ss_100C_1v60` (run-20261221T042142Z) and `ff_n40C_1v95` (run-20261221T051916Z) gave `SIGNOFF PASS`, and `ff_100C_1v95` (run-20261221T041320Z) gave `SIGNOFF OPEN`, because the inverter misses the between-point check there and is left out and listed. The clock-to-Q gate of `dfxtp_1` is not run where the kit's tables are shifted. Its figures against them, 13.57% at `ff_100C_1v95` and 12.43% at `ss_100C_1v60` (arcs runs run-20261221T003116Z and run-20261221T010143Z), stand on the pending list. The slow-corner sample of CI's two cells, `liberty/flopsettle_ss_n40C_1v60.lib` (arcs run run-20261221T042445Z), gave `SIGNOFF PASS` on `signoff/sample_ss_n40C_1v60.toml`, and a test compares its header with the kit's.
+`signoff/corner_CORNER.toml` judges the same cells, listed in `signoff/cellset_cells.toml`, at another corner, again outside CI, with each own cell's Verilog model written for that corner by the Liberty stage. `flopsettle run --corner all --all` builds the Liberty of every corner in turn. `reports/corners.md` gives each corner's verdict and counts, written by `reports/corners.py` from signoff's reports. At `tt_027C_1v80` (arcs run run-20261221T050256Z) the seven cells gave `SIGNOFF PASS` with a `reference` median of 6.61% of 896 entries. At the ss and ff corners the kit's tables are off its device models for every cell kind measured (`reports/kit_shift.md`), so their configurations set `unlike_kit` and `reference` is not compared there. With that, `ss_n40C_1v60` (arcs runs run-20261221T050315Z and run-20261221T052452Z), `ss_100C_1v60` (run-20261221T042142Z) and `ff_n40C_1v95` (run-20261221T051916Z) gave `SIGNOFF PASS`, and `ff_100C_1v95` (run-20261221T041320Z) gave `SIGNOFF OPEN`, because the inverter misses the between-point check there and is left out and listed. At the six corners where the kit ships no tables, `tt_n40C_1v80`, `tt_125C_1v80`, `ss_027C_1v60`, `ss_125C_1v60` and `ff_125C_1v95` gave `SIGNOFF PASS`, and `ff_027C_1v95` gave `SIGNOFF OPEN` for the same between-point miss of the inverter (-17.8%); their arcs runs are named in `reports/corners.md`. The clock-to-Q gate of `dfxtp_1` is not run where the kit's tables are shifted. Its figures against them, 13.57% at `ff_100C_1v95` and 12.43% at `ss_100C_1v60` (arcs runs run-20261221T003116Z and run-20261221T010143Z), stand on the pending list. The slow-corner sample of CI's two cells, `liberty/flopsettle_ss_n40C_1v60.lib` (arcs run run-20261221T042445Z), gave `SIGNOFF PASS` on `signoff/sample_ss_n40C_1v60.toml`, and a test compares its header with the kit's.
 
 The kit's inverter and buffer (`sky130_fd_sc_hd__inv_1` and `buf_1`, kind `comb` in `cells/cells.toml`) are characterised by the same method, on their extracted netlists, to tell a shift of the kit's tables from a fault of the bench. They have arcs, pin capacitance and a Liberty group, and no metastability stage. `signoff/kit_shift_CORNER.toml` holds them against the kit's tables at each of the six corners at which the kit ships tables. Those configurations set no `unlike_kit`, because they measure the shift. On arcs run run-20261221T035316Z the pooled `reference` median lay at 9.60% and 7.22% at `tt_025C_1v80` and `tt_100C_1v80`, and at 12.40% to 21.60% at the four ss and ff corners, where every table of both cells is off in the same senses as the flip-flop's. The kit's tables there are therefore off its device models for every cell kind measured, and `signoff/corner_ff_100C_1v95.toml` and `signoff/corner_ss_100C_1v60.toml` judge the cell set with `unlike_kit` and those figures as the reason. The report `reports/kit_shift.md` gives every median by cell, corner and table.
 
