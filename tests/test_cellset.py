@@ -311,6 +311,11 @@ def flat_group(level=FAR["rise"] + 20 * PS):
     return [dict(point, delay=level) for point in group(planted_delays("rise"))]
 
 
+def late_side(new, old):
+    """The side that a direction's line is fitted to: old where the new side stops."""
+    return "new" if fit.stop_offset(new, old) is None else "old"
+
+
 def sides(new, old):
     both = fit.read_sides({"rise": new, "rise_old": old, "fall": group(planted_delays("fall")),
                            "fall_old": old_group()})
@@ -319,12 +324,12 @@ def sides(new, old):
 
 def test_ordinary_sweep_is_fitted_on_its_new_side():
     new, old = sides(group(planted_delays("rise")), old_group())
-    assert fit.late_side(new, old) == "new"
+    assert late_side(new, old) == "new"
 
 
 def test_flat_new_side_with_returns_is_fitted_on_its_old_side():
     new, old = sides(flat_group(), returns_group(10))
-    assert fit.late_side(new, old) == "old"
+    assert late_side(new, old) == "old"
     events = fit.late_events(old)
     assert [p.captured for p in events[9:11]] == [False, True]
 
@@ -332,9 +337,9 @@ def test_flat_new_side_with_returns_is_fitted_on_its_old_side():
 def test_returns_just_short_of_a_region_stay_on_the_new_side():
     # 41 points, so returns from place 36 on are five and from 37 on four
     new, old = sides(flat_group(), returns_group(36))
-    assert fit.late_side(new, old) == "old"
+    assert late_side(new, old) == "old"
     new, old = sides(flat_group(), returns_group(37))
-    assert fit.late_side(new, old) == "new"
+    assert late_side(new, old) == "new"
 
 
 def stopping_group(place, share=0.0, knee=None):
@@ -350,9 +355,9 @@ def stopping_group(place, share=0.0, knee=None):
 def test_flat_stretch_against_half_the_returns_slope(share, side):
     # the returns grow at TAU, so the stretch stops the new side below half of it
     new, old = sides(stopping_group(40, share), returns_group(10))
-    assert fit.late_side(new, old) == side
+    assert late_side(new, old) == side
     new, old = sides(stopping_group(40, -share), returns_group(10))
-    assert fit.late_side(new, old) == side
+    assert late_side(new, old) == side
 
 
 @pytest.mark.parametrize("place, side", [(64, "old"), (65, "new")])
@@ -360,7 +365,7 @@ def test_flat_stretch_of_two_decades(place, side):
     # 81 points at eight per decade: from place 64 the stretch spans 2 decades,
     # from 65 1.875
     new, old = sides(stopping_group(place), returns_group(10))
-    assert fit.late_side(new, old) == side
+    assert late_side(new, old) == side
     if side == "old":
         assert fit.stop_offset(new, old) == pytest.approx(offsets()[place], rel=1e-12)
 
@@ -369,7 +374,7 @@ def test_flat_stretch_with_a_miss_does_not_stop_the_new_side():
     points = stopping_group(40)
     points[60].update(status="old", delay=0.0, peak=0.1)
     new, old = sides(points, returns_group(10))
-    assert fit.late_side(new, old) == "new"
+    assert late_side(new, old) == "new"
 
 
 @pytest.mark.parametrize("start, side", [(36, "old"), (37, "new")])
@@ -377,7 +382,7 @@ def test_returns_below_the_stop(start, side):
     # the new side stops at place 8 of 81 (1e-11 s, place 4 of the old side);
     # five returns from place 36 of 41 lie below it, four from place 37
     new, old = sides(stopping_group(8), returns_group(start))
-    assert fit.late_side(new, old) == side
+    assert late_side(new, old) == side
 
 
 def test_stopped_side_fits_the_returns_below_the_stop():
@@ -395,12 +400,12 @@ def test_stopped_side_fits_the_returns_below_the_stop():
 def test_new_side_growing_with_returns_on_both_sides_stays_new():
     # a flip-flop whose deepest returns move to the old side keeps its new side
     new, old = sides(group(planted_delays("rise")), returns_group(30))
-    assert fit.late_side(new, old) == "new"
+    assert late_side(new, old) == "new"
 
 
 def test_returns_without_a_positive_slope_stay_on_the_new_side():
     new, old = sides(flat_group(), returns_group(10, slope=-TAU / 10))
-    assert fit.late_side(new, old) == "new"
+    assert late_side(new, old) == "new"
 
 
 def test_old_side_region_starts_four_slopes_above_the_flat_level():

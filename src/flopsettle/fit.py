@@ -254,12 +254,6 @@ def stop_offset(new, old, where="sweep"):
     return stop.delta if len(below) >= MIN_REGION_POINTS else None
 
 
-def late_side(new, old, where="sweep"):
-    """The side whose late events a direction's line is fitted to: old where
-    the new side stops growing, new elsewhere."""
-    return "new" if stop_offset(new, old, where) is None else "old"
-
-
 @dataclass(frozen=True)
 class Sides:
     """Both sides of one direction and the choice of the fitted one."""
