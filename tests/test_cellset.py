@@ -443,6 +443,42 @@ def test_stopped_direction_keeps_the_new_side_line_above_the_stop():
         fit.from_record(record)
 
 
+def _stopped_record():
+    sweep = {"rise": stopping_group(40), "rise_old": returns_group(10),
+             "fall": group(planted_delays("fall")), "fall_old": old_group()}
+    return json.loads(json.dumps(fit.fit_sweep(sweep, FAR).record()))
+
+
+def _set(path, value):
+    def change(record):
+        *keys, last = path
+        target = record["directions"]["rise"]
+        for key in keys:
+            target = target[key]
+        target[last] = value
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    # a stop on a new-side line, and an old-side line without one
+    (_set(["side"], "new"), "a line on the new side with stop_s"),
+    (_set(["stop_s"], None), "a line on the old side with stop_s None"),
+    # spans out of shape, out of order, twice the same side, or too many
+    (_set(["spans", 0, "bottom_s"], 1.0), "are not a span"),
+    (_set(["spans", 0, "floor_s"], 1e-30), "is not the span's bottom"),
+    (_set(["spans", 0, "side"], "both"), "side 'both' is neither new nor old"),
+    (lambda r: r["directions"]["rise"]["spans"].reverse(), "not the fitted old side's"),
+    (lambda r: r["directions"]["rise"]["spans"][1].update(side="old"), "not the fitted old"),
+    (_set(["spans"], []), "spans is not a list of one or two sides"),
+    (_set(["spans", 0, "top_s"], "1e-12"), "top_s is not a finite number"),
+])
+def test_garbled_stop_or_span_record_fails(change, message):
+    record = _stopped_record()
+    change(record)
+    with pytest.raises(fit.FitError, match=message):
+        fit.from_record(record)
+
+
 @pytest.mark.parametrize("t_r, side", [(445, "new"), (446, "old")])
 def test_line_window_above_and_below_the_stop(t_r, side):
     # new side: 20 ps exp(-t_r / 45 ps), at or above the stop of 1e-15 s up to
