@@ -67,6 +67,20 @@ def test_kit_cell_is_simulated_on_its_extraction(setup):
     flow.check_nodes(setup, [cell])
 
 
+def test_extracted_netlist_is_replaced_whole(tmp_path):
+    # a worker that opened the old netlist reads it to its end while another
+    # worker's extraction lands the new one under the same name
+    path = tmp_path / "cell.spice"
+    path.write_text(".subckt old a b\n.ends\n")
+    source = tmp_path / "new.spice"
+    source.write_text(".subckt new a b\n.ends\n")
+    with path.open() as reader:
+        assert flow.install(source, path) == path
+        assert reader.read() == ".subckt old a b\n.ends\n"
+    assert path.read_text() == ".subckt new a b\n.ends\n"
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["cell.spice", "new.spice"]
+
+
 def test_missing_extraction_fails(setup, monkeypatch, tmp_path):
     monkeypatch.setenv("FLOPSETTLE_BUILD", str(tmp_path))
     cell = setup.cells["sky130_fd_sc_hd__dfxtp_1"]

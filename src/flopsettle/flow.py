@@ -84,8 +84,21 @@ def extract(setup, cells):
             source = Path(scratch) / "build" / "extracted" / f"{name}.spice"
             if not source.is_file():
                 raise StageError(f"signoff extract wrote no netlist of {name}")
-            written.append(Path(shutil.copy(source, target / source.name)))
+            written.append(install(source, target / source.name))
     return written
+
+
+def install(source, path):
+    """Copy source to path whole: the copy lands under a name of its own and is
+    renamed, so a reader of path, in another worker or stage, sees the old file
+    or the new one, never one half written."""
+    path = Path(path)
+    partial = path.with_name(f".{path.name}.{os.getpid()}.partial")
+    shutil.copy(source, partial)
+    os.replace(partial, path)
+    return path
+
+
 
 
 def check_nodes(setup, cells):
