@@ -9,6 +9,7 @@ setplot const
 * points, each from the operating point with the input at its old level
 foreach i %{indices}
   setplot const
+  let tries = 0
   let sdata = p_sdata[$i]
   let cload = p_cload[$i]
   let tin = p_tin[$i]
@@ -27,10 +28,10 @@ foreach i %{indices}
   let last = length(time) - 1
   let qend = v(q)[last]
 
-  * a point whose output has not passed 80 percent of its swing runs once
-  * more, with twice its window after the input edge
+  * a point whose output has not passed 80 percent of its swing runs again with
+  * its window after the input edge doubled, in up to %{extensions} more runs
   let settled = %{settled_test}
-  if settled eq 0
+  while settled eq 0 and const.tries lt %{extensions}
     setplot const
     let tstop = tin + 2 * (tstop - tin)
     destroy $tplot
@@ -39,6 +40,8 @@ foreach i %{indices}
     rusage trantime
     let last = length(time) - 1
     let qend = v(q)[last]
+    let const.tries = const.tries + 1
+    let settled = %{settled_test}
   end
 
   let isnew = %{new_test}

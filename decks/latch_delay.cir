@@ -18,6 +18,7 @@ remcirc
 * points
 foreach i %{indices}
   setplot const
+  let tries = 0
   let sclk = p_sclk[$i]
   let sdata = p_sdata[$i]
   let cload = p_cload[$i]
@@ -43,10 +44,10 @@ foreach i %{indices}
   let last = length(time) - 1
   let qend = v(q)[last]
 
-  * a point whose Q has not passed 80 percent of its swing runs once more, with
-  * twice its window after the timed input starts to move
+  * a point whose output has not passed 80 percent of its swing runs again with
+  * its window after the start of the timed input doubled, in up to %{extensions} more runs
   let settled = %{settled_test}
-  if settled eq 0
+  while settled eq 0 and const.tries lt %{extensions}
     setplot const
     let tstop = tquiet + 2 * (tstop - tquiet)
     destroy $tplot
@@ -55,6 +56,8 @@ foreach i %{indices}
     rusage trantime
     let last = length(time) - 1
     let qend = v(q)[last]
+    let const.tries = const.tries + 1
+    let settled = %{settled_test}
   end
 
   * status from the output and the pair at the end of the window

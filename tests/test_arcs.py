@@ -2,6 +2,7 @@
 # test_arcs.py : constraint searches, pin capacitance and clock-to-Q steps
 # ==============================================================================
 
+import dataclasses
 import math
 import re
 from types import SimpleNamespace
@@ -327,3 +328,146 @@ def test_point_that_twice_its_window_does_not_settle_fails(loaded_bench, monkeyp
     full, _ = loaded_point(loaded_bench, monkeypatch)
     with pytest.raises(JobError, match="point 0 .*has no tq80"):
         loaded_point(loaded_bench, monkeypatch, 0.4 * full["tq80"])
+
+
+# ------------------------------------------------------------------------------
+# Windows from the probe points
+# ------------------------------------------------------------------------------
+
+PROBE_GRID = SimpleNamespace(transition=(0.01, 1.5), load=(0.0005, 0.01, 0.162058),
+                             constraint=(0.01,))
+LEAST, GREATEST = 0.0005 * arcs.PF, 0.162058 * arcs.PF
+
+
+def probe_set():
+    """Delay and transition of the four probe points, every window different."""
+    return [("rise", LEAST, 0.40e-9, 0.05e-9), ("rise", GREATEST, 1.60e-9, 1.70e-9),
+            ("fall", LEAST, 0.30e-9, 0.02e-9), ("fall", GREATEST, 0.90e-9, 0.70e-9)]
+
+
+def test_probe_points_are_the_largest_transition_at_both_ends_of_the_loads():
+    points = arcs.probe_points(PROBE_GRID)
+    assert [(edge, i, j) for edge, i, j, _, _ in points] == [
+        ("rise", 1, 0), ("rise", 1, 2), ("fall", 1, 0), ("fall", 1, 2)]
+    assert points[1][3:] == pytest.approx((1.5 * arcs.NS, GREATEST))
+
+
+def test_window_is_delay_plus_transition_straight_in_the_load():
+    windows = arcs.probe_windows(PROBE_GRID, probe_set(), "planted")
+    assert windows.after("rise", LEAST) == pytest.approx(0.45e-9, rel=1e-12)
+    assert windows.after("rise", GREATEST) == pytest.approx(3.30e-9, rel=1e-12)
+    assert windows.after("fall", GREATEST) == pytest.approx(1.60e-9, rel=1e-12)
+    # off the probe loads, in the one interval there is, by hand
+    load = 0.05 * arcs.PF
+    share = (0.05 - 0.0005) / (0.162058 - 0.0005)
+    assert windows.after("fall", load) == pytest.approx(0.32e-9 + share * (1.60e-9 - 0.32e-9),
+                                                        rel=1e-12)
+    assert windows.record() == {"load_pf": pytest.approx([0.0005, 0.162058]),
+                                "rise_ns": pytest.approx([0.45, 3.30]),
+                                "fall_ns": pytest.approx([0.32, 1.60])}
+
+
+@pytest.mark.parametrize("load", [0.0004, 0.17])
+def test_window_outside_the_probe_loads_fails(load):
+    windows = arcs.probe_windows(PROBE_GRID, probe_set(), "planted")
+    with pytest.raises(JobError, match="outside the probe points"):
+        windows.after("rise", load * arcs.PF)
+
+
+def test_window_of_an_unknown_edge_fails():
+    windows = arcs.probe_windows(PROBE_GRID, probe_set(), "planted")
+    with pytest.raises(JobError, match="no probe window for output edge 'up'"):
+        windows.after("up", LEAST)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_of_two_probes_at_one_edge_and_load_the_larger_window_stands(order):
+    # a latch's enable and data arcs probe the same edge and load
+    figures = probe_set() + [("rise", GREATEST, 1.70e-9, 1.65e-9)]
+    windows = arcs.probe_windows(PROBE_GRID, figures[::order], "planted")
+    assert windows.after("rise", GREATEST) == pytest.approx(3.35e-9, rel=1e-12)
+    assert windows.after("rise", LEAST) == pytest.approx(0.45e-9, rel=1e-12)
+
+
+def test_missing_probe_fails():
+    with pytest.raises(JobError, match="planted: no probe at fall 0.162058 pF"):
+        arcs.probe_windows(PROBE_GRID, probe_set()[:3], "planted")
+
+
+def test_negative_delay_counts_as_zero():
+    # an inverter at ff_027C_1v95 crossed 97 ps before its 1.5 ns input did at 0.5 fF
+    figures = probe_set()[1:] + [("rise", LEAST, -0.097e-9, 0.158e-9)]
+    windows = arcs.probe_windows(PROBE_GRID, figures, "planted")
+    assert windows.after("rise", LEAST) == pytest.approx(0.158e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("figure, message", [
+    (("rise", LEAST, float("inf"), 0.05e-9), "delay inf s"),
+    (("rise", LEAST, 0.4e-9, 0.0), "transition 0 s"),
+    (("rise", LEAST, 0.4e-9, float("nan")), "transition nan s"),
+    (("rise", 0.01 * arcs.PF, 0.4e-9, 0.05e-9), "is not a probe point"),
+    (("up", LEAST, 0.4e-9, 0.05e-9), "is not a probe point"),
+])
+def test_garbled_probe_fails(figure, message):
+    with pytest.raises(JobError, match=message):
+        arcs.probe_windows(PROBE_GRID, probe_set()[1:] + [figure], "planted")
+
+
+def test_grid_of_one_load_has_one_probe_an_edge():
+    grid = SimpleNamespace(transition=(0.01,), load=(0.01,), constraint=(0.01,))
+    figures = [("rise", 0.01 * arcs.PF, 0.4e-9, 0.1e-9), ("fall", 0.01 * arcs.PF, 0.3e-9, 0.1e-9)]
+    windows = arcs.probe_windows(grid, figures, "planted")
+    assert windows.after("rise", 0.01 * arcs.PF) == pytest.approx(0.5e-9, rel=1e-12)
+
+
+def test_bench_takes_its_windows_from_the_probes_once_measured(loaded_bench):
+    def guess(load):
+        return 7e-9
+    assert loaded_bench.window("rise", LEAST, guess) == 7e-9
+    measured = dataclasses.replace(
+        loaded_bench, windows=arcs.probe_windows(PROBE_GRID, probe_set(), "planted"))
+    assert measured.window("rise", LEAST, guess) == pytest.approx(0.45e-9, rel=1e-12)
+    job, _ = arcs.ctoq_job(measured, "rise", LOADED)
+    data_edge, clock, stop = arcs.ctoq_times(0.01 * arcs.NS, GREATEST, window=3.30e-9)
+    assert re.search(rf"^let p_tstop\[0\] = {re.escape(engine.spice_number(stop))}$", job.control,
+                     re.MULTILINE)
+
+
+def probe_point(bench, monkeypatch, window):
+    """The probe session at the largest load, with its first window set to window
+    after the clock ramp's end: its outcome, points, and the time from the clock's
+    midpoint to Q's 80% point."""
+    monkeypatch.setattr(arcs, "settle_time", lambda load: window)
+    job, points = arcs.ctoq_job(bench, "rise", LOADED, probe=True)
+    assert job.name.endswith("/probe_rise") and len(points) == 1
+    outcome = engine.run_job(job)
+    clock = float(re.search(r"^let p_tclk\[0\] = (\S+)$", job.control, re.MULTILINE).group(1))
+    shift = float(re.search(r"^  let time = time \+ (\S+)$", job.control, re.MULTILINE).group(1))
+    return outcome, points, outcome.points[0].values.get("tq80", math.nan) - clock - shift
+
+
+# a doubled window runs from the clock's midpoint, half a ramp before its end
+HALF_RAMP = arcs.ramp(0.01 * arcs.NS) / 2
+
+
+@pytest.mark.ngspice
+def test_probe_that_has_not_settled_doubles_its_window_up_to_three_times(loaded_bench,
+                                                                         monkeypatch):
+    full, points, settled = probe_point(loaded_bench, monkeypatch, 20e-9)
+    assert full.transients == 1
+    # the window from the midpoint, a third and a sixth of the time to 80%,
+    # reaches it after two and three doublings
+    for part, transients in ((3, 3), (6, 4)):
+        short, _, _ = probe_point(loaded_bench, monkeypatch, settled / part - HALF_RAMP)
+        assert short.transients == transients
+        [(_, _, *figures)] = arcs.probe_figures(short, points)
+        [(_, _, *expected)] = arcs.probe_figures(full, points)
+        assert figures == pytest.approx(expected, abs=0.05e-12)
+
+
+@pytest.mark.ngspice
+def test_probe_that_three_doublings_do_not_settle_fails(loaded_bench, monkeypatch):
+    _, _, settled = probe_point(loaded_bench, monkeypatch, 20e-9)
+    # eight times a tenth of the time to 80% ends short of it
+    with pytest.raises(JobError, match="point 0 .*has no tq80"):
+        probe_point(loaded_bench, monkeypatch, settled / 10 - HALF_RAMP)

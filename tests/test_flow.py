@@ -153,14 +153,21 @@ def test_failed_cell_costs_only_itself(monkeypatch, tmp_path, capsys):
     assert "unknown subckt" in error["error"]
     assert not (both / f"arcs/{CORNER}/{BROKEN}.json").exists()
 
-    # one progress line a session, counted up to the total
-    lines = [line for line in captured.out.splitlines() if re.match(r"arcs +\d+/\d+ ", line)]
-    assert len(lines) == 14
-    assert lines[-1].split()[1] == "14/14"
-    assert sum(line.endswith("failed") for line in lines) == 7
+    # one progress line a session, counted up to the total of each wave: the
+    # broken cell fails in its probe sessions and runs no other
+    lines = {}
+    for wave, total in (("probes", 4), ("arcs", 7)):
+        lines[wave] = [line for line in captured.out.splitlines()
+                       if re.match(rf"{wave} +\d+/\d+ ", line)]
+        assert len(lines[wave]) == total
+        assert lines[wave][-1].split()[1] == f"{total}/{total}"
+    assert [line.endswith("failed") for line in lines["probes"]].count(True) == 2
+    assert all(BROKEN in line for line in lines["probes"] if line.endswith("failed"))
+    assert not any(BROKEN in line for line in lines["arcs"])
     # the summary counts the sessions that ended, the failed cell's among all
-    assert re.search(r"arcs +tt_025C_1v80: 7 of 14 sessions ended", captured.out), captured.out
-    assert all(re.search(r"\d+ points +\d+ s$", line) for line in lines if GOOD in line)
+    assert re.search(r"arcs +tt_025C_1v80: 9 of 11 sessions ended", captured.out), captured.out
+    assert all(re.search(r"\d+ points +\d+ s$", line)
+               for line in lines["probes"] + lines["arcs"] if GOOD in line)
 
     # the good cell's results equal those of a run without the broken cell
     record = {}
@@ -865,7 +872,7 @@ def test_run_of_one_cell_keeps_the_other_cells_groups(monkeypatch, tmp_path, cap
     before = cell_group(path, OTHER)
     assert before is not None
     out = capsys.readouterr().out
-    assert re.search(r"arcs +tt_025C_1v80: 14 of 14 sessions ended, \d+ transients", out), out
+    assert re.search(r"arcs +tt_025C_1v80: 18 of 18 sessions ended, \d+ transients", out), out
     assert re.search(r"^run +run-\d{8}T\d{6}Z$", out, re.MULTILINE)
 
     # the Liberty stage of one cell keeps the other's group as it was

@@ -55,10 +55,20 @@ class Bench:
     netlist: str
     subckts: dict
     run: Path
+    # the windows that the arcs stage's probe points measured, or None before
+    windows: object = None
 
     @property
     def vdd(self):
         return self.corner.vdd
+
+    def window(self, edge, load, first_guess):
+        """Window after a point's last input ramp, for the output edge and load:
+        from the probe points where the arcs stage has run them, else
+        first_guess(load), the cell kind's guess that the probe points start from."""
+        if self.windows is None:
+            return first_guess(load)
+        return self.windows.after(edge, load)
 
     def instance(self):
         """The cell's instance line; the testbench names its clock, data and output
@@ -132,6 +142,140 @@ def ctoq_points(grid):
     return edge_grid(grid.transition, grid.load, NS, PF)
 
 
+# ------------------------------------------------------------------------------
+# Windows from the probe points
+# ------------------------------------------------------------------------------
+
+# A probe point whose output has not passed 80% of its swing runs again with
+# its window doubled, at most this many times, so that the first guess serves
+# from the fastest corner to the slowest; a grid point runs once more at most.
+PROBE_EXTENSIONS = 3
+GRID_EXTENSIONS = 1
+
+
+def extensions(probe):
+    return PROBE_EXTENSIONS if probe else GRID_EXTENSIONS
+
+
+def probe_points(grid):
+    """The largest transition at the grid's least and greatest load, both edges."""
+    last, loads = len(grid.transition) - 1, (0, len(grid.load) - 1)
+    return [point for point in edge_grid(grid.transition, grid.load, NS, PF)
+            if point[1] == last and point[2] in loads]
+
+
+@dataclass(frozen=True)
+class Windows:
+    """Window after a point's last input ramp, by output edge, straight in the load
+    between the probe points' two loads.
+
+    At a probe point the window is its delay plus its 20 to 80 percent
+    transition. Q passes 80% about half a transition after its delay, which
+    runs from the input's midpoint, and the window starts at the input ramp's
+    end, so the window ends half a transition and half a ramp past that. A
+    point of smaller input transition has a smaller delay. A negative delay,
+    an output that crosses before its input at a slow input into a small load,
+    counts as zero.
+    """
+    loads: tuple        # the least and the greatest load, F
+    spans: dict         # edge: (window at the least load, at the greatest), s
+
+    def after(self, edge, load):
+        if edge not in self.spans:
+            raise engine.JobError(f"no probe window for output edge {edge!r}")
+        low, high = self.loads
+        if not low * (1 - 1e-9) <= load <= high * (1 + 1e-9):
+            raise engine.JobError(f"load {load / PF:g} pF lies outside the probe points' "
+                                  f"{low / PF:g} to {high / PF:g} pF")
+        near, far = self.spans[edge]
+        if high == low:
+            return max(near, far)
+        return near + (far - near) * (load - low) / (high - low)
+
+    def record(self):
+        """The windows in ns by edge, and the loads in pF, as a JSON-ready record."""
+        return {"load_pf": [load / PF for load in self.loads],
+                **{f"{edge}_ns": [value / NS for value in span] for edge, span in self.spans.items()}}
+
+
+def probe_windows(grid, figures, where):
+    """The windows from (edge, load, delay, transition) of every probe point, in SI
+    units; of two probes at one edge and load, a latch's two arcs, the larger
+    window stands."""
+    loads = (grid.load[0] * PF, grid.load[-1] * PF)
+    windows = {}
+    for edge, load, delay, slew in figures:
+        if not (math.isfinite(delay) and math.isfinite(slew) and slew > 0):
+            raise engine.JobError(f"{where}: probe at {edge} {load / PF:g} pF has delay "
+                                  f"{delay:.4g} s and transition {slew:.4g} s")
+        which = [k for k, value in enumerate(loads) if math.isclose(load, value, rel_tol=1e-9)]
+        if edge not in ("rise", "fall") or not which:
+            raise engine.JobError(f"{where}: probe at {edge} {load / PF:g} pF is not a probe point")
+        # a grid of one load has one probe point an edge, at both ends
+        for k in which:
+            windows[(edge, k)] = max(windows.get((edge, k), 0.0), max(delay, 0.0) + slew)
+    spans = {}
+    for edge in ("rise", "fall"):
+        missing = [loads[k] for k in (0, 1) if (edge, k) not in windows]
+        if missing:
+            raise engine.JobError(f"{where}: no probe at {edge} {missing[0] / PF:g} pF")
+        spans[edge] = (windows[(edge, 0)], windows[(edge, 1)])
+    return Windows(loads, spans)
+
+
+def probe_figures(outcome, points, delay="tcq", check=None):
+    """(edge, load, delay, 20 to 80 percent transition) of every probe point of a
+    session, in SI units. check(point, edge), where given, fails a point first;
+    else a point must have taken the new value."""
+    name = outcome.job.name
+    figures, seen = [], set()
+    for point in outcome.points:
+        try:
+            edge, _, _, _, load = points[int(point.key)]
+        except (ValueError, IndexError):
+            raise engine.JobError(f"{name}: point {point.key} is not one of the job's "
+                                  "points") from None
+        if point.key in seen:
+            raise engine.JobError(f"{name}: point {point.key} appears twice")
+        seen.add(point.key)
+        if check:
+            check(point, edge)
+        elif point.status != "new":
+            raise engine.JobError(f"{name}: probe point {point.key} did not take the new value "
+                                  f"({point.status})")
+        missing = [key for key in (delay, "tq20", "tq80") if key not in point.values]
+        if missing:
+            raise engine.JobError(f"{name}: probe point {point.key} has no {missing[0]}; its "
+                                  f"output had not settled after {PROBE_EXTENSIONS} doublings "
+                                  "of its window")
+        values = point.values
+        figures.append((edge, load, values[delay], abs(values["tq80"] - values["tq20"])))
+    if len(seen) != len(points):
+        raise engine.JobError(f"{name}: {len(points) - len(seen)} of its {len(points)} probe "
+                              "points have no result")
+    return figures
+
+
+def probe_plan(bench, grid):
+    """The probe sessions of a flip-flop, one per output edge."""
+    return {("probe", edge): ctoq_job(bench, edge, grid, probe=True) for edge in ("rise", "fall")}
+
+
+def plan_windows(grid, plan, outcomes, where, delay="tcq", check=None):
+    """The windows from the outcomes of a probe plan."""
+    figures = []
+    for job, points in plan.values():
+        if job.name not in outcomes:
+            raise engine.JobError(f"{job.name}: no outcome")
+        figures += probe_figures(outcomes[job.name], points, delay, check)
+    return probe_windows(grid, figures, where)
+
+
+def probe_windows_of(bench, grid, plan, outcomes):
+    """A flip-flop's windows from its probe sessions."""
+    return plan_windows(grid, plan, outcomes, bench.cell.name)
+
+
 @dataclass(frozen=True)
 class StepRule:
     """Maximum step of a clock-to-Q point, scale x clock transition within [floor, ceiling]."""
@@ -169,11 +313,16 @@ def point_steps(step, points):
     return steps
 
 
-def ctoq_times(transition, load, data_transition=SWEEP_TRANSITION):
-    """Data edge, clock edge and stop time of one clock-to-Q point, in local time."""
+def ctoq_times(transition, load, data_transition=SWEEP_TRANSITION, window=None):
+    """Data edge, clock edge and stop time of one clock-to-Q point, in local time.
+
+    window is the time after the clock ramp's end, settle_time(load) unless given.
+    """
     data_edge = PREFIX_LEAD + ramp(data_transition) / 2
     clock = data_edge + ramp(data_transition) / 2 + CTOQ_SETUP + ramp(transition) / 2
-    return data_edge, clock, stop_time(clock + ramp(transition) / 2 + settle_time(load))
+    if window is None:
+        window = settle_time(load)
+    return data_edge, clock, stop_time(clock + ramp(transition) / 2 + window)
 
 
 def grid_tables(outcome, points, rows, columns, check=None):
@@ -215,17 +364,20 @@ def ctoq_tests(vdd, edge):
     return f"qend lt {0.5 * vdd:g}", f"qend lt {0.2 * vdd:g}"
 
 
-def ctoq_job(bench, edge, grid, data_transition=SWEEP_TRANSITION, step=CTOQ_STEP):
-    """One session per output edge: the 7 x 7 grid of delay and transition.
+def ctoq_job(bench, edge, grid, data_transition=SWEEP_TRANSITION, step=CTOQ_STEP,
+             probe=False):
+    """One session per output edge: the 7 x 7 grid of delay and transition, or
+    with probe its two probe points.
 
     step(transition, load) gives each point's maximum step in seconds. The
     prefix segment keeps ARC_STEP.
     """
     data_old = 0 if edge == "rise" else 1
-    points = [p for p in ctoq_points(grid) if p[0] == edge]
+    points = [p for p in (probe_points(grid) if probe else ctoq_points(grid)) if p[0] == edge]
     tclk, tdata1, tdata2, tstop = [], [], [], []
     for _, _, _, transition, load in points:
-        data_edge, clock, stop = ctoq_times(transition, load, data_transition)
+        window = bench.window(edge, load, settle_time)
+        data_edge, clock, stop = ctoq_times(transition, load, data_transition, window)
         tdata1.append(data_edge)
         tdata2.append(1.0)
         tclk.append(clock)
@@ -248,9 +400,10 @@ def ctoq_job(bench, edge, grid, data_transition=SWEEP_TRANSITION, step=CTOQ_STEP
         vectors=vectors, prefix_stop=spice_number(prefix_stop),
         write_prefix=bench.write_prefix(prefix), indices=" ".join(map(str, range(len(points)))),
         t_shift=spice_number(prefix_stop), new_test=new_test, settled_test=settled,
-        q_edge=edge))
-    name = f"{bench.cell.name}/{bench.corner.name}/ctoq_{edge}"
-    return Job(name, bench.run / f"ctoq_{edge}", control,
+        q_edge=edge, extensions=str(extensions(probe))))
+    group = f"{'probe' if probe else 'ctoq'}_{edge}"
+    name = f"{bench.cell.name}/{bench.corner.name}/{group}"
+    return Job(name, bench.run / group, control,
                files={"prefix.cir": prefix, "point.cir": point, "cell.spice": bench.netlist},
                keys=[str(k) for k in range(len(points))],
                columns=parse_columns(control, "decks/ff_ctoq.cir"), cost=sum(tstop)), points
@@ -358,8 +511,9 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix):
     cases = [case for case in constraint_cases(grid) if case[0] == edge]
     low, high = BRACKET[kind]
     tclk, tstop, tdata1, far = [], [], [], []
+    window = bench.window("rise" if captured else "fall", CONSTRAINT_LOAD, settle_time)
     for _, _, _, clock, data in cases:
-        settle = ramp(clock) / 2 + settle_time(CONSTRAINT_LOAD)
+        settle = ramp(clock) / 2 + window
         if kind == "setup":
             first_edge = PREFIX_LEAD + ramp(data) / 2
             clock_time = first_edge + max(high, CTOQ_SETUP + ramp(clock) / 2 + ramp(data) / 2)

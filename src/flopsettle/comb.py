@@ -34,25 +34,28 @@ def delay_points(grid):
     return arcs.edge_grid(grid.transition, grid.load, NS, PF)
 
 
-def point_times(transition, load):
-    """Input edge and stop time of one point, in local time."""
+def point_times(transition, window):
+    """Input edge and stop time of one point, in local time, with window the time
+    after the input ramp's end."""
     edge = PREFIX_LEAD + ramp(transition) / 2
-    return edge, stop_time(edge + ramp(transition) / 2 + settle_time(load))
+    return edge, stop_time(edge + ramp(transition) / 2 + window)
 
 
-def delay_job(bench, edge, grid):
-    """One session per output edge: the 7 x 7 grid of delay and transition.
+def delay_job(bench, edge, grid, probe=False):
+    """One session per output edge: the 7 x 7 grid of delay and transition, or
+    with probe its two probe points.
 
     Each point starts from the operating point with the input at its old
-    level, and a point whose output has not passed 80% of its swing runs once
-    more with twice its window.
+    level, and a point whose output has not passed 80% of its swing runs again
+    with its window doubled (arcs.extensions).
     """
     cell, vdd = bench.cell, bench.vdd
     rising_input = input_edge(cell, edge) == "rise"
-    points = [point for point in delay_points(grid) if point[0] == edge]
+    points = [point for point in (arcs.probe_points(grid) if probe else delay_points(grid))
+              if point[0] == edge]
     columns = {name: [] for name in ("p_sdata", "p_cload", "p_tin", "p_tstop")}
     for _, _, _, transition, load in points:
-        start, stop = point_times(transition, load)
+        start, stop = point_times(transition, bench.window(edge, load, settle_time))
         for name, value in (("p_sdata", transition), ("p_cload", load), ("p_tin", start),
                             ("p_tstop", stop)):
             columns[name].append(value)
@@ -64,8 +67,9 @@ def delay_job(bench, edge, grid):
     control = render("comb_delay.cir", _values(
         bench, vectors="\n".join(compose(name, values) for name, values in columns.items()),
         indices=" ".join(map(str, range(len(points)))), new_test=new_test,
-        settled_test=settled, in_edge="rise" if rising_input else "fall", q_edge=edge))
-    group = f"delay_{edge}"
+        settled_test=settled, in_edge="rise" if rising_input else "fall", q_edge=edge,
+        extensions=str(arcs.extensions(probe))))
+    group = f"{'probe' if probe else 'delay'}_{edge}"
     job = Job(f"{cell.name}/{bench.corner.name}/{group}", bench.run / group, control,
               files={"point.cir": point, "cell.spice": bench.netlist},
               keys=[str(number) for number in range(len(points))],
@@ -73,14 +77,32 @@ def delay_job(bench, edge, grid):
     return job, points
 
 
-def delay_tables(outcome, points, rows, columns):
-    """Delay and 20 to 80 percent transition of every point, in seconds."""
+def _switched(outcome):
     def check(point, edge):
         if point.status != "new":
             raise JobError(f"{outcome.job.name}: point {point.key}: the output did not switch "
                            f"({point.status})")
+    return check
 
-    return arcs.grid_tables(outcome, points, rows, columns, check)
+
+def delay_tables(outcome, points, rows, columns):
+    """Delay and 20 to 80 percent transition of every point, in seconds."""
+    return arcs.grid_tables(outcome, points, rows, columns, _switched(outcome))
+
+
+def probe_plan(bench, grid):
+    """The probe sessions of the cell, one per output edge."""
+    return {("probe", edge): delay_job(bench, edge, grid, probe=True) for edge in EDGES}
+
+
+def probe_windows_of(bench, grid, plan, outcomes):
+    figures = []
+    for job, points in plan.values():
+        if job.name not in outcomes:
+            raise JobError(f"{job.name}: no outcome")
+        outcome = outcomes[job.name]
+        figures += arcs.probe_figures(outcome, points, "tdelay", _switched(outcome))
+    return arcs.probe_windows(grid, figures, bench.cell.name)
 
 
 def pincap_job(bench):

@@ -2,8 +2,10 @@
 # crosscheck.py : second simulation of setup, hold and pin capacitance
 # ==============================================================================
 
+import dataclasses
 import math
 from dataclasses import dataclass
+from types import SimpleNamespace
 
 from . import arcs, config, engine, flow, liberty, sync
 from .arcs import NS, PF
@@ -112,6 +114,44 @@ def _entry(table, path, where):
     return value
 
 
+def library_windows(path, cells):
+    """The windows of each cell's sessions, from its clock-to-Q tables in the file
+    as the arcs stage's probe points gave them: delay plus transition at the
+    largest clock transition and the least and greatest load."""
+    try:
+        library = liberty.read_library(path)
+    except liberty.LibertyError as error:
+        raise CrossCheckError(str(error)) from None
+    windows = {}
+    for cell in cells:
+        entry = library["cells"].get(cell.name)
+        if entry is None:
+            raise CrossCheckError(f"{path}: no cell {cell.name}")
+        figures, loads = [], None
+        for edge in EDGES:
+            tables = []
+            for name in (f"cell_{edge}", f"{edge}_transition"):
+                table = entry["tables"].get((cell.output, cell.clock, "rising_edge", name))
+                if table is None:
+                    raise CrossCheckError(f"{path}: cell {cell.name} pin {cell.output} {name} "
+                                          "table not found")
+                if loads is not None and list(table.index_2) != loads:
+                    raise CrossCheckError(f"{path}: cell {cell.name} {name} has other loads "
+                                          "than its other clock-to-Q tables")
+                loads = list(table.index_2)
+                tables.append(table)
+            delay, slew = tables
+            for j in (0, len(loads) - 1):
+                figures.append((edge, loads[j] * PF, delay.values[-1][j] * NS,
+                                slew.values[-1][j] * NS))
+        try:
+            windows[cell.name] = arcs.probe_windows(SimpleNamespace(load=loads), figures,
+                                                    f"{path}: cell {cell.name}")
+        except engine.JobError as error:
+            raise CrossCheckError(str(error)) from None
+    return windows
+
+
 def read_figures(path, cells):
     """Table value of every checked figure, by cell name and figure."""
     try:
@@ -218,7 +258,7 @@ def constraint_job(bench, kind, edge, offsets, label="xcheck"):
     clock_ramp = arcs.ramp(CHECK_CLOCK * NS)
     data_ramp = arcs.ramp(CHECK_DATA * NS)
     far, lead, clock = constraint_layout(bench.cell)
-    window = arcs.settle_time(arcs.CONSTRAINT_LOAD)
+    window = bench.window("rise" if captured else "fall", arcs.CONSTRAINT_LOAD, arcs.settle_time)
     settle = clock_ramp / 2 + window
 
     offsets = [far] + list(offsets)
@@ -438,8 +478,9 @@ def run(setup, corner, cells, workers=None):
     figures = read_figures(flow.liberty_path(setup, corner), checked)
 
     plans, jobs = {}, []
+    windows = library_windows(flow.liberty_path(setup, corner), checked)
     for cell in checked:
-        bench = _bench(setup, corner, cell)
+        bench = dataclasses.replace(_bench(setup, corner, cell), windows=windows[cell.name])
         plan = {}
         for kind, edge in CONSTRAINTS:
             offset = figures[cell.name][constraint_figure(kind, edge)] * NS

@@ -99,8 +99,6 @@ def install(source, path):
     return path
 
 
-
-
 def check_nodes(setup, cells):
     """Every pair node of the cell table must be a node of the simulated netlist,
     and every pair and slave pair one of its storage loops."""
@@ -233,6 +231,11 @@ def _arc_record(setup, corner, cell, plan, outcomes, run):
     return record
 
 
+def _probe_module(cell):
+    """The module of the cell kind's probe sessions."""
+    return arcs if cell.kind == "ff" else _arc_module(cell)
+
+
 def _arc_module(cell):
     """The arcs and Liberty group of a cell kind other than the flip-flop."""
     from . import comb, latch, sync
@@ -245,16 +248,38 @@ def _arc_module(cell):
 def stage_arcs(setup, corner, cells, workers=None, run=None):
     """Every Liberty table job of the cells at one corner, in parallel.
 
-    A cell whose job failed gets an error record in place of its arc results,
-    and the summary names it with its first error.
+    Each cell's probe sessions run first, and their delays and transitions
+    set the windows of its other sessions. A cell whose job failed gets an
+    error record in place of its arc results, and the summary names it with
+    its first error.
     """
     check_nodes(setup, cells)
     plans, benches, identities = {}, {}, {}
     for cell in cells:
         if cell.liberty is None:
             raise StageError(f"cell {cell.name} has no Liberty view, so it has no arcs")
-        bench = benches[cell.name] = make_bench(setup, corner, cell)
-        identities[cell.name] = inputs.identity(bench)
+        benches[cell.name] = make_bench(setup, corner, cell)
+        identities[cell.name] = inputs.identity(benches[cell.name])
+    workers = workers or len(os.sched_getaffinity(0)) or 1
+    start = time.monotonic()
+
+    # The probe points run first: the delay and transition of the largest input
+    # transition at the least and greatest load set the window of every other
+    # session of the cell at this corner.
+    probes = {cell.name: _probe_module(cell).probe_plan(benches[cell.name], setup.grid)
+              for cell in cells}
+    outcomes, failed = run_cells("probes", {name: [job for job, _ in plan.values()]
+                                            for name, plan in probes.items()}, workers)
+    for cell in cells:
+        if cell.name in failed:
+            continue
+        try:
+            windows = _probe_module(cell).probe_windows_of(benches[cell.name], setup.grid,
+                                                           probes[cell.name], outcomes)
+        except engine.JobError as error:
+            failed[cell.name] = str(error)
+            continue
+        bench = benches[cell.name] = dataclasses.replace(benches[cell.name], windows=windows)
         if cell.kind != "ff":
             plans[cell.name] = _arc_module(cell).arc_plan(bench, setup.grid)
             continue
@@ -269,15 +294,15 @@ def stage_arcs(setup, corner, cells, workers=None, run=None):
         plans[cell.name] = plan
 
     jobs_by_cell = {name: [entry[0] for entry in plan.values()] for name, plan in plans.items()}
-    workers = workers or len(os.sched_getaffinity(0)) or 1
-    start = time.monotonic()
-    outcomes, failed = run_cells("arcs", jobs_by_cell, workers)
+    more, more_failed = run_cells("arcs", jobs_by_cell, workers)
+    outcomes.update(more)
+    failed.update(more_failed)
     wall = time.monotonic() - start
 
     summary = {"run": run or run_id(), "corner": corner.name, "wall_s": wall,
                "sessions_at_once": workers, "jobs": [], "failed": {}}
     for cell in cells:
-        plan = plans[cell.name]
+        plan = plans.get(cell.name)
         arcs_path(setup, corner, cell).unlink(missing_ok=True)
         error_path(setup, corner, cell).unlink(missing_ok=True)
         try:
@@ -294,13 +319,14 @@ def stage_arcs(setup, corner, cells, workers=None, run=None):
                         {"cell": cell.name, "corner": corner.name, "run": summary["run"],
                          "error": str(error)})
             continue
+        record["windows"] = benches[cell.name].windows.record()
         record["inputs"] = identities[cell.name]
         _write_json(arcs_path(setup, corner, cell), record)
 
     # every session that ended, a failed cell's too, of all that the stage ran
-    summary["sessions"] = sum(len(plan) for plan in plans.values())
-    summary["jobs"] = _sessions(outcomes, [job for plan in plans.values()
-                                           for job, *_ in plan.values()])
+    every = [*probes.values(), *plans.values()]
+    summary["sessions"] = sum(len(plan) for plan in every)
+    summary["jobs"] = _sessions(outcomes, [job for plan in every for job, *_ in plan.values()])
 
     _write_json(build_dir(setup) / "arcs" / corner.name / "sessions.json", summary)
     return summary

@@ -103,8 +103,9 @@ def delay_points(grid):
     return arcs.edge_grid(grid.transition, grid.load, NS, PF)
 
 
-def delay_job(bench, arc, edge, grid):
-    """One session per arc and output edge: the 7 x 7 grid of delay and transition.
+def delay_job(bench, arc, edge, grid, probe=False):
+    """One session per arc and output edge: the 7 x 7 grid of delay and transition,
+    or with probe its two probe points.
 
     The enable arc holds the old value with the latch closed, moves D, then
     opens the latch. The data arc keeps the latch open and moves D.
@@ -112,7 +113,8 @@ def delay_job(bench, arc, edge, grid):
     if arc not in ("enable", "data"):
         raise JobError(f"unknown latch delay arc {arc!r}")
     data_old = 0 if edge == "rise" else 1
-    points = [point for point in delay_points(grid) if point[0] == edge]
+    points = [point for point in (arcs.probe_points(grid) if probe else delay_points(grid))
+              if point[0] == edge]
     columns = {name: [] for name in ("p_sclk", "p_sdata", "p_cload", "p_tclk", "p_tdata",
                                      "p_tquiet", "p_tstop")}
     for _, _, _, transition, load in points:
@@ -130,7 +132,7 @@ def delay_job(bench, arc, edge, grid):
             end = data_time + ramp(data) / 2
         for name, value in (("p_sclk", enable), ("p_sdata", data), ("p_cload", load),
                             ("p_tclk", enable_time), ("p_tdata", data_time), ("p_tquiet", quiet),
-                            ("p_tstop", stop_time(end + settle_time(load)))):
+                            ("p_tstop", stop_time(end + bench.window(edge, load, settle_time)))):
             columns[name].append(value)
 
     vectors = "\n".join(compose(name, values) for name, values in columns.items())
@@ -142,8 +144,8 @@ def delay_job(bench, arc, edge, grid):
         new_test=_level_test(bench, data_old == 0),
         settled_test=arcs.ctoq_tests(bench.vdd, edge)[1], quiet="max" if edge == "rise" else "min",
         trigger="clk" if arc == "enable" else "d", trigger_edge="rise" if arc == "enable" else edge,
-        q_edge=edge))
-    job = _job(bench, f"{arc}_{edge}", control, "latch_delay.cir", prefix, point,
+        q_edge=edge, extensions=str(arcs.extensions(probe))))
+    job = _job(bench, f"{'probe_' if probe else ''}{arc}_{edge}", control, "latch_delay.cir", prefix, point,
                cost=sum(columns["p_tstop"]),
                keys=[str(number) for number in range(len(points))])
     return job, points
@@ -151,6 +153,10 @@ def delay_job(bench, arc, edge, grid):
 
 def delay_tables(outcome, points, vdd, rows, columns):
     """Delay and 20 to 80 percent transition of every point, in seconds."""
+    return arcs.grid_tables(outcome, points, rows, columns, _delay_check(outcome, vdd))
+
+
+def _delay_check(outcome, vdd):
     name = outcome.job.name
 
     # Q must hold the old value until the timed input moves
@@ -163,7 +169,24 @@ def delay_tables(outcome, points, vdd, rows, columns):
         if point.status != "new":
             raise JobError(f"{name}: point {point.key} did not take the new value ({point.status})")
 
-    return arcs.grid_tables(outcome, points, rows, columns, check)
+    return check
+
+
+def probe_plan(bench, grid):
+    """The probe sessions of the latch, one per arc and output edge."""
+    return {(f"probe_{arc}", edge): delay_job(bench, arc, edge, grid, probe=True)
+            for arc in ("enable", "data") for edge in EDGES}
+
+
+def probe_windows_of(bench, grid, plan, outcomes):
+    """The windows of both arcs' probes, the larger at each edge and load."""
+    figures = []
+    for job, points in plan.values():
+        if job.name not in outcomes:
+            raise JobError(f"{job.name}: no outcome")
+        outcome = outcomes[job.name]
+        figures += arcs.probe_figures(outcome, points, "tdelay", _delay_check(outcome, bench.vdd))
+    return arcs.probe_windows(grid, figures, bench.cell.name)
 
 
 # ------------------------------------------------------------------------------
@@ -198,6 +221,9 @@ def constraint_job(bench, kind, edge, grid):
     cases = [case for case in constraint_cases(grid) if case[0] == edge]
     columns = {name: [] for name in ("p_sclk", "p_sdata", "p_tclk", "p_tstop", "p_lo", "p_hi")}
     far = []
+    # Q moves on the edge when D's new value gets through: a setup that passes,
+    # a hold that fails
+    window = bench.window(edge, CONSTRAINT_LOAD, settle_time)
     for _, _, _, enable, data in cases:
         low, high = bracket(enable, data)
         if kind == "setup":
@@ -209,7 +235,7 @@ def constraint_job(bench, kind, edge, grid):
             last_data = enable_time + high
         end = max(enable_time + ramp(enable) / 2, last_data + ramp(data) / 2)
         for name, value in (("p_sclk", enable), ("p_sdata", data), ("p_tclk", enable_time),
-                            ("p_tstop", stop_time(end + settle_time(CONSTRAINT_LOAD))),
+                            ("p_tstop", stop_time(end + window)),
                             ("p_lo", low), ("p_hi", high)):
             columns[name].append(value)
     if far:

@@ -76,8 +76,9 @@ def check_nodes(bench):
 # Clock-to-Q grid
 # ------------------------------------------------------------------------------
 
-def ctoq_job(bench, edge, grid, step=CTOQ_STEP):
-    """One session per output edge: the 7 x 7 grid of delay and transition.
+def ctoq_job(bench, edge, grid, step=CTOQ_STEP, probe=False):
+    """One session per output edge: the 7 x 7 grid of delay and transition, or
+    with probe its two probe points.
 
     The prefix leaves the first stage at the new value and Q at the old one,
     and each point's clock edge moves the new value to Q with D steady.
@@ -85,12 +86,14 @@ def ctoq_job(bench, edge, grid, step=CTOQ_STEP):
     """
     data_old = 0 if edge == "rise" else 1
     data_new = 1 - data_old
-    points = [p for p in arcs.ctoq_points(grid) if p[0] == edge]
+    points = [p for p in (arcs.probe_points(grid) if probe else arcs.ctoq_points(grid))
+              if p[0] == edge]
     tclk, tstop = [], []
     for _, _, _, transition, load in points:
         clock = arcs.PREFIX_LEAD + arcs.CTOQ_SETUP + arcs.ramp(transition) / 2
         tclk.append(clock)
-        tstop.append(arcs.stop_time(clock + arcs.ramp(transition) / 2 + arcs.settle_time(load)))
+        window = bench.window(edge, load, arcs.settle_time)
+        tstop.append(arcs.stop_time(clock + arcs.ramp(transition) / 2 + window))
 
     vectors = "\n".join([
         compose("p_sclk", [p[3] for p in points]),
@@ -111,9 +114,10 @@ def ctoq_job(bench, edge, grid, step=CTOQ_STEP):
         vectors=vectors, prefix_stop=spice_number(prefix_stop),
         write_prefix=bench.write_prefix(prefix), indices=" ".join(map(str, range(len(points)))),
         t_shift=spice_number(prefix_stop), new_test=new_test, settled_test=settled, q_edge=edge,
-        pair_a=pair_a, pair_b=pair_b))
-    name = f"{bench.cell.name}/{bench.corner.name}/ctoq_{edge}"
-    return Job(name, bench.run / f"ctoq_{edge}", control,
+        pair_a=pair_a, pair_b=pair_b, extensions=str(arcs.extensions(probe))))
+    group = f"{'probe' if probe else 'ctoq'}_{edge}"
+    name = f"{bench.cell.name}/{bench.corner.name}/{group}"
+    return Job(name, bench.run / group, control,
                files={"prefix.cir": prefix, "point.cir": point, "cell.spice": bench.netlist},
                keys=[str(k) for k in range(len(points))],
                columns=parse_columns(control, "decks/ff_ctoq.cir"), cost=sum(tstop)), points
@@ -170,6 +174,15 @@ def arc_plan(bench, grid):
                                                      prefix=held_prefix)
     plan[("pincap", None)] = (arcs.pincap_job(bench, stages=2), None)
     return plan
+
+
+def probe_plan(bench, grid):
+    """The probe sessions of the synchronizer, one per output edge."""
+    return {("probe", edge): ctoq_job(bench, edge, grid, probe=True) for edge in EDGES}
+
+
+def probe_windows_of(bench, grid, plan, outcomes):
+    return arcs.plan_windows(grid, plan, outcomes, bench.cell.name)
 
 
 def _planned(plan, outcomes, key):
