@@ -1,0 +1,107 @@
+# ==============================================================================
+# test_gridcheck.py : a Liberty grid between its points
+# ==============================================================================
+
+import copy
+import math
+
+import pytest
+
+from flopsettle import gridcheck
+from flopsettle.gridcheck import GridError
+
+TRANSITION = [0.1, 0.5, 1.5]
+LOAD = [0.001, 0.01, 0.1]
+
+
+def planted(t, l):
+    """Bilinear in both axes with four unlike corners, so that the interpolation
+    gives it back exactly between the points."""
+    return 0.05 + 0.2 * t + 3.0 * l + 7.0 * t * l
+
+
+def record():
+    first, second = gridcheck.midpoints(TRANSITION), gridcheck.midpoints(LOAD)
+    tables = {name: [[planted(t, l) * scale for l in second] for t in first]
+              for name, scale in zip(gridcheck.DELAY_TABLES, (1.0, 0.9, 1.2, 0.8))}
+    return {"transition_ns": first, "load_pf": second, **tables}
+
+
+def test_midpoints_insert_the_middle_of_every_interval():
+    assert gridcheck.midpoints([1.0, 2.0, 4.0]) == [1.0, 1.5, 2.0, 3.0, 4.0]
+    for index in ([1.0], [1.0, 1.0], [2.0, 1.0]):
+        with pytest.raises(GridError, match="not increasing"):
+            gridcheck.midpoints(index)
+
+
+def test_grid_that_holds_a_bilinear_table_misses_nowhere():
+    misses, compared = gridcheck.between(record(), TRANSITION, LOAD)
+    # 5 x 5 points less the 3 x 3 of the grid, in each of the four tables
+    assert (misses, compared) == ([], 4 * 16)
+
+
+def bent(value_ns):
+    """The planted record with the cell_rise midpoint of the last interval of both
+    axes set to value_ns; the grid gives planted(1.0, 0.055) there."""
+    bent = record()
+    bent["cell_rise"][3][3] = value_ns
+    return bent
+
+
+def test_interpolated_value_in_the_last_interval_by_hand():
+    # corners (0.5, 0.01), (1.5, 0.01), (0.5, 0.1), (1.5, 0.1), a quarter each
+    corners = [planted(0.5, 0.01), planted(1.5, 0.01), planted(0.5, 0.1), planted(1.5, 0.1)]
+    assert len(set(corners)) == 4
+    misses, _ = gridcheck.between(bent(1.0), TRANSITION, LOAD)
+    [miss] = misses
+    assert (miss.table, miss.transition_ns, miss.load_pf) == ("cell_rise", 1.0, 0.055)
+    assert miss.table_ns == pytest.approx(sum(corners) / 4, rel=1e-12)
+    assert miss.table_ns == pytest.approx(0.05 + 0.2 + 0.165 + 0.385, rel=1e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_five_percent_bound_just_past_and_just_inside(sign):
+    # 0.8 ns there, so 5% (40 ps) is the larger bound
+    value = planted(1.0, 0.055)
+    assert value == pytest.approx(0.8)
+    outside = value / (1 + sign * 0.0501)
+    inside = value / (1 + sign * 0.0499)
+    [miss], _ = gridcheck.between(bent(outside), TRANSITION, LOAD)
+    assert miss.error_pct == pytest.approx(100 * sign * 0.0501, rel=1e-9)
+    assert gridcheck.between(bent(inside), TRANSITION, LOAD)[0] == []
+
+
+def test_two_picosecond_bound_where_five_percent_is_less():
+    # a 20 ps table value: 5% is 1 ps, so 2 ps stands
+    low = record()
+    for name in gridcheck.DELAY_TABLES:
+        low[name] = [[value * 0.025 for value in row] for row in low[name]]
+    value = low["cell_rise"][3][3]
+    assert value == pytest.approx(0.02)
+    low["cell_rise"][3][3] = value - 0.00201
+    [miss], _ = gridcheck.between(low, TRANSITION, LOAD)
+    assert miss.error_pct == pytest.approx(100 * 0.00201 / (value - 0.00201), rel=1e-9)
+    low["cell_rise"][3][3] = value - 0.00199
+    assert gridcheck.between(low, TRANSITION, LOAD)[0] == []
+
+
+def test_sign_of_the_error_is_the_table_against_ngspice():
+    value = planted(1.0, 0.055)
+    [miss], _ = gridcheck.between(bent(1.2 * value), TRANSITION, LOAD)
+    assert miss.table_ns < miss.ngspice_ns and miss.error_pct < 0
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: r.pop("fall_transition"), "table fall_transition is missing"),
+    (lambda r: r["cell_fall"].pop(), "table cell_fall is missing or not 5 x 5"),
+    (lambda r: r["cell_fall"][1].__setitem__(2, "x"), "cell_fall holds a value that is not a number"),
+    (lambda r: r["cell_fall"][1].__setitem__(2, math.nan), "cell_fall holds a value that is not a number"),
+    (lambda r: r.pop("load_pf"), "no transition or load index"),
+    (lambda r: r["transition_ns"].__setitem__(1, 0.31), "transition index is not the study grid"),
+    (lambda r: r["load_pf"].pop(), "load index is not the study grid"),
+])
+def test_garbled_record_fails(change, message):
+    garbled = copy.deepcopy(record())
+    change(garbled)
+    with pytest.raises(GridError, match=message):
+        gridcheck.between(garbled, TRANSITION, LOAD)
