@@ -407,6 +407,60 @@ def test_worst_is_named_when_nothing_is_flagged(baseline, bounds):
 
 
 # ------------------------------------------------------------------------------
+# Two corners
+# ------------------------------------------------------------------------------
+
+OTHER = "ss_n40C_1v60"
+
+
+def at_corner(baseline, corner):
+    """The case baseline as another corner's, every row moved with it."""
+    rows = {cell: replace(row, key=replace(row.key, corner=corner))
+            for cell, row in baseline.rows.items()}
+    return replace(baseline, path=baseline.path.with_name(f"{corner}.tsv"), corner=corner,
+                   rows=rows)
+
+
+def moved(row, corner, share):
+    """A run row of the corner with tau_ic moved by share of the baseline's."""
+    return replace(row, key=replace(row.key, corner=corner), tau_ic=row.tau_ic * (1 + share))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("past", [CORNER, OTHER])
+def test_two_corners_one_row_just_past_and_one_just_inside(baseline, bounds, order, past):
+    inside = OTHER if past == CORNER else CORNER
+    reference = baseline.rows[TT_DFF]
+    rows = [moved(reference, past, 0.0301), moved(reference, inside, -0.0299)][::order]
+    result = drift.compare(rows, [baseline, at_corner(baseline, OTHER)], bounds)
+    assert not result.passed
+    assert result.worst.key == Key(TT_DFF, past, "nominal") and result.worst.figure == "tau_ic"
+    assert result.worst.drift == pytest.approx(0.0301, rel=1e-9)
+    summaries = {summary.corner: summary for summary in drift.corner_summaries(result)}
+    assert [summary.corner for summary in drift.corner_summaries(result)] == \
+        [row.key.corner for row in rows]
+    assert not summaries[past].passed and summaries[inside].passed
+    assert summaries[past].worst.drift == pytest.approx(0.0301, rel=1e-9)
+    assert summaries[inside].worst.drift == pytest.approx(-0.0299, rel=1e-9)
+    lines = drift.format_report(result).splitlines()
+    assert re.search(rf"^corner {past}: FAILED, 1 rows, \d+ figures, worst {TT_DFF} nominal "
+                     r"tau_ic \+3\.01\d*% against 3\.000%$", "\n".join(lines), re.MULTILINE)
+    assert re.search(rf"^corner {inside}: passed, 1 rows, \d+ figures, worst {TT_DFF} nominal "
+                     r"tau_ic -2\.99\d*% against 3\.000%$", "\n".join(lines), re.MULTILINE)
+    assert verdict_word(result) == "FAIL"
+
+
+def test_baseline_file_of_a_corner_with_a_missing_row_fails(baseline, bounds, tmp_path):
+    kept = [row for cell, row in at_corner(baseline, OTHER).rows.items() if cell != TT_DFF]
+    other = drift.read_baseline(drift.write_baseline(tmp_path / f"{OTHER}.tsv", kept))
+    assert TT_DFF not in other.rows and other.rows
+    rows = [moved(baseline.rows[TT_DFF], CORNER, 0.0), moved(baseline.rows[TT_DFF], OTHER, 0.0)]
+    with pytest.raises(DriftError, match=rf"{TT_DFF} {OTHER} nominal: .*{OTHER}.tsv has no row "
+                                         rf"for {TT_DFF}"):
+        drift.compare(rows, [baseline, other], bounds)
+
+
+# ------------------------------------------------------------------------------
 # Declared keys
 # ------------------------------------------------------------------------------
 

@@ -780,6 +780,56 @@ def test_whole_matrix_runs_every_corner_and_a_failed_corner_costs_itself(monkeyp
     assert "--corner all names every corner, and takes no other" in capsys.readouterr().err
 
 
+def test_full_run_takes_every_stage_of_every_corner_and_a_failure_costs_itself(monkeypatch,
+                                                                               capsys):
+    # stage 5 of one corner fails, and one cell's stage 4 fails at another
+    monkeypatch.setenv("FLOPSETTLE_ROOT", str(ROOT))
+    setup = config.load(ROOT)
+    corners = list(setup.corners)[:3]
+    stopped, lost_cell = corners[1], corners[2]
+    seen = []
+
+    def stage(name, result):
+        def run(setup, corner, cells, *rest):
+            seen.append((corner.name, name, tuple(cell.kind for cell in cells)))
+            if name == "meta" and corner.name == stopped:
+                raise flow.StageError("planted failure of stage 5")
+            if name == "resolution" and corner.name == lost_cell:
+                return {}, {"fs_tg_dff_1": "planted failure of one cell"}
+            return result
+        return run
+
+    summary = {"failed": {}, "jobs": [], "sessions": 0, "wall_s": 0.0}
+    monkeypatch.setattr(flow, "stage_models", stage("models", "models.spice"))
+    monkeypatch.setattr(flow, "stage_arcs", stage("arcs", summary))
+    monkeypatch.setattr(flow, "stage_liberty", stage("liberty", ("x.lib", {})))
+    monkeypatch.setattr(flow, "stage_resolution", stage("resolution", ({}, {})))
+    monkeypatch.setattr(flow, "stage_meta", stage("meta", ({}, {}, {})))
+    monkeypatch.setattr(flow, "stage_fit", stage("fit", ("x.tsv", {})))
+    monkeypatch.setattr(cli, "_check", lambda setup, corner, cells, arguments:
+                        seen.append((corner.name, "check", tuple(c.kind for c in cells))) or 0)
+    monkeypatch.setattr(cli, "_drift", lambda setup, corners, cells, options, figures:
+                        seen.append((corners[0].name, "drift", tuple(c.kind for c in cells)))
+                        or True)
+    argv = ["run", "--full", "--all"] + [word for name in corners for word in ("--corner", name)]
+    assert cli.main(argv) == 1
+
+    order = ["models", "arcs", "liberty", "resolution", "meta", "fit", "check", "drift"]
+    for corner in corners:
+        stages = [name for where, name, _ in seen if where == corner]
+        assert stages == (order[:5] if corner == stopped else order), corner
+    # the combinational cells stop after the Liberty
+    for where, name, kinds in seen:
+        assert ("comb" in kinds) == (name in ("models", "arcs", "liberty")), (where, name)
+    out, err = capsys.readouterr()
+    assert f"summary    {corners[0]}: every stage ended and no cell failed" in out
+    assert f"summary    {stopped}: stopped: planted failure of stage 5" in out
+    assert (f"summary    {lost_cell}: 1 cell failed (fs_tg_dff_1), first fs_tg_dff_1: planted "
+            "failure of one cell") in out
+    assert out.rstrip().splitlines()[-1].startswith("run        run-")
+    assert f"flopsettle: {stopped}: planted failure of stage 5" in err
+
+
 @pytest.mark.parametrize("label, conditions", [
     ("old", ["direct_5tau"]), ("falling_edge_7tau_old", ["falling_edge_7tau"])])
 def test_failed_old_side_search_costs_its_conditions(monkeypatch, tmp_path, label, conditions):

@@ -23,13 +23,16 @@ STAGES = {
     "resolution": "stage 4: saddle and tau by the .ic method",
     "meta": "stage 5: balance, sweep and direct window sessions",
     "fit": "stage 6: fit tau and T0, write the metastability table",
-    "run": "stages 1 to 3",
+    "run": "stages 1 to 3, or with --full 1 to 8",
     "check": "stage 7: the metastability checks and the second simulation of constraints",
     "baseline": "write baselines/CORNER.tsv from the nominal run",
     "drift": "stage 8: compare the run with the committed baselines",
 }
-# stages 4 to 6 run alone until the sweep fit meets its residual limit
 RUN = ("models", "arcs", "liberty")
+# the full run of every corner and cell: the Liberty stages, then the
+# metastability stages, their checks and the drift against the baselines
+FULL = RUN + ("resolution", "meta", "fit", "check", "drift")
+LIBERTY_STAGES = {"models", "arcs", "liberty"}
 
 
 def _selection(setup, arguments):
@@ -65,17 +68,24 @@ def _report(corner, label, rows, table, path, name):
 def _check(setup, corner, cells, arguments):
     """Stage 7; returns the number of failed rows."""
     failed = 0
-    if arguments.only in (None, "meta"):
-        rows = flow.stage_meta_check(setup, corner, cells, arguments.options)
+    only = getattr(arguments, "only", None)
+    if only in (None, "meta"):
+        rows = flow.stage_meta_check(setup, corner, cells, _options(arguments))
         failed += _report(corner, "metastability", rows, metacheck.format_rows(rows),
-                          flow.meta_report_path(setup, corner, arguments.options),
+                          flow.meta_report_path(setup, corner, _options(arguments)),
                           lambda row: f"{row.cell} {row.check} {row.figure}")
-    if arguments.only in (None, "arcs"):
+    if only in (None, "arcs"):
         rows = crosscheck.run(setup, corner, cells, arguments.jobs)
         failed += _report(corner, "constraints and capacitance", rows, crosscheck.format_rows(rows),
                           crosscheck.report_path(setup, corner),
                           lambda row: f"{row.cell} {row.figure}")
     return failed
+
+
+def _options(arguments):
+    """The option set of the metastability stages; a run takes the nominal one."""
+    options = getattr(arguments, "options", None)
+    return options if isinstance(options, str) else flow.NOMINAL
 
 
 def main(argv=None):
@@ -102,21 +112,29 @@ def main(argv=None):
                                       "more)")
         if name == "check":
             command.add_argument("--only", choices=("meta", "arcs"), help="one part of the checks")
+        if name == "run":
+            command.add_argument("--full", action="store_true",
+                                 help="stages 4 to 8 as well, each corner against its baseline")
     command = commands.add_parser("pairs", help="the storage loops of each named cell's "
                                   "simulated netlist, to choose its pair and slave_pair")
     command.add_argument("names", nargs="+", metavar="CELL", help="cell of cells/cells.toml")
     arguments = parser.parse_args(argv)
     if arguments.command == "pairs":
         return _pairs(arguments.names)
-    steps = RUN if arguments.command == "run" else (arguments.command,)
+    if arguments.command == "run":
+        steps = FULL if arguments.full else RUN
+    else:
+        steps = (arguments.command,)
 
     status = 0
     try:
         setup = config.load(os.environ.get("FLOPSETTLE_ROOT", config.ROOT))
         corners, cells = _selection(setup, arguments)
         # a combinational cell has arcs only: --all leaves it out of every later
-        # stage, and a named one is refused there
-        if not set(steps) & {"models", "arcs", "liberty"}:
+        # stage, and a named one is refused there unless the run takes the
+        # Liberty stages too
+        meta_cells = [cell for cell in cells if cell.kind != "comb"]
+        if not set(steps) & LIBERTY_STAGES:
             combinational = [cell.name for cell in cells if cell.kind == "comb"]
             if combinational and arguments.cell:
                 raise flow.StageError(f"cell {combinational[0]} is combinational and has no "
@@ -124,13 +142,20 @@ def main(argv=None):
             for name in combinational:
                 print(f"{arguments.command:<10} {name} is combinational, so it has no "
                       f"{arguments.command} stage")
-            cells = [cell for cell in cells if cell.kind != "comb"]
+            cells = meta_cells
+        elif len(meta_cells) < len(cells) and set(steps) - LIBERTY_STAGES:
+            for cell in cells:
+                if cell.kind == "comb":
+                    print(f"run        {cell.name} is combinational, so it has no stage past "
+                          "the Liberty")
         run = flow.run_id()
+        outcomes = {}
         for number, corner in enumerate(corners, 1):
             failed = {}
             if len(corners) > 1:
                 print(f"corner     {number}/{len(corners)} {corner.name}", flush=True)
             # a corner whose stage fails costs only itself when several run
+            outcomes[corner.name] = failed
             try:
                 if "models" in steps:
                     path = flow.stage_models(setup, corner, cells, arguments.lib_line)
@@ -156,8 +181,8 @@ def main(argv=None):
                     print(f"liberty    {corner.name}: {path}")
                     failed.update(lost)
                 if "resolution" in steps:
-                    records, lost = flow.stage_resolution(setup, corner, cells, arguments.jobs, run,
-                                                          arguments.options)
+                    records, lost = flow.stage_resolution(setup, corner, meta_cells, arguments.jobs,
+                                                          run, _options(arguments))
                     print(f"resolution {corner.name}: {len(records)} cells")
                     failed.update(lost)
                 if "meta" in steps:
@@ -165,8 +190,9 @@ def main(argv=None):
                     handoff = None
                     if not arguments.cell and not getattr(arguments, "all", False):
                         handoff = set(setup.handoff_sample)
-                    records, lost, conditions = flow.stage_meta(setup, corner, cells, arguments.jobs,
-                                                                run, arguments.options, handoff)
+                    records, lost, conditions = flow.stage_meta(setup, corner, meta_cells,
+                                                                arguments.jobs, run,
+                                                                _options(arguments), handoff)
                     print(f"meta       {corner.name}: {len(records)} cells")
                     failed.update(lost)
                     # a failed direct search costs its condition's rows, which stage 7 fails
@@ -175,26 +201,38 @@ def main(argv=None):
                             print(f"meta       {corner.name}: cell {name} condition {condition} "
                                   f"has no direct window: {error.splitlines()[0]}")
                 if "fit" in steps:
-                    path, lost = flow.stage_fit(setup, corner, cells, arguments.options)
+                    path, lost = flow.stage_fit(setup, corner, meta_cells, _options(arguments))
                     print(f"fit        {corner.name}: {path}")
                     failed.update(lost)
-                if "check" in steps and _check(setup, corner, cells, arguments):
-                    status = 1
+                if "check" in steps and _check(setup, corner, meta_cells, arguments):
+                    failed["check"] = "stage 7 failed rows"
                 if "baseline" in steps:
                     path = _baseline(setup, corner, cells)
                     print(f"baseline   {corner.name}: {path}")
+                # a full run compares each corner with its own baseline
+                if arguments.command == "run" and "drift" in steps and not _drift(
+                        setup, [corner], meta_cells, None, None):
+                    failed["drift"] = "a figure drifted past its bound or failed on its source"
             except ERRORS as error:
-                if len(corners) == 1:
+                if len(corners) == 1 and arguments.command != "run":
                     raise
                 print(f"flopsettle: {corner.name}: {error}", file=sys.stderr)
+                failed[""] = str(error)
                 status = 1
             for name, error in failed.items():
+                if name in ("", "check", "drift"):
+                    status = 1
+                    continue
                 print(f"flopsettle: {corner.name}: cell {name} failed: {error.splitlines()[0]}",
                       file=sys.stderr)
                 status = 1
-        if "drift" in steps and not _drift(setup, corners, cells, arguments.options,
-                                           arguments.figure):
+        if arguments.command == "drift" and not _drift(setup, corners, cells, arguments.options,
+                                                       arguments.figure):
             status = 1
+        # one line a corner at the end of a run
+        if arguments.command == "run":
+            for name, failed in outcomes.items():
+                print(f"summary    {name}: {_summary(failed)}")
         # the name under which the stages' records and the README's figures stand
         if set(steps) & {"arcs", "resolution", "meta"}:
             print(f"run        {run}")
@@ -202,6 +240,22 @@ def main(argv=None):
         print(f"flopsettle: {error}", file=sys.stderr)
         return 1
     return status
+
+
+def _summary(failed):
+    """The end of one corner of a run: every stage ended, or what failed first."""
+    if not failed:
+        return "every stage ended and no cell failed"
+    if "" in failed:
+        return f"stopped: {failed[''].splitlines()[0]}"
+    cells = [name for name in failed if name not in ("check", "drift")]
+    parts = []
+    if cells:
+        parts.append(f"{len(cells)} cell{'' if len(cells) == 1 else 's'} failed "
+                     f"({', '.join(cells)}), first "
+                     f"{cells[0]}: {failed[cells[0]].splitlines()[0]}")
+    parts += [f"{stage} failed: {failed[stage]}" for stage in ("check", "drift") if stage in failed]
+    return "; ".join(parts)
 
 
 def _pairs(names):

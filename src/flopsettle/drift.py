@@ -491,6 +491,32 @@ class DriftResult:
         return tuple(drift for drift in self.drifts if drift.flagged)
 
 
+@dataclass(frozen=True)
+class CornerSummary:
+    corner: str
+    rows: int               # declared rows of the corner
+    figures: int            # figures compared with a bound
+    failed: int             # figures failed on their source
+    worst: Drift | None     # the largest excess of the corner, None when nothing was compared
+
+    @property
+    def passed(self):
+        return self.failed == 0 and self.worst is not None and self.worst.excess <= 0
+
+
+def corner_summaries(result):
+    """One summary of every corner of the declared rows, in the rows' order."""
+    corners = list(dict.fromkeys(key.corner for key, _, _ in result.runs))
+    summaries = []
+    for corner in corners:
+        drifts = [drift for drift in result.drifts if drift.key.corner == corner]
+        summaries.append(CornerSummary(
+            corner, sum(key.corner == corner for key, _, _ in result.runs), len(drifts),
+            sum(item.key.corner == corner for item in result.failed),
+            max(drifts, key=lambda drift: drift.excess) if drifts else None))
+    return summaries
+
+
 def _baselines_by_corner(baselines):
     if isinstance(baselines, Baseline):
         baselines = [baselines]
@@ -643,6 +669,18 @@ def format_report(result):
 
     lines += ["", f"baseline rows outside the run, not compared: {len(result.not_compared)}"]
     lines += [f"  {key} ({path})" for key, path in result.not_compared]
+
+    # one line a corner
+    lines += [""]
+    for summary in corner_summaries(result):
+        state = "passed" if summary.passed else "FAILED"
+        worst = ("no figure compared" if summary.worst is None else
+                 f"worst {summary.worst.key.cell} {summary.worst.key.options} "
+                 f"{summary.worst.figure} {_percent(summary.worst.drift)}% against "
+                 f"{100 * summary.worst.bound:.3f}%")
+        failed = f", {summary.failed} failed on their source" if summary.failed else ""
+        lines += [f"corner {summary.corner}: {state}, {summary.rows} rows, {summary.figures} "
+                  f"figures{failed}, {worst}"]
 
     flagged = result.flagged
     lines += ["", f"flagged: {len(flagged)}"]

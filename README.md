@@ -16,7 +16,7 @@ The machine must hold ngspice 45, OpenSTA as `sta`, Yosys, Icarus Verilog, `sign
     python3 -m venv .venv && .venv/bin/pip install -e ".[test,plot]" && .venv/bin/flopsettle run
     .venv/bin/python -m pytest -q -n auto
 
-The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle run --corner NAME --cell NAME -j N` selects corners (`--corner all` runs every corner of `corners.toml` in turn, and a corner whose stage fails costs only itself), cells and the number of sessions at once (by default one per core that the process may use), `--all` takes every cell of `cells/cells.toml` (the arcs stage every cell with a Liberty view, and it names the others), and `flopsettle models`, `arcs` and `liberty` run one stage from the files of the stages before it. The Liberty stage writes the named cells from their arcs records and keeps the group of every other cell whose arcs record is finished and was made from the inputs as they are now, and it names each group that it keeps or leaves out. The arcs stage ends with the sessions that ended of all that it ran, and a command that runs stage 2, 4 or 5 ends with the run name under which their records stand. `flopsettle check` simulates one setup and one hold value per data edge (CLK transition 0.5 ns, D transition 0.01 ns) and every pin capacitance again by a second method, and fails when a clock-to-Q growth lies outside 8.5% to 11.5% or a capacitance is more than 20% off the written value. Its report is `build/reports/CORNER/crosscheck.tsv`.
+The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle run --corner NAME --cell NAME -j N` selects corners (`--corner all` runs every corner of `corners.toml` in turn, and a corner whose stage fails costs only itself), cells and the number of sessions at once (by default one per core that the process may use), `--all` takes every cell of `cells/cells.toml` (the arcs stage every cell with a Liberty view, and it names the others), and `flopsettle models`, `arcs` and `liberty` run one stage from the files of the stages before it. The Liberty stage writes the named cells from their arcs records and keeps the group of every other cell whose arcs record is finished and was made from the inputs as they are now, and it names each group that it keeps or leaves out. The arcs stage ends with the sessions that ended of all that it ran, and a command that runs stage 2, 4 or 5 ends with the run name under which their records stand. `flopsettle run --full` runs stages 4 to 8 after the Liberty at each corner as well (the combinational cells stop after the Liberty), compares each corner with its own baseline, and ends with one summary line per corner: every stage ended, the stage that stopped it, or the cells, checks and drift that failed. `flopsettle run --full --all --corner all` is the full run of the whole matrix. `flopsettle check` simulates one setup and one hold value per data edge (CLK transition 0.5 ns, D transition 0.01 ns) and every pin capacitance again by a second method, and fails when a clock-to-Q growth lies outside 8.5% to 11.5% or a capacitance is more than 20% off the written value. Its report is `build/reports/CORNER/crosscheck.tsv`.
 
 A kit cell joins the bench as a row of `cells/cells.toml` with `netlist = "extracted"`, its ports in the kit's order, its clock, data and output pins, its capture edge and timed delay, and a `liberty` kind. `flopsettle models --cell NAME` has signoff extract its layout, and `flopsettle pairs NAME` then lists every storage loop of that netlist (two nodes, each gating an nfet and a pfet of the stage that drives the other), from which the row's `pair` and `slave_pair` are chosen; stages 2, 4 and 5 check them against the same list before their sessions start.
 
@@ -56,7 +56,7 @@ The table below gives log10 MTBF in seconds of CI's sample in stage 5 run run-20
 
 On `dfxtp_1` the hand-off model gives the MTBF across the falling edge within 0.000 decades (`falling_edge_7tau`) and 0.021 decades (`falling_edge_12tau`) of the direct windows, where the first model, the master's window at the edge carried at the slave's tau_ic, was 0.25 decades off at `falling_edge_7tau` (run run-20261220T030140Z). Its hand-off factors are 0.788 (fall) and 0.973 (rise). Its slopes past the edge, 62.18 ps (fall) and 61.82 ps (rise), lie 7.7% and 8.2% below the slave's tau_ic of 67.36 ps, past the 5% limit, and at `falling_edge_12tau` the direction windows of the model lie 28% below and 36.5% above the direct ones, though their sum agrees. On `fs_tg_dff_1` the rise direction's falling-edge line leaves 2.05 ps at its region's top, past the 2 ps limit, because the local slope still falls from 64.7 to 44.7 ps per e-fold over the first five points past t_far + t_e + 4 slave tau_ic, so no hand-off is fitted. Both cells' figures past the falling edge are left out of the table and stand on the pending list with these errors. `dfxtp_1`'s fall line misses at 12 tau (14.5% narrower than the direct window, because its slope drifts past its 1.86-decade region) and stands there too. The line's windows lie within 1.4% (`fs_tg_dff_1`) and 4.5% (`dfxtp_1`) of the direct ones at 5 and 8 tau, and within 2.0% on `fs_tg_dff_1` at 12 tau.
 
-`flopsettle baseline` writes the rows of its cells into `baselines/CORNER.tsv` from the nominal run of a corner and keeps the rows of every other cell unchanged: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. Each row names the two runs that made it, the arcs run of its Liberty group (`liberty_run`, `none` for a cell without a Liberty view) and the stage 5 run of its metastability figures (`meta_run`). The rows of `baselines/tt_025C_1v80.tsv` and `baselines/tt_027C_1v80.tsv` come from arcs run run-20261220T222957Z and stage 5 run run-20261220T231709Z of each corner, and the bare latch's from stage 5 runs run-20261220T224646Z and run-20261220T224612Z. `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints the runs behind both sides of every compared row, every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. Stages 2, 4 and 5 stamp their records with SHA-256 digests of the model file, netlist, option set and corner that they simulated, and stage 6 and the Liberty carry them on. tau_ic is read from the stage 4 record, tau_fit, T0 and the MTBF from the metastability table and the Liberty figures from the Liberty file, and a figure whose record carries no digests or other ones than the inputs as they are now fails the comparison. `--figure NAME` (repeated) compares only the named figures and lists every other one as left out. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
+`flopsettle baseline` writes the rows of its cells into `baselines/CORNER.tsv` from the nominal run of a corner and keeps the rows of every other cell unchanged: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. Each row names the two runs that made it, the arcs run of its Liberty group (`liberty_run`, `none` for a cell without a Liberty view) and the stage 5 run of its metastability figures (`meta_run`). The rows of `baselines/tt_025C_1v80.tsv` and `baselines/tt_027C_1v80.tsv` come from arcs run run-20261220T222957Z and stage 5 run run-20261220T231709Z of each corner, and the bare latch's from stage 5 runs run-20261220T224646Z and run-20261220T224612Z. `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints the runs behind both sides of every compared row, every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. Stages 2, 4 and 5 stamp their records with SHA-256 digests of the model file, netlist, option set and corner that they simulated, and stage 6 and the Liberty carry them on. tau_ic is read from the stage 4 record, tau_fit, T0 and the MTBF from the metastability table and the Liberty figures from the Liberty file, and a figure whose record carries no digests or other ones than the inputs as they are now fails the comparison. `--figure NAME` (repeated) compares only the named figures and lists every other one as left out. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. The report ends with one line per compared corner, with its rows, its figures and its worst drift against that figure's bound, before the flagged figures and the verdict. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
 
 At `tt_027C_1v80`, outside CI, the metastability stages of the two flip-flops also run under the five option variants of `corners.toml`, and `reports/variants_tt_027C_1v80.md`, written by `reports/variant_report.py`, gives tau by both methods and T0 under each with its drift from the nominal baseline. No variant moved tau by more than 0.08% or T0 by more than 0.27%.
 
