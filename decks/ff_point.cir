@@ -17,6 +17,7 @@ vclk clk 0 pwl(0 0 {tclk-ramp_clock/2} 0 {tclk+ramp_clock/2} %{vdd}%{clock_fall}
 vd d 0 pwl(0 %{data_old} {tdata1-ramp_data/2} %{data_old} {tdata1+ramp_data/2} %{data_new}
 + {tdata2-ramp_data/2} %{data_new} {tdata2+ramp_data/2} %{data_old})
 cload q 0 {cload}
+%{burst}
 
 xdut %{instance}
 .end

@@ -14,7 +14,7 @@ let tdata2 = 1
 
 * prefix segment
 source prefix.cir
-tran %{step} %{prefix_stop}
+tran %{step} %{prefix_stop}%{step_cap}
 set pplot = $curplot
 %{write_prefix}
 setplot const

@@ -19,7 +19,7 @@
   echo -n ".param " >> point.inc
   print tdata2 >> point.inc
   source point.cir
-  tran %{step} %{stop} uic
+  tran %{step} %{stop}%{step_cap} uic
   set tplot = $curplot
   rusage trantime
   let time = time + %{t_shift}

@@ -18,7 +18,7 @@ let offset = 0
 
 * prefix segment
 source prefix.cir
-tran %{step} %{prefix_stop}
+tran %{step} %{prefix_stop}%{step_cap}
 set pplot = $curplot
 %{write_prefix}
 setplot const

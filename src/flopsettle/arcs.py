@@ -57,6 +57,8 @@ class Bench:
     run: Path
     # the windows that the arcs stage's probe points measured, or None before
     windows: object = None
+    # the metastability jobs' breakpoint step (flopsettle.meta.BURST_SPACING)
+    breakpoints: bool = False
 
     @property
     def vdd(self):
@@ -105,10 +107,12 @@ class Bench:
             prefix_load=spice_number(CONSTRAINT_LOAD),
             **{key: spice_number(value) for key, value in PREFIX.items() if key != "stop"})
 
-    def point_values(self, data_old, clock_fall=""):
-        """Point testbench values; clock_fall holds pwl pairs of a falling clock edge."""
+    def point_values(self, data_old, clock_fall="", burst=""):
+        """Point testbench values; clock_fall holds pwl pairs of a falling clock edge,
+        and burst the breakpoint sources of a metastability point."""
         return self.deck_values(data_old=f"{data_old * self.vdd:g}",
-                                data_new=f"{(1 - data_old) * self.vdd:g}", clock_fall=clock_fall)
+                                data_new=f"{(1 - data_old) * self.vdd:g}", clock_fall=clock_fall,
+                                burst=burst)
 
     def write_prefix(self, prefix_text):
         nodes = engine.circuit_nodes(prefix_text, self.subckts)

@@ -78,6 +78,8 @@ class Setup:
     kit_lef: Path
     sample: tuple = ()
     handoff_sample: tuple = ()
+    # corners whose metastability jobs take the breakpoint step
+    breakpoint_corners: tuple = ()
 
 
 # ------------------------------------------------------------------------------
@@ -168,6 +170,20 @@ def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
     kit = {key: _kit_path(_take(data, key, str, str(corners_path)), corners_path, key)
            for key in ("kit_library", "kit_liberty", "kit_lef")}
 
+    # the breakpoint step stands only where its comparison kept it, so an absent
+    # table means the fixed step at every corner
+    step_table = _take(data, "meta_step", dict, str(corners_path), {})
+    where = f"{corners_path}:{_line_of(text, 'meta_step')}" if step_table else str(corners_path)
+    unknown = set(step_table) - {"breakpoint"}
+    if unknown:
+        raise ConfigError(f"{where}: unknown key {sorted(unknown)[0]!r} in [meta_step]")
+    breakpoint_corners = _take(step_table, "breakpoint", list, where, [])
+    outside = [name for name in breakpoint_corners if name not in corners]
+    if outside or len(set(breakpoint_corners)) != len(breakpoint_corners):
+        raise ConfigError(f"{where}: [meta_step] breakpoint names "
+                          f"{(outside or breakpoint_corners)[0]!r}, which is not a corner or "
+                          "is named twice")
+
     cell_data, cell_text = _load(cells_path)
     cells = {}
     for name, table in cell_data.get("cell", {}).items():
@@ -229,7 +245,7 @@ def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
                           "cell of the sample with a slave loop")
 
     return Setup(root, corners, options, cells, grid, **kit, sample=tuple(sample),
-                 handoff_sample=tuple(handoff))
+                 handoff_sample=tuple(handoff), breakpoint_corners=tuple(breakpoint_corners))
 
 
 # ------------------------------------------------------------------------------

@@ -193,7 +193,8 @@ def make_bench(setup, corner, cell, options=NOMINAL):
                          f"{', '.join(setup.options)}")
     run = build_dir(setup).joinpath("runs", corner.name, *_options_part(options), cell.name)
     return arcs.Bench(cell, corner, setup.options[options], model_file, netlist,
-                      engine.subckt_table(netlist), run)
+                      engine.subckt_table(netlist), run,
+                      breakpoints=corner.name in setup.breakpoint_corners)
 
 
 def error_path(setup, corner, cell):
@@ -673,6 +674,7 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL, ha
     window entry, and stage 7 fails its rows.
     """
     check_nodes(setup, cells)
+    _step_kept(setup, corner)
     run = run or run_id()
     direct_conditions = [c for c in mtbf.load_conditions(setup.root / "conditions.toml")
                          if c.direct]
@@ -689,6 +691,7 @@ def stage_meta(setup, corner, cells, workers=None, run=None, options=NOMINAL, ha
         cell_conditions[cell.name] = mtbf.applicable(direct_conditions, bool(cell.slave_pair))
         records[cell.name] = {"cell": cell.name, "corner": corner.name, "options": options,
                               "run": run, "tau_ic": master.tau,
+                              "step": "breakpoint" if bench.breakpoints else "fixed",
                               "tau_slave": slave.tau if slave else None, "t_far": t_far,
                               "setup": setup_time, "inputs": inputs.identity(bench),
                               "liberty_inputs": _liberty_identity(setup, corner, cell),
@@ -979,6 +982,16 @@ def _liberty_identity(setup, corner, cell):
     if not _reads_liberty(cell):
         return None
     return (read_liberty_inputs(setup, corner) or {}).get(cell.name)
+
+
+def _step_kept(setup, corner):
+    """A corner of the breakpoint step needs its committed comparison to keep it."""
+    if corner.name in setup.breakpoint_corners:
+        from . import stepcheck
+        try:
+            stepcheck.require_kept(setup, corner)
+        except stepcheck.StepCheckError as error:
+            raise StageError(str(error)) from None
 
 
 def _jobs(bench):

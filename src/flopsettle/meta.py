@@ -42,6 +42,54 @@ def max_step(tau, options):
     return STEP_FLOOR * options.maxstep_scale
 
 
+# The breakpoint step of a slow corner (flopsettle architecture, Section 5.3):
+# a pulse burst on a node of its own puts a breakpoint at least every
+# BURST_SPACING from BURST_MARGIN before the first edge of a point to
+# BURST_MARGIN after the last, and the step elsewhere is capped at tau over
+# BREAKPOINT_STEPS_PER_TAU, never below max_step. A corner takes it only where
+# the comparison of flopsettle.stepcheck kept it.
+BURST_SPACING            = 0.5e-12
+BURST_MARGIN             = 50e-12
+BREAKPOINT_STEPS_PER_TAU = 100
+
+
+def step_cap(bench, tau):
+    """The tran line's maximum step after its stop time, empty for the fixed step."""
+    if not bench.breakpoints:
+        return ""
+    return f" 0 {spice_number(max(max_step(tau, bench.options), tau / BREAKPOINT_STEPS_PER_TAU))}"
+
+
+def burst_lines(bench, clock_fall_at=None):
+    """The breakpoint sources of a point: one burst across the data and capture
+    edges, from the point's own parameters, and one across a falling clock edge
+    at clock_fall_at (local time, 50%); none for the fixed step.
+
+    Each pulse of period twice BURST_SPACING sets breakpoints at its start and
+    after BURST_SPACING, so no step across the edges exceeds BURST_SPACING.
+    """
+    if not bench.breakpoints:
+        return ""
+    period = 2 * BURST_SPACING
+    rise, width = spice_number(BURST_SPACING), spice_number(period / 50)
+    fall = spice_number(BURST_SPACING - period / 50)
+    margin = spice_number(BURST_MARGIN)
+    lines = [
+        "* breakpoints across the edges (flopsettle architecture, Section 5.3)",
+        f".param burst_from = {{min(tdata1-ramp_data/2, tclk-ramp_clock/2) - {margin}}}",
+        f".param burst_to = {{max(tdata1+ramp_data/2, tclk+ramp_clock/2) + {margin}}}",
+        f"vburst1 burst1 0 pulse(0 1 {{burst_from}} {rise} {fall} {width} "
+        f"{spice_number(period)} {{ceil((burst_to-burst_from)/{spice_number(period)})}})",
+        "rburst1 burst1 0 1k"]
+    if clock_fall_at is not None:
+        start = clock_fall_at - ramp(TRANSITION) / 2 - BURST_MARGIN
+        count = math.ceil((ramp(TRANSITION) + 2 * BURST_MARGIN) / period)
+        lines += [f"vburst2 burst2 0 pulse(0 1 {spice_number(start)} {rise} {fall} {width} "
+                  f"{spice_number(period)} {count})",
+                  "rburst2 burst2 0 1k"]
+    return "\n".join(lines)
+
+
 # ------------------------------------------------------------------------------
 # Resolution from the saddle
 # ------------------------------------------------------------------------------
@@ -257,7 +305,8 @@ def continuation(bench, direction, tau, t_far, largest_offset, clock_high=None,
         prefix = render("ff_prefix.cir", bench.prefix_values(data_old))
     else:
         prefix = latch.prefix_deck(bench, data_old, stays_open=True)
-    point = render(POINTS[bench.cell.capture_edge], bench.point_values(data_old, clock_fall))
+    point = render(POINTS[bench.cell.capture_edge], bench.point_values(
+        data_old, clock_fall, burst_lines(bench, None if clock_high is None else clock + clock_high)))
     trigger, node = timed_delay(bench.cell, half)
     if direction == "rise":
         tests = {"new_test": f"qend gt {half}", "peak": f"vecmax(v({node}))",
@@ -265,11 +314,13 @@ def continuation(bench, direction, tau, t_far, largest_offset, clock_high=None,
     else:
         tests = {"new_test": f"qend lt {half}", "peak": f"vecmin(v({node}))",
                  "crossed": f"qpeak lt {half}"}
+    cap = step_cap(bench, tau)
     fragment = render("meta_point.cir", bench.deck_values(
-        step=step, stop=spice_number(stop), t_shift=shift, q_low=f"{0.1 * bench.vdd:g}",
+        step=step, step_cap=cap, stop=spice_number(stop), t_shift=shift,
+        q_low=f"{0.1 * bench.vdd:g}",
         q_high=f"{0.9 * bench.vdd:g}", trigger=trigger, timed=node, **tests))
     values = bench.deck_values(
-        step=step, prefix_stop=shift, write_prefix=bench.write_prefix(prefix),
+        step=step, step_cap=cap, prefix_stop=shift, write_prefix=bench.write_prefix(prefix),
         point=fragment.split("\n", 1)[1].rstrip("\n"), sclk=spice_number(TRANSITION),
         sdata=spice_number(TRANSITION), load=spice_number(LOAD), tclk=spice_number(clock))
     files = {"prefix.cir": prefix, "point.cir": point, "cell.spice": bench.netlist}
@@ -306,14 +357,15 @@ def bracket_width(tau):
 
 
 def balance_job(bench, direction, center, tau, t_far, clock_high=None, label=None,
-                tau_slave=None):
+                tau_slave=None, width=None):
     """One session per data direction: bisect the offset for the balance point.
 
     With clock_high the clock falls that long after the capture edge, and the
     search finds the offset at which the slave's decision changes, with each
-    point's length sized by the larger of tau and tau_slave.
+    point's length sized by the larger of tau and tau_slave. width, where
+    given, takes the place of the bracket's width from tau.
     """
-    width = bracket_width(tau)
+    width = width or bracket_width(tau)
     old_end, new_end = center - width / 2, center + width / 2
     values, files = continuation(bench, direction, tau, t_far, new_end, clock_high, tau_slave)
     control = render("meta_balance.cir", {

@@ -107,7 +107,8 @@ def ctoq_job(bench, edge, grid, step=CTOQ_STEP, probe=False):
     ])
     prefix, prefix_stop = prefix_segment(bench, data_old, data_new)
     level = f"{data_new * bench.vdd:g}"
-    point = render("ff_point.cir", bench.deck_values(data_old=level, data_new=level, clock_fall=""))
+    point = render("ff_point.cir", bench.deck_values(data_old=level, data_new=level, clock_fall="",
+                                                     burst=""))
     new_test, settled = arcs.ctoq_tests(bench.vdd, edge)
     pair_a, pair_b = second_pair(bench.cell)
     control = render("ff_ctoq.cir", bench.deck_values(

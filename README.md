@@ -24,7 +24,7 @@ A setup or hold time is the offset at which the timed delay has grown by 10% ove
 
 Before any session starts, every pair node that `cells/cells.toml` names must be a node of the simulated netlist, and each `pair` and `slave_pair` must be a storage loop of it: each node gates an nfet and a pfet of the channel-connected stage that drives the other node, which holds for an inverter, a clocked inverter and an inverter followed by a transmission gate. A pair that is no loop, such as a master node with a slave node, fails its cell with both names and the loops that the netlist holds. A stage prints one line as each session ends, with the sessions done of the total, the session's name, its points and its wall time. When a job fails, the stage still writes the results of every cell whose jobs all finished, names each failed cell with its first error and exits with 1. A failed cell's arc results are replaced by `build/arcs/CORNER/CELL.error.json`, and its Liberty group is not written.
 
-The metastability stages follow the Liberty. `flopsettle resolution` finds each loop's saddle and tau_ic by the `.ic` method, `flopsettle meta` runs one balance search and both sides of the offset sweep per data direction, `flopsettle fit` writes `build/meta/CORNER.tsv`, and `flopsettle check --only meta` judges the fit. `--options NAME` runs these stages under another option set of `corners.toml`, with results beside the nominal ones. The balance search bisects a bracket of 300 ps or 20 tau_ic and stops at an unresolved point, a bracket below 1e-22 s or 70 halvings. The sweep runs from 100 ps or 2 tau_ic down to the last bracket, at eight points per decade on the new side, which stops after two points in a row that miss the new value, and at four on the old side. Every metastability transient runs at a maximum step of 0.5 ps. Stage 6 chooses each direction's fit region from local slopes, fits a line `t_d = a_d - tau_d ln(delta)` to its even points and plays back its odd points, and takes the larger tau_d as the fitted tau. The region and floor are chosen again from each round's cut until a round repeats the last one. A round that repeats an earlier round has entered a cycle, and the region is then the points common to every region of the cycle, judged once more by the 2 ps residual limit. A cell whose fit fails has no row in the table, which holds every other cell, and `flopsettle fit` names it and exits with 1.
+The metastability stages follow the Liberty. `flopsettle resolution` finds each loop's saddle and tau_ic by the `.ic` method, `flopsettle meta` runs one balance search and both sides of the offset sweep per data direction, `flopsettle fit` writes `build/meta/CORNER.tsv`, and `flopsettle check --only meta` judges the fit. `--options NAME` runs these stages under another option set of `corners.toml`, with results beside the nominal ones. The balance search bisects a bracket of 300 ps or 20 tau_ic and stops at an unresolved point, a bracket below 1e-22 s or 70 halvings. The sweep runs from 100 ps or 2 tau_ic down to the last bracket, at eight points per decade on the new side, which stops after two points in a row that miss the new value, and at four on the old side. Every metastability transient runs at a maximum step of 0.5 ps, except at a corner listed under `[meta_step] breakpoint` in `corners.toml`, where a pulse burst on a node of its own puts a breakpoint at least every 0.5 ps from 50 ps before a point's first edge to 50 ps after its last (and across a falling clock edge), and the step elsewhere is capped at tau/100. Stage 5 takes it there only when the committed comparison `reports/meta_step_CORNER.json` kept it: written by `reports/meta_step_report.py`, it runs the balance search with each step, the fixed step's in a 2 ps bracket around the breakpoint step's balance offset, and twelve deltas from 2 tau (at least 100 ps) down to 1e-16 s from each step's own balance offset, and keeps the breakpoint step only where every point of CI's sample in both directions captured with both steps and lay within 0.2% of tau. At `tt_025C_1v80` (comparison run run-20261221T085903Z, `reports/meta_step_tt_025C_1v80.md`) the two steps agreed within 0.16% of tau, while the balance offsets lay 1.3e-17 to 9.8e-16 s apart, so the delays at the same offsets differed by up to two tau at 1e-16 s. Stage 6 chooses each direction's fit region from local slopes, fits a line `t_d = a_d - tau_d ln(delta)` to its even points and plays back its odd points, and takes the larger tau_d as the fitted tau. The region and floor are chosen again from each round's cut until a round repeats the last one. A round that repeats an earlier round has entered a cycle, and the region is then the points common to every region of the cycle, judged once more by the 2 ps residual limit. A cell whose fit fails has no row in the table, which holds every other cell, and `flopsettle fit` names it and exits with 1.
 
 The table below gives tau_ic of stage 4 in run run-20261220T021058Z and the fit of run run-20261220T021132Z at `tt_025C_1v80`, with the checks that CI applies: the fitted tau within 5% of tau_ic, the playback error within 5% or 2 ps, and a region of at least four decades for the direction that gives the fitted tau. Run run-20261220T030140Z of the same cells gave the same fit to the digits shown.
 
