@@ -1,6 +1,6 @@
 /*
  * flopsettle_tt_025C_1v80
- * Written by flopsettle 0.1.0, run-20261220T172859Z.
+ * Written by flopsettle 0.1.0, run-20261221T091354Z.
  * Corner tt_025C_1v80: 1.8 V, 25.0 C.
  * Timing tables and pin capacitances come from flopsettle's own ngspice
  * runs of the cells below. The library-level attributes are copied from
@@ -122,6 +122,12 @@ library ("flopsettle_tt_025C_1v80") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
+    lu_table_template ("flopsettle_input_net_transition_10x10") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    }
     normalized_driver_waveform ("driver_waveform_template") {
         index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000, 0.6507428000, 1.5000000000");
         index_2("0.0000000000, 0.5000000000, 1.0000000000");
@@ -218,9 +224,9 @@ library ("flopsettle_tt_025C_1v80") {
                 fall_constraint ("vio_3_3_1") {
                     index_1("0.01, 0.5, 1.5");
                     index_2("0.01, 0.5, 1.5");
-                    values("0.09963063516, 0.3110927747, 0.5941636088", \
-                        "0.02292405114, 0.2313102546, 0.5146797864", \
-                        "0.002080708361, 0.2087463341, 0.4916103786");
+                    values("0.09961547199, 0.3110927523, 0.5941635919", \
+                        "0.02292385759, 0.2313102558, 0.5146797842", \
+                        "0.00208072911, 0.2087463106, 0.491610386");
                 }
             }
             timing () {
@@ -251,49 +257,61 @@ library ("flopsettle_tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
-                cell_rise ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.1930704, 0.2001274, 0.2171573, 0.25959, 0.3680147, 0.6499713, 1.387708", \
-                        "0.1977693, 0.2048251, 0.2218564, 0.2642875, 0.3727126, 0.6546693, 1.392406", \
-                        "0.2084418, 0.2154937, 0.2325286, 0.274959, 0.3833826, 0.6653396, 1.403077", \
-                        "0.2300114, 0.2370608, 0.254098, 0.2965282, 0.4049505, 0.6869077, 1.424645", \
-                        "0.2608742, 0.267927, 0.2849616, 0.327391, 0.4358118, 0.7177708, 1.45551", \
-                        "0.2975807, 0.3046318, 0.3216674, 0.3640928, 0.4725119, 0.7544749, 1.492218", \
-                        "0.3271628, 0.3342225, 0.3512499, 0.3936675, 0.5020852, 0.7840597, 1.521812");
+                cell_rise ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.1930704, 0.2001274, 0.2087694, 0.2171573, 0.238593, 0.25959, 0.3139787, 0.3680147, 0.6499713, 1.387708", \
+                        "0.1977693, 0.2048251, 0.2134681, 0.2218564, 0.2432913, 0.2642875, 0.3186765, 0.3727126, 0.6546693, 1.392406", \
+                        "0.2084418, 0.2154937, 0.2241394, 0.2325286, 0.2539619, 0.274959, 0.3293464, 0.3833826, 0.6653396, 1.403077", \
+                        "0.2300114, 0.2370608, 0.2457082, 0.254098, 0.2755305, 0.2965282, 0.3509147, 0.4049505, 0.6869077, 1.424645", \
+                        "0.2476224, 0.2546806, 0.2633215, 0.2717094, 0.2931448, 0.3141419, 0.3685285, 0.4225639, 0.7045218, 1.44226", \
+                        "0.2608742, 0.267927, 0.2765707, 0.2849616, 0.3063925, 0.327391, 0.3817764, 0.4358118, 0.7177708, 1.45551", \
+                        "0.2826917, 0.2897458, 0.2983872, 0.3067786, 0.3282084, 0.3492069, 0.4035908, 0.4576265, 0.7395875, 1.477329", \
+                        "0.2975807, 0.3046318, 0.3132781, 0.3216674, 0.3430968, 0.3640928, 0.4184764, 0.4725119, 0.7544749, 1.492218", \
+                        "0.3179229, 0.3249756, 0.3336217, 0.3420094, 0.3634367, 0.3844298, 0.4388117, 0.4928476, 0.7748159, 1.512563", \
+                        "0.3271628, 0.3342225, 0.3428618, 0.3512499, 0.3726753, 0.3936675, 0.4480486, 0.5020852, 0.7840597, 1.521812");
                 }
-                rise_transition ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.019619, 0.027499, 0.049034, 0.106598, 0.259034, 0.659957, 1.711123", \
-                        "0.019602, 0.027505, 0.049033, 0.106595, 0.259034, 0.659956, 1.711123", \
-                        "0.019609, 0.027519, 0.049033, 0.106597, 0.259032, 0.659955, 1.711123", \
-                        "0.019621, 0.027525, 0.049032, 0.106599, 0.259031, 0.659956, 1.711124", \
-                        "0.019651, 0.027533, 0.049028, 0.106602, 0.259033, 0.659956, 1.711123", \
-                        "0.019642, 0.027537, 0.049035, 0.106602, 0.259035, 0.659957, 1.711123", \
-                        "0.01969, 0.027547, 0.049046, 0.106606, 0.259038, 0.659957, 1.711123");
+                rise_transition ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.019619, 0.027499, 0.03821, 0.049034, 0.077705, 0.106598, 0.182675, 0.259034, 0.659957, 1.711123", \
+                        "0.019602, 0.027505, 0.038206, 0.049033, 0.077704, 0.106595, 0.182676, 0.259034, 0.659956, 1.711123", \
+                        "0.019609, 0.027519, 0.038191, 0.049033, 0.0777, 0.106597, 0.182677, 0.259032, 0.659955, 1.711123", \
+                        "0.019621, 0.027525, 0.038192, 0.049032, 0.077696, 0.106599, 0.182677, 0.259031, 0.659956, 1.711124", \
+                        "0.019637, 0.0275, 0.038213, 0.049032, 0.077704, 0.106599, 0.182674, 0.259034, 0.659956, 1.711123", \
+                        "0.019651, 0.027533, 0.038211, 0.049028, 0.0777, 0.106602, 0.182677, 0.259033, 0.659956, 1.711123", \
+                        "0.019656, 0.027531, 0.038215, 0.049024, 0.077702, 0.106601, 0.182678, 0.259032, 0.659956, 1.711123", \
+                        "0.019642, 0.027537, 0.038204, 0.049035, 0.077697, 0.106602, 0.182678, 0.259035, 0.659957, 1.711123", \
+                        "0.019636, 0.027541, 0.038202, 0.049042, 0.077703, 0.106601, 0.182679, 0.259034, 0.659957, 1.711123", \
+                        "0.01969, 0.027547, 0.038238, 0.049046, 0.077712, 0.106606, 0.182677, 0.259038, 0.659957, 1.711123");
                 }
-                cell_fall ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.1747139, 0.1798766, 0.1906061, 0.2121199, 0.2605811, 0.3835762, 0.7054398", \
-                        "0.1793832, 0.1845481, 0.1952763, 0.2167903, 0.2652515, 0.3882464, 0.7101101", \
-                        "0.1902736, 0.1954403, 0.2061672, 0.227681, 0.2761423, 0.3991372, 0.7210008", \
-                        "0.2115907, 0.2167542, 0.2274837, 0.2489958, 0.2974568, 0.4204521, 0.7423156", \
-                        "0.2409759, 0.246142, 0.2568699, 0.2783827, 0.3268434, 0.4498385, 0.7717021", \
-                        "0.2748567, 0.2800141, 0.290748, 0.3122572, 0.3607184, 0.4837144, 0.8055779", \
-                        "0.2970514, 0.3022081, 0.3129429, 0.3344526, 0.3829155, 0.505912, 0.8277756");
+                cell_fall ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.1747139, 0.1798766, 0.1856022, 0.1906061, 0.2019594, 0.2121199, 0.2368037, 0.2605811, 0.3835762, 0.7054398", \
+                        "0.1793832, 0.1845481, 0.1902741, 0.1952763, 0.2066299, 0.2167903, 0.2414742, 0.2652515, 0.3882464, 0.7101101", \
+                        "0.1902736, 0.1954403, 0.2011644, 0.2061672, 0.217521, 0.227681, 0.252365, 0.2761423, 0.3991372, 0.7210008", \
+                        "0.2115907, 0.2167542, 0.222476, 0.2274837, 0.2388356, 0.2489958, 0.2736797, 0.2974568, 0.4204521, 0.7423156", \
+                        "0.2283994, 0.2335661, 0.2392877, 0.2442932, 0.2556466, 0.2658063, 0.2904901, 0.3142672, 0.4372623, 0.7591259", \
+                        "0.2409759, 0.246142, 0.2518642, 0.2568699, 0.2682232, 0.2783827, 0.3030663, 0.3268434, 0.4498385, 0.7717021", \
+                        "0.2613916, 0.2665567, 0.2722828, 0.2772848, 0.288638, 0.2987982, 0.3234822, 0.3472596, 0.4702547, 0.7921183", \
+                        "0.2748567, 0.2800141, 0.285737, 0.290748, 0.3020967, 0.3122572, 0.3369412, 0.3607184, 0.4837144, 0.8055779", \
+                        "0.2916855, 0.2968543, 0.3025761, 0.3075807, 0.318934, 0.3290937, 0.3537783, 0.3775561, 0.5005515, 0.8224153", \
+                        "0.2970514, 0.3022081, 0.307932, 0.3129429, 0.3242921, 0.3344526, 0.3591374, 0.3829155, 0.505912, 0.8277756");
                 }
-                fall_transition ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.013985, 0.017964, 0.026828, 0.048365, 0.10683, 0.266879, 0.690132", \
-                        "0.014006, 0.017966, 0.02682, 0.048364, 0.10683, 0.266878, 0.690131", \
-                        "0.014027, 0.017963, 0.026828, 0.048361, 0.106831, 0.266877, 0.690131", \
-                        "0.014066, 0.017936, 0.02684, 0.04835, 0.106829, 0.266877, 0.690132", \
-                        "0.014033, 0.017941, 0.026838, 0.048354, 0.10683, 0.266876, 0.690132", \
-                        "0.014073, 0.017914, 0.026839, 0.04835, 0.106828, 0.266878, 0.690131", \
-                        "0.014075, 0.017929, 0.026839, 0.048354, 0.10683, 0.266879, 0.690132");
+                fall_transition ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.013985, 0.017964, 0.022546, 0.026828, 0.037652, 0.048365, 0.077158, 0.10683, 0.266879, 0.690132", \
+                        "0.014006, 0.017966, 0.022542, 0.02682, 0.037654, 0.048364, 0.077159, 0.10683, 0.266878, 0.690131", \
+                        "0.014027, 0.017963, 0.022536, 0.026828, 0.037654, 0.048361, 0.077159, 0.106831, 0.266877, 0.690131", \
+                        "0.014066, 0.017936, 0.022521, 0.02684, 0.037644, 0.04835, 0.077161, 0.106829, 0.266877, 0.690132", \
+                        "0.014052, 0.017952, 0.022526, 0.026837, 0.037651, 0.048355, 0.077161, 0.10683, 0.266876, 0.690132", \
+                        "0.014033, 0.017941, 0.022527, 0.026838, 0.037649, 0.048354, 0.077161, 0.10683, 0.266876, 0.690132", \
+                        "0.014008, 0.017966, 0.022542, 0.026819, 0.037653, 0.048363, 0.077159, 0.106827, 0.266878, 0.690132", \
+                        "0.014073, 0.017914, 0.022525, 0.026839, 0.037631, 0.04835, 0.077159, 0.106828, 0.266878, 0.690131", \
+                        "0.01405, 0.017961, 0.02253, 0.026836, 0.037652, 0.048358, 0.077161, 0.106832, 0.266876, 0.690132", \
+                        "0.014075, 0.017929, 0.022534, 0.026839, 0.037635, 0.048354, 0.077159, 0.10683, 0.266879, 0.690132");
                 }
             }
         }
@@ -388,49 +406,61 @@ library ("flopsettle_tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
-                cell_rise ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.2717874, 0.2790034, 0.2961333, 0.3384958, 0.4472168, 0.7294332, 1.467278", \
-                        "0.2765545, 0.283771, 0.3009005, 0.3432632, 0.4519844, 0.7342006, 1.472045", \
-                        "0.287592, 0.2948089, 0.3119384, 0.3543013, 0.4630223, 0.7452386, 1.483083", \
-                        "0.3128429, 0.3200619, 0.3371889, 0.379553, 0.4882746, 0.7704913, 1.508337", \
-                        "0.358468, 0.3656863, 0.3828159, 0.4251773, 0.533896, 0.8161144, 1.553962", \
-                        "0.4211142, 0.428337, 0.4454707, 0.4878275, 0.5965429, 0.8787684, 1.616624", \
-                        "0.4939319, 0.5011666, 0.5183075, 0.5606534, 0.6693625, 0.9516046, 1.689479");
+                cell_rise ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.2717874, 0.2790034, 0.2877509, 0.2961333, 0.3174728, 0.3384958, 0.3930487, 0.4472168, 0.7294332, 1.467278", \
+                        "0.2765545, 0.283771, 0.2925178, 0.3009005, 0.3222397, 0.3432632, 0.3978163, 0.4519844, 0.7342006, 1.472045", \
+                        "0.287592, 0.2948089, 0.3035557, 0.3119384, 0.3332776, 0.3543013, 0.4088542, 0.4630223, 0.7452386, 1.483083", \
+                        "0.3128429, 0.3200619, 0.3288079, 0.3371889, 0.3585318, 0.379553, 0.4341065, 0.4882746, 0.7704913, 1.508337", \
+                        "0.3380765, 0.3452936, 0.3540416, 0.3624242, 0.3837633, 0.4047861, 0.4593381, 0.5135058, 0.7957234, 1.53357", \
+                        "0.358468, 0.3656863, 0.3744328, 0.3828159, 0.404155, 0.4251773, 0.4797286, 0.533896, 0.8161144, 1.553962", \
+                        "0.3943208, 0.401541, 0.4102917, 0.4186743, 0.4400128, 0.4610334, 0.5155831, 0.5697506, 0.8519733, 1.589825", \
+                        "0.4211142, 0.428337, 0.4370877, 0.4454707, 0.4668075, 0.4878275, 0.5423751, 0.5965429, 0.8787684, 1.616624", \
+                        "0.4647601, 0.4719905, 0.4807418, 0.489125, 0.510462, 0.5314782, 0.5860234, 0.6401904, 0.9224231, 1.660288", \
+                        "0.4939319, 0.5011666, 0.5099248, 0.5183075, 0.5396412, 0.5606534, 0.6151951, 0.6693625, 0.9516046, 1.689479");
                 }
-                rise_transition ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.025571, 0.033154, 0.05382, 0.110839, 0.263333, 0.664094, 1.715195", \
-                        "0.025575, 0.033154, 0.053818, 0.11084, 0.263332, 0.664094, 1.715195", \
-                        "0.025577, 0.033155, 0.053818, 0.110841, 0.263332, 0.664095, 1.715196", \
-                        "0.025606, 0.033164, 0.053811, 0.110842, 0.263334, 0.664095, 1.715196", \
-                        "0.025588, 0.033161, 0.05382, 0.110843, 0.263332, 0.664094, 1.715195", \
-                        "0.025626, 0.0332, 0.053848, 0.110853, 0.263336, 0.664096, 1.715196", \
-                        "0.02575, 0.033277, 0.053908, 0.110865, 0.263344, 0.664097, 1.715196");
+                rise_transition ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.025571, 0.033154, 0.043335, 0.05382, 0.082055, 0.110839, 0.186975, 0.263333, 0.664094, 1.715195", \
+                        "0.025575, 0.033154, 0.043335, 0.053818, 0.082053, 0.11084, 0.186975, 0.263332, 0.664094, 1.715195", \
+                        "0.025577, 0.033155, 0.043337, 0.053818, 0.082053, 0.110841, 0.186976, 0.263332, 0.664095, 1.715196", \
+                        "0.025606, 0.033164, 0.043347, 0.053811, 0.082063, 0.110842, 0.186974, 0.263334, 0.664095, 1.715196", \
+                        "0.02558, 0.033161, 0.043339, 0.053824, 0.082056, 0.110841, 0.186976, 0.263333, 0.664095, 1.715195", \
+                        "0.025588, 0.033161, 0.043346, 0.05382, 0.082058, 0.110843, 0.186976, 0.263332, 0.664094, 1.715195", \
+                        "0.025596, 0.03318, 0.04336, 0.053842, 0.082068, 0.110847, 0.186979, 0.263336, 0.664095, 1.715196", \
+                        "0.025626, 0.0332, 0.04337, 0.053848, 0.082071, 0.110853, 0.186978, 0.263336, 0.664096, 1.715196", \
+                        "0.0257, 0.033247, 0.04341, 0.053859, 0.08209, 0.110861, 0.186983, 0.263338, 0.664096, 1.715196", \
+                        "0.02575, 0.033277, 0.043456, 0.053908, 0.082109, 0.110865, 0.186988, 0.263344, 0.664097, 1.715196");
                 }
-                cell_fall ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.2869564, 0.29225, 0.3033495, 0.3259291, 0.3755493, 0.4988373, 0.820714", \
-                        "0.2916745, 0.2969702, 0.3080685, 0.3306491, 0.380269, 0.5035572, 0.825434", \
-                        "0.3025315, 0.3078298, 0.3189258, 0.3415078, 0.3911277, 0.5144158, 0.8362927", \
-                        "0.3272956, 0.3325887, 0.3436842, 0.3662666, 0.4158873, 0.5391747, 0.8610519", \
-                        "0.3715804, 0.3768783, 0.3879756, 0.4105574, 0.4601771, 0.5834652, 0.9053427", \
-                        "0.4315883, 0.4368911, 0.4479844, 0.4705687, 0.5201892, 0.6434774, 0.9653556", \
-                        "0.4991916, 0.5044868, 0.5155865, 0.538173, 0.5877964, 0.7110845, 1.032964");
+                cell_fall ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.2869564, 0.29225, 0.2981408, 0.3033495, 0.3152808, 0.3259291, 0.3514066, 0.3755493, 0.4988373, 0.820714", \
+                        "0.2916745, 0.2969702, 0.302861, 0.3080685, 0.3200001, 0.3306491, 0.3561264, 0.380269, 0.5035572, 0.825434", \
+                        "0.3025315, 0.3078298, 0.3137204, 0.3189258, 0.3308582, 0.3415078, 0.3669852, 0.3911277, 0.5144158, 0.8362927", \
+                        "0.3272956, 0.3325887, 0.3384788, 0.3436842, 0.3556175, 0.3662666, 0.3917446, 0.4158873, 0.5391747, 0.8610519", \
+                        "0.3518258, 0.3571176, 0.3630079, 0.3682139, 0.3801471, 0.3907961, 0.4162741, 0.4404167, 0.563704, 0.8855815", \
+                        "0.3715804, 0.3768783, 0.3827692, 0.3879756, 0.399908, 0.4105574, 0.4360347, 0.4601771, 0.5834652, 0.9053427", \
+                        "0.4059618, 0.4112554, 0.4171457, 0.4223518, 0.4342852, 0.4449343, 0.4704122, 0.4945548, 0.6178422, 0.9397202", \
+                        "0.4315883, 0.4368911, 0.4427822, 0.4479844, 0.4599183, 0.4705687, 0.4960466, 0.5201892, 0.6434774, 0.9653556", \
+                        "0.4727038, 0.4779965, 0.4838889, 0.4890976, 0.5010316, 0.511681, 0.5371597, 0.5613028, 0.6845908, 1.00647", \
+                        "0.4991916, 0.5044868, 0.5103793, 0.5155865, 0.5275223, 0.538173, 0.5636529, 0.5877964, 0.7110845, 1.032964");
                 }
-                fall_transition ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.01827, 0.02199, 0.030747, 0.052462, 0.11026, 0.269128, 0.692104", \
-                        "0.018268, 0.021994, 0.030749, 0.052459, 0.110262, 0.269127, 0.692105", \
-                        "0.018285, 0.021994, 0.030747, 0.052456, 0.110264, 0.269127, 0.692104", \
-                        "0.01831, 0.021958, 0.030757, 0.052467, 0.110261, 0.269127, 0.692105", \
-                        "0.018281, 0.021995, 0.030749, 0.052457, 0.110264, 0.269127, 0.692104", \
-                        "0.01831, 0.021984, 0.030742, 0.052455, 0.110265, 0.269127, 0.692104", \
-                        "0.018324, 0.021977, 0.030768, 0.052474, 0.110265, 0.269128, 0.692105");
+                fall_transition ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.01827, 0.02199, 0.026462, 0.030747, 0.041675, 0.052462, 0.081015, 0.11026, 0.269128, 0.692104", \
+                        "0.018268, 0.021994, 0.026464, 0.030749, 0.041669, 0.052459, 0.081016, 0.110262, 0.269127, 0.692105", \
+                        "0.018285, 0.021994, 0.026463, 0.030747, 0.041663, 0.052456, 0.081017, 0.110264, 0.269127, 0.692104", \
+                        "0.01831, 0.021958, 0.026439, 0.030757, 0.041684, 0.052467, 0.081014, 0.110261, 0.269127, 0.692105", \
+                        "0.018308, 0.021964, 0.026442, 0.030757, 0.041684, 0.052467, 0.081013, 0.110261, 0.269127, 0.692104", \
+                        "0.018281, 0.021995, 0.026465, 0.030749, 0.041663, 0.052457, 0.081017, 0.110264, 0.269127, 0.692104", \
+                        "0.018311, 0.021965, 0.026443, 0.030758, 0.041685, 0.052467, 0.081013, 0.110261, 0.269127, 0.692104", \
+                        "0.01831, 0.021984, 0.026455, 0.030742, 0.041673, 0.052455, 0.081017, 0.110265, 0.269127, 0.692104", \
+                        "0.018295, 0.021993, 0.026465, 0.03076, 0.041687, 0.05247, 0.081015, 0.11026, 0.269128, 0.692105", \
+                        "0.018324, 0.021977, 0.026454, 0.030768, 0.041694, 0.052474, 0.081019, 0.110265, 0.269128, 0.692105");
                 }
             }
         }

@@ -87,14 +87,14 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` 
 
 signoff plants three faults in copies of the project: `tests/faults/tau_log10.patch` fits each line against log10 of the offset and requires `flopsettle check --only meta` to fail the tau agreement row of `fs_tg_dff_1`, `tests/faults/drift_min.patch` takes the smallest excess as the worst drift and requires the planted drift test to fail, and `tests/faults/master_length.patch` draws one master-latch nfet of `fs_tg_dff_1` at twice its length, reruns stages 1 and 4 for that cell and requires `flopsettle drift --figure tau_ic` to flag its tau_ic. The other figures of that cell were not remade, so they are left out of that comparison by name.
 
-signoff's configuration gives the kit flip-flop `parasitics = "c"`, so signoff simulates the same extracted netlist and judges its `reference` median at the limit for extracted netlists, 10%. The table below gives the figures of run run-20261220T183621Z at `tt_025C_1v80`, the first CI run of bf87324. The clock-to-Q median pools the `cell_rise` and `cell_fall` entries and is computed by `reports/histogram.py` from signoff's `models/reference.tt_025C_1v80.csv`. CI fails when it exceeds 10%, because signoff's median over every delay and slew table (24.80%) hid a clock-to-Q median of 33.59% on the kit's shipped netlist in run run-20261220T014420Z. The histogram of every table is `reports/reference_tt_025C_1v80.png`. The script writes under `build/reports/CORNER/` unless `--out` names another path.
+signoff's configuration gives the kit flip-flop `parasitics = "c"`, so signoff simulates the same extracted netlist and judges its `reference` median at the limit for extracted netlists, 10%. The table below gives the figures of arcs run run-20261221T091354Z of CI's sample at `tt_025C_1v80` on a7ddd9b, on the bench's 10 x 10 grid and outside CI, with signoff run on its Liberty. The clock-to-Q median pools the `cell_rise` and `cell_fall` entries and is computed by `reports/histogram.py` from signoff's `models/reference.tt_025C_1v80.csv`. CI fails when it exceeds 10%, because signoff's median over every delay and slew table (24.80%) hid a clock-to-Q median of 33.59% on the kit's shipped netlist in run run-20261220T014420Z. The histogram of every table is `reports/reference_tt_025C_1v80.png`, drawn from the same run. The script writes under `build/reports/CORNER/` unless `--out` names another path. The committed Liberty sample `liberty/flopsettle_tt_025C_1v80.lib` is that run's, and signoff's `rebuilt` check compares it with CI's.
 
 | Figure | Value | Limit |
 |---|---|---|
-| signoff `reference` median, `dfxtp_1`, 196 delay and slew entries | 5.20% | 10% |
-| clock-to-Q median, `dfxtp_1`, 98 entries | 3.28% | 10% |
-| worst `arcs` error, `fs_tg_dff_1` (`CLK` to `Q` fall, between grid points) | 1.20 ps (0.59%) | 5% or 2 ps |
-| worst `arcs` error, `dfxtp_1` (`CLK` to `Q` fall, between grid points) | 4.71 ps (1.14%) | 5% or 2 ps |
+| signoff `reference` median, `dfxtp_1`, delay and slew entries | 4.83% | 10% |
+| clock-to-Q median, `dfxtp_1`, 200 entries | 3.12% | 10% |
+| worst `arcs` error, `fs_tg_dff_1` (`CLK` to `Q` rise slew) | 6.79 ps (0.40%) | 5% or 2 ps |
+| worst `arcs` error, `dfxtp_1` (`CLK` to `Q` fall, between grid points) | 1.48 ps (0.29%) | 5% or 2 ps |
 | constraints against the kit's, median, not judged | 10.9% | none |
 
 The whole cell set's Liberty, built outside CI with `flopsettle run --all`, is judged by a second configuration, `signoff/cellset.toml`, which CI does not run. Its build folder is given as `-D build=FOLDER`.
