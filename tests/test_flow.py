@@ -572,7 +572,7 @@ class FakeSessions:
         self.fail, self.jobs = fail, {}
         monkeypatch.setattr(flow, "check_nodes", lambda setup, cells: None)
         monkeypatch.setattr(flow, "make_bench", lambda setup, corner, cell, options:
-                            SimpleNamespace(cell=cell))
+                            SimpleNamespace(cell=cell, breakpoints=False))
         monkeypatch.setattr(flow.inputs, "identity", lambda bench: {})
         monkeypatch.setattr(flow, "_liberty_identity", lambda setup, corner, cell: None)
         monkeypatch.setattr(flow, "_liberty_figures", lambda setup, corner, cell:
