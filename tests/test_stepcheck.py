@@ -234,11 +234,15 @@ def test_breakpoint_decks_burst_across_both_clock_edges(setup, tt_models, tmp_pa
     for _, rise, fall, width, period, _ in bursts:
         assert float(rise) == pytest.approx(0.5e-12) and float(period) == pytest.approx(1e-12)
         assert float(fall) + float(width) == pytest.approx(0.5e-12)
-    # the first burst follows the point's own edges, with 50 ps each side
+    # the first burst runs from 50 ps before the point's first edge to 50 ps
+    # past the far delay after the capture edge
     assert re.search(r"min\(tdata1-ramp_data/2, tclk-ramp_clock/2\) - 5\.0+\d*e-11", point)
-    assert re.search(r"max\(tdata1\+ramp_data/2, tclk\+ramp_clock/2\) \+ 5\.0+\d*e-11", point)
-    # the second spans the falling edge's ramp with 50 ps each side
+    assert re.search(r"max\(tdata1\+ramp_data/2, tclk\+2\.0+\d*e-09\) \+ 5\.0+\d*e-11", point)
+    # the second from 50 ps before the falling edge's ramp to 50 ps past the far
+    # delay after it
     clock = float(re.search(r"^let tclk = (\S+)$", job.control, re.MULTILINE).group(1))
     ramp = meta.ramp(meta.TRANSITION)
-    assert float(bursts[1][0]) == pytest.approx(clock + 3 * TAU - ramp / 2 - 50e-12, abs=1e-16)
-    assert int(bursts[1][5]) * 1e-12 >= ramp + 100e-12
+    start = float(bursts[1][0])
+    assert start == pytest.approx(clock + 3 * TAU - ramp / 2 - 50e-12, abs=1e-16)
+    end = start + int(bursts[1][5]) * 1e-12
+    assert clock + 3 * TAU + 2e-9 + 50e-12 <= end < clock + 3 * TAU + 2e-9 + 50e-12 + 1e-12

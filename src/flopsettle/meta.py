@@ -45,9 +45,13 @@ def max_step(tau, options):
 # The breakpoint step of a slow corner (flopsettle architecture, Section 5.3):
 # a pulse burst on a node of its own puts a breakpoint at least every
 # BURST_SPACING from BURST_MARGIN before the first edge of a point to
-# BURST_MARGIN after the last, and the step elsewhere is capped at tau over
-# BREAKPOINT_STEPS_PER_TAU, never below max_step. A corner takes it only where
-# the comparison of flopsettle.stepcheck kept it.
+# BURST_MARGIN after the cell's own edges, and the step elsewhere is capped at
+# tau over BREAKPOINT_STEPS_PER_TAU, never below max_step. The cell's edges
+# follow the clock's by up to the far delay: with the burst ending 50 ps after
+# the clock ramp, the fall direction's delays at ss_n40C_1v60 lay up to 8.2%
+# of tau from the fixed step's (comparison run run-20261221T092104Z). A corner
+# takes the breakpoint step only where the comparison of flopsettle.stepcheck
+# kept it.
 BURST_SPACING            = 0.5e-12
 BURST_MARGIN             = 50e-12
 BREAKPOINT_STEPS_PER_TAU = 100
@@ -60,10 +64,11 @@ def step_cap(bench, tau):
     return f" 0 {spice_number(max(max_step(tau, bench.options), tau / BREAKPOINT_STEPS_PER_TAU))}"
 
 
-def burst_lines(bench, clock_fall_at=None):
-    """The breakpoint sources of a point: one burst across the data and capture
-    edges, from the point's own parameters, and one across a falling clock edge
-    at clock_fall_at (local time, 50%); none for the fixed step.
+def burst_lines(bench, t_far, clock_fall_at=None):
+    """The breakpoint sources of a point: one burst from the data and capture
+    edges, from the point's own parameters, to t_far past the capture edge, and
+    one from a falling clock edge at clock_fall_at (local time, 50%) to t_far
+    past it; none for the fixed step.
 
     Each pulse of period twice BURST_SPACING sets breakpoints at its start and
     after BURST_SPACING, so no step across the edges exceeds BURST_SPACING.
@@ -77,13 +82,13 @@ def burst_lines(bench, clock_fall_at=None):
     lines = [
         "* breakpoints across the edges (flopsettle architecture, Section 5.3)",
         f".param burst_from = {{min(tdata1-ramp_data/2, tclk-ramp_clock/2) - {margin}}}",
-        f".param burst_to = {{max(tdata1+ramp_data/2, tclk+ramp_clock/2) + {margin}}}",
+        f".param burst_to = {{max(tdata1+ramp_data/2, tclk+{spice_number(t_far)}) + {margin}}}",
         f"vburst1 burst1 0 pulse(0 1 {{burst_from}} {rise} {fall} {width} "
         f"{spice_number(period)} {{ceil((burst_to-burst_from)/{spice_number(period)})}})",
         "rburst1 burst1 0 1k"]
     if clock_fall_at is not None:
         start = clock_fall_at - ramp(TRANSITION) / 2 - BURST_MARGIN
-        count = math.ceil((ramp(TRANSITION) + 2 * BURST_MARGIN) / period)
+        count = math.ceil((ramp(TRANSITION) / 2 + t_far + 2 * BURST_MARGIN) / period)
         lines += [f"vburst2 burst2 0 pulse(0 1 {spice_number(start)} {rise} {fall} {width} "
                   f"{spice_number(period)} {count})",
                   "rburst2 burst2 0 1k"]
@@ -306,7 +311,8 @@ def continuation(bench, direction, tau, t_far, largest_offset, clock_high=None,
     else:
         prefix = latch.prefix_deck(bench, data_old, stays_open=True)
     point = render(POINTS[bench.cell.capture_edge], bench.point_values(
-        data_old, clock_fall, burst_lines(bench, None if clock_high is None else clock + clock_high)))
+        data_old, clock_fall,
+        burst_lines(bench, t_far, None if clock_high is None else clock + clock_high)))
     trigger, node = timed_delay(bench.cell, half)
     if direction == "rise":
         tests = {"new_test": f"qend gt {half}", "peak": f"vecmax(v({node}))",
