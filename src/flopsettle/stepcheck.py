@@ -6,9 +6,9 @@
 # region, it gives the delays of the fixed 0.5 ps step within LIMIT_TAU of
 # tau and no erratic point (flopsettle architecture, Section 5.3). Each step
 # finds its own balance point, because the step grid at the edges moves it:
-# at tt_025C_1v80 the burst moved it by 1.3e-17 to 9.8e-16 s with the same
-# 0.5 ps cap (comparison run run-20261221T085903Z), which at the same offsets
-# moved the delay at 1e-16 s by up to two tau. The comparison runs the balance
+# at tt_025C_1v80 the burst moved it by 4.6e-17 to 1.4e-15 s with the same
+# 0.5 ps cap (comparison run run-20261221T105100Z), and a shift of 1e-15 s
+# moves the delay at 1e-16 s by tau ln 11. The comparison runs the balance
 # search with the breakpoint step, then with the fixed step in a bracket of
 # FIXED_BRACKET around that, then the same deltas from each step's own
 # balance point, one session each.

@@ -24,7 +24,7 @@ A setup or hold time is the offset at which the timed delay has grown by 10% ove
 
 Before any session starts, every pair node that `cells/cells.toml` names must be a node of the simulated netlist, and each `pair` and `slave_pair` must be a storage loop of it: each node gates an nfet and a pfet of the channel-connected stage that drives the other node, which holds for an inverter, a clocked inverter and an inverter followed by a transmission gate. A pair that is no loop, such as a master node with a slave node, fails its cell with both names and the loops that the netlist holds. A stage prints one line as each session ends, with the sessions done of the total, the session's name, its points and its wall time. When a job fails, the stage still writes the results of every cell whose jobs all finished, names each failed cell with its first error and exits with 1. A failed cell's arc results are replaced by `build/arcs/CORNER/CELL.error.json`, and its Liberty group is not written.
 
-The metastability stages follow the Liberty. `flopsettle resolution` finds each loop's saddle and tau_ic by the `.ic` method, `flopsettle meta` runs one balance search and both sides of the offset sweep per data direction, `flopsettle fit` writes `build/meta/CORNER.tsv`, and `flopsettle check --only meta` judges the fit. `--options NAME` runs these stages under another option set of `corners.toml`, with results beside the nominal ones. The balance search bisects a bracket of 300 ps or 20 tau_ic and stops at an unresolved point, a bracket below 1e-22 s or 70 halvings. The sweep runs from 100 ps or 2 tau_ic down to the last bracket, at eight points per decade on the new side, which stops after two points in a row that miss the new value, and at four on the old side. Every metastability transient runs at a maximum step of 0.5 ps, except at a corner listed under `[meta_step] breakpoint` in `corners.toml`, where a pulse burst on a node of its own puts a breakpoint at least every 0.5 ps from 50 ps before a point's first edge to 50 ps after its last (and across a falling clock edge), and the step elsewhere is capped at tau/100. Stage 5 takes it there only when the committed comparison `reports/meta_step_CORNER.json` kept it: written by `reports/meta_step_report.py`, it runs the balance search with each step, the fixed step's in a 2 ps bracket around the breakpoint step's balance offset, and twelve deltas from 2 tau (at least 100 ps) down to 1e-16 s from each step's own balance offset, and keeps the breakpoint step only where every point of CI's sample in both directions captured with both steps and lay within 0.2% of tau. At `tt_025C_1v80` (comparison run run-20261221T085903Z, `reports/meta_step_tt_025C_1v80.md`) the two steps agreed within 0.16% of tau, while the balance offsets lay 1.3e-17 to 9.8e-16 s apart, so the delays at the same offsets differed by up to two tau at 1e-16 s. Stage 6 chooses each direction's fit region from local slopes, fits a line `t_d = a_d - tau_d ln(delta)` to its even points and plays back its odd points, and takes the larger tau_d as the fitted tau. The region and floor are chosen again from each round's cut until a round repeats the last one. A round that repeats an earlier round has entered a cycle, and the region is then the points common to every region of the cycle, judged once more by the 2 ps residual limit. A cell whose fit fails has no row in the table, which holds every other cell, and `flopsettle fit` names it and exits with 1.
+The metastability stages follow the Liberty. `flopsettle resolution` finds each loop's saddle and tau_ic by the `.ic` method, `flopsettle meta` runs one balance search and both sides of the offset sweep per data direction, `flopsettle fit` writes `build/meta/CORNER.tsv`, and `flopsettle check --only meta` judges the fit. `--options NAME` runs these stages under another option set of `corners.toml`, with results beside the nominal ones. The balance search bisects a bracket of 300 ps or 20 tau_ic and stops at an unresolved point, a bracket below 1e-22 s or 70 halvings. The sweep runs from 100 ps or 2 tau_ic down to the last bracket, at eight points per decade on the new side, which stops after two points in a row that miss the new value, and at four on the old side. Every metastability transient runs at a maximum step of 0.5 ps, except at a corner listed under `[meta_step] breakpoint` in `corners.toml`, where a pulse burst on a node of its own puts a breakpoint at least every 0.5 ps from 50 ps before a point's first edge to 50 ps past the far delay after each clock edge, because the cell's own edges follow the clock's, and the step elsewhere is capped at tau/100. Stage 5 takes it there only when the committed comparison `reports/meta_step_CORNER.json` kept it: written by `reports/meta_step_report.py`, it runs the balance search with each step, the fixed step's in a 2 ps bracket around the breakpoint step's balance offset, and twelve deltas from 2 tau (at least 100 ps) down to 1e-16 s from each step's own balance offset, and keeps the breakpoint step only where every point of CI's sample in both directions captured with both steps and lay within 0.2% of tau. At `tt_025C_1v80` (comparison run run-20261221T105100Z, `reports/meta_step_tt_025C_1v80.md`) the two steps agreed within 0.16% of tau, while the balance offsets lay 4.6e-17 to 1.4e-15 s apart, so each step is held to its own balance offset: a shift of 1e-15 s moves the delay at 1e-16 s by tau ln 11, 2.4 tau. At `ss_n40C_1v60` (comparison run run-20261221T101441Z, `reports/meta_step_ss_n40C_1v60.md`) the breakpoint step took 54 to 83 s of transient time per twelve points against 425 to 597 s, but `dfxtp_1`'s fall direction lay up to 0.50% of tau from the fixed step below 1e-14 s, so it was not kept, and the corner keeps 0.5 ps; no corner takes it yet. A burst that ended 50 ps after the clock ramp had missed by up to 8.2% of tau there (comparison run run-20261221T092104Z), because the cell's own edges follow the clock's by up to the far delay. Stage 6 chooses each direction's fit region from local slopes, fits a line `t_d = a_d - tau_d ln(delta)` to its even points and plays back its odd points, and takes the larger tau_d as the fitted tau. The region and floor are chosen again from each round's cut until a round repeats the last one. A round that repeats an earlier round has entered a cycle, and the region is then the points common to every region of the cycle, judged once more by the 2 ps residual limit. A cell whose fit fails has no row in the table, which holds every other cell, and `flopsettle fit` names it and exits with 1.
 
 The table below gives tau_ic of stage 4 in run run-20261220T021058Z and the fit of run run-20261220T021132Z at `tt_025C_1v80`, with the checks that CI applies: the fitted tau within 5% of tau_ic, the playback error within 5% or 2 ps, and a region of at least four decades for the direction that gives the fitted tau. Run run-20261220T030140Z of the same cells gave the same fit to the digits shown.
 
@@ -101,11 +101,13 @@ The whole cell set's Liberty, built outside CI with `flopsettle run --all`, is j
 
     signoff run signoff/cellset.toml -D build=build
 
-On the Liberty of arcs run run-20261221T043039Z of the seven cells with a view at `tt_025C_1v80` it gave `SIGNOFF PASS`, with `liberty` 28 of 28, `logic` 10 of 10 and `arcs` 100 of 100 items passed. The `reference` median over the four kit cells was 6.64% (896 entries), and `buf_1` was furthest at 10%, against the 10% limit. signoff did not simulate the synchronizer's setup and hold, and `flopsettle check --only arcs` passed them at its first stage's output on this Liberty with growths of 9.92% to 10.00% (limit 8.5% to 11.5%). The pending list names the gap.
+On the Liberty of arcs run run-20261221T085920Z of the seven cells with a view at `tt_025C_1v80`, on b94dc82 with the bench's 10 x 10 grid, it gave `SIGNOFF PASS`, with `liberty` 28 of 28, `logic` 10 of 10 and `arcs` 100 of 100 items passed, and a `reference` median over the four kit cells of 6.54%. signoff did not simulate the synchronizer's setup and hold, and `flopsettle check --only arcs` passed them at its first stage's output on the Liberty of arcs run run-20261221T043039Z with growths of 9.92% to 10.00% (limit 8.5% to 11.5%), a check command that names no run of its own. The pending list names the gap.
 
-`signoff/corner_CORNER.toml` judges the same cells, listed in `signoff/cellset_cells.toml`, at another corner, again outside CI, with each own cell's Verilog model written for that corner by the Liberty stage. `flopsettle run --corner all --all` builds the Liberty of every corner in turn. `reports/corners.md` gives each corner's verdict and counts, written by `reports/corners.py` from signoff's reports. At `tt_027C_1v80` (arcs run run-20261221T050256Z) the seven cells gave `SIGNOFF PASS` with a `reference` median of 6.61% of 896 entries. At the ss and ff corners the kit's tables are off its device models for every cell kind measured (`reports/kit_shift.md`), so their configurations set `unlike_kit` and `reference` is not compared there. With that, `ss_n40C_1v60` (arcs runs run-20261221T050315Z and run-20261221T052452Z), `ss_100C_1v60` (run-20261221T042142Z) and `ff_n40C_1v95` (run-20261221T051916Z) gave `SIGNOFF PASS`, and `ff_100C_1v95` (run-20261221T041320Z) gave `SIGNOFF OPEN`, because the inverter misses the between-point check there and is left out and listed. At the six corners where the kit ships no tables, `tt_n40C_1v80`, `tt_125C_1v80`, `ss_027C_1v60`, `ss_125C_1v60` and `ff_125C_1v95` gave `SIGNOFF PASS`, and `ff_027C_1v95` gave `SIGNOFF OPEN` for the same between-point miss of the inverter (-17.8%); their arcs runs are named in `reports/corners.md`. The clock-to-Q gate of `dfxtp_1` is not run where the kit's tables are shifted. Its figures against them, 13.57% at `ff_100C_1v95` and 12.43% at `ss_100C_1v60` (arcs runs run-20261221T003116Z and run-20261221T010143Z), stand on the pending list. The slow-corner sample of CI's two cells, `liberty/flopsettle_ss_n40C_1v60.lib` (arcs run run-20261221T042445Z), gave `SIGNOFF PASS` on `signoff/sample_ss_n40C_1v60.toml`, and a test compares its header with the kit's.
+`signoff/corner_CORNER.toml` judges the same cells, listed in `signoff/cellset_cells.toml`, at another corner, again outside CI, with each own cell's Verilog model written for that corner by the Liberty stage. `flopsettle run --corner all --all` builds the Liberty of every corner in turn. `reports/corners.md` gives each corner's verdict and counts, written by `reports/corners.py` from signoff's reports, and names each corner's arcs run. At the ss and ff corners the kit's tables are off its device models for every cell kind measured (`reports/kit_shift.md`), so their configurations set `unlike_kit` and `reference` is not compared there. On b94dc82 every one of the thirteen corners gave `SIGNOFF PASS`, with the inverter back in the Liberty at `ff_027C_1v95` and `ff_100C_1v95`, where the kit's 7 x 7 grid had missed signoff's between-point check. The clock-to-Q gate of `dfxtp_1` gave 3.12% at `tt_025C_1v80` and 2.60% at `tt_100C_1v80` (limit 10%). It is not run where the kit's tables are shifted, and its figures against them from earlier runs, 13.57% at `ff_100C_1v95` and 12.43% at `ss_100C_1v60` (arcs runs run-20261221T003116Z and run-20261221T010143Z), stand on the pending list. The slow-corner sample of CI's two cells, `liberty/flopsettle_ss_n40C_1v60.lib` (arcs run run-20261221T090825Z), gave `SIGNOFF PASS` on `signoff/sample_ss_n40C_1v60.toml`, and a test compares its header with the kit's.
 
-The kit's inverter and buffer (`sky130_fd_sc_hd__inv_1` and `buf_1`, kind `comb` in `cells/cells.toml`) are characterised by the same method, on their extracted netlists, to tell a shift of the kit's tables from a fault of the bench. They have arcs, pin capacitance and a Liberty group, and no metastability stage. `signoff/kit_shift_CORNER.toml` holds them against the kit's tables at each of the six corners at which the kit ships tables. Those configurations set no `unlike_kit`, because they measure the shift. On arcs run run-20261221T035316Z the pooled `reference` median lay at 9.60% and 7.22% at `tt_025C_1v80` and `tt_100C_1v80`, and at 12.40% to 21.60% at the four ss and ff corners, where every table of both cells is off in the same senses as the flip-flop's. The kit's tables there are therefore off its device models for every cell kind measured, and `signoff/corner_ff_100C_1v95.toml` and `signoff/corner_ss_100C_1v60.toml` judge the cell set with `unlike_kit` and those figures as the reason. The report `reports/kit_shift.md` gives every median by cell, corner and table.
+The grid holds the kit's tt index points and six midpoints, three of transition and three of load, at every corner. `reports/grid_points.py` runs the kit's inverter and buffer on a grid that holds a study grid and the midpoint of each of its intervals, and reads every table at every midpoint by OpenSTA's interpolation against ngspice's value there, by signoff's bound of 5% or 2 ps. On the kit's 7 x 7 grid the inverter's `cell_fall` missed at 12 to 15 midpoints at `ff_027C_1v95`, `ff_100C_1v95` and `tt_025C_1v80`, the worst past its bound 28.6 ps against 35.0 ps (-18.3%) at `ff_027C_1v95`; on the bench's grid it missed at one midpoint of the eight corners run, at `ff_n40C_1v95` by 2.1 ps (`reports/grid_points.md`).
+
+The kit's inverter and buffer (`sky130_fd_sc_hd__inv_1` and `buf_1`, kind `comb` in `cells/cells.toml`) are characterised by the same method, on their extracted netlists, to tell a shift of the kit's tables from a fault of the bench. They have arcs, pin capacitance and a Liberty group, and no metastability stage. `signoff/kit_shift_CORNER.toml` holds them against the kit's tables at each of the six corners at which the kit ships tables. Those configurations set no `unlike_kit`, because they measure the shift. On the bench's grid (arcs runs run-20261221T090646Z to run-20261221T091031Z) the pooled `reference` median lay at 9.78% and 7.65% at `tt_025C_1v80` and `tt_100C_1v80`, and at 11.33% to 23.23% at the four ss and ff corners, where every delay table of both cells is off in the same senses as the flip-flop's. The kit's tables there are therefore off its device models for every cell kind measured, and the cell set's configurations of the ss and ff corners judge it with `unlike_kit`, whose reason quotes the first such runs on the kit's grid (arcs run run-20261221T035316Z). The report `reports/kit_shift.md` gives every median by cell, corner and table, for both runs.
 
 ## 3. Performance
 

@@ -1,6 +1,6 @@
 # Liberty of the cell set by corner
 
-Every corner's Liberty of the seven cells with a view was built outside CI with `flopsettle run --corner CORNER --all` and judged by `signoff run signoff/corner_CORNER.toml -D build=FOLDER`, with each own cell's Verilog model written for its corner by the Liberty stage. CI's two cells at `tt_025C_1v80` are judged by `signoff/flopsettle.toml`, the whole set there by `signoff/cellset.toml`, and the slow-corner sample of CI's two cells by `signoff/sample_ss_n40C_1v60.toml`. The kit-shift configurations hold the kit's inverter and buffer against the kit's tables and are measurements, whose method the report "The kit's tables against its device models" gives.
+Every corner's Liberty of the seven cells with a view was built outside CI with `flopsettle run --corner CORNER --all` on b94dc82, on the bench's 10 x 10 grid and with the windows of each cell's probe points, and judged by `signoff run signoff/corner_CORNER.toml -D build=FOLDER`, with each own cell's Verilog model written for its corner by the Liberty stage. The whole set at `tt_025C_1v80` is judged by `signoff/cellset.toml`, and the slow-corner sample of CI's two cells, the Liberty stage's output on those two cells' records of the `ss_n40C_1v60` run, by `signoff/sample_ss_n40C_1v60.toml`. CI's own configuration, `signoff/flopsettle.toml`, is judged in CI. The kit-shift configurations hold the kit's inverter and buffer, run on their own, against the kit's tables and are measurements, whose method the report "The kit's tables against its device models" gives.
 
 ## 1. Verdicts
 
@@ -8,31 +8,30 @@ The table below is the output of `reports/corners.py` on each run's signoff fold
 
 | Configuration | Verdict | liberty | logic | arcs | reference | kit median error |
 |---|---|---|---|---|---|---|
-| `flopsettle` | PASS | pass, 11 of 11 | pass, 3 of 3 | pass, 28 of 28 | pass, 1 of 1 | 5.20%; constraints 10.86%, not judged |
-| `cellset` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | pass, 1 of 1 | 6.64%; constraints 13.26%, not judged |
+| `cellset` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | pass, 1 of 1 | 6.54%; constraints 13.26%, not judged |
 | `corner_tt_n40C_1v80` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
-| `corner_tt_027C_1v80` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | pass, 1 of 1 | 6.61%; constraints 12.72%, not judged |
-| `corner_tt_100C_1v80` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | pass, 1 of 1 | 5.03%; constraints 13.78%, not judged |
+| `corner_tt_027C_1v80` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | pass, 1 of 1 | 6.54%; constraints 12.72%, not judged |
+| `corner_tt_100C_1v80` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | pass, 1 of 1 | 4.95%; constraints 13.78%, not judged |
 | `corner_tt_125C_1v80` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
 | `corner_ss_n40C_1v60` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
 | `corner_ss_027C_1v60` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
 | `corner_ss_100C_1v60` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
 | `corner_ss_125C_1v60` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
 | `corner_ff_n40C_1v95` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
-| `corner_ff_027C_1v95` | OPEN | open, 25 of 26 | pass, 9 of 9 | pass, 91 of 91 | n/a | not compared |
-| `corner_ff_100C_1v95` | OPEN | open, 25 of 26 | pass, 9 of 9 | pass, 91 of 91 | n/a | not compared |
+| `corner_ff_027C_1v95` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
+| `corner_ff_100C_1v95` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
 | `corner_ff_125C_1v95` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
 | `sample_ss_n40C_1v60` | PASS | pass, 11 of 11 | pass, 3 of 3 | pass, 28 of 28 | n/a | not compared |
-| `kit_shift_tt_025C_1v80` | PASS | pass, 10 of 10 | pass, 2 of 2 | pass, 18 of 18 | pass, 1 of 1 | 9.61% |
-| `kit_shift_tt_100C_1v80` | PASS | pass, 10 of 10 | pass, 2 of 2 | pass, 18 of 18 | pass, 1 of 1 | 7.22% |
-| `kit_shift_ss_n40C_1v60` | FAIL | pass, 10 of 10 | pass, 2 of 2 | pass, 18 of 18 | fail, 0 of 1 | 12.40% |
-| `kit_shift_ss_100C_1v60` | FAIL | pass, 10 of 10 | pass, 2 of 2 | pass, 18 of 18 | fail, 0 of 1 | 14.50% |
-| `kit_shift_ff_n40C_1v95` | FAIL | pass, 10 of 10 | pass, 2 of 2 | pass, 18 of 18 | fail, 0 of 1 | 21.60% |
-| `kit_shift_ff_100C_1v95` | FAIL | pass, 10 of 10 | pass, 2 of 2 | fail, 17 of 18 | fail, 0 of 1 | 21.55% |
+| `kit_shift_tt_025C_1v80` | PASS | pass, 10 of 10 | pass, 2 of 2 | pass, 18 of 18 | pass, 1 of 1 | 9.78% |
+| `kit_shift_tt_100C_1v80` | PASS | pass, 10 of 10 | pass, 2 of 2 | pass, 18 of 18 | pass, 1 of 1 | 7.65% |
+| `kit_shift_ss_n40C_1v60` | FAIL | pass, 10 of 10 | pass, 2 of 2 | pass, 18 of 18 | fail, 0 of 1 | 11.33% |
+| `kit_shift_ss_100C_1v60` | FAIL | pass, 10 of 10 | pass, 2 of 2 | pass, 18 of 18 | fail, 0 of 1 | 13.22% |
+| `kit_shift_ff_n40C_1v95` | FAIL | pass, 10 of 10 | pass, 2 of 2 | pass, 18 of 18 | fail, 0 of 1 | 23.23% |
+| `kit_shift_ff_100C_1v95` | FAIL | pass, 10 of 10 | pass, 2 of 2 | pass, 18 of 18 | fail, 0 of 1 | 21.19% |
 
-## 2. What stays open
+## 2. Grid, windows and what stays open
 
-At `ff_100C_1v95` and `ff_027C_1v95` the inverter misses signoff's arcs check at one point between grid points (-5.6%, allowed 5%, and -17.8%, allowed 2 ps), so it is left out of those corners' Liberty and listed, and the verdict is `SIGNOFF OPEN`. The grid gains no point yet. The clock-to-Q gate of `dfxtp_1` ran at the two tt kit corners, 3.28% at `tt_025C_1v80` and 2.72% at `tt_100C_1v80` (limit 10%, `reports/reference_corners.png`). At the four ss and ff kit corners the kit's tables are off its device models, signoff writes no reference file under `unlike_kit`, and the gate's figures against the kit's tables stand on the pending list: 12.43% at `ss_100C_1v60` and 13.57% at `ff_100C_1v95` from the earlier runs named there, and not measured at `ss_n40C_1v60` and `ff_n40C_1v95`.
+The grid holds the kit's tt index points and, at every corner, the midpoints 0.2023925, 0.466527 and 1.0753715 ns of the three largest transition intervals and 2.3725, 6.218085 and 16.29696 fF of three load intervals, where the kit's grid missed signoff's between-point bound on the inverter ("The Liberty grid between its points"). With them the inverter passed signoff's arcs check at `ff_027C_1v95` and `ff_100C_1v95`, where it had been left out, and every corner gave `SIGNOFF PASS`. The finer study still found one midpoint of the inverter's `cell_fall` at `ff_n40C_1v95` that misses by 2.1 ps (allowed 2 ps); signoff's own point between grid points lay elsewhere there, and the miss stands on the pending list. The clock-to-Q gate of `dfxtp_1` ran at the two tt kit corners, 3.12% at `tt_025C_1v80` and 2.60% at `tt_100C_1v80` (limit 10%, 200 entries each, `reports/reference_corners.png`). At the four ss and ff kit corners the kit's tables are off its device models, signoff writes no reference file under `unlike_kit`, and the gate's figures against the kit's tables stand on the pending list from the earlier runs named there.
 
 ## 3. Runs
 
@@ -40,17 +39,17 @@ The table below names the arcs run behind each corner's Liberty.
 
 | Corner | Arcs run |
 |---|---|
-| `tt_025C_1v80` | run-20261221T043039Z; CI's two cells run-20261221T043226Z, the CI run of 9ff496c |
-| `tt_n40C_1v80` | run-20261221T053924Z |
-| `tt_027C_1v80` | run-20261221T050256Z |
-| `tt_100C_1v80` | run-20261221T053009Z |
-| `tt_125C_1v80` | run-20261221T054657Z |
-| `ss_n40C_1v60` | run-20261221T050315Z, the jam latch run-20261221T052452Z; CI's two cells run-20261221T042445Z |
-| `ss_027C_1v60` | run-20261221T055436Z |
-| `ss_100C_1v60` | run-20261221T042142Z |
-| `ss_125C_1v60` | run-20261221T060256Z |
-| `ff_n40C_1v95` | run-20261221T051916Z |
-| `ff_027C_1v95` | run-20261221T061111Z |
-| `ff_100C_1v95` | run-20261221T041320Z |
-| `ff_125C_1v95` | run-20261221T061929Z |
-| kit-shift runs, six corners | run-20261221T035316Z |
+| `tt_025C_1v80` | run-20261221T085920Z |
+| `tt_n40C_1v80` | run-20261221T100848Z |
+| `tt_027C_1v80` | run-20261221T095721Z |
+| `tt_100C_1v80` | run-20261221T094436Z |
+| `tt_125C_1v80` | run-20261221T101931Z |
+| `ss_n40C_1v60` | run-20261221T090825Z |
+| `ss_027C_1v60` | run-20261221T103042Z |
+| `ss_100C_1v60` | run-20261221T093125Z |
+| `ss_125C_1v60` | run-20261221T104224Z |
+| `ff_n40C_1v95` | run-20261221T092010Z |
+| `ff_027C_1v95` | run-20261221T084039Z |
+| `ff_100C_1v95` | run-20261221T084930Z |
+| `ff_125C_1v95` | run-20261221T105157Z |
+| kit-shift runs, six corners | run-20261221T090646Z, run-20261221T090730Z, run-20261221T090809Z, run-20261221T090900Z, run-20261221T090949Z, run-20261221T091031Z |
