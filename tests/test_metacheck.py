@@ -631,6 +631,18 @@ def test_floor_without_floor_takes_deepest_captured_delta(conditions, ratio, pas
     assert ("no side observes" in row.value) == (not passed)
 
 
+@pytest.mark.parametrize("rise, fall, worst", [(50, 80, "rise"), (80, 50, "fall")])
+def test_of_two_unobserved_windows_the_nearer_one_is_the_worst(conditions, rise, fall, worst):
+    conditions = shallow(conditions)
+    records = direct_records(conditions)
+    fit = floored_fit(deepest={"rise": records["direct_8tau"]["rise"] / rise,
+                               "fall": records["direct_8tau"]["fall"] / fall})
+    row = run_direct("floor", conditions, records, fit)[1]
+    assert row.value.count("no side observes") == 2
+    assert (row.worst, row.passed) == (worst, False)
+    assert row.error == near(min(rise, fall), rel=1e-9)
+
+
 def band_on_the_old_side(band_place=30):
     """A rise direction whose new side grows on its line from the sweep's top, stops
     growing at 1e-13 s and stays flat down to 1e-20 s, and whose returns from

@@ -447,8 +447,10 @@ def check_floor(cell, fit, tau_ic, direct, conditions, handoff=None, where="chec
             parts.append(f"{d} {window:.4g} s, {ratios[d]:.4g} times {label}{words}"
                          + ("" if observed[d] else
                             f", and no side observes {window / FLOOR_FACTOR:.3g} s"))
+        # a direction that no side observes is worse than one that is observed,
+        # and of two alike the one nearer its floor is the worse
         unseen = [d for d in DIRECTIONS if not observed[d]]
-        worst = unseen[0] if unseen else min(DIRECTIONS, key=lambda d: ratios[d])
+        worst = min(unseen or DIRECTIONS, key=lambda d: ratios[d])
         passed = not unseen and ratios[worst] >= FLOOR_FACTOR
         rows.append(Row(cell, "floor", f"floor/{record.condition.name}", "; ".join(parts),
                         f"at least {FLOOR_FACTOR:g} times", ratios[worst], FLOOR_FACTOR,

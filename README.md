@@ -111,24 +111,26 @@ The kit's inverter and buffer (`sky130_fd_sc_hd__inv_1` and `buf_1`, kind `comb`
 
 ## 3. Performance
 
-CI's budget is 60 minutes on a machine with two cores, and the project holds it to 40. The table below gives the wall time of every step of `.ci/run` on a clean clone of add312c with an empty `HOME`, pinned to cores 0 and 1, the first CI run with the hand-off jobs and the 12 tau windows, beside run 1 of bf87324 pinned the same way. For the first five minutes of the add312c run the machine's other six cores ran the cell set's metastability stages, and later the test suite and a signoff run took some of them for a few minutes at a time. Both runs ended with `SIGNOFF PASS`.
+CI's budget is 60 minutes on a machine with two cores, and the project holds it to 40. The table below gives the wall time of every step of `.ci/run` on a clean clone of e6d4727 with an empty `HOME`, pinned to cores 0 and 1 with nothing else running, the first run with the probe windows and the 10 x 10 grid, beside the clean-clone runs of add312c, the first with the hand-off jobs and the 12 tau windows, and of bf87324, pinned the same way. For the first five minutes of the add312c run the machine's other six cores ran the cell set's metastability stages, and later the test suite and a signoff run took some of them for a few minutes at a time. All three runs ended with `SIGNOFF PASS`.
 
-| Step | add312c, cores 0 and 1 (s) | bf87324, cores 0 and 1 (s) |
-|---|---|---|
-| environment | 26 | 27 |
-| tests | 182 | 167 |
-| models | 4 | 3 |
-| arcs | 380 | 373 |
-| liberty | 2 | 2 |
-| check arcs | 17 | 17 |
-| resolution | 26 | 26 |
-| meta | 1404 | 813 |
-| fit | 2 | 2 |
-| check meta | 2 | 1 |
-| drift | 2 | 2 |
-| signoff | 33 | 33 |
-| clock-to-Q median | 3 | 2 |
-| total | 2083 (34.7 min) | 1468 (24.5 min) |
+| Step | e6d4727 (s) | add312c (s) | bf87324 (s) |
+|---|---|---|---|
+| environment | 30 | 26 | 27 |
+| tests | 231 | 182 | 167 |
+| models | 5 | 4 | 3 |
+| arcs | 426 | 380 | 373 |
+| liberty | 2 | 2 | 2 |
+| check arcs | 14 | 17 | 17 |
+| resolution | 26 | 26 | 26 |
+| meta | 992 | 1404 | 813 |
+| fit | 2 | 2 | 2 |
+| check meta | 1 | 2 | 1 |
+| drift | 2 | 2 | 2 |
+| signoff | 29 | 33 | 33 |
+| clock-to-Q median | 1 | 3 | 2 |
+| total | 1761 (29.4 min) | 2083 (34.7 min) | 1468 (24.5 min) |
+
+On e6d4727 the arcs stage ran its four probe sessions and 1133 transients in all, on grids of 100 clock-to-Q points per edge where add312c's had 49, and CI's sample runs the hand-off jobs of `fs_tg_dff_1` alone.
 
 The hand-off jobs of both sample cells (the slave's balance search and four falling-edge sweep sessions per cell) and the searches at 12 tau and at `falling_edge_12tau` added 591 s to the metastability stage, which is now two thirds of CI. CI's sample now runs the hand-off jobs for `fs_tg_dff_1` only, as the design budgets them (the `handoff_sample` list of `cells/cells.toml`). `dfxtp_1`'s rows past the falling edge say so in CI and stand under its hand-off's pending row, and a named cell or `--all` runs every cell's hand-off.
 
