@@ -471,3 +471,35 @@ def test_probe_that_three_doublings_do_not_settle_fails(loaded_bench, monkeypatc
     # eight times a tenth of the time to 80% ends short of it
     with pytest.raises(JobError, match="point 0 .*has no tq80"):
         probe_point(loaded_bench, monkeypatch, settled / 10 - HALF_RAMP)
+
+
+def probe_outcome(name, statuses):
+    """A probe session of both probe loads of the rise edge, with the given statuses."""
+    job = SimpleNamespace(name=name)
+    points = [Point(str(k), status, {"tdelay": 0.4e-9 + k * 1e-9, "tq20": 1e-9, "tq80": 1.1e-9})
+              for k, status in enumerate(statuses)]
+    return Outcome(job, points, {}, 0.0, 0.0, len(points))
+
+
+def test_plan_windows_checks_each_session_with_its_own_check():
+    points = [p for p in arcs.probe_points(PROBE_GRID)]
+    plan = {("probe", "rise"): (SimpleNamespace(name="a"), points[:2]),
+            ("probe", "fall"): (SimpleNamespace(name="b"), points[2:])}
+    outcomes = {"a": probe_outcome("a", ["new", "new"]), "b": probe_outcome("b", ["new", "old"])}
+    seen = []
+
+    def check_of(outcome):
+        def check(point, edge):
+            seen.append((outcome.job.name, point.key, edge))
+            if point.status != "new":
+                raise JobError(f"{outcome.job.name}: point {point.key} planted")
+        return check
+
+    with pytest.raises(JobError, match="b: point 1 planted"):
+        arcs.plan_windows(PROBE_GRID, plan, outcomes, "planted", "tdelay", check_of)
+    assert seen == [("a", "0", "rise"), ("a", "1", "rise"), ("b", "0", "fall"), ("b", "1", "fall")]
+    outcomes["b"] = probe_outcome("b", ["new", "new"])
+    windows = arcs.plan_windows(PROBE_GRID, plan, outcomes, "planted", "tdelay", check_of)
+    assert windows.after("fall", GREATEST) == pytest.approx(1.4e-9 + 0.1e-9, rel=1e-12)
+    with pytest.raises(JobError, match="b: no outcome"):
+        arcs.plan_windows(PROBE_GRID, plan, {"a": outcomes["a"]}, "planted", "tdelay", check_of)

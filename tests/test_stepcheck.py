@@ -179,6 +179,8 @@ def test_comparison_record_with_a_new_point_without_delay_fails(tmp_path):
 @pytest.mark.parametrize("table, message", [
     ('breakpoint = ["nokit_025C_1v80"]', "names 'nokit_025C_1v80', which is not a corner"),
     ('breakpoint = ["ss_n40C_1v60", "ss_n40C_1v60"]', "or is named twice"),
+    ('breakpoint = ["ss_n40C_1v60", "tt_025C_1v80", "tt_025C_1v80"]',
+     "names 'tt_025C_1v80', which is not a corner or is named twice"),
     ('fixed = ["ss_n40C_1v60"]', "unknown key 'fixed'"),
 ])
 def test_bad_step_table_fails(tmp_path, table, message):

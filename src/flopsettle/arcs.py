@@ -265,13 +265,15 @@ def probe_plan(bench, grid):
     return {("probe", edge): ctoq_job(bench, edge, grid, probe=True) for edge in ("rise", "fall")}
 
 
-def plan_windows(grid, plan, outcomes, where, delay="tcq", check=None):
-    """The windows from the outcomes of a probe plan."""
+def plan_windows(grid, plan, outcomes, where, delay="tcq", check_of=None):
+    """The windows from the outcomes of a probe plan; check_of(outcome), where
+    given, makes each session's point check (probe_figures)."""
     figures = []
     for job, points in plan.values():
         if job.name not in outcomes:
             raise engine.JobError(f"{job.name}: no outcome")
-        figures += probe_figures(outcomes[job.name], points, delay, check)
+        outcome = outcomes[job.name]
+        figures += probe_figures(outcome, points, delay, check_of and check_of(outcome))
     return probe_windows(grid, figures, where)
 
 

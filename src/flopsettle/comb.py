@@ -96,13 +96,7 @@ def probe_plan(bench, grid):
 
 
 def probe_windows_of(bench, grid, plan, outcomes):
-    figures = []
-    for job, points in plan.values():
-        if job.name not in outcomes:
-            raise JobError(f"{job.name}: no outcome")
-        outcome = outcomes[job.name]
-        figures += arcs.probe_figures(outcome, points, "tdelay", _switched(outcome))
-    return arcs.probe_windows(grid, figures, bench.cell.name)
+    return arcs.plan_windows(grid, plan, outcomes, bench.cell.name, "tdelay", _switched)
 
 
 def pincap_job(bench):

@@ -178,11 +178,11 @@ def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
     if unknown:
         raise ConfigError(f"{where}: unknown key {sorted(unknown)[0]!r} in [meta_step]")
     breakpoint_corners = _take(step_table, "breakpoint", list, where, [])
-    outside = [name for name in breakpoint_corners if name not in corners]
-    if outside or len(set(breakpoint_corners)) != len(breakpoint_corners):
-        raise ConfigError(f"{where}: [meta_step] breakpoint names "
-                          f"{(outside or breakpoint_corners)[0]!r}, which is not a corner or "
-                          "is named twice")
+    wrong = [name for number, name in enumerate(breakpoint_corners)
+             if name not in corners or name in breakpoint_corners[:number]]
+    if wrong:
+        raise ConfigError(f"{where}: [meta_step] breakpoint names {wrong[0]!r}, which is not a "
+                          "corner or is named twice")
 
     cell_data, cell_text = _load(cells_path)
     cells = {}

@@ -145,7 +145,8 @@ def delay_job(bench, arc, edge, grid, probe=False):
         settled_test=arcs.ctoq_tests(bench.vdd, edge)[1], quiet="max" if edge == "rise" else "min",
         trigger="clk" if arc == "enable" else "d", trigger_edge="rise" if arc == "enable" else edge,
         q_edge=edge, extensions=str(arcs.extensions(probe))))
-    job = _job(bench, f"{'probe_' if probe else ''}{arc}_{edge}", control, "latch_delay.cir", prefix, point,
+    group = f"{'probe_' if probe else ''}{arc}_{edge}"
+    job = _job(bench, group, control, "latch_delay.cir", prefix, point,
                cost=sum(columns["p_tstop"]),
                keys=[str(number) for number in range(len(points))])
     return job, points
@@ -180,13 +181,8 @@ def probe_plan(bench, grid):
 
 def probe_windows_of(bench, grid, plan, outcomes):
     """The windows of both arcs' probes, the larger at each edge and load."""
-    figures = []
-    for job, points in plan.values():
-        if job.name not in outcomes:
-            raise JobError(f"{job.name}: no outcome")
-        outcome = outcomes[job.name]
-        figures += arcs.probe_figures(outcome, points, "tdelay", _delay_check(outcome, bench.vdd))
-    return arcs.probe_windows(grid, figures, bench.cell.name)
+    return arcs.plan_windows(grid, plan, outcomes, bench.cell.name, "tdelay",
+                             lambda outcome: _delay_check(outcome, bench.vdd))
 
 
 # ------------------------------------------------------------------------------

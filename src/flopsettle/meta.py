@@ -371,7 +371,8 @@ def balance_job(bench, direction, center, tau, t_far, clock_high=None, label=Non
     point's length sized by the larger of tau and tau_slave. width, where
     given, takes the place of the bracket's width from tau.
     """
-    width = width or bracket_width(tau)
+    if width is None:
+        width = bracket_width(tau)
     old_end, new_end = center - width / 2, center + width / 2
     values, files = continuation(bench, direction, tau, t_far, new_end, clock_high, tau_slave)
     control = render("meta_balance.cir", {
