@@ -1,11 +1,12 @@
 * ------------------------------------------------------------------------------
 * constraint_search.cir : seeded secant search of setup and hold offsets
 * ------------------------------------------------------------------------------
-* A seeded case centres its bracket on the cases solved before it and widens
-* it while it does not straddle. The passing end may climb past the bracket to
-* p_top, the far offset of a setup search, because a slow corner's setup can
-* lie beyond the bracket while the far point still captures. Regula falsi on the delay's excess over the
-* limit takes over once the failing end carries a delay, and a failing point
+* A seeded case centres its bracket on the cases solved before it, or on a
+* fixed offset (p_kz), and widens it while it does not straddle. The passing
+* end may climb past the bracket to p_top, the far offset of a setup search,
+* because a slow corner's setup can lie beyond the bracket while the far point
+* still captures. Regula falsi on the delay's excess over the limit takes over
+* once the failing end carries a delay, and a failing point
 * without one sends the next step back to halving.
 *
 * The point fragment reads offset and key, writes the point's lines, and
@@ -25,7 +26,7 @@ foreach c %{cases}
     let ia = p_ia[$c]
     let ib = p_ib[$c]
     let ic = p_ic[$c]
-    let seed = p_ka[$c] * solved[$&ia] + p_kb[$c] * solved[$&ib] + p_kc[$c] * solved[$&ic]
+    let seed = p_kz[$c] + p_ka[$c] * solved[$&ia] + p_kb[$c] * solved[$&ib] + p_kc[$c] * solved[$&ic]
     if seed lt lowest + width / 2
       let seed = lowest + width / 2
     end

@@ -105,3 +105,74 @@ def test_garbled_record_fails(change, message):
     change(garbled)
     with pytest.raises(GridError, match=message):
         gridcheck.between(garbled, TRANSITION, LOAD)
+
+
+# ------------------------------------------------------------------------------
+# Constraint grid against a finer run
+# ------------------------------------------------------------------------------
+
+FINER = [0.01, 0.05, 0.2, 0.5, 1.0, 1.5]
+STUDY = [0.01, 0.2, 1.5]
+
+
+def planted_constraint(clock, data):
+    """Bilinear with four unlike corners, negative in part as a hold is."""
+    return -0.03 + 0.1 * clock - 0.2 * data + 0.05 * clock * data
+
+
+def constraint_record(scale=1.0):
+    return {"constraint_ns": list(FINER),
+            **{name: [[scale * (planted_constraint(c, d) + 0.01 * k) for d in FINER]
+                      for c in FINER]
+               for k, name in enumerate(gridcheck.CONSTRAINT_TABLES)}}
+
+
+def test_constraint_grid_that_holds_a_bilinear_table_misses_nowhere():
+    misses, compared = gridcheck.off_study(constraint_record(), STUDY)
+    # 6 x 6 points less the 3 x 3 of the study grid, in each of the four tables
+    assert (misses, compared) == ([], 4 * 27)
+
+
+def test_constraint_off_the_grid_in_each_axis_and_the_last_interval():
+    # the last interval of both axes, (1.0, 1.0), and (0.05, 1.5) and (1.5, 0.5),
+    # off the study grid in one axis alone; every value lies within 40 ps of
+    # zero, so 2 ps is the bound
+    for i, j in ((4, 4), (1, 5), (5, 3)):
+        bent = constraint_record(0.1)
+        truth = bent["hold_fall_constraint"][i][j]
+        bent["hold_fall_constraint"][i][j] = truth + 0.00201
+        [miss], _ = gridcheck.off_study(bent, STUDY)
+        assert (miss.table, miss.transition_ns, miss.load_pf) == (
+            "hold_fall_constraint", FINER[i], FINER[j])
+        assert miss.table_ns == pytest.approx(truth, abs=1e-12)
+        bent["hold_fall_constraint"][i][j] = truth + 0.00199
+        assert gridcheck.off_study(bent, STUDY)[0] == []
+
+
+def test_constraint_value_between_points_by_hand():
+    # (1.0, 1.0) in the interval 0.2 to 1.5 of both axes, u = v = 0.8 / 1.3
+    corners = [planted_constraint(c, d) for c in (0.2, 1.5) for d in (0.2, 1.5)]
+    assert len(set(corners)) == 4
+    bent = constraint_record()
+    bent["setup_rise_constraint"][4][4] = 1.0
+    [miss], _ = gridcheck.off_study(bent, STUDY)
+    u = 0.8 / 1.3
+    by_hand = ((1 - u) ** 2 * corners[0] + u * (1 - u) * (corners[1] + corners[2])
+               + u * u * corners[3])
+    assert miss.table_ns == pytest.approx(by_hand, rel=1e-12)
+    assert miss.table_ns == pytest.approx(planted_constraint(1.0, 1.0), rel=1e-12)
+
+
+@pytest.mark.parametrize("change, study, message", [
+    (lambda r: r.pop("hold_rise_constraint"), STUDY, "hold_rise_constraint is missing"),
+    (lambda r: r["setup_fall_constraint"].pop(), STUDY, "not 6 x 6"),
+    (lambda r: r["setup_fall_constraint"][2].__setitem__(1, math.inf), STUDY, "not a number"),
+    (lambda r: r.pop("constraint_ns"), STUDY, "no constraint index"),
+    (lambda r: None, [0.01, 0.3, 1.5], "study point 0.3 is not in the finer index"),
+    (lambda r: None, [0.2, 0.01, 1.5], "not increasing"),
+])
+def test_garbled_constraint_record_fails(change, study, message):
+    garbled = constraint_record()
+    change(garbled)
+    with pytest.raises(GridError, match=message):
+        gridcheck.off_study(garbled, study)

@@ -64,9 +64,9 @@ def crossing(rows, shift):
     return high
 
 
-def run(tmp_path, rows, shifts, top=CEILING):
+def run(tmp_path, rows, shifts, top=CEILING, seeds=None):
     """One session over a case a shift, each on the rows moved by its shift; the passing
-    end may climb to top."""
+    end may climb to top, and seeds centres the brackets."""
     cases = [("rise", number // 2, number % 2, 0.0, 0.0) for number in range(len(shifts))]
     vectors = "\n".join([
         compose("tx", [row[0] for row in rows]),
@@ -77,7 +77,7 @@ def run(tmp_path, rows, shifts, top=CEILING):
         compose("p_lo", [FLOOR] * len(cases)),
         compose("p_hi", [CEILING] * len(cases)),
         compose("p_top", [top] * len(cases)),
-        arcs.seed_vectors(cases),
+        arcs.seed_vectors(cases, seeds),
     ])
     point = engine.DeckTemplate((CASES / "search" / "table_point.cir").read_text()).substitute(
         degrade=f"{arcs.DEGRADE:g}")
@@ -142,6 +142,30 @@ def test_seeded_cases_take_fewer_points_than_bisection(tmp_path):
     bisection = 3 + math.ceil(math.log2((CEILING - FLOOR) / arcs.RESOLUTION))
     assert counts[3] < bisection / 2
     assert sum(counts.values()) < 0.75 * bisection * len(counts)
+
+
+@pytest.mark.parametrize("miss", [0.0, 3 * PS, -70 * PS, 400 * PS])
+def test_fixed_seeds_centre_every_bracket(tmp_path, miss):
+    # each seed lies miss from its case's crossing, as a table value does
+    # from the search that checks it
+    rows = CURVES["plain"]
+    seeds = [crossing(rows, shift) + miss for shift in SHIFTS]
+    outcome, values = run(tmp_path, rows, SHIFTS, seeds=seeds)
+    for shift, value in zip(SHIFTS, values):
+        assert -1e-18 <= value - crossing(rows, shift) < arcs.RESOLUTION
+
+    # the first case, unseeded among grid cases, is seeded here too
+    bisection = 3 + math.ceil(math.log2((CEILING - FLOOR) / arcs.RESOLUTION))
+    if abs(miss) < 5 * PS:
+        assert per_case(outcome)[0] < bisection / 2
+
+
+def test_seeds_of_another_count_or_not_finite_fail():
+    cases = [("rise", 0, k, 0.0, 0.0) for k in range(3)]
+    with pytest.raises(JobError, match="finite seeds"):
+        arcs.seed_vectors(cases, [0.0, 1e-12])
+    with pytest.raises(JobError, match="finite seeds"):
+        arcs.seed_vectors(cases, [0.0, math.nan, 1e-12])
 
 
 # ------------------------------------------------------------------------------

@@ -475,13 +475,26 @@ def seed_terms(cases):
     return terms
 
 
-def seed_vectors(cases):
-    """Control-language vectors of the seed terms: a flag, three indices, three weights."""
-    terms = seed_terms(cases)
+def seed_vectors(cases, seeds=None):
+    """Control-language vectors of the seed terms: a flag, a fixed offset, three
+    indices and three weights.
+
+    seeds, one offset in seconds a case, centres every case's bracket on a
+    value known before the session, in place of its solved neighbours.
+    """
+    if seeds is None:
+        terms = seed_terms(cases)
+        fixed = [0.0] * len(cases)
+    else:
+        if len(seeds) != len(cases) or not all(math.isfinite(seed) for seed in seeds):
+            raise engine.JobError(f"{len(cases)} cases need as many finite seeds, not {seeds}")
+        terms = [[] for _ in cases]
+        fixed = list(seeds)
     if any(len(found) > 3 for found in terms):
         raise engine.JobError("a seed has more than three terms")
     padded = [found + [(0, 0.0)] * (3 - len(found)) for found in terms]
-    lines = [compose("p_seeded", [1 if found else 0 for found in terms])]
+    flags = [1 if found else 0 for found in terms] if seeds is None else [1] * len(cases)
+    lines = [compose("p_seeded", flags), compose("p_kz", fixed)]
     for slot, letter in enumerate("abc"):
         lines.append(compose(f"p_i{letter}", [row[slot][0] for row in padded]))
         lines.append(compose(f"p_k{letter}", [row[slot][1] for row in padded]))
@@ -504,17 +517,24 @@ CASE_VALUES = """\
   let tstop = p_tstop[$c]"""
 
 
-def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix):
-    """One session per constraint and data edge: the 3 x 3 searches.
+def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix, cases=None,
+                   seeds=None, label=None):
+    """One session per constraint and data edge: the searches over the grid.
 
     timed is the node whose clock-to-output delay the search watches, and
-    prefix(bench, data_old) gives the prefix deck and its stop time.
+    prefix(bench, data_old) gives the prefix deck and its stop time. cases
+    replaces the grid's cases of the edge, and seeds (seed_vectors) centres
+    their brackets.
     """
 
     # a hold edge is the data pin's trailing edge, so it captures the value it leaves
     captured = 1 if (kind == "setup") == (edge == "rise") else 0
     data_old = 1 - captured
-    cases = [case for case in constraint_cases(grid) if case[0] == edge]
+    if cases is None:
+        cases = [case for case in constraint_cases(grid) if case[0] == edge]
+    if not cases or any(case[0] != edge for case in cases):
+        raise engine.JobError(f"{bench.cell.name} {kind} {edge}: no cases, or cases of the "
+                              "other edge")
     low, high = BRACKET[kind]
     tclk, tstop, tdata1, far = [], [], [], []
     window = bench.window("rise" if captured else "fall", CONSTRAINT_LOAD, settle_time)
@@ -547,7 +567,7 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix):
         # a setup's passing end may climb to the far offset, which captures;
         # a hold's stays within the window
         compose("p_top", far if kind == "setup" else [high] * len(cases)),
-        seed_vectors(cases),
+        seed_vectors(cases, seeds),
     ])
     if kind == "setup":
         data_times = "    let tdata1 = tclk - offset\n    let tdata2 = 1"
@@ -565,8 +585,9 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix):
     control = render("ff_constraint.cir", bench.deck_values(
         vectors=vectors, prefix_stop=spice_number(prefix_stop),
         write_prefix=bench.write_prefix(prefix_text), search=search))
-    name = f"{bench.cell.name}/{bench.corner.name}/{kind}_{edge}"
-    job = Job(name, bench.run / f"{kind}_{edge}", control,
+    group = f"{label}_{kind}_{edge}" if label else f"{kind}_{edge}"
+    name = f"{bench.cell.name}/{bench.corner.name}/{group}"
+    job = Job(name, bench.run / group, control,
               files={"prefix.cir": prefix_text, "point.cir": point, "cell.spice": bench.netlist},
               keys=None, results=[f"c{k}" for k in range(len(cases))],
               columns=parse_columns(control, "decks/ff_constraint.cir"),

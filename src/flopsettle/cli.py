@@ -7,14 +7,14 @@ import os
 import sys
 
 from . import (config, crosscheck, drift, engine, fit, flow, inputs, liberty, metacheck,
-               metatable, models, mtbf, pairs, tables)
+               metatable, models, mtbf, pairs, tables, unseen)
 
 DEFAULT_CORNER = "tt_025C_1v80"
 
 ERRORS = (config.ConfigError, models.ModelError, engine.JobError, flow.StageError,
           liberty.LibertyError, crosscheck.CrossCheckError, fit.FitError, mtbf.MtbfError,
           metacheck.CheckError, metatable.TableError, tables.TableError, drift.DriftError,
-          inputs.InputError, pairs.PairError)
+          inputs.InputError, pairs.PairError, unseen.UnseenError)
 
 STAGES = {
     "models": "stage 1: device model subset of each corner",
@@ -79,6 +79,11 @@ def _check(setup, corner, cells, arguments):
         failed += _report(corner, "constraints and capacitance", rows, crosscheck.format_rows(rows),
                           crosscheck.report_path(setup, corner),
                           lambda row: f"{row.cell} {row.figure}")
+    if only in (None, "arcs", "unseen"):
+        rows = unseen.run(setup, corner, cells, arguments.jobs)
+        failed += _report(corner, "constraints off the grid", rows, unseen.format_rows(rows),
+                          unseen.report_path(setup, corner),
+                          lambda row: f"{row.cell} {row.figure}")
     return failed
 
 
@@ -111,7 +116,8 @@ def main(argv=None):
                                  help="figure to compare (default every figure; repeat for "
                                       "more)")
         if name == "check":
-            command.add_argument("--only", choices=("meta", "arcs"), help="one part of the checks")
+            command.add_argument("--only", choices=("meta", "arcs", "unseen"),
+                                 help="one part of the checks (arcs holds unseen)")
         if name == "run":
             command.add_argument("--full", action="store_true",
                                  help="stages 4 to 8 as well, each corner against its baseline")

@@ -100,3 +100,61 @@ def between(record, transition, load, names=DELAY_TABLES, where="arcs record"):
                 if abs(value - truth) > allowed(truth):
                     misses.append(Miss(name, first, second, value, truth))
     return misses, compared
+
+
+# the setup and hold tables of a flip-flop's arcs record, rows by clock and
+# columns by data transition
+CONSTRAINT_TABLES = tuple(f"{kind}_{edge}_constraint" for kind in ("setup", "hold")
+                          for edge in ("rise", "fall"))
+
+
+def _positions(finer, study, where):
+    """Where each point of the study grid lies in the finer index."""
+    positions = []
+    for value in study:
+        found = [k for k, point in enumerate(finer) if math.isclose(point, value, rel_tol=1e-6)]
+        if not found:
+            raise GridError(f"{where}: study point {value:g} is not in the finer index")
+        positions.append(found[0])
+    if len(positions) < 2 or any(b <= a for a, b in zip(positions, positions[1:])):
+        raise GridError(f"{where}: study grid {list(study)} is not increasing")
+    return positions
+
+
+def off_study(record, study, names=CONSTRAINT_TABLES, where="arcs record"):
+    """Every point of the finer constraint grid off the study grid, in one axis or
+    both, whose value by interpolation of the study grid's table misses the
+    finer run's, and the count of points compared.
+
+    The study grid must be a subset of the record's constraint index. Misses
+    carry the clock transition as transition_ns and the data transition as
+    load_pf.
+    """
+    try:
+        finer = [float(value) for value in record["constraint_ns"]]
+    except (KeyError, TypeError, ValueError):
+        raise GridError(f"{where}: no constraint index") from None
+    positions = _positions(finer, study, where)
+    inside = [k for k in range(len(finer)) if positions[0] <= k <= positions[-1]]
+
+    misses, compared = [], 0
+    for name in names:
+        values = record.get(name)
+        if (not isinstance(values, list) or len(values) != len(finer)
+                or any(not isinstance(row, list) or len(row) != len(finer) for row in values)):
+            raise GridError(f"{where}: table {name} is missing or not {len(finer)} x {len(finer)}")
+        if not all(isinstance(value, (int, float)) and math.isfinite(value)
+                   for row in values for value in row):
+            raise GridError(f"{where}: table {name} holds a value that is not a number")
+        table = Table([finer[k] for k in positions], [finer[k] for k in positions],
+                      [[values[i][j] for j in positions] for i in positions])
+        for i in inside:
+            for j in inside:
+                if i in positions and j in positions:
+                    continue
+                compared += 1
+                value = tables.bilinear(table, finer[i], finer[j])
+                truth = values[i][j]
+                if abs(value - truth) > allowed(truth):
+                    misses.append(Miss(name, finer[i], finer[j], value, truth))
+    return misses, compared
