@@ -41,7 +41,7 @@ The table below gives tau_ic of stage 4 in run run-20261220T021058Z and the fit 
 | worst playback error (ps) | 1.38 | 1.43 |
 | T0 (ps) | 8.91 | 7.50 |
 
-Each direction's window at a resolution time is read from both sides of the sweep by interpolation in ln(delta). Beyond the deepest swept point it shrinks at the larger of tau_d and tau_ic. For a cell with a slave loop, stage 5 also measures the hand-off to the slave: the slave's balance search with the clock falling 3 tau_ic after the larger far delay, and a falling-edge sweep of both sides per direction centred on that offset. Stage 6 fits each direction's points whose delay exceeds t_far + t_e + 4 slave tau_ic, where t_e is the time from the direction's far delay to the edge, with a line `t_d = a'_d - tau'_d ln(delta)` by the region and floor rules of the clock-high sweep, and the hand-off factor `H_d` is the falling-edge line's window at t_e over the clock-high line's. A window past an edge at t_e is read from both sides of the falling-edge sweep, and beyond its deepest point it shrinks at the larger of tau'_d and the slave's tau_ic. Past a later edge at t_f the falling-edge line's window at t_e is carried at tau_ic to t_f and at tau'_d from there. The metastability table holds tau'_d, H_d and the span of the falling-edge region of each direction, and the datasheet form takes the larger tau'_d past the edge without the hand-off factor. The hand-off's balance search and sweep carry every figure past the falling edge, so when one of them fails its cell fails, and a cell whose falling-edge fit fails has no row. The MTBF is `2 / (f_clk f_data (W_rise + W_fall))`, with the datasheet form `exp(t_r / tau) / (T0 f_clk f_data)` beside it in the table. Stage 5 also finds, for each direction, the offset whose delay is t_far + t_r by bisection in ln(delta) (the direct window), at 5, 8 and 12 tau_ic with the clock high, at 7 tau_ic with the clock falling 3 tau_ic after the larger far delay (`falling_edge_7tau`) and at 12 tau_ic with the clock falling 8 tau_ic after it (`falling_edge_12tau`). The searches across the falling edge are centred on the offset at which the slave's decision changes, which its own balance search finds with the same clock, and each of their points runs 25 times the larger of the master's and the slave's tau_ic past the far delay, because the slave resolves what the master left. A direct search that fails costs only the conditions that it searched: the record keeps each one's timing and first error, `flopsettle meta` prints them, and stage 7 fails their rows, while the cell's other figures stand. A failed balance or sweep session still costs its cell. The conditions have a 100 MHz clock and 10 MHz data, and `clock_100MHz` (one period less the far delay and the setup time) is reported from the model alone. `flopsettle check --only meta` fails when log10 MTBF from the windows and from the direct windows differ by more than 0.3 decades, when a line's window differs from the direct one by more than 10% (at every direct condition, past a falling edge the hand-off model's), or when a direct window lies less than a hundred times above the floor or, where none was found, the deepest captured offset (past a falling edge those of the falling-edge sweep). It also fails when the larger tau'_d lies more than 5% from the slave's tau_ic, when a falling-edge playback point misses by more than 5% or 2 ps, or when the larger tau'_d's region spans less than two decades.
+Each direction's window at a resolution time is read from both sides of the sweep by interpolation in ln(delta). Beyond the deepest swept point it shrinks at the larger of tau_d and tau_ic. For a cell with a slave loop, stage 5 also measures the hand-off to the slave: the slave's balance search with the clock falling 3 tau_ic after the larger far delay, and a falling-edge sweep of both sides per direction centred on that offset. Stage 6 fits each direction's points whose delay exceeds t_far + t_e + 4 slave tau_ic, where t_e is the time from the direction's far delay to the edge, with a line `t_d = a'_d - tau'_d ln(delta)` by the region and floor rules of the clock-high sweep, and the hand-off factor `H_d` is the falling-edge line's window at t_e over the clock-high line's. A window past an edge at t_e is read from both sides of the falling-edge sweep, and beyond its deepest point it shrinks at the larger of tau'_d and the slave's tau_ic. Past a later edge at t_f the falling-edge line's window at t_e is carried at tau_ic to t_f and at tau'_d from there. The metastability table holds tau'_d, H_d and the span of the falling-edge region of each direction, and the datasheet form takes the larger tau'_d past the edge without the hand-off factor. The hand-off's balance search and sweep carry every figure past the falling edge, so when one of them fails its cell fails, and a cell whose falling-edge fit fails has no row. The MTBF is `2 / (f_clk f_data (W_rise + W_fall))`, with the datasheet form `exp(t_r / tau) / (T0 f_clk f_data)` beside it in the table. Stage 5 also finds, for each direction, the offset whose delay is that direction's own t_far plus t_r by bisection in ln(delta) (the direct window), at 5, 8 and 12 tau_ic with the clock high, at 7 tau_ic with the clock falling 3 tau_ic after the larger far delay (`falling_edge_7tau`) and at 12 tau_ic with the clock falling 8 tau_ic after it (`falling_edge_12tau`). The searches across the falling edge are centred on the offset at which the slave's decision changes, which its own balance search finds with the same clock, and each of their points runs 25 times the larger of the master's and the slave's tau_ic past the far delay, because the slave resolves what the master left. A direct search that fails costs only the conditions that it searched: the record keeps each one's timing and first error, `flopsettle meta` prints them, and stage 7 fails their rows, while the cell's other figures stand. A failed balance or sweep session still costs its cell. The conditions have a 100 MHz clock and 10 MHz data, and `clock_100MHz` (one period less the far delay and the setup time) is reported from the model alone. `flopsettle check --only meta` fails when log10 MTBF from the windows and from the direct windows differ by more than 0.3 decades, when a line's window differs from the direct one by more than 10% (at every direct condition, past a falling edge the hand-off model's), or when a direct window lies less than a hundred times above the floor or, where none was found, the deepest captured offset (past a falling edge those of the falling-edge sweep). It also fails when the larger tau'_d lies more than 5% from the slave's tau_ic, when a falling-edge playback point misses by more than 5% or 2 ps, or when the larger tau'_d's region spans less than two decades.
 
 The table below gives log10 MTBF in seconds of CI's sample in stage 5 run run-20261220T231519Z (the Liberty of arcs run run-20261220T230836Z), from the windows and from the direct windows, with how the windows were read.
 
@@ -72,6 +72,8 @@ The cells outside CI's sample run with `--all`: the jam latch `fs_jam_latch_1`, 
 | `sky130_fd_sc_hd__dlxtp_1` | 61.74 | 67.24 | +8.91% | 4.97 | `direct_5tau`, `direct_8tau`, `direct_12tau`; its fit misses the tau and region gates |
 | `fs_sync2_1` | 54.51 | 53.20 | -2.41% | 9.56 | the hand-off, with every figure past the falling edge |
 | `fs_bare_latch` | 33.36 | 33.37 | +0.06% | 33.51 | none |
+
+With the fitted tau, T0 gives in the datasheet form an MTBF below the MTBF from the windows wherever the two directions' slopes differ, by 0.33 decades (`fs_tg_dff_1`) and 0.41 decades (`fs_sync2_1`) at `direct_12tau`. These are log10 MTBF of 1.440 and 1.407 from the table's tau and T0 with tau_ic rounded to 55 ps, against 1.771 and 1.816 from the windows in stage 5 run run-20261221T044006Z (`reports/cellset_tt_025C_1v80.md`). Only the MTBF from the windows is held to the direct windows, and it is the figure to quote.
 
 With the hand-off model, log10 MTBF from the windows lay within 0.3 decades of the direct windows at both conditions across the falling edge wherever a hand-off was fitted. In stage 5 run run-20261221T044006Z that is the synchronizer alone, at 0.000 decades at `falling_edge_7tau` and 0.209 decades at `falling_edge_12tau`, where the first model had missed by 0.694 decades at `falling_edge_7tau`. The hand-off's own checks miss on every cell with a slave loop. On `fs_tg_dff_1` the rise slope past the 4-tau margin still falls, so its line leaves 2.05 ps. On `dfxtp_1` the rise direction's new side past the edge stops growing at 7.1e-20 s, and its five returns below lie under four reference slopes above that flat level, so no line is fitted. The synchronizer's rise direction stops as well, and its old-side line, 17.6% above the slave's tau_ic on 0.98 decades, misses, as does its fall line at 12.3% below. Each cell's hand-off therefore stands on the pending list with its measured errors, and every figure past its falling edge is left out of the table. In CI's sample only `fs_tg_dff_1`'s hand-off runs. `reports/sweep_tt_025C_1v80.png` draws each flip-flop's falling-edge sweep beside its clock-high one.
 
