@@ -1,9 +1,9 @@
 // ==============================================================================
 // fs_jam_latch_1.v : behavioural model of the jam latch
 // ==============================================================================
-// The specify values are entries of the tt_025C_1v80 Liberty tables of run
-// run-20261220T114740Z, rounded to 10 ps: CLK and D to Q at a 0.0531 ns
-// transition and 3.43 fF, setup and hold at CLK and D transitions of 0.5 ns.
+// Written by flopsettle from the tt_025C_1v80 Liberty of arcs run run-20261221T204905Z: the
+// specify values are its entries rounded to 10 ps, delays at 0.0531329 ns
+// and 0.00343455 pF, setup and hold at 0.0531329 ns transitions.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -19,8 +19,8 @@ module fs_jam_latch_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.18, 0.16);
         (D => Q) = (0.18, 0.23);
-        $setuphold(negedge CLK, posedge D, 0.52, -0.48);
-        $setuphold(negedge CLK, negedge D, 0.55, -0.52);
+        $setuphold(negedge CLK, posedge D, 0.13, -0.11);
+        $setuphold(negedge CLK, negedge D, 0.18, -0.17);
     endspecify
 
 endmodule

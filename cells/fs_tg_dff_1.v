@@ -1,9 +1,9 @@
 // ==============================================================================
 // fs_tg_dff_1.v : behavioural model of the flip-flop
 // ==============================================================================
-// The specify values are entries of the tt_025C_1v80 Liberty tables of run
-// run-20261220T014631Z, rounded to 10 ps: clock-to-Q at CLK 0.0531 ns and
-// 3.43 fF, setup and hold at CLK and D transitions of 0.5 ns.
+// Written by flopsettle from the tt_025C_1v80 Liberty of arcs run run-20261221T214221Z: the
+// specify values are its entries rounded to 10 ps, delays at 0.0531329 ns
+// and 0.00343455 pF, setup and hold at 0.0531329 ns transitions.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -18,8 +18,8 @@ module fs_tg_dff_1 (
 
     specify
         (posedge CLK => (Q +: D)) = (0.23, 0.21);
-        $setuphold(posedge CLK, posedge D, 0.09, -0.08);
-        $setuphold(posedge CLK, negedge D, 0.23, -0.18);
+        $setuphold(posedge CLK, posedge D, 0.05, -0.03);
+        $setuphold(posedge CLK, negedge D, 0.10, -0.06);
     endspecify
 
 endmodule

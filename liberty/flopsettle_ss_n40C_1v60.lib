@@ -1,6 +1,6 @@
 /*
  * flopsettle_ss_n40C_1v60
- * Written by flopsettle 0.1.0, run-20261221T090825Z.
+ * Written by flopsettle 0.1.0, run-20261221T214222Z.
  * Corner ss_n40C_1v60: 1.6 V, -40.0 C.
  * Timing tables and pin capacitances come from flopsettle's own ngspice
  * runs of the cells below. The library-level attributes are copied from
@@ -122,6 +122,12 @@ library ("flopsettle_ss_n40C_1v60") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
+    lu_table_template ("flopsettle_related_pin_transition_9x9") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
     lu_table_template ("flopsettle_input_net_transition_10x10") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
@@ -214,37 +220,61 @@ library ("flopsettle_ss_n40C_1v60") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("0.09268874703, 0.27951801, 0.5332263776", \
-                        "-0.04126227125, 0.1373546774, 0.375978103", \
-                        "-0.1679618977, 0.003604820167, 0.234668213");
+                rise_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("0.09267615783, 0.1128678718, 0.1430489146, 0.1756404663, 0.2065281217, 0.2690210195, 0.324493281, 0.4360072456, 0.5332945241", \
+                        "0.06907402599, 0.0892788746, 0.1194715687, 0.1523816122, 0.1835205532, 0.2464535132, 0.3021322316, 0.4137840094, 0.5109935847", \
+                        "0.04124352621, 0.06161066759, 0.09208075901, 0.1247235603, 0.1550688691, 0.2166049964, 0.271253981, 0.3813942717, 0.477728317", \
+                        "0.01677021343, 0.0371373548, 0.06788510669, 0.1004605793, 0.1302862953, 0.190659868, 0.2442942385, 0.352384146, 0.4469815462", \
+                        "-0.001729980977, 0.0185371604, 0.04910190577, 0.08134101829, 0.1108206735, 0.1704745908, 0.2233500064, 0.330119928, 0.4236755384", \
+                        "-0.03580433786, -0.01558863938, 0.01447025193, 0.04604741315, 0.07491097361, 0.1334818531, 0.185442613, 0.2903949539, 0.382353889", \
+                        "-0.06437014887, -0.04438119322, -0.01459406888, 0.0164539389, 0.04490703405, 0.1027716817, 0.1541041143, 0.2581546715, 0.3493415004", \
+                        "-0.1205433236, -0.100654368, -0.07131972451, -0.04098185876, -0.01313067191, 0.04353505299, 0.09392205995, 0.1963683098, 0.2866065524", \
+                        "-0.1680433236, -0.148304368, -0.1192651003, -0.08930156353, -0.06177356795, -0.005811049631, 0.04392633224, 0.1451993341, 0.2346250948");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("0.2247071155, 0.5162548349, 1.085485231", \
-                        "0.03344903169, 0.3235720544, 0.8895266515", \
-                        "-0.1792452231, 0.1145019457, 0.6683794333");
+                fall_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("0.2246770901, 0.248402951, 0.2890504635, 0.3368196476, 0.3849239005, 0.4960653896, 0.6067527626, 0.8527276679, 1.08553447", \
+                        "0.2030088781, 0.2267767343, 0.2674218213, 0.3152026368, 0.3633062503, 0.474451904, 0.5851701297, 0.8315825887, 1.06452715", \
+                        "0.1609906102, 0.1847417774, 0.2254016893, 0.27322484, 0.321403589, 0.4329682434, 0.5445053266, 0.7934482971, 1.027920037", \
+                        "0.1224572034, 0.1458139976, 0.1864519472, 0.2344262317, 0.2828057673, 0.3948631681, 0.5066360346, 0.7555058399, 0.9897590647", \
+                        "0.09445833484, 0.1178470896, 0.1581781953, 0.2057823055, 0.2540282994, 0.3658698062, 0.4772940207, 0.7249175414, 0.9582457056", \
+                        "0.04204216243, 0.06559425876, 0.1059046704, 0.1534117038, 0.2013290344, 0.3121737725, 0.4224983084, 0.6675192171, 0.8990890216", \
+                        "-0.003740838824, 0.02002164914, 0.06046914799, 0.1080003125, 0.1559002563, 0.2665615328, 0.3760989419, 0.6189596283, 0.8493174492", \
+                        "-0.09691286125, -0.07248321577, -0.03138604452, 0.01651564157, 0.06456658029, 0.1748747475, 0.28356964, 0.5236470081, 0.7519797452", \
+                        "-0.1792438964, -0.154290642, -0.1124400443, -0.0639715789, -0.01565332556, 0.09466054062, 0.2027475493, 0.4411828191, 0.6684290893");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("-0.04399416436, -0.2202856745, -0.4436712762", \
-                        "0.05842034428, -0.1122666091, -0.3335247529", \
-                        "0.1768950872, 0.01042413247, -0.2088190231");
+                rise_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("-0.04406851763, -0.06423347038, -0.09444514308, -0.1259046133, -0.1540207856, -0.2108548319, -0.2604951853, -0.3589785291, -0.4436913876", \
+                        "-0.02776103496, -0.0480779216, -0.0784560433, -0.1096448561, -0.1373409884, -0.1933642912, -0.2425855624, -0.3409657224, -0.4258572593", \
+                        "-0.008913168111, -0.0293312296, -0.05994705523, -0.09106279353, -0.1184159921, -0.1738292495, -0.2226355711, -0.320310917, -0.4049581598", \
+                        "0.008225545033, -0.01208320649, -0.04242022954, -0.07343923249, -0.1007424311, -0.1559461322, -0.2045010098, -0.3019838913, -0.3866844439", \
+                        "0.02320295232, 0.002993429779, -0.02702773897, -0.05786130166, -0.0851063226, -0.1402007717, -0.1886747164, -0.2860398317, -0.3707775241", \
+                        "0.05346637987, 0.03335957936, 0.003819983647, -0.02655014354, -0.05365977315, -0.108380966, -0.1567446246, -0.2540505862, -0.3388383488", \
+                        "0.07986515729, 0.05995137659, 0.03062915407, 0.0006054988294, -0.02633023264, -0.08071782168, -0.1288587684, -0.2260731842, -0.3109655231", \
+                        "0.1322842026, 0.1125772819, 0.08370620484, 0.05409987532, 0.02737566627, -0.02639519192, -0.0741601574, -0.1708085143, -0.255731314", \
+                        "0.1769086829, 0.1573303599, 0.1287228913, 0.09941110926, 0.07283631287, 0.01938675494, -0.02799759297, -0.1241152039, -0.2088247819");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("-0.07251587856, -0.3613745558, -0.8480671534", \
-                        "0.07423391776, -0.2145489851, -0.7401313771", \
-                        "0.2609651462, -0.03531411461, -0.5666543203");
+                fall_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("-0.0724893864, -0.09623652437, -0.1369190807, -0.1847159413, -0.2329353442, -0.342149834, -0.445076132, -0.6554919292, -0.8480487538", \
+                        "-0.05385902534, -0.07753878002, -0.1182876618, -0.1662881356, -0.2146330412, -0.3241535639, -0.4283469503, -0.6419717363, -0.8358231283", \
+                        "-0.03042232217, -0.05342459135, -0.09345974593, -0.1412169581, -0.1893816221, -0.2989324557, -0.4046306051, -0.6265250003, -0.8245190684", \
+                        "-0.004683416464, -0.02789201684, -0.067905989, -0.1151560863, -0.1630199667, -0.272279856, -0.3782936298, -0.6040053792, -0.8106206374", \
+                        "0.01861441782, -0.004956937749, -0.04511728408, -0.09247772745, -0.140139413, -0.2488791373, -0.3547696509, -0.5816910205, -0.7912041711", \
+                        "0.06630258114, 0.04184021107, 0.001139418463, -0.0463773824, -0.09404981662, -0.2027884889, -0.3082189826, -0.5359603325, -0.7476067827", \
+                        "0.1087107866, 0.08353758264, 0.0421255267, -0.005710598264, -0.05341687113, -0.1622354593, -0.2676327787, -0.4955614781, -0.7078790715", \
+                        "0.1916934945, 0.1658545086, 0.1232860461, 0.07460806659, 0.0264710381, -0.08286689546, -0.1882059741, -0.4173584784, -0.6308096395", \
+                        "0.2609854703, 0.2350737593, 0.1921012865, 0.1428907142, 0.09427997405, -0.01579511407, -0.1212461357, -0.3516177903, -0.5666166759");
                 }
             }
         }
@@ -363,37 +393,61 @@ library ("flopsettle_ss_n40C_1v60") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("0.1548380886, 0.3505129742, 0.6337875094", \
-                        "-0.01767428357, 0.1785014229, 0.4517759581", \
-                        "-0.1773667303, 0.01005973372, 0.2753072487");
+                rise_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("0.1548497863, 0.1753241536, 0.2064491445, 0.2395134148, 0.2710491639, 0.3391893904, 0.3998490938, 0.524014981, 0.6338241551", \
+                        "0.1320177917, 0.1524341286, 0.1836362921, 0.2166346954, 0.2482034779, 0.3165232439, 0.3773180994, 0.5016706019, 0.6115522898", \
+                        "0.09813015207, 0.1186598049, 0.1498772549, 0.1829577572, 0.2145840342, 0.2828954504, 0.343649587, 0.468016054, 0.5777639796", \
+                        "0.06483701257, 0.08566729544, 0.1177444135, 0.1514999684, 0.1833460721, 0.2512199116, 0.3112664562, 0.4341432811, 0.5428570839", \
+                        "0.03697189576, 0.05746406802, 0.08977188214, 0.1241253021, 0.1563576642, 0.224135338, 0.283829408, 0.4055049481, 0.5131677916", \
+                        "-0.01041256166, 0.009890084705, 0.04152730609, 0.07550932208, 0.1076483447, 0.1749792359, 0.2342278014, 0.3541624803, 0.4600264882", \
+                        "-0.04751475821, -0.02726023436, 0.00409574599, 0.03742656114, 0.06895024918, 0.1355384395, 0.1943699005, 0.3133549691, 0.4182082944", \
+                        "-0.1176397319, -0.09749546888, -0.06650343113, -0.03384414281, -0.003282265368, 0.06142178884, 0.1193812926, 0.2368104505, 0.340489332", \
+                        "-0.1774395641, -0.1573622973, -0.126640415, -0.09435100457, -0.0642269263, -0.0007039783326, 0.05629805624, 0.1725690973, 0.2753211313");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("0.2634805504, 0.5532255759, 1.14189334", \
-                        "0.04991186018, 0.3367683172, 0.9209926614", \
-                        "-0.2217673328, 0.07027854526, 0.6410151282");
+                fall_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("0.2634498285, 0.2864113957, 0.3265171347, 0.3739813921, 0.4219483675, 0.5330834116, 0.6441299145, 0.8968278396, 1.141923258", \
+                        "0.2401034591, 0.2630672002, 0.3031949555, 0.3506402461, 0.3985918758, 0.5097157705, 0.6207830031, 0.8740388762, 1.120089134", \
+                        "0.2009697578, 0.223908034, 0.2640249777, 0.3115061762, 0.3594732476, 0.4708146561, 0.5823392712, 0.837268751, 1.084646616", \
+                        "0.1610833393, 0.1838513839, 0.2239006382, 0.2714237949, 0.3194974366, 0.4311291501, 0.5429182437, 0.7977165799, 1.044467082", \
+                        "0.127213789, 0.1495950325, 0.1889692549, 0.236171082, 0.2841147511, 0.3955183441, 0.5071051921, 0.7608961936, 1.006526911", \
+                        "0.06084825622, 0.08356793705, 0.1231323292, 0.1699478167, 0.2173596477, 0.3276298281, 0.4383433247, 0.6896745556, 0.932900408", \
+                        "0.002592440437, 0.02544111478, 0.0652672608, 0.112276064, 0.1597109116, 0.2698608281, 0.3798028782, 0.6289927825, 0.8704815466", \
+                        "-0.1161713876, -0.0926088694, -0.05210127444, -0.004606903719, 0.04317009623, 0.1532045445, 0.2625145933, 0.5088280079, 0.7475237412", \
+                        "-0.2218416042, -0.1976224898, -0.1562223201, -0.1080510239, -0.05988140631, 0.05034976061, 0.1594913974, 0.4037370714, 0.6409660934");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("-0.06113851598, -0.2482066982, -0.4976588142", \
-                        "0.06983278507, -0.1149987513, -0.3594941122", \
-                        "0.227097494, 0.04668591747, -0.1962049799");
+                rise_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("-0.06114430875, -0.0815390863, -0.1126991573, -0.1458495044, -0.1761613086, -0.2378613918, -0.2925087815, -0.4023772902, -0.4977160764", \
+                        "-0.04172468266, -0.06229844514, -0.09378967292, -0.1271032628, -0.157465067, -0.2189830093, -0.2734712378, -0.3830262838, -0.4783707708", \
+                        "-0.01711906057, -0.03785116606, -0.07020627294, -0.1037321752, -0.1340939795, -0.1949430704, -0.2487304351, -0.3572156675, -0.4521028363", \
+                        "0.00510275383, -0.01523382514, -0.04736183212, -0.0810975707, -0.111509375, -0.1722950435, -0.2257863653, -0.3335214235, -0.4279336723", \
+                        "0.02448709889, 0.004150519914, -0.02739722982, -0.06085949434, -0.09138393507, -0.1522696036, -0.2057109254, -0.3131243246, -0.4071933007", \
+                        "0.06337512482, 0.04320508558, 0.01216385873, -0.02049476368, -0.05063990486, -0.1116755734, -0.1650648994, -0.2724282987, -0.3662884766", \
+                        "0.09761934103, 0.07750665548, 0.04672366763, 0.01452252167, -0.01518927247, -0.0759377905, -0.1293271165, -0.236630193, -0.3305437776", \
+                        "0.1666147982, 0.1465947963, 0.1161982252, 0.08444910419, 0.055210108, -0.004676498933, -0.05767695463, -0.1647192794, -0.2586328639", \
+                        "0.2271787341, 0.2071087322, 0.1768094518, 0.1451485424, 0.1161662256, 0.05664264574, 0.004193204077, -0.1024714626, -0.1962143918");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("-0.04921372437, -0.3351505462, -0.8538684527", \
-                        "0.1363728472, -0.1507148501, -0.6943669392", \
-                        "0.4067058682, 0.1071784138, -0.439364586");
+                fall_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("-0.04919124884, -0.07200758464, -0.1120207127, -0.1595498694, -0.2073786473, -0.3156724449, -0.4220674614, -0.651110853, -0.8538951082", \
+                        "-0.03080341853, -0.0531033721, -0.09292854398, -0.140270987, -0.1880542099, -0.2962694758, -0.4027922445, -0.6324913622, -0.8367635245", \
+                        "-0.003941240626, -0.02599535463, -0.0646716842, -0.1116161969, -0.1590957188, -0.2673397254, -0.3740383772, -0.6060190492, -0.8150303761", \
+                        "0.02736439618, 0.004704520473, -0.03447840523, -0.08085981028, -0.1278378838, -0.2357652887, -0.3427651122, -0.5770687974, -0.7913244952", \
+                        "0.05885725447, 0.03530892148, -0.004370939246, -0.05096962213, -0.09777668849, -0.2049210648, -0.3118453215, -0.5474884138, -0.7646422715", \
+                        "0.1253456599, 0.099871746, 0.05858585476, 0.01144262884, -0.03526217158, -0.1419222516, -0.2482402059, -0.48489205, -0.7047138199", \
+                        "0.1840633774, 0.1577259426, 0.114989035, 0.06709350156, 0.02022232951, -0.08622731931, -0.1924120681, -0.429055634, -0.6499290245", \
+                        "0.3019780342, 0.2749102307, 0.2307842751, 0.1815963365, 0.1338957295, 0.0266012457, -0.07938072687, -0.3161613353, -0.5382009136", \
+                        "0.4067760635, 0.3785417149, 0.3338124994, 0.2840293366, 0.2355349138, 0.1266827246, 0.02012861707, -0.2166841927, -0.4393674986");
                 }
             }
         }

@@ -48,8 +48,8 @@ def _list(values):
     return "[" + ", ".join(f"{value:.9g}" for value in values) + "]"
 
 
-def make_project(grid, folder):
-    """A copy of the project whose [grid] holds the study grid and its midpoints."""
+def make_project(lines, folder):
+    """A copy of the project whose [grid] lines are replaced, by axis name."""
     project = folder / "project"
     if project.exists():
         shutil.rmtree(project)
@@ -57,8 +57,8 @@ def make_project(grid, folder):
         ".git", ".venv", "build", "__pycache__", "*.egg-info", ".pytest_cache"))
     path = project / "corners.toml"
     text = path.read_text()
-    for axis in ("transition", "load"):
-        line = f"{axis:<11} = {_list(gridcheck.midpoints(grid[axis]))}"
+    for axis, values in lines.items():
+        line = f"{axis:<11} = {_list(values)}"
         text, count = re.subn(rf"^{axis} +=\s*\[[^\]]*\]", line, text, count=1, flags=re.MULTILINE)
         if count != 1:
             sys.exit(f"{path}: no {axis} line in [grid]")
@@ -66,15 +66,29 @@ def make_project(grid, folder):
     return project
 
 
-def run(grid, folder, corners, jobs):
-    project = make_project(grid, folder)
+def run(lines, folder, corners, jobs, cells=CELLS):
+    """models and arcs of the cells at each corner, in a copy of the project with
+    the [grid] lines replaced."""
+    project = make_project(lines, folder)
     env = {**os.environ, "FLOPSETTLE_ROOT": str(project), "FLOPSETTLE_BUILD": str(folder / "build")}
-    cells = [word for cell in CELLS for word in ("--cell", cell)]
+    names = [word for cell in cells for word in ("--cell", cell)]
     for corner in corners:
         for stage in (["models"], ["arcs", "-j", str(jobs)]):
-            command = ["flopsettle", *stage, "--corner", corner, *cells]
+            command = ["flopsettle", *stage, "--corner", corner, *names]
             if subprocess.run(command, env=env, cwd=project).returncode != 0:
                 sys.exit(f"{' '.join(command)} failed")
+
+
+def read_record(folder, corner, cell):
+    """A cell's arcs record of a study run, which must name its run."""
+    path = folder / "build" / "arcs" / corner / f"{cell}.json"
+    try:
+        record = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        sys.exit(f"{path}: {error}")
+    if "run" not in record:
+        sys.exit(f"{path}: no run name")
+    return path, record
 
 
 def section(name, grid, folder, corners):
@@ -87,13 +101,7 @@ def section(name, grid, folder, corners):
              "|---|---|---|---|---|---|"]
     for corner in corners:
         for cell in CELLS:
-            path = folder / "build" / "arcs" / corner / f"{cell}.json"
-            try:
-                record = json.loads(path.read_text())
-            except (OSError, json.JSONDecodeError) as error:
-                sys.exit(f"{path}: {error}")
-            if "run" not in record:
-                sys.exit(f"{path}: no run name")
+            path, record = read_record(folder, corner, cell)
             try:
                 misses, compared = gridcheck.between(record, grid["transition"], grid["load"],
                                                      where=str(path))
@@ -144,7 +152,8 @@ def main():
     for name, corners, folder in zip(args.grid, args.corner, args.build):
         grid = study_grid(name)
         if args.run:
-            run(grid, folder, corners, args.jobs)
+            run({axis: gridcheck.midpoints(grid[axis]) for axis in ("transition", "load")},
+                folder, corners, args.jobs)
         lines += [""] + section(name, grid, folder, corners)
     print("\n".join(lines))
 

@@ -5,6 +5,7 @@
 import dataclasses
 import math
 import re
+import subprocess
 from types import SimpleNamespace
 
 import pytest
@@ -229,14 +230,18 @@ def test_ramp_spans_the_full_swing():
 GRID = SimpleNamespace(transition=(0.01, 1.5), load=(0.0005, 0.162058), constraint=(0.01,))
 
 
-@pytest.fixture
-def bench(tmp_path):
+def cell_bench(name, tmp_path, windows=None):
     setup = config.load(ROOT)
-    cell = setup.cells["fs_tg_dff_1"]
+    cell = setup.cells[name]
     netlist = config.cell_netlist(setup, cell)
     return arcs.Bench(cell, setup.corners["tt_025C_1v80"], setup.options["nominal"],
                       tmp_path / "models.spice", netlist, engine.subckt_table(netlist),
-                      tmp_path / "run")
+                      tmp_path / "run", windows=windows)
+
+
+@pytest.fixture
+def bench(tmp_path):
+    return cell_bench("fs_tg_dff_1", tmp_path)
 
 
 def steps_of(control):
@@ -503,3 +508,119 @@ def test_plan_windows_checks_each_session_with_its_own_check():
     assert windows.after("fall", GREATEST) == pytest.approx(1.4e-9 + 0.1e-9, rel=1e-12)
     with pytest.raises(JobError, match="b: no outcome"):
         arcs.plan_windows(PROBE_GRID, plan, {"a": outcomes["a"]}, "planted", "tdelay", check_of)
+
+
+# ------------------------------------------------------------------------------
+# Times of a constraint point
+# ------------------------------------------------------------------------------
+
+LAYOUT_GRID = SimpleNamespace(transition=(0.01, 1.5), load=(0.0005, 0.162058),
+                              constraint=(0.01, 1.5))
+WINDOWS = arcs.Windows((0.0005e-12, 0.162058e-12), {"rise": (0.3e-9, 0.3e-9),
+                                                    "fall": (0.3e-9, 0.3e-9)})
+
+
+def layout_times(job, cases, kind, offsets, tmp_path):
+    """tclk, tdata1, tdata2 and tstop of every (case, offset) as the job's deck
+    computes them, from ngspice."""
+    vectors = "\n".join(line for line in job.control.splitlines()
+                        if re.match(r"let p_\w+(\[\d+\])? = ", line))
+    times = engine.render(f"ff_{kind}_times.cir", {"guard": engine.spice_number(
+        engine.STOP_GUARD_S)})
+    lines = ["* layout", "v1 a 0 1", "r1 a 0 1", ".control", "set numdgt=18", vectors]
+    for case, offset in offsets:
+        # the search sets tclk from p_tclk before each point (arcs.CASE_VALUES)
+        lines += [f"let offset = {offset!r}", f"let tclk = p_tclk[{case}]",
+                  times.replace("$c", str(case)),
+                  "print tclk tdata1 tdata2 tstop"]
+    lines += [".endc", ".end"]
+    deck = tmp_path / "layout.cir"
+    deck.write_text("\n".join(lines) + "\n")
+    # ngspice -b exits with 1 on a deck without an analysis, so the count of
+    # printed values is the check
+    text = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True).stdout
+    values = [float(v) for v in re.findall(r"^(?:tclk|tdata1|tdata2|tstop) = (\S+)", text,
+                                           re.MULTILINE)]
+    assert len(values) == 4 * len(offsets), text
+    return [tuple(values[k:k + 4]) for k in range(0, len(values), 4)]
+
+
+@pytest.mark.ngspice
+def test_setup_point_clock_follows_its_offset_and_the_far_point_keeps_the_bracket(bench,
+                                                                                  tmp_path):
+    bench = dataclasses.replace(bench, windows=WINDOWS)
+    job, cases = arcs.constraint_job(bench, "setup", "rise", LAYOUT_GRID)
+    ramp = arcs.ramp(0.01e-9)
+    first = arcs.PREFIX_LEAD + ramp / 2
+    far = max(arcs.BRACKET["setup"][1], arcs.CTOQ_SETUP + ramp)
+    least = arcs.PREFIX_LEAD + arcs.CLOCK_LEAD + ramp / 2
+    got = layout_times(job, cases, "setup", [(0, far), (0, 0.9e-9), (0, 0.05e-9)], tmp_path)
+
+    # the far point keeps the whole bracket ahead of its clock, a point with
+    # a smaller offset moves its clock up to the least clock time
+    window = bench.window("rise", arcs.CONSTRAINT_LOAD, arcs.settle_time)
+    for (tclk, tdata1, _, tstop), clock, offset in zip(
+            got, (first + far, first + 0.9e-9, least), (far, 0.9e-9, 0.05e-9)):
+        assert tclk == pytest.approx(clock, abs=1e-18)
+        assert tclk - tdata1 == pytest.approx(offset, abs=1e-18)
+        end = clock + ramp / 2 + window
+        assert end < tstop - engine.STOP_GUARD_S + 1e-18 <= end + 1e-11
+    assert got[2][1] > first
+
+
+@pytest.mark.ngspice
+def test_hold_point_keeps_its_clock_and_its_stop_time_follows_its_offset(bench, tmp_path):
+    bench = dataclasses.replace(bench, windows=WINDOWS)
+    job, cases = arcs.constraint_job(bench, "hold", "fall", LAYOUT_GRID)
+    ramp = arcs.ramp(0.01e-9)
+    first = arcs.PREFIX_LEAD + ramp / 2
+    low, high = arcs.BRACKET["hold"]
+    # the data pulse lasts ramp plus HOLD_PULSE at the failing end of the bracket
+    clock = first + ramp + arcs.HOLD_PULSE - low
+    window = bench.window("rise", arcs.CONSTRAINT_LOAD, arcs.settle_time)
+    offsets = [(0, 1.0), (0, -0.05e-9), (0, low), (0, high)]
+    got = layout_times(job, cases, "hold", offsets, tmp_path)
+
+    for (tclk, tdata1, tdata2, _), (_, offset) in zip(got, offsets):
+        assert (tclk, tdata1) == (pytest.approx(clock, abs=1e-18), pytest.approx(first, abs=1e-18))
+        assert tdata2 == pytest.approx(clock + offset, abs=1e-18)
+    # far point: the data never leaves, and the stop follows the clock alone
+    end = clock + ramp / 2 + window
+    assert end < got[0][3] - engine.STOP_GUARD_S + 1e-18 <= end + 1e-11
+    assert got[1][3] == got[0][3] and got[2][3] == got[0][3]
+    # the passing end's data edge after the clock sets the stop time
+    end = clock + high + ramp / 2 + window
+    assert end < got[3][3] - engine.STOP_GUARD_S + 1e-18 <= end + 1e-11
+
+
+def transient_steps(control):
+    return re.findall(r"^\s*tran (\S+) ", control, re.MULTILINE)
+
+
+def test_constraint_points_of_a_flip_flop_take_their_step_and_the_prefix_one_picosecond(bench):
+    job, _ = arcs.constraint_job(dataclasses.replace(bench, windows=WINDOWS), "setup", "fall",
+                                 LAYOUT_GRID)
+    prefix, point = transient_steps(job.control)
+    assert float(prefix) == arcs.ARC_STEP
+    assert float(point) == arcs.CONSTRAINT_STEP == 2e-12
+
+
+def test_synchronizer_constraint_points_keep_one_picosecond(setup_sync):
+    plan = sync.arc_plan(setup_sync, LAYOUT_GRID)
+    job, _ = plan[("hold", "rise")]
+    assert [float(step) for step in transient_steps(job.control)] == [arcs.ARC_STEP] * 2
+
+
+@pytest.fixture
+def setup_sync(tmp_path):
+    return cell_bench("fs_sync2_1", tmp_path, windows=WINDOWS)
+
+
+def test_constraint_table_puts_each_case_at_its_row_and_column():
+    cases = [("rise", 0, 1, 0.0, 0.0), ("rise", 1, 0, 0.0, 0.0), ("rise", 1, 1, 0.0, 0.0),
+             ("rise", 0, 0, 0.0, 0.0)]
+    table = arcs.constraint_table(cases, [2e-12, 3e-12, 4e-12, 1e-12], 2)
+    assert table == [[pytest.approx(0.001), pytest.approx(0.002)],
+                     [pytest.approx(0.003), pytest.approx(0.004)]]
+    with pytest.raises(ValueError):
+        arcs.constraint_table(cases, [1e-12] * 3, 2)

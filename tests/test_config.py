@@ -2,6 +2,7 @@
 # test_config.py : bad input to the command
 # ==============================================================================
 
+import re
 import shutil
 
 import pytest
@@ -115,3 +116,19 @@ def test_missing_pending_list_fails(project):
     setup = config.load(root)
     with pytest.raises(flow.StageError, match="no pending list"):
         flow.left_out(setup, setup.corners["tt_025C_1v80"])
+
+
+@pytest.mark.parametrize("key, kept", [
+    ("transition", "[0.01, 0.05, 1.5]"),
+    ("load", "[0.0005, 0.0034, 0.162058]"),
+    ("constraint", "[0.01, 0.0531, 1.5]"),
+])
+def test_grid_without_the_sweep_point_fails(project, key, kept):
+    # the sweep conditions are read as table entries, so each grid must hold them
+    root, _ = project
+    path = root / "corners.toml"
+    text = re.sub(rf"^{key} +=\s*\[[^\]]*\]", f"{key} = {kept}", path.read_text(), count=1,
+                  flags=re.MULTILINE)
+    path.write_text(text)
+    with pytest.raises(ConfigError, match=f"the {key} grid does not hold the sweep point"):
+        config.load(root)

@@ -465,16 +465,14 @@ def test_figures_from_table_and_liberty(build):
                               for place, condition in enumerate(conditions)}
 
     # Liberty grid points at 0.0531329 ns and 0.00343455 pF
-    assert row.clock_q_rise == pytest.approx(232.5152 * PS, rel=1e-9, abs=0)
-    assert row.clock_q_fall == pytest.approx(206.1551 * PS, rel=1e-9, abs=0)
+    assert row.clock_q_rise == pytest.approx(232.5286 * PS, rel=1e-9, abs=0)
+    assert row.clock_q_fall == pytest.approx(206.1672 * PS, rel=1e-9, abs=0)
 
-    # setup_rise between grid points, from its four lowest corners
-    # (44.37255859, 136.3830566, 11.68823242, 87.67700195 ps):
-    #   u = v = (0.0531329 - 0.01) / (0.5 - 0.01) = 0.0880263
-    #   0.831696 * 44.37256 + 0.0802777 * (136.38306 + 11.68823) + 0.0077486 * 87.67700
-    #   = 49.4707 ps
-    assert row.setup_rise == pytest.approx(49.4707 * PS, rel=0, abs=1e-4 * PS)
-    assert row.hold_rise == pytest.approx(-33.4831 * PS, rel=0, abs=1e-4 * PS)
+    # setup and hold at CLK and D 0.0531329 ns, the second row and column of
+    # their tables: setup_rise's second row is "0.03131048243, 0.04625284911, ...",
+    # and the entries beside it differ, so a neighbour read in its place fails
+    assert row.setup_rise == pytest.approx(46.25284911 * PS, rel=1e-9, abs=0)
+    assert row.hold_rise == pytest.approx(-34.20187397 * PS, rel=1e-9, abs=0)
 
 
 def test_kit_cell_figures_from_the_same_liberty(build):
@@ -487,10 +485,10 @@ def test_kit_cell_figures_from_the_same_liberty(build):
                                  drift.LIBERTY_NAMES)
     kit, = rows
     assert not kit.failed and kit.runs() == ("run-kit", None)
-    assert kit.clock_q_rise == pytest.approx(311.9313 * PS, rel=1e-9, abs=0)
-    assert kit.clock_q_fall == pytest.approx(318.9216 * PS, rel=1e-9, abs=0)
-    assert kit.setup_fall == pytest.approx(123.2851 * PS, rel=0, abs=1e-4 * PS)
-    assert kit.hold_fall == pytest.approx(-44.9017 * PS, rel=0, abs=1e-4 * PS)
+    assert kit.clock_q_rise == pytest.approx(311.9384 * PS, rel=1e-9, abs=0)
+    assert kit.clock_q_fall == pytest.approx(318.9258 * PS, rel=1e-9, abs=0)
+    assert kit.setup_fall == pytest.approx(115.3754585 * PS, rel=1e-9, abs=0)
+    assert kit.hold_fall == pytest.approx(-39.65260871 * PS, rel=1e-9, abs=0)
 
 
 def test_only_tau_ic_names_the_stage_4_run(build):

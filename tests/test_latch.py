@@ -397,7 +397,7 @@ def test_liberty_cell_reads_back(bench_setup, record, tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (lambda r: r.pop("hold_rise_constraint"), "hold_rise_constraint is missing"),
-    (lambda r: r["enable_cell_fall"][3].pop(), "enable_cell_fall is missing or not 7 x 7"),
+    (lambda r: r["enable_cell_fall"][3].pop(), "enable_cell_fall is missing or not 10 x 10"),
     (lambda r: r["data_cell_rise"][0].__setitem__(0, "0.1"), "data_cell_rise is missing"),
     (lambda r: r["capacitance_pf"].pop("clock_fall"), "capacitance clock_fall"),
     (lambda r: r.__setitem__("cell", "nokit_latch"), "record is of cell"),

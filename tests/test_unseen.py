@@ -2,6 +2,7 @@
 # test_unseen.py : setup and hold off the grid, against new searches
 # ==============================================================================
 
+import json
 import math
 import re
 import shutil
@@ -9,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from flopsettle import arcs, config, engine, flow, unseen
+from flopsettle import arcs, config, engine, flow, latch, liberty, unseen
 from flopsettle.unseen import Row, UnseenError
 
 from conftest import CASES
@@ -80,9 +81,14 @@ def by_hand(clock, data):
             + (1 - u) * v * t[i][j + 1] + u * v * t[i + 1][j + 1])
 
 
+# points off the fixture's 3 x 3 grid
+POINTS = (("both off", 0.2, 0.2), ("clock off", 0.2, 0.01), ("data off", 0.01, 0.2),
+          ("last interval", 1.0, 1.0))
+
+
 def test_tables_read_off_the_grid_in_each_axis_and_the_last_interval(setup):
-    values = unseen.table_values(LIBRARY, [setup.cells[CELL]])
-    got = {name: values[(CELL, "setup", "rise", name)] for name, _, _ in unseen.POINTS}
+    values = unseen.table_values(LIBRARY, [setup.cells[CELL]], POINTS)
+    got = {name: values[(CELL, "setup", "rise", name)] for name, _, _ in POINTS}
 
     # both axes: u = v = 0.19 / 0.49, weights 0.37484, 0.23746, 0.23746 and 0.15035
     assert got["both off"] == pytest.approx(by_hand(0.2, 0.2), abs=1e-12)
@@ -120,6 +126,16 @@ def test_point_outside_the_grid_fails(setup):
         unseen.table_values(LIBRARY, [setup.cells[CELL]], [("beyond", 2.0, 0.2)])
 
 
+def test_points_lie_off_the_constraint_grid_but_the_sweep_point(setup):
+    grid = setup.grid.constraint
+    for name, clock, data in unseen.POINTS:
+        on_grid = [any(abs(value - point) < 1e-6 for point in grid) for value in (clock, data)]
+        assert all(on_grid) if name == "sweep" else not all(on_grid), name
+        assert grid[0] <= min(clock, data) and max(clock, data) <= grid[-1]
+    # the last interval of the grid holds a point in both axes
+    assert any(clock > grid[-2] and data > grid[-2] for _, clock, data in unseen.POINTS)
+
+
 # ------------------------------------------------------------------------------
 # Sessions
 # ------------------------------------------------------------------------------
@@ -143,16 +159,16 @@ def test_sessions_seed_each_case_at_the_table_value(setup):
     assert engine.compose("p_seeded", [1] * len(seeds)) in job.control
 
 
-def test_latch_has_no_search_here(setup):
-    with pytest.raises(UnseenError, match="kind latch"):
-        unseen.plan(bench(setup, "fs_jam_latch_1"), {})
+def test_combinational_cell_has_no_search_here(setup):
+    with pytest.raises(UnseenError, match="kind comb"):
+        unseen.plan(bench(setup, "sky130_fd_sc_hd__inv_1"), {})
 
 
 def test_report_needs_every_session(setup):
     values = unseen.table_values(LIBRARY, [setup.cells[CELL]])
     jobs = unseen.plan(bench(setup, CELL), values)
     with pytest.raises(UnseenError, match="no outcome"):
-        unseen.rows_of(setup.cells[CELL], jobs, {}, values)
+        unseen.rows_of(setup.cells[CELL], jobs, {}, values, 1.8)
 
 
 def test_run_without_a_library_fails_and_writes_no_report(setup, monkeypatch, tmp_path):
@@ -166,7 +182,7 @@ def test_run_without_a_library_fails_and_writes_no_report(setup, monkeypatch, tm
 def test_run_of_comb_cells_alone_fails(setup, monkeypatch, tmp_path):
     monkeypatch.setenv("FLOPSETTLE_BUILD", str(tmp_path))
     comb = [cell for cell in setup.cells.values() if cell.kind == "comb"]
-    with pytest.raises(UnseenError, match="no flip-flop"):
+    with pytest.raises(UnseenError, match="no flip-flop, latch or synchronizer"):
         unseen.run(setup, setup.corners[CORNER], comb, workers=1)
 
 
@@ -178,3 +194,57 @@ def test_report_lines(tmp_path):
     assert lines[1].split("\t")[-4:] == ["100.00", "4.00", "5.00", "pass"]
     assert lines[2].split("\t")[-4:] == ["-114.50", "-13.10", "5.73", "FAIL, optimistic"]
     assert "FAIL, optimistic" in unseen.format_rows(rows)
+
+
+# ------------------------------------------------------------------------------
+# Latches
+# ------------------------------------------------------------------------------
+
+LATCH = "fs_jam_latch_1"
+
+
+@pytest.fixture
+def latch_library(setup, tmp_path):
+    record = json.loads((CASES / "latch" / f"{LATCH}.json").read_text())
+    cell = latch.liberty_cell(setup.cells[LATCH], record, 0.0, "record")
+    header = liberty.read_kit_header(setup.kit_liberty)
+    path = liberty.write_library(tmp_path / "latch.lib", "x", setup.corners[CORNER], header,
+                                 [cell], "flopsettle test")
+    return path, record
+
+
+def test_latch_tables_are_its_closing_edge_checks(setup, latch_library):
+    path, record = latch_library
+    values = unseen.table_values(path, [setup.cells[LATCH]], POINTS)
+    # the enable (clock) axis alone, on the data grid's first column: the
+    # record's rows are enable transitions, and 0.2 ns lies between its third
+    # and fourth, 0.122474 and 0.2023925 ns
+    grid, table = record["constraint_ns"], record["hold_fall_constraint"]
+    assert grid[2:4] == [0.122474, 0.2023925]
+    u = (0.2 - 0.122474) / (0.2023925 - 0.122474)
+    expected = table[2][0] + u * (table[3][0] - table[2][0])
+    assert values[(LATCH, "hold", "fall", "clock off")] == pytest.approx(expected, abs=1e-9)
+    assert table[3][0] != table[0][3]
+
+
+def test_latch_sessions_seed_the_setup_and_bisect_the_hold(setup, latch_library):
+    path, _ = latch_library
+    values = unseen.table_values(path, [setup.cells[LATCH]], POINTS)
+    jobs = unseen.plan(bench(setup, LATCH), values, POINTS)
+    setup_job, _ = jobs[("setup", "rise")]
+    hold_job, _ = jobs[("hold", "rise")]
+    assert setup_job.name == f"{LATCH}/{CORNER}/unseen_setup_rise"
+    seeds = [values[(LATCH, "setup", "rise", name)] * arcs.NS for name, _, _ in POINTS]
+    assert engine.compose("p_kz", seeds) in setup_job.control
+    assert "p_kz" not in hold_job.control
+
+
+def test_latch_windows_take_the_larger_of_both_arcs(setup, latch_library):
+    from flopsettle import crosscheck
+    path, record = latch_library
+    [windows] = crosscheck.library_windows(path, [setup.cells[LATCH]]).values()
+    # at the largest transition and the least load, each arc's delay plus transition
+    spans = [record[f"{arc}_cell_rise"][-1][0] + record[f"{arc}_rise_transition"][-1][0]
+             for arc in ("enable", "data")]
+    assert spans[0] != spans[1]
+    assert windows.spans["rise"][0] == pytest.approx(max(spans) * arcs.NS, rel=1e-6)

@@ -53,7 +53,7 @@ def test_flip_flop_view_takes_the_corner_entries():
 
 
 def test_flip_flop_view_at_tt_keeps_the_committed_values():
-    # the committed model's values came from an earlier tt run of the same cell
+    # the committed model's values are the committed tt sample's entries
     text, _ = view(TT_SAMPLE)
     assert specify(text) == specify((ROOT / "cells" / f"{FLIP_FLOP}.v").read_text())
 
@@ -62,7 +62,10 @@ def test_view_keeps_every_other_line():
     committed = (ROOT / "cells" / f"{FLIP_FLOP}.v").read_text().splitlines()
     text, _ = view(SS_SAMPLE)
     kept = [line for line in text.splitlines() if line not in committed]
-    assert len(kept) == 3 + 3   # three specify lines and three comment lines
+    # three specify lines and the comment line that names the corner and run;
+    # the committed model is the tt view, written the same way
+    assert len(kept) == 3 + 1
+    assert kept[0].startswith("// Written by flopsettle from the a_corner Liberty")
 
 
 def test_latch_view_maps_the_data_arc_and_the_closing_edge(tmp_path):
@@ -83,9 +86,9 @@ def test_latch_view_maps_the_data_arc_and_the_closing_edge(tmp_path):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("(posedge CLK => (Q +: D)) = (0.23, 0.21);",
-                               "(posedge CLK => (Q +: D)) = 0.23;"), "does not parse"),
-    (lambda text: text.replace("posedge D, 0.09", "edge D, 0.09"), "does not parse"),
+    (lambda text: re.sub(r"\(posedge CLK => \(Q \+: D\)\) = \([^)]*\);",
+                         "(posedge CLK => (Q +: D)) = 0.23;", text), "does not parse"),
+    (lambda text: text.replace("posedge D, ", "edge D, ", 1), "does not parse"),
     (lambda text: re.sub(r"(?s)specify.*endspecify", "", text), "no specify value"),
     (lambda text: text.replace("// =", "//=", 1), "does not start with its banner"),
     (lambda text: text.replace("(posedge CLK => (Q +: D))", "(posedge CLK => (QN +: D))"),

@@ -6,7 +6,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import engine
+from . import config, engine
 from .engine import Job, compose, parse_columns, render, spice_number
 
 # arcs jobs run before tau is known, at h = 1 ps outside the clock-to-Q points
@@ -25,11 +25,11 @@ PREFIX_LEAD = 0.3e-9
 CTOQ_SETUP = 1.0e-9
 
 # output load of the constraint searches and pin capacitance runs
-CONSTRAINT_LOAD = 0.00343455 * PF
+CONSTRAINT_LOAD = config.SWEEP_LOAD_PF * PF
 
 # data transition of the clock-to-Q and pin capacitance runs, and the
 # metastability sweep's clock and data transition, a grid point at every corner
-SWEEP_TRANSITION = 0.0531329 * NS
+SWEEP_TRANSITION = config.SWEEP_TRANSITION_NS * NS
 
 
 def settle_time(load):
@@ -307,6 +307,10 @@ class StepRule:
 # cheapest within 0.2 ps of 0.25 ps ("Clock-to-Q step at tt_025C_1v80 and ff_n40C_1v95", section 4)
 CTOQ_STEP = StepRule.fixed(2e-12)
 
+# within 0.2 ps of 0.25 ps over the setup and hold grid ("Setup and hold step at
+# tt_025C_1v80 and ff_n40C_1v95")
+CONSTRAINT_STEP = 2e-12
+
 
 def point_steps(step, points):
     """The step rule at every point, as a vector of positive steps."""
@@ -438,6 +442,14 @@ SEARCH_POINTS = 11
 # shortest data pulse of a hold point between its two ramps
 HOLD_PULSE = 0.5e-9
 
+# The cell stays quiet from the prefix until its first data edge, so a setup
+# point's clock follows its offset and only the far point keeps the whole
+# bracket ahead of its clock, but the clock comes no earlier than this after
+# the prefix's lead. A hold point's clock stays where the data has settled for
+# the whole bracket, because dfxtp_1's hold at ss_n40C_1v60 moved by 3.8 ps
+# when the data settled 1 ns before the clock instead.
+CLOCK_LEAD = 0.5e-9
+
 
 def constraint_cases(grid):
     """Both data edges over the clock and data transitions."""
@@ -518,13 +530,14 @@ CASE_VALUES = """\
 
 
 def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix, cases=None,
-                   seeds=None, label=None):
+                   seeds=None, label=None, step=CONSTRAINT_STEP):
     """One session per constraint and data edge: the searches over the grid.
 
     timed is the node whose clock-to-output delay the search watches, and
     prefix(bench, data_old) gives the prefix deck and its stop time. cases
-    replaces the grid's cases of the edge, and seeds (seed_vectors) centres
-    their brackets.
+    replaces the grid's cases of the edge, seeds (seed_vectors) centres
+    their brackets, and step is the maximum step of each point's transient,
+    while the prefix keeps ARC_STEP.
     """
 
     # a hold edge is the data pin's trailing edge, so it captures the value it leaves
@@ -536,22 +549,28 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix, case
         raise engine.JobError(f"{bench.cell.name} {kind} {edge}: no cases, or cases of the "
                               "other edge")
     low, high = BRACKET[kind]
-    tclk, tstop, tdata1, far = [], [], [], []
+    names = ("p_tfirst", "p_tclkmin", "p_tailclk") if kind == "setup" else (
+        "p_tfirst", "p_tailclk", "p_taildata")
+    layout = {name: [] for name in names}
+    tclk, tstop, far = [], [], []
     window = bench.window("rise" if captured else "fall", CONSTRAINT_LOAD, settle_time)
     for _, _, _, clock, data in cases:
-        settle = ramp(clock) / 2 + window
+        first_edge = PREFIX_LEAD + ramp(data) / 2
+        tail_clock = ramp(clock) / 2 + window
+        tail_data = ramp(data) / 2 + window
         if kind == "setup":
-            first_edge = PREFIX_LEAD + ramp(data) / 2
             clock_time = first_edge + max(high, CTOQ_SETUP + ramp(clock) / 2 + ramp(data) / 2)
             far.append(clock_time - first_edge)
-            tdata1.append(0.0)
-            end = clock_time + settle
+            end = clock_time + tail_clock
         else:
-            earliest = low - ramp(data) - HOLD_PULSE
-            clock_time = PREFIX_LEAD + ramp(data) / 2 - earliest
+            # the data pulse lasts at least HOLD_PULSE at the bracket's failing end
+            clock_time = first_edge + ramp(data) + HOLD_PULSE - low
             far.append(1.0)
-            tdata1.append(clock_time + earliest)
-            end = clock_time + high + ramp(data) / 2 + settle
+            end = clock_time + max(tail_clock, high + tail_data)
+        values = {"p_tfirst": first_edge, "p_tailclk": tail_clock, "p_taildata": tail_data,
+                  "p_tclkmin": PREFIX_LEAD + CLOCK_LEAD + ramp(clock) / 2}
+        for name in names:
+            layout[name].append(values[name])
         tclk.append(clock_time)
         tstop.append(stop_time(end))
 
@@ -560,7 +579,7 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix, case
         compose("p_sdata", [case[4] for case in cases]),
         compose("p_tclk", tclk),
         compose("p_tstop", tstop),
-        compose("p_tdata1", tdata1),
+        *(compose(name, values) for name, values in layout.items()),
         compose("p_far", far),
         compose("p_lo", [low] * len(cases)),
         compose("p_hi", [high] * len(cases)),
@@ -569,10 +588,7 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix, case
         compose("p_top", far if kind == "setup" else [high] * len(cases)),
         seed_vectors(cases, seeds),
     ])
-    if kind == "setup":
-        data_times = "    let tdata1 = tclk - offset\n    let tdata2 = 1"
-    else:
-        data_times = "    let tdata1 = p_tdata1[$c]\n    let tdata2 = tclk + offset"
+    data_times = render(f"ff_{kind}_times.cir", {"guard": spice_number(engine.STOP_GUARD_S)})
     prefix_text, prefix_stop = prefix(bench, data_old)
     point = render("ff_point.cir", bench.point_values(data_old))
     half = f"{0.5 * bench.vdd:g}"
@@ -580,7 +596,7 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix, case
     q_edge = "rise" if captured else "fall"
     fragment = render("ff_constraint_point.cir", bench.deck_values(
         data_times=data_times, t_shift=spice_number(prefix_stop), new_test=new_test,
-        q_edge=q_edge, degrade=f"{DEGRADE:g}", timed=timed))
+        q_edge=q_edge, degrade=f"{DEGRADE:g}", timed=timed, step=spice_number(step)))
     search = search_block(cases, CASE_VALUES % spice_number(CONSTRAINT_LOAD), fragment)
     control = render("ff_constraint.cir", bench.deck_values(
         vectors=vectors, prefix_stop=spice_number(prefix_stop),
@@ -593,6 +609,15 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix, case
               columns=parse_columns(control, "decks/ff_constraint.cir"),
               cost=SEARCH_POINTS * sum(tstop))
     return job, cases
+
+
+def constraint_table(cases, values, size):
+    """The size x size table in ns of the cases' constraints in seconds, rows by
+    the first index and columns by the second."""
+    table = [[None] * size for _ in range(size)]
+    for (_, i, j, _, _), value in zip(cases, values, strict=True):
+        table[i][j] = value / NS
+    return table
 
 
 def constraint_values(outcome, cases, delay="tcq"):

@@ -59,6 +59,12 @@ class Cell:
     function: str | None = None     # a combinational cell's output function in Liberty's words
 
 
+# the metastability sweep's clock and data transition (ns) and load (pF), a
+# point of every grid
+SWEEP_TRANSITION_NS = 0.0531329
+SWEEP_LOAD_PF       = 0.00343455
+
+
 @dataclass(frozen=True)
 class Grid:
     transition: tuple
@@ -166,6 +172,11 @@ def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
     grid_table = _take(data, "grid", dict, f"{corners_path}")
     grid = Grid(*(tuple(float(v) for v in _take(grid_table, key, list, where))
                   for key in ("transition", "load", "constraint")))
+    # the sweep conditions are read from the tables without interpolation
+    for key, point in (("transition", SWEEP_TRANSITION_NS), ("load", SWEEP_LOAD_PF),
+                       ("constraint", SWEEP_TRANSITION_NS)):
+        if not any(abs(value - point) <= 1e-6 * point for value in getattr(grid, key)):
+            raise ConfigError(f"{where}: the {key} grid does not hold the sweep point {point:g}")
 
     kit = {key: _kit_path(_take(data, key, str, str(corners_path)), corners_path, key)
            for key in ("kit_library", "kit_liberty", "kit_lef")}

@@ -21,7 +21,7 @@ class CrossCheckError(Exception):
 # ------------------------------------------------------------------------------
 
 # table entry under check, clock (index_1) and data (index_2) transitions in ns
-CHECK_CLOCK = 0.5
+CHECK_CLOCK = 0.01
 CHECK_DATA  = 0.01
 
 # clock-to-Q growth at the table offset, percent, and the band around it
@@ -127,17 +127,21 @@ def library_windows(path, cells):
         entry = library["cells"].get(cell.name)
         if entry is None:
             raise CrossCheckError(f"{path}: no cell {cell.name}")
+        # a latch probes its data arc as well, and the larger window stands
+        arcs_of = [(cell.clock, "rising_edge")]
+        if cell.kind == "latch":
+            arcs_of.append((cell.data, "combinational"))
         figures, loads = [], None
-        for edge in EDGES:
+        for (related, timing), edge in [(arc, edge) for arc in arcs_of for edge in EDGES]:
             tables = []
             for name in (f"cell_{edge}", f"{edge}_transition"):
-                table = entry["tables"].get((cell.output, cell.clock, "rising_edge", name))
+                table = entry["tables"].get((cell.output, related, timing, name))
                 if table is None:
-                    raise CrossCheckError(f"{path}: cell {cell.name} pin {cell.output} {name} "
-                                          "table not found")
+                    raise CrossCheckError(f"{path}: cell {cell.name} pin {cell.output} "
+                                          f"{related} {name} table not found")
                 if loads is not None and list(table.index_2) != loads:
                     raise CrossCheckError(f"{path}: cell {cell.name} {name} has other loads "
-                                          "than its other clock-to-Q tables")
+                                          "than its other delay tables")
                 loads = list(table.index_2)
                 tables.append(table)
             delay, slew = tables

@@ -221,11 +221,8 @@ def _arc_record(setup, corner, cell, plan, outcomes, run):
         for kind in ("setup", "hold"):
             job, cases = plan[(kind, edge)]
             values = arcs.constraint_values(outcomes[job.name], cases)
-            size = len(setup.grid.constraint)
-            table = [[None] * size for _ in range(size)]
-            for (_, i, j, _, _), value in zip(cases, values):
-                table[i][j] = value / arcs.NS
-            record[f"{kind}_{edge}_constraint"] = table
+            record[f"{kind}_{edge}_constraint"] = arcs.constraint_table(
+                cases, values, len(setup.grid.constraint))
     job, _ = plan[("pincap", None)]
     caps = arcs.pincap_values(outcomes[job.name], corner.vdd)
     record["capacitance_pf"] = {f"{pin}_{edge}": value / arcs.PF for (pin, edge), value in caps.items()}

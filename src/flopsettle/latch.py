@@ -200,8 +200,9 @@ def bracket(enable, data):
     return -span, span
 
 
-def constraint_job(bench, kind, edge, grid):
-    """One session per constraint and data edge: the 3 x 3 searches.
+def constraint_job(bench, kind, edge, grid, cases=None, seeds=None, label=None):
+    """One session per constraint and data edge: the searches over the grid, or
+    over cases with the setup brackets centred on seeds (arcs.constraint_job).
 
     The latch is open from the prefix on and closes at each point's enable
     edge. A setup point moves D to the captured value offset before the close,
@@ -214,7 +215,10 @@ def constraint_job(bench, kind, edge, grid):
     # setup, away from it for hold
     data_new = 1 if edge == "rise" else 0
     data_old = 1 - data_new
-    cases = [case for case in constraint_cases(grid) if case[0] == edge]
+    if cases is None:
+        cases = [case for case in constraint_cases(grid) if case[0] == edge]
+    if not cases or any(case[0] != edge for case in cases):
+        raise JobError(f"{bench.cell.name} {kind} {edge}: no cases, or cases of the other edge")
     columns = {name: [] for name in ("p_sclk", "p_sdata", "p_tclk", "p_tstop", "p_lo", "p_hi")}
     far = []
     # Q moves on the edge when D's new value gets through: a setup that passes,
@@ -253,7 +257,7 @@ def constraint_job(bench, kind, edge, grid):
         # seeded secant search; hold passes or fails and keeps its bisection
         fragment = render("latch_setup_point.cir", {**values, "q_edge": edge,
                                                     "degrade": f"{DEGRADE:g}"})
-        values["vectors"] += "\n" + arcs.seed_vectors(cases)
+        values["vectors"] += "\n" + arcs.seed_vectors(cases, seeds)
         values["search"] = arcs.search_block(
             cases, arcs.CASE_VALUES % spice_number(CONSTRAINT_LOAD), fragment)
         cost = arcs.SEARCH_POINTS * sum(columns["p_tstop"])
@@ -267,7 +271,8 @@ def constraint_job(bench, kind, edge, grid):
                    for low, high, stop in zip(columns["p_lo"], columns["p_hi"],
                                               columns["p_tstop"]))
     control = render(deck, values)
-    job = _job(bench, f"{kind}_{edge}", control, deck, prefix, point, keys=None,
+    group = f"{label}_{kind}_{edge}" if label else f"{kind}_{edge}"
+    job = _job(bench, group, control, deck, prefix, point, keys=None,
                results=[f"c{number}" for number in range(len(cases))], cost=cost)
     return job, cases
 
@@ -415,10 +420,7 @@ def arc_record(bench, grid, plan, outcomes, run):
                 values = setup_values(outcome, cases)
             else:
                 values = hold_values(outcome, cases, vdd)
-            table = [[None] * size for _ in range(size)]
-            for (_, i, j, _, _), value in zip(cases, values):
-                table[i][j] = value / NS
-            record[f"{kind}_{edge}_constraint"] = table
+            record[f"{kind}_{edge}_constraint"] = arcs.constraint_table(cases, values, size)
     outcome, _ = _outcome(plan, ("pincap", None), outcomes)
     caps = arcs.pincap_values(outcome, vdd)
     record["capacitance_pf"] = {f"{pin}_{edge}": value / PF for (pin, edge), value in caps.items()}

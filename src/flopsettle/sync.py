@@ -172,7 +172,7 @@ def arc_plan(bench, grid):
         plan[("ctoq", edge)] = ctoq_job(bench, edge, grid)
         for kind in CONSTRAINTS:
             plan[(kind, edge)] = arcs.constraint_job(bench, kind, edge, grid, timed=FIRST_OUTPUT,
-                                                     prefix=held_prefix)
+                                                     prefix=held_prefix, step=arcs.ARC_STEP)
     plan[("pincap", None)] = (arcs.pincap_job(bench, stages=2), None)
     return plan
 
@@ -206,11 +206,8 @@ def arc_record(bench, grid, plan, outcomes, run):
         for kind in CONSTRAINTS:
             outcome, cases = _planned(plan, outcomes, (kind, edge))
             values = arcs.constraint_values(outcome, cases)
-            size = len(grid.constraint)
-            table = [[None] * size for _ in range(size)]
-            for (_, i, j, _, _), value in zip(cases, values):
-                table[i][j] = value / arcs.NS
-            record[f"{kind}_{edge}_constraint"] = table
+            record[f"{kind}_{edge}_constraint"] = arcs.constraint_table(cases, values,
+                                                                        len(grid.constraint))
     outcome, _ = _planned(plan, outcomes, ("pincap", None))
     caps = arcs.pincap_values(outcome, bench.vdd)
     record["capacitance_pf"] = {f"{pin}_{edge}": value / arcs.PF for (pin, edge), value in caps.items()}

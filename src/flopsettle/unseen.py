@@ -6,23 +6,28 @@ import dataclasses
 import math
 from dataclasses import dataclass
 
-from . import arcs, crosscheck, engine, flow, gridcheck, liberty, sync, tables
+from . import arcs, config, crosscheck, engine, flow, gridcheck, latch, liberty, sync, tables
 from .arcs import NS
 
-# (clock, data) transitions in ns: off the grid in both axes, in each axis
-# alone, in the last interval, and the metastability sweep's conditions
+# (clock, data) transitions in ns, off the constraint grid of corners.toml:
+# 0.16 ns in both axes and in each axis alone, 0.2 ns in both axes, 1.3 ns in
+# the last interval, and the metastability sweep's conditions, a grid point
 POINTS = (
-    ("both off",      0.2,       0.2),
-    ("clock off",     0.2,       0.01),
-    ("data off",      0.01,      0.2),
-    ("last interval", 1.0,       1.0),
-    ("sweep",         0.0531329, 0.0531329),
+    ("both off",      0.16,                       0.16),
+    ("clock off",     0.16,                       0.01),
+    ("data off",      0.01,                       0.16),
+    ("both at 0.2",   0.2,                        0.2),
+    ("last interval", 1.3,                        1.3),
+    ("sweep",         config.SWEEP_TRANSITION_NS, config.SWEEP_TRANSITION_NS),
 )
 
 CONSTRAINTS = crosscheck.CONSTRAINTS
 
-# the searches of each cell kind: the node timed and the prefix deck
-SEARCHES = {"ff": ("q", arcs.store_prefix), "sync": (sync.FIRST_OUTPUT, sync.held_prefix)}
+# the searches of each cell kind, as its arcs stage runs them: the node timed,
+# the prefix deck and the maximum step of a point; a latch has searches of its own
+SEARCHES = {"ff": ("q", arcs.store_prefix, arcs.CONSTRAINT_STEP),
+            "sync": (sync.FIRST_OUTPUT, sync.held_prefix, arcs.ARC_STEP),
+            "latch": None}
 
 
 class UnseenError(Exception):
@@ -61,7 +66,7 @@ class Row:
 
     @property
     def figure(self):
-        return f"{self.kind}_rising/{self.edge}_constraint, {self.point}"
+        return f"{self.kind}/{self.edge}_constraint, {self.point}"
 
 
 def table_values(path, cells, points=POINTS):
@@ -76,8 +81,9 @@ def table_values(path, cells, points=POINTS):
         entry = library["cells"].get(cell.name)
         if entry is None:
             raise UnseenError(f"{path}: no cell {cell.name}")
+        sense = "falling" if cell.capture_edge == "fall" else "rising"
         for kind, edge in CONSTRAINTS:
-            key = (cell.data, cell.clock, f"{kind}_rising", f"{edge}_constraint")
+            key = (cell.data, cell.clock, f"{kind}_{sense}", f"{edge}_constraint")
             table = entry["tables"].get(key)
             if table is None or table.index_2 is None:
                 raise UnseenError(f"{path}: cell {cell.name} pin {cell.data} {key[2]} {key[3]} "
@@ -106,24 +112,38 @@ def plan(bench, values, points=POINTS):
     if bench.cell.kind not in SEARCHES:
         raise UnseenError(f"cell {bench.cell.name} is of kind {bench.cell.kind}, which has no "
                           "search here")
-    timed, prefix = SEARCHES[bench.cell.kind]
     jobs = {}
     for kind, edge in CONSTRAINTS:
         seeds = [values[(bench.cell.name, kind, edge, name)] * NS for name, _, _ in points]
+        if bench.cell.kind == "latch":
+            jobs[(kind, edge)] = latch.constraint_job(bench, kind, edge, None,
+                                                      cases=cases(edge, points), seeds=seeds,
+                                                      label="unseen")
+            continue
+        timed, prefix, step = SEARCHES[bench.cell.kind]
         jobs[(kind, edge)] = arcs.constraint_job(
             bench, kind, edge, None, timed=timed, prefix=prefix, cases=cases(edge, points),
-            seeds=seeds, label="unseen")
+            seeds=seeds, label="unseen", step=step)
     return jobs
 
 
-def rows_of(cell, jobs, outcomes, values, points=POINTS):
+def searched_values(cell, kind, outcome, found, vdd):
+    """The constraints of a session's cases, in seconds."""
+    if cell.kind != "latch":
+        return arcs.constraint_values(outcome, found)
+    if kind == "setup":
+        return latch.setup_values(outcome, found)
+    return latch.hold_values(outcome, found, vdd)
+
+
+def rows_of(cell, jobs, outcomes, values, vdd, points=POINTS):
     rows = []
     for kind, edge in CONSTRAINTS:
         job, found = jobs[(kind, edge)]
         if job.name not in outcomes:
             raise UnseenError(f"{job.name}: no outcome")
         try:
-            searched = arcs.constraint_values(outcomes[job.name], found)
+            searched = searched_values(cell, kind, outcomes[job.name], found, vdd)
         except engine.JobError as error:
             raise UnseenError(str(error)) from None
         for (name, clock, data), value in zip(points, searched):
@@ -137,13 +157,13 @@ def report_path(setup, corner):
 
 
 def run(setup, corner, cells, workers=None):
-    """Search every constraint of the corner's flip-flops and synchronizer at the
-    points off the grid, and write the report."""
+    """Search every constraint of the corner's flip-flops, latches and synchronizer
+    at the points off the grid, and write the report."""
     report = report_path(setup, corner)
     report.unlink(missing_ok=True)
     checked = [cell for cell in cells if cell.kind in SEARCHES]
     if not checked:
-        raise UnseenError("no flip-flop or synchronizer cell to search")
+        raise UnseenError("no flip-flop, latch or synchronizer cell to search")
     path = flow.liberty_path(setup, corner)
     values = table_values(path, checked)
     try:
@@ -165,7 +185,8 @@ def run(setup, corner, cells, workers=None):
     except engine.JobError as error:
         raise UnseenError(f"searches off the grid failed:\n{error}") from None
 
-    rows = [row for cell in checked for row in rows_of(cell, plans[cell.name], outcomes, values)]
+    rows = [row for cell in checked
+            for row in rows_of(cell, plans[cell.name], outcomes, values, corner.vdd)]
     write_report(report, rows)
     return rows
 

@@ -4,11 +4,11 @@
 
 import re
 
-from . import liberty, tables
+from . import config, liberty, tables
 
 # the points whose Liberty entries the specify values take, in ns and pF
-DELAY_POINT      = (0.0531329, 0.00343455)
-CONSTRAINT_POINT = (0.5, 0.5)
+DELAY_POINT      = (config.SWEEP_TRANSITION_NS, config.SWEEP_LOAD_PF)
+CONSTRAINT_POINT = (config.SWEEP_TRANSITION_NS, config.SWEEP_TRANSITION_NS)
 
 # specify values are rounded to this many ns
 ROUNDING = 0.01

@@ -1,7 +1,7 @@
-/* Copy of a flopsettle run output (flopsettle 0.1.0, run-20261220T014631Z), used as test input. */
+/* Copy of a flopsettle run output (flopsettle 0.1.0, run-20261221T214221Z), used as test input. */
 /*
  * flopsettle_tt_025C_1v80
- * Written by flopsettle 0.1.0, run-20261220T014631Z.
+ * Written by flopsettle 0.1.0, run-20261221T214221Z.
  * Corner tt_025C_1v80: 1.8 V, 25.0 C.
  * Timing tables and pin capacitances come from flopsettle's own ngspice
  * runs of the cells below. The library-level attributes are copied from
@@ -123,6 +123,18 @@ library ("flopsettle_tt_025C_1v80") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
+    lu_table_template ("flopsettle_related_pin_transition_9x9") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
+    }
+    lu_table_template ("flopsettle_input_net_transition_10x10") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+        index_2("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
+    }
     normalized_driver_waveform ("driver_waveform_template") {
         index_1("0.0100000000, 0.0230506000, 0.0531329000, 0.1224745000, 0.2823108000, 0.5000000000, 0.6507428000, 1.5000000000");
         index_2("0.0000000000, 0.5000000000, 1.0000000000");
@@ -209,37 +221,61 @@ library ("flopsettle_tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("0.04437255859, 0.1363830566, 0.1736450195", \
-                        "0.01168823242, 0.08767700195, 0.1113891602", \
-                        "0.04144287109, 0.1127624512, 0.1324462891");
+                rise_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("0.0443054586, 0.05919782529, 0.07924782529, 0.09674565139, 0.1104431347, 0.1331607561, 0.1483250682, 0.167477348, 0.1735787312", \
+                        "0.03131048243, 0.04625284911, 0.06578282563, 0.08251304902, 0.09561023792, 0.1174678964, 0.1321299231, 0.1506017525, 0.1564546687", \
+                        "0.0220617973, 0.03695416399, 0.05551427849, 0.07103826074, 0.08298832605, 0.1028598057, 0.1161258006, 0.1325115495, 0.1370284382", \
+                        "0.0167307076, 0.03146133795, 0.04954257544, 0.0644494097, 0.07586035046, 0.09474568259, 0.107183686, 0.1220143756, 0.1253104849", \
+                        "0.01376076119, 0.02834139154, 0.04613856662, 0.06073236099, 0.07182522973, 0.09006291708, 0.1020529859, 0.1161472841, 0.1188243206", \
+                        "0.01155615462, 0.02580260626, 0.04324510216, 0.05745931719, 0.06813253413, 0.08547564166, 0.09680329509, 0.1098804325, 0.1119085618", \
+                        "0.01306924612, 0.02710341845, 0.04427186344, 0.05827772817, 0.06870518753, 0.08558771833, 0.09651270611, 0.1089703433, 0.1106157059", \
+                        "0.02423204254, 0.03789394626, 0.05451833159, 0.06833238092, 0.07846229287, 0.09464981165, 0.1049892775, 0.1165379804, 0.1177932919", \
+                        "0.04142588561, 0.05482137714, 0.07111376807, 0.08472625479, 0.09465286183, 0.1105597631, 0.1206130733, 0.1315091053, 0.1324295036");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("0.09967041016, 0.3111572266, 0.5941467285", \
-                        "0.02294921875, 0.2313232422, 0.5146789551", \
-                        "0.002166748047, 0.2088012695, 0.491607666");
+                fall_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("0.09962847957, 0.1184297012, 0.1506495117, 0.1880644605, 0.2242044171, 0.2988551583, 0.36302654, 0.4880917105, 0.594216565", \
+                        "0.0825381969, 0.1013012313, 0.1336288306, 0.1712592674, 0.2075180322, 0.2819531377, 0.3460140876, 0.4712200268, 0.5774841872", \
+                        "0.06493992551, 0.08355846013, 0.1159146108, 0.1536424389, 0.1896958961, 0.2635131394, 0.3270355519, 0.4518194908, 0.5581131839", \
+                        "0.05141570575, 0.07009346746, 0.1025254834, 0.1401057527, 0.1758569012, 0.2493801334, 0.3128046879, 0.4375331141, 0.5443023618", \
+                        "0.04126570575, 0.06001100163, 0.09247334342, 0.1299680035, 0.1655369195, 0.2387551418, 0.3020790362, 0.426881097, 0.5339153878", \
+                        "0.02510884987, 0.04411913944, 0.07666584131, 0.113771732, 0.1488373157, 0.221630208, 0.284829435, 0.4096404923, 0.5170170584", \
+                        "0.01471511801, 0.03400551823, 0.06662153105, 0.1036064146, 0.1383240284, 0.2106612642, 0.2736598348, 0.3984958468, 0.5060834105", \
+                        "0.003008772329, 0.02269975017, 0.05554003965, 0.09235821525, 0.1267265583, 0.1984795482, 0.2611296212, 0.3857574078, 0.4934708331", \
+                        "0.002090989466, 0.02181820924, 0.05465966266, 0.09127575677, 0.1254264368, 0.1968715389, 0.2593102733, 0.3837654235, 0.491606636");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("-0.02825927734, -0.1090087891, -0.1273193359", \
-                        "-0.007659912109, -0.07925415039, -0.09591674805", \
-                        "-0.04327392578, -0.1119384766, -0.1273193359");
+                rise_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("-0.02834731413, -0.04323676515, -0.06209882403, -0.07730535028, -0.08874667341, -0.1066814698, -0.1176526845, -0.1284063656, -0.1273217824", \
+                        "-0.01936242295, -0.03420187397, -0.0522826918, -0.06671823998, -0.07751389707, -0.09484393608, -0.1055861308, -0.1162711811, -0.1154217995", \
+                        "-0.01295516176, -0.02764676494, -0.04520987235, -0.05907130407, -0.06944625244, -0.08611948955, -0.09640811944, -0.1067740464, -0.1059246648", \
+                        "-0.00924784246, -0.02379943893, -0.04110499572, -0.05465071515, -0.06487217546, -0.08110024211, -0.09117953465, -0.101339055, -0.1005396734", \
+                        "-0.00750989801, -0.0218378332, -0.03897551621, -0.05245363178, -0.06247268379, -0.07841994734, -0.088373428, -0.09839802579, -0.09759864417", \
+                        "-0.007311441738, -0.02142533615, -0.03821697354, -0.05158318848, -0.06141010533, -0.07702565603, -0.0866635295, -0.09649345925, -0.09579407763", \
+                        "-0.01044303328, -0.02424146486, -0.0408983108, -0.05418409359, -0.06390812555, -0.07922259232, -0.08879076619, -0.09840868521, -0.09775930359", \
+                        "-0.02418519882, -0.03763309992, -0.05388208153, -0.06711786431, -0.07668655412, -0.09167546181, -0.1009445298, -0.110235484, -0.1096361024", \
+                        "-0.04327537976, -0.0564698489, -0.07242646603, -0.08561224881, -0.09511655007, -0.1099646325, -0.1190310808, -0.1279923229, -0.1273396686");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("-0.05133056641, -0.2510986328, -0.4955444336", \
-                        "0.01852416992, -0.1831665039, -0.4483032227", \
-                        "0.03747558594, -0.1635742187, -0.4318237305");
+                fall_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("-0.05132664988, -0.07008326531, -0.1024558714, -0.1397756224, -0.173841449, -0.240358422, -0.2966731774, -0.4047862194, -0.4955823896", \
+                        "-0.03772950759, -0.05648593493, -0.08913369208, -0.1264386644, -0.160787885, -0.2280708102, -0.2853440241, -0.3958945238, -0.4890789494", \
+                        "-0.02208351026, -0.04073638568, -0.07311724934, -0.1101157361, -0.1444211055, -0.2122920403, -0.2705569394, -0.384050954, -0.4803402626", \
+                        "-0.009566279305, -0.02835529202, -0.06066536146, -0.0974525048, -0.1315999473, -0.1995555353, -0.2582998154, -0.3733767198, -0.4714583866", \
+                        "0.0002692459383, -0.01883855309, -0.05117272591, -0.08776064507, -0.1217683863, -0.1897999876, -0.2486655473, -0.3644464102, -0.4635075098", \
+                        "0.01633288857, -0.003331720825, -0.0359766782, -0.07243429171, -0.1061607751, -0.1740572264, -0.2331197935, -0.3499009121, -0.4501770211", \
+                        "0.026567389, 0.006688010077, -0.02622479492, -0.06271320739, -0.09634249037, -0.1641471984, -0.2231797036, -0.3403897455, -0.4414679608", \
+                        "0.03726895604, 0.01740825152, -0.01565592591, -0.05208717673, -0.08560300081, -0.1533869017, -0.2124048662, -0.3300429081, -0.4320371518", \
+                        "0.03747641579, 0.01776977485, -0.01518097982, -0.05130322385, -0.08462441373, -0.1523715169, -0.2113658188, -0.3292663661, -0.4318215392");
                 }
             }
         }
@@ -252,49 +288,61 @@ library ("flopsettle_tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
-                cell_rise ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.1930774, 0.2001325, 0.2171694, 0.2596035, 0.3680291, 0.6499864, 1.387723", \
-                        "0.19776, 0.2048151, 0.2218522, 0.2642868, 0.372712, 0.6546695, 1.392406", \
-                        "0.2084233, 0.2154783, 0.2325152, 0.2749492, 0.3833745, 0.6653318, 1.403069", \
-                        "0.2299912, 0.2370464, 0.2540832, 0.2965164, 0.404941, 0.6868986, 1.424636", \
-                        "0.2608531, 0.2679094, 0.2849465, 0.3273784, 0.4358019, 0.7177615, 1.455501", \
-                        "0.2975617, 0.3046178, 0.3216537, 0.3640821, 0.4725034, 0.7544667, 1.49221", \
-                        "0.3271472, 0.3342055, 0.3512389, 0.3936576, 0.5020771, 0.7840523, 1.521805");
+                cell_rise ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.1930704, 0.2001274, 0.2087694, 0.2171573, 0.238593, 0.25959, 0.3139787, 0.3680147, 0.6499713, 1.387708", \
+                        "0.1977693, 0.2048251, 0.2134681, 0.2218564, 0.2432913, 0.2642875, 0.3186765, 0.3727126, 0.6546693, 1.392406", \
+                        "0.2084418, 0.2154937, 0.2241394, 0.2325286, 0.2539619, 0.274959, 0.3293464, 0.3833826, 0.6653396, 1.403077", \
+                        "0.2300114, 0.2370608, 0.2457082, 0.254098, 0.2755305, 0.2965282, 0.3509147, 0.4049505, 0.6869077, 1.424645", \
+                        "0.2476224, 0.2546806, 0.2633215, 0.2717094, 0.2931448, 0.3141419, 0.3685285, 0.4225639, 0.7045218, 1.44226", \
+                        "0.2608742, 0.267927, 0.2765707, 0.2849616, 0.3063925, 0.327391, 0.3817764, 0.4358118, 0.7177708, 1.45551", \
+                        "0.2826917, 0.2897458, 0.2983872, 0.3067786, 0.3282084, 0.3492069, 0.4035908, 0.4576265, 0.7395875, 1.477329", \
+                        "0.2975807, 0.3046318, 0.3132781, 0.3216674, 0.3430968, 0.3640928, 0.4184764, 0.4725119, 0.7544749, 1.492218", \
+                        "0.3179229, 0.3249756, 0.3336217, 0.3420094, 0.3634367, 0.3844298, 0.4388117, 0.4928476, 0.7748159, 1.512563", \
+                        "0.3271628, 0.3342225, 0.3428618, 0.3512499, 0.3726753, 0.3936675, 0.4480486, 0.5020852, 0.7840597, 1.521812");
                 }
-                rise_transition ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.019574, 0.027484, 0.049018, 0.106594, 0.259031, 0.659955, 1.711123", \
-                        "0.019575, 0.027483, 0.049019, 0.106594, 0.259032, 0.659955, 1.711123", \
-                        "0.019573, 0.027484, 0.049016, 0.106594, 0.259032, 0.659955, 1.711123", \
-                        "0.019569, 0.027485, 0.049015, 0.106593, 0.259032, 0.659955, 1.711123", \
-                        "0.019576, 0.027492, 0.049018, 0.106594, 0.259032, 0.659956, 1.711123", \
-                        "0.019585, 0.027494, 0.049021, 0.106595, 0.259033, 0.659956, 1.711123", \
-                        "0.019618, 0.027518, 0.049034, 0.106599, 0.259036, 0.659957, 1.711123");
+                rise_transition ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.019619, 0.027499, 0.03821, 0.049034, 0.077705, 0.106598, 0.182675, 0.259034, 0.659957, 1.711123", \
+                        "0.019602, 0.027505, 0.038206, 0.049033, 0.077704, 0.106595, 0.182676, 0.259034, 0.659956, 1.711123", \
+                        "0.019609, 0.027519, 0.038191, 0.049033, 0.0777, 0.106597, 0.182677, 0.259032, 0.659955, 1.711123", \
+                        "0.019621, 0.027525, 0.038192, 0.049032, 0.077696, 0.106599, 0.182677, 0.259031, 0.659956, 1.711124", \
+                        "0.019637, 0.0275, 0.038213, 0.049032, 0.077704, 0.106599, 0.182674, 0.259034, 0.659956, 1.711123", \
+                        "0.019651, 0.027533, 0.038211, 0.049028, 0.0777, 0.106602, 0.182677, 0.259033, 0.659956, 1.711123", \
+                        "0.019656, 0.027531, 0.038215, 0.049024, 0.077702, 0.106601, 0.182678, 0.259032, 0.659956, 1.711123", \
+                        "0.019642, 0.027537, 0.038204, 0.049035, 0.077697, 0.106602, 0.182678, 0.259035, 0.659957, 1.711123", \
+                        "0.019636, 0.027541, 0.038202, 0.049042, 0.077703, 0.106601, 0.182679, 0.259034, 0.659957, 1.711123", \
+                        "0.01969, 0.027547, 0.038238, 0.049046, 0.077712, 0.106606, 0.182677, 0.259038, 0.659957, 1.711123");
                 }
-                cell_fall ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.1747263, 0.1798866, 0.1906168, 0.212127, 0.2605891, 0.3835852, 0.705449", \
-                        "0.1793813, 0.1845422, 0.1952726, 0.2167831, 0.2652453, 0.3882413, 0.7101051", \
-                        "0.1902636, 0.1954241, 0.2061551, 0.2276654, 0.2761275, 0.3991236, 0.7209874", \
-                        "0.2115785, 0.2167376, 0.2274686, 0.2489782, 0.29744, 0.4204361, 0.7422999", \
-                        "0.2409656, 0.2461266, 0.2568572, 0.278367, 0.3268287, 0.4498247, 0.7716885", \
-                        "0.2748403, 0.2800015, 0.2907321, 0.312242, 0.3607046, 0.4837007, 0.8055646", \
-                        "0.2970365, 0.3021984, 0.3129301, 0.3344403, 0.3829043, 0.5059011, 0.827765");
+                cell_fall ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.1747139, 0.1798766, 0.1856022, 0.1906061, 0.2019594, 0.2121199, 0.2368037, 0.2605811, 0.3835762, 0.7054398", \
+                        "0.1793832, 0.1845481, 0.1902741, 0.1952763, 0.2066299, 0.2167903, 0.2414742, 0.2652515, 0.3882464, 0.7101101", \
+                        "0.1902736, 0.1954403, 0.2011644, 0.2061672, 0.217521, 0.227681, 0.252365, 0.2761423, 0.3991372, 0.7210008", \
+                        "0.2115907, 0.2167542, 0.222476, 0.2274837, 0.2388356, 0.2489958, 0.2736797, 0.2974568, 0.4204521, 0.7423156", \
+                        "0.2283994, 0.2335661, 0.2392877, 0.2442932, 0.2556466, 0.2658063, 0.2904901, 0.3142672, 0.4372623, 0.7591259", \
+                        "0.2409759, 0.246142, 0.2518642, 0.2568699, 0.2682232, 0.2783827, 0.3030663, 0.3268434, 0.4498385, 0.7717021", \
+                        "0.2613916, 0.2665567, 0.2722828, 0.2772848, 0.288638, 0.2987982, 0.3234822, 0.3472596, 0.4702547, 0.7921183", \
+                        "0.2748567, 0.2800141, 0.285737, 0.290748, 0.3020967, 0.3122572, 0.3369412, 0.3607184, 0.4837144, 0.8055779", \
+                        "0.2916855, 0.2968543, 0.3025761, 0.3075807, 0.318934, 0.3290937, 0.3537783, 0.3775561, 0.5005515, 0.8224153", \
+                        "0.2970514, 0.3022081, 0.307932, 0.3129429, 0.3242921, 0.3344526, 0.3591374, 0.3829155, 0.505912, 0.8277756");
                 }
-                fall_transition ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.013985, 0.017897, 0.026798, 0.048338, 0.106821, 0.266876, 0.690131", \
-                        "0.013982, 0.017899, 0.026801, 0.048336, 0.106822, 0.266875, 0.690131", \
-                        "0.013972, 0.017895, 0.026799, 0.048336, 0.106822, 0.266876, 0.690131", \
-                        "0.013983, 0.017893, 0.026795, 0.048337, 0.106822, 0.266876, 0.69013", \
-                        "0.01398, 0.017898, 0.0268, 0.048335, 0.106822, 0.266876, 0.69013", \
-                        "0.013983, 0.017899, 0.0268, 0.048335, 0.106822, 0.266876, 0.690131", \
-                        "0.013984, 0.017904, 0.026803, 0.048337, 0.106825, 0.266876, 0.690131");
+                fall_transition ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.013985, 0.017964, 0.022546, 0.026828, 0.037652, 0.048365, 0.077158, 0.10683, 0.266879, 0.690132", \
+                        "0.014006, 0.017966, 0.022542, 0.02682, 0.037654, 0.048364, 0.077159, 0.10683, 0.266878, 0.690131", \
+                        "0.014027, 0.017963, 0.022536, 0.026828, 0.037654, 0.048361, 0.077159, 0.106831, 0.266877, 0.690131", \
+                        "0.014066, 0.017936, 0.022521, 0.02684, 0.037644, 0.04835, 0.077161, 0.106829, 0.266877, 0.690132", \
+                        "0.014052, 0.017952, 0.022526, 0.026837, 0.037651, 0.048355, 0.077161, 0.10683, 0.266876, 0.690132", \
+                        "0.014033, 0.017941, 0.022527, 0.026838, 0.037649, 0.048354, 0.077161, 0.10683, 0.266876, 0.690132", \
+                        "0.014008, 0.017966, 0.022542, 0.026819, 0.037653, 0.048363, 0.077159, 0.106827, 0.266878, 0.690132", \
+                        "0.014073, 0.017914, 0.022525, 0.026839, 0.037631, 0.04835, 0.077159, 0.106828, 0.266878, 0.690131", \
+                        "0.01405, 0.017961, 0.02253, 0.026836, 0.037652, 0.048358, 0.077161, 0.106832, 0.266876, 0.690132", \
+                        "0.014075, 0.017929, 0.022534, 0.026839, 0.037635, 0.048354, 0.077159, 0.10683, 0.266879, 0.690132");
                 }
             }
         }
@@ -346,37 +394,61 @@ library ("flopsettle_tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("0.0710144043, 0.1811523438, 0.2520141602", \
-                        "-0.0003967285156, 0.0973815918, 0.1526794434", \
-                        "-0.006988525391, 0.08483886719, 0.1337280273");
+                rise_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("0.07087449055, 0.08632603377, 0.1077871006, 0.1290471382, 0.1461354434, 0.176445565, 0.1987624619, 0.2325770278, 0.2518691196", \
+                        "0.05345397057, 0.06891987627, 0.09060631476, 0.1119490619, 0.1290838601, 0.159354167, 0.1814199753, 0.2149241803, 0.2340014329", \
+                        "0.03421756331, 0.04986438153, 0.07137243795, 0.09158833981, 0.1077101307, 0.1362925086, 0.1573288379, 0.1892865381, 0.2074950511", \
+                        "0.02128105533, 0.03686211611, 0.05809672577, 0.07761966857, 0.09305164268, 0.1200766527, 0.1398980724, 0.1699564009, 0.1868285158", \
+                        "0.01291908825, 0.02841521479, 0.04939333784, 0.06856740976, 0.08371613274, 0.109877132, 0.1289534683, 0.1575875559, 0.1733057323", \
+                        "0.001024040107, 0.01627903753, 0.03677569304, 0.05549639519, 0.07025168451, 0.09544395872, 0.1136383061, 0.1405950276, 0.1549145246", \
+                        "-0.005569584815, 0.009466099231, 0.02958357797, 0.04801192743, 0.06259349884, 0.08724889338, 0.1049348682, 0.1309730834, 0.1445783708", \
+                        "-0.01035468973, 0.004244034152, 0.02369488866, 0.04160139816, 0.05592585483, 0.07991624068, 0.09686664417, 0.121528621, 0.1341891619", \
+                        "-0.007102392167, 0.007271609273, 0.02626413745, 0.04378301145, 0.05787361107, 0.08145590226, 0.09789439278, 0.1216813661, 0.1336714494");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("0.1131286621, 0.334777832, 0.6661071777", \
-                        "0.007293701172, 0.2239990234, 0.5509338379", \
-                        "-0.06301879883, 0.1522216797, 0.4745788574");
+                fall_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("0.1130515286, 0.131210315, 0.1631738541, 0.2008033636, 0.2382910164, 0.3205974265, 0.3950625182, 0.5415273267, 0.6661071012", \
+                        "0.09724773347, 0.1153754585, 0.1473234945, 0.1850934413, 0.2227486853, 0.3046822487, 0.3786925112, 0.5248051178, 0.6493324389", \
+                        "0.07641654111, 0.09438959623, 0.1263461702, 0.1641896353, 0.2017710481, 0.2830283273, 0.3564459219, 0.5014999012, 0.6257778462", \
+                        "0.05640079064, 0.07436414091, 0.1061577016, 0.1437807087, 0.1810673219, 0.2616689437, 0.3348028976, 0.4795528673, 0.6040009189", \
+                        "0.04019831739, 0.05821564404, 0.08999510457, 0.1275476563, 0.164625856, 0.244519756, 0.3173410236, 0.4619301014, 0.5865112515", \
+                        "0.01158372358, 0.02998853741, 0.06192894457, 0.09920548738, 0.1358626276, 0.2147537132, 0.2870424985, 0.4309926614, 0.5555357113", \
+                        "-0.01002511103, 0.008774379037, 0.04108900492, 0.07834286485, 0.1147458782, 0.192826341, 0.2646199696, 0.4081557236, 0.5326256994", \
+                        "-0.04367503873, -0.02450339855, 0.008286968294, 0.0457413893, 0.08190014863, 0.1590591928, 0.2300934834, 0.3724721757, 0.496408863", \
+                        "-0.06310854813, -0.04392021087, -0.01120159785, 0.02628628599, 0.06222241337, 0.1388984493, 0.2094959785, 0.3511182607, 0.4745907097");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("-0.03164672852, -0.1264038086, -0.1651306152", \
-                        "0.02429199219, -0.06442260742, -0.1019592285", \
-                        "0.0251159668, -0.06149291992, -0.09912109375");
+                rise_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("-0.03164087026, -0.04708028254, -0.06826980667, -0.08625586799, -0.1001204717, -0.1231731436, -0.1387294531, -0.1585935597, -0.1651526637", \
+                        "-0.01879067359, -0.03448758366, -0.05530845401, -0.07286440372, -0.08647584086, -0.1091390532, -0.1245451105, -0.1443592171, -0.1511338098", \
+                        "-0.004801896405, -0.02038177763, -0.0409484466, -0.0582272493, -0.07144931337, -0.09339594459, -0.1083722534, -0.1279271599, -0.134888676", \
+                        "0.005510115124, -0.009935298735, -0.03020650763, -0.04742046341, -0.06051695701, -0.08219906098, -0.09693116431, -0.1162035441, -0.1232150602", \
+                        "0.0126047466, -0.002528784086, -0.022614283, -0.03982823878, -0.05282654503, -0.07437439974, -0.08898759963, -0.1081394962, -0.1152010123", \
+                        "0.0230808292, 0.008268358111, -0.01138325055, -0.0285466419, -0.04149494814, -0.06289540553, -0.07736697273, -0.0963614595, -0.1034729756", \
+                        "0.02848705377, 0.01395893156, -0.005330763152, -0.02242262718, -0.03537093343, -0.05672139081, -0.07114295801, -0.09008744478, -0.0972503723", \
+                        "0.03090725062, 0.01668376435, -0.002048159106, -0.01888142287, -0.03191078982, -0.05336124721, -0.06773281441, -0.08658373226, -0.09388970036", \
+                        "0.0250693316, 0.01107342489, -0.007283282261, -0.02390650436, -0.03698587132, -0.0584863287, -0.07292274382, -0.09182366166, -0.09912962977");
                 }
-                fall_constraint ("vio_3_3_1") {
-                    index_1("0.01, 0.5, 1.5");
-                    index_2("0.01, 0.5, 1.5");
-                    values("-0.03576660156, -0.2403869629, -0.506072998", \
-                        "0.06539916992, -0.1428833008, -0.4290771484", \
-                        "0.1279296875, -0.07879638672, -0.3680114746");
+                fall_constraint ("flopsettle_related_pin_transition_9x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    values("-0.03572227427, -0.05383305741, -0.0859468152, -0.1227173932, -0.1576846891, -0.2287111077, -0.2896684106, -0.4075011202, -0.5061768793", \
+                        "-0.02204698681, -0.03965260871, -0.07147284769, -0.1081608284, -0.1432082984, -0.2146917938, -0.2761285412, -0.3953130668, -0.4955054721", \
+                        "-0.002622226754, -0.02045383062, -0.0517498967, -0.08798699367, -0.1229136784, -0.1950105103, -0.2574878393, -0.3793912401, -0.4826857825", \
+                        "0.01702745475, -0.001500678094, -0.03304710155, -0.0691715204, -0.1039329681, -0.1761000382, -0.239033488, -0.3629553981, -0.4685783247", \
+                        "0.03307061025, 0.01394553138, -0.01804234401, -0.05421393686, -0.08890927075, -0.1612254602, -0.2243678981, -0.3492438659, -0.4562388492", \
+                        "0.06132077242, 0.04162911306, 0.008903959371, -0.0276643214, -0.06236677596, -0.1347509254, -0.1981441232, -0.3241716204, -0.4327462778", \
+                        "0.08160186398, 0.06185173907, 0.02893308074, -0.007924313282, -0.04272012638, -0.1152904209, -0.1788103258, -0.3052915441, -0.4147227162", \
+                        "0.111551864, 0.09212198045, 0.05952036087, 0.02265270665, -0.01207605716, -0.08484703597, -0.1485517016, -0.2754930685, -0.3856886961", \
+                        "0.1279579058, 0.1088173537, 0.0766941018, 0.04019482259, 0.005785927319, -0.06666075086, -0.1303724872, -0.2575505171, -0.368076704");
                 }
             }
         }
@@ -389,49 +461,61 @@ library ("flopsettle_tt_025C_1v80") {
                 related_pin : "CLK";
                 timing_sense : "non_unate";
                 timing_type : "rising_edge";
-                cell_rise ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.2718017, 0.279018, 0.296148, 0.3385134, 0.4472366, 0.7294533, 1.467298", \
-                        "0.2765539, 0.28377, 0.3009, 0.3432657, 0.4519888, 0.7342056, 1.47205", \
-                        "0.2875851, 0.2948011, 0.3119313, 0.3542971, 0.4630201, 0.745237, 1.483082", \
-                        "0.3128353, 0.3200523, 0.3371826, 0.3795473, 0.4882704, 0.7704879, 1.508333", \
-                        "0.3584572, 0.3656748, 0.3828055, 0.425169, 0.5338899, 0.8161088, 1.553957", \
-                        "0.4211035, 0.4283261, 0.4454601, 0.4878198, 0.5965367, 0.878763, 1.616619", \
-                        "0.493922, 0.501157, 0.5182975, 0.5606468, 0.6693572, 0.9515998, 1.689474");
+                cell_rise ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.2717874, 0.2790034, 0.2877509, 0.2961333, 0.3174728, 0.3384958, 0.3930487, 0.4472168, 0.7294332, 1.467278", \
+                        "0.2765545, 0.283771, 0.2925178, 0.3009005, 0.3222397, 0.3432632, 0.3978163, 0.4519844, 0.7342006, 1.472045", \
+                        "0.287592, 0.2948089, 0.3035557, 0.3119384, 0.3332776, 0.3543013, 0.4088542, 0.4630223, 0.7452386, 1.483083", \
+                        "0.3128429, 0.3200619, 0.3288079, 0.3371889, 0.3585318, 0.379553, 0.4341065, 0.4882746, 0.7704913, 1.508337", \
+                        "0.3380765, 0.3452936, 0.3540416, 0.3624242, 0.3837633, 0.4047861, 0.4593381, 0.5135058, 0.7957234, 1.53357", \
+                        "0.358468, 0.3656863, 0.3744328, 0.3828159, 0.404155, 0.4251773, 0.4797286, 0.533896, 0.8161144, 1.553962", \
+                        "0.3943208, 0.401541, 0.4102917, 0.4186743, 0.4400128, 0.4610334, 0.5155831, 0.5697506, 0.8519733, 1.589825", \
+                        "0.4211142, 0.428337, 0.4370877, 0.4454707, 0.4668075, 0.4878275, 0.5423751, 0.5965429, 0.8787684, 1.616624", \
+                        "0.4647601, 0.4719905, 0.4807418, 0.489125, 0.510462, 0.5314782, 0.5860234, 0.6401904, 0.9224231, 1.660288", \
+                        "0.4939319, 0.5011666, 0.5099248, 0.5183075, 0.5396412, 0.5606534, 0.6151951, 0.6693625, 0.9516046, 1.689479");
                 }
-                rise_transition ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.025546, 0.03312, 0.053801, 0.110834, 0.263331, 0.664094, 1.715195", \
-                        "0.025545, 0.033123, 0.053801, 0.110835, 0.263331, 0.664094, 1.715194", \
-                        "0.025545, 0.033124, 0.053802, 0.110835, 0.263332, 0.664094, 1.715195", \
-                        "0.02555, 0.033125, 0.053807, 0.110837, 0.263331, 0.664094, 1.715194", \
-                        "0.025556, 0.033126, 0.053808, 0.110837, 0.263332, 0.664094, 1.715196", \
-                        "0.025601, 0.033169, 0.05383, 0.110846, 0.263335, 0.664095, 1.715196", \
-                        "0.025703, 0.033258, 0.053888, 0.110865, 0.263341, 0.664096, 1.715195");
+                rise_transition ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.025571, 0.033154, 0.043335, 0.05382, 0.082055, 0.110839, 0.186975, 0.263333, 0.664094, 1.715195", \
+                        "0.025575, 0.033154, 0.043335, 0.053818, 0.082053, 0.11084, 0.186975, 0.263332, 0.664094, 1.715195", \
+                        "0.025577, 0.033155, 0.043337, 0.053818, 0.082053, 0.110841, 0.186976, 0.263332, 0.664095, 1.715196", \
+                        "0.025606, 0.033164, 0.043347, 0.053811, 0.082063, 0.110842, 0.186974, 0.263334, 0.664095, 1.715196", \
+                        "0.02558, 0.033161, 0.043339, 0.053824, 0.082056, 0.110841, 0.186976, 0.263333, 0.664095, 1.715195", \
+                        "0.025588, 0.033161, 0.043346, 0.05382, 0.082058, 0.110843, 0.186976, 0.263332, 0.664094, 1.715195", \
+                        "0.025596, 0.03318, 0.04336, 0.053842, 0.082068, 0.110847, 0.186979, 0.263336, 0.664095, 1.715196", \
+                        "0.025626, 0.0332, 0.04337, 0.053848, 0.082071, 0.110853, 0.186978, 0.263336, 0.664096, 1.715196", \
+                        "0.0257, 0.033247, 0.04341, 0.053859, 0.08209, 0.110861, 0.186983, 0.263338, 0.664096, 1.715196", \
+                        "0.02575, 0.033277, 0.043456, 0.053908, 0.082109, 0.110865, 0.186988, 0.263344, 0.664097, 1.715196");
                 }
-                cell_fall ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.2869769, 0.2922708, 0.303364, 0.3259446, 0.3755652, 0.4988537, 0.8207308", \
-                        "0.2916825, 0.2969759, 0.3080689, 0.3306495, 0.3802702, 0.5035587, 0.8254358", \
-                        "0.3025332, 0.3078291, 0.3189216, 0.3415019, 0.3911226, 0.5144111, 0.8362883", \
-                        "0.3272892, 0.3325855, 0.3436781, 0.3662583, 0.4158789, 0.5391675, 0.8610449", \
-                        "0.3715777, 0.3768724, 0.3879662, 0.4105472, 0.4601677, 0.5834561, 0.905334", \
-                        "0.4315856, 0.4368819, 0.4479768, 0.4705585, 0.5201794, 0.6434686, 0.9653471", \
-                        "0.4991839, 0.5044834, 0.5155799, 0.5381641, 0.5877874, 0.7110767, 1.032956");
+                cell_fall ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.2869564, 0.29225, 0.2981408, 0.3033495, 0.3152808, 0.3259291, 0.3514066, 0.3755493, 0.4988373, 0.820714", \
+                        "0.2916745, 0.2969702, 0.302861, 0.3080685, 0.3200001, 0.3306491, 0.3561264, 0.380269, 0.5035572, 0.825434", \
+                        "0.3025315, 0.3078298, 0.3137204, 0.3189258, 0.3308582, 0.3415078, 0.3669852, 0.3911277, 0.5144158, 0.8362927", \
+                        "0.3272956, 0.3325887, 0.3384788, 0.3436842, 0.3556175, 0.3662666, 0.3917446, 0.4158873, 0.5391747, 0.8610519", \
+                        "0.3518258, 0.3571176, 0.3630079, 0.3682139, 0.3801471, 0.3907961, 0.4162741, 0.4404167, 0.563704, 0.8855815", \
+                        "0.3715804, 0.3768783, 0.3827692, 0.3879756, 0.399908, 0.4105574, 0.4360347, 0.4601771, 0.5834652, 0.9053427", \
+                        "0.4059618, 0.4112554, 0.4171457, 0.4223518, 0.4342852, 0.4449343, 0.4704122, 0.4945548, 0.6178422, 0.9397202", \
+                        "0.4315883, 0.4368911, 0.4427822, 0.4479844, 0.4599183, 0.4705687, 0.4960466, 0.5201892, 0.6434774, 0.9653556", \
+                        "0.4727038, 0.4779965, 0.4838889, 0.4890976, 0.5010316, 0.511681, 0.5371597, 0.5613028, 0.6845908, 1.00647", \
+                        "0.4991916, 0.5044868, 0.5103793, 0.5155865, 0.5275223, 0.538173, 0.5636529, 0.5877964, 0.7110845, 1.032964");
                 }
-                fall_transition ("del_1_7_7") {
-                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5");
-                    index_2("0.0005, 0.00131045, 0.00343455, 0.00900162, 0.0235923, 0.0618331, 0.162058");
-                    values("0.018249, 0.021933, 0.030715, 0.052441, 0.110255, 0.269124, 0.692103", \
-                        "0.018249, 0.021936, 0.030711, 0.052439, 0.110255, 0.269125, 0.692103", \
-                        "0.018243, 0.021934, 0.030713, 0.052441, 0.110255, 0.269124, 0.692104", \
-                        "0.018244, 0.021934, 0.030713, 0.052441, 0.110255, 0.269124, 0.692103", \
-                        "0.01825, 0.021933, 0.030717, 0.052442, 0.110255, 0.269125, 0.692103", \
-                        "0.01825, 0.02193, 0.030721, 0.052443, 0.110257, 0.269125, 0.692103", \
-                        "0.018259, 0.021949, 0.030725, 0.05245, 0.11026, 0.269125, 0.692104");
+                fall_transition ("flopsettle_input_net_transition_10x10") {
+                    index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                    index_2("0.0005, 0.00131045, 0.0023725, 0.00343455, 0.006218085, 0.00900162, 0.01629696, 0.0235923, 0.0618331, 0.162058");
+                    values("0.01827, 0.02199, 0.026462, 0.030747, 0.041675, 0.052462, 0.081015, 0.11026, 0.269128, 0.692104", \
+                        "0.018268, 0.021994, 0.026464, 0.030749, 0.041669, 0.052459, 0.081016, 0.110262, 0.269127, 0.692105", \
+                        "0.018285, 0.021994, 0.026463, 0.030747, 0.041663, 0.052456, 0.081017, 0.110264, 0.269127, 0.692104", \
+                        "0.01831, 0.021958, 0.026439, 0.030757, 0.041684, 0.052467, 0.081014, 0.110261, 0.269127, 0.692105", \
+                        "0.018308, 0.021964, 0.026442, 0.030757, 0.041684, 0.052467, 0.081013, 0.110261, 0.269127, 0.692104", \
+                        "0.018281, 0.021995, 0.026465, 0.030749, 0.041663, 0.052457, 0.081017, 0.110264, 0.269127, 0.692104", \
+                        "0.018311, 0.021965, 0.026443, 0.030758, 0.041685, 0.052467, 0.081013, 0.110261, 0.269127, 0.692104", \
+                        "0.01831, 0.021984, 0.026455, 0.030742, 0.041673, 0.052455, 0.081017, 0.110265, 0.269127, 0.692104", \
+                        "0.018295, 0.021993, 0.026465, 0.03076, 0.041687, 0.05247, 0.081015, 0.11026, 0.269128, 0.692105", \
+                        "0.018324, 0.021977, 0.026454, 0.030768, 0.041694, 0.052474, 0.081019, 0.110265, 0.269128, 0.692105");
                 }
             }
         }

@@ -22,4 +22,4 @@ maxstep_scale = 1.0
 [grid]
 transition  = [0.0531329]
 load        = [0.00343455]
-constraint  = [0.5]
+constraint  = [0.0531329]
