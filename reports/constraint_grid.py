@@ -47,11 +47,10 @@ def run(folder, corners, jobs):
 
 
 def _worst(misses):
-    miss = max(misses, key=lambda m: abs(m.table_ns - m.ngspice_ns) / gridcheck.allowed(m.ngspice_ns))
-    over = abs(miss.table_ns - miss.ngspice_ns) / gridcheck.allowed(miss.ngspice_ns)
+    miss = gridcheck.worst(misses)
     return (f"`{miss.table}` at CLK {miss.transition_ns:.4g} ns, D {miss.load_pf:.4g} ns: "
             f"{1000 * miss.table_ns:.1f} ps against {1000 * miss.ngspice_ns:.1f} ps "
-            f"({over:.2f} times the bound)")
+            f"({miss.over:.2f} times the bound)")
 
 
 def section(folder, corners):
@@ -94,9 +93,8 @@ def left_out(runs, grid_name="nine points"):
                     sys.exit(str(error))
                 misses += found
                 compared += count
-        worst = max((abs(m.table_ns - m.ngspice_ns) / gridcheck.allowed(m.ngspice_ns)
-                     for m in misses), default=0.0)
-        lines.append(f"| {point:.9g} | {compared} | {len(misses)} | {worst:.2f} |")
+        worst = f"{gridcheck.worst(misses).over:.2f}" if misses else "none"
+        lines.append(f"| {point:.9g} | {compared} | {len(misses)} | {worst} |")
     return lines
 
 

@@ -95,14 +95,24 @@ def load(setup, corner, step):
 
 
 def worst(reference, candidate, grid):
+    """The largest move in ps of any entry from the reference, with its cell, table,
+    clock and data transitions and reference value; an entry that either record
+    lacks fails."""
     moves = []
+    size = len(grid)
     for cell, tables in reference["cells"].items():
         for name, table in tables.items():
-            other = candidate["cells"][cell][name]
+            other = candidate["cells"].get(cell, {}).get(name)
+            if other is None or len(table) != size or len(other) != size or any(
+                    len(row) != size for row in table + other):
+                sys.exit(f"{cell} {name}: the candidate lacks the table, or a table is not "
+                         f"{size} x {size}")
             for i, row in enumerate(table):
                 for j, value in enumerate(row):
                     moves.append((abs(other[i][j] - value) * 1000, cell, name, grid[i], grid[j],
                                   value * 1000))
+    if not moves:
+        sys.exit("the reference holds no entry")
     return max(moves)
 
 
@@ -127,9 +137,11 @@ def early_hold(setup, corners):
 
 def report(setup, corners):
     grid = list(setup.grid.constraint)
+    runs = sorted({load(setup, corner, step).get("run", "unnamed") for corner in corners
+                   for step in [REFERENCE] + CANDIDATES})
     lines = [f"# Setup and hold step at {' and '.join(c.name for c in corners)}", "",
-             "This report is written by `reports/constraint_step_report.py` from the records under "
-             "`build/constraint_step/`.", "",
+             f"This report is written by `reports/constraint_step_report.py` from run "
+             f"{', '.join(runs)}, whose records lie under `build/constraint_step/`.", "",
              f"The setup and hold tables of {' and '.join(f'`{c}`' for c in setup.sample)} were "
              f"searched over the whole {len(grid)} x {len(grid)} constraint grid, both data edges, "
              f"once with each point's transient at the reference maximum step of "
@@ -142,10 +154,6 @@ def report(setup, corners):
              "| Corner | Step | Worst move (ps) | Entry | Reference (ps) | Session wall (s) "
              "| Analysis (s) | Transients | Within limit |",
              "|---|---|---|---|---|---|---|---|---|"]
-    runs = sorted({load(setup, corner, step).get("run", "unnamed") for corner in corners
-                   for step in [REFERENCE] + CANDIDATES})
-    lines[2] = lines[2].replace("from the records under", f"from run {', '.join(runs)}, "
-                                "whose records lie under")
     for corner in corners:
         reference = load(setup, corner, REFERENCE)
         if reference.get("constraint_ns") != grid:

@@ -109,8 +109,7 @@ def section(name, grid, folder, corners):
                 sys.exit(str(error))
             worst = "none"
             if misses:
-                miss = max(misses, key=lambda m: abs(m.table_ns - m.ngspice_ns)
-                           / gridcheck.allowed(m.ngspice_ns))
+                miss = gridcheck.worst(misses)
                 worst = (f"`{miss.table}` at {miss.transition_ns:.4g} ns, "
                          f"{1000 * miss.load_pf:.3g} fF: {1000 * miss.table_ns:.1f} ps against "
                          f"{1000 * miss.ngspice_ns:.1f} ps ({miss.error_pct:+.1f}%)")

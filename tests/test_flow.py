@@ -830,6 +830,18 @@ def test_full_run_takes_every_stage_of_every_corner_and_a_failure_costs_itself(m
     assert f"flopsettle: {stopped}: planted failure of stage 5" in err
 
 
+def test_run_summary_keeps_cells_apart_from_stages():
+    # a cell named like a stage is still a cell, and a stopped corner says so first
+    assert cli._summary({}, {}) == "every stage ended and no cell failed"
+    assert cli._summary({"check": "planted\nsecond line"}, {}) == (
+        "1 cell failed (check), first check: planted")
+    assert cli._summary({}, {"drift": "moved", "check": "rows"}) == (
+        "check failed: rows; drift failed: moved")
+    assert cli._summary({"a": "x", "b": "y"}, {"check": "rows"}) == (
+        "2 cells failed (a, b), first a: x; check failed: rows")
+    assert cli._summary({"a": "x"}, {"stopped": "no models\nmore"}) == "stopped: no models"
+
+
 @pytest.mark.parametrize("label, conditions", [
     ("old", ["direct_5tau"]), ("falling_edge_7tau_old", ["falling_edge_7tau"])])
 def test_failed_old_side_search_costs_its_conditions(monkeypatch, tmp_path, label, conditions):

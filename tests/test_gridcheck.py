@@ -176,3 +176,30 @@ def test_garbled_constraint_record_fails(change, study, message):
     change(garbled)
     with pytest.raises(GridError, match=message):
         gridcheck.off_study(garbled, study)
+
+
+# ------------------------------------------------------------------------------
+# The worst miss, as the grid reports pick it
+# ------------------------------------------------------------------------------
+
+def miss(table_ns, ngspice_ns):
+    return gridcheck.Miss("cell_rise", 0.2, 0.005, table_ns, ngspice_ns)
+
+
+def test_miss_over_its_bound_by_hand():
+    # 10 ps off 100 ps against 5 ps, and 4.5 ps off 20 ps against 2 ps
+    assert miss(0.110, 0.100).over == pytest.approx(2.0)
+    assert miss(0.0245, 0.020).over == pytest.approx(2.25)
+    assert miss(-0.0895, -0.100).over == pytest.approx(2.1)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_miss_is_furthest_past_its_bound_in_either_order(order):
+    # the smaller error in ps lies further past its bound
+    misses = [miss(0.110, 0.100), miss(0.0245, 0.020), miss(-0.0895, -0.100)][::order]
+    assert gridcheck.worst(misses) == miss(0.0245, 0.020)
+
+
+def test_worst_of_no_misses_fails():
+    with pytest.raises(GridError, match="no misses"):
+        gridcheck.worst([])

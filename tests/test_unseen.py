@@ -70,7 +70,8 @@ def test_a_value_that_is_not_a_number_fails(table_ps, ngspice_ps):
 # ------------------------------------------------------------------------------
 
 def by_hand(clock, data):
-    """SETUP_RISE between its points, its interval and fractions found by hand."""
+    """SETUP_RISE between its points by the bilinear formula written out, apart from
+    tables.bilinear."""
     index = [0.01, 0.5, 1.5]
     i = 0 if clock <= 0.5 else 1
     j = 0 if data <= 0.5 else 1

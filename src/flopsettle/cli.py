@@ -157,11 +157,12 @@ def main(argv=None):
         run = flow.run_id()
         outcomes = {}
         for number, corner in enumerate(corners, 1):
-            failed = {}
+            # failed cells by name, and the corner's stages that failed or stopped it
+            failed, stages = {}, {}
             if len(corners) > 1:
                 print(f"corner     {number}/{len(corners)} {corner.name}", flush=True)
             # a corner whose stage fails costs only itself when several run
-            outcomes[corner.name] = failed
+            outcomes[corner.name] = failed, stages
             try:
                 if "models" in steps:
                     path = flow.stage_models(setup, corner, cells, arguments.lib_line)
@@ -211,24 +212,22 @@ def main(argv=None):
                     print(f"fit        {corner.name}: {path}")
                     failed.update(lost)
                 if "check" in steps and _check(setup, corner, meta_cells, arguments):
-                    failed["check"] = "stage 7 failed rows"
+                    stages["check"] = "stage 7 failed rows"
                 if "baseline" in steps:
                     path = _baseline(setup, corner, cells)
                     print(f"baseline   {corner.name}: {path}")
                 # a full run compares each corner with its own baseline
                 if arguments.command == "run" and "drift" in steps and not _drift(
                         setup, [corner], meta_cells, None, None):
-                    failed["drift"] = "a figure drifted past its bound or failed on its source"
+                    stages["drift"] = "a figure drifted past its bound or failed on its source"
             except ERRORS as error:
                 if len(corners) == 1 and arguments.command != "run":
                     raise
                 print(f"flopsettle: {corner.name}: {error}", file=sys.stderr)
-                failed[""] = str(error)
+                stages["stopped"] = str(error)
+            if stages:
                 status = 1
             for name, error in failed.items():
-                if name in ("", "check", "drift"):
-                    status = 1
-                    continue
                 print(f"flopsettle: {corner.name}: cell {name} failed: {error.splitlines()[0]}",
                       file=sys.stderr)
                 status = 1
@@ -237,8 +236,8 @@ def main(argv=None):
             status = 1
         # one line a corner at the end of a run
         if arguments.command == "run":
-            for name, failed in outcomes.items():
-                print(f"summary    {name}: {_summary(failed)}")
+            for name, (failed, stages) in outcomes.items():
+                print(f"summary    {name}: {_summary(failed, stages)}")
         # the name under which the stages' records and the README's figures stand
         if set(steps) & {"arcs", "resolution", "meta"}:
             print(f"run        {run}")
@@ -248,19 +247,23 @@ def main(argv=None):
     return status
 
 
-def _summary(failed):
-    """The end of one corner of a run: every stage ended, or what failed first."""
-    if not failed:
+def _summary(failed, stages):
+    """The end of one corner of a run: every stage ended, or what failed first.
+
+    failed maps each failed cell to its error, and stages the corner's stages
+    that failed ("check", "drift") or the error that stopped it ("stopped").
+    """
+    if "stopped" in stages:
+        return f"stopped: {stages['stopped'].splitlines()[0]}"
+    if not failed and not stages:
         return "every stage ended and no cell failed"
-    if "" in failed:
-        return f"stopped: {failed[''].splitlines()[0]}"
-    cells = [name for name in failed if name not in ("check", "drift")]
     parts = []
-    if cells:
+    if failed:
+        cells = list(failed)
         parts.append(f"{len(cells)} cell{'' if len(cells) == 1 else 's'} failed "
                      f"({', '.join(cells)}), first "
                      f"{cells[0]}: {failed[cells[0]].splitlines()[0]}")
-    parts += [f"{stage} failed: {failed[stage]}" for stage in ("check", "drift") if stage in failed]
+    parts += [f"{stage} failed: {stages[stage]}" for stage in ("check", "drift") if stage in stages]
     return "; ".join(parts)
 
 

@@ -49,6 +49,18 @@ class Miss:
     def error_pct(self):
         return 100 * (self.table_ns - self.ngspice_ns) / abs(self.ngspice_ns)
 
+    @property
+    def over(self):
+        """The miss's distance from ngspice as a multiple of its bound."""
+        return abs(self.table_ns - self.ngspice_ns) / allowed(self.ngspice_ns)
+
+
+def worst(misses):
+    """The miss furthest past its bound; an empty list fails."""
+    if not misses:
+        raise GridError("no misses, so none is the worst")
+    return max(misses, key=lambda miss: miss.over)
+
 
 def allowed(ngspice_ns):
     return max(BOUND_RELATIVE * abs(ngspice_ns), BOUND_NS)
