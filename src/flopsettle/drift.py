@@ -259,13 +259,7 @@ def write_figures(path, rows):
 
 
 def _number(text, label, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DriftError(f"{where}: {label} does not parse: {text!r}") from None
-    if not math.isfinite(value):
-        raise DriftError(f"{where}: {label} is {text}")
-    return value
+    return metatable.finite(text, label, where, DriftError)
 
 
 def _read(path, kind):

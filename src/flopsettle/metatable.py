@@ -255,13 +255,15 @@ def write(path, run, corner, rows, conditions):
 # Reader
 # ------------------------------------------------------------------------------
 
-def _value(text, label, where):
+def finite(text, label, where, error=TableError):
+    """A field as a finite number; one that does not parse or is not finite raises
+    error, naming where it stands."""
     try:
         value = float(text)
     except ValueError:
-        raise TableError(f"{where}: {label} does not parse: {text!r}") from None
+        raise error(f"{where}: {label} does not parse: {text!r}") from None
     if not math.isfinite(value):
-        raise TableError(f"{where}: {label} is {text}")
+        raise error(f"{where}: {label} is {text}")
     return value
 
 
@@ -307,7 +309,7 @@ def read(path, conditions):
             elif kind == "optional" and text == NO_FLOOR:
                 fixed[name] = None
             else:
-                fixed[name] = _value(text, label, where) * (size or 1.0)
+                fixed[name] = finite(text, label, where) * (size or 1.0)
         figures, width, not_applicable = {}, len(CONDITION_COLUMNS), set()
         rest = list(zip(expected[len(COLUMNS) + 1:], cells[len(COLUMNS) + 1:]))
         for start, condition in zip(range(0, len(rest), width), conditions):
@@ -334,7 +336,7 @@ def read(path, conditions):
                                          f"{', '.join(mtbf.EXTENSIONS)}")
                     values.append(text)
                 else:
-                    values.append(_value(text, label, where))
+                    values.append(finite(text, label, where))
             figures[condition.name] = MtbfFigures(*values)
 
         missing = [name for name in EDGE_COLUMNS if fixed[name] is None]
