@@ -43,7 +43,7 @@ CANDIDATES = {
 
 
 def run(folder, corners, jobs):
-    grid_points.run({"constraint": FINER}, folder, corners, jobs, CELLS)
+    grid_points.run({"constraint": FINER, "constraint_clock": FINER}, folder, corners, jobs, CELLS)
 
 
 def _worst(misses):

@@ -69,14 +69,16 @@ def run(setup, corners, cells, workers):
         for step in [REFERENCE] + CANDIDATES:
             record = {"run": name, "corner": corner.name, "step_s": step,
                       "hold_clock": "whole bracket",
-                      "constraint_ns": list(setup.grid.constraint), "cells": {}, "sessions": []}
+                      **{key: value for key, value in arcs.record_axes(setup.grid).items()
+                         if key.startswith("constraint")},
+                      "cells": {}, "sessions": []}
             for cell in cells:
                 tables = {}
                 for kind, edge in CONSTRAINTS:
                     job, cases = plans[(corner.name, step, cell.name, kind, edge)]
                     values = arcs.constraint_values(done[job.name], cases)
                     tables[f"{kind}_{edge}_constraint"] = arcs.constraint_table(
-                        cases, values, len(setup.grid.constraint))
+                        cases, values, setup.grid)
                     record["sessions"].append({"job": job.name, "wall_s": done[job.name].wall_s,
                                                "analysis_s": done[job.name].analysis_s,
                                                "transients": done[job.name].transients})
@@ -94,22 +96,28 @@ def load(setup, corner, step):
         sys.exit(f"{path}: {error}")
 
 
-def worst(reference, candidate, grid):
+def axes(record):
+    """The clock and data transitions of a record's tables; a record without a
+    clock axis of its own has the data's on both."""
+    data = record.get("constraint_ns")
+    return record.get("constraint_clock_ns", data), data
+
+
+def worst(reference, candidate, clock, data):
     """The largest move in ps of any entry from the reference, with its cell, table,
     clock and data transitions and reference value; an entry that either record
     lacks fails."""
     moves = []
-    size = len(grid)
     for cell, tables in reference["cells"].items():
         for name, table in tables.items():
             other = candidate["cells"].get(cell, {}).get(name)
-            if other is None or len(table) != size or len(other) != size or any(
-                    len(row) != size for row in table + other):
+            if other is None or len(table) != len(clock) or len(other) != len(clock) or any(
+                    len(row) != len(data) for row in table + other):
                 sys.exit(f"{cell} {name}: the candidate lacks the table, or a table is not "
-                         f"{size} x {size}")
+                         f"{len(clock)} x {len(data)}")
             for i, row in enumerate(table):
                 for j, value in enumerate(row):
-                    moves.append((abs(other[i][j] - value) * 1000, cell, name, grid[i], grid[j],
+                    moves.append((abs(other[i][j] - value) * 1000, cell, name, clock[i], data[j],
                                   value * 1000))
     if not moves:
         sys.exit("the reference holds no entry")
@@ -136,14 +144,15 @@ def early_hold(setup, corners):
 
 
 def report(setup, corners):
-    grid = list(setup.grid.constraint)
+    # the grid of the study's records, which a later grid of corners.toml may differ from
+    clock, data = axes(load(setup, corners[0], REFERENCE))
     runs = sorted({load(setup, corner, step).get("run", "unnamed") for corner in corners
                    for step in [REFERENCE] + CANDIDATES})
     lines = [f"# Setup and hold step at {' and '.join(c.name for c in corners)}", "",
              f"This report is written by `reports/constraint_step_report.py` from run "
              f"{', '.join(runs)}, whose records lie under `build/constraint_step/`.", "",
              f"The setup and hold tables of {' and '.join(f'`{c}`' for c in setup.sample)} were "
-             f"searched over the whole {len(grid)} x {len(grid)} constraint grid, both data edges, "
+             f"searched over the whole {len(clock)} x {len(data)} constraint grid, both data edges, "
              f"once with each point's transient at the reference maximum step of "
              f"{label(REFERENCE)} and once under each candidate, while the prefix kept "
              f"{label(arcs.ARC_STEP)}. A candidate's worst move is the largest absolute "
@@ -156,17 +165,18 @@ def report(setup, corners):
              "|---|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         reference = load(setup, corner, REFERENCE)
-        if reference.get("constraint_ns") != grid:
-            sys.exit(f"{record_path(setup, corner, REFERENCE)}: another constraint grid")
+        for step in [REFERENCE] + CANDIDATES:
+            if axes(load(setup, corner, step)) != (clock, data):
+                sys.exit(f"{record_path(setup, corner, step)}: another constraint grid")
         wall, analysis, transients = times(reference)
         lines.append(f"| `{corner.name}` | {label(REFERENCE)}, reference | | | | {wall:.0f} | "
                      f"{analysis:.0f} | {transients} | |")
         for step in CANDIDATES:
             record = load(setup, corner, step)
-            move, cell, name, clock, data, value = worst(reference, record, grid)
+            move, cell, name, at_clock, at_data, value = worst(reference, record, clock, data)
             wall, analysis, transients = times(record)
             lines.append(f"| `{corner.name}` | {label(step)} | {move:.3f} | `{cell}` `{name}` "
-                         f"(CLK {clock:g} ns, D {data:g} ns) | {value:.2f} | {wall:.0f} | "
+                         f"(CLK {at_clock:g} ns, D {at_data:g} ns) | {value:.2f} | {wall:.0f} | "
                          f"{analysis:.0f} | {transients} | "
                          f"{'yes' if move <= LIMIT_PS else 'no'} |")
     return "\n".join(lines)

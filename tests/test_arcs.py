@@ -227,7 +227,8 @@ def test_ramp_spans_the_full_swing():
 # Clock-to-Q step
 # ------------------------------------------------------------------------------
 
-GRID = SimpleNamespace(transition=(0.01, 1.5), load=(0.0005, 0.162058), constraint=(0.01,))
+GRID = SimpleNamespace(transition=(0.01, 1.5), load=(0.0005, 0.162058), constraint=(0.01,),
+                       constraint_clock=(0.01,))
 
 
 def cell_bench(name, tmp_path, windows=None):
@@ -289,7 +290,8 @@ def test_step_rule_names():
 # ------------------------------------------------------------------------------
 
 # the largest load of the grid, where Q settles last
-LOADED = SimpleNamespace(transition=(0.01,), load=(0.162058,), constraint=(0.01,))
+LOADED = SimpleNamespace(transition=(0.01,), load=(0.162058,), constraint=(0.01,),
+                         constraint_clock=(0.01,))
 
 
 @pytest.fixture
@@ -340,7 +342,7 @@ def test_point_that_twice_its_window_does_not_settle_fails(loaded_bench, monkeyp
 # ------------------------------------------------------------------------------
 
 PROBE_GRID = SimpleNamespace(transition=(0.01, 1.5), load=(0.0005, 0.01, 0.162058),
-                             constraint=(0.01,))
+                             constraint=(0.01,), constraint_clock=(0.01,))
 LEAST, GREATEST = 0.0005 * arcs.PF, 0.162058 * arcs.PF
 
 
@@ -419,7 +421,8 @@ def test_garbled_probe_fails(figure, message):
 
 
 def test_grid_of_one_load_has_one_probe_an_edge():
-    grid = SimpleNamespace(transition=(0.01,), load=(0.01,), constraint=(0.01,))
+    grid = SimpleNamespace(transition=(0.01,), load=(0.01,), constraint=(0.01,),
+                           constraint_clock=(0.01,))
     figures = [("rise", 0.01 * arcs.PF, 0.4e-9, 0.1e-9), ("fall", 0.01 * arcs.PF, 0.3e-9, 0.1e-9)]
     windows = arcs.probe_windows(grid, figures, "planted")
     assert windows.after("rise", 0.01 * arcs.PF) == pytest.approx(0.5e-9, rel=1e-12)
@@ -515,7 +518,7 @@ def test_plan_windows_checks_each_session_with_its_own_check():
 # ------------------------------------------------------------------------------
 
 LAYOUT_GRID = SimpleNamespace(transition=(0.01, 1.5), load=(0.0005, 0.162058),
-                              constraint=(0.01, 1.5))
+                              constraint=(0.01, 1.5), constraint_clock=(0.01, 1.5))
 WINDOWS = arcs.Windows((0.0005e-12, 0.162058e-12), {"rise": (0.3e-9, 0.3e-9),
                                                     "fall": (0.3e-9, 0.3e-9)})
 
@@ -617,10 +620,22 @@ def setup_sync(tmp_path):
 
 
 def test_constraint_table_puts_each_case_at_its_row_and_column():
-    cases = [("rise", 0, 1, 0.0, 0.0), ("rise", 1, 0, 0.0, 0.0), ("rise", 1, 1, 0.0, 0.0),
-             ("rise", 0, 0, 0.0, 0.0)]
-    table = arcs.constraint_table(cases, [2e-12, 3e-12, 4e-12, 1e-12], 2)
+    # three clock transitions by two data transitions, one row per clock transition
+    grid = SimpleNamespace(constraint_clock=(0.01, 0.5, 1.5), constraint=(0.01, 1.5))
+    cases = [("rise", 0, 1, 0.0, 0.0), ("rise", 1, 0, 0.0, 0.0), ("rise", 2, 1, 0.0, 0.0),
+             ("rise", 0, 0, 0.0, 0.0), ("rise", 2, 0, 0.0, 0.0), ("rise", 1, 1, 0.0, 0.0)]
+    table = arcs.constraint_table(cases, [2e-12, 3e-12, 6e-12, 1e-12, 5e-12, 4e-12], grid)
     assert table == [[pytest.approx(0.001), pytest.approx(0.002)],
-                     [pytest.approx(0.003), pytest.approx(0.004)]]
+                     [pytest.approx(0.003), pytest.approx(0.004)],
+                     [pytest.approx(0.005), pytest.approx(0.006)]]
     with pytest.raises(ValueError):
-        arcs.constraint_table(cases, [1e-12] * 3, 2)
+        arcs.constraint_table(cases, [1e-12] * 5, grid)
+
+
+def test_constraint_cases_take_the_clock_axis_first():
+    grid = SimpleNamespace(constraint_clock=(0.01, 0.5, 1.5), constraint=(0.01, 1.5))
+    cases = arcs.constraint_cases(grid)
+    assert len(cases) == 2 * 3 * 2
+    assert cases[:3] == [("rise", 0, 0, pytest.approx(1e-11), pytest.approx(1e-11)),
+                         ("rise", 0, 1, pytest.approx(1e-11), pytest.approx(1.5e-9)),
+                         ("rise", 1, 0, pytest.approx(5e-10), pytest.approx(1e-11))]

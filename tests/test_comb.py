@@ -135,7 +135,7 @@ def inverter(setup, tmp_path_factory):
 def test_inverter_delay_grows_with_input_transition_and_load(inverter):
     # a two by two grid: the first version named the transition sin, which
     # ngspice takes for its sine function, and every row came out alike
-    grid = Grid((0.01, 0.65), (0.0005, 0.0618), (0.01,))
+    grid = Grid((0.01, 0.65), (0.0005, 0.0618), (0.01,), (0.01,))
     tables = {}
     for edge in comb.EDGES:
         job, points = comb.delay_job(inverter, edge, grid)

@@ -122,6 +122,7 @@ def test_missing_pending_list_fails(project):
     ("transition", "[0.01, 0.05, 1.5]"),
     ("load", "[0.0005, 0.0034, 0.162058]"),
     ("constraint", "[0.01, 0.0531, 1.5]"),
+    ("constraint_clock", "[0.01, 0.0531, 1.5]"),
 ])
 def test_grid_without_the_sweep_point_fails(project, key, kept):
     # the sweep conditions are read as table entries, so each grid must hold them
@@ -131,4 +132,30 @@ def test_grid_without_the_sweep_point_fails(project, key, kept):
                   flags=re.MULTILINE)
     path.write_text(text)
     with pytest.raises(ConfigError, match=f"the {key} grid does not hold the sweep point"):
+        config.load(root)
+
+
+def test_constraint_clock_axis_of_its_own_or_the_data_axis(project):
+    root, _ = project
+    setup = config.load(root)
+    assert len(setup.grid.constraint_clock) == len(setup.grid.constraint) + 2
+    assert set(setup.grid.constraint) < set(setup.grid.constraint_clock)
+    path = root / "corners.toml"
+    path.write_text(re.sub(r"^constraint_clock +=\s*\[[^\]]*\]\n", "", path.read_text(),
+                           count=1, flags=re.MULTILINE))
+    setup = config.load(root)
+    assert setup.grid.constraint_clock == setup.grid.constraint
+
+
+@pytest.mark.parametrize("key, values", [
+    ("constraint_clock", "[0.01, 0.0531329, 0.0531329, 1.5]"),
+    ("constraint", "[0.01, 0.0531329, 1.5, 1.0]"),
+    ("transition", "[0.01, 0.0531329, 0.0531329]"),
+])
+def test_grid_that_does_not_rise_fails(project, key, values):
+    root, _ = project
+    path = root / "corners.toml"
+    path.write_text(re.sub(rf"^{key} +=\s*\[[^\]]*\]", f"{key} = {values}", path.read_text(),
+                           count=1, flags=re.MULTILINE))
+    with pytest.raises(ConfigError, match=f"the {key} grid is not a rising list"):
         config.load(root)

@@ -203,3 +203,39 @@ def test_worst_miss_is_furthest_past_its_bound_in_either_order(order):
 def test_worst_of_no_misses_fails():
     with pytest.raises(GridError, match="no misses"):
         gridcheck.worst([])
+
+
+def clock_record():
+    """A finer run whose clock index holds 0.6 ns, which its data index does not."""
+    clock = [0.01, 0.05, 0.2, 0.6, 1.0, 1.5]
+    record = {"constraint_ns": list(FINER), "constraint_clock_ns": clock}
+    for k, name in enumerate(gridcheck.CONSTRAINT_TABLES):
+        record[name] = [[planted_constraint(c, d) + 0.01 * k for d in FINER] for c in clock]
+    return record
+
+
+def test_constraint_clock_axis_of_its_own():
+    record = clock_record()
+    clock = record["constraint_clock_ns"]
+    misses, compared = gridcheck.off_study(record, STUDY, study_clock=[0.01, 0.2, 0.6, 1.5])
+    # 6 x 6 points less the 4 x 3 of the study grid, in each of the four tables
+    assert (misses, compared) == ([], 4 * 24)
+    # a value off the study grid in the data axis alone, at a clock point that
+    # only the clock axis holds
+    truth = record["setup_fall_constraint"][3][1]
+    record["setup_fall_constraint"][3][1] = truth + 0.00201
+    [miss], _ = gridcheck.off_study(record, STUDY, study_clock=[0.01, 0.2, 0.6, 1.5])
+    assert (miss.transition_ns, miss.load_pf) == (clock[3], FINER[1])
+    assert miss.table_ns == pytest.approx(truth, abs=1e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: r["setup_rise_constraint"].pop(), "not 6 x 6"),
+    (lambda r: r["hold_rise_constraint"][0].pop(), "not 6 x 6"),
+    (lambda r: r.__setitem__("constraint_clock_ns", "x"), "no constraint index"),
+])
+def test_garbled_clock_axis_fails(change, message):
+    record = clock_record()
+    change(record)
+    with pytest.raises(GridError, match=message):
+        gridcheck.off_study(record, STUDY, study_clock=[0.01, 0.2, 0.6, 1.5])

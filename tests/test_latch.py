@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from flopsettle import arcs, config, engine, latch, liberty, models
+from flopsettle import arcs, config, engine, latch, liberty, models, tables
 from flopsettle.config import Grid
 from flopsettle.engine import JobError, Outcome, Point
 
@@ -28,7 +28,8 @@ FAR = 150e-12
 CASES_ONE = [("rise", 0, 0, 1e-11, 1e-11)]
 
 # one grid point of each kind
-SMALL_GRID = Grid(transition=(0.0531329,), load=(0.00343455,), constraint=(0.01,))
+SMALL_GRID = Grid(transition=(0.0531329,), load=(0.00343455,), constraint=(0.01,),
+                  constraint_clock=(0.01,))
 
 
 # ==============================================================================
@@ -395,6 +396,35 @@ def test_liberty_cell_reads_back(bench_setup, record, tmp_path):
         record["capacitance_pf"]["data_rise"], rel=1e-9, abs=0)
 
 
+def test_liberty_constraint_tables_take_a_clock_axis_of_their_own(bench_setup, record, tmp_path):
+    # eleven enable transitions by nine data transitions, filled by a bilinear
+    # function with unlike corners, so that the interpolation gives it back
+    def planted(clock, data):
+        return -0.04 + 0.12 * clock + 0.3 * data - 0.07 * clock * data
+
+    data = record["constraint_ns"]
+    clock = sorted(data + [0.374419, 0.86305725])
+    names = [f"{kind}_{edge}_constraint" for kind in ("setup", "hold") for edge in latch.EDGES]
+    wide = {**record, "constraint_clock_ns": clock,
+            **{name: [[planted(c, d) + 0.01 * k for d in data] for c in clock]
+               for k, name in enumerate(names)}}
+    library = liberty.read_library(write_cell(bench_setup, wide, tmp_path))
+    table = library["cells"][CELL]["tables"][("D", "CLK", "setup_falling", "rise_constraint")]
+    assert (table.index_1, table.index_2) == (clock, data)
+    # off the grid in both axes, in each axis alone and in the last interval
+    for c, d in ((0.4, 0.3), (0.9, 0.01), (0.01, 0.3), (1.3, 1.2)):
+        assert tables.bilinear(table, c, d) == pytest.approx(planted(c, d), rel=1e-6)
+    hold = library["cells"][CELL]["tables"][("D", "CLK", "hold_falling", "fall_constraint")]
+    assert (hold.index_1, hold.index_2) == (clock, data)
+    assert tables.bilinear(hold, 1.3, 1.2) == pytest.approx(planted(1.3, 1.2) + 0.03, rel=1e-6)
+
+
+def test_liberty_cell_fails_a_table_of_the_other_axis(bench_setup, record):
+    wide = {**record, "constraint_clock_ns": sorted(record["constraint_ns"] + [0.374419])}
+    with pytest.raises(liberty.LibertyError, match="setup_rise_constraint is missing or not 10 x 9"):
+        latch.liberty_cell(bench_setup.cells[CELL], wide, 0.0, str(RECORD))
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda r: r.pop("hold_rise_constraint"), "hold_rise_constraint is missing"),
     (lambda r: r["enable_cell_fall"][3].pop(), "enable_cell_fall is missing or not 10 x 10"),
@@ -481,7 +511,7 @@ def test_jam_latch_delays(bench_setup, tmp_path):
 # A delay point that has not settled
 # ==============================================================================
 
-LOADED = Grid((0.01,), (0.162058,), (0.01,))
+LOADED = Grid((0.01,), (0.162058,), (0.01,), (0.01,))
 
 
 def loaded_delay(setup, models, folder, monkeypatch, settle=None):

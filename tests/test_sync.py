@@ -124,14 +124,16 @@ def test_netlist_shifts_one_stage_per_edge(tmp_path, tt_subset):
 # ==============================================================================
 
 TT = SimpleNamespace(name=CORNER, vdd=VDD, temp=25.0)
-GRID_1 = SimpleNamespace(transition=(0.0531329,), load=(0.00343455,), constraint=(0.01,))
-GRID_2 = SimpleNamespace(transition=(0.05, 0.5), load=(0.001, 0.01), constraint=(0.01,))
+GRID_1 = SimpleNamespace(transition=(0.0531329,), load=(0.00343455,), constraint=(0.01,),
+                         constraint_clock=(0.01,))
+GRID_2 = SimpleNamespace(transition=(0.05, 0.5), load=(0.001, 0.01), constraint=(0.01,),
+                         constraint_clock=(0.01,))
 
 FIRST_GROUP  = ("IQ1", "IQ1_N", "CLK", "D")
 SECOND_GROUP = ("IQ2", "IQ2_N", "CLK", "IQ1")
 
 RECORD_KEYS = ["cell", "corner", "run", "transition_ns", "load_pf", "constraint_ns",
-               "cell_rise", "rise_transition", "setup_rise_constraint", "hold_rise_constraint",
+               "constraint_clock_ns", "cell_rise", "rise_transition", "setup_rise_constraint", "hold_rise_constraint",
                "cell_fall", "fall_transition", "setup_fall_constraint", "hold_fall_constraint",
                "capacitance_pf"]
 

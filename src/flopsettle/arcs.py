@@ -141,6 +141,15 @@ def edge_grid(first, second, first_unit, second_unit):
             for j, b in enumerate(second)]
 
 
+def record_axes(grid):
+    """The index lists of an arc record: transitions and loads of the delay tables,
+    and the data (constraint_ns, index 2) and clock (constraint_clock_ns, index 1)
+    transitions of the constraint tables."""
+    return {"transition_ns": list(grid.transition), "load_pf": list(grid.load),
+            "constraint_ns": list(grid.constraint),
+            "constraint_clock_ns": list(grid.constraint_clock)}
+
+
 def ctoq_points(grid):
     """Both output edges over the transition and load grid."""
     return edge_grid(grid.transition, grid.load, NS, PF)
@@ -452,8 +461,8 @@ CLOCK_LEAD = 0.5e-9
 
 
 def constraint_cases(grid):
-    """Both data edges over the clock and data transitions."""
-    return edge_grid(grid.constraint, grid.constraint, NS, NS)
+    """Both data edges over the clock (index 1) and data transitions (index 2)."""
+    return edge_grid(grid.constraint_clock, grid.constraint, NS, NS)
 
 
 def seed_terms(cases):
@@ -611,10 +620,10 @@ def constraint_job(bench, kind, edge, grid, timed="q", prefix=store_prefix, case
     return job, cases
 
 
-def constraint_table(cases, values, size):
-    """The size x size table in ns of the cases' constraints in seconds, rows by
-    the first index and columns by the second."""
-    table = [[None] * size for _ in range(size)]
+def constraint_table(cases, values, grid):
+    """The table in ns of the cases' constraints in seconds, one row per clock
+    transition (index 1) and one column per data transition (index 2)."""
+    table = [[None] * len(grid.constraint) for _ in grid.constraint_clock]
     for (_, i, j, _, _), value in zip(cases, values, strict=True):
         table[i][j] = value / NS
     return table

@@ -149,8 +149,7 @@ def arc_record(bench, grid, plan, outcomes, run):
     """The cell's Liberty tables in ns and pF, as a JSON-ready record."""
     cell = bench.cell
     record = {"cell": cell.name, "corner": bench.corner.name, "run": run,
-              "transition_ns": list(grid.transition), "load_pf": list(grid.load),
-              "constraint_ns": list(grid.constraint)}
+              **arcs.record_axes(grid)}
     for edge in EDGES:
         job, points = plan[("delay", edge)]
         if job.name not in outcomes:
@@ -173,7 +172,7 @@ def arc_record(bench, grid, plan, outcomes, run):
 
 def liberty_cell(cell, record, area, where):
     """The cell's Liberty group from its arc record; where names the record in errors."""
-    transition, load, _ = liberty.record_axes(record, cell.name, where)
+    transition, load, _, _ = liberty.record_axes(record, cell.name, where)
     delays = {name: liberty.record_table(record, name, transition, load, where)
               for name in liberty.DELAY_TABLES}
     caps = record.get("capacitance_pf")

@@ -69,7 +69,8 @@ SWEEP_LOAD_PF       = 0.00343455
 class Grid:
     transition: tuple
     load: tuple
-    constraint: tuple
+    constraint: tuple           # the constrained pin's transitions, index_2
+    constraint_clock: tuple     # the related pin's transitions, index_1
 
 
 @dataclass
@@ -170,11 +171,19 @@ def load(root=ROOT, corners_file="corners.toml", cells_file="cells/cells.toml"):
 
     where = f"{corners_path}:{_line_of(text, 'grid')}"
     grid_table = _take(data, "grid", dict, f"{corners_path}")
-    grid = Grid(*(tuple(float(v) for v in _take(grid_table, key, list, where))
-                  for key in ("transition", "load", "constraint")))
+    axes = [tuple(float(v) for v in _take(grid_table, key, list, where))
+            for key in ("transition", "load", "constraint")]
+    # a grid without a clock axis of its own takes the constraint grid for both
+    clock = _take(grid_table, "constraint_clock", list, where, None)
+    axes.append(axes[2] if clock is None else tuple(float(v) for v in clock))
+    for key, values in zip(("transition", "load", "constraint", "constraint_clock"), axes):
+        if not values or any(b <= a for a, b in zip(values, values[1:])):
+            raise ConfigError(f"{where}: the {key} grid is not a rising list")
+    grid = Grid(*axes)
     # the sweep conditions are read from the tables without interpolation
     for key, point in (("transition", SWEEP_TRANSITION_NS), ("load", SWEEP_LOAD_PF),
-                       ("constraint", SWEEP_TRANSITION_NS)):
+                       ("constraint", SWEEP_TRANSITION_NS),
+                       ("constraint_clock", SWEEP_TRANSITION_NS)):
         if not any(abs(value - point) <= 1e-6 * point for value in getattr(grid, key)):
             raise ConfigError(f"{where}: the {key} grid does not hold the sweep point {point:g}")
 

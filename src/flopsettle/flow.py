@@ -203,8 +203,7 @@ def error_path(setup, corner, cell):
 
 def _arc_record(setup, corner, cell, plan, outcomes, run):
     record = {"cell": cell.name, "corner": corner.name, "run": run,
-              "transition_ns": list(setup.grid.transition), "load_pf": list(setup.grid.load),
-              "constraint_ns": list(setup.grid.constraint)}
+              **arcs.record_axes(setup.grid)}
     for edge in ("rise", "fall"):
         job, points = plan[("ctoq", edge)]
         outcome = outcomes[job.name]
@@ -221,8 +220,8 @@ def _arc_record(setup, corner, cell, plan, outcomes, run):
         for kind in ("setup", "hold"):
             job, cases = plan[(kind, edge)]
             values = arcs.constraint_values(outcomes[job.name], cases)
-            record[f"{kind}_{edge}_constraint"] = arcs.constraint_table(
-                cases, values, len(setup.grid.constraint))
+            record[f"{kind}_{edge}_constraint"] = arcs.constraint_table(cases, values,
+                                                                        setup.grid)
     job, _ = plan[("pincap", None)]
     caps = arcs.pincap_values(outcomes[job.name], corner.vdd)
     record["capacitance_pf"] = {f"{pin}_{edge}": value / arcs.PF for (pin, edge), value in caps.items()}
@@ -366,13 +365,13 @@ def liberty_cell(setup, cell, record):
         area = kit_area(setup, cell) if cell.netlist == config.EXTRACTED else 0.0
         return _arc_module(cell).liberty_cell(cell, record, area, record["_path"])
     transition, load = record["transition_ns"], record["load_pf"]
-    constraint = record["constraint_ns"]
+    clock, data = liberty.constraint_axes(record, record["_path"])
     delays = {name: _table(record, name, transition, load)
               for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
     checks = {}
     for kind in ("setup", "hold"):
         checks[kind] = {
-            f"{edge}_constraint": _table(record, f"{kind}_{edge}_constraint", constraint, constraint)
+            f"{edge}_constraint": _table(record, f"{kind}_{edge}_constraint", clock, data)
             for edge in ("rise", "fall")}
     caps = record.get("capacitance_pf", {})
     try:

@@ -133,40 +133,48 @@ def _positions(finer, study, where):
     return positions
 
 
-def off_study(record, study, names=CONSTRAINT_TABLES, where="arcs record"):
+def off_study(record, study, names=CONSTRAINT_TABLES, where="arcs record", study_clock=None):
     """Every point of the finer constraint grid off the study grid, in one axis or
     both, whose value by interpolation of the study grid's table misses the
     finer run's, and the count of points compared.
 
-    The study grid must be a subset of the record's constraint index. Misses
-    carry the clock transition as transition_ns and the data transition as
-    load_pf.
+    study is the study grid's data transitions and study_clock its clock
+    transitions, the same where it is not given; each must be a subset of the
+    record's index on its axis. Misses carry the clock transition as
+    transition_ns and the data transition as load_pf.
     """
-    try:
-        finer = [float(value) for value in record["constraint_ns"]]
-    except (KeyError, TypeError, ValueError):
-        raise GridError(f"{where}: no constraint index") from None
-    positions = _positions(finer, study, where)
-    inside = [k for k in range(len(finer)) if positions[0] <= k <= positions[-1]]
+    axes = []
+    for key in ("constraint_clock_ns", "constraint_ns"):
+        if key == "constraint_clock_ns" and key not in record:
+            key = "constraint_ns"
+        try:
+            axes.append([float(value) for value in record[key]])
+        except (KeyError, TypeError, ValueError):
+            raise GridError(f"{where}: no constraint index") from None
+    clock, data = axes
+    rows = _positions(clock, study if study_clock is None else study_clock, where)
+    columns = _positions(data, study, where)
+    inside_rows = [k for k in range(len(clock)) if rows[0] <= k <= rows[-1]]
+    inside_columns = [k for k in range(len(data)) if columns[0] <= k <= columns[-1]]
 
     misses, compared = [], 0
     for name in names:
         values = record.get(name)
-        if (not isinstance(values, list) or len(values) != len(finer)
-                or any(not isinstance(row, list) or len(row) != len(finer) for row in values)):
-            raise GridError(f"{where}: table {name} is missing or not {len(finer)} x {len(finer)}")
+        if (not isinstance(values, list) or len(values) != len(clock)
+                or any(not isinstance(row, list) or len(row) != len(data) for row in values)):
+            raise GridError(f"{where}: table {name} is missing or not {len(clock)} x {len(data)}")
         if not all(isinstance(value, (int, float)) and math.isfinite(value)
                    for row in values for value in row):
             raise GridError(f"{where}: table {name} holds a value that is not a number")
-        table = Table([finer[k] for k in positions], [finer[k] for k in positions],
-                      [[values[i][j] for j in positions] for i in positions])
-        for i in inside:
-            for j in inside:
-                if i in positions and j in positions:
+        table = Table([clock[k] for k in rows], [data[k] for k in columns],
+                      [[values[i][j] for j in columns] for i in rows])
+        for i in inside_rows:
+            for j in inside_columns:
+                if i in rows and j in columns:
                     continue
                 compared += 1
-                value = tables.bilinear(table, finer[i], finer[j])
+                value = tables.bilinear(table, clock[i], data[j])
                 truth = values[i][j]
                 if abs(value - truth) > allowed(truth):
-                    misses.append(Miss(name, finer[i], finer[j], value, truth))
+                    misses.append(Miss(name, clock[i], data[j], value, truth))
     return misses, compared

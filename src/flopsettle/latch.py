@@ -191,7 +191,7 @@ def probe_windows_of(bench, grid, plan, outcomes):
 
 def constraint_cases(grid):
     """Both data edges over the enable transition (index 1) and data transition (index 2)."""
-    return arcs.edge_grid(grid.constraint, grid.constraint, NS, NS)
+    return arcs.edge_grid(grid.constraint_clock, grid.constraint, NS, NS)
 
 
 def bracket(enable, data):
@@ -404,15 +404,13 @@ def arc_record(bench, grid, plan, outcomes, run):
     """The latch's Liberty tables in ns and pF, as a JSON-ready record."""
     cell, vdd = bench.cell, bench.vdd
     record = {"cell": cell.name, "corner": bench.corner.name, "run": run,
-              "transition_ns": list(grid.transition), "load_pf": list(grid.load),
-              "constraint_ns": list(grid.constraint)}
+              **arcs.record_axes(grid)}
     for arc in ("enable", "data"):
         for edge in EDGES:
             outcome, points = _outcome(plan, (arc, edge), outcomes)
             delay, slew = delay_tables(outcome, points, vdd, len(grid.transition), len(grid.load))
             record[f"{arc}_cell_{edge}"] = [[value / NS for value in row] for row in delay]
             record[f"{arc}_{edge}_transition"] = [[value / NS for value in row] for row in slew]
-    size = len(grid.constraint)
     for kind in ("setup", "hold"):
         for edge in EDGES:
             outcome, cases = _outcome(plan, (kind, edge), outcomes)
@@ -420,7 +418,7 @@ def arc_record(bench, grid, plan, outcomes, run):
                 values = setup_values(outcome, cases)
             else:
                 values = hold_values(outcome, cases, vdd)
-            record[f"{kind}_{edge}_constraint"] = arcs.constraint_table(cases, values, size)
+            record[f"{kind}_{edge}_constraint"] = arcs.constraint_table(cases, values, grid)
     outcome, _ = _outcome(plan, ("pincap", None), outcomes)
     caps = arcs.pincap_values(outcome, vdd)
     record["capacitance_pf"] = {f"{pin}_{edge}": value / PF for (pin, edge), value in caps.items()}
@@ -433,13 +431,13 @@ def arc_record(bench, grid, plan, outcomes, run):
 
 def liberty_cell(cell, record, area, where):
     """The latch's Liberty cell from its arc record; where names the record in errors."""
-    transition, load, constraint = liberty.record_axes(record, cell.name, where)
+    transition, load, clock, data = liberty.record_axes(record, cell.name, where)
 
     delays = {arc: {name: liberty.record_table(record, f"{arc}_{name}", transition, load, where)
                     for name in liberty.DELAY_TABLES}
               for arc in ("enable", "data")}
     checks = {kind: {f"{edge}_constraint": liberty.record_table(
-                         record, f"{kind}_{edge}_constraint", constraint, constraint, where)
+                         record, f"{kind}_{edge}_constraint", clock, data, where)
                      for edge in EDGES}
               for kind in ("setup", "hold")}
     caps = record.get("capacitance_pf")

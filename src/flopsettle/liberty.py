@@ -118,12 +118,22 @@ def record_axis(record: dict, name: str, where) -> list[float]:
     return list(values)
 
 
-def record_axes(record: dict, cell: str, where) -> tuple[list[float], list[float], list[float]]:
-    """Transition, load and constraint index lists of one cell's arc record."""
+def constraint_axes(record: dict, where) -> tuple[list[float], list[float]]:
+    """Clock (index_1) and data (index_2) transitions of an arc record's constraint
+    tables; a record without constraint_clock_ns has the data's on both axes."""
+    data = record_axis(record, "constraint_ns", where)
+    if "constraint_clock_ns" not in record:
+        return data, data
+    return record_axis(record, "constraint_clock_ns", where), data
+
+
+def record_axes(record: dict, cell: str, where):
+    """Transition, load, constraint clock and constraint data index lists of one
+    cell's arc record."""
     if record.get("cell") != cell:
         raise LibertyError(where, None, f"record is of cell {record.get('cell')!r}, not {cell}")
-    return tuple(record_axis(record, name, where)
-                 for name in ("transition_ns", "load_pf", "constraint_ns"))
+    return (record_axis(record, "transition_ns", where), record_axis(record, "load_pf", where),
+            *constraint_axes(record, where))
 
 
 def record_table(record: dict, name: str, rows: list, columns: list, where) -> Table:

@@ -198,16 +198,14 @@ def _planned(plan, outcomes, key):
 def arc_record(bench, grid, plan, outcomes, run):
     """The arc results in a flip-flop's record form; a failed point raises JobError."""
     record = {"cell": bench.cell.name, "corner": bench.corner.name, "run": run,
-              "transition_ns": list(grid.transition), "load_pf": list(grid.load),
-              "constraint_ns": list(grid.constraint)}
+              **arcs.record_axes(grid)}
     for edge in EDGES:
         outcome, points = _planned(plan, outcomes, ("ctoq", edge))
         record[f"cell_{edge}"], record[f"{edge}_transition"] = ctoq_values(outcome, points, grid)
         for kind in CONSTRAINTS:
             outcome, cases = _planned(plan, outcomes, (kind, edge))
             values = arcs.constraint_values(outcome, cases)
-            record[f"{kind}_{edge}_constraint"] = arcs.constraint_table(cases, values,
-                                                                        len(grid.constraint))
+            record[f"{kind}_{edge}_constraint"] = arcs.constraint_table(cases, values, grid)
     outcome, _ = _planned(plan, outcomes, ("pincap", None))
     caps = arcs.pincap_values(outcome, bench.vdd)
     record["capacitance_pf"] = {f"{pin}_{edge}": value / arcs.PF for (pin, edge), value in caps.items()}
@@ -220,13 +218,13 @@ def arc_record(bench, grid, plan, outcomes, run):
 
 def liberty_cell(cell, record, area, where):
     """The synchronizer's Liberty cell: two ff groups in series, Q on the second."""
-    transition, load, constraint = liberty.record_axes(record, cell.name, where)
+    transition, load, clock, data = liberty.record_axes(record, cell.name, where)
     delays = {name: liberty.record_table(record, name, transition, load, where)
               for name in liberty.DELAY_TABLES}
     checks = {}
     for kind in CONSTRAINTS:
         checks[kind] = {f"{edge}_constraint": liberty.record_table(record, f"{kind}_{edge}_constraint",
-                                                     constraint, constraint, where)
+                                                     clock, data, where)
                         for edge in EDGES}
 
     caps = record.get("capacitance_pf")
