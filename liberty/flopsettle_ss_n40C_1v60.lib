@@ -1,6 +1,6 @@
 /*
  * flopsettle_ss_n40C_1v60
- * Written by flopsettle 0.1.0, run-20261221T214222Z.
+ * Written by flopsettle 0.1.0, run-20261222T002722Z.
  * Corner ss_n40C_1v60: 1.6 V, -40.0 C.
  * Timing tables and pin capacitances come from flopsettle's own ngspice
  * runs of the cells below. The library-level attributes are copied from
@@ -122,10 +122,10 @@ library ("flopsettle_ss_n40C_1v60") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
-    lu_table_template ("flopsettle_related_pin_transition_9x9") {
+    lu_table_template ("flopsettle_related_pin_transition_11x9") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
         index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
     lu_table_template ("flopsettle_input_net_transition_10x10") {
@@ -220,61 +220,69 @@ library ("flopsettle_ss_n40C_1v60") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                rise_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("0.09267615783, 0.1128678718, 0.1430489146, 0.1756404663, 0.2065281217, 0.2690210195, 0.324493281, 0.4360072456, 0.5332945241", \
                         "0.06907402599, 0.0892788746, 0.1194715687, 0.1523816122, 0.1835205532, 0.2464535132, 0.3021322316, 0.4137840094, 0.5109935847", \
                         "0.04124352621, 0.06161066759, 0.09208075901, 0.1247235603, 0.1550688691, 0.2166049964, 0.271253981, 0.3813942717, 0.477728317", \
                         "0.01677021343, 0.0371373548, 0.06788510669, 0.1004605793, 0.1302862953, 0.190659868, 0.2442942385, 0.352384146, 0.4469815462", \
                         "-0.001729980977, 0.0185371604, 0.04910190577, 0.08134101829, 0.1108206735, 0.1704745908, 0.2233500064, 0.330119928, 0.4236755384", \
-                        "-0.03580433786, -0.01558863938, 0.01447025193, 0.04604741315, 0.07491097361, 0.1334818531, 0.185442613, 0.2903949539, 0.382353889", \
-                        "-0.06437014887, -0.04438119322, -0.01459406888, 0.0164539389, 0.04490703405, 0.1027716817, 0.1541041143, 0.2581546715, 0.3493415004", \
-                        "-0.1205433236, -0.100654368, -0.07131972451, -0.04098185876, -0.01313067191, 0.04353505299, 0.09392205995, 0.1963683098, 0.2866065524", \
-                        "-0.1680433236, -0.148304368, -0.1192651003, -0.08930156353, -0.06177356795, -0.005811049631, 0.04392633224, 0.1451993341, 0.2346250948");
+                        "-0.01972025618, 0.000496885194, 0.03077013639, 0.06271259304, 0.09179418851, 0.1508465948, 0.2031896544, 0.3088976032, 0.4014312511", \
+                        "-0.03578844, -0.01562129863, 0.01449754623, 0.04601580757, 0.07489740304, 0.1334651084, 0.1854339075, 0.2903962669, 0.3823145152", \
+                        "-0.0643747641, -0.04436348737, -0.01459279249, 0.01645360394, 0.04490712161, 0.1027753088, 0.1541051954, 0.2581545081, 0.3493406701", \
+                        "-0.09387368195, -0.07391240522, -0.04432846322, -0.0137199493, 0.01438032634, 0.07154149169, 0.1223543987, 0.2255379399, 0.3162011497", \
+                        "-0.1205554816, -0.1006442049, -0.07129904011, -0.04092469611, -0.01308998217, 0.04352707169, 0.09391635656, 0.1963621984, 0.2866058315", \
+                        "-0.1680054816, -0.1483114617, -0.1192675101, -0.08930390018, -0.06180752492, -0.005809810126, 0.04392628272, 0.1451993298, 0.2346278854");
                 }
-                fall_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                fall_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("0.2246770901, 0.248402951, 0.2890504635, 0.3368196476, 0.3849239005, 0.4960653896, 0.6067527626, 0.8527276679, 1.08553447", \
                         "0.2030088781, 0.2267767343, 0.2674218213, 0.3152026368, 0.3633062503, 0.474451904, 0.5851701297, 0.8315825887, 1.06452715", \
                         "0.1609906102, 0.1847417774, 0.2254016893, 0.27322484, 0.321403589, 0.4329682434, 0.5445053266, 0.7934482971, 1.027920037", \
                         "0.1224572034, 0.1458139976, 0.1864519472, 0.2344262317, 0.2828057673, 0.3948631681, 0.5066360346, 0.7555058399, 0.9897590647", \
                         "0.09445833484, 0.1178470896, 0.1581781953, 0.2057823055, 0.2540282994, 0.3658698062, 0.4772940207, 0.7249175414, 0.9582457056", \
-                        "0.04204216243, 0.06559425876, 0.1059046704, 0.1534117038, 0.2013290344, 0.3121737725, 0.4224983084, 0.6675192171, 0.8990890216", \
-                        "-0.003740838824, 0.02002164914, 0.06046914799, 0.1080003125, 0.1559002563, 0.2665615328, 0.3760989419, 0.6189596283, 0.8493174492", \
-                        "-0.09691286125, -0.07248321577, -0.03138604452, 0.01651564157, 0.06456658029, 0.1748747475, 0.28356964, 0.5236470081, 0.7519797452", \
-                        "-0.1792438964, -0.154290642, -0.1124400443, -0.0639715789, -0.01565332556, 0.09466054062, 0.2027475493, 0.4411828191, 0.6684290893");
+                        "0.06704771764, 0.09051305548, 0.1308116829, 0.1783542667, 0.2262693364, 0.3375254843, 0.4484197449, 0.6946606585, 0.9270046615", \
+                        "0.04213349929, 0.06559205979, 0.1059050878, 0.1534124761, 0.2013331436, 0.3121793745, 0.4225028279, 0.6675263204, 0.8990916836", \
+                        "-0.003741077777, 0.02002361083, 0.06046957078, 0.1080003167, 0.155900189, 0.2665615487, 0.3760989537, 0.6189596017, 0.8493174868", \
+                        "-0.05197181371, -0.0279255366, 0.01279541021, 0.06047357577, 0.1084228375, 0.2189208469, 0.3279514119, 0.5691657992, 0.7983411466", \
+                        "-0.09691371771, -0.07248311118, -0.03138597871, 0.0165157178, 0.06456660154, 0.1748746563, 0.2835225774, 0.5236824163, 0.7519940146", \
+                        "-0.1792438639, -0.1542906429, -0.1124400376, -0.06397157746, -0.01565333022, 0.0946605463, 0.2027475036, 0.4411798824, 0.6684295987");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                rise_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("-0.04406851763, -0.06423347038, -0.09444514308, -0.1259046133, -0.1540207856, -0.2108548319, -0.2604951853, -0.3589785291, -0.4436913876", \
                         "-0.02776103496, -0.0480779216, -0.0784560433, -0.1096448561, -0.1373409884, -0.1933642912, -0.2425855624, -0.3409657224, -0.4258572593", \
                         "-0.008913168111, -0.0293312296, -0.05994705523, -0.09106279353, -0.1184159921, -0.1738292495, -0.2226355711, -0.320310917, -0.4049581598", \
                         "0.008225545033, -0.01208320649, -0.04242022954, -0.07343923249, -0.1007424311, -0.1559461322, -0.2045010098, -0.3019838913, -0.3866844439", \
                         "0.02320295232, 0.002993429779, -0.02702773897, -0.05786130166, -0.0851063226, -0.1402007717, -0.1886747164, -0.2860398317, -0.3707775241", \
-                        "0.05346637987, 0.03335957936, 0.003819983647, -0.02655014354, -0.05365977315, -0.108380966, -0.1567446246, -0.2540505862, -0.3388383488", \
-                        "0.07986515729, 0.05995137659, 0.03062915407, 0.0006054988294, -0.02633023264, -0.08071782168, -0.1288587684, -0.2260731842, -0.3109655231", \
-                        "0.1322842026, 0.1125772819, 0.08370620484, 0.05409987532, 0.02737566627, -0.02639519192, -0.0741601574, -0.1708085143, -0.255731314", \
-                        "0.1769086829, 0.1573303599, 0.1287228913, 0.09941110926, 0.07283631287, 0.01938675494, -0.02799759297, -0.1241152039, -0.2088247819");
+                        "0.038888253, 0.01877331523, -0.01099683775, -0.04157375904, -0.06873479687, -0.1236646672, -0.1720855008, -0.2694070795, -0.3541580039", \
+                        "0.05343431475, 0.03336937697, 0.003766403803, -0.02658941258, -0.05366254145, -0.1083981526, -0.156744612, -0.2540507815, -0.3388383273", \
+                        "0.07986514288, 0.05994677913, 0.03063960543, 0.0006011949094, -0.02633259519, -0.08071591588, -0.1288587288, -0.2260731782, -0.3109655225", \
+                        "0.1073294435, 0.08748099205, 0.0584047773, 0.02861675164, 0.001819558938, -0.05224564393, -0.1001453691, -0.1971135055, -0.2820689609", \
+                        "0.1322792426, 0.1125719649, 0.08367260608, 0.05407449759, 0.02736885014, -0.02643375886, -0.07417343917, -0.170811398, -0.2557312403", \
+                        "0.1769087296, 0.1573303783, 0.12872563, 0.09941006648, 0.07283546347, 0.01938927806, -0.02799943016, -0.1241153254, -0.2088247864");
                 }
-                fall_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                fall_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("-0.0724893864, -0.09623652437, -0.1369190807, -0.1847159413, -0.2329353442, -0.342149834, -0.445076132, -0.6554919292, -0.8480487538", \
                         "-0.05385902534, -0.07753878002, -0.1182876618, -0.1662881356, -0.2146330412, -0.3241535639, -0.4283469503, -0.6419717363, -0.8358231283", \
                         "-0.03042232217, -0.05342459135, -0.09345974593, -0.1412169581, -0.1893816221, -0.2989324557, -0.4046306051, -0.6265250003, -0.8245190684", \
                         "-0.004683416464, -0.02789201684, -0.067905989, -0.1151560863, -0.1630199667, -0.272279856, -0.3782936298, -0.6040053792, -0.8106206374", \
                         "0.01861441782, -0.004956937749, -0.04511728408, -0.09247772745, -0.140139413, -0.2488791373, -0.3547696509, -0.5816910205, -0.7912041711", \
-                        "0.06630258114, 0.04184021107, 0.001139418463, -0.0463773824, -0.09404981662, -0.2027884889, -0.3082189826, -0.5359603325, -0.7476067827", \
-                        "0.1087107866, 0.08353758264, 0.0421255267, -0.005710598264, -0.05341687113, -0.1622354593, -0.2676327787, -0.4955614781, -0.7078790715", \
-                        "0.1916934945, 0.1658545086, 0.1232860461, 0.07460806659, 0.0264710381, -0.08286689546, -0.1882059741, -0.4173584784, -0.6308096395", \
-                        "0.2609854703, 0.2350737593, 0.1921012865, 0.1428907142, 0.09427997405, -0.01579511407, -0.1212461357, -0.3516177903, -0.5666166759");
+                        "0.04331045217, 0.01931274981, -0.02108205016, -0.06849656085, -0.1161959725, -0.2248078377, -0.3305140948, -0.557906081, -0.7689034184", \
+                        "0.06629972635, 0.04183977811, 0.001139257715, -0.04637740072, -0.09404989883, -0.2027884136, -0.3082189503, -0.5359603359, -0.7476241938", \
+                        "0.1087108395, 0.08353756087, 0.04212556704, -0.005710665018, -0.05341689497, -0.1622354401, -0.2676328025, -0.4955614629, -0.7078790323", \
+                        "0.1524741946, 0.1267731643, 0.08466724665, 0.03638898272, -0.01150282394, -0.120517714, -0.2258445221, -0.4544199426, -0.6671608388", \
+                        "0.1916933914, 0.1658572377, 0.1232896465, 0.07461048593, 0.02647192377, -0.08286628758, -0.188206319, -0.4173573913, -0.6308089305", \
+                        "0.2609854522, 0.2350737989, 0.1921012006, 0.1428906683, 0.09428005357, -0.01579510908, -0.1212960383, -0.3516178403, -0.566616773");
                 }
             }
         }
@@ -393,61 +401,69 @@ library ("flopsettle_ss_n40C_1v60") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                rise_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("0.1548497863, 0.1753241536, 0.2064491445, 0.2395134148, 0.2710491639, 0.3391893904, 0.3998490938, 0.524014981, 0.6338241551", \
                         "0.1320177917, 0.1524341286, 0.1836362921, 0.2166346954, 0.2482034779, 0.3165232439, 0.3773180994, 0.5016706019, 0.6115522898", \
                         "0.09813015207, 0.1186598049, 0.1498772549, 0.1829577572, 0.2145840342, 0.2828954504, 0.343649587, 0.468016054, 0.5777639796", \
                         "0.06483701257, 0.08566729544, 0.1177444135, 0.1514999684, 0.1833460721, 0.2512199116, 0.3112664562, 0.4341432811, 0.5428570839", \
                         "0.03697189576, 0.05746406802, 0.08977188214, 0.1241253021, 0.1563576642, 0.224135338, 0.283829408, 0.4055049481, 0.5131677916", \
-                        "-0.01041256166, 0.009890084705, 0.04152730609, 0.07550932208, 0.1076483447, 0.1749792359, 0.2342278014, 0.3541624803, 0.4600264882", \
-                        "-0.04751475821, -0.02726023436, 0.00409574599, 0.03742656114, 0.06895024918, 0.1355384395, 0.1943699005, 0.3133549691, 0.4182082944", \
-                        "-0.1176397319, -0.09749546888, -0.06650343113, -0.03384414281, -0.003282265368, 0.06142178884, 0.1193812926, 0.2368104505, 0.340489332", \
-                        "-0.1774395641, -0.1573622973, -0.126640415, -0.09435100457, -0.0642269263, -0.0007039783326, 0.05629805624, 0.1725690973, 0.2753211313");
+                        "0.01126271723, 0.03166433122, 0.06359452993, 0.09792872349, 0.1302486812, 0.1978346242, 0.2573150065, 0.3779544011, 0.4845413705", \
+                        "-0.01041356689, 0.009889965569, 0.04152697744, 0.07550931003, 0.1076484197, 0.1749790893, 0.2342276875, 0.3541621836, 0.4600263262", \
+                        "-0.04751478176, -0.02726023756, 0.004095718298, 0.03742657018, 0.06895026487, 0.1355384525, 0.1943698979, 0.3133549755, 0.4182082905", \
+                        "-0.0844028109, -0.06422291318, -0.03306658611, -0.0001472671662, 0.03078072772, 0.09638477488, 0.1547775988, 0.2729213534, 0.3771049464", \
+                        "-0.1176119842, -0.09749545731, -0.06650313161, -0.03384404632, -0.003282724231, 0.06141938779, 0.1193807567, 0.2368094193, 0.3404887471", \
+                        "-0.1774395664, -0.1573622248, -0.1266405526, -0.09435100233, -0.06422694115, -0.000703899249, 0.05629813082, 0.1725690836, 0.2753211794");
                 }
-                fall_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                fall_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("0.2634498285, 0.2864113957, 0.3265171347, 0.3739813921, 0.4219483675, 0.5330834116, 0.6441299145, 0.8968278396, 1.141923258", \
                         "0.2401034591, 0.2630672002, 0.3031949555, 0.3506402461, 0.3985918758, 0.5097157705, 0.6207830031, 0.8740388762, 1.120089134", \
                         "0.2009697578, 0.223908034, 0.2640249777, 0.3115061762, 0.3594732476, 0.4708146561, 0.5823392712, 0.837268751, 1.084646616", \
                         "0.1610833393, 0.1838513839, 0.2239006382, 0.2714237949, 0.3194974366, 0.4311291501, 0.5429182437, 0.7977165799, 1.044467082", \
                         "0.127213789, 0.1495950325, 0.1889692549, 0.236171082, 0.2841147511, 0.3955183441, 0.5071051921, 0.7608961936, 1.006526911", \
-                        "0.06084825622, 0.08356793705, 0.1231323292, 0.1699478167, 0.2173596477, 0.3276298281, 0.4383433247, 0.6896745556, 0.932900408", \
-                        "0.002592440437, 0.02544111478, 0.0652672608, 0.112276064, 0.1597109116, 0.2698608281, 0.3798028782, 0.6289927825, 0.8704815466", \
-                        "-0.1161713876, -0.0926088694, -0.05210127444, -0.004606903719, 0.04317009623, 0.1532045445, 0.2625145933, 0.5088280079, 0.7475237412", \
-                        "-0.2218416042, -0.1976224898, -0.1562223201, -0.1080510239, -0.05988140631, 0.05034976061, 0.1594913974, 0.4037370714, 0.6409660934");
+                        "0.09265160418, 0.1152143985, 0.1546193676, 0.2014093973, 0.2488644471, 0.3597298599, 0.4709044435, 0.7234169168, 0.9677317184", \
+                        "0.06086722002, 0.08356731398, 0.1231322365, 0.1699493944, 0.2173616147, 0.3276322531, 0.4383449767, 0.6896782684, 0.9329035988", \
+                        "0.002592449777, 0.02544118905, 0.06526726283, 0.1122760625, 0.1597109189, 0.2698608136, 0.3798028805, 0.6289927753, 0.870481554", \
+                        "-0.05884081056, -0.03568173851, 0.004418976459, 0.05166044651, 0.09926076174, 0.2092850597, 0.3188941522, 0.5663537672, 0.8062521143", \
+                        "-0.1161533419, -0.09260972258, -0.05210216598, -0.004607895303, 0.04316927458, 0.1532052019, 0.2625164559, 0.5088360159, 0.7475304988", \
+                        "-0.2218423338, -0.1976225404, -0.1562223705, -0.1080510273, -0.05988131358, 0.05034974303, 0.1594913305, 0.4037370197, 0.6409660845");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                rise_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("-0.06114430875, -0.0815390863, -0.1126991573, -0.1458495044, -0.1761613086, -0.2378613918, -0.2925087815, -0.4023772902, -0.4977160764", \
                         "-0.04172468266, -0.06229844514, -0.09378967292, -0.1271032628, -0.157465067, -0.2189830093, -0.2734712378, -0.3830262838, -0.4783707708", \
                         "-0.01711906057, -0.03785116606, -0.07020627294, -0.1037321752, -0.1340939795, -0.1949430704, -0.2487304351, -0.3572156675, -0.4521028363", \
                         "0.00510275383, -0.01523382514, -0.04736183212, -0.0810975707, -0.111509375, -0.1722950435, -0.2257863653, -0.3335214235, -0.4279336723", \
                         "0.02448709889, 0.004150519914, -0.02739722982, -0.06085949434, -0.09138393507, -0.1522696036, -0.2057109254, -0.3131243246, -0.4071933007", \
-                        "0.06337512482, 0.04320508558, 0.01216385873, -0.02049476368, -0.05063990486, -0.1116755734, -0.1650648994, -0.2724282987, -0.3662884766", \
-                        "0.09761934103, 0.07750665548, 0.04672366763, 0.01452252167, -0.01518927247, -0.0759377905, -0.1293271165, -0.236630193, -0.3305437776", \
-                        "0.1666147982, 0.1465947963, 0.1161982252, 0.08444910419, 0.055210108, -0.004676498933, -0.05767695463, -0.1647192794, -0.2586328639", \
-                        "0.2271787341, 0.2071087322, 0.1768094518, 0.1451485424, 0.1161662256, 0.05664264574, 0.004193204077, -0.1024714626, -0.1962143918");
+                        "0.04470528887, 0.02444280282, -0.00674145108, -0.03979842334, -0.07023555325, -0.1311712218, -0.1846125435, -0.2919748989, -0.3858612676", \
+                        "0.06337786555, 0.04318895977, 0.01212717528, -0.02048710129, -0.0506775406, -0.1116632091, -0.1650545309, -0.2724168863, -0.3662885369", \
+                        "0.09761911964, 0.07750895175, 0.04673092304, 0.01452287252, -0.01518952433, -0.07595084217, -0.1292921639, -0.2365838806, -0.3305437804", \
+                        "0.1335149175, 0.1134547496, 0.08283356743, 0.05092130634, 0.02155473694, -0.03872876628, -0.09200596544, -0.1991652693, -0.2931193265", \
+                        "0.1666750802, 0.1466149123, 0.1161375671, 0.08436928202, 0.05517825395, -0.004640658777, -0.05771211057, -0.1647326139, -0.2586025898", \
+                        "0.2271795796, 0.2071194117, 0.1767424225, 0.1451629846, 0.1161512449, 0.05662725282, 0.004192726518, -0.1024758834, -0.1962145093");
                 }
-                fall_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                fall_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("-0.04919124884, -0.07200758464, -0.1120207127, -0.1595498694, -0.2073786473, -0.3156724449, -0.4220674614, -0.651110853, -0.8538951082", \
                         "-0.03080341853, -0.0531033721, -0.09292854398, -0.140270987, -0.1880542099, -0.2962694758, -0.4027922445, -0.6324913622, -0.8367635245", \
                         "-0.003941240626, -0.02599535463, -0.0646716842, -0.1116161969, -0.1590957188, -0.2673397254, -0.3740383772, -0.6060190492, -0.8150303761", \
                         "0.02736439618, 0.004704520473, -0.03447840523, -0.08085981028, -0.1278378838, -0.2357652887, -0.3427651122, -0.5770687974, -0.7913244952", \
                         "0.05885725447, 0.03530892148, -0.004370939246, -0.05096962213, -0.09777668849, -0.2049210648, -0.3118453215, -0.5474884138, -0.7646422715", \
-                        "0.1253456599, 0.099871746, 0.05858585476, 0.01144262884, -0.03526217158, -0.1419222516, -0.2482402059, -0.48489205, -0.7047138199", \
-                        "0.1840633774, 0.1577259426, 0.114989035, 0.06709350156, 0.02022232951, -0.08622731931, -0.1924120681, -0.429055634, -0.6499290245", \
-                        "0.3019780342, 0.2749102307, 0.2307842751, 0.1815963365, 0.1338957295, 0.0266012457, -0.07938072687, -0.3161613353, -0.5382009136", \
-                        "0.4067760635, 0.3785417149, 0.3338124994, 0.2840293366, 0.2355349138, 0.1266827246, 0.02012861707, -0.2166841927, -0.4393674986");
+                        "0.09328091967, 0.06862565825, 0.02820114908, -0.01868813222, -0.06542049977, -0.1722313163, -0.2787556955, -0.5151308344, -0.7339534527", \
+                        "0.1252815395, 0.09987998265, 0.05859075904, 0.01144395274, -0.0352625356, -0.1419233059, -0.2482416772, -0.4848920594, -0.7047138177", \
+                        "0.1840634335, 0.1577257084, 0.1149890177, 0.06709353047, 0.02022233378, -0.08622734305, -0.1924120665, -0.4290556268, -0.6499290464", \
+                        "0.2452956698, 0.2185141585, 0.1748367604, 0.1261619656, 0.07890948741, -0.02779895933, -0.1337561758, -0.3706411875, -0.592042563", \
+                        "0.3020246132, 0.2749101482, 0.2307846563, 0.1815969136, 0.1338957833, 0.02660127997, -0.07938063406, -0.3161615037, -0.5382001735", \
+                        "0.4067761006, 0.3785417254, 0.3338126787, 0.284029456, 0.2355347985, 0.1266825897, 0.02012854079, -0.2166842592, -0.4393672726");
                 }
             }
         }

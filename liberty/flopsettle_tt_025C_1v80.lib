@@ -1,6 +1,6 @@
 /*
  * flopsettle_tt_025C_1v80
- * Written by flopsettle 0.1.0, run-20261221T214221Z.
+ * Written by flopsettle 0.1.0, run-20261222T002721Z.
  * Corner tt_025C_1v80: 1.8 V, 25.0 C.
  * Timing tables and pin capacitances come from flopsettle's own ngspice
  * runs of the cells below. The library-level attributes are copied from
@@ -122,10 +122,10 @@ library ("flopsettle_tt_025C_1v80") {
         index_1("1, 2, 3");
         index_2("1, 2, 3");
     }
-    lu_table_template ("flopsettle_related_pin_transition_9x9") {
+    lu_table_template ("flopsettle_related_pin_transition_11x9") {
         variable_1 : "related_pin_transition";
         variable_2 : "constrained_pin_transition";
-        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9");
+        index_1("1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11");
         index_2("1, 2, 3, 4, 5, 6, 7, 8, 9");
     }
     lu_table_template ("flopsettle_input_net_transition_10x10") {
@@ -220,61 +220,69 @@ library ("flopsettle_tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                rise_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("0.0443054586, 0.05919782529, 0.07924782529, 0.09674565139, 0.1104431347, 0.1331607561, 0.1483250682, 0.167477348, 0.1735787312", \
                         "0.03131048243, 0.04625284911, 0.06578282563, 0.08251304902, 0.09561023792, 0.1174678964, 0.1321299231, 0.1506017525, 0.1564546687", \
                         "0.0220617973, 0.03695416399, 0.05551427849, 0.07103826074, 0.08298832605, 0.1028598057, 0.1161258006, 0.1325115495, 0.1370284382", \
                         "0.0167307076, 0.03146133795, 0.04954257544, 0.0644494097, 0.07586035046, 0.09474568259, 0.107183686, 0.1220143756, 0.1253104849", \
                         "0.01376076119, 0.02834139154, 0.04613856662, 0.06073236099, 0.07182522973, 0.09006291708, 0.1020529859, 0.1161472841, 0.1188243206", \
-                        "0.01155615462, 0.02580260626, 0.04324510216, 0.05745931719, 0.06813253413, 0.08547564166, 0.09680329509, 0.1098804325, 0.1119085618", \
-                        "0.01306924612, 0.02710341845, 0.04427186344, 0.05827772817, 0.06870518753, 0.08558771833, 0.09651270611, 0.1089703433, 0.1106157059", \
-                        "0.02423204254, 0.03789394626, 0.05451833159, 0.06833238092, 0.07846229287, 0.09464981165, 0.1049892775, 0.1165379804, 0.1177932919", \
-                        "0.04142588561, 0.05482137714, 0.07111376807, 0.08472625479, 0.09465286183, 0.1105597631, 0.1206130733, 0.1315091053, 0.1324295036");
+                        "0.01202474582, 0.0264641679, 0.04407717895, 0.05839259367, 0.06923827506, 0.08697746548, 0.09858691562, 0.1120935968, 0.1143871003", \
+                        "0.01152470232, 0.02583799403, 0.04318542125, 0.05745083597, 0.06813125232, 0.08552330067, 0.09680413702, 0.1098744738, 0.1120012665", \
+                        "0.01307215667, 0.02710339247, 0.04426244716, 0.05828161255, 0.06870593378, 0.08558801248, 0.09651236573, 0.108970317, 0.1106156134", \
+                        "0.01765502314, 0.03153016491, 0.04832670024, 0.0621573537, 0.0724522564, 0.08890860555, 0.09952044736, 0.1115007324, 0.1128999411", \
+                        "0.02421965923, 0.03789423226, 0.05455702702, 0.06828388096, 0.07836794569, 0.0946588656, 0.1050066109, 0.1165379137, 0.1177658124", \
+                        "0.04142588202, 0.05482128182, 0.07111382384, 0.08469067778, 0.09467474251, 0.1105597847, 0.1206135206, 0.1315109786, 0.1324288282");
                 }
-                fall_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                fall_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("0.09962847957, 0.1184297012, 0.1506495117, 0.1880644605, 0.2242044171, 0.2988551583, 0.36302654, 0.4880917105, 0.594216565", \
                         "0.0825381969, 0.1013012313, 0.1336288306, 0.1712592674, 0.2075180322, 0.2819531377, 0.3460140876, 0.4712200268, 0.5774841872", \
                         "0.06493992551, 0.08355846013, 0.1159146108, 0.1536424389, 0.1896958961, 0.2635131394, 0.3270355519, 0.4518194908, 0.5581131839", \
                         "0.05141570575, 0.07009346746, 0.1025254834, 0.1401057527, 0.1758569012, 0.2493801334, 0.3128046879, 0.4375331141, 0.5443023618", \
                         "0.04126570575, 0.06001100163, 0.09247334342, 0.1299680035, 0.1655369195, 0.2387551418, 0.3020790362, 0.426881097, 0.5339153878", \
-                        "0.02510884987, 0.04411913944, 0.07666584131, 0.113771732, 0.1488373157, 0.221630208, 0.284829435, 0.4096404923, 0.5170170584", \
-                        "0.01471511801, 0.03400551823, 0.06662153105, 0.1036064146, 0.1383240284, 0.2106612642, 0.2736598348, 0.3984958468, 0.5060834105", \
-                        "0.003008772329, 0.02269975017, 0.05554003965, 0.09235821525, 0.1267265583, 0.1984795482, 0.2611296212, 0.3857574078, 0.4934708331", \
-                        "0.002090989466, 0.02181820924, 0.05465966266, 0.09127575677, 0.1254264368, 0.1968715389, 0.2593102733, 0.3837654235, 0.491606636");
+                        "0.03226346233, 0.05109314966, 0.08358449979, 0.1208719716, 0.156182923, 0.2292283064, 0.2925037031, 0.4172364064, 0.524520232", \
+                        "0.02509553547, 0.04411567875, 0.07665702888, 0.1137740066, 0.1488392023, 0.2216306369, 0.2848294718, 0.409640259, 0.517018238", \
+                        "0.01471518933, 0.03400489759, 0.06662162076, 0.1036058492, 0.1383240302, 0.2106612661, 0.2736598434, 0.3984959064, 0.5060834004", \
+                        "0.007116913059, 0.02669350852, 0.05945579142, 0.09630648612, 0.1308428311, 0.2028258302, 0.2656218017, 0.390353388, 0.498020676", \
+                        "0.002989998717, 0.02268336033, 0.0555347738, 0.0923354685, 0.1267319195, 0.1984821573, 0.2611300418, 0.3857555225, 0.4934710985", \
+                        "0.002091369028, 0.02181813766, 0.05465912572, 0.09127618389, 0.1254258319, 0.1968715446, 0.2593102748, 0.3837654308, 0.4916066371");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                rise_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("-0.02834731413, -0.04323676515, -0.06209882403, -0.07730535028, -0.08874667341, -0.1066814698, -0.1176526845, -0.1284063656, -0.1273217824", \
                         "-0.01936242295, -0.03420187397, -0.0522826918, -0.06671823998, -0.07751389707, -0.09484393608, -0.1055861308, -0.1162711811, -0.1154217995", \
                         "-0.01295516176, -0.02764676494, -0.04520987235, -0.05907130407, -0.06944625244, -0.08611948955, -0.09640811944, -0.1067740464, -0.1059246648", \
                         "-0.00924784246, -0.02379943893, -0.04110499572, -0.05465071515, -0.06487217546, -0.08110024211, -0.09117953465, -0.101339055, -0.1005396734", \
                         "-0.00750989801, -0.0218378332, -0.03897551621, -0.05245363178, -0.06247268379, -0.07841994734, -0.088373428, -0.09839802579, -0.09759864417", \
-                        "-0.007311441738, -0.02142533615, -0.03821697354, -0.05158318848, -0.06141010533, -0.07702565603, -0.0866635295, -0.09649345925, -0.09579407763", \
-                        "-0.01044303328, -0.02424146486, -0.0408983108, -0.05418409359, -0.06390812555, -0.07922259232, -0.08879076619, -0.09840868521, -0.09775930359", \
-                        "-0.02418519882, -0.03763309992, -0.05388208153, -0.06711786431, -0.07668655412, -0.09167546181, -0.1009445298, -0.110235484, -0.1096361024", \
-                        "-0.04327537976, -0.0564698489, -0.07242646603, -0.08561224881, -0.09511655007, -0.1099646325, -0.1190310808, -0.1279923229, -0.1273396686");
+                        "-0.006893587572, -0.0210882722, -0.03804940679, -0.0514468451, -0.06136973401, -0.07709848694, -0.08690097574, -0.09680562223, -0.09605624062", \
+                        "-0.007303406971, -0.02141771374, -0.03825046008, -0.05159124077, -0.06143083033, -0.07701261683, -0.08669976851, -0.09650300134, -0.09580361972", \
+                        "-0.01039683504, -0.02420215744, -0.04089759871, -0.0541883794, -0.06390359172, -0.07923964082, -0.08877995649, -0.09841597173, -0.09776659011", \
+                        "-0.01641232554, -0.03003715488, -0.0464569379, -0.05969771859, -0.06936293091, -0.08454034038, -0.09390318023, -0.1033657754, -0.1027163938", \
+                        "-0.02413925132, -0.03766243485, -0.05393092578, -0.06712170647, -0.07670965297, -0.09174663014, -0.1010081133, -0.1102772794, -0.1096278978", \
+                        "-0.04328765975, -0.05647136038, -0.07242690562, -0.08561768631, -0.09510602443, -0.1099389774, -0.1190515216, -0.1279933863, -0.1272940047");
                 }
-                fall_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                fall_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("-0.05132664988, -0.07008326531, -0.1024558714, -0.1397756224, -0.173841449, -0.240358422, -0.2966731774, -0.4047862194, -0.4955823896", \
                         "-0.03772950759, -0.05648593493, -0.08913369208, -0.1264386644, -0.160787885, -0.2280708102, -0.2853440241, -0.3958945238, -0.4890789494", \
                         "-0.02208351026, -0.04073638568, -0.07311724934, -0.1101157361, -0.1444211055, -0.2122920403, -0.2705569394, -0.384050954, -0.4803402626", \
                         "-0.009566279305, -0.02835529202, -0.06066536146, -0.0974525048, -0.1315999473, -0.1995555353, -0.2582998154, -0.3733767198, -0.4714583866", \
                         "0.0002692459383, -0.01883855309, -0.05117272591, -0.08776064507, -0.1217683863, -0.1897999876, -0.2486655473, -0.3644464102, -0.4635075098", \
-                        "0.01633288857, -0.003331720825, -0.0359766782, -0.07243429171, -0.1061607751, -0.1740572264, -0.2331197935, -0.3499009121, -0.4501770211", \
-                        "0.026567389, 0.006688010077, -0.02622479492, -0.06271320739, -0.09634249037, -0.1641471984, -0.2231797036, -0.3403897455, -0.4414679608", \
-                        "0.03726895604, 0.01740825152, -0.01565592591, -0.05208717673, -0.08560300081, -0.1533869017, -0.2124048662, -0.3300429081, -0.4320371518", \
-                        "0.03747641579, 0.01776977485, -0.01518097982, -0.05130322385, -0.08462441373, -0.1523715169, -0.2113658188, -0.3292663661, -0.4318215392");
+                        "0.009208452592, -0.0102120305, -0.04269097353, -0.07917203798, -0.1130053511, -0.1809897272, -0.2400188027, -0.3563481629, -0.4560908719", \
+                        "0.01633219727, -0.003328819294, -0.03597461846, -0.07243568502, -0.1061635293, -0.1740575209, -0.2331190559, -0.3499002396, -0.4501764081", \
+                        "0.02656738931, 0.00668788295, -0.02622480012, -0.06271310692, -0.09634242145, -0.1641472345, -0.2231798124, -0.3403898648, -0.4414680591", \
+                        "0.03366272996, 0.0137807639, -0.01926798333, -0.05576859374, -0.08935032171, -0.1571575685, -0.2161739933, -0.333623679, -0.435234358", \
+                        "0.03727674298, 0.01740821425, -0.0156566337, -0.05208725503, -0.0856029483, -0.153386801, -0.2124051013, -0.3300415328, -0.4320357904", \
+                        "0.03747645597, 0.01776972029, -0.015180952, -0.05130320777, -0.08462446111, -0.152371516, -0.211365773, -0.3292664744, -0.4318215173");
                 }
             }
         }
@@ -393,61 +401,69 @@ library ("flopsettle_tt_025C_1v80") {
             timing () {
                 related_pin : "CLK";
                 timing_type : "setup_rising";
-                rise_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                rise_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("0.07087449055, 0.08632603377, 0.1077871006, 0.1290471382, 0.1461354434, 0.176445565, 0.1987624619, 0.2325770278, 0.2518691196", \
                         "0.05345397057, 0.06891987627, 0.09060631476, 0.1119490619, 0.1290838601, 0.159354167, 0.1814199753, 0.2149241803, 0.2340014329", \
                         "0.03421756331, 0.04986438153, 0.07137243795, 0.09158833981, 0.1077101307, 0.1362925086, 0.1573288379, 0.1892865381, 0.2074950511", \
                         "0.02128105533, 0.03686211611, 0.05809672577, 0.07761966857, 0.09305164268, 0.1200766527, 0.1398980724, 0.1699564009, 0.1868285158", \
                         "0.01291908825, 0.02841521479, 0.04939333784, 0.06856740976, 0.08371613274, 0.109877132, 0.1289534683, 0.1575875559, 0.1733057323", \
-                        "0.001024040107, 0.01627903753, 0.03677569304, 0.05549639519, 0.07025168451, 0.09544395872, 0.1136383061, 0.1405950276, 0.1549145246", \
-                        "-0.005569584815, 0.009466099231, 0.02958357797, 0.04801192743, 0.06259349884, 0.08724889338, 0.1049348682, 0.1309730834, 0.1445783708", \
-                        "-0.01035468973, 0.004244034152, 0.02369488866, 0.04160139816, 0.05592585483, 0.07991624068, 0.09686664417, 0.121528621, 0.1341891619", \
-                        "-0.007102392167, 0.007271609273, 0.02626413745, 0.04378301145, 0.05787361107, 0.08145590226, 0.09789439278, 0.1216813661, 0.1336714494");
+                        "0.006056333636, 0.02142204349, 0.04213310492, 0.0610834752, 0.07596534454, 0.1015527777, 0.1201108853, 0.1476993039, 0.1625570579", \
+                        "0.001026858785, 0.01628112906, 0.03677887245, 0.05549862536, 0.07025389255, 0.09544655021, 0.1136401757, 0.1405940517, 0.1549121697", \
+                        "-0.005569543386, 0.009466117952, 0.02958357607, 0.04801192968, 0.06259351968, 0.0872489096, 0.1049348959, 0.1309728267, 0.144578227", \
+                        "-0.00932428048, 0.005446942682, 0.02520368682, 0.04340120997, 0.05787927544, 0.08203587468, 0.09931024031, 0.1245597189, 0.1376338711", \
+                        "-0.01038812374, 0.004250759948, 0.02369923755, 0.04160313272, 0.05593504424, 0.0799168227, 0.09686655439, 0.1215265711, 0.1341873061", \
+                        "-0.007102340379, 0.007271347001, 0.0262641519, 0.04378300772, 0.05787362554, 0.08145619313, 0.09789439626, 0.1216813997, 0.1336714025");
                 }
-                fall_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                fall_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("0.1130515286, 0.131210315, 0.1631738541, 0.2008033636, 0.2382910164, 0.3205974265, 0.3950625182, 0.5415273267, 0.6661071012", \
                         "0.09724773347, 0.1153754585, 0.1473234945, 0.1850934413, 0.2227486853, 0.3046822487, 0.3786925112, 0.5248051178, 0.6493324389", \
                         "0.07641654111, 0.09438959623, 0.1263461702, 0.1641896353, 0.2017710481, 0.2830283273, 0.3564459219, 0.5014999012, 0.6257778462", \
                         "0.05640079064, 0.07436414091, 0.1061577016, 0.1437807087, 0.1810673219, 0.2616689437, 0.3348028976, 0.4795528673, 0.6040009189", \
                         "0.04019831739, 0.05821564404, 0.08999510457, 0.1275476563, 0.164625856, 0.244519756, 0.3173410236, 0.4619301014, 0.5865112515", \
-                        "0.01158372358, 0.02998853741, 0.06192894457, 0.09920548738, 0.1358626276, 0.2147537132, 0.2870424985, 0.4309926614, 0.5555357113", \
-                        "-0.01002511103, 0.008774379037, 0.04108900492, 0.07834286485, 0.1147458782, 0.192826341, 0.2646199696, 0.4081557236, 0.5326256994", \
-                        "-0.04367503873, -0.02450339855, 0.008286968294, 0.0457413893, 0.08190014863, 0.1590591928, 0.2300934834, 0.3724721757, 0.496408863", \
-                        "-0.06310854813, -0.04392021087, -0.01120159785, 0.02628628599, 0.06222241337, 0.1388984493, 0.2094959785, 0.3511182607, 0.4745907097");
+                        "0.02482749681, 0.04296208866, 0.07476677783, 0.11215316, 0.1490181559, 0.2284091579, 0.30090096, 0.4451441127, 0.569806895", \
+                        "0.01163235302, 0.02998754473, 0.06192879345, 0.0992062926, 0.1358635551, 0.2147547541, 0.2870415323, 0.4309930005, 0.5555353125", \
+                        "-0.01002536173, 0.00877464362, 0.04108896759, 0.078342878, 0.1147456033, 0.1928263508, 0.2646199239, 0.4081557758, 0.532575708", \
+                        "-0.02914592239, -0.01007354018, 0.02257539967, 0.05992754156, 0.09618898365, 0.1737065144, 0.2450461402, 0.3879543664, 0.5121844818", \
+                        "-0.04367531978, -0.02450487213, 0.008286830743, 0.04574040951, 0.08190107799, 0.1590623907, 0.2300944194, 0.3724733947, 0.4964093997", \
+                        "-0.06310790733, -0.04392020597, -0.01120160992, 0.02628630052, 0.06222239542, 0.138898427, 0.2094960172, 0.3511182541, 0.4745907004");
                 }
             }
             timing () {
                 related_pin : "CLK";
                 timing_type : "hold_rising";
-                rise_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                rise_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("-0.03164087026, -0.04708028254, -0.06826980667, -0.08625586799, -0.1001204717, -0.1231731436, -0.1387294531, -0.1585935597, -0.1651526637", \
                         "-0.01879067359, -0.03448758366, -0.05530845401, -0.07286440372, -0.08647584086, -0.1091390532, -0.1245451105, -0.1443592171, -0.1511338098", \
                         "-0.004801896405, -0.02038177763, -0.0409484466, -0.0582272493, -0.07144931337, -0.09339594459, -0.1083722534, -0.1279271599, -0.134888676", \
                         "0.005510115124, -0.009935298735, -0.03020650763, -0.04742046341, -0.06051695701, -0.08219906098, -0.09693116431, -0.1162035441, -0.1232150602", \
                         "0.0126047466, -0.002528784086, -0.022614283, -0.03982823878, -0.05282654503, -0.07437439974, -0.08898759963, -0.1081394962, -0.1152010123", \
-                        "0.0230808292, 0.008268358111, -0.01138325055, -0.0285466419, -0.04149494814, -0.06289540553, -0.07736697273, -0.0963614595, -0.1034729756", \
-                        "0.02848705377, 0.01395893156, -0.005330763152, -0.02242262718, -0.03537093343, -0.05672139081, -0.07114295801, -0.09008744478, -0.0972503723", \
-                        "0.03090725062, 0.01668376435, -0.002048159106, -0.01888142287, -0.03191078982, -0.05336124721, -0.06773281441, -0.08658373226, -0.09388970036", \
-                        "0.0250693316, 0.01107342489, -0.007283282261, -0.02390650436, -0.03698587132, -0.0584863287, -0.07292274382, -0.09182366166, -0.09912962977");
+                        "0.01863783371, 0.003681005719, -0.01611612853, -0.03333008431, -0.0462378258, -0.06769207072, -0.08223311236, -0.1013350089, -0.108396525", \
+                        "0.02303259661, 0.008234307779, -0.0113640421, -0.02852799788, -0.04148573937, -0.06288998429, -0.07737155701, -0.09636384592, -0.103475362", \
+                        "0.02848699972, 0.01395445972, -0.005330711425, -0.02242258275, -0.03538032424, -0.05671454938, -0.07114121298, -0.09008350188, -0.09724907153", \
+                        "0.03106940082, 0.01667228322, -0.002269922653, -0.01924633146, -0.03220407295, -0.0536382981, -0.06798486703, -0.08687715593, -0.09410621938", \
+                        "0.03088008861, 0.01664853741, -0.002001453077, -0.01891508886, -0.03192283036, -0.0533570555, -0.06775362443, -0.08664591333, -0.09387497678", \
+                        "0.02507041206, 0.01107625122, -0.007283641086, -0.02393686549, -0.03699460698, -0.05847883212, -0.07292775108, -0.09182003999, -0.09915169967");
                 }
-                fall_constraint ("flopsettle_related_pin_transition_9x9") {
-                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
+                fall_constraint ("flopsettle_related_pin_transition_11x9") {
+                    index_1("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.374419, 0.466527, 0.650743, 0.86305725, 1.0753715, 1.5");
                     index_2("0.01, 0.0531329, 0.122474, 0.2023925, 0.282311, 0.466527, 0.650743, 1.0753715, 1.5");
                     values("-0.03572227427, -0.05383305741, -0.0859468152, -0.1227173932, -0.1576846891, -0.2287111077, -0.2896684106, -0.4075011202, -0.5061768793", \
                         "-0.02204698681, -0.03965260871, -0.07147284769, -0.1081608284, -0.1432082984, -0.2146917938, -0.2761285412, -0.3953130668, -0.4955054721", \
                         "-0.002622226754, -0.02045383062, -0.0517498967, -0.08798699367, -0.1229136784, -0.1950105103, -0.2574878393, -0.3793912401, -0.4826857825", \
                         "0.01702745475, -0.001500678094, -0.03304710155, -0.0691715204, -0.1039329681, -0.1761000382, -0.239033488, -0.3629553981, -0.4685783247", \
                         "0.03307061025, 0.01394553138, -0.01804234401, -0.05421393686, -0.08890927075, -0.1612254602, -0.2243678981, -0.3492438659, -0.4562388492", \
-                        "0.06132077242, 0.04162911306, 0.008903959371, -0.0276643214, -0.06236677596, -0.1347509254, -0.1981441232, -0.3241716204, -0.4327462778", \
-                        "0.08160186398, 0.06185173907, 0.02893308074, -0.007924313282, -0.04272012638, -0.1152904209, -0.1788103258, -0.3052915441, -0.4147227162", \
-                        "0.111551864, 0.09212198045, 0.05952036087, 0.02265270665, -0.01207605716, -0.08484703597, -0.1485517016, -0.2754930685, -0.3856886961", \
-                        "0.1279579058, 0.1088173537, 0.0766941018, 0.04019482259, 0.005785927319, -0.06666075086, -0.1303724872, -0.2575505171, -0.368076704");
+                        "0.04838758036, 0.02892494292, -0.003510745844, -0.03986950459, -0.07453892269, -0.1469414024, -0.210281184, -0.3358054367, -0.4436836007", \
+                        "0.06134249461, 0.04162888797, 0.008903600184, -0.02766452346, -0.06236678857, -0.1347508972, -0.1981441582, -0.3241716721, -0.432746263", \
+                        "0.08160192871, 0.06185177365, 0.02893307126, -0.007924320137, -0.04272014436, -0.1152903981, -0.1788103238, -0.3052915588, -0.4147227367", \
+                        "0.098858851, 0.07921442009, 0.04639438031, 0.009450837657, -0.02536030869, -0.098105765, -0.1617076983, -0.2884373261, -0.3983249552", \
+                        "0.1116273616, 0.09212203385, 0.05952043847, 0.02265258666, -0.01207611116, -0.08484716609, -0.148551741, -0.2754930124, -0.3856887963", \
+                        "0.1279580479, 0.1088173123, 0.07669404794, 0.04019487428, 0.00578594662, -0.06666077837, -0.1303724586, -0.257550526, -0.3680767119");
                 }
             }
         }

@@ -1,14 +1,15 @@
 # ==============================================================================
-# test_study_reports.py : the setup and hold step study's and the settled-time
-# study's reports
+# test_study_reports.py : the reports of the setup and hold step, settled-time
+# and interval studies
 # ==============================================================================
 
+import dataclasses
 import importlib.util
 import json
 
 import pytest
 
-from flopsettle import config
+from flopsettle import config, unseen
 
 from conftest import ROOT
 
@@ -145,3 +146,63 @@ def test_step_report_fails_records_of_two_grids(tmp_path, monkeypatch):
         path.write_text(json.dumps(study))
     with pytest.raises(SystemExit, match="another constraint grid"):
         report.report(setup, [corner])
+
+
+# ------------------------------------------------------------------------------
+# Setup and hold at the midpoints of their intervals
+# ------------------------------------------------------------------------------
+
+intervals = script("constraint_intervals")
+
+
+def test_interval_midpoints_from_the_first_unreached_interval():
+    index = [0.01, 0.0531329, 0.2023925, 0.282311, 1.5]
+    assert intervals.midpoints(index) == [pytest.approx(0.24235175), pytest.approx(0.8911555)]
+
+
+def test_interval_points_of_two_unlike_axes():
+    clock = [0.01, 0.2023925, 0.282311, 0.374419, 1.5]
+    data = [0.01, 0.2023925, 0.282311, 1.5]
+    found = intervals.points(clock, data)
+    # three clock midpoints and two data midpoints at each of two small
+    # transitions, and each data midpoint with its nearest clock midpoint
+    assert len(found) == 2 * (3 + 2) + 2
+    places = [(clock, data) for _, clock, data in found]
+    assert (pytest.approx(0.328365), 0.01) in places
+    assert (0.0531329, pytest.approx(0.8911555)) in places
+    assert places[-1] == (pytest.approx(0.9372095), pytest.approx(0.8911555))
+    assert found[-1][0].startswith("both 0.93721")
+
+
+def interval_row(table_ps, search_ps, cell="a"):
+    return unseen.Row(cell, "setup", "rise", "p", 0.3, 0.01, table_ps / 1000, search_ps / 1000)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_interval_worst_and_misses_in_either_order(order):
+    # 2.2 ps off 10 ps is 1.1 bounds; 6 ps off 100 ps is 1.2 bounds
+    rows = [interval_row(12.2, 10.0, "a"), interval_row(94.0, 100.0, "b"),
+            interval_row(10.5, 10.0, "c")][::order]
+    record = {"corner": "tt_025C_1v80", "clock_ns": [0.01, 1.5], "data_ns": [0.01, 1.5],
+              "library_run": "run-1", "run": "run-2"}
+    lines = intervals.section(record, rows)
+    assert "3 searches, 2 missed. The worst lies at 1.20 of its bound: `b`" in lines[2]
+    table = [line for line in lines if line.startswith("| `")]
+    assert [line.split(" | ")[0] for line in table] == ["| `b`", "| `a`"]
+    assert table[0].endswith("| 1.20 | optimistic |")
+    assert table[1].endswith("| 1.10 | pessimistic |")
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "no rows", "other corner"])
+def test_interval_record_missing_or_garbled_fails(tmp_path, change):
+    path = intervals.record_path(tmp_path, "tt_025C_1v80")
+    path.parent.mkdir(parents=True)
+    record = {"corner": "tt_025C_1v80", "rows": [dataclasses.asdict(interval_row(1.0, 1.0))]}
+    if change == "no rows":
+        record["rows"] = []
+    if change == "other corner":
+        record["corner"] = "ss_n40C_1v60"
+    if change != "missing":
+        path.write_text("{" if change == "garbled" else json.dumps(record))
+    with pytest.raises(SystemExit, match=str(path)):
+        intervals.load(tmp_path, "tt_025C_1v80")

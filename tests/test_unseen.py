@@ -128,13 +128,15 @@ def test_point_outside_the_grid_fails(setup):
 
 
 def test_points_lie_off_the_constraint_grid_but_the_sweep_point(setup):
-    grid = setup.grid.constraint
+    axes = (setup.grid.constraint_clock, setup.grid.constraint)
     for name, clock, data in unseen.POINTS:
-        on_grid = [any(abs(value - point) < 1e-6 for point in grid) for value in (clock, data)]
+        on_grid = [any(abs(value - point) < 1e-6 for point in axis)
+                   for value, axis in zip((clock, data), axes)]
         assert all(on_grid) if name == "sweep" else not all(on_grid), name
-        assert grid[0] <= min(clock, data) and max(clock, data) <= grid[-1]
+        for value, axis in zip((clock, data), axes):
+            assert axis[0] <= value <= axis[-1], name
     # the last interval of the grid holds a point in both axes
-    assert any(clock > grid[-2] and data > grid[-2] for _, clock, data in unseen.POINTS)
+    assert any(clock > axes[0][-2] and data > axes[1][-2] for _, clock, data in unseen.POINTS)
 
 
 # ------------------------------------------------------------------------------

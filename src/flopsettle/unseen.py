@@ -11,13 +11,18 @@ from .arcs import NS
 
 # (clock, data) transitions in ns, off the constraint grid of corners.toml:
 # 0.16 ns in both axes and in each axis alone, 0.2 ns in both axes, 1.3 ns in
-# the last interval, and the metastability sweep's conditions, a grid point
+# the last interval, the clock alone at the midpoints of two of its intervals
+# with the data at a grid point, where the searches of "Setup and hold at the
+# midpoints of their intervals" lay furthest from the tables at tt_025C_1v80
+# and ss_n40C_1v60, and the metastability sweep's conditions, a grid point
 POINTS = (
     ("both off",      0.16,                       0.16),
     ("clock off",     0.16,                       0.01),
     ("data off",      0.01,                       0.16),
     ("both at 0.2",   0.2,                        0.2),
     ("last interval", 1.3,                        1.3),
+    ("clock upper",   0.558635,                   0.01),
+    ("clock last",    1.28768575,                 config.SWEEP_TRANSITION_NS),
     ("sweep",         config.SWEEP_TRANSITION_NS, config.SWEEP_TRANSITION_NS),
 )
 
