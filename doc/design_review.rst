@@ -188,5 +188,5 @@ The fourth review raised five findings, H1 to H5. H1 and H2 concern CI's budget 
      - ``tests/test_meta.py`` and ``tests/test_flow.py``, a planted slave loop 1.5 times slower than its master, with failures planted in each search and session. ``tests/cases/meta/fs_slow_slave_dff_1.spice``, ``fs_tg_dff_1`` with 3.1 fF on each slave node (slave tau_ic 87.8 ps against 58.4 ps, 1.50 times, which ``tests/test_meta.py`` measures again), run through stages 1 to 7 as a row of a cell table outside the repository: the stage as it was before the change failed the cell on ``window_rise_falling_edge_7tau`` with "bracket does not straddle, delay at its low end is not above t_far + t_r (unresolved)", and after it every search ended (stage 5 run run-20261220T224053Z).
 
    * - Constraint grid
-     - Setup and hold take nine transitions in both axes, where 3 x 3 missed 5% or 2 ps by up to 11.7 times.
-     - ``tests/test_unseen.py``; ``flopsettle check`` searches six points, five off the grid.
+     - Setup and hold take eleven clock by nine data transitions; 3 x 3 missed 5% or 2 ps by 11.7 times, nine by nine 1.16 times.
+     - ``tests/test_unseen.py``; ``flopsettle check`` searches seven points off the grid.

@@ -20,7 +20,7 @@ The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle
 
 A kit cell joins the bench as a row of `cells/cells.toml` with `netlist = "extracted"`, its ports in the kit's order, its clock, data and output pins, its capture edge and timed delay, and a `liberty` kind. `flopsettle models --cell NAME` has signoff extract its layout, and `flopsettle pairs NAME` then lists every storage loop of that netlist (two nodes, each gating an nfet and a pfet of the stage that drives the other), from which the row's `pair` and `slave_pair` are chosen; stages 2, 4 and 5 check them against the same list before their sessions start.
 
-A setup or hold time is the offset at which the timed delay has grown by 10% over its far value, resolved to 0.1 ps. The cell stays quiet from the prefix until its first data edge, so only a setup search's far point keeps the whole bracket ahead of its clock: every other setup point's clock comes its offset after the earliest data edge, but no earlier than 0.5 ns after the prefix's lead. A hold point keeps its clock where the data has settled for the whole bracket, and only its stop time follows its offset, because with the data settled 1 ns before the clock, as in a clock-to-Q point, `dfxtp_1`'s hold for `D` rise at `ss_n40C_1v60` moved by up to 3.8 ps (arcs run run-20261221T210739Z against run-20261221T193307Z). The first grid point of a session searches its whole bracket. Every later point starts from a 20 ps bracket centred on the offsets solved before it (its row neighbour plus its column neighbour's step along the row, or its one neighbour on the first row and column), which is doubled while it does not straddle. A setup search's passing end may climb past its bracket (1 ns) up to the far offset, which captures, because at `ss_n40C_1v60` the setup at a 1.5 ns clock transition lay beyond 1 ns on both sample cells (arcs run run-20261221T041432Z failed there with "bracket does not straddle, its passing end fails"). Once the failing end carries a delay, regula falsi on the delay's excess over the limit takes the place of halving, with the retained end's excess scaled down when it is kept twice (Anderson and Björck). A failing point that does not capture has no excess, so the step after it halves. A latch's hold only passes or fails, so it keeps its bisection. The clock-to-Q points of the flip-flops run at a maximum step of 2 ps, the cheapest step that kept every delay and slew entry within 0.2 ps of a 0.25 ps reference at `tt_025C_1v80` and `ff_n40C_1v95` (`reports/arcs_step_tt_025C_1v80_ff_n40C_1v95.md`, written by `reports/arcs_step_report.py`). The flip-flops' setup and hold points run at 2 ps as well, which kept every entry of the nine-point grid within 0.117 ps of a 0.25 ps reference (study run run-20261221T204835Z) at the same two corners (`reports/constraint_step_tt_025C_1v80_ff_n40C_1v95.md`, written by `reports/constraint_step_report.py`), while each session's prefix keeps 1 ps. Every other arcs transient, the synchronizer's clock-to-Q and constraint points among them, runs at 1 ps. Each cell's arcs stage starts with its probe points, the largest input transition into the least and the greatest load for each output edge (for a latch, of both arcs), and a probe point whose output has not passed 80% of its swing runs again with its window doubled, up to three times. The window after the last input ramp of every other point of the cell at that corner is then the probes' delay plus their 20% to 80% transition, straight in the load between the two probe loads, with a negative delay (an output that crosses before a slow input into a small load) counted as zero. `flopsettle check` takes the same windows from the clock-to-Q tables of the Liberty file that it checks. A clock-to-Q, latch or combinational point whose output has still not passed 80% runs once more with twice its window, and fails only then.
+A setup or hold time is the offset at which the timed delay has grown by 10% over its far value, resolved to 0.1 ps. The cell stays quiet from the prefix until its first data edge, so only a setup search's far point keeps the whole bracket ahead of its clock: every other setup point's clock comes its offset after the earliest data edge, but no earlier than 0.5 ns after the prefix's lead. A hold point keeps its clock where the data has settled for the whole bracket, and only its stop time follows its offset, because with the data settled 1 ns before the clock, as in a clock-to-Q point, `dfxtp_1`'s hold for `D` rise at `ss_n40C_1v60` moved by up to 3.8 ps (arcs run run-20261221T210739Z against run-20261221T193307Z). With the data settled 1 ns or 3 ns longer than the arcs stage places it, the same cell's holds of both data edges moved by no more than 0.050 ps at five grid points (run run-20261222T001305Z, `reports/hold_settle_ss_n40C_1v60.md`, written by `reports/hold_settle.py`). The first grid point of a session searches its whole bracket. Every later point starts from a 20 ps bracket centred on the offsets solved before it (its row neighbour plus its column neighbour's step along the row, or its one neighbour on the first row and column), which is doubled while it does not straddle. A setup search's passing end may climb past its bracket (1 ns) up to the far offset, which captures, because at `ss_n40C_1v60` the setup at a 1.5 ns clock transition lay beyond 1 ns on both sample cells (arcs run run-20261221T041432Z failed there with "bracket does not straddle, its passing end fails"). Once the failing end carries a delay, regula falsi on the delay's excess over the limit takes the place of halving, with the retained end's excess scaled down when it is kept twice (Anderson and Björck). A failing point that does not capture has no excess, so the step after it halves. A latch's hold only passes or fails, so it keeps its bisection. The clock-to-Q points of the flip-flops run at a maximum step of 2 ps, the cheapest step that kept every delay and slew entry within 0.2 ps of a 0.25 ps reference at `tt_025C_1v80` and `ff_n40C_1v95` (`reports/arcs_step_tt_025C_1v80_ff_n40C_1v95.md`, written by `reports/arcs_step_report.py`). The flip-flops' setup and hold points run at 2 ps as well, which kept every entry of the nine-point grid within 0.117 ps of a 0.25 ps reference (study run run-20261221T204835Z) at the same two corners (`reports/constraint_step_tt_025C_1v80_ff_n40C_1v95.md`, written by `reports/constraint_step_report.py`), while each session's prefix keeps 1 ps. Every other arcs transient, the synchronizer's clock-to-Q and constraint points among them, runs at 1 ps. Each cell's arcs stage starts with its probe points, the largest input transition into the least and the greatest load for each output edge (for a latch, of both arcs), and a probe point whose output has not passed 80% of its swing runs again with its window doubled, up to three times. The window after the last input ramp of every other point of the cell at that corner is then the probes' delay plus their 20% to 80% transition, straight in the load between the two probe loads, with a negative delay (an output that crosses before a slow input into a small load) counted as zero. `flopsettle check` takes the same windows from the clock-to-Q tables of the Liberty file that it checks. A clock-to-Q, latch or combinational point whose output has still not passed 80% runs once more with twice its window, and fails only then.
 
 Before any session starts, every pair node that `cells/cells.toml` names must be a node of the simulated netlist, and each `pair` and `slave_pair` must be a storage loop of it: each node gates an nfet and a pfet of the channel-connected stage that drives the other node, which holds for an inverter, a clocked inverter and an inverter followed by a transmission gate. A pair that is no loop, such as a master node with a slave node, fails its cell with both names and the loops that the netlist holds. A stage prints one line as each session ends, with the sessions done of the total, the session's name, its points and its wall time. When a job fails, the stage still writes the results of every cell whose jobs all finished, names each failed cell with its first error and exits with 1. A failed cell's arc results are replaced by `build/arcs/CORNER/CELL.error.json`, and its Liberty group is not written.
 
@@ -89,7 +89,7 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` 
 
 signoff plants three faults in copies of the project: `tests/faults/tau_log10.patch` fits each line against log10 of the offset and requires `flopsettle check --only meta` to fail the tau agreement row of `fs_tg_dff_1`, `tests/faults/drift_min.patch` takes the smallest excess as the worst drift and requires the planted drift test to fail, and `tests/faults/master_length.patch` draws one master-latch nfet of `fs_tg_dff_1` at twice its length, reruns stages 1 and 4 for that cell and requires `flopsettle drift --figure tau_ic` to flag its tau_ic. The other figures of that cell were not remade, so they are left out of that comparison by name.
 
-signoff's configuration gives the kit flip-flop `parasitics = "c"`, so signoff simulates the same extracted netlist and judges its `reference` median at the limit for extracted netlists, 10%. The table below gives the figures of arcs run run-20261221T214221Z of CI's sample at `tt_025C_1v80`, on the bench's 10 x 10 grid and its nine-point setup and hold grid and outside CI, with signoff run on its Liberty. The clock-to-Q median pools the `cell_rise` and `cell_fall` entries and is computed by `reports/histogram.py` from signoff's `models/reference.tt_025C_1v80.csv`. CI fails when it exceeds 10%, because signoff's median over every delay and slew table (24.80%) hid a clock-to-Q median of 33.59% on the kit's shipped netlist in run run-20261220T014420Z. The histogram of every table is `reports/reference_tt_025C_1v80.png`, drawn from the same run. The script writes under `build/reports/CORNER/` unless `--out` names another path. The committed Liberty sample `liberty/flopsettle_tt_025C_1v80.lib` is that run's, and signoff's `rebuilt` check compares it with CI's.
+signoff's configuration gives the kit flip-flop `parasitics = "c"`, so signoff simulates the same extracted netlist and judges its `reference` median at the limit for extracted netlists, 10%. The table below gives the figures of arcs run run-20261222T002721Z of CI's sample at `tt_025C_1v80`, on the bench's 10 x 10 grid and its eleven-by-nine setup and hold grid and outside CI, with signoff run on its Liberty. The clock-to-Q median pools the `cell_rise` and `cell_fall` entries and is computed by `reports/histogram.py` from signoff's `models/reference.tt_025C_1v80.csv`. CI fails when it exceeds 10%, because signoff's median over every delay and slew table (24.80%) hid a clock-to-Q median of 33.59% on the kit's shipped netlist in run run-20261220T014420Z. The histogram of every table is `reports/reference_tt_025C_1v80.png`, drawn from the same run. The script writes under `build/reports/CORNER/` unless `--out` names another path. The committed Liberty sample `liberty/flopsettle_tt_025C_1v80.lib` is that run's, and signoff's `rebuilt` check compares it with CI's.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -97,7 +97,7 @@ signoff's configuration gives the kit flip-flop `parasitics = "c"`, so signoff s
 | clock-to-Q median, `dfxtp_1`, 200 entries | 3.12% | 10% |
 | worst `arcs` error, `fs_tg_dff_1` (`CLK` to `Q` rise slew) | 6.79 ps (0.40%) | 5% or 2 ps |
 | worst `arcs` error, `dfxtp_1` (`CLK` to `Q` fall, between grid points) | 1.48 ps (0.29%) | 5% or 2 ps |
-| constraints against the kit's, median, not judged | 12.3% | none |
+| constraints against the kit's, median, not judged | 12.97% | none |
 
 The whole cell set's Liberty, built outside CI with `flopsettle run --all`, is judged by a second configuration, `signoff/cellset.toml`, which CI does not run. Its build folder is given as `-D build=FOLDER`.
 
@@ -109,9 +109,9 @@ On the Liberty of the seven cells with a view at `tt_025C_1v80`, on the bench's 
 
 The grid holds the kit's tt index points and six midpoints, three of transition and three of load, at every corner. `reports/grid_points.py` runs the kit's inverter and buffer on a grid that holds a study grid and the midpoint of each of its intervals, and reads every table at every midpoint by OpenSTA's interpolation against ngspice's value there, by signoff's bound of 5% or 2 ps. On the kit's 7 x 7 grid the inverter's `cell_fall` missed at 12 to 15 midpoints at `ff_027C_1v95`, `ff_100C_1v95` and `tt_025C_1v80`, the worst past its bound 28.6 ps against 35.0 ps (-18.3%) at `ff_027C_1v95`; on the bench's grid it missed at one midpoint of the eight corners run, at `ff_n40C_1v95` by 2.1 ps (`reports/grid_points.md`).
 
-The setup and hold tables have their own index, nine transitions from 0.01 to 1.5 ns in both axes (`constraint` in `corners.toml`), which holds the sweep conditions, so the metastability stages, the Verilog models and the baselines read setup and hold as table entries. The first release's 3 x 3 grid (0.01, 0.5 and 1.5 ns) was exact at its points, but between them bilinear interpolation lay up to 11.7 times the bound of 5% or 2 ps from a new search, at 26 of 40 entries of the committed `tt_025C_1v80` sample and 22 of 40 of the `ss_n40C_1v60` sample (arcs runs run-20261221T091354Z and run-20261221T090825Z, checked at five points off the grid by the check below), and several holds were too negative, so STA accepted a data change up to 15.1 ps sooner after the clock than the flip-flop tolerates. `reports/constraint_grid.py` searches both flip-flops' setup and hold on eleven transitions in both axes, the bench's transition grid with the midpoint of its third interval, and reads each candidate grid, a subset of them, at every finer point off it. At `tt_025C_1v80` and `ss_n40C_1v60` (arcs runs run-20261221T193306Z and run-20261221T193307Z, `reports/constraint_grid.md`) every second point of the eleven missed at 32 to 63 finer points per cell and corner, every grid that leaves out one of the nine points missed at 10 to 105 of 912, and the nine-point grid missed at none of its 640. The finer run holds no point between the nine points above 0.122474 ns, so those intervals are compared only at the points of the check below.
+The setup and hold tables have their own index, eleven clock transitions (`constraint_clock` in `corners.toml`, the tables' `index_1`) by nine data transitions (`constraint`, `index_2`), from 0.01 to 1.5 ns. Both hold the sweep conditions, so the metastability stages, the Verilog models and the baselines read setup and hold as table entries. The first release's 3 x 3 grid (0.01, 0.5 and 1.5 ns) was exact at its points, but between them bilinear interpolation lay up to 11.7 times the bound of 5% or 2 ps from a new search, at 26 of 40 entries of the committed `tt_025C_1v80` sample and 22 of 40 of the `ss_n40C_1v60` sample (arcs runs run-20261221T091354Z and run-20261221T090825Z, checked at five points off the grid by the check below), and several holds were too negative, so STA accepted a data change up to 15.1 ps sooner after the clock than the flip-flop tolerates. `reports/constraint_grid.py` searches both flip-flops' setup and hold on eleven transitions in both axes, the bench's transition grid with the midpoint of its third interval, and reads each candidate grid, a subset of them, at every finer point off it. At `tt_025C_1v80` and `ss_n40C_1v60` (arcs runs run-20261221T193306Z and run-20261221T193307Z, `reports/constraint_grid.md`) every second point of the eleven missed at 32 to 63 finer points per cell and corner, every grid that leaves out one of the nine points missed at 10 to 105 of 912, and nine points in both axes missed at none of their 640. That finer run holds no point between the nine points above 0.122474 ns, so `reports/constraint_intervals.py` searches setup and hold again, by the check's own search, at the midpoint of every interval from 0.2023925 ns upward of either axis with the other at 0.01 or 0.0531329 ns, and of both axes. On the nine-by-nine tables of the samples (arcs runs run-20261221T214221Z and run-20261221T214222Z) its searches, run outside the bench without a run name, missed in two clock intervals at small data transitions: `dfxtp_1`'s setup for `D` fall at CLK 0.86305725 ns and D 0.01 ns read -26.85 ps against -29.16 ps at `tt_025C_1v80`, 1.16 times the bound, and its setup for `D` rise at CLK 0.374419 ns lay 2.02 ps above the search at `ss_n40C_1v60` (bound 2 ps). Every miss lay above the search, so it was pessimistic. The clock axis therefore holds those two midpoints as well. On its tables (arcs runs run-20261222T002721Z and run-20261222T002722Z) the study missed at none of its 232 searches at either corner, the worst at 0.67 of the bound at `tt_025C_1v80` and 0.40 at `ss_n40C_1v60` (run run-20261222T004008Z, `reports/constraint_intervals.md`).
 
-`flopsettle check --only arcs` also searches each flip-flop's and the synchronizer's setup and hold of both data edges again by the arcs stage's own search, with each bracket centred on the table's value, at CLK and D 0.16 ns, at CLK 0.16 ns with D 0.01 ns and the reverse, at CLK and D 0.2 ns and 1.3 ns, the last in the last interval, and at the sweep conditions, and fails when the table lies further than 5% or 2 ps from the search. A table value below the search's is marked optimistic. Its report is `build/reports/CORNER/unseen.tsv`. On the committed samples of CI's two cells on the nine-point grid, arcs runs run-20261221T214221Z at `tt_025C_1v80` and run-20261221T214222Z at `ss_n40C_1v60`, it passed 48 of 48 rows at each corner, the worst at 0.43 and 0.56 of its bound (the setup for `D` rise at CLK 0.16 ns and D 0.01 ns, 0.86 ps off on `dfxtp_1` and 1.12 ps on `fs_tg_dff_1`). Their tables lay within 0.187 ps (`tt_025C_1v80`) and 0.147 ps (`ss_n40C_1v60`) of the finer run at every point of the nine-point grid. On the Liberty of every cell at `tt_025C_1v80` (the flip-flops of arcs run run-20261221T214221Z, the latches of run-20261221T204905Z and the synchronizer of run-20261221T214232Z) it passed the latches' and the synchronizer's 72 rows as well, the worst at 0.24 of its bound. The latches and the synchronizer share the nine-point grid, but were not run on the finer one.
+`flopsettle check --only arcs` also searches each flip-flop's, latch's and the synchronizer's setup and hold of both data edges again by the arcs stage's own search, with each bracket centred on the table's value, at CLK and D 0.16 ns, at CLK 0.16 ns with D 0.01 ns and the reverse, at CLK and D 0.2 ns and 1.3 ns, the last in the last interval, at CLK 0.558635 ns with D 0.01 ns and CLK 1.28768575 ns with D 0.0531329 ns, the two points of the interval study furthest from the tables, and at the sweep conditions, and fails when the table lies further than 5% or 2 ps from the search. A table value below the search's is marked optimistic. Its report is `build/reports/CORNER/unseen.tsv`. On the committed samples of CI's two cells, arcs runs run-20261222T002721Z at `tt_025C_1v80` and run-20261222T002722Z at `ss_n40C_1v60`, it passed 64 of 64 rows at each corner, the worst at 0.67 of its bound at `tt_025C_1v80` (`dfxtp_1`'s setup for `D` fall at CLK 1.28768575 ns, 1.34 ps off) and 0.56 at `ss_n40C_1v60` (`fs_tg_dff_1`'s setup for `D` rise at CLK 0.16 ns and D 0.01 ns, 1.12 ps off). Their tables lay within 0.187 ps (`tt_025C_1v80`) and 0.147 ps (`ss_n40C_1v60`) of the finer run's at each of the 648 entries that both hold. CELLSET_UNSEEN
 
 The kit's inverter and buffer (`sky130_fd_sc_hd__inv_1` and `buf_1`, kind `comb` in `cells/cells.toml`) are characterised by the same method, on their extracted netlists, to tell a shift of the kit's tables from a fault of the bench. They have arcs, pin capacitance and a Liberty group, and no metastability stage. `signoff/kit_shift_CORNER.toml` holds them against the kit's tables at each of the six corners at which the kit ships tables. Those configurations set no `unlike_kit`, because they measure the shift. On the bench's grid (arcs runs run-20261221T090646Z to run-20261221T091031Z) the pooled `reference` median lay at 9.78% and 7.65% at `tt_025C_1v80` and `tt_100C_1v80`, and at 11.33% to 23.23% at the four ss and ff corners, where every delay table of both cells is off in the same senses as the flip-flop's. The kit's tables there are therefore off its device models for every cell kind measured, and the cell set's configurations of the ss and ff corners judge it with `unlike_kit`, whose reason quotes the first such runs on the kit's grid (arcs run run-20261221T035316Z). The report `reports/kit_shift.md` gives every median by cell, corner and table, for both runs.
 
