@@ -1,7 +1,7 @@
 // ==============================================================================
 // fs_sync2_1.v : behavioural model of the two-flop synchronizer
 // ==============================================================================
-// Written by flopsettle from the tt_025C_1v80 Liberty of arcs run run-20261221T214232Z: the
+// Written by flopsettle from the tt_025C_1v80 Liberty of arcs run run-20261222T004008Z: the
 // specify values are its entries rounded to 10 ps, delays at 0.0531329 ns
 // and 0.00343455 pF, setup and hold at 0.0531329 ns transitions.
 

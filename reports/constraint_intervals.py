@@ -124,16 +124,15 @@ def section(record, rows):
              f"Tables of arcs run {record['library_run']}, searches of run {record['run']}: "
              f"{len(rows)} searches, {len(failed)} missed. The worst lies at "
              f"{over(worst):.2f} of its bound: `{worst.cell}` {worst.figure}, "
-             f"{1000 * worst.table_ns:.2f} ps against {1000 * worst.ngspice_ns:.2f} ps.", ""]
+             f"{1000 * worst.table_ns:.2f} ps against {1000 * worst.ngspice_ns:.2f} ps."]
     if failed:
-        lines += ["| Cell | Entry, point | CLK (ns) | D (ns) | Table (ps) | Search (ps) "
+        lines += ["", "| Cell | Entry, point | CLK (ns) | D (ns) | Table (ps) | Search (ps) "
                   "| Over the bound | Sense |", "|---|---|---|---|---|---|---|---|"]
         for row in sorted(failed, key=over, reverse=True):
             lines.append(f"| `{row.cell}` | {row.figure} | {row.clock_ns:.6g} | "
                          f"{row.data_ns:.6g} | {1000 * row.table_ns:.2f} | "
                          f"{1000 * row.ngspice_ns:.2f} | {over(row):.2f} | "
                          f"{'optimistic' if row.optimistic else 'pessimistic'} |")
-        lines.append("")
     return lines
 
 
@@ -143,7 +142,7 @@ HEADER = """\
 Written by `reports/constraint_intervals.py`. The finer run of "Setup and hold
 grids between their points" holds no point between the grid's points from
 0.2023925 ns upward, and the check off the grid reaches those intervals only at
-CLK and D 0.2 and 1.3 ns. Here the check's own search ran for both flip-flops
+a few points. Here the check's own search ran for both flip-flops
 of CI's sample, each bracket centred on the table's value, at the midpoint of
 every such interval of the clock axis with D at 0.01 and 0.0531329 ns, of the
 data axis with CLK at the same two, and of both axes together. A search misses

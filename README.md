@@ -56,7 +56,7 @@ The table below gives log10 MTBF in seconds of CI's sample in stage 5 run run-20
 
 On `dfxtp_1` the hand-off model gives the MTBF across the falling edge within 0.000 decades (`falling_edge_7tau`) and 0.021 decades (`falling_edge_12tau`) of the direct windows, where the first model, the master's window at the edge carried at the slave's tau_ic, was 0.25 decades off at `falling_edge_7tau` (run run-20261220T030140Z). Its hand-off factors are 0.788 (fall) and 0.973 (rise). Its slopes past the edge, 62.18 ps (fall) and 61.82 ps (rise), lie 7.7% and 8.2% below the slave's tau_ic of 67.36 ps, past the 5% limit, and at `falling_edge_12tau` the direction windows of the model lie 28% below and 36.5% above the direct ones, though their sum agrees. On `fs_tg_dff_1` the rise direction's falling-edge line leaves 2.05 ps at its region's top, past the 2 ps limit, because the local slope still falls from 64.7 to 44.7 ps per e-fold over the first five points past t_far + t_e + 4 slave tau_ic, so no hand-off is fitted. Both cells' figures past the falling edge are left out of the table and stand on the pending list with these errors. `dfxtp_1`'s fall line misses at 12 tau (14.5% narrower than the direct window, because its slope drifts past its 1.86-decade region) and stands there too. The line's windows lie within 1.4% (`fs_tg_dff_1`) and 4.5% (`dfxtp_1`) of the direct ones at 5 and 8 tau, and within 2.0% on `fs_tg_dff_1` at 12 tau.
 
-`flopsettle baseline` writes the rows of its cells into `baselines/CORNER.tsv` from the nominal run of a corner and keeps the rows of every other cell unchanged: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. Each row names the two runs that made it, the arcs run of its Liberty group (`liberty_run`, `none` for a cell without a Liberty view) and the stage 5 run of its metastability figures (`meta_run`). The rows of the two flip-flops in `baselines/tt_025C_1v80.tsv` come from arcs run run-20261221T214221Z and stage 5 run run-20261221T220253Z, and in `baselines/tt_027C_1v80.tsv` from arcs run run-20261221T220318Z and stage 5 run run-20261221T221911Z, on the nine-point setup and hold grid. The other cells' rows of both files come from arcs run run-20261220T222957Z and stage 5 run run-20261220T231709Z of each corner, on the 3 x 3 grid, and the bare latch's from stage 5 runs run-20261220T224646Z and run-20261220T224612Z. `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints the runs behind both sides of every compared row, every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. Stages 2, 4 and 5 stamp their records with SHA-256 digests of the model file, netlist, option set and corner that they simulated, and stage 6 and the Liberty carry them on. tau_ic is read from the stage 4 record, tau_fit, T0 and the MTBF from the metastability table and the Liberty figures from the Liberty file, and a figure whose record carries no digests or other ones than the inputs as they are now fails the comparison. `--figure NAME` (repeated) compares only the named figures and lists every other one as left out. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. The report ends with one line per compared corner, with its rows, its figures and its worst drift against that figure's bound, before the flagged figures and the verdict. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
+`flopsettle baseline` writes the rows of its cells into `baselines/CORNER.tsv` from the nominal run of a corner and keeps the rows of every other cell unchanged: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. Each row names the two runs that made it, the arcs run of its Liberty group (`liberty_run`, `none` for a cell without a Liberty view) and the stage 5 run of its metastability figures (`meta_run`). In `baselines/tt_025C_1v80.tsv` the rows of the two flip-flops come from arcs run run-20261222T002721Z and stage 5 run run-20261222T004842Z, and the latches' and the synchronizer's from arcs run run-20261222T004008Z and stage 5 run run-20261222T000254Z, on the eleven-by-nine setup and hold grid. That stage 5 run read the Liberty of the nine-by-nine runs, whose far delays and setup times at the sweep conditions, the only figures that stage 5 takes from a Liberty, are those of the eleven-by-nine Liberty to the last digit. In `baselines/tt_027C_1v80.tsv` the flip-flops' rows come from arcs run run-20261221T220318Z and stage 5 run run-20261221T221911Z, on the nine-by-nine grid, whose sweep conditions are an entry as well, and the latches' and the synchronizer's from arcs run run-20261220T222957Z and stage 5 run run-20261220T231709Z, on the 3 x 3 grid. The bare latch's rows come from stage 5 runs run-20261220T224646Z and run-20261220T224612Z. `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints the runs behind both sides of every compared row, every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. Stages 2, 4 and 5 stamp their records with SHA-256 digests of the model file, netlist, option set and corner that they simulated, and stage 6 and the Liberty carry them on. tau_ic is read from the stage 4 record, tau_fit, T0 and the MTBF from the metastability table and the Liberty figures from the Liberty file, and a figure whose record carries no digests or other ones than the inputs as they are now fails the comparison. `--figure NAME` (repeated) compares only the named figures and lists every other one as left out. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. The report ends with one line per compared corner, with its rows, its figures and its worst drift against that figure's bound, before the flagged figures and the verdict. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
 
 At `tt_027C_1v80`, outside CI, the metastability stages of the two flip-flops also run under the five option variants of `corners.toml`, and `reports/variants_tt_027C_1v80.md`, written by `reports/variant_report.py`, gives tau by both methods and T0 under each with its drift from the nominal baseline. No variant moved tau by more than 0.08% or T0 by more than 0.27%.
 
@@ -103,15 +103,15 @@ The whole cell set's Liberty, built outside CI with `flopsettle run --all`, is j
 
     signoff run signoff/cellset.toml -D build=build
 
-On the Liberty of the seven cells with a view at `tt_025C_1v80`, on the bench's 10 x 10 grid and nine-point setup and hold grid (the flip-flops of arcs run run-20261221T214221Z, the latches and kit gates of run-20261221T204905Z and the synchronizer of run-20261221T214232Z), it gave `SIGNOFF PASS`, with `liberty` 28 of 28, `logic` 10 of 10 and `arcs` 100 of 100 items passed, and a `reference` median over the four kit cells of 6.54%. The committed Verilog models in `cells/` are that Liberty's views. signoff did not simulate the synchronizer's setup and hold, and `flopsettle check --only arcs --cell fs_sync2_1` passed them at its first stage's output on that Liberty (synchronizer of arcs run run-20261221T214232Z) with growths of 9.99% to 10.00% (limit 8.5% to 11.5%), and at the points off the grid above. The pending list names the gap.
+On the Liberty of the seven cells with a view at `tt_025C_1v80`, on the bench's 10 x 10 grid and eleven-by-nine setup and hold grid (the flip-flops of arcs run run-20261222T002721Z, the latches and the synchronizer of run-20261222T004008Z and the kit gates of run-20261221T204905Z), it gave `SIGNOFF PASS`, with `liberty` 28 of 28, `logic` 10 of 10 and `arcs` 100 of 100 items passed, and a `reference` median over the four kit cells of 6.54%. The committed Verilog models in `cells/` are that Liberty's views. signoff did not simulate the synchronizer's setup and hold, and `flopsettle check --only arcs --all` passed them at its first stage's output on that Liberty with growths of 9.99% to 10.00% (limit 8.5% to 11.5%), and at the points off the grid above. The pending list names the gap.
 
 `signoff/corner_CORNER.toml` judges the same cells, listed in `signoff/cellset_cells.toml`, at another corner, again outside CI, with each own cell's Verilog model written for that corner by the Liberty stage. `flopsettle run --corner all --all` builds the Liberty of every corner in turn. `reports/corners.md` gives each corner's verdict and counts, written by `reports/corners.py` from signoff's reports, and names each corner's arcs run. At the ss and ff corners the kit's tables are off its device models for every cell kind measured (`reports/kit_shift.md`), so their configurations set `unlike_kit` and `reference` is not compared there. On b94dc82 every one of the thirteen corners gave `SIGNOFF PASS`, with the inverter back in the Liberty at `ff_027C_1v95` and `ff_100C_1v95`, where the kit's 7 x 7 grid had missed signoff's between-point check. Those runs had the first release's 3 x 3 setup and hold grid. On the nine-point grid only `tt_025C_1v80` (every cell) and CI's sample at `ss_n40C_1v60` and `tt_027C_1v80` were run again, and the pending list names the rest. The clock-to-Q gate of `dfxtp_1` gave 3.12% at `tt_025C_1v80` and 2.60% at `tt_100C_1v80` (limit 10%). It is not run where the kit's tables are shifted, and its figures against them from earlier runs, 13.57% at `ff_100C_1v95` and 12.43% at `ss_100C_1v60` (arcs runs run-20261221T003116Z and run-20261221T010143Z), stand on the pending list. The slow-corner sample of CI's two cells, `liberty/flopsettle_ss_n40C_1v60.lib` (arcs run run-20261221T090825Z), gave `SIGNOFF PASS` on `signoff/sample_ss_n40C_1v60.toml`, and a test compares its header with the kit's.
 
 The grid holds the kit's tt index points and six midpoints, three of transition and three of load, at every corner. `reports/grid_points.py` runs the kit's inverter and buffer on a grid that holds a study grid and the midpoint of each of its intervals, and reads every table at every midpoint by OpenSTA's interpolation against ngspice's value there, by signoff's bound of 5% or 2 ps. On the kit's 7 x 7 grid the inverter's `cell_fall` missed at 12 to 15 midpoints at `ff_027C_1v95`, `ff_100C_1v95` and `tt_025C_1v80`, the worst past its bound 28.6 ps against 35.0 ps (-18.3%) at `ff_027C_1v95`; on the bench's grid it missed at one midpoint of the eight corners run, at `ff_n40C_1v95` by 2.1 ps (`reports/grid_points.md`).
 
-The setup and hold tables have their own index, eleven clock transitions (`constraint_clock` in `corners.toml`, the tables' `index_1`) by nine data transitions (`constraint`, `index_2`), from 0.01 to 1.5 ns. Both hold the sweep conditions, so the metastability stages, the Verilog models and the baselines read setup and hold as table entries. The first release's 3 x 3 grid (0.01, 0.5 and 1.5 ns) was exact at its points, but between them bilinear interpolation lay up to 11.7 times the bound of 5% or 2 ps from a new search, at 26 of 40 entries of the committed `tt_025C_1v80` sample and 22 of 40 of the `ss_n40C_1v60` sample (arcs runs run-20261221T091354Z and run-20261221T090825Z, checked at five points off the grid by the check below), and several holds were too negative, so STA accepted a data change up to 15.1 ps sooner after the clock than the flip-flop tolerates. `reports/constraint_grid.py` searches both flip-flops' setup and hold on eleven transitions in both axes, the bench's transition grid with the midpoint of its third interval, and reads each candidate grid, a subset of them, at every finer point off it. At `tt_025C_1v80` and `ss_n40C_1v60` (arcs runs run-20261221T193306Z and run-20261221T193307Z, `reports/constraint_grid.md`) every second point of the eleven missed at 32 to 63 finer points per cell and corner, every grid that leaves out one of the nine points missed at 10 to 105 of 912, and nine points in both axes missed at none of their 640. That finer run holds no point between the nine points above 0.122474 ns, so `reports/constraint_intervals.py` searches setup and hold again, by the check's own search, at the midpoint of every interval from 0.2023925 ns upward of either axis with the other at 0.01 or 0.0531329 ns, and of both axes. On the nine-by-nine tables of the samples (arcs runs run-20261221T214221Z and run-20261221T214222Z) its searches, run outside the bench without a run name, missed in two clock intervals at small data transitions: `dfxtp_1`'s setup for `D` fall at CLK 0.86305725 ns and D 0.01 ns read -26.85 ps against -29.16 ps at `tt_025C_1v80`, 1.16 times the bound, and its setup for `D` rise at CLK 0.374419 ns lay 2.02 ps above the search at `ss_n40C_1v60` (bound 2 ps). Every miss lay above the search, so it was pessimistic. The clock axis therefore holds those two midpoints as well. On its tables (arcs runs run-20261222T002721Z and run-20261222T002722Z) the study missed at none of its 232 searches at either corner, the worst at 0.67 of the bound at `tt_025C_1v80` and 0.40 at `ss_n40C_1v60` (run run-20261222T004008Z, `reports/constraint_intervals.md`).
+The setup and hold tables have their own index, eleven clock transitions (`constraint_clock` in `corners.toml`, the tables' `index_1`) by nine data transitions (`constraint`, `index_2`), from 0.01 to 1.5 ns. Both hold the sweep conditions, so the metastability stages, the Verilog models and the baselines read setup and hold as table entries. The first release's 3 x 3 grid (0.01, 0.5 and 1.5 ns) was exact at its points, but between them bilinear interpolation lay up to 11.7 times the bound of 5% or 2 ps from a new search, at 26 of 40 entries of the committed `tt_025C_1v80` sample and 22 of 40 of the `ss_n40C_1v60` sample (arcs runs run-20261221T091354Z and run-20261221T090825Z, checked at five points off the grid by the check below), and several holds were too negative, so STA accepted a data change up to 15.1 ps sooner after the clock than the flip-flop tolerates. `reports/constraint_grid.py` searches both flip-flops' setup and hold on eleven transitions in both axes, the bench's transition grid with the midpoint of its third interval, and reads each candidate grid, a subset of them, at every finer point off it. At `tt_025C_1v80` and `ss_n40C_1v60` (arcs runs run-20261221T193306Z and run-20261221T193307Z, `reports/constraint_grid.md`) every second point of the eleven missed at 32 to 63 finer points per cell and corner, every grid that leaves out one of the nine points missed at 10 to 105 of 912, and nine points in both axes missed at none of their 640. That finer run holds no point between the nine points above 0.122474 ns, so `reports/constraint_intervals.py` searches setup and hold again, by the check's own search, at the midpoint of every interval from 0.2023925 ns upward of either axis with the other at 0.01 or 0.0531329 ns, and of both axes. On the nine-by-nine tables of the samples (arcs runs run-20261221T214221Z and run-20261221T214222Z) its searches, run outside the bench without a run name, missed in two clock intervals at small data transitions: `dfxtp_1`'s setup for `D` fall at CLK 0.86305725 ns and D 0.01 ns read -26.85 ps against -29.16 ps at `tt_025C_1v80`, 1.16 times the bound, and its setup for `D` rise at CLK 0.374419 ns lay 2.02 ps above the search at `ss_n40C_1v60` (bound 2 ps). Every miss lay above the search, so it was pessimistic. The clock axis therefore holds those two midpoints as well. On its tables (arcs runs run-20261222T002721Z and run-20261222T002722Z) the study missed at none of its 232 searches at either corner, the worst at 0.67 of the bound at `tt_025C_1v80` and 0.40 at `ss_n40C_1v60` (`reports/constraint_intervals.md`; its searches' run, run-20261222T004008Z, started in the same second as the latches' arcs run below and shares its name).
 
-`flopsettle check --only arcs` also searches each flip-flop's, latch's and the synchronizer's setup and hold of both data edges again by the arcs stage's own search, with each bracket centred on the table's value, at CLK and D 0.16 ns, at CLK 0.16 ns with D 0.01 ns and the reverse, at CLK and D 0.2 ns and 1.3 ns, the last in the last interval, at CLK 0.558635 ns with D 0.01 ns and CLK 1.28768575 ns with D 0.0531329 ns, the two points of the interval study furthest from the tables, and at the sweep conditions, and fails when the table lies further than 5% or 2 ps from the search. A table value below the search's is marked optimistic. Its report is `build/reports/CORNER/unseen.tsv`. On the committed samples of CI's two cells, arcs runs run-20261222T002721Z at `tt_025C_1v80` and run-20261222T002722Z at `ss_n40C_1v60`, it passed 64 of 64 rows at each corner, the worst at 0.67 of its bound at `tt_025C_1v80` (`dfxtp_1`'s setup for `D` fall at CLK 1.28768575 ns, 1.34 ps off) and 0.56 at `ss_n40C_1v60` (`fs_tg_dff_1`'s setup for `D` rise at CLK 0.16 ns and D 0.01 ns, 1.12 ps off). Their tables lay within 0.187 ps (`tt_025C_1v80`) and 0.147 ps (`ss_n40C_1v60`) of the finer run's at each of the 648 entries that both hold. CELLSET_UNSEEN
+`flopsettle check --only arcs` also searches each flip-flop's, latch's and the synchronizer's setup and hold of both data edges again by the arcs stage's own search, with each bracket centred on the table's value, at CLK and D 0.16 ns, at CLK 0.16 ns with D 0.01 ns and the reverse, at CLK and D 0.2 ns and 1.3 ns, the last in the last interval, at CLK 0.558635 ns with D 0.01 ns and CLK 1.28768575 ns with D 0.0531329 ns, the two points of the interval study furthest from the tables, and at the sweep conditions, and fails when the table lies further than 5% or 2 ps from the search. A table value below the search's is marked optimistic. Its report is `build/reports/CORNER/unseen.tsv`. On the committed samples of CI's two cells, arcs runs run-20261222T002721Z at `tt_025C_1v80` and run-20261222T002722Z at `ss_n40C_1v60`, it passed 64 of 64 rows at each corner, the worst at 0.67 of its bound at `tt_025C_1v80` (`dfxtp_1`'s setup for `D` fall at CLK 1.28768575 ns, 1.34 ps off) and 0.56 at `ss_n40C_1v60` (`fs_tg_dff_1`'s setup for `D` rise at CLK 0.16 ns and D 0.01 ns, 1.12 ps off). Their tables lay within 0.187 ps (`tt_025C_1v80`) and 0.147 ps (`ss_n40C_1v60`) of the finer run's at each of the 648 entries that both hold. On the Liberty of every cell at `tt_025C_1v80` (the flip-flops of arcs run run-20261222T002721Z and the latches and the synchronizer of run-20261222T004008Z) it passed the latches' and the synchronizer's 96 rows as well, the worst at 0.52 of its bound (the synchronizer's setup for `D` fall at CLK 1.28768575 ns, 1.03 ps off). The latches and the synchronizer share the eleven-by-nine grid, but were run neither on the finer grid nor in the interval study.
 
 The kit's inverter and buffer (`sky130_fd_sc_hd__inv_1` and `buf_1`, kind `comb` in `cells/cells.toml`) are characterised by the same method, on their extracted netlists, to tell a shift of the kit's tables from a fault of the bench. They have arcs, pin capacitance and a Liberty group, and no metastability stage. `signoff/kit_shift_CORNER.toml` holds them against the kit's tables at each of the six corners at which the kit ships tables. Those configurations set no `unlike_kit`, because they measure the shift. On the bench's grid (arcs runs run-20261221T090646Z to run-20261221T091031Z) the pooled `reference` median lay at 9.78% and 7.65% at `tt_025C_1v80` and `tt_100C_1v80`, and at 11.33% to 23.23% at the four ss and ff corners, where every delay table of both cells is off in the same senses as the flip-flop's. The kit's tables there are therefore off its device models for every cell kind measured, and the cell set's configurations of the ss and ff corners judge it with `unlike_kit`, whose reason quotes the first such runs on the kit's grid (arcs run run-20261221T035316Z). The report `reports/kit_shift.md` gives every median by cell, corner and table, for both runs.
 
