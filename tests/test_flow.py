@@ -968,3 +968,39 @@ def test_liberty_of_failed_cells_names_each_first_error(monkeypatch, tmp_path):
     assert str(raised.value).splitlines() == [
         f"no cell of {CORNER} to write; the arcs of {GOOD}, {BROKEN} failed",
         f"cell {GOOD}: first of the good", f"cell {BROKEN}: unknown subckt"]
+
+
+# ------------------------------------------------------------------------------
+# A flip-flop's Liberty group with a clock axis of its own
+# ------------------------------------------------------------------------------
+
+def ff_record(rows):
+    """fs_tg_dff_1's record of 2 x 2 delays and constraint tables of rows rows by
+    two data transitions, on three clock transitions."""
+    delay = [[0.2, 0.3], [0.25, 0.35]]
+    record = {"cell": "fs_tg_dff_1", "_path": "ff.json", "transition_ns": [0.01, 1.5],
+              "load_pf": [0.0005, 0.16], "constraint_ns": [0.01, 1.5],
+              "constraint_clock_ns": [0.01, 0.5, 1.5],
+              **{name: delay for name in ("cell_rise", "cell_fall", "rise_transition",
+                                          "fall_transition")},
+              "capacitance_pf": {"clock_rise": 0.0013, "clock_fall": 0.0013,
+                                 "data_rise": 0.0011, "data_fall": 0.0011}}
+    for k, name in enumerate(f"{kind}_{edge}_constraint" for kind in ("setup", "hold")
+                             for edge in ("rise", "fall")):
+        record[name] = [[0.01 * (k + i + 2 * j) for j in range(2)] for i in range(rows)]
+    return record
+
+
+def test_flip_flop_group_takes_the_clock_axis_as_index_1():
+    setup = config.load(ROOT)
+    group = flow.liberty_cell(setup, setup.cells["fs_tg_dff_1"], ff_record(3))
+    data_pin = next(pin for pin in group.pins if pin.name == "D")
+    table = data_pin.timings[0].tables["rise_constraint"]
+    assert (table.index_1, table.index_2) == ([0.01, 0.5, 1.5], [0.01, 1.5])
+    assert table.values[2] == [pytest.approx(0.02), pytest.approx(0.04)]
+
+
+def test_flip_flop_group_of_square_tables_on_an_axis_of_three_fails():
+    setup = config.load(ROOT)
+    with pytest.raises(flow.StageError, match="setup_rise_constraint is missing or not 3 x 2"):
+        flow.liberty_cell(setup, setup.cells["fs_tg_dff_1"], ff_record(2))

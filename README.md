@@ -20,7 +20,7 @@ The run writes `build/lib/tt_025C_1v80/flopsettle_tt_025C_1v80.lib`. `flopsettle
 
 A kit cell joins the bench as a row of `cells/cells.toml` with `netlist = "extracted"`, its ports in the kit's order, its clock, data and output pins, its capture edge and timed delay, and a `liberty` kind. `flopsettle models --cell NAME` has signoff extract its layout, and `flopsettle pairs NAME` then lists every storage loop of that netlist (two nodes, each gating an nfet and a pfet of the stage that drives the other), from which the row's `pair` and `slave_pair` are chosen; stages 2, 4 and 5 check them against the same list before their sessions start.
 
-A setup or hold time is the offset at which the timed delay has grown by 10% over its far value, resolved to 0.1 ps. The cell stays quiet from the prefix until its first data edge, so only a setup search's far point keeps the whole bracket ahead of its clock: every other setup point's clock comes its offset after the earliest data edge, but no earlier than 0.5 ns after the prefix's lead. A hold point keeps its clock where the data has settled for the whole bracket, and only its stop time follows its offset, because with the data settled 1 ns before the clock, as in a clock-to-Q point, `dfxtp_1`'s hold for `D` rise at `ss_n40C_1v60` moved by up to 3.8 ps (arcs run run-20261221T210739Z against run-20261221T193307Z). With the data settled 1 ns or 3 ns longer than the arcs stage places it, the same cell's holds of both data edges moved by no more than 0.050 ps at five grid points (run run-20261222T001305Z, `reports/hold_settle_ss_n40C_1v60.md`, written by `reports/hold_settle.py`). The first grid point of a session searches its whole bracket. Every later point starts from a 20 ps bracket centred on the offsets solved before it (its row neighbour plus its column neighbour's step along the row, or its one neighbour on the first row and column), which is doubled while it does not straddle. A setup search's passing end may climb past its bracket (1 ns) up to the far offset, which captures, because at `ss_n40C_1v60` the setup at a 1.5 ns clock transition lay beyond 1 ns on both sample cells (arcs run run-20261221T041432Z failed there with "bracket does not straddle, its passing end fails"). Once the failing end carries a delay, regula falsi on the delay's excess over the limit takes the place of halving, with the retained end's excess scaled down when it is kept twice (Anderson and Björck). A failing point that does not capture has no excess, so the step after it halves. A latch's hold only passes or fails, so it keeps its bisection. The clock-to-Q points of the flip-flops run at a maximum step of 2 ps, the cheapest step that kept every delay and slew entry within 0.2 ps of a 0.25 ps reference at `tt_025C_1v80` and `ff_n40C_1v95` (`reports/arcs_step_tt_025C_1v80_ff_n40C_1v95.md`, written by `reports/arcs_step_report.py`). The flip-flops' setup and hold points run at 2 ps as well, which kept every entry of the nine-point grid within 0.117 ps of a 0.25 ps reference (study run run-20261221T204835Z) at the same two corners (`reports/constraint_step_tt_025C_1v80_ff_n40C_1v95.md`, written by `reports/constraint_step_report.py`), while each session's prefix keeps 1 ps. Every other arcs transient, the synchronizer's clock-to-Q and constraint points among them, runs at 1 ps. Each cell's arcs stage starts with its probe points, the largest input transition into the least and the greatest load for each output edge (for a latch, of both arcs), and a probe point whose output has not passed 80% of its swing runs again with its window doubled, up to three times. The window after the last input ramp of every other point of the cell at that corner is then the probes' delay plus their 20% to 80% transition, straight in the load between the two probe loads, with a negative delay (an output that crosses before a slow input into a small load) counted as zero. `flopsettle check` takes the same windows from the clock-to-Q tables of the Liberty file that it checks. A clock-to-Q, latch or combinational point whose output has still not passed 80% runs once more with twice its window, and fails only then.
+A setup or hold time is the offset at which the timed delay has grown by 10% over its far value, resolved to 0.1 ps. The cell stays quiet from the prefix until its first data edge, so only a setup search's far point keeps the whole bracket ahead of its clock: every other setup point's clock comes its offset after the earliest data edge, but no earlier than 0.5 ns after the prefix's lead. A hold point keeps its clock where the data has settled for the whole bracket, and only its stop time follows its offset, because with the data settled 1 ns before the clock, as in a clock-to-Q point, `dfxtp_1`'s hold for `D` rise at `ss_n40C_1v60` moved by up to 3.8 ps (arcs run run-20261221T210739Z against run-20261221T193307Z). With the data settled 1 ns or 3 ns longer than the arcs stage places it, the same cell's holds of both data edges moved by no more than 0.050 ps at five grid points (run run-20261222T001305Z, `reports/hold_settle_ss_n40C_1v60.md`, written by `reports/hold_settle.py`). The first grid point of a session searches its whole bracket. Every later point starts from a 20 ps bracket centred on the offsets solved before it (its row neighbour plus its column neighbour's step along the row, or its one neighbour on the first row and column), which is doubled while it does not straddle. A setup search's passing end may climb past its bracket (1 ns) up to the far offset, which captures, because at `ss_n40C_1v60` the setup at a 1.5 ns clock transition lay beyond 1 ns on both sample cells (arcs run run-20261221T041432Z failed there with "bracket does not straddle, its passing end fails"). Once the failing end carries a delay, regula falsi on the delay's excess over the limit takes the place of halving, with the retained end's excess scaled down when it is kept twice (Anderson and Björck). A failing point that does not capture has no excess, so the step after it halves. A latch's hold only passes or fails, so it keeps its bisection. The clock-to-Q points of the flip-flops run at a maximum step of 2 ps, the cheapest step that kept every delay and slew entry within 0.2 ps of a 0.25 ps reference at `tt_025C_1v80` and `ff_n40C_1v95` (`reports/arcs_step_tt_025C_1v80_ff_n40C_1v95.md`, written by `reports/arcs_step_report.py`). The flip-flops' setup and hold points run at 2 ps as well, which kept every entry of the nine-by-nine grid of that time within 0.117 ps of a 0.25 ps reference (study run run-20261221T204835Z) at the same two corners (`reports/constraint_step_tt_025C_1v80_ff_n40C_1v95.md`, written by `reports/constraint_step_report.py`), while each session's prefix keeps 1 ps. Every other arcs transient, the synchronizer's clock-to-Q and constraint points among them, runs at 1 ps. Each cell's arcs stage starts with its probe points, the largest input transition into the least and the greatest load for each output edge (for a latch, of both arcs), and a probe point whose output has not passed 80% of its swing runs again with its window doubled, up to three times. The window after the last input ramp of every other point of the cell at that corner is then the probes' delay plus their 20% to 80% transition, straight in the load between the two probe loads, with a negative delay (an output that crosses before a slow input into a small load) counted as zero. `flopsettle check` takes the same windows from the clock-to-Q tables of the Liberty file that it checks. A clock-to-Q, latch or combinational point whose output has still not passed 80% runs once more with twice its window, and fails only then.
 
 Before any session starts, every pair node that `cells/cells.toml` names must be a node of the simulated netlist, and each `pair` and `slave_pair` must be a storage loop of it: each node gates an nfet and a pfet of the channel-connected stage that drives the other node, which holds for an inverter, a clocked inverter and an inverter followed by a transmission gate. A pair that is no loop, such as a master node with a slave node, fails its cell with both names and the loops that the netlist holds. A stage prints one line as each session ends, with the sessions done of the total, the session's name, its points and its wall time. When a job fails, the stage still writes the results of every cell whose jobs all finished, names each failed cell with its first error and exits with 1. A failed cell's arc results are replaced by `build/arcs/CORNER/CELL.error.json`, and its Liberty group is not written.
 
