@@ -19,6 +19,7 @@ import argparse
 import dataclasses
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -88,11 +89,9 @@ def run(build, corner_name, workers):
                                workers, "intervals")
     rows = [row for cell in cells
             for row in unseen.rows_of(cell, plans[cell.name], outcomes, values, corner.vdd, chosen)]
-    with open(path) as handle:
-        head = handle.read(400)
-    written = next((word.rstrip(".") for word in head.split() if word.startswith("run-")),
-                   "unnamed")
-    record = {"run": name, "corner": corner.name, "library_run": written,
+    written = re.search(r"Written by flopsettle \S+, (run-\w+)\.", path.read_text())
+    record = {"run": name, "corner": corner.name,
+              "library_run": written.group(1) if written else "unnamed",
               "clock_ns": clock, "data_ns": data,
               "rows": [dataclasses.asdict(row) for row in rows]}
     target = record_path(build, corner.name)
