@@ -56,7 +56,7 @@ The table below gives log10 MTBF in seconds of CI's sample in stage 5 run run-20
 
 On `dfxtp_1` the hand-off model gives the MTBF across the falling edge within 0.000 decades (`falling_edge_7tau`) and 0.021 decades (`falling_edge_12tau`) of the direct windows, where the first model, the master's window at the edge carried at the slave's tau_ic, was 0.25 decades off at `falling_edge_7tau` (run run-20261220T030140Z). Its hand-off factors are 0.788 (fall) and 0.973 (rise). Its slopes past the edge, 62.18 ps (fall) and 61.82 ps (rise), lie 7.7% and 8.2% below the slave's tau_ic of 67.36 ps, past the 5% limit, and at `falling_edge_12tau` the direction windows of the model lie 28% below and 36.5% above the direct ones, though their sum agrees. On `fs_tg_dff_1` the rise direction's falling-edge line leaves 2.05 ps at its region's top, past the 2 ps limit, because the local slope still falls from 64.7 to 44.7 ps per e-fold over the first five points past t_far + t_e + 4 slave tau_ic, so no hand-off is fitted. Both cells' figures past the falling edge are left out of the table and stand on the pending list with these errors. `dfxtp_1`'s fall line misses at 12 tau (14.5% narrower than the direct window, because its slope drifts past its 1.86-decade region) and stands there too. The line's windows lie within 1.4% (`fs_tg_dff_1`) and 4.5% (`dfxtp_1`) of the direct ones at 5 and 8 tau, and within 2.0% on `fs_tg_dff_1` at 12 tau.
 
-`flopsettle baseline` writes the rows of its cells into `baselines/CORNER.tsv` from the nominal run of a corner and keeps the rows of every other cell unchanged: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. Each row names the two runs that made it, the arcs run of its Liberty group (`liberty_run`, `none` for a cell without a Liberty view) and the stage 5 run of its metastability figures (`meta_run`). In `baselines/tt_025C_1v80.tsv` the rows of the two flip-flops come from arcs run run-20261222T002721Z and stage 5 run run-20261222T004842Z, and the latches' and the synchronizer's from arcs run run-20261222T004008Z and stage 5 run run-20261222T000254Z, on the eleven-by-nine setup and hold grid. That stage 5 run read the Liberty of the nine-by-nine runs, whose far delays and setup times at the sweep conditions, the only figures that stage 5 takes from a Liberty, are those of the eleven-by-nine Liberty to the last digit. In `baselines/tt_027C_1v80.tsv` the flip-flops' rows come from arcs run run-20261221T220318Z and stage 5 run run-20261221T221911Z, on the nine-by-nine grid, whose sweep conditions are an entry as well, and the latches' and the synchronizer's from arcs run run-20261220T222957Z and stage 5 run run-20261220T231709Z, on the 3 x 3 grid. The bare latch's rows come from stage 5 runs run-20261220T224646Z and run-20261220T224612Z. `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints the runs behind both sides of every compared row, every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. Stages 2, 4 and 5 stamp their records with SHA-256 digests of the model file, netlist, option set and corner that they simulated, and stage 6 and the Liberty carry them on. tau_ic is read from the stage 4 record, tau_fit, T0 and the MTBF from the metastability table and the Liberty figures from the Liberty file, and a figure whose record carries no digests or other ones than the inputs as they are now fails the comparison. `--figure NAME` (repeated) compares only the named figures and lists every other one as left out. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. The report ends with one line per compared corner, with its rows, its figures and its worst drift against that figure's bound, before the flagged figures and the verdict. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
+`flopsettle baseline` writes the rows of its cells into `baselines/CORNER.tsv` from the nominal run of a corner and keeps the rows of every other cell unchanged: tau by both methods, T0, and clock-to-Q, setup and hold at the sweep conditions, with the log10 MTBF of every condition. Each row names the two runs that made it, the arcs run of its Liberty group (`liberty_run`, `none` for a cell without a Liberty view) and the stage 5 run of its metastability figures (`meta_run`). In `baselines/tt_025C_1v80.tsv` the rows of the two flip-flops come from arcs run run-20261222T002721Z and stage 5 run run-20261222T004842Z, and the latches' and the synchronizer's from arcs run run-20261222T004008Z and stage 5 run run-20261222T000254Z. That stage 5 run read the Liberty of the nine-by-nine runs, whose far delays and setup times at the sweep conditions, the only figures that stage 5 takes from a Liberty, are those of the eleven-by-nine Liberty to the last digit. In `baselines/tt_027C_1v80.tsv` every own cell's row with a Liberty view comes from arcs run run-20261222T010014Z, with stage 5 run run-20261222T020159Z for the two flip-flops and run-20261222T014613Z for the latches and the synchronizer. All of them are on the eleven-by-nine setup and hold grid. The bare latch's rows come from stage 5 runs run-20261220T224646Z and run-20261220T224612Z. `flopsettle drift` compares the cells, corners and option sets of its command line (`--options NAME`, repeated) with the nominal baseline row of the same cell and corner, prints the runs behind both sides of every compared row, every figure's drift and the MTBF drift without a bound, and exits with 1 when the largest excess of drift over bound is above zero. Stages 2, 4 and 5 stamp their records with SHA-256 digests of the model file, netlist, option set and corner that they simulated, and stage 6 and the Liberty carry them on. tau_ic is read from the stage 4 record, tau_fit, T0 and the MTBF from the metastability table and the Liberty figures from the Liberty file, and a figure whose record carries no digests or other ones than the inputs as they are now fails the comparison. `--figure NAME` (repeated) compares only the named figures and lists every other one as left out. The bounds and their reasons are in `baselines/bounds.toml`: 3% on tau (the specification's), 10% on T0, and 3% or 1 ps on the Liberty figures. The report ends with one line per compared corner, with its rows, its figures and its worst drift against that figure's bound, before the flagged figures and the verdict. CI runs it on its sample against `baselines/tt_025C_1v80.tsv`.
 
 At `tt_027C_1v80`, outside CI, the metastability stages of the two flip-flops also run under the five option variants of `corners.toml`, and `reports/variants_tt_027C_1v80.md`, written by `reports/variant_report.py`, gives tau by both methods and T0 under each with its drift from the nominal baseline. No variant moved tau by more than 0.08% or T0 by more than 0.27%.
 
