@@ -143,15 +143,12 @@ def off_study(record, study, names=CONSTRAINT_TABLES, where="arcs record", study
     record's index on its axis. Misses carry the clock transition as
     transition_ns and the data transition as load_pf.
     """
-    axes = []
-    for key in ("constraint_clock_ns", "constraint_ns"):
-        if key == "constraint_clock_ns" and key not in record:
-            key = "constraint_ns"
-        try:
-            axes.append([float(value) for value in record[key]])
-        except (KeyError, TypeError, ValueError):
-            raise GridError(f"{where}: no constraint index") from None
-    clock, data = axes
+    try:
+        data = [float(value) for value in record["constraint_ns"]]
+        clock = [float(value) for value in record.get("constraint_clock_ns",
+                                                      record["constraint_ns"])]
+    except (KeyError, TypeError, ValueError):
+        raise GridError(f"{where}: no constraint index") from None
     rows = _positions(clock, study if study_clock is None else study_clock, where)
     columns = _positions(data, study, where)
     inside_rows = [k for k in range(len(clock)) if rows[0] <= k <= rows[-1]]
