@@ -118,6 +118,15 @@ def test_missing_pending_list_fails(project):
         flow.left_out(setup, setup.corners["tt_025C_1v80"])
 
 
+def set_grid_line(root, key, line):
+    """Replace the [grid] line of key in the project's corners.toml."""
+    path = root / "corners.toml"
+    text, count = re.subn(rf"^{key} +=\s*\[[^\]]*\]\n", line, path.read_text(), count=1,
+                          flags=re.MULTILINE)
+    assert count == 1
+    path.write_text(text)
+
+
 @pytest.mark.parametrize("key, kept", [
     ("transition", "[0.01, 0.05, 1.5]"),
     ("load", "[0.0005, 0.0034, 0.162058]"),
@@ -127,10 +136,7 @@ def test_missing_pending_list_fails(project):
 def test_grid_without_the_sweep_point_fails(project, key, kept):
     # the sweep conditions are read as table entries, so each grid must hold them
     root, _ = project
-    path = root / "corners.toml"
-    text = re.sub(rf"^{key} +=\s*\[[^\]]*\]", f"{key} = {kept}", path.read_text(), count=1,
-                  flags=re.MULTILINE)
-    path.write_text(text)
+    set_grid_line(root, key, f"{key} = {kept}\n")
     with pytest.raises(ConfigError, match=f"the {key} grid does not hold the sweep point"):
         config.load(root)
 
@@ -140,9 +146,7 @@ def test_constraint_clock_axis_of_its_own_or_the_data_axis(project):
     setup = config.load(root)
     assert len(setup.grid.constraint_clock) == len(setup.grid.constraint) + 2
     assert set(setup.grid.constraint) < set(setup.grid.constraint_clock)
-    path = root / "corners.toml"
-    path.write_text(re.sub(r"^constraint_clock +=\s*\[[^\]]*\]\n", "", path.read_text(),
-                           count=1, flags=re.MULTILINE))
+    set_grid_line(root, "constraint_clock", "")
     setup = config.load(root)
     assert setup.grid.constraint_clock == setup.grid.constraint
 
@@ -154,8 +158,6 @@ def test_constraint_clock_axis_of_its_own_or_the_data_axis(project):
 ])
 def test_grid_that_does_not_rise_fails(project, key, values):
     root, _ = project
-    path = root / "corners.toml"
-    path.write_text(re.sub(rf"^{key} +=\s*\[[^\]]*\]", f"{key} = {values}", path.read_text(),
-                           count=1, flags=re.MULTILINE))
+    set_grid_line(root, key, f"{key} = {values}\n")
     with pytest.raises(ConfigError, match=f"the {key} grid is not a rising list"):
         config.load(root)
