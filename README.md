@@ -117,26 +117,26 @@ The kit's inverter and buffer (`sky130_fd_sc_hd__inv_1` and `buf_1`, kind `comb`
 
 ## 3. Performance
 
-CI's budget is 60 minutes on a machine with two cores, and the project holds it to 40. The table below gives the wall time of every step of `.ci/run` on a clean clone of f5a293d with an empty `HOME`, pinned to cores 0 and 1 with nothing else running, the first run with the nine-point setup and hold grid, beside the clean-clone runs of e6d4727, the first with the probe windows and the 10 x 10 grid, and of add312c, the first with the hand-off jobs and the 12 tau windows, pinned the same way. For the first five minutes of the add312c run the machine's other six cores ran the cell set's metastability stages, and later the test suite and a signoff run took some of them for a few minutes at a time. All three runs ended with `SIGNOFF PASS`.
+CI's budget is 60 minutes on a machine with two cores, and the project holds it to 40. The table below gives the wall time of every step of `.ci/run` on a clean clone of 6f7c0d3 with an empty `HOME`, pinned to cores 0 and 1, the first run with the eleven-by-nine setup and hold grid, beside the clean-clone runs of f5a293d, the first with the nine-point grid, of e6d4727, the first with the probe windows and the 10 x 10 grid, and of add312c, the first with the hand-off jobs and the 12 tau windows, pinned the same way. For the first 12 minutes of the 6f7c0d3 run, through its tests and the first third of its arcs stage, the machine's other six cores ran the arcs stages of two corners. For the first five minutes of the add312c run the machine's other six cores ran the cell set's metastability stages, and later the test suite and a signoff run took some of them for a few minutes at a time. The f5a293d and e6d4727 runs had the machine to themselves. All four runs ended with `SIGNOFF PASS`.
 
-| Step | f5a293d (s) | e6d4727 (s) | add312c (s) |
-|---|---|---|---|
-| environment | 22 | 30 | 26 |
-| tests | 141 | 231 | 182 |
-| models | 3 | 5 | 4 |
-| arcs | 917 | 426 | 380 |
-| liberty | 1 | 2 | 2 |
-| check arcs | 63 | 14 | 17 |
-| resolution | 16 | 26 | 26 |
-| meta | 712 | 992 | 1404 |
-| fit | 1 | 2 | 2 |
-| check meta | 1 | 1 | 2 |
-| drift | 2 | 2 | 2 |
-| signoff | 24 | 29 | 33 |
-| clock-to-Q median | 1 | 1 | 3 |
-| total | 1904 (31.7 min) | 1761 (29.4 min) | 2083 (34.7 min) |
+| Step | 6f7c0d3 (s) | f5a293d (s) | e6d4727 (s) | add312c (s) |
+|---|---|---|---|---|
+| environment | 22 | 22 | 30 | 26 |
+| tests | 182 | 141 | 231 | 182 |
+| models | 3 | 3 | 5 | 4 |
+| arcs | 1082 | 917 | 426 | 380 |
+| liberty | 1 | 1 | 2 | 2 |
+| check arcs | 87 | 63 | 14 | 17 |
+| resolution | 17 | 16 | 26 | 26 |
+| meta | 740 | 712 | 992 | 1404 |
+| fit | 1 | 1 | 2 | 2 |
+| check meta | 1 | 1 | 1 | 2 |
+| drift | 1 | 2 | 2 | 2 |
+| signoff | 24 | 24 | 29 | 33 |
+| clock-to-Q median | 2 | 1 | 1 | 3 |
+| total | 2164 (36.1 min) | 1904 (31.7 min) | 1761 (29.4 min) | 2083 (34.7 min) |
 
-On f5a293d the arcs stage ran 5479 transients, 5069 of them the setup and hold searches of 81 cases a session, and `check arcs` searched the 48 constraints off the grid. The metastability stage, which the grid change did not touch, took 712 s against 992 s on e6d4727, so the two runs' times differ by more than the change, and the arcs stage's growth is better read from its transients, 5479 against 1133.
+On 6f7c0d3 the arcs stage ran 6545 transients, 6135 of them the setup and hold searches of 99 cases a session, and `check arcs` searched the 64 constraints off the grid. On f5a293d the arcs stage ran 5479 transients, 5069 of them the setup and hold searches of 81 cases a session, and `check arcs` searched the 48 constraints off the grid. The metastability stage, which the grid change did not touch, took 712 s against 992 s on e6d4727, so the two runs' times differ by more than the change, and the arcs stage's growth is better read from its transients, 5479 against 1133.
 
 On e6d4727 the arcs stage ran its four probe sessions and 1133 transients in all, on grids of 100 clock-to-Q points per edge where add312c's had 49, and CI's sample runs the hand-off jobs of `fs_tg_dff_1` alone.
 
