@@ -23,7 +23,7 @@ import re
 import sys
 from pathlib import Path
 
-from flopsettle import config, crosscheck, engine, flow, gridcheck, liberty, unseen
+from flopsettle import config, crosscheck, engine, flow, liberty, unseen
 
 # intervals are taken from this transition upward, where the finer run of
 # "Setup and hold grids between their points" holds no point
@@ -111,26 +111,22 @@ def load(build, corner):
     return record, rows
 
 
-def over(row):
-    return abs(row.error_ns) / row.allowed_ns
-
-
 def section(record, rows):
     failed = [row for row in rows if not row.passed]
-    worst = max(rows, key=over)
+    worst = max(rows, key=lambda row: row.over)
     clock, data = record["clock_ns"], record["data_ns"]
     lines = [f"## `{record['corner']}`, {len(clock)} clock by {len(data)} data transitions", "",
              f"Tables of arcs run {record['library_run']}, searches of run {record['run']}: "
              f"{len(rows)} searches, {len(failed)} missed. The worst lies at "
-             f"{over(worst):.2f} of its bound: `{worst.cell}` {worst.figure}, "
+             f"{worst.over:.2f} of its bound: `{worst.cell}` {worst.figure}, "
              f"{1000 * worst.table_ns:.2f} ps against {1000 * worst.ngspice_ns:.2f} ps."]
     if failed:
         lines += ["", "| Cell | Entry, point | CLK (ns) | D (ns) | Table (ps) | Search (ps) "
                   "| Over the bound | Sense |", "|---|---|---|---|---|---|---|---|"]
-        for row in sorted(failed, key=over, reverse=True):
+        for row in sorted(failed, key=lambda row: row.over, reverse=True):
             lines.append(f"| `{row.cell}` | {row.figure} | {row.clock_ns:.6g} | "
                          f"{row.data_ns:.6g} | {1000 * row.table_ns:.2f} | "
-                         f"{1000 * row.ngspice_ns:.2f} | {over(row):.2f} | "
+                         f"{1000 * row.ngspice_ns:.2f} | {row.over:.2f} | "
                          f"{'optimistic' if row.optimistic else 'pessimistic'} |")
     return lines
 

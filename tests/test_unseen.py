@@ -51,6 +51,16 @@ def test_bound_is_five_percent_or_two_ps(table_ps, ngspice_ps, passed):
     assert row(table_ps, ngspice_ps).passed is passed
 
 
+@pytest.mark.parametrize("table_ps, ngspice_ps, over", [
+    (110.0, 100.0, 2.0),      # 10 ps against 5% of 100 ps
+    (90.0, 100.0, 2.0),
+    (11.0, 10.0, 0.5),        # 1 ps against 2 ps
+    (-13.0, -10.0, 1.5),
+])
+def test_over_is_the_error_in_bounds(table_ps, ngspice_ps, over):
+    assert row(table_ps, ngspice_ps).over == pytest.approx(over)
+
+
 def test_optimistic_is_a_table_below_the_search():
     # too small a setup or too negative a hold lets STA pass a data edge that fails
     assert row(90.0, 100.0).optimistic

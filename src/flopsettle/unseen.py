@@ -59,6 +59,11 @@ class Row:
         return gridcheck.allowed(self.ngspice_ns)
 
     @property
+    def over(self):
+        """The table's distance from the search as a multiple of its bound."""
+        return abs(self.error_ns) / self.allowed_ns
+
+    @property
     def passed(self):
         return (math.isfinite(self.table_ns) and math.isfinite(self.ngspice_ns)
                 and abs(self.error_ns) <= self.allowed_ns)
