@@ -12,7 +12,7 @@ from types import SimpleNamespace
 import pytest
 
 from flopsettle.liberty import (Cell, LibertyError, Pin, Table, Timing, compare_header,
-                                read_kit_header, read_library, write_library)
+                                constraint_axes, read_kit_header, read_library, write_library)
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -285,3 +285,23 @@ def test_yosys_reads_sample(kit_header, tmp_path):
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "Warning" not in output and "ERROR" not in output, output
+
+
+# ------------------------------------------------------------------------------
+# Constraint axes of an arc record
+# ------------------------------------------------------------------------------
+
+def test_constraint_axes_take_the_clock_list_where_the_record_has_one():
+    data = [0.01, 0.0531329, 1.5]
+    clock = [0.01, 0.0531329, 0.374419, 1.5]
+    assert constraint_axes({"constraint_ns": data}, "r") == (data, data)
+    assert constraint_axes({"constraint_ns": data, "constraint_clock_ns": clock},
+                           "r") == (clock, data)
+
+
+@pytest.mark.parametrize("clock", ["0.01 0.5", [], [0.01, 0.5, 0.5], [0.5, 0.01],
+                                   [0.01, float("nan")], [0.01, "0.5"], None])
+def test_a_garbled_clock_list_fails(clock):
+    record = {"constraint_ns": [0.01, 0.5], "constraint_clock_ns": clock}
+    with pytest.raises(LibertyError, match="constraint_clock_ns is not a rising list"):
+        constraint_axes(record, "record")
