@@ -1,9 +1,10 @@
 // ==============================================================================
 // fs_sync2_1.v : behavioural model of the two-flop synchronizer
 // ==============================================================================
-// Written by flopsettle from the tt_025C_1v80 Liberty of arcs run run-20261222T004008Z: the
-// specify values are its entries rounded to 10 ps, delays at 0.0531329 ns
-// and 0.00343455 pF, setup and hold at 0.0531329 ns transitions.
+// Written by flopsettle from the tt_025C_1v80 Liberty of arcs run run-20261222T062456Z: the
+// specify values are its entries, delays at 0.0531329 ns and
+// 0.00343455 pF to the nearest ps, setup and hold at
+// 0.0531329 ns transitions up to the next ps.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -22,9 +23,9 @@ module fs_sync2_1 (
     end
 
     specify
-        (posedge CLK => (Q +: D)) = (0.23, 0.21);
-        $setuphold(posedge CLK, posedge D, 0.05, -0.03);
-        $setuphold(posedge CLK, negedge D, 0.10, -0.05);
+        (posedge CLK => (Q +: D)) = (0.233, 0.206);
+        $setuphold(posedge CLK, posedge D, 0.048, -0.034);
+        $setuphold(posedge CLK, negedge D, 0.102, -0.054);
     endspecify
 
 endmodule

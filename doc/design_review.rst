@@ -190,3 +190,6 @@ The fourth review raised five findings, H1 to H5. H1 and H2 concern CI's budget 
    * - Constraint grid
      - Setup and hold take eleven clock by nine data transitions; 3 x 3 missed 5% or 2 ps by 11.7 times, nine by nine 1.16 times.
      - ``tests/test_unseen.py``; ``flopsettle check`` searches seven points off the grid.
+   * - Specify values
+     - The Verilog models write delays to the nearest ps and setup and hold up to the next ps; at 10 ps they lay up to 2.1 times the bound from the Liberty, with optimistic holds.
+     - ``tests/test_verilog.py``, each model against the Liberty that its header names.

@@ -7,14 +7,16 @@ import re
 
 import pytest
 
-from flopsettle import config, latch, liberty, tables, verilog
+from flopsettle import config, gridcheck, latch, liberty, tables, verilog
 from flopsettle.verilog import VerilogError
 
 from conftest import CASES, ROOT
 
-TT_SAMPLE = ROOT / "liberty" / "flopsettle_tt_025C_1v80.lib"
 SS_SAMPLE = ROOT / "liberty" / "flopsettle_ss_n40C_1v60.lib"
 FLIP_FLOP = "fs_tg_dff_1"
+MODELS = ("fs_tg_dff_1", "fs_sync2_1", "fs_jam_latch_1")
+HEADER = re.compile(r"^// Written by flopsettle from the (\S+) Liberty of arcs run (run-\w+):",
+                    re.MULTILINE)
 
 
 def view(library_path, cell=FLIP_FLOP, text=None):
@@ -28,8 +30,9 @@ def specify(text):
 
 
 def entry(library, cell, key, point):
+    # a check rounds up, a delay to the nearest
     value = tables.entry(library["cells"][cell]["tables"][key], *point)
-    return f"{round(value / 0.01) * 0.01:.2f}"
+    return verilog.written(value, up="constraint" in key[3])
 
 
 def test_flip_flop_view_takes_the_corner_entries():
@@ -52,10 +55,72 @@ def test_flip_flop_view_takes_the_corner_entries():
     assert "Liberty of arcs run run-test" in text
 
 
-def test_flip_flop_view_at_tt_keeps_the_committed_values():
-    # the committed model's values are the committed tt sample's entries
-    text, _ = view(TT_SAMPLE)
-    assert specify(text) == specify((ROOT / "cells" / f"{FLIP_FLOP}.v").read_text())
+def header_liberty(text):
+    """The committed Liberty file of the corner and arcs run that a model's header names."""
+    found = HEADER.search(text)
+    assert found, "the model's header names no corner and arcs run"
+    corner, run = found.groups()
+    for path in sorted((ROOT / "liberty").glob("*.lib")):
+        head = path.read_text()[:400]
+        if f"Written by flopsettle 0.1.0, {run}." in head and f"Corner {corner}:" in head:
+            return path
+    raise AssertionError(f"no committed Liberty of arcs run {run} at {corner}")
+
+
+@pytest.mark.parametrize("cell", MODELS)
+def test_committed_model_lies_within_the_bound_of_its_liberty(cell):
+    # every specify value against the entry of the Liberty that the header names,
+    # held to 5% or 2 ps, whichever is larger, as the tables are held to ngspice,
+    # and no setup or hold below its entry, where a simulation would miss a violation
+    text = (ROOT / "cells" / f"{cell}.v").read_text()
+    tables_of = liberty.read_library(header_liberty(text))["cells"][cell]["tables"]
+    values = verilog.specify_values(text, cell)
+    kinds = {key[2].split("_")[0] for _, key, _, _ in values}
+    assert {"setup", "hold"} <= kinds
+    misses = [f"{place} {' '.join(key)}: {value} ns against {reference:.6f} ns"
+              for place, key, point, value in values
+              for reference in [verilog.entry(tables_of, key, point, place)]
+              if abs(value - reference) > gridcheck.allowed(reference)
+              or ("constraint" in key[3] and value < reference)]
+    assert not misses, "\n".join(misses)
+
+
+@pytest.mark.parametrize("cell", MODELS)
+def test_committed_model_is_the_view_of_the_liberty_that_it_names(cell):
+    # the model, header and all, as the Liberty stage writes it again from that file
+    committed = (ROOT / "cells" / f"{cell}.v").read_text()
+    corner, run = HEADER.search(committed).groups()
+    library = liberty.read_library(header_liberty(committed))
+    assert verilog.corner_view(committed, cell, library, corner, run) == committed
+
+
+@pytest.mark.parametrize("value, up, text", [
+    (0.0464999, False, "0.046"), (0.0465001, False, "0.047"),  # either side of half a step
+    (-0.0342843, False, "-0.034"), (-0.0004, False, "0.000"),  # no negative zero
+    (1.23456, False, "1.235"),
+    (0.0460001, True, "0.047"), (0.046, True, "0.046"),        # just past a step, and on it
+    (0.1009999, True, "0.101"), (-0.0564862, True, "-0.056"),
+    (-0.0342021, True, "-0.034"), (-0.0005, True, "0.000"),
+])
+def test_specify_values_are_written_to_1_ps(value, up, text):
+    assert verilog.written(value, up) == text
+
+
+def test_specify_values_read_every_value_with_its_table():
+    text = (ROOT / "cells" / "fs_jam_latch_1.v").read_text()
+    values = verilog.specify_values(text, "jam")
+    keys = [key for _, key, _, _ in values]
+    # the latch's data arc is combinational and its checks close on the falling edge
+    assert keys == [("Q", "CLK", "rising_edge", "cell_rise"),
+                    ("Q", "CLK", "rising_edge", "cell_fall"),
+                    ("Q", "D", "combinational", "cell_rise"),
+                    ("Q", "D", "combinational", "cell_fall"),
+                    ("D", "CLK", "setup_falling", "rise_constraint"),
+                    ("D", "CLK", "hold_falling", "rise_constraint"),
+                    ("D", "CLK", "setup_falling", "fall_constraint"),
+                    ("D", "CLK", "hold_falling", "fall_constraint")]
+    assert {point for _, _, point, _ in values[:4]} == {verilog.DELAY_POINT}
+    assert {point for _, _, point, _ in values[4:]} == {verilog.CONSTRAINT_POINT}
 
 
 def test_view_keeps_every_other_line():
@@ -89,6 +154,8 @@ def test_latch_view_maps_the_data_arc_and_the_closing_edge(tmp_path):
     (lambda text: re.sub(r"\(posedge CLK => \(Q \+: D\)\) = \([^)]*\);",
                          "(posedge CLK => (Q +: D)) = 0.23;", text), "does not parse"),
     (lambda text: text.replace("posedge D, ", "edge D, ", 1), "does not parse"),
+    (lambda text: re.sub(r"\(posedge CLK => \(Q \+: D\)\) = \(([-\d.]+),",
+                         r"(posedge CLK => (Q +: D)) = (.\1,", text), "does not parse"),
     (lambda text: re.sub(r"(?s)specify.*endspecify", "", text), "no specify value"),
     (lambda text: text.replace("// =", "//=", 1), "does not start with its banner"),
     (lambda text: text.replace("(posedge CLK => (Q +: D))", "(posedge CLK => (QN +: D))"),

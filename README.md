@@ -103,7 +103,7 @@ The whole cell set's Liberty, built outside CI with `flopsettle run --all`, is j
 
     signoff run signoff/cellset.toml -D build=build
 
-On the Liberty of the seven cells with a view at `tt_025C_1v80`, on the bench's 10 x 10 grid and eleven-by-nine setup and hold grid (the flip-flops of arcs run run-20261222T002721Z, the latches and the synchronizer of run-20261222T004008Z and the kit gates of run-20261221T204905Z), it gave `SIGNOFF PASS`, with `liberty` 28 of 28, `logic` 10 of 10 and `arcs` 100 of 100 items passed, and a `reference` median over the four kit cells of 6.54%. The committed Verilog models in `cells/` are that Liberty's views. signoff did not simulate the synchronizer's setup and hold, and `flopsettle check --only arcs --all` passed them at its first stage's output on that Liberty with growths of 9.99% to 10.00% (limit 8.5% to 11.5%), and at the points off the grid above. The pending list names the gap.
+On the Liberty of the seven cells with a view at `tt_025C_1v80`, on the bench's 10 x 10 grid and eleven-by-nine setup and hold grid (the flip-flops of arcs run run-20261222T002721Z, the latches and the synchronizer of run-20261222T004008Z and the kit gates of run-20261221T204905Z), it gave `SIGNOFF PASS`, with `liberty` 28 of 28, `logic` 10 of 10 and `arcs` 100 of 100 items passed, and a `reference` median over the four kit cells of 6.54%. The committed Verilog models in `cells/` take their `specify` values from the committed Liberty samples at the sweep conditions, `fs_tg_dff_1.v` from the flip-flops' run and `fs_jam_latch_1.v` and `fs_sync2_1.v` from `liberty/flopsettle_tt_025C_1v80_latch_sync.lib`. That file is the Liberty of arcs run run-20261222T062456Z, which ran the latch and the synchronizer again on the same code, and its clock-to-Q, setup and hold entries at the sweep conditions equal those of run-20261222T004008Z in the baseline rows to the last digit. Delays are written to the nearest ps, and setup and hold up to the next ps, so that a model never accepts a data edge that the Liberty rejects. signoff did not simulate the synchronizer's setup and hold, and `flopsettle check --only arcs --all` passed them at its first stage's output on that Liberty with growths of 9.99% to 10.00% (limit 8.5% to 11.5%), and at the points off the grid above. The pending list names the gap.
 
 `signoff/corner_CORNER.toml` judges the same cells, listed in `signoff/cellset_cells.toml`, at another corner, again outside CI, with each own cell's Verilog model written for that corner by the Liberty stage. `flopsettle run --corner all --all` builds the Liberty of every corner in turn. `reports/corners.md` gives each corner's verdict and counts, written by `reports/corners.py` from signoff's reports, and names each corner's arcs run. At the ss and ff corners the kit's tables are off its device models for every cell kind measured (`reports/kit_shift.md`), so their configurations set `unlike_kit` and `reference` is not compared there. On b94dc82 every one of the thirteen corners gave `SIGNOFF PASS`, with the inverter back in the Liberty at `ff_027C_1v95` and `ff_100C_1v95`, where the kit's 7 x 7 grid had missed signoff's between-point check. Those runs had the first release's 3 x 3 setup and hold grid. On the eleven-by-nine grid `tt_025C_1v80`, `tt_027C_1v80`, `tt_100C_1v80`, `ss_n40C_1v60`, `ff_n40C_1v95` and `ff_125C_1v95` were run again, each with `SIGNOFF PASS` and every row of the check off the grid passed (`reports/corners.md`), and the pending list names the other seven corners. The clock-to-Q gate of `dfxtp_1` gave 3.12% at `tt_025C_1v80` and 2.60% at `tt_100C_1v80` (limit 10%). It is not run where the kit's tables are shifted, and its figures against them from earlier runs, 13.57% at `ff_100C_1v95` and 12.43% at `ss_100C_1v60` (arcs runs run-20261221T003116Z and run-20261221T010143Z), stand on the pending list. The slow-corner sample of CI's two cells, `liberty/flopsettle_ss_n40C_1v60.lib` (arcs run run-20261222T002722Z), gave `SIGNOFF PASS` on `signoff/sample_ss_n40C_1v60.toml`, and a test compares its header with the kit's.
 
@@ -168,7 +168,7 @@ The repository is laid out by stage.
 | `corners.toml`, `conditions.toml` | corners, option sets, the shared Liberty grids and the MTBF conditions |
 | `signoff/` | signoff configuration and the pending list |
 | `baselines/` | committed baselines of the nominal runs and the drift bounds |
-| `liberty/` | committed Liberty sample of the reference corner |
+| `liberty/` | committed Liberty samples: CI's two cells at the reference and the slow corner, and the jam latch and the synchronizer at the reference corner |
 | `reports/` | committed short reports and the error histogram |
 | `doc/` | the design review table |
 | `tests/` | tests, with `cases/` for inputs written here and `fixtures/` for files taken from elsewhere |

@@ -35,13 +35,13 @@ Every diffusion that stands in the "Shared nodes" column takes the shared geomet
 
 ## 2. Verilog model
 
-`fs_tg_dff_1.v` is a behavioural model without supply pins. Its `specify` block holds entries of the reference corner's Liberty tables, which signoff requires to lie within the tables' range.
+`fs_tg_dff_1.v` is a behavioural model without supply pins. Its `specify` block holds the entries of the committed `tt_025C_1v80` sample of arcs run run-20261222T002721Z at the sweep conditions, as its header states. Delays are rounded to the nearest ps and setup and hold up to the next ps, the models' time precision, so that no check is optimistic. `tests/test_verilog.py` writes each of the three models again from the Liberty that its header names and holds every `specify` value within 5% or 2 ps of that Liberty's entry, whichever is larger. signoff requires a value only to lie within its tables' range.
 
 ## 3. fs_sync2_1
 
 `fs_sync2_1` is a two-flop synchronizer, two `fs_tg_dff_1` in series with the pin order of the flip-flop. The first stage drives the internal net `q1`, and the second stage drives `Q`. Its netlist holds only the two instances, and its row in `cells.toml` includes `fs_tg_dff_1.spice`, which the bench places ahead of it. The models stage writes both as one file, `build/netlists/fs_sync2_1.spice`, which signoff simulates. `tests/test_sync.py` shifts a high `D` through both stages in ngspice, with `Q` rising only after the second clock edge.
 
-Its Liberty cell holds two `ff` groups, `IQ1` from `D` and `IQ2` from `IQ1`, with `Q` equal to `IQ2`. OpenSTA 3.1.0 and Yosys 0.69 (`read_liberty -lib`) read a written library of this form without a warning in `tests/test_sync.py`, and signoff's `liberty` check passed it with `signoff/cellset.toml`. The clock-to-`Q` tables are those of the second stage, with a prefix of two clock cycles that leaves `q1` at the new value and `Q` at the old one. Setup and hold are the 10% growth of the first stage's clock-to-`q1`, because `Q` moves only one cycle later. signoff's `arcs` check does not simulate them, so `flopsettle check --only arcs` simulates them again at the first stage's output. Its `specify` block holds entries of the `tt_025C_1v80` Liberty tables of run run-20261220T114003Z.
+Its Liberty cell holds two `ff` groups, `IQ1` from `D` and `IQ2` from `IQ1`, with `Q` equal to `IQ2`. OpenSTA 3.1.0 and Yosys 0.69 (`read_liberty -lib`) read a written library of this form without a warning in `tests/test_sync.py`, and signoff's `liberty` check passed it with `signoff/cellset.toml`. The clock-to-`Q` tables are those of the second stage, with a prefix of two clock cycles that leaves `q1` at the new value and `Q` at the old one. Setup and hold are the 10% growth of the first stage's clock-to-`q1`, because `Q` moves only one cycle later. signoff's `arcs` check does not simulate them, so `flopsettle check --only arcs` simulates them again at the first stage's output. Its `specify` block holds entries of `liberty/flopsettle_tt_025C_1v80_latch_sync.lib`, the Liberty of arcs run run-20261222T062456Z, as its header states.
 
 ## 4. fs_jam_latch_1
 
@@ -87,7 +87,7 @@ Every device carries the diffusion geometry of `fs_tg_dff_1`. The devices are ta
 | pfet pair | X8, X10 | `VPWR` | `la`, `lb` |
 | pfet input and output | X2, X12 | `VPWR` | `dn`, `Q` |
 
-`fs_jam_latch_1.v` is a behavioural latch model without supply pins. Its `specify` block holds entries of the `tt_025C_1v80` Liberty tables of run run-20261220T114740Z, as its header states. `tests/test_jam.py` runs the netlist in ngspice at `tt_025C_1v80` and at `ss_n40C_1v60`, where `Q` must follow both values of `D` while `CLK` is high and hold both while `CLK` is low and `D` toggles. It bounds the delays at 0.5 ns at `tt_025C_1v80` and 1.0 ns at `ss_n40C_1v60`.
+`fs_jam_latch_1.v` is a behavioural latch model without supply pins. Its `specify` block holds entries of `liberty/flopsettle_tt_025C_1v80_latch_sync.lib`, the Liberty of arcs run run-20261222T062456Z, as its header states. `tests/test_jam.py` runs the netlist in ngspice at `tt_025C_1v80` and at `ss_n40C_1v60`, where `Q` must follow both values of `D` while `CLK` is high and hold both while `CLK` is low and `D` toggles. It bounds the delays at 0.5 ns at `tt_025C_1v80` and 1.0 ns at `ss_n40C_1v60`.
 
 ## 5. fs_bare_latch
 
