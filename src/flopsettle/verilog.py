@@ -93,14 +93,16 @@ def corner_view(text, cell, library, corner, run, where="verilog"):
     if group is None:
         raise VerilogError(f"{where}: the Liberty has no cell {cell}")
     tables_of = group["tables"]
-    specify_values(text, where)
+    numbered = list(_parsed(text, where))
+    if not any(parsed for _, _, parsed in numbered):
+        raise VerilogError(f"{where}: no specify value to take from the Liberty")
     lines = []
-    for number, line, parsed in _parsed(text, where):
+    for number, line, parsed in numbered:
         if parsed:
-            delay = _DELAY.match(line)
             first, second = (written(entry(tables_of, key, point, f"{where}:{number}"),
-                                     up=not delay)
+                                     up=key[3].endswith("_constraint"))
                              for key, point, _ in parsed)
+            delay = _DELAY.match(line)
             if delay:
                 line = f"{line[:line.rindex('=') + 1]} ({first}, {second});"
             else:
