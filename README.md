@@ -105,7 +105,7 @@ The whole cell set's Liberty, built outside CI with `flopsettle run --all`, is j
 
 On the Liberty of the seven cells with a view at `tt_025C_1v80`, on the bench's 10 x 10 grid and eleven-by-nine setup and hold grid (the flip-flops of arcs run run-20261222T002721Z, the latches and the synchronizer of run-20261222T004008Z and the kit gates of run-20261221T204905Z), it gave `SIGNOFF PASS`, with `liberty` 28 of 28, `logic` 10 of 10 and `arcs` 100 of 100 items passed, and a `reference` median over the four kit cells of 6.54%. The committed Verilog models in `cells/` take their `specify` values from the committed Liberty samples at the sweep conditions, `fs_tg_dff_1.v` from the flip-flops' run and `fs_jam_latch_1.v` and `fs_sync2_1.v` from `liberty/flopsettle_tt_025C_1v80_latch_sync.lib`. That file is the Liberty of arcs run run-20261222T062456Z, which ran the latch and the synchronizer again on the same code, and its clock-to-Q, setup and hold entries at the sweep conditions equal those of run-20261222T004008Z in the baseline rows to the last digit. Delays are written to the nearest ps, and setup and hold up to the next ps, so that a model never accepts a data edge that the Liberty rejects. signoff did not simulate the synchronizer's setup and hold, and `flopsettle check --only arcs --all` passed them at its first stage's output on that Liberty with growths of 9.99% to 10.00% (limit 8.5% to 11.5%), and at the points off the grid above. The pending list names the gap.
 
-`signoff/corner_CORNER.toml` judges the same cells, listed in `signoff/cellset_cells.toml`, at another corner, again outside CI, with each own cell's Verilog model written for that corner by the Liberty stage. `flopsettle run --corner all --all` builds the Liberty of every corner in turn. `reports/corners.md` gives each corner's verdict and counts, written by `reports/corners.py` from signoff's reports, and names each corner's arcs run. At the ss and ff corners the kit's tables are off its device models for every cell kind measured (`reports/kit_shift.md`), so their configurations set `unlike_kit` and `reference` is not compared there. On b94dc82 every one of the thirteen corners gave `SIGNOFF PASS`, with the inverter back in the Liberty at `ff_027C_1v95` and `ff_100C_1v95`, where the kit's 7 x 7 grid had missed signoff's between-point check. Those runs had the first release's 3 x 3 setup and hold grid. On the eleven-by-nine grid `tt_025C_1v80`, `tt_027C_1v80`, `tt_100C_1v80`, `ss_n40C_1v60`, `ff_n40C_1v95` and `ff_125C_1v95` were run again, each with `SIGNOFF PASS` and every row of the check off the grid passed (`reports/corners.md`), and the pending list names the other seven corners. The clock-to-Q gate of `dfxtp_1` gave 3.12% at `tt_025C_1v80` and 2.60% at `tt_100C_1v80` (limit 10%). It is not run where the kit's tables are shifted, and its figures against them from earlier runs, 13.57% at `ff_100C_1v95` and 12.43% at `ss_100C_1v60` (arcs runs run-20261221T003116Z and run-20261221T010143Z), stand on the pending list. The slow-corner sample of CI's two cells, `liberty/flopsettle_ss_n40C_1v60.lib` (arcs run run-20261222T002722Z), gave `SIGNOFF PASS` on `signoff/sample_ss_n40C_1v60.toml`, and a test compares its header with the kit's.
+`signoff/corner_CORNER.toml` judges the same cells, listed in `signoff/cellset_cells.toml`, at another corner, again outside CI, with each own cell's Verilog model written for that corner by the Liberty stage. `flopsettle run --corner all --all` builds the Liberty of every corner in turn. `reports/corners.md` gives each corner's verdict and counts, written by `reports/corners.py` from signoff's reports, and names each corner's arcs run. At the ss and ff corners the kit's tables are off its device models for every cell kind measured (`reports/kit_shift.md`), so their configurations set `unlike_kit` and `reference` is not compared there. On b94dc82 every one of the thirteen corners gave `SIGNOFF PASS`, with the inverter back in the Liberty at `ff_027C_1v95` and `ff_100C_1v95`, where the kit's 7 x 7 grid had missed signoff's between-point check. Those runs had the first release's 3 x 3 setup and hold grid. On the eleven-by-nine grid every one of the thirteen corners was run again, each with `SIGNOFF PASS` and 160 of 160 rows of the check off the grid passed, the worst at 0.78 of its bound (`reports/corners.md`, which names each corner's arcs run). The clock-to-Q gate of `dfxtp_1` gave 3.12% at `tt_025C_1v80` and 2.60% at `tt_100C_1v80` (limit 10%). It is not run where the kit's tables are shifted, and its figures against them from earlier runs, 13.57% at `ff_100C_1v95` and 12.43% at `ss_100C_1v60` (arcs runs run-20261221T003116Z and run-20261221T010143Z), stand on the pending list. The slow-corner sample of CI's two cells, `liberty/flopsettle_ss_n40C_1v60.lib` (arcs run run-20261222T002722Z), gave `SIGNOFF PASS` on `signoff/sample_ss_n40C_1v60.toml`, and a test compares its header with the kit's.
 
 The grid holds the kit's tt index points and six midpoints, three of transition and three of load, at every corner. `reports/grid_points.py` runs the kit's inverter and buffer on a grid that holds a study grid and the midpoint of each of its intervals, and reads every table at every midpoint by OpenSTA's interpolation against ngspice's value there, by signoff's bound of 5% or 2 ps. On the kit's 7 x 7 grid the inverter's `cell_fall` missed at 12 to 15 midpoints at `ff_027C_1v95`, `ff_100C_1v95` and `tt_025C_1v80`, the worst past its bound 28.6 ps against 35.0 ps (-18.3%) at `ff_027C_1v95`; on the bench's grid it missed at one midpoint of the eight corners run, at `ff_n40C_1v95` by 2.1 ps (`reports/grid_points.md`).
 

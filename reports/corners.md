@@ -10,9 +10,16 @@ The table below is the output of `reports/corners.py` on the signoff folders of 
 |---|---|---|---|---|---|---|
 | `cellset` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | pass, 1 of 1 | 6.54%; constraints 12.40%, not judged |
 | `corner_tt_027C_1v80` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | pass, 1 of 1 | 6.54%; constraints 12.30%, not judged |
+| `corner_tt_n40C_1v80` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
 | `corner_tt_100C_1v80` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | pass, 1 of 1 | 4.95%; constraints 12.98%, not judged |
+| `corner_tt_125C_1v80` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
 | `corner_ss_n40C_1v60` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
+| `corner_ss_027C_1v60` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
+| `corner_ss_100C_1v60` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
+| `corner_ss_125C_1v60` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
 | `corner_ff_n40C_1v95` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
+| `corner_ff_027C_1v95` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
+| `corner_ff_100C_1v95` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
 | `corner_ff_125C_1v95` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
 | `sample_ss_n40C_1v60` | PASS | pass, 11 of 11 | pass, 3 of 3 | pass, 28 of 28 | n/a | not compared |
 
@@ -22,24 +29,24 @@ The table below is the output of `reports/corners.py` on the signoff folders of 
 |---|---|---|---|
 | `tt_025C_1v80` | 160 of 160 | 0.67 | `sky130_fd_sc_hd__dfxtp_1` setup/fall_constraint, clock last |
 | `tt_027C_1v80` | 160 of 160 | 0.67 | `sky130_fd_sc_hd__dfxtp_1` setup/fall_constraint, clock last |
+| `tt_n40C_1v80` | 160 of 160 | 0.55 | `fs_tg_dff_1` hold/fall_constraint, clock last |
 | `tt_100C_1v80` | 160 of 160 | 0.61 | `sky130_fd_sc_hd__dfxtp_1` setup/fall_constraint, clock last |
+| `tt_125C_1v80` | 160 of 160 | 0.55 | `sky130_fd_sc_hd__dfxtp_1` setup/fall_constraint, clock last |
 | `ss_n40C_1v60` | 160 of 160 | 0.56 | `fs_tg_dff_1` setup/rise_constraint, clock off |
+| `ss_027C_1v60` | 160 of 160 | 0.78 | `sky130_fd_sc_hd__dlxtp_1` setup/rise_constraint, clock last |
+| `ss_100C_1v60` | 160 of 160 | 0.45 | `sky130_fd_sc_hd__dfxtp_1` setup/fall_constraint, clock upper |
+| `ss_125C_1v60` | 160 of 160 | 0.47 | `sky130_fd_sc_hd__dfxtp_1` setup/rise_constraint, clock last |
 | `ff_n40C_1v95` | 160 of 160 | 0.44 | `sky130_fd_sc_hd__dfxtp_1` hold/fall_constraint, clock last |
+| `ff_027C_1v95` | 160 of 160 | 0.46 | `sky130_fd_sc_hd__dfxtp_1` setup/fall_constraint, clock last |
+| `ff_100C_1v95` | 160 of 160 | 0.47 | `sky130_fd_sc_hd__dfxtp_1` setup/fall_constraint, clock last |
 | `ff_125C_1v95` | 160 of 160 | 0.46 | `sky130_fd_sc_hd__dfxtp_1` setup/fall_constraint, clock last |
 
-## 2. Verdicts of the first release's 3 x 3 setup and hold grid
+## 2. Kit-shift measurements
 
-The rows below are those that `reports/corners.py` wrote for the runs on b94dc82, kept as they were for the corners not yet run on the eleven-by-nine grid, whose signoff folders are no longer at hand. Those Liberty files' setup and hold tables held 3 x 3 points, which missed 5% or 2 ps between their points by up to 11.7 times on CI's two cells (flopsettle README, Section 2), and signoff simulates constraints only roughly and at one point, so these verdicts do not speak for the setup and hold tables. The kit-shift configurations hold only the inverter and the buffer, which have no setup or hold table.
+The rows below are those that `reports/corners.py` wrote for the kit-shift runs on b94dc82, whose signoff folders are no longer at hand. The kit-shift configurations hold only the inverter and the buffer, which have no setup or hold table, so the setup and hold grid does not bear on them.
 
 | Configuration | Verdict | liberty | logic | arcs | reference | kit median error |
 |---|---|---|---|---|---|---|
-| `corner_tt_n40C_1v80` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
-| `corner_tt_125C_1v80` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
-| `corner_ss_027C_1v60` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
-| `corner_ss_100C_1v60` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
-| `corner_ss_125C_1v60` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
-| `corner_ff_027C_1v95` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
-| `corner_ff_100C_1v95` | PASS | pass, 28 of 28 | pass, 10 of 10 | pass, 100 of 100 | n/a | not compared |
 | `kit_shift_tt_025C_1v80` | PASS | pass, 10 of 10 | pass, 2 of 2 | pass, 18 of 18 | pass, 1 of 1 | 9.78% |
 | `kit_shift_tt_100C_1v80` | PASS | pass, 10 of 10 | pass, 2 of 2 | pass, 18 of 18 | pass, 1 of 1 | 7.65% |
 | `kit_shift_ss_n40C_1v60` | FAIL | pass, 10 of 10 | pass, 2 of 2 | pass, 18 of 18 | fail, 0 of 1 | 11.33% |
@@ -53,26 +60,22 @@ The grid holds the kit's tt index points and, at every corner, the midpoints 0.2
 
 ## 4. Runs
 
-The table below names the arcs runs behind each corner's Liberty on the eleven-by-nine grid. Their code is that of 2096432 (`tt_025C_1v80`) and 07bfab0 (the others), whose arcs and Liberty stages are the same.
+The table below names the arcs runs behind each corner's Liberty on the eleven-by-nine grid. Their code is that of 2096432 (`tt_025C_1v80`), 07bfab0 (`tt_027C_1v80`, `tt_100C_1v80`, `ss_n40C_1v60`, `ff_n40C_1v95` and `ff_125C_1v95`) and aa8dfa5 (the other seven), whose arcs and Liberty stages are the same. For the seven corners run on aa8dfa5 the Liberty stage of 903a546 wrote each Liberty again, the same to the byte, with the Verilog views at 1 ps, and section 1's verdicts are signoff's on those views. `tt_n40C_1v80` and `ss_027C_1v60` started in the same second and share their run's name.
 
 | Corner | Arcs runs |
 |---|---|
 | `tt_025C_1v80` | flip-flops run-20261222T002721Z, latches and synchronizer run-20261222T004008Z, kit gates run-20261221T204905Z |
 | `tt_027C_1v80` | run-20261222T010014Z |
+| `tt_n40C_1v80` | run-20261222T062256Z |
 | `tt_100C_1v80` | run-20261222T014749Z |
+| `tt_125C_1v80` | run-20261222T072746Z |
 | `ss_n40C_1v60` | run-20261222T012612Z |
+| `ss_027C_1v60` | run-20261222T062256Z |
+| `ss_100C_1v60` | run-20261222T073458Z |
+| `ss_125C_1v60` | run-20261222T084328Z |
 | `ff_n40C_1v95` | run-20261222T021457Z |
+| `ff_027C_1v95` | run-20261222T082911Z |
+| `ff_100C_1v95` | run-20261222T073158Z |
 | `ff_125C_1v95` | run-20261222T022413Z |
 
-The runs on b94dc82 behind the rows of section 2 were:
-
-| Corner | Arcs run |
-|---|---|
-| `tt_n40C_1v80` | run-20261221T100848Z |
-| `tt_125C_1v80` | run-20261221T101931Z |
-| `ss_027C_1v60` | run-20261221T103042Z |
-| `ss_100C_1v60` | run-20261221T093125Z |
-| `ss_125C_1v60` | run-20261221T104224Z |
-| `ff_027C_1v95` | run-20261221T084039Z |
-| `ff_100C_1v95` | run-20261221T084930Z |
-| kit-shift runs, six corners | run-20261221T090646Z, run-20261221T090730Z, run-20261221T090809Z, run-20261221T090900Z, run-20261221T090949Z, run-20261221T091031Z |
+The kit-shift runs on b94dc82 behind the rows of section 2 were run-20261221T090646Z, run-20261221T090730Z, run-20261221T090809Z, run-20261221T090900Z, run-20261221T090949Z and run-20261221T091031Z.
